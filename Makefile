@@ -1,0 +1,34 @@
+# ==============================================================================
+# Makefile : benches, tests and sign-off of the KABLOC PLL
+# ==============================================================================
+
+CONFIG := signoff/kabloc.toml
+CORNER ?= tt_0v70_25c
+PYTHON ?= python3
+
+.PHONY: test pytest signoff loop osc ilfd pump divider behavioural lock
+
+# ------------------------------------------------------------------------------
+# Continuous integration
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# One bench at one corner, while designing
+# ------------------------------------------------------------------------------
+
+loop osc ilfd pump divider:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+behavioural:
+	$(PYTHON) benches/behavioural/run.py
+
+lock:
+	signoff lock

@@ -1,0 +1,156 @@
+==================
+KABLOC plan review
+==================
+
+1. Scope
+========
+
+The plan of KABLOC was reviewed twice before design work, by reading and
+arithmetic alone. Each finding below was worked through a concrete case and
+the plan was changed to remove it. No limit of the specification was eased.
+The table of section 2 lists every finding with the test or run that covers
+it, and says plainly where that test is not written yet.
+
+2. Findings
+===========
+
+The findings of the first review are numbered DR, those of the second SR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-01
+     - A plain copy of the starved current tunes the ILFD 14 to 28 times
+       faster than the ring per volt, so a 1.25 % band residual moves the ILFD
+       centre by 17 to 35 % and no lock point exists.
+     - high
+     - The ILFD tail is a trimmed fixed current plus a scaled copy of the
+       vctrl-dependent current, tracking the ring at 0.7 to 1.3 times its
+       fractional rate.
+     - ``ilfd`` bench, figure ``tracking_ratio`` at every corner.
+   * - DR-02
+     - A 6-bit trim spans 1.65 to 1, less than the ILFD's spread over corners
+       and reference, so calibration fails at the slow corner with 425 MHz.
+     - high
+     - 8-bit trim spanning at least 2.6 to 1 in steps of 0.8 % or less.
+     - ``ilfd`` bench, ``trim_f_lo_ghz``, ``trim_f_hi_ghz``, ``trim_span`` and
+       ``trim_step_max_pct`` at every corner. The logic bench cases at 375 and
+       425 MHz are not written yet.
+   * - DR-03
+     - The loop gain left out the ILFD's Adler tracking pole, which takes 6 to
+       8 degrees at an 8 % range and leaves 47 degrees of margin.
+     - high
+     - The loop gain carries the pole from the measured lock edges. C1/C2 = 32,
+       fc 6.5 to 16 MHz, pole at 150 MHz or more.
+     - ``ilfd`` bench ``tracking_pole_mhz``. The model's margin and its
+       comparison with the loop are not written yet.
+   * - DR-04
+     - With the ILFD tail on the ring's own vctrl, a vctrl sweep moves the
+       ILFD centre with its input and the measured range is wrong by the ratio
+       of the two rates.
+     - medium
+     - The bench feeds the ILFD tail from a second bias block held at the
+       calibration voltage while the ring sweeps.
+     - ``ilfd`` bench. The planted fault that weakens the injector is not
+       written yet.
+   * - DR-05
+     - With the reference lost after lock, vctrl falls, the ring stops and the
+       logic freezes with ``lock`` high. With no reference after reset,
+       ``cal_fault`` never rises.
+     - high
+     - Ring floor current, divide-by-8 running from reset release, and a
+       reference monitor in the ``fb_clk`` domain.
+     - ``osc`` bench shows the floor current (band 31 at the bottom of the
+       window oscillates). The logic cases are not written yet.
+   * - DR-06
+     - The count lock detector cannot see an unlocked ILFD, so the loop can
+       lock the ILFD's own pulled oscillation with the ring 4 % off.
+     - high
+     - A divide-by-2 count with the pump stopped before ``lock`` rises, and
+       ``clk_out`` checked at 16 times the reference in the loop bench.
+     - ``loop`` bench ``locked`` includes the ``clk_out`` frequency. The logic
+       and model cases are not written yet.
+   * - DR-07
+     - The offset after lock reached 4.6 %, beyond half of an 8 % range.
+     - high
+     - Retrim after the band search, AC-coupled injector, 16 % design range,
+       3.3 % offset budget.
+     - ``ilfd`` bench ``centre_shift_pct`` and ``offset_3pct_locked``. The
+       model's cold-start cases are not written yet.
+   * - DR-08
+     - Standby during the band search kept a trial band, and wake used it.
+     - high
+     - Codes carry a valid bit, standby aborts calibration, relock times out
+       into ``lol`` and a new calibration.
+     - Logic cases, not written yet.
+   * - DR-09
+     - Single-window decisions sent the trim search the wrong way about one
+       time in five.
+     - high
+     - Each search ends by counting the chosen code and both neighbours.
+     - Logic cases, not written yet.
+   * - DR-10
+     - The first phase error of the loop bench lay anywhere from -56 to
+       256 ps, so the model could not be compared.
+     - medium
+     - A pump-off pre-run measures where ``fb_clk`` lands and delays the
+       reference to give 100 plus or minus 5 ps.
+     - ``loop`` bench prints ``phase_error0_ps`` and fails outside 95 to
+       105 ps.
+   * - DR-11
+     - CI time did not close with a lock-range search per trim code and
+       serial mismatch seeds.
+     - high
+     - One trim staircase, lock edges at the selected code only, parallel
+       workers, a timed ledger.
+     - The ledger in the README, each bench timed once at the typical corner.
+   * - DR-12
+     - A reference a little outside 375 to 425 MHz can still calibrate at
+       some corners, so no check can flag every out-of-range reference.
+     - medium
+     - ``cal_fault`` is raised beyond the calibration's reach at the corner,
+       and the datasheet states that reach.
+     - Logic cases, not written yet.
+   * - SR-01
+     - After a wake or a drift the ILFD can free-run 6 % from half the ring.
+       Its tail still follows vctrl, so the loop steers the free-running ILFD
+       to eight times the reference and ``lock`` rises with ``clk_out`` 6 % off.
+       The divide-by-2 check ran only in cold start.
+     - high
+     - The ring is counted through the divide-by-2 path, which does not pass
+       through the ILFD, before every ``lock`` (wake included) and every few
+       windows while locked. A mismatch clears ``lock``, sets ``lol`` and
+       starts a calibration.
+     - Logic and model cases, not written yet (listed as pending).
+   * - SR-02
+     - Calibrated at -40 C and woken at 125 C with the retained codes, the ring
+       needs 5 % more vctrl, which moves the ILFD 3.5 to 6.5 % unless its own
+       temperature drift cancels it. The offset budget had no drift term.
+     - high
+     - Temperature and supply drift join the offset budget, and a bench
+       calibrates at one extreme and locks at the other with the same codes.
+     - Cross-temperature ILFD run, not written yet (listed as pending).
+   * - SR-03
+     - A short first window that reads within one count of its target can
+       send a binary search the wrong way, so that its end and neighbours miss
+       the correct code and ``cal_fault`` rises on a good part.
+     - high
+     - A short window that reads within one count of its target is repeated
+       over 128 cycles before the decision, within the 10 us budget.
+     - Logic bench sweep of the correct code over the whole range, not
+       written yet (listed as pending).
+   * - SR-04
+     - With the ring 1.5 % short of the target at the end of its tuning, each
+       128-cycle window reads 126 or 127, so ``lol`` never rises while the
+       loop slips cycles.
+     - high
+     - The difference between the reference and feedback counts is
+       accumulated over consecutive windows, and ``lock`` is refused or
+       cleared when the total passes the synchroniser's uncertainty.
+     - Logic case with a slipping loop, not written yet (listed as pending).

@@ -1,0 +1,150 @@
+# ==============================================================================
+# spice.py : ngspice runs for the KABLOC command benches
+# ==============================================================================
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner from the sign-off environment
+# ------------------------------------------------------------------------------
+
+def corner():
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "RES_SCALE", "CAP_SCALE",
+             "WIRE_SCALE", "HEADER", "NETLIST", "DIR")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not run by signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
+    values = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    for key in ("vdd", "temp", "res_scale", "cap_scale", "wire_scale"):
+        values[key] = float(values[key])
+    values["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# One ngspice run
+# ------------------------------------------------------------------------------
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi {osdi}
+"""
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses: |simulation\(s\) aborted|"
+                        r"timestep too small|singular matrix|could not find|unknown (model|subckt)",
+                        re.IGNORECASE)
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    return path
+
+
+def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
+        step="1p", options="method=trap", extra_control="", timeout=3600):
+    """Run a transient deck and return its vectors as numpy arrays.
+
+    body holds the circuit lines. The analysis is '.tran step tstop' unless
+    extra_control supplies its own analysis, in which case tstop may be None.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi_path()))
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("no header or netlist from signoff")
+
+    data = folder / (name + ".dat")
+    if data.exists():
+        data.unlink()
+    lines = ["* KABLOC " + name,
+             ".include " + str(header),
+             ".include " + str(netlist),
+             ".options " + options,
+             body,
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=12"]
+    if extra_control:
+        lines.append(extra_control)
+    else:
+        lines.append("tran %s %s" % (step, tstop))
+    lines += ["wrdata %s %s" % (data.name, " ".join(vectors)), "quit", ".endc", ".end", ""]
+    deck = folder / (name + ".sp")
+    deck.write_text("\n".join(lines))
+
+    log = folder / (name + ".log")
+    with open(log, "w") as handle:
+        try:
+            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout))
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    if code != 0 or bad:
+        raise SimulationError("%s: ngspice exit %d: %s" % (name, code, "; ".join(bad[:5])))
+    result = read_wrdata(data)
+    if tstop is not None and not extra_control:
+        end = result["time"][-1]
+        if end < parse_value(tstop) * (1 - 1e-6):
+            raise SimulationError("%s: run stopped at %.4g s before %s" % (name, end, tstop))
+    return result
+
+
+def read_wrdata(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError("no data written: %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.size == 0 or rows.shape[1] != len(names):
+        raise SimulationError("garbled data in %s" % path)
+    return {name.lower(): rows[:, i] for i, name in enumerate(names)}
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def parse_value(text):
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|[fpnumkgt])?[a-z]*\s*", str(text), re.I)
+    if not match:
+        raise ValueError("not a SPICE number: %r" % (text,))
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Parallel runs, one folder each
+# ------------------------------------------------------------------------------
+
+def workers():
+    return max(1, min(int(os.environ.get("KABLOC_WORKERS", "4")), os.cpu_count() or 1))
+
+
+def run_many(jobs, folder):
+    """jobs: list of dicts of run() keyword arguments, each with its own name."""
+    folder = pathlib.Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(run, folder=folder / job["name"], **job) for job in jobs]
+        return [future.result() for future in futures]
