@@ -117,18 +117,21 @@ def read_wrdata(path):
         raise SimulationError("no data written: %s" % path)
     with open(path) as handle:
         names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError("garbled data in %s: %s" % (path, error))
     if rows.size == 0 or rows.shape[1] != len(names):
         raise SimulationError("garbled data in %s" % path)
     return {name.lower(): rows[:, i] for i, name in enumerate(names)}
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-          "meg": 1e6, "g": 1e9, "t": 1e12}
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "mil": 25.4e-6, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def parse_value(text):
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|[fpnumkgt])?[a-z]*\s*", str(text), re.I)
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|mil|[afpnumkgt])?[a-z]*\s*", str(text), re.I)
     if not match:
         raise ValueError("not a SPICE number: %r" % (text,))
     return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
@@ -139,7 +142,7 @@ def parse_value(text):
 # ------------------------------------------------------------------------------
 
 def workers():
-    return max(1, min(int(os.environ.get("KABLOC_WORKERS", "4")), os.cpu_count() or 1))
+    return max(1, min(int(os.environ.get("KABLOC_WORKERS", "2")), os.cpu_count() or 1))
 
 
 def run_many(jobs, folder):

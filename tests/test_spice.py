@@ -1,0 +1,88 @@
+# ==============================================================================
+# test_spice.py : number parsing and data reading of the ngspice runs
+# ==============================================================================
+
+import warnings
+
+import pytest
+
+from kabloc import spice
+
+
+# ------------------------------------------------------------------------------
+# parse_value
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("3.3",     3.3),
+    ("1e-12",   1e-12),
+    ("1p",      1e-12),
+    ("2.5n",    2.5e-9),
+    (" 2.5 n ", 2.5e-9),
+    ("400ns",   400e-9),
+    ("-5u",     -5e-6),
+    ("1m",      1e-3),
+    ("1M",      1e-3),
+    ("8.2k",    8.2e3),
+    ("10meg",   10e6),
+    ("10MEG",   10e6),
+    ("6.4g",    6.4e9),
+    (4e-7,      4e-7),
+])
+def test_parse_value(text, value):
+    assert spice.parse_value(text) == pytest.approx(value, rel=1e-12)
+
+
+# Both scale factors are read by ngspice 45 (1mil is 25.4 um, 1a is 1e-18), while
+# parse_value reads 1mil as 1m and drops the a.
+@pytest.mark.parametrize("text, value", [("1mil", 25.4e-6), ("1a", 1e-18)])
+def test_parse_value_rare_scale_factors(text, value):
+    assert spice.parse_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "p1", None, "1.2.3", "--1"])
+def test_parse_value_rejects_garbage(text):
+    with pytest.raises(ValueError):
+        spice.parse_value(text)
+
+
+# ------------------------------------------------------------------------------
+# read_wrdata
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_of_the_rc_case(cases):
+    data = spice.read_wrdata(cases / "rc_step.dat")
+    assert list(data) == ["time", "v(out)", "i(v1)"]
+    assert data["time"].size == 317
+    assert data["time"][0] == 0
+    assert data["time"][-1] == pytest.approx(6e-9)
+    assert data["v(out)"][-1] == pytest.approx(0.7 * (1 - 2.4788e-3), rel=1e-4)
+    assert data["i(v1)"][-1] < 0
+
+
+def test_read_wrdata_lowers_names(tmp_path):
+    path = tmp_path / "upper.dat"
+    path.write_text("TIME V(CLK)\n0 0.1\n1e-12 0.2\n")
+    data = spice.read_wrdata(path)
+    assert list(data) == ["time", "v(clk)"]
+    assert data["v(clk)"].tolist() == [0.1, 0.2]
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n",
+    "time v(a) v(b)\n0 1\n1 2\n",
+    "time v(a)\n0 1 2\n1 2\n",
+    "time v(a)\n0 1\n1 x\n",
+])
+def test_read_wrdata_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "garbled.dat"
+    path.write_text(text)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", UserWarning)
+        with pytest.raises((spice.SimulationError, ValueError)):
+            spice.read_wrdata(path)
+
+
+def test_read_wrdata_of_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "absent.dat")
