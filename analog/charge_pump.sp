@@ -9,105 +9,112 @@
 * ------------------------------------------------------------------------------
 
 * enable
-Nen_n   pump_en_b pump_en vss vss nmos_lvt l=20n nfin=1    $ static logic, minimum device
-Nen_p   pump_en_b pump_en vdd vdd pmos_lvt l=20n nfin=1    $ static logic, minimum device
+Nen_n    pump_en_b pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nen_p    pump_en_b pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
 
-* up complement
-Nupb_n  upb up vss vss nmos_lvt l=20n nfin=4               $ drives 30 fins of UP switch gates
-Nupb_p  upb up vdd vdd pmos_lvt l=20n nfin=6               $ pmos weaker, sized for equal edges
+* up complement, forced high when disabled
+Nupb_n1  upb       up        upb_x     vss  nmos_lvt  l=20n  nfin=8     $ series pair, drives 30 fins of switch gates
+Nupb_n2  upb_x     pump_en   vss       vss  nmos_lvt  l=20n  nfin=8     $ series pair, drives 30 fins of switch gates
+Nupb_p1  upb       up        vdd       vdd  pmos_lvt  l=20n  nfin=6     $ edge matched to the DN gate
+Nupb_p2  upb       pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static, only holds upb high
 
-* DN passes an always-on transmission gate so that its delay matches the UP inverter.
-Ndnd_n  dn vdd dnd vss nmos_lvt l=20n nfin=4               $ delay match to the UP inverter
-Ndnd_p  dn vss dnd vdd pmos_lvt l=20n nfin=4               $ delay match to the UP inverter
+* DN passes a transmission gate so that its delay matches the UP gate. The gate
+* opens and dnd is grounded when disabled, so every switch is off in standby.
+Ndnd_n   dn        pump_en   dnd       vss  nmos_lvt  l=20n  nfin=4     $ delay match to the UP gate
+Ndnd_p   dn        pump_en_b dnd       vdd  pmos_lvt  l=20n  nfin=4     $ delay match to the UP gate
+Ndnd_off dnd       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ static, only holds dnd low
 
 * ------------------------------------------------------------------------------
 * Reference current, 5 uA from a resistor
 * ------------------------------------------------------------------------------
 
-Nref_en ref_top pump_en_b vdd vdd pmos_lvt l=20n nfin=2    $ low drop enable switch
-Rref    ref_top vbn {74k*res_scale}
-Nref_d  vbn vbn ref_sw vss nmos_lvt l=40n nfin=3           $ unit source replica, 2x length for flicker
-Nref_sw ref_sw vdd vss vss nmos_lvt l=20n nfin=2           $ replica of the DN switch drop
-Nvbn_off vbn pump_en_b vss vss nmos_lvt l=20n nfin=1       $ holds DN sources off when disabled
+Nref_en  ref_top   pump_en_b vdd       vdd  pmos_lvt  l=20n  nfin=2     $ low drop enable switch
+Rref     ref_top   vbn       {74k*res_scale}
+Nref_d   vbn       vbn       ref_sw    vss  nmos_lvt  l=40n  nfin=3     $ unit source replica, 2x length for flicker
+Nref_sw  ref_sw    vdd       vss       vss  nmos_lvt  l=20n  nfin=2     $ replica of the DN switch drop
+Nvbn_off vbn       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ holds DN sources off when disabled
 
 * ------------------------------------------------------------------------------
 * UP bias, replica at the output voltage
 * ------------------------------------------------------------------------------
 
 * replica branch
-Nrep_ps rep_p vss vdd vdd pmos_lvt l=20n nfin=2            $ UP switch of one unit, always on
-Nrep_p  rep vbp rep_p vdd pmos_lvt l=40n nfin=4            $ UP source of one unit
-Nrep_n  rep vbn rep_n vss nmos_lvt l=40n nfin=3            $ DN source of one unit
-Nrep_ns rep_n vdd vss vss nmos_lvt l=20n nfin=2            $ DN switch of one unit, always on
+Nrep_ps  rep_p     vss       vdd       vdd  pmos_lvt  l=20n  nfin=2     $ UP switch of one unit, always on
+Nrep_p   rep       vbp       rep_p     vdd  pmos_lvt  l=40n  nfin=4     $ UP source of one unit
+Nrep_n   rep       vbn       rep_n     vss  nmos_lvt  l=40n  nfin=3     $ DN source of one unit
+Nrep_ns  rep_n     vdd       vss       vss  nmos_lvt  l=20n  nfin=2     $ DN switch of one unit, always on
 
 * amplifier driving vbp until the replica node equals out
-Namp_t  amp_tail vbn vss vss nmos_lvt l=40n nfin=1         $ about 1.7 uA, slow on purpose
-Namp_1  amp_a rep amp_tail vss nmos_lvt  l=40n nfin=2      $ slvt so the pair works at 0.2 V input
-Namp_2  vbp out amp_tail vss nmos_lvt  l=40n nfin=2        $ slvt so the pair works at 0.2 V input
-Namp_3  amp_a amp_a vdd vdd pmos_lvt l=40n nfin=2          $ mirror load, 2x length for gain
-Namp_4  vbp amp_a vdd vdd pmos_lvt l=40n nfin=2            $ mirror load, 2x length for gain
-Cvbp    vbp vdd {0.5p*cap_scale}
-Nvbp_off vbp pump_en vdd vdd pmos_lvt l=20n nfin=1         $ holds UP sources off when disabled
+Namp_t   amp_tail  vbn       vss       vss  nmos_lvt  l=40n  nfin=1     $ about 1.7 uA, slow on purpose
+Namp_1   amp_a     rep       amp_tail  vss  nmos_lvt  l=40n  nfin=2     $ lvt keeps the drain saturated at 0.5 V input
+Namp_2   vbp       out       amp_tail  vss  nmos_lvt  l=40n  nfin=2     $ lvt keeps the drain saturated at 0.5 V input
+Namp_3   amp_a     amp_a     vdd       vdd  pmos_lvt  l=40n  nfin=2     $ mirror load, 2x length for gain
+Namp_4   vbp       amp_a     vdd       vdd  pmos_lvt  l=40n  nfin=2     $ mirror load, 2x length for gain
+Cvbp     vbp       vdd       {0.5p*cap_scale}
+Nvbp_off vbp       pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ holds UP sources off when disabled
+
+* A floating replica node leaves the disabled pump without an operating point at -40 C.
+Nrep_off rep       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ static, only defines the node
 
 * ------------------------------------------------------------------------------
 * Current DAC bit gating
 * ------------------------------------------------------------------------------
 
-Nb0_in  icpb0 icp0 vss vss nmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb0_ip  icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb0_np  vbn icp0 gn0 vss nmos_lvt l=20n nfin=1             $ static bias pass
-Nb0_nd  gn0 icpb0 vss vss nmos_lvt l=20n nfin=1            $ static pull-down
-Nb0_pp  vbp icpb0 gp0 vdd pmos_lvt l=20n nfin=1            $ static bias pass
-Nb0_pu  gp0 icp0 vdd vdd pmos_lvt l=20n nfin=1             $ static pull-up
+Nb0_in   icpb0     icp0      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_ip   icpb0     icp0      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_np   vbn       icp0      gn0       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb0_nd   gn0       icpb0     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
+Nb0_pp   vbp       icpb0     gp0       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb0_pu   gp0       icp0      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb1_in  icpb1 icp1 vss vss nmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb1_ip  icpb1 icp1 vdd vdd pmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb1_np  vbn icp1 gn1 vss nmos_lvt l=20n nfin=1             $ static bias pass
-Nb1_nd  gn1 icpb1 vss vss nmos_lvt l=20n nfin=1            $ static pull-down
-Nb1_pp  vbp icpb1 gp1 vdd pmos_lvt l=20n nfin=1            $ static bias pass
-Nb1_pu  gp1 icp1 vdd vdd pmos_lvt l=20n nfin=1             $ static pull-up
+Nb1_in   icpb1     icp1      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_ip   icpb1     icp1      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_np   vbn       icp1      gn1       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb1_nd   gn1       icpb1     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
+Nb1_pp   vbp       icpb1     gp1       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb1_pu   gp1       icp1      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb2_in  icpb2 icp2 vss vss nmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb2_ip  icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb2_np  vbn icp2 gn2 vss nmos_lvt l=20n nfin=1             $ static bias pass
-Nb2_nd  gn2 icpb2 vss vss nmos_lvt l=20n nfin=1            $ static pull-down
-Nb2_pp  vbp icpb2 gp2 vdd pmos_lvt l=20n nfin=1            $ static bias pass
-Nb2_pu  gp2 icp2 vdd vdd pmos_lvt l=20n nfin=1             $ static pull-up
+Nb2_in   icpb2     icp2      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_ip   icpb2     icp2      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_np   vbn       icp2      gn2       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb2_nd   gn2       icpb2     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
+Nb2_pp   vbp       icpb2     gp2       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb2_pu   gp2       icp2      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb3_in  icpb3 icp3 vss vss nmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb3_ip  icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1           $ static logic, minimum device
-Nb3_np  vbn icp3 gn3 vss nmos_lvt l=20n nfin=1             $ static bias pass
-Nb3_nd  gn3 icpb3 vss vss nmos_lvt l=20n nfin=1            $ static pull-down
-Nb3_pp  vbp icpb3 gp3 vdd pmos_lvt l=20n nfin=1            $ static bias pass
-Nb3_pu  gp3 icp3 vdd vdd pmos_lvt l=20n nfin=1             $ static pull-up
+Nb3_in   icpb3     icp3      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_ip   icpb3     icp3      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_np   vbn       icp3      gn3       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb3_nd   gn3       icpb3     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
+Nb3_pp   vbp       icpb3     gp3       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb3_pu   gp3       icp3      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
 * ------------------------------------------------------------------------------
 * Output segments, switch at the rail side of each source
 * ------------------------------------------------------------------------------
 
 * bit 0, one unit
-Nup0_sw ps0 upb vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins a unit, drop under 10 mV
-Nup0    out gp0 ps0 vdd pmos_lvt l=40n nfin=4              $ 4 fins a unit, 2x length for flicker
-Ndn0    out gn0 ns0 vss nmos_lvt l=40n nfin=3              $ 3 fins a unit, 2x length for flicker
-Ndn0_sw ns0 dnd vss vss nmos_lvt l=20n nfin=2              $ 2 fins a unit, drop under 10 mV
+Nup0_sw  ps0       upb       vdd       vdd  pmos_lvt  l=20n  nfin=2     $ 2 fins a unit, drop under 10 mV
+Nup0     out       gp0       ps0       vdd  pmos_lvt  l=40n  nfin=4     $ 4 fins a unit, 2x length for flicker
+Ndn0     out       gn0       ns0       vss  nmos_lvt  l=40n  nfin=3     $ 3 fins a unit, 2x length for flicker
+Ndn0_sw  ns0       dnd       vss       vss  nmos_lvt  l=20n  nfin=2     $ 2 fins a unit, drop under 10 mV
 
 * bit 1, two units
-Nup1_sw ps1 upb vdd vdd pmos_lvt l=20n nfin=4              $ 2 fins a unit
-Nup1    out gp1 ps1 vdd pmos_lvt l=40n nfin=8              $ 4 fins a unit
-Ndn1    out gn1 ns1 vss nmos_lvt l=40n nfin=6              $ 3 fins a unit
-Ndn1_sw ns1 dnd vss vss nmos_lvt l=20n nfin=4              $ 2 fins a unit
+Nup1_sw  ps1       upb       vdd       vdd  pmos_lvt  l=20n  nfin=4     $ 2 fins a unit
+Nup1     out       gp1       ps1       vdd  pmos_lvt  l=40n  nfin=8     $ 4 fins a unit
+Ndn1     out       gn1       ns1       vss  nmos_lvt  l=40n  nfin=6     $ 3 fins a unit
+Ndn1_sw  ns1       dnd       vss       vss  nmos_lvt  l=20n  nfin=4     $ 2 fins a unit
 
 * bit 2, four units
-Nup2_sw ps2 upb vdd vdd pmos_lvt l=20n nfin=8              $ 2 fins a unit
-Nup2    out gp2 ps2 vdd pmos_lvt l=40n nfin=16             $ 4 fins a unit
-Ndn2    out gn2 ns2 vss nmos_lvt l=40n nfin=12             $ 3 fins a unit
-Ndn2_sw ns2 dnd vss vss nmos_lvt l=20n nfin=8              $ 2 fins a unit
+Nup2_sw  ps2       upb       vdd       vdd  pmos_lvt  l=20n  nfin=8     $ 2 fins a unit
+Nup2     out       gp2       ps2       vdd  pmos_lvt  l=40n  nfin=16    $ 4 fins a unit
+Ndn2     out       gn2       ns2       vss  nmos_lvt  l=40n  nfin=12    $ 3 fins a unit
+Ndn2_sw  ns2       dnd       vss       vss  nmos_lvt  l=20n  nfin=8     $ 2 fins a unit
 
 * bit 3, eight units
-Nup3_sw ps3 upb vdd vdd pmos_lvt l=20n nfin=16             $ 2 fins a unit
-Nup3    out gp3 ps3 vdd pmos_lvt l=40n nfin=32             $ 4 fins a unit
-Ndn3    out gn3 ns3 vss nmos_lvt l=40n nfin=24             $ 3 fins a unit
-Ndn3_sw ns3 dnd vss vss nmos_lvt l=20n nfin=16             $ 2 fins a unit
+Nup3_sw  ps3       upb       vdd       vdd  pmos_lvt  l=20n  nfin=16    $ 2 fins a unit
+Nup3     out       gp3       ps3       vdd  pmos_lvt  l=40n  nfin=32    $ 4 fins a unit
+Ndn3     out       gn3       ns3       vss  nmos_lvt  l=40n  nfin=24    $ 3 fins a unit
+Ndn3_sw  ns3       dnd       vss       vss  nmos_lvt  l=20n  nfin=16    $ 2 fins a unit
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -115,6 +122,7 @@ Ndn3_sw ns3 dnd vss vss nmos_lvt l=20n nfin=16             $ 2 fins a unit
 
 Cw_pump_en_b pump_en_b vss {0.15f*cap_scale*wire_scale}
 Cw_upb       upb       vss {0.15f*cap_scale*wire_scale}
+Cw_upb_x     upb_x     vss {0.15f*cap_scale*wire_scale}
 Cw_dnd       dnd       vss {0.15f*cap_scale*wire_scale}
 Cw_ref_top   ref_top   vss {0.15f*cap_scale*wire_scale}
 Cw_ref_sw    ref_sw    vss {0.15f*cap_scale*wire_scale}

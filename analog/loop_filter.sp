@@ -8,10 +8,10 @@
 * Control inverters
 * ------------------------------------------------------------------------------
 
-Nhold_n  hold_b   hold   vss vss nmos_lvt l=20n nfin=2     $ drives 24 fins of switch gate
-Nhold_p  hold_b   hold   vdd vdd pmos_lvt l=20n nfin=2     $ drives 24 fins of switch gate
-Npre_n   preset_b preset vss vss nmos_lvt l=20n nfin=1     $ static logic, minimum device
-Npre_p   preset_b preset vdd vdd pmos_lvt l=20n nfin=1     $ static logic, minimum device
+Nhold_n  hold_b   hold   vss vss nmos_lvt l=20n nfin=2      $ drives 24 fins of switch gate
+Nhold_p  hold_b   hold   vdd vdd pmos_lvt l=20n nfin=2      $ drives 24 fins of switch gate
+Npre_n   preset_b preset vss vss nmos_lvt l=20n nfin=1      $ static logic, minimum device
+Npre_p   preset_b preset vdd vdd pmos_lvt l=20n nfin=1      $ static logic, minimum device
 
 * ------------------------------------------------------------------------------
 * Filter
@@ -21,9 +21,9 @@ R1      vctrl  r1_c1  {8.2k*res_scale}
 C1      c1_top vss    {8.8p*cap_scale}
 C2      vctrl  vss    {0.28p*cap_scale}
 
-* C1 hold switch, on-resistance about 400 Ohm at the slow corner and 1 nA off at 125 C
-Nhold_sn r1_c1 hold_b c1_top vss nmos_lvt l=20n nfin=24    $ Ron small against R1, leakage under 1.5 nA
-Nhold_sp r1_c1 hold   c1_top vdd pmos_lvt l=20n nfin=24    $ Ron small against R1, leakage under 1.5 nA
+* C1 hold switch, on-resistance about 500 Ohm at the slow corner and 1 nA off at 125 C
+Nhold_sn r1_c1 hold_b c1_top vss nmos_lvt l=20n nfin=24     $ Ron small against R1, leakage under 1.5 nA
+Nhold_sp r1_c1 hold   c1_top vdd pmos_lvt l=20n nfin=24     $ Ron small against R1, leakage under 1.5 nA
 
 * ------------------------------------------------------------------------------
 * Preset divider to vdd/2

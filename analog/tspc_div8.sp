@@ -5,14 +5,27 @@
 .subckt tspc_div8 in div_run out vdd vss
 
 * ------------------------------------------------------------------------------
+* Release latch
+* ------------------------------------------------------------------------------
+
+* A release while in is high is held off until in falls, so the first clock
+* pulse is always a whole one and the first output edge follows the next
+* rising edge of in. Reset is applied at once, without the clock.
+Nibp   run_b  div_run  vdd    vdd  pmos_lvt l=20n nfin=1  $ static level, minimum
+Nibn   run_b  div_run  vss    vss  nmos_lvt l=20n nfin=1  $ static level, minimum
+Nlp1   xl     run_b    vdd    vdd  pmos_lvt l=20n nfin=1  $ minimum, switches once a release
+Nlp2   run_l  in       xl     vdd  pmos_lvt l=20n nfin=1  $ minimum, light extra load on in
+Nln    run_l  run_b    vss    vss  nmos_lvt l=20n nfin=1  $ minimum, switches once a release
+
+* ------------------------------------------------------------------------------
 * Clock gate
 * ------------------------------------------------------------------------------
 
-* The div_run device sits next to clk_b so that a running input toggles no
+* The run_l device sits next to clk_b so that a running input toggles no
 * node of this block while it is held.
 Ngp1   clk_b  in       vdd    vdd  pmos_lvt l=20n nfin=2  $ equal rise and fall at 5.5 GHz
-Ngp2   clk_b  div_run  vdd    vdd  pmos_lvt l=20n nfin=1  $ static hold only
-Ngn1   clk_b  div_run  gmid   vss  nmos_lvt l=20n nfin=2  $ stack of two, doubled to match the pmos
+Ngp2   clk_b  run_l    vdd    vdd  pmos_lvt l=20n nfin=1  $ static hold only
+Ngn1   clk_b  run_l    gmid   vss  nmos_lvt l=20n nfin=2  $ stack of two, doubled to match the pmos
 Ngn2   gmid   in       vss    vss  nmos_lvt l=20n nfin=2  $ stack of two, doubled to match the pmos
 Nckp   clk    clk_b    vdd    vdd  pmos_lvt l=20n nfin=3  $ drives four clock gates
 Nckn   clk    clk_b    vss    vss  nmos_lvt l=20n nfin=3  $ drives four clock gates
@@ -77,6 +90,9 @@ Non    out    q3       vss    vss  nmos_lvt l=20n nfin=4  $ drives fb_clk, 2 fF,
 * Wire loads
 * ------------------------------------------------------------------------------
 
+Cw_run_b  run_b  vss  {0.15f*cap_scale*wire_scale}
+Cw_xl     xl     vss  {0.15f*cap_scale*wire_scale}
+Cw_run_l  run_l  vss  {0.15f*cap_scale*wire_scale}
 Cw_clk_b  clk_b  vss  {0.15f*cap_scale*wire_scale}
 Cw_gmid   gmid   vss  {0.15f*cap_scale*wire_scale}
 Cw_clk    clk    vss  {0.15f*cap_scale*wire_scale}

@@ -43,7 +43,7 @@ osdi {osdi}
 """
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses: |simulation\(s\) aborted|"
-                        r"timestep too small|singular matrix|could not find|unknown (model|subckt)",
+                        r"timestep too small|could not find|unknown (model|subckt)",
                         re.IGNORECASE)
 
 

@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py : closed transistor loop from measured presets
+# ==============================================================================
+
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+from kabloc import measure, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+
+F_REF          = 400e6
+T_REF          = 1 / F_REF
+RATIO          = 16
+F_RING         = RATIO * F_REF
+F_ILFD         = F_RING / 2
+
+EDGE           = 18e-12
+R_SOURCE       = 200
+R_LEVEL        = 1e3
+R_VCTRL        = 100
+C_SPINE        = "{100f*cap_scale}"
+C_WIRE         = "{1f*cap_scale*wire_scale}"
+C_CLOCK_WIRE   = "{2f*cap_scale*wire_scale}"
+
+WINDOW         = (0.20, 0.50)
+MID_WINDOW     = sum(WINDOW) / 2
+SWEEP          = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+KVCO_NOMINAL   = 3e9
+ICP_NOMINAL    = 8
+TRIM_START     = 128
+
+PHASE_STEP     = 100e-12
+PHASE_TOL      = 5e-12
+LOCK_CYCLES    = 20
+LOCK_TOL       = 10e-12
+SPUR_CYCLES    = 40
+
+# ------------------------------------------------------------------------------
+# Timing of the runs
+# ------------------------------------------------------------------------------
+
+# Every probe and core run starts its oscillators with an edge on the enables,
+# never from the operating point, because a symmetric ring can sit there.
+T_ENABLE       = 0.1e-9
+PROBE_SETTLE   = 2.0e-9
+PROBE_MEASURE  = 2.0e-9
+SWEEP_HOLD     = 2.5e-9
+SWEEP_MEASURE  = 1.2e-9
+
+REF_FIRST      = 0.5e-9
+RUN_EDGE       = 6
+PRE_CYCLES     = 8
+TARGET_EDGE    = PRE_CYCLES + 2
+SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "300")) * 1e-9
+
+STEP_PROBE     = os.environ.get("KABLOC_LOOP_STEP_PROBE", "1p")
+STEP_CORE      = os.environ.get("KABLOC_LOOP_STEP", "1p")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def note(text):
+    print("loop: " + text, file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def bits(prefix, code, width):
+    return {"%s%d" % (prefix, i): bool(code >> i & 1) for i in range(width)}
+
+
+def levels(values):
+    """Static logic levels, each from a source through the driver resistance."""
+    lines = []
+    for name, high in values.items():
+        lines += ["V%s %s_drive 0 %s" % (name, name, "{vdd}" if high else "0"),
+                  "R%s %s_drive %s %g" % (name, name, name, R_LEVEL)]
+    return lines
+
+
+def steps(values):
+    """Logic levels that rise at their given time with a real edge."""
+    lines = []
+    for name, at in values.items():
+        lines += ["V%s %s_drive 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (name, name, at, at + EDGE),
+                  "R%s %s_drive %s %g" % (name, name, name, R_LEVEL)]
+    return lines
+
+
+def wires(nets, value=C_WIRE):
+    return ["Cw_%s %s 0 %s" % (net, net, value) for net in nets]
+
+
+def supply():
+    return ["Vsupply vdd 0 {vdd}"]
+
+
+def reference(delay):
+    width = T_REF / 2 - EDGE
+    return ["Vref ref_drive 0 pulse(0 {vdd} %.6e %.3e %.3e %.6e %.6e)"
+            % (REF_FIRST + delay, EDGE, EDGE, width, T_REF),
+            "Rref ref_drive ref_clk %g" % R_SOURCE]
+
+
+def vctrl_source(points, hold):
+    """vctrl from a source through a small resistance, one level per hold."""
+    if len(points) == 1:
+        wave = "%.6f" % points[0]
+    else:
+        pairs = ["0 %.6f" % points[0]]
+        for i, value in enumerate(points[1:], start=1):
+            at = T_ENABLE + PROBE_SETTLE + (i - 1) * hold
+            pairs += ["%.6e %.6f" % (at, points[i - 1]), "%.6e %.6f" % (at + EDGE, value)]
+        wave = "pwl(%s)" % " ".join(pairs)
+    return ["Vctrl vctrl_drive 0 %s" % wave, "Rctrl vctrl_drive vctrl %g" % R_VCTRL]
+
+
+def core_include():
+    return ".include %s" % (ROOT / "analog" / "pll_core.sp")
+
+
+# ------------------------------------------------------------------------------
+# Ring probe: bias, ring and the core's loads on its three taps
+# ------------------------------------------------------------------------------
+
+def ring_deck(band, points, hold):
+    body = [
+        "Xbias    vctrl ring_en vbn vbp vtail vdd 0  vco_bias",
+        "Xring    vbn vbp band0 band1 band2 band3 band4 ring_en clk inj cal vdd 0  ring_vco",
+        "Xbuffer  clk clk_out vdd 0  clock_buffer",
+        "Xilfd    inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en",
+        "+        ilfd_p ilfd_n vdd 0  ilfd",
+        "Xconvert ilfd_p ilfd_n ilfd_out vdd 0  cml_to_cmos",
+        "Xdiv2    cal div2_sel div2_out vdd 0  tspc_div2",
+        "Cspine   clk_out 0 " + C_SPINE,
+    ]
+    body += wires(["vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
+                   "ilfd_p", "ilfd_n", "ilfd_out", "div2_out"])
+    body += supply() + vctrl_source(points, hold)
+    body += levels(bits("band", band, 5) | bits("trim", TRIM_START, 8) | {"div2_sel": False})
+    body += steps({"ring_en": T_ENABLE, "ilfd_en": T_ENABLE})
+    return "\n".join(body)
+
+
+class Ring:
+    def __init__(self, folder):
+        self.folder = folder
+        self.mid = {}
+
+    def at_mid(self, band):
+        if band not in self.mid:
+            name = "ring_band%02d" % band
+            stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
+            wave = spice.run(name, ring_deck(band, [MID_WINDOW], 0), self.folder / name,
+                             ["v(clk)"], tstop="%.4gn" % (stop * 1e9), step=STEP_PROBE)
+            self.mid[band] = measure.frequency(wave["time"], wave["v(clk)"], vdd() / 2,
+                                               start=stop - PROBE_MEASURE)
+            note("band %d at %.3f V runs at %.4f GHz" % (band, MID_WINDOW, self.mid[band] / 1e9))
+        return self.mid[band]
+
+    def sweep(self, band):
+        name = "ring_sweep%02d" % band
+        stop = T_ENABLE + PROBE_SETTLE + (len(SWEEP) - 1) * SWEEP_HOLD
+        wave = spice.run(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder / name,
+                         ["v(clk)"], tstop="%.4gn" % (stop * 1e9), step=STEP_PROBE)
+        table = []
+        for i, value in enumerate(SWEEP):
+            end = T_ENABLE + PROBE_SETTLE + i * SWEEP_HOLD
+            table.append(measure.frequency(wave["time"], wave["v(clk)"], vdd() / 2,
+                                           start=end - SWEEP_MEASURE, stop=end))
+        note("band %d sweep: %s GHz" % (band, " ".join("%.4f" % (f / 1e9) for f in table)))
+        return np.array(table)
+
+
+def choose_band(ring):
+    """Binary search on the mid-window frequency, which falls as the code rises."""
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high) // 2
+        if ring.at_mid(middle) > F_RING:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low, low + 1) if 0 <= band <= 31]
+    return min(candidates, key=lambda band: abs(ring.at_mid(band) - F_RING))
+
+
+def lock_point(table):
+    """vctrl for the target by linear interpolation, and the gain there."""
+    rising = np.all(np.diff(table) > 0)
+    if not rising:
+        raise BenchError("ring frequency does not rise with vctrl over the window")
+    if not table[0] <= F_RING <= table[-1]:
+        raise BenchError("%.3f GHz lies outside the band's %.3f to %.3f GHz"
+                         % (F_RING / 1e9, table[0] / 1e9, table[-1] / 1e9))
+    i = min(int(np.searchsorted(table, F_RING)), len(SWEEP) - 1)
+    i = max(i, 1)
+    slope = (table[i] - table[i - 1]) / (SWEEP[i] - SWEEP[i - 1])
+    return SWEEP[i - 1] + (F_RING - table[i - 1]) / slope, slope
+
+
+# ------------------------------------------------------------------------------
+# ILFD probe: free-running on its own tail, loaded as in the core
+# ------------------------------------------------------------------------------
+
+# The ring is left out and inj is held low, as a stopped ring holds it. The bias
+# keeps ring_en high, so the tail reference is the one that the loop will see.
+def ilfd_deck(trim, vctrl):
+    body = [
+        "Xbias    vctrl ring_en vbn vbp vtail vdd 0  vco_bias",
+        "Xilfd    inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en",
+        "+        ilfd_p ilfd_n vdd 0  ilfd",
+        "Xconvert ilfd_p ilfd_n ilfd_out vdd 0  cml_to_cmos",
+        "Xselect  ilfd_out div2_out div2_sel div_in vdd 0  div_select",
+        "Xdiv8    div_in div_run fb_clk vdd 0  tspc_div8",
+        "Rinj     inj 0 %g" % R_LEVEL,
+        "Rdiv2    div2_out 0 %g" % R_LEVEL,
+    ]
+    body += wires(["vctrl", "vbn", "vbp", "vtail", "inj", "ilfd_p", "ilfd_n", "ilfd_out",
+                   "div2_out", "div_in"])
+    body += wires(["fb_clk"], C_CLOCK_WIRE)
+    body += supply() + vctrl_source([vctrl], 0)
+    body += levels(bits("trim", trim, 8) | {"ring_en": True, "div2_sel": False, "div_run": True})
+    body += steps({"ilfd_en": T_ENABLE})
+    return "\n".join(body)
+
+
+class Ilfd:
+    def __init__(self, folder, vctrl):
+        self.folder = folder
+        self.vctrl = vctrl
+        self.free = {}
+
+    def at(self, trim):
+        if trim not in self.free:
+            name = "ilfd_trim%03d" % trim
+            stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
+            wave = spice.run(name, ilfd_deck(trim, self.vctrl), self.folder / name,
+                             ["v(ilfd_p)", "v(ilfd_n)"], tstop="%.4gn" % (stop * 1e9),
+                             step=STEP_PROBE)
+            swing = wave["v(ilfd_p)"] - wave["v(ilfd_n)"]
+            self.free[trim] = measure.frequency(wave["time"], swing, 0.0, start=stop - PROBE_MEASURE)
+            note("trim %d runs free at %.4f GHz" % (trim, self.free[trim] / 1e9))
+        return self.free[trim]
+
+
+def choose_trim(ilfd):
+    """Binary search on the free-running rate, which rises with the code."""
+    low, high = 0, 255
+    while low < high:
+        middle = (low + high) // 2
+        if ilfd.at(middle) < F_ILFD:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [trim for trim in (low - 1, low, low + 1) if 0 <= trim <= 255]
+    return min(candidates, key=lambda trim: abs(ilfd.at(trim) - F_ILFD))
+
+
+# ------------------------------------------------------------------------------
+# Core runs
+# ------------------------------------------------------------------------------
+
+def core_deck(presets, delay, pump_at):
+    body = [
+        core_include(),
+        "Xcore    ref_clk clk_out fb_clk vctrl band0 band1 band2 band3 band4",
+        "+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 icp0 icp1 icp2 icp3",
+        "+        ring_en ilfd_en pump_en div2_sel div_run hold preset vdd 0  pll_core",
+        "Cspine   clk_out 0 " + C_SPINE,
+    ]
+    body += supply() + reference(delay)
+    body += levels(bits("band", presets["band"], 5) | bits("trim", presets["trim"], 8)
+                   | bits("icp", presets["icp"], 4)
+                   | {"div2_sel": False, "hold": False, "preset": False})
+    timed = {"ring_en": T_ENABLE, "ilfd_en": T_ENABLE, "div_run": release_time()}
+    if pump_at is None:
+        body += levels({"pump_en": False})
+    else:
+        timed["pump_en"] = pump_at
+    body += steps(timed)
+
+    # The filter holds vctrl at the preset from the operating point on, and C1
+    # charges to it because no current flows in R1 there.
+    body.append(".ic v(vctrl)=%.6f" % presets["vctrl"])
+    return "\n".join(body)
+
+
+def release_time():
+    return REF_FIRST + RUN_EDGE * T_REF
+
+
+def rising(wave, net, after=0.0):
+    edges = measure.crossings(wave["time"], wave["v(%s)" % net], vdd() / 2, "rise")
+    return edges[edges > after]
+
+
+def pre_run(presets, folder):
+    """Pump off: where fb_clk lands against the undelayed reference."""
+    stop = release_time() + (TARGET_EDGE + 1) * T_REF
+    wave = spice.run("pre_run", core_deck(presets, 0.0, None), folder / "pre_run",
+                     ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], tstop="%.4gn" % (stop * 1e9),
+                     step=STEP_CORE)
+    ref = rising(wave, "ref_clk")
+    fb = rising(wave, "fb_clk", release_time())
+    if ref.size < RUN_EDGE + PRE_CYCLES or fb.size < PRE_CYCLES + 1:
+        raise BenchError("pre-run gave %d reference and %d feedback edges" % (ref.size, fb.size))
+
+    # The first edge after release is skipped because the divide-by-8 leaves
+    # reset with a partial count.
+    used = fb[1:PRE_CYCLES + 1]
+    index = np.arange(1, PRE_CYCLES + 1)
+    period, offset = np.polyfit(index, used, 1)
+    if abs(period * F_REF - 1) > 0.02:
+        raise BenchError("fb_clk runs at %.4f of the reference in the pre-run" % (period * F_REF))
+    target = offset + period * TARGET_EDGE
+
+    # The reference edge that fb_clk must trail by the phase step
+    wanted = target - PHASE_STEP
+    delay = (wanted - ref[0]) % T_REF
+    note("pre-run: fb period %.2f ps, residual %.2f ps, reference delayed %.2f ps"
+         % (period * 1e12, np.std(used - (offset + period * index)) * 1e12, delay * 1e12))
+    return delay, wanted - T_REF / 2
+
+
+def loop_run(presets, delay, pump_at, folder):
+    stop = pump_at + SETTLE_RUN
+    started = os.times()
+    wave = spice.run("loop", core_deck(presets, delay, pump_at), folder / "loop",
+                     ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)"],
+                     tstop="%.4gn" % (stop * 1e9), step=STEP_CORE)
+    finished = os.times()
+    cpu = (finished.children_user + finished.children_system
+           - started.children_user - started.children_system)
+    return wave, stop, cpu / 60
+
+
+# ------------------------------------------------------------------------------
+# Figures of the settled loop
+# ------------------------------------------------------------------------------
+
+def figures(wave, pump_at, stop, folder):
+    ref = rising(wave, "ref_clk", pump_at)
+    ref = ref[ref < stop - T_REF / 2]
+    fb = rising(wave, "fb_clk", pump_at - T_REF / 2)
+    clk = rising(wave, "clk_out")
+    if ref.size < SPUR_CYCLES + 1:
+        raise BenchError("only %d reference edges after pump enable" % ref.size)
+
+    result = {}
+    window = ref[-LOCK_CYCLES]
+    f_clk = measure.frequency(wave["time"], wave["v(clk_out)"], vdd() / 2, start=window)
+    result["power_mw"] = measure.power_mw(wave["time"], wave["i(vsupply)"], vdd(),
+                                          stop - SPUR_CYCLES * T_REF, stop)
+    result["spur_dbc"] = measure.spur_dbc(clk, F_REF, cycles=SPUR_CYCLES)
+    result["fout_ghz"] = f_clk / 1e9
+
+    # A loop that slips cycles leaves reference edges without a partner, which is
+    # a measured loss of lock.
+    try:
+        errors = measure.phase_errors(ref, fb)
+    except ValueError as error:
+        note("phase errors over the whole run: %s" % error)
+        tail = ref[-LOCK_CYCLES:]
+        try:
+            measure.phase_errors(tail, fb)
+        except ValueError as error:
+            note("and over the lock window: %s" % error)
+            result["locked"] = 0
+            return result, None
+        raise BenchError("loop settles but slips before it, no phase-error sequence")
+
+    result["phase_error0_ps"] = errors[0] * 1e12
+    result["locked"] = int(measure.locked(errors, f_clk, F_REF, ratio=RATIO,
+                                          window=LOCK_CYCLES, tol=LOCK_TOL))
+    outside = np.flatnonzero(np.abs(errors - errors[-1]) > LOCK_TOL)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first <= len(errors) - LOCK_CYCLES:
+        result["settle_ns"] = (ref[first] - pump_at) * 1e9
+    else:
+        note("phase error still moving in the last %d cycles" % LOCK_CYCLES)
+
+    with open(folder / "loop_phase_error.csv", "w") as handle:
+        handle.write("cycle,ref_ns,error_ps\n")
+        for i, (at, error) in enumerate(zip(ref, errors)):
+            handle.write("%d,%.6f,%.4f\n" % (i, at * 1e9, error * 1e12))
+    return result, errors
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+_CORNER = {}
+
+
+def vdd():
+    return _CORNER["vdd"]
+
+
+def print_figure(name, value):
+    print("%s = %.6g" % (name, value), flush=True)
+
+
+def main():
+    _CORNER.update(spice.corner())
+    folder = pathlib.Path(_CORNER["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    note("corner %s" % _CORNER["corner"])
+
+    # Presets from this corner's own probes
+    ring = Ring(folder / "presets")
+    band = choose_band(ring)
+    vctrl, kvco = lock_point(ring.sweep(band))
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise BenchError("lock point %.3f V outside the control window" % vctrl)
+    trim = choose_trim(Ilfd(folder / "presets", vctrl))
+    icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / kvco), 1, 15))
+    presets = {"band": band, "vctrl": vctrl, "trim": trim, "icp": icp}
+    note("presets: band %d, vctrl %.4f V, Kvco %.3f GHz/V, trim %d, icp code %d"
+         % (band, vctrl, kvco / 1e9, trim, icp))
+    print_figure("band_code", band)
+    print_figure("trim_code", trim)
+    print_figure("icp_code", icp)
+    print_figure("vctrl0_v", vctrl)
+    print_figure("kvco_ghz_per_v", kvco / 1e9)
+
+    # Pump-off pre-run sets the reference delay
+    delay, pump_at = pre_run(presets, folder)
+
+    # Whole loop from the presets
+    wave, stop, minutes = loop_run(presets, delay, pump_at, folder)
+    result, errors = figures(wave, pump_at, stop, folder)
+    result["sim_minutes"] = minutes
+
+    order = ("phase_error0_ps", "locked", "settle_ns", "spur_dbc", "power_mw", "fout_ghz",
+             "sim_minutes")
+    for name in order:
+        if name in result:
+            print_figure(name, result[name])
+
+    missing = [name for name in order if name not in result]
+    if missing:
+        raise BenchError("no measure of %s" % ", ".join(missing))
+    if abs(result["phase_error0_ps"] * 1e-12 - PHASE_STEP) > PHASE_TOL:
+        raise BenchError("initial phase error %.2f ps is outside %g +- %g ps"
+                         % (result["phase_error0_ps"], PHASE_STEP * 1e12, PHASE_TOL * 1e12))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimulationError, ValueError) as error:
+        note("FAILED: %s" % error)
+        sys.exit(1)

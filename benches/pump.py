@@ -1,0 +1,195 @@
+# ==============================================================================
+# pump.py : PFD, charge pump and loop filter block bench
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+
+from kabloc import measure, spice  # noqa: E402
+
+REF_HZ = 400e6
+WINDOW = (0.20, 0.35, 0.50)
+HELD = (0.20, 0.35, 0.50)
+STANDBY = 20e-6
+CODE_MID = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_pins(code):
+    return " ".join("hi" if code >> bit & 1 else "0" for bit in range(4))
+
+
+# ------------------------------------------------------------------------------
+# Pump currents against the output voltage
+# ------------------------------------------------------------------------------
+
+def pump_dc(folder):
+    lines = ["vdd vdd 0 {vdd}",
+             "vhi hi 0 {vdd}",
+             "vsweep sweep 0 0.35"]
+    cases = []
+    for code in (1, CODE_MID, 15):
+        for side, pins in (("up", "hi 0"), ("dn", "0 hi")):
+            name = "%s%d" % (side, code)
+            lines += ["Xcp_%s %s %s hi out_%s vdd 0 charge_pump" % (name, pins, code_pins(code), name),
+                      "Cw_out_%s out_%s 0 1f" % (name, name),
+                      "vi_%s sweep out_%s 0" % (name, name)]
+            cases.append(name)
+
+    # The sweep holds each output, so every figure is a settled current.
+    steps = "dc vsweep 0.15 0.55 0.01"
+    data = spice.run("pump_dc", "\n".join(lines), folder, ["i(vi_%s)" % name for name in cases],
+                     extra_control=steps)
+    sweep = data[next(iter(data))]
+    if sweep.size < 41 or abs(sweep[0] - 0.15) > 1e-6 or abs(sweep[-1] - 0.55) > 1e-6:
+        raise BenchError("pump_dc: the sweep did not cover 0.15 to 0.55 V")
+
+    # UP sources into the output, DN sinks from it
+    currents = {}
+    for name in cases:
+        sign = -1 if name.startswith("up") else 1
+        current = sign * data["i(vi_%s)" % name]
+        if np.any(current <= 0):
+            raise BenchError("pump_dc: %s current is not positive" % name)
+        currents[name] = current
+    return sweep, currents
+
+
+# ------------------------------------------------------------------------------
+# PFD into the pump at zero phase error
+# ------------------------------------------------------------------------------
+
+def clock(name, delay):
+    period = 1 / REF_HZ
+    edge = 15e-12
+    return ("v%s %s_src 0 pulse(0 {vdd} %.4g %.4g %.4g %.4g %.4g)\n"
+            "Rs_%s %s_src %s 500\n"
+            "Cw_%s %s 0 2f" % (name, name, delay, edge, edge, period / 2 - edge, period,
+                                name, name, name, name, name))
+
+
+def pfd_pump(folder, vdd):
+    cycles = 8
+    period = 1 / REF_HZ
+    # The PFD supply ramps up because its dynamic nodes leave the operating point undefined.
+    lines = ["vdd_pfd vdd_pfd 0 pwl(0 0 100p {vdd})",
+             "vdd_cp vdd_cp 0 {vdd}",
+             "vhi hi 0 {vdd}",
+             clock("ref", 0.5e-9),
+             clock("fb", 0.5e-9),
+             "Xpfd ref fb up dn vdd_pfd 0 pfd",
+             "Cw_up up 0 1f",
+             "Cw_dn dn 0 1f",
+             "Xcp up dn %s hi out vdd_cp 0 charge_pump" % code_pins(CODE_MID),
+             "Cw_out out 0 1f",
+             "vout out 0 0.35"]
+    tstop = cycles * period + 0.5e-9
+    data = spice.run("pfd_pump", "\n".join(lines), folder,
+                     ["v(up)", "v(dn)", "i(vdd_pfd)", "i(vdd_cp)"], tstop="%.6gn" % (tstop * 1e9),
+                     step="0.5p", options="method=trap maxstep=1p")
+    time = data["time"]
+
+    # Pulse widths over the last half of the run
+    start = tstop - cycles / 2 * period
+    widths = []
+    for node in ("v(up)", "v(dn)"):
+        rises = measure.crossings(time, data[node], vdd / 2, "rise")
+        falls = measure.crossings(time, data[node], vdd / 2, "fall")
+        rises = rises[rises > start]
+        pulses = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+        if len(pulses) < cycles / 2 - 1:
+            raise BenchError("pfd_pump: %d %s pulses in the last %d cycles"
+                             % (len(pulses), node, cycles // 2))
+        widths.append(np.mean(pulses))
+
+    # Whole cycles for power
+    stop = start + (cycles // 2) * period
+    pfd_power = measure.power_mw(time, data["i(vdd_pfd)"], vdd, start, stop)
+    pump_power = measure.power_mw(time, data["i(vdd_cp)"], vdd, start, stop)
+    return widths, pfd_power, pump_power
+
+
+# ------------------------------------------------------------------------------
+# C1 droop through the hold switch
+# ------------------------------------------------------------------------------
+
+def hold_leak(folder, cap_scale):
+    lines = ["vdd vdd 0 {vdd}",
+             "vhi hi 0 {vdd}"]
+    cases = []
+    for held in HELD:
+        for outside in WINDOW:
+            name = "h%03d_v%03d" % (held * 1000, outside * 1000)
+            lines += ["Xlf_%s vctrl_%s hi 0 vdd 0 loop_filter" % (name, name),
+                      "vctrl_%s vctrl_%s 0 %.3f" % (name, name, outside),
+                      ".ic v(xlf_%s.c1_top)=%.3f" % (name, held)]
+            cases.append(name)
+
+    # Large steps are safe here because every node but the held plate is driven.
+    data = spice.run("hold_leak", "\n".join(lines), folder,
+                     ["v(xlf_%s.c1_top)" % name for name in cases], tstop="%gu" % (STANDBY * 1e6),
+                     step="10n", options="method=trap reltol=1e-5 maxstep=20n")
+    time = data["time"]
+
+    # Charge lost over the standby interval
+    capacitance = 8.8e-12 * cap_scale
+    worst = 0.0
+    for name in cases:
+        plate = data["v(xlf_%s.c1_top)" % name]
+        begin = np.interp(0.1 * STANDBY, time, plate)
+        end = plate[-1]
+        worst = max(worst, capacitance * abs(end - begin) / (time[-1] - 0.1 * STANDBY))
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def main():
+    values = spice.corner()
+    folder = pathlib.Path(values["dir"])
+    vdd = values["vdd"]
+
+    sweep, currents = pump_dc(folder / "pump_dc")
+    widths, pfd_power, pump_power = pfd_pump(folder / "pfd_pump", vdd)
+    leak = hold_leak(folder / "hold_leak", values["cap_scale"])
+
+    figures = []
+    figures.append(("reset_delay_ps", 1e12 * np.mean(widths)))
+    inside = (sweep > WINDOW[0] - 1e-6) & (sweep < WINDOW[-1] + 1e-6)
+    up = currents["up%d" % CODE_MID]
+    dn = currents["dn%d" % CODE_MID]
+
+    # One line a window point, in the order 0.20, 0.35, 0.50 V
+    for level in WINDOW:
+        figures.append(("icp_up_ua", 1e6 * np.interp(level, sweep, up)))
+        figures.append(("icp_dn_ua", 1e6 * np.interp(level, sweep, dn)))
+    mismatch = 200 * np.abs(up - dn) / (up + dn)
+    figures.append(("icp_mismatch_pct", float(np.max(mismatch[inside]))))
+    for code in (1, 15):
+        both = np.interp(0.35, sweep, currents["up%d" % code]) + np.interp(0.35, sweep, currents["dn%d" % code])
+        figures.append(("icp_code%d_ua" % code, 0.5e6 * both))
+    figures.append(("c1_leak_na", 1e9 * leak))
+    figures.append(("pump_power_mw", pump_power))
+    figures.append(("pfd_power_mw", pfd_power))
+
+    for name, number in figures:
+        if not np.isfinite(number):
+            raise BenchError("%s is not a finite number" % name)
+        print("%s = %.6g" % (name, number))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, BenchError, ValueError) as error:
+        print("pump bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
