@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * stage 1
-Nps1   sp1   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:13 mirror of the bias diode
+Nps1   sp1   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:16 mirror of the bias diode
 Npi1   n1    n3     sp1   vdd  pmos_lvt l=20n nfin=64  $ sets the band 0 speed, light starving
 Nni1   n1    n3     sn1   vss  nmos_lvt l=20n nfin=64  $ sets the band 0 speed, light starving
-Nns1   sn1   vbn    vss   vss  nmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:13 mirror of the bias diode
+Nns1   sn1   vbn    vss   vss  nmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:16 mirror of the bias diode
 
 * stage 2
 Nps2   sp2   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ matches stage 1
@@ -30,15 +30,17 @@ Nns3   sn3   vbn    vss   vss  nmos_lvt l=40n nfin=64  $ matches stage 1
 * Band bank
 * ------------------------------------------------------------------------------
 
-* Switch fins follow the capacitor weight, four fins per 0.7 fF unit, to give
-* every bit the same on-state time constant.
+* Switch fins follow the binary weight, four fins per 0.5 fF unit. The lower bits
+* carry slightly more than their binary share of capacitance because the fixed
+* wire load on each switch node leaves a larger part of a small capacitor in
+* circuit when its switch is off.
 
 * stage 1 output
-Cb0_1  n1     bk0_1  {0.7f*cap_scale}
-Cb1_1  n1     bk1_1  {1.4f*cap_scale}
-Cb2_1  n1     bk2_1  {2.8f*cap_scale}
-Cb3_1  n1     bk3_1  {5.6f*cap_scale}
-Cb4_1  n1     bk4_1  {11.2f*cap_scale}
+Cb0_1  n1     bk0_1  {0.62f*cap_scale}
+Cb1_1  n1     bk1_1  {1.11f*cap_scale}
+Cb2_1  n1     bk2_1  {2.11f*cap_scale}
+Cb3_1  n1     bk3_1  {4.09f*cap_scale}
+Cb4_1  n1     bk4_1  {8.06f*cap_scale}
 Nbk0_1 bk0_1  band0  vss   vss  nmos_lvt l=20n nfin=4   $ four fins per unit capacitor
 Nbk1_1 bk1_1  band1  vss   vss  nmos_lvt l=20n nfin=8   $ same fins per unit
 Nbk2_1 bk2_1  band2  vss   vss  nmos_lvt l=20n nfin=16  $ same fins per unit
@@ -46,11 +48,11 @@ Nbk3_1 bk3_1  band3  vss   vss  nmos_lvt l=20n nfin=32  $ same fins per unit
 Nbk4_1 bk4_1  band4  vss   vss  nmos_lvt l=20n nfin=64  $ same fins per unit
 
 * stage 2 output
-Cb0_2  n2     bk0_2  {0.7f*cap_scale}
-Cb1_2  n2     bk1_2  {1.4f*cap_scale}
-Cb2_2  n2     bk2_2  {2.8f*cap_scale}
-Cb3_2  n2     bk3_2  {5.6f*cap_scale}
-Cb4_2  n2     bk4_2  {11.2f*cap_scale}
+Cb0_2  n2     bk0_2  {0.62f*cap_scale}
+Cb1_2  n2     bk1_2  {1.11f*cap_scale}
+Cb2_2  n2     bk2_2  {2.11f*cap_scale}
+Cb3_2  n2     bk3_2  {4.09f*cap_scale}
+Cb4_2  n2     bk4_2  {8.06f*cap_scale}
 Nbk0_2 bk0_2  band0  vss   vss  nmos_lvt l=20n nfin=4   $ matches stage 1
 Nbk1_2 bk1_2  band1  vss   vss  nmos_lvt l=20n nfin=8   $ matches stage 1
 Nbk2_2 bk2_2  band2  vss   vss  nmos_lvt l=20n nfin=16  $ matches stage 1
@@ -58,11 +60,11 @@ Nbk3_2 bk3_2  band3  vss   vss  nmos_lvt l=20n nfin=32  $ matches stage 1
 Nbk4_2 bk4_2  band4  vss   vss  nmos_lvt l=20n nfin=64  $ matches stage 1
 
 * stage 3 output
-Cb0_3  n3     bk0_3  {0.7f*cap_scale}
-Cb1_3  n3     bk1_3  {1.4f*cap_scale}
-Cb2_3  n3     bk2_3  {2.8f*cap_scale}
-Cb3_3  n3     bk3_3  {5.6f*cap_scale}
-Cb4_3  n3     bk4_3  {11.2f*cap_scale}
+Cb0_3  n3     bk0_3  {0.62f*cap_scale}
+Cb1_3  n3     bk1_3  {1.11f*cap_scale}
+Cb2_3  n3     bk2_3  {2.11f*cap_scale}
+Cb3_3  n3     bk3_3  {4.09f*cap_scale}
+Cb4_3  n3     bk4_3  {8.06f*cap_scale}
 Nbk0_3 bk0_3  band0  vss   vss  nmos_lvt l=20n nfin=4   $ matches stage 1
 Nbk1_3 bk1_3  band1  vss   vss  nmos_lvt l=20n nfin=8   $ matches stage 1
 Nbk2_3 bk2_3  band2  vss   vss  nmos_lvt l=20n nfin=16  $ matches stage 1
@@ -76,10 +78,11 @@ Nbk4_3 bk4_3  band4  vss   vss  nmos_lvt l=20n nfin=64  $ matches stage 1
 Nenp    en_b  ring_en  vdd   vdd  pmos_lvt l=20n nfin=1   $ minimum, static control
 Nenn    en_b  ring_en  vss   vss  nmos_lvt l=20n nfin=1   $ minimum, static control
 
-* With the starving devices off, n1 and n3 are held high and n2 low, which is
-* the state each stage would drive, so nothing fights and no node floats.
-* Every node carries one pmos and one nmos of the same size to keep the
-* stage loads equal, and the unused ones are tied off.
+* With ring_en low the starving devices are off, and n1 and n3 are held high
+* and n2 low, the levels the stages would drive themselves. Without the holds
+* the operating point did not converge at the cold corner. Every node carries
+* one pmos and one nmos hold device to keep the stage loads equal, and the
+* unused ones are tied off.
 Nhp1    n1    ring_en  vdd   vdd  pmos_lvt l=20n nfin=1   $ minimum, holds a starved node
 Nhn1    n1    vss      vss   vss  nmos_lvt l=20n nfin=1   $ tied off, load balance
 Nhp2    n2    vdd      vdd   vdd  pmos_lvt l=20n nfin=1   $ tied off, load balance

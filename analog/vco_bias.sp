@@ -18,34 +18,34 @@ Nenn   en_b   ring_en  vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, static co
 * The control device is degenerated to keep the ring's gain near 3 GHz/V over
 * the whole window. slvt keeps it conducting at vctrl = 0.20 V.
 Nctl   vbp    vctrl    ctl_s  vss  nmos_slvt l=40n nfin=2   $ 2x length for flicker, gain set by Rctl
-Rctl   ctl_s  ctl_e    {6k*res_scale}
+Rctl   ctl_s  ctl_e    {15k*res_scale}
 Nctle  ctl_e  ring_en  vss    vss  nmos_lvt  l=20n nfin=4   $ switch, small against Rctl
 
 * The floor device keeps the ring running with vctrl at either rail.
 Nflr   vbp    ring_en  vss    vss  nmos_slvt l=80n nfin=2   $ long, sets the floor current
 
-Npd    vbp    vbp      vdd    vdd  pmos_lvt  l=40n nfin=13  $ 13:64 replica of the ring pmos starving device
+Npd    vbp    vbp      vdd    vdd  pmos_lvt  l=40n nfin=16  $ 16:64 replica of the ring pmos starving device
 Npoff  vbp    ring_en  vdd    vdd  pmos_lvt  l=20n nfin=1   $ minimum, parks vbp at vdd when off
 
 * ------------------------------------------------------------------------------
 * Nmos replica
 * ------------------------------------------------------------------------------
 
-Npm    vbn    vbp      vdd    vdd  pmos_lvt  l=40n nfin=13  $ same as the pmos diode, 1:1 copy
-Ndn    vbn    vbn      vss    vss  nmos_lvt  l=40n nfin=13  $ 13:64 replica of the ring nmos starving device
+Npm    vbn    vbp      vdd    vdd  pmos_lvt  l=40n nfin=16  $ same as the pmos diode, 1:1 copy
+Ndn    vbn    vbn      vss    vss  nmos_lvt  l=40n nfin=16  $ 16:64 replica of the ring nmos starving device
 Nnoff  vbn    en_b     vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, parks vbn at vss when off
 
 * ------------------------------------------------------------------------------
 * ILFD tail reference
 * ------------------------------------------------------------------------------
 
-* A copy of the control branch alone, without the floor, scaled 16:13 so that
-* vtail carries a quarter of one ring stage's control current.
+* A copy of the control branch alone, without the floor. The ring mirrors the
+* bias 64:16, so a 1:1 copy gives vtail a quarter of one stage's control current.
 Ntc    tp     vctrl    tc_s   vss  nmos_slvt l=40n nfin=2   $ copy of Nctl
-Rtc    tc_s   tc_e     {6k*res_scale}
+Rtc    tc_s   tc_e     {15k*res_scale}
 Ntce   tc_e   ring_en  vss    vss  nmos_lvt  l=20n nfin=4   $ copy of Nctle
-Ntpd   tp     tp       vdd    vdd  pmos_lvt  l=40n nfin=13  $ same density as the pmos diode
-Ntpm   vtail  tp       vdd    vdd  pmos_lvt  l=40n nfin=16  $ 16:13 gives a quarter of 64:13
+Ntpd   tp     tp       vdd    vdd  pmos_lvt  l=40n nfin=16  $ same density as the pmos diode
+Ntpm   vtail  tp       vdd    vdd  pmos_lvt  l=40n nfin=16  $ 1:1, a quarter of the 64:16 stage ratio
 Nvt    vtail  vtail    vss    vss  nmos_lvt  l=40n nfin=4   $ fixed reference device for the ILFD mirror
 Ntoff  tp     ring_en  vdd    vdd  pmos_lvt  l=20n nfin=1   $ minimum, parks tp at vdd when off
 Nvoff  vtail  en_b     vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, parks vtail at vss when off

@@ -88,14 +88,14 @@ def deck(hz, path, release=START, ring_hz=None):
     lines += ["Xselect ilfd_out div2_out div2_sel div_in vdd_sel 0 div_select",
               "Xdiv8 div_in div_run fb_clk vdd_div8 0 tspc_div8"]
 
-    # next stages, the PFD and a logic input
-    lines += ["Xpfd ref_low fb_clk up dn vdd 0 pfd",
-              "vref ref_low 0 0",
+    # next stages, the input pair of the PFD and a logic input
+    lines += ["Npfd_p pfd fb_clk vdd vdd pmos_lvt l=20n nfin=2",
+              "Npfd_n pfd fb_clk 0 0 nmos_lvt l=20n nfin=2",
               "Nlogic_p logic fb_clk vdd vdd pmos_lvt l=20n nfin=1",
               "Nlogic_n logic fb_clk 0 0 nmos_lvt l=20n nfin=1"]
 
     # wire loads between blocks
-    for net in ("cal", "div2_out", "ilfd_out", "div_in", "div2_sel", "div_run", "up", "dn"):
+    for net in ("cal", "div2_out", "ilfd_out", "div_in", "div2_sel", "div_run"):
         lines.append("Cw_%s %s 0 {1f*cap_scale*wire_scale}" % (net, net))
     lines.append("Cw_fb_clk fb_clk 0 {2f*cap_scale*wire_scale}")
     return "\n".join(lines)

@@ -15,7 +15,8 @@ TARGET_HZ = 3.2e9
 CODES = 256
 STAIR_DWELL = 1.6e-9
 STAIR_SETTLE = 0.5e-9
-PROBE_DWELL = 0.7e-9
+STAIR_STEP = "2p"
+PROBE_DWELL = 0.9e-9
 PROBE_SETTLE = 0.3e-9
 PROBE_OFFSETS = (-0.2, -0.05, 0.0, 0.05, 0.2)
 TRACK_OFFSET = 0.05
@@ -110,9 +111,9 @@ def deck(trim, band, ring_vctrl, cal_vctrl, ring_on, ilfd_on, dwell=1e-9):
     return "\n".join(lines)
 
 
-def job(name, body, tstop, vectors):
+def job(name, body, tstop, vectors, step="1p"):
     return {"name": name, "body": body, "vectors": vectors, "tstop": "%gn" % (tstop * 1e9),
-            "step": "1p", "options": "method=trap maxstep=1p"}
+            "step": step, "options": "method=trap maxstep=%s" % step}
 
 
 # ------------------------------------------------------------------------------
@@ -137,6 +138,14 @@ def stepped_frequencies(data, count, dwell, settle, frequency_of):
 
 def ring_frequency(data, start, stop, vdd):
     return measure.frequency(data["time"], data["v(inj)"], vdd / 2, start=start, stop=stop)
+
+
+def probe_frequency(data, start, stop, vdd):
+    """Ring rate of one probe step, NaN where the slowest settings give too few edges."""
+    try:
+        return ring_frequency(data, start, stop, vdd)
+    except ValueError:
+        return np.nan
 
 
 def lock_state(data, vdd):
@@ -186,7 +195,7 @@ class RingMap:
         """Band and control voltage for a target ring frequency, nearest mid window."""
         best = None
         for band, row in enumerate(self.table):
-            if not np.all(np.diff(row) > 0):
+            if not np.all(np.isfinite(row)) or not np.all(np.diff(row) > 0):
                 continue
             if not row[0] <= target <= row[-1]:
                 continue
@@ -218,7 +227,7 @@ def main():
     # Trim staircase with the ring stopped, and the ring probe with the ILFD stopped
     codes = list(range(CODES))
     stair = job("staircase", deck(codes, [0], [mid], [mid], False, True, STAIR_DWELL),
-                CODES * STAIR_DWELL, ["v(ilfd_p)", "v(ilfd_n)"])
+                CODES * STAIR_DWELL, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
     probe_steps = [(band, offset) for band in range(32) for offset in PROBE_OFFSETS]
     probe = job("ring_probe",
                 deck([0], [band for band, _ in probe_steps],
@@ -235,7 +244,7 @@ def main():
     f_free = trim_f[trim_code]
 
     ring_f = stepped_frequencies(probe_data, len(probe_steps), PROBE_DWELL, PROBE_SETTLE,
-                                 lambda data, start, stop: ring_frequency(data, start, stop, vdd))
+                                 lambda data, start, stop: probe_frequency(data, start, stop, vdd))
     rings = RingMap(ring_f.reshape(32, len(PROBE_OFFSETS)), PROBE_OFFSETS, mid)
 
     # ILFD tracking with the ring stopped, its own bias stepped about the calibration voltage

@@ -51,6 +51,7 @@ Slow injector bias after a code step
    the shunt's reactance at 6.4 GHz.
 
 Collector at zero current on code 0
-   With every trim bit low the DAC collector carried no current, and the step
-   from code 0 to 1 was twice the others. A four-fin pedestal cell keeps the
-   collector conducting.
+   With every trim bit low the DAC collector carries no current and its gate
+   sits near the rail, so the first code step depended on how far the collector
+   had to move. A four-fin pedestal cell keeps the collector conducting. Most
+   of the doubled first step seen before was the slow injector bias above.
