@@ -15,8 +15,8 @@ Nenn   en_b   ring_en  vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, static co
 * Control and floor currents into the pmos diode
 * ------------------------------------------------------------------------------
 
-* The control device is degenerated to keep the ring's gain near 3 GHz/V over
-* the whole window. slvt keeps it conducting at vctrl = 0.20 V.
+* The control device is degenerated to hold the ring's gain nearly constant over
+* the window, and slvt keeps it conducting at vctrl = 0.20 V.
 Nctl   vbp    vctrl    ctl_s  vss  nmos_slvt l=40n nfin=2   $ 2x length for flicker, gain set by Rctl
 Rctl   ctl_s  ctl_e    {15k*res_scale}
 Nctle  ctl_e  ring_en  vss    vss  nmos_lvt  l=20n nfin=4   $ switch, small against Rctl

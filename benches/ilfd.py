@@ -15,7 +15,9 @@ TARGET_HZ = 3.2e9
 CODES = 256
 STAIR_DWELL = 1.6e-9
 STAIR_SETTLE = 0.5e-9
-STAIR_STEP = "2p"
+STAIR_STEP = "3p"
+PROBE_STEP = "2p"
+LOCK_STEP = "3p"
 PROBE_DWELL = 0.9e-9
 PROBE_SETTLE = 0.3e-9
 PROBE_OFFSETS = (-0.2, -0.05, 0.0, 0.05, 0.2)
@@ -26,10 +28,12 @@ LOCK_WINDOW = 5e-9
 LOCK_RATE_TOL = 2e-4
 LOCK_DRIFT_TOL = 0.05
 EDGE_RESOLUTION = 0.0025
-EDGE_START = 0.15
 EDGE_FAR = (0.15, 0.25, 0.35)
 MAX_BISECTIONS = 10
 EDGE_TIME = 10e-12
+KICK_TIME = 7e-9
+KICK_VOLTS = 0.05
+KICK_WIDTH = 0.2e-9
 
 
 class BenchError(RuntimeError):
@@ -65,8 +69,12 @@ def bits_sources(prefix, codes, width, dwell):
     return lines
 
 
-def deck(trim, band, ring_vctrl, cal_vctrl, ring_on, ilfd_on, dwell=1e-9):
-    """trim, band, ring_vctrl and cal_vctrl are lists stepped every dwell."""
+def deck(trim, band, ring_vctrl, cal_vctrl, ring_on, ilfd_on, dwell=1e-9, kick=None):
+    """trim, band, ring_vctrl and cal_vctrl are lists stepped every dwell.
+
+    kick (time, volts, width) adds a short pulse on the ring's control voltage,
+    whose integral is a small phase step of the drive.
+    """
     enable = "pwl(0 0 50p 0 60p {vdd})"
     lines = ["Vsup vdd 0 {vdd}",
              "Vilfd vdd_ilfd 0 {vdd}",
@@ -82,6 +90,12 @@ def deck(trim, band, ring_vctrl, cal_vctrl, ring_on, ilfd_on, dwell=1e-9):
     for name, volts in (("ring_vctrl_src", ring_vctrl), ("cal_vctrl_src", cal_vctrl)):
         text = ["%.5f" % volt for volt in volts]
         source = text[0] if len(set(text)) == 1 else staircase(text, dwell)
+        if kick and name == "ring_vctrl_src":
+            at, volts, width = kick
+            high = "%.5f" % (volts + float(text[0]))
+            source = "pwl(0 %s %.6gp %s %.6gp %s %.6gp %s %.6gp %s)" % (
+                text[0], at * 1e12, text[0], (at + EDGE_TIME) * 1e12, high,
+                (at + width) * 1e12, high, (at + width + EDGE_TIME) * 1e12, text[0])
         lines.append("V%s %s 0 %s" % (name, name, source))
 
     # Control voltages through the loop filter's resistor
@@ -169,6 +183,18 @@ def lock_state(data, vdd):
     return f_in, f_out, rate_error < LOCK_RATE_TOL and drift < LOCK_DRIFT_TOL
 
 
+def tracking_pole(data, vdd):
+    """Adler pole from the output's phase against half the input after the kick."""
+    time = data["time"]
+    edges_in = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
+    edges_out = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
+    edges_out = edges_out[(edges_out > edges_in[0]) & (edges_out < edges_in[-1])]
+    phase_in = np.interp(edges_out, edges_in, np.arange(edges_in.size))
+    lag = np.arange(edges_out.size) - phase_in / 2
+    after = edges_out > KICK_TIME + KICK_WIDTH + EDGE_TIME
+    return measure.adler_pole(edges_out[after], lag[after])
+
+
 def divider_runs(data, vdd, f_out):
     """The divide-by-8 output must follow the ILFD through the converter and selector."""
     start = data["time"][-1] - LOCK_WINDOW
@@ -212,10 +238,10 @@ class RingMap:
 # Runs
 # ------------------------------------------------------------------------------
 
-def lock_job(name, code, band, vctrl, mid):
-    body = deck([code], [band], [vctrl], [mid], ring_on=True, ilfd_on=True)
+def lock_job(name, code, band, vctrl, mid, kick=None):
+    body = deck([code], [band], [vctrl], [mid], ring_on=True, ilfd_on=True, kick=kick)
     vectors = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)", "i(vilfd)", "i(vconv)"]
-    return job(name, body, LOCK_TSTOP, vectors)
+    return job(name, body, LOCK_TSTOP, vectors, step=LOCK_STEP)
 
 
 def main():
@@ -225,18 +251,19 @@ def main():
     mid = vdd / 2
 
     # Trim staircase with the ring stopped, and the ring probe with the ILFD stopped
-    codes = list(range(CODES))
+    # Code 0 is held for one extra dwell while the ILFD starts.
+    codes = [0] + list(range(CODES))
     stair = job("staircase", deck(codes, [0], [mid], [mid], False, True, STAIR_DWELL),
-                CODES * STAIR_DWELL, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
+                len(codes) * STAIR_DWELL, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
     probe_steps = [(band, offset) for band in range(32) for offset in PROBE_OFFSETS]
     probe = job("ring_probe",
                 deck([0], [band for band, _ in probe_steps],
                      [mid + offset for _, offset in probe_steps], [mid], True, False, PROBE_DWELL),
-                len(probe_steps) * PROBE_DWELL, ["v(inj)"])
+                len(probe_steps) * PROBE_DWELL, ["v(inj)"], step=PROBE_STEP)
     stair_data, probe_data = spice.run_many([stair, probe], folder)
 
-    trim_f = stepped_frequencies(stair_data, CODES, STAIR_DWELL, STAIR_SETTLE,
-                                 differential_frequency)
+    trim_f = stepped_frequencies(stair_data, len(codes), STAIR_DWELL, STAIR_SETTLE,
+                                 differential_frequency)[1:]
     steps = np.diff(trim_f) / trim_f[:-1]
     if np.any(steps <= 0):
         raise BenchError("trim is not monotonic at code %d" % int(np.argmin(steps)))
@@ -248,25 +275,32 @@ def main():
     rings = RingMap(ring_f.reshape(32, len(PROBE_OFFSETS)), PROBE_OFFSETS, mid)
 
     # ILFD tracking with the ring stopped, its own bias stepped about the calibration voltage
-    track_volts = [mid - TRACK_OFFSET, mid, mid + TRACK_OFFSET]
+    track_volts = [mid, mid - TRACK_OFFSET, mid, mid + TRACK_OFFSET]
     track = job("tracking", deck([trim_code], [0], [mid], track_volts, False, True, TRACK_DWELL),
-                3 * TRACK_DWELL, ["v(ilfd_p)", "v(ilfd_n)"])
+                4 * TRACK_DWELL, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
 
     # Lock at the centre, then both edges by bisection
     centre_band, centre_vctrl = rings.setting(2 * f_free)
-    track_data, centre = spice.run_many(
-        [track, lock_job("lock_centre", trim_code, centre_band, centre_vctrl, mid)], folder)
+    kick = (KICK_TIME, KICK_VOLTS, KICK_WIDTH)
+    track_data, centre, kicked = spice.run_many(
+        [track, lock_job("lock_centre", trim_code, centre_band, centre_vctrl, mid),
+         lock_job("kick", trim_code, centre_band, centre_vctrl, mid, kick)], folder)
     f_in, f_out, is_locked = lock_state(centre, vdd)
     if not is_locked:
         raise BenchError("ILFD not locked at its own centre (%.4g Hz in, %.4g Hz out)"
                          % (f_in, f_out))
     divider_runs(centre, vdd, f_out)
     start = centre["time"][-1] - LOCK_WINDOW
-    ilfd_mw = measure.power_mw(centre["time"], -centre["i(vilfd)"], vdd, start, centre["time"][-1])
-    conv_mw = measure.power_mw(centre["time"], -centre["i(vconv)"], vdd, start, centre["time"][-1])
+    ilfd_mw = measure.power_mw(centre["time"], centre["i(vilfd)"], vdd, start, centre["time"][-1])
+    conv_mw = measure.power_mw(centre["time"], centre["i(vconv)"], vdd, start, centre["time"][-1])
 
-    f_track = stepped_frequencies(track_data, 3, TRACK_DWELL, TRACK_DWELL / 2,
-                                  differential_frequency)
+    f_track = stepped_frequencies(track_data, 4, TRACK_DWELL, TRACK_DWELL / 2,
+                                  differential_frequency)[1:]
+
+    try:
+        pole_hz = tracking_pole(kicked, vdd)
+    except ValueError as error:
+        raise BenchError("tracking pole: %s" % error)
 
     edges = bisect_edges(folder, rings, trim_code, f_in, mid, vdd)
 
@@ -288,6 +322,7 @@ def main():
                ("lock_range_pct", 100 * (high - low) / centre_hz),
                ("centre_shift_pct", 100 * (centre_hz / 2 / f_free - 1)),
                ("tracking_ratio", ilfd_rate / ring_rate),
+               ("tracking_pole_mhz", pole_hz / 1e6),
                ("ilfd_power_mw", ilfd_mw),
                ("cml_power_mw", conv_mw)]
     for name, value in figures:
@@ -327,7 +362,7 @@ def bisect_edges(folder, rings, code, f_centre, mid, vdd):
                                                                  mid, vdd, "b%02d" % round_index)):
             # The probe map misses the loaded ring by a little, so a landing outside
             # the bracket only corrects the next aim.
-            landing[side] *= f_in / targets[side]
+            landing[side] = f_in / targets[side]
             inside = min(locked[side], unlocked[side]) < f_in < max(locked[side], unlocked[side])
             if not inside:
                 continue

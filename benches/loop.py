@@ -130,6 +130,12 @@ def vctrl_source(points, hold):
     return ["Vctrl vctrl_drive 0 %s" % wave, "Rctrl vctrl_drive vctrl %g" % R_VCTRL]
 
 
+def simulate(name, body, folder, vectors, stop, step):
+    """One transient that keeps only the vectors asked for, to bound its memory."""
+    deck = body + "\n.save " + " ".join(vectors)
+    return spice.run(name, deck, folder / name, vectors, tstop="%.3fn" % (stop * 1e9), step=step)
+
+
 def core_include():
     return ".include %s" % (ROOT / "analog" / "pll_core.sp")
 
@@ -166,8 +172,8 @@ class Ring:
         if band not in self.mid:
             name = "ring_band%02d" % band
             stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
-            wave = spice.run(name, ring_deck(band, [MID_WINDOW], 0), self.folder / name,
-                             ["v(clk)"], tstop="%.4gn" % (stop * 1e9), step=STEP_PROBE)
+            wave = simulate(name, ring_deck(band, [MID_WINDOW], 0), self.folder, ["v(clk)"],
+                            stop, STEP_PROBE)
             self.mid[band] = measure.frequency(wave["time"], wave["v(clk)"], vdd() / 2,
                                                start=stop - PROBE_MEASURE)
             note("band %d at %.3f V runs at %.4f GHz" % (band, MID_WINDOW, self.mid[band] / 1e9))
@@ -176,8 +182,8 @@ class Ring:
     def sweep(self, band):
         name = "ring_sweep%02d" % band
         stop = T_ENABLE + PROBE_SETTLE + (len(SWEEP) - 1) * SWEEP_HOLD
-        wave = spice.run(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder / name,
-                         ["v(clk)"], tstop="%.4gn" % (stop * 1e9), step=STEP_PROBE)
+        wave = simulate(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder, ["v(clk)"],
+                        stop, STEP_PROBE)
         table = []
         for i, value in enumerate(SWEEP):
             end = T_ENABLE + PROBE_SETTLE + i * SWEEP_HOLD
@@ -250,9 +256,8 @@ class Ilfd:
         if trim not in self.free:
             name = "ilfd_trim%03d" % trim
             stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
-            wave = spice.run(name, ilfd_deck(trim, self.vctrl), self.folder / name,
-                             ["v(ilfd_p)", "v(ilfd_n)"], tstop="%.4gn" % (stop * 1e9),
-                             step=STEP_PROBE)
+            wave = simulate(name, ilfd_deck(trim, self.vctrl), self.folder,
+                            ["v(ilfd_p)", "v(ilfd_n)"], stop, STEP_PROBE)
             swing = wave["v(ilfd_p)"] - wave["v(ilfd_n)"]
             self.free[trim] = measure.frequency(wave["time"], swing, 0.0, start=stop - PROBE_MEASURE)
             note("trim %d runs free at %.4f GHz" % (trim, self.free[trim] / 1e9))
@@ -313,9 +318,8 @@ def rising(wave, net, after=0.0):
 def pre_run(presets, folder):
     """Pump off: where fb_clk lands against the undelayed reference."""
     stop = release_time() + (TARGET_EDGE + 1) * T_REF
-    wave = spice.run("pre_run", core_deck(presets, 0.0, None), folder / "pre_run",
-                     ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], tstop="%.4gn" % (stop * 1e9),
-                     step=STEP_CORE)
+    wave = simulate("pre_run", core_deck(presets, 0.0, None), folder,
+                    ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], stop, STEP_CORE)
     ref = rising(wave, "ref_clk")
     fb = rising(wave, "fb_clk", release_time())
     if ref.size < RUN_EDGE + PRE_CYCLES or fb.size < PRE_CYCLES + 1:
@@ -341,10 +345,11 @@ def pre_run(presets, folder):
 def loop_run(presets, delay, pump_at, folder):
     stop = pump_at + SETTLE_RUN
     started = os.times()
-    wave = spice.run("loop", core_deck(presets, delay, pump_at), folder / "loop",
-                     ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)"],
-                     tstop="%.4gn" % (stop * 1e9), step=STEP_CORE)
+    wave = simulate("loop", core_deck(presets, delay, pump_at), folder,
+                    ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)"],
+                    stop, STEP_CORE)
     finished = os.times()
+    stop = wave["time"][-1]
     cpu = (finished.children_user + finished.children_system
            - started.children_user - started.children_system)
     return wave, stop, cpu / 60

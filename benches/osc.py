@@ -25,13 +25,8 @@ class BenchError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
-# Stand-in for the ILFD injection input, the same 2+2 fin gate that the cal tap
-# sees in tspc_div2. It goes when ilfd.sp lands.
-INJ_STANDIN = """.subckt osc_inj_standin in vdd vss
-Nsp  x  in  vdd  vdd  pmos_lvt l=20n nfin=2
-Nsn  x  in  vss  vss  nmos_lvt l=20n nfin=2
-Cw_x x  vss {0.15f*cap_scale*wire_scale}
-.ends osc_inj_standin"""
+# The ILFD loads the inj tap at mid trim, as in calibration
+ILFD_TRIM = 128
 
 
 def band_pins(band):
@@ -40,8 +35,8 @@ def band_pins(band):
 
 def deck(band, vctrl, enabled=True):
     enable = "pwl(0 0 50p 0 70p {vdd})" if enabled else "0"
-    lines = [INJ_STANDIN,
-             "vbias vdd_bias 0 {vdd}",
+    trim = " ".join("hi" if ILFD_TRIM >> bit & 1 else "0" for bit in range(8))
+    lines = ["vbias vdd_bias 0 {vdd}",
              "vring vdd_ring 0 {vdd}",
              "vbuf vdd_buf 0 {vdd}",
              "vload vdd_load 0 {vdd}",
@@ -54,18 +49,17 @@ def deck(band, vctrl, enabled=True):
              "Xring vbn vbp %s ring_en clk inj cal vdd_ring 0 ring_vco" % band_pins(band),
              "Xbuf clk clk_out vdd_buf 0 clock_buffer",
              "Cspine clk_out 0 {100f*cap_scale}",
-             "Xinj inj vdd_load 0 osc_inj_standin",
-             "Xdiv2 cal 0 div2_out vdd_load 0 tspc_div2",
-             "Ntail tail_probe vtail 0 0 nmos_lvt l=40n nfin=4",
-             "vtail_probe vdd_load tail_probe 0"]
+             "Xilfd inj vtail %s ring_en ilfd_p ilfd_n vdd_load 0 ilfd" % trim,
+             "Xdiv2 cal 0 div2_out vdd_load 0 tspc_div2"]
 
     # Wire loads between blocks
-    for net in ("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal", "div2_out", "ring_en"):
+    for net in ("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal", "div2_out", "ring_en",
+                "ilfd_p", "ilfd_n"):
         lines.append("Cw_%s %s 0 {1f*cap_scale*wire_scale}" % (net, net))
     return "\n".join(lines)
 
 
-VECTORS = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)", "i(vtail_probe)"]
+VECTORS = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)"]
 
 
 def job(name, band, vctrl, enabled=True, tstop=None):
@@ -151,8 +145,6 @@ def main():
     bias_power = measure.power_mw(data["time"], data["i(vbias)"], vdd, start, stop)
     buffer_power = measure.power_mw(data["time"], data["i(vbuf)"], vdd, start, stop)
     rise, fall = edge_times(data, vdd, start)
-    inside = (data["time"] >= start) & (data["time"] <= stop)
-    tail_current = float(np.mean(data["i(vtail_probe)"][inside]))
 
     # The ring must stop cleanly and draw only leakage
     data = results["stopped"]
@@ -180,7 +172,6 @@ def main():
                 ("power_mw_buffer", buffer_power),
                 ("edge_ps_rise", rise * 1e12),
                 ("edge_ps_fall", fall * 1e12),
-                ("tail_ua_lock", tail_current * 1e6),
                 ("f_rail_low_ghz", ring_frequency("rail_low", results["rail_low"], vdd) / 1e9),
                 ("f_rail_high_ghz", ring_frequency("rail_high", results["rail_high"], vdd) / 1e9),
                 ("off_current_ua", off_current * 1e6)]

@@ -9,10 +9,10 @@
 * Shared digital models
 * ------------------------------------------------------------------------------
 
-.model bh_adc    adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1e-15 fall_delay=1e-15)
+.model bh_adc    adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)
 .model bh_dac    dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
-.model bh_dff    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1e-15 fall_delay=1e-15 ic=0)
-.model bh_inv    d_inverter(rise_delay=1e-15 fall_delay=1e-15)
+.model bh_dff    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model bh_inv    d_inverter(rise_delay=1p fall_delay=1p)
 .model bh_buf    d_buffer(rise_delay=5p fall_delay=5p)
 .model bh_and40  d_and(rise_delay=40p fall_delay=40p)
 .model bh_one    d_pullup(load=0)
@@ -78,9 +78,9 @@ Bcode   code vss v = (v(band0,vss) > vdd/2 ? 1 : 0) + (v(band1,vss) > vdd/2 ? 2 
 +                  + (v(band2,vss) > vdd/2 ? 4 : 0) + (v(band3,vss) > vdd/2 ? 8 : 0)
 +                  + (v(band4,vss) > vdd/2 ? 16 : 0)
 Bghz    ghz vss v = 10*pow(0.45, v(code,vss)/31) * (1 + 0.46875*(v(vbn,vss) - 0.35))
-Aring   ghz wave bh_ring
-.model bh_ring square(cntl_array=[0 100] freq_array=[0 100e9] out_low=0 out_high={vdd}
-+                     duty_cycle=0.5 rise_time=15p fall_time=15p)
+Aring   ghz sine bh_ring
+.model bh_ring sine(cntl_array=[0 100] freq_array=[0 100e9] out_low=-1 out_high=1)
+Bwave   wave vss v = vdd/2 * (1 + tanh(v(sine,vss)/0.15))
 Bclk    clk vss v = v(ring_en,vss) > vdd/2 ? v(wave,vss) : 0
 Binj    inj vss v = v(ring_en,vss) > vdd/2 ? v(wave,vss) : 0
 Bcal    cal vss v = v(ring_en,vss) > vdd/2 ? v(wave,vss) : 0
@@ -102,18 +102,18 @@ Adrive  [out_d] [out] bh_dac
 
 * The free-running rate is 2.2 GHz times 2.6 to the power code/255 at
 * vtail = 0.35 V, tracking vtail at the ring's fractional rate. While inj
-* toggles faster than about 0.5 GHz (rectified slope, 1 ns low-pass) the
-* output is an ideal divide-by-2 of inj instead, so the stand-in never loses
-* lock.
+* toggles, the 1 ns average of the halved inj sits near vdd/2 and the output
+* is that ideal divide-by-2 instead, so the stand-in never loses lock. The
+* detector avoids ddt(), which stalled the time step at 0.25 ps.
 .subckt ilfd inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en outp outn vdd vss
 Bcode   code vss v = (v(trim0,vss) > vdd/2 ? 1 : 0) + (v(trim1,vss) > vdd/2 ? 2 : 0)
 +                  + (v(trim2,vss) > vdd/2 ? 4 : 0) + (v(trim3,vss) > vdd/2 ? 8 : 0)
 +                  + (v(trim4,vss) > vdd/2 ? 16 : 0) + (v(trim5,vss) > vdd/2 ? 32 : 0)
 +                  + (v(trim6,vss) > vdd/2 ? 64 : 0) + (v(trim7,vss) > vdd/2 ? 128 : 0)
 Bghz    ghz vss v = 2.2*pow(2.6, v(code,vss)/255) * (1 + 0.46875*(v(vtail,vss) - 0.35))
-Afree   ghz free bh_free
-.model bh_free square(cntl_array=[0 100] freq_array=[0 100e9] out_low=0 out_high={vdd}
-+                     duty_cycle=0.5 rise_time=15p fall_time=15p)
+Afree   ghz sine bh_free
+.model bh_free sine(cntl_array=[0 100] freq_array=[0 100e9] out_low=-1 out_high=1)
+Bfree   free vss v = vdd/2 * (1 + tanh(v(sine,vss)/0.15))
 
 * injected path
 Aread   [inj] [inj_d] bh_adc
@@ -121,11 +121,11 @@ Ahalf   half_n inj_d NULL NULL half_d half_n bh_dff
 Adrive  [half_d] [half] bh_dac
 
 * activity detector
-Bslope  slope vss v = abs(ddt(v(inj,vss))) * 1n
-Rslope  slope active 1k
-Cslope  active vss 1p
+Ravg    half average 1k
+Cavg    average vss 1p
 
-Boutp   outp vss v = v(ilfd_en,vss) < vdd/2 ? vdd : (v(active,vss) > 1 ? v(half,vss) : v(free,vss))
+Boutp   outp vss v = v(ilfd_en,vss) < vdd/2 ? vdd
++                  : (abs(v(average,vss) - vdd/2) < vdd/4 ? v(half,vss) : v(free,vss))
 Boutn   outn vss v = v(ilfd_en,vss) < vdd/2 ? vdd : vdd - v(outp,vss)
 .ends ilfd
 
