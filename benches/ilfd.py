@@ -16,6 +16,7 @@ CODES = 256
 STAIR_DWELL = 1.6e-9
 STAIR_SETTLE = 0.5e-9
 STAIR_STEP = "3p"
+STAIR_LEAD = 3
 PROBE_STEP = "2p"
 LOCK_STEP = "3p"
 PROBE_DWELL = 0.9e-9
@@ -125,9 +126,22 @@ def deck(trim, band, ring_vctrl, cal_vctrl, ring_on, ilfd_on, dwell=1e-9, kick=N
     return "\n".join(lines)
 
 
+# The TSPC dividers' dynamic nodes leave the operating point without a solution
+# at the cold corner, so every run starts from zero with uic and its end time is
+# checked here.
 def job(name, body, tstop, vectors, step="1p"):
-    return {"name": name, "body": body, "vectors": vectors, "tstop": "%gn" % (tstop * 1e9),
-            "step": step, "options": "method=trap maxstep=%s" % step}
+    return {"name": name, "body": body, "vectors": vectors, "step": step,
+            "options": "method=trap maxstep=%s" % step,
+            "extra_control": "tran %s %gn 0 %s uic" % (step, tstop * 1e9, step)}
+
+
+def run_jobs(jobs, folder):
+    results = spice.run_many(jobs, folder)
+    for entry, data in zip(jobs, results):
+        stop = spice.parse_value(entry["extra_control"].split()[2])
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError("%s: run stopped at %.4g s" % (entry["name"], data["time"][-1]))
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +247,14 @@ class RingMap:
             raise BenchError("no band reaches %.4g Hz" % target)
         return best[0], best[1]
 
+    def reach(self):
+        """Lowest and highest rates the probed bands cover."""
+        usable = [row for row in self.table
+                  if np.all(np.isfinite(row)) and np.all(np.diff(row) > 0)]
+        if not usable:
+            raise BenchError("no band of the ring probe is usable")
+        return min(row[0] for row in usable), max(row[-1] for row in usable)
+
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -251,8 +273,8 @@ def main():
     mid = vdd / 2
 
     # Trim staircase with the ring stopped, and the ring probe with the ILFD stopped
-    # Code 0 is held for one extra dwell while the ILFD starts.
-    codes = [0] + list(range(CODES))
+    # Code 0 is held for three extra dwells while the ILFD and its reference start.
+    codes = [0] * STAIR_LEAD + list(range(CODES))
     stair = job("staircase", deck(codes, [0], [mid], [mid], False, True, STAIR_DWELL),
                 len(codes) * STAIR_DWELL, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
     probe_steps = [(band, offset) for band in range(32) for offset in PROBE_OFFSETS]
@@ -260,10 +282,10 @@ def main():
                 deck([0], [band for band, _ in probe_steps],
                      [mid + offset for _, offset in probe_steps], [mid], True, False, PROBE_DWELL),
                 len(probe_steps) * PROBE_DWELL, ["v(inj)"], step=PROBE_STEP)
-    stair_data, probe_data = spice.run_many([stair, probe], folder)
+    stair_data, probe_data = run_jobs([stair, probe], folder)
 
     trim_f = stepped_frequencies(stair_data, len(codes), STAIR_DWELL, STAIR_SETTLE,
-                                 differential_frequency)[1:]
+                                 differential_frequency)[STAIR_LEAD:]
     steps = np.diff(trim_f) / trim_f[:-1]
     if np.any(steps <= 0):
         raise BenchError("trim is not monotonic at code %d" % int(np.argmin(steps)))
@@ -282,7 +304,7 @@ def main():
     # Lock at the centre, then both edges by bisection
     centre_band, centre_vctrl = rings.setting(2 * f_free)
     kick = (KICK_TIME, KICK_VOLTS, KICK_WIDTH)
-    track_data, centre, kicked = spice.run_many(
+    track_data, centre, kicked = run_jobs(
         [track, lock_job("lock_centre", trim_code, centre_band, centre_vctrl, mid),
          lock_job("kick", trim_code, centre_band, centre_vctrl, mid, kick)], folder)
     f_in, f_out, is_locked = lock_state(centre, vdd)
@@ -335,18 +357,32 @@ def bisect_edges(folder, rings, code, f_centre, mid, vdd):
     locked = {side: f_centre for side in sides}
     unlocked = {}
 
-    # Bracket each edge with an unlocked point, stepping outwards
+    # Bracket each edge with an unlocked point, stepping outwards as far as the
+    # ring reaches. An edge beyond the ring's reach is reported at the farthest
+    # locked point, which understates the range.
+    lowest, highest = rings.reach()
+    limits = {"lo": lowest * (1 + EDGE_RESOLUTION), "hi": highest * (1 - EDGE_RESOLUTION)}
+    beyond = {}
     for far in EDGE_FAR:
-        pending = [side for side in sides if side not in unlocked]
+        pending = [side for side in sides if side not in unlocked and side not in beyond]
         if not pending:
             break
-        targets = {side: f_centre * (1 + sides[side] * far) for side in pending}
+        targets = {}
+        for side in pending:
+            aim = f_centre * (1 + sides[side] * far)
+            targets[side] = max(aim, limits[side]) if side == "lo" else min(aim, limits[side])
         for side, (f_in, locked_now) in zip(pending, run_points(folder, rings, code, targets,
                                                                  mid, vdd, "far%02d" % (far * 100))):
             if locked_now:
                 locked[side] = f_in
+                if targets[side] == limits[side]:
+                    beyond[side] = f_in
             else:
                 unlocked[side] = f_in
+    for side in beyond:
+        print("ilfd bench: %s lock edge lies beyond the ring's reach, %.4g Hz is still locked"
+              % (side, beyond[side]), file=sys.stderr)
+        unlocked[side] = beyond[side]
     if len(unlocked) < 2:
         raise BenchError("no unlocked point within %d %% of the centre" % (EDGE_FAR[-1] * 100))
 
@@ -370,7 +406,7 @@ def bisect_edges(folder, rings, code, f_centre, mid, vdd):
                 locked[side] = f_in
             else:
                 unlocked[side] = f_in
-    else:
+    if any(abs(locked[side] - unlocked[side]) / f_centre > EDGE_RESOLUTION for side in sides):
         raise BenchError("lock edges not resolved in %d bisections" % MAX_BISECTIONS)
     return ((locked["lo"] + unlocked["lo"]) / 2, (locked["hi"] + unlocked["hi"]) / 2)
 
@@ -381,7 +417,7 @@ def run_points(folder, rings, code, targets, mid, vdd, tag):
         band, vctrl = rings.setting(target)
         jobs.append(lock_job("lock_%s_%s" % (side, tag), code, band, vctrl, mid))
     results = []
-    for data in spice.run_many(jobs, folder):
+    for data in run_jobs(jobs, folder):
         f_in, _, is_locked = lock_state(data, vdd)
         results.append((f_in, is_locked))
     return results

@@ -6,7 +6,6 @@
 import os
 import pathlib
 import sys
-import time
 
 import numpy as np
 
@@ -62,9 +61,10 @@ REF_FIRST      = 0.5e-9
 RUN_EDGE       = 6
 PRE_CYCLES     = 8
 TARGET_EDGE    = PRE_CYCLES + 2
-SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "300")) * 1e-9
+STEP_PROBE     = "1p"
 
-STEP_PROBE     = os.environ.get("KABLOC_LOOP_STEP_PROBE", "1p")
+# design overrides
+SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "300")) * 1e-9
 STEP_CORE      = os.environ.get("KABLOC_LOOP_STEP", "1p")
 
 
@@ -375,24 +375,27 @@ def figures(wave, pump_at, stop, folder):
     result["spur_dbc"] = measure.spur_dbc(clk, F_REF, cycles=SPUR_CYCLES)
     result["fout_ghz"] = f_clk / 1e9
 
-    # A loop that slips cycles leaves reference edges without a partner, which is
-    # a measured loss of lock.
+    # A cycle slip leaves a reference edge without a partner. Over the lock
+    # window that is a measured loss of lock; earlier it only voids the sequence.
     try:
         errors = measure.phase_errors(ref, fb)
     except ValueError as error:
-        note("phase errors over the whole run: %s" % error)
-        tail = ref[-LOCK_CYCLES:]
-        try:
-            measure.phase_errors(tail, fb)
-        except ValueError as error:
-            note("and over the lock window: %s" % error)
-            result["locked"] = 0
-            return result, None
-        raise BenchError("loop settles but slips before it, no phase-error sequence")
+        note("no phase-error sequence: %s" % error)
+        errors = None
+    try:
+        recent = measure.phase_errors(ref[-LOCK_CYCLES:], fb)
+        result["locked"] = int(measure.locked(recent, f_clk, F_REF, ratio=RATIO,
+                                              window=LOCK_CYCLES, tol=LOCK_TOL))
+    except ValueError as error:
+        note("lock window: %s" % error)
+        result["locked"] = 0
+    try:
+        result["phase_error0_ps"] = measure.phase_errors(ref[:2], fb)[0] * 1e12
+    except ValueError as error:
+        note("first comparison: %s" % error)
+    if errors is None:
+        return result
 
-    result["phase_error0_ps"] = errors[0] * 1e12
-    result["locked"] = int(measure.locked(errors, f_clk, F_REF, ratio=RATIO,
-                                          window=LOCK_CYCLES, tol=LOCK_TOL))
     outside = np.flatnonzero(np.abs(errors - errors[-1]) > LOCK_TOL)
     first = 0 if outside.size == 0 else outside[-1] + 1
     if first <= len(errors) - LOCK_CYCLES:
@@ -404,7 +407,7 @@ def figures(wave, pump_at, stop, folder):
         handle.write("cycle,ref_ns,error_ps\n")
         for i, (at, error) in enumerate(zip(ref, errors)):
             handle.write("%d,%.6f,%.4f\n" % (i, at * 1e9, error * 1e12))
-    return result, errors
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -450,7 +453,7 @@ def main():
 
     # Whole loop from the presets
     wave, stop, minutes = loop_run(presets, delay, pump_at, folder)
-    result, errors = figures(wave, pump_at, stop, folder)
+    result = figures(wave, pump_at, stop, folder)
     result["sim_minutes"] = minutes
 
     order = ("phase_error0_ps", "locked", "settle_ns", "spur_dbc", "power_mw", "fout_ghz",

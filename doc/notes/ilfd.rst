@@ -55,3 +55,39 @@ Collector at zero current on code 0
    sits near the rail, so the first code step depended on how far the collector
    had to move. A four-fin pedestal cell keeps the collector conducting. Most
    of the doubled first step seen before was the slow injector bias above.
+
+No operating point at the cold corner
+   At ff_0v735_m40c the bench's transient stopped at its first point, because
+   the operating point failed through gmin and source stepping. Each block
+   alone solves, apart from the TSPC dividers, whose dynamic nodes have no DC
+   path once leakage falls at -40 C. The bench now starts every run from zero
+   with ``uic`` and checks the end time itself. The staircase holds code 0 for
+   three extra dwells so that the trim reference has settled before it is read.
+
+Staircase too slow at 1 ps
+   The staircase of 256 codes with the ring and the whole divider load took
+   over 15 minutes at a 1 ps step. It now runs at 3 ps, still over 100 points
+   a cycle at the top code, and the ring probe at 2 ps.
+
+Bisection aim drifting outside the bracket
+   The ring probe is taken with the ILFD stopped, so the ring lands up to
+   0.5 % away from the aim once the ILFD loads it. Compounding that error
+   walked each aim further out of the bracket. The last landing error alone
+   now corrects the next aim.
+
+Open failures
+-------------
+
+Trim span short of 2.6 to 1 at the slow corner
+   The near-exponential trim reaches a span of 2.11 at ss_0v665_125c, against
+   3.06 at ff_0v735_m40c. The weak-inversion slope grows with absolute
+   temperature, so a fixed gate step per code gives a smaller ratio when hot.
+   A trim resistor current that rises with temperature would even out the
+   span and the step over corners. The range 2.85 to 3.6 GHz is still covered
+   at the slow corner.
+
+Tracking ratio too low
+   The vtail copy (one fin against the four-fin diode in vco_bias) gives a
+   tracking ratio of 0.23 at ss_0v665_125c, far under the 0.7 the plan needs.
+   The copy must carry about four times the current, with Nbase reduced so
+   that the code-0 frequency at ff_0v735_m40c stays under 2.85 GHz.

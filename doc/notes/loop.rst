@@ -1,0 +1,141 @@
+==========================
+Closed loop: notes
+==========================
+
+1. Loop bench
+=============
+
+The ``loop`` bench runs the whole transistor core (``analog/pll_core.sp``) at
+one corner, from presets that it measures itself at that corner. It shares no
+result with any other bench and writes no cache.
+
+The presets are found in three steps. A ring probe (bias, ring, and the core's
+loads on the three taps) runs a binary search on the band at 0.35 V, the middle
+of the control window, and keeps the band whose frequency there is nearest
+6.4 GHz. A second ring probe steps vctrl from 0.20 to 0.50 V in 50 mV steps,
+and the lock point and Kvco are interpolated between the two points around
+6.4 GHz. An ILFD probe then runs a binary search on the trim with the ILFD
+free-running on its own tail at that vctrl, loaded by the converter, the
+selector and the divide-by-8. The pump code is 8 scaled by 3 GHz/V over the
+measured Kvco, so that Icp times Kvco stays at its nominal value.
+
+A pump-off pre-run follows. vctrl is held at the preset by ``.ic`` through the
+filter, the ring and ILFD start on an enable edge, and ``div_run`` is released
+on the sixth reference edge. The first eight whole ``fb_clk`` periods after
+release are fitted by a line, and the reference is delayed so that ``fb_clk``
+trails it by 100 ps at the tenth edge. The pump is enabled half a reference
+period before that edge. A positive phase error means that ``fb_clk`` lags the
+reference, so the loop answers it with UP pulses.
+
+The loop run repeats the pre-run with the delayed reference and goes on for
+300 ns after pump enable. The phase error of every reference cycle is written
+to ``loop_phase_error.csv`` in the run folder.
+
+The figures of the bench are listed in the following table.
+
+=================  ==========================================================
+Figure             Definition
+=================  ==========================================================
+phase_error0_ps    fb_clk minus ref_clk at the first comparison after enable,
+                   must lie within 95 to 105 ps or the bench fails
+locked             1 when each of the last 20 phase errors lies within 10 ps
+                   of the last one, and clk_out runs at 16 times the
+                   reference within 0.1 %
+settle_ns          pump enable to the first cycle from which the phase error
+                   stays within 10 ps of its last value
+spur_dbc           reference spur of clk_out over the last 40 cycles, from
+                   the phase of its rising edges
+power_mw           mean power of the core supply over the last 40 cycles
+sim_minutes        CPU time of the loop run alone
+=================  ==========================================================
+
+The band, trim and pump codes, the preset vctrl and the measured Kvco are
+printed as well.
+
+2. Behavioural stand-ins
+========================
+
+``benches/behavioural/standins.sp`` holds stand-ins with the port orders of the
+eleven blocks: an ideal ring of 3 GHz/V at 6.4 GHz on a geometric band table,
+an ILFD that divides by 2 ideally while injected and free-runs on its trim
+otherwise, a divide-by-8, a PFD with 40 ps reset delay, a pump of 5 uA a code
+step and the filter of R1 8.2 kOhm, C1 8.8 pF and C2 0.28 pF. They use XSPICE,
+B-sources and switches and are never part of a signed-off run. The loop bench
+runs on them with
+
+.. code-block:: sh
+
+   python3 benches/behavioural/loop_standins.py --corner tt_0v70_25c
+
+which writes its runs to ``build/behavioural/<corner>``. The open-loop equation
+with these values gives fc = 9.6 MHz and 65 degrees of margin, 63 degrees
+with a 250 MHz ILFD pole.
+
+The results on the stand-ins at a 1 ps step are given below.
+
+==============  ======  ======  ======
+Figure          TT      SS      FF
+==============  ======  ======  ======
+band_code       17      17      17
+trim_code       102     102     102
+icp_code        8       8       8
+phase_error0    99.2    99.9    99.6   ps
+locked          1       1       1
+settle_ns       104     74      114
+spur_dbc        -64     -77     -68
+==============  ======  ======  ======
+
+The stand-ins pass edges through XSPICE bridges, which place an edge on the
+next time point, so their phase errors move in steps of the 1 ps time step.
+
+3. Transistor loop
+==================
+
+The first transistor run at ``tt_0v70_25c`` gave the results below.
+
+=================  ===========
+Figure             Value
+=================  ===========
+band_code          10
+trim_code          69
+icp_code           7
+vctrl0_v           0.3606
+kvco_ghz_per_v     3.51
+phase_error0_ps    100.1
+locked             1
+settle_ns          214
+spur_dbc           -58.6
+power_mw           1.04
+sim_minutes        22.4
+=================  ===========
+
+The whole bench took about 31 minutes at this corner, of which the presets
+took about 5 and the pre-run 3.
+
+4. Failures met
+===============
+
+The XSPICE ``square`` oscillator stalled the loop on the stand-ins at 70 ns,
+with time steps of 1e-22 s at one of its edges. It sets a breakpoint at its
+next edge, and that breakpoint moves while the control voltage moves. The ring
+stand-in now uses the ``sine`` model, squared by a tanh.
+
+The first ILFD stand-in detected injection by ``abs(ddt(v(inj)))``, which
+stalled the time step in the same way at a 0.25 ps step. It now averages its
+own halved output over 1 ns, which sits near vdd/2 only while inj toggles.
+
+The first loop run kept every node in memory because no save list was given
+(2 GB for 340 ns of the stand-ins). Each run now saves only the vectors that
+the bench reads.
+
+The loop run's stop time was written with four digits, which ended the record
+short of the power window. It is now written to 1 fs and the window is taken
+from the record's own end.
+
+On transistors the loop first ran the wrong way. The phase error grew from
+100 ps to 272 ps over 28 cycles while vctrl fell by 4.5 mV, before the loop
+turned and locked. The cause is in the pump: when ``pump_en`` rises, its UP
+bias ``vbp`` starts at vdd and slews down at about 3.4 mV/ns, so the UP current
+is zero for about 50 ns and full only after about 90 ns, while DN is at full
+current within 1 ns. This doubles the settling time against the stand-ins and
+belongs to the pump, so the bench is left as it is.
