@@ -8,7 +8,7 @@
 * Input conditioning
 * ------------------------------------------------------------------------------
 
-* enable
+* enable inverter
 Nen_n    pump_en_b pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
 Nen_p    pump_en_b pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
 
@@ -28,11 +28,12 @@ Ndnd_off dnd       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ static
 * Reference current, 5 uA from a resistor
 * ------------------------------------------------------------------------------
 
-Nref_en  ref_top   pump_en_b vdd       vdd  pmos_lvt  l=20n  nfin=2     $ low drop enable switch
-Rref     ref_top   vbn       {74k*res_scale}
+* The reference, replica and amplifier stay biased while pump_en is low, so vbp
+* already sits at its operating value on enable. Only the DAC gates are released.
+
+Rref     vdd       vbn       {77k*res_scale}
 Nref_d   vbn       vbn       ref_sw    vss  nmos_lvt  l=40n  nfin=3     $ unit source replica, 2x length for flicker
 Nref_sw  ref_sw    vdd       vss       vss  nmos_lvt  l=20n  nfin=2     $ replica of the DN switch drop
-Nvbn_off vbn       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ holds DN sources off when disabled
 
 * ------------------------------------------------------------------------------
 * UP bias, replica at the output voltage
@@ -51,42 +52,54 @@ Namp_2   vbp       out       amp_tail  vss  nmos_lvt  l=40n  nfin=2     $ lvt ke
 Namp_3   amp_a     amp_a     vdd       vdd  pmos_lvt  l=40n  nfin=2     $ mirror load, 2x length for gain
 Namp_4   vbp       amp_a     vdd       vdd  pmos_lvt  l=40n  nfin=2     $ mirror load, 2x length for gain
 Cvbp     vbp       vdd       {0.5p*cap_scale}
-Nvbp_off vbp       pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ holds UP sources off when disabled
-
-* A floating replica node leaves the disabled pump without an operating point at -40 C.
-Nrep_off rep       pump_en_b vss       vss  nmos_lvt  l=20n  nfin=1     $ static, only defines the node
 
 * ------------------------------------------------------------------------------
-* Current DAC bit gating
+* Current DAC bit gating, all bits off while disabled
 * ------------------------------------------------------------------------------
 
-Nb0_in   icpb0     icp0      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb0_ip   icpb0     icp0      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb0_np   vbn       icp0      gn0       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb0_n1   icpb0     icp0      b0_x      vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_n2   b0_x      pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_p1   icpb0     icp0      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_p2   icpb0     pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_on   on0       icpb0     vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_op   on0       icpb0     vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb0_np   vbn       on0       gn0       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
 Nb0_nd   gn0       icpb0     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
 Nb0_pp   vbp       icpb0     gp0       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
-Nb0_pu   gp0       icp0      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
+Nb0_pu   gp0       on0       vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb1_in   icpb1     icp1      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb1_ip   icpb1     icp1      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb1_np   vbn       icp1      gn1       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb1_n1   icpb1     icp1      b1_x      vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_n2   b1_x      pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_p1   icpb1     icp1      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_p2   icpb1     pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_on   on1       icpb1     vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_op   on1       icpb1     vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb1_np   vbn       on1       gn1       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
 Nb1_nd   gn1       icpb1     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
 Nb1_pp   vbp       icpb1     gp1       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
-Nb1_pu   gp1       icp1      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
+Nb1_pu   gp1       on1       vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb2_in   icpb2     icp2      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb2_ip   icpb2     icp2      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb2_np   vbn       icp2      gn2       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb2_n1   icpb2     icp2      b2_x      vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_n2   b2_x      pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_p1   icpb2     icp2      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_p2   icpb2     pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_on   on2       icpb2     vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_op   on2       icpb2     vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb2_np   vbn       on2       gn2       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
 Nb2_nd   gn2       icpb2     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
 Nb2_pp   vbp       icpb2     gp2       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
-Nb2_pu   gp2       icp2      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
+Nb2_pu   gp2       on2       vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
-Nb3_in   icpb3     icp3      vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb3_ip   icpb3     icp3      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
-Nb3_np   vbn       icp3      gn3       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
+Nb3_n1   icpb3     icp3      b3_x      vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_n2   b3_x      pump_en   vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_p1   icpb3     icp3      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_p2   icpb3     pump_en   vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_on   on3       icpb3     vss       vss  nmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_op   on3       icpb3     vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static logic, minimum device
+Nb3_np   vbn       on3       gn3       vss  nmos_lvt  l=20n  nfin=1     $ static bias pass
 Nb3_nd   gn3       icpb3     vss       vss  nmos_lvt  l=20n  nfin=1     $ static pull-down
 Nb3_pp   vbp       icpb3     gp3       vdd  pmos_lvt  l=20n  nfin=1     $ static bias pass
-Nb3_pu   gp3       icp3      vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
+Nb3_pu   gp3       on3       vdd       vdd  pmos_lvt  l=20n  nfin=1     $ static pull-up
 
 * ------------------------------------------------------------------------------
 * Output segments, switch at the rail side of each source
@@ -124,7 +137,6 @@ Cw_pump_en_b pump_en_b vss {0.15f*cap_scale*wire_scale}
 Cw_upb       upb       vss {0.15f*cap_scale*wire_scale}
 Cw_upb_x     upb_x     vss {0.15f*cap_scale*wire_scale}
 Cw_dnd       dnd       vss {0.15f*cap_scale*wire_scale}
-Cw_ref_top   ref_top   vss {0.15f*cap_scale*wire_scale}
 Cw_ref_sw    ref_sw    vss {0.15f*cap_scale*wire_scale}
 Cw_vbn       vbn       vss {0.15f*cap_scale*wire_scale}
 Cw_vbp       vbp       vss {0.15f*cap_scale*wire_scale}
@@ -137,6 +149,14 @@ Cw_icpb0     icpb0     vss {0.15f*cap_scale*wire_scale}
 Cw_icpb1     icpb1     vss {0.15f*cap_scale*wire_scale}
 Cw_icpb2     icpb2     vss {0.15f*cap_scale*wire_scale}
 Cw_icpb3     icpb3     vss {0.15f*cap_scale*wire_scale}
+Cw_b0_x      b0_x      vss {0.15f*cap_scale*wire_scale}
+Cw_b1_x      b1_x      vss {0.15f*cap_scale*wire_scale}
+Cw_b2_x      b2_x      vss {0.15f*cap_scale*wire_scale}
+Cw_b3_x      b3_x      vss {0.15f*cap_scale*wire_scale}
+Cw_on0       on0       vss {0.15f*cap_scale*wire_scale}
+Cw_on1       on1       vss {0.15f*cap_scale*wire_scale}
+Cw_on2       on2       vss {0.15f*cap_scale*wire_scale}
+Cw_on3       on3       vss {0.15f*cap_scale*wire_scale}
 Cw_gn0       gn0       vss {0.15f*cap_scale*wire_scale}
 Cw_gn1       gn1       vss {0.15f*cap_scale*wire_scale}
 Cw_gn2       gn2       vss {0.15f*cap_scale*wire_scale}

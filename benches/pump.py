@@ -16,6 +16,8 @@ WINDOW = (0.20, 0.35, 0.50)
 HELD = (0.20, 0.35, 0.50)
 STANDBY = 20e-6
 CODE_MID = 8
+ENABLE = 2e-9
+SETTLE = 0.05
 
 
 class BenchError(RuntimeError):
@@ -60,6 +62,55 @@ def pump_dc(folder):
             raise BenchError("pump_dc: %s current is not positive" % name)
         currents[name] = current
     return sweep, currents
+
+
+# ------------------------------------------------------------------------------
+# Start from standby with up and dn held on
+# ------------------------------------------------------------------------------
+
+def pump_start(folder, vdd, sweep, currents):
+    period = 20e-9
+
+    # One pump a deck, because several in one deck find no operating point at -40 C.
+    jobs = []
+    cases = []
+    for level in WINDOW:
+        for side, pins in (("up", "hi 0"), ("dn", "0 hi")):
+            name = "%s%03d" % (side, level * 1000)
+            lines = ["vdd vdd 0 {vdd}",
+                     "vhi hi 0 {vdd}",
+                     "ven en_src 0 pwl(0 0 %.4g 0 %.4g {vdd})" % (ENABLE, ENABLE + 20e-12),
+                     "Rs_en en_src pump_en 500",
+                     "Cw_pump_en pump_en 0 1f",
+                     "Xcp %s %s pump_en out vdd 0 charge_pump" % (pins, code_pins(CODE_MID)),
+                     "Cw_out out 0 1f",
+                     "vout out 0 %.3f" % level]
+            jobs.append({"name": "start_" + name, "body": "\n".join(lines),
+                         "vectors": ["v(pump_en)", "i(vout)", "i(vdd)"],
+                         "tstop": "%gn" % (period * 1e9), "step": "5p",
+                         "options": "method=trap maxstep=10p"})
+            cases.append((name, side, level))
+    results = spice.run_many(jobs, folder)
+
+    # Settled against the DC sweep, so a slow drift can never pass as final
+    latest = 0.0
+    standby = []
+    for (name, side, level), data in zip(cases, results):
+        time = data["time"]
+        rises = measure.crossings(time, data["v(pump_en)"], vdd / 2, "rise")
+        if rises.size != 1:
+            raise BenchError("pump_start: %d pump_en edges in %s" % (rises.size, name))
+        final = np.interp(level, sweep, currents["%s%d" % (side, CODE_MID)])
+        current = np.abs(data["i(vout)"])
+        outside = np.nonzero(np.abs(current - final) > SETTLE * final)[0]
+        if outside.size == 0 or outside[-1] + 1 >= time.size or time[-1] - time[outside[-1]] < 5e-9:
+            raise BenchError("pump_start: %s not settled within %g ns" % (name, 1e9 * (time[-1] - 5e-9)))
+        latest = max(latest, time[outside[-1] + 1] - rises[0])
+
+        # Bias current while disabled
+        idle = (time > 0.5 * ENABLE) & (time < 0.95 * ENABLE)
+        standby.append(-np.mean(data["i(vdd)"][idle]))
+    return latest, vdd * np.mean(standby) * 1e3
 
 
 # ------------------------------------------------------------------------------
@@ -159,6 +210,7 @@ def main():
     vdd = values["vdd"]
 
     sweep, currents = pump_dc(folder / "pump_dc")
+    start, standby = pump_start(folder / "pump_start", vdd, sweep, currents)
     widths, pfd_power, pump_power = pfd_pump(folder / "pfd_pump", vdd)
     leak = hold_leak(folder / "hold_leak", values["cap_scale"])
 
@@ -179,6 +231,8 @@ def main():
         figures.append(("icp_code%d_ua" % code, 0.5e6 * both))
     figures.append(("c1_leak_na", 1e9 * leak))
     figures.append(("pump_power_mw", pump_power))
+    figures.append(("pump_standby_mw", standby))
+    figures.append(("pump_start_ns", 1e9 * start))
     figures.append(("pfd_power_mw", pfd_power))
 
     for name, number in figures:

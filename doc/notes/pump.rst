@@ -15,14 +15,16 @@ the resistor moves with the corner.
 The charge pump has four binary segments of 1, 2, 4 and 8 units of 5 uA. In
 each segment the switch is placed between the rail and the current source, and
 the source drain is the output. Unused segments have their source gates pulled
-to the rail. The unit current is ``(vdd - Vgs) / Rref`` with ``Rref`` = 74 kOhm
+to the rail. The unit current is ``(vdd - Vgs) / Rref`` with ``Rref`` = 77 kOhm
 of the same kind as R1, so Icp times R1 stays within 8 % over the corners. The
 UP bias ``vbp`` comes from a replica unit (UP switch, UP source, DN source, DN
 switch), and a five-transistor amplifier drives ``vbp`` until the replica node
 equals ``out``. UP then matches DN at the actual output voltage. A 0.5 pF
 capacitor on ``vbp`` sets the dominant pole of that loop. The UP switches are
 driven by a NAND of ``up`` and ``pump_en``, and DN passes a transmission gate of
-similar delay.
+similar delay. The reference, the replica and its amplifier stay biased while
+``pump_en`` is low, and each DAC bit is gated by ``pump_en``, so ``vbp`` is
+already at its operating value when the pump is enabled.
 
 The loop filter contains R1 and C1 in series and C2 across ``vctrl``. A
 transmission gate of 24 fins each way isolates C1 when ``hold`` is asserted.
@@ -38,36 +40,45 @@ The block bench ``benches/pump.py`` gives the figures below. Currents are for
 code 8 unless named, with the output held by a source. The reset delay is the
 mean UP and DN pulse width with ``ref`` and ``fb`` aligned at 400 MHz. The C1
 leakage is the worst droop over 20 us of hold with C1 and ``vctrl`` each at
-0.20, 0.35 and 0.50 V.
+0.20, 0.35 and 0.50 V. The start time runs from ``pump_en`` rising, with
+``up`` or ``dn`` held high and the output at 0.20, 0.35 and 0.50 V, until
+every current stays within 5 % of its value in the DC sweep. The standby power
+is the pump's supply power with ``pump_en`` low.
 
 ================== ============ ============== ==============
 Figure             tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
 ================== ============ ============== ==============
 reset_delay_ps     41.6         53.9           34.2
-icp_up_ua, 0.20 V  38.10        30.79          48.30
-icp_dn_ua, 0.20 V  38.16        30.86          48.37
-icp_up_ua, 0.35 V  39.97        32.58          50.57
-icp_dn_ua, 0.35 V  40.00        32.55          50.59
-icp_up_ua, 0.50 V  41.06        33.12          52.07
-icp_dn_ua, 0.50 V  41.13        33.46          52.10
-icp_mismatch_pct   0.18         1.02           0.14
-icp_code1_ua       5.00         4.11           6.32
-icp_code15_ua      74.97        61.03          94.84
+icp_up_ua, 0.20 V  38.34        31.41          48.28
+icp_dn_ua, 0.20 V  38.40        31.48          48.34
+icp_up_ua, 0.35 V  40.23        33.23          50.54
+icp_dn_ua, 0.35 V  40.26        33.22          50.56
+icp_up_ua, 0.50 V  41.33        33.78          52.04
+icp_dn_ua, 0.50 V  41.40        34.14          52.07
+icp_mismatch_pct   0.18         1.08           0.14
+icp_code1_ua       5.03         4.19           6.32
+icp_code15_ua      75.46        62.26          94.79
 c1_leak_na         0.05         1.14           0.06
-pump_power_mw      0.0089       0.0072         0.0118
+pump_power_mw      0.0090       0.0073         0.0117
+pump_standby_mw    0.0080       0.0064         0.0105
+pump_start_ns      0.14         0.18           0.12
 pfd_power_mw       0.0028       0.0039         0.0029
 ================== ============ ============== ==============
 
-Icp times R1 at 0.35 V is 0.328 V at the typical corner, 6 % lower at the slow
-corner and 8 % higher at the fast corner.
+Icp times R1 at 0.35 V is 0.330 V at the typical corner, 5 % lower at the slow
+corner and 7 % higher at the fast corner.
 
 3. Standby and preset
 ---------------------
 
-With ``pump_en`` low, ``vbn`` is grounded, ``vbp`` is pulled to ``vdd``, the
-reference resistor is cut off and every output switch is opened. The output
-then leaks about 42 nA at the slow corner (125 C) and under 0.1 nA at the
-other two. With ``preset`` low, the divider leaks about 15 nA into ``vctrl``
+With ``pump_en`` low, every output switch is opened and every DAC bit is
+turned off, with its UP source gate at ``vdd`` and its DN source gate at
+ground. The reference, replica and amplifier keep running and draw about
+11 uA (see ``pump_standby_mw``). The output then leaks about 42 nA at the slow
+corner (125 C) and under 0.1 nA at the other two. That leakage is the same with
+the bias running or cut off, and it does not pass through the switch stacks.
+Leaving the sources on behind open switches raised it to 63 nA, which is why
+the bits are turned off as well. With ``preset`` low, the divider leaks about 15 nA into ``vctrl``
 at the slow corner. Both currents act on C2 alone while C1 is held, and they
 set a static phase offset of about 1 ps in lock. The preset level is 2 % above
 vdd/2 because the pmos leg has the higher on-resistance.
@@ -92,12 +103,31 @@ PFD operating point
 Disabled pump operating point
    A disabled pump had no operating point at -40 C inside a larger deck, since
    the replica node floated between two off devices. A pull-down on the
-   replica node, on while disabled, fixed it.
+   replica node, on while disabled, fixed it. It was removed later, since the
+   replica now stays biased in standby.
 
 Amplifier headroom
    With an slvt input pair the amplifier drain left saturation at 0.5 V on
    the slow corner, and the mismatch rose to 2.5 %. An lvt pair sits lower and
    brought it to 1.0 %.
+
+Slow UP start after enable
+   In the closed loop at the typical corner, UP stayed at zero for about 50 ns
+   after ``pump_en`` rose and reached full current after about 90 ns, while DN
+   was at full current within 1 ns. The phase error grew from 100 ps to
+   272 ps before the loop turned. The disabled pump had pulled ``vbp`` to
+   ``vdd``, and the amplifier tail of about 1.7 uA slewed the 0.5 pF ``Cvbp``
+   at 3.4 mV/ns. With the output at 0.20 V the starved tail slewed at only
+   0.3 mV/ns. The bias now stays up in standby and only the DAC bits and
+   switches are gated, so both currents settle within 0.2 ns at every corner.
+   ``Rref`` was raised from 74 to 77 kOhm to restore the unit current, which
+   had included the drop of the removed enable switch.
+
+Several pumps in one deck at -40 C
+   Six pumps in one start deck found no operating point at the fast corner,
+   with ``pump_en`` low or high at time zero, while a single pump did. The
+   start testbench therefore runs one pump a deck. A larger deck that holds
+   the pump should be checked at -40 C.
 
 Hold leakage deck
    Setting initial conditions on both sides of the hold switch gave a singular
