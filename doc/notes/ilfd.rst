@@ -15,6 +15,32 @@ current through a base cell. A copy of ``vtail`` adds the part that follows
 vctrl. The binary trim DAC adds a current that is dropped across a resistor
 above the master diode, so each code raises the tail gate by a fixed step.
 
+Results
+-------
+
+The figures below were printed by the ``ilfd`` bench at the three corners,
+with the ring and the dividers of the project as driver and load.
+
+============================  ===========  =============  =============
+Figure                        tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
+============================  ===========  =============  =============
+``lock_range_pct``            24.9         17.1           31.1
+``lock_lo_ghz``               5.569        5.841          5.350
+``lock_hi_ghz``               7.150        6.935          7.319
+``trim_code``                 68           100            20
+``free_running_ghz``          3.199        3.204          3.193
+``trim_f_lo_ghz``             2.281        2.241          2.796
+``trim_f_hi_ghz``             5.978        4.723          8.553
+``trim_span``                 2.62         2.11           3.06
+``trim_step_max_pct``         0.64         0.48           0.75
+``centre_shift_pct``          -0.59        -0.31          -0.81
+``tracking_ratio``            0.36         0.23           0.53
+``tracking_pole_mhz``         865          482            1153
+``ilfd_power_mw``             0.148        0.139          0.150
+``cml_power_mw``              0.043        0.033          0.059
+============================  ===========  =============  =============
+
+
 Failures met on the way
 -----------------------
 
@@ -33,7 +59,7 @@ Tail out of saturation at high current
    With lvt input pairs and lvt loads the output common mode sat near 0.45 V
    and the tail devices went into triode above about 100 uA, so the frequency
    stopped rising with current. The pair and loads are slvt and the tails are
-   wider, which keeps the tail node near 0.3 V at the top code.
+   wider, which keeps the tails in saturation over the trim range.
 
 Linear trim DAC cannot give the span
    The free-running frequency goes as the tail current to the power 0.75 in
