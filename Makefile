@@ -6,7 +6,7 @@ CONFIG := signoff/kabloc.toml
 CORNER ?= tt_0v70_25c
 PYTHON ?= python3
 
-.PHONY: test pytest signoff loop osc ilfd pump divider behavioural lock
+.PHONY: test pytest signoff loop osc ilfd pump divider behavioural lock plots
 
 # ------------------------------------------------------------------------------
 # Continuous integration
@@ -28,7 +28,15 @@ loop osc ilfd pump divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 behavioural:
-	$(PYTHON) benches/behavioural/run.py
+	$(PYTHON) benches/behavioural/loop_standins.py --corner $(CORNER)
 
 lock:
 	signoff lock
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the last sign-off run
+# ------------------------------------------------------------------------------
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py --runs build/signoff/kabloc/spec --out doc/img

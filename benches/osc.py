@@ -63,11 +63,11 @@ VECTORS = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)"]
 
 
 def job(name, band, vctrl, enabled=True, tstop=None):
-    # Slow bands run longer with a coarser step, at about 100 steps or more a cycle.
+    # Slow bands run longer with a coarser step, at about 70 steps or more a cycle.
     fast = band < 16
     if tstop is None:
         tstop = 3e-9 if fast else 5e-9
-    step = "0.5p" if fast else "1p"
+    step = "1p" if fast else "2p"
     return {"name": name, "body": deck(band, vctrl, enabled), "vectors": VECTORS,
             "tstop": "%gn" % (tstop * 1e9), "step": step,
             "options": "method=trap maxstep=%s" % step}
