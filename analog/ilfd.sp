@@ -21,15 +21,19 @@ Rref    ref_top vref     {250k*res_scale}
 Nref    vref    vref     vss     vss  nmos_lvt  l=40n nfin=8    $ 2x length for matching, 0.2 uA a fin
 
 * ------------------------------------------------------------------------------
-* Fixed and control-voltage parts into the master
+* Floor and control-voltage parts into the master
 * ------------------------------------------------------------------------------
 
-Nbase   fixed   vref     vss     vss  nmos_lvt  l=40n nfin=100  $ sets the code-0 frequency
-Nvt     vt_cell vtail    vss     vss  nmos_lvt  l=40n nfin=1    $ one quarter of the vtail diode, sets tracking
-Nvtsw   fixed   ilfd_en  vt_cell vss  nmos_lvt  l=20n nfin=1    $ switch, small drop at 6 uA
-Nfxd    fixed   fixed    vdd     vdd  pmos_lvt  l=40n nfin=16   $ collector, low drop for the base cell
+* The fixed part copies the ring bias floor device rather than the resistor
+* reference, so the fixed and vctrl parts keep the ring's own proportion over
+* corners. Against the vtail copy, the floor copy has two thirds of the ring's
+* own floor share, which puts the tracking ratio near 1 at every corner.
+Nflc    fixed   ilfd_en  vss     vss  nmos_slvt l=80n nfin=2    $ same as the bias floor device, gate on the enable
+Nvt     vt_cell vtail    vss     vss  nmos_lvt  l=40n nfin=6    $ 1.5x the vtail diode, sets tracking
+Nvtsw   fixed   ilfd_en  vt_cell vss  nmos_lvt  l=20n nfin=2    $ switch, small drop at 10 uA
+Nfxd    fixed   fixed    vdd     vdd  pmos_lvt  l=40n nfin=24   $ collector, low drop at 80 uA
 Nfxoff  fixed   ilfd_en  vdd     vdd  pmos_lvt  l=20n nfin=1    $ minimum, parks the collector when off
-Nfxm    master  fixed    vdd     vdd  pmos_lvt  l=40n nfin=16   $ 1:1 copy into the master
+Nfxm    master  fixed    vdd     vdd  pmos_lvt  l=40n nfin=6    $ 1:4 copy into the master, sets the code-0 frequency
 Nmaster master  master   vss     vss  nmos_lvt  l=40n nfin=32   $ same as a tail, 1:1 at code 0
 
 * ------------------------------------------------------------------------------
@@ -61,8 +65,14 @@ Nsw7    dac     trim7    cell7   vss  nmos_lvt  l=20n nfin=64   $ half the cell 
 Ndacd   dac     dac      vdd     vdd  pmos_lvt  l=40n nfin=32   $ collector, low drop at code 255
 Ndacoff dac     ilfd_en  vdd     vdd  pmos_lvt  l=20n nfin=1    $ minimum, parks the collector when off
 Ndacm   vbn     dac      vdd     vdd  pmos_lvt  l=40n nfin=8    $ 1:4 copy into Rtrim
-Rtrim   vbn     master   {3k*res_scale}
+Rtrim   vbn     master   {4.1k*res_scale}
 Nbnoff  vbn     en_b     vss     vss  nmos_lvt  l=20n nfin=1    $ minimum, turns the tails off
+
+* The same current is drawn back out of the master node. Left in the master,
+* it diluted the vctrl part at high codes and the tracking fell with the code.
+Ndacs   dsink   dac      vdd     vdd  pmos_lvt  l=40n nfin=8    $ same as Ndacm
+Ndsd    dsink   dsink    vss     vss  nmos_lvt  l=40n nfin=8    $ diode of the sink mirror
+Ndsm    master  dsink    vss     vss  nmos_lvt  l=40n nfin=8    $ 1:1 sink at the master
 
 * ------------------------------------------------------------------------------
 * Injector
@@ -81,36 +91,36 @@ Ninj    tail1   inj_g    vss     vss  nmos_lvt  l=40n nfin=32   $ same as the ot
 * ------------------------------------------------------------------------------
 
 * stage 1, single-balanced mixer
-Nin1p   s1p     outp     tail1   vss  nmos_slvt l=20n nfin=24   $ weak inversion, low saturation voltage
-Nin1n   s1n     outn     tail1   vss  nmos_slvt l=20n nfin=24   $ weak inversion, low saturation voltage
-Nld1p   s1p     s1p      vdd     vdd  pmos_slvt l=20n nfin=16   $ diode load, sets the swing
-Nld1n   s1n     s1n      vdd     vdd  pmos_slvt l=20n nfin=16   $ diode load, sets the swing
-Nxc1p   s1p     s1n      vdd     vdd  pmos_slvt l=20n nfin=16   $ equal to the diode, loop gain near 2
-Nxc1n   s1n     s1p      vdd     vdd  pmos_slvt l=20n nfin=16   $ equal to the diode, loop gain near 2
-Cl1p    s1p     vss      {7.5f*cap_scale}
-Cl1n    s1n     vss      {7.5f*cap_scale}
+Nin1p   s1p     outp     tail1   vss  nmos_slvt l=20n nfin=48   $ weak inversion, low saturation voltage
+Nin1n   s1n     outn     tail1   vss  nmos_slvt l=20n nfin=48   $ weak inversion, low saturation voltage
+Nld1p   s1p     s1p      vdd     vdd  pmos_slvt l=20n nfin=32   $ diode load, sets the swing
+Nld1n   s1n     s1n      vdd     vdd  pmos_slvt l=20n nfin=32   $ diode load, sets the swing
+Nxc1p   s1p     s1n      vdd     vdd  pmos_slvt l=20n nfin=32   $ equal to the diode, loop gain near 2
+Nxc1n   s1n     s1p      vdd     vdd  pmos_slvt l=20n nfin=32   $ equal to the diode, loop gain near 2
+Cl1p    s1p     vss      {3.5f*cap_scale}
+Cl1n    s1n     vss      {3.5f*cap_scale}
 
 * stage 2
-Nin2p   s2p     s1p      tail2   vss  nmos_slvt l=20n nfin=24   $ matches stage 1
-Nin2n   s2n     s1n      tail2   vss  nmos_slvt l=20n nfin=24   $ matches stage 1
-Nld2p   s2p     s2p      vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nld2n   s2n     s2n      vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nxc2p   s2p     s2n      vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nxc2n   s2n     s2p      vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
+Nin2p   s2p     s1p      tail2   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
+Nin2n   s2n     s1n      tail2   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
+Nld2p   s2p     s2p      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nld2n   s2n     s2n      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nxc2p   s2p     s2n      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nxc2n   s2n     s2p      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
 Ntail2  tail2   vbn      vss     vss  nmos_lvt  l=40n nfin=32   $ weak inversion, exponential trim
-Cl2p    s2p     vss      {7.5f*cap_scale}
-Cl2n    s2n     vss      {7.5f*cap_scale}
+Cl2p    s2p     vss      {3.5f*cap_scale}
+Cl2n    s2n     vss      {3.5f*cap_scale}
 
 * stage 3, drives the converter
-Nin3p   outp    s2p      tail3   vss  nmos_slvt l=20n nfin=24   $ matches stage 1
-Nin3n   outn    s2n      tail3   vss  nmos_slvt l=20n nfin=24   $ matches stage 1
-Nld3p   outp    outp     vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nld3n   outn    outn     vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nxc3p   outp    outn     vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
-Nxc3n   outn    outp     vdd     vdd  pmos_slvt l=20n nfin=16   $ matches stage 1
+Nin3p   outp    s2p      tail3   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
+Nin3n   outn    s2n      tail3   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
+Nld3p   outp    outp     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nld3n   outn    outn     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nxc3p   outp    outn     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
+Nxc3n   outn    outp     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
 Ntail3  tail3   vbn      vss     vss  nmos_lvt  l=40n nfin=32   $ matches stage 2
-Cl3p    outp    vss      {6f*cap_scale}
-Cl3n    outn    vss      {6f*cap_scale}
+Cl3p    outp    vss      {2.5f*cap_scale}
+Cl3n    outn    vss      {2.5f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -132,6 +142,7 @@ Cw_cell5    cell5    vss  {0.15f*cap_scale*wire_scale}
 Cw_cell6    cell6    vss  {0.15f*cap_scale*wire_scale}
 Cw_cell7    cell7    vss  {0.15f*cap_scale*wire_scale}
 Cw_dac      dac      vss  {0.15f*cap_scale*wire_scale}
+Cw_dsink    dsink    vss  {0.15f*cap_scale*wire_scale}
 Cw_vbn      vbn      vss  {0.15f*cap_scale*wire_scale}
 Cw_inj_g    inj_g    vss  {0.15f*cap_scale*wire_scale}
 Cw_tail1    tail1    vss  {0.15f*cap_scale*wire_scale}

@@ -35,6 +35,11 @@ EDGE_TIME = 10e-12
 KICK_TIME = 7e-9
 KICK_VOLTS = 0.05
 KICK_WIDTH = 0.2e-9
+TEMP_COLD = -40.0
+TEMP_HOT = 125.0
+DRIFT_VCTRL_STEP = 0.05
+DRIFT_TSTOP = 4e-9
+DRIFT_SETTLE = 1.5e-9
 
 
 class BenchError(RuntimeError):
@@ -325,6 +330,7 @@ def main():
         raise BenchError("tracking pole: %s" % error)
 
     edges = bisect_edges(folder, rings, trim_code, f_in, mid, vdd)
+    drift_pct = drift_offset(folder, rings, trim_code, vdd, other_temperature(values["temp"]))
 
     # Tracking ratio against the ring band nearest the lock point
     ring_rows = rings.table[centre_band]
@@ -345,8 +351,12 @@ def main():
                ("centre_shift_pct", 100 * (centre_hz / 2 / f_free - 1)),
                ("tracking_ratio", ilfd_rate / ring_rate),
                ("tracking_pole_mhz", pole_hz / 1e6),
+               ("drift_band_reach", int(drift_pct is not None)),
                ("ilfd_power_mw", ilfd_mw),
                ("cml_power_mw", conv_mw)]
+    if drift_pct is not None:
+        figures += [("drift_offset_pct", drift_pct),
+                    ("drift_in_lock", int(abs(drift_pct) < 50 * (high - low) / centre_hz))]
     for name, value in figures:
         print("%s = %.6g" % (name, value))
 
@@ -409,6 +419,47 @@ def bisect_edges(folder, rings, code, f_centre, mid, vdd):
     if any(abs(locked[side] - unlocked[side]) / f_centre > EDGE_RESOLUTION for side in sides):
         raise BenchError("lock edges not resolved in %d bisections" % MAX_BISECTIONS)
     return ((locked["lo"] + unlocked["lo"]) / 2, (locked["hi"] + unlocked["hi"]) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Temperature drift after calibration
+# ------------------------------------------------------------------------------
+
+def other_temperature(temp):
+    return TEMP_HOT if temp < (TEMP_HOT + TEMP_COLD) / 2 else TEMP_COLD
+
+
+def drift_offset(folder, rings, code, vdd, temp):
+    """ILFD offset in percent at the other temperature extreme, codes kept.
+
+    The band and trim code stay as calibrated here, and vctrl moves to hold the
+    ring at 6.4 GHz, as the closed loop would. Both decks set their own .temp
+    after the header. None when the kept band cannot reach 6.4 GHz there.
+    """
+    band, _ = rings.setting(2 * TARGET_HZ)
+    heading = ".temp %g\n" % temp
+    volts = np.arange(0.0, vdd + 1e-6, DRIFT_VCTRL_STEP)
+    probe = job("drift_ring", heading + deck([code], [band], list(volts), [vdd / 2], True, False,
+                                             PROBE_DWELL),
+                len(volts) * PROBE_DWELL, ["v(inj)"], step=PROBE_STEP)
+    probe_data, = run_jobs([probe], folder)
+    ring_f = stepped_frequencies(probe_data, len(volts), PROBE_DWELL, PROBE_SETTLE,
+                                 lambda data, start, stop: probe_frequency(data, start, stop, vdd))
+    below = np.flatnonzero((ring_f[:-1] <= 2 * TARGET_HZ) & (ring_f[1:] > 2 * TARGET_HZ))
+    if below.size == 0:
+        print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
+              % (band, np.nanmin(ring_f), np.nanmax(ring_f), temp, 2 * TARGET_HZ), file=sys.stderr)
+        return None
+    pair = slice(below[0], below[0] + 2)
+    vctrl = float(np.interp(2 * TARGET_HZ, ring_f[pair], volts[pair]))
+
+    free = job("drift_ilfd", heading + deck([code], [band], [vctrl], [vctrl], False, True),
+               DRIFT_TSTOP, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
+    free_data, = run_jobs([free], folder)
+    f_free = differential_frequency(free_data, DRIFT_SETTLE, None)
+    print("ilfd bench: at %g C the ring needs vctrl %.3f V in band %d" % (temp, vctrl, band),
+          file=sys.stderr)
+    return 100 * (f_free / TARGET_HZ - 1)
 
 
 def run_points(folder, rings, code, targets, mid, vdd, tag):

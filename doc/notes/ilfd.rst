@@ -10,10 +10,27 @@ equal cross-coupled pmos_slvt pair. The tail of stage 1 is the injector, an
 nmos_lvt whose gate follows the tail bias through a resistor and is AC coupled
 to the ring's ``inj`` tap. Stage 1 therefore acts as a single-balanced mixer.
 
-The tail bias has three parts. A resistor-defined reference sets the code-0
-current through a base cell. A copy of ``vtail`` adds the part that follows
-vctrl. The binary trim DAC adds a current that is dropped across a resistor
-above the master diode, so each code raises the tail gate by a fixed step.
+The tail bias has three parts, listed in the table below.
+
+============  ============================================  ==========================
+Part          Source                                        Sets
+============  ============================================  ==========================
+Floor copy    nmos_slvt l=80n nfin=2, gate on ``ilfd_en``   code-0 frequency
+vctrl copy    nmos_lvt nfin=6 on ``vtail`` (diode nfin=4)   tracking with vctrl
+Trim          binary DAC from the resistor reference        gate step above the master
+============  ============================================  ==========================
+
+The floor copy is the same device as the floor device in vco_bias, so the
+fixed and vctrl parts of the ILFD keep the proportion of the ring's own
+current over corners. Against the vctrl copy, the floor copy carries two
+thirds of the ring's own floor share, which sets the tracking ratio near 1.
+Both parts are summed in a pmos collector and copied 1:4 into the master diode.
+
+The DAC current is dropped across Rtrim above the master diode, so each code
+raises the tail gates by a fixed step and the weak-inversion tails give a
+near-exponential trim. A mirror draws the same DAC current back out of the
+master node, so the master carries only the floor and vctrl parts at every
+code.
 
 Results
 -------
@@ -24,20 +41,45 @@ with the ring and the dividers of the project as driver and load.
 ============================  ===========  =============  =============
 Figure                        tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
 ============================  ===========  =============  =============
-``lock_range_pct``            24.9         17.1           31.1
-``lock_lo_ghz``               5.569        5.841          5.350
-``lock_hi_ghz``               7.150        6.935          7.319
-``trim_code``                 68           100            20
-``free_running_ghz``          3.199        3.204          3.193
-``trim_f_lo_ghz``             2.281        2.241          2.796
-``trim_f_hi_ghz``             5.978        4.723          8.553
-``trim_span``                 2.62         2.11           3.06
-``trim_step_max_pct``         0.64         0.48           0.75
-``centre_shift_pct``          -0.59        -0.31          -0.81
-``tracking_ratio``            0.36         0.23           0.53
-``tracking_pole_mhz``         865          482            1153
-``ilfd_power_mw``             0.148        0.139          0.150
-``cml_power_mw``              0.043        0.033          0.059
+``lock_range_pct``            28.6         19.9           34.0
+``lock_lo_ghz``               5.454        5.775          5.304
+``lock_hi_ghz``               7.273        7.049          7.476
+``trim_code``                 79           102            30
+``free_running_ghz``          3.193        3.200          3.198
+``trim_f_lo_ghz``             2.065        2.176          2.568
+``trim_f_hi_ghz``             6.453        5.130          9.479
+``trim_span``                 3.12         2.36           3.69
+``trim_step_max_pct``         0.63         0.41           0.80
+``centre_shift_pct``          -0.35        0.18           -0.10
+``tracking_ratio``            1.02         0.82           1.15
+``tracking_pole_mhz``         885          587            1472
+``drift_band_reach``          1            0              0
+``drift_offset_pct``          39.8         none           none
+``ilfd_power_mw``             0.137        0.103          0.164
+``cml_power_mw``              0.044        0.036          0.060
+============================  ===========  =============  =============
+
+At ff_0v735_m40c the lower lock edge lies beyond the ring's reach, so the
+range there is a lower bound. The drift figures come from a second
+temperature, 125 C for tt_0v70_25c and ff_0v735_m40c and -40 C for
+ss_0v665_125c, with the band and trim code kept and vctrl moved to hold the
+ring at 6.4 GHz. At tt_0v70_25c that figure was taken by the bench's own
+drift routine after the corner run, which had started before the routine was
+added. At ss_0v665_125c the corner run stopped in the drift routine, and the
+bench printed the figures from the same runs once the routine was fixed.
+
+The table below gives the same bench with every wire load doubled.
+
+============================  ===========  =============  =============
+Figure                        tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
+============================  ===========  =============  =============
+``lock_range_pct``            25.3         failed         32.5
+``trim_code``                 89           117            36
+``trim_span``                 3.14         2.37           3.71
+``trim_step_max_pct``         0.65         0.48           0.81
+``tracking_ratio``            0.99         0.81           1.14
+``centre_shift_pct``          -0.58        not reached    -0.47
+``tracking_pole_mhz``         887          not reached    953
 ============================  ===========  =============  =============
 
 
@@ -101,19 +143,72 @@ Bisection aim drifting outside the bracket
    walked each aim further out of the bracket. The last landing error alone
    now corrects the next aim.
 
+Tracking ratio a third of the plan's
+   With a one-fin vtail copy beside a 100-fin base cell on the resistor
+   reference, the tracking ratio read 0.36 at tt_0v70_25c, 0.23 at
+   ss_0v665_125c and 0.53 at ff_0v735_m40c. The vctrl part was only about
+   5 % of the master current. The DAC current also flowed through Rtrim into
+   the master diode, so the vctrl share fell as the code rose, which is why the
+   slow corner with the highest code read lowest. The base cell is now a copy
+   of the bias floor device, the vtail copy has six fins, and a mirror draws
+   the DAC current back out of the master node.
+
+Tracking falling with frequency at the slow corner
+   With the first fix alone, block runs gave 0.72 at ss_0v665_125c against
+   1.10 at ff_0v735_m40c. The frequency rises more slowly than the tail
+   current once the stage devices leave weak inversion, and the slow corner
+   needs the most current for 3.2 GHz. The input pairs and loads now have
+   twice the fins and the load capacitors less than half their value, with
+   the master copy cut to 1:4 to hold the code-0 frequency. Block runs then
+   gave 0.83 to 1.13.
+
+Trim span lost with the master sink
+   Drawing the DAC current out of the master removed the part of the trim
+   that came from the rising master current, and the span at tt_0v70_25c fell
+   from 1.88 to 1.56 over the first 120 codes. Rtrim was raised from 3 kOhm
+   to 4.1 kOhm.
+
+Drift routine stopping the bench
+   The first drift routine scanned vctrl from 0.1 V to vdd - 0.1 V and
+   failed the bench when the kept band missed 6.4 GHz, which happened at
+   ss_0v665_125c. The scan now covers 0 V to vdd, and a band that still
+   misses is reported as ``drift_band_reach = 0`` without an offset.
+
 Open failures
 -------------
 
-Trim span short of 2.6 to 1 at the slow corner
-   The near-exponential trim reaches a span of 2.11 at ss_0v665_125c, against
-   3.06 at ff_0v735_m40c. The weak-inversion slope grows with absolute
-   temperature, so a fixed gate step per code gives a smaller ratio when hot.
-   A trim resistor current that rises with temperature would even out the
-   span and the step over corners. The range 2.85 to 3.6 GHz is still covered
-   at the slow corner.
+Divide-by-8 stopped at ss_0v665_125c with doubled wires
+   The wider stage moved the ILFD output to a common mode of 0.59 V with a
+   swing of 0.11 V at ss_0v665_125c. With doubled wire loads the converter
+   no longer switched and ``fb_clk`` sat between 0.30 V and 0.52 V, so the
+   bench stopped at the centre lock. The previous stage gave 0.53 V and
+   0.19 V there and the divider ran. A single lock run with pmos_lvt loads in
+   stage 3 gave a common mode of 0.53 V, a locked output and a running
+   divide-by-8. That change has not been run at the other corners and is not
+   in the netlist.
 
-Tracking ratio too low
-   The vtail copy (one fin against the four-fin diode in vco_bias) gives a
-   tracking ratio of 0.23 at ss_0v665_125c, far under the 0.7 the plan needs.
-   The copy must carry about four times the current, with Nbase reduced so
-   that the code-0 frequency at ff_0v735_m40c stays under 2.85 GHz.
+Trim span short of 2.6 to 1 at the slow corner
+   The span at ss_0v665_125c rose from 2.11 to 2.36 with the larger Rtrim,
+   and the largest step at ff_0v735_m40c reached 0.80 % (0.81 % with
+   doubled wires), so Rtrim cannot rise further. The step follows the DAC
+   current times Rtrim over the weak-inversion slope. The reference gives
+   0.47 V to 0.49 V of current times resistance at every corner, so the step
+   goes as the inverse of absolute temperature and the slow corner has
+   0.57 times the step of the fast one. A reference of two stacked diodes
+   was checked by operating point and gives 0.25 V at ss_0v665_125c against
+   0.23 V at ff_0v735_m40c, which only raises that ratio to 0.64. A ΔVgs
+   reference, whose current rises in proportion to absolute temperature,
+   would hold the step over corners but needs a start-up circuit and was
+   not built. Rtrim should come down to about 3.9 kOhm to restore margin on
+   the step at ff_0v735_m40c.
+
+Temperature drift with kept codes
+   With the codes of tt_0v70_25c and the chip at 125 C, the ring needs
+   0.49 V of vctrl in its band and the free-running ILFD sits 39.8 % above
+   3.2 GHz, far beyond half of the 28.6 % lock range. The ILFD alone runs
+   32 % faster at 125 C than at 25 C at the same code and vctrl, while the
+   ring slows. At ss_0v665_125c the kept band runs from 6.72 GHz to 8.12 GHz
+   at -40 C, and at ff_0v735_m40c it tops out at 6.38 GHz at 125 C, so in
+   both cases the ring itself cannot return to 6.4 GHz without a new band.
+   A kept calibration does not survive the full temperature swing, so a
+   wake after a large temperature change must calibrate again.
