@@ -54,8 +54,12 @@ SPUR_CYCLES    = 40
 T_ENABLE       = 0.1e-9
 PROBE_SETTLE   = 2.0e-9
 PROBE_MEASURE  = 2.0e-9
-SWEEP_HOLD     = 2.5e-9
+SWEEP_HOLD     = 3.0e-9
 SWEEP_MEASURE  = 1.2e-9
+ILFD_KICK      = 0.3e-9
+ILFD_SETTLE    = 4.0e-9
+ILFD_MEASURE   = 3.0e-9
+STEADY_TOL     = 0.003
 
 REF_FIRST      = 0.5e-9
 RUN_EDGE       = 6
@@ -124,7 +128,7 @@ def vctrl_source(points, hold):
     else:
         pairs = ["0 %.6f" % points[0]]
         for i, value in enumerate(points[1:], start=1):
-            at = T_ENABLE + PROBE_SETTLE + (i - 1) * hold
+            at = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + (i - 1) * hold
             pairs += ["%.6e %.6f" % (at, points[i - 1]), "%.6e %.6f" % (at + EDGE, value)]
         wave = "pwl(%s)" % " ".join(pairs)
     return ["Vctrl vctrl_drive 0 %s" % wave, "Rctrl vctrl_drive vctrl %g" % R_VCTRL]
@@ -134,6 +138,16 @@ def simulate(name, body, folder, vectors, stop, step):
     """One transient that keeps only the vectors asked for, to bound its memory."""
     deck = body + "\n.save " + " ".join(vectors)
     return spice.run(name, deck, folder / name, vectors, tstop="%.3fn" % (stop * 1e9), step=step)
+
+
+def steady_frequency(wave, signal, level, start, stop, what):
+    """Mean frequency over the window, which must agree between its two halves."""
+    middle = (start + stop) / 2
+    first = measure.frequency(wave["time"], signal, level, start=start, stop=middle)
+    second = measure.frequency(wave["time"], signal, level, start=middle, stop=stop)
+    if abs(second / first - 1) > STEADY_TOL:
+        raise BenchError("%s not steady: %.4f then %.4f GHz" % (what, first / 1e9, second / 1e9))
+    return measure.frequency(wave["time"], signal, level, start=start, stop=stop)
 
 
 def core_include():
@@ -174,21 +188,21 @@ class Ring:
             stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
             wave = simulate(name, ring_deck(band, [MID_WINDOW], 0), self.folder, ["v(clk)"],
                             stop, STEP_PROBE)
-            self.mid[band] = measure.frequency(wave["time"], wave["v(clk)"], vdd() / 2,
-                                               start=stop - PROBE_MEASURE)
+            self.mid[band] = steady_frequency(wave, wave["v(clk)"], vdd() / 2,
+                                              stop - PROBE_MEASURE, stop, "band %d" % band)
             note("band %d at %.3f V runs at %.4f GHz" % (band, MID_WINDOW, self.mid[band] / 1e9))
         return self.mid[band]
 
     def sweep(self, band):
         name = "ring_sweep%02d" % band
-        stop = T_ENABLE + PROBE_SETTLE + (len(SWEEP) - 1) * SWEEP_HOLD
+        stop = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + (len(SWEEP) - 1) * SWEEP_HOLD
         wave = simulate(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder, ["v(clk)"],
                         stop, STEP_PROBE)
         table = []
         for i, value in enumerate(SWEEP):
-            end = T_ENABLE + PROBE_SETTLE + i * SWEEP_HOLD
-            table.append(measure.frequency(wave["time"], wave["v(clk)"], vdd() / 2,
-                                           start=end - SWEEP_MEASURE, stop=end))
+            end = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + i * SWEEP_HOLD
+            table.append(steady_frequency(wave, wave["v(clk)"], vdd() / 2, end - SWEEP_MEASURE,
+                                          end, "band %d at %.2f V" % (band, value)))
         note("band %d sweep: %s GHz" % (band, " ".join("%.4f" % (f / 1e9) for f in table)))
         return np.array(table)
 
@@ -226,6 +240,10 @@ def lock_point(table):
 
 # The ring is left out and inj is held low, as a stopped ring holds it. The bias
 # keeps ring_en high, so the tail reference is the one that the loop will see.
+# div_run rises after the operating point, because the divide-by-8 running on a
+# static input has none that ngspice can find.
+# A 0.6 fC kick on one output starts the symmetric ring at once, because from
+# rest it took 3 ns to build up at the slow corner.
 def ilfd_deck(trim, vctrl):
     body = [
         "Xbias    vctrl ring_en vbn vbp vtail vdd 0  vco_bias",
@@ -236,13 +254,15 @@ def ilfd_deck(trim, vctrl):
         "Xdiv8    div_in div_run fb_clk vdd 0  tspc_div8",
         "Rinj     inj 0 %g" % R_LEVEL,
         "Rdiv2    div2_out 0 %g" % R_LEVEL,
+        "Ikick    0 ilfd_p pwl(0 0 %.4e 0 %.4e 20u %.4e 20u %.4e 0)"
+        % (ILFD_KICK, ILFD_KICK + 5e-12, ILFD_KICK + 30e-12, ILFD_KICK + 35e-12),
     ]
     body += wires(["vctrl", "vbn", "vbp", "vtail", "inj", "ilfd_p", "ilfd_n", "ilfd_out",
                    "div2_out", "div_in"])
     body += wires(["fb_clk"], C_CLOCK_WIRE)
     body += supply() + vctrl_source([vctrl], 0)
-    body += levels(bits("trim", trim, 8) | {"ring_en": True, "div2_sel": False, "div_run": True})
-    body += steps({"ilfd_en": T_ENABLE})
+    body += levels(bits("trim", trim, 8) | {"ring_en": True, "div2_sel": False})
+    body += steps({"ilfd_en": T_ENABLE, "div_run": T_ENABLE})
     return "\n".join(body)
 
 
@@ -255,11 +275,12 @@ class Ilfd:
     def at(self, trim):
         if trim not in self.free:
             name = "ilfd_trim%03d" % trim
-            stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
+            stop = T_ENABLE + ILFD_SETTLE + ILFD_MEASURE
             wave = simulate(name, ilfd_deck(trim, self.vctrl), self.folder,
                             ["v(ilfd_p)", "v(ilfd_n)"], stop, STEP_PROBE)
             swing = wave["v(ilfd_p)"] - wave["v(ilfd_n)"]
-            self.free[trim] = measure.frequency(wave["time"], swing, 0.0, start=stop - PROBE_MEASURE)
+            self.free[trim] = steady_frequency(wave, swing, 0.0, stop - ILFD_MEASURE, stop,
+                                               "ILFD at trim %d" % trim)
             note("trim %d runs free at %.4f GHz" % (trim, self.free[trim] / 1e9))
         return self.free[trim]
 

@@ -17,7 +17,9 @@ and the lock point and Kvco are interpolated between the two points around
 6.4 GHz. An ILFD probe then runs a binary search on the trim with the ILFD
 free-running on its own tail at that vctrl, loaded by the converter, the
 selector and the divide-by-8. The pump code is 8 scaled by 3 GHz/V over the
-measured Kvco, so that Icp times Kvco stays at its nominal value.
+measured Kvco and rounded, so that Icp times Kvco stays at its nominal value.
+Every probe frequency must agree within 0.3 % between the two halves of its
+window, or the bench fails.
 
 A pump-off pre-run follows. vctrl is held at the preset by ``.ic`` through the
 filter, the ring and ILFD start on an enable edge, and ``div_run`` is released
@@ -28,8 +30,8 @@ period before that edge. A positive phase error means that ``fb_clk`` lags the
 reference, so the loop answers it with UP pulses.
 
 The loop run repeats the pre-run with the delayed reference and goes on for
-300 ns after pump enable. The phase error of every reference cycle is written
-to ``loop_phase_error.csv`` in the run folder.
+300 ns after pump enable, at a 1 ps maximum step. The phase error of every
+reference cycle is written to ``loop_phase_error.csv`` in the run folder.
 
 The figures of the bench are listed in the following table.
 
@@ -49,8 +51,8 @@ power_mw           mean power of the core supply over the last 40 cycles
 sim_minutes        CPU time of the loop run alone
 =================  ==========================================================
 
-The band, trim and pump codes, the preset vctrl and the measured Kvco are
-printed as well.
+The band, trim and pump codes, the preset vctrl (``vctrl0_v``), the measured
+Kvco and the output frequency over the lock window are printed as well.
 
 2. Behavioural stand-ins
 ========================
@@ -61,7 +63,7 @@ an ILFD that divides by 2 ideally while injected and free-runs on its trim
 otherwise, a divide-by-8, a PFD with 40 ps reset delay, a pump of 5 uA a code
 step and the filter of R1 8.2 kOhm, C1 8.8 pF and C2 0.28 pF. They use XSPICE,
 B-sources and switches and are never part of a signed-off run. The loop bench
-runs on them with
+runs on them with ``make behavioural`` or
 
 .. code-block:: sh
 
@@ -71,46 +73,54 @@ which writes its runs to ``build/behavioural/<corner>``. The open-loop equation
 with these values gives fc = 9.6 MHz and 65 degrees of margin, 63 degrees
 with a 250 MHz ILFD pole.
 
-The results on the stand-ins at a 1 ps step are given below.
+The results on the stand-ins are given below. Each corner takes about 30 s.
 
-==============  ======  ======  ======
-Figure          TT      SS      FF
-==============  ======  ======  ======
-band_code       17      17      17
-trim_code       102     102     102
-icp_code        8       8       8
-phase_error0    99.2    99.9    99.6   ps
-locked          1       1       1
-settle_ns       104     74      114
-spur_dbc        -64     -77     -68
-==============  ======  ======  ======
+==================  ======  ======  ======
+Figure              TT      SS      FF
+==================  ======  ======  ======
+band_code           17      17      17
+trim_code           102     102     102
+icp_code            8       8       8
+phase_error0_ps     99.7    99.9    99.6
+locked              1       1       1
+settle_ns           104     74      114
+spur_dbc            -60     -77     -68
+==================  ======  ======  ======
 
 The stand-ins pass edges through XSPICE bridges, which place an edge on the
-next time point, so their phase errors move in steps of the 1 ps time step.
+next time point, so their phase errors move in steps of the 1 ps time step
+and their spur is mostly that quantization.
 
 3. Transistor loop
 ==================
 
-The first transistor run at ``tt_0v70_25c`` gave the results below.
+The transistor results are given below. The typical and slow corners ran
+under ``signoff sim``, and the fast corner ran the same bench on the same
+cells. The slow corner ran before the last ILFD change, the typical corner
+after it. At the fast corner the presets were found, but the core has no
+operating point there (section 4), so its loop has not run.
 
-=================  ===========
-Figure             Value
-=================  ===========
-band_code          10
-trim_code          69
-icp_code           7
-vctrl0_v           0.3606
-kvco_ghz_per_v     3.51
-phase_error0_ps    100.1
-locked             1
-settle_ns          214
-spur_dbc           -58.6
-power_mw           1.04
-sim_minutes        22.4
-=================  ===========
+==================  ======  ======  ======
+Figure              TT      SS      FF
+==================  ======  ======  ======
+band_code           10      2       24
+trim_code           78      99      21
+icp_code            7       6       8
+vctrl0_v            0.361   0.352   0.348
+kvco_ghz_per_v      3.51    3.92    2.99
+phase_error0_ps     100.1   99.7
+locked              1       1
+settle_ns           99      121
+spur_dbc            -73.0   -59.7
+power_mw            1.03    0.92
+sim_minutes         24.3    23.8
+==================  ======  ======  ======
 
-The whole bench took about 31 minutes at this corner, of which the presets
-took about 5 and the pre-run 3.
+The whole bench takes about 32 minutes at a corner, of which the presets take
+about 6 and the pre-run 3. A loop run at a 2 ps step took 12.8 minutes, but the
+ring then runs 0.05 % slower than in the 1 ps probes. With the earlier pump
+that offset added 34 ps to the peak phase error, a third of the phase step, so
+the 1 ps step is kept.
 
 4. Failures met
 ===============
@@ -129,13 +139,36 @@ The first loop run kept every node in memory because no save list was given
 the bench reads.
 
 The loop run's stop time was written with four digits, which ended the record
-short of the power window. It is now written to 1 fs and the window is taken
+short of the power window. It is now written to 1 ps and the window is taken
 from the record's own end.
 
-On transistors the loop first ran the wrong way. The phase error grew from
-100 ps to 272 ps over 28 cycles while vctrl fell by 4.5 mV, before the loop
-turned and locked. The cause is in the pump: when ``pump_en`` rises, its UP
-bias ``vbp`` starts at vdd and slews down at about 3.4 mV/ns, so the UP current
-is zero for about 50 ns and full only after about 90 ns, while DN is at full
-current within 1 ns. This doubles the settling time against the stand-ins and
-belongs to the pump, so the bench is left as it is.
+At the slow corner the first ILFD probe chose trim 17, and the pre-run then
+found ``fb_clk`` at 305 MHz. Started from rest, the ILFD took 3 ns to build up
+and then fell from about 3.9 GHz to its large-signal 2.4 GHz, so the 2 ns
+window read a frequency on the way. The probe now kicks one output with
+0.6 fC, waits 4 ns and checks that the two halves of a 3 ns window agree. The
+same corner then chose trim 99. At the typical corner the change moved the
+trim from 69 to 68.
+
+The first vctrl sweep at the slow corner drifted by 0.3 % in its first step,
+because the bias had 0.8 ns to settle there. Every step now has 1.8 ns, and
+the first one 2 ns.
+
+The first transistor loop at the typical corner ran the wrong way at first.
+The phase error grew from 100 ps to 272 ps over 28 cycles while vctrl fell by
+4.5 mV, before the loop turned, locked and settled at 214 ns. The pump then
+parked its UP bias at vdd while disabled, and it slewed down at about
+3.4 mV/ns after ``pump_en`` rose. UP current was zero for about 50 ns and
+full after about 90 ns, while DN was at full current within 1 ns. The pump
+now keeps its bias running while disabled, and the loop settles in 99 ns.
+
+At the fast corner the ILFD probe found no operating point ("trouble with node
+xbias.en_b"). The divide-by-8 running on a static input has none that ngspice
+can find, at the typical corner too, so the probe now holds ``div_run`` low
+through the operating point and releases it with the ILFD enable.
+
+At the fast corner the pre-run then found no operating point either ("trouble
+with node xcore.xpfd.up_s"). The cause is the pump: alone, with ``pump_en``
+low and any load on its output, it has no operating point at
+``ff_0v735_m40c``, while it has one with ``pump_en`` high or at the typical
+corner. The fast-corner loop waits for a pump that converges there.
