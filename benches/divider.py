@@ -5,8 +5,6 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
 from kabloc import measure, spice  # noqa: E402
@@ -19,7 +17,6 @@ LOCK_HZ = 3.2e9
 RING_HZ = 6.4e9
 OPTIONS = "method=trap vntol=1e-5"
 START = 20e-12
-LOW, HIGH = 0.25, 0.75
 
 VECTORS = ["v(cal)", "v(div2_out)", "v(ilfd_out)", "v(div_in)", "v(fb_clk)", "v(div_run)",
            "i(vdiv2)", "i(vdiv8)"]
@@ -110,41 +107,6 @@ def job(name, hz, path, cycles, release=START, ring_hz=None):
 
 
 # ------------------------------------------------------------------------------
-# Waveform checks
-# ------------------------------------------------------------------------------
-
-def edges(time, value, vdd, start):
-    """Rising mid-rail crossings after start, each of a full-swing cycle."""
-    found = measure.crossings(time, value, vdd / 2, "rise")
-    found = found[found > start]
-    if found.size < 2:
-        return found
-    for first, second in zip(found[:-1], found[1:]):
-        inside = (time > first) & (time < second)
-        if not inside.any() or value[inside].max() < HIGH * vdd or value[inside].min() > LOW * vdd:
-            raise BenchError("runt cycle between %.4g and %.4g s" % (first, second))
-    return found
-
-
-def divides(result, node_in, node_out, ratio, vdd, start, periods):
-    """True when every output period spans exactly ratio input cycles."""
-    time = result["time"]
-    try:
-        clock = edges(time, result[node_in], vdd, start)
-    except BenchError as error:
-        raise BenchError("input %s: %s" % (node_in, error))
-    try:
-        divided = edges(time, result[node_out], vdd, start)
-    except BenchError:
-        return False
-    if divided.size < periods + 1:
-        return False
-    divided = divided[-(periods + 1):]
-    counts = np.diff(np.searchsorted(clock, divided))
-    return bool(np.all(counts == ratio))
-
-
-# ------------------------------------------------------------------------------
 # Highest frequency divided correctly
 # ------------------------------------------------------------------------------
 
@@ -163,6 +125,11 @@ def trial(key, hz, vdd):
     return job(name, hz, case["path"], cycles), \
         lambda result: divides(result, case["node_in"], case["node_out"], case["ratio"], vdd,
                                START + case["settle"] / hz, case["periods"])
+
+
+def divides(result, node_in, node_out, ratio, vdd, start, periods):
+    return measure.divides(result["time"], result[node_in], result[node_out], ratio, vdd, start,
+                           periods)
 
 
 def search(folder, vdd):
@@ -218,25 +185,10 @@ def release_case(name, hz, path, settle, periods, phase, ring_hz=None):
 
 
 def latency(result, vdd, high_half):
-    """Rising edges of div_in from release up to the first output edge, and
-    the delay from that last edge to the output."""
-    time = result["time"]
-    released = measure.crossings(time, result["v(div_run)"], vdd / 2, "rise")
-    if released.size != 1:
-        raise BenchError("div_run did not rise exactly once")
-    released = released[0]
-    held = time < released
-    reset_ok = result["v(fb_clk)"][held].max() < LOW * vdd
-    level = np.interp(released, time, result["v(div_in)"])
-    if (level > HIGH * vdd) != high_half or LOW * vdd < level < HIGH * vdd:
-        raise BenchError("release landed on the wrong half of div_in")
-    first = measure.crossings(time, result["v(fb_clk)"], vdd / 2, "rise")
-    first = first[first > released]
-    if first.size == 0:
-        raise BenchError("no output edge after release")
-    clock = measure.crossings(time, result["v(div_in)"], vdd / 2, "rise")
-    count = np.count_nonzero((clock > released) & (clock <= first[0]))
-    return count, reset_ok, first[0] - clock[clock <= first[0]][-1]
+    """Rising edges of div_in from release up to the first output edge, whether
+    the output was held low, and the delay from that last edge to the output."""
+    return measure.latency(result["time"], result["v(div_run)"], result["v(div_in)"],
+                           result["v(fb_clk)"], vdd, high_half)
 
 
 def release_runs(folder, vdd):
@@ -262,7 +214,7 @@ def release_runs(folder, vdd):
 
     # power over whole output periods
     time = lock_result["time"]
-    outputs = edges(time, lock_result["v(fb_clk)"], vdd, lock_release)
+    outputs = measure.full_swing_edges(time, lock_result["v(fb_clk)"], vdd, lock_release)
     if outputs.size < 5:
         raise BenchError("too few output periods for the power window")
     start, stop = outputs[-5], outputs[-1]

@@ -153,65 +153,33 @@ def run_jobs(jobs, folder):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def differential_frequency(data, start, stop):
-    difference = data["v(ilfd_p)"] - data["v(ilfd_n)"]
-    return measure.frequency(data["time"], difference, 0.0, start=start, stop=stop, edge="both")
+def differential(data):
+    return data["v(ilfd_p)"] - data["v(ilfd_n)"]
 
 
-def stepped_frequencies(data, count, dwell, settle, frequency_of):
-    found = []
-    for index in range(count):
-        start = index * dwell + settle
-        try:
-            found.append(frequency_of(data, start, (index + 1) * dwell))
-        except ValueError as error:
-            raise BenchError("step %d: no frequency (%s)" % (index, error))
-    return np.array(found)
+def output_frequencies(data, count, dwell, settle):
+    return measure.stepped_frequencies(data["time"], differential(data), 0.0, count, dwell,
+                                       settle, edge="both")
 
 
-def ring_frequency(data, start, stop, vdd):
-    return measure.frequency(data["time"], data["v(inj)"], vdd / 2, start=start, stop=stop)
-
-
-def probe_frequency(data, start, stop, vdd):
-    """Ring rate of one probe step, NaN where the slowest settings give too few edges."""
-    try:
-        return ring_frequency(data, start, stop, vdd)
-    except ValueError:
-        return np.nan
+def ring_frequencies(data, count, vdd):
+    """Ring rate of every probe step, NaN where the slowest settings give too few edges."""
+    return measure.stepped_frequencies(data["time"], data["v(inj)"], vdd / 2, count,
+                                       PROBE_DWELL, PROBE_SETTLE, missing=np.nan)
 
 
 def lock_state(data, vdd):
     """Input and output rates over the window, and whether the output is locked at half."""
     time = data["time"]
-    start = time[-1] - LOCK_WINDOW
-    f_in = ring_frequency(data, start, None, vdd)
-    f_out = differential_frequency(data, start, None)
-    edges_in = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
-    edges_out = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
-    edges_in = edges_in[edges_in >= start]
-    edges_out = edges_out[edges_out >= start]
-    if edges_in.size < 10 or edges_out.size < 5:
-        raise BenchError("too few edges in the lock window")
-
-    # Output phase against the input in output cycles, drift over the window
-    phase = ((edges_out - edges_in[0]) * f_in / 2) % 1.0
-    phase = np.unwrap(phase * 2 * np.pi) / (2 * np.pi)
-    drift = float(np.ptp(phase))
-    rate_error = abs(2 * f_out / f_in - 1)
-    return f_in, f_out, rate_error < LOCK_RATE_TOL and drift < LOCK_DRIFT_TOL
+    return measure.injection_lock(time, data["v(inj)"], differential(data), vdd / 2, 0.0,
+                                  time[-1] - LOCK_WINDOW, rate_tol=LOCK_RATE_TOL,
+                                  drift_tol=LOCK_DRIFT_TOL)
 
 
 def tracking_pole(data, vdd):
     """Adler pole from the output's phase against half the input after the kick."""
-    time = data["time"]
-    edges_in = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
-    edges_out = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
-    edges_out = edges_out[(edges_out > edges_in[0]) & (edges_out < edges_in[-1])]
-    phase_in = np.interp(edges_out, edges_in, np.arange(edges_in.size))
-    lag = np.arange(edges_out.size) - phase_in / 2
-    after = edges_out > KICK_TIME + KICK_WIDTH + EDGE_TIME
-    return measure.adler_pole(edges_out[after], lag[after])
+    return measure.tracking_pole(data["time"], data["v(inj)"], differential(data), vdd / 2, 0.0,
+                                 KICK_TIME + KICK_WIDTH + EDGE_TIME)
 
 
 def divider_runs(data, vdd, f_out):
@@ -289,16 +257,14 @@ def main():
                 len(probe_steps) * PROBE_DWELL, ["v(inj)"], step=PROBE_STEP)
     stair_data, probe_data = run_jobs([stair, probe], folder)
 
-    trim_f = stepped_frequencies(stair_data, len(codes), STAIR_DWELL, STAIR_SETTLE,
-                                 differential_frequency)[STAIR_LEAD:]
+    trim_f = output_frequencies(stair_data, len(codes), STAIR_DWELL, STAIR_SETTLE)[STAIR_LEAD:]
     steps = np.diff(trim_f) / trim_f[:-1]
     if np.any(steps <= 0):
         raise BenchError("trim is not monotonic at code %d" % int(np.argmin(steps)))
     trim_code = int(np.argmin(np.abs(trim_f - TARGET_HZ)))
     f_free = trim_f[trim_code]
 
-    ring_f = stepped_frequencies(probe_data, len(probe_steps), PROBE_DWELL, PROBE_SETTLE,
-                                 lambda data, start, stop: probe_frequency(data, start, stop, vdd))
+    ring_f = ring_frequencies(probe_data, len(probe_steps), vdd)
     rings = RingMap(ring_f.reshape(32, len(PROBE_OFFSETS)), PROBE_OFFSETS, mid)
 
     # ILFD tracking with the ring stopped, its own bias stepped about the calibration voltage
@@ -321,8 +287,7 @@ def main():
     ilfd_mw = measure.power_mw(centre["time"], centre["i(vilfd)"], vdd, start, centre["time"][-1])
     conv_mw = measure.power_mw(centre["time"], centre["i(vconv)"], vdd, start, centre["time"][-1])
 
-    f_track = stepped_frequencies(track_data, 4, TRACK_DWELL, TRACK_DWELL / 2,
-                                  differential_frequency)[1:]
+    f_track = output_frequencies(track_data, 4, TRACK_DWELL, TRACK_DWELL / 2)[1:]
 
     try:
         pole_hz = tracking_pole(kicked, vdd)
@@ -443,8 +408,7 @@ def drift_offset(folder, rings, code, vdd, temp):
                                              PROBE_DWELL),
                 len(volts) * PROBE_DWELL, ["v(inj)"], step=PROBE_STEP)
     probe_data, = run_jobs([probe], folder)
-    ring_f = stepped_frequencies(probe_data, len(volts), PROBE_DWELL, PROBE_SETTLE,
-                                 lambda data, start, stop: probe_frequency(data, start, stop, vdd))
+    ring_f = ring_frequencies(probe_data, len(volts), vdd)
     below = np.flatnonzero((ring_f[:-1] <= 2 * TARGET_HZ) & (ring_f[1:] > 2 * TARGET_HZ))
     if below.size == 0:
         print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
@@ -456,7 +420,8 @@ def drift_offset(folder, rings, code, vdd, temp):
     free = job("drift_ilfd", heading + deck([code], [band], [vctrl], [vctrl], False, True),
                DRIFT_TSTOP, ["v(ilfd_p)", "v(ilfd_n)"], step=STAIR_STEP)
     free_data, = run_jobs([free], folder)
-    f_free = differential_frequency(free_data, DRIFT_SETTLE, None)
+    f_free = measure.differential_frequency(free_data["time"], free_data["v(ilfd_p)"],
+                                            free_data["v(ilfd_n)"], DRIFT_SETTLE)
     print("ilfd bench: at %g C the ring needs vctrl %.3f V in band %d" % (temp, vctrl, band),
           file=sys.stderr)
     return 100 * (f_free / TARGET_HZ - 1)

@@ -52,6 +52,8 @@ SPUR_CYCLES    = 40
 # Every probe and core run starts its oscillators with an edge on the enables,
 # never from the operating point, because a symmetric ring can sit there.
 T_ENABLE       = 0.1e-9
+T_RAMP         = 0.2e-9
+T_CORE_ENABLE  = 0.3e-9
 PROBE_SETTLE   = 2.0e-9
 PROBE_MEASURE  = 2.0e-9
 SWEEP_HOLD     = 3.0e-9
@@ -88,11 +90,12 @@ def bits(prefix, code, width):
     return {"%s%d" % (prefix, i): bool(code >> i & 1) for i in range(width)}
 
 
-def levels(values):
+def levels(values, ramp=False):
     """Static logic levels, each from a source through the driver resistance."""
+    one = "pwl(0 0 %.3e {vdd})" % T_RAMP if ramp else "{vdd}"
     lines = []
     for name, high in values.items():
-        lines += ["V%s %s_drive 0 %s" % (name, name, "{vdd}" if high else "0"),
+        lines += ["V%s %s_drive 0 %s" % (name, name, one if high else "0"),
                   "R%s %s_drive %s %g" % (name, name, name, R_LEVEL)]
     return lines
 
@@ -112,6 +115,12 @@ def wires(nets, value=C_WIRE):
 
 def supply():
     return ["Vsupply vdd 0 {vdd}"]
+
+
+def ramped_supply():
+    """The core starts from an unpowered operating point, because with the
+    pump disabled the cold corner finds no operating point at full supply."""
+    return ["Vsupply vdd 0 pwl(0 0 %.3e {vdd})" % T_RAMP]
 
 
 def reference(delay):
@@ -310,13 +319,13 @@ def core_deck(presets, delay, pump_at):
         "+        ring_en ilfd_en pump_en div2_sel div_run hold preset vdd 0  pll_core",
         "Cspine   clk_out 0 " + C_SPINE,
     ]
-    body += supply() + reference(delay)
+    body += ramped_supply() + reference(delay)
     body += levels(bits("band", presets["band"], 5) | bits("trim", presets["trim"], 8)
                    | bits("icp", presets["icp"], 4)
-                   | {"div2_sel": False, "hold": False, "preset": False})
-    timed = {"ring_en": T_ENABLE, "ilfd_en": T_ENABLE, "div_run": release_time()}
+                   | {"div2_sel": False, "hold": False, "preset": False}, ramp=True)
+    timed = {"ring_en": T_CORE_ENABLE, "ilfd_en": T_CORE_ENABLE, "div_run": release_time()}
     if pump_at is None:
-        body += levels({"pump_en": False})
+        body += levels({"pump_en": False}, ramp=True)
     else:
         timed["pump_en"] = pump_at
     body += steps(timed)

@@ -33,15 +33,20 @@ The findings of the first review are numbered DR, those of the second SR.
      - The ILFD tail is a trimmed fixed current plus a scaled copy of the
        vctrl-dependent current, tracking the ring at 0.7 to 1.3 times its
        fractional rate.
-     - ``ilfd`` bench, figure ``tracking_ratio`` at every corner.
+     - ``ilfd`` bench, figure ``tracking_ratio`` at every corner. The first
+       cut read 0.23 to 0.53. With the fixed part copied from the ring's floor
+       device it reads 0.82 (ss) to 1.15 (ff) in the block runs of the ILFD
+       notes.
    * - DR-02
      - A 6-bit trim spans 1.65 to 1, less than the ILFD's spread over corners
        and reference, so calibration fails at the slow corner with 425 MHz.
      - high
      - 8-bit trim spanning at least 2.6 to 1 in steps of 0.8 % or less.
      - ``ilfd`` bench, ``trim_f_lo_ghz``, ``trim_f_hi_ghz``, ``trim_span`` and
-       ``trim_step_max_pct`` at every corner. The logic bench cases at 375 and
-       425 MHz are not written yet.
+       ``trim_step_max_pct`` at every corner. The span is 2.36 to 1 at
+       ss_0v665_125c, short of 2.6 to 1, although 2.85 to 3.6 GHz is covered
+       there. It stays open in ``signoff/pending``. The logic bench cases at
+       375 and 425 MHz are not written yet.
    * - DR-03
      - The loop gain left out the ILFD's Adler tracking pole, which takes 6 to
        8 degrees at an 8 % range and leaves 47 degrees of margin.
@@ -81,8 +86,9 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - Retrim after the band search, AC-coupled injector, 16 % design range,
        3.3 % offset budget.
-     - ``ilfd`` bench ``centre_shift_pct`` and ``offset_3pct_locked``. The
-       model's cold-start cases are not written yet.
+     - ``ilfd`` bench ``centre_shift_pct`` (under 0.6 % at every corner).
+       The offset at the lock point of a band 3 % off and the model's
+       cold-start cases are not written yet.
    * - DR-08
      - Standby during the band search kept a trial band, and wake used it.
      - high
@@ -135,7 +141,11 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - Temperature and supply drift join the offset budget, and a bench
        calibrates at one extreme and locks at the other with the same codes.
-     - Cross-temperature ILFD run, not written yet (listed as pending).
+     - ``ilfd`` bench ``drift_offset_pct``, ``drift_in_lock`` and
+       ``drift_band_reach``. The case holds. At tt_0v70_25c the ILFD woken at
+       125 C with its codes is 39.8 % off, and at the slow and fast corners the
+       kept band cannot bring the ring back to 6.4 GHz at the other extreme.
+       Open in ``signoff/pending``.
    * - SR-03
      - A short first window that reads within one count of its target can
        send a binary search the wrong way, so that its end and neighbours miss

@@ -412,3 +412,358 @@ def test_power_of_the_rc_case(cases):
 def test_power_rejects_bad_input(time, current, vdd, start, stop):
     with pytest.raises(ValueError):
         measure.power_mw(time, current, vdd, start, stop)
+
+
+# ------------------------------------------------------------------------------
+# differential_frequency
+# ------------------------------------------------------------------------------
+
+F_OUT = F_CLOCK / 2
+
+
+def test_differential_frequency_of_a_pair_off_ground():
+    # Both halves sit at 0.5 V, so only their difference crosses zero
+    time = np.arange(0, 5 * NS, 1 * PS)
+    swing = 0.2 * np.sin(2 * np.pi * F_OUT * time + 0.4)
+    assert measure.differential_frequency(time, 0.5 + swing, 0.5 - swing) == pytest.approx(
+        F_OUT, rel=1e-6)
+    assert measure.differential_frequency(time, 0.5 - swing, 0.5 + swing) == pytest.approx(
+        F_OUT, rel=1e-6)
+
+
+def test_differential_frequency_inside_a_window():
+    time = np.arange(0, 6 * NS, 1 * PS)
+    phase = np.where(time < 3 * NS, 2 * np.pi * 2e9 * time,
+                     2 * np.pi * (6 + F_OUT * (time - 3 * NS)))
+    swing = 0.2 * np.sin(phase + 0.4)
+    assert measure.differential_frequency(time, swing, -swing, stop=2.9 * NS) == pytest.approx(
+        2e9, rel=1e-6)
+    assert measure.differential_frequency(time, swing, -swing, start=3.1 * NS) == pytest.approx(
+        F_OUT, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda positive: positive[:-1],
+    lambda positive: np.where(np.arange(positive.size) == 9, np.nan, positive),
+    lambda positive: positive,
+])
+def test_differential_frequency_rejects_bad_input(garble):
+    time = np.arange(5000) * PS
+    positive = 0.5 + 0.2 * np.sin(2 * np.pi * F_OUT * time)
+    with pytest.raises(ValueError):
+        measure.differential_frequency(time, positive, garble(positive))
+
+
+# ------------------------------------------------------------------------------
+# stepped_frequencies
+# ------------------------------------------------------------------------------
+
+def stepped_clock(rates, dwell, step=0.5 * PS):
+    """Square wave holding each rate for one dwell, its phase continuous."""
+    time = np.arange(0, len(rates) * dwell, step)
+    index = np.minimum((time // dwell).astype(int), len(rates) - 1)
+    starts = np.concatenate([[0.0], np.cumsum(np.array(rates[:-1]) * dwell)])
+    cycles = starts[index] + np.array(rates)[index] * (time - index * dwell)
+    return time, square(2 * np.pi * cycles + 0.3)
+
+
+@pytest.mark.parametrize("rates", [[3e9, 4e9, 5e9], [5e9, 4e9, 3e9]])
+def test_stepped_frequencies_follow_the_steps(rates):
+    time, value = stepped_clock(rates, 2 * NS)
+    found = measure.stepped_frequencies(time, value, 0.35, 3, 2 * NS, 0.3 * NS)
+    both = measure.stepped_frequencies(time, value, 0.35, 3, 2 * NS, 0.3 * NS, edge="both")
+    np.testing.assert_allclose(found, rates, rtol=1e-4)
+    np.testing.assert_allclose(both, rates, rtol=1e-4)
+
+
+def test_stepped_frequencies_ignore_the_settling_part():
+    # Every step spends its first quarter at the rate of the step before
+    quarters = [3e9, 3e9, 3e9, 3e9,  3e9, 5e9, 5e9, 5e9,  5e9, 3e9, 3e9, 3e9]
+    time, value = stepped_clock(quarters, 0.5 * NS)
+    found = measure.stepped_frequencies(time, value, 0.35, 3, 2 * NS, 0.6 * NS)
+    np.testing.assert_allclose(found, [3e9, 5e9, 3e9], rtol=1e-4)
+
+
+def test_stepped_frequencies_of_a_stopped_step():
+    time, value = stepped_clock([4e9, 1e6, 6e9], 1 * NS)
+    with pytest.raises(ValueError, match="step 1"):
+        measure.stepped_frequencies(time, value, 0.35, 3, 1 * NS, 0.2 * NS)
+    found = measure.stepped_frequencies(time, value, 0.35, 3, 1 * NS, 0.2 * NS, missing=np.nan)
+    assert np.isnan(found[1])
+    np.testing.assert_allclose(found[[0, 2]], [4e9, 6e9], rtol=1e-4)
+
+
+@pytest.mark.parametrize("count, dwell, settle, garble", [
+    (0, 1 * NS, 0.2 * NS, False),
+    (2.5, 1 * NS, 0.2 * NS, False),
+    (3, 1 * NS, 1 * NS, False),
+    (3, 1 * NS, -0.1 * NS, False),
+    (3, 0.0, 0.0, False),
+    (3, 1 * NS, 0.2 * NS, True),
+])
+def test_stepped_frequencies_reject_bad_input(count, dwell, settle, garble):
+    time, value = stepped_clock([4e9, 5e9, 6e9], 1 * NS)
+    if garble:
+        value[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.stepped_frequencies(time, value, 0.35, count, dwell, settle, missing=np.nan)
+
+
+# ------------------------------------------------------------------------------
+# injection_lock
+# ------------------------------------------------------------------------------
+
+# Drive and output both cross at 2.5 and 7.5 ns, where the 400 MHz wobble is zero,
+# so the window holds whole periods and the wobble leaves the rates exact.
+LOCK_TIME  = np.arange(0, 7.51 * NS, 1 * PS)
+LOCK_START = 2.49 * NS
+
+
+def drive_clock(time=LOCK_TIME, rate=F_CLOCK):
+    return square(2 * np.pi * rate * time)
+
+
+def divided_output(rate=F_OUT, wobble=0.0, time=LOCK_TIME):
+    cycles = rate * time + wobble * np.sin(2 * np.pi * F_REF * time)
+    return 0.2 * np.sin(2 * np.pi * cycles)
+
+
+def test_injection_lock_at_half_the_drive():
+    f_in, f_out, locked = measure.injection_lock(LOCK_TIME, drive_clock(), divided_output(),
+                                                 0.35, 0.0, LOCK_START)
+    assert f_in == pytest.approx(F_CLOCK, rel=1e-6)
+    assert f_out == pytest.approx(F_OUT, rel=1e-6)
+    assert locked is True
+
+
+def test_injection_lock_checks_the_rate():
+    slow = divided_output(F_OUT * (1 - 1e-3))
+    fast = divided_output(F_OUT * (1 + 1e-3))
+    near = divided_output(F_OUT * (1 + 1e-4))
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), slow, 0.35, 0.0, LOCK_START)[2] is False
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), fast, 0.35, 0.0, LOCK_START)[2] is False
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), near, 0.35, 0.0, LOCK_START)[2] is True
+
+
+def test_injection_lock_checks_the_ratio():
+    same = divided_output(F_CLOCK)
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), same, 0.35, 0.0, LOCK_START)[2] is False
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), same, 0.35, 0.0, LOCK_START,
+                                  ratio=1)[2] is True
+
+
+def test_injection_lock_checks_the_phase_drift():
+    # A wobble of 0.05 cycles peak moves the phase by 0.1 cycles peak to peak
+    wide = divided_output(wobble=0.05)
+    narrow = divided_output(wobble=0.01)
+    f_in, f_out, locked = measure.injection_lock(LOCK_TIME, drive_clock(), wide, 0.35, 0.0,
+                                                 LOCK_START)
+    assert f_out == pytest.approx(F_OUT, rel=1e-5)
+    assert locked is False
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), narrow, 0.35, 0.0,
+                                  LOCK_START)[2] is True
+    assert measure.injection_lock(LOCK_TIME, drive_clock(), wide, 0.35, 0.0, LOCK_START,
+                                  drift_tol=0.12)[2] is True
+
+
+@pytest.mark.parametrize("drive, output, start", [
+    (drive_clock(), divided_output(), 6.9 * NS),
+    (drive_clock(), divided_output()[:-1], LOCK_START),
+    (np.where(np.arange(LOCK_TIME.size) == 40, np.nan, drive_clock()), divided_output(),
+     LOCK_START),
+    (np.zeros(LOCK_TIME.size), divided_output(), LOCK_START),
+])
+def test_injection_lock_rejects_bad_input(drive, output, start):
+    with pytest.raises(ValueError):
+        measure.injection_lock(LOCK_TIME, drive, output, 0.35, 0.0, start)
+
+
+# ------------------------------------------------------------------------------
+# tracking_pole
+# ------------------------------------------------------------------------------
+
+KICK_TIME  = 2 * NS
+TRACK_TAU  = 0.5 * NS
+TRACK_TIME = np.arange(0, 10 * NS, 1 * PS)
+
+
+def kicked_output(step, tau=TRACK_TAU):
+    """Output at half the drive whose phase settles by step cycles after the kick."""
+    elapsed = np.maximum(TRACK_TIME - KICK_TIME, 0)
+    cycles = F_OUT * TRACK_TIME + 0.1 + step * (1 - np.exp(-elapsed / tau))
+    return 0.2 * np.sin(2 * np.pi * cycles)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_tracking_pole_of_a_phase_step(step):
+    drive = drive_clock(TRACK_TIME)
+    pole = measure.tracking_pole(TRACK_TIME, drive, kicked_output(step), 0.35, 0.0, KICK_TIME)
+    assert pole == pytest.approx(1 / (2 * math.pi * TRACK_TAU), rel=1e-3)
+    faster = measure.tracking_pole(TRACK_TIME, drive, kicked_output(step, TRACK_TAU / 2), 0.35,
+                                   0.0, KICK_TIME)
+    assert faster == pytest.approx(1 / (math.pi * TRACK_TAU), rel=1e-3)
+
+
+def test_tracking_pole_needs_the_right_ratio():
+    with pytest.raises(ValueError):
+        measure.tracking_pole(TRACK_TIME, drive_clock(TRACK_TIME), kicked_output(0.1), 0.35, 0.0,
+                              KICK_TIME, ratio=1)
+
+
+@pytest.mark.parametrize("drive, output", [
+    (np.zeros(TRACK_TIME.size), kicked_output(0.1)),
+    (drive_clock(TRACK_TIME), kicked_output(0.0)),
+    (drive_clock(TRACK_TIME), kicked_output(0.1)[:-1]),
+    (drive_clock(TRACK_TIME), np.where(np.arange(TRACK_TIME.size) == 7, np.nan,
+                                       kicked_output(0.1))),
+])
+def test_tracking_pole_rejects_bad_input(drive, output):
+    with pytest.raises(ValueError):
+        measure.tracking_pole(TRACK_TIME, drive, output, 0.35, 0.0, KICK_TIME)
+
+
+# ------------------------------------------------------------------------------
+# Dividers
+# ------------------------------------------------------------------------------
+
+VDD      = 0.7
+T_LOCK   = 1 / 3.2e9
+DIV_TIME = np.arange(0, 40 * T_LOCK, 1 * PS)
+DELAY    = 60 * PS
+
+
+def clock_wave(time=DIV_TIME):
+    # Rising edges at whole periods, high in the first half of each
+    return square(2 * np.pi * time / T_LOCK, VDD)
+
+
+def divided_wave(edges, time=DIV_TIME):
+    """Square wave rising at the given edges and falling half way between them."""
+    edges = np.asarray(edges, dtype=float)
+    cycles = np.interp(time, edges, np.arange(edges.size))
+    first = (time - edges[0]) / (edges[1] - edges[0])
+    last = edges.size - 1 + (time - edges[-1]) / (edges[-1] - edges[-2])
+    cycles = np.where(time < edges[0], first, np.where(time > edges[-1], last, cycles))
+    return square(2 * np.pi * cycles, VDD)
+
+
+def test_full_swing_edges_of_a_clock():
+    edges = measure.full_swing_edges(DIV_TIME, clock_wave(), VDD)
+    np.testing.assert_allclose(edges, np.arange(1, 40) * T_LOCK, atol=0.01 * PS)
+    later = measure.full_swing_edges(DIV_TIME, clock_wave(), VDD, start=10.5 * T_LOCK)
+    np.testing.assert_allclose(later, np.arange(11, 40) * T_LOCK, atol=0.01 * PS)
+
+
+def test_full_swing_edges_reject_a_runt_cycle():
+    # Cycle 20 swings 0.3 to 0.7 of the supply only
+    value = clock_wave()
+    runt = (DIV_TIME > 20 * T_LOCK) & (DIV_TIME < 21 * T_LOCK)
+    value[runt] = VDD / 2 + 0.4 * (value[runt] - VDD / 2)
+    with pytest.raises(ValueError, match="runt"):
+        measure.full_swing_edges(DIV_TIME, value, VDD)
+    assert measure.full_swing_edges(DIV_TIME, value, VDD, start=21.5 * T_LOCK).size == 18
+    assert measure.full_swing_edges(DIV_TIME, value, VDD, low=0.35, high=0.65).size == 39
+
+
+@pytest.mark.parametrize("value, vdd, low, high", [
+    (clock_wave()[:-1], VDD, 0.25, 0.75),
+    (np.where(np.arange(DIV_TIME.size) == 5, np.nan, clock_wave()), VDD, 0.25, 0.75),
+    (clock_wave(), 0.0, 0.25, 0.75),
+    (clock_wave(), VDD, 0.75, 0.25),
+])
+def test_full_swing_edges_reject_bad_input(value, vdd, low, high):
+    with pytest.raises(ValueError):
+        measure.full_swing_edges(DIV_TIME, value, vdd, low=low, high=high)
+
+
+def by_eight(skip=None):
+    """Divide-by-8 output DELAY after clock edges 3, 11, 19, ..., one period short at skip."""
+    edges = np.arange(3, 40, 8, dtype=float)
+    if skip is not None:
+        edges[skip:] -= 1
+    return divided_wave(edges * T_LOCK + DELAY)
+
+
+def test_divides_by_eight():
+    assert measure.divides(DIV_TIME, clock_wave(), by_eight(), 8, VDD, 0, 3) is True
+    assert measure.divides(DIV_TIME, clock_wave(), by_eight(), 4, VDD, 0, 3) is False
+    assert measure.divides(DIV_TIME, clock_wave(), by_eight(), 16, VDD, 0, 3) is False
+
+
+def test_divides_looks_at_the_last_periods_only():
+    early = by_eight(skip=1)
+    late = by_eight(skip=3)
+    assert measure.divides(DIV_TIME, clock_wave(), early, 8, VDD, 0, 3) is True
+    assert measure.divides(DIV_TIME, clock_wave(), early, 8, VDD, 0, 4) is False
+    assert measure.divides(DIV_TIME, clock_wave(), late, 8, VDD, 0, 3) is False
+    assert measure.divides(DIV_TIME, clock_wave(), late, 8, VDD, 0, 1) is True
+
+
+def test_divides_is_false_on_a_weak_or_short_output():
+    weak = VDD / 2 + 0.4 * (by_eight() - VDD / 2)
+    assert measure.divides(DIV_TIME, clock_wave(), weak, 8, VDD, 0, 3) is False
+    assert measure.divides(DIV_TIME, clock_wave(), by_eight(), 8, VDD, 0, 5) is False
+    assert measure.divides(DIV_TIME, clock_wave(), np.zeros(DIV_TIME.size), 8, VDD, 0, 3) is False
+
+
+@pytest.mark.parametrize("clock, output, periods", [
+    (VDD / 2 + 0.4 * (clock_wave() - VDD / 2), by_eight(), 3),
+    (clock_wave(), by_eight()[:-1], 3),
+    (clock_wave(), np.where(np.arange(DIV_TIME.size) == 9, np.nan, by_eight()), 3),
+    (clock_wave(), by_eight(), 0),
+])
+def test_divides_rejects_bad_input(clock, output, periods):
+    with pytest.raises(ValueError):
+        measure.divides(DIV_TIME, clock, output, 8, VDD, 0, periods)
+
+
+def release_wave(*times):
+    """Release rising at the first time and toggling at every later one, 5 ps edges."""
+    value = np.zeros(DIV_TIME.size)
+    for at in times:
+        value = value + np.clip((DIV_TIME - at) / (5 * PS) + 0.5, 0, 1)
+    return VDD * (value % 2)
+
+
+def released_output():
+    """Low until DELAY after the third clock edge after a release at 2.75 periods."""
+    output = divided_wave(np.arange(5, 40, 8) * T_LOCK + DELAY)
+    return np.where(DIV_TIME < 3 * T_LOCK, 0.0, output)
+
+
+@pytest.mark.parametrize("at, clock_high, cycles", [
+    (2.75 * T_LOCK, False, 3),
+    (2.25 * T_LOCK, True, 3),
+    (1.75 * T_LOCK, False, 4),
+])
+def test_latency_from_release(at, clock_high, cycles):
+    found = measure.latency(DIV_TIME, release_wave(at), clock_wave(), released_output(), VDD,
+                            clock_high)
+    assert found[:2] == (cycles, True)
+    assert found[2] == pytest.approx(DELAY, abs=0.1 * PS)
+
+
+def test_latency_sees_an_output_not_held_in_reset():
+    output = released_output()
+    output[(DIV_TIME > 1.0 * T_LOCK) & (DIV_TIME < 1.3 * T_LOCK)] = VDD
+    cycles, held_low, delay = measure.latency(DIV_TIME, release_wave(2.75 * T_LOCK), clock_wave(),
+                                              output, VDD, False)
+    assert (cycles, held_low) == (3, False)
+    assert delay == pytest.approx(DELAY, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("release, output, clock_high", [
+    (release_wave(2.75 * T_LOCK), released_output(), True),
+    (release_wave(2.25 * T_LOCK), released_output(), False),
+    (release_wave(2.0 * T_LOCK), released_output(), False),
+    (release_wave(2.0 * T_LOCK), released_output(), True),
+    (np.zeros(DIV_TIME.size), released_output(), False),
+    (release_wave(2.75 * T_LOCK, 10 * T_LOCK, 12.75 * T_LOCK), released_output(), False),
+    (release_wave(2.75 * T_LOCK), np.zeros(DIV_TIME.size), False),
+    (release_wave(2.75 * T_LOCK), released_output()[:-1], False),
+    (release_wave(2.75 * T_LOCK), np.where(DIV_TIME == DIV_TIME[50], np.nan, released_output()),
+     False),
+])
+def test_latency_rejects_bad_input(release, output, clock_high):
+    with pytest.raises(ValueError):
+        measure.latency(DIV_TIME, release, clock_wave(), output, VDD, clock_high)

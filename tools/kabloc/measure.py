@@ -76,7 +76,10 @@ def crossings(t, v, level, edge="rise"):
 
 def frequency(t, v, level, start=None, stop=None, edge="rise"):
     """Mean frequency in Hz over whole periods between crossings in the window."""
-    edges = crossings(t, v, level, edge)
+    return _rate(crossings(t, v, level, edge), edge, start, stop)
+
+
+def _rate(edges, edge, start, stop):
     if start is not None:
         edges = edges[edges >= _number("start", start)]
     if stop is not None:
@@ -93,6 +96,40 @@ def frequency(t, v, level, start=None, stop=None, edge="rise"):
 
     periods = intervals / 2 if edge == "both" else intervals
     return periods / (edges[-1] - edges[0])
+
+
+def differential_frequency(t, positive, negative, start=None, stop=None):
+    """Mean frequency in Hz of a differential pair, from both zero crossings."""
+    time, high = _trace(t, positive)
+    low = _finite("negative", negative)
+    if low.size != high.size:
+        raise ValueError("positive has %d samples, negative %d" % (high.size, low.size))
+    return frequency(time, high - low, 0.0, start, stop, "both")
+
+
+def stepped_frequencies(t, v, level, count, dwell, settle, edge="rise", missing=None):
+    """Frequency of each of count steps of dwell seconds, read after settle.
+
+    A step with too few crossings raises, or is given the value missing when
+    that is not None.
+    """
+    edges = crossings(t, v, level, edge)
+    if int(count) != count or count < 1:
+        raise ValueError("count must be a positive integer, got %r" % (count,))
+    dwell = _positive("dwell", dwell)
+    settle = _number("settle", settle)
+    if not 0 <= settle < dwell:
+        raise ValueError("settle must lie inside the dwell")
+
+    found = []
+    for index in range(int(count)):
+        try:
+            found.append(_rate(edges, edge, index * dwell + settle, (index + 1) * dwell))
+        except ValueError as error:
+            if missing is None:
+                raise ValueError("step %d: no frequency (%s)" % (index, error))
+            found.append(missing)
+    return np.array(found)
 
 
 # ------------------------------------------------------------------------------
@@ -259,6 +296,146 @@ def settling_tau(t, phase):
 def adler_pole(t, phase):
     """Tracking pole in Hz, 1 / (2 pi tau), of a phase step response."""
     return 1 / (2 * math.pi * settling_tau(t, phase))
+
+
+# ------------------------------------------------------------------------------
+# Injection-locked divider
+# ------------------------------------------------------------------------------
+
+def injection_lock(t, drive, output, drive_level, output_level, start, ratio=2,
+                   rate_tol=2e-4, drift_tol=0.05):
+    """(drive Hz, output Hz, locked) over the record from start onwards.
+
+    Locked means the output runs at the drive rate divided by ratio within
+    rate_tol (relative), and its phase against the divided drive moves by less
+    than drift_tol output cycles peak to peak. The output rate is read on both
+    edges, the phase on rising edges.
+    """
+    time, drive = _trace(t, drive)
+    ratio = _positive("ratio", ratio)
+    start = _number("start", start)
+    edges_in = crossings(time, drive, drive_level, "rise")
+    f_in = _rate(edges_in, "rise", start, None)
+    f_out = frequency(time, output, output_level, start, None, "both")
+    edges_out = crossings(time, output, output_level, "rise")
+    edges_in = edges_in[edges_in >= start]
+    edges_out = edges_out[edges_out >= start]
+    if edges_out.size < 5 or edges_in.size < 5 * ratio:
+        raise ValueError("%d drive and %d output edges, too few to judge lock"
+                         % (edges_in.size, edges_out.size))
+
+    # Phase against the divided drive
+    phase = ((edges_out - edges_in[0]) * f_in / ratio) % 1.0
+    phase = np.unwrap(phase * 2 * np.pi) / (2 * np.pi)
+    drift = float(np.ptp(phase))
+    rate_error = abs(ratio * f_out / f_in - 1)
+    return f_in, f_out, bool(rate_error < rate_tol and drift < drift_tol)
+
+
+def tracking_pole(t, drive, output, drive_level, output_level, after, ratio=2):
+    """Tracking pole in Hz of the output phase against the drive divided by ratio.
+
+    The phase is read at every rising output edge inside the drive record, and
+    only edges later than after (the end of the disturbance) enter the fit.
+    """
+    time, drive = _trace(t, drive)
+    ratio = _positive("ratio", ratio)
+    edges_in = crossings(time, drive, drive_level, "rise")
+    edges_out = crossings(time, output, output_level, "rise")
+    if edges_in.size < 2:
+        raise ValueError("%d drive edges, too few for a phase" % edges_in.size)
+    edges_out = edges_out[(edges_out > edges_in[0]) & (edges_out < edges_in[-1])]
+
+    # Output less divided drive cycles
+    cycles_in = np.interp(edges_out, edges_in, np.arange(edges_in.size))
+    offset = np.arange(edges_out.size) - cycles_in / ratio
+    later = edges_out > _number("after", after)
+    return adler_pole(edges_out[later], offset[later])
+
+
+# ------------------------------------------------------------------------------
+# Dividers
+# ------------------------------------------------------------------------------
+
+def _swing_edges(t, v, vdd, start, low, high):
+    """Rising mid-rail crossings after start, and the first runt cycle or None."""
+    time, value = _trace(t, v)
+    vdd = _positive("vdd", vdd)
+    if not 0 <= low < high <= 1:
+        raise ValueError("swing limits must satisfy 0 <= low < high <= 1")
+    found = crossings(time, value, vdd / 2, "rise")
+    if start is not None:
+        found = found[found > _number("start", start)]
+    for first, second in zip(found[:-1], found[1:]):
+        inside = (time > first) & (time < second)
+        if not inside.any() or value[inside].max() < high * vdd or value[inside].min() > low * vdd:
+            return found, (first, second)
+    return found, None
+
+
+def full_swing_edges(t, v, vdd, start=None, low=0.25, high=0.75):
+    """Rising mid-rail crossings after start, every cycle passing low*vdd and high*vdd."""
+    found, runt = _swing_edges(t, v, vdd, start, low, high)
+    if runt:
+        raise ValueError("runt cycle between %.4g and %.4g s" % runt)
+    return found
+
+
+def divides(t, clock, divided, ratio, vdd, start, periods, low=0.25, high=0.75):
+    """True when each of the last periods output periods spans ratio clock cycles.
+
+    A runt output cycle or too few output edges read as False, a runt clock
+    cycle raises.
+    """
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a positive integer, got %r" % (periods,))
+    edges_in, runt = _swing_edges(t, clock, vdd, start, low, high)
+    if runt:
+        raise ValueError("clock: runt cycle between %.4g and %.4g s" % runt)
+    edges_out, runt = _swing_edges(t, divided, vdd, start, low, high)
+    if runt or edges_out.size < periods + 1:
+        return False
+    edges_out = edges_out[-(int(periods) + 1):]
+    counts = np.diff(np.searchsorted(edges_in, edges_out))
+    return bool(np.all(counts == ratio))
+
+
+def latency(t, release, clock, output, vdd, clock_high, low=0.25, high=0.75):
+    """(clock cycles, output held low, delay in s) of a divider released from reset.
+
+    The cycles are the rising clock edges after the release edge up to the first
+    rising output edge, and the delay runs from the last of them to that output
+    edge. The clock must sit fully high (clock_high) or low at the release.
+    """
+    time, release = _trace(t, release)
+    _, clock = _trace(time, clock)
+    _, output = _trace(time, output)
+    vdd = _positive("vdd", vdd)
+
+    # Release edge and reset state
+    released = crossings(time, release, vdd / 2, "rise")
+    if released.size != 1:
+        raise ValueError("the release rises %d times, once expected" % released.size)
+    released = released[0]
+    held = time < released
+    if not held.any():
+        raise ValueError("no samples before the release")
+    held_low = bool(output[held].max() < low * vdd)
+    level = np.interp(released, time, clock)
+    if (level > high * vdd) != bool(clock_high) or low * vdd < level < high * vdd:
+        raise ValueError("the release lands on the wrong half of the clock")
+
+    # Cycles to the first output edge
+    first = crossings(time, output, vdd / 2, "rise")
+    first = first[first > released]
+    if first.size == 0:
+        raise ValueError("no output edge after the release")
+    edges = crossings(time, clock, vdd / 2, "rise")
+    before = edges[edges <= first[0]]
+    if before.size == 0:
+        raise ValueError("no clock edge before the first output edge")
+    cycles = int(np.count_nonzero((edges > released) & (edges <= first[0])))
+    return cycles, held_low, first[0] - before[-1]
 
 
 # ------------------------------------------------------------------------------
