@@ -237,13 +237,8 @@ def main():
     figures = {"div2_fmax_ghz": fmax["div2"] / 1e9, "div8_fmax_ghz": fmax["div8"] / 1e9}
     figures.update(release_runs(folder / "release", vdd))
 
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    spice.print_figures(figures.items())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, BenchError, ValueError) as error:
-        print("divider bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "divider")

@@ -176,15 +176,8 @@ def main():
                 ("f_rail_high_ghz", ring_frequency("rail_high", results["rail_high"], vdd) / 1e9),
                 ("off_current_ua", off_current * 1e6)]
 
-    for name, number in figures:
-        if not np.isfinite(number):
-            raise BenchError("%s is not a finite number" % name)
-        print("%s = %.6g" % (name, number))
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, BenchError, ValueError) as error:
-        print("osc bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "osc")

@@ -235,15 +235,8 @@ def main():
     figures.append(("pump_start_ns", 1e9 * start))
     figures.append(("pfd_power_mw", pfd_power))
 
-    for name, number in figures:
-        if not np.isfinite(number):
-            raise BenchError("%s is not a finite number" % name)
-        print("%s = %.6g" % (name, number))
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, BenchError, ValueError) as error:
-        print("pump bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "pump")

@@ -86,3 +86,33 @@ def test_read_wrdata_rejects_garbled_files(tmp_path, text):
 def test_read_wrdata_of_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "absent.dat")
+
+
+# ------------------------------------------------------------------------------
+# Bench figures and exit status
+# ------------------------------------------------------------------------------
+
+def test_print_figures_prints_each_pair(capsys):
+    spice.print_figures([("fmax_ghz", 7.25), ("overlap_pct", -1.5)])
+    assert capsys.readouterr().out.splitlines() == ["fmax_ghz = 7.25", "overlap_pct = -1.5"]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf")])
+def test_print_figures_refuses_non_finite(bad, capsys):
+    with pytest.raises(spice.SimulationError):
+        spice.print_figures([("good", 1.0), ("bad", bad)])
+
+
+def test_bench_main_exits_non_zero_on_failure(capsys):
+    def failing():
+        raise spice.SimulationError("no data written")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main(failing, "osc")
+    assert stop.value.code == 1
+    assert "osc bench failed: no data written" in capsys.readouterr().err
+
+
+def test_bench_main_returns_on_success():
+    ran = []
+    spice.bench_main(lambda: ran.append(1), "osc")
+    assert ran == [1]

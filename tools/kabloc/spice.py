@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -135,6 +136,27 @@ def parse_value(text):
     if not match:
         raise ValueError("not a SPICE number: %r" % (text,))
     return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Bench figures and exit status
+# ------------------------------------------------------------------------------
+
+def print_figures(figures):
+    """Print (name, number) pairs for signoff, refusing any number that is not finite."""
+    for name, number in figures:
+        if not np.isfinite(number):
+            raise SimulationError("%s is not a finite number" % name)
+        print("%s = %.6g" % (name, number), flush=True)
+
+
+def bench_main(main, bench):
+    """Run a bench's main and exit non-zero on any failed simulation or measure."""
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print("%s bench failed: %s" % (bench, error), file=sys.stderr)
+        sys.exit(1)
 
 
 # ------------------------------------------------------------------------------
