@@ -171,4 +171,9 @@ At the fast corner the pre-run then found no operating point either ("trouble
 with node xcore.xpfd.up_s"). The cause is the pump: alone, with ``pump_en``
 low and any load on its output, it has no operating point at
 ``ff_0v735_m40c``, while it has one with ``pump_en`` high or at the typical
-corner. The fast-corner loop waits for a pump that converges there.
+corner. The core decks now start from an unpowered operating point: the
+supply and every static high level ramp from 0 V to vdd over 0.2 ns, and the
+ring and ILFD are enabled at 0.3 ns. The fast-corner pre-run then converges
+and places ``fb_clk`` with a residual of 0.01 ps. The pump itself is
+unchanged, so a deck that starts it disabled at full supply at the fast corner
+still needs the same start.
