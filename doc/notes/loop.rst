@@ -94,33 +94,32 @@ and their spur is mostly that quantization.
 3. Transistor loop
 ==================
 
-The transistor results are given below. The typical and slow corners ran
-under ``signoff sim``, and the fast corner ran the same bench on the same
-cells. The slow corner ran before the last ILFD change, the typical corner
-after it. At the fast corner the presets were found, but the core has no
-operating point there (section 4), so its loop has not run.
+The transistor results are given below. Each column is one ``signoff sim``
+run of the loop bench at that corner on the cells of this release, the
+typical corner before the ramped start of section 4 and the slow and fast
+corners after it. The CI run of the README repeats all three.
 
 ==================  ======  ======  ======
 Figure              TT      SS      FF
 ==================  ======  ======  ======
 band_code           10      2       24
-trim_code           78      99      21
+trim_code           78      99      32
 icp_code            7       6       8
 vctrl0_v            0.361   0.352   0.348
 kvco_ghz_per_v      3.51    3.92    2.99
-phase_error0_ps     100.1   99.7
-locked              1       1
-settle_ns           99      121
-spur_dbc            -73.0   -59.7
-power_mw            1.03    0.92
-sim_minutes         24.3    23.8
+phase_error0_ps     100.1   99.7    100.0
+locked              1       1       1
+settle_ns           99      121     131
+spur_dbc            -73.0   -59.8   -80.3
+power_mw            1.03    0.88    1.24
+sim_minutes         24.3    24.0    24.8
 ==================  ======  ======  ======
 
-The whole bench takes about 32 minutes at a corner, of which the presets take
-about 6 and the pre-run 3. A loop run at a 2 ps step took 12.8 minutes, but the
-ring then runs 0.05 % slower than in the 1 ps probes. With the earlier pump
-that offset added 34 ps to the peak phase error, a third of the phase step, so
-the 1 ps step is kept.
+The whole bench takes about 31 to 32 CPU minutes a corner, of which the
+presets take about 6 and the pre-run 3. A loop run at a 2 ps step took 12.8
+minutes, but the ring then runs 0.05 % slower than in the 1 ps probes. With
+the earlier pump that offset added 34 ps to the peak phase error, a third of
+the phase step, so the 1 ps step is kept.
 
 4. Failures met
 ===============
@@ -177,3 +176,12 @@ ring and ILFD are enabled at 0.3 ns. The fast-corner pre-run then converges
 and places ``fb_clk`` with a residual of 0.01 ps. The pump itself is
 unchanged, so a deck that starts it disabled at full supply at the fast corner
 still needs the same start.
+
+The lock transient still starts the wrong way, and this failure is open. In
+the CI run at ``tt_0v70_25c`` the phase error grows from 100 ps to 152 ps over
+the first 13 cycles after pump enable before the loop turns. vctrl drops by
+3.5 mV within 1 ns of ``pump_en`` rising and recovers only to 2.5 mV below
+the preset through R1, which slows the ring by about 0.14 %. The step comes
+from the pump's enable, which shares the charge of its internal source nodes
+with the output. The loop still locks at every corner, but the kick must be
+removed before the model is compared with the transistors on the phase step.

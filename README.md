@@ -50,20 +50,110 @@ wire loads between them.
 
 The figures below are schematic figures: the hand-written transistor
 netlists simulated in ngspice at the three corners of the locked limits. No
-figure comes from the model yet, and none from a layout. Each figure names the
+figure comes from the model yet, and none from a layout. Each table names the
 run that made it.
 
-The locked rows that have a bench are listed in the following table.
+Every figure of sections 2.1 to 2.3 comes from one whole sign-off run, `make
+test` in a clean clone on 2026-12-21, which ended `SIGNOFF OPEN`. Plots of
+the same run are in `doc/img/`.
 
-| Row | Figure | Limit | tt_0v70_25c | Run |
+### 2.1 Locked rows
+
+The rows of the locked limits that have a bench are listed below, each at the
+three corners. All of them are met.
+
+| Row | Figure | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|---|---|
+| band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.60 | 2.43 | 5.33 |
+| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.96 | 7.72 | 12.50 |
+| band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 11.9 | 10.1 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 28.6 | 19.9 | 34.0 |
+| lock_typical | `loop.locked` | 1 | 1 | | |
+| lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -67.4 | -57.8 | -80.3 |
+| power | `loop.power_mw` | at most 14 mW | 1.03 | | |
+
+The stretch row `ilfd_lock_range_wire2x` (every wire load doubled) reads
+25.3 % at `tt_0v70_25c` and 32.5 % at `ff_0v735_m40c`. At `ss_0v665_125c`
+with doubled wires the ILFD output no longer switches the converter and the
+bench gives no figure, which is listed in `signoff/pending`. The rows of the
+model, the mismatch bench and the logic have no bench yet and stay open.
+
+### 2.2 Transistor loop
+
+The loop bench presets its codes and vctrl from its own probes at the corner,
+sets the phase error at pump enable with a pump-off pre-run, and then runs
+the whole transistor core for 300 ns. Its figures are listed below.
+
+| Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| band, trim and pump codes | 10, 78, 7 | 2, 99, 6 | 24, 32, 8 |
+| preset vctrl (V) | 0.361 | 0.352 | 0.348 |
+| Kvco at the lock point (GHz/V) | 3.51 | 3.92 | 2.99 |
+| phase error at pump enable (ps) | 100.1 | 99.7 | 100.0 |
+| locked | 1 | 1 | 1 |
+| settling to within 10 ps of the final error (ns) | 154 | 166 | 131 |
+| reference spur (dBc) | -67.4 | -57.8 | -80.3 |
+| analog power (mW) | 1.03 | 0.88 | 1.24 |
+| output frequency (GHz) | 6.3998 | 6.3997 | 6.4000 |
+
+The spur is computed from the phase of the rising edges of `clk_out` over the
+last 40 reference cycles. It is the deterministic spur of a noiseless
+simulation, and no random jitter is given here.
+
+The phase error of the three runs is plotted below. It first grows by 25 to
+50 ps, because enabling the pump steps vctrl down by a few millivolts, and
+settles to a static offset of -20 to +3 ps. The step is an open failure,
+recorded in `doc/notes/loop.rst`.
+
+![Lock transient](doc/img/lock_transient.png)
+
+![Band tuning curves](doc/img/tuning_curves.png)
+
+### 2.3 Block figures
+
+The ILFD and oscillator figures that the plan review asked for are listed
+below.
+
+| Figure | Plan | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.60 GHz | `signoff sim osc`, tt |
-| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.96 GHz | `signoff sim osc`, tt |
-| band_overlap | `osc.overlap_pct` | at least 3 % | 10.78 % | `signoff sim osc`, tt |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 28.6 % | `signoff sim ilfd`, tt |
-| lock_typical | `loop.locked` | 1 | 1 | `signoff sim loop`, tt |
+| ILFD lock edges, ring input (GHz) | | 5.45 to 7.27 | 5.78 to 7.05 | 5.30 to 7.48 |
+| trim span, code 255 over code 0 | at least 2.6 | 3.12 | 2.36 | 3.69 |
+| largest trim step (%) | at most 0.8 | 0.63 | 0.41 | 0.80 |
+| tracking ratio against the ring | 0.7 to 1.3 | 1.02 | 0.82 | 1.15 |
+| tracking pole (MHz) | at least 150 | 885 | 587 | 1472 |
+| centre shift of the injector (%) | under 1.5 | -0.35 | 0.18 | -0.10 |
+| ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
+| `clk_out` rise and fall into 100 fF (ps) | under 20 | 9.2, 7.9 | 15.5, 12.3 | 6.1, 5.7 |
+| ring, bias and buffer power (mW) | 3.7 | 0.82 | 0.73 | 0.99 |
 
-The whole sign-off run of CI gives every row at every corner.
+The trim span at `ss_0v665_125c` is short of the plan, although the trim
+still covers 2.85 to 3.6 GHz there. With the codes kept from a calibration at
+25 C, the ILFD at 125 C is 39.8 % away from half the ring frequency, so a
+wake after a large temperature change cannot relock without a new
+calibration. Both stay open in `signoff/pending`, with the other open cases
+of the plan review (`doc/design_review.rst`).
+
+### 2.4 Bench time
+
+Each bench was timed once at `tt_0v70_25c` with `signoff sim` on this
+machine (8 cores). The CPU minutes are listed below against the aim of 30
+minutes for a whole CI run.
+
+| Bench | CPU minutes at tt | Wall minutes | Note |
+|---|---|---|---|
+| `pump` | 1.1 | 1.0 | |
+| `divider` | 1.9 | 1.5 | |
+| `osc` | 11.9 | 6.0 | 99 runs on two workers |
+| `ilfd` | 35.4 | 18.0 | the corner and its doubled-wire variant, one worker |
+| `loop` | about 32 | about 32 | 24.3 of them in the 300 ns loop run, one thread |
+
+A whole CI run holds eighteen bench runs (five benches at three corners, and
+`ilfd` again at each corner with doubled wires), about 250 CPU minutes in all. signoff runs them
+side by side, so the run took 45 minutes of wall time, over the 30-minute
+aim and within the 120-minute limit. The loop run alone stays under 30 minutes
+a corner, so the two-run scheme of behavioural oscillator and transistor
+cycles is not needed.
 
 ## 3. Running
 
