@@ -106,6 +106,8 @@ The phase error of the three runs is plotted below. It first grows by 25 to
 settles to a static offset of -20 to +3 ps. The step is an open failure,
 recorded in `doc/notes/loop.rst`.
 
+Both plots are drawn from that run by `tools/plots.py` (`make plots`).
+
 ![Lock transient](doc/img/lock_transient.png)
 
 ![Band tuning curves](doc/img/tuning_curves.png)
