@@ -32,6 +32,26 @@ near-exponential trim. A mirror draws the same DAC current back out of the
 master node, so the master carries only the floor and vctrl parts at every
 code.
 
+Sizing
+------
+
+The locking range follows the describing-function analysis of "1-GHz and
+2.8-GHz CMOS Injection-locked Ring Oscillator Prescalers" (Betancourt-Zamora,
+Verma and Lee, sections on the locking range and on limited injection
+efficiency). For n stages dividing by 2 with square-wave mixing the full
+range is
+
+``LR = 4 / (n sin(2 pi / n)) * atan(k0 / sqrt(1 - k1^2))``,
+with ``k0 = (4/3) eta``, ``k1 = (2/3) eta`` and ``eta = I_RF / (2 I_BIAS)``.
+
+With n = 3 an efficiency of 0.15 gives 30 %. The same reference reports
+simulation at half its theory, through a low swing ratio and tail
+parasitics, so the injector was sized for twice the 8 % limit, the stage-1
+tail node was kept to the injector's own drain, and the loads were chosen for
+a swing ratio above 4. Read back through the expression, the measured ranges
+of the CI run correspond to an effective efficiency of 0.14 at
+``tt_0v70_25c``, 0.10 at ``ss_0v665_125c`` and 0.17 at ``ff_0v735_m40c``.
+
 Results
 -------
 
