@@ -46,9 +46,8 @@ with ``k0 = (4/3) eta``, ``k1 = (2/3) eta`` and ``eta = I_RF / (2 I_BIAS)``.
 
 With n = 3 an efficiency of 0.15 gives 30 %. The same reference reports
 simulation at half its theory, through a low swing ratio and tail
-parasitics, so the injector was sized for twice the 8 % limit, the stage-1
-tail node was kept to the injector's own drain, and the loads were chosen for
-a swing ratio above 4. Read back through the expression, the measured ranges
+parasitics, so the design aims at 16 %, twice the 8 % limit. The swing
+ratio and the tail node's capacitance have not been measured yet. Read back through the expression, the measured ranges
 of the CI run correspond to an effective efficiency of 0.14 at
 ``tt_0v70_25c``, 0.10 at ``ss_0v665_125c`` and 0.17 at ``ff_0v735_m40c``.
 
