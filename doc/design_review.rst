@@ -33,7 +33,7 @@ The findings of the first review are numbered DR, those of the second SR.
      - The ILFD tail is a trimmed fixed current plus a scaled copy of the
        vctrl-dependent current, tracking the ring at 0.7 to 1.3 times its
        fractional rate.
-     - ``ilfd`` bench, figure ``tracking_ratio`` at every corner. The first
+     - Row ``ilfd_tracking_ratio`` of the ``ilfd`` bench at every corner. The first
        cut read 0.23 to 0.53. With the fixed part copied from the ring's floor
        device it reads 0.82 (ss) to 1.15 (ff) in the block runs of the ILFD
        notes.
@@ -43,9 +43,10 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - 8-bit trim spanning at least 2.6 to 1 in steps of 0.8 % or less.
      - ``ilfd`` bench, ``trim_f_lo_ghz``, ``trim_f_hi_ghz``, ``trim_span`` and
-       ``trim_step_max_pct`` at every corner. The span is 2.36 to 1 at
-       ss_0v665_125c, short of 2.6 to 1, although 2.85 to 3.6 GHz is covered
-       there. It stays open in ``signoff/pending``. The logic bench cases at
+       ``trim_step_max_pct`` at every corner, and row ``ilfd_trim_span``.
+       The span is 2.36 to 1 at ss_0v665_125c, short of 2.6 to 1, although
+       2.85 to 3.6 GHz is covered there. The row stays open in
+       ``signoff/pending``. The logic bench cases at
        375 and 425 MHz are not written yet.
    * - DR-03
      - The loop gain left out the ILFD's Adler tracking pole, which takes 6 to
@@ -141,8 +142,8 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - Temperature and supply drift join the offset budget, and a bench
        calibrates at one extreme and locks at the other with the same codes.
-     - ``ilfd`` bench ``drift_offset_pct``, ``drift_in_lock`` and
-       ``drift_band_reach``. The case holds. At tt_0v70_25c the ILFD woken at
+     - Row ``ilfd_temperature_drift`` (``ilfd`` bench ``drift_in_lock``,
+       with ``drift_offset_pct`` and ``drift_band_reach``). The case holds. At tt_0v70_25c the ILFD woken at
        125 C with its codes is 39.8 % off, and at the slow and fast corners the
        kept band cannot bring the ring back to 6.4 GHz at the other extreme.
        Open in ``signoff/pending``.
