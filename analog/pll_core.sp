@@ -1,10 +1,10 @@
 * ==============================================================================
-* pll_core.sp : analog core, the eleven blocks wired into one loop
+* pll_core.sp : analog core, loop and check path
 * ==============================================================================
 
-.subckt pll_core ref_clk clk_out fb_clk vctrl band0 band1 band2 band3 band4
+.subckt pll_core ref_clk clk_out fb_clk chk_clk vctrl band0 band1 band2 band3 band4
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 icp0 icp1 icp2 icp3
-+ ring_en ilfd_en pump_en div2_sel div_run hold preset vdd vss
++ ring_en ilfd_en pump_en div2_sel div2_en div_run chk_run hold preset vdd vss
 
 * ------------------------------------------------------------------------------
 * Phase detector, pump and filter
@@ -30,9 +30,15 @@ Xbuffer   clk clk_out vdd vss                                             clock_
 Xilfd     inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en
 +         ilfd_p ilfd_n vdd vss                                           ilfd
 Xconvert  ilfd_p ilfd_n ilfd_out vdd vss                                  cml_to_cmos
-Xdiv2     cal div2_sel div2_out vdd vss                                   tspc_div2
+Xdiv2     cal div2_en div2_out vdd vss                                    tspc_div2
 Xselect   ilfd_out div2_out div2_sel div_in vdd vss                       div_select
 Xdiv8     div_in div_run fb_clk vdd vss                                   tspc_div8
+
+* ------------------------------------------------------------------------------
+* Check path, ring through the divide-by-2 and a second divide-by-8
+* ------------------------------------------------------------------------------
+
+Xdiv8chk  div2_out chk_run chk_clk vdd vss                                tspc_div8
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
@@ -40,6 +46,7 @@ Xdiv8     div_in div_run fb_clk vdd vss                                   tspc_d
 
 Cw_ref_clk   ref_clk   vss  {2f*cap_scale*wire_scale}
 Cw_fb_clk    fb_clk    vss  {2f*cap_scale*wire_scale}
+Cw_chk_clk   chk_clk   vss  {2f*cap_scale*wire_scale}
 
 Cw_up        up        vss  {1f*cap_scale*wire_scale}
 Cw_dn        dn        vss  {1f*cap_scale*wire_scale}
@@ -79,7 +86,9 @@ Cw_ring_en   ring_en   vss  {1f*cap_scale*wire_scale}
 Cw_ilfd_en   ilfd_en   vss  {1f*cap_scale*wire_scale}
 Cw_pump_en   pump_en   vss  {1f*cap_scale*wire_scale}
 Cw_div2_sel  div2_sel  vss  {1f*cap_scale*wire_scale}
+Cw_div2_en   div2_en   vss  {1f*cap_scale*wire_scale}
 Cw_div_run   div_run   vss  {1f*cap_scale*wire_scale}
+Cw_chk_run   chk_run   vss  {1f*cap_scale*wire_scale}
 Cw_hold      hold      vss  {1f*cap_scale*wire_scale}
 Cw_preset    preset    vss  {1f*cap_scale*wire_scale}
 
