@@ -13,13 +13,14 @@ DIV2_RANGE = (4e9, 32e9)
 DIV8_RANGE = (2e9, 24e9)
 RESOLUTION = 0.1e9
 CAL_HZ = 5.5e9
+CHECK_HZ = 7.5e9
 LOCK_HZ = 3.2e9
 RING_HZ = 6.4e9
 OPTIONS = "method=trap vntol=1e-5"
 START = 20e-12
 
 VECTORS = ["v(cal)", "v(div2_out)", "v(ilfd_out)", "v(div_in)", "v(fb_clk)", "v(div_run)",
-           "i(vdiv2)", "i(vdiv8)"]
+           "v(chk_clk)", "i(vdiv2)", "i(vdiv8)"]
 
 
 class BenchError(RuntimeError):
@@ -53,9 +54,11 @@ def step_source(name, node, at):
             "Xdrive_%s %s_src %s vdd 0 bench_driver" % (name, name, node)]
 
 
-def deck(hz, path, release=START, ring_hz=None):
+def deck(hz, path, release=START, ring_hz=None, check=False):
     """path: div2 (ring tap into the divide-by-2), select_div2 (clock on the
-    selector's div2 input) or ilfd (clock on the selector's ILFD input)."""
+    selector's div2 input) or ilfd (clock on the selector's ILFD input).
+    check releases the second divide-by-8 with div_run, otherwise it is only
+    a held load on div2_out."""
     lines = [DRIVER,
              "vbench vdd 0 {vdd}",
              "vdiv2 vdd_div2 0 {vdd}",
@@ -66,12 +69,15 @@ def deck(hz, path, release=START, ring_hz=None):
     if path == "div2":
         lines += clock_source("clock", "cal", hz)
         lines += step_source("select", "div2_sel", START)
+        lines += step_source("enable", "div2_en", START)
+        lines += step_source("check", "chk_run", release) if check else ["vcheck chk_run 0 0"]
     elif path == "select_div2":
         lines += clock_source("clock", "div2_out", hz)
-        lines += ["vselect div2_sel 0 {vdd}", "vcal cal 0 0"]
+        lines += ["vselect div2_sel 0 {vdd}", "vcal cal 0 0", "venable div2_en 0 0",
+                  "vcheck chk_run 0 0"]
     elif path == "ilfd":
         lines += clock_source("clock", "ilfd_out", hz)
-        lines += ["vselect div2_sel 0 0"]
+        lines += ["vselect div2_sel 0 0", "venable div2_en 0 0", "vcheck chk_run 0 0"]
         lines += clock_source("ring", "cal", ring_hz) if ring_hz else ["vcal cal 0 0"]
     else:
         raise BenchError("unknown path %s" % path)
@@ -81,27 +87,32 @@ def deck(hz, path, release=START, ring_hz=None):
 
     # blocks under test
     if path != "select_div2":
-        lines += ["Xdiv2 cal div2_sel div2_out vdd_div2 0 tspc_div2"]
+        lines += ["Xdiv2 cal div2_en div2_out vdd_div2 0 tspc_div2"]
     lines += ["Xselect ilfd_out div2_out div2_sel div_in vdd_sel 0 div_select",
-              "Xdiv8 div_in div_run fb_clk vdd_div8 0 tspc_div8"]
+              "Xdiv8 div_in div_run fb_clk vdd_div8 0 tspc_div8",
+              "Xdiv8chk div2_out chk_run chk_clk vdd 0 tspc_div8"]
 
-    # next stages, the input pair of the PFD and a logic input
+    # next stages, the input pair of the PFD and logic inputs
     lines += ["Npfd_p pfd fb_clk vdd vdd pmos_lvt l=20n nfin=2",
               "Npfd_n pfd fb_clk 0 0 nmos_lvt l=20n nfin=2",
               "Nlogic_p logic fb_clk vdd vdd pmos_lvt l=20n nfin=1",
-              "Nlogic_n logic fb_clk 0 0 nmos_lvt l=20n nfin=1"]
+              "Nlogic_n logic fb_clk 0 0 nmos_lvt l=20n nfin=1",
+              "Ncheck_p check chk_clk vdd vdd pmos_lvt l=20n nfin=1",
+              "Ncheck_n check chk_clk 0 0 nmos_lvt l=20n nfin=1"]
 
     # wire loads between blocks
-    for net in ("cal", "div2_out", "ilfd_out", "div_in", "div2_sel", "div_run"):
+    for net in ("cal", "div2_out", "ilfd_out", "div_in", "div2_sel", "div2_en", "div_run",
+                "chk_run"):
         lines.append("Cw_%s %s 0 {1f*cap_scale*wire_scale}" % (net, net))
-    lines.append("Cw_fb_clk fb_clk 0 {2f*cap_scale*wire_scale}")
+    for net in ("fb_clk", "chk_clk"):
+        lines.append("Cw_%s %s 0 {2f*cap_scale*wire_scale}" % (net, net))
     return "\n".join(lines)
 
 
-def job(name, hz, path, cycles, release=START, ring_hz=None):
+def job(name, hz, path, cycles, release=START, ring_hz=None, check=False):
     period = 1 / hz
     step = min(1e-12, period / 50)
-    return {"name": name, "body": deck(hz, path, release, ring_hz), "vectors": VECTORS,
+    return {"name": name, "body": deck(hz, path, release, ring_hz, check), "vectors": VECTORS,
             "tstop": "%.6gp" % ((release + cycles * period) * 1e12),
             "step": "%.4gp" % (step * 1e12), "options": OPTIONS}
 
@@ -177,10 +188,10 @@ def release_time(hz, settle, phase):
     return START + settle * period + phase * period + 25e-12
 
 
-def release_case(name, hz, path, settle, periods, phase, ring_hz=None):
+def release_case(name, hz, path, settle, periods, phase, ring_hz=None, check=False):
     release = release_time(hz, settle, phase)
     cycles = settle + 1 + 8 * (periods + 2)
-    spec = job(name, hz, path, cycles, release=release, ring_hz=ring_hz)
+    spec = job(name, hz, path, cycles, release=release, ring_hz=ring_hz, check=check)
     return spec, release
 
 
@@ -195,8 +206,14 @@ def release_runs(folder, vdd):
     lock, lock_release = release_case("lock_3200mhz", LOCK_HZ, "ilfd", 8, 5, 0.75,
                                       ring_hz=RING_HZ)
     cal, cal_release = release_case("cal_5500mhz", CAL_HZ, "select_div2", 8, 6, 0.25)
-    lock_result, cal_result = spice.run_many([lock, cal], folder)
+    check, check_release = release_case("check_7500mhz", CHECK_HZ, "div2", 8, 5, 0.25,
+                                        check=True)
+    lock_result, cal_result, check_result = spice.run_many([lock, cal, check], folder)
     figures = {}
+
+    # check path, ring through the divide-by-2 and the second divide-by-8
+    ok = divides(check_result, "v(cal)", "v(chk_clk)", 16, vdd, check_release, 3)
+    figures["chk_ok_7p5"] = int(ok)
 
     # calibration rate
     ok = divides(cal_result, "v(div_in)", "v(fb_clk)", 8, vdd, cal_release, 6)
