@@ -18,6 +18,10 @@ STANDBY = 20e-6
 CODE_MID = 8
 ENABLE = 2e-9
 SETTLE = 0.05
+RAMP = 0.2e-9
+BIAS_RUN = 600e-9
+BIAS_TOL = 1e-3
+HOLD_START = 0.2e-6
 
 
 class BenchError(RuntimeError):
@@ -168,36 +172,102 @@ def pfd_pump(folder, vdd):
 
 
 # ------------------------------------------------------------------------------
-# C1 droop through the hold switch
+# Standby with vctrl floating
 # ------------------------------------------------------------------------------
 
-def hold_leak(folder, cap_scale):
-    lines = ["vdd vdd 0 {vdd}",
-             "vhi hi 0 {vdd}"]
-    cases = []
+def control(name, level):
+    return ["v%s %s_src 0 %s" % (name, name, level),
+            "Rs_%s %s_src %s 500" % (name, name, name),
+            "Cw_%s %s 0 1f" % (name, name)]
+
+
+def standby_droop(folder, cap_scale):
+    """C1 held for 20 us with the pump off and nothing else on vctrl.
+
+    The operating point fixes only the held plate, so vctrl and the switch
+    start wherever the guard amplifier puts them.
+    """
+    jobs = []
     for held in HELD:
-        for outside in WINDOW:
-            name = "h%03d_v%03d" % (held * 1000, outside * 1000)
-            lines += ["Xlf_%s vctrl_%s hi 0 vdd 0 loop_filter" % (name, name),
-                      "vctrl_%s vctrl_%s 0 %.3f" % (name, name, outside),
-                      ".ic v(xlf_%s.c1_top)=%.3f" % (name, held)]
-            cases.append(name)
+        lines = ["vdd vdd 0 {vdd}",
+                 "vhi hi 0 {vdd}"]
+        lines += control("hold", "{vdd}") + control("preset", "0") + control("pump_en", "0")
+        lines += ["Xlf vctrl hold preset vdd 0 loop_filter",
+                  "Xcp 0 0 0 0 0 hi pump_en vctrl vdd 0 charge_pump",
+                  "Cw_vctrl vctrl 0 1f",
+                  ".ic v(xlf.c1_top)=%.3f" % held,
+                  ".nodeset v(vctrl)=%.3f v(xlf.r1_c1)=%.3f" % (held, held)]
+        jobs.append({"name": "standby_%03d" % (held * 1000), "body": "\n".join(lines),
+                     "vectors": ["v(xlf.c1_top)", "v(vctrl)"],
+                     "tstop": "%gu" % ((HOLD_START + STANDBY) * 1e6), "step": "10n",
+                     "options": "method=trap maxstep=20n"})
+    results = spice.run_many(jobs, folder)
 
-    # Large steps are safe here because every node but the held plate is driven.
-    data = spice.run("hold_leak", "\n".join(lines), folder,
-                     ["v(xlf_%s.c1_top)" % name for name in cases], tstop="%gu" % (STANDBY * 1e6),
-                     step="10n", options="method=trap reltol=1e-5 maxstep=20n")
-    time = data["time"]
+    # Change of V(C1) over the standby interval, and vctrl against V(C1) at its end
+    droops, offsets = [], []
+    for held, data in zip(HELD, results):
+        time = data["time"]
+        plate = data["v(xlf.c1_top)"]
+        if abs(plate[0] - held) > 1e-3:
+            raise BenchError("standby: C1 starts at %.4f V, not %.3f V" % (plate[0], held))
+        droops.append(plate[-1] - np.interp(HOLD_START, time, plate))
+        offsets.append(data["v(vctrl)"][-1] - plate[-1])
+    droop = max(droops, key=abs)
+    leak = 8.8e-12 * cap_scale * abs(droop) / STANDBY
+    return droop, leak, max(offsets, key=abs)
 
-    # Charge lost over the standby interval
-    capacitance = 8.8e-12 * cap_scale
-    worst = 0.0
-    for name in cases:
-        plate = data["v(xlf_%s.c1_top)" % name]
-        begin = np.interp(0.1 * STANDBY, time, plate)
-        end = plate[-1]
-        worst = max(worst, capacitance * abs(end - begin) / (time[-1] - 0.1 * STANDBY))
-    return worst
+
+def pump_off(folder):
+    """Current into out with the pump disabled, + charges."""
+    lines = ["vdd vdd 0 {vdd}",
+             "vhi hi 0 {vdd}",
+             "Xcp 0 0 %s 0 out vdd 0 charge_pump" % code_pins(CODE_MID),
+             "Cw_out out 0 1f",
+             "vsweep out 0 0.35"]
+    data = spice.run("pump_off", "\n".join(lines), folder, ["i(vsweep)"],
+                     extra_control="dc vsweep %.2f %.2f 0.05" % (WINDOW[0], WINDOW[-1]))
+    sweep = data[next(iter(data))]
+    if sweep.size != 7 or abs(sweep[-1] - WINDOW[-1]) > 1e-6:
+        raise BenchError("pump_off: the sweep did not cover the window")
+    return max(data["i(vsweep)"], key=abs)
+
+
+# ------------------------------------------------------------------------------
+# Bias after a supply ramp
+# ------------------------------------------------------------------------------
+
+def ramp(level, segments=20):
+    """A supply ramp with a breakpoint every RAMP / segments. The breakpoints
+    hold the time step small through the ramp, where the pump's enable
+    inverter otherwise stops the run with a time step too small."""
+    points = ["%.4gp %s" % (1e12 * RAMP * index / segments,
+                            "{%s*%.4g}" % (level, index / segments)) for index in range(segments + 1)]
+    return "pwl(%s)" % " ".join(points)
+
+
+def bias_settle(folder):
+    """Time from the end of the supply ramp until vbp stays within BIAS_TOL of
+    its final value, with the pump disabled and out at mid window."""
+    lines = ["vdd vdd 0 %s" % ramp("vdd"),
+             "vhi hi 0 %s" % ramp("vdd"),
+             "Xcp 0 0 %s 0 out vdd 0 charge_pump" % code_pins(CODE_MID),
+             "Cw_out out 0 1f",
+             "vout out 0 %s" % ramp("%.3f" % WINDOW[1])]
+    data = spice.run("bias_settle", "\n".join(lines), folder, ["v(xcp.vbp)"],
+                     extra_control="tran 10p %gn 0 200p" % (BIAS_RUN * 1e9))
+    time, bias = data["time"], data["v(xcp.vbp)"]
+    if time[-1] < BIAS_RUN * (1 - 1e-6):
+        raise BenchError("bias_settle: run stopped at %.4g s" % time[-1])
+
+    # The last 100 ns must be flat, or the final value is not final.
+    tail = time > BIAS_RUN - 100e-9
+    if np.ptp(bias[tail]) > BIAS_TOL / 5:
+        raise BenchError("bias_settle: vbp still moves %.3g mV in the last 100 ns"
+                         % (1e3 * np.ptp(bias[tail])))
+    outside = np.nonzero(np.abs(bias - bias[-1]) > BIAS_TOL)[0]
+    if outside.size == 0:
+        raise BenchError("bias_settle: vbp never left its final value")
+    return time[outside[-1] + 1] - RAMP, bias[-1]
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +282,9 @@ def main():
     sweep, currents = pump_dc(folder / "pump_dc")
     start, standby = pump_start(folder / "pump_start", vdd, sweep, currents)
     widths, pfd_power, pump_power = pfd_pump(folder / "pfd_pump", vdd)
-    leak = hold_leak(folder / "hold_leak", values["cap_scale"])
+    droop, leak, offset = standby_droop(folder / "standby", values["cap_scale"])
+    off = pump_off(folder / "pump_off")
+    settle, bias = bias_settle(folder / "bias_settle")
 
     figures = []
     figures.append(("reset_delay_ps", 1e12 * np.mean(widths)))
@@ -229,11 +301,16 @@ def main():
     for code in (1, 15):
         both = np.interp(0.35, sweep, currents["up%d" % code]) + np.interp(0.35, sweep, currents["dn%d" % code])
         figures.append(("icp_code%d_ua" % code, 0.5e6 * both))
+    figures.append(("droop_mv", 1e3 * droop))
     figures.append(("c1_leak_na", 1e9 * leak))
+    figures.append(("hold_offset_mv", 1e3 * offset))
+    figures.append(("pump_leak_na", 1e9 * off))
     figures.append(("pump_power_mw", pump_power))
     figures.append(("pump_standby_mw", standby))
     figures.append(("pump_start_ns", 1e9 * start))
     figures.append(("pfd_power_mw", pfd_power))
+    figures.append(("vbp_settle_ns", 1e9 * settle))
+    figures.append(("vbp_v", bias))
 
     spice.print_figures(figures)
 
