@@ -41,14 +41,15 @@ Nnoff  vbn    en_b     vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, parks vbn
 
 * A copy of the control branch alone, without the floor. The ring mirrors the
 * bias 64:16, so a 1:1 copy gives vtail a quarter of one stage's control current.
+* This branch ignores ring_en, because the cold-start trim runs the ILFD with
+* the ring stopped and must see the vctrl part of its tail. It costs a few uA
+* while the ring is off, and the ILFD cuts its own mirror with ilfd_en.
 Ntc    tp     vctrl    tc_s   vss  nmos_slvt l=40n nfin=2   $ copy of Nctl
 Rtc    tc_s   tc_e     {15k*res_scale}
-Ntce   tc_e   ring_en  vss    vss  nmos_lvt  l=20n nfin=4   $ copy of Nctle
+Ntce   tc_e   vdd      vss    vss  nmos_lvt  l=20n nfin=4   $ copy of Nctle, always on
 Ntpd   tp     tp       vdd    vdd  pmos_lvt  l=40n nfin=16  $ same density as the pmos diode
 Ntpm   vtail  tp       vdd    vdd  pmos_lvt  l=40n nfin=16  $ 1:1, a quarter of the 64:16 stage ratio
 Nvt    vtail  vtail    vss    vss  nmos_lvt  l=40n nfin=4   $ fixed reference device for the ILFD mirror
-Ntoff  tp     ring_en  vdd    vdd  pmos_lvt  l=20n nfin=1   $ minimum, parks tp at vdd when off
-Nvoff  vtail  en_b     vss    vss  nmos_lvt  l=20n nfin=1   $ minimum, parks vtail at vss when off
 
 * ------------------------------------------------------------------------------
 * Wire loads
