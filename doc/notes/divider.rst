@@ -9,6 +9,13 @@ The feedback path after the ILFD is built from true single-phase clock (TSPC)
 flip-flops and static CMOS gates. Every device is an ASAP7 LVT FinFET at the
 minimum length of 20 nm.
 
+``pll_core`` holds two instances of ``tspc_div8``. The first divides the
+selected clock into ``fb_clk``. The second, ``Xdiv8chk``, divides the output of
+``tspc_div2`` into ``chk_clk`` under its own reset ``chk_run``, so the logic
+can count the ring through a path that does not pass through the ILFD while
+the ILFD keeps the loop closed. ``tspc_div2`` runs on its own enable
+``div2_en``, which the logic raises in calibration and for the lock check.
+
 ``tspc_div2`` is one nine-transistor TSPC flip-flop with its output node fed
 back to its input, so it toggles on every rising edge of the ring's ``cal``
 tap. The clock enters through a NAND gate with ``en``, so that ``en`` = 0
@@ -151,11 +158,19 @@ The bench prints the figures in the following table.
      - supply power of ``tspc_div8`` at 3.2 GHz over four output periods
    * - ``div2_power_off_uw``
      - supply power of ``tspc_div2`` with ``en`` = 0 and 6.4 GHz on ``in``
+   * - ``chk_ok_7p5``
+     - 1 when 7.5 GHz on the ring tap (6.8 GHz plus 10 %) comes out of
+       ``chk_clk`` divided by 16 with full swing
 
 5. Results
 ==========
 
-The results at the three corners are listed in the following table.
+The results at the three corners are listed in the following table. They
+come from ``signoff sim`` of the divider bench on 2026-12-21, except
+``div2_fmax_ghz`` and ``chk_ok_7p5``, which were run again on 2026-12-22 at
+tt_0v70_25c and ss_0v665_125c after the second divide-by-8 was added as a
+load on ``div2_out`` (1 at both; ff_0v735_m40c was not run again). The load
+lowered ``div2_fmax_ghz`` at the slow corner from 27.1 to 26.6 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +182,7 @@ The results at the three corners are listed in the following table.
      - ff_0v735_m40c
    * - ``div2_fmax_ghz``
      - 32.0
-     - 27.1
+     - 26.6
      - 32.0
    * - ``div8_fmax_ghz``
      - 24.0

@@ -30,17 +30,34 @@ The loop filter contains R1 and C1 in series and C2 across ``vctrl``. A
 transmission gate of 24 fins each way isolates C1 when ``hold`` is asserted.
 Its on-resistance is 330 Ohm at the typical corner and 490 Ohm at the slow
 corner, about 5 % of R1.
-The preset divider is two 20 kOhm resistors with a switch at each rail, so it
-draws no current when ``preset`` is low.
+The preset divider is two 20 kOhm resistors with two switches in series at
+each rail. While ``preset`` is low the node between each pair is pulled to the
+far rail, so the divider draws no current and leaks about 1 nA into ``vctrl``
+at the slow corner.
+
+In standby ``vctrl`` floats, so the open hold switch would see the whole
+difference between ``vctrl`` and C1. A five-transistor guard amplifier, wired
+as a unity-gain buffer of C1 with a tail of about 0.6 uA, drives the switch's
+``vctrl`` side through a small switch while ``hold`` is high and ``preset`` is
+low. The open switch then sees almost no voltage, and the guard carries the
+pump's leakage through R1 instead of letting it charge C2. With ``hold`` and
+``preset`` both high the preset wins.
 
 2. Results
 ----------
 
-The block bench ``benches/pump.py`` gives the figures below. Currents are for
+The figures of the standby and bias rows come from ``signoff sim`` of the pump
+bench at each corner on 2026-12-22 (schematic, branch of the filter's guard
+amplifier); the other rows are unchanged from the run of 2026-12-21. The block bench ``benches/pump.py`` gives the figures below. Currents are for
 code 8 unless named, with the output held by a source. The reset delay is the
-mean UP and DN pulse width with ``ref`` and ``fb`` aligned at 400 MHz. The C1
-leakage is the worst droop over 20 us of hold with C1 and ``vctrl`` each at
-0.20, 0.35 and 0.50 V. The start time runs from ``pump_en`` rising, with
+mean UP and DN pulse width with ``ref`` and ``fb`` aligned at 400 MHz. The standby
+figures come from 20 us of hold with ``vctrl`` floating (no source on it),
+pump and preset off, and C1 started at 0.20, 0.35 and 0.50 V: ``droop_mv`` is
+the largest change of V(C1) with its sign, ``c1_leak_na`` the matching current,
+``hold_offset_mv`` the difference of ``vctrl`` and V(C1) at the end, and
+``pump_leak_na`` the current into ``vctrl`` with the pump off (positive
+charges). ``vbp_settle_ns`` is the time from a 0.2 ns supply ramp until the
+pump bias ``vbp`` stays within 1 mV of its final value ``vbp_v``. The start time runs from ``pump_en`` rising, with
 ``up`` or ``dn`` held high and the output at 0.20, 0.35 and 0.50 V, until
 every current stays within 5 % of its value in the DC sweep. The standby power
 is the pump's supply power with ``pump_en`` low.
@@ -58,7 +75,12 @@ icp_dn_ua, 0.50 V  41.40        34.14          52.07
 icp_mismatch_pct   0.18         1.08           0.14
 icp_code1_ua       5.03         4.19           6.32
 icp_code15_ua      75.46        62.26          94.79
-c1_leak_na         0.05         1.14           0.06
+c1_leak_na         0.044        0.036          0.060
+droop_mv           -0.100       +0.071         -0.161
+hold_offset_mv     4.09         12.85          3.32
+pump_leak_na       0.42         43.8           -0.13
+vbp_settle_ns      97.0         118.8          70.4
+vbp_v              0.3748       0.3751         0.3876
 pump_power_mw      0.0090       0.0073         0.0117
 pump_standby_mw    0.0080       0.0064         0.0105
 pump_start_ns      0.14         0.18           0.12
@@ -78,9 +100,9 @@ ground. The reference, replica and amplifier keep running and draw about
 corner (125 C) and under 0.1 nA at the other two. That leakage is the same with
 the bias running or cut off, and it does not pass through the switch stacks.
 Leaving the sources on behind open switches raised it to 63 nA, which is why
-the bits are turned off as well. With ``preset`` low, the divider leaks about 15 nA into ``vctrl``
-at the slow corner. Both currents act on C2 alone while C1 is held, and they
-set a static phase offset of about 1 ps in lock. The preset level is 2 % above
+the bits are turned off as well. In standby that leakage is carried by the guard amplifier through R1, so C1
+moves by under 0.2 mV in 20 us at every corner. In lock it sets a static phase
+offset of about 1 ps. The preset level is 2 % above
 vdd/2 because the pmos leg has the higher on-resistance.
 
 4. Design failures met
@@ -132,3 +154,27 @@ Several pumps in one deck at -40 C
 Hold leakage deck
    Setting initial conditions on both sides of the hold switch gave a singular
    matrix. Only the held plate is now set, since the other side is driven.
+
+Standby droop with ``vctrl`` floating
+   With ``vctrl`` floating in standby, the pump leakage (42 nA) and the preset
+   divider (15 nA) charged C2 alone to 0.62 V within 2 us at the slow corner,
+   and the hold switch then leaked about 29 nA into C1, which moved it by
+   61 mV in 20 us. The guard amplifier and the stacked preset legs described
+   in section 1 bring the droop under 0.2 mV at every corner.
+
+Pump leakage in standby
+   The 44 nA at the slow corner is off-state leakage of the UP current sources,
+   whose source node sits 26 mV under ``vdd`` behind the open switch. Pulling
+   that node to the far rail cut it to 1.2 nA but dumped its charge into
+   ``vctrl`` at enable, so the pump's start time at the slow corner grew from
+   0.18 to 4.6 ns. It was reverted, and the guard carries the leakage.
+
+Operating point with ``vctrl`` floating
+   With ``reltol=1e-5`` the deck found no operating point at any corner once
+   ``vctrl`` floated. The standby decks use the default ``reltol`` (the droop
+   at the slow corner is the same) and a ``.nodeset`` on ``vctrl``.
+
+Supply-ramp run
+   The bias run stopped at the pump's enable inverter with a time step too
+   small whenever the step could grow during the 0.2 ns supply ramp. The ramp
+   now has a breakpoint every 10 ps.
