@@ -8,8 +8,10 @@ KABLOC plan review
 The plan of KABLOC was reviewed twice before design work, by reading and
 arithmetic alone. Each finding below was worked through a concrete case and
 the plan was changed to remove it. No limit of the specification was eased.
-The table of section 2 lists every finding with the test or run that covers
-it, and says plainly where that test is not written yet.
+The first closed loop on transistors and the plan as revised after it were
+reviewed once more (LR and RP). The tables of section 2 list every finding
+with the test or run that covers it, and say plainly where that test is not
+written yet or comes with later work.
 
 2. Findings
 ===========
@@ -46,16 +48,18 @@ The findings of the first review are numbered DR, those of the second SR.
        ``trim_step_max_pct`` at every corner, and row ``ilfd_trim_span``.
        The span is 2.36 to 1 at ss_0v665_125c, short of 2.6 to 1, although
        2.85 to 3.6 GHz is covered there. The row stays open in
-       ``signoff/pending``. The logic bench cases at
-       375 and 425 MHz are not written yet.
+       ``signoff/pending``. The logic bench's cold starts at 375 and 425 MHz
+       lock on the parameters of every corner.
    * - DR-03
      - The loop gain left out the ILFD's Adler tracking pole, which takes 6 to
        8 degrees at an 8 % range and leaves 47 degrees of margin.
      - high
      - The loop gain carries the pole from the measured lock edges. C1/C2 = 32,
        fc 6.5 to 16 MHz, pole at 150 MHz or more.
-     - ``ilfd`` bench ``tracking_pole_mhz``. The model's margin and its
-       comparison with the loop are not written yet.
+     - ``ilfd`` bench ``tracking_pole_mhz``. The ``model`` bench's
+       ``pm_deg`` carries the pole from the measured lock edges and the
+       offset at the lock point, and ``tests/test_loopgain.py`` checks the
+       loop equation against the nominal values of the plan.
    * - DR-04
      - With the ILFD tail on the ring's own vctrl, a vctrl sweep moves the
        ILFD centre with its input and the measured range is wrong by the ratio
@@ -73,15 +77,19 @@ The findings of the first review are numbered DR, those of the second SR.
      - Ring floor current, divide-by-8 running from reset release, and a
        reference monitor in the ``fb_clk`` domain.
      - ``osc`` bench shows the floor current (band 31 at the bottom of the
-       window oscillates). The logic cases are not written yet.
+       window oscillates). Logic cases ``ref_absent``, ``stuck_low_reset``,
+       ``stuck_high_reset``, ``stuck_low_locked`` and ``stuck_high_locked``
+       in Verilator and Icarus.
    * - DR-06
      - The count lock detector cannot see an unlocked ILFD, so the loop can
        lock the ILFD's own pulled oscillation with the ring 4 % off.
      - high
      - A divide-by-2 count with the pump stopped before ``lock`` rises, and
        ``clk_out`` checked at 16 times the reference in the loop bench.
-     - ``loop`` bench ``locked`` includes the ``clk_out`` frequency. The logic
-       and model cases are not written yet.
+     - ``loop`` bench ``locked`` includes the ``clk_out`` frequency and an
+       exact count of its edges. Logic cases ``ilfd_slipping`` and
+       ``ilfd_pushed_on_wake``, and the planted fault
+       ``logic_lock_before_check``.
    * - DR-07
      - The offset after lock reached 4.6 %, beyond half of an 8 % range.
      - high
@@ -95,13 +103,18 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - Codes carry a valid bit, standby aborts calibration, relock times out
        into ``lol`` and a new calibration.
-     - Logic cases, not written yet.
+     - Logic cases ``standby_trim``, ``standby_band``, ``standby_retrim``
+       and ``standby_check`` wake after 20 us into a fresh calibration, and
+       ``relock`` keeps its codes.
    * - DR-09
      - Single-window decisions sent the trim search the wrong way about one
        time in five.
      - high
      - Each search ends by counting the chosen code and both neighbours.
-     - Logic cases, not written yet.
+     - Logic cases ``codes_*`` (tables placed on seven codes) and
+       ``between_*`` (tables placed between two codes, at three reference
+       phases), and the cold start at 425 MHz on the slow corner's
+       parameters.
    * - DR-10
      - The first phase error of the loop bench lay anywhere from -56 to
        256 ps, so the model could not be compared.
@@ -123,7 +136,9 @@ The findings of the first review are numbered DR, those of the second SR.
      - medium
      - ``cal_fault`` is raised beyond the calibration's reach at the corner,
        and the datasheet states that reach.
-     - Logic cases, not written yet.
+     - Logic cases ``range_low_*`` and ``range_high_*`` at 233 and 812 MHz
+       raise ``cal_fault`` at every corner. The logic bench prints the reach
+       of each corner's parameter set.
    * - SR-01
      - After a wake or a drift the ILFD can free-run 6 % from half the ring.
        Its tail still follows vctrl, so the loop steers the free-running ILFD
@@ -134,7 +149,8 @@ The findings of the first review are numbered DR, those of the second SR.
        through the ILFD, before every ``lock`` (wake included) and every few
        windows while locked. A mismatch clears ``lock``, sets ``lol`` and
        starts a calibration.
-     - Logic and model cases, not written yet (listed as pending).
+     - Logic cases ``ilfd_slipping`` (beat 12.6 to 15.7 MHz) and
+       ``ilfd_pushed_on_wake``, in Verilator and Icarus.
    * - SR-02
      - Calibrated at -40 C and woken at 125 C with the retained codes, the ring
        needs 5 % more vctrl, which moves the ILFD 3.5 to 6.5 % unless its own
@@ -154,8 +170,8 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - A short window that reads within one count of its target is repeated
        over 128 cycles before the decision, within the 10 us budget.
-     - Logic bench sweep of the correct code over the whole range, not
-       written yet (listed as pending).
+     - Logic cases ``codes_*`` and ``between_*``, which place the correct
+       code over the whole trim and band range and between codes.
    * - SR-04
      - With the ring 1.5 % short of the target at the end of its tuning, each
        128-cycle window reads 126 or 127, so ``lol`` never rises while the
@@ -164,4 +180,5 @@ The findings of the first review are numbered DR, those of the second SR.
      - The difference between the reference and feedback counts is
        accumulated over consecutive windows, and ``lock`` is refused or
        cleared when the total passes the synchroniser's uncertainty.
-     - Logic case with a slipping loop, not written yet (listed as pending).
+     - Logic case ``cycle_slips``, in which the loop slips cycles and
+       ``lock`` must never be held.
