@@ -1,0 +1,246 @@
+// =============================================================================
+// code_search.sv : binary code search on counted windows
+// =============================================================================
+
+module code_search #(
+  parameter int WIDTH = 10
+) (
+  input  logic             ref_clk,
+  input  logic             rst_n,
+  input  logic             enable,
+  input  logic             start,
+  input  logic [7:0]       base,
+  input  logic [2:0]       top_bit,
+  input  logic [7:0]       limit,
+  input  logic [8:0]       target,
+  input  logic             falling,
+  input  logic             coarse,
+
+  output logic             window_start,
+  output logic [2:0]       window_shift,
+  input  logic             window_done,
+  input  logic [WIDTH-1:0] window_count,
+  input  logic             window_ok,
+
+  output logic [7:0]       code,
+  output logic             done,
+  output logic [7:0]       best_code,
+  output logic [WIDTH-1:0] best_count
+);
+
+  typedef enum logic [2:0] {IDLE, STEP, WAIT, NEIGHBOUR, MEASURE} search_state_t;
+
+  search_state_t    state;
+  logic [2:0]       bit_index;
+  logic [7:0]       offset;
+  logic [7:0]       trial;
+  logic [1:0]       candidate;
+  logic [WIDTH:0]   best_error;
+
+  logic [3:0]            known;
+  logic [3:0][7:0]       known_code;
+  logic [3:0][WIDTH-1:0] known_count;
+
+  // ---------------------------------------------------------------------------
+  // Window length for each step
+  // ---------------------------------------------------------------------------
+
+  // A band step moves the frequency about as far as eight trim steps, so a band
+  // search reads the table three steps further down. The last step is always
+  // a full window, because its count is reused among the neighbours.
+  function automatic logic [2:0] step_shift(input logic [2:0] index, input logic wide);
+    logic [3:0] reach;
+    reach = {1'b0, index} + (wide ? 4'd3 : 4'd0);
+    if (index == 3'd0)     return 3'd7;
+    else if (reach >= 4'd5) return 3'd4;
+    else if (reach == 4'd4) return 3'd5;
+    else if (reach == 4'd3) return 3'd6;
+    else                    return 3'd7;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Reading of a window against its scaled target
+  // ---------------------------------------------------------------------------
+
+  logic [WIDTH-1:0] count;
+  logic [WIDTH+3:0] scaled;
+  logic [WIDTH+4:0] difference;
+  logic [WIDTH+3:0] distance;
+  logic [WIDTH+3:0] tolerance;
+  logic             near, keep;
+  logic [WIDTH:0]   error;
+
+  assign count      = window_ok ? window_count : '0;
+  assign scaled     = {4'd0, count} << (3'd7 - window_shift);
+  assign difference = {1'b0, scaled} - {{(WIDTH-4){1'b0}}, target};
+  assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0] : difference[WIDTH+3:0];
+  assign tolerance  = (WIDTH+4)'(1) << (3'd7 - window_shift);
+  assign near       = window_shift != 3'd7 && distance <= tolerance;
+  assign keep       = falling ? !difference[WIDTH+4] : (difference[WIDTH+4] || difference == '0);
+  assign error      = distance[WIDTH:0];
+
+  // ---------------------------------------------------------------------------
+  // Neighbour candidates: chosen code, one below, one above
+  // ---------------------------------------------------------------------------
+
+  logic [8:0] neighbour;
+  logic [7:0] neighbour_code;
+  logic       in_range;
+
+  always_comb
+    case (candidate)
+      2'd1:    neighbour = {1'b0, base} + {1'b0, offset} - 9'd1;
+      2'd2:    neighbour = {1'b0, base} + {1'b0, offset} + 9'd1;
+      default: neighbour = {1'b0, base} + {1'b0, offset};
+    endcase
+
+  assign neighbour_code = neighbour[7:0];
+  assign in_range       = !neighbour[8] && neighbour_code <= limit;
+
+  // ---------------------------------------------------------------------------
+  // Full-window counts of this search, newest first
+  // ---------------------------------------------------------------------------
+
+  // Steps near the end of a search usually count the final neighbours
+  // already, so a candidate found here is not counted again.
+  logic             recalled;
+  logic [WIDTH-1:0] recalled_count;
+  logic [WIDTH:0]   recalled_error;
+
+  always_comb begin
+    recalled       = 1'b0;
+    recalled_count = '0;
+    for (int entry = 3; entry >= 0; entry--)
+      if (known[entry] && known_code[entry] == neighbour_code) begin
+        recalled       = 1'b1;
+        recalled_count = known_count[entry];
+      end
+  end
+
+  assign recalled_error = error_of(recalled_count);
+
+  logic record;
+
+  assign record = window_done && window_shift == 3'd7 && (state == WAIT || state == MEASURE);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      known       <= '0;
+      known_code  <= '0;
+      known_count <= '0;
+    end else if (state == IDLE) begin
+      known <= '0;
+    end else if (record) begin
+      known       <= {known[2:0], 1'b1};
+      known_code  <= {known_code[2:0], trial};
+      known_count <= {known_count[2:0], count};
+    end
+
+  // ---------------------------------------------------------------------------
+  // Search
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      bit_index    <= '0;
+      offset       <= '0;
+      trial        <= '0;
+      candidate    <= '0;
+      best_error   <= '0;
+      window_start <= 1'b0;
+      window_shift <= 3'd7;
+      code         <= 8'd128;
+      done         <= 1'b0;
+      best_code    <= 8'd128;
+      best_count   <= '0;
+    end else begin
+      window_start <= 1'b0;
+      done         <= 1'b0;
+
+      if (!enable)
+        state <= IDLE;
+      else
+        case (state)
+
+          IDLE:
+            if (start) begin
+              bit_index <= top_bit;
+              offset    <= '0;
+              state     <= STEP;
+            end
+
+          // Trial code with the step bit set
+          STEP: begin
+            trial        <= base + (offset | (8'd1 << bit_index));
+            code         <= base + (offset | (8'd1 << bit_index));
+            window_shift <= step_shift(bit_index, coarse);
+            window_start <= 1'b1;
+            state        <= WAIT;
+          end
+
+          // A short window that reads within one count is repeated in full.
+          WAIT:
+            if (window_done) begin
+              if (near) begin
+                window_shift <= 3'd7;
+                window_start <= 1'b1;
+              end else begin
+                if (keep)
+                  offset <= offset | (8'd1 << bit_index);
+                if (bit_index == 3'd0) begin
+                  candidate <= 2'd0;
+                  state     <= NEIGHBOUR;
+                end else begin
+                  bit_index <= bit_index - 1'b1;
+                  state     <= STEP;
+                end
+              end
+            end
+
+          // Each candidate is counted unless its count is already known.
+          NEIGHBOUR:
+            if (candidate == 2'd3) begin
+              code  <= best_code;
+              done  <= 1'b1;
+              state <= IDLE;
+            end else if (!in_range) begin
+              candidate <= candidate + 1'b1;
+            end else if (recalled) begin
+              if (candidate == 2'd0 || recalled_error < best_error) begin
+                best_code  <= neighbour_code;
+                best_count <= recalled_count;
+                best_error <= recalled_error;
+              end
+              candidate <= candidate + 1'b1;
+            end else begin
+              code         <= neighbour_code;
+              trial        <= neighbour_code;
+              window_shift <= 3'd7;
+              window_start <= 1'b1;
+              state        <= MEASURE;
+            end
+
+          MEASURE:
+            if (window_done) begin
+              if (candidate == 2'd0 || error < best_error) begin
+                best_code  <= trial;
+                best_count <= count;
+                best_error <= error;
+              end
+              candidate <= candidate + 1'b1;
+              state     <= NEIGHBOUR;
+            end
+
+          default:
+            state <= IDLE;
+        endcase
+    end
+
+  function automatic logic [WIDTH:0] error_of(input logic [WIDTH-1:0] value);
+    logic [WIDTH:0] signed_error;
+    signed_error = {1'b0, value} - {{(WIDTH-8){1'b0}}, target};
+    return signed_error[WIDTH] ? (WIDTH+1)'(0) - signed_error : signed_error;
+  endfunction
+
+endmodule
