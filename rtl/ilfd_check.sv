@@ -3,13 +3,15 @@
 // =============================================================================
 
 module ilfd_check #(
-  parameter int WIDTH   = 10,
-  parameter int WINDOWS = 3,
-  parameter int SLACK   = 2
+  parameter int WIDTH        = 10,
+  parameter int WINDOWS      = 4,
+  parameter int LONG_WINDOWS = 8,
+  parameter int SLACK        = 2
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
   input  logic             begin_check,
+  input  logic             long_check,
   input  logic             end_check,
   input  logic             window_done,
   input  logic [WIDTH-1:0] fb_count,
@@ -25,6 +27,7 @@ module ilfd_check #(
 
   logic                  active;
   logic                  discard;
+  logic [3:0]            needed;
   logic [3:0]            windows;
   logic signed [7:0]     total;
   logic signed [WIDTH:0] difference;
@@ -40,6 +43,7 @@ module ilfd_check #(
     if (!rst_n) begin
       active  <= 1'b0;
       discard <= 1'b0;
+      needed  <= 4'(WINDOWS - 1);
       windows <= '0;
       total   <= '0;
       pass    <= 1'b0;
@@ -48,6 +52,7 @@ module ilfd_check #(
       if (begin_check) begin
         active  <= 1'b1;
         discard <= 1'b1;
+        needed  <= long_check ? 4'(LONG_WINDOWS - 1) : 4'(WINDOWS - 1);
         windows <= '0;
         total   <= '0;
         pass    <= 1'b0;
@@ -58,18 +63,20 @@ module ilfd_check #(
         miss   <= 1'b0;
       end else if (window_done && active) begin
 
-        // The first window after the check path starts is thrown away.
-        if (discard)
+        // A check path started at a window boundary has no snapshot yet, so
+        // its first window is passed over.
+        if (discard && !chk_ok)
           discard <= 1'b0;
         else if (!fb_ok || !chk_ok || oversize || next_total > LIMIT || next_total < -LIMIT) begin
           active <= 1'b0;
           pass   <= 1'b0;
           miss   <= 1'b1;
         end else begin
-          total <= next_total;
+          discard <= 1'b0;
+          total   <= next_total;
           if (windows != 4'hf)
             windows <= windows + 1'b1;
-          if (windows >= 4'(WINDOWS - 1))
+          if (windows >= needed)
             pass <= 1'b1;
         end
       end

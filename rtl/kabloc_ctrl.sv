@@ -97,11 +97,11 @@ module kabloc_ctrl (
     .window_done(window_done), .fb_count(fb_count), .fb_ok(fb_ok),
     .settled(settled), .slip(slip));
 
-  logic check_begin, check_end, check_pass, check_miss;
+  logic check_begin, check_long, check_end, check_pass, check_miss;
 
   ilfd_check #(.WIDTH(WIDTH)) check (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
-    .begin_check(check_begin), .end_check(check_end),
+    .begin_check(check_begin), .long_check(check_long), .end_check(check_end),
     .window_done(window_done),
     .fb_count(fb_count), .fb_ok(fb_ok), .chk_count(chk_count), .chk_ok(chk_ok),
     .pass(check_pass), .miss(check_miss));
@@ -110,13 +110,15 @@ module kabloc_ctrl (
   // Codes
   // ---------------------------------------------------------------------------
 
-  logic band_load, trim_load, valid_set, valid_clear;
+  logic       band_load, trim_load, valid_set, valid_clear, code_valid;
+  logic [4:0] code_band;
+  logic [7:0] code_trim;
 
   code_registers codes (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .band_load(band_load), .trim_load(trim_load), .code(search_code),
     .valid_set(valid_set), .valid_clear(valid_clear),
-    .band(band), .trim(trim), .codes_valid(codes_valid));
+    .band(code_band), .trim(code_trim), .codes_valid(code_valid));
 
   pump_table pump_codes (.band(band), .icp(icp));
 
@@ -124,18 +126,19 @@ module kabloc_ctrl (
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  logic seq_ring_en, seq_ilfd_en, seq_pump_en, seq_div_run, seq_hold, seq_preset;
+  logic seq_ring_en, seq_ilfd_en, seq_pump_en, seq_div2_sel, seq_div2_en, seq_div_run;
+  logic seq_hold, seq_preset;
   logic seq_lock, seq_lol, seq_cal_fault;
   logic locked_once, asleep, relocking, alarm_ack;
 
   sequencer #(.WIDTH(WIDTH)) control (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .standby(standby_sync), .alarm(alarm_sync),
     .ring_en(seq_ring_en), .ilfd_en(seq_ilfd_en), .pump_en(seq_pump_en),
-    .div2_sel(div2_sel), .div2_en(div2_en), .div_run(seq_div_run), .chk_run(seq_chk_run),
+    .div2_sel(seq_div2_sel), .div2_en(seq_div2_en), .div_run(seq_div_run), .chk_run(seq_chk_run),
     .hold(seq_hold), .preset(seq_preset),
     .lock(seq_lock), .lol(seq_lol), .cal_fault(seq_cal_fault),
     .locked_once(locked_once), .asleep(asleep), .relocking(relocking), .alarm_ack(alarm_ack),
-    .codes_valid(codes_valid), .band_load(band_load), .trim_load(trim_load),
+    .codes_valid(code_valid), .band_load(band_load), .trim_load(trim_load),
     .valid_set(valid_set), .valid_clear(valid_clear),
     .search_enable(search_enable), .search_start(search_start),
     .search_base(search_base), .search_top_bit(search_top_bit), .search_limit(search_limit),
@@ -145,7 +148,7 @@ module kabloc_ctrl (
     .window_enable(window_enable), .window_start(sequence_window_start),
     .window_continuous(window_continuous), .window_done(window_done),
     .detector_clear(detector_clear), .settled(settled), .slip(slip),
-    .check_begin(check_begin), .check_end(check_end),
+    .check_begin(check_begin), .check_long(check_long), .check_end(check_end),
     .check_pass(check_pass), .check_miss(check_miss));
 
   // ---------------------------------------------------------------------------
@@ -163,23 +166,32 @@ module kabloc_ctrl (
     .alarm_ack(alarm_ack), .waking(waking), .locked(seq_lock), .alarm(alarm));
 
   // ---------------------------------------------------------------------------
-  // Outputs forced by the monitor and by the wake pin
+  // Outputs forced by reset, by the monitor and by the wake pin
   // ---------------------------------------------------------------------------
 
-  logic wake_pin;
+  // Until the reference domain leaves reset, the outputs take their reset
+  // values here, so that they hold with no reference edge after reset. The
+  // monitor still raises cal_fault then, because fb_clk runs from reset.
+  logic held, wake_pin;
 
-  assign wake_pin  = !standby && asleep;
+  assign held     = !ref_rst_n;
+  assign wake_pin = !standby && asleep;
 
-  assign ring_en   = seq_ring_en || (wake_pin && codes_valid);
-  assign ilfd_en   = seq_ilfd_en || wake_pin;
-  assign div_run   = seq_div_run || wake_pin;
-  assign chk_run   = seq_chk_run;
-  assign hold      = seq_hold && !wake_pin;
+  assign band        = held ? 5'd16  : code_band;
+  assign trim        = held ? 8'd128 : code_trim;
+  assign ring_en     = !held && (seq_ring_en || (wake_pin && code_valid));
+  assign ilfd_en     = held || seq_ilfd_en || wake_pin;
+  assign div_run     = held || seq_div_run || wake_pin;
+  assign div2_sel    = !held && seq_div2_sel;
+  assign div2_en     = !held && seq_div2_en;
+  assign chk_run     = !held && seq_chk_run;
+  assign hold        = !held && seq_hold && !wake_pin;
 
-  assign pump_en   = seq_pump_en && !alarm;
-  assign preset    = seq_preset || alarm;
-  assign lock      = seq_lock && !alarm;
-  assign lol       = seq_lol || (alarm && locked_once);
-  assign cal_fault = seq_cal_fault || (alarm && !locked_once);
+  assign pump_en     = !held && seq_pump_en && !alarm;
+  assign preset      = held || seq_preset || alarm;
+  assign lock        = !held && seq_lock && !alarm;
+  assign lol         = !held && (seq_lol || (alarm && locked_once));
+  assign cal_fault   = (!held && seq_cal_fault) || (alarm && (held || !locked_once));
+  assign codes_valid = !held && code_valid;
 
 endmodule

@@ -8,7 +8,7 @@ module sequencer #(
   parameter int WAKE_CYCLES    = 16,
   parameter int STEP_CYCLES    = 2,
   parameter int LOCK_WINDOWS   = 8,
-  parameter int CHECK_INTERVAL = 32
+  parameter int CHECK_INTERVAL = 16
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -64,6 +64,7 @@ module sequencer #(
   input  logic             settled,
   input  logic             slip,
   output logic             check_begin,
+  output logic             check_long,
   output logic             check_end,
   input  logic             check_pass,
   input  logic             check_miss
@@ -78,12 +79,14 @@ module sequencer #(
     logic ring_en, ilfd_en, pump_en, div2_sel, div2_en, div_run, chk_run, hold, preset;
   } controls_t;
 
+  // The check path starts ahead of the lock windows, so that their first
+  // snapshot already counts it.
   //                                     ring ilfd pump sel  div2 run  chk  hold preset
   localparam controls_t CAL_ILFD   = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
   localparam controls_t CAL_RING   = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
-  localparam controls_t COLD_ALIGN = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
-  localparam controls_t WAKE_RUN   = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
-  localparam controls_t WAKE_HOLD  = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+  localparam controls_t COLD_ALIGN = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
+  localparam controls_t WAKE_RUN   = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam controls_t WAKE_HOLD  = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
   localparam controls_t RUN_CHECK  = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
   localparam controls_t RUN        = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
   localparam controls_t ASLEEP     = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
@@ -103,6 +106,7 @@ module sequencer #(
   assign window_continuous = state == LOCKING || state == LOCKED;
   assign trim_load         = state == TRIM || state == RETRIM;
   assign band_load         = state == BAND;
+  assign check_long        = state == LOCKED;
 
   // ---------------------------------------------------------------------------
   // Search limits
@@ -192,8 +196,10 @@ module sequencer #(
       end else
         case (state)
 
+          // The synchronisers of standby and of the monitor settle first.
           BOOT:
-            state <= CAL_START;
+            if (timer == 5'(STEP_CYCLES + 1))
+              state <= CAL_START;
 
           // -------------------------------------------------------------------
           // Cold start
@@ -238,11 +244,9 @@ module sequencer #(
                 state     <= FAULT;
                 cal_fault <= 1'b1;
               end else if (band_exact) begin
-                valid_set <= 1'b1;
-                lol       <= 1'b0;
-                controls  <= COLD_ALIGN;
-                timer     <= '0;
-                state     <= ALIGN;
+                controls <= COLD_ALIGN;
+                timer    <= '0;
+                state    <= ALIGN;
               end else begin
                 search_base    <= retrim_base;
                 search_top_bit <= 3'd3;
@@ -257,11 +261,9 @@ module sequencer #(
 
           RETRIM:
             if (search_done) begin
-              valid_set <= 1'b1;
-              lol       <= 1'b0;
-              controls  <= COLD_ALIGN;
-              timer     <= '0;
-              state     <= ALIGN;
+              controls <= COLD_ALIGN;
+              timer    <= '0;
+              state    <= ALIGN;
             end
 
           // div_run is released on a reference edge together with the pump, and
@@ -281,12 +283,18 @@ module sequencer #(
           // Lock windows
           // -------------------------------------------------------------------
 
+          // A calibration is complete only when its lock is reached, so that a
+          // standby request before then leaves the codes invalid.
           LOCKING:
             if (window_seen) begin
               windows <= windows + 1'b1;
               if (check_miss)
                 state <= LOSS;
               else if (settled && check_pass) begin
+                if (!codes_valid) begin
+                  valid_set <= 1'b1;
+                  lol       <= 1'b0;
+                end
                 lock        <= 1'b1;
                 locked_once <= 1'b1;
                 relocking   <= 1'b0;
