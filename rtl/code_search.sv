@@ -23,6 +23,7 @@ module code_search #(
   input  logic             window_ok,
 
   output logic [7:0]       code,
+  output logic             driving,
   output logic             done,
   output logic [7:0]       best_code,
   output logic [WIDTH-1:0] best_count
@@ -150,6 +151,7 @@ module code_search #(
       window_start <= 1'b0;
       window_shift <= 3'd7;
       code         <= 8'd128;
+      driving      <= 1'b0;
       done         <= 1'b0;
       best_code    <= 8'd128;
       best_count   <= '0;
@@ -157,22 +159,29 @@ module code_search #(
       window_start <= 1'b0;
       done         <= 1'b0;
 
-      if (!enable)
-        state <= IDLE;
+      if (!enable) begin
+        state   <= IDLE;
+        driving <= 1'b0;
+      end
       else
         case (state)
 
-          IDLE:
+          // code holds the last search's result here, so it is not driven
+          // into the registers until the first trial replaces it.
+          IDLE: begin
+            driving <= 1'b0;
             if (start) begin
               bit_index <= top_bit;
               offset    <= '0;
               state     <= STEP;
             end
+          end
 
           // Trial code with the step bit set
           STEP: begin
             trial        <= base + (offset | (8'd1 << bit_index));
             code         <= base + (offset | (8'd1 << bit_index));
+            driving      <= 1'b1;
             window_shift <= step_shift(bit_index, coarse);
             window_start <= 1'b1;
             state        <= WAIT;

@@ -74,7 +74,8 @@ module kabloc_ctrl (
     .done(window_done), .fb_count(fb_count), .chk_count(chk_count),
     .fb_ok(fb_ok), .chk_ok(chk_ok));
 
-  logic             search_enable, search_start, search_falling, search_coarse, search_done;
+  logic             search_enable, search_start, search_falling, search_coarse;
+  logic             search_driving, search_done;
   logic [7:0]       search_base, search_limit, search_code, search_best_code;
   logic [2:0]       search_top_bit;
   logic [8:0]       search_target;
@@ -87,7 +88,7 @@ module kabloc_ctrl (
     .target(search_target), .falling(search_falling), .coarse(search_coarse),
     .window_start(search_window_start), .window_shift(search_window_shift),
     .window_done(window_done), .window_count(fb_count), .window_ok(fb_ok),
-    .code(search_code), .done(search_done),
+    .code(search_code), .driving(search_driving), .done(search_done),
     .best_code(search_best_code), .best_count(search_best_count));
 
   logic detector_clear, settled, slip;
@@ -143,7 +144,7 @@ module kabloc_ctrl (
     .search_enable(search_enable), .search_start(search_start),
     .search_base(search_base), .search_top_bit(search_top_bit), .search_limit(search_limit),
     .search_target(search_target), .search_falling(search_falling),
-    .search_coarse(search_coarse), .search_done(search_done),
+    .search_coarse(search_coarse), .search_driving(search_driving), .search_done(search_done),
     .search_best_code(search_best_code), .search_best_count(search_best_count),
     .window_enable(window_enable), .window_start(sequence_window_start),
     .window_continuous(window_continuous), .window_done(window_done),

@@ -51,6 +51,7 @@ module sequencer #(
   output logic [8:0]       search_target,
   output logic             search_falling,
   output logic             search_coarse,
+  input  logic             search_driving,
   input  logic             search_done,
   input  logic [7:0]       search_best_code,
   input  logic [WIDTH-1:0] search_best_count,
@@ -104,8 +105,8 @@ module sequencer #(
   assign search_enable     = state == TRIM || state == BAND || state == RETRIM;
   assign window_enable     = search_enable || state == LOCKING || state == LOCKED;
   assign window_continuous = state == LOCKING || state == LOCKED;
-  assign trim_load         = state == TRIM || state == RETRIM;
-  assign band_load         = state == BAND;
+  assign trim_load         = search_driving && (state == TRIM || state == RETRIM);
+  assign band_load         = search_driving && state == BAND;
   assign check_long        = state == LOCKED;
 
   // ---------------------------------------------------------------------------
