@@ -73,7 +73,8 @@ module code_search #(
   assign count      = window_ok ? window_count : '0;
   assign scaled     = {4'd0, count} << (3'd7 - window_shift);
   assign difference = {1'b0, scaled} - {{(WIDTH-4){1'b0}}, target};
-  assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0] : difference[WIDTH+3:0];
+  assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0]
+                                          : difference[WIDTH+3:0];
   assign tolerance  = (WIDTH+4)'(1) << (3'd7 - window_shift);
   assign near       = window_shift != 3'd7 && distance <= tolerance;
   assign keep       = falling ? !difference[WIDTH+4] : (difference[WIDTH+4] || difference == '0);

@@ -55,19 +55,19 @@ module kabloc_ctrl (
   // ---------------------------------------------------------------------------
 
   logic             window_enable, window_continuous, window_done;
-  logic             sequence_window_start, search_window_start;
+  logic             control_window_start, search_window_start;
   logic [2:0]       search_window_shift;
   logic [WIDTH-1:0] fb_count, chk_count;
   logic             fb_ok, chk_ok;
-  logic             seq_chk_run;
+  logic             control_chk_run;
 
   count_window #(.WIDTH(WIDTH)) windows (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .enable(window_enable),
-    .start(sequence_window_start || search_window_start),
+    .start(control_window_start || search_window_start),
     .continuous(window_continuous),
     .shift(window_continuous ? 3'd7 : search_window_shift),
-    .use_check(seq_chk_run),
+    .use_check(control_chk_run),
     .request_fb(request_fb), .request_chk(request_chk),
     .answer_fb(answer_fb), .answer_chk(answer_chk),
     .snapshot_fb(snapshot_fb), .snapshot_chk(snapshot_chk),
@@ -127,26 +127,28 @@ module kabloc_ctrl (
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  logic seq_ring_en, seq_ilfd_en, seq_pump_en, seq_div2_sel, seq_div2_en, seq_div_run;
-  logic seq_hold, seq_preset;
-  logic seq_lock, seq_lol, seq_cal_fault;
+  logic control_ring_en, control_ilfd_en, control_pump_en, control_div2_sel, control_div2_en;
+  logic control_div_run, control_hold, control_preset;
+  logic control_lock, control_lol, control_cal_fault;
   logic locked_once, asleep, relocking, alarm_ack;
 
   sequencer #(.WIDTH(WIDTH)) control (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .standby(standby_sync), .alarm(alarm_sync),
-    .ring_en(seq_ring_en), .ilfd_en(seq_ilfd_en), .pump_en(seq_pump_en),
-    .div2_sel(seq_div2_sel), .div2_en(seq_div2_en), .div_run(seq_div_run), .chk_run(seq_chk_run),
-    .hold(seq_hold), .preset(seq_preset),
-    .lock(seq_lock), .lol(seq_lol), .cal_fault(seq_cal_fault),
+    .ring_en(control_ring_en), .ilfd_en(control_ilfd_en), .pump_en(control_pump_en),
+    .div2_sel(control_div2_sel), .div2_en(control_div2_en), .div_run(control_div_run),
+    .chk_run(control_chk_run),
+    .hold(control_hold), .preset(control_preset),
+    .lock(control_lock), .lol(control_lol), .cal_fault(control_cal_fault),
     .locked_once(locked_once), .asleep(asleep), .relocking(relocking), .alarm_ack(alarm_ack),
     .codes_valid(code_valid), .band_load(band_load), .trim_load(trim_load),
     .valid_set(valid_set), .valid_clear(valid_clear),
     .search_enable(search_enable), .search_start(search_start),
     .search_base(search_base), .search_top_bit(search_top_bit), .search_limit(search_limit),
     .search_target(search_target), .search_falling(search_falling),
-    .search_coarse(search_coarse), .search_driving(search_driving), .search_done(search_done),
+    .search_coarse(search_coarse), .search_driving(search_driving),
+    .search_done(search_done),
     .search_best_code(search_best_code), .search_best_count(search_best_count),
-    .window_enable(window_enable), .window_start(sequence_window_start),
+    .window_enable(window_enable), .window_start(control_window_start),
     .window_continuous(window_continuous), .window_done(window_done),
     .detector_clear(detector_clear), .settled(settled), .slip(slip),
     .check_begin(check_begin), .check_long(check_long), .check_end(check_end),
@@ -164,7 +166,7 @@ module kabloc_ctrl (
 
   ref_monitor monitor (
     .fb_clk(fb_clk), .rst_n(rst_n), .ref_phase(ref_phase[2]),
-    .alarm_ack(alarm_ack), .waking(waking), .locked(seq_lock), .alarm(alarm));
+    .alarm_ack(alarm_ack), .waking(waking), .locked(control_lock), .alarm(alarm));
 
   // ---------------------------------------------------------------------------
   // Outputs forced by reset, by the monitor and by the wake pin
@@ -180,19 +182,19 @@ module kabloc_ctrl (
 
   assign band        = held ? 5'd16  : code_band;
   assign trim        = held ? 8'd128 : code_trim;
-  assign ring_en     = !held && (seq_ring_en || (wake_pin && code_valid));
-  assign ilfd_en     = held || seq_ilfd_en || wake_pin;
-  assign div_run     = held || seq_div_run || wake_pin;
-  assign div2_sel    = !held && seq_div2_sel;
-  assign div2_en     = !held && seq_div2_en;
-  assign chk_run     = !held && seq_chk_run;
-  assign hold        = !held && seq_hold && !wake_pin;
+  assign ring_en     = !held && (control_ring_en || (wake_pin && code_valid));
+  assign ilfd_en     = held || control_ilfd_en || wake_pin;
+  assign div_run     = held || control_div_run || wake_pin;
+  assign div2_sel    = !held && control_div2_sel;
+  assign div2_en     = !held && control_div2_en;
+  assign chk_run     = !held && control_chk_run;
+  assign hold        = !held && control_hold && !wake_pin;
 
-  assign pump_en     = !held && seq_pump_en && !alarm;
-  assign preset      = held || seq_preset || alarm;
-  assign lock        = !held && seq_lock && !alarm;
-  assign lol         = !held && (seq_lol || (alarm && locked_once));
-  assign cal_fault   = (!held && seq_cal_fault) || (alarm && (held || !locked_once));
+  assign pump_en     = !held && control_pump_en && !alarm;
+  assign preset      = held || control_preset || alarm;
+  assign lock        = !held && control_lock && !alarm;
+  assign lol         = !held && (control_lol || (alarm && locked_once));
+  assign cal_fault   = (!held && control_cal_fault) || (alarm && (held || !locked_once));
   assign codes_valid = !held && code_valid;
 
 endmodule

@@ -72,7 +72,7 @@ module sequencer #(
 );
 
   typedef enum logic [3:0] {
-    BOOT, CAL_START, TRIM, BAND, RETRIM, ALIGN, LOCKING, LOCKED,
+    BOOT, CALIBRATE, TRIM, BAND, RETRIM, ALIGN, LOCKING, LOCKED,
     LOSS, FAULT, PUMP_OFF, HOLD_C1, STANDBY, WAKE, WAKE_ALIGN, REF_LOST
   } sequence_state_t;
 
@@ -83,8 +83,8 @@ module sequencer #(
   // The check path starts ahead of the lock windows, so that their first
   // snapshot already counts it.
   //                                     ring ilfd pump sel  div2 run  chk  hold preset
-  localparam controls_t CAL_ILFD   = {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
-  localparam controls_t CAL_RING   = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
+  localparam controls_t ILFD_COUNT   = {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
+  localparam controls_t RING_COUNT   = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
   localparam controls_t COLD_ALIGN = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
   localparam controls_t WAKE_RUN   = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
   localparam controls_t WAKE_HOLD  = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
@@ -130,7 +130,7 @@ module sequencer #(
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state          <= BOOT;
-      controls       <= CAL_ILFD;
+      controls       <= ILFD_COUNT;
       timer          <= '0;
       windows        <= '0;
       checking       <= 1'b0;
@@ -171,7 +171,7 @@ module sequencer #(
       // registers take the same values so that its release is seamless.
       if (alarm && state != REF_LOST) begin
         state     <= REF_LOST;
-        controls  <= CAL_ILFD;
+        controls  <= ILFD_COUNT;
         lock      <= 1'b0;
         asleep    <= 1'b0;
         relocking <= 1'b0;
@@ -200,14 +200,14 @@ module sequencer #(
           // The synchronisers of standby and of the monitor settle first.
           BOOT:
             if (timer == 5'(STEP_CYCLES + 1))
-              state <= CAL_START;
+              state <= CALIBRATE;
 
           // -------------------------------------------------------------------
           // Cold start
           // -------------------------------------------------------------------
 
-          CAL_START: begin
-            controls       <= CAL_ILFD;
+          CALIBRATE: begin
+            controls       <= ILFD_COUNT;
             cal_fault      <= 1'b0;
             valid_clear    <= 1'b1;
             search_base    <= 8'd0;
@@ -227,7 +227,7 @@ module sequencer #(
                 cal_fault <= 1'b1;
               end else begin
                 first_trim     <= search_best_code;
-                controls       <= CAL_RING;
+                controls       <= RING_COUNT;
                 search_base    <= 8'd0;
                 search_top_bit <= 3'd4;
                 search_limit   <= 8'd31;
@@ -240,7 +240,7 @@ module sequencer #(
 
           BAND:
             if (search_done) begin
-              controls <= CAL_ILFD;
+              controls <= ILFD_COUNT;
               if (!band_fits) begin
                 state     <= FAULT;
                 cal_fault <= 1'b1;
@@ -334,12 +334,12 @@ module sequencer #(
             relocking <= 1'b0;
             checking  <= 1'b0;
             check_end <= 1'b1;
-            controls  <= CAL_ILFD;
-            state     <= CAL_START;
+            controls  <= ILFD_COUNT;
+            state     <= CALIBRATE;
           end
 
           FAULT:
-            controls <= CAL_ILFD;
+            controls <= ILFD_COUNT;
 
           // -------------------------------------------------------------------
           // Standby and wake
@@ -372,7 +372,7 @@ module sequencer #(
           WAKE: begin
             asleep <= 1'b0;
             if (!codes_valid)
-              state <= CAL_START;
+              state <= CALIBRATE;
             else begin
               relocking <= 1'b1;
               if (timer == 5'(WAKE_CYCLES - 1)) begin
@@ -397,7 +397,7 @@ module sequencer #(
           REF_LOST:
             if (!alarm) begin
               alarm_ack <= 1'b0;
-              state     <= CAL_START;
+              state     <= CALIBRATE;
             end
 
           default:
