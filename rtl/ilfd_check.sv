@@ -3,15 +3,13 @@
 // =============================================================================
 
 module ilfd_check #(
-  parameter int WIDTH        = 10,
-  parameter int WINDOWS      = 4,
-  parameter int LONG_WINDOWS = 8,
-  parameter int SLACK        = 2
+  parameter int WIDTH   = 10,
+  parameter int WINDOWS = 8,
+  parameter int SLACK   = 2
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
   input  logic             begin_check,
-  input  logic             long_check,
   input  logic             end_check,
   input  logic             window_done,
   input  logic [WIDTH-1:0] fb_count,
@@ -27,14 +25,17 @@ module ilfd_check #(
 
   logic                  active;
   logic                  discard;
-  logic [3:0]            needed;
   logic [3:0]            windows;
   logic signed [7:0]     total;
   logic signed [WIDTH:0] difference;
   logic signed [7:0]     next_total;
   logic                  oversize;
 
-  // Both counts come from snapshots taken at the same reference edges.
+  // Both counts come from snapshots taken at the same reference edges. In lock
+  // each path reads within one count of the truth over any run of windows, so
+  // a total beyond two counts is a slip. Eight windows see a slip of more than
+  // three counts in 1024 cycles, an ILFD beat above f_ref / 43 (8.8 MHz at
+  // 375 MHz).
   assign difference = $signed({1'b0, chk_count}) - $signed({1'b0, fb_count});
   assign oversize      = difference > WIDE_LIMIT || difference < -WIDE_LIMIT;
   assign next_total = total + 8'(difference);
@@ -43,7 +44,6 @@ module ilfd_check #(
     if (!rst_n) begin
       active  <= 1'b0;
       discard <= 1'b0;
-      needed  <= 4'(WINDOWS - 1);
       windows <= '0;
       total   <= '0;
       pass    <= 1'b0;
@@ -52,7 +52,6 @@ module ilfd_check #(
       if (begin_check) begin
         active  <= 1'b1;
         discard <= 1'b1;
-        needed  <= long_check ? 4'(LONG_WINDOWS - 1) : 4'(WINDOWS - 1);
         windows <= '0;
         total   <= '0;
         pass    <= 1'b0;
@@ -76,7 +75,7 @@ module ilfd_check #(
           total   <= next_total;
           if (windows != 4'hf)
             windows <= windows + 1'b1;
-          if (windows >= needed)
+          if (windows >= 4'(WINDOWS - 1))
             pass <= 1'b1;
         end
       end

@@ -98,11 +98,11 @@ module kabloc_ctrl (
     .window_done(window_done), .fb_count(fb_count), .fb_ok(fb_ok),
     .settled(settled), .slip(slip));
 
-  logic check_begin, check_long, check_end, check_pass, check_miss;
+  logic check_begin, check_end, check_pass, check_miss;
 
   ilfd_check #(.WIDTH(WIDTH)) check (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
-    .begin_check(check_begin), .long_check(check_long), .end_check(check_end),
+    .begin_check(check_begin), .end_check(check_end),
     .window_done(window_done),
     .fb_count(fb_count), .fb_ok(fb_ok), .chk_count(chk_count), .chk_ok(chk_ok),
     .pass(check_pass), .miss(check_miss));
@@ -151,7 +151,7 @@ module kabloc_ctrl (
     .window_enable(window_enable), .window_start(control_window_start),
     .window_continuous(window_continuous), .window_done(window_done),
     .detector_clear(detector_clear), .settled(settled), .slip(slip),
-    .check_begin(check_begin), .check_long(check_long), .check_end(check_end),
+    .check_begin(check_begin), .check_end(check_end),
     .check_pass(check_pass), .check_miss(check_miss));
 
   // ---------------------------------------------------------------------------

@@ -7,25 +7,27 @@ module pump_table (
   output logic [3:0] icp
 );
 
+  // From the osc bench at the three corners, window-average Kvco, so that Icp
+  // times Kvco stays within 20 % of 120 uA GHz/V over each corner's bands.
   always_comb
     case (band)
-      5'd0:    icp = 4'd8;
-      5'd1:    icp = 4'd8;
-      5'd2:    icp = 4'd8;
-      5'd3:    icp = 4'd8;
-      5'd4:    icp = 4'd8;
+      5'd0:    icp = 4'd6;
+      5'd1:    icp = 4'd6;
+      5'd2:    icp = 4'd7;
+      5'd3:    icp = 4'd7;
+      5'd4:    icp = 4'd7;
       5'd5:    icp = 4'd8;
-      5'd6:    icp = 4'd8;
-      5'd7:    icp = 4'd8;
-      5'd8:    icp = 4'd8;
-      5'd9:    icp = 4'd8;
+      5'd6:    icp = 4'd7;
+      5'd7:    icp = 4'd7;
+      5'd8:    icp = 4'd7;
+      5'd9:    icp = 4'd7;
       5'd10:   icp = 4'd8;
       5'd11:   icp = 4'd8;
       5'd12:   icp = 4'd8;
       5'd13:   icp = 4'd8;
-      5'd14:   icp = 4'd8;
-      5'd15:   icp = 4'd8;
-      5'd16:   icp = 4'd8;
+      5'd14:   icp = 4'd9;
+      5'd15:   icp = 4'd9;
+      5'd16:   icp = 4'd9;
       5'd17:   icp = 4'd8;
       5'd18:   icp = 4'd8;
       5'd19:   icp = 4'd8;
@@ -34,13 +36,13 @@ module pump_table (
       5'd22:   icp = 4'd8;
       5'd23:   icp = 4'd8;
       5'd24:   icp = 4'd8;
-      5'd25:   icp = 4'd8;
-      5'd26:   icp = 4'd8;
-      5'd27:   icp = 4'd8;
-      5'd28:   icp = 4'd8;
-      5'd29:   icp = 4'd8;
-      5'd30:   icp = 4'd8;
-      default: icp = 4'd8;
+      5'd25:   icp = 4'd9;
+      5'd26:   icp = 4'd9;
+      5'd27:   icp = 4'd9;
+      5'd28:   icp = 4'd9;
+      5'd29:   icp = 4'd9;
+      5'd30:   icp = 4'd9;
+      default: icp = 4'd10;
     endcase
 
 endmodule

@@ -65,7 +65,6 @@ module sequencer #(
   input  logic             settled,
   input  logic             slip,
   output logic             check_begin,
-  output logic             check_long,
   output logic             check_end,
   input  logic             check_pass,
   input  logic             check_miss
@@ -107,7 +106,6 @@ module sequencer #(
   assign window_continuous = state == LOCKING || state == LOCKED;
   assign trim_load         = search_driving && (state == TRIM || state == RETRIM);
   assign band_load         = search_driving && state == BAND;
-  assign check_long        = state == LOCKED;
 
   // ---------------------------------------------------------------------------
   // Search limits
