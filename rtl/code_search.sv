@@ -47,14 +47,16 @@ module code_search #(
   // ---------------------------------------------------------------------------
 
   // A band step moves the frequency about as far as eight trim steps, so a band
-  // search reads the table three steps further down. Steps of under 3 % would
-  // mostly read within one count of a half window, so they count in full.
+  // search reads the table three steps further down. Each window is long
+  // enough that a typical trial reads more than one count from its target,
+  // because a reading within one count costs a full repeat.
   function automatic logic [2:0] step_shift(input logic [2:0] index, input logic wide);
     logic [3:0] reach;
     reach = {1'b0, index} + (wide ? 4'd3 : 4'd0);
     if (index == 3'd0)      return 3'd7;
-    else if (reach >= 4'd5) return 3'd4;
-    else if (reach == 4'd4) return 3'd5;
+    else if (reach >= 4'd6) return 3'd4;
+    else if (reach == 4'd5) return 3'd5;
+    else if (reach == 4'd4) return 3'd6;
     else                    return 3'd7;
   endfunction
 
