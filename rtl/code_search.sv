@@ -17,6 +17,7 @@ module code_search #(
   input  logic             coarse,
 
   output logic             window_start,
+  output logic             window_extend,
   output logic [2:0]       window_shift,
   input  logic             window_done,
   input  logic [WIDTH-1:0] window_count,
@@ -151,16 +152,18 @@ module code_search #(
       trial        <= '0;
       candidate    <= '0;
       best_error   <= '0;
-      window_start <= 1'b0;
-      window_shift <= 3'd7;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      window_shift  <= 3'd7;
       code         <= 8'd128;
       driving      <= 1'b0;
       done         <= 1'b0;
       best_code    <= 8'd128;
       best_count   <= '0;
     end else begin
-      window_start <= 1'b0;
-      done         <= 1'b0;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      done          <= 1'b0;
 
       if (!enable) begin
         state   <= IDLE;
@@ -190,12 +193,13 @@ module code_search #(
             state        <= WAIT;
           end
 
-          // A short window that reads within one count is repeated in full.
+          // A short window that reads within one count runs on to a full
+          // window before the bit is decided.
           WAIT:
             if (window_done) begin
               if (near) begin
-                window_shift <= 3'd7;
-                window_start <= 1'b1;
+                window_shift  <= 3'd7;
+                window_extend <= 1'b1;
               end else begin
                 if (keep)
                   offset <= offset | (8'd1 << bit_index);

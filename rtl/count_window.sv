@@ -11,6 +11,7 @@ module count_window #(
   input  logic             rst_n,
   input  logic             enable,
   input  logic             start,
+  input  logic             extend,
   input  logic             continuous,
   input  logic [2:0]       shift,
   input  logic             use_check,
@@ -34,12 +35,15 @@ module count_window #(
   window_state_t    state;
   logic [6:0]       timer;
   logic [6:0]       last_cycle;
+  logic [2:0]       length_shift;
   logic             repeating;
   logic             issued_fb, issued_chk;
   logic             primed_fb, primed_chk;
   logic             resolved;
   logic             window_open;
   logic [WIDTH-1:0] last_fb, last_chk;
+  logic [WIDTH-1:0] first_fb;
+  logic             first_ok;
 
   logic fb_idle, chk_idle, schedule, answered;
 
@@ -53,25 +57,28 @@ module count_window #(
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= IDLE;
-      timer       <= '0;
-      last_cycle  <= '0;
-      repeating   <= 1'b0;
-      issued_fb   <= 1'b0;
-      issued_chk  <= 1'b0;
-      primed_fb   <= 1'b0;
-      primed_chk  <= 1'b0;
-      resolved    <= 1'b1;
-      window_open <= 1'b0;
-      last_fb     <= '0;
-      last_chk    <= '0;
-      request_fb  <= 1'b0;
-      request_chk <= 1'b0;
-      done        <= 1'b0;
-      fb_count    <= '0;
-      chk_count   <= '0;
-      fb_ok       <= 1'b0;
-      chk_ok      <= 1'b0;
+      state        <= IDLE;
+      timer        <= '0;
+      last_cycle   <= '0;
+      length_shift <= 3'd7;
+      repeating    <= 1'b0;
+      issued_fb    <= 1'b0;
+      issued_chk   <= 1'b0;
+      primed_fb    <= 1'b0;
+      primed_chk   <= 1'b0;
+      resolved     <= 1'b1;
+      window_open  <= 1'b0;
+      last_fb      <= '0;
+      last_chk     <= '0;
+      first_fb     <= '0;
+      first_ok     <= 1'b0;
+      request_fb   <= 1'b0;
+      request_chk  <= 1'b0;
+      done         <= 1'b0;
+      fb_count     <= '0;
+      chk_count    <= '0;
+      fb_ok        <= 1'b0;
+      chk_ok       <= 1'b0;
     end else begin
       done  <= 1'b0;
       timer <= timer + 1'b1;
@@ -86,13 +93,23 @@ module count_window #(
 
         // Start
         if (state == IDLE && start) begin
-          state       <= SETTLING;
-          timer       <= '0;
-          last_cycle  <= 7'((8'd1 << shift) - 8'd1);
-          repeating   <= continuous;
-          primed_fb   <= 1'b0;
-          primed_chk  <= 1'b0;
-          window_open <= 1'b0;
+          state        <= SETTLING;
+          timer        <= '0;
+          last_cycle   <= 7'((8'd1 << shift) - 8'd1);
+          length_shift <= shift;
+          repeating    <= continuous;
+          primed_fb    <= 1'b0;
+          primed_chk   <= 1'b0;
+          window_open  <= 1'b0;
+        end
+
+        // A finished short window runs on to 128 cycles from its own start.
+        if (state == IDLE && extend && window_open && !repeating) begin
+          state      <= RUNNING;
+          last_cycle <= 7'(8'd127 - (8'd1 << length_shift));
+          last_fb    <= first_fb;
+          primed_fb  <= first_ok;
+          primed_chk <= 1'b0;
         end
 
         // Snapshot requests
@@ -114,6 +131,11 @@ module count_window #(
           resolved    <= 1'b1;
           window_open <= 1'b1;
           done        <= window_open;
+
+          if (!window_open) begin
+            first_fb <= snapshot_fb;
+            first_ok <= issued_fb && fb_idle;
+          end
 
           if (issued_fb && fb_idle) begin
             fb_count  <= snapshot_fb - last_fb;

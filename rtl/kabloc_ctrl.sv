@@ -55,7 +55,7 @@ module kabloc_ctrl (
   // ---------------------------------------------------------------------------
 
   logic             window_enable, window_continuous, window_done;
-  logic             control_window_start, search_window_start;
+  logic             control_window_start, search_window_start, search_window_extend;
   logic [2:0]       search_window_shift;
   logic [WIDTH-1:0] fb_count, chk_count;
   logic             fb_ok, chk_ok;
@@ -65,6 +65,7 @@ module kabloc_ctrl (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .enable(window_enable),
     .start(control_window_start || search_window_start),
+    .extend(search_window_extend),
     .continuous(window_continuous),
     .shift(window_continuous ? 3'd7 : search_window_shift),
     .use_check(control_chk_run),
@@ -86,7 +87,8 @@ module kabloc_ctrl (
     .enable(search_enable), .start(search_start),
     .base(search_base), .top_bit(search_top_bit), .limit(search_limit),
     .target(search_target), .falling(search_falling), .coarse(search_coarse),
-    .window_start(search_window_start), .window_shift(search_window_shift),
+    .window_start(search_window_start), .window_extend(search_window_extend),
+    .window_shift(search_window_shift),
     .window_done(window_done), .window_count(fb_count), .window_ok(fb_ok),
     .code(search_code), .driving(search_driving), .done(search_done),
     .best_code(search_best_code), .best_count(search_best_count));
