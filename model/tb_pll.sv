@@ -1,0 +1,370 @@
+// =============================================================================
+// tb_pll.sv : KABLOC logic closed around the real-number core
+// =============================================================================
+
+`timescale 1ps/1fs
+
+module tb_pll;
+
+  // ---------------------------------------------------------------------------
+  // Plusargs
+  // ---------------------------------------------------------------------------
+
+  real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
+  real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps;
+  int  standby_delay, step_band, step_trim, step_icp;
+  string standby_state, ref_stop_state;
+  int  ref_stop_level;
+  bit  step_mode;
+
+  initial begin
+    if (!$value$plusargs("ref_mhz=%g", ref_mhz))             ref_mhz = 400.0;
+    if (!$value$plusargs("stop_ns=%g", stop_ns))             stop_ns = 20000.0;
+    if (!$value$plusargs("rst_ns=%g", rst_ns))               rst_ns = 50.0;
+    if (!$value$plusargs("after_lock_ns=%g", after_lock_ns)) after_lock_ns = -1.0;
+    if (!$value$plusargs("edges_from_ns=%g", edges_from_ns)) edges_from_ns = -1.0;
+    if (!$value$plusargs("edges_to_ns=%g", edges_to_ns))     edges_to_ns = -1.0;
+    if (!$value$plusargs("standby_state=%s", standby_state)) standby_state = "";
+    if (!$value$plusargs("standby_delay=%d", standby_delay)) standby_delay = 40;
+    if (!$value$plusargs("standby_ns=%g", standby_ns))       standby_ns = 20000.0;
+    if (!$value$plusargs("ref_stop_state=%s", ref_stop_state)) ref_stop_state = "";
+    if (!$value$plusargs("ref_stop_level=%d", ref_stop_level)) ref_stop_level = 0;
+    if (!$value$plusargs("ref_resume_ns=%g", ref_resume_ns)) ref_resume_ns = -1.0;
+    if (!$value$plusargs("ilfd_wake_factor=%g", ilfd_wake_factor)) ilfd_wake_factor = 1.0;
+    step_mode = $test$plusargs("step");
+    if (!$value$plusargs("band=%d", step_band))              step_band = 0;
+    if (!$value$plusargs("trim=%d", step_trim))              step_trim = 0;
+    if (!$value$plusargs("icp=%d", step_icp))                step_icp = 0;
+    if (!$value$plusargs("step_error_ps=%g", step_error_ps)) step_error_ps = 100.0;
+    if (ref_mhz <= 0.0)
+      $fatal(1, "tb: +ref_mhz=%g", ref_mhz);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Nets
+  // ---------------------------------------------------------------------------
+
+  logic       ref_clk = 0, rst_n = 0, standby = 0;
+  logic       fb_clk, chk_clk;
+  logic [4:0] band, m_band;
+  logic [7:0] trim, m_trim;
+  logic [3:0] icp, m_icp;
+  logic       ring_en, ilfd_en, pump_en, div2_sel, div2_en, div_run, chk_run, hold, preset;
+  logic       m_ring_en, m_ilfd_en, m_pump_en, m_div2_sel, m_div2_en, m_div_run, m_chk_run;
+  logic       m_hold, m_preset;
+  logic       lock, lol, cal_fault, codes_valid;
+
+  // step mode drives the core directly
+  logic [4:0] s_band;
+  logic [7:0] s_trim;
+  logic [3:0] s_icp;
+  logic       s_pump_en = 0, s_div_run = 0;
+
+  kabloc_ctrl u_ctrl (
+    .ref_clk, .rst_n, .standby, .fb_clk, .chk_clk,
+    .band, .trim, .icp, .ring_en, .ilfd_en, .pump_en, .div2_sel, .div2_en,
+    .div_run, .chk_run, .hold, .preset, .lock, .lol, .cal_fault, .codes_valid
+  );
+
+  assign m_band     = step_mode ? s_band    : band;
+  assign m_trim     = step_mode ? s_trim    : trim;
+  assign m_icp      = step_mode ? s_icp     : icp;
+  assign m_ring_en  = step_mode ? 1'b1      : ring_en;
+  assign m_ilfd_en  = step_mode ? 1'b1      : ilfd_en;
+  assign m_pump_en  = step_mode ? s_pump_en : pump_en;
+  assign m_div2_sel = step_mode ? 1'b0      : div2_sel;
+  assign m_div2_en  = step_mode ? 1'b0      : div2_en;
+  assign m_div_run  = step_mode ? s_div_run : div_run;
+  assign m_chk_run  = step_mode ? 1'b0      : chk_run;
+  assign m_hold     = step_mode ? 1'b0      : hold;
+  assign m_preset   = step_mode ? 1'b0      : preset;
+
+  kabloc_analog u_analog (
+    .ref_clk, .band(m_band), .trim(m_trim), .icp(m_icp), .ring_en(m_ring_en),
+    .ilfd_en(m_ilfd_en), .pump_en(m_pump_en), .div2_sel(m_div2_sel), .div2_en(m_div2_en),
+    .div_run(m_div_run), .chk_run(m_chk_run), .hold(m_hold), .preset(m_preset),
+    .fb_clk, .chk_clk
+  );
+
+  // ---------------------------------------------------------------------------
+  // Reference: frequency, stuck level, one-cycle phase moves for the step
+  // ---------------------------------------------------------------------------
+
+  bit  ref_stopped = 0;
+  real ref_move_ps = 0.0;
+  real period_ps;
+
+  initial begin
+    #1;
+    period_ps = 1e6 / ref_mhz;
+    if (ref_stop_state == "reset") begin
+      ref_stopped = 1;
+      ref_clk = ref_stop_level[0];
+    end
+    forever begin
+      if (ref_stopped) begin
+        ref_clk = ref_stop_level[0];
+        wait (!ref_stopped);
+      end
+      ref_clk = 1;
+      #(period_ps / 2.0);
+      ref_clk = 0;
+      #(period_ps / 2.0 + ref_move_ps);
+      ref_move_ps = 0.0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reset, end of run
+  // ---------------------------------------------------------------------------
+
+  real lock_at_ns = -1.0;
+
+  initial begin
+    #(rst_ns * 1000.0);
+    rst_n = 1;
+  end
+
+  initial begin
+    #(stop_ns * 1000.0);
+    finish_run();
+  end
+
+  always @(posedge lock)
+    if (lock_at_ns < 0) begin
+      lock_at_ns = $realtime / 1000.0;
+      if (after_lock_ns >= 0) begin
+        #(after_lock_ns * 1000.0);
+        finish_run();
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Sequencer state seen from the outputs, for timed disturbances
+  // ---------------------------------------------------------------------------
+
+  bit  seen_band_search = 0;
+  bit  standby_done = 0;
+  real standby_rise_ns = -1.0, wake_ns = -1.0;
+
+  function automatic bit in_state(string name);
+    case (name)
+      "trim":   return rst_n && !standby && !ring_en && preset && !div2_sel && !seen_band_search;
+      "band":   return rst_n && !standby && ring_en && div2_sel;
+      "retrim": return rst_n && !standby && !ring_en && preset && seen_band_search && !lock;
+      "check":  return rst_n && !standby && chk_run && pump_en && !lock;
+      "lock":   return rst_n && !standby && lock;
+      default:  return 0;
+    endcase
+  endfunction
+
+  always @(posedge ref_clk)
+    if (ring_en && div2_sel)
+      seen_band_search <= 1;
+
+  initial begin
+    int cycles;
+    if (standby_state != "") begin
+      cycles = 0;
+      while (cycles < standby_delay) begin
+        @(posedge ref_clk);
+        cycles = in_state(standby_state) ? cycles + 1 : 0;
+      end
+      standby = 1;
+      standby_rise_ns = $realtime / 1000.0;
+      if (ilfd_wake_factor != 1.0)
+        u_analog.ilfd_factor = ilfd_wake_factor;
+      #(standby_ns * 1000.0);
+      standby = 0;
+      wake_ns = $realtime / 1000.0;
+      standby_done = 1;
+    end
+  end
+
+  initial begin
+    real stop_at;
+    if (ref_stop_state == "standby" || ref_stop_state == "lock") begin
+      if (ref_stop_state == "standby")
+        wait (standby);
+      else
+        wait (lock);
+      #(1000.0 * 1000.0);
+      ref_stopped = 1;
+      $display("EVENT %0.3f ref_stopped 1", $realtime / 1000.0);
+      stop_at = $realtime;
+      if (ref_resume_ns >= 0) begin
+        #(ref_resume_ns * 1000.0);
+        ref_stopped = 0;
+        $display("EVENT %0.3f ref_stopped 0", $realtime / 1000.0);
+      end
+    end else if (ref_stop_state == "reset") begin
+      $display("EVENT %0.3f ref_stopped 1", $realtime / 1000.0);
+      if (ref_resume_ns >= 0) begin
+        #(ref_resume_ns * 1000.0);
+        ref_stopped = 0;
+        $display("EVENT %0.3f ref_stopped 0", $realtime / 1000.0);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Step: codes forced, vctrl preset, pump enabled at a set phase error
+  // ---------------------------------------------------------------------------
+
+  real fb_last_ps = -1.0, ref_last_ps = -1.0;
+  real error_ps;
+  bit  error_valid = 0;
+
+  initial begin
+    real move;
+    s_band = step_band[4:0];
+    s_trim = step_trim[7:0];
+    s_icp  = step_icp[3:0];
+    if (step_mode) begin
+      repeat (8) @(posedge ref_clk);
+      s_div_run = 1;
+      repeat (12) @(posedge ref_clk);
+
+      // Move the reference in steps of at most a quarter period
+      repeat (6) begin
+        @(posedge ref_clk);
+        #(period_ps / 4.0);
+        if (!error_valid)
+          $fatal(1, "tb: no phase error before the step");
+        move = error_ps - step_error_ps;
+        if (move > period_ps / 4.0)
+          move = period_ps / 4.0;
+        if (move < -period_ps / 4.0)
+          move = -period_ps / 4.0;
+        ref_move_ps = move;
+        repeat (2) @(posedge ref_clk);
+      end
+      @(negedge ref_clk);
+      s_pump_en = 1;
+      $display("EVENT %0.3f step_start_error_ps %0.3f", $realtime / 1000.0, error_ps);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Phase error per reference cycle, nearest edges
+  // ---------------------------------------------------------------------------
+
+  bit ref_waiting = 0;
+
+  function automatic bit printing();
+    real now_ns;
+    now_ns = $realtime / 1000.0;
+    return edges_from_ns >= 0 && now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
+  endfunction
+
+  always @(posedge ref_clk) begin
+    ref_last_ps = $realtime;
+    if (printing())
+      $display("REF %0.6f", $realtime / 1000.0);
+    if (fb_last_ps >= 0 && $realtime - fb_last_ps < period_ps / 2.0) begin
+      error_ps = fb_last_ps - $realtime;
+      error_valid = 1;
+      ref_waiting = 0;
+    end else
+      ref_waiting = 1;
+  end
+
+  always @(posedge fb_clk) begin
+    fb_last_ps = $realtime;
+    if (printing())
+      $display("FB %0.6f", $realtime / 1000.0);
+    if (ref_waiting && $realtime - ref_last_ps < period_ps / 2.0) begin
+      error_ps = $realtime - ref_last_ps;
+      error_valid = 1;
+      ref_waiting = 0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Monitors: flags and codes, false lock
+  // ---------------------------------------------------------------------------
+
+  always @(lock)        $display("EVENT %0.3f lock %0d", $realtime / 1000.0, lock);
+  always @(lol)         $display("EVENT %0.3f lol %0d", $realtime / 1000.0, lol);
+  always @(cal_fault)   $display("EVENT %0.3f cal_fault %0d", $realtime / 1000.0, cal_fault);
+  always @(codes_valid) $display("EVENT %0.3f codes_valid %0d", $realtime / 1000.0, codes_valid);
+  always @(ring_en)     $display("EVENT %0.3f ring_en %0d", $realtime / 1000.0, ring_en);
+  always @(div2_sel)    $display("EVENT %0.3f div2_sel %0d", $realtime / 1000.0, div2_sel);
+  always @(preset)      $display("EVENT %0.3f preset %0d", $realtime / 1000.0, preset);
+  always @(pump_en)     $display("EVENT %0.3f pump_en %0d", $realtime / 1000.0, pump_en);
+  always @(chk_run)     $display("EVENT %0.3f chk_run %0d", $realtime / 1000.0, chk_run);
+  always @(hold)        $display("EVENT %0.3f hold %0d", $realtime / 1000.0, hold);
+  always @(standby)     $display("EVENT %0.3f standby %0d", $realtime / 1000.0, standby);
+  always @(rst_n)       $display("EVENT %0.3f rst_n %0d", $realtime / 1000.0, rst_n);
+
+  // Codes are printed once they have been steady for a reference cycle
+  logic [16:0] codes_shown = '1;
+  always @(posedge ref_clk)
+    if ({band, trim, icp} !== codes_shown && !$isunknown({band, trim, icp})) begin
+      codes_shown <= {band, trim, icp};
+      $display("EVENT %0.3f codes %0d %0d %0d", $realtime / 1000.0, band, trim, icp);
+    end
+
+  // Lock claimed while the ring is off 16 times the reference or the ILFD slips
+  localparam int SPAN = 16;
+  real ring_mark;
+  int  span_cycles = 0, false_lock_cycles = 0;
+  real worst_ratio_error = 0.0;
+
+  always @(posedge ref_clk) begin
+    real ratio_error;
+    if (lock && !standby) begin
+      if (!u_analog.ilfd_locked || div2_sel) begin
+        if (false_lock_cycles == 0)
+          $display("MONITOR %0.3f false_lock ilfd_unlocked", $realtime / 1000.0);
+        false_lock_cycles++;
+      end
+      if (span_cycles == 0)
+        ring_mark = u_analog.ring_cycles;
+      span_cycles++;
+      if (span_cycles > SPAN) begin
+        ratio_error = (u_analog.ring_cycles - ring_mark) / (16.0 * SPAN) - 1.0;
+        if (ratio_error < 0)
+          ratio_error = -ratio_error;
+        if (ratio_error > worst_ratio_error)
+          worst_ratio_error = ratio_error;
+        if (ratio_error > 1e-3) begin
+          if (false_lock_cycles == 0)
+            $display("MONITOR %0.3f false_lock ring_ratio %g", $realtime / 1000.0, ratio_error);
+          false_lock_cycles++;
+        end
+        span_cycles = 0;
+      end
+    end else
+      span_cycles = 0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Summary
+  // ---------------------------------------------------------------------------
+
+  task automatic finish_run();
+    u_analog.advance($realtime * 1e-12);
+    $display("SUMMARY lock %0d", lock);
+    $display("SUMMARY lol %0d", lol);
+    $display("SUMMARY cal_fault %0d", cal_fault);
+    $display("SUMMARY codes_valid %0d", codes_valid);
+    $display("SUMMARY band %0d", band);
+    $display("SUMMARY trim %0d", trim);
+    $display("SUMMARY icp %0d", icp);
+    $display("SUMMARY lock_at_ns %0.3f", lock_at_ns);
+    $display("SUMMARY standby_rise_ns %0.3f", standby_rise_ns);
+    $display("SUMMARY wake_ns %0.3f", wake_ns);
+    $display("SUMMARY vctrl_v %0.6f", u_analog.vctrl);
+    $display("SUMMARY ring_hz %0.1f", u_analog.rate_ring);
+    $display("SUMMARY ilfd_hz %0.1f", u_analog.rate_ilfd);
+    $display("SUMMARY ilfd_locked %0d", u_analog.ilfd_locked);
+    $display("SUMMARY error_ps %0.3f", error_valid ? error_ps : 1e9);
+    $display("SUMMARY false_lock_cycles %0d", false_lock_cycles);
+    $display("SUMMARY worst_ratio_error %g", worst_ratio_error);
+    $display("SUMMARY late_edges %0d", u_analog.late_edges);
+    $display("END %0.3f", $realtime / 1000.0);
+    $finish;
+  endtask
+
+endmodule
