@@ -35,8 +35,10 @@ module kabloc_analog (
   bit  seen_code   [0:MAX_POINTS-1];
   bit  seen_free   [0:MAX_POINTS-1];
 
-  // ILFD frequency factor, set by a testbench to push the divider off its trim
+  // ILFD frequency factor, set by a testbench to push the divider off its trim. A positive
+  // ilfd_push moves the centre to that many half ranges above half the running ring.
   real ilfd_factor = 1.0;
+  real ilfd_push = 0.0;
 
   localparam int SCALARS = 17;
   string scalar_key [0:SCALARS-1];
@@ -457,6 +459,11 @@ module kabloc_analog (
     bit  moving;
     if (t <= t_last)
       return;
+    if (ilfd_push > 0.0 && rate_ring > 0.0) begin
+      ilfd_factor = ilfd_factor * rate_ring / 2.0 / (1.0 - ilfd_push * ilfd_range / 2.0)
+                    / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
+      ilfd_push = 0.0;
+    end
     cache_trim();
     while (t > t_last) begin
       current = pump_current(vctrl);

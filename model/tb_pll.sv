@@ -11,7 +11,8 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
-  real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps;
+  real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps, after_wake_ns;
+  real ilfd_push_on_close;
   int  standby_delay, step_band, step_trim, step_icp;
   string standby_state, ref_stop_state;
   int  ref_stop_level;
@@ -27,10 +28,12 @@ module tb_pll;
     if (!$value$plusargs("standby_state=%s", standby_state)) standby_state = "";
     if (!$value$plusargs("standby_delay=%d", standby_delay)) standby_delay = 40;
     if (!$value$plusargs("standby_ns=%g", standby_ns))       standby_ns = 20000.0;
+    if (!$value$plusargs("after_wake_ns=%g", after_wake_ns)) after_wake_ns = -1.0;
     if (!$value$plusargs("ref_stop_state=%s", ref_stop_state)) ref_stop_state = "";
     if (!$value$plusargs("ref_stop_level=%d", ref_stop_level)) ref_stop_level = 0;
     if (!$value$plusargs("ref_resume_ns=%g", ref_resume_ns)) ref_resume_ns = -1.0;
     if (!$value$plusargs("ilfd_wake_factor=%g", ilfd_wake_factor)) ilfd_wake_factor = 1.0;
+    if (!$value$plusargs("ilfd_push_on_close=%g", ilfd_push_on_close)) ilfd_push_on_close = 0.0;
     step_mode = $test$plusargs("step");
     if (!$value$plusargs("band=%d", step_band))              step_band = 0;
     if (!$value$plusargs("trim=%d", step_trim))              step_trim = 0;
@@ -148,14 +151,19 @@ module tb_pll;
   real standby_rise_ns = -1.0, wake_ns = -1.0;
 
   function automatic bit in_state(string name);
-    case (name)
-      "trim":   return rst_n && !standby && !ring_en && preset && !div2_sel && !seen_band_search;
-      "band":   return rst_n && !standby && ring_en && div2_sel;
-      "retrim": return rst_n && !standby && !ring_en && preset && seen_band_search && !lock;
-      "check":  return rst_n && !standby && chk_run && pump_en && !lock;
-      "lock":   return rst_n && !standby && lock;
-      default:  return 0;
-    endcase
+    if (!rst_n || standby)
+      return 0;
+    if (name == "trim")
+      return !ring_en && preset && !div2_sel && !seen_band_search;
+    if (name == "band")
+      return ring_en && div2_sel;
+    if (name == "retrim")
+      return !ring_en && preset && seen_band_search && !lock;
+    if (name == "check")
+      return chk_run && pump_en && !lock;
+    if (name == "lock")
+      return lock;
+    $fatal(1, "tb: unknown state %s", name);
   endfunction
 
   always @(posedge ref_clk)
@@ -178,6 +186,19 @@ module tb_pll;
       standby = 0;
       wake_ns = $realtime / 1000.0;
       standby_done = 1;
+      if (after_wake_ns >= 0) begin
+        #(after_wake_ns * 1000.0);
+        finish_run();
+      end
+    end
+  end
+
+  // ILFD moved just beyond its range when the loop first closes
+  initial begin
+    if (ilfd_push_on_close > 0) begin
+      wait (rst_n && pump_en && ring_en && !div2_sel);
+      u_analog.ilfd_push = ilfd_push_on_close;
+      $display("EVENT %0.3f ilfd_pushed 1", $realtime / 1000.0);
     end
   end
 
@@ -254,6 +275,8 @@ module tb_pll;
   function automatic bit printing();
     real now_ns;
     now_ns = $realtime / 1000.0;
+    if ($test$plusargs("edges_after_wake"))
+      return standby_done;
     return edges_from_ns >= 0 && now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
   endfunction
 
@@ -300,7 +323,7 @@ module tb_pll;
   // Codes are printed once they have been steady for a reference cycle
   logic [16:0] codes_shown = '1;
   always @(posedge ref_clk)
-    if ({band, trim, icp} !== codes_shown && !$isunknown({band, trim, icp})) begin
+    if ({band, trim, icp} !== codes_shown && (^{band, trim, icp}) !== 1'bx) begin
       codes_shown <= {band, trim, icp};
       $display("EVENT %0.3f codes %0d %0d %0d", $realtime / 1000.0, band, trim, icp);
     end

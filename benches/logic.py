@@ -1,0 +1,409 @@
+# ==============================================================================
+# logic.py : self-checking bench of the KABLOC logic around the model
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+
+from kabloc import spice, svmodel  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = ("tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c")
+SIMULATORS = ("verilator", "icarus")
+BEAT_LIMIT_HZ = 23e6
+
+
+def corner_params(corner):
+    return svmodel.read_params(ROOT / "tests" / "cases" / ("params_%s.txt" % corner))
+
+
+# ------------------------------------------------------------------------------
+# Derived parameter sets
+# ------------------------------------------------------------------------------
+
+def staircase_hz(params, code):
+    points = int(params["ilfd_points"])
+    codes = [params["ilfd_code_i%02d" % i] for i in range(points)]
+    freqs = [params["ilfd_free_hz_i%02d" % i] for i in range(points)]
+    i = 0
+    while i < points - 2 and code > codes[i + 1]:
+        i += 1
+    fraction = (code - codes[i]) / (codes[i + 1] - codes[i])
+    return freqs[i] * math.exp(fraction * math.log(freqs[i + 1] / freqs[i]))
+
+
+def ilfd_preset_hz(params, code):
+    return staircase_hz(params, code) * math.exp(params["ilfd_track"]
+                                                 * (params["preset_v"] - params["vdd"] / 2))
+
+
+def placed(params, band, trim, f_ref):
+    """Tables moved so that the right answer is band and trim exactly."""
+    moved = dict(params)
+    ring = 16 * f_ref / svmodel.ring_hz(params, band, params["preset_v"])
+    for key in params:
+        if key.startswith("ring_hz_b") or key == "ring_floor_hz":
+            moved[key] = params[key] * ring
+    ilfd = 8 * f_ref / ilfd_preset_hz(params, trim)
+    for key in params:
+        if key.startswith("ilfd_free_hz_i"):
+            moved[key] = params[key] * ilfd
+    return moved
+
+
+def reach(params):
+    """References the calibration can serve at this corner (Hz)."""
+    preset = params["preset_v"]
+    low = max(svmodel.ring_hz(params, 31, preset) / 16, ilfd_preset_hz(params, 0) / 8)
+    high = min(svmodel.ring_hz(params, 0, preset) / 16, ilfd_preset_hz(params, 255) / 8)
+    return low, high
+
+
+def narrow_range(params):
+    """A 6 % locking range, so that a centre 1.15 half ranges off beats at about 14 MHz."""
+    moved = dict(params)
+    moved["ilfd_range"] = 0.06
+    return moved
+
+
+def weak_pump(params):
+    """Pump far weaker than the leakage, so vctrl runs away and cycles slip."""
+    moved = dict(params)
+    moved["pump_up_unit_a"] = 5e-9
+    moved["pump_dn_unit_a"] = 5e-9
+    moved["pump_leak_a"] = -0.5e-6
+    return moved
+
+
+# ------------------------------------------------------------------------------
+# Checks on one run
+# ------------------------------------------------------------------------------
+
+def changes(out, name, value, start=0.0, stop=math.inf):
+    return [t for t, values in svmodel.events_of(out, name)
+            if values[0] == value and start <= t <= stop]
+
+
+def first(out, name, value, start=0.0, stop=math.inf):
+    times = changes(out, name, value, start, stop)
+    return times[0] if times else None
+
+
+def never_locks(out, start=0.0, stop=math.inf):
+    problems = []
+    if changes(out, "lock", 1, start, stop) or (svmodel.level_at(out, "lock", start) == 1):
+        problems.append("lock rose between %.0f and %.0f ns" % (start, min(stop, out["end_ns"])))
+    return problems
+
+
+def no_false_lock(out):
+    s = out["summary"]
+    if s["false_lock_cycles"] > 0:
+        return ["lock held with the ring off 16 times the reference or the ILFD slipping "
+                "(%d cycles)" % s["false_lock_cycles"]]
+    return []
+
+
+def locks_within(out, start, limit_ns, what="lock"):
+    t = first(out, "lock", 1, start)
+    if t is None or t - start > limit_ns:
+        return ["no %s within %.1f us of %.0f ns" % (what, limit_ns / 1000, start)]
+    return []
+
+
+def held_at_end(out):
+    s = out["summary"]
+    problems = []
+    if s["lock"] != 1:
+        problems.append("lock low at the end")
+    if s["lol"] != 0 or s["cal_fault"] != 0:
+        problems.append("lol %d, cal_fault %d at the end" % (s["lol"], s["cal_fault"]))
+    return problems
+
+
+def rises_within(out, name, start, limit_ns):
+    if svmodel.level_at(out, name, start) == 1:
+        return []
+    t = first(out, name, 1, start)
+    if t is None or t - start > limit_ns:
+        return ["%s did not rise within %.2f us of %.0f ns" % (name, limit_ns / 1000, start)]
+    return []
+
+
+def band_search_after(out, start):
+    return first(out, "div2_sel", 1, start) is not None
+
+
+def check_cold(out, band=None, trim=None):
+    problems = held_at_end(out) + no_false_lock(out)
+    lock = first(out, "lock", 1)
+    if lock is None or lock - svmodel.RESET_NS > 15000:
+        problems.append("no lock within 15 us of reset release")
+    if changes(out, "lock", 0, (lock or 0) + 1):
+        problems.append("lock fell after it rose")
+    if changes(out, "cal_fault", 1) or changes(out, "lol", 1):
+        problems.append("cal_fault or lol raised")
+    s = out["summary"]
+    if band is not None and s["band"] != band:
+        problems.append("band %d, right answer %d" % (s["band"], band))
+    if trim is not None and abs(s["trim"] - trim) > 1:
+        problems.append("trim %d, right answer %d" % (s["trim"], trim))
+    if abs(s["error_ps"]) > 10:
+        problems.append("phase error %.1f ps at the end" % s["error_ps"])
+    return problems
+
+
+def check_fault(out):
+    problems = never_locks(out) + no_false_lock(out)
+    if first(out, "cal_fault", 1) is None:
+        problems.append("cal_fault never rose")
+    return problems
+
+
+def ref_stop(out):
+    stops = changes(out, "ref_stopped", 1)
+    resumes = changes(out, "ref_stopped", 0)
+    if not stops:
+        raise spice.SimulationError("the reference was never stopped")
+    return stops[0], (resumes[0] if resumes else None)
+
+
+def check_stuck_reset(out):
+    stop, resume = ref_stop(out)
+    problems = never_locks(out, 0, resume or math.inf) + no_false_lock(out)
+    if first(out, "cal_fault", 1, 0, resume or math.inf) is None:
+        problems.append("cal_fault never rose with the reference stuck")
+    if resume is not None:
+        problems += locks_within(out, resume, 20000, "lock after the reference returned")
+    return problems
+
+
+def check_stuck_locked(out):
+    stop, resume = ref_stop(out)
+    problems = no_false_lock(out)
+    fall = first(out, "lock", 0, stop)
+    if fall is None or fall - stop > 500:
+        problems.append("lock did not fall within 0.5 us of the lost reference")
+    problems += rises_within(out, "lol", stop, 500)
+    if svmodel.level_at(out, "pump_en", stop + 500) != 0:
+        problems.append("pump still enabled 0.5 us after the lost reference")
+    if svmodel.level_at(out, "preset", stop + 500) != 1:
+        problems.append("preset not applied 0.5 us after the lost reference")
+    problems += never_locks(out, stop + 1, resume or math.inf)
+    if resume is not None:
+        problems += locks_within(out, resume, 20000, "lock after the reference returned")
+    return problems
+
+
+def check_stuck_standby(out):
+    stop, resume = ref_stop(out)
+    wake = out["summary"]["wake_ns"]
+    problems = no_false_lock(out) + never_locks(out, wake, resume or math.inf)
+    lol = first(out, "lol", 1, stop)
+    fault = first(out, "cal_fault", 1, stop)
+    flagged = [t for t in (lol, fault) if t is not None]
+    if not flagged or min(flagged) - wake > 2000:
+        problems.append("neither lol nor cal_fault within 2 us of waking without a reference")
+    if svmodel.level_at(out, "pump_en", wake + 2000) != 0:
+        problems.append("pump enabled 2 us after waking without a reference")
+    if resume is not None:
+        problems += locks_within(out, resume, 20000, "lock after the reference returned")
+    return problems
+
+
+def check_standby_window(out):
+    s = out["summary"]
+    wake = s["wake_ns"]
+    problems = no_false_lock(out)
+    if wake < 0:
+        return problems + ["the window was never reached, so standby was not requested"]
+    if not band_search_after(out, wake):
+        problems.append("no fresh calibration after the wake")
+    problems += locks_within(out, wake, 20000, "lock after the wake")
+    return problems + held_at_end(out)
+
+
+def codes_at(out, t_ns):
+    codes = None
+    for t, values in svmodel.events_of(out, "codes"):
+        if t <= t_ns:
+            codes = (values[0], values[1])
+    return codes
+
+
+def check_relock(out, codes):
+    s = out["summary"]
+    wake = s["wake_ns"]
+    problems = no_false_lock(out) + held_at_end(out)
+    if wake < 0:
+        return problems + ["no wake"]
+    if band_search_after(out, wake):
+        problems.append("calibrated again on a wake with valid codes")
+    if (s["band"], s["trim"]) != codes:
+        problems.append("codes moved from %s to %s" % (codes, (s["band"], s["trim"])))
+    try:
+        times, errors = svmodel.errors_after(out, wake)
+        relock = svmodel.settle_time(times, errors, wake * 1e-9) * 1e6
+        print("relock_us %s %.3f" % (out["simulator"], relock))
+        if relock > 0.4:
+            problems.append("phase error under 10 ps only %.3f us after the wake" % relock)
+    except spice.SimulationError as error:
+        problems.append(str(error))
+    return problems
+
+
+def check_ilfd_push(out):
+    s = out["summary"]
+    wake = s["wake_ns"]
+    problems = no_false_lock(out)
+    if wake < 0:
+        return problems + ["no wake"]
+    problems += rises_within(out, "lol", wake, 6000)
+    lol = first(out, "lol", 1, wake)
+    if lol is not None and first(out, "lock", 1, wake, lol) is not None:
+        problems.append("lock claimed before lol with the ILFD out of range")
+    if not band_search_after(out, wake):
+        problems.append("no recalibration after the ILFD was lost")
+    return problems
+
+
+def check_slipping(out):
+    s = out["summary"]
+    pushed = [t for t, _ in svmodel.events_of(out, "ilfd_pushed")]
+    problems = no_false_lock(out)
+    if not pushed:
+        return problems + ["the ILFD was never pushed"]
+    recalibrated = first(out, "div2_sel", 1, pushed[0])
+    if first(out, "lock", 1, pushed[0], recalibrated or math.inf) is not None:
+        problems.append("lock claimed with the ILFD slipping")
+    if recalibrated is None:
+        problems.append("no recalibration after the slip")
+    return problems
+
+
+def check_never_locks(out):
+    return never_locks(out) + no_false_lock(out)
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+SWEEP = ((0, 255), (5, 200), (10, 140), (16, 90), (21, 40), (26, 10), (31, 0))
+
+
+def cases():
+    """(name, params, plusargs, check) for every case."""
+    table = {corner: corner_params(corner) for corner in CORNERS}
+    reaches = {corner: reach(params) for corner, params in table.items()}
+    for corner, (low, high) in reaches.items():
+        print("reach %s %.1f to %.1f MHz" % (corner, low / 1e6, high / 1e6))
+    below = 0.9 * min(low for low, _ in reaches.values())
+    above = 1.1 * max(high for _, high in reaches.values())
+
+    tt = table["tt_0v70_25c"]
+    out = []
+    for corner, params in table.items():
+        for mhz in (375, 400, 425):
+            out.append(("cold_%s_%d" % (corner, mhz), params,
+                        ["ref_mhz=%d" % mhz, "stop_ns=20000", "after_lock_ns=2000"], check_cold))
+    for band, trim in SWEEP:
+        out.append(("codes_b%02d_t%03d" % (band, trim), placed(tt, band, trim, 400e6),
+                    ["ref_mhz=400", "stop_ns=20000", "after_lock_ns=1000"],
+                    lambda o, b=band, t=trim: check_cold(o, b, t)))
+    for corner, params in table.items():
+        for label, f in (("low", below), ("high", above)):
+            out.append(("range_%s_%s" % (label, corner), params,
+                        ["ref_mhz=%.3f" % (f / 1e6), "stop_ns=25000"], check_fault))
+    out.append(("ref_absent", tt, ["ref_stop_state=reset", "ref_stop_level=0", "stop_ns=10000"],
+                check_fault))
+    for level in (0, 1):
+        name = "high" if level else "low"
+        out.append(("stuck_%s_reset" % name, tt,
+                    ["ref_stop_state=reset", "ref_stop_level=%d" % level, "ref_resume_ns=10000",
+                     "stop_ns=32000"], check_stuck_reset))
+        out.append(("stuck_%s_locked" % name, tt,
+                    ["ref_stop_state=lock", "ref_stop_level=%d" % level, "ref_resume_ns=5000",
+                     "stop_ns=40000"], check_stuck_locked))
+        out.append(("stuck_%s_standby" % name, tt,
+                    ["standby_state=lock", "standby_delay=200", "ref_stop_state=standby",
+                     "ref_stop_level=%d" % level, "ref_resume_ns=24000", "stop_ns=60000"],
+                    check_stuck_standby))
+    for window in ("trim", "band", "retrim", "check"):
+        out.append(("standby_%s" % window, tt,
+                    ["standby_state=%s" % window, "standby_delay=40", "stop_ns=50000",
+                     "after_wake_ns=25000"], check_standby_window))
+    out.append(("relock", tt, ["standby_state=lock", "standby_delay=400", "stop_ns=60000",
+                               "after_wake_ns=3000", "edges_after_wake"], None))
+    out.append(("ilfd_pushed_on_wake", tt,
+                ["standby_state=lock", "standby_delay=200", "ilfd_wake_factor=1.35",
+                 "stop_ns=70000", "after_wake_ns=25000"], check_ilfd_push))
+    out.append(("ilfd_slipping", narrow_range(tt),
+                 ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.15"], check_slipping))
+    out.append(("cycle_slips", weak_pump(tt), ["ref_mhz=400", "stop_ns=30000"], check_never_locks))
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_case(command, simulator, case, folder):
+    name, params, plusargs, check = case
+    where = folder / simulator
+    params_file = where / ("%s.params" % name)
+    svmodel.write_params(params, params_file)
+    args = ["params=%s" % params_file, "rst_ns=%g" % svmodel.RESET_NS] + plusargs
+    if not any(a.startswith("ref_mhz=") for a in args):
+        args.append("ref_mhz=400")
+    out = svmodel.simulate(command, args, where, name, timeout=300)
+    out["simulator"] = simulator
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--rtl", nargs="*", default=None)
+    parser.add_argument("--only", nargs="*", default=None)
+    options = parser.parse_args()
+    if not options.dir:
+        raise spice.SimulationError("no $SIGNOFF_DIR and no --dir")
+    folder = pathlib.Path(options.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    commands = {sim: svmodel.build(folder / sim, sim, options.rtl) for sim in SIMULATORS}
+    selected = [c for c in cases() if options.only is None or c[0] in options.only]
+
+    # Relock checks that the codes of its own cold start are kept
+    jobs = [(sim, case) for case in selected for sim in SIMULATORS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        futures = [pool.submit(run_case, commands[sim], sim, case, folder) for sim, case in jobs]
+        results = [future.result() for future in futures]
+
+    failed = set()
+    for (sim, case), out in zip(jobs, results):
+        name, _, _, check = case
+        if check is None:
+            problems = check_relock(out, codes_at(out, first(out, "lock", 1) or 0.0))
+        else:
+            problems = check(out)
+        for monitor in out["monitors"]:
+            print("monitor %s %s %.3f ns %s" % (name, sim, monitor[0], monitor[1]))
+        if problems:
+            failed.add(name)
+            print("FAIL %s (%s): %s" % (name, sim, "; ".join(problems)))
+        else:
+            print("PASS %s (%s)" % (name, sim))
+
+    spice.print_figures([("failures", len(failed)), ("cases", len(selected))])
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "logic")

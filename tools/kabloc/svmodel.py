@@ -1,0 +1,333 @@
+# ==============================================================================
+# svmodel.py : runs of the real-number model around the KABLOC logic
+# ==============================================================================
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from kabloc import measure
+from kabloc.spice import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+MODEL = [ROOT / "model" / "kabloc_analog.sv", ROOT / "model" / "tb_pll.sv"]
+RESET_NS = 50.0
+
+SCALAR_KEYS = ("vdd", "ring_floor_hz", "ilfd_points", "ilfd_track", "ilfd_range", "ilfd_shift",
+               "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s", "r1_ohm",
+               "c1_f", "c2_f", "preset_v", "droop_v_per_s", "fb_delay_s", "chk_delay_s")
+
+SUMMARY_KEYS = ("lock", "lol", "cal_fault", "codes_valid", "band", "trim", "icp", "lock_at_ns",
+                "standby_rise_ns", "wake_ns", "vctrl_v", "ring_hz", "ilfd_hz", "ilfd_locked",
+                "error_ps", "false_lock_cycles", "worst_ratio_error", "late_edges")
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+
+def required_keys(points):
+    keys = list(SCALAR_KEYS)
+    keys += ["ring_vctrl_v%d" % k for k in range(3)]
+    keys += ["ring_hz_b%02d_v%d" % (b, k) for b in range(32) for k in range(3)]
+    for i in range(points):
+        keys += ["ilfd_code_i%02d" % i, "ilfd_free_hz_i%02d" % i]
+    return keys
+
+
+def check_params(params):
+    """Every key of the contract present and finite, nothing else."""
+    if "ilfd_points" not in params:
+        raise SimulationError("params: ilfd_points missing")
+    points = params["ilfd_points"]
+    if points != int(points) or not 2 <= points <= 256:
+        raise SimulationError("params: ilfd_points = %r" % points)
+    keys = required_keys(int(points))
+    missing = [key for key in keys if key not in params]
+    if missing:
+        raise SimulationError("params: missing %s" % ", ".join(missing[:5]))
+    extra = sorted(set(params) - set(keys))
+    if extra:
+        raise SimulationError("params: unknown %s" % ", ".join(extra[:5]))
+    bad = [key for key in keys if not math.isfinite(float(params[key]))]
+    if bad:
+        raise SimulationError("params: not finite %s" % ", ".join(bad[:5]))
+
+
+def write_params(params, path, header=()):
+    check_params(params)
+    lines = ["# " + line for line in header]
+    for key in required_keys(int(params["ilfd_points"])):
+        value = params[key]
+        if key == "ilfd_points" or key.startswith("ilfd_code_i"):
+            lines.append("%-18s %d" % (key, int(value)))
+        else:
+            lines.append("%-18s %.9g" % (key, float(value)))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise SimulationError("%s:%d: expected 'key value': %r" % (path, number, line))
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise SimulationError("%s:%d: not a number: %r" % (path, number, line))
+        if words[0] in params:
+            raise SimulationError("%s:%d: %s given twice" % (path, number, words[0]))
+        params[words[0]] = value
+    check_params(params)
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Ring table, as the model reads it
+# ------------------------------------------------------------------------------
+
+def ring_hz(params, band, vctrl):
+    volts = [params["ring_vctrl_v%d" % k] for k in range(3)]
+    table = [params["ring_hz_b%02d_v%d" % (band, k)] for k in range(3)]
+    if vctrl <= volts[1]:
+        f = table[0] + (table[1] - table[0]) / (volts[1] - volts[0]) * (vctrl - volts[0])
+    else:
+        f = table[1] + (table[2] - table[1]) / (volts[2] - volts[1]) * (vctrl - volts[1])
+    floor = params["ring_floor_hz"] * table[0] / params["ring_hz_b31_v0"]
+    return max(f, floor)
+
+
+def lock_point(params, band, f_ring):
+    """vctrl at which the ring of this band runs at f_ring, by bisection inside 0..vdd."""
+    low, high = 0.0, params["vdd"]
+    if not ring_hz(params, band, low) < f_ring < ring_hz(params, band, high):
+        raise SimulationError("band %d cannot reach %.6g Hz inside the supply" % (band, f_ring))
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_hz(params, band, middle) < f_ring:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# ------------------------------------------------------------------------------
+# Build and run
+# ------------------------------------------------------------------------------
+
+def sources(rtl=None):
+    rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p) for p in rtl]
+    if not any(p.name == "kabloc_ctrl.sv" for p in rtl):
+        raise SimulationError("no rtl/kabloc_ctrl.sv to run the model around")
+    return [str(p) for p in MODEL + list(rtl)]
+
+
+def build(folder, simulator="icarus", rtl=None, timeout=600):
+    """Compile the testbench; returns the command that runs it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = sources(rtl)
+    if simulator == "icarus":
+        binary = folder / "tb_pll.vvp"
+        command = ["iverilog", "-g2012", "-s", "tb_pll", "-o", str(binary)] + files
+        run_command = ["vvp", "-n", str(binary)]
+    elif simulator == "verilator":
+        binary = folder / "verilator" / "tb_pll"
+        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "-Wno-ZERODLY", "--top-module", "tb_pll", "-Mdir", str(folder / "verilator"),
+                   "-o", "tb_pll", "-CFLAGS", "-O1", "--build-jobs", "1"] + files
+        run_command = [str(binary)]
+    else:
+        raise SimulationError("unknown simulator %r" % simulator)
+    if shutil.which(command[0]) is None:
+        raise SimulationError("%s is not on PATH" % command[0])
+    log = folder / ("build_%s.log" % simulator)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("%s build timed out" % simulator)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not binary.exists():
+        raise SimulationError("%s build failed, see %s" % (simulator, log))
+    return run_command
+
+
+def simulate(run_command, plusargs, folder, name="run", timeout=300):
+    folder = pathlib.Path(folder)
+    arguments = ["+%s" % item for item in plusargs]
+    try:
+        result = subprocess.run(run_command + arguments, cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("%s: simulation timed out after %d s" % (name, timeout))
+    text = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(text)
+    if result.returncode != 0:
+        raise SimulationError("%s: simulator exit %d" % (name, result.returncode))
+    return parse_output(text, name)
+
+
+# ------------------------------------------------------------------------------
+# Output of the testbench
+# ------------------------------------------------------------------------------
+
+FAILURE = re.compile(r"^(FATAL|ERROR|%Error|%Fatal|VVP ERROR)|Assertion failed", re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE_FORMS = {
+    "EVENT": re.compile(r"EVENT (%s) (\w+) (.+)$" % NUMBER),
+    "SUMMARY": re.compile(r"SUMMARY (\w+) (%s)$" % NUMBER),
+    "REF": re.compile(r"REF (%s)$" % NUMBER),
+    "FB": re.compile(r"FB (%s)$" % NUMBER),
+    "MONITOR": re.compile(r"MONITOR (%s) (\w+) ?(.*)$" % NUMBER),
+    "END": re.compile(r"END (%s)$" % NUMBER),
+}
+
+
+def parse_output(text, name="run"):
+    """Events, summary and edges of one run; any failure or garbled line raises."""
+    failure = FAILURE.search(text)
+    if failure:
+        line = text[failure.start():].splitlines()[0]
+        raise SimulationError("%s: %s" % (name, line))
+    out = {"events": [], "summary": {}, "ref": [], "fb": [], "monitors": [], "end_ns": None}
+    for line in text.splitlines():
+        word = line.split(" ", 1)[0]
+        if word not in LINE_FORMS:
+            continue
+        match = LINE_FORMS[word].match(line.strip())
+        if not match:
+            raise SimulationError("%s: garbled line %r" % (name, line))
+        if out["end_ns"] is not None:
+            # other processes of the final time step may still print
+            continue
+        if word == "EVENT":
+            values = match.group(3).split()
+            try:
+                numbers = [float(v) for v in values]
+            except ValueError:
+                raise SimulationError("%s: garbled event %r" % (name, line))
+            out["events"].append((float(match.group(1)), match.group(2), numbers))
+        elif word == "SUMMARY":
+            out["summary"][match.group(1)] = float(match.group(2))
+        elif word in ("REF", "FB"):
+            out[word.lower()].append(float(match.group(1)) * 1e-9)
+        elif word == "MONITOR":
+            out["monitors"].append((float(match.group(1)), match.group(2), match.group(3)))
+        else:
+            out["end_ns"] = float(match.group(1))
+    if out["end_ns"] is None:
+        raise SimulationError("%s: no END line, the run did not finish" % name)
+    missing = [key for key in SUMMARY_KEYS if key not in out["summary"]]
+    if missing:
+        raise SimulationError("%s: summary lacks %s" % (name, ", ".join(missing)))
+    return out
+
+
+def events_of(out, name):
+    """(time_ns, values) of one event name, in order."""
+    return [(t, values) for t, event, values in out["events"] if event == name]
+
+
+def level_at(out, name, t_ns, initial=0.0):
+    """Value of a one-number event at time t_ns (the last change at or before it)."""
+    value = initial
+    for t, values in events_of(out, name):
+        if t > t_ns:
+            break
+        value = values[0]
+    return value
+
+
+def errors_after(out, start_ns):
+    """Phase error per reference cycle from start_ns, fb - ref (positive: fb lags)."""
+    fb = np.array(out["fb"])
+    ref = np.array(out["ref"])
+    if fb.size < 2:
+        raise SimulationError("fewer than two fb_clk edges after %.1f ns" % start_ns)
+    ref = ref[ref >= max(start_ns * 1e-9, fb[0] - np.median(np.diff(fb)) / 2)]
+    ref = ref[ref <= fb[-1] + np.median(np.diff(fb)) / 2]
+    fb = fb[fb >= ref[0] - np.median(np.diff(ref)) / 2]
+    try:
+        return ref, measure.phase_errors(ref, fb)
+    except ValueError as error:
+        raise SimulationError("phase error: %s" % error)
+
+
+def settle_time(times, errors, start, tol=10e-12):
+    """Time from start to the first cycle after which every error stays under tol."""
+    errors = np.asarray(errors)
+    if errors.size == 0 or abs(errors[-1]) >= tol:
+        raise SimulationError("phase error does not settle under %.3g s" % tol)
+    outside = np.flatnonzero(np.abs(errors) >= tol)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return times[first] - start
+
+
+# ------------------------------------------------------------------------------
+# Runs of the contract
+# ------------------------------------------------------------------------------
+
+def run(params, mode, f_ref, folder, **options):
+    """coldstart, relock or step on the model around the real logic.
+
+    options: simulator ("icarus" or "verilator"), rtl (list of files), band, trim, icp
+    (step), cycles (step length), timeout.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not 1e8 <= f_ref <= 2e9:
+        raise SimulationError("reference %.6g Hz out of the model's range" % f_ref)
+    params_file = folder / "params.txt"
+    write_params(params, params_file)
+    command = build(folder, options.get("simulator", "icarus"), options.get("rtl"))
+    timeout = options.get("timeout", 300)
+    common = ["params=%s" % params_file, "ref_mhz=%.9g" % (f_ref / 1e6), "rst_ns=%g" % RESET_NS]
+
+    if mode == "coldstart":
+        out = simulate(command, common + ["stop_ns=40000", "after_lock_ns=200"], folder,
+                       "coldstart", timeout)
+        s = out["summary"]
+        if s["lock_at_ns"] < 0 or s["lock"] != 1:
+            raise SimulationError("coldstart: no lock within 40 us (cal_fault %d)" % s["cal_fault"])
+        return {"coldstart_us": (s["lock_at_ns"] - RESET_NS) / 1000.0,
+                "band_code": int(s["band"]), "trim_code": int(s["trim"]),
+                "icp_code": int(s["icp"]), "vctrl_v": s["vctrl_v"]}
+
+    if mode == "relock":
+        out = simulate(command, common + ["stop_ns=60000", "standby_state=lock",
+                                          "standby_delay=400", "standby_ns=20000",
+                                          "after_wake_ns=2000", "edges_after_wake"],
+                       folder, "relock", timeout)
+        s = out["summary"]
+        if s["wake_ns"] < 0:
+            raise SimulationError("relock: no lock before standby, so no wake")
+        if s["lock"] != 1:
+            raise SimulationError("relock: lock is low 2 us after the wake")
+        times, errors = errors_after(out, s["wake_ns"])
+        return {"relock_us": settle_time(times, errors, s["wake_ns"] * 1e-9) * 1e6}
+
+    if mode == "step":
+        band, trim, icp = (int(options[key]) for key in ("band", "trim", "icp"))
+        cycles = int(options.get("cycles", 160))
+        vctrl = lock_point(params, band, 16 * f_ref)
+        stop_ns = (60 + cycles) / f_ref * 1e9
+        out = simulate(command, common + ["step", "band=%d" % band, "trim=%d" % trim,
+                                          "icp=%d" % icp, "vctrl0=%.9g" % vctrl,
+                                          "stop_ns=%.3f" % stop_ns, "edges_from_ns=0"],
+                       folder, "step", timeout)
+        starts = events_of(out, "step_start_error_ps")
+        if len(starts) != 1:
+            raise SimulationError("step: the pump was not enabled once")
+        _, errors = errors_after(out, starts[0][0])
+        if errors.size < cycles:
+            raise SimulationError("step: %d phase errors, %d wanted" % (errors.size, cycles))
+        return {"errors_s": errors[:cycles], "vctrl_v": vctrl}
+
+    raise SimulationError("unknown mode %r" % mode)
