@@ -124,8 +124,8 @@ def lock_point(params, band, f_ring):
 
 def sources(rtl=None):
     rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p) for p in rtl]
-    if not any(p.name == "kabloc_ctrl.sv" for p in rtl):
-        raise SimulationError("no rtl/kabloc_ctrl.sv to run the model around")
+    if not any(p.is_file() and "module kabloc_ctrl" in p.read_text() for p in rtl):
+        raise SimulationError("no module kabloc_ctrl to run the model around")
     return [str(p) for p in MODEL + list(rtl)]
 
 

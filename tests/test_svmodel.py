@@ -1,0 +1,147 @@
+# ==============================================================================
+# test_svmodel.py : tests of the model runner and its output parser
+# ==============================================================================
+
+import shutil
+
+import numpy as np
+import pytest
+
+from kabloc import svmodel
+from kabloc.spice import SimulationError
+
+CORNERS = ("tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c")
+
+
+def summary_lines(**changes):
+    values = {key: 0 for key in svmodel.SUMMARY_KEYS}
+    values.update(changes)
+    return ["SUMMARY %s %s" % (key, value) for key, value in values.items()]
+
+
+def output(*lines, end=True):
+    text = list(lines) + summary_lines(lock=1, band=13, trim=80)
+    if end:
+        text.append("END 11010.001")
+    return "\n".join(text) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Output parser
+# ------------------------------------------------------------------------------
+
+def test_parse_reads_events_summary_and_edges():
+    out = svmodel.parse_output(output("EVENT 9010.001 lock 1", "EVENT 50.001 codes 0 128 8",
+                                      "REF 100.5", "FB 100.6", "MONITOR 9.5 false_lock x"))
+    assert out["summary"]["band"] == 13 and out["summary"]["trim"] == 80
+    assert svmodel.events_of(out, "codes") == [(50.001, [0.0, 128.0, 8.0])]
+    assert svmodel.level_at(out, "lock", 9010.0) == 0
+    assert svmodel.level_at(out, "lock", 9011.0) == 1
+    assert out["ref"] == [pytest.approx(100.5e-9)] and out["fb"] == [pytest.approx(100.6e-9)]
+    assert out["monitors"][0][1] == "false_lock"
+    assert out["end_ns"] == pytest.approx(11010.001)
+
+
+@pytest.mark.parametrize("text", [
+    output("EVENT 9010.001 lock 1", end=False),
+    output("SUMMARY lock one"),
+    output("EVENT 12.0 lock"),
+    output("FATAL: model/kabloc_analog.sv:180: params: vdd missing"),
+    output("%Error: tb_pll.sv:10: Assertion failed"),
+    "EVENT 1.0 lock 1\nEND 5.0\n",
+])
+def test_parse_refuses_failed_garbled_or_cut_output(text):
+    with pytest.raises(SimulationError):
+        svmodel.parse_output(text)
+
+
+# ------------------------------------------------------------------------------
+# Parameter files and the ring table
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_params_are_complete(cases, corner):
+    params = svmodel.read_params(cases / ("params_%s.txt" % corner))
+    assert params["ilfd_points"] == 17
+    assert params["ring_hz_b00_v2"] > params["ring_hz_b31_v0"]
+
+
+def test_params_missing_duplicate_or_garbled_fail(cases, tmp_path):
+    lines = (cases / "params_tt_0v70_25c.txt").read_text().splitlines()
+    broken = {
+        "missing": [line for line in lines if not line.startswith("c2_f")],
+        "duplicate": lines + ["r1_ohm 8200"],
+        "garbled": [line.replace("8200", "8k2") if line.startswith("r1_ohm") else line
+                    for line in lines],
+        "unknown": lines + ["r2_ohm 100"],
+    }
+    for name, text in broken.items():
+        path = tmp_path / name
+        path.write_text("\n".join(text) + "\n")
+        with pytest.raises(SimulationError):
+            svmodel.read_params(path)
+
+
+def test_params_round_trip(cases, tmp_path):
+    params = svmodel.read_params(cases / "params_ss_0v665_125c.txt")
+    svmodel.write_params(params, tmp_path / "p.txt")
+    assert svmodel.read_params(tmp_path / "p.txt") == pytest.approx(params)
+
+
+def test_lock_point_inverts_the_table(cases):
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    for band, f in ((13, 6.4e9), (0, 9.5e9), (31, 3.7e9)):
+        v = svmodel.lock_point(params, band, f)
+        assert svmodel.ring_hz(params, band, v) == pytest.approx(f, rel=1e-9)
+    below = svmodel.ring_hz(params, 12, 0.30)
+    above = svmodel.ring_hz(params, 12, 0.40)
+    assert below < svmodel.ring_hz(params, 12, 0.35) < above
+    with pytest.raises(SimulationError):
+        svmodel.lock_point(params, 31, 9e9)
+
+
+def test_settle_time_picks_the_last_excursion():
+    times = np.arange(6) * 1e-9
+    errors = np.array([50e-12, -12e-12, 4e-12, 11e-12, 3e-12, -1e-12])
+    assert svmodel.settle_time(times, errors, 0.0) == pytest.approx(4e-9)
+    assert svmodel.settle_time(times, errors[::-1] * 0 + 1e-12, 0.0) == 0.0
+    with pytest.raises(SimulationError):
+        svmodel.settle_time(times, errors[::-1], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Short runs on Icarus, controls forced through an idle controller
+# ------------------------------------------------------------------------------
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus")
+
+
+def step_run(cases, tmp_path, icp, ratio, cycles):
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    svmodel.write_params(params, tmp_path / "params.txt")
+    command = svmodel.build(tmp_path, "icarus", [cases / "logic_stub_ctrl.sv"])
+    vctrl = svmodel.lock_point(params, 13, 6.4e9 * ratio)
+    out = svmodel.simulate(command, ["params=%s" % (tmp_path / "params.txt"), "ref_mhz=400",
+                                     "step", "band=13", "trim=80", "icp=%d" % icp,
+                                     "vctrl0=%.9g" % vctrl, "stop_ns=%g" % (2.5 * (60 + cycles)),
+                                     "edges_from_ns=0"], tmp_path, "step")
+    start = svmodel.events_of(out, "step_start_error_ps")[0][0]
+    return svmodel.errors_after(out, start)[1]
+
+
+@needs_icarus
+def test_open_loop_fast_ring_pulls_fb_earlier(cases, tmp_path):
+    errors = step_run(cases, tmp_path, icp=0, ratio=1 + 1e-4, cycles=40)
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    assert errors[0] == pytest.approx(100e-12, abs=5e-12)
+    assert slope == pytest.approx(-2.5e-9 * 1e-4, rel=0.02)
+
+
+@needs_icarus
+def test_closed_loop_step_settles(cases, tmp_path):
+    errors = step_run(cases, tmp_path, icp=8, ratio=1.0, cycles=100)
+    assert errors[0] == pytest.approx(100e-12, abs=5e-12)
+    crossing = np.flatnonzero(errors < 0)[0]
+    assert 8 <= crossing <= 14
+    assert -20e-12 < errors.min() < -5e-12
+    assert abs(errors[-1]) < 2e-12
