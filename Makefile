@@ -40,3 +40,13 @@ lock:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py --runs build/signoff/kabloc/spec --out doc/img
+
+# ------------------------------------------------------------------------------
+# Logic bench inputs from the model bench's fit of a sign-off run
+# ------------------------------------------------------------------------------
+
+RUNS ?= build/signoff/kabloc/spec
+
+.PHONY: logic-cases
+logic-cases:
+	PYTHONPATH=tools $(PYTHON) -m kabloc.svmodel --runs $(RUNS) --out tests/cases
