@@ -525,7 +525,7 @@ module kabloc_analog (
     r_div2_en  = div2_en;
     r_hold     = hold;
     r_preset   = preset;
-    if (ready && (^{band, trim, icp, ring_en, ilfd_en, pump_en, div2_sel, div2_en, hold, preset}) === 1'bx)
+    if (ready && $realtime > 1.0 && (^{band, trim, icp, ring_en, ilfd_en, pump_en, div2_sel, div2_en, hold, preset}) === 1'bx)
       $error("model: unknown control input at %0.1f ps", $realtime);
     cache_band();
     cache_trim();

@@ -47,7 +47,7 @@ module tb_pll;
   // Nets
   // ---------------------------------------------------------------------------
 
-  logic       ref_clk = 0, rst_n = 0, standby = 0;
+  logic       ref_clk = 0, rst_n = 1, standby = 0;
   logic       fb_clk, chk_clk;
   logic [4:0] band, m_band;
   logic [7:0] trim, m_trim;
@@ -123,8 +123,11 @@ module tb_pll;
 
   real lock_at_ns = -1.0;
 
+  // A falling edge at 1 ps, so that asynchronous resets act from the start
   initial begin
-    #(rst_ns * 1000.0);
+    #1;
+    rst_n = 0;
+    #(rst_ns * 1000.0 - 1.0);
     rst_n = 1;
   end
 
