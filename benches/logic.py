@@ -195,7 +195,8 @@ def check_stuck_locked(out):
         problems.append("pump still enabled 0.5 us after the lost reference")
     if svmodel.level_at(out, "preset", stop + 500) != 1:
         problems.append("preset not applied 0.5 us after the lost reference")
-    problems += never_locks(out, stop + 1, resume or math.inf)
+    if changes(out, "lock", 1, stop, resume or math.inf):
+        problems.append("lock rose again with the reference stuck")
     if resume is not None:
         problems += locks_within(out, resume, 20000, "lock after the reference returned")
     return problems

@@ -142,8 +142,10 @@ def build(folder, simulator="icarus", rtl=None, timeout=600):
         binary = folder / "verilator" / "tb_pll"
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                    "-Wno-ZERODLY", "--top-module", "tb_pll", "-Mdir", str(folder / "verilator"),
-                   "-o", "tb_pll", "-CFLAGS", "-O1", "--build-jobs", "1"] + files
-        run_command = [str(binary)]
+                   "-o", "tb_pll", "-CFLAGS", "-O1", "--build-jobs", "1",
+                   "--x-initial", "unique"] + files
+        # Registers start at ones, so that the first reset is a falling edge as in Icarus
+        run_command = [str(binary), "+verilator+rand+reset+1"]
     else:
         raise SimulationError("unknown simulator %r" % simulator)
     if shutil.which(command[0]) is None:
@@ -246,14 +248,21 @@ def level_at(out, name, t_ns, initial=0.0):
 
 
 def errors_after(out, start_ns):
-    """Phase error per reference cycle from start_ns, fb - ref (positive: fb lags)."""
+    """Phase error per reference cycle from start_ns, fb - ref (positive: fb lags).
+
+    fb_clk may stop and restart after start_ns (a wake releases the divider twice), so the
+    errors begin after its last gap.
+    """
     fb = np.array(out["fb"])
+    fb = fb[fb >= start_ns * 1e-9]
+    if fb.size < 3:
+        raise SimulationError("fewer than three fb_clk edges after %.1f ns" % start_ns)
+    period = np.median(np.diff(fb))
+    gaps = np.flatnonzero(np.diff(fb) > 1.5 * period)
+    if gaps.size:
+        fb = fb[gaps[-1] + 1:]
     ref = np.array(out["ref"])
-    if fb.size < 2:
-        raise SimulationError("fewer than two fb_clk edges after %.1f ns" % start_ns)
-    ref = ref[ref >= max(start_ns * 1e-9, fb[0] - np.median(np.diff(fb)) / 2)]
-    ref = ref[ref <= fb[-1] + np.median(np.diff(fb)) / 2]
-    fb = fb[fb >= ref[0] - np.median(np.diff(ref)) / 2]
+    ref = ref[(ref >= fb[0] - period / 2) & (ref <= fb[-1] + period / 2)]
     try:
         return ref, measure.phase_errors(ref, fb)
     except ValueError as error:
