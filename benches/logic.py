@@ -85,17 +85,17 @@ def weak_pump(params):
 # Checks on one run
 # ------------------------------------------------------------------------------
 
-def changes(out, name, value, start=0.0, stop=math.inf):
+def changes(out, name, value, start=svmodel.RESET_NS, stop=math.inf):
     return [t for t, values in svmodel.events_of(out, name)
             if values[0] == value and start <= t <= stop]
 
 
-def first(out, name, value, start=0.0, stop=math.inf):
+def first(out, name, value, start=svmodel.RESET_NS, stop=math.inf):
     times = changes(out, name, value, start, stop)
     return times[0] if times else None
 
 
-def never_locks(out, start=0.0, stop=math.inf):
+def never_locks(out, start=svmodel.RESET_NS, stop=math.inf):
     problems = []
     if changes(out, "lock", 1, start, stop) or (svmodel.level_at(out, "lock", start) == 1):
         problems.append("lock rose between %.0f and %.0f ns" % (start, min(stop, out["end_ns"])))
@@ -176,8 +176,8 @@ def ref_stop(out):
 
 def check_stuck_reset(out):
     stop, resume = ref_stop(out)
-    problems = never_locks(out, 0, resume or math.inf) + no_false_lock(out)
-    if first(out, "cal_fault", 1, 0, resume or math.inf) is None:
+    problems = never_locks(out, svmodel.RESET_NS, resume or math.inf) + no_false_lock(out)
+    if first(out, "cal_fault", 1, svmodel.RESET_NS, resume or math.inf) is None:
         problems.append("cal_fault never rose with the reference stuck")
     if resume is not None:
         problems += locks_within(out, resume, 20000, "lock after the reference returned")
