@@ -167,8 +167,8 @@ def check_fault(out):
 
 
 def ref_stop(out):
-    stops = changes(out, "ref_stopped", 1)
-    resumes = changes(out, "ref_stopped", 0)
+    stops = changes(out, "ref_stopped", 1, 0.0)
+    resumes = changes(out, "ref_stopped", 0, 0.0)
     if not stops:
         raise spice.SimulationError("the reference was never stopped")
     return stops[0], (resumes[0] if resumes else None)
