@@ -66,9 +66,9 @@ def reach(params):
 
 
 def narrow_range(params):
-    """A 6 % locking range, so that a centre 1.15 half ranges off beats at about 14 MHz."""
+    """A 1.5 % locking range, so that a centre 1.15 half ranges off beats at about 14 MHz."""
     moved = dict(params)
-    moved["ilfd_range"] = 0.06
+    moved["ilfd_range"] = 0.015
     return moved
 
 
@@ -285,6 +285,15 @@ def check_slipping(out):
         problems.append("lock claimed with the ILFD slipping")
     if recalibrated is None:
         problems.append("no recalibration after the slip")
+
+    # The case only tests the check when the beat is slow enough to fool one window
+    beats = [abs(values[0]) for t, values in svmodel.events_of(out, "beat_hz")
+             if pushed[0] <= t <= (recalibrated or math.inf)]
+    if not beats:
+        return problems + ["no beat measured after the push"]
+    print("beat_hz %s %.4g to %.4g" % (out["simulator"], min(beats), max(beats)))
+    if max(beats) >= BEAT_LIMIT_HZ:
+        problems.append("beat %.3g Hz, not under %.3g Hz" % (max(beats), BEAT_LIMIT_HZ))
     return problems
 
 

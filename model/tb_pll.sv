@@ -95,7 +95,7 @@ module tb_pll;
 
   bit  ref_stopped = 0;
   real ref_move_ps = 0.0;
-  real period_ps;
+  real period_ps = 0.0;
 
   initial begin
     #1;
@@ -122,13 +122,16 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   real lock_at_ns = -1.0;
+  bit  released = 0;
 
-  // A falling edge at 1 ps, so that asynchronous resets act from the start
+  // A falling edge at 1 ps, so that asynchronous resets act from the start. The
+  // monitors wait for the release, because outputs are undefined before the edge.
   initial begin
     #1;
     rst_n = 0;
     #(rst_ns * 1000.0 - 1.0);
     rst_n = 1;
+    released = 1;
   end
 
   initial begin
@@ -137,7 +140,7 @@ module tb_pll;
   end
 
   always @(posedge lock)
-    if (lock_at_ns < 0) begin
+    if (released && lock_at_ns < 0) begin
       lock_at_ns = $realtime / 1000.0;
       if (after_lock_ns >= 0) begin
         #(after_lock_ns * 1000.0);
@@ -154,7 +157,7 @@ module tb_pll;
   real standby_rise_ns = -1.0, wake_ns = -1.0;
 
   function automatic bit in_state(string name);
-    if (!rst_n || standby)
+    if (!released || standby)
       return 0;
     if (name == "trim")
       return !ring_en && preset && !div2_sel && !seen_band_search;
@@ -170,7 +173,7 @@ module tb_pll;
   endfunction
 
   always @(posedge ref_clk)
-    if (ring_en && div2_sel)
+    if (released && ring_en && div2_sel)
       seen_band_search <= 1;
 
   initial begin
@@ -199,7 +202,7 @@ module tb_pll;
   // ILFD moved just beyond its range when the loop first closes
   initial begin
     if (ilfd_push_on_close > 0) begin
-      wait (rst_n && pump_en && ring_en && !div2_sel);
+      wait (released && pump_en && ring_en && !div2_sel);
       u_analog.ilfd_push = ilfd_push_on_close;
       $display("EVENT %0.3f ilfd_pushed 1", $realtime / 1000.0);
     end
@@ -211,7 +214,7 @@ module tb_pll;
       if (ref_stop_state == "standby")
         wait (standby);
       else
-        wait (lock);
+        wait (released && lock);
       #(1000.0 * 1000.0);
       ref_stopped = 1;
       $display("EVENT %0.3f ref_stopped 1", $realtime / 1000.0);
@@ -236,7 +239,7 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   real fb_last_ps = -1.0, ref_last_ps = -1.0;
-  real error_ps;
+  real error_ps = 0.0;
   bit  error_valid = 0;
 
   initial begin
@@ -333,13 +336,18 @@ module tb_pll;
 
   // Lock claimed while the ring is off 16 times the reference or the ILFD slips
   localparam int SPAN = 16;
-  real ring_mark;
+  real ring_mark = 0.0;
   int  span_cycles = 0, false_lock_cycles = 0;
   real worst_ratio_error = 0.0;
 
+  // The model integrates only when an event needs it, so the ring phase is brought
+  // up to the reference edge before it is read. Otherwise each simulator's order of
+  // the processes at the edge decides how old the value is.
   always @(posedge ref_clk) begin
     real ratio_error;
-    if (lock && !standby) begin
+    if (released)
+      u_analog.advance($realtime * 1e-12);
+    if (released && lock && !standby) begin
       if (!u_analog.ilfd_locked || div2_sel) begin
         if (false_lock_cycles == 0)
           $display("MONITOR %0.3f false_lock ilfd_unlocked", $realtime / 1000.0);
@@ -363,6 +371,23 @@ module tb_pll;
       end
     end else
       span_cycles = 0;
+  end
+
+  // Beat of an unlocked ILFD while the loop runs on it
+  int  beat_cycles = 0;
+  real beat_hz = 0.0;
+
+  always @(posedge ref_clk) begin
+    if (released)
+      u_analog.advance($realtime * 1e-12);
+    if (released && pump_en && ring_en && ilfd_en && !div2_sel && !u_analog.ilfd_locked) begin
+      if (beat_cycles % SPAN == 0) begin
+        beat_hz = u_analog.rate_ilfd - u_analog.rate_ring / 2.0;
+        $display("EVENT %0.3f beat_hz %0.1f", $realtime / 1000.0, beat_hz);
+      end
+      beat_cycles++;
+    end else
+      beat_cycles = 0;
   end
 
   // ---------------------------------------------------------------------------

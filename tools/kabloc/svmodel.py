@@ -16,6 +16,8 @@ from kabloc.spice import SimulationError
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 MODEL = [ROOT / "model" / "kabloc_analog.sv", ROOT / "model" / "tb_pll.sv"]
 RESET_NS = 50.0
+STEP_ERROR_S = 100e-12
+STEP_TOLERANCE_S = 1e-12
 
 SCALAR_KEYS = ("vdd", "ring_floor_hz", "ilfd_points", "ilfd_track", "ilfd_range", "ilfd_shift",
                "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s", "r1_ohm",
@@ -144,8 +146,8 @@ def build(folder, simulator="icarus", rtl=None, timeout=600):
                    "-Wno-ZERODLY", "--top-module", "tb_pll", "-Mdir", str(folder / "verilator"),
                    "-o", "tb_pll", "-CFLAGS", "-O1", "--build-jobs", "1",
                    "--x-initial", "unique"] + files
-        # Registers start at ones, so that the first reset is a falling edge as in Icarus
-        run_command = [str(binary), "+verilator+rand+reset+1"]
+        # Every variable without an initial value starts at zero
+        run_command = [str(binary), "+verilator+rand+reset+0"]
     else:
         raise SimulationError("unknown simulator %r" % simulator)
     if shutil.which(command[0]) is None:
@@ -287,7 +289,8 @@ def run(params, mode, f_ref, folder, **options):
     """coldstart, relock or step on the model around the real logic.
 
     options: simulator ("icarus" or "verilator"), rtl (list of files), band, trim, icp
-    (step), cycles (step length), timeout.
+    (step), error_s (step, phase error at pump enable, fb lagging when positive, default
+    100 ps), cycles (step length), timeout.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -325,19 +328,27 @@ def run(params, mode, f_ref, folder, **options):
     if mode == "step":
         band, trim, icp = (int(options[key]) for key in ("band", "trim", "icp"))
         cycles = int(options.get("cycles", 160))
+        error = float(options.get("error_s", STEP_ERROR_S))
+        if not (math.isfinite(error) and abs(error) < 0.4 / f_ref):
+            raise SimulationError("step: initial error %r s outside 0.4 reference periods" % error)
         vctrl = lock_point(params, band, 16 * f_ref)
         stop_ns = (60 + cycles) / f_ref * 1e9
         out = simulate(command, common + ["step", "band=%d" % band, "trim=%d" % trim,
                                           "icp=%d" % icp, "vctrl0=%.9g" % vctrl,
+                                          "step_error_ps=%.6f" % (error * 1e12),
                                           "stop_ns=%.3f" % stop_ns, "edges_from_ns=0"],
                        folder, "step", timeout)
         starts = events_of(out, "step_start_error_ps")
         if len(starts) != 1:
             raise SimulationError("step: the pump was not enabled once")
+        start_error = starts[0][1][0] * 1e-12
+        if abs(start_error - error) > STEP_TOLERANCE_S:
+            raise SimulationError("step: error %.1f ps at pump enable, %.1f ps asked"
+                                  % (start_error * 1e12, error * 1e12))
         _, errors = errors_after(out, starts[0][0])
         if errors.size < cycles:
             raise SimulationError("step: %d phase errors, %d wanted" % (errors.size, cycles))
-        return {"errors_s": errors[:cycles], "vctrl_v": vctrl}
+        return {"errors_s": errors[:cycles], "vctrl_v": vctrl, "start_error_s": start_error}
 
     raise SimulationError("unknown mode %r" % mode)
 
