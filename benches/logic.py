@@ -405,7 +405,7 @@ def main():
         else:
             problems = check(out)
         for monitor in out["monitors"]:
-            print("monitor %s %s %.3f ns %s" % (name, sim, monitor[0], monitor[1]))
+            print("monitor %s %s %.3f ns %s %s" % (name, sim, monitor[0], monitor[1], monitor[2]))
         if problems:
             failed.add(name)
             print("FAIL %s (%s): %s" % (name, sim, "; ".join(problems)))

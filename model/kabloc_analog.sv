@@ -509,8 +509,12 @@ module kabloc_analog (
                   vctrl, v_c1, $realtime);
   endtask
 
+  // The time is copied to a real before scaling, because Verilator 5 folds $realtime
+  // times a constant through a 64-bit integer and drops the fractions of a picosecond.
   function real now_s();
-    return $realtime * 1e-12;
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * 1e-12;
   endfunction
 
   // Inputs take effect on the integration from now on

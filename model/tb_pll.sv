@@ -277,11 +277,14 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   bit ref_waiting = 0;
+  bit edges_after_wake;
+
+  initial edges_after_wake = $test$plusargs("edges_after_wake");
 
   function automatic bit printing();
     real now_ns;
     now_ns = $realtime / 1000.0;
-    if ($test$plusargs("edges_after_wake"))
+    if (edges_after_wake)
       return standby_done;
     return edges_from_ns >= 0 && now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
   endfunction
@@ -345,9 +348,8 @@ module tb_pll;
   // the processes at the edge decides how old the value is.
   always @(posedge ref_clk) begin
     real ratio_error;
-    if (released)
-      u_analog.advance($realtime * 1e-12);
     if (released && lock && !standby) begin
+      u_analog.advance(u_analog.now_s());
       if (!u_analog.ilfd_locked || div2_sel) begin
         if (false_lock_cycles == 0)
           $display("MONITOR %0.3f false_lock ilfd_unlocked", $realtime / 1000.0);
@@ -378,8 +380,8 @@ module tb_pll;
   real beat_hz = 0.0;
 
   always @(posedge ref_clk) begin
-    if (released)
-      u_analog.advance($realtime * 1e-12);
+    if (released && pump_en && ring_en && ilfd_en && !div2_sel)
+      u_analog.advance(u_analog.now_s());
     if (released && pump_en && ring_en && ilfd_en && !div2_sel && !u_analog.ilfd_locked) begin
       if (beat_cycles % SPAN == 0) begin
         beat_hz = u_analog.rate_ilfd - u_analog.rate_ring / 2.0;
@@ -395,7 +397,7 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   task automatic finish_run();
-    u_analog.advance($realtime * 1e-12);
+    u_analog.advance(u_analog.now_s());
     $display("SUMMARY lock %0d", lock);
     $display("SUMMARY lol %0d", lol);
     $display("SUMMARY cal_fault %0d", cal_fault);

@@ -145,3 +145,21 @@ def test_closed_loop_step_settles(cases, tmp_path):
     assert 8 <= crossing <= 14
     assert -20e-12 < errors.min() < -5e-12
     assert abs(errors[-1]) < 2e-12
+
+
+@needs_icarus
+@pytest.mark.parametrize("error", [60e-12, -35e-12])
+def test_step_starts_from_the_given_error(cases, tmp_path, error):
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    result = svmodel.run(params, "step", 400e6, tmp_path, rtl=[cases / "logic_stub_ctrl.sv"],
+                         band=13, trim=80, icp=0, error_s=error, cycles=12)
+    assert result["start_error_s"] == pytest.approx(error, abs=1e-12)
+    assert result["errors_s"] == pytest.approx(np.full(12, error), abs=1e-12)
+
+
+def test_step_refuses_an_error_beyond_the_period(cases, tmp_path):
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    for error in (1.2e-9, float("nan")):
+        with pytest.raises(SimulationError):
+            svmodel.run(params, "step", 400e6, tmp_path, rtl=[cases / "logic_stub_ctrl.sv"],
+                        band=13, trim=80, icp=0, error_s=error)

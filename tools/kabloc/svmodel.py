@@ -296,6 +296,9 @@ def run(params, mode, f_ref, folder, **options):
     folder.mkdir(parents=True, exist_ok=True)
     if not 1e8 <= f_ref <= 2e9:
         raise SimulationError("reference %.6g Hz out of the model's range" % f_ref)
+    error = float(options.get("error_s", STEP_ERROR_S))
+    if not (math.isfinite(error) and abs(error) < 0.4 / f_ref):
+        raise SimulationError("step: initial error %r s outside 0.4 reference periods" % error)
     params_file = folder / "params.txt"
     write_params(params, params_file)
     command = build(folder, options.get("simulator", "icarus"), options.get("rtl"))
@@ -323,14 +326,11 @@ def run(params, mode, f_ref, folder, **options):
         if s["lock"] != 1:
             raise SimulationError("relock: lock is low 2 us after the wake")
         times, errors = errors_after(out, s["wake_ns"])
-        return {"relock_us": settle_time(times, errors, s["wake_ns"] * 1e-9) * 1e6}
+        return {"relock_us": float(settle_time(times, errors, s["wake_ns"] * 1e-9) * 1e6)}
 
     if mode == "step":
         band, trim, icp = (int(options[key]) for key in ("band", "trim", "icp"))
         cycles = int(options.get("cycles", 160))
-        error = float(options.get("error_s", STEP_ERROR_S))
-        if not (math.isfinite(error) and abs(error) < 0.4 / f_ref):
-            raise SimulationError("step: initial error %r s outside 0.4 reference periods" % error)
         vctrl = lock_point(params, band, 16 * f_ref)
         stop_ns = (60 + cycles) / f_ref * 1e9
         out = simulate(command, common + ["step", "band=%d" % band, "trim=%d" % trim,
