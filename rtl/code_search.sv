@@ -17,6 +17,7 @@ module code_search #(
   input  logic             coarse,
 
   output logic             window_start,
+  output logic             window_extend,
   output logic [2:0]       window_shift,
   input  logic             window_done,
   input  logic [WIDTH-1:0] window_count,
@@ -47,14 +48,16 @@ module code_search #(
   // ---------------------------------------------------------------------------
 
   // A band step moves the frequency about as far as eight trim steps, so a band
-  // search reads the table three steps further down. Steps of under 3 % would
-  // mostly read within one count of a half window, so they count in full.
+  // search reads the table three steps further down. Each window is long
+  // enough that a typical trial reads more than one count from its target,
+  // because a reading within one count costs a full repeat.
   function automatic logic [2:0] step_shift(input logic [2:0] index, input logic wide);
     logic [3:0] reach;
     reach = {1'b0, index} + (wide ? 4'd3 : 4'd0);
     if (index == 3'd0)      return 3'd7;
-    else if (reach >= 4'd5) return 3'd4;
-    else if (reach == 4'd4) return 3'd5;
+    else if (reach >= 4'd6) return 3'd4;
+    else if (reach == 4'd5) return 3'd5;
+    else if (reach == 4'd4) return 3'd6;
     else                    return 3'd7;
   endfunction
 
@@ -149,16 +152,18 @@ module code_search #(
       trial        <= '0;
       candidate    <= '0;
       best_error   <= '0;
-      window_start <= 1'b0;
-      window_shift <= 3'd7;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      window_shift  <= 3'd7;
       code         <= 8'd128;
       driving      <= 1'b0;
       done         <= 1'b0;
       best_code    <= 8'd128;
       best_count   <= '0;
     end else begin
-      window_start <= 1'b0;
-      done         <= 1'b0;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      done          <= 1'b0;
 
       if (!enable) begin
         state   <= IDLE;
@@ -188,12 +193,13 @@ module code_search #(
             state        <= WAIT;
           end
 
-          // A short window that reads within one count is repeated in full.
+          // A short window that reads within one count runs on to a full
+          // window before the bit is decided.
           WAIT:
             if (window_done) begin
               if (near) begin
-                window_shift <= 3'd7;
-                window_start <= 1'b1;
+                window_shift  <= 3'd7;
+                window_extend <= 1'b1;
               end else begin
                 if (keep)
                   offset <= offset | (8'd1 << bit_index);
