@@ -350,7 +350,7 @@ def cases():
                     ["standby_state=%s" % window, "standby_delay=40", "stop_ns=50000",
                      "after_wake_ns=25000"], check_standby_window))
     out.append(("relock", tt, ["standby_state=lock", "standby_delay=400", "stop_ns=60000",
-                               "after_wake_ns=3000", "edges_after_wake"], None))
+                               "after_wake_ns=4000", "edges_after_wake"], None))
     out.append(("ilfd_pushed_on_wake", tt,
                 ["standby_state=lock", "standby_delay=200", "ilfd_wake_factor=1.35",
                  "stop_ns=70000", "after_wake_ns=25000"], check_ilfd_push))

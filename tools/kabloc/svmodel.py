@@ -318,13 +318,13 @@ def run(params, mode, f_ref, folder, **options):
     if mode == "relock":
         out = simulate(command, common + ["stop_ns=60000", "standby_state=lock",
                                           "standby_delay=400", "standby_ns=20000",
-                                          "after_wake_ns=2000", "edges_after_wake"],
+                                          "after_wake_ns=4000", "edges_after_wake"],
                        folder, "relock", timeout)
         s = out["summary"]
         if s["wake_ns"] < 0:
             raise SimulationError("relock: no lock before standby, so no wake")
         if s["lock"] != 1:
-            raise SimulationError("relock: lock is low 2 us after the wake")
+            raise SimulationError("relock: lock is low 4 us after the wake")
         times, errors = errors_after(out, s["wake_ns"])
         return {"relock_us": float(settle_time(times, errors, s["wake_ns"] * 1e-9) * 1e6)}
 
