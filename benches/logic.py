@@ -57,6 +57,27 @@ def placed(params, band, trim, f_ref):
     return moved
 
 
+def between(params, band, trim, f_ref):
+    """Tables moved so that the target lies halfway, in ratio, between two bands and two trims."""
+    moved = dict(params)
+    preset = params["preset_v"]
+    ring = 16 * f_ref / math.sqrt(svmodel.ring_hz(params, band, preset)
+                                  * svmodel.ring_hz(params, band + 1, preset))
+    for key in params:
+        if key.startswith("ring_hz_b") or key == "ring_floor_hz":
+            moved[key] = params[key] * ring
+    ilfd = 8 * f_ref / math.sqrt(ilfd_preset_hz(params, trim) * ilfd_preset_hz(params, trim + 1))
+    for key in params:
+        if key.startswith("ilfd_free_hz_i"):
+            moved[key] = params[key] * ilfd
+    return moved
+
+
+def trim_offset(params, band, trim):
+    """ILFD at the preset over half the band's ring, minus 1 (the retrim's aim is zero)."""
+    return ilfd_preset_hz(params, trim) / (svmodel.ring_hz(params, band, params["preset_v"]) / 2) - 1
+
+
 def reach(params):
     """References the calibration can serve at this corner (Hz)."""
     preset = params["preset_v"]
@@ -156,6 +177,24 @@ def check_cold(out, band=None, trim=None):
         problems.append("trim %d, right answer %d" % (s["trim"], trim))
     if abs(s["error_ps"]) > 10:
         problems.append("phase error %.1f ps at the end" % s["error_ps"])
+    return problems
+
+
+def check_between(out, params, band, trim):
+    """Either neighbour of a target placed between codes is right, and the retrim follows the band.
+
+    The band's count and the retrim's counts are each read to one count in 128 cycles, so the
+    ILFD may end two counts (1.6 %) from half the ring, inside the 3.3 % offset budget.
+    """
+    problems = check_cold(out)
+    s = out["summary"]
+    if s["band"] not in (band, band + 1):
+        return problems + ["band %d, right answers %d and %d" % (s["band"], band, band + 1)]
+    offset = trim_offset(params, int(s["band"]), int(s["trim"]))
+    print("retrim_offset_pct %s %s %.3f" % (out["name"], out["simulator"], 100 * offset))
+    if abs(offset) > 2 / 128:
+        problems.append("trim %d leaves the ILFD %.2f %% from half the ring of band %d"
+                        % (s["trim"], 100 * offset, s["band"]))
     return problems
 
 
@@ -306,6 +345,8 @@ def check_never_locks(out):
 # ------------------------------------------------------------------------------
 
 SWEEP = ((0, 255), (5, 200), (10, 140), (16, 90), (21, 40), (26, 10), (31, 0))
+BETWEEN = ((8, 170), (23, 30))
+PHASES_NS = (0.0, 0.8, 1.7)
 
 
 def cases():
@@ -327,6 +368,13 @@ def cases():
         out.append(("codes_b%02d_t%03d" % (band, trim), placed(tt, band, trim, 400e6),
                     ["ref_mhz=400", "stop_ns=20000", "after_lock_ns=1000"],
                     lambda o, b=band, t=trim: check_cold(o, b, t)))
+    for band, trim in BETWEEN:
+        params = between(tt, band, trim, 400e6)
+        for delay in PHASES_NS:
+            out.append(("between_b%02d_t%03d_d%02d" % (band, trim, round(10 * delay)), params,
+                        ["ref_mhz=400", "ref_delay_ns=%g" % delay, "stop_ns=20000",
+                         "after_lock_ns=1000"],
+                        lambda o, p=params, b=band, t=trim: check_between(o, p, b, t)))
     for corner, params in table.items():
         for label, f in (("low", below), ("high", above)):
             out.append(("range_%s_%s" % (label, corner), params,
@@ -374,6 +422,7 @@ def run_case(command, simulator, case, folder):
         args.append("ref_mhz=400")
     out = svmodel.simulate(command, args, where, name, timeout=300)
     out["simulator"] = simulator
+    out["name"] = name
     return out
 
 

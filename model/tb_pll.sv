@@ -12,7 +12,7 @@ module tb_pll;
 
   real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
   real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps, after_wake_ns;
-  real ilfd_push_on_close;
+  real ilfd_push_on_close, ref_delay_ns;
   int  standby_delay, step_band, step_trim, step_icp;
   string standby_state, ref_stop_state;
   int  ref_stop_level;
@@ -34,6 +34,7 @@ module tb_pll;
     if (!$value$plusargs("ref_resume_ns=%g", ref_resume_ns)) ref_resume_ns = -1.0;
     if (!$value$plusargs("ilfd_wake_factor=%g", ilfd_wake_factor)) ilfd_wake_factor = 1.0;
     if (!$value$plusargs("ilfd_push_on_close=%g", ilfd_push_on_close)) ilfd_push_on_close = 0.0;
+    if (!$value$plusargs("ref_delay_ns=%g", ref_delay_ns))   ref_delay_ns = 0.0;
     step_mode = $test$plusargs("step");
     if (!$value$plusargs("band=%d", step_band))              step_band = 0;
     if (!$value$plusargs("trim=%d", step_trim))              step_trim = 0;
@@ -41,6 +42,8 @@ module tb_pll;
     if (!$value$plusargs("step_error_ps=%g", step_error_ps)) step_error_ps = 100.0;
     if (ref_mhz <= 0.0)
       $fatal(1, "tb: +ref_mhz=%g", ref_mhz);
+    if (ref_delay_ns < 0.0 || ref_delay_ns >= 1e3 / ref_mhz)
+      $fatal(1, "tb: +ref_delay_ns=%g beyond one period", ref_delay_ns);
   end
 
   // ---------------------------------------------------------------------------
@@ -104,6 +107,8 @@ module tb_pll;
       ref_stopped = 1;
       ref_clk = ref_stop_level[0];
     end
+    if (ref_delay_ns > 0.0)
+      #(ref_delay_ns * 1000.0);
     forever begin
       if (ref_stopped) begin
         ref_clk = ref_stop_level[0];

@@ -163,3 +163,36 @@ def test_step_refuses_an_error_beyond_the_period(cases, tmp_path):
         with pytest.raises(SimulationError):
             svmodel.run(params, "step", 400e6, tmp_path, rtl=[cases / "logic_stub_ctrl.sv"],
                         band=13, trim=80, icp=0, error_s=error)
+
+
+# ------------------------------------------------------------------------------
+# Tables of the logic bench placed on and between codes
+# ------------------------------------------------------------------------------
+
+def logic_bench():
+    import importlib.util
+    path = svmodel.ROOT / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_placed_and_between_tables(cases):
+    bench = logic_bench()
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    preset = params["preset_v"]
+
+    on = bench.placed(params, 16, 90, 400e6)
+    assert svmodel.ring_hz(on, 16, preset) == pytest.approx(6.4e9, rel=1e-9)
+    assert bench.ilfd_preset_hz(on, 90) == pytest.approx(3.2e9, rel=1e-9)
+    assert bench.trim_offset(on, 16, 90) == pytest.approx(0.0, abs=1e-3)
+    assert bench.trim_offset(on, 16, 91) > 0.002 > -0.002 > bench.trim_offset(on, 16, 89)
+
+    mid = bench.between(params, 8, 170, 400e6)
+    fast, slow = svmodel.ring_hz(mid, 8, preset), svmodel.ring_hz(mid, 9, preset)
+    assert fast > 6.4e9 > slow
+    assert fast / 6.4e9 == pytest.approx(6.4e9 / slow, rel=1e-9)
+    low, high = bench.ilfd_preset_hz(mid, 170), bench.ilfd_preset_hz(mid, 171)
+    assert low < 3.2e9 < high
+    assert high / 3.2e9 == pytest.approx(3.2e9 / low, rel=1e-9)
