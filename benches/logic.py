@@ -388,7 +388,7 @@ def cases():
                      "stop_ns=32000"], check_stuck_reset))
         out.append(("stuck_%s_locked" % name, tt,
                     ["ref_stop_state=lock", "ref_stop_level=%d" % level, "ref_resume_ns=5000",
-                     "stop_ns=40000"], check_stuck_locked))
+                     "stop_ns=32000"], check_stuck_locked))
         out.append(("stuck_%s_standby" % name, tt,
                     ["standby_state=lock", "standby_delay=200", "ref_stop_state=standby",
                      "ref_stop_level=%d" % level, "ref_resume_ns=24000", "stop_ns=60000"],
@@ -396,12 +396,12 @@ def cases():
     for window in ("trim", "band", "retrim", "check"):
         out.append(("standby_%s" % window, tt,
                     ["standby_state=%s" % window, "standby_delay=40", "stop_ns=50000",
-                     "after_wake_ns=25000"], check_standby_window))
+                     "after_wake_ns=15000"], check_standby_window))
     out.append(("relock", tt, ["standby_state=lock", "standby_delay=400", "stop_ns=60000",
                                "after_wake_ns=4000", "edges_after_wake"], None))
     out.append(("ilfd_pushed_on_wake", tt,
                 ["standby_state=lock", "standby_delay=200", "ilfd_wake_factor=1.35",
-                 "stop_ns=70000", "after_wake_ns=25000"], check_ilfd_push))
+                 "stop_ns=70000", "after_wake_ns=15000"], check_ilfd_push))
     out.append(("ilfd_slipping", narrow_range(tt),
                  ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.15"], check_slipping))
     out.append(("cycle_slips", weak_pump(tt), ["ref_mhz=400", "stop_ns=30000"], check_never_locks))

@@ -282,7 +282,7 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   bit ref_waiting = 0;
-  bit edges_after_wake;
+  bit edges_after_wake = 0;
 
   initial edges_after_wake = $test$plusargs("edges_after_wake");
 
