@@ -167,8 +167,10 @@ def subckt_lines(text, name):
         words = line.split()
         if not words or line.lstrip().startswith("*"):
             continue
+        if inside and words[0].lower() == ".subckt":
+            break
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            if inside or lines:
+            if lines:
                 raise ValueError("subcircuit %s defined twice" % name)
             inside = True
             lines.append(line.strip())
