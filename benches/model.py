@@ -55,9 +55,9 @@ RING_SETTLE    = 0.2e-9
 RING_LEAD      = 0.3e-9
 RING_LOAD_TRIM = 128
 
-STAIR_DWELL    = 1.2e-9
-STAIR_SETTLE   = 0.45e-9
-STAIR_LEAD     = 1.0e-9
+STAIR_DWELL    = 1.4e-9
+STAIR_SETTLE   = 0.6e-9
+STAIR_LEAD     = 2.0e-9
 ILFD_KICK      = 0.1e-9
 
 SWEEP_HOLD     = 1.5e-9
@@ -69,7 +69,7 @@ SWEEP_SLIP     = 0.25
 DELAY_RUN_AT   = 1.0e-9
 DELAY_STOP     = 6.6e-9
 
-PFD_CYCLES     = 5
+PFD_CYCLES     = 4
 DROOP_START    = 1e-9
 
 STEP           = "2p"
@@ -133,7 +133,7 @@ def wires(nets, value=C_WIRE):
 
 
 def ring_part(vctrl_wave, band_lines):
-    """Ring, its bias and buffer, with the ILFD and divide-by-2 loads of the core."""
+    """Ring, its bias and buffer, driven from a control voltage wave."""
     body = ["Vsupply vdd 0 {vdd}",
             "Xbias   vctrl ring_en vbn vbp vtail vdd 0  vco_bias",
             "Xring   vbn vbp band0 band1 band2 band3 band4 ring_en clk inj cal vdd 0  ring_vco",
