@@ -9,12 +9,14 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import measure, spice  # noqa: E402
+from kabloc import blocks, measure, spice  # noqa: E402
 
 BANDS = range(32)
 WINDOW = (0.20, 0.35, 0.50)
 TARGET_HZ = 6.4e9
-SETTLE = 0.6e-9
+STOPPED_TSTOP = 1e-9
+STOPPED_SETTLE = 0.5e-9
+STOPPED_LONG = 6e-9
 
 
 class BenchError(RuntimeError):
@@ -22,79 +24,21 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-# The ILFD loads the inj tap at mid trim, as in calibration
-ILFD_TRIM = 128
-
-
-def band_pins(band):
-    return " ".join("hi" if band >> bit & 1 else "0" for bit in range(5))
-
-
-def deck(band, vctrl, enabled=True):
-    enable = "pwl(0 0 50p 0 70p {vdd})" if enabled else "0"
-    trim = " ".join("hi" if ILFD_TRIM >> bit & 1 else "0" for bit in range(8))
-    lines = ["vbias vdd_bias 0 {vdd}",
-             "vring vdd_ring 0 {vdd}",
-             "vbuf vdd_buf 0 {vdd}",
-             "vload vdd_load 0 {vdd}",
-             "vhi hi 0 {vdd}",
-             "ven ring_en 0 %s" % enable,
-             "vsrc vctrl_src 0 %.4f" % vctrl,
-             "Rsrc vctrl_src vctrl {8.2k*res_scale}",
-             "",
-             "Xbias vctrl ring_en vbn vbp vtail vdd_bias 0 vco_bias",
-             "Xring vbn vbp %s ring_en clk inj cal vdd_ring 0 ring_vco" % band_pins(band),
-             "Xbuf clk clk_out vdd_buf 0 clock_buffer",
-             "Cspine clk_out 0 {100f*cap_scale}",
-             "Xilfd inj vtail %s ring_en ilfd_p ilfd_n vdd_load 0 ilfd" % trim,
-             "Xdiv2 cal 0 div2_out vdd_load 0 tspc_div2"]
-
-    # Wire loads between blocks
-    for net in ("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal", "div2_out", "ring_en",
-                "ilfd_p", "ilfd_n"):
-        lines.append("Cw_%s %s 0 {1f*cap_scale*wire_scale}" % (net, net))
-    return "\n".join(lines)
-
-
-VECTORS = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)"]
-
-
-def job(name, band, vctrl, enabled=True, tstop=None):
-    # Slow bands run longer with a coarser step, at about 70 steps or more a cycle.
-    fast = band < 16
-    if tstop is None:
-        tstop = 3e-9 if fast else 5e-9
-    step = "1p" if fast else "2p"
-    return {"name": name, "body": deck(band, vctrl, enabled), "vectors": VECTORS,
-            "tstop": "%gn" % (tstop * 1e9), "step": step,
-            "options": "method=trap maxstep=%s" % step}
-
-
-# ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
 
-def ring_frequency(name, data, vdd):
-    try:
-        return measure.frequency(data["time"], data["v(clk)"], vdd / 2, start=SETTLE)
-    except ValueError as error:
-        raise BenchError("%s: no frequency (%s)" % (name, error))
-
-
-def whole_cycles(data, vdd):
+def whole_cycles(data, vdd, window):
     edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-    edges = edges[edges >= SETTLE]
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if edges.size < 3:
         raise BenchError("too few cycles for power")
     return edges[0], edges[-1]
 
 
-def edge_times(data, vdd, start):
-    time = data["time"]
-    out = data["v(clk_out)"]
+def edge_times(data, vdd, start, stop):
+    inside = data["time"] <= stop
+    time = data["time"][inside]
+    out = data["v(clk_out)"][inside]
     rises, falls = [], []
     for low, high, into in ((0.1, 0.9, rises), (0.9, 0.1, falls)):
         kind = "rise" if low < high else "fall"
@@ -109,6 +53,26 @@ def edge_times(data, vdd, start):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
+# The stopped ring is read from its operating point, as before. Where that
+# fails to converge (slow process at -40 C), the run starts from zero instead
+# and is read later.
+def stopped_run(folder, vectors):
+    schedule = blocks.Schedule()
+    schedule.add(STOPPED_TSTOP, band=0, vctrl=WINDOW[-1])
+    body = blocks.ring_deck(schedule, enabled=False)
+    try:
+        data, = blocks.run_jobs([blocks.job("stopped", body, STOPPED_TSTOP, vectors, uic=False)],
+                                folder)
+        return data, STOPPED_SETTLE
+    except spice.SimulationError as error:
+        print("osc bench: stopped ring from zero (%s)" % error, file=sys.stderr)
+    schedule = blocks.Schedule()
+    schedule.add(STOPPED_LONG, band=0, vctrl=WINDOW[-1])
+    data, = blocks.run_jobs([blocks.job("stopped_uic", blocks.ring_deck(schedule, enabled=False),
+                                        STOPPED_LONG, vectors)], folder)
+    return data, STOPPED_LONG - STOPPED_TSTOP
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -118,37 +82,30 @@ def main():
     folder = pathlib.Path(values["dir"])
     vdd = values["vdd"]
 
-    # Band sweep, every band at three points of the window
-    jobs = [job("b%02d_v%03d" % (band, vctrl * 1000), band, vctrl)
-            for band in BANDS for vctrl in WINDOW]
-
-    # Floor current with vctrl at either rail, and the stopped ring
-    jobs.append(job("rail_low", 31, 0.0, tstop=6e-9))
-    jobs.append(job("rail_high", 0, vdd))
-    jobs.append(job("stopped", 0, WINDOW[-1], enabled=False, tstop=1e-9))
-
-    results = dict(zip([entry["name"] for entry in jobs], spice.run_many(jobs, folder)))
-
-    frequency = np.zeros((len(BANDS), len(WINDOW)))
-    for band in BANDS:
-        for column, vctrl in enumerate(WINDOW):
-            name = "b%02d_v%03d" % (band, vctrl * 1000)
-            frequency[band, column] = ring_frequency(name, results[name], vdd)
+    # Band sweep, every band at three points of the window, stepped inside two runs,
+    # with the floor current at either rail of vctrl on the end bands
+    settings = blocks.ring_settings(BANDS, WINDOW)
+    settings.insert(len(WINDOW), {"band": 0, "vctrl": vdd})
+    settings.append({"band": 31, "vctrl": 0.0})
+    vectors = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)"]
+    found, held = blocks.ring_frequencies(folder, settings, vectors=vectors)
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    frequency = np.array([[rates[(band, vctrl)] for vctrl in WINDOW] for band in BANDS])
     low, mid, high = frequency[:, 0], frequency[:, 1], frequency[:, 2]
     gain = (high - low) / (WINDOW[2] - WINDOW[0])
 
     # Lock band, the one nearest 6.4 GHz at mid window
     lock = int(np.argmin(np.abs(mid - TARGET_HZ)))
-    data = results["b%02d_v%03d" % (lock, WINDOW[1] * 1000)]
-    start, stop = whole_cycles(data, vdd)
+    data, window = held[settings.index({"band": lock, "vctrl": WINDOW[1]})]
+    start, stop = whole_cycles(data, vdd, window)
     ring_power = measure.power_mw(data["time"], data["i(vring)"], vdd, start, stop)
     bias_power = measure.power_mw(data["time"], data["i(vbias)"], vdd, start, stop)
     buffer_power = measure.power_mw(data["time"], data["i(vbuf)"], vdd, start, stop)
-    rise, fall = edge_times(data, vdd, start)
+    rise, fall = edge_times(data, vdd, start, stop)
 
     # The ring must stop cleanly and draw only leakage
-    data = results["stopped"]
-    late = data["time"] > 0.5e-9
+    data, settle = stopped_run(folder, vectors)
+    late = data["time"] > settle
     if np.ptp(data["v(clk)"][late]) > 0.1 * vdd:
         raise BenchError("clk moves with ring_en low")
     off_current = -np.mean(data["i(vring)"][late] + data["i(vbias)"][late])
@@ -172,8 +129,8 @@ def main():
                 ("power_mw_buffer", buffer_power),
                 ("edge_ps_rise", rise * 1e12),
                 ("edge_ps_fall", fall * 1e12),
-                ("f_rail_low_ghz", ring_frequency("rail_low", results["rail_low"], vdd) / 1e9),
-                ("f_rail_high_ghz", ring_frequency("rail_high", results["rail_high"], vdd) / 1e9),
+                ("f_rail_low_ghz", rates[(31, 0.0)] / 1e9),
+                ("f_rail_high_ghz", rates[(0, vdd)] / 1e9),
                 ("off_current_ua", off_current * 1e6)]
 
     spice.print_figures(figures)

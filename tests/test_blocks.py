@@ -1,0 +1,172 @@
+# ==============================================================================
+# test_blocks.py : known-answer tests of the block measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from kabloc import blocks
+
+NS = 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Signal builders
+# ------------------------------------------------------------------------------
+
+def chirp_edges(f_start, rate, stop):
+    """Rising edges of a drive whose frequency moves by rate (Hz/s) from f_start."""
+    time = np.linspace(0, stop, 400001)
+    phase = f_start * time + rate * time ** 2 / 2
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def slipping_output(drive, t_loss, f_free, ratio=2):
+    """Output locked at drive over ratio until t_loss, free-running at f_free after."""
+    counted = np.arange(drive.size) / ratio
+    locked = np.interp(np.arange(0, counted[-1]), counted, drive)
+    locked = locked[locked < t_loss]
+    after = locked[-1] + np.arange(1, int((drive[-1] - locked[-1]) * f_free)) / f_free
+    return np.concatenate([locked, after])
+
+
+# ------------------------------------------------------------------------------
+# window_frequencies
+# ------------------------------------------------------------------------------
+
+def test_window_frequencies_known_rates():
+    edges = np.concatenate([np.arange(0, 2 * NS, 1 / 5e9), 2 * NS + np.arange(0, 2 * NS, 1 / 8e9)])
+    found = blocks.window_frequencies(edges, [(0.1 * NS, 1.9 * NS), (2.3 * NS, 3.9 * NS)], 5)
+    assert found == pytest.approx([5e9, 8e9], rel=1e-9)
+
+
+def test_window_frequencies_both_edges_halve_the_rate():
+    edges = np.arange(0, 3 * NS, 1 / 6.4e9)
+    whole, = blocks.window_frequencies(edges, [(0, 3 * NS)], 5)
+    halves, = blocks.window_frequencies(edges, [(0, 3 * NS)], 5, per_edge=2)
+    assert halves == pytest.approx(whole / 2, rel=1e-9)
+
+
+def test_window_frequencies_short_window_reads_nan():
+    edges = np.arange(0, 3 * NS, 1 / 2e9)
+    found = blocks.window_frequencies(edges, [(0, 1 * NS), (0, 3 * NS)], 4)
+    assert np.isnan(found[0]) and found[1] == pytest.approx(2e9)
+    assert list(blocks.window_counts(edges, [(0, 1 * NS)])) == [2]
+
+
+@pytest.mark.parametrize("edges", [[0, 1e-10, np.nan, 3e-10], [0, 2e-10, 1e-10], [[0, 1e-10]]])
+def test_window_frequencies_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        blocks.window_frequencies(edges, [(0, 1e-9)], 2)
+
+
+def test_window_frequencies_empty_window_fails():
+    with pytest.raises(ValueError):
+        blocks.window_frequencies(np.arange(10) * 1e-10, [(5e-10, 5e-10)], 2)
+
+
+# ------------------------------------------------------------------------------
+# Trim staircase
+# ------------------------------------------------------------------------------
+
+def test_trim_figures_known_span_and_step():
+    codes = [0, 1, 2, 127, 128, 255]
+    rates = [2.0e9, 2.01e9, 2.02e9, 3.0e9, 3.03e9, 6.0e9]
+    span, step, code = blocks.trim_figures(codes, rates)
+    assert span == pytest.approx(3.0)
+    assert step == pytest.approx(1.0)
+    assert code == 127
+
+
+def test_trim_figures_worst_step_in_either_order():
+    first = blocks.trim_figures([0, 1, 10, 11], [1.0, 1.02, 1.1, 1.111])
+    second = blocks.trim_figures([0, 1, 10, 11], [1.0, 1.01, 1.1, 1.122])
+    assert first[1:] == (pytest.approx(2.0), 0)
+    assert second[1:] == (pytest.approx(2.0), 10)
+
+
+def test_trim_figures_unsorted_input_is_sorted():
+    assert blocks.trim_figures([11, 0, 10, 1], [1.111, 1.0, 1.1, 1.02])[1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("codes, rates", [
+    ([0, 1, 2], [1.0, 1.1, 1.05]),        # falls
+    ([0, 1, 2], [1.0, 1.0, 1.1]),         # flat step
+    ([0, 2, 4], [1.0, 1.1, 1.2]),         # no adjacent pair
+    ([0, 1], [1.0, np.nan]),              # garbled
+    ([0, 1, 1], [1.0, 1.1, 1.2]),         # repeated code
+    ([0, 1, 2], [1.0, 1.1]),              # missing value
+])
+def test_trim_figures_bad_staircase_fails(codes, rates):
+    with pytest.raises(ValueError):
+        blocks.trim_figures(codes, rates)
+
+
+def test_sparse_codes_hold_ends_carries_and_chosen():
+    codes = blocks.sparse_codes(79)
+    assert {0, 255, 127, 128, 31, 32, 223, 224}.issubset(codes)
+    assert set(range(76, 83)).issubset(codes)
+    assert len(blocks.sparse_codes()) == 16
+    assert max(blocks.sparse_codes(254)) == 255
+
+
+def test_nearest_code_and_interior():
+    codes = [0, 31, 32, 76, 77, 78, 79, 80, 81, 82]
+    rates = [2.0, 2.5, 2.52, 3.17, 3.18, 3.19, 3.201, 3.215, 3.23, 3.24]
+    assert blocks.nearest_code(codes, rates, 3.2) == (79, True)
+    assert blocks.nearest_code(codes, rates, 3.3) == (82, False)
+
+
+def test_code_estimate_on_log_frequency():
+    codes = [0, 128, 255]
+    rates = [2e9, 2e9 * 1.5, 2e9 * 1.5 ** (255 / 128)]
+    assert blocks.code_estimate(codes, rates, 2e9 * 1.5 ** 0.5) == 64
+
+
+def test_tracking_rate_sign_and_scale():
+    assert blocks.tracking_rate(0.95, 1.0, 1.05, 0.05) == pytest.approx(1.0)
+    assert blocks.tracking_rate(1.05, 1.0, 0.95, 0.05) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        blocks.tracking_rate(0.95, np.nan, 1.05, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# lock_loss
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [-2e16, 2e16])
+def test_lock_loss_finds_the_slip_in_both_directions(rate):
+    drive = chirp_edges(6.4e9, rate, 40 * NS)
+    output = slipping_output(drive, 25 * NS, 3.0e9 if rate < 0 else 3.5e9)
+    time, f_drive = blocks.lock_loss(drive, output, 2 * NS, cycles=8)
+    assert time == pytest.approx(25 * NS - 4 / 3.2e9, abs=0.3 * NS)
+    assert f_drive == pytest.approx(6.4e9 + rate * time, rel=2e-3)
+
+
+def test_lock_loss_ratio_one_is_not_locked_at_the_start():
+    drive = chirp_edges(6.4e9, 2e16, 40 * NS)
+    output = slipping_output(drive, 25 * NS, 7.0e9, ratio=1)
+    with pytest.raises(ValueError, match="not locked"):
+        blocks.lock_loss(drive, output, 2 * NS)
+    blocks.lock_loss(drive, output, 2 * NS, ratio=1)
+
+
+def test_lock_loss_never_lost_fails():
+    drive = chirp_edges(6.4e9, 2e16, 40 * NS)
+    output = slipping_output(drive, 50 * NS, 3.0e9)
+    with pytest.raises(ValueError, match="stays locked"):
+        blocks.lock_loss(drive, output, 2 * NS)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "empty"])
+def test_lock_loss_garbled_edges_fail(garble):
+    drive = chirp_edges(6.4e9, 2e16, 40 * NS)
+    output = slipping_output(drive, 25 * NS, 3.0e9)
+    if garble == "nan":
+        output[10] = np.nan
+    elif garble == "backwards":
+        output[[10, 11]] = output[[11, 10]]
+    else:
+        output = output[:5]
+    with pytest.raises(ValueError):
+        blocks.lock_loss(drive, output, 2 * NS)

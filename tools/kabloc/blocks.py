@@ -1,0 +1,692 @@
+# ==============================================================================
+# blocks.py : oscillator and ILFD decks with their measurements
+# ==============================================================================
+
+import math
+import pathlib
+
+import numpy as np
+
+from kabloc import measure, spice
+
+STEP = 2e-12
+EDGE = 10e-12
+VCTRL_EDGE = 50e-12
+CONTROL_OHMS = "1k"
+VCTRL_OHMS = "{8.2k*res_scale}"
+
+# Ring windows
+RING_PERIODS = 7
+RING_PERIODS_MIN = 5
+RING_STARTUP = 0.6e-9
+RING_SETTLE_VCTRL = 0.35e-9
+RING_SETTLE_BAND = 0.3e-9
+RING_GROUPS = 2
+
+# ILFD windows
+ILFD_PERIODS = 6
+ILFD_PERIODS_MIN = 4
+ILFD_STARTUP = 3e-9
+ILFD_SETTLE_CODE = 0.6e-9
+ILFD_SETTLE_TAU = 0.45e-9
+ILFD_OVERSHOOT = 0.5
+ILFD_SETTLE_TOL = 2e-4
+ILFD_SETTLE_VCTRL = 1.2e-9
+ILFD_TRIM_OSC = 128
+
+# Priors for sizing windows, on the slow side of the typical corner. A window
+# that still holds too few periods is run again, sized from what it did hold.
+RING_PRIOR_PERIOD = (0.109e-9, 0.00474e-9)
+ILFD_PRIOR = (2.0e9, 3.1)
+PRIOR_SCALE = 0.8
+RERUN_STRETCH = 3.0
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Control schedules
+# ------------------------------------------------------------------------------
+
+class Schedule:
+    """Control settings held, or ramped, over consecutive segments of one run.
+
+    A setting is a number or a (start, end) pair for a linear ramp. Each
+    segment keeps a reading window from settle to its end.
+    """
+
+    def __init__(self):
+        self.segments = []
+
+    def add(self, duration, settle=0.0, **settings):
+        if not duration > settle >= 0:
+            raise BlockError("segment of %g s with %g s to settle" % (duration, settle))
+        self.segments.append((float(duration), float(settle), settings))
+
+    @property
+    def stop(self):
+        return sum(segment[0] for segment in self.segments)
+
+    def windows(self):
+        found, start = [], 0.0
+        for duration, settle, _ in self.segments:
+            found.append((start + settle, start + duration))
+            start += duration
+        return found
+
+    def values(self, key):
+        found = []
+        for _, _, settings in self.segments:
+            if key not in settings:
+                raise BlockError("segment without a %s setting" % key)
+            value = settings[key]
+            found.append(tuple(value) if isinstance(value, (tuple, list)) else (value, value))
+        return found
+
+    def source(self, key, text=lambda value: "%.5f" % value, edge=EDGE):
+        """DC value or PWL text of one control."""
+        pairs = self.values(key)
+        if len({pair for pair in pairs}) == 1 and pairs[0][0] == pairs[0][1]:
+            return text(pairs[0][0])
+        points = [(0.0, pairs[0][0])]
+        start = 0.0
+        for index, (duration, _, _) in enumerate(self.segments):
+            start += duration
+            points.append((start, pairs[index][1]))
+            if index + 1 < len(pairs):
+                points.append((start + edge, pairs[index + 1][0]))
+        return "pwl(%s)" % " ".join("%.6gp %s" % (time * 1e12, text(value))
+                                     for time, value in points)
+
+    def bit_source(self, key, bit):
+        levels = Schedule()
+        levels.segments = [(duration, settle, {"bit": settings[key] >> bit & 1})
+                           for duration, settle, settings in self.segments]
+        return levels.source("bit", lambda value: "{vdd}" if value else "0")
+
+
+def controlled(name, net, value):
+    """A control source behind its output resistance."""
+    return ["V%s %s_src 0 %s" % (name, net, value),
+            "R%s %s_src %s %s" % (name, net, net, CONTROL_OHMS)]
+
+
+def code_sources(schedule, key, net, width):
+    lines = []
+    for bit in range(width):
+        lines += controlled("%s%d" % (net, bit), "%s%d" % (net, bit),
+                            schedule.bit_source(key, bit))
+    return lines
+
+
+def wire_loads(nets):
+    return ["Cw_%s %s 0 {1f*cap_scale*wire_scale}" % (net, net) for net in nets]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+ENABLE = "pwl(0 0 50p 0 70p {vdd})"
+
+
+def ring_deck(schedule, enabled=True):
+    """Ring, bias and band bank with the clock buffer, ILFD and divide-by-2 as loads.
+
+    The ILFD runs on the ring's own tail reference at mid trim, as in
+    calibration.
+    """
+    trim = " ".join("hi" if ILFD_TRIM_OSC >> bit & 1 else "0" for bit in range(8))
+    lines = ["Vbias vdd_bias 0 {vdd}",
+             "Vring vdd_ring 0 {vdd}",
+             "Vbuf vdd_buf 0 {vdd}",
+             "Vload vdd_load 0 {vdd}",
+             "Vhi hi_src 0 {vdd}",
+             "Rhi hi_src hi %s" % CONTROL_OHMS]
+    lines += controlled("en", "ring_en", ENABLE if enabled else "0")
+    lines += code_sources(schedule, "band", "band", 5)
+    lines += ["Vsrc vctrl_src 0 %s" % schedule.source("vctrl", edge=VCTRL_EDGE),
+              "Rsrc vctrl_src vctrl %s" % VCTRL_OHMS,
+              "",
+              "Xbias vctrl ring_en vbn vbp vtail vdd_bias 0 vco_bias",
+              "Xring vbn vbp band0 band1 band2 band3 band4 ring_en clk inj cal vdd_ring 0 ring_vco",
+              "Xbuf clk clk_out vdd_buf 0 clock_buffer",
+              "Cspine clk_out 0 {100f*cap_scale}",
+              "Xilfd inj vtail %s ring_en ilfd_p ilfd_n vdd_load 0 ilfd" % trim,
+              "Xdiv2 cal 0 div2_out vdd_load 0 tspc_div2"]
+    lines += wire_loads(("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
+                         "div2_out", "ring_en", "ilfd_p", "ilfd_n"))
+    return "\n".join(lines)
+
+
+def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
+    """Ring as driver, ILFD with converter, selector and divide-by-8 as load.
+
+    The ILFD tail comes from a second vco_bias on cal_vctrl, held at the
+    calibration voltage while the ring's vctrl moves. kick (time, volts,
+    width) adds a short pulse on the ring's vctrl, a small phase step of the
+    drive. Without chain the selector and divide-by-8 behind the converter
+    are left out, since they cannot reach the ILFD.
+    """
+    lines = ["Vsup vdd 0 {vdd}",
+             "Vilfd vdd_ilfd 0 {vdd}",
+             "Vconv vdd_conv 0 {vdd}"]
+    lines += controlled("ring_en", "ring_en", ENABLE if ring_on else "0")
+    lines += controlled("ilfd_en", "ilfd_en", ENABLE if ilfd_on else "0")
+    lines += controlled("cal_en", "cal_en", "{vdd}")
+    lines += controlled("div2_sel", "div2_sel", "0")
+    lines += controlled("div2_en", "div2_en", "0")
+    lines += controlled("div_run", "div_run", "{vdd}")
+    lines += code_sources(schedule, "trim", "trim", 8)
+    lines += code_sources(schedule, "band", "band", 5)
+
+    ring_source = schedule.source("vctrl", edge=VCTRL_EDGE)
+    if kick:
+        at, volts, width = kick
+        base = schedule.values("vctrl")
+        if len(set(base)) != 1 or base[0][0] != base[0][1]:
+            raise BlockError("a kick needs a fixed ring vctrl")
+        low, high = "%.5f" % base[0][0], "%.5f" % (base[0][0] + volts)
+        ring_source = "pwl(0 %s %.6gp %s %.6gp %s %.6gp %s %.6gp %s)" % (
+            low, at * 1e12, low, (at + EDGE) * 1e12, high, (at + width) * 1e12, high,
+            (at + width + EDGE) * 1e12, low)
+    lines += ["Vring_vctrl ring_vctrl_src 0 %s" % ring_source,
+              "Vcal_vctrl cal_vctrl_src 0 %s" % schedule.source("cal_vctrl", edge=VCTRL_EDGE),
+              "Rring_vctrl ring_vctrl_src ring_vctrl %s" % VCTRL_OHMS,
+              "Rcal_vctrl cal_vctrl_src cal_vctrl %s" % VCTRL_OHMS,
+              "",
+              "Xbias ring_vctrl ring_en vbn vbp ring_vtail vdd 0 vco_bias",
+              "Xring vbn vbp band0 band1 band2 band3 band4 ring_en clk inj cal vdd 0 ring_vco",
+              "Xbuf clk clk_out vdd 0 clock_buffer",
+              "Cspine clk_out 0 {100f*cap_scale}",
+              "Xdiv2 cal div2_en div2_out vdd 0 tspc_div2",
+              "Nring_vtail_load vdd ring_vtail 0 0 nmos_lvt l=40n nfin=1",
+              "",
+              "Xcal_bias cal_vctrl cal_en cal_vbn cal_vbp vtail vdd 0 vco_bias",
+              "Xilfd inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en "
+              "ilfd_p ilfd_n vdd_ilfd 0 ilfd",
+              "Xconvert ilfd_p ilfd_n ilfd_out vdd_conv 0 cml_to_cmos"]
+    nets = ["ring_vctrl", "cal_vctrl", "vbn", "vbp", "ring_vtail", "cal_vbn", "cal_vbp", "vtail",
+            "clk", "clk_out", "inj", "cal", "div2_out", "ilfd_p", "ilfd_n", "ilfd_out", "ring_en",
+            "ilfd_en"]
+    if chain:
+        lines += ["Xselect ilfd_out div2_out div2_sel div_in vdd 0 div_select",
+                  "Xdiv8 div_in div_run fb_clk vdd 0 tspc_div8",
+                  "Cw_fb_clk fb_clk 0 {2f*cap_scale*wire_scale}"]
+        nets.append("div_in")
+    lines += wire_loads(nets)
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# The TSPC dividers' dynamic nodes leave the operating point without a solution
+# at the cold corner, so every run starts from zero with uic and its end time is
+# checked here.
+def job(name, body, tstop, vectors, step=None, uic=True):
+    text = "%gp" % ((step or STEP) * 1e12)
+    return {"name": name, "body": body, "vectors": vectors, "step": text,
+            "options": "method=trap maxstep=%s" % text,
+            "extra_control": "tran %s %.6gn 0 %s%s" % (text, tstop * 1e9, text,
+                                                       " uic" if uic else ""),
+            "stop": tstop}
+
+
+def run_jobs(jobs, folder):
+    stops = [entry.pop("stop") for entry in jobs]
+    results = spice.run_many(jobs, pathlib.Path(folder))
+    for entry, data, stop in zip(jobs, results, stops):
+        if data["time"][-1] < stop - STEP / 2:
+            raise BlockError("%s: run stopped at %.4g s of %.4g s"
+                             % (entry["name"], data["time"][-1], stop))
+    return results
+
+
+def vdd():
+    return spice.corner()["vdd"]
+
+
+# ------------------------------------------------------------------------------
+# Frequency in held windows
+# ------------------------------------------------------------------------------
+
+def window_frequencies(edges, windows, periods, per_edge=1):
+    """Frequency in Hz inside each (start, stop) window, from whole periods.
+
+    edges are crossing times, per_edge of them a period (2 for both edges of
+    a differential signal). A window holding fewer than periods whole periods
+    reads NaN, so that the caller can run it again with a longer dwell.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges: expected finite crossing times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges: times must rise")
+    if int(periods) != periods or periods < 1 or per_edge not in (1, 2):
+        raise ValueError("periods must be a positive integer, per_edge 1 or 2")
+    found = []
+    for start, stop in windows:
+        if not stop > start:
+            raise ValueError("window %g to %g s is empty" % (start, stop))
+        inside = edges[(edges >= start) & (edges <= stop)]
+        intervals = inside.size - 1
+        intervals -= intervals % per_edge
+        if intervals < periods * per_edge:
+            found.append(np.nan)
+            continue
+        found.append(intervals / per_edge / (inside[intervals] - inside[0]))
+    return np.array(found)
+
+
+def window_counts(edges, windows, per_edge=1):
+    """Whole periods seen inside each window, for sizing a rerun."""
+    edges = np.asarray(edges, dtype=float)
+    counts = []
+    for start, stop in windows:
+        inside = np.count_nonzero((edges >= start) & (edges <= stop))
+        counts.append(max(inside - 1, 0) // per_edge)
+    return np.array(counts)
+
+
+def _held_runs(folder, tag, settings, plan, build, read, groups):
+    """Run settings in groups, and once more for any window left without enough periods.
+
+    plan(settings, previous, first) gives (duration, settle) of each setting,
+    build(schedule) the deck body, read(data, windows) the frequencies and the
+    period counts of each window.
+    """
+    count = len(settings)
+    found = np.full(count, np.nan)
+    data_of = [None] * count
+    pending = list(range(count))
+    measured = {}
+    for attempt in range(2):
+        if not pending:
+            break
+        jobs, layouts = [], []
+        for number, batch in enumerate(_balanced(pending, settings, plan, measured, groups)):
+            schedule = Schedule()
+            previous = None
+            for index in batch:
+                duration, settle = plan(settings[index], previous, previous is None,
+                                        measured.get(index))
+                schedule.add(duration, settle, **settings[index])
+                previous = settings[index]
+            name = "%s_%d%s" % (tag, number, "_long" if attempt else "")
+            body, vectors = build(schedule)
+            jobs.append(job(name, body, schedule.stop, vectors))
+            layouts.append((batch, schedule.windows()))
+        for (batch, windows), data in zip(layouts, run_jobs(jobs, folder)):
+            rates, counts = read(data, windows)
+            for index, rate, seen, window in zip(batch, rates, counts, windows):
+                found[index] = rate
+                data_of[index] = (data, window)
+                measured[index] = (seen, window[1] - window[0])
+        pending = [index for index in range(count) if not np.isfinite(found[index])]
+    if pending:
+        raise BlockError("%s: settings %s hold too few periods even when run longer"
+                         % (tag, pending[:5]))
+    return found, data_of
+
+
+def _balanced(pending, settings, plan, measured, groups):
+    """Consecutive runs of the pending settings with about equal simulated time."""
+    lengths = [plan(settings[index], settings[index], False, measured.get(index))[0]
+               for index in pending]
+    total = sum(lengths)
+    batches, batch, done = [], [], 0.0
+    for index, length in zip(pending, lengths):
+        batch.append(index)
+        done += length
+        if done >= total * (len(batches) + 1) / groups and len(batches) < groups - 1:
+            batches.append(batch)
+            batch = []
+    if batch:
+        batches.append(batch)
+    return batches
+
+
+def _dwell(periods, prior_hz, measured):
+    """Reading time for periods, from a prior or from a short window's count."""
+    if measured is None:
+        return periods / prior_hz
+    seen, length = measured
+    if seen >= 2:
+        return 1.5 * periods * length / seen
+    return RERUN_STRETCH * max(length, periods / prior_hz)
+
+
+# ------------------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------------------
+
+def ring_prior_hz(band):
+    return PRIOR_SCALE / (RING_PRIOR_PERIOD[0] + RING_PRIOR_PERIOD[1] * band)
+
+
+def ring_settings(bands, volts):
+    """Band and vctrl settings in a serpentine order, so vctrl moves one point at a time."""
+    settings = []
+    for position, band in enumerate(bands):
+        order = list(volts) if position % 2 == 0 else list(volts)[::-1]
+        settings += [{"band": int(band), "vctrl": float(volt)} for volt in order]
+    return settings
+
+
+def _ring_plan(setting, previous, first, measured):
+    if first:
+        settle = RING_STARTUP
+    elif previous["vctrl"] != setting["vctrl"]:
+        settle = RING_SETTLE_VCTRL
+    else:
+        settle = RING_SETTLE_BAND
+    return settle + _dwell(RING_PERIODS, ring_prior_hz(setting["band"]), measured), settle
+
+
+def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS):
+    """Ring frequency of each {band, vctrl} setting, held settings stepped inside few runs.
+
+    deck is "ring" (the oscillator's real loads) or "ilfd" (the ILFD bench's
+    deck with the ILFD stopped). Returns (Hz array, [(data, window)] per setting).
+    """
+    level = vdd() / 2
+    signal = "v(clk)" if deck == "ring" else "v(inj)"
+
+    def build(schedule):
+        if deck == "ring":
+            return ring_deck(schedule), list(vectors)
+        for key, value in (("trim", 0), ("cal_vctrl", level)):
+            for segment in schedule.segments:
+                segment[2].setdefault(key, value)
+        return ilfd_deck(schedule, ring_on=True, ilfd_on=False), [signal] + list(vectors)
+
+    def read(data, windows):
+        edges = measure.crossings(data["time"], data[signal], level, "rise")
+        return (window_frequencies(edges, windows, RING_PERIODS_MIN),
+                window_counts(edges, windows))
+
+    return _held_runs(folder, "ring_" + deck, settings, _ring_plan, build, read, groups)
+
+
+def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32)):
+    """Ring frequency in Hz, [band, volt], with the oscillator's real loads."""
+    bands = list(bands)
+    settings = ring_settings(bands, volts)
+    found, _ = ring_frequencies(folder, settings)
+    table = np.zeros((len(bands), len(volts)))
+    for setting, rate in zip(settings, found):
+        table[bands.index(setting["band"]), list(volts).index(setting["vctrl"])] = rate
+    return table
+
+
+# ------------------------------------------------------------------------------
+# ILFD free-running frequency, ring stopped
+# ------------------------------------------------------------------------------
+
+def ilfd_prior_hz(code):
+    return PRIOR_SCALE * ILFD_PRIOR[0] * ILFD_PRIOR[1] ** (code / 255)
+
+
+def code_settle(code_from, code_to):
+    """Settling time after a trim step, from its size.
+
+    The injector's gate bias overshoots a code step by about half the
+    frequency step and decays with a time constant near 0.45 ns, so a jump
+    across the staircase needs several times the wait of a single code.
+    """
+    jump = abs(math.log(ilfd_prior_hz(code_to) / ilfd_prior_hz(code_from)))
+    if jump == 0:
+        return ILFD_SETTLE_CODE
+    return max(ILFD_SETTLE_CODE,
+               ILFD_SETTLE_TAU * math.log(ILFD_OVERSHOOT * jump / ILFD_SETTLE_TOL))
+
+
+def _ilfd_plan(setting, previous, first, measured):
+    if first:
+        settle = ILFD_STARTUP
+    elif previous["cal_vctrl"] != setting["cal_vctrl"]:
+        settle = ILFD_SETTLE_VCTRL
+    else:
+        settle = code_settle(previous["trim"], setting["trim"])
+    return settle + _dwell(ILFD_PERIODS, ilfd_prior_hz(setting["trim"]), measured), settle
+
+
+def ilfd_frequencies(folder, settings, tag="ilfd", groups=1):
+    """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped."""
+    def build(schedule):
+        for segment in schedule.segments:
+            segment[2].setdefault("band", 0)
+            segment[2].setdefault("vctrl", segment[2]["cal_vctrl"])
+        return (ilfd_deck(schedule, ring_on=False, ilfd_on=True),
+                ["v(ilfd_p)", "v(ilfd_n)"])
+
+    def read(data, windows):
+        swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+        edges = measure.crossings(data["time"], swing, 0.0, "both")
+        return (window_frequencies(edges, windows, ILFD_PERIODS_MIN, per_edge=2),
+                window_counts(edges, windows, per_edge=2))
+
+    return _held_runs(folder, tag, settings, _ilfd_plan, build, read, groups)
+
+
+def ilfd_staircase(folder, codes, vctrl):
+    """Free-running ILFD output frequency in Hz at each trim code, ring stopped."""
+    codes = [int(code) for code in codes]
+    if not codes or min(codes) < 0 or max(codes) > 255:
+        raise BlockError("trim codes must lie in 0 to 255")
+    settings = [{"trim": code, "cal_vctrl": float(vctrl)} for code in codes]
+    found, _ = ilfd_frequencies(folder, settings, tag="staircase")
+    return found
+
+
+def ilfd_track(folder, code, vctrl, delta):
+    """d ln f / d vctrl of the free-running ILFD (1/V), its own bias stepped about vctrl."""
+    volts = [vctrl, vctrl - delta, vctrl + delta]
+    settings = [{"trim": int(code), "cal_vctrl": float(volt)} for volt in volts]
+    found, _ = ilfd_frequencies(folder, settings, tag="tracking")
+    return tracking_rate(found[1], found[0], found[2], delta)
+
+
+def tracking_rate(f_low, f_mid, f_high, delta):
+    """d ln f / d v from frequencies at v - delta, v and v + delta."""
+    values = [float(value) for value in (f_low, f_mid, f_high, delta)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError("tracking needs positive finite frequencies and step")
+    return (values[2] - values[0]) / values[1] / (2 * values[3])
+
+
+# ------------------------------------------------------------------------------
+# Trim staircase
+# ------------------------------------------------------------------------------
+
+def sparse_codes(chosen=None, around=3):
+    """CI's trim codes: both ends, each carry of the three upper bits, and chosen +/- around."""
+    codes = {0, 255}
+    for carry in range(32, 256, 32):
+        codes.update((carry - 1, carry))
+    if chosen is not None:
+        codes.update(code for code in range(chosen - around, chosen + around + 1)
+                     if 0 <= code <= 255)
+    return sorted(codes)
+
+
+def trim_figures(codes, frequencies):
+    """Span, largest step and its code over the measured codes, adjacent codes only.
+
+    Returns (span, step_pct, step_code): span is the highest code's frequency
+    over the lowest's, and the step is the largest rise between two measured
+    codes that differ by one. A frequency that does not rise with the code
+    raises, and so does a set without adjacent pairs.
+    """
+    codes = np.asarray(codes)
+    rates = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != rates.shape or codes.size < 2:
+        raise ValueError("codes and frequencies must be equal 1-D lists of two or more")
+    if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
+        raise ValueError("trim frequencies must be positive and finite")
+    order = np.argsort(codes)
+    codes, rates = codes[order], rates[order]
+    if np.any(np.diff(codes) == 0):
+        raise ValueError("a trim code appears twice")
+    falls = np.flatnonzero(np.diff(rates) <= 0)
+    if falls.size:
+        raise ValueError("trim is not monotonic between codes %d and %d"
+                         % (codes[falls[0]], codes[falls[0] + 1]))
+    adjacent = np.flatnonzero(np.diff(codes) == 1)
+    if adjacent.size == 0:
+        raise ValueError("no two adjacent trim codes were measured")
+    steps = rates[adjacent + 1] / rates[adjacent] - 1
+    worst = int(np.argmax(steps))
+    return rates[-1] / rates[0], 100 * steps[worst], int(codes[adjacent[worst]])
+
+
+def nearest_code(codes, frequencies, target):
+    """Measured code whose frequency is nearest target, and whether the answer is interior.
+
+    Interior means a measured code on each side of it is one step away, so
+    that no unmeasured code could lie nearer.
+    """
+    codes = np.asarray(codes)
+    rates = np.asarray(frequencies, dtype=float)
+    if codes.shape != rates.shape or codes.size == 0 or not np.all(np.isfinite(rates)):
+        raise ValueError("codes and frequencies must be equal, finite and non-empty")
+    best = int(np.argmin(np.abs(rates - target)))
+    code = int(codes[best])
+    measured = set(int(value) for value in codes)
+    interior = ((code - 1 in measured or code == 0) and (code + 1 in measured or code == 255))
+    return code, interior
+
+
+def code_estimate(codes, frequencies, target):
+    """Code whose frequency reaches target, interpolated on log frequency."""
+    codes = np.asarray(codes, dtype=float)
+    rates = np.asarray(frequencies, dtype=float)
+    order = np.argsort(codes)
+    codes, rates = codes[order], rates[order]
+    if not np.all(np.diff(rates) > 0):
+        raise ValueError("trim is not monotonic")
+    return int(round(float(np.interp(math.log(target), np.log(rates), codes))))
+
+
+# ------------------------------------------------------------------------------
+# Lock edge in a swept run
+# ------------------------------------------------------------------------------
+
+def lock_loss(drive_edges, output_edges, start, ratio=2, cycles=8, rate_tol=2e-4):
+    """(time, drive Hz) where the output stops running at exactly the drive rate over ratio.
+
+    Windows of cycles output periods slide one output edge at a time from
+    start. A window is locked while the output's rate in it equals the
+    drive's over ratio within rate_tol. The edge is the last locked window
+    before the first unlocked one, read as the drive's mean rate over it, at
+    the window's middle. The record must begin locked and must lose lock.
+    """
+    drive = np.asarray(drive_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    for name, edges in (("drive", drive), ("output", output)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise ValueError("%s edges: expected finite crossing times" % name)
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError("%s edges: times must rise" % name)
+    if int(cycles) != cycles or cycles < 2 or not ratio > 0 or not rate_tol > 0:
+        raise ValueError("cycles must be an integer of 2 or more, ratio and rate_tol positive")
+    cycles = int(cycles)
+
+    # Output edges inside the drive record, from start
+    output = output[(output >= start) & (output > drive[0]) & (output < drive[-1])]
+    if output.size < 2 * cycles + 1:
+        raise ValueError("%d output edges after start, too few for a sweep" % output.size)
+    counted = np.interp(output, drive, np.arange(drive.size))
+
+    # Rate in each window against the drive over ratio
+    span = counted[cycles:] - counted[:-cycles]
+    error = cycles * ratio / span - 1
+    locked = np.abs(error) < rate_tol
+    if not locked[0]:
+        raise ValueError("not locked at the start of the sweep (rate error %.3g)" % error[0])
+    lost = np.flatnonzero(~locked)
+    if lost.size == 0:
+        raise ValueError("the output stays locked over the whole sweep")
+    last = lost[0] - 1
+    middle = (output[last] + output[last + cycles]) / 2
+    drive_hz = span[last] / (output[last + cycles] - output[last])
+    return float(middle), float(drive_hz)
+
+
+# ------------------------------------------------------------------------------
+# Ring plan for the ILFD runs
+# ------------------------------------------------------------------------------
+
+class RingPlan:
+    """Ring frequency against band and vctrl, for aiming the ILFD runs.
+
+    Every band shares one fractional tuning curve within a few 0.1 %, so the
+    plan holds each band's rate at the reference vctrl and one band's curve.
+    Aims need not be exact, because every ILFD run reads the ring's own rate.
+    """
+
+    def __init__(self, band_hz, volts, curve_hz, v_ref):
+        self.band_hz = np.asarray(band_hz, dtype=float)
+        self.volts = np.asarray(volts, dtype=float)
+        curve = np.asarray(curve_hz, dtype=float)
+        if not (np.all(np.isfinite(self.band_hz)) and np.all(np.isfinite(curve))):
+            raise BlockError("ring plan with a missing rate")
+        if np.any(np.diff(self.volts) <= 0) or np.any(np.diff(curve) <= 0):
+            raise BlockError("ring rate does not rise with vctrl over %s V" % self.volts)
+        if np.any(np.diff(self.band_hz) >= 0):
+            raise BlockError("ring rate does not fall with the band code")
+        self.shape = curve / np.interp(v_ref, self.volts, curve)
+        self.v_ref = v_ref
+
+    def frequency(self, band, vctrl):
+        return self.band_hz[band] * np.interp(vctrl, self.volts, self.shape)
+
+    def vctrl(self, band, target):
+        return float(np.interp(target / self.band_hz[band], self.shape, self.volts))
+
+    def setting(self, *targets):
+        """Band and vctrl of each target, one band for all, nearest the reference vctrl."""
+        best = None
+        for band, rate in enumerate(self.band_hz):
+            ends = rate * self.shape[[0, -1]]
+            if not all(ends[0] <= target <= ends[1] for target in targets):
+                continue
+            volts = [self.vctrl(band, target) for target in targets]
+            distance = max(abs(volt - self.v_ref) for volt in volts)
+            if best is None or distance < best[2]:
+                best = (band, volts, distance)
+        if best is None:
+            raise BlockError("no band reaches %s Hz" % ", ".join("%.4g" % t for t in targets))
+        return best[0], best[1]
+
+    def reach(self):
+        return self.band_hz[-1] * self.shape[0], self.band_hz[0] * self.shape[-1]
+
+
+# ------------------------------------------------------------------------------
+# Swept lock edges
+# ------------------------------------------------------------------------------
+
+LOCK_ACQUIRE = 4e-9
+SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
+
+
+def sweep_job(name, code, cal_vctrl, band, v_from, v_to, duration, chain=False):
+    """Ring held at v_from while the ILFD locks, then vctrl ramped to v_to."""
+    schedule = Schedule()
+    common = {"trim": int(code), "band": int(band), "cal_vctrl": float(cal_vctrl)}
+    schedule.add(LOCK_ACQUIRE, vctrl=float(v_from), **common)
+    schedule.add(duration, vctrl=(float(v_from), float(v_to)), **common)
+    return job(name, ilfd_deck(schedule, True, True, chain=chain), schedule.stop, SWEEP_VECTORS)
+
+
+def sweep_edge(data, level, start=LOCK_ACQUIRE):
+    """(time, ring Hz) where the ILFD stops dividing the swept ring by exactly 2."""
+    time = data["time"]
+    drive = measure.crossings(time, data["v(inj)"], level, "rise")
+    output = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
+    return lock_loss(drive, output, start)
