@@ -60,11 +60,12 @@ STAIR_SETTLE   = 0.6e-9
 STAIR_LEAD     = 2.0e-9
 ILFD_KICK      = 0.1e-9
 
-SWEEP_HOLD     = 1.5e-9
+SWEEP_HOLD     = 2.2e-9
+SWEEP_LOCKED   = 1.0e-9
 SWEEP_TIME     = 8.0e-9
 SWEEP_START    = 0.04
 SWEEP_REACH    = 0.25
-SWEEP_SLIP     = 0.25
+SWEEP_SLIP     = 0.2
 
 DELAY_RUN_AT   = 1.0e-9
 DELAY_STOP     = 6.6e-9
@@ -301,8 +302,8 @@ def ilfd_lock_edges(folder, code, table):
         output = measure.crossings(data["time"], data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0,
                                    "rise")
         try:
-            edges.append(fit.sweep_lock_edge(drive, output, (SWEEP_HOLD / 2, SWEEP_HOLD),
-                                             SWEEP_SLIP))
+            edges.append(fit.sweep_lock_edge(drive, output,
+                                             (SWEEP_HOLD - SWEEP_LOCKED, SWEEP_HOLD), SWEEP_SLIP))
         except ValueError as error:
             raise BenchError("%s: %s" % (job["name"], error))
     return edges[0], edges[1]

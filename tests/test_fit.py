@@ -19,7 +19,7 @@ R1      vctrl  r1_c1  {8.2k*res_scale}
 C1      c1_top vss    {8.8p*cap_scale}    $ main capacitor
 C2      vctrl  vss    0.28p
 Nhold   r1_c1 hold c1_top vss nmos_lvt l=20n
-+       nfin=24
++nfin=24
 .ends loop_filter
 .subckt other a b
 R1 a b 1k

@@ -176,7 +176,7 @@ def subckt_lines(text, name):
             lines.append(line.strip())
         elif inside and words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0] == "+":
+        elif inside and line.lstrip().startswith("+"):
             lines[-1] += " " + line.strip()[1:].strip()
         elif inside:
             lines.append(line.strip())
