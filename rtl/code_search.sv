@@ -17,12 +17,14 @@ module code_search #(
   input  logic             coarse,
 
   output logic             window_start,
+  output logic             window_extend,
   output logic [2:0]       window_shift,
   input  logic             window_done,
   input  logic [WIDTH-1:0] window_count,
   input  logic             window_ok,
 
   output logic [7:0]       code,
+  output logic             driving,
   output logic             done,
   output logic [7:0]       best_code,
   output logic [WIDTH-1:0] best_count
@@ -46,15 +48,16 @@ module code_search #(
   // ---------------------------------------------------------------------------
 
   // A band step moves the frequency about as far as eight trim steps, so a band
-  // search reads the table three steps further down. The last step is always
-  // a full window, because its count is reused among the neighbours.
+  // search reads the table three steps further down. Each window is long
+  // enough that a typical trial reads more than one count from its target,
+  // because a reading within one count costs a full repeat.
   function automatic logic [2:0] step_shift(input logic [2:0] index, input logic wide);
     logic [3:0] reach;
     reach = {1'b0, index} + (wide ? 4'd3 : 4'd0);
-    if (index == 3'd0)     return 3'd7;
-    else if (reach >= 4'd5) return 3'd4;
-    else if (reach == 4'd4) return 3'd5;
-    else if (reach == 4'd3) return 3'd6;
+    if (index == 3'd0)      return 3'd7;
+    else if (reach >= 4'd6) return 3'd4;
+    else if (reach == 4'd5) return 3'd5;
+    else if (reach == 4'd4) return 3'd6;
     else                    return 3'd7;
   endfunction
 
@@ -73,7 +76,8 @@ module code_search #(
   assign count      = window_ok ? window_count : '0;
   assign scaled     = {4'd0, count} << (3'd7 - window_shift);
   assign difference = {1'b0, scaled} - {{(WIDTH-4){1'b0}}, target};
-  assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0] : difference[WIDTH+3:0];
+  assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0]
+                                          : difference[WIDTH+3:0];
   assign tolerance  = (WIDTH+4)'(1) << (3'd7 - window_shift);
   assign near       = window_shift != 3'd7 && distance <= tolerance;
   assign keep       = falling ? !difference[WIDTH+4] : (difference[WIDTH+4] || difference == '0);
@@ -148,43 +152,54 @@ module code_search #(
       trial        <= '0;
       candidate    <= '0;
       best_error   <= '0;
-      window_start <= 1'b0;
-      window_shift <= 3'd7;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      window_shift  <= 3'd7;
       code         <= 8'd128;
+      driving      <= 1'b0;
       done         <= 1'b0;
       best_code    <= 8'd128;
       best_count   <= '0;
     end else begin
-      window_start <= 1'b0;
-      done         <= 1'b0;
+      window_start  <= 1'b0;
+      window_extend <= 1'b0;
+      done          <= 1'b0;
 
-      if (!enable)
-        state <= IDLE;
+      if (!enable) begin
+        state   <= IDLE;
+        driving <= 1'b0;
+      end
       else
         case (state)
 
-          IDLE:
+          // code holds the last search's result here, so it is not driven
+          // into the registers until the first trial replaces it.
+          IDLE: begin
+            driving <= 1'b0;
             if (start) begin
               bit_index <= top_bit;
               offset    <= '0;
               state     <= STEP;
             end
+          end
 
           // Trial code with the step bit set
           STEP: begin
             trial        <= base + (offset | (8'd1 << bit_index));
             code         <= base + (offset | (8'd1 << bit_index));
+            driving      <= 1'b1;
             window_shift <= step_shift(bit_index, coarse);
             window_start <= 1'b1;
             state        <= WAIT;
           end
 
-          // A short window that reads within one count is repeated in full.
+          // A short window that reads within one count runs on to a full
+          // window before the bit is decided.
           WAIT:
             if (window_done) begin
               if (near) begin
-                window_shift <= 3'd7;
-                window_start <= 1'b1;
+                window_shift  <= 3'd7;
+                window_extend <= 1'b1;
               end else begin
                 if (keep)
                   offset <= offset | (8'd1 << bit_index);

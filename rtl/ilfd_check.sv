@@ -4,7 +4,7 @@
 
 module ilfd_check #(
   parameter int WIDTH   = 10,
-  parameter int WINDOWS = 3,
+  parameter int WINDOWS = 8,
   parameter int SLACK   = 2
 ) (
   input  logic             ref_clk,
@@ -31,7 +31,11 @@ module ilfd_check #(
   logic signed [7:0]     next_total;
   logic                  oversize;
 
-  // Both counts come from snapshots taken at the same reference edges.
+  // Both counts come from snapshots taken at the same reference edges. In lock
+  // each path reads within one count of the truth over any run of windows, so
+  // a total beyond two counts is a slip. Eight windows see a slip of more than
+  // three counts in 1024 cycles, an ILFD beat above f_ref / 43 (8.8 MHz at
+  // 375 MHz).
   assign difference = $signed({1'b0, chk_count}) - $signed({1'b0, fb_count});
   assign oversize      = difference > WIDE_LIMIT || difference < -WIDE_LIMIT;
   assign next_total = total + 8'(difference);
@@ -58,15 +62,17 @@ module ilfd_check #(
         miss   <= 1'b0;
       end else if (window_done && active) begin
 
-        // The first window after the check path starts is thrown away.
-        if (discard)
+        // A check path started at a window boundary has no snapshot yet, so
+        // its first window is passed over.
+        if (discard && !chk_ok)
           discard <= 1'b0;
         else if (!fb_ok || !chk_ok || oversize || next_total > LIMIT || next_total < -LIMIT) begin
           active <= 1'b0;
           pass   <= 1'b0;
           miss   <= 1'b1;
         end else begin
-          total <= next_total;
+          discard <= 1'b0;
+          total   <= next_total;
           if (windows != 4'hf)
             windows <= windows + 1'b1;
           if (windows >= 4'(WINDOWS - 1))

@@ -8,7 +8,7 @@ module sequencer #(
   parameter int WAKE_CYCLES    = 16,
   parameter int STEP_CYCLES    = 2,
   parameter int LOCK_WINDOWS   = 8,
-  parameter int CHECK_INTERVAL = 32
+  parameter int CHECK_INTERVAL = 16
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -51,6 +51,7 @@ module sequencer #(
   output logic [8:0]       search_target,
   output logic             search_falling,
   output logic             search_coarse,
+  input  logic             search_driving,
   input  logic             search_done,
   input  logic [7:0]       search_best_code,
   input  logic [WIDTH-1:0] search_best_count,
@@ -70,7 +71,7 @@ module sequencer #(
 );
 
   typedef enum logic [3:0] {
-    BOOT, CAL_START, TRIM, BAND, RETRIM, ALIGN, LOCKING, LOCKED,
+    BOOT, CALIBRATE, TRIM, BAND, RETRIM, ALIGN, LOCKING, LOCKED,
     LOSS, FAULT, PUMP_OFF, HOLD_C1, STANDBY, WAKE, WAKE_ALIGN, REF_LOST
   } sequence_state_t;
 
@@ -78,15 +79,17 @@ module sequencer #(
     logic ring_en, ilfd_en, pump_en, div2_sel, div2_en, div_run, chk_run, hold, preset;
   } controls_t;
 
+  // The check path starts ahead of the lock windows, so that their first
+  // snapshot already counts it.
   //                                     ring ilfd pump sel  div2 run  chk  hold preset
-  localparam controls_t CAL_ILFD   = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
-  localparam controls_t CAL_RING   = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
-  localparam controls_t COLD_ALIGN = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
-  localparam controls_t WAKE_RUN   = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
-  localparam controls_t WAKE_HOLD  = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
-  localparam controls_t RUN_CHECK  = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
-  localparam controls_t RUN        = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
-  localparam controls_t ASLEEP     = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+  localparam controls_t ILFD_COUNT   = {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
+  localparam controls_t RING_COUNT   = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
+  localparam controls_t COLD_ALIGN = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
+  localparam controls_t WAKE_RUN   = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam controls_t WAKE_HOLD  = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+  localparam controls_t RUN_CHECK  = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam controls_t RUN        = {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
+  localparam controls_t ASLEEP     = {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
 
   sequence_state_t  state;
   controls_t        controls;
@@ -101,8 +104,8 @@ module sequencer #(
   assign search_enable     = state == TRIM || state == BAND || state == RETRIM;
   assign window_enable     = search_enable || state == LOCKING || state == LOCKED;
   assign window_continuous = state == LOCKING || state == LOCKED;
-  assign trim_load         = state == TRIM || state == RETRIM;
-  assign band_load         = state == BAND;
+  assign trim_load         = search_driving && (state == TRIM || state == RETRIM);
+  assign band_load         = search_driving && state == BAND;
 
   // ---------------------------------------------------------------------------
   // Search limits
@@ -125,7 +128,7 @@ module sequencer #(
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state          <= BOOT;
-      controls       <= CAL_ILFD;
+      controls       <= ILFD_COUNT;
       timer          <= '0;
       windows        <= '0;
       checking       <= 1'b0;
@@ -166,7 +169,7 @@ module sequencer #(
       // registers take the same values so that its release is seamless.
       if (alarm && state != REF_LOST) begin
         state     <= REF_LOST;
-        controls  <= CAL_ILFD;
+        controls  <= ILFD_COUNT;
         lock      <= 1'b0;
         asleep    <= 1'b0;
         relocking <= 1'b0;
@@ -192,15 +195,17 @@ module sequencer #(
       end else
         case (state)
 
+          // The synchronisers of standby and of the monitor settle first.
           BOOT:
-            state <= CAL_START;
+            if (timer == 5'(STEP_CYCLES + 1))
+              state <= CALIBRATE;
 
           // -------------------------------------------------------------------
           // Cold start
           // -------------------------------------------------------------------
 
-          CAL_START: begin
-            controls       <= CAL_ILFD;
+          CALIBRATE: begin
+            controls       <= ILFD_COUNT;
             cal_fault      <= 1'b0;
             valid_clear    <= 1'b1;
             search_base    <= 8'd0;
@@ -220,7 +225,7 @@ module sequencer #(
                 cal_fault <= 1'b1;
               end else begin
                 first_trim     <= search_best_code;
-                controls       <= CAL_RING;
+                controls       <= RING_COUNT;
                 search_base    <= 8'd0;
                 search_top_bit <= 3'd4;
                 search_limit   <= 8'd31;
@@ -233,16 +238,14 @@ module sequencer #(
 
           BAND:
             if (search_done) begin
-              controls <= CAL_ILFD;
+              controls <= ILFD_COUNT;
               if (!band_fits) begin
                 state     <= FAULT;
                 cal_fault <= 1'b1;
               end else if (band_exact) begin
-                valid_set <= 1'b1;
-                lol       <= 1'b0;
-                controls  <= COLD_ALIGN;
-                timer     <= '0;
-                state     <= ALIGN;
+                controls <= COLD_ALIGN;
+                timer    <= '0;
+                state    <= ALIGN;
               end else begin
                 search_base    <= retrim_base;
                 search_top_bit <= 3'd3;
@@ -257,11 +260,9 @@ module sequencer #(
 
           RETRIM:
             if (search_done) begin
-              valid_set <= 1'b1;
-              lol       <= 1'b0;
-              controls  <= COLD_ALIGN;
-              timer     <= '0;
-              state     <= ALIGN;
+              controls <= COLD_ALIGN;
+              timer    <= '0;
+              state    <= ALIGN;
             end
 
           // div_run is released on a reference edge together with the pump, and
@@ -281,12 +282,18 @@ module sequencer #(
           // Lock windows
           // -------------------------------------------------------------------
 
+          // A calibration is complete only when its lock is reached, so that a
+          // standby request before then leaves the codes invalid.
           LOCKING:
             if (window_seen) begin
               windows <= windows + 1'b1;
               if (check_miss)
                 state <= LOSS;
               else if (settled && check_pass) begin
+                if (!codes_valid) begin
+                  valid_set <= 1'b1;
+                  lol       <= 1'b0;
+                end
                 lock        <= 1'b1;
                 locked_once <= 1'b1;
                 relocking   <= 1'b0;
@@ -325,12 +332,12 @@ module sequencer #(
             relocking <= 1'b0;
             checking  <= 1'b0;
             check_end <= 1'b1;
-            controls  <= CAL_ILFD;
-            state     <= CAL_START;
+            controls  <= ILFD_COUNT;
+            state     <= CALIBRATE;
           end
 
           FAULT:
-            controls <= CAL_ILFD;
+            controls <= ILFD_COUNT;
 
           // -------------------------------------------------------------------
           // Standby and wake
@@ -363,7 +370,7 @@ module sequencer #(
           WAKE: begin
             asleep <= 1'b0;
             if (!codes_valid)
-              state <= CAL_START;
+              state <= CALIBRATE;
             else begin
               relocking <= 1'b1;
               if (timer == 5'(WAKE_CYCLES - 1)) begin
@@ -388,7 +395,7 @@ module sequencer #(
           REF_LOST:
             if (!alarm) begin
               alarm_ack <= 1'b0;
-              state     <= CAL_START;
+              state     <= CALIBRATE;
             end
 
           default:
