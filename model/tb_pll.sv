@@ -12,7 +12,7 @@ module tb_pll;
 
   real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
   real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps, after_wake_ns;
-  real ilfd_push_on_close;
+  real ilfd_push_on_close, ref_delay_ns;
   int  standby_delay, step_band, step_trim, step_icp;
   string standby_state, ref_stop_state;
   int  ref_stop_level;
@@ -34,6 +34,7 @@ module tb_pll;
     if (!$value$plusargs("ref_resume_ns=%g", ref_resume_ns)) ref_resume_ns = -1.0;
     if (!$value$plusargs("ilfd_wake_factor=%g", ilfd_wake_factor)) ilfd_wake_factor = 1.0;
     if (!$value$plusargs("ilfd_push_on_close=%g", ilfd_push_on_close)) ilfd_push_on_close = 0.0;
+    if (!$value$plusargs("ref_delay_ns=%g", ref_delay_ns))   ref_delay_ns = 0.0;
     step_mode = $test$plusargs("step");
     if (!$value$plusargs("band=%d", step_band))              step_band = 0;
     if (!$value$plusargs("trim=%d", step_trim))              step_trim = 0;
@@ -41,6 +42,8 @@ module tb_pll;
     if (!$value$plusargs("step_error_ps=%g", step_error_ps)) step_error_ps = 100.0;
     if (ref_mhz <= 0.0)
       $fatal(1, "tb: +ref_mhz=%g", ref_mhz);
+    if (ref_delay_ns < 0.0 || ref_delay_ns >= 1e3 / ref_mhz)
+      $fatal(1, "tb: +ref_delay_ns=%g beyond one period", ref_delay_ns);
   end
 
   // ---------------------------------------------------------------------------
@@ -95,7 +98,7 @@ module tb_pll;
 
   bit  ref_stopped = 0;
   real ref_move_ps = 0.0;
-  real period_ps;
+  real period_ps = 0.0;
 
   initial begin
     #1;
@@ -104,6 +107,8 @@ module tb_pll;
       ref_stopped = 1;
       ref_clk = ref_stop_level[0];
     end
+    if (ref_delay_ns > 0.0)
+      #(ref_delay_ns * 1000.0);
     forever begin
       if (ref_stopped) begin
         ref_clk = ref_stop_level[0];
@@ -122,13 +127,16 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   real lock_at_ns = -1.0;
+  bit  released = 0;
 
-  // A falling edge at 1 ps, so that asynchronous resets act from the start
+  // A falling edge at 1 ps, so that asynchronous resets act from the start. The
+  // monitors wait for the release, because outputs are undefined before the edge.
   initial begin
     #1;
     rst_n = 0;
     #(rst_ns * 1000.0 - 1.0);
     rst_n = 1;
+    released = 1;
   end
 
   initial begin
@@ -137,7 +145,7 @@ module tb_pll;
   end
 
   always @(posedge lock)
-    if (lock_at_ns < 0) begin
+    if (released && lock_at_ns < 0) begin
       lock_at_ns = $realtime / 1000.0;
       if (after_lock_ns >= 0) begin
         #(after_lock_ns * 1000.0);
@@ -154,7 +162,7 @@ module tb_pll;
   real standby_rise_ns = -1.0, wake_ns = -1.0;
 
   function automatic bit in_state(string name);
-    if (!rst_n || standby)
+    if (!released || standby)
       return 0;
     if (name == "trim")
       return !ring_en && preset && !div2_sel && !seen_band_search;
@@ -170,7 +178,7 @@ module tb_pll;
   endfunction
 
   always @(posedge ref_clk)
-    if (ring_en && div2_sel)
+    if (released && ring_en && div2_sel)
       seen_band_search <= 1;
 
   initial begin
@@ -199,7 +207,7 @@ module tb_pll;
   // ILFD moved just beyond its range when the loop first closes
   initial begin
     if (ilfd_push_on_close > 0) begin
-      wait (rst_n && pump_en && ring_en && !div2_sel);
+      wait (released && pump_en && ring_en && !div2_sel);
       u_analog.ilfd_push = ilfd_push_on_close;
       $display("EVENT %0.3f ilfd_pushed 1", $realtime / 1000.0);
     end
@@ -211,7 +219,7 @@ module tb_pll;
       if (ref_stop_state == "standby")
         wait (standby);
       else
-        wait (lock);
+        wait (released && lock);
       #(1000.0 * 1000.0);
       ref_stopped = 1;
       $display("EVENT %0.3f ref_stopped 1", $realtime / 1000.0);
@@ -236,7 +244,7 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   real fb_last_ps = -1.0, ref_last_ps = -1.0;
-  real error_ps;
+  real error_ps = 0.0;
   bit  error_valid = 0;
 
   initial begin
@@ -274,11 +282,14 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   bit ref_waiting = 0;
+  bit edges_after_wake;
+
+  initial edges_after_wake = $test$plusargs("edges_after_wake");
 
   function automatic bit printing();
     real now_ns;
     now_ns = $realtime / 1000.0;
-    if ($test$plusargs("edges_after_wake"))
+    if (edges_after_wake)
       return standby_done;
     return edges_from_ns >= 0 && now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
   endfunction
@@ -333,13 +344,17 @@ module tb_pll;
 
   // Lock claimed while the ring is off 16 times the reference or the ILFD slips
   localparam int SPAN = 16;
-  real ring_mark;
+  real ring_mark = 0.0;
   int  span_cycles = 0, false_lock_cycles = 0;
   real worst_ratio_error = 0.0;
 
+  // The model integrates only when an event needs it, so the ring phase is brought
+  // up to the reference edge before it is read. Otherwise each simulator's order of
+  // the processes at the edge decides how old the value is.
   always @(posedge ref_clk) begin
     real ratio_error;
-    if (lock && !standby) begin
+    if (released && lock && !standby) begin
+      u_analog.advance(u_analog.now_s());
       if (!u_analog.ilfd_locked || div2_sel) begin
         if (false_lock_cycles == 0)
           $display("MONITOR %0.3f false_lock ilfd_unlocked", $realtime / 1000.0);
@@ -365,12 +380,29 @@ module tb_pll;
       span_cycles = 0;
   end
 
+  // Beat of an unlocked ILFD while the loop runs on it
+  int  beat_cycles = 0;
+  real beat_hz = 0.0;
+
+  always @(posedge ref_clk) begin
+    if (released && pump_en && ring_en && ilfd_en && !div2_sel)
+      u_analog.advance(u_analog.now_s());
+    if (released && pump_en && ring_en && ilfd_en && !div2_sel && !u_analog.ilfd_locked) begin
+      if (beat_cycles % SPAN == 0) begin
+        beat_hz = u_analog.rate_ilfd - u_analog.rate_ring / 2.0;
+        $display("EVENT %0.3f beat_hz %0.1f", $realtime / 1000.0, beat_hz);
+      end
+      beat_cycles++;
+    end else
+      beat_cycles = 0;
+  end
+
   // ---------------------------------------------------------------------------
   // Summary
   // ---------------------------------------------------------------------------
 
   task automatic finish_run();
-    u_analog.advance($realtime * 1e-12);
+    u_analog.advance(u_analog.now_s());
     $display("SUMMARY lock %0d", lock);
     $display("SUMMARY lol %0d", lol);
     $display("SUMMARY cal_fault %0d", cal_fault);
