@@ -1,0 +1,242 @@
+=====================================
+Start-up, calibration and standby logic
+=====================================
+
+1. Design
+=========
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with
+``kabloc_ctrl`` at the top. It runs on ``ref_clk`` except for the two
+feedback counters, which run on ``fb_clk`` and ``chk_clk``, and the reference
+monitor, which runs on ``fb_clk``. Every register has an asynchronous
+active-low reset, and the reference domain leaves reset through a
+synchroniser. Outputs hold their reset values until it has.
+
+The modules are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Module
+     - Clock
+     - Function
+   * - ``kabloc_ctrl``
+     - all
+     - top; applies the monitor's forcing and the wake pin to the outputs
+   * - ``sequencer``
+     - ``ref_clk``
+     - cold start, standby, wake and recalibration
+   * - ``code_search``
+     - ``ref_clk``
+     - binary search with scaled targets, run-on of near windows, neighbour
+       check
+   * - ``count_window``
+     - ``ref_clk``
+     - window timing, snapshot requests and their time-out
+   * - ``fb_counter``
+     - own clock
+     - free-running count of ``fb_clk`` or ``chk_clk``, snapshot on a
+       synchronised request toggle, acknowledged back
+   * - ``ref_monitor``
+     - ``fb_clk``
+     - reference loss after 16 ``fb_clk`` cycles without a change of the
+       synchronised reference square wave, and the wake time-out of 4095
+       cycles
+   * - ``lock_detector``
+     - ``ref_clk``
+     - two windows within one count, and the running total of reference
+       minus feedback counts
+   * - ``ilfd_check``
+     - ``ref_clk``
+     - running total of ``chk_clk`` minus ``fb_clk`` counts
+   * - ``code_registers``
+     - ``ref_clk``
+     - band and trim codes and ``codes_valid``
+   * - ``pump_table``
+     - none
+     - pump code from the band code
+   * - ``sync_bit``, ``reset_sync``
+     - any
+     - two-flop synchroniser, and reset with synchronised release
+
+A window is the difference of two snapshots of a free-running counter, so
+back-to-back windows share their end snapshots. A running total over any
+number of windows then carries only the two end errors of the
+synchronisers, and a limit of 2 counts holds over any length.
+
+2. Cold start
+=============
+
+The cold start follows the steps below. Each window costs its length plus
+about 13 reference cycles of snapshot handshake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Step
+     - Controls
+     - Windows
+   * - Trim
+     - ``preset``, ring stopped, ILFD running, ``div2_sel`` = 0
+     - 8-bit binary search for 128 counts in 128 cycles: steps of 128 and 64
+       codes on 16 cycles, 32 on 32, 16 on 64, the rest on 128, then the
+       chosen code's neighbours
+   * - Band
+     - ring running, ``div2_sel`` = 1, ``div2_en`` = 1
+     - 5-bit search, band 0 fastest: steps of 16 and 8 on 16 cycles, 4 on
+       32, 2 on 64, 1 on 128, then the neighbours
+   * - Retrim
+     - ring stopped
+     - up to 16 codes towards the count that the chosen band gave, all on
+       128 cycles; skipped when that count is exactly 128
+   * - Align
+     - ring running, check path running, ``div_run`` low
+     - 8 cycles
+   * - Lock
+     - ``pump_en``, ``div_run`` released on a reference edge
+     - back-to-back 128-cycle windows: ``lock`` after two windows within one
+       count and eight ILFD check windows
+
+A short window that reads within one count of its scaled target runs on
+until it has counted 128 cycles from its own start, and the bit is decided
+on that count. A full-window count of a code taken earlier in the same search
+serves again as a neighbour count. A trim count outside 127 to 129, or a band
+count more than 6 from 128, raises ``cal_fault``.
+
+The nominal sequence is about 2680 reference cycles, 7.1 us at 375 MHz.
+Neighbour windows and run-ons typically add 1 us. A case in which every short
+window runs on and every neighbour is counted anew takes about 11.5 us by
+count, beyond the 10 us of the specification. The logic bench's cold starts
+took 5.95 to 8.90 us; the figure of each corner's fit is the ``model``
+bench's ``coldstart_us``.
+
+3. Lock, standby and faults
+===========================
+
+While locked, the ILFD check runs eight windows in every sixteen. A running
+total of ``chk_clk`` minus ``fb_clk`` counts beyond 2 clears ``lock``, sets
+``lol`` and starts a calibration. Eight windows catch with certainty a slip
+of more than 3 counts in 1024 reference cycles, which is an ILFD beat above
+f_ref/42.7 (8.8 MHz at 375 MHz). A slower beat may pass one check and is
+caught at a later one only if it has grown. The running total of reference
+minus feedback counts works the same way for cycle slips of the loop.
+
+Standby drops ``pump_en`` first, raises ``hold`` two cycles later, and stops
+the ring, ILFD, divide-by-8 and check path two cycles after that. Standby
+before a calibration has reached ``lock`` leaves ``codes_valid`` low, so the
+next wake calibrates afresh. On wake ``hold`` falls and the ILFD, ``div_run``
+and, with valid codes, the ring start at once without a reference edge, so
+that the monitor's clock runs. After 16 reference cycles ``div_run`` is
+pulsed low and released on a reference edge with the pump. ``lock`` can
+return after eight windows at the earliest, and a wake that has not locked by
+then sets ``lol`` and calibrates again.
+
+When the monitor sees no reference, it forces ``pump_en`` low, ``preset``
+high, ``lock`` low, and ``lol`` high, or ``cal_fault`` before the first lock
+since reset, without waiting for the reference domain. It releases only after
+the reference domain has acknowledged, and calibration then starts again.
+
+The registers that the sequence sets are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 36 34
+
+   * - Register
+     - Reset
+     - Set
+     - Cleared
+   * - ``band``, ``trim``
+     - 16, 128
+     - search trials, then the result
+     - kept in standby
+   * - ``codes_valid``
+     - 0
+     - when a calibration's ``lock`` rises
+     - at the start of a calibration
+   * - ``lock``
+     - 0
+     - check passed and two good windows
+     - loss, slip, check miss, standby, monitor (at once)
+   * - ``lol``
+     - 0
+     - loss, slip, check miss, relock time-out, reference lost after a
+       first lock
+     - when a calibration's ``lock`` rises
+   * - ``cal_fault``
+     - 0
+     - search fault, reference lost before the first lock since reset
+     - at the start of a calibration
+
+4. Pump table
+=============
+
+The pump code follows the band code by the table below. It was chosen from
+the window-average gain of each band in the ``osc`` bench at the three corners
+(``signoff sim``, 2026-12-22, before this logic was added) so that Icp times
+Kvco stays at 120 uA GHz/V within 20 % over the bands that each corner
+selects for 6.0 to 6.8 GHz: bands 6 to 14 at tt_0v70_25c, 0 to 5 at
+ss_0v665_125c and 18 to 31 at ff_0v735_m40c. Bands 15 to 17 are selected by no
+corner and follow their neighbours.
+
+====== == == == == == == == == == == == == == == == ==
+band    0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
+icp     6  6  7  7  7  8  7  7  7  7  8  8  8  8  9  9
+band   16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+icp     9  8  8  8  8  8  8  8  8  9  9  9  9  9  9 10
+====== == == == == == == == == == == == == == == == ==
+
+5. Verification
+===============
+
+The reset bench (``benches/reset.py``) compiles the logic in Icarus, holds
+``rst_n`` low with the clocks running and then stopped, and counts outputs with
+an unknown bit after reset and over eight cycles after release.
+
+The logic bench (``benches/logic.py``) closes the loops around the
+real-number model of the core, with each corner's parameter set, in Verilator
+and in Icarus. Its cases are the cold start at 375, 400 and 425 MHz at each
+corner; the correct code placed on seven band and trim codes and between two
+codes at three reference phases; a reference beyond the calibration's reach
+(233 and 812 MHz) and absent from reset; a reference stuck high and stuck low
+at reset release, in standby and while locked; standby in the trim, band,
+retrim and lock-check windows with a wake after 20 us; a wake with valid
+codes; an ILFD pushed beyond its range on wake; an ILFD slipping with a beat
+of 12.6 to 15.7 MHz; and a loop slipping cycles. A case that fails stays in
+and is listed by name.
+
+The planted fault ``logic_lock_before_check`` lets the lock state claim
+``lock`` before the ILFD check has passed. The logic bench catches it in
+``ilfd_slipping`` and ``cycle_slips``.
+
+Not yet covered: the flow and its timing, gate-level glitches of the forced
+outputs, the analog effect of starting the divide-by-2 while locked, and an
+ILFD slip with a beat under f_ref/42.7.
+
+6. Design failures met
+======================
+
+Reset edge under two-state start
+   The registers were reset by the synchronised reset alone. In Verilator,
+   whose registers start at 0, that reset started low and never fell, so
+   with no reference nothing was reset and ``cal_fault`` never rose. The
+   testbench now drives ``rst_n`` low at 1 ps in both simulators and starts
+   every variable of its own from a stated value.
+
+Slipping ILFD held in lock
+   With four check windows before lock, an ILFD slipping at a 12.6 to
+   15.7 MHz beat was locked by the loop and ``lock`` rose. The check now
+   counts eight windows before every lock and eight in every sixteen while
+   locked.
+
+Codes loaded from the wrong search
+   When the band search started, the band register took the low bits of the
+   trim result for one reference cycle, and the retrim's start did the same
+   to the trim. Codes are now loaded only from a trial of their own search.
+
+Standby in the lock check
+   A standby request while the lock check of a cold start was running woke
+   into a relock with the kept codes. ``codes_valid`` is now set only when
+   the calibration's ``lock`` rises, so such a wake calibrates afresh.

@@ -1,0 +1,136 @@
+========================
+Real-number model of the core
+========================
+
+1. Design
+=========
+
+``model/kabloc_analog.sv`` is the analog core in real numbers, with the
+control ports of ``pll_core``. It reads its parameters at time zero from the
+file named by ``+params``, and stops on a missing, unknown, garbled or
+repeated key. Assertions hold the parameters to sane values, ``vctrl`` inside
+0 to vdd, and every control input to a known level. The model computes only
+the rising edges of the divided clocks, never the ring's own edges, so a
+cold start of 8 us takes about a second in Icarus. ``model/tb_pll.sv`` wraps
+it around the real logic, ``kabloc_ctrl``.
+
+Its equations are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Equation
+   * - ring
+     - linear interpolation of the band's frequencies at 0.20, 0.35 and
+       0.50 V, extended with the end slopes, with a floor of
+       ``ring_floor_hz`` scaled by the band; zero with ``ring_en`` low
+   * - ILFD, free
+     - f_free = stair(trim) exp(ilfd_track (vctrl - vdd/2)), with log
+       interpolation between the points of the trim staircase
+   * - ILFD, driven
+     - centre c = f_free (1 + ilfd_shift), half range L = ilfd_range c / 2,
+       offset d = c - f_ring / 2; output f_ring / 2 when abs(d) <= L, else
+       f_ring / 2 + sign(d) sqrt(d^2 - L^2), the mean Adler beat
+   * - PFD
+     - UP set by a rising ``ref_clk``, DN by a rising ``fb_clk``, both cleared
+       ``pfd_reset_s`` after both are high
+   * - pump
+     - I = icp (UP I_up min(1, (vdd - v)/0.15) - DN I_dn min(1, v/0.15)) +
+       leak, the leak flowing with the pump off as well
+   * - filter
+     - exact solution for a constant current: C1 v1 + C2 v2 grows by I t,
+       and v2 - v1 relaxes to I R1 C1/(C1 + C2) with the ripple time
+       constant R1 C1 C2/(C1 + C2)
+   * - hold
+     - V(C1) moves at ``droop_v_per_s``, and ``vctrl`` relaxes to
+       V(C1) + R1 (I - C2 droop) with R1 C2
+   * - preset
+     - ``vctrl`` at ``preset_v``, and C1 settles to it through R1 unless held
+   * - dividers
+     - divide-by-2 at f_ring/2 while ``div2_en``; each divide-by-8 rises on
+       the first input edge after its release and then every 8 input edges,
+       with the delays ``fb_delay_s`` and ``chk_delay_s``
+
+Phases are integrated with Simpson's rule over steps of at most 1 ns while
+the filter moves. The model's time is copied to a real before it is scaled,
+because Verilator 5.046 rounds ``$realtime * 1e-12`` to whole picoseconds.
+
+2. Parameters
+=============
+
+The ``model`` bench measures every parameter at its corner through the
+corner's header and netlist, and writes ``model_params.txt`` in its run
+folder. The parameters and the deck behind each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Measurement
+   * - ``ring_hz_bBB_vK``
+     - ring, bias and the core's tap loads, bands and control voltages stepped
+       inside two runs
+   * - ``ilfd_code_iI``, ``ilfd_free_hz_iI``
+     - ILFD with its converter and its own bias, ring stopped, 17 trim codes
+   * - ``ilfd_track``
+     - the same deck at the chosen code, vctrl stepped by 50 mV
+   * - ``ilfd_range``, ``ilfd_shift``
+     - ring driving the ILFD at the chosen code, drive swept slowly through
+       each edge
+   * - ``pump_up_unit_a``, ``pump_dn_unit_a``, ``pump_leak_a``
+     - pump with its output held at mid window, and with the pump off
+   * - ``pfd_reset_s``
+     - PFD with aligned inputs
+   * - ``r1_ohm``, ``c1_f``, ``c2_f``
+     - read from the corner's netlist with its scales applied
+   * - ``droop_v_per_s``
+     - filter and pump in hold, ``vctrl`` floating, 20 us
+   * - ``fb_delay_s``, ``chk_delay_s``
+     - ring tap to ``fb_clk`` and ``chk_clk``, stage by stage
+
+The ``logic`` bench reads one parameter file a corner from ``tests/cases/``.
+``make logic-cases RUNS=...`` writes them from the ``model`` bench's files of
+a sign-off run, and each names its run in its first lines.
+
+3. Loop equation
+================
+
+``tools/kabloc/loopgain.py`` evaluates the open-loop gain of the plan,
+
+``G(s) = Icp/(2 pi) Z(s) Kvco/s / N exp(-s Tref/2) wL/(s + wL)``,
+
+with ``Z(s) = (1 + s R1 C1)/(s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2)))`` and the
+Adler pole ``wL = sqrt(wlock^2 - dw^2)`` from the half locking range at the
+ILFD output and its offset at the lock point. The bandwidth is the single
+unity-gain frequency, and the phase margin is taken there. Kvco is the slope
+of the chosen band's ring table at the lock point, and Icp is the pump
+table's code for that band times the measured unit current. The plan's
+nominal values give 9.645 MHz, a zero at 2.206 MHz, a ripple pole at
+72.78 MHz and 63.0 degrees.
+
+4. Known limits
+===============
+
+The lock edges from a swept drive read wider than the static edges of the
+``ilfd`` bench's first cut, because the ILFD holds lock 2 to 3 % past its
+static edge while the drive moves (5.29 to 7.49 GHz against 5.454 to
+7.273 GHz at tt_0v70_25c in the development runs). The model's locking
+range is therefore optimistic by that much. It moves the ILFD pole and the
+phase margin by about 0.2 degrees.
+
+5. Design failures met
+======================
+
+Bench monitor read a stale ring phase
+   The model integrates only when an event needs it, so a monitor that read
+   the ring's phase at a reference edge could read it from before that edge,
+   depending on the order of processes. The monitor now brings the model up
+   to the edge before reading.
+
+Circuit fault drove the model out of range
+   A first model fault raised the pump current five times, and the model's
+   ``vctrl`` left the supply range, so the bench stopped with no figure. A
+   crash is no catch, so the fault now lowers the current tenfold.
