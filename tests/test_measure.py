@@ -198,23 +198,65 @@ def test_phase_errors_need_a_reference_period():
 # locked
 # ------------------------------------------------------------------------------
 
-SETTLED = np.concatenate([[500, 300, 150], 3.0 + 4.0 * np.cos(np.arange(20))]) * PS
+SETTLED = np.concatenate([[100, 80, 50], 3.0 + 4.0 * np.cos(np.arange(20))]) * PS
+
+
+def drifting(per_cycle, last=0.0):
+    """A fall from 100 ps, then 20 cycles moving by per_cycle and ending at last."""
+    return np.concatenate([[100 * PS], last + per_cycle * (np.arange(20) - 19)])
 
 
 def test_locked_when_settled_and_on_rate():
     assert measure.locked(SETTLED, 16 * F_REF * (1 + 2e-4), F_REF) is True
 
 
-def test_not_locked_while_the_error_drifts():
-    drift = np.arange(24) * 0.6 * PS
+def test_not_locked_on_a_constant_error():
+    stuck = np.full(24, 600 * PS)
+    assert measure.locked(stuck, 16 * F_REF, F_REF) is False
+    assert measure.locked(-stuck, 16 * F_REF, F_REF) is False
+    assert measure.locked(np.full(24, 1 * NS), 16 * F_REF, F_REF) is False
+
+
+@pytest.mark.parametrize("last, expected", [
+    (15 * PS, True), (-15 * PS, True), (25 * PS, False), (-25 * PS, False)])
+def test_locked_static_offset_bound(last, expected):
+    errors = np.concatenate([[100 * PS], np.full(20, last)])
+    assert measure.locked(errors, 16 * F_REF, F_REF) is expected
+
+
+@pytest.mark.parametrize("initial, expected", [
+    (100 * PS, True), (-100 * PS, True), (30 * PS, True), (20 * PS, False), (-20 * PS, False)])
+def test_locked_needs_a_fall_from_the_initial_error(initial, expected):
+    errors = np.concatenate([[initial], np.full(20, 12 * PS)])
+    assert measure.locked(errors, 16 * F_REF, F_REF) is expected
+
+
+def test_not_locked_on_a_slow_drift():
+    # 0.25 ps a cycle, a ring 1e-4 fast with a dead pump, stays within the 10 ps band
+    for per_cycle in (0.25 * PS, -0.25 * PS):
+        assert measure.locked(drifting(per_cycle), 16 * F_REF, F_REF) is False
+
+
+@pytest.mark.parametrize("per_cycle, expected", [
+    (0.15 * PS, False), (-0.15 * PS, False), (0.05 * PS, True), (-0.05 * PS, True)])
+def test_locked_slope_bound(per_cycle, expected):
+    assert measure.locked(drifting(per_cycle), 16 * F_REF, F_REF) is expected
+
+
+def test_not_locked_while_the_error_moves():
+    drift = drifting(0.6 * PS)
     assert measure.locked(drift, 16 * F_REF, F_REF) is False
-    assert measure.locked(drift / 2, 16 * F_REF, F_REF) is True
+    assert measure.locked(drift, 16 * F_REF, F_REF, tol=12 * PS, slope_tol=1 * PS) is True
 
 
-def test_not_locked_on_a_wrong_clock_rate():
+@pytest.mark.parametrize("rate, expected", [
+    (1 + 1.5e-3, False), (1 - 1.5e-3, False), (1 + 0.7e-3, True), (1 - 0.7e-3, True)])
+def test_locked_clock_rate_bound(rate, expected):
+    assert measure.locked(SETTLED, 16 * F_REF * rate, F_REF) is expected
+
+
+def test_not_locked_on_a_wrong_ratio():
     assert measure.locked(SETTLED, 8 * F_REF, F_REF) is False
-    assert measure.locked(SETTLED, 16 * F_REF * (1 + 2e-3), F_REF) is False
-    assert measure.locked(SETTLED, 16 * F_REF * (1 - 2e-3), F_REF) is False
     assert measure.locked(SETTLED, 8 * F_REF, F_REF, ratio=8) is True
 
 
@@ -226,14 +268,252 @@ def test_locked_looks_at_the_last_window_only():
 
 
 @pytest.mark.parametrize("errors, clk_freq", [
-    (SETTLED[:19], 16 * F_REF),
+    (SETTLED[-20:], 16 * F_REF),
     (np.where(np.arange(23) == 22, np.nan, SETTLED), 16 * F_REF),
     (SETTLED, float("nan")),
     (SETTLED, 0.0),
+    ([], 16 * F_REF),
 ])
 def test_locked_rejects_bad_input(errors, clk_freq):
     with pytest.raises(ValueError):
         measure.locked(errors, clk_freq, F_REF)
+
+
+# ------------------------------------------------------------------------------
+# settle_index
+# ------------------------------------------------------------------------------
+
+def test_settle_index_of_a_known_sequence():
+    errors = np.concatenate([[100, 60, 25, 12, 9], np.full(25, 1.0)]) * PS
+    assert measure.settle_index(errors) == 4
+    assert measure.settle_index(errors, tol=5 * PS) == 5
+    assert measure.settle_index(errors, tol=20 * PS) == 3
+    assert measure.settle_index(-errors) == 4
+
+
+def test_settle_index_sees_a_late_excursion():
+    errors = np.concatenate([[100, 50], np.full(30, 2.0)]) * PS
+    assert measure.settle_index(errors) == 2
+    errors[-15] = 20 * PS
+    with pytest.raises(ValueError, match="still moving"):
+        measure.settle_index(errors)
+
+
+@pytest.mark.parametrize("errors", [np.full(19, 1 * PS), [], [1 * PS, np.nan] * 12])
+def test_settle_index_rejects_bad_input(errors):
+    with pytest.raises(ValueError):
+        measure.settle_index(errors)
+
+
+# ------------------------------------------------------------------------------
+# model_error_pct
+# ------------------------------------------------------------------------------
+
+MODEL_ERRORS = np.array([100, 70, 40, 15, 2, -3, -1, 0]) * PS
+CIRCUIT_ERRORS = np.array([100, 74, 49, 20, 4, -2, -1, 0]) * PS
+
+
+def test_model_error_known_answer():
+    # Largest difference is 9 ps at the third cycle
+    assert measure.model_error_pct(CIRCUIT_ERRORS, MODEL_ERRORS, 100 * PS) == pytest.approx(9.0)
+    assert measure.model_error_pct(CIRCUIT_ERRORS, MODEL_ERRORS, 50 * PS) == pytest.approx(18.0)
+
+
+def test_model_error_in_both_orders_and_signs():
+    forward = measure.model_error_pct(CIRCUIT_ERRORS, MODEL_ERRORS, 100 * PS)
+    assert measure.model_error_pct(MODEL_ERRORS, CIRCUIT_ERRORS, 100 * PS) == forward
+    assert measure.model_error_pct(-CIRCUIT_ERRORS, -MODEL_ERRORS, -100 * PS) == pytest.approx(
+        forward)
+
+
+def test_model_error_picks_the_largest_wherever_it_lies():
+    early = MODEL_ERRORS.copy()
+    early[1] += 30 * PS
+    late = MODEL_ERRORS.copy()
+    late[-1] -= 30 * PS
+    assert measure.model_error_pct(early, MODEL_ERRORS, 100 * PS) == pytest.approx(30.0)
+    assert measure.model_error_pct(late, MODEL_ERRORS, 100 * PS) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("circuit, model, initial", [
+    (CIRCUIT_ERRORS[:-1], MODEL_ERRORS, 100 * PS),
+    (CIRCUIT_ERRORS, MODEL_ERRORS[:-1], 100 * PS),
+    (np.where(np.arange(8) == 3, np.nan, CIRCUIT_ERRORS), MODEL_ERRORS, 100 * PS),
+    (CIRCUIT_ERRORS, [], 100 * PS),
+    (CIRCUIT_ERRORS, MODEL_ERRORS, 0.0),
+    (CIRCUIT_ERRORS, MODEL_ERRORS, float("nan")),
+    (CIRCUIT_ERRORS, np.stack([MODEL_ERRORS, MODEL_ERRORS]), 100 * PS),
+])
+def test_model_error_rejects_bad_input(circuit, model, initial):
+    with pytest.raises(ValueError):
+        measure.model_error_pct(circuit, model, initial)
+
+
+# ------------------------------------------------------------------------------
+# placement
+# ------------------------------------------------------------------------------
+
+PRE_REF = 0.5 * NS + np.arange(20) * T_REF
+PRE_RELEASE = 0.5 * NS + 6 * T_REF
+
+
+def landed(offset, period=T_REF):
+    """fb_clk edges from release on, the first one early out of reset."""
+    edges = PRE_RELEASE + offset + np.arange(12) * period
+    edges[0] -= 0.3 * NS
+    return edges
+
+
+@pytest.mark.parametrize("offset", [0.3 * NS, 1.7 * NS, 2.45 * NS])
+def test_placement_known_delay(offset):
+    delay, residual = measure.placement(PRE_REF, landed(offset), PRE_RELEASE, 8, 10,
+                                        100 * PS, F_REF)
+    target = PRE_RELEASE + offset + 10 * T_REF
+    assert 0 <= delay < T_REF
+    assert residual == pytest.approx(0, abs=1e-15)
+
+    # A reference delayed by that puts an edge exactly 100 ps before the target
+    shifted = PRE_REF + delay
+    nearest = shifted[np.argmin(np.abs(shifted - target))]
+    assert target - nearest == pytest.approx(100 * PS, abs=1e-15)
+
+
+def test_placement_sign_of_the_step():
+    late, _ = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, 100 * PS, F_REF)
+    early, _ = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, -100 * PS, F_REF)
+    assert (early - late) % T_REF == pytest.approx(200 * PS, abs=1e-15)
+
+
+def test_placement_follows_the_fitted_period():
+    period = T_REF * (1 + 0.01)
+    delay, _ = measure.placement(PRE_REF, landed(1 * NS, period), PRE_RELEASE, 8, 10, 0.0,
+                                 F_REF)
+    target = PRE_RELEASE + 1 * NS + 10 * period
+    assert (target - PRE_REF[0] - delay) / T_REF == pytest.approx(
+        round((target - PRE_REF[0] - delay) / T_REF), abs=1e-6)
+
+
+@pytest.mark.parametrize("fb, cycles", [
+    (landed(1 * NS, T_REF * 1.03), 8),
+    (landed(1 * NS, T_REF * 0.97), 8),
+    (landed(1 * NS)[:8], 8),
+    (landed(1 * NS), 1),
+    (np.where(np.arange(12) == 4, np.nan, landed(1 * NS)), 8),
+])
+def test_placement_rejects_bad_input(fb, cycles):
+    with pytest.raises(ValueError):
+        measure.placement(PRE_REF, fb, PRE_RELEASE, cycles, 10, 100 * PS, F_REF)
+
+
+# ------------------------------------------------------------------------------
+# steady_frequency, lock_point, nearest_code
+# ------------------------------------------------------------------------------
+
+def chirped(change, time=np.arange(0, 4 * NS, 0.5 * PS)):
+    """6.4 GHz in the first half of the record, then faster by change."""
+    middle = time[-1] / 2
+    phase = 2 * np.pi * F_CLOCK * (time + change * np.maximum(time - middle, 0))
+    return time, square(phase + 0.3)
+
+
+@pytest.mark.parametrize("change, tol, steady", [
+    (4e-3, 3e-3, False), (-4e-3, 3e-3, False), (2e-3, 3e-3, True), (-2e-3, 3e-3, True),
+    (4e-3, 5e-3, True)])
+def test_steady_frequency_tolerance(change, tol, steady):
+    time, value = chirped(change)
+    if steady:
+        found = measure.steady_frequency(time, value, 0.35, 0.0, time[-1], tol)
+        assert found == pytest.approx(F_CLOCK * (1 + change / 2), rel=2e-3)
+    else:
+        with pytest.raises(ValueError, match="not steady"):
+            measure.steady_frequency(time, value, 0.35, 0.0, time[-1], tol)
+
+
+def test_steady_frequency_of_a_clean_clock():
+    time, value = chirped(0.0)
+    assert measure.steady_frequency(time, value, 0.35, 0.0, time[-1]) == pytest.approx(
+        F_CLOCK, rel=1e-6)
+
+
+SWEEP_VOLTS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+SWEEP_RATES = np.array([5.2, 5.5, 5.9, 6.2, 6.6, 6.9, 7.1]) * 1e9
+
+
+def test_lock_point_known_answer():
+    vctrl, slope = measure.lock_point(SWEEP_VOLTS, SWEEP_RATES, 6.4e9)
+    assert vctrl == pytest.approx(0.375)
+    assert slope == pytest.approx(8e9)
+    assert measure.lock_point(SWEEP_VOLTS, SWEEP_RATES, 5.2e9) == pytest.approx((0.20, 6e9))
+    assert measure.lock_point(SWEEP_VOLTS, SWEEP_RATES, 7.1e9) == pytest.approx((0.50, 4e9))
+
+
+@pytest.mark.parametrize("volts, rates, target", [
+    (SWEEP_VOLTS, SWEEP_RATES, 5.1e9),
+    (SWEEP_VOLTS, SWEEP_RATES, 7.2e9),
+    (SWEEP_VOLTS, SWEEP_RATES[::-1], 6.4e9),
+    (SWEEP_VOLTS, np.where(np.arange(7) == 2, 5.4e9, SWEEP_RATES), 6.4e9),
+    (SWEEP_VOLTS[:-1], SWEEP_RATES, 6.4e9),
+    (SWEEP_VOLTS, np.where(np.arange(7) == 2, np.nan, SWEEP_RATES), 6.4e9),
+])
+def test_lock_point_rejects_bad_input(volts, rates, target):
+    with pytest.raises(ValueError):
+        measure.lock_point(volts, rates, target)
+
+
+FALLING = {code: 9e9 * 0.97 ** code for code in range(32)}
+
+
+def counted(table):
+    calls = []
+
+    def rate(code):
+        calls.append(code)
+        return table[code]
+    return rate, calls
+
+
+def test_nearest_code_on_a_falling_table():
+    rate, calls = counted(FALLING)
+    code = measure.nearest_code(rate, 6.4e9, 0, 31, rising=False)
+    best = min(FALLING, key=lambda c: abs(FALLING[c] - 6.4e9))
+    assert code == best == 11
+    assert len(set(calls)) == len(calls) <= 8
+
+
+def test_nearest_code_on_a_rising_table():
+    table = {code: 2.0e9 * 1.006 ** code for code in range(256)}
+    rate, _ = counted(table)
+    best = min(table, key=lambda c: abs(table[c] - 3.2e9))
+    assert measure.nearest_code(rate, 3.2e9, 0, 255, rising=True) == best
+    rate, _ = counted(table)
+    assert measure.nearest_code(rate, 3.2e9, 0, 255, rising=False) != best
+
+
+@pytest.mark.parametrize("target, low_side", [(6.2e9, True), (6.6e9, False)])
+def test_nearest_code_picks_the_nearer_neighbour_in_both_orders(target, low_side):
+    # Codes 4 and 5 lie 6.0 and 6.8 GHz; the target sits nearer one or the other
+    table = {0: 9e9, 1: 8.5e9, 2: 7.9e9, 3: 7.3e9, 4: 6.8e9, 5: 6.0e9, 6: 5.5e9, 7: 5e9}
+    rate, _ = counted(table)
+    assert measure.nearest_code(rate, target, 0, 7, rising=False) == (5 if low_side else 4)
+
+
+def test_nearest_code_at_the_ends():
+    rate, _ = counted(FALLING)
+    assert measure.nearest_code(rate, 20e9, 0, 31, rising=False) == 0
+    rate, _ = counted(FALLING)
+    assert measure.nearest_code(rate, 1e9, 0, 31, rising=False) == 31
+
+
+@pytest.mark.parametrize("table, low, high", [
+    ({code: float("nan") for code in range(8)}, 0, 7),
+    ({code: 0.0 for code in range(8)}, 0, 7),
+    (FALLING, 5, 2),
+    (FALLING, 0.5, 7),
+])
+def test_nearest_code_rejects_bad_input(table, low, high):
+    rate, _ = counted(table)
+    with pytest.raises(ValueError):
+        measure.nearest_code(rate, 6.4e9, low, high, rising=False)
 
 
 # ------------------------------------------------------------------------------
@@ -545,6 +825,15 @@ def test_injection_lock_checks_the_rate():
     assert measure.injection_lock(LOCK_TIME, drive_clock(), near, 0.35, 0.0, LOCK_START)[2] is True
 
 
+@pytest.mark.parametrize("offset, expected", [
+    (3e-4, False), (-3e-4, False), (1.5e-4, True), (-1.5e-4, True)])
+def test_injection_lock_rate_bound_of_the_ilfd_bench(offset, expected):
+    output = divided_output(F_OUT * (1 + offset))
+    found = measure.injection_lock(LOCK_TIME, drive_clock(), output, 0.35, 0.0, LOCK_START,
+                                   rate_tol=2e-4)
+    assert found[2] is expected
+
+
 def test_injection_lock_checks_the_ratio():
     same = divided_output(F_CLOCK)
     assert measure.injection_lock(LOCK_TIME, drive_clock(), same, 0.35, 0.0, LOCK_START)[2] is False
@@ -715,6 +1004,64 @@ def test_divides_is_false_on_a_weak_or_short_output():
 def test_divides_rejects_bad_input(clock, output, periods):
     with pytest.raises(ValueError):
         measure.divides(DIV_TIME, clock, output, 8, VDD, 0, periods)
+
+
+# ------------------------------------------------------------------------------
+# count_edges, edges_per_cycles
+# ------------------------------------------------------------------------------
+
+EDGE_TIME = np.arange(0, 44 * T_REF, 1 * PS)
+
+
+def sixteen_times(rate=1.0, time=EDGE_TIME):
+    """clk_out at rate times 16 times the reference, rising at a quarter period."""
+    return square(2 * np.pi * 16 * F_REF * rate * time - np.pi / 2 + 0.3, VDD)
+
+
+def test_count_edges_in_a_window():
+    value = sixteen_times()
+    assert measure.count_edges(EDGE_TIME, value, VDD, 0, 10 * T_REF) == 160
+    assert measure.count_edges(EDGE_TIME, value, VDD, 2 * T_REF, 4 * T_REF) == 32
+
+
+def test_count_edges_skips_a_runt():
+    # One cycle dips only to 0.4 of the supply before rising to full swing
+    value = sixteen_times()
+    period = T_REF / 16
+    cycle = (EDGE_TIME > 100.55 * period) & (EDGE_TIME < 101.45 * period)
+    value[cycle] = np.maximum(value[cycle], 0.4 * VDD)
+    assert value[cycle].min() >= 0.4 * VDD and value[cycle].max() > 0.99 * VDD
+    assert measure.count_edges(EDGE_TIME, value, VDD, 0, 10 * T_REF) == 159
+    assert measure.count_edges(EDGE_TIME, value, VDD, 0, 10 * T_REF, low=0.45) == 160
+
+
+@pytest.mark.parametrize("rate, count", [(1.0, 640), (641 / 640, 641), (639 / 640, 639)])
+def test_edges_per_cycles_over_forty_reference_cycles(rate, count):
+    ref = 0.37 * NS + np.arange(43) * T_REF
+    assert measure.edges_per_cycles(EDGE_TIME, sixteen_times(rate), VDD, ref, 40) == count
+
+
+def test_edges_per_cycles_counts_the_last_cycles_only():
+    value = sixteen_times()
+    value[EDGE_TIME < 0.8 * T_REF] = 0.0
+    ref = 0.37 * NS + np.arange(43) * T_REF
+    assert measure.edges_per_cycles(EDGE_TIME, value, VDD, ref, 40) == 640
+    assert measure.edges_per_cycles(EDGE_TIME, value, VDD, ref, 41) == 656
+    with pytest.raises(ValueError):
+        measure.edges_per_cycles(EDGE_TIME, value, VDD, ref, 42)
+
+
+@pytest.mark.parametrize("value, ref, cycles", [
+    (sixteen_times(), 0.37 * NS + np.arange(30) * T_REF, 40),
+    (sixteen_times(), 0.37 * NS + np.arange(43) * T_REF, 0),
+    (sixteen_times()[:-1], 0.37 * NS + np.arange(43) * T_REF, 40),
+    (np.where(np.arange(EDGE_TIME.size) == 99, np.nan, sixteen_times()),
+     0.37 * NS + np.arange(43) * T_REF, 40),
+    (np.zeros(EDGE_TIME.size), 0.37 * NS + np.arange(43) * T_REF, 40),
+])
+def test_edges_per_cycles_rejects_bad_input(value, ref, cycles):
+    with pytest.raises(ValueError):
+        measure.edges_per_cycles(EDGE_TIME, value, VDD, ref, cycles)
 
 
 def release_wave(*times):

@@ -162,20 +162,147 @@ def phase_errors(ref_edges, fb_edges):
     return errors
 
 
-def locked(errors, clk_freq, ref_freq, ratio=16, window=20, tol=10e-12, freq_tol=1e-3):
-    """Lock over the last window reference cycles, and clk at ratio times ref."""
+def locked(errors, clk_freq, ref_freq, ratio=16, window=20, tol=10e-12, freq_tol=1e-3,
+           offset_tol=20e-12, slope_tol=0.1e-12, fall=0.5):
+    """Lock over the last window reference cycles of a sequence from pump enable.
+
+    Each error in the window lies within tol of the last one, the last one under
+    offset_tol, and at most fall times the first error of the sequence. A line
+    fitted to the window moves under slope_tol a cycle, and clk runs at ratio
+    times ref within freq_tol.
+    """
     errors = _finite("errors", errors)
-    if window < 1:
-        raise ValueError("window must be at least one cycle")
-    if errors.size < window:
-        raise ValueError("%d phase errors, %d needed" % (errors.size, window))
+    if window < 2:
+        raise ValueError("window must be at least two cycles")
+    if errors.size < window + 1:
+        raise ValueError("%d phase errors, %d needed" % (errors.size, window + 1))
     clk_freq = _positive("clk_freq", clk_freq)
     ref_freq = _positive("ref_freq", ref_freq)
 
     recent = errors[-window:]
     settled = np.all(np.abs(recent - recent[-1]) <= tol)
+    small = abs(recent[-1]) <= offset_tol
+    fallen = abs(recent[-1]) <= fall * abs(errors[0])
+    slope = np.polyfit(np.arange(window), recent, 1)[0]
+    still = abs(slope) <= slope_tol
     on_rate = abs(clk_freq / (ratio * ref_freq) - 1) <= freq_tol
-    return bool(settled and on_rate)
+    return bool(settled and small and fallen and still and on_rate)
+
+
+def settle_index(errors, tol=10e-12, window=20):
+    """First cycle from which every error stays within tol of the last one.
+
+    Raises when that cycle lies inside the last window cycles, because the
+    error is then still moving.
+    """
+    errors = _finite("errors", errors)
+    if errors.size < window:
+        raise ValueError("%d phase errors, %d needed" % (errors.size, window))
+    outside = np.flatnonzero(np.abs(errors - errors[-1]) > tol)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first > errors.size - window:
+        raise ValueError("phase error still moving in the last %d cycles" % window)
+    return first
+
+
+def model_error_pct(transistor, model, initial):
+    """Largest per-cycle difference of two phase-error sequences, in percent of initial."""
+    first = _finite("transistor", transistor)
+    second = _finite("model", model)
+    if first.size != second.size:
+        raise ValueError("sequences of %d and %d cycles" % (first.size, second.size))
+    initial = _number("initial", initial)
+    if initial == 0:
+        raise ValueError("initial error must not be zero")
+    return float(100 * np.max(np.abs(first - second)) / abs(initial))
+
+
+def placement(ref_edges, fb_edges, release, cycles, target, step, ref_freq, rate_tol=0.02):
+    """(reference delay, fb residual) placing fb_clk step after a reference edge.
+
+    The fb_clk edges after release, less the first (a partial count out of
+    reset), are fitted by a line over cycles periods. The reference, whose
+    first edge is ref_edges[0], is delayed so that fb edge number target of that
+    line trails a reference edge by step.
+    """
+    ref = _ascending("ref_edges", ref_edges)
+    fb = _ascending("fb_edges", fb_edges)
+    ref_freq = _positive("ref_freq", ref_freq)
+    fb = fb[fb > _number("release", release)]
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError("cycles must be an integer of at least two")
+    if fb.size < cycles + 1:
+        raise ValueError("%d feedback edges after release, %d needed" % (fb.size, cycles + 1))
+
+    used = fb[1:int(cycles) + 1]
+    index = np.arange(1, int(cycles) + 1)
+    period, offset = np.polyfit(index, used, 1)
+    if abs(period * ref_freq - 1) > rate_tol:
+        raise ValueError("fb_clk runs at %.4f of the reference" % (period * ref_freq))
+    wanted = offset + period * target - _number("step", step)
+    delay = (wanted - ref[0]) % (1 / ref_freq)
+    residual = float(np.std(used - (offset + period * index)))
+    return float(delay), residual
+
+
+# ------------------------------------------------------------------------------
+# Probe frequencies and codes
+# ------------------------------------------------------------------------------
+
+def steady_frequency(t, v, level, start, stop, tol=3e-3, edge="rise"):
+    """Mean frequency over the window, whose two halves must agree within tol."""
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    middle = (start + stop) / 2
+    first = frequency(t, v, level, start, middle, edge)
+    second = frequency(t, v, level, middle, stop, edge)
+    if abs(second / first - 1) > tol:
+        raise ValueError("not steady: %.6g then %.6g Hz" % (first, second))
+    return frequency(t, v, level, start, stop, edge)
+
+
+def lock_point(volts, rates, target):
+    """(vctrl, slope in Hz/V) where a rising rate table reaches target, interpolated."""
+    volts = _ascending("volts", volts)
+    rates = _finite("rates", rates)
+    target = _positive("target", target)
+    if volts.size != rates.size or volts.size < 2:
+        raise ValueError("volts and rates need the same length, at least two")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(rates) <= 0):
+        raise ValueError("rate does not rise with vctrl over the table")
+    if not rates[0] <= target <= rates[-1]:
+        raise ValueError("%.6g Hz lies outside the table's %.6g to %.6g Hz"
+                         % (target, rates[0], rates[-1]))
+    i = int(np.clip(np.searchsorted(rates, target), 1, rates.size - 1))
+    slope = (rates[i] - rates[i - 1]) / (volts[i] - volts[i - 1])
+    return float(volts[i - 1] + (target - rates[i - 1]) / slope), float(slope)
+
+
+def nearest_code(rate, target, low, high, rising):
+    """Binary search of a monotonic rate(code), ending on the nearest of three codes.
+
+    rate is called once for each code that it needs. rising tells whether the
+    rate rises with the code.
+    """
+    target = _positive("target", target)
+    if int(low) != low or int(high) != high or low > high:
+        raise ValueError("codes must be integers with low <= high")
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            seen[code] = _positive("rate of code %d" % code, rate(code))
+        return seen[code]
+
+    bottom, top = int(low), int(high)
+    while bottom < top:
+        middle = (bottom + top) // 2
+        if (at(middle) < target) == bool(rising):
+            bottom = middle + 1
+        else:
+            top = middle
+    candidates = [code for code in (bottom - 1, bottom, bottom + 1) if low <= code <= high]
+    return min(candidates, key=lambda code: (abs(at(code) - target), code))
 
 
 # ------------------------------------------------------------------------------
@@ -379,6 +506,62 @@ def full_swing_edges(t, v, vdd, start=None, low=0.25, high=0.75):
     if runt:
         raise ValueError("runt cycle between %.4g and %.4g s" % runt)
     return found
+
+
+def count_edges(t, v, vdd, start, stop, low=0.25, high=0.75):
+    """Full-swing rising edges whose mid-rail crossing lies in [start, stop).
+
+    An edge must come from below low*vdd and reach high*vdd, so a runt that
+    crosses mid-rail without both is not counted.
+    """
+    time, value = _trace(t, v)
+    vdd = _positive("vdd", vdd)
+    if not 0 <= low < 0.5 < high <= 1:
+        raise ValueError("swing limits must satisfy 0 <= low < 0.5 < high <= 1")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not start < stop:
+        raise ValueError("start must come before stop")
+
+    # Schmitt state at every sample, held through the band between the limits
+    state = np.where(value <= low * vdd, -1, np.where(value >= high * vdd, 1, 0))
+    known = np.flatnonzero(state)
+    if known.size < 2:
+        return 0
+    held = state[known]
+    arrive = known[1:][(held[:-1] < 0) & (held[1:] > 0)]
+
+    # Mid-rail crossing just before each arrival high
+    middle = crossings(time, value, vdd / 2, "rise")
+    if middle.size == 0:
+        return 0
+    index = np.searchsorted(middle, time[arrive], side="right") - 1
+    edges = middle[index[index >= 0]]
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def edges_per_cycles(t, v, vdd, ref_edges, cycles, low=0.25, high=0.75):
+    """Full-swing rising edges of a clock over the last cycles reference periods.
+
+    The window spans cycles reference periods and starts half way between two
+    clock edges near the first of them, so a clock locked at an integer ratio
+    gives exactly that ratio times cycles.
+    """
+    ref = _ascending("ref_edges", ref_edges)
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles must be a positive integer, got %r" % (cycles,))
+    if ref.size < cycles + 1:
+        raise ValueError("%d reference edges, %d needed" % (ref.size, cycles + 1))
+    time, value = _trace(t, v)
+    first = ref[-int(cycles) - 1]
+    span = ref[-1] - first
+    middle = crossings(time, value, _positive("vdd", vdd) / 2, "rise")
+    before = middle[middle < first]
+    after = middle[middle >= first]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no clock edges around the window start")
+    start = (before[-1] + after[0]) / 2
+    return count_edges(time, value, vdd, start, start + span, low, high)
 
 
 def divides(t, clock, divided, ratio, vdd, start, periods, low=0.25, high=0.75):
