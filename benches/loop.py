@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from kabloc import measure, spice  # noqa: E402
 
@@ -61,17 +62,26 @@ SWEEP_MEASURE  = 1.2e-9
 ILFD_KICK      = 0.3e-9
 ILFD_SETTLE    = 4.0e-9
 ILFD_MEASURE   = 3.0e-9
-STEADY_TOL     = 0.003
+STEADY_TOL     = 3e-3
 
 REF_FIRST      = 0.5e-9
 RUN_EDGE       = 6
 PRE_CYCLES     = 8
 TARGET_EDGE    = PRE_CYCLES + 2
-STEP_PROBE     = "1p"
+
+# The pump bias is held at its operating point until two reference periods
+# after div_run, so that it has settled by pump enable as after calibration.
+BIAS_HOLD_END  = 2
+BIAS_QUIET     = 10e-9
+BIAS_TOL       = 1e-3
+R_HOLD         = 1e3
+KICK_BEFORE    = 50e-12
+
+COMPARE_MIN    = 40
 
 # design overrides
-SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "300")) * 1e-9
-STEP_CORE      = os.environ.get("KABLOC_LOOP_STEP", "1p")
+SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "250")) * 1e-9
+TIME_STEP      = os.environ.get("KABLOC_STEP", "2p")
 
 
 class BenchError(RuntimeError):
@@ -150,13 +160,10 @@ def simulate(name, body, folder, vectors, stop, step):
 
 
 def steady_frequency(wave, signal, level, start, stop, what):
-    """Mean frequency over the window, which must agree between its two halves."""
-    middle = (start + stop) / 2
-    first = measure.frequency(wave["time"], signal, level, start=start, stop=middle)
-    second = measure.frequency(wave["time"], signal, level, start=middle, stop=stop)
-    if abs(second / first - 1) > STEADY_TOL:
-        raise BenchError("%s not steady: %.4f then %.4f GHz" % (what, first / 1e9, second / 1e9))
-    return measure.frequency(wave["time"], signal, level, start=start, stop=stop)
+    try:
+        return measure.steady_frequency(wave["time"], signal, level, start, stop, STEADY_TOL)
+    except ValueError as error:
+        raise BenchError("%s: %s" % (what, error))
 
 
 def core_include():
@@ -175,13 +182,13 @@ def ring_deck(band, points, hold):
         "Xilfd    inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en",
         "+        ilfd_p ilfd_n vdd 0  ilfd",
         "Xconvert ilfd_p ilfd_n ilfd_out vdd 0  cml_to_cmos",
-        "Xdiv2    cal div2_sel div2_out vdd 0  tspc_div2",
+        "Xdiv2    cal div2_en div2_out vdd 0  tspc_div2",
         "Cspine   clk_out 0 " + C_SPINE,
     ]
     body += wires(["vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
                    "ilfd_p", "ilfd_n", "ilfd_out", "div2_out"])
     body += supply() + vctrl_source(points, hold)
-    body += levels(bits("band", band, 5) | bits("trim", TRIM_START, 8) | {"div2_sel": False})
+    body += levels(bits("band", band, 5) | bits("trim", TRIM_START, 8) | {"div2_en": False})
     body += steps({"ring_en": T_ENABLE, "ilfd_en": T_ENABLE})
     return "\n".join(body)
 
@@ -196,7 +203,7 @@ class Ring:
             name = "ring_band%02d" % band
             stop = T_ENABLE + PROBE_SETTLE + PROBE_MEASURE
             wave = simulate(name, ring_deck(band, [MID_WINDOW], 0), self.folder, ["v(clk)"],
-                            stop, STEP_PROBE)
+                            stop, TIME_STEP)
             self.mid[band] = steady_frequency(wave, wave["v(clk)"], vdd() / 2,
                                               stop - PROBE_MEASURE, stop, "band %d" % band)
             note("band %d at %.3f V runs at %.4f GHz" % (band, MID_WINDOW, self.mid[band] / 1e9))
@@ -206,7 +213,7 @@ class Ring:
         name = "ring_sweep%02d" % band
         stop = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + (len(SWEEP) - 1) * SWEEP_HOLD
         wave = simulate(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder, ["v(clk)"],
-                        stop, STEP_PROBE)
+                        stop, TIME_STEP)
         table = []
         for i, value in enumerate(SWEEP):
             end = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + i * SWEEP_HOLD
@@ -217,30 +224,14 @@ class Ring:
 
 
 def choose_band(ring):
-    """Binary search on the mid-window frequency, which falls as the code rises."""
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if ring.at_mid(middle) > F_RING:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low, low + 1) if 0 <= band <= 31]
-    return min(candidates, key=lambda band: abs(ring.at_mid(band) - F_RING))
+    return measure.nearest_code(ring.at_mid, F_RING, 0, 31, rising=False)
 
 
 def lock_point(table):
-    """vctrl for the target by linear interpolation, and the gain there."""
-    rising = np.all(np.diff(table) > 0)
-    if not rising:
-        raise BenchError("ring frequency does not rise with vctrl over the window")
-    if not table[0] <= F_RING <= table[-1]:
-        raise BenchError("%.3f GHz lies outside the band's %.3f to %.3f GHz"
-                         % (F_RING / 1e9, table[0] / 1e9, table[-1] / 1e9))
-    i = min(int(np.searchsorted(table, F_RING)), len(SWEEP) - 1)
-    i = max(i, 1)
-    slope = (table[i] - table[i - 1]) / (SWEEP[i] - SWEEP[i - 1])
-    return SWEEP[i - 1] + (F_RING - table[i - 1]) / slope, slope
+    try:
+        return measure.lock_point(SWEEP, table, F_RING)
+    except ValueError as error:
+        raise BenchError("band sweep: %s" % error)
 
 
 # ------------------------------------------------------------------------------
@@ -286,7 +277,7 @@ class Ilfd:
             name = "ilfd_trim%03d" % trim
             stop = T_ENABLE + ILFD_SETTLE + ILFD_MEASURE
             wave = simulate(name, ilfd_deck(trim, self.vctrl), self.folder,
-                            ["v(ilfd_p)", "v(ilfd_n)"], stop, STEP_PROBE)
+                            ["v(ilfd_p)", "v(ilfd_n)"], stop, TIME_STEP)
             swing = wave["v(ilfd_p)"] - wave["v(ilfd_n)"]
             self.free[trim] = steady_frequency(wave, swing, 0.0, stop - ILFD_MEASURE, stop,
                                                "ILFD at trim %d" % trim)
@@ -295,16 +286,28 @@ class Ilfd:
 
 
 def choose_trim(ilfd):
-    """Binary search on the free-running rate, which rises with the code."""
-    low, high = 0, 255
-    while low < high:
-        middle = (low + high) // 2
-        if ilfd.at(middle) < F_ILFD:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [trim for trim in (low - 1, low, low + 1) if 0 <= trim <= 255]
-    return min(candidates, key=lambda trim: abs(ilfd.at(trim) - F_ILFD))
+    return measure.nearest_code(ilfd.at, F_ILFD, 0, 255, rising=True)
+
+
+# ------------------------------------------------------------------------------
+# Pump bias at its operating point
+# ------------------------------------------------------------------------------
+
+# The pump alone at full supply with pump_en high and no UP or DN, which has an
+# operating point at every corner. vbp depends on vctrl through the replica.
+def bias_deck(presets):
+    body = ["Xpump    up dn icp0 icp1 icp2 icp3 pump_en vctrl vdd 0  charge_pump"]
+    body += wires(["vctrl"])
+    body += supply() + vctrl_source([presets["vctrl"]], 0)
+    body += levels(bits("icp", presets["icp"], 4) | {"up": False, "dn": False, "pump_en": True})
+    return "\n".join(body)
+
+
+def pump_bias(presets, folder):
+    """vdd less vbp at the operating point, which the core runs hold until release."""
+    wave = simulate("pump_bias", bias_deck(presets), folder, ["v(vdd)", "v(xpump.vbp)"],
+                    0.02e-9, TIME_STEP)
+    return float(wave["v(vdd)"][0] - wave["v(xpump.vbp)"][0])
 
 
 # ------------------------------------------------------------------------------
@@ -314,21 +317,31 @@ def choose_trim(ilfd):
 def core_deck(presets, delay, pump_at):
     body = [
         core_include(),
-        "Xcore    ref_clk clk_out fb_clk vctrl band0 band1 band2 band3 band4",
+        "Xcore    ref_clk clk_out fb_clk chk_clk vctrl band0 band1 band2 band3 band4",
         "+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 icp0 icp1 icp2 icp3",
-        "+        ring_en ilfd_en pump_en div2_sel div_run hold preset vdd 0  pll_core",
+        "+        ring_en ilfd_en pump_en div2_sel div2_en div_run chk_run hold preset vdd 0",
+        "+        pll_core",
         "Cspine   clk_out 0 " + C_SPINE,
     ]
     body += ramped_supply() + reference(delay)
     body += levels(bits("band", presets["band"], 5) | bits("trim", presets["trim"], 8)
                    | bits("icp", presets["icp"], 4)
-                   | {"div2_sel": False, "hold": False, "preset": False}, ramp=True)
+                   | {"div2_sel": False, "div2_en": False, "chk_run": False, "hold": False,
+                      "preset": False}, ramp=True)
     timed = {"ring_en": T_CORE_ENABLE, "ilfd_en": T_CORE_ENABLE, "div_run": release_time()}
     if pump_at is None:
         body += levels({"pump_en": False}, ramp=True)
     else:
         timed["pump_en"] = pump_at
     body += steps(timed)
+
+    # The pump bias follows the supply ramp at its operating point through a
+    # switch, because from the ramp alone it slews for about 100 ns.
+    release = hold_release()
+    body += ["Bbias_hold bias_hold 0 v = v(vdd) - %.6f" % presets["vdd_vbp"],
+             "Sbias_hold xcore.xpump.vbp bias_hold bias_gate 0 bias_switch",
+             "Vbias_gate bias_gate 0 pwl(0 1 %.6e 1 %.6e 0)" % (release, release + EDGE),
+             ".model bias_switch sw(vt=0.5 vh=0 ron=%g roff=1e15)" % R_HOLD]
 
     # The filter holds vctrl at the preset from the operating point on, and C1
     # charges to it because no current flows in R1 there.
@@ -340,6 +353,10 @@ def release_time():
     return REF_FIRST + RUN_EDGE * T_REF
 
 
+def hold_release():
+    return release_time() + BIAS_HOLD_END * T_REF
+
+
 def rising(wave, net, after=0.0):
     edges = measure.crossings(wave["time"], wave["v(%s)" % net], vdd() / 2, "rise")
     return edges[edges > after]
@@ -349,47 +366,41 @@ def pre_run(presets, folder):
     """Pump off: where fb_clk lands against the undelayed reference."""
     stop = release_time() + (TARGET_EDGE + 1) * T_REF
     wave = simulate("pre_run", core_deck(presets, 0.0, None), folder,
-                    ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], stop, STEP_CORE)
-    ref = rising(wave, "ref_clk")
-    fb = rising(wave, "fb_clk", release_time())
-    if ref.size < RUN_EDGE + PRE_CYCLES or fb.size < PRE_CYCLES + 1:
-        raise BenchError("pre-run gave %d reference and %d feedback edges" % (ref.size, fb.size))
+                    ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], stop, TIME_STEP)
+    try:
+        delay, edge, residual = measure.placement(rising(wave, "ref_clk"),
+                                                  rising(wave, "fb_clk"), release_time(),
+                                                  PRE_CYCLES, TARGET_EDGE, PHASE_STEP, F_REF)
+    except ValueError as error:
+        raise BenchError("pre-run: %s" % error)
+    note("pre-run: fb residual %.2f ps, reference delayed %.2f ps"
+         % (residual * 1e12, delay * 1e12))
 
-    # The first edge after release is skipped because the divide-by-8 leaves
-    # reset with a partial count.
-    used = fb[1:PRE_CYCLES + 1]
-    index = np.arange(1, PRE_CYCLES + 1)
-    period, offset = np.polyfit(index, used, 1)
-    if abs(period * F_REF - 1) > 0.02:
-        raise BenchError("fb_clk runs at %.4f of the reference in the pre-run" % (period * F_REF))
-    target = offset + period * TARGET_EDGE
-
-    # The reference edge that fb_clk must trail by the phase step
-    wanted = target - PHASE_STEP
-    delay = (wanted - ref[0]) % T_REF
-    note("pre-run: fb period %.2f ps, residual %.2f ps, reference delayed %.2f ps"
-         % (period * 1e12, np.std(used - (offset + period * index)) * 1e12, delay * 1e12))
-    return delay, wanted - T_REF / 2
+    # Pump enable half a period before the reference edge that fb_clk trails
+    return delay, edge - T_REF / 2
 
 
 def loop_run(presets, delay, pump_at, folder):
     stop = pump_at + SETTLE_RUN
     started = os.times()
     wave = simulate("loop", core_deck(presets, delay, pump_at), folder,
-                    ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)"],
-                    stop, STEP_CORE)
+                    ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)",
+                     "v(xcore.xpump.vbp)"], stop, TIME_STEP)
+    return wave, wave["time"][-1], cpu_minutes(started)
+
+
+def cpu_minutes(started):
     finished = os.times()
-    stop = wave["time"][-1]
-    cpu = (finished.children_user + finished.children_system
-           - started.children_user - started.children_system)
-    return wave, stop, cpu / 60
+    return (finished.children_user + finished.children_system
+            - started.children_user - started.children_system) / 60
 
 
 # ------------------------------------------------------------------------------
-# Figures of the settled loop
+# Figures of the loop run
 # ------------------------------------------------------------------------------
 
 def figures(wave, pump_at, stop, folder):
+    time = wave["time"]
     ref = rising(wave, "ref_clk", pump_at)
     ref = ref[ref < stop - T_REF / 2]
     fb = rising(wave, "fb_clk", pump_at - T_REF / 2)
@@ -397,47 +408,88 @@ def figures(wave, pump_at, stop, folder):
     if ref.size < SPUR_CYCLES + 1:
         raise BenchError("only %d reference edges after pump enable" % ref.size)
 
+    # Pump bias and the enable kick
     result = {}
+    drift = measure.wander(time, wave["v(xcore.xpump.vbp)"], pump_at - BIAS_QUIET, pump_at)
+    result["vbp_drift_mv"] = drift * 1e3
+    result["vbp_settled"] = int(drift <= BIAS_TOL)
+    result["kick_mv"] = measure.step(time, wave["v(vctrl)"], pump_at - KICK_BEFORE,
+                                     ref[0] - KICK_BEFORE) * 1e3
+
+    # Settled clock
     window = ref[-LOCK_CYCLES]
-    f_clk = measure.frequency(wave["time"], wave["v(clk_out)"], vdd() / 2, start=window)
-    result["power_mw"] = measure.power_mw(wave["time"], wave["i(vsupply)"], vdd(),
+    f_clk = measure.frequency(time, wave["v(clk_out)"], vdd() / 2, start=window)
+    result["power_mw"] = measure.power_mw(time, wave["i(vsupply)"], vdd(),
                                           stop - SPUR_CYCLES * T_REF, stop)
     result["spur_dbc"] = measure.spur_dbc(clk, F_REF, cycles=SPUR_CYCLES)
     result["fout_ghz"] = f_clk / 1e9
+    result["clk_edges"] = measure.edges_per_cycles(time, wave["v(clk_out)"], vdd(), ref,
+                                                   SPUR_CYCLES)
 
     # A cycle slip leaves a reference edge without a partner. Over the lock
     # window that is a measured loss of lock; earlier it only voids the sequence.
+    errors = None
     try:
+        first = measure.phase_errors(ref[:2], fb)[0]
+        result["phase_error0_ps"] = first * 1e12
         errors = measure.phase_errors(ref, fb)
     except ValueError as error:
-        note("no phase-error sequence: %s" % error)
-        errors = None
+        note("phase errors: %s" % error)
     try:
         recent = measure.phase_errors(ref[-LOCK_CYCLES:], fb)
-        result["locked"] = int(measure.locked(recent, f_clk, F_REF, ratio=RATIO,
-                                              window=LOCK_CYCLES, tol=LOCK_TOL))
-    except ValueError as error:
+        sequence = errors if errors is not None else np.concatenate([[first], recent])
+        on_lock = measure.locked(sequence, f_clk, F_REF, ratio=RATIO, window=LOCK_CYCLES,
+                                 tol=LOCK_TOL)
+        result["locked"] = int(on_lock and result["clk_edges"] == RATIO * SPUR_CYCLES)
+    except (ValueError, NameError) as error:
         note("lock window: %s" % error)
         result["locked"] = 0
-    try:
-        result["phase_error0_ps"] = measure.phase_errors(ref[:2], fb)[0] * 1e12
-    except ValueError as error:
-        note("first comparison: %s" % error)
     if errors is None:
-        return result
+        return result, None
 
-    outside = np.flatnonzero(np.abs(errors - errors[-1]) > LOCK_TOL)
-    first = 0 if outside.size == 0 else outside[-1] + 1
-    if first <= len(errors) - LOCK_CYCLES:
-        result["settle_ns"] = (ref[first] - pump_at) * 1e9
-    else:
-        note("phase error still moving in the last %d cycles" % LOCK_CYCLES)
+    result["error_growth_ps"] = measure.error_growth(errors) * 1e12
+    try:
+        result["settle_ns"] = (ref[measure.settle_index(errors, LOCK_TOL, LOCK_CYCLES)]
+                               - pump_at) * 1e9
+    except ValueError as error:
+        note("settle time: %s" % error)
 
     with open(folder / "loop_phase_error.csv", "w") as handle:
         handle.write("cycle,ref_ns,error_ps\n")
         for i, (at, error) in enumerate(zip(ref, errors)):
             handle.write("%d,%.6f,%.4f\n" % (i, at * 1e9, error * 1e12))
-    return result
+    return result, errors
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def run_model(folder):
+    """(figures, context) of the model bench, or None while benches/model.py is absent."""
+    try:
+        import model
+    except ModuleNotFoundError as error:
+        if error.name != "model":
+            raise
+        return None
+    return model.model_figures(folder, dict(_CORNER))
+
+
+def own_presets(folder):
+    ring = Ring(folder / "presets")
+    band = choose_band(ring)
+    vctrl, kvco = lock_point(ring.sweep(band))
+    trim = choose_trim(Ilfd(folder / "presets", vctrl))
+    icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / kvco), 1, 15))
+    return {"band": band, "vctrl": vctrl, "trim": trim, "icp": icp, "kvco": kvco}
+
+
+def model_presets(context, folder):
+    ring = Ring(folder / "presets")
+    vctrl, kvco = lock_point(ring.sweep(context["band"]))
+    return {"band": context["band"], "vctrl": vctrl, "trim": context["trim"],
+            "icp": context["icp"], "kvco": kvco}
 
 
 # ------------------------------------------------------------------------------
@@ -451,8 +503,9 @@ def vdd():
     return _CORNER["vdd"]
 
 
-def print_figure(name, value):
-    print("%s = %.6g" % (name, value), flush=True)
+ORDER = ("phase_error0_ps", "locked", "settle_ns", "spur_dbc", "power_mw", "fout_ghz",
+         "clk_edges", "model_error_pct", "vbp_settled", "vbp_drift_mv", "kick_mv",
+         "error_growth_ps", "sim_minutes", "bench_minutes")
 
 
 def main():
@@ -461,43 +514,58 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     note("corner %s" % _CORNER["corner"])
 
-    # Presets from this corner's own probes
-    ring = Ring(folder / "presets")
-    band = choose_band(ring)
-    vctrl, kvco = lock_point(ring.sweep(band))
-    if not WINDOW[0] <= vctrl <= WINDOW[1]:
-        raise BenchError("lock point %.3f V outside the control window" % vctrl)
-    trim = choose_trim(Ilfd(folder / "presets", vctrl))
-    icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / kvco), 1, 15))
-    presets = {"band": band, "vctrl": vctrl, "trim": trim, "icp": icp}
-    note("presets: band %d, vctrl %.4f V, Kvco %.3f GHz/V, trim %d, icp code %d"
-         % (band, vctrl, kvco / 1e9, trim, icp))
-    print_figure("band_code", band)
-    print_figure("trim_code", trim)
-    print_figure("icp_code", icp)
-    print_figure("vctrl0_v", vctrl)
-    print_figure("kvco_ghz_per_v", kvco / 1e9)
+    # Model first, its codes from the real logic
+    # The model bench's figures are its own rows, so they are only logged here.
+    found = run_model(folder / "model")
+    started = os.times()
+    context = None
+    if found is None:
+        note("no model bench: presets from this bench's own probes")
+        presets = own_presets(folder)
+    else:
+        model_figures, context = found
+        note("model: " + ", ".join("%s %.4g" % pair for pair in model_figures))
+        presets = model_presets(context, folder)
+    if not WINDOW[0] <= presets["vctrl"] <= WINDOW[1]:
+        raise BenchError("lock point %.3f V outside the control window" % presets["vctrl"])
+    presets["vdd_vbp"] = pump_bias(presets, folder / "presets")
+    note("presets: band %d, vctrl %.4f V, Kvco %.3f GHz/V, trim %d, icp code %d, vbp %.4f V "
+         "below vdd" % (presets["band"], presets["vctrl"], presets["kvco"] / 1e9,
+                        presets["trim"], presets["icp"], presets["vdd_vbp"]))
+    spice.print_figures([("band_code", presets["band"]), ("trim_code", presets["trim"]),
+                         ("icp_code", presets["icp"]), ("vctrl0_v", presets["vctrl"]),
+                         ("kvco_ghz_per_v", presets["kvco"] / 1e9)])
 
     # Pump-off pre-run sets the reference delay
     delay, pump_at = pre_run(presets, folder)
 
     # Whole loop from the presets
     wave, stop, minutes = loop_run(presets, delay, pump_at, folder)
-    result = figures(wave, pump_at, stop, folder)
+    result, errors = figures(wave, pump_at, stop, folder)
     result["sim_minutes"] = minutes
 
-    order = ("phase_error0_ps", "locked", "settle_ns", "spur_dbc", "power_mw", "fout_ghz",
-             "sim_minutes")
-    for name in order:
-        if name in result:
-            print_figure(name, result[name])
+    # Same cycles after the same step
+    if context is not None and errors is not None:
+        model_errors = np.asarray(context["step_errors"], dtype=float)
+        cycles = min(model_errors.size, errors.size)
+        if cycles < COMPARE_MIN:
+            raise BenchError("%d cycles to compare, %d needed" % (cycles, COMPARE_MIN))
+        result["model_error_pct"] = measure.model_error_pct(errors[:cycles],
+                                                            model_errors[:cycles], errors[0])
+    result["bench_minutes"] = cpu_minutes(started)
+    spice.print_figures([(name, result[name]) for name in ORDER if name in result])
 
-    missing = [name for name in order if name not in result]
+    # Without the model only its comparison is missing, and that row stays open.
+    missing = [name for name in ORDER if name not in result
+               and (context is not None or name != "model_error_pct")]
     if missing:
         raise BenchError("no measure of %s" % ", ".join(missing))
     if abs(result["phase_error0_ps"] * 1e-12 - PHASE_STEP) > PHASE_TOL:
         raise BenchError("initial phase error %.2f ps is outside %g +- %g ps"
                          % (result["phase_error0_ps"], PHASE_STEP * 1e12, PHASE_TOL * 1e12))
+    if not result["vbp_settled"]:
+        raise BenchError("pump bias moved %.2f mV in the %g ns before pump enable"
+                         % (result["vbp_drift_mv"], BIAS_QUIET * 1e9))
     return 0
 
 

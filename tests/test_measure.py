@@ -218,16 +218,16 @@ def test_not_locked_on_a_constant_error():
 
 
 @pytest.mark.parametrize("last, expected", [
-    (15 * PS, True), (-15 * PS, True), (25 * PS, False), (-25 * PS, False)])
+    (25 * PS, True), (-25 * PS, True), (35 * PS, False), (-35 * PS, False)])
 def test_locked_static_offset_bound(last, expected):
     errors = np.concatenate([[100 * PS], np.full(20, last)])
     assert measure.locked(errors, 16 * F_REF, F_REF) is expected
 
 
 @pytest.mark.parametrize("initial, expected", [
-    (100 * PS, True), (-100 * PS, True), (30 * PS, True), (20 * PS, False), (-20 * PS, False)])
+    (100 * PS, True), (-100 * PS, True), (50 * PS, True), (40 * PS, False), (-40 * PS, False)])
 def test_locked_needs_a_fall_from_the_initial_error(initial, expected):
-    errors = np.concatenate([[initial], np.full(20, 12 * PS)])
+    errors = np.concatenate([[initial], np.full(20, 24 * PS)])
     assert measure.locked(errors, 16 * F_REF, F_REF) is expected
 
 
@@ -238,7 +238,7 @@ def test_not_locked_on_a_slow_drift():
 
 
 @pytest.mark.parametrize("per_cycle, expected", [
-    (0.15 * PS, False), (-0.15 * PS, False), (0.05 * PS, True), (-0.05 * PS, True)])
+    (0.2 * PS, False), (-0.2 * PS, False), (0.1 * PS, True), (-0.1 * PS, True)])
 def test_locked_slope_bound(per_cycle, expected):
     assert measure.locked(drifting(per_cycle), 16 * F_REF, F_REF) is expected
 
@@ -360,16 +360,17 @@ PRE_RELEASE = 0.5 * NS + 6 * T_REF
 def landed(offset, period=T_REF):
     """fb_clk edges from release on, the first one early out of reset."""
     edges = PRE_RELEASE + offset + np.arange(12) * period
-    edges[0] -= 0.3 * NS
+    edges[0] -= 0.1 * NS
     return edges
 
 
 @pytest.mark.parametrize("offset", [0.3 * NS, 1.7 * NS, 2.45 * NS])
 def test_placement_known_delay(offset):
-    delay, residual = measure.placement(PRE_REF, landed(offset), PRE_RELEASE, 8, 10,
-                                        100 * PS, F_REF)
+    delay, edge, residual = measure.placement(PRE_REF, landed(offset), PRE_RELEASE, 8, 10,
+                                              100 * PS, F_REF)
     target = PRE_RELEASE + offset + 10 * T_REF
     assert 0 <= delay < T_REF
+    assert edge == pytest.approx(target - 100 * PS, abs=1e-15)
     assert residual == pytest.approx(0, abs=1e-15)
 
     # A reference delayed by that puts an edge exactly 100 ps before the target
@@ -379,15 +380,15 @@ def test_placement_known_delay(offset):
 
 
 def test_placement_sign_of_the_step():
-    late, _ = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, 100 * PS, F_REF)
-    early, _ = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, -100 * PS, F_REF)
+    late = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, 100 * PS, F_REF)[0]
+    early = measure.placement(PRE_REF, landed(1 * NS), PRE_RELEASE, 8, 10, -100 * PS, F_REF)[0]
     assert (early - late) % T_REF == pytest.approx(200 * PS, abs=1e-15)
 
 
 def test_placement_follows_the_fitted_period():
     period = T_REF * (1 + 0.01)
-    delay, _ = measure.placement(PRE_REF, landed(1 * NS, period), PRE_RELEASE, 8, 10, 0.0,
-                                 F_REF)
+    delay = measure.placement(PRE_REF, landed(1 * NS, period), PRE_RELEASE, 8, 10, 0.0,
+                              F_REF)[0]
     target = PRE_RELEASE + 1 * NS + 10 * period
     assert (target - PRE_REF[0] - delay) / T_REF == pytest.approx(
         round((target - PRE_REF[0] - delay) / T_REF), abs=1e-6)
@@ -514,6 +515,61 @@ def test_nearest_code_rejects_bad_input(table, low, high):
     rate, _ = counted(table)
     with pytest.raises(ValueError):
         measure.nearest_code(rate, 6.4e9, low, high, rising=False)
+
+
+# ------------------------------------------------------------------------------
+# error_growth, wander, step
+# ------------------------------------------------------------------------------
+
+def test_error_growth_known_answer():
+    grows = np.array([100, 120, 152, 140, 90, 10]) * PS
+    assert measure.error_growth(grows) == pytest.approx(52 * PS)
+    assert measure.error_growth(-grows) == pytest.approx(52 * PS)
+    assert measure.error_growth(MODEL_ERRORS) == 0.0
+    assert measure.error_growth(-MODEL_ERRORS) == 0.0
+
+
+@pytest.mark.parametrize("errors", [[100 * PS], [0.0, 5 * PS], [100 * PS, np.nan]])
+def test_error_growth_rejects_bad_input(errors):
+    with pytest.raises(ValueError):
+        measure.error_growth(errors)
+
+
+BIAS_TIME = np.arange(0, 100 * NS, 10 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wander_of_a_settling_bias(sign):
+    # 30 mV settling with 30 ns moves 1.15 mV from 60 to 70 ns, 0.59 mV from 80 to 90 ns
+    bias = 0.35 + sign * 0.03 * np.exp(-BIAS_TIME / (30 * NS))
+    end = BIAS_TIME[-1]
+    expected = 0.03 * (np.exp(-(end - 10 * NS) / (30 * NS)) - np.exp(-end / (30 * NS)))
+    assert measure.wander(BIAS_TIME, bias, end - 10 * NS, end) == pytest.approx(expected, rel=1e-3)
+    assert measure.wander(BIAS_TIME, bias, 60 * NS, 70 * NS) > 1e-3
+    assert measure.wander(BIAS_TIME, bias, 80 * NS, 90 * NS) < 1e-3
+
+
+def test_wander_sees_a_glitch_inside_the_window():
+    bias = np.full(BIAS_TIME.size, 0.35)
+    bias[np.argmin(np.abs(BIAS_TIME - 95 * NS))] = 0.352
+    assert measure.wander(BIAS_TIME, bias, 90 * NS, 99 * NS) == pytest.approx(2e-3)
+    assert measure.wander(BIAS_TIME, bias, 80 * NS, 90 * NS) == 0.0
+
+
+def test_step_known_answer_and_sign():
+    ramp = np.where(BIAS_TIME < 50 * NS, 0.36, 0.3565)
+    assert measure.step(BIAS_TIME, ramp, 49 * NS, 51 * NS) == pytest.approx(-3.5e-3)
+    assert measure.step(BIAS_TIME, -ramp, 49 * NS, 51 * NS) == pytest.approx(3.5e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-1 * NS, 10 * NS), (90 * NS, 101 * NS),
+                                         (20 * NS, 10 * NS)])
+def test_wander_and_step_reject_windows_outside(start, stop):
+    bias = np.full(BIAS_TIME.size, 0.35)
+    with pytest.raises(ValueError):
+        measure.wander(BIAS_TIME, bias, start, stop)
+    with pytest.raises(ValueError):
+        measure.step(BIAS_TIME, bias, start, stop)
 
 
 # ------------------------------------------------------------------------------

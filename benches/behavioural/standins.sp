@@ -41,6 +41,9 @@ Bcode   code vss v = (v(icp0,vss) > vdd/2 ? 1 : 0) + (v(icp1,vss) > vdd/2 ? 2 : 
 +                  + (v(icp2,vss) > vdd/2 ? 4 : 0) + (v(icp3,vss) > vdd/2 ? 8 : 0)
 Bpump   vss out i = (v(pump_en,vss) > vdd/2 ? 5u*v(code,vss) : 0)
 +                 * (min(max(v(up,vss)/vdd, 0), 1) - min(max(v(dn,vss)/vdd, 0), 1))
+Rvbp    vdd vbp 10k
+Cvbp    vdd vbp 0.5p
+Ivbp    vbp vss 35u
 .ends charge_pump
 
 * ------------------------------------------------------------------------------

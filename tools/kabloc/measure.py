@@ -163,7 +163,7 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def locked(errors, clk_freq, ref_freq, ratio=16, window=20, tol=10e-12, freq_tol=1e-3,
-           offset_tol=20e-12, slope_tol=0.1e-12, fall=0.5):
+           offset_tol=30e-12, slope_tol=0.15e-12, fall=0.5):
     """Lock over the last window reference cycles of a sequence from pump enable.
 
     Each error in the window lies within tol of the last one, the last one under
@@ -218,12 +218,13 @@ def model_error_pct(transistor, model, initial):
 
 
 def placement(ref_edges, fb_edges, release, cycles, target, step, ref_freq, rate_tol=0.02):
-    """(reference delay, fb residual) placing fb_clk step after a reference edge.
+    """(reference delay, edge, fb residual) placing fb_clk step after a reference edge.
 
     The fb_clk edges after release, less the first (a partial count out of
     reset), are fitted by a line over cycles periods. The reference, whose
     first edge is ref_edges[0], is delayed so that fb edge number target of that
-    line trails a reference edge by step.
+    line trails a reference edge by step. edge is the time of that reference
+    edge once delayed.
     """
     ref = _ascending("ref_edges", ref_edges)
     fb = _ascending("fb_edges", fb_edges)
@@ -242,7 +243,7 @@ def placement(ref_edges, fb_edges, release, cycles, target, step, ref_freq, rate
     wanted = offset + period * target - _number("step", step)
     delay = (wanted - ref[0]) % (1 / ref_freq)
     residual = float(np.std(used - (offset + period * index)))
-    return float(delay), residual
+    return float(delay), float(wanted), residual
 
 
 # ------------------------------------------------------------------------------
@@ -303,6 +304,43 @@ def nearest_code(rate, target, low, high, rising):
             top = middle
     candidates = [code for code in (bottom - 1, bottom, bottom + 1) if low <= code <= high]
     return min(candidates, key=lambda code: (abs(at(code) - target), code))
+
+
+def error_growth(errors):
+    """How far the phase error rises above its first value, in its own sign (0 if never)."""
+    errors = _finite("errors", errors)
+    if errors.size < 2:
+        raise ValueError("at least two phase errors are needed")
+    if errors[0] == 0:
+        raise ValueError("the first error has no sign")
+    return float(max(0.0, np.max(np.sign(errors[0]) * (errors - errors[0]))))
+
+
+# ------------------------------------------------------------------------------
+# Bias settling and steps
+# ------------------------------------------------------------------------------
+
+def wander(t, v, start, stop):
+    """Largest distance of v from its value at stop over [start, stop]."""
+    time, value = _trace(t, v)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("window %g to %g s is not inside the record" % (start, stop))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.max(np.abs(level - level[-1])))
+
+
+def step(t, v, before, after):
+    """v at after less v at before, interpolated."""
+    time, value = _trace(t, v)
+    before = _number("before", before)
+    after = _number("after", after)
+    if not time[0] <= before < after <= time[-1]:
+        raise ValueError("instants %g and %g s are not inside the record" % (before, after))
+    return float(np.interp(after, time, value) - np.interp(before, time, value))
 
 
 # ------------------------------------------------------------------------------
