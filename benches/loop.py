@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py : closed transistor loop from measured presets
+# loop.py : closed transistor loop against the model
 # ==============================================================================
 
 import os
@@ -429,9 +429,14 @@ def figures(wave, pump_at, stop, folder):
     # A cycle slip leaves a reference edge without a partner. Over the lock
     # window that is a measured loss of lock; earlier it only voids the sequence.
     errors = None
+    result["locked"] = 0
     try:
         first = measure.phase_errors(ref[:2], fb)[0]
         result["phase_error0_ps"] = first * 1e12
+    except ValueError as error:
+        note("first comparison: %s" % error)
+        return result, None
+    try:
         errors = measure.phase_errors(ref, fb)
     except ValueError as error:
         note("phase errors: %s" % error)
@@ -441,9 +446,8 @@ def figures(wave, pump_at, stop, folder):
         on_lock = measure.locked(sequence, f_clk, F_REF, ratio=RATIO, window=LOCK_CYCLES,
                                  tol=LOCK_TOL)
         result["locked"] = int(on_lock and result["clk_edges"] == RATIO * SPUR_CYCLES)
-    except (ValueError, NameError) as error:
+    except ValueError as error:
         note("lock window: %s" % error)
-        result["locked"] = 0
     if errors is None:
         return result, None
 
