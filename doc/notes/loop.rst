@@ -9,17 +9,16 @@ The ``loop`` bench runs the whole transistor core (``analog/pll_core.sp``) at
 one corner, from presets that it measures itself at that corner. It shares no
 result with any other bench and writes no cache.
 
-The presets are found in three steps. A ring probe (bias, ring, and the core's
-loads on the three taps) runs a binary search on the band at 0.35 V, the middle
-of the control window, and keeps the band whose frequency there is nearest
-6.4 GHz. A second ring probe steps vctrl from 0.20 to 0.50 V in 50 mV steps,
-and the lock point and Kvco are interpolated between the two points around
-6.4 GHz. An ILFD probe then runs a binary search on the trim with the ILFD
-free-running on its own tail at that vctrl, loaded by the converter, the
-selector and the divide-by-8. The pump code is 8 scaled by 3 GHz/V over the
-measured Kvco and rounded, so that Icp times Kvco stays at its nominal value.
-Every probe frequency must agree within 0.3 % between the two halves of its
-window, or the bench fails.
+The bench first runs the whole ``model`` bench at its corner (the same
+script), and takes the band, trim and pump codes that the model's cold start
+with the real logic chose. The pump code therefore comes from the logic's
+pump table, never from a measured gain. A ring probe (bias, ring, and the
+core's loads on the three taps) then steps vctrl from 0.20 to 0.50 V in 50 mV
+steps at that band, and the lock point and Kvco are interpolated between the
+two points around 6.4 GHz. Every probe frequency must agree within 0.3 %
+between the two halves of its window, or the bench fails. Without the model
+bench the loop bench falls back to its own binary searches of band and trim,
+and then prints no ``model_error_pct``.
 
 A pump-off pre-run follows. vctrl is held at the preset by ``.ic`` through the
 filter, the ring and ILFD start on an enable edge, and ``div_run`` is released
@@ -29,9 +28,20 @@ trails it by 100 ps at the tenth edge. The pump is enabled half a reference
 period before that edge. A positive phase error means that ``fb_clk`` lags the
 reference, so the loop answers it with UP pulses.
 
+The core starts from a supply ramp, and the pump's bias ``vbp`` would take
+about 100 ns to settle from it. The bench therefore finds ``vbp`` from an
+operating point of the pump alone at full supply with ``pump_en`` high, and
+holds ``xcore.xpump.vbp`` there through a 1 kOhm switch until 20.5 ns. The
+bench fails if ``vbp`` moves by more than 1 mV in the 10 ns before pump
+enable, as in the real sequence, where the bias has long settled when the
+pump is enabled after calibration.
+
 The loop run repeats the pre-run with the delayed reference and goes on for
-300 ns after pump enable, at a 1 ps maximum step. The phase error of every
-reference cycle is written to ``loop_phase_error.csv`` in the run folder.
+250 ns after pump enable. Probes, pre-run and loop share one 2 ps maximum
+step. The phase error of every reference cycle is written to
+``loop_phase_error.csv`` in the run folder. The model's phase error after the
+same initial error, at the same codes, is compared cycle by cycle over at
+least 40 common cycles.
 
 The figures of the bench are listed in the following table.
 
@@ -41,13 +51,21 @@ Figure             Definition
 phase_error0_ps    fb_clk minus ref_clk at the first comparison after enable,
                    must lie within 95 to 105 ps or the bench fails
 locked             1 when each of the last 20 phase errors lies within 10 ps
-                   of the last one, and clk_out runs at 16 times the
-                   reference within 0.1 %
+                   of the last one, the last lies under 30 ps, it is at most
+                   half the first, a line fitted to the 20 moves under
+                   0.15 ps a cycle, and clk_out has exactly 640 full-swing
+                   rising edges over the last 40 reference cycles
+clk_edges          rising edges of clk_out over the last 40 reference cycles
 settle_ns          pump enable to the first cycle from which the phase error
                    stays within 10 ps of its last value
 spur_dbc           reference spur of clk_out over the last 40 cycles, from
                    the phase of its rising edges
 power_mw           mean power of the core supply over the last 40 cycles
+model_error_pct    largest per-cycle difference of the transistor and model
+                   phase errors, as a percent of the initial error
+vbp_settled        1 when the pump bias moved under 1 mV before pump enable
+kick_mv            vctrl step between pump enable and the first comparison
+error_growth_ps    rise of the phase error above its initial value
 sim_minutes        CPU time of the loop run alone
 =================  ==========================================================
 
@@ -115,11 +133,12 @@ power_mw            1.03    0.88    1.24
 sim_minutes         24.3    24.0    24.8
 ==================  ======  ======  ======
 
-The whole bench takes about 31 to 32 CPU minutes a corner, of which the
-presets take about 6 and the pre-run 3. A loop run at a 2 ps step took 12.8
-minutes, but the ring then runs 0.05 % slower than in the 1 ps probes. With
-the earlier pump that offset added 34 ps to the peak phase error, a third of
-the phase step, so the 1 ps step is kept.
+That table is from the first loop at a 1 ps step. The whole bench then took
+about 31 to 32 CPU minutes a corner, of which the presets took about 6 and
+the pre-run 3. A loop run at a 2 ps step took 12.8 minutes, and the ring then
+ran 0.05 % slower than in the 1 ps probes. Probes and loop now share the 2 ps
+step, so that offset no longer appears. The figures of the current bench are
+in the README, from its named run.
 
 4. Failures met
 ===============
@@ -177,11 +196,15 @@ and places ``fb_clk`` with a residual of 0.01 ps. The pump itself is
 unchanged, so a deck that starts it disabled at full supply at the fast corner
 still needs the same start.
 
-The lock transient still starts the wrong way, and this failure is open. In
-the CI run at ``tt_0v70_25c`` the phase error grows from 100 ps to 152 ps over
+The lock transient started the wrong way. In the CI run at ``tt_0v70_25c`` the phase error grows from 100 ps to 152 ps over
 the first 13 cycles after pump enable before the loop turns. vctrl drops by
 3.5 mV within 1 ns of ``pump_en`` rising and recovers only to 2.5 mV below
 the preset through R1, which slows the ring by about 0.14 %. The step comes
 from the pump's enable, which shares the charge of its internal source nodes
-with the output. The loop still locks at every corner, but the kick must be
-removed before the model is compared with the transistors on the phase step.
+with the output. The cause was the bias, not the enable: the core's supply ramp left ``vbp``
+about 60 ns from settled when the pump was enabled, so the loop ran on DN
+alone. With ``vbp`` held at its operating point until 20.5 ns, the vctrl step
+between enable and the first comparison is -0.07 mV and the phase error falls
+from the first cycle (``signoff sim`` of the loop bench at tt_0v70_25c on
+2026-12-22). The remaining 1 mV disturbance of ``vbp`` at enable comes from
+charge sharing with the DAC gate nodes.
