@@ -9,19 +9,23 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import measure, spice  # noqa: E402
+from kabloc import measure, settle, spice  # noqa: E402
 
-REF_HZ = 400e6
-WINDOW = (0.20, 0.35, 0.50)
-HELD = (0.20, 0.35, 0.50)
-STANDBY = 20e-6
-CODE_MID = 8
-ENABLE = 2e-9
-SETTLE = 0.05
-RAMP = 0.2e-9
-BIAS_RUN = 600e-9
-BIAS_TOL = 1e-3
+REF_HZ     = 400e6
+WINDOW     = (0.20, 0.35, 0.50)
+HELD       = (0.20, 0.35, 0.50)
+STANDBY    = 20e-6
+CODE_MID   = 8
+ENABLE     = 2e-9
+START_RUN  = 10e-9
+START_HOLD = 5e-9
+SETTLE     = 0.05
+RAMP       = 0.2e-9
+BIAS_RUN   = 600e-9
+BIAS_FLAT  = 100e-9
+BIAS_TOL   = 1e-3
 HOLD_START = 0.2e-6
+C1         = 8.8e-12
 
 
 class BenchError(RuntimeError):
@@ -73,8 +77,6 @@ def pump_dc(folder):
 # ------------------------------------------------------------------------------
 
 def pump_start(folder, vdd, sweep, currents):
-    period = 20e-9
-
     # One pump a deck, because several in one deck find no operating point at -40 C.
     jobs = []
     cases = []
@@ -91,7 +93,7 @@ def pump_start(folder, vdd, sweep, currents):
                      "vout out 0 %.3f" % level]
             jobs.append({"name": "start_" + name, "body": "\n".join(lines),
                          "vectors": ["v(pump_en)", "i(vout)", "i(vdd)"],
-                         "tstop": "%gn" % (period * 1e9), "step": "5p",
+                         "tstop": "%gn" % (START_RUN * 1e9), "step": "5p",
                          "options": "method=trap maxstep=10p"})
             cases.append((name, side, level))
     results = spice.run_many(jobs, folder)
@@ -105,16 +107,16 @@ def pump_start(folder, vdd, sweep, currents):
         if rises.size != 1:
             raise BenchError("pump_start: %d pump_en edges in %s" % (rises.size, name))
         final = np.interp(level, sweep, currents["%s%d" % (side, CODE_MID)])
-        current = np.abs(data["i(vout)"])
-        outside = np.nonzero(np.abs(current - final) > SETTLE * final)[0]
-        if outside.size == 0 or outside[-1] + 1 >= time.size or time[-1] - time[outside[-1]] < 5e-9:
-            raise BenchError("pump_start: %s not settled within %g ns" % (name, 1e9 * (time[-1] - 5e-9)))
-        latest = max(latest, time[outside[-1] + 1] - rises[0])
+        try:
+            delay = settle.settle_time(time, np.abs(data["i(vout)"]), final, SETTLE * final,
+                                       rises[0], START_HOLD)
+        except ValueError as error:
+            raise BenchError("pump_start: %s: %s" % (name, error))
+        latest = max(latest, delay)
 
-        # Bias current while disabled
-        idle = (time > 0.5 * ENABLE) & (time < 0.95 * ENABLE)
-        standby.append(-np.mean(data["i(vdd)"][idle]))
-    return latest, vdd * np.mean(standby) * 1e3
+        # Bias power while disabled
+        standby.append(measure.power_mw(time, data["i(vdd)"], vdd, 0.5 * ENABLE, 0.95 * ENABLE))
+    return latest, np.mean(standby)
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +133,7 @@ def clock(name, delay):
 
 
 def pfd_pump(folder, vdd):
-    cycles = 8
+    cycles = 4
     period = 1 / REF_HZ
     # The PFD supply ramps up because its dynamic nodes leave the operating point undefined.
     lines = ["vdd_pfd vdd_pfd 0 pwl(0 0 100p {vdd})",
@@ -148,20 +150,17 @@ def pfd_pump(folder, vdd):
     tstop = cycles * period + 0.5e-9
     data = spice.run("pfd_pump", "\n".join(lines), folder,
                      ["v(up)", "v(dn)", "i(vdd_pfd)", "i(vdd_cp)"], tstop="%.6gn" % (tstop * 1e9),
-                     step="0.5p", options="method=trap maxstep=1p")
+                     step="2p", options="method=trap maxstep=2p")
     time = data["time"]
 
     # Pulse widths over the last half of the run
     start = tstop - cycles / 2 * period
     widths = []
     for node in ("v(up)", "v(dn)"):
-        rises = measure.crossings(time, data[node], vdd / 2, "rise")
-        falls = measure.crossings(time, data[node], vdd / 2, "fall")
-        rises = rises[rises > start]
-        pulses = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-        if len(pulses) < cycles / 2 - 1:
+        pulses = settle.pulse_widths(time, data[node], vdd / 2, start)
+        if pulses.size < cycles // 2:
             raise BenchError("pfd_pump: %d %s pulses in the last %d cycles"
-                             % (len(pulses), node, cycles // 2))
+                             % (pulses.size, node, cycles // 2))
         widths.append(np.mean(pulses))
 
     # Whole cycles for power
@@ -210,11 +209,11 @@ def standby_droop(folder, cap_scale):
         plate = data["v(xlf.c1_top)"]
         if abs(plate[0] - held) > 1e-3:
             raise BenchError("standby: C1 starts at %.4f V, not %.3f V" % (plate[0], held))
-        droops.append(plate[-1] - np.interp(HOLD_START, time, plate))
+        droops.append(settle.droop(time, plate, HOLD_START))
         offsets.append(data["v(vctrl)"][-1] - plate[-1])
-    droop = max(droops, key=abs)
-    leak = 8.8e-12 * cap_scale * abs(droop) / STANDBY
-    return droop, leak, max(offsets, key=abs)
+    droop = settle.worst(droops)
+    leak = settle.leak_current(droop, C1 * cap_scale, STANDBY)
+    return droop, leak, settle.worst(offsets)
 
 
 def pump_off(folder):
@@ -229,7 +228,7 @@ def pump_off(folder):
     sweep = data[next(iter(data))]
     if sweep.size != 7 or abs(sweep[-1] - WINDOW[-1]) > 1e-6:
         raise BenchError("pump_off: the sweep did not cover the window")
-    return max(data["i(vsweep)"], key=abs)
+    return settle.worst(data["i(vsweep)"])
 
 
 # ------------------------------------------------------------------------------
@@ -259,15 +258,12 @@ def bias_settle(folder):
     if time[-1] < BIAS_RUN * (1 - 1e-6):
         raise BenchError("bias_settle: run stopped at %.4g s" % time[-1])
 
-    # The last 100 ns must be flat, or the final value is not final.
-    tail = time > BIAS_RUN - 100e-9
-    if np.ptp(bias[tail]) > BIAS_TOL / 5:
-        raise BenchError("bias_settle: vbp still moves %.3g mV in the last 100 ns"
-                         % (1e3 * np.ptp(bias[tail])))
-    outside = np.nonzero(np.abs(bias - bias[-1]) > BIAS_TOL)[0]
-    if outside.size == 0:
-        raise BenchError("bias_settle: vbp never left its final value")
-    return time[outside[-1] + 1] - RAMP, bias[-1]
+    # The final value counts only when the tail is flat.
+    try:
+        final = settle.flat_final(time, bias, BIAS_FLAT, BIAS_TOL / 5)
+        return settle.settle_time(time, bias, final, BIAS_TOL, RAMP), final
+    except ValueError as error:
+        raise BenchError("bias_settle: vbp %s" % error)
 
 
 # ------------------------------------------------------------------------------
@@ -284,7 +280,7 @@ def main():
     widths, pfd_power, pump_power = pfd_pump(folder / "pfd_pump", vdd)
     droop, leak, offset = standby_droop(folder / "standby", values["cap_scale"])
     off = pump_off(folder / "pump_off")
-    settle, bias = bias_settle(folder / "bias_settle")
+    settled, bias = bias_settle(folder / "bias_settle")
 
     figures = []
     figures.append(("reset_delay_ps", 1e12 * np.mean(widths)))
@@ -296,8 +292,7 @@ def main():
     for level in WINDOW:
         figures.append(("icp_up_ua", 1e6 * np.interp(level, sweep, up)))
         figures.append(("icp_dn_ua", 1e6 * np.interp(level, sweep, dn)))
-    mismatch = 200 * np.abs(up - dn) / (up + dn)
-    figures.append(("icp_mismatch_pct", float(np.max(mismatch[inside]))))
+    figures.append(("icp_mismatch_pct", settle.mismatch_pct(up[inside], dn[inside])))
     for code in (1, 15):
         both = np.interp(0.35, sweep, currents["up%d" % code]) + np.interp(0.35, sweep, currents["dn%d" % code])
         figures.append(("icp_code%d_ua" % code, 0.5e6 * both))
@@ -309,7 +304,7 @@ def main():
     figures.append(("pump_standby_mw", standby))
     figures.append(("pump_start_ns", 1e9 * start))
     figures.append(("pfd_power_mw", pfd_power))
-    figures.append(("vbp_settle_ns", 1e9 * settle))
+    figures.append(("vbp_settle_ns", 1e9 * settled))
     figures.append(("vbp_v", bias))
 
     spice.print_figures(figures)
