@@ -7,17 +7,25 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import measure, spice  # noqa: E402
+from kabloc import measure, settle, spice  # noqa: E402
 
-DIV2_RANGE = (4e9, 32e9)
-DIV8_RANGE = (2e9, 24e9)
-RESOLUTION = 0.1e9
-CAL_HZ = 5.5e9
-CHECK_HZ = 7.5e9
-LOCK_HZ = 3.2e9
-RING_HZ = 6.4e9
-OPTIONS = "method=trap vntol=1e-5"
-START = 20e-12
+CAL_HZ     = 5.5e9
+CHECK_HZ   = 7.5e9
+LOCK_HZ    = 3.2e9
+RING_HZ    = 6.4e9
+OPTIONS    = "method=trap vntol=1e-5"
+STEP       = "2p"
+START      = 20e-12
+
+# Searches start at the rates the dividers must take. The divide-by-2 bottom is
+# band 0 at mid window plus 10 % at the fastest corner (11.6 GHz at
+# ff_0v735_m40c), and the divide-by-8 bottom is the calibration rate. Both are
+# read to 0.5 GHz, and a figure at the top of its bracket means it passed there.
+DIV2_RANGE = (12.8e9, 32e9)
+DIV8_RANGE = (CAL_HZ, 24e9)
+RESOLUTION = 0.5e9
+
+REQUIRED = ("chk_ok_7p5", "div8_ok_5p5", "div8_ok_3p2", "div8_reset_ok")
 
 VECTORS = ["v(cal)", "v(div2_out)", "v(ilfd_out)", "v(div_in)", "v(fb_clk)", "v(div_run)",
            "v(chk_clk)", "i(vdiv2)", "i(vdiv8)"]
@@ -54,11 +62,13 @@ def step_source(name, node, at):
             "Xdrive_%s %s_src %s vdd 0 bench_driver" % (name, name, node)]
 
 
-def deck(hz, path, release=START, ring_hz=None, check=False):
-    """path: div2 (ring tap into the divide-by-2), select_div2 (clock on the
-    selector's div2 input) or ilfd (clock on the selector's ILFD input).
-    check releases the second divide-by-8 with div_run, otherwise it is only
-    a held load on div2_out."""
+def deck(hz, path, release=START):
+    """path: div2 (ring tap into the divide-by-2, selected into the first
+    divide-by-8), check (the same into the second divide-by-8 only, released
+    by chk_run), div2_off (ring tap into a stopped divide-by-2),
+    select_div2 (clock on the selector's div2 input) or ilfd (clock on the
+    selector's ILFD input, with div2_out held low by a source and no
+    divide-by-2 or second divide-by-8)."""
     lines = [DRIVER,
              "vbench vdd 0 {vdd}",
              "vdiv2 vdd_div2 0 {vdd}",
@@ -66,39 +76,47 @@ def deck(hz, path, release=START, ring_hz=None, check=False):
              "vdiv8 vdd_div8 0 {vdd}"]
 
     # clocks and controls
-    if path == "div2":
+    if path in ("div2", "check", "div2_off"):
         lines += clock_source("clock", "cal", hz)
+        lines += ["vilfd ilfd_out 0 0"]
+    if path == "div2":
         lines += step_source("select", "div2_sel", START)
         lines += step_source("enable", "div2_en", START)
-        lines += step_source("check", "chk_run", release) if check else ["vcheck chk_run 0 0"]
+        lines += ["vcheck chk_run 0 0"]
+    elif path == "check":
+        lines += ["vselect div2_sel 0 0"]
+        lines += step_source("enable", "div2_en", START)
+        lines += step_source("check", "chk_run", release)
+    elif path == "div2_off":
+        lines += ["vselect div2_sel 0 0", "venable div2_en 0 0", "vcheck chk_run 0 0"]
     elif path == "select_div2":
         lines += clock_source("clock", "div2_out", hz)
         lines += ["vselect div2_sel 0 {vdd}", "vcal cal 0 0", "venable div2_en 0 0",
-                  "vcheck chk_run 0 0"]
+                  "vcheck chk_run 0 0", "vilfd ilfd_out 0 0"]
     elif path == "ilfd":
         lines += clock_source("clock", "ilfd_out", hz)
-        lines += ["vselect div2_sel 0 0", "venable div2_en 0 0", "vcheck chk_run 0 0"]
-        lines += clock_source("ring", "cal", ring_hz) if ring_hz else ["vcal cal 0 0"]
+        lines += ["vselect div2_sel 0 0", "vdiv2_out div2_out 0 0", "vcal cal 0 0",
+                  "venable div2_en 0 0", "vcheck chk_run 0 0", "vchk_clk chk_clk 0 0"]
     else:
         raise BenchError("unknown path %s" % path)
-    if path != "ilfd":
-        lines += ["vilfd ilfd_out 0 0"]
     lines += step_source("run", "div_run", release)
 
     # blocks under test
-    if path != "select_div2":
+    if path in ("div2", "check", "div2_off"):
         lines += ["Xdiv2 cal div2_en div2_out vdd_div2 0 tspc_div2"]
     lines += ["Xselect ilfd_out div2_out div2_sel div_in vdd_sel 0 div_select",
-              "Xdiv8 div_in div_run fb_clk vdd_div8 0 tspc_div8",
-              "Xdiv8chk div2_out chk_run chk_clk vdd 0 tspc_div8"]
+              "Xdiv8 div_in div_run fb_clk vdd_div8 0 tspc_div8"]
+    if path != "ilfd":
+        lines += ["Xdiv8chk div2_out chk_run chk_clk vdd 0 tspc_div8"]
 
     # next stages, the input pair of the PFD and logic inputs
     lines += ["Npfd_p pfd fb_clk vdd vdd pmos_lvt l=20n nfin=2",
               "Npfd_n pfd fb_clk 0 0 nmos_lvt l=20n nfin=2",
               "Nlogic_p logic fb_clk vdd vdd pmos_lvt l=20n nfin=1",
-              "Nlogic_n logic fb_clk 0 0 nmos_lvt l=20n nfin=1",
-              "Ncheck_p check chk_clk vdd vdd pmos_lvt l=20n nfin=1",
-              "Ncheck_n check chk_clk 0 0 nmos_lvt l=20n nfin=1"]
+              "Nlogic_n logic fb_clk 0 0 nmos_lvt l=20n nfin=1"]
+    if path != "ilfd":
+        lines += ["Ncheck_p check chk_clk vdd vdd pmos_lvt l=20n nfin=1",
+                  "Ncheck_n check chk_clk 0 0 nmos_lvt l=20n nfin=1"]
 
     # wire loads between blocks
     for net in ("cal", "div2_out", "ilfd_out", "div_in", "div2_sel", "div2_en", "div_run",
@@ -109,12 +127,10 @@ def deck(hz, path, release=START, ring_hz=None, check=False):
     return "\n".join(lines)
 
 
-def job(name, hz, path, cycles, release=START, ring_hz=None, check=False):
-    period = 1 / hz
-    step = min(1e-12, period / 50)
-    return {"name": name, "body": deck(hz, path, release, ring_hz, check), "vectors": VECTORS,
-            "tstop": "%.6gp" % ((release + cycles * period) * 1e12),
-            "step": "%.4gp" % (step * 1e12), "options": OPTIONS}
+def job(name, hz, path, cycles, release=START):
+    return {"name": name, "body": deck(hz, path, release), "vectors": VECTORS,
+            "tstop": "%.6gp" % ((release + cycles / hz) * 1e12), "step": STEP,
+            "options": OPTIONS}
 
 
 # ------------------------------------------------------------------------------
@@ -123,9 +139,9 @@ def job(name, hz, path, cycles, release=START, ring_hz=None, check=False):
 
 SEARCH = {
     "div2": {"path": "div2", "node_in": "v(cal)", "node_out": "v(div2_out)", "ratio": 2,
-             "settle": 8, "periods": 12, "range": DIV2_RANGE},
+             "settle": 4, "periods": 8, "range": DIV2_RANGE},
     "div8": {"path": "ilfd", "node_in": "v(ilfd_out)", "node_out": "v(fb_clk)", "ratio": 8,
-             "settle": 16, "periods": 6, "range": DIV8_RANGE},
+             "settle": 8, "periods": 4, "range": DIV8_RANGE},
 }
 
 
@@ -144,55 +160,31 @@ def divides(result, node_in, node_out, ratio, vdd, start, periods):
 
 
 def search(folder, vdd):
-    """Bisection of both dividers side by side, two runs at a time."""
-    bounds = {key: list(case["range"]) for key, case in SEARCH.items()}
-    points = [(key, hz) for key in SEARCH for hz in bounds[key]]
-    passed = evaluate(points, folder, vdd)
-    for key in SEARCH:
-        low, high = bounds[key]
-        if not passed[(key, low)]:
-            raise BenchError("%s fails at the bottom of its search, %.3g GHz" % (key, low / 1e9))
-        if passed[(key, high)]:
-            bounds[key] = [high, high]
+    """Bisection of both dividers side by side."""
+    def judge(points):
+        jobs, judges = zip(*(trial(key, hz, vdd) for key, hz in points))
+        results = spice.run_many(list(jobs), folder)
+        return [verdict(result) for verdict, result in zip(judges, results)]
 
-    # bisection
-    while any(high - low > RESOLUTION for low, high in bounds.values()):
-        points = [(key, (low + high) / 2) for key, (low, high) in bounds.items()
-                  if high - low > RESOLUTION]
-        passed = evaluate(points, folder, vdd)
-        for key, hz in points:
-            bounds[key][0 if passed[(key, hz)] else 1] = hz
-    return {key: bounds[key][0] for key in SEARCH}
-
-
-def evaluate(points, folder, vdd):
-    jobs, judges = [], []
-    for key, hz in points:
-        spec, judge = trial(key, hz, vdd)
-        jobs.append(spec)
-        judges.append(judge)
-    results = []
-    for start in range(0, len(jobs), 2):
-        results += spice.run_many(jobs[start:start + 2], folder)
-    return {point: judge(result) for point, judge, result in zip(points, judges, results)}
+    brackets = {key: case["range"] for key, case in SEARCH.items()}
+    return settle.bracket_search(judge, brackets, RESOLUTION)
 
 
 # ------------------------------------------------------------------------------
 # Release, latency and power
 # ------------------------------------------------------------------------------
 
-def release_time(hz, settle, phase):
+def release_time(hz, lead, phase):
     """Release at a fraction of the period of div_in (0 is its rising edge),
     allowing for the driver and selector delays."""
     period = 1 / hz
-    return START + settle * period + phase * period + 25e-12
+    return START + lead * period + phase * period + 25e-12
 
 
-def release_case(name, hz, path, settle, periods, phase, ring_hz=None, check=False):
-    release = release_time(hz, settle, phase)
-    cycles = settle + 1 + 8 * (periods + 2)
-    spec = job(name, hz, path, cycles, release=release, ring_hz=ring_hz, check=check)
-    return spec, release
+def release_case(name, hz, path, lead, after, phase):
+    """Runs lead input cycles before the release and after cycles beyond it."""
+    release = release_time(hz, lead, phase)
+    return job(name, hz, path, after, release=release), release
 
 
 def latency(result, vdd, high_half):
@@ -203,12 +195,15 @@ def latency(result, vdd, high_half):
 
 
 def release_runs(folder, vdd):
-    lock, lock_release = release_case("lock_3200mhz", LOCK_HZ, "ilfd", 8, 5, 0.75,
-                                      ring_hz=RING_HZ)
-    cal, cal_release = release_case("cal_5500mhz", CAL_HZ, "select_div2", 8, 6, 0.25)
-    check, check_release = release_case("check_7500mhz", CHECK_HZ, "div2", 8, 5, 0.25,
-                                        check=True)
-    lock_result, cal_result, check_result = spice.run_many([lock, cal, check], folder)
+    """The first output edge comes within one input cycle of the release, so 44
+    cycles hold six output edges of the divide-by-8 and 56 hold four of the
+    check path."""
+    lock, lock_release = release_case("lock_3200mhz", LOCK_HZ, "ilfd", 4, 44, 0.75)
+    cal, cal_release = release_case("cal_5500mhz", CAL_HZ, "select_div2", 4, 44, 0.25)
+    check, check_release = release_case("check_7500mhz", CHECK_HZ, "check", 4, 56, 0.25)
+    off = job("off_6400mhz", RING_HZ, "div2_off", 12)
+    lock_result, cal_result, check_result, off_result = \
+        spice.run_many([lock, cal, check, off], folder)
     figures = {}
 
     # check path, ring through the divide-by-2 and the second divide-by-8
@@ -216,13 +211,13 @@ def release_runs(folder, vdd):
     figures["chk_ok_7p5"] = int(ok)
 
     # calibration rate
-    ok = divides(cal_result, "v(div_in)", "v(fb_clk)", 8, vdd, cal_release, 6)
+    ok = divides(cal_result, "v(div_in)", "v(fb_clk)", 8, vdd, cal_release, 4)
     figures["div8_ok_5p5"] = int(ok)
     count, reset_ok, _ = latency(cal_result, vdd, True)
     figures["div8_latency_cycles_5p5"] = count
 
     # normal rate
-    ok = divides(lock_result, "v(div_in)", "v(fb_clk)", 8, vdd, lock_release, 5)
+    ok = divides(lock_result, "v(div_in)", "v(fb_clk)", 8, vdd, lock_release, 4)
     count, reset_lock, delay = latency(lock_result, vdd, False)
     figures["div8_ok_3p2"] = int(ok)
     figures["div8_latency_cycles"] = count
@@ -234,10 +229,19 @@ def release_runs(folder, vdd):
     outputs = measure.full_swing_edges(time, lock_result["v(fb_clk)"], vdd, lock_release)
     if outputs.size < 5:
         raise BenchError("too few output periods for the power window")
-    start, stop = outputs[-5], outputs[-1]
-    figures["div8_power_mw"] = measure.power_mw(time, lock_result["i(vdiv8)"], vdd, start, stop)
-    figures["div2_power_off_uw"] = 1e3 * measure.power_mw(time, lock_result["i(vdiv2)"], vdd,
-                                                          start, stop)
+    figures["div8_power_mw"] = measure.power_mw(time, lock_result["i(vdiv8)"], vdd,
+                                                outputs[-5], outputs[-1])
+
+    # stopped divide-by-2 over whole ring periods
+    time = off_result["time"]
+    ring = measure.full_swing_edges(time, off_result["v(cal)"], vdd)
+    if ring.size < 9:
+        raise BenchError("too few ring periods for the stopped divide-by-2")
+    if off_result["v(div2_out)"].max() > 0.25 * vdd:
+        raise BenchError("the stopped divide-by-2 output rises to %.3f V"
+                         % off_result["v(div2_out)"].max())
+    figures["div2_power_off_uw"] = 1e3 * measure.power_mw(time, off_result["i(vdiv2)"], vdd,
+                                                          ring[-9], ring[-1])
     return figures
 
 
@@ -253,8 +257,12 @@ def main():
     fmax = search(folder / "search", vdd)
     figures = {"div2_fmax_ghz": fmax["div2"] / 1e9, "div8_fmax_ghz": fmax["div8"] / 1e9}
     figures.update(release_runs(folder / "release", vdd))
-
     spice.print_figures(figures.items())
+
+    # No row judges these flags, so a zero stops the bench after printing.
+    failed = [name for name in REQUIRED if figures[name] != 1]
+    if failed:
+        raise BenchError("failed: %s" % ", ".join(failed))
 
 
 if __name__ == "__main__":
