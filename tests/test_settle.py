@@ -138,7 +138,8 @@ def test_settle_time_refuses_a_bad_tolerance():
 
 def test_flat_final_returns_the_last_value():
     time, value = exponential(20 * NS, 0.0, 0.7, 0.375, 600 * NS, 10 * PS)
-    assert settle.flat_final(time, value, 100 * NS, 0.2e-3) == pytest.approx(0.375 + 0.325 * np.exp(-30))
+    expected = 0.375 + 0.325 * np.exp(-30)
+    assert settle.flat_final(time, value, 100 * NS, 0.2e-3) == pytest.approx(expected)
 
 
 def test_flat_final_refuses_a_moving_tail():
@@ -238,8 +239,10 @@ def test_bracket_search_finds_each_threshold_within_resolution():
 
 def test_bracket_search_keeps_keys_apart_in_both_orders():
     limits = {"a": 9e9, "b": 19e9}
-    found = settle.bracket_search(threshold_judge(limits, []), {"a": (5e9, 24e9), "b": (5e9, 24e9)}, 0.1e9)
-    swapped = settle.bracket_search(threshold_judge(limits, []), {"b": (5e9, 24e9), "a": (5e9, 24e9)}, 0.1e9)
+    forward = {"a": (5e9, 24e9), "b": (5e9, 24e9)}
+    backward = {"b": (5e9, 24e9), "a": (5e9, 24e9)}
+    found = settle.bracket_search(threshold_judge(limits, []), forward, 0.1e9)
+    swapped = settle.bracket_search(threshold_judge(limits, []), backward, 0.1e9)
     assert found == swapped
     assert 8.9e9 < found["a"] <= 9e9
     assert 18.9e9 < found["b"] <= 19e9
@@ -247,7 +250,8 @@ def test_bracket_search_keeps_keys_apart_in_both_orders():
 
 def test_bracket_search_stops_at_a_passing_top():
     calls = []
-    found = settle.bracket_search(threshold_judge({"div2": 40e9}, calls), {"div2": (12.8e9, 32e9)}, 0.5e9)
+    judge = threshold_judge({"div2": 40e9}, calls)
+    found = settle.bracket_search(judge, {"div2": (12.8e9, 32e9)}, 0.5e9)
     assert found == {"div2": 32e9}
     assert len(calls) == 1
 
@@ -264,7 +268,8 @@ def test_bracket_search_refuses_a_garbled_judge(verdicts):
         settle.bracket_search(verdicts, {"a": (1.0, 2.0), "b": (1.0, 2.0)}, 0.1)
 
 
-@pytest.mark.parametrize("brackets, resolution", [({"a": (2.0, 1.0)}, 0.1), ({"a": (1.0, 2.0)}, 0.0),
+@pytest.mark.parametrize("brackets, resolution", [({"a": (2.0, 1.0)}, 0.1),
+                                                  ({"a": (1.0, 2.0)}, 0.0),
                                                   ({"a": (1.0, np.nan)}, 0.1)])
 def test_bracket_search_refuses_a_bad_bracket(brackets, resolution):
     with pytest.raises(ValueError):

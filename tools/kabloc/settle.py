@@ -100,7 +100,8 @@ def settle_time(time, value, final, tolerance, start, hold=0.0):
     if last + 1 >= time.size:
         raise ValueError("the signal is still outside its final band at the end")
 
-    entry = time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
     if time[-1] - entry < hold:
         raise ValueError("the signal settles %.4g s before the end, under %.4g s"
                          % (time[-1] - entry, hold))
@@ -151,7 +152,8 @@ def pulse_widths(time, value, level, start):
     start = _number("start", start)
     rises = measure.crossings(time, value, level, "rise")
     falls = measure.crossings(time, value, level, "fall")
-    widths = [falls[falls > rise][0] - rise for rise in rises[rises > start] if np.any(falls > rise)]
+    widths = [falls[falls > rise][0] - rise for rise in rises[rises > start]
+              if np.any(falls > rise)]
     return np.array(widths)
 
 
@@ -178,7 +180,8 @@ def bracket_search(judge, brackets, resolution):
 
     def ask(points):
         verdicts = list(judge(points))
-        if len(verdicts) != len(points) or not all(isinstance(v, (bool, np.bool_)) for v in verdicts):
+        kinds = (bool, np.bool_)
+        if len(verdicts) != len(points) or not all(isinstance(v, kinds) for v in verdicts):
             raise ValueError("the judge must return one bool a point")
         return dict(zip(points, verdicts))
 
