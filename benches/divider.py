@@ -2,6 +2,7 @@
 # divider.py : TSPC dividers and selector block bench
 # ==============================================================================
 
+import concurrent.futures
 import pathlib
 import sys
 
@@ -13,9 +14,11 @@ CAL_HZ     = 5.5e9
 CHECK_HZ   = 7.5e9
 LOCK_HZ    = 3.2e9
 RING_HZ    = 6.4e9
-OPTIONS    = "method=trap vntol=1e-5"
 STEP       = "2p"
+RETRY_STEP = "1p"
 START      = 20e-12
+
+OPTIONS    = "method=trap vntol=1e-5"
 
 # Searches start at the rates the dividers must take. The divide-by-2 bottom is
 # band 0 at mid window plus 10 % at the fastest corner (11.6 GHz at
@@ -26,6 +29,7 @@ DIV8_RANGE = (CAL_HZ, 24e9)
 RESOLUTION = 0.5e9
 
 REQUIRED = ("chk_ok_7p5", "div8_ok_5p5", "div8_ok_3p2", "div8_reset_ok")
+RETRIED = []
 
 VECTORS = ["v(cal)", "v(div2_out)", "v(ilfd_out)", "v(div_in)", "v(fb_clk)", "v(div_run)",
            "v(chk_clk)", "i(vdiv2)", "i(vdiv8)"]
@@ -133,6 +137,29 @@ def job(name, hz, path, cycles, release=START):
             "options": OPTIONS}
 
 
+def run_one(spec, folder, retried):
+    """One run at STEP, repeated once at RETRY_STEP if it stops early.
+
+    At ff_0v735_m40c the 5.5 and 7.5 GHz runs can stop at a 2 ps step with a
+    time step too small at the first bench inverter, at a cycle that moves with
+    any small change of the deck, while the same decks run through at 1 ps.
+    The repeats are counted in the figure retried_runs, and each keeps the
+    failed run's folder beside its own.
+    """
+    try:
+        return spice.run(folder=folder / spec["name"], **spec)
+    except spice.SimulationError:
+        retried.append(spec["name"])
+    retry = dict(spec, name=spec["name"] + "_retry", step=RETRY_STEP)
+    return spice.run(folder=folder / retry["name"], **retry)
+
+
+def run_all(specs, folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        futures = [pool.submit(run_one, spec, pathlib.Path(folder), RETRIED) for spec in specs]
+        return [future.result() for future in futures]
+
+
 # ------------------------------------------------------------------------------
 # Highest frequency divided correctly
 # ------------------------------------------------------------------------------
@@ -163,7 +190,7 @@ def search(folder, vdd):
     """Bisection of both dividers side by side."""
     def judge(points):
         jobs, judges = zip(*(trial(key, hz, vdd) for key, hz in points))
-        results = spice.run_many(list(jobs), folder)
+        results = run_all(jobs, folder)
         return [verdict(result) for verdict, result in zip(judges, results)]
 
     brackets = {key: case["range"] for key, case in SEARCH.items()}
@@ -203,7 +230,7 @@ def release_runs(folder, vdd):
     check, check_release = release_case("check_7500mhz", CHECK_HZ, "check", 4, 56, 0.25)
     off = job("off_6400mhz", RING_HZ, "div2_off", 12)
     lock_result, cal_result, check_result, off_result = \
-        spice.run_many([lock, cal, check, off], folder)
+        run_all([lock, cal, check, off], folder)
     figures = {}
 
     # check path, ring through the divide-by-2 and the second divide-by-8
@@ -257,6 +284,7 @@ def main():
     fmax = search(folder / "search", vdd)
     figures = {"div2_fmax_ghz": fmax["div2"] / 1e9, "div8_fmax_ghz": fmax["div8"] / 1e9}
     figures.update(release_runs(folder / "release", vdd))
+    figures["retried_runs"] = len(RETRIED)
     spice.print_figures(figures.items())
 
     # No row judges these flags, so a zero stops the bench after printing.
