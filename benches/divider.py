@@ -17,7 +17,6 @@ RING_HZ    = 6.4e9
 STEP       = "2p"
 RETRY_STEP = "1p"
 START      = 20e-12
-
 OPTIONS    = "method=trap vntol=1e-5"
 
 # Searches start at the rates the dividers must take. The divide-by-2 bottom is
