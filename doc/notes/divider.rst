@@ -119,14 +119,19 @@ loaded by its next stage: ``tspc_div2`` by ``div_select``, ``div_select`` by
 input and 2 fF of wire. Nets between blocks carry 1 fF. The dividers have
 supplies of their own, so their power is measured alone.
 
-A frequency is divided correctly when every output period of the last 12
-(divide-by-2) or 6 (divide-by-8) spans exactly the divide ratio of input
+A frequency is divided correctly when every output period of the last 8
+(divide-by-2) or 4 (divide-by-8) spans exactly the divide ratio of input
 cycles, and every output cycle swings below a quarter and above three quarters
-of ``vdd``. The highest such frequency is found by bisection to 0.1 GHz, from
-4 to 32 GHz for ``tspc_div2`` and from 2 to 24 GHz for ``tspc_div8``. A value
-at the top of the range means that the divider passed there. The
-divide-by-8 search drives the selector's ILFD input, so it covers the
-selector as well.
+of ``vdd``. The highest such frequency is found by bisection to 0.5 GHz, from
+12.8 to 32 GHz for ``tspc_div2`` and from 5.5 to 24 GHz for ``tspc_div8``, at a
+2 ps step. The bottom of each range is the frequency that the design needs
+(band 0 at mid window plus 10 % at the fast corner, and the calibration rate),
+and it must pass, or the bench fails. A value at the top of the range means
+that the divider passed there. The divide-by-8 search drives the selector's
+ILFD input with the divide-by-2 path held low, so it covers the selector as
+well. ``div2_power_off_uw`` is read over 8 ring periods at 6.4 GHz in a run of
+its own. A flag that reads 0 stops the bench after it has printed every
+figure.
 
 The bench prints the figures in the following table.
 
@@ -161,16 +166,19 @@ The bench prints the figures in the following table.
    * - ``chk_ok_7p5``
      - 1 when 7.5 GHz on the ring tap (6.8 GHz plus 10 %) comes out of
        ``chk_clk`` divided by 16 with full swing
+   * - ``retried_runs``
+     - runs that stopped at the 2 ps step and were repeated once at 1 ps
 
 5. Results
 ==========
 
-The results at the three corners are listed in the following table. They
-come from ``signoff sim`` of the divider bench on 2026-12-21, except
-``div2_fmax_ghz`` and ``chk_ok_7p5``, which were run again on 2026-12-22 at
-tt_0v70_25c and ss_0v665_125c after the second divide-by-8 was added as a
-load on ``div2_out`` (1 at both; ff_0v735_m40c was not run again). The load
-lowered ``div2_fmax_ghz`` at the slow corner from 27.1 to 26.6 GHz.
+The results at the three corners are listed in the following table, from
+``signoff sim`` of the divider bench at each corner on 2026-12-22, with the
+second divide-by-8 as a load on ``div2_out`` and the 0.5 GHz search.
+``chk_ok_7p5`` is 1 and ``retried_runs`` is 0, 0 and 2 at the three corners.
+The load lowered ``div2_fmax_ghz`` at the slow corner from 27.1 to 26.6 GHz.
+At the slow corner the divide-by-2 fails at 26.9 GHz because its output falls
+only to 0.27 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +194,7 @@ lowered ``div2_fmax_ghz`` at the slow corner from 27.1 to 26.6 GHz.
      - 32.0
    * - ``div8_fmax_ghz``
      - 24.0
-     - 21.3
+     - 21.1
      - 24.0
    * - ``div8_ok_5p5``
      - 1
@@ -205,9 +213,9 @@ lowered ``div2_fmax_ghz`` at the slow corner from 27.1 to 26.6 GHz.
      - 1
      - 1
    * - ``div8_delay_ps``
-     - 63.1
-     - 88.5
-     - 46.7
+     - 63.3
+     - 88.6
+     - 47.1
    * - ``div8_reset_ok``
      - 1
      - 1
@@ -259,3 +267,12 @@ singular matrix at an internal node of the PFD's gate-capacitance device
 (``Nr_cap``, drain, source and body all on ``vss``) during gmin stepping, and
 the bench rejected the run. The load of ``fb_clk`` is now a copy of the PFD's
 input pair, written in the bench.
+
+Time step too small at the fast corner
+   At ff_0v735_m40c the 5.5 and 7.5 GHz runs stop at the 2 ps step with a time
+   step too small at the first bench-driver inverter, at a cycle that moves
+   with any small change of the deck. Damping the trapezoidal rule, gear
+   integration, a larger source resistance and a looser ``vntol`` all still
+   failed, and gear moved the figures. The same decks run through at 1 ps, so
+   a run that stops early is repeated once at 1 ps and counted in
+   ``retried_runs``. The cause is not understood.

@@ -48,7 +48,8 @@ pump's leakage through R1 instead of letting it charge C2. With ``hold`` and
 
 The figures of the standby and bias rows come from ``signoff sim`` of the pump
 bench at each corner on 2026-12-22 (schematic, branch of the filter's guard
-amplifier); the other rows are unchanged from the run of 2026-12-21. The block bench ``benches/pump.py`` gives the figures below. Currents are for
+amplifier, a 2 ps step and interpolated settling times); the other rows are
+unchanged from the run of 2026-12-21. The block bench ``benches/pump.py`` gives the figures below. Currents are for
 code 8 unless named, with the output held by a source. The reset delay is the
 mean UP and DN pulse width with ``ref`` and ``fb`` aligned at 400 MHz. The standby
 figures come from 20 us of hold with ``vctrl`` floating (no source on it),
@@ -65,7 +66,7 @@ is the pump's supply power with ``pump_en`` low.
 ================== ============ ============== ==============
 Figure             tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
 ================== ============ ============== ==============
-reset_delay_ps     41.6         53.9           34.2
+reset_delay_ps     41.8         54.1           34.5
 icp_up_ua, 0.20 V  38.34        31.41          48.28
 icp_dn_ua, 0.20 V  38.40        31.48          48.34
 icp_up_ua, 0.35 V  40.23        33.23          50.54
@@ -79,11 +80,11 @@ c1_leak_na         0.044        0.036          0.060
 droop_mv           -0.100       +0.071         -0.161
 hold_offset_mv     4.09         12.85          3.32
 pump_leak_na       0.42         43.8           -0.13
-vbp_settle_ns      97.0         118.8          70.4
+vbp_settle_ns      96.8         118.7          70.3
 vbp_v              0.3748       0.3751         0.3876
 pump_power_mw      0.0090       0.0073         0.0117
 pump_standby_mw    0.0080       0.0064         0.0105
-pump_start_ns      0.14         0.18           0.12
+pump_start_ns      0.140        0.178          0.113
 pfd_power_mw       0.0028       0.0039         0.0029
 ================== ============ ============== ==============
 
