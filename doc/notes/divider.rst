@@ -225,9 +225,9 @@ only to 0.27 of vdd.
      - 0.0053
      - 0.0062
    * - ``div2_power_off_uw``
-     - 0.0021
+     - 0.0026
      - 0.039
-     - 0.0004
+     - 0.0019
 
 6. Design failures
 ==================
