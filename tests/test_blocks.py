@@ -131,35 +131,48 @@ def test_tracking_rate_sign_and_scale():
 
 
 # ------------------------------------------------------------------------------
-# lock_loss
+# first_slip
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rate", [-2e16, 2e16])
-def test_lock_loss_finds_the_slip_in_both_directions(rate):
+@pytest.mark.parametrize("rate, f_free", [(-2e16, 3.0e9), (2e16, 3.3e9)])
+def test_first_slip_in_both_directions(rate, f_free):
     drive = chirp_edges(6.4e9, rate, 40 * NS)
-    output = slipping_output(drive, 25 * NS, 3.0e9 if rate < 0 else 3.5e9)
-    time, f_drive = blocks.lock_loss(drive, output, 2 * NS, cycles=8)
-    assert time == pytest.approx(25 * NS - 4 / 3.2e9, abs=0.3 * NS)
-    assert f_drive == pytest.approx(6.4e9 + rate * time, rel=2e-3)
+    output = slipping_output(drive, 25 * NS, f_free)
+    time, f_drive = blocks.first_slip(drive, output, 2 * NS)
+
+    # Quarter cycle of the growing beat after the lock is left at 25 ns
+    beat = f_free - (6.4e9 + rate * 25 * NS) / 2
+    roots = np.roots([-rate / 4, beat, -np.sign(beat) * 0.25])
+    after = min(root.real for root in roots if abs(root.imag) < 1e-20 and root.real > 0)
+    assert time == pytest.approx(25 * NS + after, abs=1 / f_free)
+    assert f_drive == pytest.approx(6.4e9 + rate * time, rel=1e-3)
 
 
-def test_lock_loss_ratio_one_is_not_locked_at_the_start():
+def test_first_slip_reads_drive_not_output_rate():
+    drive = chirp_edges(6.4e9, -2e16, 40 * NS)
+    output = slipping_output(drive, 25 * NS, 3.0e9)
+    _, f_drive = blocks.first_slip(drive, output, 2 * NS)
+    assert 5.8e9 < f_drive < 5.85e9
+
+
+def test_first_slip_ratio_one_output_slips_at_once():
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 25 * NS, 7.0e9, ratio=1)
-    with pytest.raises(ValueError, match="not locked"):
-        blocks.lock_loss(drive, output, 2 * NS)
-    blocks.lock_loss(drive, output, 2 * NS, ratio=1)
+    time, _ = blocks.first_slip(drive, output, 2 * NS)
+    assert time < 3 * NS
+    later, _ = blocks.first_slip(drive, output, 2 * NS, ratio=1)
+    assert later > 25 * NS
 
 
-def test_lock_loss_never_lost_fails():
+def test_first_slip_never_slipping_fails():
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 50 * NS, 3.0e9)
-    with pytest.raises(ValueError, match="stays locked"):
-        blocks.lock_loss(drive, output, 2 * NS)
+    with pytest.raises(ValueError, match="never slips"):
+        blocks.first_slip(drive, output, 2 * NS)
 
 
 @pytest.mark.parametrize("garble", ["nan", "backwards", "empty"])
-def test_lock_loss_garbled_edges_fail(garble):
+def test_first_slip_garbled_edges_fail(garble):
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 25 * NS, 3.0e9)
     if garble == "nan":
@@ -167,6 +180,6 @@ def test_lock_loss_garbled_edges_fail(garble):
     elif garble == "backwards":
         output[[10, 11]] = output[[11, 10]]
     else:
-        output = output[:5]
+        output = output[:3]
     with pytest.raises(ValueError):
-        blocks.lock_loss(drive, output, 2 * NS)
+        blocks.first_slip(drive, output, 2 * NS)

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import sys
 
 import numpy as np
 
@@ -387,7 +388,8 @@ def _ring_plan(setting, previous, first, measured):
     return settle + _dwell(RING_PERIODS, ring_prior_hz(setting["band"]), measured), settle
 
 
-def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS):
+def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS,
+                     heading="", tag=None):
     """Ring frequency of each {band, vctrl} setting, held settings stepped inside few runs.
 
     deck is "ring" (the oscillator's real loads) or "ilfd" (the ILFD bench's
@@ -398,29 +400,42 @@ def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=
 
     def build(schedule):
         if deck == "ring":
-            return ring_deck(schedule), list(vectors)
+            return heading + ring_deck(schedule), list(vectors)
         for key, value in (("trim", 0), ("cal_vctrl", level)):
             for segment in schedule.segments:
                 segment[2].setdefault(key, value)
-        return ilfd_deck(schedule, ring_on=True, ilfd_on=False), [signal] + list(vectors)
+        body = ilfd_deck(schedule, ring_on=True, ilfd_on=False, chain=False)
+        return heading + body, sorted({signal, *vectors})
 
     def read(data, windows):
         edges = measure.crossings(data["time"], data[signal], level, "rise")
         return (window_frequencies(edges, windows, RING_PERIODS_MIN),
                 window_counts(edges, windows))
 
-    return _held_runs(folder, "ring_" + deck, settings, _ring_plan, build, read, groups)
+    return _held_runs(folder, tag or "ring_" + deck, settings, _ring_plan, build, read, groups)
 
 
-def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32)):
-    """Ring frequency in Hz, [band, volt], with the oscillator's real loads."""
-    bands = list(bands)
-    settings = ring_settings(bands, volts)
+def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32), every_point=False):
+    """Ring frequency in Hz, [band, volt], with the oscillator's real loads.
+
+    Every band shares one fractional tuning curve within 0.1 % (bands 0, 10 and
+    31 at tt_0v70_25c), so by default each band is read at the middle volt and
+    the last band alone at every volt, which costs about a third of reading
+    every point. every_point reads each band at each volt.
+    """
+    bands, volts = list(bands), [float(volt) for volt in volts]
+    if every_point:
+        settings = ring_settings(bands, volts)
+    else:
+        middle = volts[len(volts) // 2]
+        settings = [{"band": int(band), "vctrl": middle} for band in bands]
+        settings += [{"band": int(bands[-1]), "vctrl": volt} for volt in volts if volt != middle]
     found, _ = ring_frequencies(folder, settings)
-    table = np.zeros((len(bands), len(volts)))
-    for setting, rate in zip(settings, found):
-        table[bands.index(setting["band"]), list(volts).index(setting["vctrl"])] = rate
-    return table
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    if every_point:
+        return np.array([[rates[(band, volt)] for volt in volts] for band in bands])
+    shape = np.array([rates[(bands[-1], volt)] for volt in volts]) / rates[(bands[-1], middle)]
+    return np.array([rates[(band, middle)] * shape for band in bands])
 
 
 # ------------------------------------------------------------------------------
@@ -448,20 +463,20 @@ def code_settle(code_from, code_to):
 def _ilfd_plan(setting, previous, first, measured):
     if first:
         settle = ILFD_STARTUP
-    elif previous["cal_vctrl"] != setting["cal_vctrl"]:
-        settle = ILFD_SETTLE_VCTRL
     else:
         settle = code_settle(previous["trim"], setting["trim"])
+        if previous["cal_vctrl"] != setting["cal_vctrl"]:
+            settle = max(settle, ILFD_SETTLE_VCTRL)
     return settle + _dwell(ILFD_PERIODS, ilfd_prior_hz(setting["trim"]), measured), settle
 
 
-def ilfd_frequencies(folder, settings, tag="ilfd", groups=1):
+def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading=""):
     """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped."""
     def build(schedule):
         for segment in schedule.segments:
             segment[2].setdefault("band", 0)
             segment[2].setdefault("vctrl", segment[2]["cal_vctrl"])
-        return (ilfd_deck(schedule, ring_on=False, ilfd_on=True),
+        return (heading + ilfd_deck(schedule, ring_on=False, ilfd_on=True, chain=False),
                 ["v(ilfd_p)", "v(ilfd_n)"])
 
     def read(data, windows):
@@ -576,45 +591,42 @@ def code_estimate(codes, frequencies, target):
 # Lock edge in a swept run
 # ------------------------------------------------------------------------------
 
-def lock_loss(drive_edges, output_edges, start, ratio=2, cycles=8, rate_tol=2e-4):
-    """(time, drive Hz) where the output stops running at exactly the drive rate over ratio.
+def first_slip(drive_edges, output_edges, start, ratio=2, slip=0.25, around=8):
+    """(time, drive Hz) of the first cycle slip of the output against the drive over ratio.
 
-    Windows of cycles output periods slide one output edge at a time from
-    start. A window is locked while the output's rate in it equals the
-    drive's over ratio within rate_tol. The edge is the last locked window
-    before the first unlocked one, read as the drive's mean rate over it, at
-    the window's middle. The record must begin locked and must lose lock.
+    The output's phase against the drive divided by ratio is read at every
+    rising output edge from start. A locked divider keeps it within an
+    eighth of a cycle of its lock point over the whole range, and a slip
+    moves it by half a cycle, so the slip is where it first leaves its value
+    at start by slip cycles. The drive's rate there is read over around drive
+    cycles either side. The record must slip.
     """
     drive = np.asarray(drive_edges, dtype=float)
     output = np.asarray(output_edges, dtype=float)
     for name, edges in (("drive", drive), ("output", output)):
-        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)):
             raise ValueError("%s edges: expected finite crossing times" % name)
         if np.any(np.diff(edges) <= 0):
             raise ValueError("%s edges: times must rise" % name)
-    if int(cycles) != cycles or cycles < 2 or not ratio > 0 or not rate_tol > 0:
-        raise ValueError("cycles must be an integer of 2 or more, ratio and rate_tol positive")
-    cycles = int(cycles)
+    if not ratio > 0 or not 0 < slip < 0.5 or int(around) != around or around < 1:
+        raise ValueError("ratio must be positive, slip inside 0 to 0.5, around a whole count")
 
-    # Output edges inside the drive record, from start
+    # Phase of each output edge against the divided drive
     output = output[(output >= start) & (output > drive[0]) & (output < drive[-1])]
-    if output.size < 2 * cycles + 1:
+    if output.size < 4:
         raise ValueError("%d output edges after start, too few for a sweep" % output.size)
-    counted = np.interp(output, drive, np.arange(drive.size))
+    phase = np.arange(output.size) - np.interp(output, drive, np.arange(drive.size)) / ratio
+    moved = np.flatnonzero(np.abs(phase - phase[0]) > slip)
+    if moved.size == 0:
+        raise ValueError("the output never slips against the drive")
+    time = output[moved[0]]
 
-    # Rate in each window against the drive over ratio
-    span = counted[cycles:] - counted[:-cycles]
-    error = cycles * ratio / span - 1
-    locked = np.abs(error) < rate_tol
-    if not locked[0]:
-        raise ValueError("not locked at the start of the sweep (rate error %.3g)" % error[0])
-    lost = np.flatnonzero(~locked)
-    if lost.size == 0:
-        raise ValueError("the output stays locked over the whole sweep")
-    last = lost[0] - 1
-    middle = (output[last] + output[last + cycles]) / 2
-    drive_hz = span[last] / (output[last + cycles] - output[last])
-    return float(middle), float(drive_hz)
+    # Drive rate at the slip
+    index = int(np.searchsorted(drive, time))
+    low, high = max(index - around, 0), min(index + around, drive.size - 1)
+    if high - low < around:
+        raise ValueError("the slip lies at the end of the drive record")
+    return float(time), float((high - low) / (drive[high] - drive[low]))
 
 
 # ------------------------------------------------------------------------------
@@ -671,7 +683,15 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-LOCK_ACQUIRE = 4e-9
+LOCK_ACQUIRE = 5.5e-9
+LOCK_CHECK = 2.5e-9
+LOCK_RATE_TOL = 2e-4
+LOCK_DRIFT_TOL = 0.05
+SWEEP_RATE = 1e6
+SWEEP_INSIDE = 0.03
+SWEEP_OUTSIDE = 0.03
+SWEEP_TRIES = 3
+HALF_RANGE_GUESS = 0.14
 SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
 
 
@@ -684,9 +704,118 @@ def sweep_job(name, code, cal_vctrl, band, v_from, v_to, duration, chain=False):
     return job(name, ilfd_deck(schedule, True, True, chain=chain), schedule.stop, SWEEP_VECTORS)
 
 
-def sweep_edge(data, level, start=LOCK_ACQUIRE):
-    """(time, ring Hz) where the ILFD stops dividing the swept ring by exactly 2."""
+def sweep_reading(data, level):
+    """(locked at the end of the hold, slip time, ring Hz at the slip or None).
+
+    The hold is judged by the static lock test with the injection-rate
+    tolerance. The swept part then runs until the first cycle slip.
+    """
     time = data["time"]
+    swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+    window = (time >= LOCK_ACQUIRE - LOCK_CHECK) & (time <= LOCK_ACQUIRE)
+    try:
+        _, _, held = measure.injection_lock(time[window], data["v(inj)"][window], swing[window],
+                                            level, 0.0, LOCK_ACQUIRE - LOCK_CHECK,
+                                            rate_tol=LOCK_RATE_TOL, drift_tol=LOCK_DRIFT_TOL)
+    except ValueError:
+        held = False
+    if not held:
+        return False, None, None
     drive = measure.crossings(time, data["v(inj)"], level, "rise")
-    output = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
-    return lock_loss(drive, output, start)
+    output = measure.crossings(time, swing, 0.0, "rise")
+    try:
+        slip_time, slip_hz = first_slip(drive, output, LOCK_ACQUIRE - LOCK_CHECK)
+    except ValueError as error:
+        if "never slips" not in str(error):
+            raise
+        return True, None, None
+    return True, slip_time, slip_hz
+
+
+def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
+                    half_range=HALF_RANGE_GUESS, rate=SWEEP_RATE, chain=False, tag="edge"):
+    """Lowest and highest ring frequency (Hz) that the ILFD at code divides exactly by 2.
+
+    Each edge is one run: the ring is held inside the lock range while the
+    ILFD locks, then its vctrl is swept at rate (fraction of the frequency a
+    second) through the edge, while the ILFD tail stays on a second bias at
+    vctrl. The sweep spans the guess of half_range (a fraction of the centre)
+    from SWEEP_INSIDE within to SWEEP_OUTSIDE beyond, and moves by its own
+    width when the hold is not locked or no slip is met. plan and centre_hz
+    are measured here when not given.
+    """
+    level = vdd() / 2
+    vctrl = level if vctrl is None else vctrl
+    if plan is None:
+        plan = ring_plan(folder)
+    if centre_hz is None:
+        centre_hz = 2 * ilfd_staircase(folder, [code], vctrl)[0]
+    edges, beyond = {}, []
+    offsets = {-1: half_range, +1: half_range}
+    for attempt in range(SWEEP_TRIES):
+        pending = [side for side in (-1, +1) if side not in edges]
+        if not pending:
+            break
+        jobs, aims = [], []
+        for side in pending:
+            inside = centre_hz * (1 + side * max(offsets[side] - SWEEP_INSIDE, 0.01))
+            outside = centre_hz * (1 + side * (offsets[side] + SWEEP_OUTSIDE))
+            low_reach, high_reach = plan.reach()
+            outside = min(max(outside, low_reach * 1.01), high_reach * 0.99)
+            band, (v_from, v_to) = plan.setting(inside, outside)
+            duration = abs(math.log(outside / inside)) / rate
+            name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
+            jobs.append(sweep_job(name, code, vctrl, band, v_from, v_to, duration, chain))
+            clipped = outside in (low_reach * 1.01, high_reach * 0.99)
+            aims.append((side, inside, clipped))
+        for (side, inside, clipped), data in zip(aims, run_jobs(jobs, folder)):
+            held, _, slip_hz = sweep_reading(data, level)
+            width = SWEEP_INSIDE + SWEEP_OUTSIDE
+            if not held:
+                offsets[side] -= width
+            elif slip_hz is not None:
+                edges[side] = slip_hz
+            elif clipped:
+                # An edge beyond the ring's reach reads at the last locked rate, which
+                # understates the range.
+                drive = measure.crossings(data["time"], data["v(inj)"], level, "rise")
+                edges[side] = float(8 / (drive[-1] - drive[-9]))
+                beyond.append(side)
+            else:
+                offsets[side] += width
+            if offsets[side] <= 0:
+                raise BlockError("ILFD at code %d not locked %.4g Hz from its centre"
+                                 % (code, inside - centre_hz))
+    if len(edges) < 2:
+        raise BlockError("lock edges not met within %d sweeps" % SWEEP_TRIES)
+    for side in beyond:
+        print("blocks: %s lock edge lies beyond the ring's reach, %.4g Hz is still locked"
+              % ("low" if side < 0 else "high", edges[side]), file=sys.stderr)
+    return edges[-1], edges[+1]
+
+
+# ------------------------------------------------------------------------------
+# Ring plan measured for the ILFD runs
+# ------------------------------------------------------------------------------
+
+PLAN_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def ring_plan(folder, vctrl=None, heading="", tag="plan"):
+    """RingPlan from a few bands at vctrl and band 31's tuning curve, ILFD stopped."""
+    level = vdd() / 2
+    vctrl = level if vctrl is None else vctrl
+    volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
+    settings = [{"band": band, "vctrl": vctrl} for band in PLAN_BANDS]
+    settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
+    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag)
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    band_hz = interpolate_bands([rates[(band, vctrl)] for band in PLAN_BANDS], PLAN_BANDS)
+    curve = [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
+    return RingPlan(band_hz, volts, curve, vctrl)
+
+
+def interpolate_bands(rates, bands, count=32):
+    """Every band's rate from a few, with the period linear in the band code between them."""
+    periods = 1 / np.asarray(rates, dtype=float)
+    return 1 / np.interp(np.arange(count), bands, periods)
