@@ -40,3 +40,14 @@ lock:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py --runs build/signoff/kabloc/spec --out doc/img
+
+# ------------------------------------------------------------------------------
+# Full trim staircase of every code, recorded in doc/staircase
+# ------------------------------------------------------------------------------
+
+.PHONY: staircase
+
+staircase:
+	KABLOC_STAIRCASE=full signoff sim $(CONFIG) ilfd --corner $(CORNER)
+	mkdir -p doc/staircase
+	cp build/signoff/kabloc.sim.ilfd/spec/ilfd/$(CORNER)/staircase.csv doc/staircase/$(CORNER).csv

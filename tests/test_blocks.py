@@ -183,3 +183,55 @@ def test_first_slip_garbled_edges_fail(garble):
         output = output[:3]
     with pytest.raises(ValueError):
         blocks.first_slip(drive, output, 2 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Ring plan
+# ------------------------------------------------------------------------------
+
+def test_interpolate_bands_period_linear_in_code():
+    periods = 100e-12 + 5e-12 * np.arange(32)
+    found = blocks.interpolate_bands(1 / periods[[0, 8, 31]], [0, 8, 31])
+    assert found == pytest.approx(1 / periods, rel=1e-12)
+
+
+def test_ring_plan_aims_band_and_vctrl():
+    bands = 1 / (100e-12 + 5e-12 * np.arange(32))
+    plan = blocks.RingPlan(bands, [0.0, 0.35, 0.7], [0.9, 1.0, 1.1], 0.35)
+    assert plan.frequency(10, 0.35) == pytest.approx(bands[10])
+    band, (low, high) = plan.setting(bands[10] * 0.98, bands[10] * 1.02)
+    assert band == 10
+    assert (low, high) == (pytest.approx(0.28), pytest.approx(0.42))
+    assert plan.reach() == (pytest.approx(bands[31] * 0.9), pytest.approx(bands[0] * 1.1))
+    with pytest.raises(blocks.BlockError):
+        plan.setting(bands[0] * 1.2)
+
+
+@pytest.mark.parametrize("bands, curve", [
+    (1 / (100e-12 + 5e-12 * np.arange(32))[::-1], [0.9, 1.0, 1.1]),   # band order swapped
+    (1 / (100e-12 + 5e-12 * np.arange(32)), [1.1, 1.0, 0.9]),         # vctrl sign swapped
+    (np.full(32, np.nan), [0.9, 1.0, 1.1]),                             # missing rates
+])
+def test_ring_plan_refuses_bad_tables(bands, curve):
+    with pytest.raises(blocks.BlockError):
+        blocks.RingPlan(bands, [0.0, 0.35, 0.7], curve, 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Schedules
+# ------------------------------------------------------------------------------
+
+def test_schedule_holds_ramps_and_windows():
+    schedule = blocks.Schedule()
+    schedule.add(1e-9, 0.2e-9, band=3, vctrl=0.2)
+    schedule.add(2e-9, 0.5e-9, band=4, vctrl=(0.2, 0.4))
+    assert np.allclose(schedule.windows(), [(0.2e-9, 1e-9), (1.5e-9, 3e-9)], rtol=1e-12, atol=0)
+    assert schedule.source("vctrl") == "pwl(0p 0.20000 1000p 0.20000 1010p 0.20000 3000p 0.40000)"
+    assert schedule.bit_source("band", 0) == "pwl(0p {vdd} 1000p {vdd} 1010p 0 3000p 0)"
+    assert schedule.bit_source("band", 3) == "0"
+
+
+def test_code_settle_grows_with_the_jump():
+    single = blocks.code_settle(78, 79)
+    assert blocks.code_settle(0, 31) > single > blocks.code_settle(5, 5) - 1e-15
+    assert blocks.code_settle(31, 0) == pytest.approx(blocks.code_settle(0, 31))

@@ -31,7 +31,7 @@ ILFD_STARTUP = 3e-9
 ILFD_SETTLE_CODE = 0.6e-9
 ILFD_SETTLE_TAU = 0.45e-9
 ILFD_OVERSHOOT = 0.5
-ILFD_SETTLE_TOL = 2e-4
+ILFD_SETTLE_TOL = 5e-4
 ILFD_SETTLE_VCTRL = 1.2e-9
 ILFD_TRIM_OSC = 128
 
@@ -420,7 +420,7 @@ def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32), every_point=Fa
 
     Every band shares one fractional tuning curve within 0.1 % (bands 0, 10 and
     31 at tt_0v70_25c), so by default each band is read at the middle volt and
-    the last band alone at every volt, which costs about a third of reading
+    the first band alone at every volt, which costs about a third of reading
     every point. every_point reads each band at each volt.
     """
     bands, volts = list(bands), [float(volt) for volt in volts]
@@ -428,13 +428,13 @@ def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32), every_point=Fa
         settings = ring_settings(bands, volts)
     else:
         middle = volts[len(volts) // 2]
-        settings = [{"band": int(band), "vctrl": middle} for band in bands]
-        settings += [{"band": int(bands[-1]), "vctrl": volt} for volt in volts if volt != middle]
+        settings = [{"band": int(bands[0]), "vctrl": volt} for volt in volts if volt != middle]
+        settings += [{"band": int(band), "vctrl": middle} for band in bands]
     found, _ = ring_frequencies(folder, settings)
     rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
     if every_point:
         return np.array([[rates[(band, volt)] for volt in volts] for band in bands])
-    shape = np.array([rates[(bands[-1], volt)] for volt in volts]) / rates[(bands[-1], middle)]
+    shape = np.array([rates[(bands[0], volt)] for volt in volts]) / rates[(bands[0], middle)]
     return np.array([rates[(band, middle)] * shape for band in bands])
 
 
@@ -488,13 +488,13 @@ def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading=""):
     return _held_runs(folder, tag, settings, _ilfd_plan, build, read, groups)
 
 
-def ilfd_staircase(folder, codes, vctrl):
+def ilfd_staircase(folder, codes, vctrl, tag="staircase"):
     """Free-running ILFD output frequency in Hz at each trim code, ring stopped."""
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) > 255:
         raise BlockError("trim codes must lie in 0 to 255")
     settings = [{"trim": code, "cal_vctrl": float(vctrl)} for code in codes]
-    found, _ = ilfd_frequencies(folder, settings, tag="staircase")
+    found, _ = ilfd_frequencies(folder, settings, tag=tag)
     return found
 
 
@@ -683,36 +683,46 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-LOCK_ACQUIRE = 5.5e-9
+LOCK_ACQUIRE = 4e-9
 LOCK_CHECK = 2.5e-9
 LOCK_RATE_TOL = 2e-4
 LOCK_DRIFT_TOL = 0.05
-SWEEP_RATE = 1e6
-SWEEP_INSIDE = 0.03
-SWEEP_OUTSIDE = 0.03
+HOLD_DEPTH = 0.5
+APPROACH_RATE = 1e7
+APPROACH_SETTLE = 0.5e-9
+SWEEP_RATE = 5e5
+SWEEP_INSIDE = 0.025
+SWEEP_OUTSIDE = 0.02
 SWEEP_TRIES = 3
 HALF_RANGE_GUESS = 0.14
 SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
 
 
-def sweep_job(name, code, cal_vctrl, band, v_from, v_to, duration, chain=False):
-    """Ring held at v_from while the ILFD locks, then vctrl ramped to v_to."""
+def sweep_schedule(code, cal_vctrl, band, volts, rate, targets):
+    """Hold, fast approach and slow sweep of the ring's vctrl, in one band.
+
+    volts and targets hold the hold, sweep start and sweep end points.
+    """
+    hold, start, end = volts
+    f_hold, f_start, f_end = targets
     schedule = Schedule()
     common = {"trim": int(code), "band": int(band), "cal_vctrl": float(cal_vctrl)}
-    schedule.add(LOCK_ACQUIRE, vctrl=float(v_from), **common)
-    schedule.add(duration, vctrl=(float(v_from), float(v_to)), **common)
-    return job(name, ilfd_deck(schedule, True, True, chain=chain), schedule.stop, SWEEP_VECTORS)
+    schedule.add(LOCK_ACQUIRE, vctrl=hold, **common)
+    approach = abs(math.log(f_start / f_hold)) / APPROACH_RATE
+    schedule.add(approach + APPROACH_SETTLE, vctrl=(hold, start), **common)
+    schedule.add(abs(math.log(f_end / f_start)) / rate, vctrl=(start, end), **common)
+    return schedule
 
 
-def sweep_reading(data, level):
-    """(locked at the end of the hold, slip time, ring Hz at the slip or None).
+def sweep_reading(data, level, sweep_start):
+    """(locked in the hold, slip time, ring Hz at the slip, slipped before sweep_start).
 
     The hold is judged by the static lock test with the injection-rate
-    tolerance. The swept part then runs until the first cycle slip.
+    tolerance. The run then goes on to the first cycle slip.
     """
     time = data["time"]
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
-    window = (time >= LOCK_ACQUIRE - LOCK_CHECK) & (time <= LOCK_ACQUIRE)
+    window = time <= LOCK_ACQUIRE
     try:
         _, _, held = measure.injection_lock(time[window], data["v(inj)"][window], swing[window],
                                             level, 0.0, LOCK_ACQUIRE - LOCK_CHECK,
@@ -720,7 +730,7 @@ def sweep_reading(data, level):
     except ValueError:
         held = False
     if not held:
-        return False, None, None
+        return False, None, None, False
     drive = measure.crossings(time, data["v(inj)"], level, "rise")
     output = measure.crossings(time, swing, 0.0, "rise")
     try:
@@ -728,51 +738,53 @@ def sweep_reading(data, level):
     except ValueError as error:
         if "never slips" not in str(error):
             raise
-        return True, None, None
-    return True, slip_time, slip_hz
+        return True, None, None, False
+    return True, slip_time, slip_hz, slip_time < sweep_start
 
 
 def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
                     half_range=HALF_RANGE_GUESS, rate=SWEEP_RATE, chain=False, tag="edge"):
     """Lowest and highest ring frequency (Hz) that the ILFD at code divides exactly by 2.
 
-    Each edge is one run: the ring is held inside the lock range while the
-    ILFD locks, then its vctrl is swept at rate (fraction of the frequency a
-    second) through the edge, while the ILFD tail stays on a second bias at
-    vctrl. The sweep spans the guess of half_range (a fraction of the centre)
-    from SWEEP_INSIDE within to SWEEP_OUTSIDE beyond, and moves by its own
-    width when the hold is not locked or no slip is met. plan and centre_hz
-    are measured here when not given.
+    Each edge is one run, with the ILFD tail on a second bias held at vctrl.
+    The ring is held halfway to the guessed edge (half_range, a fraction of
+    the centre) while the ILFD locks, ramped quickly to SWEEP_INSIDE within
+    the guess, then swept at rate (fraction of the frequency a second) to
+    SWEEP_OUTSIDE beyond it. An edge met during the fast ramp, or not met at
+    all, aims the next run. plan and centre_hz are measured here when not given.
     """
     level = vdd() / 2
     vctrl = level if vctrl is None else vctrl
     if plan is None:
         plan = ring_plan(folder)
     if centre_hz is None:
-        centre_hz = 2 * ilfd_staircase(folder, [code], vctrl)[0]
+        centre_hz = 2 * ilfd_staircase(folder, [code], vctrl, tag=tag + "_free")[0]
+    low_reach, high_reach = plan.reach()
     edges, beyond = {}, []
-    offsets = {-1: half_range, +1: half_range}
+    guess = {-1: half_range, +1: half_range}
     for attempt in range(SWEEP_TRIES):
         pending = [side for side in (-1, +1) if side not in edges]
         if not pending:
             break
         jobs, aims = [], []
         for side in pending:
-            inside = centre_hz * (1 + side * max(offsets[side] - SWEEP_INSIDE, 0.01))
-            outside = centre_hz * (1 + side * (offsets[side] + SWEEP_OUTSIDE))
-            low_reach, high_reach = plan.reach()
-            outside = min(max(outside, low_reach * 1.01), high_reach * 0.99)
-            band, (v_from, v_to) = plan.setting(inside, outside)
-            duration = abs(math.log(outside / inside)) / rate
+            offsets = (HOLD_DEPTH * guess[side], max(guess[side] - SWEEP_INSIDE, 0.0),
+                       guess[side] + SWEEP_OUTSIDE)
+            targets = [centre_hz * (1 + side * offset) for offset in offsets]
+            clipped = not low_reach * 1.01 < targets[2] < high_reach * 0.99
+            targets[2] = min(max(targets[2], low_reach * 1.01), high_reach * 0.99)
+            band, volts = plan.setting(*targets)
+            schedule = sweep_schedule(code, vctrl, band, volts, rate, targets)
             name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
-            jobs.append(sweep_job(name, code, vctrl, band, v_from, v_to, duration, chain))
-            clipped = outside in (low_reach * 1.01, high_reach * 0.99)
-            aims.append((side, inside, clipped))
-        for (side, inside, clipped), data in zip(aims, run_jobs(jobs, folder)):
-            held, _, slip_hz = sweep_reading(data, level)
-            width = SWEEP_INSIDE + SWEEP_OUTSIDE
+            body = ilfd_deck(schedule, True, True, chain=chain)
+            jobs.append(job(name, body, schedule.stop, SWEEP_VECTORS))
+            aims.append((side, clipped, schedule.windows()[2][0]))
+        for (side, clipped, sweep_start), data in zip(aims, run_jobs(jobs, folder)):
+            held, _, slip_hz, early = sweep_reading(data, level, sweep_start)
             if not held:
-                offsets[side] -= width
+                guess[side] *= HOLD_DEPTH
+            elif early:
+                guess[side] = abs(slip_hz / centre_hz - 1) - SWEEP_OUTSIDE
             elif slip_hz is not None:
                 edges[side] = slip_hz
             elif clipped:
@@ -782,10 +794,7 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
                 edges[side] = float(8 / (drive[-1] - drive[-9]))
                 beyond.append(side)
             else:
-                offsets[side] += width
-            if offsets[side] <= 0:
-                raise BlockError("ILFD at code %d not locked %.4g Hz from its centre"
-                                 % (code, inside - centre_hz))
+                guess[side] += SWEEP_INSIDE + SWEEP_OUTSIDE
     if len(edges) < 2:
         raise BlockError("lock edges not met within %d sweeps" % SWEEP_TRIES)
     for side in beyond:
@@ -798,11 +807,11 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
 # Ring plan measured for the ILFD runs
 # ------------------------------------------------------------------------------
 
-PLAN_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+PLAN_BANDS = (31, 28, 24, 20, 16, 12, 8, 4, 0)
 
 
 def ring_plan(folder, vctrl=None, heading="", tag="plan"):
-    """RingPlan from a few bands at vctrl and band 31's tuning curve, ILFD stopped."""
+    """RingPlan from a few bands at vctrl and band 0's tuning curve, ILFD stopped."""
     level = vdd() / 2
     vctrl = level if vctrl is None else vctrl
     volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
@@ -810,7 +819,9 @@ def ring_plan(folder, vctrl=None, heading="", tag="plan"):
     settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
     found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag)
     rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
-    band_hz = interpolate_bands([rates[(band, vctrl)] for band in PLAN_BANDS], PLAN_BANDS)
+    order = np.argsort(PLAN_BANDS)
+    band_hz = interpolate_bands([rates[(PLAN_BANDS[index], vctrl)] for index in order],
+                                [PLAN_BANDS[index] for index in order])
     curve = [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
     return RingPlan(band_hz, volts, curve, vctrl)
 
