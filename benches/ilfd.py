@@ -150,7 +150,7 @@ def main():
 
     # Codes around the target, and the ring's own rate about mid window
     local = list(range(guess - AROUND, guess + AROUND + 1))
-    centre_band, (centre_vctrl,) = plan.setting(2 * TARGET_HZ)
+    centre_band, _ = plan.setting(2 * TARGET_HZ)
     ring_steps = [{"band": centre_band, "vctrl": mid + offset}
                   for offset in (-TRACK_OFFSET, 0.0, TRACK_OFFSET)]
     local_f, (ring_f, _) = side_by_side(
@@ -169,12 +169,8 @@ def main():
         raise BenchError("trim code %d is not bracketed by measured codes" % trim_code)
     f_free = trim_f[codes.index(trim_code)]
 
-    # Tracking at the chosen code and the centre lock with its pole, then the ring at
-    # the other temperature
-    band, (vctrl,) = plan.setting(2 * f_free)
-    if band != centre_band:
-        raise BenchError("centre band %d differs from the band %d of the ring rate"
-                         % (band, centre_band))
+    # Tracking at the chosen code, and the centre lock with its pole
+    vctrl = plan.vctrl(centre_band, 2 * f_free)
     ilfd_rate, centre = side_by_side(
         lambda: blocks.ilfd_track(folder, trim_code, mid, TRACK_OFFSET),
         lambda: centre_run(folder, trim_code, centre_band, vctrl, mid))
@@ -183,7 +179,8 @@ def main():
     drift_band, _ = plan.setting(2 * TARGET_HZ)
     f_in, f_out, ilfd_mw, conv_mw, pole_hz = centre_figures(centre, vdd)
 
-    # Both lock edges from slow sweeps, aimed from the pole
+    # Both lock edges from slow sweeps, aimed from the pole, then the drift with the
+    # codes kept
     half_range = pole_hz / (2 * f_out)
     low, high = blocks.ilfd_lock_edges(folder, trim_code, mid, plan, 2 * f_free, half_range)
     drift_f = drift_ring(folder, drift_band, temp)

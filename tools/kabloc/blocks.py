@@ -221,6 +221,33 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
     return "\n".join(lines)
 
 
+def ilfd_alone_deck(schedule):
+    """ILFD with its converter and own bias, ring stopped.
+
+    A stopped ring only holds inj still, and the injector is AC coupled, so a
+    held node behind the tap buffer's output resistance stands in for the
+    ring, its bias, the clock buffer and the dividers.
+    """
+    lines = ["Vsup vdd 0 {vdd}",
+             "Vilfd vdd_ilfd 0 {vdd}",
+             "Vconv vdd_conv 0 {vdd}",
+             "Vinj inj_src 0 0",
+             "Rinj inj_src inj %s" % CONTROL_OHMS]
+    lines += controlled("ilfd_en", "ilfd_en", ENABLE)
+    lines += controlled("cal_en", "cal_en", "{vdd}")
+    lines += code_sources(schedule, "trim", "trim", 8)
+    lines += ["Vcal_vctrl cal_vctrl_src 0 %s" % schedule.source("cal_vctrl", edge=VCTRL_EDGE),
+              "Rcal_vctrl cal_vctrl_src cal_vctrl %s" % VCTRL_OHMS,
+              "",
+              "Xcal_bias cal_vctrl cal_en cal_vbn cal_vbp vtail vdd 0 vco_bias",
+              "Xilfd inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en "
+              "ilfd_p ilfd_n vdd_ilfd 0 ilfd",
+              "Xconvert ilfd_p ilfd_n ilfd_out vdd_conv 0 cml_to_cmos"]
+    lines += wire_loads(("cal_vctrl", "cal_vbn", "cal_vbp", "vtail", "inj", "ilfd_p", "ilfd_n",
+                         "ilfd_out", "ilfd_en"))
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -473,11 +500,7 @@ def _ilfd_plan(setting, previous, first, measured):
 def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading=""):
     """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped."""
     def build(schedule):
-        for segment in schedule.segments:
-            segment[2].setdefault("band", 0)
-            segment[2].setdefault("vctrl", segment[2]["cal_vctrl"])
-        return (heading + ilfd_deck(schedule, ring_on=False, ilfd_on=True, chain=False),
-                ["v(ilfd_p)", "v(ilfd_n)"])
+        return heading + ilfd_alone_deck(schedule), ["v(ilfd_p)", "v(ilfd_n)"]
 
     def read(data, windows):
         swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
@@ -683,7 +706,7 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-LOCK_ACQUIRE = 4e-9
+LOCK_ACQUIRE = 6e-9
 LOCK_CHECK = 2.5e-9
 LOCK_RATE_TOL = 2e-4
 LOCK_DRIFT_TOL = 0.05
