@@ -27,6 +27,8 @@ RING_GROUPS = 2
 # ILFD windows
 ILFD_PERIODS = 6
 ILFD_PERIODS_MIN = 4
+# The trim reference takes about 5 ns from a uic start at ss_0v665_125c, where
+# the first code read 2 % high after 3 ns.
 ILFD_STARTUP = 6e-9
 ILFD_SETTLE_CODE = 0.6e-9
 ILFD_SETTLE_TAU = 0.45e-9
@@ -34,9 +36,6 @@ ILFD_OVERSHOOT = 0.5
 ILFD_SETTLE_TOL = 5e-4
 ILFD_SETTLE_VCTRL = 1.2e-9
 ILFD_TRIM_OSC = 128
-
-# The trim reference takes about 5 ns from a uic start at ss_0v665_125c, and the
-# first code reads 2 % high after 3 ns.
 
 # Priors for sizing windows, on the slow side of the typical corner. A window
 # that still holds too few periods is run again, sized from what it did hold.
