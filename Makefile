@@ -50,3 +50,14 @@ RUNS ?= build/signoff/kabloc/spec
 .PHONY: logic-cases
 logic-cases:
 	PYTHONPATH=tools $(PYTHON) -m kabloc.svmodel --runs $(RUNS) --out tests/cases
+
+# ------------------------------------------------------------------------------
+# Full trim staircase of every code, recorded in doc/staircase
+# ------------------------------------------------------------------------------
+
+.PHONY: staircase
+
+staircase:
+	KABLOC_STAIRCASE=full signoff sim $(CONFIG) ilfd --corner $(CORNER)
+	mkdir -p doc/staircase
+	cp build/signoff/kabloc.sim.ilfd/spec/ilfd/$(CORNER)/staircase.csv doc/staircase/$(CORNER).csv

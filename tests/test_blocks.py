@@ -131,35 +131,48 @@ def test_tracking_rate_sign_and_scale():
 
 
 # ------------------------------------------------------------------------------
-# lock_loss
+# first_slip
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rate", [-2e16, 2e16])
-def test_lock_loss_finds_the_slip_in_both_directions(rate):
+@pytest.mark.parametrize("rate, f_free", [(-2e16, 3.0e9), (2e16, 3.3e9)])
+def test_first_slip_in_both_directions(rate, f_free):
     drive = chirp_edges(6.4e9, rate, 40 * NS)
-    output = slipping_output(drive, 25 * NS, 3.0e9 if rate < 0 else 3.5e9)
-    time, f_drive = blocks.lock_loss(drive, output, 2 * NS, cycles=8)
-    assert time == pytest.approx(25 * NS - 4 / 3.2e9, abs=0.3 * NS)
-    assert f_drive == pytest.approx(6.4e9 + rate * time, rel=2e-3)
+    output = slipping_output(drive, 25 * NS, f_free)
+    time, f_drive = blocks.first_slip(drive, output, 2 * NS)
+
+    # Quarter cycle of the growing beat after the lock is left at 25 ns
+    beat = f_free - (6.4e9 + rate * 25 * NS) / 2
+    roots = np.roots([-rate / 4, beat, -np.sign(beat) * 0.25])
+    after = min(root.real for root in roots if abs(root.imag) < 1e-20 and root.real > 0)
+    assert time == pytest.approx(25 * NS + after, abs=1 / f_free)
+    assert f_drive == pytest.approx(6.4e9 + rate * time, rel=1e-3)
 
 
-def test_lock_loss_ratio_one_is_not_locked_at_the_start():
+def test_first_slip_reads_drive_not_output_rate():
+    drive = chirp_edges(6.4e9, -2e16, 40 * NS)
+    output = slipping_output(drive, 25 * NS, 3.0e9)
+    _, f_drive = blocks.first_slip(drive, output, 2 * NS)
+    assert 5.8e9 < f_drive < 5.85e9
+
+
+def test_first_slip_ratio_one_output_slips_at_once():
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 25 * NS, 7.0e9, ratio=1)
-    with pytest.raises(ValueError, match="not locked"):
-        blocks.lock_loss(drive, output, 2 * NS)
-    blocks.lock_loss(drive, output, 2 * NS, ratio=1)
+    time, _ = blocks.first_slip(drive, output, 2 * NS)
+    assert time < 3 * NS
+    later, _ = blocks.first_slip(drive, output, 2 * NS, ratio=1)
+    assert later > 25 * NS
 
 
-def test_lock_loss_never_lost_fails():
+def test_first_slip_never_slipping_fails():
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 50 * NS, 3.0e9)
-    with pytest.raises(ValueError, match="stays locked"):
-        blocks.lock_loss(drive, output, 2 * NS)
+    with pytest.raises(ValueError, match="never slips"):
+        blocks.first_slip(drive, output, 2 * NS)
 
 
 @pytest.mark.parametrize("garble", ["nan", "backwards", "empty"])
-def test_lock_loss_garbled_edges_fail(garble):
+def test_first_slip_garbled_edges_fail(garble):
     drive = chirp_edges(6.4e9, 2e16, 40 * NS)
     output = slipping_output(drive, 25 * NS, 3.0e9)
     if garble == "nan":
@@ -167,6 +180,58 @@ def test_lock_loss_garbled_edges_fail(garble):
     elif garble == "backwards":
         output[[10, 11]] = output[[11, 10]]
     else:
-        output = output[:5]
+        output = output[:3]
     with pytest.raises(ValueError):
-        blocks.lock_loss(drive, output, 2 * NS)
+        blocks.first_slip(drive, output, 2 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Ring plan
+# ------------------------------------------------------------------------------
+
+def test_interpolate_bands_period_linear_in_code():
+    periods = 100e-12 + 5e-12 * np.arange(32)
+    found = blocks.interpolate_bands(1 / periods[[0, 8, 31]], [0, 8, 31])
+    assert found == pytest.approx(1 / periods, rel=1e-12)
+
+
+def test_ring_plan_aims_band_and_vctrl():
+    bands = 1 / (100e-12 + 5e-12 * np.arange(32))
+    plan = blocks.RingPlan(bands, [0.0, 0.35, 0.7], [0.9, 1.0, 1.1], 0.35)
+    assert plan.frequency(10, 0.35) == pytest.approx(bands[10])
+    band, (low, high) = plan.setting(bands[10] * 0.98, bands[10] * 1.02)
+    assert band == 10
+    assert (low, high) == (pytest.approx(0.28), pytest.approx(0.42))
+    assert plan.reach() == (pytest.approx(bands[31] * 0.9), pytest.approx(bands[0] * 1.1))
+    with pytest.raises(blocks.BlockError):
+        plan.setting(bands[0] * 1.2)
+
+
+@pytest.mark.parametrize("bands, curve", [
+    (1 / (100e-12 + 5e-12 * np.arange(32))[::-1], [0.9, 1.0, 1.1]),   # band order swapped
+    (1 / (100e-12 + 5e-12 * np.arange(32)), [1.1, 1.0, 0.9]),         # vctrl sign swapped
+    (np.full(32, np.nan), [0.9, 1.0, 1.1]),                             # missing rates
+])
+def test_ring_plan_refuses_bad_tables(bands, curve):
+    with pytest.raises(blocks.BlockError):
+        blocks.RingPlan(bands, [0.0, 0.35, 0.7], curve, 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Schedules
+# ------------------------------------------------------------------------------
+
+def test_schedule_holds_ramps_and_windows():
+    schedule = blocks.Schedule()
+    schedule.add(1e-9, 0.2e-9, band=3, vctrl=0.2)
+    schedule.add(2e-9, 0.5e-9, band=4, vctrl=(0.2, 0.4))
+    assert np.allclose(schedule.windows(), [(0.2e-9, 1e-9), (1.5e-9, 3e-9)], rtol=1e-12, atol=0)
+    assert schedule.source("vctrl") == "pwl(0p 0.20000 1000p 0.20000 1010p 0.20000 3000p 0.40000)"
+    assert schedule.bit_source("band", 0) == "pwl(0p {vdd} 1000p {vdd} 1010p 0 3000p 0)"
+    assert schedule.bit_source("band", 3) == "0"
+
+
+def test_code_settle_grows_with_the_jump():
+    single = blocks.code_settle(78, 79)
+    assert blocks.code_settle(0, 31) > single > blocks.code_settle(5, 5) - 1e-15
+    assert blocks.code_settle(31, 0) == pytest.approx(blocks.code_settle(0, 31))

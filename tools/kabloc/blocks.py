@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import sys
 
 import numpy as np
 
@@ -26,11 +27,13 @@ RING_GROUPS = 2
 # ILFD windows
 ILFD_PERIODS = 6
 ILFD_PERIODS_MIN = 4
-ILFD_STARTUP = 3e-9
+# The trim reference takes about 5 ns from a uic start at ss_0v665_125c, where
+# the first code read 2 % high after 3 ns.
+ILFD_STARTUP = 6e-9
 ILFD_SETTLE_CODE = 0.6e-9
 ILFD_SETTLE_TAU = 0.45e-9
 ILFD_OVERSHOOT = 0.5
-ILFD_SETTLE_TOL = 2e-4
+ILFD_SETTLE_TOL = 5e-4
 ILFD_SETTLE_VCTRL = 1.2e-9
 ILFD_TRIM_OSC = 128
 
@@ -220,6 +223,33 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
     return "\n".join(lines)
 
 
+def ilfd_alone_deck(schedule):
+    """ILFD with its converter and own bias, ring stopped.
+
+    A stopped ring only holds inj still, and the injector is AC coupled, so a
+    held node behind the tap buffer's output resistance stands in for the
+    ring, its bias, the clock buffer and the dividers.
+    """
+    lines = ["Vsup vdd 0 {vdd}",
+             "Vilfd vdd_ilfd 0 {vdd}",
+             "Vconv vdd_conv 0 {vdd}",
+             "Vinj inj_src 0 0",
+             "Rinj inj_src inj %s" % CONTROL_OHMS]
+    lines += controlled("ilfd_en", "ilfd_en", ENABLE)
+    lines += controlled("cal_en", "cal_en", "{vdd}")
+    lines += code_sources(schedule, "trim", "trim", 8)
+    lines += ["Vcal_vctrl cal_vctrl_src 0 %s" % schedule.source("cal_vctrl", edge=VCTRL_EDGE),
+              "Rcal_vctrl cal_vctrl_src cal_vctrl %s" % VCTRL_OHMS,
+              "",
+              "Xcal_bias cal_vctrl cal_en cal_vbn cal_vbp vtail vdd 0 vco_bias",
+              "Xilfd inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en "
+              "ilfd_p ilfd_n vdd_ilfd 0 ilfd",
+              "Xconvert ilfd_p ilfd_n ilfd_out vdd_conv 0 cml_to_cmos"]
+    lines += wire_loads(("cal_vctrl", "cal_vbn", "cal_vbp", "vtail", "inj", "ilfd_p", "ilfd_n",
+                         "ilfd_out", "ilfd_en"))
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -387,7 +417,8 @@ def _ring_plan(setting, previous, first, measured):
     return settle + _dwell(RING_PERIODS, ring_prior_hz(setting["band"]), measured), settle
 
 
-def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS):
+def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS,
+                     heading="", tag=None):
     """Ring frequency of each {band, vctrl} setting, held settings stepped inside few runs.
 
     deck is "ring" (the oscillator's real loads) or "ilfd" (the ILFD bench's
@@ -398,29 +429,42 @@ def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=
 
     def build(schedule):
         if deck == "ring":
-            return ring_deck(schedule), list(vectors)
+            return heading + ring_deck(schedule), list(vectors)
         for key, value in (("trim", 0), ("cal_vctrl", level)):
             for segment in schedule.segments:
                 segment[2].setdefault(key, value)
-        return ilfd_deck(schedule, ring_on=True, ilfd_on=False), [signal] + list(vectors)
+        body = ilfd_deck(schedule, ring_on=True, ilfd_on=False, chain=False)
+        return heading + body, sorted({signal, *vectors})
 
     def read(data, windows):
         edges = measure.crossings(data["time"], data[signal], level, "rise")
         return (window_frequencies(edges, windows, RING_PERIODS_MIN),
                 window_counts(edges, windows))
 
-    return _held_runs(folder, "ring_" + deck, settings, _ring_plan, build, read, groups)
+    return _held_runs(folder, tag or "ring_" + deck, settings, _ring_plan, build, read, groups)
 
 
-def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32)):
-    """Ring frequency in Hz, [band, volt], with the oscillator's real loads."""
-    bands = list(bands)
-    settings = ring_settings(bands, volts)
+def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32), every_point=False):
+    """Ring frequency in Hz, [band, volt], with the oscillator's real loads.
+
+    Every band shares one fractional tuning curve within 0.1 % (bands 0, 10 and
+    31 at tt_0v70_25c), so by default each band is read at the middle volt and
+    the first band alone at every volt, which costs about a third of reading
+    every point. every_point reads each band at each volt.
+    """
+    bands, volts = list(bands), [float(volt) for volt in volts]
+    if every_point:
+        settings = ring_settings(bands, volts)
+    else:
+        middle = volts[len(volts) // 2]
+        settings = [{"band": int(bands[0]), "vctrl": volt} for volt in volts if volt != middle]
+        settings += [{"band": int(band), "vctrl": middle} for band in bands]
     found, _ = ring_frequencies(folder, settings)
-    table = np.zeros((len(bands), len(volts)))
-    for setting, rate in zip(settings, found):
-        table[bands.index(setting["band"]), list(volts).index(setting["vctrl"])] = rate
-    return table
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    if every_point:
+        return np.array([[rates[(band, volt)] for volt in volts] for band in bands])
+    shape = np.array([rates[(bands[0], volt)] for volt in volts]) / rates[(bands[0], middle)]
+    return np.array([rates[(band, middle)] * shape for band in bands])
 
 
 # ------------------------------------------------------------------------------
@@ -448,21 +492,17 @@ def code_settle(code_from, code_to):
 def _ilfd_plan(setting, previous, first, measured):
     if first:
         settle = ILFD_STARTUP
-    elif previous["cal_vctrl"] != setting["cal_vctrl"]:
-        settle = ILFD_SETTLE_VCTRL
     else:
         settle = code_settle(previous["trim"], setting["trim"])
+        if previous["cal_vctrl"] != setting["cal_vctrl"]:
+            settle = max(settle, ILFD_SETTLE_VCTRL)
     return settle + _dwell(ILFD_PERIODS, ilfd_prior_hz(setting["trim"]), measured), settle
 
 
-def ilfd_frequencies(folder, settings, tag="ilfd", groups=1):
+def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading=""):
     """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped."""
     def build(schedule):
-        for segment in schedule.segments:
-            segment[2].setdefault("band", 0)
-            segment[2].setdefault("vctrl", segment[2]["cal_vctrl"])
-        return (ilfd_deck(schedule, ring_on=False, ilfd_on=True),
-                ["v(ilfd_p)", "v(ilfd_n)"])
+        return heading + ilfd_alone_deck(schedule), ["v(ilfd_p)", "v(ilfd_n)"]
 
     def read(data, windows):
         swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
@@ -473,13 +513,13 @@ def ilfd_frequencies(folder, settings, tag="ilfd", groups=1):
     return _held_runs(folder, tag, settings, _ilfd_plan, build, read, groups)
 
 
-def ilfd_staircase(folder, codes, vctrl):
+def ilfd_staircase(folder, codes, vctrl, tag="staircase"):
     """Free-running ILFD output frequency in Hz at each trim code, ring stopped."""
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) > 255:
         raise BlockError("trim codes must lie in 0 to 255")
     settings = [{"trim": code, "cal_vctrl": float(vctrl)} for code in codes]
-    found, _ = ilfd_frequencies(folder, settings, tag="staircase")
+    found, _ = ilfd_frequencies(folder, settings, tag=tag)
     return found
 
 
@@ -576,45 +616,42 @@ def code_estimate(codes, frequencies, target):
 # Lock edge in a swept run
 # ------------------------------------------------------------------------------
 
-def lock_loss(drive_edges, output_edges, start, ratio=2, cycles=8, rate_tol=2e-4):
-    """(time, drive Hz) where the output stops running at exactly the drive rate over ratio.
+def first_slip(drive_edges, output_edges, start, ratio=2, slip=0.25, around=8):
+    """(time, drive Hz) of the first cycle slip of the output against the drive over ratio.
 
-    Windows of cycles output periods slide one output edge at a time from
-    start. A window is locked while the output's rate in it equals the
-    drive's over ratio within rate_tol. The edge is the last locked window
-    before the first unlocked one, read as the drive's mean rate over it, at
-    the window's middle. The record must begin locked and must lose lock.
+    The output's phase against the drive divided by ratio is read at every
+    rising output edge from start. A locked divider keeps it within an
+    eighth of a cycle of its lock point over the whole range, and a slip
+    moves it by half a cycle, so the slip is where it first leaves its value
+    at start by slip cycles. The drive's rate there is read over around drive
+    cycles either side. The record must slip.
     """
     drive = np.asarray(drive_edges, dtype=float)
     output = np.asarray(output_edges, dtype=float)
     for name, edges in (("drive", drive), ("output", output)):
-        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)):
             raise ValueError("%s edges: expected finite crossing times" % name)
         if np.any(np.diff(edges) <= 0):
             raise ValueError("%s edges: times must rise" % name)
-    if int(cycles) != cycles or cycles < 2 or not ratio > 0 or not rate_tol > 0:
-        raise ValueError("cycles must be an integer of 2 or more, ratio and rate_tol positive")
-    cycles = int(cycles)
+    if not ratio > 0 or not 0 < slip < 0.5 or int(around) != around or around < 1:
+        raise ValueError("ratio must be positive, slip inside 0 to 0.5, around a whole count")
 
-    # Output edges inside the drive record, from start
+    # Phase of each output edge against the divided drive
     output = output[(output >= start) & (output > drive[0]) & (output < drive[-1])]
-    if output.size < 2 * cycles + 1:
+    if output.size < 4:
         raise ValueError("%d output edges after start, too few for a sweep" % output.size)
-    counted = np.interp(output, drive, np.arange(drive.size))
+    phase = np.arange(output.size) - np.interp(output, drive, np.arange(drive.size)) / ratio
+    moved = np.flatnonzero(np.abs(phase - phase[0]) > slip)
+    if moved.size == 0:
+        raise ValueError("the output never slips against the drive")
+    time = output[moved[0]]
 
-    # Rate in each window against the drive over ratio
-    span = counted[cycles:] - counted[:-cycles]
-    error = cycles * ratio / span - 1
-    locked = np.abs(error) < rate_tol
-    if not locked[0]:
-        raise ValueError("not locked at the start of the sweep (rate error %.3g)" % error[0])
-    lost = np.flatnonzero(~locked)
-    if lost.size == 0:
-        raise ValueError("the output stays locked over the whole sweep")
-    last = lost[0] - 1
-    middle = (output[last] + output[last + cycles]) / 2
-    drive_hz = span[last] / (output[last + cycles] - output[last])
-    return float(middle), float(drive_hz)
+    # Drive rate at the slip
+    index = int(np.searchsorted(drive, time))
+    low, high = max(index - around, 0), min(index + around, drive.size - 1)
+    if high - low < around:
+        raise ValueError("the slip lies at the end of the drive record")
+    return float(time), float((high - low) / (drive[high] - drive[low]))
 
 
 # ------------------------------------------------------------------------------
@@ -671,22 +708,150 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-LOCK_ACQUIRE = 4e-9
+LOCK_ACQUIRE = 6e-9
+LOCK_CHECK = 2.5e-9
+LOCK_RATE_TOL = 2e-4
+LOCK_DRIFT_TOL = 0.05
+HOLD_DEPTH = 0.5
+APPROACH_RATE = 1e7
+APPROACH_SETTLE = 0.5e-9
+SWEEP_RATE = 5e5
+SWEEP_INSIDE = 0.025
+SWEEP_OUTSIDE = 0.02
+SWEEP_TRIES = 3
+HALF_RANGE_GUESS = 0.14
 SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
 
 
-def sweep_job(name, code, cal_vctrl, band, v_from, v_to, duration, chain=False):
-    """Ring held at v_from while the ILFD locks, then vctrl ramped to v_to."""
+def sweep_schedule(code, cal_vctrl, band, volts, rate, targets):
+    """Hold, fast approach and slow sweep of the ring's vctrl, in one band.
+
+    volts and targets hold the hold, sweep start and sweep end points.
+    """
+    hold, start, end = volts
+    f_hold, f_start, f_end = targets
     schedule = Schedule()
     common = {"trim": int(code), "band": int(band), "cal_vctrl": float(cal_vctrl)}
-    schedule.add(LOCK_ACQUIRE, vctrl=float(v_from), **common)
-    schedule.add(duration, vctrl=(float(v_from), float(v_to)), **common)
-    return job(name, ilfd_deck(schedule, True, True, chain=chain), schedule.stop, SWEEP_VECTORS)
+    schedule.add(LOCK_ACQUIRE, vctrl=hold, **common)
+    approach = abs(math.log(f_start / f_hold)) / APPROACH_RATE
+    schedule.add(approach + APPROACH_SETTLE, vctrl=(hold, start), **common)
+    schedule.add(abs(math.log(f_end / f_start)) / rate, vctrl=(start, end), **common)
+    return schedule
 
 
-def sweep_edge(data, level, start=LOCK_ACQUIRE):
-    """(time, ring Hz) where the ILFD stops dividing the swept ring by exactly 2."""
+def sweep_reading(data, level, sweep_start):
+    """(locked in the hold, slip time, ring Hz at the slip, slipped before sweep_start).
+
+    The hold is judged by the static lock test with the injection-rate
+    tolerance. The run then goes on to the first cycle slip.
+    """
     time = data["time"]
+    swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+    window = time <= LOCK_ACQUIRE
+    try:
+        _, _, held = measure.injection_lock(time[window], data["v(inj)"][window], swing[window],
+                                            level, 0.0, LOCK_ACQUIRE - LOCK_CHECK,
+                                            rate_tol=LOCK_RATE_TOL, drift_tol=LOCK_DRIFT_TOL)
+    except ValueError:
+        held = False
+    if not held:
+        return False, None, None, False
     drive = measure.crossings(time, data["v(inj)"], level, "rise")
-    output = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
-    return lock_loss(drive, output, start)
+    output = measure.crossings(time, swing, 0.0, "rise")
+    try:
+        slip_time, slip_hz = first_slip(drive, output, LOCK_ACQUIRE - LOCK_CHECK)
+    except ValueError as error:
+        if "never slips" not in str(error):
+            raise
+        return True, None, None, False
+    return True, slip_time, slip_hz, slip_time < sweep_start
+
+
+def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
+                    half_range=HALF_RANGE_GUESS, rate=SWEEP_RATE, chain=False, tag="edge"):
+    """Lowest and highest ring frequency (Hz) that the ILFD at code divides exactly by 2.
+
+    Each edge is one run, with the ILFD tail on a second bias held at vctrl.
+    The ring is held halfway to the guessed edge (half_range, a fraction of
+    the centre) while the ILFD locks, ramped quickly to SWEEP_INSIDE within
+    the guess, then swept at rate (fraction of the frequency a second) to
+    SWEEP_OUTSIDE beyond it. An edge met during the fast ramp, or not met at
+    all, aims the next run. plan and centre_hz are measured here when not given.
+    """
+    level = vdd() / 2
+    vctrl = level if vctrl is None else vctrl
+    if plan is None:
+        plan = ring_plan(folder)
+    if centre_hz is None:
+        centre_hz = 2 * ilfd_staircase(folder, [code], vctrl, tag=tag + "_free")[0]
+    low_reach, high_reach = plan.reach()
+    edges, beyond = {}, []
+    guess = {-1: half_range, +1: half_range}
+    for attempt in range(SWEEP_TRIES):
+        pending = [side for side in (-1, +1) if side not in edges]
+        if not pending:
+            break
+        jobs, aims = [], []
+        for side in pending:
+            offsets = (HOLD_DEPTH * guess[side], max(guess[side] - SWEEP_INSIDE, 0.0),
+                       guess[side] + SWEEP_OUTSIDE)
+            targets = [centre_hz * (1 + side * offset) for offset in offsets]
+            clipped = not low_reach * 1.01 < targets[2] < high_reach * 0.99
+            targets[2] = min(max(targets[2], low_reach * 1.01), high_reach * 0.99)
+            band, volts = plan.setting(*targets)
+            schedule = sweep_schedule(code, vctrl, band, volts, rate, targets)
+            name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
+            body = ilfd_deck(schedule, True, True, chain=chain)
+            jobs.append(job(name, body, schedule.stop, SWEEP_VECTORS))
+            aims.append((side, clipped, schedule.windows()[2][0]))
+        for (side, clipped, sweep_start), data in zip(aims, run_jobs(jobs, folder)):
+            held, _, slip_hz, early = sweep_reading(data, level, sweep_start)
+            if not held:
+                guess[side] *= HOLD_DEPTH
+            elif early:
+                guess[side] = abs(slip_hz / centre_hz - 1) - SWEEP_OUTSIDE
+            elif slip_hz is not None:
+                edges[side] = slip_hz
+            elif clipped:
+                # An edge beyond the ring's reach reads at the last locked rate, which
+                # understates the range.
+                drive = measure.crossings(data["time"], data["v(inj)"], level, "rise")
+                edges[side] = float(8 / (drive[-1] - drive[-9]))
+                beyond.append(side)
+            else:
+                guess[side] += SWEEP_INSIDE + SWEEP_OUTSIDE
+    if len(edges) < 2:
+        raise BlockError("lock edges not met within %d sweeps" % SWEEP_TRIES)
+    for side in beyond:
+        print("blocks: %s lock edge lies beyond the ring's reach, %.4g Hz is still locked"
+              % ("low" if side < 0 else "high", edges[side]), file=sys.stderr)
+    return edges[-1], edges[+1]
+
+
+# ------------------------------------------------------------------------------
+# Ring plan measured for the ILFD runs
+# ------------------------------------------------------------------------------
+
+PLAN_BANDS = (31, 28, 24, 20, 16, 12, 8, 4, 0)
+
+
+def ring_plan(folder, vctrl=None, heading="", tag="plan"):
+    """RingPlan from a few bands at vctrl and band 0's tuning curve, ILFD stopped."""
+    level = vdd() / 2
+    vctrl = level if vctrl is None else vctrl
+    volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
+    settings = [{"band": band, "vctrl": vctrl} for band in PLAN_BANDS]
+    settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
+    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag)
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    order = np.argsort(PLAN_BANDS)
+    band_hz = interpolate_bands([rates[(PLAN_BANDS[index], vctrl)] for index in order],
+                                [PLAN_BANDS[index] for index in order])
+    curve = [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
+    return RingPlan(band_hz, volts, curve, vctrl)
+
+
+def interpolate_bands(rates, bands, count=32):
+    """Every band's rate from a few, with the period linear in the band code between them."""
+    periods = 1 / np.asarray(rates, dtype=float)
+    return 1 / np.interp(np.arange(count), bands, periods)
