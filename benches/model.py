@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from kabloc import fit, loopgain, measure, spice, svmodel  # noqa: E402
+from kabloc import blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -57,15 +57,12 @@ RING_LOAD_TRIM = 128
 
 STAIR_DWELL    = 1.4e-9
 STAIR_SETTLE   = 0.6e-9
-STAIR_LEAD     = 2.0e-9
+STAIR_LEAD     = 6.0e-9
 ILFD_KICK      = 0.1e-9
 
-SWEEP_HOLD     = 2.2e-9
-SWEEP_LOCKED   = 1.0e-9
-SWEEP_TIME     = 8.0e-9
-SWEEP_START    = 0.04
-SWEEP_REACH    = 0.25
-SWEEP_SLIP     = 0.2
+# Twice the ilfd bench's sweep rate: each edge reads about 0.4 % outside its
+# static value, against 0.3 % there, for half the simulated time.
+SWEEP_RATE     = 1e6
 
 DELAY_RUN_AT   = 1.0e-9
 DELAY_STOP     = 6.6e-9
@@ -263,50 +260,6 @@ def ring_volts_for(row, target, vdd):
     else:
         value = volts[1] + (target - row[1]) * (volts[2] - volts[1]) / (row[2] - row[1])
     return float(np.clip(value, 0.0, vdd))
-
-
-def sweep_deck(band, code, vctrl_wave, mid):
-    """Ring as the drive, ILFD tail from a second bias held at the calibration voltage."""
-    body = ring_part(vctrl_wave, code_bits("band", band, 5))
-    body += ["Xcal_bias cal_vctrl cal_en cal_vbn cal_vbp cal_vtail vdd 0  vco_bias",
-             "Xilfd     inj cal_vtail %s ilfd_en ilfd_p ilfd_n vdd 0  ilfd"
-             % " ".join("trim%d" % bit for bit in range(8)),
-             "Xconvert  ilfd_p ilfd_n ilfd_out vdd 0  cml_to_cmos",
-             "Xdiv2     cal 0 div2_out vdd 0  tspc_div2"]
-    body += driven("cal_vctrl", "%.6f" % mid, R_VCTRL) + logic("cal_en", True)
-    body += code_bits("trim", code, 8) + enable("ilfd_en")
-    body += wires(["cal_vctrl", "cal_vbn", "cal_vbp", "cal_vtail", "ilfd_p", "ilfd_n",
-                   "ilfd_out", "div2_out"])
-    return body
-
-
-def ilfd_lock_edges(folder, code, table):
-    """Ring (input) rates at which the ILFD leaves lock, one slow sweep to each side.
-
-    Each sweep starts a little inside the range, in the band whose mid window
-    lies halfway to the end of the sweep, and moves vctrl past the table's ends.
-    """
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    jobs = []
-    for side, sign in (("low", -1), ("high", 1)):
-        band = int(np.argmin(np.abs(table[:, 1] - F_RING * (1 + sign * SWEEP_REACH / 2))))
-        begin = ring_volts_for(table[band], F_RING * (1 + sign * SWEEP_START), vdd)
-        end = ring_volts_for(table[band], F_RING * (1 + sign * SWEEP_REACH), vdd)
-        wave = "pwl(0 %.6f %.6e %.6f %.6e %.6f)" % (begin, SWEEP_HOLD, begin,
-                                                    SWEEP_HOLD + SWEEP_TIME, end)
-        jobs.append(uic_job("lock_%s" % side, sweep_deck(band, code, wave, vdd / 2),
-                            SWEEP_HOLD + SWEEP_TIME, ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]))
-    edges = []
-    for job, data in zip(jobs, run_jobs(jobs, folder)):
-        drive = measure.crossings(data["time"], data["v(inj)"], vdd / 2, "rise")
-        output = measure.crossings(data["time"], data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0,
-                                   "rise")
-        try:
-            edges.append(fit.sweep_lock_edge(drive, output,
-                                             (SWEEP_HOLD - SWEEP_LOCKED, SWEEP_HOLD), SWEEP_SLIP))
-        except ValueError as error:
-            raise BenchError("%s: %s" % (job["name"], error))
-    return edges[0], edges[1]
 
 
 # ------------------------------------------------------------------------------
@@ -534,7 +487,8 @@ def block_parameters(folder, values):
 
     # Lock edges and path delays at the band nearest the target at mid window
     band = int(np.argmin(np.abs(table[:, 1] - F_RING)))
-    low, high = ilfd_lock_edges(folder / "lock", trim, table)
+    low, high = blocks.ilfd_lock_edges(folder / "lock", trim, vctrl=mid,
+                                       centre_hz=2 * staircase[trim], rate=SWEEP_RATE)
     width, shift = fit.lock_figures(low, high, staircase[trim])
     note("lock edges %.4f and %.4f GHz at band %d, trim %d" % (low / 1e9, high / 1e9, band, trim))
     fb_delay, chk_delay = path_delays(folder / "delay", band, trim,
