@@ -182,3 +182,152 @@ The findings of the first review are numbered DR, those of the second SR.
        cleared when the total passes the synchroniser's uncertainty.
      - Logic case ``cycle_slips``, in which the loop slips cycles and
        ``lock`` must never be held.
+
+3. Review of the first loop
+===========================
+
+The first closed transistor loop was reviewed by reading its netlists,
+benches, measurement code and notes, with a few single-block runs. Its
+findings are numbered LR, and those of the following review of the revised
+plan RP. Findings that concern the ILFD's tail bias, the mismatch bench and
+the crossings are taken up with the ILFD redesign, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-01
+     - ``locked`` asked only for a flat last 20 cycles and the output rate,
+       so an open loop with a dead pump or a constant 1 ns error read
+       locked.
+     - high
+     - Lock also needs the last error under 30 ps, a fall to at most half
+       the initial error, a fitted slope under 0.15 ps a cycle, and exactly
+       640 full-swing ``clk_out`` edges over the last 40 reference cycles.
+     - ``measure.locked`` and ``measure.count_edges`` with pytest cases: a
+       constant 600 ps error, 0.25 ps a cycle of drift and 641 edges read
+       unlocked, and each bound is tested on both sides.
+   * - LR-02
+     - A 10 mV offset on the weak-inversion ILFD master moves code 0 beyond
+       3.2 GHz at the fast corner, so no code serves 400 MHz.
+     - high
+     - Tails and trim in moderate or strong inversion with a linear
+       segmented DAC.
+     - Comes with the ILFD redesign and the ``mismatch`` bench, both listed
+       in ``signoff/pending``.
+   * - LR-03
+     - The trim's step is fixed in volts while nkT/q grows, so lock is lost
+       after about 36 K of drift in lock.
+     - high
+     - Tail reference and trim follow the ring's own bias.
+     - Row ``ilfd_temperature_drift``, open in ``signoff/pending`` until
+       the ILFD redesign.
+   * - LR-04
+     - In standby ``vctrl`` floats, C2 charges to 0.62 V, and the hold
+       switch then leaks C1 61 mV off in 20 us at the slow corner.
+     - high
+     - A guard amplifier holds the switch's ``vctrl`` side at V(C1) in
+       standby and carries the pump's leakage through R1, and the preset
+       legs are stacked.
+     - ``pump`` bench ``droop_mv``: 20 us of standby with ``vctrl``
+       floating, -0.10, +0.07 and -0.16 mV at tt, ss and ff. The ``model``
+       bench measures its own droop the same way for the model.
+   * - LR-05
+     - The pump's bias settled about 100 ns after the supply ramp, but the
+       loop bench enabled the pump at 42 ns, so the error grew from 100 to
+       152 ps.
+     - high
+     - The loop bench holds the pump bias at its operating point until
+       20.5 ns and fails if it moves over 1 mV in the 10 ns before enable.
+     - ``loop`` bench ``vbp_settled``, ``kick_mv`` and ``error_growth_ps``;
+       ``pump`` bench ``vbp_settle_ns`` (97, 119 and 70 ns).
+   * - LR-06
+     - At the slow corner with doubled wires the ILFD output no longer
+       switches the converter.
+     - medium
+     - Converter with margin over the ILFD's swing at every corner.
+     - Comes with the ILFD redesign (``wire_load_study`` in
+       ``signoff/pending``).
+   * - LR-07
+     - The loop bench chose the pump code from the measured Kvco.
+     - medium
+     - The pump table is in the logic, and benches take the code from the
+       model's cold start with the real logic.
+     - ``model`` bench ``band_code`` and ``icp_code``; the ``loop`` bench
+       uses the codes of the same run.
+   * - LR-08
+     - Measurement code inside benches had no tests, and some bench inputs
+       had no source impedance.
+     - medium
+     - Measurements moved into ``measure.py``, ``settle.py``, ``fit.py``,
+       ``blocks.py`` and ``loopgain.py`` with tests at both sides of each
+       tolerance.
+     - pytest. The pump bench still drives its static pins without a
+       source resistance (listed in ``signoff/pending``).
+   * - LR-09
+     - A whole CI run took 184 CPU minutes before the model, the logic and
+       the other new benches.
+     - high
+     - One 2 ps step for probes and loop, a sparse trim staircase, swept
+       lock edges, shorter divider searches, and a CPU ledger.
+     - The README's ledger of a whole ``.ci/run``.
+   * - LR-10
+     - At the fast, hot, low-supply crossing no trim code reaches 3.2 GHz
+       and the converter stops.
+     - high
+     - The same redesign as LR-02 and LR-06.
+     - Comes with the ILFD redesign and ``make crossings``.
+   * - LR-11
+     - At slow process and -40 C the ``osc`` bench found no operating point
+       and the ``ilfd`` bench's window was too short.
+     - medium
+     - Benches start so that every crossing converges and size their
+       windows in periods.
+     - The ``osc`` and ``ilfd`` benches size their windows in periods;
+       ``make crossings`` comes with the ILFD redesign.
+   * - RP-01
+     - With only the fixed part trimmed, the tracking ratio falls with the
+       code, and the offset budget had no drift term.
+     - high
+     - The trim scales the sum of both tail parts; design range at least
+       14.4 %.
+     - Comes with the ILFD redesign.
+   * - RP-02
+     - A binary DAC with 10 mV offsets leaves a gap of about 3 % at
+       mid-code.
+     - high
+     - Redundant weights, thermometer-coded upper bits or a resistor
+       division.
+     - Comes with the ILFD redesign and the ``mismatch`` bench.
+   * - RP-03
+     - A slipping ILFD steered to an average of 128 counts passes a single
+       window, and a pump-off check on wake undoes the relock.
+     - high
+     - Free-running counts of the check path and the ILFD path at the same
+       reference edges, accumulated over eight windows with the loop
+       closed; the pump is never stopped once the phase has settled.
+     - Logic case ``ilfd_slipping`` (beat 12.6 to 15.7 MHz) and the relock
+       case with the check running. The check is certain only for a beat
+       above f_ref/42.7 (listed in ``signoff/pending``). The ``loop``
+       bench counts 640 ``clk_out`` edges.
+   * - RP-04
+     - A reference lost in standby, absent at reset or lost while locked
+       went unseen, because the monitor's clock stopped and the flags were
+       registers of the reference domain.
+     - medium
+     - The monitor runs on ``fb_clk``, which runs in every state but
+       standby and starts on wake without a reference edge, and forces the
+       outputs asynchronously with a synchronised release.
+     - Logic cases ``ref_absent`` and ``stuck_low`` and ``stuck_high`` at
+       reset, in standby and while locked.
+   * - RP-05
+     - The two-run fallback's ten transistor cycles cannot give a spur over
+       40, and the full trim staircase costs too much in CI.
+     - medium
+     - A sparse staircase in CI and the full one as a recorded make target.
+     - ``make staircase``; the ``ilfd`` bench's sparse staircase.
