@@ -51,11 +51,24 @@ ratio and the tail node's capacitance have not been measured yet. Read back thro
 of the CI run correspond to an effective efficiency of 0.14 at
 ``tt_0v70_25c``, 0.10 at ``ss_0v665_125c`` and 0.17 at ``ff_0v735_m40c``.
 
+Bench
+-----
+
+The ``ilfd`` bench runs a sparse trim staircase with the ring stopped (both
+end codes, both sides of each carry of the upper three bits, and the chosen
+code plus and minus 3; ``make staircase`` runs all 256 codes), locks the ILFD
+at its centre and kicks it for the tracking pole, steps its own bias for the
+tracking ratio, and reads each lock edge from one run that holds the ring
+inside the range and then sweeps it through the edge at 0.05 %/ns. The
+ILFD tail stays on a second bias at the calibration voltage throughout.
+The largest trim step is taken over the measured codes only.
+
 Results
 -------
 
-The figures below were printed by the ``ilfd`` bench at the three corners,
-with the ring and the dividers of the project as driver and load.
+The figures below were printed by the first-cut ``ilfd`` bench at the three
+corners, with the ring and the dividers of the project as driver and load.
+The README gives the figures of the current bench from its named run.
 
 ============================  ===========  =============  =============
 Figure                        tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
@@ -186,6 +199,25 @@ Trim span lost with the master sink
    that came from the rising master current, and the span at tt_0v70_25c fell
    from 1.88 to 1.56 over the first 120 codes. Rtrim was raised from 3 kOhm
    to 4.1 kOhm.
+
+Overshoot after a trim step
+   After a jump of the trim the ILFD overshoots by about half the frequency
+   step and settles in about 0.45 ns, so the staircase waits longer after a
+   larger step.
+
+Slow trim reference at the slow corner
+   From a zero start the trim reference of ss_0v665_125c takes about 5 ns
+   to settle, and a 3 ns start read code 0 at 2.219 GHz against 2.176 GHz.
+   ILFD-alone runs now start with 6 ns.
+
+Lock edges read wide when swept fast
+   A sweep of 25 % in 8 ns read 5.37 and 7.46 GHz at tt_0v70_25c against the
+   static 5.454 and 7.273 GHz. The bench sweeps each edge at 0.05 %/ns after
+   a hold inside the range. At tt_0v70_25c, code 79, that read 5.4378 and
+   7.3009 GHz, 0.025 %/ns read 5.4443 and 7.2917 GHz, and with an overshoot
+   that grows as the rate to the power 2/3 both extrapolate to 5.4535 and
+   7.2788 GHz, the static edges. Each edge of the bench therefore reads about
+   0.3 % wide (``signoff sim`` of the ilfd bench, 2026-12-22).
 
 Drift routine stopping the bench
    The first drift routine scanned vctrl from 0.1 V to vdd - 0.1 V and
