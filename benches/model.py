@@ -397,18 +397,15 @@ def droop(folder, filter_ports, c1_node):
         body += logic("hold", True) + logic("preset", False) + logic("ring_en", False)
         body += logic("up", False) + logic("dn", False) + logic("pump_en", False)
         body += code_bits("icp", 8, 4) + wires(["vctrl", "vbn", "vbp", "vtail"])
-        # vctrl starts at C1's level through a switch that opens after the start,
-        # because a floating node gives ngspice no operating point.
-        body += ["Vstart start 0 %.4f" % level,
-                 "Vrelease release 0 pwl(0 1 %.4e 1 %.4e 0)" % (DROOP_START, DROOP_START + EDGE),
-                 "Srelease start vctrl release 0 release_switch",
-                 ".model release_switch sw vt=0.5 vh=0 ron=100 roff=1e16",
-                 ".ic v(xfilter.%s)=%.4f" % (c1_node, level)]
-        # Nothing switches in standby, so large steps are safe after a short first one.
+        # vctrl floats from the start. The operating point fixes the held plate,
+        # and the nodesets help it find vctrl, because at ff_0v735_m40c the
+        # guard amplifier gave no operating point from a switch released later.
+        body += [".ic v(xfilter.%s)=%.4f" % (c1_node, level),
+                 ".nodeset v(vctrl)=%.4f v(xfilter.r1_c1)=%.4f" % (level, level)]
         jobs.append({"name": "droop_%03d" % round(level * 1000), "body": "\n".join(body),
                      "vectors": ["v(xfilter.%s)" % c1_node, "v(vctrl)"],
-                     "tstop": None, "end": STANDBY, "options": "method=trap reltol=1e-5 itl1=500",
-                     "extra_control": "tran 1n %.6gn 0 200n" % (STANDBY * 1e9)})
+                     "tstop": "%gu" % ((DROOP_START + STANDBY) * 1e6), "step": "10n",
+                     "options": "method=trap maxstep=20n", "end": DROOP_START + STANDBY})
     rates = []
     for data in run_jobs(jobs, folder):
         rates.append(fit.drift_rate(data["time"], data["v(xfilter.%s)" % c1_node], DROOP_START))
