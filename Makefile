@@ -6,7 +6,7 @@ CONFIG := signoff/kabloc.toml
 CORNER ?= tt_0v70_25c
 PYTHON ?= python3
 
-.PHONY: test pytest signoff loop osc ilfd pump divider behavioural lock plots
+.PHONY: test pytest signoff loop model osc ilfd pump divider logic reset behavioural lock plots
 
 # ------------------------------------------------------------------------------
 # Continuous integration
@@ -24,7 +24,7 @@ signoff:
 # One bench at one corner, while designing
 # ------------------------------------------------------------------------------
 
-loop osc ilfd pump divider:
+loop model osc ilfd pump divider logic reset:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 behavioural:

@@ -12,7 +12,10 @@ import numpy as np
 # ------------------------------------------------------------------------------
 
 def _finite(name, values):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("%s: not a sequence of numbers" % name)
     if array.ndim != 1 or array.size == 0:
         raise ValueError("%s: expected a non-empty 1-D sequence" % name)
     if not np.all(np.isfinite(array)):
@@ -38,7 +41,10 @@ def _trace(t, v):
 
 
 def _number(name, value):
-    number = float(value)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError("%s: not a number: %r" % (name, value))
     if not math.isfinite(number):
         raise ValueError("%s: not a finite number" % name)
     return number

@@ -13,45 +13,10 @@ from kabloc import measure
 # Input checks
 # ------------------------------------------------------------------------------
 
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError("%s: not a number: %r" % (name, value))
-    if not math.isfinite(number):
-        raise ValueError("%s: not a finite number" % name)
-    return number
-
-
-def _positive(name, value):
-    number = _number(name, value)
-    if number <= 0:
-        raise ValueError("%s: must be positive, got %g" % (name, number))
-    return number
-
-
-def _values(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("%s: not a sequence of numbers" % name)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError("%s: expected a non-empty 1-D sequence" % name)
-    if not np.all(np.isfinite(array)):
-        raise ValueError("%s: NaN or infinite value" % name)
-    return array
-
-
-def _trace(time, value):
-    time = _values("time", time)
-    value = _values("signal", value)
-    if time.size != value.size:
-        raise ValueError("time has %d samples, signal %d" % (time.size, value.size))
-    if time.size < 2:
-        raise ValueError("a trace needs at least two samples")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time: times go backwards")
-    return time, value
+_number = measure._number
+_positive = measure._positive
+_values = measure._finite
+_trace = measure._trace
 
 
 # ------------------------------------------------------------------------------
