@@ -2,8 +2,6 @@
 # settle.py : settling, droop, worst picks and fmax bracket search
 # ==============================================================================
 
-import math
-
 import numpy as np
 
 from kabloc import measure
