@@ -18,6 +18,7 @@ MODEL = [ROOT / "model" / "kabloc_analog.sv", ROOT / "model" / "tb_pll.sv"]
 RESET_NS = 50.0
 STEP_ERROR_S = 100e-12
 STEP_TOLERANCE_S = 1e-12
+STEP_TRIES       = 3
 
 SCALAR_KEYS = ("vdd", "ring_floor_hz", "ilfd_points", "ilfd_track", "ilfd_range", "ilfd_shift",
                "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s", "r1_ohm",
@@ -333,15 +334,25 @@ def run(params, mode, f_ref, folder, **options):
         cycles = int(options.get("cycles", 160))
         vctrl = lock_point(params, band, 16 * f_ref)
         stop_ns = (60 + cycles) / f_ref * 1e9
-        out = simulate(command, common + ["step", "band=%d" % band, "trim=%d" % trim,
-                                          "icp=%d" % icp, "vctrl0=%.9g" % vctrl,
-                                          "step_error_ps=%.6f" % (error * 1e12),
-                                          "stop_ns=%.3f" % stop_ns, "edges_from_ns=0"],
-                       folder, "step", timeout)
-        starts = events_of(out, "step_start_error_ps")
-        if len(starts) != 1:
-            raise SimulationError("step: the pump was not enabled once")
-        start_error = starts[0][1][0] * 1e-12
+        # The error drifts between the testbench's last move of the reference and
+        # pump enable, by the leakage on vctrl. The drift repeats from run to run,
+        # so a miss is corrected by asking again with the miss taken off.
+        asked = error
+        for attempt in range(STEP_TRIES):
+            if abs(asked) >= 0.4 / f_ref:
+                break
+            out = simulate(command, common + ["step", "band=%d" % band, "trim=%d" % trim,
+                                              "icp=%d" % icp, "vctrl0=%.9g" % vctrl,
+                                              "step_error_ps=%.6f" % (asked * 1e12),
+                                              "stop_ns=%.3f" % stop_ns, "edges_from_ns=0"],
+                           folder, "step", timeout)
+            starts = events_of(out, "step_start_error_ps")
+            if len(starts) != 1:
+                raise SimulationError("step: the pump was not enabled once")
+            start_error = starts[0][1][0] * 1e-12
+            if abs(start_error - error) <= STEP_TOLERANCE_S:
+                break
+            asked -= start_error - error
         if abs(start_error - error) > STEP_TOLERANCE_S:
             raise SimulationError("step: error %.1f ps at pump enable, %.1f ps asked"
                                   % (start_error * 1e12, error * 1e12))
