@@ -393,8 +393,11 @@ def cases():
                     ["standby_state=lock", "standby_delay=200", "ref_stop_state=standby",
                      "ref_stop_level=%d" % level, "ref_resume_ns=24000", "stop_ns=60000"],
                     check_stuck_standby))
+    # The retrim is skipped when the band counts exactly 128, so its window
+    # is reached only with the ring placed between two bands.
+    off_band = between(tt, 8, 170, 400e6)
     for window in ("trim", "band", "retrim", "check"):
-        out.append(("standby_%s" % window, tt,
+        out.append(("standby_%s" % window, off_band if window == "retrim" else tt,
                     ["standby_state=%s" % window, "standby_delay=40", "stop_ns=50000",
                      "after_wake_ns=15000"], check_standby_window))
     out.append(("relock", tt, ["standby_state=lock", "standby_delay=400", "stop_ns=60000",
