@@ -197,7 +197,9 @@ an unknown bit after reset and over eight cycles after release.
 
 The logic bench (``benches/logic.py``) closes the loops around the
 real-number model of the core, with each corner's parameter set, in Verilator
-and in Icarus. Its cases are the cold start at 375, 400 and 425 MHz at each
+and in Icarus. Its parameter sets are written by ``make logic-cases`` from the ``model``
+bench's fit of a whole sign-off run, and each file names its run. Its cases
+are the cold start at 375, 400 and 425 MHz at each
 corner; the correct code placed on seven band and trim codes and between two
 codes at three reference phases; a reference beyond the calibration's reach
 (233 and 812 MHz) and absent from reset; a reference stuck high and stuck low
@@ -240,3 +242,9 @@ Standby in the lock check
    A standby request while the lock check of a cold start was running woke
    into a relock with the kept codes. ``codes_valid`` is now set only when
    the calibration's ``lock`` rises, so such a wake calibrates afresh.
+
+Retrim window never reached
+   On the parameters measured at tt_0v70_25c the chosen band counts exactly
+   128, so the retrim is skipped and the case that requests standby in the
+   retrim window never saw that window. That case now runs on tables placed
+   between two bands, where the retrim runs.
