@@ -78,8 +78,8 @@ folder. The parameters and the deck behind each are listed below.
    * - ``ilfd_track``
      - the same deck at the chosen code, vctrl stepped by 50 mV
    * - ``ilfd_range``, ``ilfd_shift``
-     - ring driving the ILFD at the chosen code, drive swept slowly through
-       each edge
+     - ring driving the ILFD at the chosen code, held inside the range and
+       then swept through each edge at 0.1 %/ns (``blocks.ilfd_lock_edges``)
    * - ``pump_up_unit_a``, ``pump_dn_unit_a``, ``pump_leak_a``
      - pump with its output held at mid window, and with the pump off
    * - ``pfd_reset_s``
@@ -114,12 +114,13 @@ nominal values give 9.645 MHz, a zero at 2.206 MHz, a ripple pole at
 4. Known limits
 ===============
 
-The lock edges from a swept drive read wider than the static edges of the
-``ilfd`` bench's first cut, because the ILFD holds lock 2 to 3 % past its
-static edge while the drive moves (5.29 to 7.49 GHz against 5.454 to
-7.273 GHz at tt_0v70_25c in the development runs). The model's locking
-range is therefore optimistic by that much. It moves the ILFD pole and the
-phase margin by about 0.2 degrees.
+The lock edges are read from a swept drive at 0.1 %/ns, twice the rate of
+the ``ilfd`` bench, to halve their cost. The ``ilfd`` bench's two-rate check
+puts each edge read at 0.05 %/ns about 0.3 % outside its static value, and
+the overshoot grows as the rate to the power 2/3, so each edge here reads
+about 0.5 % wide and the model's locking range is optimistic by about 1 % of
+the centre. It moves the ILFD pole by a few percent and the phase margin by
+well under a degree.
 
 5. Design failures met
 ======================
@@ -129,6 +130,22 @@ Bench monitor read a stale ring phase
    the ring's phase at a reference edge could read it from before that edge,
    depending on the order of processes. The monitor now brings the model up
    to the edge before reading.
+
+Initial error missed at the slow corner
+   In the step runs the testbench moves the reference until the error is
+   on target and then enables the pump two and a half cycles later. At
+   ss_0v665_125c the pump's 44 nA leakage moved the error by 2.1 ps in that
+   time, beyond the 1 ps tolerance, and the bench stopped. The drift repeats
+   from run to run, so a miss is now asked again with the miss taken off,
+   which lands within the tolerance on the second run.
+
+First model runs with a swept lock edge of their own
+   The first model bench swept the drive from 4 % inside to 25 % outside an
+   assumed centre, with no hold inside the range. At the slow corner the
+   ILFD was not locked at the start of the sweep, and at the fast corner no
+   slip came before its end, so the bench stopped at both. It now uses the
+   sweep of ``blocks.py``, which holds the drive inside the range first and
+   aims a second run where the first missed.
 
 Circuit fault drove the model out of range
    A first model fault raised the pump current five times, and the model's
