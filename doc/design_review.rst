@@ -275,7 +275,9 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - high
      - One 2 ps step for probes and loop, a sparse trim staircase, swept
        lock edges, shorter divider searches, and a CPU ledger.
-     - The README's ledger of a whole ``.ci/run``.
+     - The README's ledger of a whole ``.ci/run``. The run took 355 CPU
+       minutes, so this finding is open (``ci_cpu_budget`` in
+       ``signoff/pending``).
    * - LR-10
      - At the fast, hot, low-supply crossing no trim code reaches 3.2 GHz
        and the converter stops.

@@ -62,7 +62,14 @@ def test_parse_refuses_failed_garbled_or_cut_output(text):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_corner_params_are_complete(cases, corner):
     params = svmodel.read_params(cases / ("params_%s.txt" % corner))
-    assert params["ilfd_points"] == 17
+    # The model bench's staircase: every 16th code and both ends (17 points), plus the
+    # codes around the chosen one that the fit added.
+    points = int(params["ilfd_points"])
+    codes = [params["ilfd_code_i%02d" % index] for index in range(points)]
+    assert points >= 17
+    assert codes[0] == 0 and codes[-1] == 255
+    assert all(low < high for low, high in zip(codes, codes[1:]))
+    assert set(range(0, 256, 16)) <= set(codes)
     assert params["ring_hz_b00_v2"] > params["ring_hz_b31_v0"]
 
 

@@ -147,7 +147,13 @@ First model runs with a swept lock edge of their own
    sweep of ``blocks.py``, which holds the drive inside the range first and
    aims a second run where the first missed.
 
-Circuit fault drove the model out of range
+Circuit faults that stopped the bench
    A first model fault raised the pump current five times, and the model's
    ``vctrl`` left the supply range, so the bench stopped with no figure. A
-   crash is no catch, so the fault now lowers the current tenfold.
+   second one wrote the pump's reference resistor 770 kOhm for 77 kOhm. It
+   failed ``loop_bandwidth`` at tt_0v70_25c (2.05 MHz), but at the slow and
+   fast corners the model's phase error did not settle within 4 us of the
+   wake, so the relock run stopped the bench, and a crash is no catch (whole
+   sign-off run of commit 11a10b5). The fault now writes C2 a decade too
+   large, which leaves about 30 degrees of margin at every corner by the
+   loop equation while the model still settles.

@@ -4,19 +4,23 @@ KABLOC is a 6.4 GHz forwarded-clock PLL for the die-to-die link of a compute
 chiplet. It multiplies a 375 to 425 MHz reference by 16 and drives a 6.0 to
 6.8 GHz clock into a 100 fF clock spine. It is designed at transistor level on
 the ASAP7 0.7 V predictive FinFET models and stays a schematic: every analog
-block is a hand-written ngspice subcircuit in `analog/`.
+block is a hand-written ngspice subcircuit in `analog/`. The start-up,
+calibration and standby logic is synthesisable SystemVerilog in `rtl/`, and a
+real-number SystemVerilog model of the core in `model/` closes its loops.
 
 The feedback divider is what sets KABLOC apart. A ring of three differential
 stages, injection locked at the tail of its first stage, divides the 6.4 GHz
 ring output by 2 at a fraction of the power of a flip-flop divider. Its tail
 current follows the oscillator's own bias, so the divider tracks the ring over
 the control range, and an 8-bit trim centres it at calibration. A TSPC
-divide-by-8 returns the reference rate.
+divide-by-8 returns the reference rate. A second divide-by-8 behind the
+calibration divide-by-2 counts the ring on a path that does not pass through
+the ILFD, so the logic never claims lock on a slipping ILFD.
 
 ## 1. Block diagram
 
-The signal path is shown below. Static control levels come from the
-start-up, calibration and standby logic, which is not written yet.
+The signal path is shown below. The logic drives every code and enable as a
+static level and counts `fb_clk` and `chk_clk`.
 
 ```
 ref_clk ──► PFD ──up/dn──► CHARGE PUMP ──► LOOP FILTER ──vctrl──► VCO BIAS ──vbn, vbp──► RING VCO ──► CLOCK BUFFER ──► clk_out
@@ -24,7 +28,9 @@ ref_clk ──► PFD ──up/dn──► CHARGE PUMP ──► LOOP FILTER ─
              │                                                      ▼                      │ inj    │ cal
            fb_clk ◄── TSPC DIV-8 ◄── DIV SELECT ◄── CML TO CMOS ◄── ILFD ÷2 (trim[7:0]) ◄──┘        │
                                         ▲                                                          │
-                                        └──────────────── TSPC DIV-2 (calibration only) ◄──────────┘
+                                        └──────────── TSPC DIV-2 (div2_en) ◄───────────────────────┘
+                                                           │
+          chk_clk ◄── TSPC DIV-8 (chk_run) ◄───────────────┘
 ```
 
 The blocks are listed in the next table, one file each.
@@ -33,140 +39,264 @@ The blocks are listed in the next table, one file each.
 |---|---|---|
 | `pfd` | `analog/pfd.sp` | reset PFD of dynamic flip-flops, reset delay 30 to 60 ps |
 | `charge_pump` | `analog/charge_pump.sp` | source-switched pump, 4-bit DAC of 5 uA units referred to a resistor of R1's kind |
-| `loop_filter` | `analog/loop_filter.sp` | R1 8.2 kOhm, C1 8.8 pF, C2 0.28 pF, C1 hold switch, vdd/2 preset |
+| `loop_filter` | `analog/loop_filter.sp` | R1 8.2 kOhm, C1 8.8 pF, C2 0.28 pF, C1 hold switch guarded at V(C1), vdd/2 preset |
 | `vco_bias` | `analog/vco_bias.sp` | replica bias of the ring with floor current, and the ILFD tail reference |
 | `ring_vco` | `analog/ring_vco.sp` | three current-starved inverters, 5-bit capacitor bank, three tap buffers |
 | `clock_buffer` | `analog/clock_buffer.sp` | six-inverter chain into the spine |
 | `ilfd` | `analog/ilfd.sp` | injection-locked divide-by-2 ring, 8-bit tail trim |
 | `cml_to_cmos` | `analog/cml_to_cmos.sp` | restores the ILFD output to CMOS levels |
-| `tspc_div2` | `analog/tspc_div2.sp` | calibration divide-by-2, stopped in normal use |
+| `tspc_div2` | `analog/tspc_div2.sp` | divide-by-2 of calibration and of the lock check, stopped otherwise |
 | `div_select` | `analog/div_select.sp` | 2:1 selector ahead of the divide-by-8 |
-| `tspc_div8` | `analog/tspc_div8.sp` | three TSPC stages, held in reset until released |
+| `tspc_div8` | `analog/tspc_div8.sp` | three TSPC stages, held in reset until released (two instances) |
+| `kabloc_ctrl` | `rtl/kabloc_ctrl.sv` | sequencer, counters, reference monitor, lock detector, ILFD check, code registers, pump table |
 
-`analog/pll_core.sp` wires the eleven blocks into the analog core, with the
-wire loads between them.
+`analog/pll_core.sp` wires the analog blocks into the core, with the wire
+loads between them. The IP's ports are listed below.
 
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.7 V |
+| `ref_clk` | in | reference clock, 375 to 425 MHz |
+| `rst_n` | in | asynchronous reset, cold start on release |
+| `standby` | in | standby request |
+| `clk_out` | out | 6.0 to 6.8 GHz into the spine |
+| `lock`, `lol` | out | lock, and loss of lock (held until the next calibration) |
+| `cal_fault` | out | calibration found no code that meets its count, or the reference was lost before lock |
+| `band_code[4:0]`, `trim_code[7:0]` | out | retained codes |
+| `codes_valid` | out | the codes come from a completed calibration |
+
+The sequences are described in `doc/notes/logic.rst`. A cold start trims the
+free-running ILFD with the ring stopped, searches the band through the
+divide-by-2 at mid control voltage, retrims towards the band's own count,
+closes the loop, and raises `lock` only after two windows within one count
+and eight windows of the ILFD check. Standby stops the pump, holds C1, stops
+the ring and ILFD and keeps both codes. A wake with valid codes relocks
+without a search.
 ## 2. Results
 
-The figures below are schematic figures: the hand-written transistor
-netlists simulated in ngspice at the three corners of the locked limits. No
-figure comes from the model yet, and none from a layout. Each table names the
-run that made it.
-
-Every figure of sections 2.1 to 2.3 comes from one whole sign-off run, `make
-test` in a clean clone on 2026-12-21, which ended `SIGNOFF OPEN`. Plots of
-the same run are in `doc/img/`.
+The figures below come from one whole sign-off run, `make test` through
+`.ci/run` in a clean clone of commit 11a10b5 on 2026-12-22. Its spec check
+ended open, with every failing item on `signoff/pending`. Its fault check
+failed, because the first model fault made the model bench stop at the slow
+and fast corners instead of failing its row, so that fault was replaced
+(section 2.3) and the whole run was repeated at the commit that replaced it.
+Rows marked (model) come from the real-number model fitted to
+block simulations of the same run; every other figure is schematic, from the
+hand-written transistor netlists in ngspice. No figure comes from a layout.
+Section 2.6 names the runs of its own figures.
 
 ### 2.1 Locked rows
 
 The rows of the locked limits that have a bench are listed below, each at the
-three corners. All of them are met.
+three corners.
 
 | Row | Figure | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|---|
 | band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.60 | 2.43 | 5.33 |
-| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.96 | 7.72 | 12.50 |
-| band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 11.9 | 10.1 |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 28.6 | 19.9 | 34.0 |
+| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.93 | 7.68 | 12.47 |
+| band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 12.1 | 10.1 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.8 | 33.6 |
+| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.94 | 12.23 |
+| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.6 | 63.9 | 62.1 |
+| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.312 | 0.172 |
+| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.58 | 8.14 | 8.32 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
-| reference_spur | `loop.spur_dbc` | at most -32 dBc | -67.4 | -57.8 | -80.3 |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -69.3 | -59.9 | -75.0 |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.26 | 6.92 |
 | power | `loop.power_mw` | at most 14 mW | 1.03 | | |
+| logic_bench | `logic.failures` | 0 | 0 | | |
+| logic_cases | `logic.cases` | at least 6 | 43 | | |
+| reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
 
-The stretch row `ilfd_lock_range_wire2x` (every wire load doubled) reads
-25.3 % at `tt_0v70_25c` and 32.5 % at `ff_0v735_m40c`. At `ss_0v665_125c`
-with doubled wires the ILFD output no longer switches the converter and the
-bench gives no figure, which is listed in `signoff/pending`. The rows of the
-model, the mismatch bench and the logic have no bench yet and stay open.
+The stretch rows are printed and gate nothing. `relock_time_stretch` asks
+for 0.2 us, which the model meets only at `ff_0v735_m40c`.
+`random_jitter`, the mismatch rows and the rows of the flow have no bench yet
+and stay open in `signoff/pending`, with the plan-review rows
+`ilfd_trim_span` (2.36 at the slow corner against 2.6) and
+`ilfd_temperature_drift`, which wait for the ILFD tail redesign.
 
-### 2.2 Transistor loop
+### 2.2 Doubled wire loads
 
-The loop bench presets its codes and vctrl from its own probes at the corner,
-sets the phase error at pump enable with a pump-off pre-run, and then runs
-the whole transistor core for 300 ns. Its figures are listed below.
+Every wire load doubled (`wire_scale` = 2) moves the divider's lock range
+and the loop's margins as listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes | 10, 78, 7 | 2, 99, 6 | 24, 32, 8 |
-| preset vctrl (V) | 0.361 | 0.352 | 0.348 |
-| Kvco at the lock point (GHz/V) | 3.51 | 3.92 | 2.99 |
-| phase error at pump enable (ps) | 100.1 | 99.7 | 100.0 |
+| ILFD lock range (%), wires x1 | 29.3 | 20.8 | 33.6 |
+| ILFD lock range (%), wires x2 | 26.3 | no figure | 33.6 |
+| loop bandwidth (MHz), wires x1 | 11.11 | 9.94 | 12.23 |
+| loop bandwidth (MHz), wires x2 | 9.83 | 7.84 | 11.00 |
+| phase margin (deg), wires x1 | 63.6 | 63.9 | 62.1 |
+| phase margin (deg), wires x2 | 63.8 | 64.6 | 62.0 |
+
+At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
+converter, so the `ilfd` bench gives no lock range there, as in the first
+loop. The converter is redesigned with the ILFD tail.
+
+### 2.3 Model and logic
+
+The `model` bench measures every block at its corner, writes the model's
+parameter file, runs the model's cold start at 400 MHz with the real logic,
+a 20 us standby and wake, and evaluates the loop equation. Its codes and
+block figures are listed below.
+
+| Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| band, trim and pump codes of the cold start | 10/79/8 | 2/99/7 | 25/28/9 |
+| Kvco at the lock point (GHz/V) | 3.47 | 3.77 | 3.13 |
+| pump current at the table's code (uA) | 40.2 | 29.1 | 56.9 |
+| ILFD tracking pole in the loop gain (MHz) | 475 | 340 | 543 |
+| PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
+| C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
+
+The logic bench runs `kabloc_ctrl` around the model in Verilator and in
+Icarus, 43 cases, and 0 of them failed.
+The cases are listed in `doc/notes/logic.rst`. Its parameter sets in
+`tests/cases/` were written by `make logic-cases` from the `model` bench's fit of this same run; the bench was run again on them (`signoff sim`, 43 cases, 0 failures) after the retrim case had been placed between bands. The calibration reaches 258.9 to
+577.1 MHz on the typical set, 273.6 to 438.9 MHz on the slow set and 362.4
+to 738.6 MHz on the fast set, and the out-of-range cases run at 233 and
+812 MHz. The reset bench finds 0 outputs unknown
+after reset.
+
+The two planted faults of this release are listed below. `signoff run`
+applies each to a copy and requires its row to fail.
+
+| Fault | Slip | Row it must fail |
+|---|---|---|
+| `logic_lock_before_check` | the lock state claims `lock` before the ILFD check has passed | `logic_bench` |
+| `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which leaves about 30 degrees of margin | `phase_margin` |
+
+### 2.4 Transistor loop
+
+The loop bench runs the model bench first, takes its codes, finds the lock
+point of that band with its own ring sweep, holds the pump bias at its
+operating point until it is enabled, sets the phase error with a pump-off
+pre-run, and runs the whole transistor core for 250 ns at a 2 ps step. Its
+figures are listed below.
+
+| Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| band, trim and pump codes | 10/79/8 | 2/99/7 | 25/28/9 |
+| preset vctrl (V) | 0.362 | 0.353 | 0.388 |
+| Kvco at the lock point (GHz/V) | 3.50 | 3.91 | 3.11 |
+| pump bias settled at enable | 1 | 1 | 1 |
+| vctrl step at pump enable (mV) | -0.07 | 0.01 | -0.10 |
+| phase error at pump enable (ps) | 100.1 | 99.6 | 100.3 |
+| rise of the error above it (ps) | 0.0 | 0.0 | 0.0 |
 | locked | 1 | 1 | 1 |
-| settling to within 10 ps of the final error (ns) | 154 | 166 | 131 |
-| reference spur (dBc) | -67.4 | -57.8 | -80.3 |
-| analog power (mW) | 1.03 | 0.88 | 1.24 |
-| output frequency (GHz) | 6.3998 | 6.3997 | 6.4000 |
+| `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
+| settling to within 10 ps of the final error (ns) | 79 | 84 | 81 |
+| model error on the phase step (%) | 7.17 | 12.26 | 6.92 |
+| reference spur (dBc) | -69.3 | -59.9 | -75.0 |
+| analog power (mW) | 1.03 | 0.89 | 1.25 |
+| output frequency (GHz) | 6.3999 | 6.3998 | 6.4000 |
 
 The spur is computed from the phase of the rising edges of `clk_out` over the
 last 40 reference cycles. It is the deterministic spur of a noiseless
-simulation, and no random jitter is given here.
-
-The phase error of the three runs is plotted below. It first grows by 25 to
-50 ps, because enabling the pump steps vctrl down by a few millivolts, and
-settles to a static offset of -20 to +3 ps. The step is an open failure,
-recorded in `doc/notes/loop.rst`.
-
-Both plots are drawn from that run by `tools/plots.py` (`make plots`).
+simulation, and no random jitter is given here. The phase error of the three
+runs is plotted below, drawn from this run by `tools/plots.py` (`make
+plots`). It falls from the first comparison, undershoots, and settles to a
+static offset of 0 to -17 ps, the largest at the slow corner, where the
+pump's 44 nA leakage sets it.
 
 ![Lock transient](doc/img/lock_transient.png)
 
 ![Band tuning curves](doc/img/tuning_curves.png)
 
-### 2.3 Block figures
+### 2.5 Block figures
 
-The ILFD and oscillator figures that the plan review asked for are listed
-below.
+The ILFD and oscillator figures of the same run are listed below. The lock
+edges come from one sweep of the drive through each edge at 0.05 %/ns, which
+reads each edge about 0.3 % wide (`doc/notes/ilfd.rst`). The largest trim step
+is taken over the 23 codes that CI measures.
 
 | Figure | Plan | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| ILFD lock edges, ring input (GHz) | | 5.45 to 7.27 | 5.78 to 7.05 | 5.30 to 7.48 |
-| trim span, code 255 over code 0 | at least 2.6 | 3.12 | 2.36 | 3.69 |
-| largest trim step (%) | at most 0.8 | 0.63 | 0.41 | 0.80 |
-| tracking ratio against the ring | 0.7 to 1.3 | 1.02 | 0.82 | 1.15 |
-| tracking pole (MHz) | at least 150 | 885 | 587 | 1472 |
-| centre shift of the injector (%) | under 1.5 | -0.35 | 0.18 | -0.10 |
+| ILFD lock edges, ring input (GHz) | | 5.44 to 7.30 | 5.75 to 7.09 | 5.34 to 7.50 |
+| trim span, code 255 over code 0 | at least 2.6 | 3.13 | 2.36 | 3.70 |
+| largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.69 |
+| tracking ratio against the ring | 0.7 to 1.3 | 1.01 | 0.82 | 1.15 |
+| tracking pole (MHz) | at least 150 | 1029 | 731 | 1006 |
+| centre shift of the injector (%) | under 1.5 | -0.28 | 0.30 | 0.35 |
 | ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
-| `clk_out` rise and fall into 100 fF (ps) | under 20 | 9.2, 7.9 | 15.5, 12.3 | 6.1, 5.7 |
 | ring, bias and buffer power (mW) | 3.7 | 0.82 | 0.73 | 0.99 |
+| ring and bias current with the ring stopped (uA) | | 22.6 | 19.7 | 27.4 |
 
-The trim span at `ss_0v665_125c` is short of the plan, although the trim
-still covers 2.85 to 3.6 GHz there. With the codes kept from a calibration at
-25 C, the ILFD at 125 C is 39.8 % away from half the ring frequency, so a
-wake after a large temperature change cannot relock without a new
-calibration. Both stay open in `signoff/pending`, with the other open cases
-of the plan review (`doc/design_review.rst`).
+With the ring stopped, the ILFD tail reference keeps following vctrl so that
+the cold-start trim sees the tail current of the loop, and it draws the
+current of the last row. The codes kept from a calibration at 25 C leave the
+ILFD 40.0 % from half the ring at 125 C, so a wake
+after a large temperature change cannot relock without a new calibration.
 
-### 2.4 Bench time
+### 2.6 Pump table, standby droop and pump bias
 
-Each bench was timed once at `tt_0v70_25c` with `signoff sim` on this
-machine (8 cores). The CPU minutes are listed below against the aim of 30
-minutes for a whole CI run.
+The pump code follows the band code by a table in the logic. It was chosen
+from the window-average gain of each band in the `osc` bench at the three
+corners so that Icp times Kvco stays at 120 uA GHz/V within 20 % over the
+bands that each corner selects for 6.0 to 6.8 GHz.
 
-| Bench | CPU minutes at tt | Wall minutes | Note |
+| Band | 0-1 | 2-4 | 5 | 6-9 | 10-13 | 14-16 | 17-24 | 25-30 | 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| Pump code (5 uA units at tt) | 6 | 7 | 8 | 7 | 8 | 9 | 8 | 9 | 10 |
+
+The pump bench is not run by `signoff run`, because no row uses its figures.
+Its standby and bias figures below come from `signoff sim` runs of the pump
+bench at each corner on 2026-12-22, on the netlists of this release. The
+droop is the change of V(C1) over 20 us of standby with `vctrl` floating, and
+the bias settling runs from a 0.2 ns supply ramp.
+
+| Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| `pump` | 1.1 | 1.0 | |
-| `divider` | 1.9 | 1.5 | |
-| `osc` | 11.9 | 6.0 | 99 runs on two workers |
-| `ilfd` | 35.4 | 18.0 | the corner and its doubled-wire variant, one worker |
-| `loop` | about 32 | about 32 | 24.3 of them in the 300 ns loop run, one thread |
+| C1 droop over 20 us (mV) | -0.100 | 0.071 | -0.161 |
+| vctrl minus V(C1) at its end (mV) | 4.09 | 12.85 | 3.32 |
+| pump leakage into vctrl, pump off (nA) | 0.42 | 43.80 | -0.13 |
+| pump bias `vbp` (V) | 0.3748 | 0.3751 | 0.3876 |
+| `vbp` settled within 1 mV after (ns) | 96.8 | 118.7 | 70.3 |
 
-A whole CI run holds eighteen bench runs (five benches at three corners, and
-`ilfd` again at each corner with doubled wires), about 250 CPU minutes in all. signoff runs them
-side by side, so the run took 45 minutes of wall time, over the 30-minute
-aim and within the 120-minute limit. The loop run alone stays under 30 minutes
-a corner, so the two-run scheme of behavioural oscillator and transistor
-cycles is not needed.
 
+### 2.7 Bench time
+
+The whole `.ci/run` of section 2 took 79 minutes of wall time and
+355 CPU minutes (user and system time of the run and every process under
+it, 8 cores).
+
+The CPU minutes of each bench are listed below. The loop bench's come from
+its own printout in this run, and the others from `signoff sim` runs of
+2026-12-22 on this machine while other runs loaded it with 5 to 9 busy
+threads, which reads more CPU time than an idle machine would.
+
+| Bench | CPU minutes a run | Runs in CI | Note |
+|---|---|---|---|
+| `pump` | 0.8 to 1.2 | 0 | no row uses it, so `signoff run` leaves it out |
+| `divider` | 1.4 to 2.3 | 0 | no row uses it; searches to 0.5 GHz from the required rates |
+| `osc` | 5.9 (tt) | 3 | 98 band and vctrl settings stepped in two runs |
+| `ilfd` | 10.8 (ff, both variants 21.5) to 14.8 (tt) | 6 | the corner and its doubled-wire variant |
+| `model` | 4.5 to 5.9 (tt) | 6, 3 inside `loop`, 3 for its fault | block decks, about 3 of it in the ring table |
+| `loop` | 30.6 to 36.3 in this run, of which the loop run 26.1 to 30.9 | 3 | 250 ns of the whole core at a 2 ps step, after the model bench |
+| `logic` | 2.4 to 2.7 | 1, and 1 for its fault | 43 cases in Verilator and Icarus |
+| `reset` | 0.03 | 1 | |
+| pytest | 0.1 | 1 | |
+
+The budget of a whole run is 180 CPU minutes, so that CI also lands on a
+2-core machine within its 120 minutes. This run took about twice that, so on a 2-core machine it would take about
+three hours and not land. The loop bench's three transistor runs take about
+85 CPU minutes, the twelve runs of the model bench's block decks (its own
+six, three inside the loop bench and three for its fault) about 70, and the
+six `ilfd` runs about 65. The item stays open in `signoff/pending` until the
+run fits.
 ## 3. Running
 
-The tools below must be on the machine. `.ci/run` installs pytest and checks
-that the others are present.
+The tools below must be on the machine. `.ci/run` installs make, rsync,
+patch, Icarus and Verilator from Debian's packages where they are missing,
+installs pytest, and fails if any other tool is absent.
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command; it runs every bench at every corner and judges each figure against the locked limits in `signoff/kabloc.limits.toml` |
 | ngspice 45 | every simulation, one thread a run |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models through OSDI |
+| Icarus 13 and Verilator 5.046 | the logic bench, the reset bench and the model runs |
 | Python 3 with numpy | benches and measurement code in `tools/kabloc/` |
 | pytest | tests of the measurement code |
 
@@ -174,15 +304,16 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only items listed in `signoff/pending`, which CI
 prints. Nothing in this release is signed off yet.
 
-The transistor loop at the typical corner is run by
+One bench runs at one corner by `signoff sim`, for example
 
 ```
 make loop
+make model CORNER=ss_0v665_125c
 ```
 
-which is `signoff sim signoff/kabloc.toml loop --corner tt_0v70_25c`. Any bench
-runs the same way at any corner, for example
-`make osc CORNER=ss_0v665_125c`.
+where `make loop` is `signoff sim signoff/kabloc.toml loop --corner
+tt_0v70_25c`. A bench that has a doubled-wire variant runs it beside the
+corner, so set `KABLOC_WORKERS=1` for `ilfd` and `model` on a small machine.
 
 The tests of CI are run by
 
@@ -193,19 +324,26 @@ make test
 which runs the pytest cases of `tests/` and then `signoff run
 signoff/kabloc.toml` whole, at the three corners. `.ci/run` calls it.
 
-`make plots` draws the tuning curves and lock transient of `doc/img/` from the
-last whole run. `make behavioural` closes the loop on the behavioural
-stand-ins of `benches/behavioural/`, which were used to develop the loop bench
-and never take part in a signed-off run.
+Other targets are listed below. Their results are recorded in `doc/` when
+they are run.
+
+| Target | What it does |
+|---|---|
+| `make logic-cases RUNS=build/signoff/kabloc/spec` | writes the logic bench's corner parameter files in `tests/cases/` from the `model` bench's fit of a whole run |
+| `make staircase CORNER=...` | the full 256-code trim staircase of the `ilfd` bench, into `doc/staircase/` |
+| `make plots` | the tuning curves and lock transient of `doc/img/` from the last whole run |
+| `make behavioural` | the loop bench on the behavioural stand-ins of `benches/behavioural/`, which never take part in a signed-off run |
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block, and `pll_core.sp` |
-| `benches/` | command benches run by `signoff`, one a block group and one for the loop |
+| `rtl/` | the logic, one module a file |
+| `model/` | the real-number model of the core and its testbench around the logic |
+| `benches/` | command benches run by `signoff` |
 | `benches/behavioural/` | stand-ins for developing the loop bench |
-| `tools/kabloc/` | ngspice runner and measurement code |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tools/kabloc/` | ngspice runner, model runner, block decks, loop equation and measurement code |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | configuration, the locked limits and the list of open items |
-| `doc/` | plan review, design notes of each block, plots |
+| `doc/` | plan review, design notes of each block group, plots |
