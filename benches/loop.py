@@ -80,7 +80,7 @@ KICK_BEFORE    = 50e-12
 COMPARE_MIN    = 40
 
 # design overrides
-SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "250")) * 1e-9
+SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "200")) * 1e-9
 TIME_STEP      = os.environ.get("KABLOC_STEP", "2p")
 
 
@@ -453,10 +453,16 @@ def figures(wave, pump_at, stop, folder):
 
     result["error_growth_ps"] = measure.error_growth(errors) * 1e12
     try:
-        result["settle_ns"] = (ref[measure.settle_index(errors, LOCK_TOL, LOCK_CYCLES)]
-                               - pump_at) * 1e9
+        settled = ref[measure.settle_index(errors, LOCK_TOL, LOCK_CYCLES)]
+        result["settle_ns"] = (settled - pump_at) * 1e9
     except ValueError as error:
         note("settle time: %s" % error)
+    else:
+        # The spur and power windows must lie on the settled loop, or the run is
+        # too short for the figures it prints.
+        if settled > stop - SPUR_CYCLES * T_REF:
+            raise BenchError("settled %.1f ns after pump enable, after the spur window "
+                             "starts; the run is too short" % result["settle_ns"])
 
     with open(folder / "loop_phase_error.csv", "w") as handle:
         handle.write("cycle,ref_ns,error_ps\n")

@@ -32,8 +32,19 @@ class BenchError(RuntimeError):
     pass
 
 
+# Static logic pins are driven high from hi and low from lo, each a source
+# behind R_PIN, as a logic output drives them.
+R_PIN = 500
+
+
+def static_pins(high="{vdd}"):
+    return ["vhi hi_src 0 %s" % high,
+            "Rs_hi hi_src hi %d" % R_PIN,
+            "Rs_lo lo 0 %d" % R_PIN]
+
+
 def code_pins(code):
-    return " ".join("hi" if code >> bit & 1 else "0" for bit in range(4))
+    return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(4))
 
 
 # ------------------------------------------------------------------------------
@@ -42,11 +53,11 @@ def code_pins(code):
 
 def pump_dc(folder):
     lines = ["vdd vdd 0 {vdd}",
-             "vhi hi 0 {vdd}",
+             *static_pins(),
              "vsweep sweep 0 0.35"]
     cases = []
     for code in (1, CODE_MID, 15):
-        for side, pins in (("up", "hi 0"), ("dn", "0 hi")):
+        for side, pins in (("up", "hi lo"), ("dn", "lo hi")):
             name = "%s%d" % (side, code)
             lines += ["Xcp_%s %s %s hi out_%s vdd 0 charge_pump" % (name, pins, code_pins(code), name),
                       "Cw_out_%s out_%s 0 1f" % (name, name),
@@ -81,10 +92,10 @@ def pump_start(folder, vdd, sweep, currents):
     jobs = []
     cases = []
     for level in WINDOW:
-        for side, pins in (("up", "hi 0"), ("dn", "0 hi")):
+        for side, pins in (("up", "hi lo"), ("dn", "lo hi")):
             name = "%s%03d" % (side, level * 1000)
             lines = ["vdd vdd 0 {vdd}",
-                     "vhi hi 0 {vdd}",
+                     *static_pins(),
                      "ven en_src 0 pwl(0 0 %.4g 0 %.4g {vdd})" % (ENABLE, ENABLE + 20e-12),
                      "Rs_en en_src pump_en 500",
                      "Cw_pump_en pump_en 0 1f",
@@ -138,7 +149,7 @@ def pfd_pump(folder, vdd):
     # The PFD supply ramps up because its dynamic nodes leave the operating point undefined.
     lines = ["vdd_pfd vdd_pfd 0 pwl(0 0 100p {vdd})",
              "vdd_cp vdd_cp 0 {vdd}",
-             "vhi hi 0 {vdd}",
+             *static_pins(),
              clock("ref", 0.5e-9),
              clock("fb", 0.5e-9),
              "Xpfd ref fb up dn vdd_pfd 0 pfd",
@@ -180,7 +191,7 @@ def control(name, level):
             "Cw_%s %s 0 1f" % (name, name)]
 
 
-def standby_droop(folder, cap_scale):
+def standby_droop(folder, cap_scale, vdd):
     """C1 held for 20 us with the pump off and nothing else on vctrl.
 
     The operating point fixes only the held plate, so vctrl and the switch
@@ -189,13 +200,15 @@ def standby_droop(folder, cap_scale):
     jobs = []
     for held in HELD:
         lines = ["vdd vdd 0 {vdd}",
-                 "vhi hi 0 {vdd}"]
+                 *static_pins()]
         lines += control("hold", "{vdd}") + control("preset", "0") + control("pump_en", "0")
         lines += ["Xlf vctrl hold preset vdd 0 loop_filter",
-                  "Xcp 0 0 0 0 0 hi pump_en vctrl vdd 0 charge_pump",
+                  "Xcp lo lo lo lo lo hi pump_en vctrl vdd 0 charge_pump",
                   "Cw_vctrl vctrl 0 1f",
                   ".ic v(xlf.c1_top)=%.3f" % held,
-                  ".nodeset v(vctrl)=%.3f v(xlf.r1_c1)=%.3f" % (held, held)]
+                  # hi and lo too, or the floating vctrl leaves no operating point at -40 C
+                  ".nodeset v(vctrl)=%.3f v(xlf.r1_c1)=%.3f v(hi)=%.4f v(lo)=0"
+                  % (held, held, vdd)]
         jobs.append({"name": "standby_%03d" % (held * 1000), "body": "\n".join(lines),
                      "vectors": ["v(xlf.c1_top)", "v(vctrl)"],
                      "tstop": "%gu" % ((HOLD_START + STANDBY) * 1e6), "step": "10n",
@@ -219,8 +232,8 @@ def standby_droop(folder, cap_scale):
 def pump_off(folder):
     """Current into out with the pump disabled, + charges."""
     lines = ["vdd vdd 0 {vdd}",
-             "vhi hi 0 {vdd}",
-             "Xcp 0 0 %s 0 out vdd 0 charge_pump" % code_pins(CODE_MID),
+             *static_pins(),
+             "Xcp lo lo %s lo out vdd 0 charge_pump" % code_pins(CODE_MID),
              "Cw_out out 0 1f",
              "vsweep out 0 0.35"]
     data = spice.run("pump_off", "\n".join(lines), folder, ["i(vsweep)"],
@@ -248,8 +261,8 @@ def bias_settle(folder):
     """Time from the end of the supply ramp until vbp stays within BIAS_TOL of
     its final value, with the pump disabled and out at mid window."""
     lines = ["vdd vdd 0 %s" % ramp("vdd"),
-             "vhi hi 0 %s" % ramp("vdd"),
-             "Xcp 0 0 %s 0 out vdd 0 charge_pump" % code_pins(CODE_MID),
+             *static_pins(ramp("vdd")),
+             "Xcp lo lo %s lo out vdd 0 charge_pump" % code_pins(CODE_MID),
              "Cw_out out 0 1f",
              "vout out 0 %s" % ramp("%.3f" % WINDOW[1])]
     data = spice.run("bias_settle", "\n".join(lines), folder, ["v(xcp.vbp)"],
@@ -278,7 +291,7 @@ def main():
     sweep, currents = pump_dc(folder / "pump_dc")
     start, standby = pump_start(folder / "pump_start", vdd, sweep, currents)
     widths, pfd_power, pump_power = pfd_pump(folder / "pfd_pump", vdd)
-    droop, leak, offset = standby_droop(folder / "standby", values["cap_scale"])
+    droop, leak, offset = standby_droop(folder / "standby", values["cap_scale"], vdd)
     off = pump_off(folder / "pump_off")
     settled, bias = bias_settle(folder / "bias_settle")
 

@@ -267,8 +267,10 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - Measurements moved into ``measure.py``, ``settle.py``, ``fit.py``,
        ``blocks.py`` and ``loopgain.py`` with tests at both sides of each
        tolerance.
-     - pytest. The pump bench still drives its static pins without a
-       source resistance (listed in ``signoff/pending``).
+     - pytest. The pump bench drives its static pins through 500 Ohm
+       since the commit after a87ef65; its ``make pump`` runs at the three
+       corners on 2026-12-22 gave the same droop and ``vbp`` as before to
+       four digits.
    * - LR-09
      - A whole CI run took 184 CPU minutes before the model, the logic and
        the other new benches.

@@ -37,8 +37,11 @@ enable, as in the real sequence, where the bias has long settled when the
 pump is enabled after calibration.
 
 The loop run repeats the pre-run with the delayed reference and goes on for
-250 ns after pump enable. Probes, pre-run and loop share one 2 ps maximum
-step. The phase error of every reference cycle is written to
+200 ns after pump enable (it ran 250 ns before attempt 2 of the note on CI
+time, ``ci_time.rst``). The spur and power are read over the last 40
+reference cycles, and the bench fails if the loop settles (every error within
+10 ps of the last) after that window starts. Probes, pre-run and loop share
+one 2 ps maximum step. The phase error of every reference cycle is written to
 ``loop_phase_error.csv`` in the run folder. The model's phase error after the
 same initial error, at the same codes, is compared cycle by cycle over at
 least 40 common cycles.
@@ -208,3 +211,14 @@ between enable and the first comparison is -0.07 mV and the phase error falls
 from the first cycle (``signoff sim`` of the loop bench at tt_0v70_25c on
 2026-12-22). The remaining 1 mV disturbance of ``vbp`` at enable comes from
 charge sharing with the DAC gate nodes.
+
+Spur window on the filter zero's tail
+   After the 100 ps step the phase error overshoots and then creeps to its
+   static offset with the time constant of R1 and C1 (72 ns). At
+   ``ss_0v665_125c`` it still moved by about 7 ps over the last 40 reference
+   cycles of the 200 ns run, and by about 4 ps over those of the 250 ns run.
+   The spur's DFT reads part of that creep as a sideband, so the shorter run
+   reads the spur 2.4 dB higher there: -57.5 dBc in the ``make loop
+   CORNER=ss_0v665_125c`` run of 2026-12-22 against -59.9 dBc in the CI run
+   of 11a10b5. Both are far inside the -32 dBc row, and the reading errs
+   high, so it was kept.

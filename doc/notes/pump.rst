@@ -179,3 +179,11 @@ Supply-ramp run
    The bias run stopped at the pump's enable inverter with a time step too
    small whenever the step could grow during the 0.2 ns supply ramp. The ramp
    now has a breakpoint every 10 ps.
+
+Logic pins behind a source resistance
+   Once every static logic pin was driven through 500 Ohm from a high and a
+   low node (LR-08), the standby deck with ``vctrl`` floating found no
+   operating point at ``ff_0v735_m40c``: the high and low nodes went to NaN
+   in gmin and source stepping. A ``.nodeset`` on both nodes mends it. The
+   ``make pump`` runs at the three corners on 2026-12-22 then gave the same
+   droop, pump currents and ``vbp`` as the runs with the pins tied directly.

@@ -172,8 +172,9 @@ applies each to a copy and requires its row to fail.
 The loop bench runs the model bench first, takes its codes, finds the lock
 point of that band with its own ring sweep, holds the pump bias at its
 operating point until it is enabled, sets the phase error with a pump-off
-pre-run, and runs the whole transistor core for 250 ns at a 2 ps step. Its
-figures are listed below.
+pre-run, and runs the whole transistor core for 200 ns after pump enable at
+a 2 ps step. It fails if the loop settles after the spur and power windows
+(the last 40 reference cycles) start. Its figures are listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
