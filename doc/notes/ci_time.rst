@@ -76,8 +76,14 @@ last 40 reference cycles (100 ns), so at 200 ns they start 100 ns after pump
 enable, after the loop has settled. The bench now fails if the loop settles
 after the spur window starts, so a shorter run can't print a spur of a
 moving loop. The saving is about 50 ns of 289 in each of the three runs,
-about 15 CPU minutes. The figure of the whole run is in the README's ledger,
-from its named run.
+about 15 CPU minutes. In the clean-clone CI run of commit 9a9e710 on
+2026-12-22 the three loop runs took 24.4, 21.7 and 25.5 CPU minutes (71.6,
+against 86.1 at 250 ns), and the whole run 353 CPU minutes and 73 minutes of
+wall time, against 355 and 79: the saving on the loop was lost to the other
+runs reading slower on the shared machine (the same model deck read 7.7 to
+20.9 CPU minutes a run). The spur now reads higher, because its window holds
+more of the filter zero's creep (the loop notes, section 4). The item stays
+open.
 
 4. What is left
 ===============

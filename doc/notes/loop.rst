@@ -218,7 +218,7 @@ Spur window on the filter zero's tail
    ``ss_0v665_125c`` it still moved by about 7 ps over the last 40 reference
    cycles of the 200 ns run, and by about 4 ps over those of the 250 ns run.
    The spur's DFT reads part of that creep as a sideband, so the shorter run
-   reads the spur 2.4 dB higher there: -57.5 dBc in the ``make loop
-   CORNER=ss_0v665_125c`` run of 2026-12-22 against -59.9 dBc in the CI run
-   of 11a10b5. Both are far inside the -32 dBc row, and the reading errs
-   high, so it was kept.
+   reads the spur higher: -62.9, -57.5 and -64.4 dBc at tt, ss and ff in the
+   CI run of 9a9e710 against -69.3, -59.9 and -75.0 dBc in the 250 ns runs
+   of the CI run of 11a10b5. All are far inside the -32 dBc row, and the
+   reading errs high, so it was kept.

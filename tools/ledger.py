@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ledger.py : CPU minutes of every ngspice deck of a sign-off run, by bench
+# ==============================================================================
+#
+# Every ngspice run of the benches has one thread, so the time from writing
+# its deck to the last write of its log is its CPU time, near enough. This
+# sums those times for each bench and corner of a run folder, and for each
+# fault's copy, and prints the README's ledger as a Markdown table.
+#
+#   python3 tools/ledger.py build/signoff/kabloc
+
+import argparse
+import collections
+import pathlib
+import sys
+
+
+def deck_minutes(deck):
+    logs = list(deck.parent.glob("*.log"))
+    if not logs:
+        raise SystemExit("ledger: %s has no log, so the run did not finish" % deck)
+    return (max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=pathlib.Path, help="build/signoff/NAME of a whole run")
+    run = parser.parse_args().run
+    if not (run / "spec").is_dir():
+        raise SystemExit("ledger: %s/spec is missing" % run)
+
+    minutes = collections.defaultdict(float)
+    decks = collections.Counter()
+    for deck in sorted(run.glob("spec/*/*/**/*.sp")):
+        bench, where = deck.relative_to(run / "spec").parts[:2]
+        minutes[(bench, where)] += deck_minutes(deck)
+        decks[(bench, where)] += 1
+    for deck in sorted(run.glob("faults/*/run/spec/*/*/**/*.sp")):
+        fault = deck.relative_to(run / "faults").parts[0]
+        bench = deck.relative_to(run / "faults" / fault / "run" / "spec").parts[0]
+        minutes[("fault " + fault, bench)] += deck_minutes(deck)
+        decks[("fault " + fault, bench)] += 1
+    if not minutes:
+        raise SystemExit("ledger: no ngspice deck under %s" % run)
+
+    print("| Bench | Where | Decks | CPU minutes |")
+    print("|---|---|---|---|")
+    for key in sorted(minutes):
+        print("| `%s` | %s | %d | %.1f |" % (key[0], key[1], decks[key], minutes[key]))
+    print("| all decks | | %d | %.1f |" % (sum(decks.values()), sum(minutes.values())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -75,11 +75,13 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit 11a10b5 on 2026-12-22. Its spec check
-ended open, with every failing item on `signoff/pending`. Its fault check
-failed, because the first model fault made the model bench stop at the slow
-and fast corners instead of failing its row, so that fault was replaced
-(section 2.3) and the whole run was repeated at the commit that replaced it.
+`.ci/run` in a clean clone of commit 9a9e710 on 2026-12-22 with an empty
+HOME. It ended `SIGNOFF OPEN`: the lock and fault checks passed, and the spec
+check was open, with every failing item on `signoff/pending`. The run before
+it, of commit 11a10b5, gave the same model, block and logic figures; its
+fault check failed because the first model fault made the model bench stop
+at the slow and fast corners instead of failing its row, so that fault was
+replaced (section 2.3).
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -102,8 +104,8 @@ three corners.
 | cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.58 | 8.14 | 8.32 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
-| reference_spur | `loop.spur_dbc` | at most -32 dBc | -69.3 | -59.9 | -75.0 |
-| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.26 | 6.92 |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.9 | -57.5 | -64.4 |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.21 | 6.92 |
 | power | `loop.power_mw` | at most 14 mW | 1.03 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
 | logic_cases | `logic.cases` | at least 6 | 43 | | |
@@ -153,7 +155,7 @@ block figures are listed below.
 The logic bench runs `kabloc_ctrl` around the model in Verilator and in
 Icarus, 43 cases, and 0 of them failed.
 The cases are listed in `doc/notes/logic.rst`. Its parameter sets in
-`tests/cases/` were written by `make logic-cases` from the `model` bench's fit of this same run; the bench was run again on them (`signoff sim`, 43 cases, 0 failures) after the retrim case had been placed between bands. The calibration reaches 258.9 to
+`tests/cases/` were written by `make logic-cases` from the `model` bench's fit of the run of commit 11a10b5, and the fit of this run gives the same values to the last digit; the bench was run again on them (`signoff sim`, 43 cases, 0 failures) after the retrim case had been placed between bands. The calibration reaches 258.9 to
 577.1 MHz on the typical set, 273.6 to 438.9 MHz on the slow set and 362.4
 to 738.6 MHz on the fast set, and the out-of-range cases run at 233 and
 812 MHz. The reset bench finds 0 outputs unknown
@@ -187,15 +189,18 @@ a 2 ps step. It fails if the loop settles after the spur and power windows
 | rise of the error above it (ps) | 0.0 | 0.0 | 0.0 |
 | locked | 1 | 1 | 1 |
 | `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
-| settling to within 10 ps of the final error (ns) | 79 | 84 | 81 |
-| model error on the phase step (%) | 7.17 | 12.26 | 6.92 |
-| reference spur (dBc) | -69.3 | -59.9 | -75.0 |
+| settling to within 10 ps of the final error (ns) | 29 | 71 | 81 |
+| model error on the phase step (%) | 7.17 | 12.21 | 6.92 |
+| reference spur (dBc) | -62.9 | -57.5 | -64.4 |
 | analog power (mW) | 1.03 | 0.89 | 1.25 |
 | output frequency (GHz) | 6.3999 | 6.3998 | 6.4000 |
 
 The spur is computed from the phase of the rising edges of `clk_out` over the
 last 40 reference cycles. It is the deterministic spur of a noiseless
-simulation, and no random jitter is given here. The phase error of the three
+simulation, and no random jitter is given here. The phase error still creeps
+to its static offset in that window, with the 72 ns time constant of R1 and
+C1, and the DFT reads part of the creep as a sideband, so the figure errs
+high: the 250 ns runs of commit 11a10b5 read -69.3, -59.9 and -75.0 dBc. The phase error of the three
 runs is plotted below, drawn from this run by `tools/plots.py` (`make
 plots`). It falls from the first comparison, undershoots, and settles to a
 static offset of 0 to -17 ps, the largest at the slow corner, where the
@@ -242,8 +247,9 @@ bands that each corner selects for 6.0 to 6.8 GHz.
 | Pump code (5 uA units at tt) | 6 | 7 | 8 | 7 | 8 | 9 | 8 | 9 | 10 |
 
 The pump bench is not run by `signoff run`, because no row uses its figures.
-Its standby and bias figures below come from `signoff sim` runs of the pump
-bench at each corner on 2026-12-22, on the netlists of this release. The
+Its standby and bias figures below come from `make pump CORNER=...` runs
+(`signoff sim`) at each corner on 2026-12-22, on the netlists and pump bench
+of commit 9a9e710, with every static logic pin behind 500 Ohm. The
 droop is the change of V(C1) over 20 us of standby with `vctrl` floating, and
 the bias settling runs from a 0.2 ns supply ramp.
 
@@ -258,34 +264,34 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 ### 2.7 Bench time
 
-The whole `.ci/run` of section 2 took 79 minutes of wall time and
-355 CPU minutes (user and system time of the run and every process under
-it, 8 cores).
+The whole `.ci/run` of section 2 took 73 minutes of wall time and
+353 CPU minutes (user and system time of the run and every process under
+it, 8 cores). The budget is 180 CPU minutes, so that CI also lands on a
+2-core machine within its 120 minutes; this run would take about three hours
+there and not land. The item stays open in `signoff/pending`
+(`ci_cpu_budget`), and `doc/notes/ci_time.rst` records where the time goes
+and what was tried.
 
-The CPU minutes of each bench are listed below. The loop bench's come from
-its own printout in this run, and the others from `signoff sim` runs of
-2026-12-22 on this machine while other runs loaded it with 5 to 9 busy
-threads, which reads more CPU time than an idle machine would.
+The ledger below sums the CPU time of every ngspice deck of that run, from
+the deck's writing to its log's last write (one thread a run), by
+`tools/ledger.py build/signoff/kabloc`. Runs that share the machine with
+seven others read slower than alone, which is why the same bench differs
+from corner to corner. The decks make 348 of the 353 minutes; the logic
+bench, the reset bench and pytest make the rest.
 
-| Bench | CPU minutes a run | Runs in CI | Note |
+| Bench | Runs in CI | CPU minutes, all its runs | Note |
 |---|---|---|---|
-| `pump` | 0.8 to 1.2 | 0 | no row uses it, so `signoff run` leaves it out |
-| `divider` | 1.4 to 2.3 | 0 | no row uses it; searches to 0.5 GHz from the required rates |
-| `osc` | 5.9 (tt) | 3 | 98 band and vctrl settings stepped in two runs |
-| `ilfd` | 10.8 (ff, both variants 21.5) to 14.8 (tt) | 6 | the corner and its doubled-wire variant |
-| `model` | 4.5 to 5.9 (tt) | 6, 3 inside `loop`, 3 for its fault | block decks, about 3 of it in the ring table |
-| `loop` | 30.6 to 36.3 in this run, of which the loop run 26.1 to 30.9 | 3 | 250 ns of the whole core at a 2 ps step, after the model bench |
-| `logic` | 2.4 to 2.7 | 1, and 1 for its fault | 43 cases in Verilator and Icarus |
-| `reset` | 0.03 | 1 | |
-| pytest | 0.1 | 1 | |
+| `osc` | 3 | 30.7 | 98 band and vctrl settings stepped in two decks a corner |
+| `ilfd` | 6 | 77.1 (48.2 at the corners, 28.9 with doubled wires) | swept lock edges take about half |
+| `model` | 6 | 77.5 (46.3 at the corners, 31.2 with doubled wires) | runs of 7.7 to 20.9; the swept lock edges took about 8 a run in the run of 11a10b5 |
+| `loop` | 3 | 125.4 | its own model bench, then the transistor loop: 24.4, 21.7 and 25.5 minutes of the 200 ns run |
+| model fault `model_c2_decade` | 3 model runs | 37.5 | |
+| `logic`, and its fault | 2 | about 5 | 43 cases in Verilator and Icarus |
+| `reset` | 1 | 0.03 | |
+| pytest | 1 | 0.1 | |
+| `pump` | 0 | 1 to 2 a corner | no row uses it, so `signoff run` leaves it out |
+| `divider` | 0 | 1.4 to 2.3 a corner | no row uses it |
 
-The budget of a whole run is 180 CPU minutes, so that CI also lands on a
-2-core machine within its 120 minutes. This run took about twice that, so on a 2-core machine it would take about
-three hours and not land. The loop bench's three transistor runs take about
-85 CPU minutes, the twelve runs of the model bench's block decks (its own
-six, three inside the loop bench and three for its fault) about 70, and the
-six `ilfd` runs about 65. The item stays open in `signoff/pending` until the
-run fits.
 ## 3. Running
 
 The tools below must be on the machine. `.ci/run` installs make, rsync,
