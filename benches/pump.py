@@ -26,18 +26,15 @@ BIAS_FLAT  = 100e-9
 BIAS_TOL   = 1e-3
 HOLD_START = 0.2e-6
 C1         = 8.8e-12
+R_PIN      = 500        # source resistance of every driven logic pin, as a logic output
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# Static logic pins are driven high from hi and low from lo, each a source
-# behind R_PIN, as a logic output drives them.
-R_PIN = 500
-
-
 def static_pins(high="{vdd}"):
+    """Static logic pins share a high node hi and a low node lo, each behind R_PIN."""
     return ["vhi hi_src 0 %s" % high,
             "Rs_hi hi_src hi %d" % R_PIN,
             "Rs_lo lo 0 %d" % R_PIN]
@@ -97,7 +94,7 @@ def pump_start(folder, vdd, sweep, currents):
             lines = ["vdd vdd 0 {vdd}",
                      *static_pins(),
                      "ven en_src 0 pwl(0 0 %.4g 0 %.4g {vdd})" % (ENABLE, ENABLE + 20e-12),
-                     "Rs_en en_src pump_en 500",
+                     "Rs_en en_src pump_en %d" % R_PIN,
                      "Cw_pump_en pump_en 0 1f",
                      "Xcp %s %s pump_en out vdd 0 charge_pump" % (pins, code_pins(CODE_MID)),
                      "Cw_out out 0 1f",
@@ -138,9 +135,9 @@ def clock(name, delay):
     period = 1 / REF_HZ
     edge = 15e-12
     return ("v%s %s_src 0 pulse(0 {vdd} %.4g %.4g %.4g %.4g %.4g)\n"
-            "Rs_%s %s_src %s 500\n"
+            "Rs_%s %s_src %s %d\n"
             "Cw_%s %s 0 2f" % (name, name, delay, edge, edge, period / 2 - edge, period,
-                                name, name, name, name, name))
+                                name, name, name, R_PIN, name, name))
 
 
 def pfd_pump(folder, vdd):
@@ -187,7 +184,7 @@ def pfd_pump(folder, vdd):
 
 def control(name, level):
     return ["v%s %s_src 0 %s" % (name, name, level),
-            "Rs_%s %s_src %s 500" % (name, name, name),
+            "Rs_%s %s_src %s %d" % (name, name, name, R_PIN),
             "Cw_%s %s 0 1f" % (name, name)]
 
 
