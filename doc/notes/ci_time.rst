@@ -82,8 +82,10 @@ against 86.1 at 250 ns), and the whole run 353 CPU minutes and 73 minutes of
 wall time, against 355 and 79: the saving on the loop was lost to the other
 runs reading slower on the shared machine (the same model deck read 7.7 to
 20.9 CPU minutes a run). The spur now reads higher, because its window holds
-more of the filter zero's creep (the loop notes, section 4). The item stays
-open.
+more of the filter zero's creep (the loop notes, section 4). A second
+clean-clone run with the same benches, of commit ddc48ab, printed the same
+figures in 84 minutes of wall time and 389 CPU minutes, so a figure of one
+run moves by about 10 % with the machine. The item stays open.
 
 4. What is left
 ===============

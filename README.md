@@ -266,7 +266,10 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 The whole `.ci/run` of section 2 took 73 minutes of wall time and
 353 CPU minutes (user and system time of the run and every process under
-it, 8 cores). The budget is 180 CPU minutes, so that CI also lands on a
+it, 8 cores). A second clean-clone run, of commit ddc48ab on 2026-12-22 (the
+pump bench's pins named by one constant, which no CI bench runs), printed the
+same figures and took 84 minutes of wall time and 389 CPU minutes: the same
+decks vary by about 10 % in CPU time from run to run on this machine. The budget is 180 CPU minutes, so that CI also lands on a
 2-core machine within its 120 minutes; this run would take about three hours
 there and not land. The item stays open in `signoff/pending`
 (`ci_cpu_budget`), and `doc/notes/ci_time.rst` records where the time goes
