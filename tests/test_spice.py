@@ -2,6 +2,7 @@
 # test_spice.py : number parsing and data reading of the ngspice runs
 # ==============================================================================
 
+import sys
 import warnings
 
 import pytest
@@ -116,3 +117,39 @@ def test_bench_main_returns_on_success():
     ran = []
     spice.bench_main(lambda: ran.append(1), "osc")
     assert ran == [1]
+
+
+# ------------------------------------------------------------------------------
+# run_counted: the CPU time of one child, for the ledger
+# ------------------------------------------------------------------------------
+
+BUSY = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+
+
+def test_run_counted_reads_a_busy_child(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        code, cpu = spice.run_counted([sys.executable, "-c", BUSY], tmp_path, handle, 30, "busy")
+    assert code == 0
+    assert 0.25 < cpu < 2.0
+
+
+def test_run_counted_does_not_count_a_sleeping_child(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        code, cpu = spice.run_counted([sys.executable, "-c", "import time; time.sleep(0.5)"],
+                                      tmp_path, handle, 30, "sleep")
+    assert code == 0
+    assert cpu < 0.25
+
+
+def test_run_counted_keeps_the_exit_code(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        code, _ = spice.run_counted([sys.executable, "-c", "raise SystemExit(3)"], tmp_path,
+                                    handle, 30, "exit")
+    assert code == 3
+
+
+def test_run_counted_stops_a_child_that_overruns(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        with pytest.raises(spice.SimulationError, match="timed out"):
+            spice.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
+                              handle, 0.3, "slow")

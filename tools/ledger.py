@@ -3,24 +3,33 @@
 # ledger.py : CPU minutes of every ngspice deck of a sign-off run, by bench
 # ==============================================================================
 #
-# Every ngspice run of the benches has one thread, so the time from writing
-# its deck to the last write of its log is its CPU time, near enough. This
-# sums those times for each bench and corner of a run folder, and for each
-# fault's copy, and prints the README's ledger as a Markdown table.
+# Every ngspice run of the benches writes its own CPU time (user and system,
+# read by wait4 when the run ends) beside its log, in NAME.cpu. This sums
+# those times for each bench and corner of a run folder, and for each fault's
+# copy, and prints the README's ledger as a Markdown table. A deck without its
+# time, or with a time that does not parse, stops the ledger.
 #
 #   python3 tools/ledger.py build/signoff/kabloc
 
 import argparse
 import collections
 import pathlib
+import re
 import sys
 
 
+CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
+
+
 def deck_minutes(deck):
-    logs = list(deck.parent.glob("*.log"))
-    if not logs:
-        raise SystemExit("ledger: %s has no log, so the run did not finish" % deck)
-    return (max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime) / 60
+    """CPU minutes of one ngspice run, from the file that spice.run wrote beside it."""
+    record = deck.with_suffix(".cpu")
+    if not record.is_file():
+        raise SystemExit("ledger: %s has no CPU time, so the run did not finish" % deck)
+    match = CPU_LINE.match(record.read_text().strip())
+    if not match:
+        raise SystemExit("ledger: %s does not read 'cpu_s = number'" % record)
+    return float(match.group(1)) / 60
 
 
 def main():

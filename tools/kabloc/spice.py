@@ -8,6 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -58,6 +59,32 @@ def osdi_path():
     return path
 
 
+CPU_SUFFIX = ".cpu"
+POLL = 0.05
+
+
+def run_counted(command, folder, handle, timeout, name):
+    """(exit code, CPU seconds) of one child, from its own resource usage.
+
+    The child is reaped here with wait4, so its user and system time are its
+    own, whatever else runs beside it in this process.
+    """
+    child = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    waited = 0.0
+    while True:
+        pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+        if pid == child.pid:
+            child.returncode = os.waitstatus_to_exitcode(status)
+            return child.returncode, usage.ru_utime + usage.ru_stime
+        if waited > timeout:
+            child.kill()
+            os.wait4(child.pid, 0)
+            child.returncode = -9
+            raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout))
+        time.sleep(POLL)
+        waited += POLL
+
+
 def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
         step="1p", options="method=trap", extra_control="", timeout=3600):
     """Run a transient deck and return its vectors as numpy arrays.
@@ -95,11 +122,9 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
 
     log = folder / (name + ".log")
     with open(log, "w") as handle:
-        try:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
-        except subprocess.TimeoutExpired:
-            raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout))
+        code, cpu = run_counted(["ngspice", "-b", deck.name], folder, handle, timeout, name)
+    # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
+    (folder / (name + CPU_SUFFIX)).write_text("cpu_s = %.3f\n" % cpu)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
     if code != 0 or bad:
