@@ -277,10 +277,12 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - high
      - One 2 ps step for probes and loop, a sparse trim staircase, swept
        lock edges, shorter divider searches, and a CPU ledger.
-     - The README's ledger of a whole ``.ci/run``. The run of 9a9e710,
-       with the loop run cut from 250 to 200 ns, took 353 CPU minutes, so
-       this finding is open (``ci_cpu_budget`` in ``signoff/pending``, the
-       attempts in the note on CI time).
+     - The README's ledger of a whole ``.ci/run``, summed from each ngspice
+       run's own CPU time. The clean-clone run of a7ad80b, held to two
+       cores as a 2-core CI runs it, took 169.8 CPU minutes and 98.2
+       minutes of wall time, within the budget; the eight-core runs of
+       9a9e710 and ddc48ab had read 353 and 389 CPU minutes for the same
+       decks (the three attempts are in the note on CI time).
    * - LR-10
      - At the fast, hot, low-supply crossing no trim code reaches 3.2 GHz
        and the converter stops.

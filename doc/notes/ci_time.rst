@@ -15,21 +15,46 @@ review of the first loop, LR-09). The whole run is ``make test``: pytest, then
 that a row asks for, the doubled-wire variants of the stretch rows, and each
 ``[[fault]]`` on a patched copy.
 
-This item is open. It stands in ``signoff/pending`` as ``ci_cpu_budget`` with
-its best figure.
+The budget is met by the clean-clone run of commit a7ad80b on 2026-12-22,
+held to two cores: 169.8 CPU minutes and 98.2 minutes of wall time
+(attempt 3). The two runs before it on all eight cores read 353 and 389 CPU
+minutes for the same decks.
 
 2. Where the time goes
 ======================
 
-The table below sums the time from each ngspice deck's writing to its log's
-last write, for every deck of the clean-clone CI run of commit 11a10b5 on
-2026-12-22. Every run has one thread, so this is its CPU time. The sum, 356
-minutes, agrees with the run's own count of 355 CPU minutes (user and system
-time of ``.ci/run`` and every process under it), so the simulations are
-nearly the whole cost; the logic bench and pytest take about 5 minutes.
+Every ngspice run writes its CPU time (user and system, read by ``wait4``
+when it ends) beside its log, and ``tools/ledger.py`` sums them. In the run of
+a7ad80b held to two cores the decks took 166.6 of the 169.8 CPU minutes:
 
 ==============================================  ============  ===========
 Runs                                             CPU minutes   Share
+==============================================  ============  ===========
+``model``: corners, doubled wires (6 runs)          40.2          24 %
+``model`` inside ``loop`` (3 runs)                  19.3          12 %
+``model`` in ``model_c2_decade`` (3 runs)           23.7          14 %
+``loop``: transistor loop runs (200 ns)             33.6          20 %
+``loop``: pre-runs, ring sweeps and pump bias        7.1           4 %
+``ilfd`` (6 runs)                                   32.6          20 %
+``osc`` (3 runs)                                    10.1           6 %
+==============================================  ============  ===========
+
+The model bench runs 12 times in a whole run: at each
+corner, at each corner with doubled wires (for the stretch rows
+``loop_bandwidth_wire2x`` and ``phase_margin_wire2x``), inside the ``loop``
+bench at each corner (which must measure its own blocks, since benches share
+no results), and in the model fault at each corner: 83 CPU minutes in all.
+In a model run at ``tt_0v70_25c`` on a quiet machine (``make model`` on
+2026-12-22, with its doubled-wire variant beside it; 4.6 CPU minutes) the two
+swept lock edges took 2.2 minutes, the two ring-table runs 1.3 and the path
+delays 0.2.
+
+The earlier breakdown, from file times of the clean-clone run of 11a10b5 on
+all eight cores (356 minutes), is kept below for the attempts that used it.
+Its figures are about twice those above for the same decks.
+
+==============================================  ============  ===========
+Runs (run of 11a10b5, eight cores)               CPU minutes   Share
 ==============================================  ============  ===========
 ``loop``: the transistor loop runs (250 ns)          86.1          24 %
 ``loop``: pre-runs (43 ns)                           13.1           4 %
@@ -43,20 +68,14 @@ everything else (staircases, plans, pump,            63            17 %
 delays, drift, droop)
 ==============================================  ============  ===========
 
-The swept lock edges take 141 CPU minutes, 40 % of the run. Each edge is a
-slow sweep of the injection frequency through the ILFD's hold range, because
-the slip under a sweep comes late by a delay that grows with the sweep rate
-(about the two-thirds power of it, as at any saddle-node of a locked
-oscillator), and that delay is read as range. The ``ilfd`` bench sweeps at
-5e5 of the frequency a second over 4.5 % of it (90 ns), the ``model`` bench
-at 1e6 (45 ns), and both hold 6 ns before the sweep. A faster sweep would
-read the range wider, which the ``ilfd_lock_range`` row must not gain.
-
-The model bench runs 12 times in a whole run: at each corner, at each corner
-with doubled wires (for the stretch rows ``loop_bandwidth_wire2x`` and
-``phase_margin_wire2x``), inside the ``loop`` bench at each corner (which
-must measure its own blocks, since benches share no results), and in the
-model fault at each corner.
+Each swept lock edge is a slow sweep of the injection frequency through the
+ILFD's hold range, because the slip under a sweep comes late by a delay that
+grows with the sweep rate (about the two-thirds power of it, as at any
+saddle-node of a locked oscillator), and that delay is read as range. The
+``ilfd`` bench sweeps at 5e5 of the frequency a second over 4.5 % of it
+(90 ns), the ``model`` bench at 1e6 (45 ns), and both hold 6 ns before the
+sweep. A faster sweep would read the range wider, which the
+``ilfd_lock_range`` row must not gain.
 
 3. Attempts
 ===========
@@ -87,17 +106,41 @@ clean-clone run with the same benches, of commit ddc48ab, printed the same
 figures in 84 minutes of wall time and 389 CPU minutes, so a figure of one
 run moves by about 10 % with the machine. The item stays open.
 
+Attempt 3 (commit a7ad80b). The run is measured as a 2-core CI would run
+it. Both earlier runs used all eight cores of this machine, where
+``signoff run`` starts eight benches at once, and each single-thread run was
+charged far more CPU time than the same run alone: the ``model`` bench at
+``tt_0v70_25c`` took 4.6 CPU minutes with only its doubled-wire variant
+beside it (``make model``, 2026-12-22)
+against 7.7 to 20.9 minutes for a model run in the eight-wide runs. Whether
+the shared cache and memory or the host's cores under this virtual machine
+cost the difference was not isolated. The ledger also read file times,
+which count waiting as well as running. The attempt changes no bench: every
+ngspice run now records its own CPU time from ``wait4`` (with pytest cases
+for a busy child, a sleeping one, the exit code and a time-out), the ledger
+sums those records and fails on a deck without one, and the whole
+``.ci/run`` ran in a clean clone with an empty HOME under ``taskset -c 0,1``
+and ``/usr/bin/time``. ``signoff run`` then ran two benches at a time, and
+each fault's runs one at a time. The run ended ``SIGNOFF OPEN`` with exit 0
+and the same figures as the eight-core runs, in 98.2 minutes of wall time
+and 169.8 CPU minutes: within both the 120 minutes and the 180 CPU minutes.
+
 4. What is left
 ===============
 
-Even with every loop run gone, the run would need more than 180 CPU minutes,
-so the lock edges must get cheaper. The ways that remain, none tried yet:
+The margin is small: 10 CPU minutes and 22 minutes of wall time. The fault
+phase runs one bench at a time, so its three model runs take about 24 of
+the 98 wall minutes on two cores. The next issue adds the mismatch bench,
+the jitter budget and more ``ilfd`` figures, which must fit too. The ways
+that remain, none tried yet:
 
-* aim each sweep from a prediction of the range instead of the fixed 14 %
-  guess, so that it starts closer to the edge and covers less than 4.5 %
-  of the frequency. Issue 7's ILFD redesign brings the describing-function
-  prediction of the range into the ``ilfd`` bench, which can aim it;
-* read the model's range from the steady phase of the locked ILFD at a few
-  detunings (the locking relation of the injection-locked oscillator) in one
-  short run, and keep the slow sweep for the ``ilfd`` row alone;
+* make the model bench cheaper, since it runs 12 times: its swept lock edges
+  take about half of it. Its range could come from the steady phase of the
+  locked ILFD at a few detunings (the locking relation of the
+  injection-locked oscillator) in one short run, keeping the slow sweep for
+  the ``ilfd`` row alone;
+* aim each ``ilfd`` sweep from the describing-function prediction of the
+  range, which the ILFD redesign brings into the ``ilfd`` bench, so that it
+  covers less than 4.5 % of the frequency;
+* a shorter pump-off pre-run in ``loop`` (it reads 8 cycles of ``fb_clk``);
 * a fault aimed at a shorter check than the model bench at three corners.

@@ -75,13 +75,16 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit 9a9e710 on 2026-12-22 with an empty
-HOME. It ended `SIGNOFF OPEN`: the lock and fault checks passed, and the spec
-check was open, with every failing item on `signoff/pending`. The run before
-it, of commit 11a10b5, gave the same model, block and logic figures; its
-fault check failed because the first model fault made the model bench stop
-at the slow and fast corners instead of failing its row, so that fault was
-replaced (section 2.3).
+`.ci/run` in a clean clone of commit a7ad80b on 2026-12-22 with an empty
+HOME, held to two cores of this machine as a 2-core CI would be (section
+2.7). It ended `SIGNOFF OPEN`: the lock and fault checks passed, and the spec
+check was open, with every failing item on `signoff/pending`. The earlier
+clean-clone runs of commits 9a9e710 and ddc48ab on eight cores, with the same
+benches, printed the same figures at the precision of the tables below. The run of 11a10b5
+before them gave the same model, block and logic figures; its fault check
+failed because the first model fault made the model bench stop at the slow
+and fast corners instead of failing its row, so that fault was replaced
+(section 2.3).
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -264,36 +267,60 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 ### 2.7 Bench time
 
-The whole `.ci/run` of section 2 took 73 minutes of wall time and
-353 CPU minutes (user and system time of the run and every process under
-it, 8 cores). A second clean-clone run, of commit ddc48ab on 2026-12-22 (the
-pump bench's pins named by one constant, which no CI bench runs), printed the
-same figures and took 84 minutes of wall time and 389 CPU minutes: the same
-decks vary by about 10 % in CPU time from run to run on this machine. The budget is 180 CPU minutes, so that CI also lands on a
-2-core machine within its 120 minutes; this run would take about three hours
-there and not land. The item stays open in `signoff/pending`
-(`ci_cpu_budget`), and `doc/notes/ci_time.rst` records where the time goes
-and what was tried.
+CI may land on a machine with only 2 cores and must finish there within 120
+minutes, so a whole `.ci/run` must stay within 180 CPU minutes. The run of
+section 2 was held to two cores (`taskset -c 0,1`), on which `signoff run`
+runs two benches at a time and each fault's runs one at a time. It took
+98.2 minutes of wall time and 169.8 CPU minutes (user and system time of
+`.ci/run` and every process under it, from `/usr/bin/time`), and exited 0.
+The budget is met, with 10 CPU minutes and 22 minutes of wall time to spare.
 
-The ledger below sums the CPU time of every ngspice deck of that run, from
-the deck's writing to its log's last write (one thread a run), by
-`tools/ledger.py build/signoff/kabloc`. Runs that share the machine with
-seven others read slower than alone, which is why the same bench differs
-from corner to corner. The decks make 348 of the 353 minutes; the logic
-bench, the reset bench and pytest make the rest.
+The runs on all eight cores of this machine read far more CPU time for the
+same decks: 353 and 389 CPU minutes for the clean-clone runs of 9a9e710
+and ddc48ab, which printed the same figures. Eight single-thread runs at once
+each ran slower and were charged for it (whether through the shared cache
+and memory or through the host's cores under this virtual machine was not
+isolated); the `model` bench at
+`tt_0v70_25c` with only its doubled-wire variant beside it took 4.6 CPU
+minutes, against 7.7 to 20.9 for a model
+run in the eight-wide run. `doc/notes/ci_time.rst` records the three
+attempts.
 
-| Bench | Runs in CI | CPU minutes, all its runs | Note |
+Every ngspice run writes its own CPU time beside its log (read by `wait4`
+when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
+and corner. The ledger of the run of section 2 is listed below. The decks
+make 166.6 of the 169.8 minutes; the logic bench (43 cases in Verilator and
+Icarus) and its fault, the reset bench and pytest make the rest.
+
+| Bench | Where | Decks | CPU minutes |
 |---|---|---|---|
-| `osc` | 3 | 30.7 | 98 band and vctrl settings stepped in two decks a corner |
-| `ilfd` | 6 | 77.1 (48.2 at the corners, 28.9 with doubled wires) | swept lock edges take about half |
-| `model` | 6 | 77.5 (46.3 at the corners, 31.2 with doubled wires) | runs of 7.7 to 20.9; the swept lock edges took about 8 a run in the run of 11a10b5 |
-| `loop` | 3 | 125.4 | its own model bench, then the transistor loop: 24.4, 21.7 and 25.5 minutes of the 200 ns run |
-| model fault `model_c2_decade` | 3 model runs | 37.5 | |
-| `logic`, and its fault | 2 | about 5 | 43 cases in Verilator and Icarus |
-| `reset` | 1 | 0.03 | |
-| pytest | 1 | 0.1 | |
-| `pump` | 0 | 1 to 2 a corner | no row uses it, so `signoff run` leaves it out |
-| `divider` | 0 | 1.4 to 2.3 a corner | no row uses it |
+| `fault model_c2_decade` | model | 61 | 23.7 |
+| `ilfd` | ff_0v735_m40c | 9 | 6.1 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 9 | 4.7 |
+| `ilfd` | ss_0v665_125c | 10 | 5.6 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 7 | 1.9 |
+| `ilfd` | tt_0v70_25c | 10 | 6.2 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 11 | 8.1 |
+| `loop` | ff_0v735_m40c | 24 | 21.4 |
+| `loop` | ss_0v665_125c | 27 | 20.5 |
+| `loop` | tt_0v70_25c | 22 | 18.1 |
+| `model` | ff_0v735_m40c | 20 | 6.5 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 20 | 8.4 |
+| `model` | ss_0v665_125c | 23 | 8.2 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 21 | 7.4 |
+| `model` | tt_0v70_25c | 18 | 4.6 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 18 | 5.1 |
+| `osc` | ff_0v735_m40c | 3 | 3.4 |
+| `osc` | ss_0v665_125c | 5 | 3.6 |
+| `osc` | tt_0v70_25c | 3 | 3.1 |
+| all decks | | 321 | 166.6 |
+
+Each `loop` row holds the bench's own model bench (4.6, 8.2 and 6.5 CPU
+minutes at tt, ss and ff), its ring sweep and pump bias (0.4 to 0.5), the
+pump-off pre-run (1.8 to 2.1) and the transistor loop run of 200 ns after
+pump enable (11.1, 10.2 and 12.3). The fault `model_c2_decade` runs the model bench at the three
+corners. The `pump` and `divider` benches are not run by `signoff run`,
+because no row uses their figures; each takes 1 to 2.3 CPU minutes a corner.
 
 ## 3. Running
 
@@ -333,6 +360,13 @@ make test
 
 which runs the pytest cases of `tests/` and then `signoff run
 signoff/kabloc.toml` whole, at the three corners. `.ci/run` calls it.
+The bench time of section 2.7 was taken as a 2-core CI would run it, in a
+clean clone:
+
+```
+taskset -c 0,1 /usr/bin/time -v bash .ci/run
+python3 tools/ledger.py build/signoff/kabloc
+```
 
 Other targets are listed below. Their results are recorded in `doc/` when
 they are run.
