@@ -280,7 +280,8 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - The README's ledger of a whole ``.ci/run``, summed from each ngspice
        run's own CPU time. The clean-clone run of a7ad80b, held to two
        cores as a 2-core CI runs it, took 169.8 CPU minutes and 98.2
-       minutes of wall time, within the budget; the eight-core runs of
+       minutes of wall time, and that of a628c12 175.8 and 99.7, within
+       the budget by 4 to 10 CPU minutes; the eight-core runs of
        9a9e710 and ddc48ab had read 353 and 389 CPU minutes for the same
        decks (the three attempts are in the note on CI time).
    * - LR-10

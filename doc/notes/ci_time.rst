@@ -17,7 +17,7 @@ that a row asks for, the doubled-wire variants of the stretch rows, and each
 
 The budget is met by the clean-clone run of commit a7ad80b on 2026-12-22,
 held to two cores: 169.8 CPU minutes and 98.2 minutes of wall time
-(attempt 3). The two runs before it on all eight cores read 353 and 389 CPU
+(attempt 3), and a second such run of a628c12 took 175.8 and 99.7. The two runs before it on all eight cores read 353 and 389 CPU
 minutes for the same decks.
 
 2. Where the time goes
@@ -124,11 +124,15 @@ and ``/usr/bin/time``. ``signoff run`` then ran two benches at a time, and
 each fault's runs one at a time. The run ended ``SIGNOFF OPEN`` with exit 0
 and the same figures as the eight-core runs, in 98.2 minutes of wall time
 and 169.8 CPU minutes: within both the 120 minutes and the 180 CPU minutes.
+A second run in the same way, of commit a628c12 (documents only), printed
+the same figures in 99.7 minutes of wall time and 175.8 CPU minutes (172.5
+in the decks), exit 0.
 
 4. What is left
 ===============
 
-The margin is small: 10 CPU minutes and 22 minutes of wall time. The fault
+The margin is small: 4 to 10 CPU minutes and about 20 minutes of wall
+time, and the same decks read about 4 % apart in the two runs. The fault
 phase runs one bench at a time, so its three model runs take about 24 of
 the 98 wall minutes on two cores. The next issue adds the mismatch bench,
 the jitter budget and more ``ilfd`` figures, which must fit too. The ways

@@ -273,7 +273,12 @@ section 2 was held to two cores (`taskset -c 0,1`), on which `signoff run`
 runs two benches at a time and each fault's runs one at a time. It took
 98.2 minutes of wall time and 169.8 CPU minutes (user and system time of
 `.ci/run` and every process under it, from `/usr/bin/time`), and exited 0.
-The budget is met, with 10 CPU minutes and 22 minutes of wall time to spare.
+A second clean-clone run held to two cores, of commit a628c12 (this
+section's text, no bench changed) on 2026-12-22, printed the same figures
+and took 99.7 minutes of wall time and 175.8 CPU minutes, exit 0. The budget
+is met in both runs, but narrowly: 4 to 10 CPU minutes and about 20 minutes
+of wall time to spare, with about 4 % between the two runs of the same
+decks.
 
 The runs on all eight cores of this machine read far more CPU time for the
 same decks: 353 and 389 CPU minutes for the clean-clone runs of 9a9e710
