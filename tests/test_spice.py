@@ -153,3 +153,15 @@ def test_run_counted_stops_a_child_that_overruns(tmp_path):
         with pytest.raises(spice.SimulationError, match="timed out"):
             spice.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
                               handle, 0.3, "slow")
+
+
+def test_cpu_record_reads_back(tmp_path):
+    spice.write_cpu(tmp_path / "run.cpu", 12.3456)
+    assert spice.read_cpu(tmp_path / "run.cpu") == pytest.approx(12.346)
+
+
+@pytest.mark.parametrize("text", ["", "cpu_s =", "cpu_s = x", "cpu_s = -1", "cpu = 3"])
+def test_cpu_record_rejects_garbled_files(tmp_path, text):
+    (tmp_path / "run.cpu").write_text(text)
+    with pytest.raises(ValueError):
+        spice.read_cpu(tmp_path / "run.cpu")

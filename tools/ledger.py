@@ -14,22 +14,20 @@
 import argparse
 import collections
 import pathlib
-import re
 import sys
 
-
-CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
+from kabloc import spice
 
 
 def deck_minutes(deck):
     """CPU minutes of one ngspice run, from the file that spice.run wrote beside it."""
-    record = deck.with_suffix(".cpu")
+    record = deck.with_suffix(spice.CPU_SUFFIX)
     if not record.is_file():
         raise SystemExit("ledger: %s has no CPU time, so the run did not finish" % deck)
-    match = CPU_LINE.match(record.read_text().strip())
-    if not match:
-        raise SystemExit("ledger: %s does not read 'cpu_s = number'" % record)
-    return float(match.group(1)) / 60
+    try:
+        return spice.read_cpu(record) / 60
+    except ValueError as error:
+        raise SystemExit("ledger: %s" % error)
 
 
 def main():

@@ -8,7 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
+import threading
 
 import numpy as np
 
@@ -60,29 +60,39 @@ def osdi_path():
 
 
 CPU_SUFFIX = ".cpu"
-POLL = 0.05
+CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
 
 
 def run_counted(command, folder, handle, timeout, name):
     """(exit code, CPU seconds) of one child, from its own resource usage.
 
     The child is reaped here with wait4, so its user and system time are its
-    own, whatever else runs beside it in this process.
+    own, whatever else runs beside it in this process. A timer kills it at
+    the time-out.
     """
     child = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    waited = 0.0
-    while True:
-        pid, status, usage = os.wait4(child.pid, os.WNOHANG)
-        if pid == child.pid:
-            child.returncode = os.waitstatus_to_exitcode(status)
-            return child.returncode, usage.ru_utime + usage.ru_stime
-        if waited > timeout:
-            child.kill()
-            os.wait4(child.pid, 0)
-            child.returncode = -9
-            raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout))
-        time.sleep(POLL)
-        waited += POLL
+    timer = threading.Timer(timeout, child.kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(child.pid, 0)
+    finally:
+        timer.cancel()
+    child.returncode = os.waitstatus_to_exitcode(status)
+    if timer.finished.is_set() and child.returncode < 0:
+        raise SimulationError("%s: ngspice timed out after %g s" % (name, timeout))
+    return child.returncode, usage.ru_utime + usage.ru_stime
+
+
+def write_cpu(path, seconds):
+    pathlib.Path(path).write_text("cpu_s = %.3f\n" % seconds)
+
+
+def read_cpu(path):
+    """CPU seconds of one run, as write_cpu left them."""
+    match = CPU_LINE.match(pathlib.Path(path).read_text().strip())
+    if not match:
+        raise ValueError("%s does not read 'cpu_s = number'" % path)
+    return float(match.group(1))
 
 
 def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
@@ -124,7 +134,7 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     with open(log, "w") as handle:
         code, cpu = run_counted(["ngspice", "-b", deck.name], folder, handle, timeout, name)
     # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
-    (folder / (name + CPU_SUFFIX)).write_text("cpu_s = %.3f\n" % cpu)
+    write_cpu(folder / (name + CPU_SUFFIX), cpu)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
     if code != 0 or bad:
