@@ -281,7 +281,9 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        run's own CPU time. The clean-clone run of a7ad80b, held to two
        cores as a 2-core CI runs it, took 169.8 CPU minutes and 98.2
        minutes of wall time, and that of a628c12 175.8 and 99.7, within
-       the budget by 4 to 10 CPU minutes; the eight-core runs of
+       the budget by 4 to 10 CPU minutes; a run of a21092a on eight cores
+       took 188.5, so the finding stays open (``ci_cpu_budget``); the
+       earlier eight-core runs of
        9a9e710 and ddc48ab had read 353 and 389 CPU minutes for the same
        decks (the three attempts are in the note on CI time).
    * - LR-10

@@ -15,9 +15,11 @@ review of the first loop, LR-09). The whole run is ``make test``: pytest, then
 that a row asks for, the doubled-wire variants of the stretch rows, and each
 ``[[fault]]`` on a patched copy.
 
-The budget is met by the clean-clone run of commit a7ad80b on 2026-12-22,
+The budget was met by the clean-clone run of commit a7ad80b on 2026-12-22,
 held to two cores: 169.8 CPU minutes and 98.2 minutes of wall time
-(attempt 3), and a second such run of a628c12 took 175.8 and 99.7. The two runs before it on all eight cores read 353 and 389 CPU
+(attempt 3), and a second such run of a628c12 took 175.8 and 99.7. A
+run of a21092a on all eight cores took 188.5 CPU minutes, so the item stays
+open. The two runs before it on all eight cores read 353 and 389 CPU
 minutes for the same decks.
 
 2. Where the time goes
@@ -126,7 +128,12 @@ and the same figures as the eight-core runs, in 98.2 minutes of wall time
 and 169.8 CPU minutes: within both the 120 minutes and the 180 CPU minutes.
 A second run in the same way, of commit a628c12 (documents only), printed
 the same figures in 99.7 minutes of wall time and 175.8 CPU minutes (172.5
-in the decks), exit 0.
+in the decks), exit 0. A third clean-clone run, of commit a21092a (the
+runner's time-out by a timer), as CI runs it on all eight cores, printed the
+same figures in 39.7 minutes of wall time and 188.5 CPU minutes (185.0 in
+the decks), exit 0. On eight cores the same decks still cost more than on
+two, and that run is over the budget, so the item stays open after three
+attempts (``ci_cpu_budget`` in ``signoff/pending``).
 
 4. What is left
 ===============

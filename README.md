@@ -275,10 +275,15 @@ runs two benches at a time and each fault's runs one at a time. It took
 `.ci/run` and every process under it, from `/usr/bin/time`), and exited 0.
 A second clean-clone run held to two cores, of commit a628c12 (this
 section's text, no bench changed) on 2026-12-22, printed the same figures
-and took 99.7 minutes of wall time and 175.8 CPU minutes, exit 0. The budget
-is met in both runs, but narrowly: 4 to 10 CPU minutes and about 20 minutes
+and took 99.7 minutes of wall time and 175.8 CPU minutes, exit 0. Both runs are
+within the budget, but narrowly: 4 to 10 CPU minutes and about 20 minutes
 of wall time to spare, with about 4 % between the two runs of the same
-decks.
+decks. A third clean-clone run, of commit a21092a (the runner's time-out by
+a timer, no bench changed) on 2026-12-22 as CI runs it, on all eight cores
+with `time`, printed the same figures in 39.7 minutes of wall time and
+188.5 CPU minutes (185.0 in the decks), exit 0: over the 180. The item
+therefore stays open in `signoff/pending` (`ci_cpu_budget`) after three
+recorded attempts, with the ways left in `doc/notes/ci_time.rst`.
 
 The runs on all eight cores of this machine read far more CPU time for the
 same decks: 353 and 389 CPU minutes for the clean-clone runs of 9a9e710
