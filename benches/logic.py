@@ -93,6 +93,13 @@ def narrow_range(params):
     return moved
 
 
+def wide_range(params):
+    """A 90 % locking range, so that the ILFD follows a ring that the loop cannot bring back."""
+    moved = dict(params)
+    moved["ilfd_range"] = 0.9
+    return moved
+
+
 def weak_pump(params):
     """Pump far weaker than the leakage, so vctrl runs away and cycles slip."""
     moved = dict(params)
@@ -100,6 +107,85 @@ def weak_pump(params):
     moved["pump_dn_unit_a"] = 5e-9
     moved["pump_leak_a"] = -0.5e-6
     return moved
+
+
+# ------------------------------------------------------------------------------
+# Temperature moved across a standby
+# ------------------------------------------------------------------------------
+
+# Kept band at the other temperature over its rate at the calibration's, equal vctrl, from the
+# ilfd bench's drift and ring-rate runs (schematic) of the clean-clone sign-off run of commit
+# a628c12 on 2026-12-22: calibration temperature, other temperature, ratio
+RING_SWING = {"tt_0v70_25c":   (25.0, 125.0, 0.9343),
+              "ss_0v665_125c": (125.0, -40.0, 1.1342),
+              "ff_0v735_m40c": (-40.0, 125.0, 0.8709)}
+
+# Free-running ILFD at 125 C over 25 C, code 79 and vctrl 0.490 V kept, from the same run at
+# tt_0v70_25c (4.481 GHz against the model's 3.440 GHz), the only corner where it was read
+ILFD_SWING = (25.0, 125.0, 1.302)
+
+# Moves from the calibration temperature towards the other one (K)
+KEPT_KELVIN = 20.0
+ILFD_KELVIN = {"tt_0v70_25c": 100.0, "ss_0v665_125c": 60.0, "ff_0v735_m40c": 60.0}
+
+# Ring factors that leave the kept band short of 6.4 GHz. No move inside -40 to 125 C does so
+# on the typical set, which takes the slow corner's whole swing instead. The model extends its
+# table linearly above 0.50 V, where the transistor ring flattens, so at 125 C the fast set
+# takes the measured top of band 25 (6.269 GHz at 0.70 V) over the model's 7.371 GHz there.
+BEYOND = {"tt_0v70_25c":   RING_SWING["ss_0v665_125c"][2],
+          "ss_0v665_125c": RING_SWING["ss_0v665_125c"][2],
+          "ff_0v735_m40c": 6.269 / 7.371}
+
+
+def ring_scale(corner, kelvin):
+    """Ring factor after a move of kelvin towards the other temperature, log-linear in T."""
+    home, other, ratio = RING_SWING[corner]
+    return ratio ** (kelvin / abs(other - home))
+
+
+def ilfd_scale(corner, kelvin):
+    """ILFD factor for the same move, at the coefficient measured at tt_0v70_25c."""
+    home, other, _ = RING_SWING[corner]
+    ratio = ILFD_SWING[2] ** (1.0 if other > home else -1.0)
+    return ratio ** (kelvin / (ILFD_SWING[1] - ILFD_SWING[0]))
+
+
+def window_reach(params, band, f_ring=6.4e9):
+    """Ring factors over which the band still meets f_ring inside the 0.20 to 0.50 V window."""
+    return (f_ring / svmodel.ring_hz(params, band, params["ring_vctrl_v2"]),
+            f_ring / svmodel.ring_hz(params, band, params["ring_vctrl_v0"]))
+
+
+def supply_reach(params, band, f_ring=6.4e9):
+    """The same over the model's whole vctrl, 0 V to vdd."""
+    return (f_ring / svmodel.ring_hz(params, band, params["vdd"]),
+            f_ring / svmodel.ring_hz(params, band, 0.0))
+
+
+def temperature_cases(corner, params):
+    kelvin = ILFD_KELVIN[corner]
+    moves = (("kept", ring_scale(corner, KEPT_KELVIN), ilfd_scale(corner, KEPT_KELVIN)),
+             ("band", BEYOND[corner], 1.0),
+             ("ilfd", ring_scale(corner, kelvin), ilfd_scale(corner, kelvin)))
+    out = []
+    for label, ring, ilfd in moves:
+        args = ["standby_state=lock", "standby_delay=400", "ring_wake_factor=%.6f" % ring,
+                "ilfd_wake_factor=%.6f" % ilfd, "stop_ns=70000"]
+        if label == "kept":
+            args += ["after_wake_ns=4000", "edges_after_wake"]
+            check = lambda o, p=params, r=ring: check_temperature_kept(o, p, r)
+        else:
+            args += ["after_wake_ns=20000"]
+            check = lambda o, p=params, r=ring, l=label: recalibrated(o, p, r, l)
+        print("temperature %s %s ring %.4f ilfd %.4f" % (label, corner, ring, ilfd))
+        out.append(("temp_%s_%s" % (label, corner), params, args, check))
+
+    # The ILFD held locked, so that the lock detector alone must see the ring
+    if corner == "tt_0v70_25c":
+        held = wide_range(params)
+        out.append(("temp_band_held_%s" % corner, held, out[1][2],
+                    lambda o, p=held, r=BEYOND[corner]: recalibrated(o, p, r, "held")))
+    return out
 
 
 # ------------------------------------------------------------------------------
@@ -290,7 +376,7 @@ def check_relock(out, codes):
     try:
         times, errors = svmodel.errors_after(out, wake)
         relock = svmodel.settle_time(times, errors, wake * 1e-9) * 1e6
-        print("relock_us %s %.3f" % (out["simulator"], relock))
+        print("relock_us %s %s %.3f" % (out["name"], out["simulator"], relock))
         if relock > 0.4:
             problems.append("phase error under 10 ps only %.3f us after the wake" % relock)
     except spice.SimulationError as error:
@@ -333,6 +419,95 @@ def check_slipping(out):
     print("beat_hz %s %.4g to %.4g" % (out["simulator"], min(beats), max(beats)))
     if max(beats) >= BEAT_LIMIT_HZ:
         problems.append("beat %.3g Hz, not under %.3g Hz" % (max(beats), BEAT_LIMIT_HZ))
+    return problems
+
+
+def kept_codes(out):
+    s = out["summary"]
+    return codes_at(out, s["standby_rise_ns"]) if s["standby_rise_ns"] >= 0 else None
+
+
+def ilfd_lost_after(out, start, stop=math.inf):
+    return any(start <= t <= stop for t, _ in svmodel.events_of(out, "beat_hz"))
+
+
+def inside_window(params, codes, ring):
+    low, high = window_reach(params, int(codes[0]))
+    return low <= ring <= high, "band %d reaches ring factors %.4f to %.4f" % (codes[0], low, high)
+
+
+def check_temperature_kept(out, params, ring):
+    """Relock with the kept codes, within the relock row, with no flag raised."""
+    codes = kept_codes(out)
+    if codes is None:
+        return ["no standby"]
+    inside, reach_text = inside_window(params, codes, ring)
+    print("window %s %s %s" % (out["name"], out["simulator"], reach_text))
+    problems = []
+    if not inside:
+        problems.append("ring factor %.4f outside the window, so the case tests nothing; %s"
+                        % (ring, reach_text))
+    problems += check_relock(out, codes)
+    wake = out["summary"]["wake_ns"]
+    if first(out, "lol", 1, wake) is not None or first(out, "cal_fault", 1, wake) is not None:
+        problems.append("lol or cal_fault raised after the wake")
+    if ilfd_lost_after(out, wake):
+        problems.append("the ILFD slipped after the wake")
+    return problems
+
+
+def recalibrated(out, params, ring, label):
+    """Wake that must not lock on its kept codes: the flag, a new calibration, then its end.
+
+    label is "band" (the kept band cannot reach 6.4 GHz), "held" (the same with the ILFD
+    locked throughout) or "ilfd" (the ILFD leaves its range while the band still reaches).
+    """
+    s = out["summary"]
+    wake = s["wake_ns"]
+    codes = kept_codes(out)
+    if codes is None or wake < 0:
+        return ["no standby or no wake"]
+    inside, reach_text = inside_window(params, codes, ring)
+    print("window %s %s %s" % (out["name"], out["simulator"], reach_text))
+    problems = no_false_lock(out)
+    search = first(out, "div2_sel", 1, wake)
+    lol = first(out, "lol", 1, wake)
+    low, high = supply_reach(params, int(codes[0]))
+    slipped = ilfd_lost_after(out, wake, search or math.inf)
+    print("ilfd_slipped %s %s %d" % (out["name"], out["simulator"], int(slipped)))
+    if label != "ilfd" and low <= ring <= high:
+        problems.append("ring factor %.4f inside the %.4f to %.4f that band %d reaches from 0 V "
+                        "to vdd, so the case tests nothing" % (ring, low, high, codes[0]))
+    if label == "ilfd" and not inside:
+        problems.append("ring factor %.4f outside the window, so the ILFD alone is not tested; %s"
+                        % (ring, reach_text))
+    if label == "ilfd" and not slipped:
+        problems.append("the ILFD never slipped after the wake, so the case tests nothing")
+    if label == "held" and slipped:
+        problems.append("the ILFD slipped, so the lock detector alone is not tested")
+    if lol is None:
+        problems.append("lol never rose after the wake")
+    if search is None:
+        return problems + ["no calibration after the wake"]
+    if first(out, "lock", 1, wake, search) is not None:
+        problems.append("lock claimed on the kept codes")
+    print("recalibration %s %s lol %.0f ns, band search %.0f ns after the wake"
+          % (out["name"], out["simulator"], (lol or math.nan) - wake, search - wake))
+
+    # A calibration that finds no code must say so and never lock
+    if first(out, "cal_fault", 1, search) is not None:
+        return problems + never_locks(out, search)
+    problems += held_at_end(out) + locks_within(out, search, 15000, "lock after recalibration")
+    if label == "ilfd":
+        if s["trim"] == codes[1]:
+            problems.append("trim %d kept although the ILFD left its range" % s["trim"])
+    elif s["band"] == codes[0]:
+        problems.append("band %d kept although it cannot reach 6.4 GHz" % s["band"])
+    if s["ilfd_locked"] != 1 or abs(s["error_ps"]) > 10:
+        problems.append("ILFD locked %d, phase error %.1f ps at the end"
+                        % (s["ilfd_locked"], s["error_ps"]))
+    print("codes %s %s kept %d/%d, new %d/%d" % (out["name"], out["simulator"], codes[0],
+                                                  codes[1], s["band"], s["trim"]))
     return problems
 
 
@@ -408,6 +583,8 @@ def cases():
     out.append(("ilfd_slipping", narrow_range(tt),
                  ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.15"], check_slipping))
     out.append(("cycle_slips", weak_pump(tt), ["ref_mhz=400", "stop_ns=30000"], check_never_locks))
+    for corner, params in table.items():
+        out += temperature_cases(corner, params)
     return out
 
 

@@ -40,6 +40,11 @@ module kabloc_analog (
   real ilfd_factor = 1.0;
   real ilfd_push = 0.0;
 
+  // Temperature moved from the calibration's, set by a testbench while the ring is stopped:
+  // f_ring = ring_factor * table(band, vctrl), floor included, and
+  // f_free = ilfd_factor * stair(trim) * exp(ilfd_track * (vctrl - vdd/2)).
+  real ring_factor = 1.0;
+
   localparam int SCALARS = 17;
   string scalar_key [0:SCALARS-1];
   real scalar_value [0:SCALARS-1];
@@ -325,7 +330,7 @@ module kabloc_analog (
       f = band_hz[0] + band_slope_low * (v - ring_vctrl[0]);
     else
       f = band_hz[1] + band_slope_high * (v - ring_vctrl[1]);
-    return (f > band_floor_hz) ? f : band_floor_hz;
+    return ring_factor * ((f > band_floor_hz) ? f : band_floor_hz);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -454,7 +459,7 @@ module kabloc_analog (
   localparam real SUBSTEP_S = 1e-9;
 
   task advance(input real t);
-    real h, current, c2_mid, settled;
+    real h, current, c2_mid, end_c1, end_c2, settled;
     real ring_a, sel_a, chk_a, ring_m, sel_m, chk_m;
     bit  moving;
     if (t <= t_last)
@@ -477,15 +482,25 @@ module kabloc_analog (
       if (moving) begin
         if (h > SUBSTEP_S)
           h = SUBSTEP_S;
+
+        // The step holds the pump current of its start, while the pump's headroom shrinks
+        // near a rail. A step that would carry vctrl past the rail is halved until it does not.
+        filter_step(h, current, v_c1, vctrl);
+        for (int tries = 0; tries < 30 && (step_c2 > vdd || step_c2 < 0.0); tries++) begin
+          h = h / 2.0;
+          filter_step(h, current, v_c1, vctrl);
+        end
+        end_c1 = step_c1;
+        end_c2 = step_c2;
+
         filter_step(h / 2.0, current, v_c1, vctrl);
         c2_mid = step_c2;
         rates(c2_mid);
         ring_m = rate_ring;
         sel_m = rate_sel;
         chk_m = rate_chk;
-        filter_step(h, current, v_c1, vctrl);
-        v_c1 = step_c1;
-        vctrl = step_c2;
+        v_c1 = end_c1;
+        vctrl = end_c2;
         rates(vctrl);
         ring_cycles += h / 6.0 * (ring_a + 4.0 * ring_m + rate_ring);
         sel_cycles += h / 6.0 * (sel_a + 4.0 * sel_m + rate_sel);

@@ -12,7 +12,7 @@ module tb_pll;
 
   real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
   real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps, after_wake_ns;
-  real ilfd_push_on_close, ref_delay_ns;
+  real ilfd_push_on_close, ref_delay_ns, ring_wake_factor;
   int  standby_delay, step_band, step_trim, step_icp;
   string standby_state, ref_stop_state;
   int  ref_stop_level;
@@ -33,6 +33,7 @@ module tb_pll;
     if (!$value$plusargs("ref_stop_level=%d", ref_stop_level)) ref_stop_level = 0;
     if (!$value$plusargs("ref_resume_ns=%g", ref_resume_ns)) ref_resume_ns = -1.0;
     if (!$value$plusargs("ilfd_wake_factor=%g", ilfd_wake_factor)) ilfd_wake_factor = 1.0;
+    if (!$value$plusargs("ring_wake_factor=%g", ring_wake_factor)) ring_wake_factor = 1.0;
     if (!$value$plusargs("ilfd_push_on_close=%g", ilfd_push_on_close)) ilfd_push_on_close = 0.0;
     if (!$value$plusargs("ref_delay_ns=%g", ref_delay_ns))   ref_delay_ns = 0.0;
     step_mode = $test$plusargs("step");
@@ -44,6 +45,9 @@ module tb_pll;
       $fatal(1, "tb: +ref_mhz=%g", ref_mhz);
     if (ref_delay_ns < 0.0 || ref_delay_ns >= 1e3 / ref_mhz)
       $fatal(1, "tb: +ref_delay_ns=%g beyond one period", ref_delay_ns);
+    if (ring_wake_factor < 0.5 || ring_wake_factor > 2.0 || ilfd_wake_factor < 0.5
+        || ilfd_wake_factor > 2.0)
+      $fatal(1, "tb: wake factors %g and %g outside 0.5 to 2", ring_wake_factor, ilfd_wake_factor);
   end
 
   // ---------------------------------------------------------------------------
@@ -191,8 +195,6 @@ module tb_pll;
       end
       standby = 1;
       standby_rise_ns = $realtime / 1000.0;
-      if (ilfd_wake_factor != 1.0)
-        u_analog.ilfd_factor = ilfd_wake_factor;
       #(standby_ns * 1000.0);
       standby = 0;
       wake_ns = $realtime / 1000.0;
@@ -201,6 +203,19 @@ module tb_pll;
         #(after_wake_ns * 1000.0);
         finish_run();
       end
+    end
+  end
+
+  // Temperature moved in standby, applied once the ring and ILFD have stopped
+  initial begin
+    wait (released);
+    if (ilfd_wake_factor != 1.0 || ring_wake_factor != 1.0) begin
+      wait (standby_rise_ns >= 0.0);
+      wait (!ring_en && !ilfd_en);
+      u_analog.ilfd_factor = ilfd_wake_factor;
+      u_analog.ring_factor = ring_wake_factor;
+      $display("EVENT %0.3f wake_factors %g %g", $realtime / 1000.0, ring_wake_factor,
+               ilfd_wake_factor);
     end
   end
 
