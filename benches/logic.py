@@ -176,7 +176,7 @@ def temperature_cases(corner, params):
             check = lambda o, p=params, r=ring: check_temperature_kept(o, p, r)
         else:
             args += ["after_wake_ns=20000"]
-            check = lambda o, p=params, r=ring, l=label: recalibrated(o, p, r, l)
+            check = lambda o, p=params, r=ring, l=label: check_recalibration(o, p, r, l)
         print("temperature %s %s ring %.4f ilfd %.4f" % (label, corner, ring, ilfd))
         out.append(("temp_%s_%s" % (label, corner), params, args, check))
 
@@ -184,7 +184,7 @@ def temperature_cases(corner, params):
     if corner == "tt_0v70_25c":
         held = wide_range(params)
         out.append(("temp_band_held_%s" % corner, held, out[1][2],
-                    lambda o, p=held, r=BEYOND[corner]: recalibrated(o, p, r, "held")))
+                    lambda o, p=held, r=BEYOND[corner]: check_recalibration(o, p, r, "held")))
     return out
 
 
@@ -456,7 +456,7 @@ def check_temperature_kept(out, params, ring):
     return problems
 
 
-def recalibrated(out, params, ring, label):
+def check_recalibration(out, params, ring, label):
     """Wake that must not lock on its kept codes: the flag, a new calibration, then its end.
 
     label is "band" (the kept band cannot reach 6.4 GHz), "held" (the same with the ILFD
