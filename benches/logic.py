@@ -606,16 +606,52 @@ def run_case(command, simulator, case, folder):
     return out
 
 
+def sweep(folder, points, rtl=None):
+    """Wakes after moves of the temperature (CORNER:K,K,...), Icarus only, outside CI."""
+    command = svmodel.build(folder / "icarus", "icarus", rtl)
+    jobs = []
+    for point in points:
+        corner, _, kelvins = point.partition(":")
+        if corner not in CORNERS or not kelvins:
+            raise spice.SimulationError("sweep point %r is not CORNER:K,K,..." % point)
+        params = corner_params(corner)
+        for kelvin in (float(k) for k in kelvins.split(",")):
+            ring, ilfd = ring_scale(corner, kelvin), ilfd_scale(corner, kelvin)
+            args = ["standby_state=lock", "standby_delay=400", "ring_wake_factor=%.6f" % ring,
+                    "ilfd_wake_factor=%.6f" % ilfd, "stop_ns=70000", "after_wake_ns=4000",
+                    "edges_after_wake"]
+            jobs.append((corner, kelvin, ring, ilfd,
+                         ("sweep_%s_%+g" % (corner, kelvin), params, args, None)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        results = list(pool.map(lambda job: run_case(command, "icarus", job[4], folder), jobs))
+    for (corner, kelvin, ring, ilfd, _), out in zip(jobs, results):
+        wake = out["summary"]["wake_ns"]
+        if band_search_after(out, wake):
+            outcome = "calibrated again"
+        else:
+            try:
+                times, errors = svmodel.errors_after(out, wake)
+                outcome = "kept codes, relock %.3f us" % (svmodel.settle_time(
+                    times, errors, wake * 1e-9) * 1e6)
+            except spice.SimulationError as error:
+                outcome = "kept codes, %s" % error
+        print("sweep %s %+g K ring %.4f ilfd %.4f: %s" % (corner, kelvin, ring, ilfd, outcome))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--rtl", nargs="*", default=None)
     parser.add_argument("--only", nargs="*", default=None)
+    parser.add_argument("--sweep", nargs="*", default=None)
     options = parser.parse_args()
     if not options.dir:
         raise spice.SimulationError("no $SIGNOFF_DIR and no --dir")
     folder = pathlib.Path(options.dir)
     folder.mkdir(parents=True, exist_ok=True)
+    if options.sweep:
+        sweep(folder, options.sweep, options.rtl)
+        return
 
     commands = {sim: svmodel.build(folder / sim, sim, options.rtl) for sim in SIMULATORS}
     selected = [c for c in cases() if options.only is None or c[0] in options.only]
