@@ -133,6 +133,54 @@ pulsed low and released on a reference edge with the pump. ``lock`` can
 return after eight windows at the earliest, and a wake that has not locked by
 then sets ``lol`` and calibrates again.
 
+A wake after a change of temperature relocks on the kept codes while the kept
+band still reaches 6.4 GHz inside the 0.20 to 0.50 V window and the ILFD
+stays inside its locking range. Otherwise the ILFD check or the lock detector
+refuses ``lock``, ``lol`` rises and the part calibrates again, which costs a
+cold start. The limits in the model are listed in the table below. The ring's
+reach comes from its measured temperature behaviour: the kept band at the
+other end of the temperature range, at equal ``vctrl``, runs 0.934 times its
+rate at tt_0v70_25c (125 C), 1.134 times at ss_0v665_125c (-40 C) and 0.871
+times at ff_0v735_m40c (125 C), read from the ``ilfd`` bench's drift and
+ring-rate runs (schematic) of the clean-clone sign-off run of commit a628c12
+on 2026-12-22, and taken as log-linear in temperature. The ILFD's own drift
+was read only at tt_0v70_25c, where it runs 1.302 times faster at 125 C than
+at 25 C with its code and ``vctrl`` kept, and the model applies that rate at
+every corner. The relock limits come from wakes of the model with both
+factors applied, in steps of 5 K (``benches/logic.py --sweep``, Icarus,
+commit 0c15a9d, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 13 22 23 23
+
+   * - Parameter set
+     - Calibrated
+     - Kept band reaches 6.4 GHz
+     - Relock on the kept codes
+     - Relock within 0.4 us
+   * - tt_0v70_25c
+     - 25 C
+     - -40 to 125 C
+     - -15 to 70 C
+     - -15 to 70 C (0.295 us at most)
+   * - ss_0v665_125c
+     - 125 C
+     - 15 to 125 C
+     - 95 to 125 C
+     - 105 to 125 C (0.387 us at 105 C)
+   * - ff_0v735_m40c
+     - -40 C
+     - -40 to 22 C
+     - -40 to 10 C
+     - -40 to 10 C (0.225 us at 10 C)
+
+The present ILFD drifts three to four times faster than the ring, so the
+ILFD, not the ring's band, sets every limit. The kept codes survive 30 K at
+ss_0v665_125c and 40 K or more at the other corners, and the relock row holds
+over 20 K at every corner. At ss_0v665_125c a wake 25 K colder relocks on its codes in
+0.405 us and 30 K colder in 0.440 us, beyond the specification's 0.4 us.
+
 When the monitor sees no reference, it forces ``pump_en`` low, ``preset``
 high, ``lock`` low, and ``lol`` high, or ``cal_fault`` before the first lock
 since reset, without waiting for the reference domain. It releases only after
@@ -206,16 +254,90 @@ codes at three reference phases; a reference beyond the calibration's reach
 at reset release, in standby and while locked; standby in the trim, band,
 retrim and lock-check windows with a wake after 20 us; a wake with valid
 codes; an ILFD pushed beyond its range on wake; an ILFD slipping with a beat
-of 12.6 to 15.7 MHz; and a loop slipping cycles. A case that fails stays in
-and is listed by name.
+of 12.6 to 15.7 MHz; a loop slipping cycles; and a wake after a change of
+temperature at each parameter set. A case that fails stays in and is listed
+by name.
+
+The temperature cases set the model's ring and ILFD factors (``ring_factor``
+and ``ilfd_factor`` of ``kabloc_analog``) once the ring and ILFD have stopped
+in a 20 us standby that follows a cold start, and each checks that its factor
+tests what it claims: a kept band inside its window for ``kept`` and
+``ilfd``, a kept band that cannot reach 6.4 GHz anywhere from 0 V to vdd for
+``band``, and an ILFD that slips (or, for ``band_held``, never slips) after
+the wake. ``band_held`` widens the ILFD's locking range to 90 %, so that the
+lock detector alone must see the ring. No move inside -40 to 125 C takes the
+typical set's kept band out of its window, so its band cases take the slow
+corner's whole swing. The model extends its ring table linearly above
+0.50 V, where the transistor ring flattens, so the fast set's band case takes
+the measured top of band 25 at 125 C (6.269 GHz at 0.70 V) over the model's
+7.371 GHz there. The cases and their results in Verilator and Icarus are
+listed below (``signoff sim`` of the logic bench at commit 0c15a9d,
+2026-12-23, 53 cases, 0 failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 19 17 37
+
+   * - Case
+     - Move
+     - Ring, ILFD
+     - Result
+   * - ``temp_kept_tt_0v70_25c``
+     - 25 to 45 C
+     - 0.9865, 1.0542
+     - kept codes 10/79, phase error under 10 ps 0.210 us after the wake
+   * - ``temp_kept_ss_0v665_125c``
+     - 125 to 105 C
+     - 1.0154, 0.9486
+     - kept codes 2/99, 0.387 us
+   * - ``temp_kept_ff_0v735_m40c``
+     - -40 to -20 C
+     - 0.9834, 1.0542
+     - kept codes 25/28, 0.133 us
+   * - ``temp_band_tt_0v70_25c``
+     - slow corner's swing
+     - 1.1342, 1
+     - ``lol`` 0.40 us after the wake (ILFD check), new codes 14/80
+   * - ``temp_band_held_tt_0v70_25c``
+     - slow corner's swing
+     - 1.1342, 1
+     - ``lol`` 2.64 us after the wake (eight windows), new codes 14/80
+   * - ``temp_band_ss_0v665_125c``
+     - 125 to -40 C
+     - 1.1342, 1
+     - ``lol`` 0.40 us, new codes 4/108
+   * - ``temp_band_ff_0v735_m40c``
+     - -40 to 125 C
+     - 0.8505, 1
+     - ``lol`` 0.40 us, new codes 16/31
+   * - ``temp_ilfd_tt_0v70_25c``
+     - 25 to 125 C
+     - 0.9343, 1.3020
+     - ``lol`` 0.40 us, new codes 8/30
+   * - ``temp_ilfd_ss_0v665_125c``
+     - 125 to 65 C
+     - 1.0469, 0.8536
+     - ``lol`` 0.40 us, new codes 3/143
+   * - ``temp_ilfd_ff_0v735_m40c``
+     - -40 to 20 C
+     - 0.9510, 1.1716
+     - ``lol`` 0.40 us, new codes 22/8
+
+In every case ``lock`` stayed low from the wake until the new calibration
+had locked, and the monitor never saw ``lock`` with the ring off 16 times the
+reference or the ILFD unlocked. The logic passed every case at its first run,
+so no RTL was changed for them. The ten cases raise the logic bench from 1.61
+to 2.25 CPU minutes (both runs back to back with two workers, on a loaded
+machine).
 
 The planted fault ``logic_lock_before_check`` lets the lock state claim
 ``lock`` before the ILFD check has passed. The logic bench catches it in
 ``ilfd_slipping`` and ``cycle_slips``.
 
 Not yet covered: the flow and its timing, gate-level glitches of the forced
-outputs, the analog effect of starting the divide-by-2 while locked, and an
-ILFD slip with a beat under f_ref/42.7.
+outputs, the analog effect of starting the divide-by-2 while locked, an ILFD
+slip with a beat under f_ref/42.7, and the ILFD's temperature drift at the
+slow and fast corners, where the model borrows the typical corner's.
 
 6. Design failures met
 ======================
@@ -248,3 +370,20 @@ Retrim window never reached
    128, so the retrim is skipped and the case that requests standby in the
    retrim window never saw that window. That case now runs on tables placed
    between two bands, where the retrim runs.
+
+Model stopped at the supply rail
+   The fast set's band case first took the measured swing at mid window
+   (0.871). The model's band 25 then reached 6.4 GHz at 0.69 V, and a
+   filter step, which holds the pump current of its start, carried ``vctrl``
+   0.14 mV above vdd, so the model stopped on its supply assertion. A step
+   that would leave the supply is now halved until it does not, which leaves
+   every run that stayed inside the supply unchanged.
+
+Kept band locked above the window in the model (open)
+   With the same factor and the step mended, the loop locked on the kept
+   band at 0.693 V with a static phase error of 92 ps, because the model
+   extends the band's table linearly above 0.50 V and its pump keeps 28 % of
+   its current there. The transistor band tops out at 6.269 GHz at 0.70 V, so
+   the case now takes that top. The logic cannot see ``vctrl``, and only a
+   ring table that flattens above the window, as the transistor ring does,
+   would let the model show this case at the measured mid-window swing.
