@@ -271,7 +271,7 @@ corner's whole swing. The model extends its ring table linearly above
 0.50 V, where the transistor ring flattens, so the fast set's band case takes
 the measured top of band 25 at 125 C (6.269 GHz at 0.70 V) over the model's
 7.371 GHz there. The cases and their results in Verilator and Icarus are
-listed below (``signoff sim`` of the logic bench at commit 0c15a9d,
+listed below (``signoff sim`` of the logic bench at commit 60d0430,
 2026-12-23, 53 cases, 0 failures).
 
 .. list-table::
