@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Start-up, calibration and standby logic
-=====================================
+=======================================
 
 1. Design
 =========
