@@ -178,8 +178,9 @@ commit 0c15a9d, 2026-12-23).
 The present ILFD drifts three to four times faster than the ring, so the
 ILFD, not the ring's band, sets every limit. The kept codes survive 30 K at
 ss_0v665_125c and 40 K or more at the other corners, and the relock row holds
-over 20 K at every corner. At ss_0v665_125c a wake 25 K colder relocks on its codes in
-0.405 us and 30 K colder in 0.440 us, beyond the specification's 0.4 us.
+over 20 K at every corner. At ss_0v665_125c a wake 25 K colder relocks on its
+codes in 0.405 us and 30 K colder in 0.440 us, beyond the specification's
+0.4 us.
 
 When the monitor sees no reference, it forces ``pump_en`` low, ``preset``
 high, ``lock`` low, and ``lol`` high, or ``cal_fault`` before the first lock
