@@ -335,8 +335,8 @@ The planted fault ``logic_lock_before_check`` lets the lock state claim
 ``lock`` before the ILFD check has passed. The logic bench catches it in
 ``ilfd_slipping`` alone, in Verilator and Icarus, at commit ea359d1 and with
 the temperature cases (the patch applied to a copy, 2026-12-23).
-``cycle_slips`` passes under the patch, because the lock detector refuses
-``lock`` there before the check matters.
+``cycle_slips`` passes under the patch, because its loop never settles, so
+the lock detector refuses ``lock`` there with or without the check.
 
 Not yet covered: the flow and its timing, gate-level glitches of the forced
 outputs, the analog effect of starting the divide-by-2 while locked, an ILFD
