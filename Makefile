@@ -61,3 +61,12 @@ staircase:
 	KABLOC_STAIRCASE=full signoff sim $(CONFIG) ilfd --corner $(CORNER)
 	mkdir -p doc/staircase
 	cp build/signoff/kabloc.sim.ilfd/spec/ilfd/$(CORNER)/staircase.csv doc/staircase/$(CORNER).csv
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner crossings, recorded in doc/crossings
+# ------------------------------------------------------------------------------
+
+.PHONY: crossings
+
+crossings:
+	$(PYTHON) tools/crossings.py

@@ -27,7 +27,7 @@ DIV2_RANGE = (12.8e9, 32e9)
 DIV8_RANGE = (CAL_HZ, 24e9)
 RESOLUTION = 0.5e9
 
-REQUIRED = ("chk_ok_7p5", "div8_ok_5p5", "div8_ok_3p2", "div8_reset_ok")
+REQUIRED = ("chk_ok_7p5", "div8_ok_3p2", "div8_reset_ok")
 RETRIED = []
 
 VECTORS = ["v(cal)", "v(div2_out)", "v(ilfd_out)", "v(div_in)", "v(fb_clk)", "v(div_run)",
@@ -236,11 +236,17 @@ def release_runs(folder, vdd):
     ok = divides(check_result, "v(cal)", "v(chk_clk)", 16, vdd, check_release, 3)
     figures["chk_ok_7p5"] = int(ok)
 
-    # calibration rate
-    ok = divides(cal_result, "v(div_in)", "v(fb_clk)", 8, vdd, cal_release, 4)
+    # calibration rate, input cycles counted at the driver so a failing selector counts
+    ok = divides(cal_result, "v(div2_out)", "v(fb_clk)", 8, vdd, cal_release, 4)
     figures["div8_ok_5p5"] = int(ok)
-    count, reset_ok, _ = latency(cal_result, vdd, True)
-    figures["div8_latency_cycles_5p5"] = count
+    if ok:
+        count, reset_ok, _ = latency(cal_result, vdd, True)
+        figures["div8_latency_cycles_5p5"] = count
+    else:
+        held = cal_result["time"] < cal_release
+        reset_ok = cal_result["v(fb_clk)"][held].max() < 0.25 * vdd
+        print("divider bench: no latency at 5.5 GHz, the calibration path does not divide",
+              file=sys.stderr)
 
     # normal rate
     ok = divides(lock_result, "v(div_in)", "v(fb_clk)", 8, vdd, lock_release, 4)
@@ -287,6 +293,7 @@ def main():
     spice.print_figures(figures.items())
 
     # No row judges these flags, so a zero stops the bench after printing.
+    # div8_ok_5p5 has its own row and is left to it.
     failed = [name for name in REQUIRED if figures[name] != 1]
     if failed:
         raise BenchError("failed: %s" % ", ".join(failed))
