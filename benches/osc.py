@@ -14,9 +14,10 @@ from kabloc import blocks, measure, spice  # noqa: E402
 BANDS = range(32)
 WINDOW = (0.20, 0.35, 0.50)
 TARGET_HZ = 6.4e9
-STOPPED_TSTOP = 1e-9
-STOPPED_SETTLE = 0.5e-9
-STOPPED_LONG = 6e-9
+# The stopped ring is read over its last nanosecond, after leakage-held nodes
+# have settled from their initial conditions.
+STOPPED_TSTOP = 6e-9
+STOPPED_SETTLE = 5e-9
 
 
 class BenchError(RuntimeError):
@@ -53,24 +54,16 @@ def edge_times(data, vdd, start, stop):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
-# The stopped ring is read from its operating point, as before. Where that
-# fails to converge (slow process at -40 C), the run starts from zero instead
-# and is read later.
-def stopped_run(folder, vectors):
+# The stopped ring starts from uic at every corner, because its operating point
+# fails to converge at slow process and -40 C. The two bias rails start at the
+# levels that ring_en low parks them at, and every other node at 0 V.
+def stopped_run(folder, vectors, vdd):
     schedule = blocks.Schedule()
-    schedule.add(STOPPED_TSTOP, band=0, vctrl=WINDOW[-1])
+    schedule.add(STOPPED_TSTOP, STOPPED_SETTLE, band=0, vctrl=WINDOW[-1])
     body = blocks.ring_deck(schedule, enabled=False)
-    try:
-        data, = blocks.run_jobs([blocks.job("stopped", body, STOPPED_TSTOP, vectors, uic=False)],
-                                folder)
-        return data, STOPPED_SETTLE
-    except spice.SimulationError as error:
-        print("osc bench: stopped ring from zero (%s)" % error, file=sys.stderr)
-    schedule = blocks.Schedule()
-    schedule.add(STOPPED_LONG, band=0, vctrl=WINDOW[-1])
-    data, = blocks.run_jobs([blocks.job("stopped_uic", blocks.ring_deck(schedule, enabled=False),
-                                        STOPPED_LONG, vectors)], folder)
-    return data, STOPPED_LONG - STOPPED_TSTOP
+    body += "\n.ic v(vbp)=%.4f v(vbn)=0" % vdd
+    data, = blocks.run_jobs([blocks.job("stopped", body, schedule.stop, vectors)], folder)
+    return data, schedule.windows()[0][0]
 
 
 # ------------------------------------------------------------------------------
@@ -104,7 +97,7 @@ def main():
     rise, fall = edge_times(data, vdd, start, stop)
 
     # The ring must stop cleanly and draw only leakage
-    data, settle = stopped_run(folder, vectors)
+    data, settle = stopped_run(folder, vectors, vdd)
     late = data["time"] > settle
     if np.ptp(data["v(clk)"][late]) > 0.1 * vdd:
         raise BenchError("clk moves with ring_en low")
