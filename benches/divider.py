@@ -130,10 +130,45 @@ def deck(hz, path, release=START):
     return "\n".join(lines)
 
 
+# The dynamic nodes of the TSPC stages leave the operating point without a
+# solution at slow process and -40 C, so every run starts from uic with each
+# divider in the state that its reset holds.
+def reset_state(path, vdd):
+    """Initial conditions of every divider held in reset, with the supplies up."""
+    high = "%.4f" % vdd
+    nodes = {net: high for net in ("vdd", "vdd_div2", "vdd_sel", "vdd_div8")}
+    counters = [("xdiv8", "fb_clk")]
+    if path != "ilfd":
+        counters.append(("xdiv8chk", "chk_clk"))
+    for name, out in counters:
+        for stage in "123":
+            nodes.update({"%s.q%s" % (name, stage): high, "%s.b%s" % (name, stage): high,
+                          "%s.a%s" % (name, stage): "0"})
+        nodes.update({"%s.s1" % name: "0", "%s.s2" % name: "0", "%s.run_b" % name: high,
+                      "%s.run_l" % name: "0", "%s.clk_b" % name: high, "%s.clk" % name: "0",
+                      out: "0"})
+    if path in ("div2", "check", "div2_off"):
+        nodes.update({"xdiv2.q": high, "xdiv2.n2": high, "xdiv2.n1": "0", "xdiv2.clk_b": high,
+                      "xdiv2.clk": "0", "div2_out": "0"})
+    return ".ic " + " ".join("v(%s)=%s" % item for item in sorted(nodes.items()))
+
+
 def job(name, hz, path, cycles, release=START):
-    return {"name": name, "body": deck(hz, path, release), "vectors": VECTORS,
+    body = deck(hz, path, release) + "\n" + reset_state(path, spice.corner()["vdd"])
+    return {"name": name, "body": body, "vectors": VECTORS,
             "tstop": "%.6gp" % ((release + cycles / hz) * 1e12), "step": STEP,
             "options": OPTIONS}
+
+
+def transient(spec, folder):
+    """One run from its stated initial conditions, checked to reach its end time."""
+    stop = spice.parse_value(spec["tstop"])
+    run = dict(spec, extra_control="tran %s %s uic" % (spec["step"], spec["tstop"]))
+    result = spice.run(folder=folder / spec["name"], **run)
+    if result["time"][-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError("%s: run stopped at %.4g s before %s"
+                                    % (spec["name"], result["time"][-1], spec["tstop"]))
+    return result
 
 
 def run_one(spec, folder, retried):
@@ -146,11 +181,11 @@ def run_one(spec, folder, retried):
     failed run's folder beside its own.
     """
     try:
-        return spice.run(folder=folder / spec["name"], **spec)
+        return transient(spec, folder)
     except spice.SimulationError:
         retried.append(spec["name"])
     retry = dict(spec, name=spec["name"] + "_retry", step=RETRY_STEP)
-    return spice.run(folder=folder / retry["name"], **retry)
+    return transient(retry, folder)
 
 
 def run_all(specs, folder):

@@ -37,7 +37,8 @@ FAILURE = re.compile(r"failed|error|stopped|timed out|Traceback", re.I)
 def run_bench(crossing, bench, out):
     corner, settings = CROSSINGS[crossing]
     folder = out / crossing / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder),
+               "-j", str(spice.workers())]
     for setting in settings:
         command += ["--at", setting]
     done = subprocess.run(command, capture_output=True, text=True)

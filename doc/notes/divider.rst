@@ -131,7 +131,9 @@ that the divider passed there. The divide-by-8 search drives the selector's
 ILFD input with the divide-by-2 path held low, so it covers the selector as
 well. ``div2_power_off_uw`` is read over 8 ring periods at 6.4 GHz in a run of
 its own. A flag that reads 0 stops the bench after it has printed every
-figure.
+figure, except ``div8_ok_5p5``, which a row of its own judges. Where the
+5.5 GHz path does not divide, its latency is not measured, and the bench says
+so on stderr.
 
 The bench prints the figures in the following table.
 
@@ -147,7 +149,9 @@ The bench prints the figures in the following table.
      - highest frequency at the selector's ILFD input that ``tspc_div8``
        divides correctly
    * - ``div8_ok_5p5``
-     - 1 when 5.5 GHz on the selector's ``div2`` input is divided correctly
+     - 1 when 5.5 GHz on the selector's ``div2`` input is divided correctly,
+       counted at the bench driver's output so that a selector that passes
+       no clock reads 0
    * - ``div8_ok_3p2``
      - 1 when 3.2 GHz on the selector's ILFD input is divided correctly
    * - ``div8_latency_cycles``
@@ -228,6 +232,44 @@ only to 0.27 of vdd.
      - 0.0026
      - 0.039
      - 0.0019
+
+Two rows of the plan review judge this bench at every corner. They are
+listed in the following table with the figures of ``signoff sim`` of the
+bench at the three corners on 2026-12-23 (commit 8940845, schematic), which
+repeat the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 16 12 12 12
+
+   * - Row
+     - Figure
+     - Limit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ``divide_by_2_rate``
+     - ``div2_fmax_ghz``
+     - at least 11.6 GHz
+     - 32.0
+     - 26.6
+     - 32.0
+   * - ``calibration_divide_by_8``
+     - ``div8_ok_5p5``
+     - 1
+     - 1
+     - 1
+     - 1
+
+The limit of ``divide_by_2_rate`` is band 0 at mid window plus 10 % at the
+fast corner, the highest of the three, and it is held at every corner. The
+planted fault ``divider_select_phase`` drives the series select device of the
+selector's ``div2`` gate from ``sel_b`` in place of ``div2_sel``. With
+``div2_sel`` high that gate's output is never pulled low, so ``div_in`` stays
+at 0 V while ``div2_out`` swings rail to rail, and ``fb_clk`` never rises.
+Under it the bench printed ``div8_ok_5p5`` = 0 at all three corners with every
+other flag at 1, and ``calibration_divide_by_8`` failed at each (``signoff
+run --only faults`` with this fault alone, on the tree of commit 8940845, 2026-12-23).
 
 6. Design failures
 ==================
