@@ -75,6 +75,8 @@ def record(crossing, bench, command, done, folder):
             rows.append((bench, "figure", match.group(1), match.group(2)))
         elif FAILURE.search(line):
             rows.append((bench, "failure", "bench", line.strip()))
+        elif line.strip():
+            rows.append((bench, "note", "bench", line.strip()))
     for line in (done.stdout + done.stderr).splitlines():
         if FAILURE.search(line) and line.strip() not in text:
             rows.append((bench, "failure", "signoff", line.strip()))

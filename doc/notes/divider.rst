@@ -235,7 +235,7 @@ only to 0.27 of vdd.
 
 Two rows of the plan review judge this bench at every corner. They are
 listed in the following table with the figures of ``signoff sim`` of the
-bench at the three corners on 2026-12-23 (commit 8940845, schematic), which
+bench at the three corners on 2026-12-23 (commit 22678e7, schematic), which
 repeat the table above.
 
 .. list-table::
@@ -269,7 +269,7 @@ selector's ``div2`` gate from ``sel_b`` in place of ``div2_sel``. With
 at 0 V while ``div2_out`` swings rail to rail, and ``fb_clk`` never rises.
 Under it the bench printed ``div8_ok_5p5`` = 0 at all three corners with every
 other flag at 1, and ``calibration_divide_by_8`` failed at each (``signoff
-run --only faults`` with this fault alone, on the tree of commit 8940845, 2026-12-23).
+run --only faults`` with this fault alone, on the tree of commit 22678e7, 2026-12-23).
 
 6. Design failures
 ==================
@@ -300,6 +300,21 @@ At ff_0v735_m40c every bench run failed to find its operating point, and the
 transient start-up also stopped with a time step too small at the first bench
 inverter. Loosening ``vntol`` from 1 uV to 10 uV lets the operating point
 converge. Every bench run uses it.
+
+Operating point at slow process and -40 C
+-----------------------------------------
+
+At the slow, cold crossing (``ss_0v665_125c`` with ``--at temp=-40``) the
+first search run found no operating point, even with the looser ``vntol``, and
+its repeat at 1 ps failed the same way, so the bench stopped (``make
+crossings`` on 2026-12-23, commit 47f354b). The TSPC dynamic nodes have no
+defined level there. Every run now starts from ``uic`` with the supplies up,
+each divider in the state that its reset holds (stage outputs high, their
+buffers and clocks low, precharged nodes high) and every other node at 0 V,
+and the bench checks that each run reached its end time. The bench then met
+both of its rows at that crossing (commit 22678e7), and its figures at the
+three corners did not move beyond the 0.02 % of ``div8_delay_ps`` and the
+3.3 % of ``div2_power_off_uw``.
 
 Singular matrix in the PFD load
 -------------------------------

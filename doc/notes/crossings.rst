@@ -1,0 +1,206 @@
+================
+Corner crossings
+================
+
+1. Crossings
+============
+
+CI runs three corners, each of which moves process, supply, temperature and
+passives together. The specification's ranges also allow the crossings listed
+in the following table, and each block's shortest bench is run once at each
+of them outside CI. Each crossing takes the models of a CI corner and moves
+some of its conditions with ``--at``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 10 20 20
+
+   * - Crossing
+     - Models
+     - vdd (V)
+     - Temp (C)
+     - ``res_scale``, ``cap_scale``
+     - Flags
+   * - ``slow_cold``
+     - ``ss_0v665_125c``
+     - 0.665
+     - -40
+     - 1.15, 1.15
+     - ``--at temp=-40``
+   * - ``fast_hot_low``
+     - ``ff_0v735_m40c``
+     - 0.665
+     - 125
+     - 0.85, 0.85
+     - ``--at temp=125 --at vdd=0.665``
+   * - ``slow_rc_fast_fets``
+     - ``ff_0v735_m40c``
+     - 0.735
+     - -40
+     - 1.15, 1.15
+     - ``--at res_scale=1.15 --at cap_scale=1.15``
+   * - ``fast_rc_slow_fets``
+     - ``ss_0v665_125c``
+     - 0.665
+     - 125
+     - 0.85, 0.85
+     - ``--at res_scale=0.85 --at cap_scale=0.85``
+
+2. Running
+==========
+
+``make crossings`` runs ``tools/crossings.py``, which runs the ``osc``,
+``ilfd``, ``divider`` and ``pump`` benches once at each crossing with
+``signoff sim`` into ``build/crossings/CROSSING/BENCH``. It writes
+``doc/crossings/CROSSING.csv`` with one line for each record of a bench: the
+command, the exit status of ``signoff sim``, every figure the bench printed,
+every other line the bench printed on stderr, every failure line of
+``signoff sim``, the verdict of each row, and the CPU minutes summed from each
+ngspice run's own record. Each line names the commit and the time of its run
+(a ``+`` after the commit marks uncommitted changes in the tree). One crossing
+or bench can be run again with ``--crossing`` and ``--bench``, which replaces
+only that bench's lines. The command exits non-zero when any bench failed, after
+it has written every file.
+
+The ``model`` and ``loop`` benches are left out, because they are not the
+shortest benches of their blocks. The model bench repeats the block
+measurements and then runs the model (4.6 to 8.2 CPU minutes a corner), and
+the loop bench adds the whole transistor core over 200 ns (18 to 21 CPU
+minutes a corner). The ``ilfd`` bench also runs its doubled-wire variant at
+each crossing, because a row asks for it.
+
+3. Results
+==========
+
+The results of the first run on the blocks of 2026-12-23 are listed in the
+following table, all from the schematic. The ``osc``, ``ilfd`` and ``pump``
+lines come from commit 47f354b, and the ``divider`` lines from commit 22678e7,
+whose bench starts every run from its reset state (section 4). A dash marks a
+figure that the bench did not print because it stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Figure
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``slow_rc_fast_fets``
+     - ``fast_rc_slow_fets``
+   * - ``osc.fmin_ghz`` (at most 6.0)
+     - 2.67
+     - 4.35
+     - 4.42
+     - 2.98
+   * - ``osc.fmax_ghz`` (at least 6.8)
+     - 8.72
+     - 10.20
+     - 11.90
+     - 8.13
+   * - ``osc.overlap_worst_pct`` (at least 3)
+     - 9.08
+     - 13.04
+     - 6.41
+     - 16.61
+   * - ``osc.off_current_ua``
+     - 18.0
+     - 30.3
+     - 22.3
+     - 23.5
+   * - ``ilfd.lock_range_pct`` (at least 8)
+     - 29.4
+     - bench stopped
+     - 37.4
+     - bench stopped
+   * - same, wires doubled
+     - 25.0
+     - bench stopped
+     - 34.5
+     - bench stopped
+   * - ``ilfd.tracking_ratio`` (0.7 to 1.3)
+     - 0.906
+     - \-
+     - 1.096
+     - \-
+   * - ``ilfd.trim_span`` (at least 2.6)
+     - 3.41
+     - \-
+     - 3.86
+     - \-
+   * - ``ilfd.drift_in_lock`` (1)
+     - 0
+     - \-
+     - not printed
+     - \-
+   * - ``divider.div2_fmax_ghz`` (at least 11.6)
+     - 30.8
+     - 32.0
+     - 32.0
+     - 30.5
+   * - ``divider.div8_ok_5p5`` (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``divider.chk_ok_7p5``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``pump.icp_mismatch_pct``
+     - bench stopped
+     - 1.02
+     - 0.13
+     - 1.97
+   * - ``pump.vbp_settle_ns``
+     - bench stopped
+     - 56.1
+     - 115.6
+     - 77.6
+
+Every figure, with each bench's CPU minutes, is in the CSV files. The four
+benches took 19.2 CPU minutes at ``slow_cold``, 9.9 at ``fast_hot_low``, 24.8
+at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``.
+
+4. Failures
+===========
+
+Oscillator bench without an operating point at ``slow_cold``
+   The stopped-ring run found no operating point, and the ngspice error
+   voided the bench's figures. It now starts from ``uic`` at every corner,
+   and the bench met its three rows at every crossing. The note on the
+   oscillator records the change.
+
+Divider bench without an operating point at ``slow_cold``
+   Every divider run started from its operating point, which the TSPC
+   dynamic nodes left without a solution at slow process and -40 C, so the
+   bench stopped at its first run. Every run now starts from ``uic`` with
+   each divider in the state its reset holds and the supplies up, and
+   checks that it reached its end time. At the three CI corners every flag,
+   count and search result is unchanged, ``div8_delay_ps`` moves by at most
+   0.02 % and ``div2_power_off_uw`` by 0.3 to 3.3 % (``signoff sim`` of
+   commit 22678e7 against 8940845). At ``slow_cold`` it then met both of its
+   rows.
+
+ILFD chain stops at ``fast_hot_low`` and ``fast_rc_slow_fets``
+   At both crossings, at the trim code the bench chose, the ILFD outputs
+   swing only between 0.57 and 0.64 V (``fast_hot_low``) and 0.55 and
+   0.64 V (``fast_rc_slow_fets``), and ``fb_clk`` behind the converter
+   never completes a cycle, so the bench stops with "divide-by-8 output does
+   not run" and prints no figure. ``fast_hot_low`` is the case of finding
+   LR-10 of the plan review. ``fast_rc_slow_fets`` shows the same converter
+   margin lost at the slow corner's own supply and temperature with fast
+   passives. Both wait for the ILFD tail and converter redesign, and stay
+   listed until it lands.
+
+ILFD temperature drift at ``slow_cold`` and ``slow_rc_fast_fets``
+   With the codes kept, the ILFD is not locked at the other temperature
+   extreme (``slow_cold``, offset 39 %), and at ``slow_rc_fast_fets`` the
+   kept band spans only 5.0 to 6.1 GHz at 125 C, so the bench prints no
+   ``drift_in_lock``. These are the failures of the row
+   ``ilfd_temperature_drift`` that the CI corners already show.
+
+Pump bench without an operating point at ``slow_cold``
+   The pump bench's DC sweep of the output voltage (``pump_dc``) found no
+   operating point ("timestep too small"), so the bench printed no figure.
+   The bench was not changed here, and the case stays listed.
