@@ -74,7 +74,7 @@ each crossing, because a row asks for it.
 
 The results of the first run on the blocks of 2026-12-23 are listed in the
 following table, all from the schematic. The ``osc``, ``ilfd`` and ``pump``
-lines come from commit 47f354b, and the ``divider`` lines from commit 22678e7,
+lines come from commit 47f354b, and the ``divider`` lines from commit 201b930,
 whose bench starts every run from its reset state (section 4). A dash marks a
 figure that the bench did not print because it stopped.
 
@@ -159,8 +159,10 @@ figure that the bench did not print because it stopped.
      - 77.6
 
 Every figure, with each bench's CPU minutes, is in the CSV files. The four
-benches took 19.2 CPU minutes at ``slow_cold``, 9.9 at ``fast_hot_low``, 24.8
-at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``.
+benches took 20.2 CPU minutes at ``slow_cold``, 9.8 at ``fast_hot_low``, 24.8
+at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``, most of it in the
+``ilfd`` bench where it ran to the end (14.2 and 18.8). The ``+`` on the
+``slow_cold`` divider lines marks uncommitted edits to these notes only.
 
 4. Failures
 ===========
