@@ -188,7 +188,7 @@ ILFD chain stops at ``fast_hot_low`` and ``fast_rc_slow_fets``
    At both crossings, at the trim code the bench chose, the ILFD outputs
    swing only between 0.57 and 0.64 V (``fast_hot_low``) and 0.55 and
    0.64 V (``fast_rc_slow_fets``), and ``fb_clk`` behind the converter
-   never completes a cycle, so the bench stops with "divide-by-8 output does
+   never completes a full-swing cycle, so the bench stops with "divide-by-8 output does
    not run" and prints no figure. ``fast_hot_low`` is the case of finding
    LR-10 of the plan review. ``fast_rc_slow_fets`` shows the same converter
    margin lost at the slow corner's own supply and temperature with fast
