@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from kabloc import blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
+from kabloc import beat, blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -46,11 +46,12 @@ C_SPINE        = "{100f*cap_scale}"
 
 # Ring table dwells are sized in periods of a bank estimate (about 9.2 GHz at
 # band 0 to 3.9 GHz at band 31 at the typical corner), slowed for the slow
-# corner, so that every step holds at least RING_PERIODS whole periods.
+# corner, so that every step holds at least RING_PERIODS whole periods. At 1.8
+# periods every point read within 0.07 % of its value at 2.6, at each corner.
 RING_FAST      = 9.2e9
 RING_SLOW      = 3.9e9
 RING_MARGIN    = 0.6
-RING_PERIODS   = 2.6
+RING_PERIODS   = 1.8
 RING_SETTLE    = 0.2e-9
 RING_LEAD      = 0.3e-9
 RING_LOAD_TRIM = 128
@@ -59,10 +60,6 @@ STAIR_DWELL    = 1.4e-9
 STAIR_SETTLE   = 0.6e-9
 STAIR_LEAD     = 6.0e-9
 ILFD_KICK      = 0.1e-9
-
-# Twice the ilfd bench's sweep rate: each edge reads about 0.4 % outside its
-# static value, against 0.3 % there, for half the simulated time.
-SWEEP_RATE     = 1e6
 
 DELAY_RUN_AT   = 1.0e-9
 DELAY_STOP     = 6.6e-9
@@ -249,8 +246,14 @@ def ilfd_track(folder, code, vctrl, delta):
 
 
 # ------------------------------------------------------------------------------
-# ILFD lock edges from slow sweeps of the ring
+# Ring settings for the ILFD runs
 # ------------------------------------------------------------------------------
+
+def ring_plan(table, floor):
+    """Ring plan from the table, with band 31 at 0 V (the floor) to reach low rates."""
+    return blocks.RingPlan(table[:, 1], (0.0,) + RING_VOLTS, [floor] + list(table[-1]),
+                           RING_VOLTS[1])
+
 
 def ring_volts_for(row, target, vdd):
     """vctrl for a target ring rate, extrapolating the table's end segments."""
@@ -484,8 +487,8 @@ def block_parameters(folder, values):
 
     # Lock edges and path delays at the band nearest the target at mid window
     band = int(np.argmin(np.abs(table[:, 1] - F_RING)))
-    low, high = blocks.ilfd_lock_edges(folder / "lock", trim, vctrl=mid,
-                                       centre_hz=2 * staircase[trim], rate=SWEEP_RATE)
+    low, high = beat.lock_edges(folder / "lock", trim, mid, ring_plan(table, floor),
+                                2 * staircase[trim])
     width, shift = fit.lock_figures(low, high, staircase[trim])
     note("lock edges %.4f and %.4f GHz at band %d, trim %d" % (low / 1e9, high / 1e9, band, trim))
     fb_delay, chk_delay = path_delays(folder / "delay", band, trim,

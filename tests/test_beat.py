@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_beat.py : known answers of the ILFD lock edges from beats
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from kabloc import beat, blocks
+
+NS = 1e-9
+CENTRE = 6.4e9
+HALF = 0.9e9
+
+
+# ------------------------------------------------------------------------------
+# Adler divider
+# ------------------------------------------------------------------------------
+
+def adler_edges(drive_hz, centre_hz=CENTRE, half_hz=HALF, stop=40 * NS, step=1e-12):
+    """Drive and output edges of an ideal Adler divider by 2 at a held drive.
+
+    The output's phase against the divided drive obeys
+    d(psi)/dt = d - L sin(2 pi psi), with d and L the offset and half range
+    at the output, so outside the range it beats at sqrt(d^2 - L^2).
+    """
+    offset = (centre_hz - drive_hz) / 2
+    half = half_hz / 2
+
+    def slope(psi):
+        return offset - half * math.sin(2 * math.pi * psi)
+
+    count = int(stop / step)
+    psi = np.empty(count + 1)
+    psi[0] = 0.0
+    for index in range(count):
+        value = psi[index]
+        k1 = slope(value)
+        k2 = slope(value + step * k1 / 2)
+        k3 = slope(value + step * k2 / 2)
+        k4 = slope(value + step * k3)
+        psi[index + 1] = value + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+    time = np.arange(count + 1) * step
+    total = drive_hz * time / 2 + psi
+    drive = np.arange(1, int(drive_hz * stop)) / drive_hz
+    output = np.interp(np.arange(1, int(total[-1])), total, time)
+    return drive, output
+
+
+def expected_beat(drive_hz, centre_hz=CENTRE, half_hz=HALF):
+    offset = (centre_hz - drive_hz) / 2
+    return math.copysign(math.sqrt(offset ** 2 - (half_hz / 2) ** 2), offset)
+
+
+# ------------------------------------------------------------------------------
+# beat_rate
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drive_hz", [5.3e9, 5.45e9, 7.35e9, 7.6e9])
+def test_beat_rate_matches_adler(drive_hz):
+    drive, output = adler_edges(drive_hz)
+    found = beat.beat_rate(drive, output, 2 * NS, 38 * NS)
+    assert found == pytest.approx(expected_beat(drive_hz), rel=2e-3)
+
+
+def test_beat_rate_ratio_of_one_is_caught():
+    drive, output = adler_edges(5.3e9)
+    found = beat.beat_rate(drive, output, 2 * NS, 38 * NS, ratio=1)
+    assert abs(found / expected_beat(5.3e9) - 1) > 0.5
+
+
+def test_beat_rate_needs_whole_slips():
+    drive, output = adler_edges(5.45e9)
+    period = 1 / expected_beat(5.45e9)
+    beat.beat_rate(drive, output, 2 * NS, 2 * NS + 2.2 * period, slips=1)
+    with pytest.raises(ValueError, match="whole slips"):
+        beat.beat_rate(drive, output, 2 * NS, 2 * NS + 2.2 * period, slips=2)
+    with pytest.raises(ValueError, match="whole slips"):
+        beat.beat_rate(drive, output, 2 * NS, 2 * NS + 1.2 * period, slips=1)
+
+
+def test_beat_rate_inside_the_range_has_no_slip():
+    drive, output = adler_edges(6.6e9)
+    with pytest.raises(ValueError, match="whole slips"):
+        beat.beat_rate(drive, output, 5 * NS, 38 * NS, slips=1)
+
+
+@pytest.mark.parametrize("garble", ["nan", "reversed", "short"])
+def test_beat_rate_garbled_edges_fail(garble):
+    drive, output = adler_edges(5.3e9, stop=10 * NS)
+    if garble == "nan":
+        output = output.copy()
+        output[5] = np.nan
+    elif garble == "reversed":
+        drive = drive[::-1]
+    else:
+        output = output[:1]
+    with pytest.raises(ValueError):
+        beat.beat_rate(drive, output, 1 * NS, 9 * NS)
+
+
+def test_drive_rate_known_and_garbled():
+    drive = np.arange(1, 100) / 6.4e9
+    assert beat.drive_rate(drive, 1 * NS, 14 * NS) == pytest.approx(6.4e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        beat.drive_rate(drive, 1 * NS, 1.2 * NS)
+    with pytest.raises(ValueError):
+        beat.drive_rate(drive[::-1], 1 * NS, 14 * NS)
+
+
+# ------------------------------------------------------------------------------
+# adler_edge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, rates", [(-1, (5.4e9, 5.1e9)), (+1, (7.4e9, 7.75e9))])
+def test_adler_edge_known_answer(side, rates):
+    beats = [expected_beat(rate) for rate in rates]
+    edge, centre, half = beat.adler_edge(rates, beats)
+    assert edge == pytest.approx(CENTRE + side * HALF, rel=1e-9)
+    assert centre == pytest.approx(CENTRE, rel=1e-9)
+    assert half == pytest.approx(HALF, rel=1e-9)
+
+
+def test_adler_edge_doubled_beat_moves_the_centre():
+    # The edge itself moves little, so lock_edges judges the side's centre
+    rates = (5.4e9, 5.1e9)
+    beats = [2 * expected_beat(rate) for rate in rates]
+    _, centre, _ = beat.adler_edge(rates, beats)
+    assert abs(centre / CENTRE - 1) > 0.2
+
+
+def test_adler_edge_from_simulated_beats():
+    rates = (5.45e9, 5.3e9)
+    beats = [beat.beat_rate(*adler_edges(rate), 2 * NS, 38 * NS) for rate in rates]
+    edge, _, _ = beat.adler_edge(rates, beats)
+    assert edge == pytest.approx(CENTRE - HALF, rel=3e-4)
+
+
+def test_adler_edge_point_beyond_the_other_edge_fails():
+    # Equal beats put the centre between the points, so the upper one lies above it
+    with pytest.raises(ValueError, match="inside the fitted edge"):
+        beat.adler_edge((5.3e9, 8.0e9), (0.3e9, 0.3e9))
+
+
+@pytest.mark.parametrize("rates, beats", [
+    ((5.4e9, 7.4e9), (0.3e9, -0.3e9)),
+    ((5.4e9, 5.4e9), (0.3e9, 0.3e9)),
+    ((5.4e9,), (0.3e9,)),
+    ((5.4e9, np.nan), (0.3e9, 0.4e9)),
+    ((5.4e9, 5.1e9), (0.3e9,)),
+])
+def test_adler_edge_garbled_fails(rates, beats):
+    with pytest.raises(ValueError):
+        beat.adler_edge(rates, beats)
+
+
+# ------------------------------------------------------------------------------
+# lock_edges with an Adler divider in place of the runs
+# ------------------------------------------------------------------------------
+
+def flat_plan():
+    # Ring rates from 4.5 GHz (band 31, 0 V) to 9 GHz (band 0, 0.5 V)
+    bands = np.geomspace(8.2e9, 5.0e9, 32)
+    return blocks.RingPlan(bands, (0.0, 0.2, 0.35, 0.5), [4.5e9, 4.6e9, 5.0e9, 5.5e9], 0.35)
+
+
+def fake_runs(monkeypatch, centre_hz=CENTRE, half_hz=HALF):
+    runs = []
+
+    def run(folder, name, code, cal_vctrl, plan, points):
+        runs.append([target for target, _ in points])
+        found = []
+        for target, dwell in points:
+            offset = (centre_hz - target) / 2
+            if abs(offset) <= half_hz / 2:
+                found.append((target, None, True))
+                continue
+            rate = expected_beat(target, centre_hz, half_hz)
+            found.append((target, rate if abs(rate) * dwell >= 1.5 else None, False))
+        return found
+
+    monkeypatch.setattr(beat, "_beat_run", run)
+    return runs
+
+
+def test_lock_edges_known_answer(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch)
+    low, high = beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), 6.38e9)
+    assert low == pytest.approx(CENTRE - HALF, rel=1e-9)
+    assert high == pytest.approx(CENTRE + HALF, rel=1e-9)
+    assert len(runs) == 2
+
+
+def test_lock_edges_wide_range_moves_the_far_point(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, half_hz=1.5e9)
+    low, high = beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), CENTRE)
+    assert (low, high) == pytest.approx((CENTRE - 1.5e9, CENTRE + 1.5e9), rel=1e-9)
+    assert len(runs) == 3
+
+
+def test_lock_edges_beyond_reach_reads_the_last_locked_rate(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, centre_hz=5.6e9, half_hz=1.2e9)
+    low, high = beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), 5.6e9)
+    assert low == pytest.approx(4.5e9 * 1.01, rel=1e-9)
+    assert high == pytest.approx(6.8e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("guess, passes", [(CENTRE * 1.04, True), (CENTRE * 1.06, False),
+                                           (CENTRE * 0.96, True), (CENTRE * 0.94, False)])
+def test_lock_edges_judges_each_side_centre(monkeypatch, tmp_path, guess, passes):
+    fake_runs(monkeypatch)
+    if passes:
+        beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), guess)
+    else:
+        with pytest.raises(blocks.BlockError, match="centre"):
+            beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), guess)

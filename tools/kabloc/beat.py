@@ -1,0 +1,253 @@
+# ==============================================================================
+# beat.py : ILFD lock edges from the beat outside the lock range
+# ==============================================================================
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+from kabloc import blocks, measure
+
+
+# ------------------------------------------------------------------------------
+# Phase of the output against the divided drive
+# ------------------------------------------------------------------------------
+
+def _edges(name, values, least=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least or not np.all(np.isfinite(array)):
+        raise ValueError("%s: expected at least %d finite edge times" % (name, least))
+    if np.any(np.diff(array) <= 0):
+        raise ValueError("%s: edge times must rise" % name)
+    return array
+
+
+def slip_phase(drive, output, ratio=2):
+    """(time, phase) of each output edge inside the drive record.
+
+    The phase is the output's count less the drive's count over ratio, in
+    output cycles. It rises while the output runs faster than the divided drive.
+    """
+    drive = _edges("drive", drive)
+    output = _edges("output", output)
+    if not ratio > 0:
+        raise ValueError("ratio must be positive")
+    output = output[(output >= drive[0]) & (output <= drive[-1])]
+    if output.size < 2:
+        raise ValueError("%d output edges inside the drive record" % output.size)
+    return output, np.arange(output.size) - np.interp(output, drive, np.arange(drive.size)) / ratio
+
+
+def beat_rate(drive, output, start, stop, ratio=2, slips=2):
+    """Mean beat in Hz of the output against the divided drive, over whole slips.
+
+    The beat is timed from the first to the last crossing of levels one cycle
+    apart, so that a part-finished slip at either end cannot bias it. It is
+    positive when the output runs faster than the divided drive. Fewer than
+    slips whole slips inside (start, stop) raise.
+    """
+    time, phase = slip_phase(drive, output, ratio)
+    keep = (time >= start) & (time <= stop)
+    time, phase = time[keep], phase[keep]
+    if time.size < 4:
+        raise ValueError("%d output edges between %.4g and %.4g s" % (time.size, start, stop))
+    sign = 1.0 if phase[-1] >= phase[0] else -1.0
+    track = sign * phase
+    count = int(np.floor(track[-1] - track[0] - 0.5))
+    if count < slips:
+        raise ValueError("%d whole slips between %.4g and %.4g s, %d needed"
+                         % (max(count, 0), start, stop, slips))
+
+    # First crossing of each level, interpolated between output edges
+    levels = track[0] + 0.5 + np.arange(count + 1)
+    crossed = []
+    for level in levels:
+        after = int(np.argmax(track >= level))
+        low, high = track[after - 1], track[after]
+        crossed.append(time[after - 1] + (level - low) / (high - low)
+                       * (time[after] - time[after - 1]))
+    return sign * count / (crossed[-1] - crossed[0])
+
+
+def drive_rate(drive, start, stop):
+    """Mean drive frequency in Hz over its whole periods inside (start, stop)."""
+    drive = _edges("drive", drive)
+    inside = drive[(drive >= start) & (drive <= stop)]
+    if inside.size < 3:
+        raise ValueError("%d drive edges between %.4g and %.4g s" % (inside.size, start, stop))
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# ------------------------------------------------------------------------------
+# Lock edge of one side
+# ------------------------------------------------------------------------------
+
+def adler_edge(drive_hz, beat_hz, ratio=2):
+    """(edge, centre, half range) in drive Hz from beats on one side of the range.
+
+    Outside lock the mean beat of an injection-locked divider obeys
+    (ratio b)^2 = (f - C)^2 - W^2, with C the centre and W the half range in
+    drive Hz. (ratio b)^2 - f^2 is then linear in f, and two or more points
+    on one side give C and W. Below the range the output runs fast (b > 0),
+    above it slow (b < 0), and the edge is C - W or C + W.
+    """
+    drive = np.asarray(drive_hz, dtype=float)
+    beat = np.asarray(beat_hz, dtype=float)
+    if (drive.ndim != 1 or drive.shape != beat.shape or drive.size < 2
+            or not np.all(np.isfinite(drive)) or not np.all(np.isfinite(beat))
+            or np.any(drive <= 0) or not ratio > 0):
+        raise ValueError("adler_edge needs two or more finite, positive drive rates and beats")
+    if np.all(beat > 0):
+        side = -1
+    elif np.all(beat < 0):
+        side = +1
+    else:
+        raise ValueError("beats of both signs: the points do not lie on one side")
+    if np.ptp(drive) < 1e-6 * drive.mean():
+        raise ValueError("the drive rates do not differ")
+
+    # Least squares of (ratio b)^2 - f^2 = -2 C f + (C^2 - W^2)
+    scaled = drive / drive.mean()
+    target = ((ratio * beat) ** 2 - drive ** 2) / drive.mean() ** 2
+    slope, offset = np.polyfit(scaled, target, 1)
+    centre = -slope / 2
+    square = centre ** 2 - offset
+    if square <= 0:
+        raise ValueError("the beats give no lock range")
+    half = np.sqrt(square)
+    centre, half = centre * drive.mean(), half * drive.mean()
+    edge = centre + side * half
+    if np.any(side * (drive - edge) <= 0):
+        raise ValueError("a point at %.6g Hz lies inside the fitted edge %.6g Hz"
+                         % (drive[np.argmin(side * (drive - edge))], edge))
+    return float(edge), float(centre), float(half)
+
+
+# ------------------------------------------------------------------------------
+# Beat runs of the ring driving the ILFD
+# ------------------------------------------------------------------------------
+
+START          = 6e-9
+SETTLE         = 1e-9
+FAR_OFFSET     = 0.21
+FAR_DWELL      = 6e-9
+NEAR_BEAT      = 250e6
+BEAT_CYCLES    = 2.5
+REACH_MARGIN   = 0.01
+CENTRE_TOL     = 0.05
+TRIES          = 3
+LOCK_DRIFT     = blocks.LOCK_DRIFT_TOL
+VECTORS        = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
+
+
+def _clip(plan, target):
+    low, high = plan.reach()
+    clipped = min(max(target, low * (1 + REACH_MARGIN)), high * (1 - REACH_MARGIN))
+    return clipped, clipped != target
+
+
+def _read(data, windows, level):
+    """(drive Hz, beat Hz or None, locked) of each window of one beat run."""
+    time = data["time"]
+    drive = measure.crossings(time, data["v(inj)"], level, "rise")
+    output = measure.crossings(time, data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0, "rise")
+    moment, phase = slip_phase(drive, output)
+    found = []
+    for start, stop in windows:
+        inside = phase[(moment >= start) & (moment <= stop)]
+        if inside.size < 4:
+            raise blocks.BlockError("%d output edges in a beat window" % inside.size)
+        rate = drive_rate(drive, start, stop)
+        if abs(inside[-1] - inside[0]) >= 1.5:
+            found.append((rate, beat_rate(drive, output, start, stop, slips=1), False))
+        else:
+            found.append((rate, None, bool(np.ptp(inside) < LOCK_DRIFT)))
+    return found
+
+
+def _beat_run(folder, name, code, cal_vctrl, plan, points):
+    """One run holding the ring at each (target Hz, dwell), ILFD driven."""
+    schedule = blocks.Schedule()
+    for index, (target, dwell) in enumerate(points):
+        band, (vctrl,) = plan.setting(target)
+        settle = START if index == 0 else SETTLE
+        schedule.add(settle + dwell, settle, trim=int(code), band=int(band), vctrl=vctrl,
+                     cal_vctrl=float(cal_vctrl))
+    body = blocks.ilfd_deck(schedule, True, True, chain=False)
+    data, = blocks.run_jobs([blocks.job(name, body, schedule.stop, VECTORS)], folder)
+    return _read(data, schedule.windows(), blocks.vdd() / 2)
+
+
+def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
+    """Lowest and highest ring rate (Hz) that the ILFD at code divides exactly by 2.
+
+    A first run holds the ring well outside the range on each side, and the
+    beat there aims a second run at a point whose beat is near NEAR_BEAT.
+    Each edge comes from the two beats of its side (adler_edge), so no sweep
+    rate enters it. A side whose outer point at the ring's reach stays locked
+    reads the last locked rate there, which understates the range.
+    """
+    folder = pathlib.Path(folder)
+    far, beyond = {}, {}
+    offset = {-1: FAR_OFFSET, +1: FAR_OFFSET}
+    dwell = {-1: FAR_DWELL, +1: FAR_DWELL}
+    for attempt in range(TRIES):
+        pending = [side for side in (-1, +1) if side not in far and side not in beyond]
+        if not pending:
+            break
+        aims = [(side,) + _clip(plan, centre_hz * (1 + side * offset[side])) for side in pending]
+        found = _beat_run(folder, "%s_far_%d" % (tag, attempt), code, cal_vctrl, plan,
+                          [(target, dwell[side]) for side, target, _ in aims])
+        for (side, _, clipped), (rate, beat, locked) in zip(aims, found):
+            if beat is not None:
+                far[side] = (rate, beat)
+            elif locked and clipped:
+                beyond[side] = rate
+            elif locked:
+                offset[side] *= 1.5
+            else:
+                dwell[side] *= 3
+    if len(far) + len(beyond) < 2:
+        raise blocks.BlockError("no beat outside the lock range within %d runs" % TRIES)
+
+    # Near point of each side, aimed from its far beat
+    near = {}
+    beat_aim = {side: NEAR_BEAT for side in far}
+    for attempt in range(TRIES):
+        pending = [side for side in far if side not in near]
+        if not pending:
+            break
+        aims = []
+        for side in pending:
+            rate, beat = far[side]
+            half = math.sqrt(max((rate - centre_hz) ** 2 - (2 * beat) ** 2, 0.0))
+            target = centre_hz + side * math.sqrt(half ** 2 + (2 * beat_aim[side]) ** 2)
+            aims.append((side, target, BEAT_CYCLES / beat_aim[side]))
+        found = _beat_run(folder, "%s_near_%d" % (tag, attempt), code, cal_vctrl, plan,
+                          [(target, span) for _, target, span in aims])
+        for (side, _, _), (rate, beat, _) in zip(aims, found):
+            if beat is not None and beat * far[side][1] > 0:
+                near[side] = (rate, beat)
+            else:
+                beat_aim[side] *= 2
+    if len(near) < len(far):
+        raise blocks.BlockError("no beat near the lock edge within %d runs" % TRIES)
+
+    # A side whose fit puts the centre far from the free-running one is no Adler beat
+    edges = {}
+    for side in far:
+        edges[side], centre, _ = adler_edge([near[side][0], far[side][0]],
+                                            [near[side][1], far[side][1]])
+        if abs(centre / centre_hz - 1) > CENTRE_TOL:
+            raise blocks.BlockError("the %s beats give a centre of %.4g Hz, %.4g Hz expected"
+                                    % ("low" if side < 0 else "high", centre, centre_hz))
+    for side, rate in beyond.items():
+        edges[side] = rate
+        print("beat: %s lock edge lies beyond the ring's reach, %.4g Hz is still locked"
+              % ("low" if side < 0 else "high", rate), file=sys.stderr)
+    if not edges[-1] < centre_hz < edges[+1]:
+        raise blocks.BlockError("lock edges %.4g and %.4g Hz do not hold the centre %.4g Hz"
+                                % (edges[-1], edges[+1], centre_hz))
+    return edges[-1], edges[+1]
