@@ -215,3 +215,16 @@ def test_lock_edges_judges_each_side_centre(monkeypatch, tmp_path, guess, passes
     else:
         with pytest.raises(blocks.BlockError, match="centre"):
             beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), guess)
+
+
+def test_lock_edges_near_point_stays_inside_a_far_point_held_by_the_reach(monkeypatch, tmp_path):
+    # Band 0 reaches 7.6 GHz, so the high far point beats at about 340 MHz only
+    plan = blocks.RingPlan(np.geomspace(6.91e9, 5.0e9, 32), (0.0, 0.2, 0.35, 0.5),
+                           [4.5e9, 4.6e9, 5.0e9, 5.5e9], 0.35)
+    runs = fake_runs(monkeypatch)
+    low, high = beat.lock_edges(tmp_path, 80, 0.35, plan, CENTRE)
+    assert (low, high) == pytest.approx((CENTRE - HALF, CENTRE + HALF), rel=1e-9)
+    far, near = runs[0][-1], runs[1][-1]
+    assert far == pytest.approx(6.91e9 * 1.1 * 0.99, rel=1e-9)
+    assert CENTRE + HALF < near < far
+    assert abs(expected_beat(near)) < 0.8 * abs(expected_beat(far))

@@ -134,6 +134,8 @@ SETTLE         = 1e-9
 FAR_OFFSET     = 0.21
 FAR_DWELL      = 6e-9
 NEAR_BEAT      = 250e6
+NEAR_SHARE     = 0.6
+NEAR_LIMIT     = 0.8
 BEAT_CYCLES    = 2.5
 REACH_MARGIN   = 0.01
 CENTRE_TOL     = 0.05
@@ -184,7 +186,8 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
     """Lowest and highest ring rate (Hz) that the ILFD at code divides exactly by 2.
 
     A first run holds the ring well outside the range on each side, and the
-    beat there aims a second run at a point whose beat is near NEAR_BEAT.
+    beat there aims a second run at a point nearer the edge, whose beat should
+    be NEAR_BEAT or NEAR_SHARE of the far one, whichever is less.
     Each edge comes from the two beats of its side (adler_edge), so no sweep
     rate enters it. A side whose outer point at the ring's reach stays locked
     reads the last locked rate there, which understates the range.
@@ -212,9 +215,10 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
     if len(far) + len(beyond) < 2:
         raise blocks.BlockError("no beat outside the lock range within %d runs" % TRIES)
 
-    # Near point of each side, aimed from its far beat
+    # Near point of each side, aimed from its far beat and always nearer the edge,
+    # since a far point held back by the ring's reach can already beat slowly
     near = {}
-    beat_aim = {side: NEAR_BEAT for side in far}
+    beat_aim = {side: min(NEAR_BEAT, NEAR_SHARE * abs(far[side][1])) for side in far}
     for attempt in range(TRIES):
         pending = [side for side in far if side not in near]
         if not pending:
@@ -228,10 +232,13 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
         found = _beat_run(folder, "%s_near_%d" % (tag, attempt), code, cal_vctrl, plan,
                           [(target, span) for _, target, span in aims])
         for (side, _, _), (rate, beat, _) in zip(aims, found):
-            if beat is not None and beat * far[side][1] > 0:
-                near[side] = (rate, beat)
+            outer = abs(far[side][1])
+            if beat is None or beat * far[side][1] <= 0:
+                beat_aim[side] = min(2 * beat_aim[side], (NEAR_SHARE + NEAR_LIMIT) / 2 * outer)
+            elif abs(beat) >= NEAR_LIMIT * outer:
+                beat_aim[side] /= 2
             else:
-                beat_aim[side] *= 2
+                near[side] = (rate, beat)
     if len(near) < len(far):
         raise blocks.BlockError("no beat near the lock edge within %d runs" % TRIES)
 
