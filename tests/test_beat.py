@@ -165,7 +165,7 @@ def flat_plan():
     return blocks.RingPlan(bands, (0.0, 0.2, 0.35, 0.5), [4.5e9, 4.6e9, 5.0e9, 5.5e9], 0.35)
 
 
-def fake_runs(monkeypatch, centre_hz=CENTRE, half_hz=HALF):
+def fake_runs(monkeypatch, centre_hz=CENTRE, half_hz=HALF, scale=1.0):
     runs = []
 
     def run(folder, name, code, cal_vctrl, plan, points):
@@ -176,7 +176,7 @@ def fake_runs(monkeypatch, centre_hz=CENTRE, half_hz=HALF):
             if abs(offset) <= half_hz / 2:
                 found.append((target, None, True))
                 continue
-            rate = expected_beat(target, centre_hz, half_hz)
+            rate = scale * expected_beat(target, centre_hz, half_hz)
             found.append((target, rate if abs(rate) * dwell >= 1.5 else None, False))
         return found
 
@@ -206,15 +206,16 @@ def test_lock_edges_beyond_reach_reads_the_last_locked_rate(monkeypatch, tmp_pat
     assert high == pytest.approx(6.8e9, rel=1e-9)
 
 
-@pytest.mark.parametrize("guess, passes", [(CENTRE * 1.04, True), (CENTRE * 1.06, False),
-                                           (CENTRE * 0.96, True), (CENTRE * 0.94, False)])
-def test_lock_edges_judges_each_side_centre(monkeypatch, tmp_path, guess, passes):
-    fake_runs(monkeypatch)
+@pytest.mark.parametrize("scale, passes", [(1.1, True), (1.2, False), (2.0, False)])
+def test_lock_edges_judges_the_two_point_edge(monkeypatch, tmp_path, scale, passes):
+    # Beats scaled by 1.1 move each edge by 0.2 %, which the check lets through
+    fake_runs(monkeypatch, scale=scale)
     if passes:
-        beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), guess)
+        low, high = beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), CENTRE)
+        assert (low, high) == pytest.approx((CENTRE - HALF, CENTRE + HALF), rel=3e-3)
     else:
-        with pytest.raises(blocks.BlockError, match="centre"):
-            beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), guess)
+        with pytest.raises(blocks.BlockError, match="near one"):
+            beat.lock_edges(tmp_path, 80, 0.35, flat_plan(), CENTRE)
 
 
 def test_lock_edges_near_point_stays_inside_a_far_point_held_by_the_reach(monkeypatch, tmp_path):
@@ -228,3 +229,40 @@ def test_lock_edges_near_point_stays_inside_a_far_point_held_by_the_reach(monkey
     assert far == pytest.approx(6.91e9 * 1.1 * 0.99, rel=1e-9)
     assert CENTRE + HALF < near < far
     assert abs(expected_beat(near)) < 0.8 * abs(expected_beat(far))
+
+
+def test_lock_edges_slow_far_point_gives_the_edge_alone(monkeypatch, tmp_path):
+    # Band 31 reaches 5.4 GHz at 0 V, so the low far point beats at about 146 MHz
+    plan = blocks.RingPlan(np.geomspace(8.2e9, 6.0e9, 32), (0.0, 0.2, 0.35, 0.5),
+                           [5.4e9, 5.52e9, 6.0e9, 6.6e9], 0.35)
+    runs = fake_runs(monkeypatch)
+    low, high = beat.lock_edges(tmp_path, 80, 0.35, plan, CENTRE)
+    assert (low, high) == pytest.approx((CENTRE - HALF, CENTRE + HALF), rel=1e-9)
+    assert all(target > CENTRE for target in runs[-1])
+
+
+# ------------------------------------------------------------------------------
+# single_edge
+# ------------------------------------------------------------------------------
+
+def test_single_edge_known_answer_and_centre_error():
+    rate = 5.45e9
+    assert beat.single_edge(rate, expected_beat(rate), CENTRE) == pytest.approx(CENTRE - HALF)
+    assert beat.single_edge(7.35e9, expected_beat(7.35e9), CENTRE) == pytest.approx(CENTRE + HALF)
+
+    # 50 MHz from the edge the centre's error comes through about 1/20
+    moved = beat.single_edge(rate, expected_beat(rate), CENTRE * 1.01) - (CENTRE - HALF)
+    assert abs(moved) < 0.1 * 0.01 * CENTRE
+
+
+def test_single_edge_doubled_beat_is_caught():
+    rate = 5.45e9
+    edge = beat.single_edge(rate, 2 * expected_beat(rate), CENTRE)
+    assert abs(edge / (CENTRE - HALF) - 1) > 0.01
+
+
+@pytest.mark.parametrize("rate, value", [(7.35e9, 0.2e9), (5.45e9, -0.2e9), (5.45e9, 0.0),
+                                         (5.45e9, 0.5e9), (np.nan, 0.2e9)])
+def test_single_edge_garbled_fails(rate, value):
+    with pytest.raises(ValueError):
+        beat.single_edge(rate, value, CENTRE)

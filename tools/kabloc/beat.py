@@ -125,6 +125,25 @@ def adler_edge(drive_hz, beat_hz, ratio=2):
     return float(edge), float(centre), float(half)
 
 
+def single_edge(drive_hz, beat_hz, centre_hz, ratio=2):
+    """Edge in drive Hz from one beat and a given centre, by the same relation.
+
+    Near the edge the result hardly depends on the centre: it moves by the
+    centre's error times the point's distance from the edge over the half range.
+    """
+    drive, beat, centre = (float(value) for value in (drive_hz, beat_hz, centre_hz))
+    if not all(np.isfinite([drive, beat, centre])) or drive <= 0 or centre <= 0 or beat == 0:
+        raise ValueError("single_edge needs a finite drive, centre and non-zero beat")
+    side = -1 if beat > 0 else +1
+    if side * (drive - centre) <= 0:
+        raise ValueError("a beat of %.4g Hz at %.6g Hz lies on the wrong side of %.6g Hz"
+                         % (beat, drive, centre))
+    square = (drive - centre) ** 2 - (ratio * beat) ** 2
+    if square <= 0:
+        raise ValueError("the beat is faster than the offset from the centre")
+    return centre + side * math.sqrt(square)
+
+
 # ------------------------------------------------------------------------------
 # Beat runs of the ring driving the ILFD
 # ------------------------------------------------------------------------------
@@ -138,7 +157,8 @@ NEAR_SHARE     = 0.6
 NEAR_LIMIT     = 0.8
 BEAT_CYCLES    = 2.5
 REACH_MARGIN   = 0.01
-CENTRE_TOL     = 0.05
+SINGLE_BEAT    = 150e6
+EDGE_TOL       = 0.01
 TRIES          = 3
 LOCK_DRIFT     = blocks.LOCK_DRIFT_TOL
 VECTORS        = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
@@ -187,10 +207,12 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
 
     A first run holds the ring well outside the range on each side, and the
     beat there aims a second run at a point nearer the edge, whose beat should
-    be NEAR_BEAT or NEAR_SHARE of the far one, whichever is less.
-    Each edge comes from the two beats of its side (adler_edge), so no sweep
-    rate enters it. A side whose outer point at the ring's reach stays locked
-    reads the last locked rate there, which understates the range.
+    be NEAR_BEAT or NEAR_SHARE of the far one, whichever is less. Each edge
+    comes from the two beats of its side (adler_edge), so no sweep rate enters
+    it. A far point that the ring's reach holds within SINGLE_BEAT of its edge
+    gives the edge alone, about centre_hz. A side whose far point at the
+    ring's reach stays locked reads the last locked rate there, which
+    understates the range.
     """
     folder = pathlib.Path(folder)
     far, beyond = {}, {}
@@ -215,12 +237,16 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
     if len(far) + len(beyond) < 2:
         raise blocks.BlockError("no beat outside the lock range within %d runs" % TRIES)
 
-    # Near point of each side, aimed from its far beat and always nearer the edge,
-    # since a far point held back by the ring's reach can already beat slowly
+    # A far point that already beats slowly, held back by the ring's reach, lies
+    # so near its edge that the centre guess hardly moves the edge read from it.
+    edges = {side: single_edge(rate, beat, centre_hz) for side, (rate, beat) in far.items()
+             if abs(beat) <= SINGLE_BEAT}
+
+    # Near point of each other side, aimed from its far beat and always nearer the edge
     near = {}
     beat_aim = {side: min(NEAR_BEAT, NEAR_SHARE * abs(far[side][1])) for side in far}
     for attempt in range(TRIES):
-        pending = [side for side in far if side not in near]
+        pending = [side for side in far if side not in near and side not in edges]
         if not pending:
             break
         aims = []
@@ -239,17 +265,18 @@ def lock_edges(folder, code, cal_vctrl, plan, centre_hz, tag="beat"):
                 beat_aim[side] /= 2
             else:
                 near[side] = (rate, beat)
-    if len(near) < len(far):
+    if len(near) + len(edges) < len(far):
         raise blocks.BlockError("no beat near the lock edge within %d runs" % TRIES)
 
-    # A side whose fit puts the centre far from the free-running one is no Adler beat
-    edges = {}
-    for side in far:
-        edges[side], centre, _ = adler_edge([near[side][0], far[side][0]],
-                                            [near[side][1], far[side][1]])
-        if abs(centre / centre_hz - 1) > CENTRE_TOL:
-            raise blocks.BlockError("the %s beats give a centre of %.4g Hz, %.4g Hz expected"
-                                    % ("low" if side < 0 else "high", centre, centre_hz))
+    # The two-point edge must agree with the near point's edge about the guessed
+    # centre, which catches a beat that does not follow the relation
+    for side, (rate, beat) in near.items():
+        edges[side], _, _ = adler_edge([rate, far[side][0]], [beat, far[side][1]])
+        alone = single_edge(rate, beat, centre_hz)
+        if abs(edges[side] / alone - 1) > EDGE_TOL:
+            raise blocks.BlockError("the %s edge reads %.5g Hz from two beats and %.5g Hz from "
+                                    "the near one" % ("low" if side < 0 else "high",
+                                                      edges[side], alone))
     for side, rate in beyond.items():
         edges[side] = rate
         print("beat: %s lock edge lies beyond the ring's reach, %.4g Hz is still locked"
