@@ -20,7 +20,8 @@ held to two cores: 169.8 CPU minutes and 98.2 minutes of wall time
 (attempt 3), and a second such run of a628c12 took 175.8 and 99.7. A
 run of a21092a on all eight cores took 188.5 CPU minutes, so the item stays
 open. The two runs before it on all eight cores read 353 and 389 CPU
-minutes for the same decks.
+minutes for the same decks. Attempt 4 halves the ``model`` bench, which
+runs 12 times in a whole run, and no whole run has been made with it yet.
 
 2. Where the time goes
 ======================
@@ -135,21 +136,114 @@ the decks), exit 0. On eight cores the same decks still cost more than on
 two, and that run is over the budget, so the item stays open after three
 attempts (``ci_cpu_budget`` in ``signoff/pending``).
 
+Attempt 4 (commits 0f70c8d to FINAL). The ``model`` bench gets its ILFD
+lock edges from the beat just outside the lock range instead of two slow
+sweeps. Outside lock the divider's output runs off half the drive by a mean
+beat b with (2b)^2 = (f - C)^2 - W^2, for a drive f, a centre C and a half
+range W in drive Hz, which is the model's own equation for the unlocked
+ILFD (the model notes, section 1). Two held drive rates on one side of the
+range give that side's edge, C - W or C + W, and no sweep rate enters it
+(``beat.lock_edges``). A first run holds the ring 21 % below and above twice
+the free-running rate (or at the ring's reach), after the 6 ns start of the
+trim reference, for 6 ns each. Its beats aim a second run at one point a
+side whose beat should be 250 MHz, or 0.6 of the first beat where that is
+less, held for 2.5 beat periods. A first point that the reach holds within
+150 MHz of its edge gives the edge alone about the free-running centre,
+whose error comes through scaled by the point's distance from the edge over
+the half range. A first point at the reach that stays locked reads as the
+edge, as the sweep did. Each two-point edge is checked against the edge of
+its near point alone, within 1 %. Both runs are the ring driving the ILFD
+(``blocks.ilfd_deck``) and read only ``inj`` and the ILFD's outputs. The
+ring settings for them come from the bench's ring table and floor instead of
+a ring plan run of their own. The steady locked phase was not used, because
+the fixed delays of the injector and the output add a phase that follows the
+drive rate as the locking relation's own slope does, so only the curvature
+of the relation would give the range. The kick pole was not used either,
+because the ``ilfd`` bench reads 1029 MHz at tt_0v70_25c where the locking
+relation gives 465 MHz from the edges.
+
+The ring table now reads each point over 1.8 periods of the bank estimate
+instead of 2.6. Every point moved by at most 0.061 %, 0.035 % and 0.016 %
+at ss_0v665_125c, tt_0v70_25c and ff_0v735_m40c (both tables read from one
+header and netlist, 2026-12-23).
+
+The ``model`` bench was run with ``signoff sim`` at each corner, with
+``KABLOC_WORKERS=1`` and its doubled-wire variant beside it, before (commit
+ea359d1) and after (tt_0v70_25c at 70c7c94, ss_0v665_125c at c633f68,
+ff_0v735_m40c at FINAL, 2026-12-23). The later commits change only aims that
+the first two corners did not use. The CPU minutes of each run, from
+``tools/ledger.py``, are listed below.
+
+=================================  ==========  =========  =====================
+Run                                 Before      After      Lock edges, after
+=================================  ==========  =========  =====================
+tt_0v70_25c                          5.08        2.69        0.92 (2.95 before)
+tt_0v70_25c, wires x2                5.07        2.68        0.91 (2.98)
+ss_0v665_125c                        8.33        2.91        0.98 (6.46)
+ss_0v665_125c, wires x2              6.32        3.47        1.57 (4.47)
+ff_0v735_m40c                        7.16        3.59        1.22 (4.78)
+ff_0v735_m40c, wires x2              7.06        4.17        1.78 (4.70)
+all six                             39.0        19.5
+=================================  ==========  =========  =====================
+
+The machine was shared with other benches, at a load average of about 7 on
+its 8 cores in the runs before and 14 to 18 in the runs after, so the runs
+after read high. The decks that the attempt left alone (staircase, tracking,
+path delays, pump, PFD and droop) took 0.70 to 0.80 CPU minutes before and
+0.74 to 1.03 after. The swept edges took three tries a side at
+ss_0v665_125c, where the first hold lay outside the range, so the saving is
+largest there.
+
+The edges of both methods are listed below, in GHz of the ring.
+
+=================================  ===================  ===================  =============
+Run                                 Swept (before)       Beat (after)         Change
+=================================  ===================  ===================  =============
+tt_0v70_25c                          5.4274, 7.3150       5.4627, 7.2831       +0.65, -0.44 %
+tt_0v70_25c, wires x2                5.5463, 7.2504       5.5774, 7.2155       +0.56, -0.48 %
+ss_0v665_125c                        5.7393, 7.1021       5.7706, 7.0559       +0.55, -0.65 %
+ss_0v665_125c, wires x2              5.8491, 6.9601       5.8791, 6.9197       +0.51, -0.58 %
+ff_0v735_m40c                        5.3402, 7.5142       5.3374, 7.4857       reach, -0.38 %
+ff_0v735_m40c, wires x2              5.3285, 7.4810       5.3525, 7.4485       +0.45, -0.43 %
+=================================  ===================  ===================  =============
+
+Each beat edge lies 0.4 % to 0.65 % inside its swept edge, as expected of a
+sweep at 0.1 %/ns (the model notes, section 4). The low edge at ff_0v735_m40c
+lies beyond the ring's reach in both runs and reads the last locked rate. At
+tt_0v70_25c, trim code 79, the ``ilfd`` bench's static edges extrapolated
+from sweeps at 0.05 and 0.025 %/ns are 5.4535 and 7.2788 GHz (the ILFD design
+notes, "Failures met on the way"), and the beat edges lie 0.17 % and 0.06 %
+above them. A sweep at 0.025 %/ns aimed from the beat edges read 5.4444 and
+7.2914 GHz, as the ``ilfd`` bench's did (a separate run on the same corner
+files). The edges now read narrower, so the model's ILFD pole falls by 1 to
+6 %, and the figures moved as listed below.
+
+=================================  ================  ================  ================  ================  ================
+Run                                 bw (MHz)          pm (deg)          relock (us)       coldstart (us)    ILFD pole (MHz)
+=================================  ================  ================  ================  ================  ================
+tt_0v70_25c                          11.107, 11.107    63.60, 63.55      0.235, 0.235      6.58, 6.58        474.9, 457.9
+tt_0v70_25c, wires x2                9.827, 9.827      63.78, 63.73      0.245, 0.245      6.543, 6.543      424.8, 408.3
+ss_0v665_125c                        9.938, 9.934      63.92, 63.82      0.3125, 0.3125    8.145, 8.148      340.4, 321.2
+ss_0v665_125c, wires x2              7.845, 7.842      64.60, 64.49      0.3375, 0.3375    8.188, 8.190      278.6, 261.0
+ff_0v735_m40c                        12.228, 12.217    62.15, 62.13      0.1725, 0.1725    8.320, 8.318      542.7, 536.3
+ff_0v735_m40c, wires x2              11.002, 11.004    62.03, 62.00      0.200, 0.200       6.153, 6.153      537.9, 523.7
+=================================  ================  ================  ================  ================  ================
+
+Band, trim and pump codes are unchanged at every run. The ``loop`` bench at
+tt_0v70_25c (commit c633f68, LOOPNOTE) read a model error of LOOPERR %
+against 7.17 % in the run of a7ad80b.
+
 4. What is left
 ===============
 
-The margin is small: 4 to 10 CPU minutes and about 20 minutes of wall
-time, and the same decks read about 4 % apart in the two runs. The fault
-phase runs one bench at a time, so its three model runs take about 24 of
-the 98 wall minutes on two cores. The next issue adds the mismatch bench,
-the jitter budget and more ``ilfd`` figures, which must fit too. The ways
-that remain, none tried yet:
+Before attempt 4 the margin was small: 4 to 10 CPU minutes and about 20
+minutes of wall time, and the same decks read about 4 % apart in the two
+runs. The fault phase runs one bench at a time, so its three model runs took
+about 24 of the 98 wall minutes on two cores. Attempt 4 should take about
+40 CPU minutes off the 12 model runs, against about 26 that the mismatch
+bench and the jitter budget of the next issue add, with more ``ilfd`` runs
+besides. A whole clean-clone run must confirm it. The ways that remain, none tried yet:
 
-* make the model bench cheaper, since it runs 12 times: its swept lock edges
-  take about half of it. Its range could come from the steady phase of the
-  locked ILFD at a few detunings (the locking relation of the
-  injection-locked oscillator) in one short run, keeping the slow sweep for
-  the ``ilfd`` row alone;
 * aim each ``ilfd`` sweep from the describing-function prediction of the
   range, which the ILFD redesign brings into the ``ilfd`` bench, so that it
   covers less than 4.5 % of the frequency;
