@@ -266,3 +266,42 @@ def test_single_edge_doubled_beat_is_caught():
 def test_single_edge_garbled_fails(rate, value):
     with pytest.raises(ValueError):
         beat.single_edge(rate, value, CENTRE)
+
+
+# ------------------------------------------------------------------------------
+# Reading one beat run
+# ------------------------------------------------------------------------------
+
+def run_record(drive_hz, psi, stop, step=1e-12, level=0.35):
+    """Waveforms of a run: drive on inj, output phase drive / 2 + psi(t)."""
+    time = np.arange(0, stop, step)
+    total = drive_hz * time / 2 + psi(time)
+    swing = 0.1 * np.sin(2 * np.pi * total)
+    return {"time": time, "v(inj)": level + 0.3 * np.sin(2 * np.pi * drive_hz * time),
+            "v(ilfd_p)": level + swing, "v(ilfd_n)": level - swing}
+
+
+@pytest.mark.parametrize("drift, locked", [(0.04, True), (0.06, False)])
+def test_read_judges_lock_by_the_phase_drift(drift, locked):
+    data = run_record(6.4e9, lambda time: drift * time / (10 * NS), 12 * NS)
+    (rate, value, held), = beat._read(data, [(1 * NS, 11 * NS)], 0.35)
+    assert rate == pytest.approx(6.4e9, rel=1e-6)
+    assert value is None and held is locked
+
+
+def test_read_gives_the_beat_of_a_window():
+    rate_in = 5.3e9
+    drive, output = adler_edges(rate_in, stop=20 * NS)
+    time, phase = beat.slip_phase(drive, output)
+    data = run_record(rate_in, lambda t: np.interp(t, time, phase + 0.25), 20 * NS)
+    (rate, value, held), = beat._read(data, [(2 * NS, 19 * NS)], 0.35)
+    assert rate == pytest.approx(rate_in, rel=1e-6)
+    assert value == pytest.approx(expected_beat(rate_in), rel=5e-3)
+    assert not held
+
+
+def test_read_without_output_fails():
+    data = run_record(6.4e9, lambda time: 0 * time, 12 * NS)
+    data["v(ilfd_p)"] = data["v(ilfd_n)"] + 0.1
+    with pytest.raises(ValueError):
+        beat._read(data, [(1 * NS, 11 * NS)], 0.35)
