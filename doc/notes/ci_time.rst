@@ -42,12 +42,12 @@ Runs                                             CPU minutes   Share
 ``osc`` (3 runs)                                    10.1           6 %
 ==============================================  ============  ===========
 
-The model bench runs 12 times in a whole run: at each
-corner, at each corner with doubled wires (for the stretch rows
-``loop_bandwidth_wire2x`` and ``phase_margin_wire2x``), inside the ``loop``
-bench at each corner (which must measure its own blocks, since benches share
-no results), and in the model fault at each corner: 83 CPU minutes in all.
-In a model run at ``tt_0v70_25c`` on a quiet machine (``make model`` on
+The model bench runs 12 times in a whole run: at each corner, at each corner
+with doubled wires (for the stretch rows ``loop_bandwidth_wire2x`` and
+``phase_margin_wire2x``), inside the ``loop`` bench at each corner (which
+must measure its own blocks, since benches share no results), and in the
+model fault at each corner: 83 CPU minutes in all. Before attempt 4, in a
+model run at ``tt_0v70_25c`` on a quiet machine (``make model`` on
 2026-12-22, with its doubled-wire variant beside it; 4.6 CPU minutes) the two
 swept lock edges took 2.2 minutes, the two ring-table runs 1.3 and the path
 delays 0.2.
@@ -136,31 +136,31 @@ the decks), exit 0. On eight cores the same decks still cost more than on
 two, and that run is over the budget, so the item stays open after three
 attempts (``ci_cpu_budget`` in ``signoff/pending``).
 
-Attempt 4 (commits 0f70c8d to FINAL). The ``model`` bench gets its ILFD
+Attempt 4 (commits 0f70c8d to 1ecec8a). The ``model`` bench gets its ILFD
 lock edges from the beat just outside the lock range instead of two slow
 sweeps. Outside lock the divider's output runs off half the drive by a mean
 beat b with (2b)^2 = (f - C)^2 - W^2, for a drive f, a centre C and a half
-range W in drive Hz, which is the model's own equation for the unlocked
-ILFD (the model notes, section 1). Two held drive rates on one side of the
-range give that side's edge, C - W or C + W, and no sweep rate enters it
-(``beat.lock_edges``). A first run holds the ring 21 % below and above twice
-the free-running rate (or at the ring's reach), after the 6 ns start of the
-trim reference, for 6 ns each. Its beats aim a second run at one point a
+range W in drive Hz, which is the model's own equation for the unlocked ILFD
+(Real-number model of the core, section 1). Two held drive rates on one side
+of the range give that side's edge, C - W or C + W, and no sweep rate enters
+it (``beat.lock_edges``). A first run holds the ring 21 % below and above
+twice the free-running rate (or at the ring's reach), after the 6 ns start of
+the trim reference, for 6 ns each. Its beats aim a second run at one point a
 side whose beat should be 250 MHz, or 0.6 of the first beat where that is
 less, held for 2.5 beat periods. A first point that the reach holds within
-150 MHz of its edge gives the edge alone about the free-running centre,
-whose error comes through scaled by the point's distance from the edge over
-the half range. A first point at the reach that stays locked reads as the
-edge, as the sweep did. Each two-point edge is checked against the edge of
-its near point alone, within 1 %. Both runs are the ring driving the ILFD
-(``blocks.ilfd_deck``) and read only ``inj`` and the ILFD's outputs. The
-ring settings for them come from the bench's ring table and floor instead of
-a ring plan run of their own. The steady locked phase was not used, because
-the fixed delays of the injector and the output add a phase that follows the
-drive rate as the locking relation's own slope does, so only the curvature
-of the relation would give the range. The kick pole was not used either,
-because the ``ilfd`` bench reads 1029 MHz at tt_0v70_25c where the locking
-relation gives 465 MHz from the edges.
+150 MHz of its edge gives the edge alone about the free-running centre, whose
+error comes through scaled by the point's distance from the edge over the
+half range. A first point at the reach that stays locked reads as the edge,
+as the sweep did. Each two-point edge is checked against the edge of its near
+point alone, within 1 %. Both runs are the ring driving the ILFD
+(``blocks.ilfd_deck``) and read only ``inj`` and the ILFD's outputs. The ring
+settings for them come from the bench's ring table and floor instead of a
+ring plan run of their own. The steady locked phase was not used, because the
+fixed delays of the injector and the output add a phase that follows the
+drive rate as the locking relation's own slope does, so only the curvature of
+the relation would give the range. The kick pole was not used either, because
+the ``ilfd`` bench reads 1029 MHz at tt_0v70_25c where the locking relation
+gives 465 MHz from the edges.
 
 The ring table now reads each point over 1.8 periods of the bank estimate
 instead of 2.6. Every point moved by at most 0.061 %, 0.035 % and 0.016 %
@@ -169,30 +169,33 @@ header and netlist, 2026-12-23).
 
 The ``model`` bench was run with ``signoff sim`` at each corner, with
 ``KABLOC_WORKERS=1`` and its doubled-wire variant beside it, before (commit
-ea359d1) and after (tt_0v70_25c at 70c7c94, ss_0v665_125c at c633f68,
-ff_0v735_m40c at FINAL, 2026-12-23). The later commits change only aims that
-the first two corners did not use. The CPU minutes of each run, from
-``tools/ledger.py``, are listed below.
+ea359d1) and after (the code of commit 1ecec8a, run at d1a50d2), on
+2026-12-23. The CPU minutes of each run, from ``tools/ledger.py``, are listed
+below.
 
 =================================  ==========  =========  =====================
 Run                                 Before      After      Lock edges, after
 =================================  ==========  =========  =====================
-tt_0v70_25c                          5.08        2.69        0.92 (2.95 before)
-tt_0v70_25c, wires x2                5.07        2.68        0.91 (2.98)
-ss_0v665_125c                        8.33        2.91        0.98 (6.46)
-ss_0v665_125c, wires x2              6.32        3.47        1.57 (4.47)
-ff_0v735_m40c                        7.16        3.59        1.22 (4.78)
-ff_0v735_m40c, wires x2              7.06        4.17        1.78 (4.70)
-all six                             39.0        19.5
+tt_0v70_25c                          5.08        3.08        1.01 (2.95 before)
+tt_0v70_25c, wires x2                5.07        3.05        1.01 (2.98)
+ss_0v665_125c                        8.33        3.00        1.03 (6.46)
+ss_0v665_125c, wires x2              6.32        3.62        1.71 (4.47)
+ff_0v735_m40c                        7.16        3.67        1.08 (4.78)
+ff_0v735_m40c, wires x2              7.06        4.21        1.76 (4.70)
+all six                             39.0        20.6
 =================================  ==========  =========  =====================
 
 The machine was shared with other benches, at a load average of about 7 on
-its 8 cores in the runs before and 14 to 18 in the runs after, so the runs
+its 8 cores in the runs before and about 15 in the runs after, so the runs
 after read high. The decks that the attempt left alone (staircase, tracking,
 path delays, pump, PFD and droop) took 0.70 to 0.80 CPU minutes before and
-0.74 to 1.03 after. The swept edges took three tries a side at
-ss_0v665_125c, where the first hold lay outside the range, so the saving is
-largest there.
+0.82 to 1.07 after. Commit ea359d1 run again at tt_0v70_25c under the same
+load, right after, read 6.33 and 6.31 CPU minutes (3.63 and 3.59 of them in
+the lock edges) with the same figures, against 3.08 and 3.05 after, which is 51 %
+less. An earlier set of runs after, of commits 70c7c94 to 1ecec8a with the
+same figures and edges, read 2.69, 2.68, 2.91, 3.47, 3.59 and 4.17 CPU
+minutes. The swept edges took three tries a side at ss_0v665_125c, where the
+first hold lay outside the range, so the saving is largest there.
 
 The edges of both methods are listed below, in GHz of the ring.
 
@@ -208,15 +211,15 @@ ff_0v735_m40c, wires x2              5.3285, 7.4810       5.3525, 7.4485       +
 =================================  ===================  ===================  =============
 
 Each beat edge lies 0.4 % to 0.65 % inside its swept edge, as expected of a
-sweep at 0.1 %/ns (the model notes, section 4). The low edge at ff_0v735_m40c
-lies beyond the ring's reach in both runs and reads the last locked rate. At
-tt_0v70_25c, trim code 79, the ``ilfd`` bench's static edges extrapolated
-from sweeps at 0.05 and 0.025 %/ns are 5.4535 and 7.2788 GHz (the ILFD design
-notes, "Failures met on the way"), and the beat edges lie 0.17 % and 0.06 %
-above them. A sweep at 0.025 %/ns aimed from the beat edges read 5.4444 and
-7.2914 GHz, as the ``ilfd`` bench's did (a separate run on the same corner
-files). The edges now read narrower, so the model's ILFD pole falls by 1 to
-6 %, and the figures moved as listed below.
+sweep at 0.1 %/ns (Real-number model of the core, section 4). The low edge at
+ff_0v735_m40c lies beyond the ring's reach in both runs and reads the last
+locked rate. At tt_0v70_25c, trim code 79, the ``ilfd`` bench's static edges
+extrapolated from sweeps at 0.05 and 0.025 %/ns are 5.4535 and 7.2788 GHz
+(ILFD and converter design notes, "Failures met on the way"), and the beat
+edges lie 0.17 % and 0.06 % above them. A sweep at 0.025 %/ns aimed from the
+beat edges read 5.4444 and 7.2914 GHz, as the ``ilfd`` bench's did (a
+separate run on the same corner files). The edges now read narrower, so the
+model's ILFD pole falls by 1 to 6 %, and the figures moved as listed below.
 
 =================================  ================  ================  ================  ================  ================
 Run                                 bw (MHz)          pm (deg)          relock (us)       coldstart (us)    ILFD pole (MHz)
@@ -226,12 +229,15 @@ tt_0v70_25c, wires x2                9.827, 9.827      63.78, 63.73      0.245, 
 ss_0v665_125c                        9.938, 9.934      63.92, 63.82      0.3125, 0.3125    8.145, 8.148      340.4, 321.2
 ss_0v665_125c, wires x2              7.845, 7.842      64.60, 64.49      0.3375, 0.3375    8.188, 8.190      278.6, 261.0
 ff_0v735_m40c                        12.228, 12.217    62.15, 62.13      0.1725, 0.1725    8.320, 8.318      542.7, 536.3
-ff_0v735_m40c, wires x2              11.002, 11.004    62.03, 62.00      0.200, 0.200       6.153, 6.153      537.9, 523.7
+ff_0v735_m40c, wires x2              11.002, 11.004    62.03, 62.00      0.200, 0.200      6.153, 6.153      537.9, 523.7
 =================================  ================  ================  ================  ================  ================
 
 Band, trim and pump codes are unchanged at every run. The ``loop`` bench at
-tt_0v70_25c (commit c633f68, LOOPNOTE) read a model error of LOOPERR %
-against 7.17 % in the run of a7ad80b.
+tt_0v70_25c (commit c633f68, whose model bench takes the same path there)
+read a model error of 7.165 % against 7.17 % in the run of a7ad80b, with
+the same codes, lock, spur (-62.9 dBc) and power (1.03 mW). It took 20.6 CPU
+minutes, of which its model bench took 3.34 and its transistor loop run
+13.70 (11.1 in the quieter run of a7ad80b).
 
 4. What is left
 ===============
