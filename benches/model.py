@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from kabloc import blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
+from kabloc import jitter  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -579,10 +580,26 @@ def model_figures(folder, values):
     return figures, context
 
 
+# ------------------------------------------------------------------------------
+# Random-jitter budget at the lock point, an estimate
+# ------------------------------------------------------------------------------
+
+def jitter_figures(folder, values, context):
+    loop = loop_of(context["params"], context["band"], context["trim"], context["icp"],
+                   context["vctrl"])
+    figures = jitter.budget(folder, values, loop, context["band"], context["icp"],
+                            context["vctrl"], context["params"]["pfd_reset_s"], F_RING)
+    note("jitter_ps is an estimate from .noise and the impulse sensitivity, "
+         "because ngspice devices are silent in transient")
+    return figures
+
+
 def main():
     values = spice.corner()
-    figures, _ = model_figures(pathlib.Path(values["dir"]), values)
+    folder = pathlib.Path(values["dir"])
+    figures, context = model_figures(folder, values)
     spice.print_figures(figures)
+    spice.print_figures(jitter_figures(folder / "jitter", values, context))
 
 
 if __name__ == "__main__":
