@@ -151,6 +151,15 @@ def test_frequency_gain_of_a_slow_signal():
     assert jitter.frequency_gain(-h, np.full(360, -2e-3)) > 0
 
 
+def test_common_noise_reaches_the_phase_only_at_multiples_of_the_stage_count():
+    x = np.arange(360) * 2 * math.pi / 360
+    h = np.full(360, 1e14)
+    third = jitter.harmonic_gain(h, 1e-3 * np.cos(3 * x), 3)
+    assert third == pytest.approx(3 * 1e14 * 1e-3 / 2 / (2 * math.pi), rel=1e-9)
+    assert jitter.harmonic_gain(h, 1e-3 * np.cos(x), 1) == pytest.approx(0, abs=1e-6 * third)
+    assert jitter.harmonic_gain(h, 1e-3 * np.cos(x), 3) == pytest.approx(0, abs=1e-6 * third)
+
+
 # ------------------------------------------------------------------------------
 # Integration to jitter
 # ------------------------------------------------------------------------------

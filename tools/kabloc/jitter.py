@@ -301,7 +301,7 @@ def ring_job(points, band, vdd):
             "tstop": None, "options": "method=trap", "extra_control": "\n".join(control)}
 
 
-def bias_pump_job(gain_n, gain_p, vctrl, icp_code, vdd):
+def bias_pump_job(gain_n, gain_p, load, band, vctrl, icp_code, vdd, harmonic_hz):
     """The bias's frequency noise at vctrl, and the pump's current noise with UP and DN on.
 
     Two VCVS sum the bias lines' noise weighted by the ring's frequency gain of
@@ -317,6 +317,14 @@ def bias_pump_job(gain_n, gain_p, vctrl, icp_code, vdd):
             "Efsum  fsum fn bvbp 0 %.6g" % gain_p]
     body += ["Cw_%s %s 0 %s" % (net, net, C_WIRE) for net in ("bvbn", "bvbp", "bvtail")]
 
+    # The ring's gates load the bias lines near its harmonics
+    body += ["Vload  vdd_load 0 {vdd}",
+             "Vlen   len 0 {vdd}",
+             "Xload  bvbn bvbp lb0 lb1 lb2 lb3 lb4 len lclk linj lcal vdd_load 0  ring_vco"]
+    body += ["Vl%d    xload.n%d 0 %.6f" % (k, k, load["n%d" % k]) for k in (1, 2, 3)]
+    body += bits("lb", band, 5, vdd)
+    body += ["Cw_%s %s 0 %s" % (net, net, C_WIRE) for net in ("lclk", "linj", "lcal")]
+
     body += ["Vpump  vdd_pump 0 {vdd}",
              "Vup    pup 0 {vdd}",
              "Vdn    pdn 0 {vdd}",
@@ -331,7 +339,12 @@ def bias_pump_job(gain_n, gain_p, vctrl, icp_code, vdd):
                "wrdata bias_dc.dat v(fsum)",
                "noise v(fsum) vvctrl " + sweep, "setplot previous",
                "wrdata bias.dat onoise_spectrum",
-               "noise v(psense) vpout " + sweep, "setplot previous"]
+               "noise v(psense) vpout " + sweep, "setplot previous",
+               "wrdata pump.dat onoise_spectrum"]
+    near = "dec %d %g %g" % (NOISE_DECADE, harmonic_hz / 2, harmonic_hz * 2)
+    for line in ("bvbn", "bvbp"):
+        control += ["noise v(%s) vvctrl %s" % (line, near), "setplot previous",
+                    "wrdata %s_harmonic.dat onoise_spectrum" % line]
     return {"name": "bias_pump_noise", "body": "\n".join(body), "vectors": ["onoise_spectrum"],
             "tstop": None, "options": "method=trap", "extra_control": "\n".join(control)}
 
@@ -361,6 +374,23 @@ def frequency_gain(sensitivity, conductance, stages=STAGES):
     if sensitivity.shape != conductance.shape:
         raise BudgetError("sensitivity and conductance lie on different grids")
     return stages * float(np.mean(sensitivity * conductance)) / (2 * math.pi)
+
+
+def harmonic_gain(sensitivity, conductance, harmonic, stages=STAGES):
+    """Magnitude (Hz per unit) with which noise near one harmonic of the ring reaches its phase.
+
+    A signal common to every stage sees the stages' products h(x) g(x) shifted
+    by a whole number of stage delays, which cancel except at multiples of
+    the stage count.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if sensitivity.shape != conductance.shape:
+        raise BudgetError("sensitivity and conductance lie on different grids")
+    x = np.arange(sensitivity.size) * 2 * math.pi / sensitivity.size
+    single = np.mean(sensitivity * conductance * np.exp(-1j * harmonic * x))
+    common = sum(np.exp(-2j * math.pi * harmonic * k / stages) for k in range(stages))
+    return float(abs(single * common)) / (2 * math.pi)
 
 
 # ------------------------------------------------------------------------------
@@ -410,17 +440,28 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     fits = [white_flicker(*read_noise(where / ("ring_%02d.dat" % k))) for k in range(len(points))]
     white = on_cycle(cycle, [fit[0] for fit in fits])
     flicker = on_cycle(cycle, [fit[1] for fit in fits])
-    gains = {line: frequency_gain(sensitivity, on_cycle(cycle, [
-        slope(where / ("%s_%02d.dat" % (line, k)), "i(vh1)") for k in range(len(points))]))
-        for line in ("vbn", "vbp")}
+    conductances = {line: on_cycle(cycle, [slope(where / ("%s_%02d.dat" % (line, k)), "i(vh1)")
+                                           for k in range(len(points))])
+                    for line in ("vbn", "vbp")}
+    gains = {line: frequency_gain(sensitivity, conductances[line]) for line in conductances}
 
     # Bias lines weighted by those gains, and the pump
-    job = bias_pump_job(gains["vbn"], gains["vbp"], vctrl, icp_code, vdd)
+    job = bias_pump_job(gains["vbn"], gains["vbp"], points[0], band, vctrl, icp_code, vdd,
+                        STAGES / period)
     spice.run(folder=folder / job["name"], **job)
     where = folder / job["name"]
     kvco_isf = slope(where / "bias_dc.dat", "v(fsum)")
     bias_f, bias_density = read_noise(where / "bias.dat")
-    pump_f, pump_density = read_noise(where / (job["name"] + ".dat"))
+    pump_f, pump_density = read_noise(where / "pump.dat")
+
+    # Near the ring's third harmonic the lines' noise is taken as fully
+    # correlated, an upper bound, since the weights there are complex.
+    harmonic = 0.0
+    for line in ("vbn", "vbp"):
+        near_f, near_density = read_noise(where / ("b%s_harmonic.dat" % line))
+        weight = harmonic_gain(sensitivity, conductances[line], STAGES)
+        harmonic += weight * math.sqrt(on_grid(near_f, near_density, [STAGES / period])[0])
+    harmonic = 2 * harmonic ** 2
 
     # Free-running phase noise of each source, then the loop's shaping
     grid = band_grid()
@@ -430,7 +471,7 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     kelvin = values["temp"] + KELVIN
     ring_white, ring_flicker = ring_phase_noise(grid, sensitivity, white, flicker)
     free = {"ring": ring_white + ring_flicker,
-            "bias": phase_of_frequency(grid, on_grid(bias_f, bias_density, grid))}
+            "bias": phase_of_frequency(grid, on_grid(bias_f, bias_density, grid) + harmonic)}
     pump = duty * on_grid(pump_f, pump_density, grid)
     resistor = 4 * BOLTZMANN * kelvin * loop["r1"] * np.ones_like(grid)
     shape = transfers(grid, loop)
