@@ -80,6 +80,30 @@ def test_charge_out_of_the_node_is_a_negative_step():
     assert twice == pytest.approx([2 * step] * 2, rel=1e-3)
 
 
+def test_a_creeping_period_leaves_the_step_alone():
+    # The period falls by 0.2 % over 60 cycles, as the ring's did at the slow corner
+    count = np.arange(60)
+    edges = PERIOD * (count - 0.001 * count ** 2 / 60)
+    kicks = [10.3 * PERIOD, 30.3 * PERIOD, 50.3 * PERIOD]
+    shift = 0.01 * PERIOD
+    for kick in kicks:
+        edges = np.where(edges > kick, edges - shift, edges)
+    _, steps = jitter.phase_steps(edges, kicks, PERIOD)
+    assert steps == pytest.approx([2 * math.pi * 0.01] * 3, rel=0.02)
+
+
+def test_a_kick_back_across_mid_rail_is_one_edge():
+    time = np.arange(0, 10e-9, 0.1 * PS)
+    volts = 0.35 - 0.35 * np.cos(2 * math.pi * time / 1e-9)
+    glitch = (time > 4.2505e-9) & (time < 4.253e-9)
+    volts[glitch] -= 0.05
+    assert np.count_nonzero(np.diff(volts[time > 4.2e-9][:1000] > 0.35)) == 3
+    edges = jitter.rising_edges(time, volts, 0.7)
+    expected = 0.25e-9 + 1e-9 * np.arange(10)
+    expected[4] = 4.253e-9
+    assert edges == pytest.approx(expected, abs=0.2 * PS)
+
+
 def test_period_of_even_edges_and_a_missing_edge():
     edges = 1e-9 + PERIOD * np.arange(12)
     assert jitter.period_of(edges) == pytest.approx(PERIOD, rel=1e-9)

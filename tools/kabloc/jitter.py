@@ -18,9 +18,11 @@ BAND_HZ        = (1e6, 100e6)
 GRID_POINTS    = 401
 CYCLE_POINTS   = 720
 
-# Charge kicks into n1, one transient
+# Charge kicks into n1, one transient. Signs alternate, so the kicks' own
+# phase steps do not pile up and leave part of the cycle unsampled.
 KICKS          = 30
-KICK_CHARGE    = 0.5e-15
+KICK_CHARGE    = 0.3e-15
+KICK_SWEEP     = 1.1
 KICK_EDGE      = 1e-12
 KICK_FLAT      = 2e-12
 KICK_SETTLE    = 2
@@ -30,6 +32,7 @@ STEPS_A_CYCLE  = 200
 RING_START     = 1.0e-9
 FIRST_KICK     = 2.0e-9
 EDGE_SLACK     = 0.2
+EDGE_HIGH      = 0.75
 
 # .noise at bias points of one cycle
 BIAS_POINTS    = 16
@@ -53,6 +56,17 @@ class BudgetError(RuntimeError):
 # Impulse sensitivity from edge times
 # ------------------------------------------------------------------------------
 
+def rising_edges(t, v, vdd, high=EDGE_HIGH):
+    """Mid-rail rising crossings, one a cycle: the last before each rise through high*vdd.
+
+    A kick on a node as it crosses mid-rail can take it back across, and
+    those extra crossings are dropped.
+    """
+    middle = measure.crossings(t, v, vdd / 2, "rise")
+    upper = measure.crossings(t, v, high * vdd, "rise")
+    return np.unique([middle[middle < at][-1] for at in upper if np.any(middle < at)])
+
+
 def period_of(edges):
     """Period of evenly spaced edges by a straight-line fit; a missed edge fails."""
     edges = np.asarray(edges, dtype=float)
@@ -69,9 +83,10 @@ def phase_steps(edges, kicks, period, settle=KICK_SETTLE, window=KICK_WINDOW):
     """Phase of each kick in its cycle and the phase step it left (rad).
 
     The cycle starts at an edge. The edges of window periods before a kick and
-    of window periods after it, once settle periods have passed, are each fitted
-    by a line of the given period. The step is the shift between the two lines,
-    and an earlier edge is a positive step.
+    of window periods after it, once settle periods have passed, are fitted by
+    two lines of one slope, the local period, because the ring's rate still
+    creeps as its slow nodes settle. The step is the shift between the lines,
+    and an earlier edge is a positive step. period only sizes the windows.
     """
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
@@ -93,10 +108,12 @@ def phase_steps(edges, kicks, period, settle=KICK_SETTLE, window=KICK_WINDOW):
         if index[after][0] - index[before][-1] != round((edges[after][0] - edges[before][-1])
                                                        / period):
             raise BudgetError("kick at %.4g s: an edge is missing after it" % kick)
-        start = np.mean(edges[before] - period * index[before])
-        end = np.mean(edges[after] - period * index[after])
-        phases.append(2 * math.pi * (((kick - start) / period) % 1.0))
-        steps.append(-2 * math.pi * (end - start) / period)
+
+        both = before | after
+        basis = np.stack([before[both], after[both], index[both]], axis=1).astype(float)
+        (start, end, local), *_ = np.linalg.lstsq(basis, edges[both], rcond=None)
+        phases.append(2 * math.pi * (((kick - start) / local) % 1.0))
+        steps.append(-2 * math.pi * (end - start) / local)
     return np.array(phases), np.array(steps)
 
 
@@ -223,11 +240,11 @@ def bits(prefix, code, width, vdd, source="V"):
             for bit in range(width)]
 
 
-def kick_wave(times, charge):
-    """Trapezoid current kicks of the given charge at each time."""
-    level = charge / (KICK_FLAT + KICK_EDGE)
+def kick_wave(times, charges):
+    """Trapezoid current kicks of the given charges at each time."""
     points = ["0 0"]
-    for at in times:
+    for at, charge in zip(times, charges):
+        level = charge / (KICK_FLAT + KICK_EDGE)
         points += ["%.6e 0" % at, "%.6e %.6g" % (at + KICK_EDGE, level),
                    "%.6e %.6g" % (at + KICK_EDGE + KICK_FLAT, level),
                    "%.6e 0" % (at + 2 * KICK_EDGE + KICK_FLAT)]
@@ -236,7 +253,9 @@ def kick_wave(times, charge):
 
 def isf_job(band, vctrl, vdd, period):
     """Running ring with its bias, buffer and tap loads, kicked into n1."""
-    kicks = [FIRST_KICK + period * (KICK_SPACING * j + j / KICKS) for j in range(KICKS)]
+    kicks = [FIRST_KICK + period * (KICK_SPACING * j + KICK_SWEEP * j / KICKS)
+             for j in range(KICKS)]
+    charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     step = period / STEPS_A_CYCLE
     body = ["Vsupply vdd 0 {vdd}",
@@ -253,7 +272,7 @@ def isf_job(band, vctrl, vdd, period):
             "Ninjn   inj_b inj 0   0   nmos_lvt l=20n nfin=2",
             "Ncalp   cal_b cal vdd vdd pmos_lvt l=20n nfin=2",
             "Ncaln   cal_b cal 0   0   nmos_lvt l=20n nfin=2",
-            "Ikick   0 xring.n1 " + kick_wave(kicks, KICK_CHARGE)]
+            "Ikick   0 xring.n1 " + kick_wave(kicks, charges)]
     body += bits("band", band, 5, vdd)
     body += ["Cw_%s %s 0 %s" % (net, net, C_WIRE)
              for net in ("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
@@ -262,7 +281,7 @@ def isf_job(band, vctrl, vdd, period):
     job = {"name": "isf", "body": "\n".join(body), "vectors": vectors, "tstop": None,
            "options": "method=trap maxstep=%.4g" % step,
            "extra_control": "tran %.4g %.6gn 0 %.4g uic" % (step, stop * 1e9, step)}
-    return job, np.array(kicks), stop
+    return job, np.array(kicks), charges, stop
 
 
 def ring_job(points, band, vdd):
@@ -421,15 +440,15 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     vdd = values["vdd"]
 
     # Kicks in one transient
-    job, kicks, stop = isf_job(band, vctrl, vdd, 1 / carrier)
+    job, kicks, charges, stop = isf_job(band, vctrl, vdd, 1 / carrier)
     data = spice.run(folder=folder / job["name"], **job)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BudgetError("isf: run stopped at %.4g s" % data["time"][-1])
-    edges = measure.crossings(data["time"], data["v(xring.n1)"], vdd / 2, "rise")
+    edges = rising_edges(data["time"], data["v(xring.n1)"], vdd)
     clean = edges[(edges > RING_START) & (edges < kicks[0])]
     period = period_of(clean)
     phases, steps = phase_steps(edges, kicks, period)
-    sensitivity = on_cycle(phases, steps / KICK_CHARGE)
+    sensitivity = on_cycle(phases, steps / charges)
 
     # Held stages at the bias points of the last clean cycle
     points = bias_points(data, period, clean[-2], vdd)
@@ -486,11 +505,11 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
                 ("kvco_isf_over_fit", kvco_isf / loop["kvco"]),
                 ("isf_mean_over_rms", float(np.mean(sensitivity)
                                             / np.sqrt(np.mean(sensitivity ** 2))))]
-    write_tables(folder, grid, free, output, phases, steps, period)
+    write_tables(folder, grid, free, output, phases, steps / charges, period)
     return figures
 
 
-def write_tables(folder, grid, vco, output, phases, steps, period):
+def write_tables(folder, grid, vco, output, phases, per_charge, period):
     with open(folder / "phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["f_hz"] + ["free_%s_dbc" % name for name in vco]
@@ -501,6 +520,6 @@ def write_tables(folder, grid, vco, output, phases, steps, period):
                                for density in list(vco.values()) + list(output.values())])
     with open(folder / "isf.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["phase_rad", "step_rad", "period_s"])
-        for phase, step in sorted(zip(phases, steps)):
-            writer.writerow(["%.5f" % phase, "%.6e" % step, "%.6e" % period])
+        writer.writerow(["phase_rad", "rad_per_fc", "period_s"])
+        for phase, value in sorted(zip(phases, per_charge)):
+            writer.writerow(["%.5f" % phase, "%.6e" % (value * 1e-15), "%.6e" % period])
