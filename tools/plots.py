@@ -75,7 +75,7 @@ def phase_noise(runs, out):
             axis.semilogx(f, [float(row["out_%s_dbc" % name]) for row in rows], label=name,
                           linewidth=1)
         axis.semilogx(f, [float(row["free_ring_dbc"]) for row in rows], "k:", linewidth=0.8,
-                      label="ring, free")
+                      label="ring stages, free")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("offset (MHz)")
         axis.set_ylim(-150, -60)
@@ -87,7 +87,7 @@ def phase_noise(runs, out):
                   [float(row["rad_per_fc"]) for row in kicks], "o-", markersize=3,
                   linewidth=0.8)
         axis.axhline(0, color="0.5", linewidth=0.5)
-        axis.set_xlabel("kick phase after the n1 rising edge (cycles)")
+        axis.set_xlabel("kick phase after n1 rises (cycles)")
     axes[0, 0].set_ylabel("L(f) at clk_out (dBc/Hz)")
     axes[1, 0].set_ylabel("phase step per charge (rad/fC)")
     axes[0, -1].legend(fontsize=7)
@@ -98,16 +98,20 @@ def phase_noise(runs, out):
     figure.savefig(out / "phase_noise.png", dpi=80)
 
 
+PLOTS = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/signoff/kabloc/spec")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--only", choices=sorted(PLOTS), action="append",
+                        help="draw only these plots")
     args = parser.parse_args()
     runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning(runs, out)
-    lock(runs, out)
-    phase_noise(runs, out)
+    for name in args.only or PLOTS:
+        PLOTS[name](runs, out)
 
 
 if __name__ == "__main__":

@@ -251,12 +251,12 @@ def kick_wave(times, charges):
     return "pwl(%s)" % " ".join(points)
 
 
-def isf_job(band, vctrl, vdd, period):
-    """Running ring with its bias, buffer and tap loads, kicked into n1."""
-    kicks = [FIRST_KICK + period * (KICK_SPACING * j + KICK_SWEEP * j / KICKS)
-             for j in range(KICKS)]
-    charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
-    stop = kicks[-1] + (KICK_SPACING + 1) * period
+def isf_job(band, vctrl, vdd, period, count=KICKS):
+    """Running ring with its bias, buffer and tap loads, kicked into n1 count times."""
+    kicks = [FIRST_KICK + period * (KICK_SPACING * j + KICK_SWEEP * j / count)
+             for j in range(count)]
+    charges = KICK_CHARGE * (-1.0) ** np.arange(count)
+    stop = kicks[-1] + (KICK_SPACING + 1) * period if count else FIRST_KICK
     step = period / STEPS_A_CYCLE
     body = ["Vsupply vdd 0 {vdd}",
             "Vvctrl  vctrl_drive 0 %.6f" % vctrl,
@@ -271,14 +271,15 @@ def isf_job(band, vctrl, vdd, period):
             "Ninjp   inj_b inj vdd vdd pmos_lvt l=20n nfin=2",
             "Ninjn   inj_b inj 0   0   nmos_lvt l=20n nfin=2",
             "Ncalp   cal_b cal vdd vdd pmos_lvt l=20n nfin=2",
-            "Ncaln   cal_b cal 0   0   nmos_lvt l=20n nfin=2",
-            "Ikick   0 xring.n1 " + kick_wave(kicks, charges)]
+            "Ncaln   cal_b cal 0   0   nmos_lvt l=20n nfin=2"]
+    if count:
+        body.append("Ikick   0 xring.n1 " + kick_wave(kicks, charges))
     body += bits("band", band, 5, vdd)
     body += ["Cw_%s %s 0 %s" % (net, net, C_WIRE)
              for net in ("vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
                          "inj_b", "cal_b", "ring_en")]
     vectors = ["v(%s)" % node for node in RING_NODES] + ["v(vbn)", "v(vbp)"]
-    job = {"name": "isf", "body": "\n".join(body), "vectors": vectors, "tstop": None,
+    job = {"name": "isf" if count else "ring_period", "body": "\n".join(body), "vectors": vectors, "tstop": None,
            "options": "method=trap maxstep=%.4g" % step,
            "extra_control": "tran %.4g %.6gn 0 %.4g uic" % (step, stop * 1e9, step)}
     return job, np.array(kicks), charges, stop
@@ -434,16 +435,28 @@ def bias_points(data, period, edge, vdd):
     return points
 
 
+def run_to_end(folder, job, stop):
+    data = spice.run(folder=folder / job["name"], **job)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BudgetError("%s: run stopped at %.4g s" % (job["name"], data["time"][-1]))
+    return data
+
+
 def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     """Jitter figures (ps) of the output clock, and the tables behind them."""
     folder = pathlib.Path(folder)
     vdd = values["vdd"]
 
+    # The ring's own period first, because the kicks only cover the cycle
+    # when they are placed by it: the deck runs up to 0.4 % off the target.
+    job, _, _, stop = isf_job(band, vctrl, vdd, 1 / carrier, count=0)
+    data = run_to_end(folder, job, stop)
+    edges = rising_edges(data["time"], data["v(xring.n1)"], vdd)
+    period = period_of(edges[edges > RING_START])
+
     # Kicks in one transient
-    job, kicks, charges, stop = isf_job(band, vctrl, vdd, 1 / carrier)
-    data = spice.run(folder=folder / job["name"], **job)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise BudgetError("isf: run stopped at %.4g s" % data["time"][-1])
+    job, kicks, charges, stop = isf_job(band, vctrl, vdd, period)
+    data = run_to_end(folder, job, stop)
     edges = rising_edges(data["time"], data["v(xring.n1)"], vdd)
     clean = edges[(edges > RING_START) & (edges < kicks[0])]
     period = period_of(clean)

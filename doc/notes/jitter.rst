@@ -1,0 +1,159 @@
+====================
+Random-jitter budget
+====================
+
+1. Design
+=========
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the random jitter of ``clk_out`` is an estimate built from
+simulated sensitivities and device noise. ``tools/kabloc/jitter.py`` runs it
+at the end of the ``model`` bench, at the lock point that the model's cold
+start chose (band, current code and ``vctrl``), and prints ``jitter_ps``
+with its parts. Every figure below is model, estimated.
+
+The budget takes four sources, each from a short simulation at the corner,
+and shapes each by the loop equation of ``doc/notes/model.rst`` section 3.
+The sources and their runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Source
+     - Simulation
+     - Reaches the output through
+   * - ring stages
+     - 30 charge kicks into ``n1`` in one transient, and ``.noise`` of the
+       stage current into ``n1`` at 16 bias points of one cycle
+     - the ring's phase, high-passed by the loop
+   * - ring bias
+     - ``.noise`` of ``vco_bias`` at the lock ``vctrl``, through the ring's
+       frequency gain to ``vbn`` and to ``vbp``
+     - the ring's phase, high-passed by the loop
+   * - pump
+     - ``.noise`` of the output current with UP and DN on, output held at
+       the lock ``vctrl``
+     - the filter and oscillator, low-passed by the loop
+   * - R1
+     - 4kTR1 at the corner's temperature and ``res_scale``
+     - the filter and oscillator, band-passed by the loop
+
+2. Equations
+============
+
+Impulse sensitivity
+   The ring, its bias, clock buffer, spine and tap loads run at the lock
+   ``vctrl`` and band with 200 steps a cycle (``method=trap``). A trapezoid
+   current of 0.3 fC (1 ps edges, 2 ps flat), alternately positive and
+   negative, is injected into ``n1`` every 5 periods plus 1.1/30 of a
+   period, so the 30 kicks cover the cycle. The rising mid-rail crossings of
+   ``n1`` over 3 periods before a kick and over 3 periods starting 2 periods
+   after it are fitted by two lines of one slope, and the shift between the
+   lines is the phase step. The slope is fitted at each kick because the
+   ring's period still creeps by about 0.1 % over the run as its slow nodes
+   settle. ``h(x) = dphi/q`` (rad/C) is Hajimiri's Gamma/qmax, and ``x`` is
+   the kick's phase after ``n1`` rises.
+
+Stage noise
+   The three ring nodes are held by ideal sources at their values at 16
+   phases of the last cycle before the first kick, and ``vbn`` and ``vbp``
+   at their mean. A noiseless CCVS turns the current into ``n1`` into the
+   ``.noise`` output. The density is fitted, at each phase, to
+   ``A(x) + B(x)/f`` over 1 to 100 MHz, within 10 % at every point.
+
+Ring stages
+   ``S_phi(f) = 3 [ <h^2 A> + <h sqrt(B)>^2 / f ] / (2 pi f)^2``, the mean
+   taken over the cycle. The factor 3 counts the stages, which are equal.
+
+Ring bias
+   The same held deck gives ``g_n(x)`` and ``g_p(x)``, the slopes of the
+   current into ``n1`` against ``vbn`` and ``vbp``. A slow signal common to
+   the three stages moves the frequency by ``K_n = 3 <h g_n> / (2 pi)`` (Hz/V)
+   and ``K_p`` likewise. Two VCVS form ``K_n v(vbn) + K_p v(vbp)`` beside
+   ``vco_bias``, so the two lines' correlated noise is summed as it acts,
+   and its ``.noise`` density is the frequency noise ``S_f``. Near the
+   ring's harmonics only multiples of 3 survive the three stages, and the
+   third is added as ``2 (W_n s_n + W_p s_p)^2`` with
+   ``W = 3 |<h g exp(-3jx)>| / (2 pi)`` and ``s_n``, ``s_p`` the lines'
+   noise at three times the ring frequency with the held ring as load. That
+   takes the lines as fully correlated there, an upper bound.
+   ``S_phi(f) = S_f(f) / f^2``.
+
+Pump and R1
+   The pump's density is scaled by its duty in lock, ``pfd_reset_s / Tref``,
+   because it conducts only during the reset pulse.
+
+Loop
+   With ``G`` the open-loop gain at the lock point (Kvco, Icp, R1, C1, C2,
+   N = 16, the PFD delay and the ILFD pole), the output phase noise is
+   ``S_phi / |1 + G|^2`` for the ring and bias,
+   ``S_i |Z Kvco / (j f (1 + G))|^2`` for the pump and
+   ``4kTR1 |C1 / (C1 + C2 + j w R1 C1 C2) Kvco / (j f (1 + G))|^2`` for R1.
+
+Jitter
+   ``sigma = sqrt(integral of S_phi,out from 1 to 100 MHz) / (2 pi 6.4 GHz)``,
+   by the trapezoid rule on 401 points a log spaced, and the parts are added
+   in power.
+
+Two checks are printed beside the jitter. ``kvco_isf_over_fit`` is
+``K_n dvbn/dvctrl + K_p dvbp/dvctrl`` over the Kvco of the ring table, so it
+tests the kicks' scale and the held deck against an independent transient
+measurement. ``isf_mean_over_rms`` is the mean of ``h`` over its rms.
+
+3. Results
+==========
+
+The figures of each corner are listed below, from ``signoff sim
+signoff/kabloc.toml model`` at commit RUN_COMMIT on RUN_DATE (model,
+estimated).
+
+RESULTS_TABLE
+
+The kick response at every corner is a smooth periodic function with a
+mean near zero (figure ``doc/img/phase_noise.png``, lower row). Its peaks
+lie about 0.1 cycle before ``n1`` crosses mid-rail, where the next stage
+begins to switch, because once a starved stage has switched its output
+slews at the starving current and a later charge on its input moves it
+little. The positive and negative kicks lie on one curve, and halving the
+charge at tt_0v70_25c moved the ring's part by 1.3 %.
+
+.. image:: ../img/phase_noise.png
+
+4. What the budget leaves out
+=============================
+
+The reference, PFD, ILFD, dividers and clock buffer contribute nothing
+here. The stage noise is taken as white up to the ring's harmonics, which
+overstates it where the starving nodes filter it. One node is kicked and
+held, and the three stages are taken as equal. The starving nodes (``sp``,
+``sn``) of the held stages sit at their DC values, not their transient
+ones.
+
+5. Design failures met
+======================
+
+Random jitter over the limit at the slow corner
+   At ss_0v665_125c the budget gives SS_TOTAL ps against the 5 ps limit of
+   the specification's random-jitter row, and SS_BIAS ps of it comes from
+   the ring bias. The replica bias has no filtering on ``vbn`` and ``vbp``,
+   so the noise of its diode and mirror devices (``Npd``, ``Nflr``,
+   ``Npm``, ``Ndn``) reaches the three stages in common and adds
+   coherently. Filtering the bias lines, or lowering the 64:16 mirror gain
+   from the bias branch into the stages, is the fix, and the loop must be
+   redesigned with any pole that a filter adds. No design change was tried
+   here, so the row stays open with SS_TOTAL ps as its best figure.
+
+First kicks of one sign left part of the cycle unsampled
+   With every kick positive, the kicks' own steps (up to 0.2 rad at the
+   slow corner) added up and left a gap of 1.4 rad in the sampled cycle,
+   and at ss_0v665_125c with doubled wires the bench stopped on a gap of
+   over a quarter cycle. Alternating signs keep the kicks spread.
+
+First steps were read against one period
+   The first budget read every step against the period of the clean cycles
+   before the first kick. The ring's period crept by 0.2 ps over the run at
+   ss_0v665_125c, which put a false step of a few hundredths of a radian on
+   every kick, so the kick response had a mean of 0.31 of its rms. A
+   common slope fitted at each kick removed it, and the positive and
+   negative kicks now agree.
