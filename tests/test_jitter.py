@@ -298,3 +298,14 @@ def test_sweep_slope_and_a_garbled_sweep(tmp_path):
         jitter.slope(write(tmp_path / "g.dat", sweep.replace(" 0.32 -1.4e-3\n", "")), "i(vh1)")
     with pytest.raises(jitter.BudgetError):
         jitter.slope(write(tmp_path / "g.dat", sweep), "i(vh2)")
+
+
+def test_small_signal_slope_and_a_false_operating_point(tmp_path):
+    good = " frequency           slope\n 1.0e+06 -5.89e-04\n"
+    assert jitter.small_signal(write(tmp_path / "g.dat", good)) == pytest.approx(-5.89e-4)
+    with pytest.raises(jitter.BudgetError):
+        jitter.small_signal(write(tmp_path / "g.dat", good.replace("-5.89e-04", "-1.66e+08")))
+    with pytest.raises(jitter.BudgetError):
+        jitter.small_signal(write(tmp_path / "g.dat", good.replace("slope", "other")))
+    with pytest.raises(jitter.BudgetError):
+        jitter.small_signal(write(tmp_path / "g.dat", good + " 2.0e+06 -5.89e-04\n"))

@@ -44,10 +44,11 @@ The sources and their runs are listed below.
 
 Impulse sensitivity
    The ring, its bias, clock buffer, spine and tap loads run at the lock
-   ``vctrl`` and band with 200 steps a cycle (``method=trap``). A trapezoid
-   current of 0.3 fC (1 ps edges, 2 ps flat), alternately positive and
-   negative, is injected into ``n1`` every 5 periods plus 1.1/30 of a
-   period, so the 30 kicks cover the cycle. The rising mid-rail crossings of
+   ``vctrl`` and band with 200 steps a cycle (``method=trap``). A first
+   2 ns run without kicks measures the ring's period. A trapezoid current
+   of 0.3 fC (1 ps edges, 2 ps flat), alternately positive and negative, is
+   then injected into ``n1`` every 5 of those periods plus 1.1/30 of one,
+   so the 30 kicks cover the cycle. The rising mid-rail crossings of
    ``n1`` over 3 periods before a kick and over 3 periods starting 2 periods
    after it are fitted by two lines of one slope, and the shift between the
    lines is the phase step. The slope is fitted at each kick because the
@@ -144,11 +145,14 @@ Random jitter over the limit at the slow corner
    redesigned with any pole that a filter adds. No design change was tried
    here, so the row stays open with SS_TOTAL ps as its best figure.
 
-First kicks of one sign left part of the cycle unsampled
+Kicks that left part of the cycle unsampled
    With every kick positive, the kicks' own steps (up to 0.2 rad at the
-   slow corner) added up and left a gap of 1.4 rad in the sampled cycle,
-   and at ss_0v665_125c with doubled wires the bench stopped on a gap of
-   over a quarter cycle. Alternating signs keep the kicks spread.
+   slow corner) added up and left a gap of 1.4 rad in the sampled cycle.
+   Alternating signs keep the kicks spread. The kicks were also placed by
+   the target period, and at ss_0v665_125c with doubled wires the deck's
+   ring ran 0.35 % slow (6.378 GHz), so 30 kicks 5 periods apart covered
+   only 0.57 of the cycle and the bench stopped on the gap. A short run now
+   measures the period first.
 
 First steps were read against one period
    The first budget read every step against the period of the clean cycles

@@ -38,7 +38,10 @@ EDGE_HIGH      = 0.75
 BIAS_POINTS    = 16
 NOISE_DECADE   = 10
 FIT_TOLERANCE  = 0.1
+KVCO_AGREEMENT = (0.5, 2.0)
 BIAS_DELTA     = 5e-3
+SLOPE_HZ       = 1e6
+MAX_SIEMENS    = 0.1
 
 R_LEVEL        = 1e3
 EDGE           = 15e-12
@@ -310,12 +313,16 @@ def ring_job(points, band, vdd):
     for index, point in enumerate(points):
         control += ["alter vh%d dc=%.6f" % (k, point["n%d" % k]) for k in (1, 2, 3)]
         control += ["alter vhbn dc=%.6f" % point["vbn"], "alter vhbp dc=%.6f" % point["vbp"]]
+        # The slopes come from small-signal runs, each from its own operating
+        # point, because a DC sweep that starts from the last solution gave
+        # currents of 1e8 A at ss_0v665_125c.
+        control += ["alter vh1 acmag=0"]
         for line in ("vbn", "vbp"):
-            level = point[line]
-            control += ["dc vh%s %.6f %.6f %.6f" % (line[1:], level - BIAS_DELTA,
-                                                    level + BIAS_DELTA, BIAS_DELTA),
-                        "wrdata %s_%02d.dat i(vh1)" % (line, index)]
-        control += ["noise v(sense) vh1 " + sweep, "setplot previous",
+            control += ["alter vh%s acmag=1" % line[1:], "ac lin 1 %g %g" % (SLOPE_HZ, SLOPE_HZ),
+                        "let slope = real(i(vh1))", "wrdata %s_%02d.dat slope" % (line, index),
+                        "alter vh%s acmag=0" % line[1:]]
+        control += ["alter vh1 acmag=1",
+                    "noise v(sense) vh1 " + sweep, "setplot previous",
                     "wrdata ring_%02d.dat onoise_spectrum" % index]
     return {"name": "ring_noise", "body": "\n".join(body), "vectors": ["onoise_spectrum"],
             "tstop": None, "options": "method=trap", "extra_control": "\n".join(control)}
@@ -381,6 +388,20 @@ def slope(path, vector):
     if not np.all(np.isfinite(data[vector])) or sweep[2] <= sweep[0]:
         raise BudgetError("%s: garbled sweep" % path)
     return float((data[vector][2] - data[vector][0]) / (sweep[2] - sweep[0]))
+
+
+def small_signal(path, vector="slope"):
+    """The one real value of a single-point AC run written by wrdata, checked for sense."""
+    try:
+        data = spice.read_wrdata(path)
+    except spice.SimulationError as error:
+        raise BudgetError(str(error))
+    if vector not in data or data[vector].size != 1 or not np.isfinite(data[vector][0]):
+        raise BudgetError("%s: expected one value of %s" % (path, vector))
+    value = float(data[vector][0])
+    if abs(value) > MAX_SIEMENS:
+        raise BudgetError("%s: %g S is no stage's conductance" % (path, value))
+    return value
 
 
 def frequency_gain(sensitivity, conductance, stages=STAGES):
@@ -472,7 +493,7 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     fits = [white_flicker(*read_noise(where / ("ring_%02d.dat" % k))) for k in range(len(points))]
     white = on_cycle(cycle, [fit[0] for fit in fits])
     flicker = on_cycle(cycle, [fit[1] for fit in fits])
-    conductances = {line: on_cycle(cycle, [slope(where / ("%s_%02d.dat" % (line, k)), "i(vh1)")
+    conductances = {line: on_cycle(cycle, [small_signal(where / ("%s_%02d.dat" % (line, k)))
                                            for k in range(len(points))])
                     for line in ("vbn", "vbp")}
     gains = {line: frequency_gain(sensitivity, conductances[line]) for line in conductances}
@@ -483,6 +504,9 @@ def budget(folder, values, loop, band, icp_code, vctrl, reset_s, carrier):
     spice.run(folder=folder / job["name"], **job)
     where = folder / job["name"]
     kvco_isf = slope(where / "bias_dc.dat", "v(fsum)")
+    if not KVCO_AGREEMENT[0] < kvco_isf / loop["kvco"] < KVCO_AGREEMENT[1]:
+        raise BudgetError("the kicks give Kvco %.4g Hz/V against %.4g Hz/V of the ring table"
+                          % (kvco_isf, loop["kvco"]))
     bias_f, bias_density = read_noise(where / "bias.dat")
     pump_f, pump_density = read_noise(where / "pump.dat")
 
