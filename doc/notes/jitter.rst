@@ -13,8 +13,8 @@ start chose (band, current code and ``vctrl``), and prints ``jitter_ps``
 with its parts. Every figure below is model, estimated.
 
 The budget takes four sources, each from a short simulation at the corner,
-and shapes each by the loop equation of ``doc/notes/model.rst`` section 3.
-The sources and their runs are listed below.
+and shapes each by the loop equation (Real-number model of the core,
+section 3). The sources and their runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ Ring stages
 
 Ring bias
    The same held deck gives ``g_n(x)`` and ``g_p(x)``, the slopes of the
-   current into ``n1`` against ``vbn`` and ``vbp``. A slow signal common to
+   current into ``n1`` against ``vbn`` and ``vbp``, from AC runs at 1 MHz. A slow signal common to
    the three stages moves the frequency by ``K_n = 3 <h g_n> / (2 pi)`` (Hz/V)
    and ``K_p`` likewise. Two VCVS form ``K_n v(vbn) + K_p v(vbp)`` beside
    ``vco_bias``, so the two lines' correlated noise is summed as it acts,
@@ -94,30 +94,81 @@ Loop
 
 Jitter
    ``sigma = sqrt(integral of S_phi,out from 1 to 100 MHz) / (2 pi 6.4 GHz)``,
-   by the trapezoid rule on 401 points a log spaced, and the parts are added
+   by the trapezoid rule on 401 log-spaced points, and the parts are added
    in power.
 
 Two checks are printed beside the jitter. ``kvco_isf_over_fit`` is
 ``K_n dvbn/dvctrl + K_p dvbp/dvctrl`` over the Kvco of the ring table, so it
 tests the kicks' scale and the held deck against an independent transient
-measurement. ``isf_mean_over_rms`` is the mean of ``h`` over its rms.
+measurement, and a ratio outside 0.5 to 2 stops the bench.
+``isf_mean_over_rms`` is the mean of ``h`` over its rms.
 
 3. Results
 ==========
 
 The figures of each corner are listed below, from ``signoff sim
-signoff/kabloc.toml model`` at commit RUN_COMMIT on RUN_DATE (model,
+signoff/kabloc.toml model`` at commit dd3d163 on 2026-12-23 (model,
 estimated).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ``jitter_ps``, 1 to 100 MHz (limit 5, stretch 4)
+     - 4.73
+     - 6.40
+     - 3.57
+   * - ``jitter_ring_ps``, ring stages
+     - 2.22
+     - 3.20
+     - 1.59
+   * - ``jitter_bias_ps``, ring bias
+     - 4.11
+     - 5.48
+     - 3.15
+   * - ``jitter_pump_ps``
+     - 0.65
+     - 0.64
+     - 0.52
+   * - ``jitter_resistor_ps``, R1
+     - 0.40
+     - 0.56
+     - 0.28
+   * - ``ring_pn_1mhz_dbc``, free-running ring and bias at 1 MHz
+     - -68.4
+     - -66.7
+     - -70.1
+   * - ``kvco_isf_over_fit``
+     - 0.90
+     - 0.93
+     - 0.91
+   * - ``isf_mean_over_rms``
+     - -0.043
+     - -0.027
+     - -0.051
+   * - ``jitter_ps`` with every wire load doubled
+     - 5.02
+     - 7.35
+     - 3.78
+
+The rows of the specification ask for at most 5 ps at every corner, with a
+stretch goal of 4 ps. The budget meets 5 ps at tt_0v70_25c and
+ff_0v735_m40c, and the stretch goal at ff_0v735_m40c only. The budget adds
+0.61 to 0.74 CPU minutes to each run of the ``model`` bench, 0.6 of them in
+the kick transient.
 
 The kick response at every corner is a smooth periodic function with a
 mean near zero (figure ``doc/img/phase_noise.png``, lower row). Its peaks
 lie about 0.1 cycle before ``n1`` crosses mid-rail, where the next stage
 begins to switch, because once a starved stage has switched its output
 slews at the starving current and a later charge on its input moves it
-little. The positive and negative kicks lie on one curve, and halving the
-charge at tt_0v70_25c moved the ring's part by 1.3 %.
+little. The positive and negative kicks lie on one curve. In a run of the first
+version of the budget at tt_0v70_25c, with kicks of one sign, halving the
+charge from 0.5 to 0.25 fC moved the ring's part by 1.3 %.
 
 .. image:: ../img/phase_noise.png
 
@@ -135,15 +186,15 @@ ones.
 ======================
 
 Random jitter over the limit at the slow corner
-   At ss_0v665_125c the budget gives SS_TOTAL ps against the 5 ps limit of
-   the specification's random-jitter row, and SS_BIAS ps of it comes from
+   At ss_0v665_125c the budget gives 6.40 ps against the 5 ps limit of
+   the specification's random-jitter row, and 5.48 ps of it comes from
    the ring bias. The replica bias has no filtering on ``vbn`` and ``vbp``,
    so the noise of its diode and mirror devices (``Npd``, ``Nflr``,
    ``Npm``, ``Ndn``) reaches the three stages in common and adds
    coherently. Filtering the bias lines, or lowering the 64:16 mirror gain
    from the bias branch into the stages, is the fix, and the loop must be
    redesigned with any pole that a filter adds. No design change was tried
-   here, so the row stays open with SS_TOTAL ps as its best figure.
+   here, so the row stays open with 6.40 ps as its best figure.
 
 Kicks that left part of the cycle unsampled
    With every kick positive, the kicks' own steps (up to 0.2 rad at the
@@ -153,6 +204,14 @@ Kicks that left part of the cycle unsampled
    ring ran 0.35 % slow (6.378 GHz), so 30 kicks 5 periods apart covered
    only 0.57 of the cycle and the bench stopped on the gap. A short run now
    measures the period first.
+
+Stage slopes from DC sweeps
+   The first budget took ``g_n`` and ``g_p`` from three-point DC sweeps of
+   the held deck. Each sweep started from the last solution, and at
+   ss_0v665_125c two of them converged to currents of 1e8 A and 530 A, so
+   the bias part read 3e8 ps. AC runs now give the slopes, each from its
+   own operating point, a slope over 0.1 S fails, and the kicks' Kvco must
+   agree with the ring table's.
 
 First steps were read against one period
    The first budget read every step against the period of the clean cycles
