@@ -11,19 +11,27 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import blocks, measure, spice  # noqa: E402
+from kabloc import blocks, lockrange, measure, spice  # noqa: E402
 
 TARGET_HZ = 3.2e9
 AROUND = 3
 TRACK_OFFSET = 0.05
-LOCK_WINDOW = 5e-9
-KICK_TIME = 10e-9
-KICK_AFTER = 5e-9
+TRIM_LOW_HZ = 2.85e9
+TRIM_HIGH_HZ = 3.6e9
+WINDOW_ENDS = (0.20, 0.50)
+DRIFT_TEMPS = (-40.0, 25.0, 125.0)
+DRIFT_VOLTS = np.arange(0.0, 0.71, 0.1)
+
+# Lock runs, in output periods except for the bias settling times
+FIRST_SETTLE = 5e-9
+STEP_SETTLE = 2.5e-9
+CENTRE_PERIODS = 16
+STEP_PERIODS = 10
+FREE_PERIODS = 10
+FREE_PERIODS_MIN = 4
+FB_PERIODS = 3
 KICK_VOLTS = 0.05
 KICK_WIDTH = 0.2e-9
-TEMP_COLD = -40.0
-TEMP_HOT = 125.0
-DRIFT_VOLTS = np.arange(0.0, 0.71, 0.1)
 
 
 class BenchError(RuntimeError):
@@ -43,94 +51,228 @@ def side_by_side(*calls):
 
 
 # ------------------------------------------------------------------------------
-# Centre lock and tracking pole
+# Lock runs with a phase kick in each step
 # ------------------------------------------------------------------------------
 
-def centre_run(folder, code, band, vctrl, mid):
-    """Lock at the centre, then a small phase step of the drive for the pole."""
+class Step:
+    """One held setting of a lock run: settle, read lock, kick the drive, read the pole."""
+
+    def __init__(self, label, settings, output_hz, settle, periods, kick=True):
+        self.label = label
+        self.settings = settings
+        self.check = periods / output_hz
+        self.settle = settle
+        self.after = periods / output_hz if kick else 0.0
+
+    @property
+    def duration(self):
+        return self.settle + self.check + self.after
+
+
+def lock_run(folder, name, steps, heading="", ring_on=True, chain=False):
+    """One transient holding each step in turn, with [(data, start, kick, end)] per step."""
     schedule = blocks.Schedule()
-    schedule.add(KICK_TIME + KICK_AFTER, trim=code, band=band, vctrl=vctrl, cal_vctrl=mid)
-    body = blocks.ilfd_deck(schedule, True, True, kick=(KICK_TIME, KICK_VOLTS, KICK_WIDTH))
-    vectors = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)", "i(vilfd)", "i(vconv)"]
-    data, = blocks.run_jobs([blocks.job("centre", body, schedule.stop, vectors)], folder)
-    return data
+    kicks, marks, start = [], [], 0.0
+    for step in steps:
+        schedule.add(step.duration, step.settle, **step.settings)
+        kick = start + step.settle + step.check
+        if step.after:
+            kicks.append((kick, KICK_VOLTS, KICK_WIDTH))
+        marks.append((start + step.settle, kick, start + step.duration))
+        start += step.duration
+    body = heading + blocks.ilfd_deck(schedule, ring_on, True, chain=chain, kicks=kicks)
+    vectors = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)", "v(%s)" % blocks.TAIL_NODE,
+               blocks.INJECTOR_CURRENT]
+    if chain:
+        vectors += ["v(fb_clk)", "i(vilfd)", "i(vconv)"]
+    run = blocks.job(name, body, schedule.stop, vectors, saves=[blocks.INJECTOR_CURRENT])
+    data, = blocks.run_jobs([run], folder)
+    return [(data,) + mark for mark in marks]
 
 
-def centre_figures(data, vdd):
+def read_lock(record, vdd, label):
+    """(drive Hz, output Hz, locked, pole Hz or None) of one step."""
+    data, start, kick, end = record
     time = data["time"]
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
-    before = time <= KICK_TIME
-    start = KICK_TIME - LOCK_WINDOW
-    f_in, f_out, is_locked = measure.injection_lock(
-        time[before], data["v(inj)"][before], swing[before], vdd / 2, 0.0, start,
-        rate_tol=blocks.LOCK_RATE_TOL, drift_tol=blocks.LOCK_DRIFT_TOL)
-    if not is_locked:
-        raise BenchError("ILFD not locked at its own centre (%.4g Hz in, %.4g Hz out)"
-                         % (f_in, f_out))
-
-    # The divide-by-8 output must follow the ILFD through the converter and selector
+    held = (time >= start) & (time <= kick)
     try:
-        f_fb = measure.frequency(time, data["v(fb_clk)"], vdd / 2, start=start - 3e-9,
-                                 stop=KICK_TIME)
+        f_in, f_out, locked = measure.injection_lock(
+            time[held], data["v(inj)"][held], swing[held], vdd / 2, 0.0, start,
+            rate_tol=blocks.LOCK_RATE_TOL, drift_tol=blocks.LOCK_DRIFT_TOL)
+    except ValueError as error:
+        print("ilfd bench: %s gives no lock reading (%s)" % (label, error), file=sys.stderr)
+        return measure.frequency(time[held], data["v(inj)"][held], vdd / 2), 0.0, False, None
+    if not locked or end <= kick:
+        return f_in, f_out, locked, None
+    settled = (time >= start) & (time <= end)
+    try:
+        pole = measure.tracking_pole(time[settled], data["v(inj)"][settled], swing[settled],
+                                     vdd / 2, 0.0, kick + KICK_WIDTH + blocks.EDGE)
+    except ValueError as error:
+        raise BenchError("%s: tracking pole: %s" % (label, error))
+    return f_in, f_out, locked, pole
+
+
+def read_free(record, label):
+    """Free-running output frequency of a step with the ring stopped."""
+    data, start, end, _ = record
+    swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+    edges = measure.crossings(data["time"], swing, 0.0, "both")
+    rate, = blocks.window_frequencies(edges, [(start, end)], FREE_PERIODS_MIN, per_edge=2)
+    if not np.isfinite(rate):
+        raise BenchError("%s: too few free-running periods" % label)
+    return rate
+
+
+# ------------------------------------------------------------------------------
+# Centre figures and the theory beside them
+# ------------------------------------------------------------------------------
+
+def chain_figures(record, vdd, f_out):
+    """Divide-by-8 check over its last FB_PERIODS before the kick, and supply power
+    over the centre step's lock window."""
+    data, start, kick, _ = record
+    time = data["time"]
+    try:
+        f_fb = measure.frequency(time, data["v(fb_clk)"], vdd / 2,
+                                 start=kick - FB_PERIODS * 8 / f_out, stop=kick)
     except ValueError as error:
         raise BenchError("divide-by-8 output does not run (%s)" % error)
     if abs(8 * f_fb / f_out - 1) > 0.01:
         raise BenchError("divide-by-8 output at %.4g Hz for an ILFD at %.4g Hz" % (f_fb, f_out))
-
-    ilfd_mw = measure.power_mw(time, data["i(vilfd)"], vdd, start, KICK_TIME)
-    conv_mw = measure.power_mw(time, data["i(vconv)"], vdd, start, KICK_TIME)
-    try:
-        pole_hz = measure.tracking_pole(time, data["v(inj)"], swing, vdd / 2, 0.0,
-                                        KICK_TIME + KICK_WIDTH + blocks.EDGE)
-    except ValueError as error:
-        raise BenchError("tracking pole: %s" % error)
-    return f_in, f_out, ilfd_mw, conv_mw, pole_hz
+    ilfd_mw = measure.power_mw(time, data["i(vilfd)"], vdd, start, kick)
+    conv_mw = measure.power_mw(time, data["i(vconv)"], vdd, start, kick)
+    return ilfd_mw, conv_mw
 
 
-# ------------------------------------------------------------------------------
-# Temperature drift after calibration
-# ------------------------------------------------------------------------------
+def theory_figures(record, vdd, tail):
+    """Injection efficiency, swing ratio and tail node against the describing function.
 
-def other_temperature(temp):
-    return TEMP_HOT if temp < (TEMP_HOT + TEMP_COLD) / 2 else TEMP_COLD
-
-
-def drift_ring(folder, band, temp):
-    """Ring rate in the kept band over vctrl at the other temperature, ILFD stopped."""
-    settings = [{"band": band, "vctrl": float(volt)} for volt in DRIFT_VOLTS]
-    found, _ = blocks.ring_frequencies(folder, settings, deck="ilfd", groups=1,
-                                       heading=".temp %g\n" % temp, tag="drift_ring")
-    return found
-
-
-def drift_offset(folder, code, band, ring_f, temp):
-    """ILFD offset in percent at the other temperature, codes kept, vctrl moved to hold 6.4 GHz.
-
-    None when the kept band cannot reach 6.4 GHz there.
+    eta is read from the injector's drain current at the drive rate over
+    whole drive periods of the locked centre step, and the swing from the
+    mixer's gate drive (the ILFD's own differential output) over whole
+    output periods. V_SAT comes from the injector's bias and the pair's
+    source conductance at the balanced operating point, which is the tail
+    conductance less the injector's own gds. The tail correction is the
+    current divider of that conductance against the tail capacitance at
+    the drive rate, and the swing-ratio correction is C3/C1 of the clipped
+    cosine (lockrange.mixer_ratio).
     """
-    below = np.flatnonzero((ring_f[:-1] <= 2 * TARGET_HZ) & (ring_f[1:] > 2 * TARGET_HZ))
+    data, start, kick, _ = record
+    time = data["time"]
+    swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+    first_in, f_in, count_in = lockrange.whole_periods(
+        measure.crossings(time, data["v(inj)"], vdd / 2, "rise"), start, kick)
+    first_out, f_out, count_out = lockrange.whole_periods(
+        measure.crossings(time, swing, 0.0, "rise"), start, kick)
+    efficiency = lockrange.injection_efficiency(time, data[blocks.INJECTOR_CURRENT], f_in,
+                                                first_in, count_in)
+    _, amplitude = lockrange.fourier(time, swing, f_out, first_out, count_out)
+
+    impedance, bias, injector_gds = tail
+    conductance, capacitance = lockrange.tail_node(f_in, impedance)
+    pair = conductance - injector_gds
+    if pair <= 0:
+        raise BenchError("tail conductance %.4g S lies below the injector's gds" % conductance)
+    saturation = lockrange.saturation_voltage(bias, pair)
+    ratio = amplitude / saturation
+    loss = lockrange.tail_loss(pair, capacitance, f_in)
+    return [("injection_efficiency", efficiency),
+            ("injector_bias_ua", bias * 1e6),
+            ("swing_amplitude_mv", amplitude * 1e3),
+            ("saturation_mv", saturation * 1e3),
+            ("swing_ratio", ratio),
+            ("tail_cap_ff", capacitance * 1e15),
+            ("tail_loss", loss),
+            ("lock_range_theory_pct", 100 * lockrange.describing_function_range(efficiency)),
+            ("lock_range_predicted_pct",
+             100 * lockrange.predicted_range(efficiency, ratio, loss))]
+
+
+# ------------------------------------------------------------------------------
+# Temperature drift with the codes kept
+# ------------------------------------------------------------------------------
+
+def temperature_label(temp):
+    return ("m%dc" % -temp) if temp < 0 else ("%dc" % temp)
+
+
+def vctrl_for(volts, rates, target):
+    """vctrl where rates first rise through target, or None when they miss it."""
+    rates = np.asarray(rates, dtype=float)
+    below = np.flatnonzero((rates[:-1] <= target) & (rates[1:] > target))
     if below.size == 0:
-        print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
-              % (band, ring_f.min(), ring_f.max(), temp, 2 * TARGET_HZ), file=sys.stderr)
         return None
     pair = slice(below[0], below[0] + 2)
-    vctrl = float(np.interp(2 * TARGET_HZ, ring_f[pair], DRIFT_VOLTS[pair]))
-    found, _ = blocks.ilfd_frequencies(folder, [{"trim": code, "cal_vctrl": vctrl}],
-                                       tag="drift_ilfd", heading=".temp %g\n" % temp)
-    print("ilfd bench: at %g C the ring needs vctrl %.3f V in band %d" % (temp, vctrl, band),
-          file=sys.stderr)
-    return 100 * (found[0] / TARGET_HZ - 1)
+    return float(np.interp(target, rates[pair], np.asarray(volts)[pair]))
+
+
+def drift_vctrl(folder, band, temp):
+    """Ring vctrl for 6.4 GHz in the kept band at temp, ILFD stopped, or None."""
+    settings = [{"band": band, "vctrl": float(volt)} for volt in DRIFT_VOLTS]
+    tag = "drift_ring_%s" % temperature_label(temp)
+    found, _ = blocks.ring_frequencies(folder, settings, deck="ilfd", groups=1,
+                                       heading=".temp %g\n" % temp, tag=tag)
+    vctrl = vctrl_for(DRIFT_VOLTS, found, 2 * TARGET_HZ)
+    if vctrl is None:
+        print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
+              % (band, found.min(), found.max(), temp, 2 * TARGET_HZ), file=sys.stderr)
+    return vctrl
+
+
+def drift_run(folder, code, band, vctrl, temp, vdd):
+    """ILFD free-running with the ring stopped, then locked to the ring, all at temp.
+
+    Returns (free Hz, drive Hz, locked, pole Hz or None).
+    """
+    label = temperature_label(temp)
+    common = {"trim": code, "band": band, "vctrl": vctrl, "cal_vctrl": vctrl}
+    steps = [Step("free", dict(common, ring_en=0), TARGET_HZ,
+                  blocks.ILFD_STARTUP, FREE_PERIODS, kick=False),
+             Step("lock", dict(common, ring_en=1), TARGET_HZ,
+                  blocks.RING_STARTUP + STEP_SETTLE, STEP_PERIODS)]
+    free, lock = lock_run(folder, "drift_%s" % label, steps, heading=".temp %g\n" % temp,
+                          ring_on="scheduled")
+    f_free = read_free(free, "free-running ILFD at %g C" % temp)
+    f_in, _, locked, pole = read_lock(lock, vdd, "lock at %g C" % temp)
+    return f_free, f_in, locked, pole
+
+
+def drift_margin(f_free, f_in, locked, pole, shift, half_range):
+    """(offset %, margin %, half range source) of the ILFD against a drive at f_in.
+
+    In lock the half range there is hypot(pole, offset) (Adler). Out of
+    lock it is the swept half range at the calibration temperature.
+    """
+    centre = 2 * f_free * (1 + shift)
+    offset = f_in - centre
+    if locked:
+        half = lockrange.adler_half_range(pole, offset)
+    else:
+        half = half_range * f_in
+    return 100 * (centre / f_in - 1), 100 * (half - abs(offset)) / f_in
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+def bracket_codes(codes, rates):
+    """Highest sparse code at or below TRIM_LOW_HZ and lowest at or above TRIM_HIGH_HZ."""
+    codes, rates = np.asarray(codes), np.asarray(rates, dtype=float)
+    low = codes[rates <= TRIM_LOW_HZ]
+    high = codes[rates >= TRIM_HIGH_HZ]
+    return (int(low.max()) if low.size else int(codes.min()),
+            int(high.min()) if high.size else int(codes.max()))
+
+
 def main():
     values = spice.corner()
     folder = pathlib.Path(values["dir"])
     vdd = values["vdd"]
     mid = vdd / 2
+    temp = values["temp"]
 
     # Trim staircase with the ring stopped, and the ring plan with the ILFD stopped. CI
     # reads the sparse codes, and make staircase every code.
@@ -150,9 +292,9 @@ def main():
 
     # Codes around the target, and the ring's own rate about mid window
     local = list(range(guess - AROUND, guess + AROUND + 1))
-    centre_band, _ = plan.setting(2 * TARGET_HZ)
-    ring_steps = [{"band": centre_band, "vctrl": mid + offset}
-                  for offset in (-TRACK_OFFSET, 0.0, TRACK_OFFSET)]
+    band, _ = plan.setting(2 * TARGET_HZ)
+    ring_volts = [mid - TRACK_OFFSET, mid, mid + TRACK_OFFSET]
+    ring_steps = [{"band": band, "vctrl": volt} for volt in ring_volts]
     local_f, (ring_f, _) = side_by_side(
         lambda: blocks.ilfd_staircase(folder, local, mid, tag="local"),
         lambda: blocks.ring_frequencies(folder, ring_steps, deck="ilfd", groups=1,
@@ -168,25 +310,75 @@ def main():
     if not interior:
         raise BenchError("trim code %d is not bracketed by measured codes" % trim_code)
     f_free = trim_f[codes.index(trim_code)]
+    code_low, code_high = bracket_codes(sparse, sparse_f)
 
-    # Tracking at the chosen code, and the centre lock with its pole
-    vctrl = plan.vctrl(centre_band, 2 * f_free)
-    ilfd_rate, centre = side_by_side(
-        lambda: blocks.ilfd_track(folder, trim_code, mid, TRACK_OFFSET),
-        lambda: centre_run(folder, trim_code, centre_band, vctrl, mid))
+    # vctrl for 6.4 GHz in the kept band here, from the ring's rate about mid window
+    # where it brackets 6.4 GHz, else from the plan
+    v_cal = vctrl_for(ring_volts, ring_f, 2 * TARGET_HZ)
+    if v_cal is None:
+        low_end, high_end = plan.frequency(band, 0.0), plan.frequency(band, 2 * mid)
+        if not low_end < 2 * TARGET_HZ < high_end:
+            raise BenchError("band %d misses %.4g Hz at the calibration temperature"
+                             % (band, 2 * TARGET_HZ))
+        v_cal = plan.vctrl(band, 2 * TARGET_HZ)
+
+    # Free-running rates for tracking at the chosen code and at both ends of the trim,
+    # and at the chosen code with vctrl for 6.4 GHz
+    track_codes = sorted({code_low, trim_code, code_high})
+    settings = [{"trim": code, "cal_vctrl": mid + side * TRACK_OFFSET}
+                for code in track_codes for side in (-1, 1)]
+    settings.append({"trim": trim_code, "cal_vctrl": v_cal})
+    track_f, _ = blocks.ilfd_frequencies(folder, settings, tag="tracking")
     ring_rate = blocks.tracking_rate(*ring_f, TRACK_OFFSET)
-    temp = other_temperature(values["temp"])
-    drift_band, _ = plan.setting(2 * TARGET_HZ)
-    f_in, f_out, ilfd_mw, conv_mw, pole_hz = centre_figures(centre, vdd)
+    staircase = dict(zip(codes, trim_f))
+    ratios = {code: blocks.tracking_rate(track_f[2 * index], staircase[code],
+                                         track_f[2 * index + 1], TRACK_OFFSET) / ring_rate
+              for index, code in enumerate(track_codes)}
+    f_free_cal = track_f[-1]
 
-    # Both lock edges from slow sweeps, aimed from the pole, then the drift with the
-    # codes kept
-    half_range = pole_hz / (2 * f_out)
-    low, high = blocks.ilfd_lock_edges(folder, trim_code, mid, plan, 2 * f_free, half_range)
-    drift_f = drift_ring(folder, drift_band, temp)
-    drift_pct = drift_offset(folder, trim_code, drift_band, drift_f, temp)
+    # Tail node at the operating point
+    tail = blocks.ilfd_tail(folder, trim_code, mid, 2 * f_free)
 
+    # Centre lock, then codes kept with both vctrl at 6.4 GHz and at the window ends
+    common = {"trim": trim_code, "band": band}
+    steps = [Step("centre", dict(common, vctrl=plan.vctrl(band, 2 * f_free), cal_vctrl=mid),
+                  f_free, FIRST_SETTLE, CENTRE_PERIODS),
+             Step("drift", dict(common, vctrl=v_cal, cal_vctrl=v_cal), TARGET_HZ,
+                  STEP_SETTLE, STEP_PERIODS)]
+    steps += [Step("v%03d" % round(100 * volt), dict(common, vctrl=volt, cal_vctrl=volt),
+                   plan.frequency(band, volt) / 2, STEP_SETTLE, STEP_PERIODS)
+              for volt in WINDOW_ENDS]
+    records = lock_run(folder, "centre", steps, chain=True)
+    f_in, f_out, locked, pole_hz = read_lock(records[0], vdd, "centre")
+    if not locked:
+        raise BenchError("ILFD not locked at its own centre (%.4g Hz in, %.4g Hz out)"
+                         % (f_in, f_out))
+    ilfd_mw, conv_mw = chain_figures(records[0], vdd, f_out)
+    theory = theory_figures(records[0], vdd, tail)
+    window_ends = [read_lock(record, vdd, step.label)
+                   for record, step in zip(records[2:], steps[2:])]
+
+    # Both lock edges from slow sweeps, aimed from the pole
+    half_guess = pole_hz / (2 * f_out)
+    low, high = blocks.ilfd_lock_edges(folder, trim_code, mid, plan, 2 * f_free, half_guess)
     centre_hz = (low + high) / 2
+    shift = centre_hz / 2 / f_free - 1
+    half_range = (high - low) / centre_hz / 2
+
+    # Drift over temperature with both codes kept: the calibration temperature from
+    # the centre run, the others from their own runs
+    if temp not in DRIFT_TEMPS:
+        raise BenchError("calibration temperature %g C is none of %s" % (temp, DRIFT_TEMPS))
+    drift = []
+    for other in DRIFT_TEMPS:
+        if other == temp:
+            cal_in, _, cal_locked, cal_pole = read_lock(records[1], vdd, "drift at %g C" % other)
+            drift.append((other, (f_free_cal, cal_in, cal_locked, cal_pole)))
+            continue
+        vctrl = drift_vctrl(folder, band, other)
+        drift.append((other, None if vctrl is None else
+                      drift_run(folder, trim_code, band, vctrl, other, vdd)))
+
     figures = [("trim_f_lo_ghz", trim_f[codes.index(0)] / 1e9),
                ("trim_f_hi_ghz", trim_f[codes.index(255)] / 1e9),
                ("trim_span", span),
@@ -197,17 +389,39 @@ def main():
                ("free_running_ghz", f_free / 1e9),
                ("lock_lo_ghz", low / 1e9),
                ("lock_hi_ghz", high / 1e9),
-               ("lock_range_pct", 100 * (high - low) / centre_hz),
+               ("lock_range_pct", 200 * half_range),
                ("lock_sweep_pct_per_ns", 100 * blocks.SWEEP_RATE * 1e-9),
-               ("centre_shift_pct", 100 * (centre_hz / 2 / f_free - 1)),
-               ("tracking_ratio", ilfd_rate / ring_rate),
+               ("centre_shift_pct", 100 * shift),
+               ("tracking_ratio", ratios[trim_code]),
+               ("tracking_code_lo", code_low),
+               ("tracking_ratio_code_lo", ratios[code_low]),
+               ("tracking_code_hi", code_high),
+               ("tracking_ratio_code_hi", ratios[code_high]),
                ("tracking_pole_mhz", pole_hz / 1e6),
-               ("drift_band_reach", int(drift_pct is not None)),
-               ("ilfd_power_mw", ilfd_mw),
-               ("cml_power_mw", conv_mw)]
-    if drift_pct is not None:
-        figures += [("drift_offset_pct", drift_pct),
-                    ("drift_in_lock", int(abs(drift_pct) < 50 * (high - low) / centre_hz))]
+               ("lock_range_adler_pct",
+                200 * lockrange.adler_half_range(pole_hz, f_in - centre_hz) / f_in)]
+    figures += theory
+    for volt, (_, _, end_locked, end_pole) in zip(WINDOW_ENDS, window_ends):
+        label = "v%03d" % round(100 * volt)
+        figures.append(("locked_%s" % label, int(end_locked)))
+        if end_locked:
+            figures.append(("tracking_pole_mhz_%s" % label, end_pole / 1e6))
+
+    in_lock = True
+    for other, found in drift:
+        label = temperature_label(other)
+        figures.append(("drift_band_reach_%s" % label, int(found is not None)))
+        if found is None:
+            in_lock = False
+            continue
+        offset, margin = drift_margin(*found, shift, half_range)
+        figures += [("drift_locked_%s" % label, int(found[2])),
+                    ("drift_offset_pct_%s" % label, offset),
+                    ("drift_margin_pct_%s" % label, margin)]
+        in_lock = in_lock and found[2]
+    figures += [("drift_in_lock", int(in_lock)),
+                ("ilfd_power_mw", ilfd_mw),
+                ("cml_power_mw", conv_mw)]
     spice.print_figures(figures)
 
 

@@ -235,3 +235,55 @@ def test_code_settle_grows_with_the_jump():
     single = blocks.code_settle(78, 79)
     assert blocks.code_settle(0, 31) > single > blocks.code_settle(5, 5) - 1e-15
     assert blocks.code_settle(31, 0) == pytest.approx(blocks.code_settle(0, 31))
+
+
+# ------------------------------------------------------------------------------
+# Kicked drive, scheduled ring enable and lock holds
+# ------------------------------------------------------------------------------
+
+def test_kicks_ride_on_the_scheduled_vctrl():
+    schedule = blocks.Schedule()
+    schedule.add(10 * NS, 5 * NS, vctrl=0.3)
+    schedule.add(8 * NS, 2 * NS, vctrl=0.2)
+    text = blocks.kicked_source(schedule, [(8 * NS, 0.05, 0.2 * NS), (15 * NS, 0.05, 0.2 * NS)])
+    assert text == ("pwl(0p 0.30000 8000p 0.30000 8010p 0.35000 8200p 0.35000 8210p 0.30000 "
+                    "10000p 0.30000 10050p 0.20000 15000p 0.20000 15010p 0.25000 15200p 0.25000 "
+                    "15210p 0.20000 18000p 0.20000)")
+
+
+def test_kicks_on_a_held_dc_vctrl_and_on_a_step():
+    schedule = blocks.Schedule()
+    schedule.add(4 * NS, 1 * NS, vctrl=0.35)
+    assert blocks.kicked_source(schedule, [(2 * NS, -0.05, 0.2 * NS)]) == (
+        "pwl(0p 0.35000 2000p 0.35000 2010p 0.30000 2200p 0.30000 2210p 0.35000 4000p 0.35000)")
+    schedule.add(4 * NS, 1 * NS, vctrl=0.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.kicked_source(schedule, [(3.95 * NS, 0.05, 0.2 * NS)])
+
+
+def test_deck_takes_the_ring_enable_from_the_schedule():
+    schedule = blocks.Schedule()
+    common = {"trim": 79, "band": 5, "vctrl": 0.3, "cal_vctrl": 0.3}
+    schedule.add(5 * NS, 1 * NS, ring_en=0, **common)
+    schedule.add(5 * NS, 1 * NS, ring_en=1, **common)
+    deck = blocks.ilfd_deck(schedule, "scheduled", True, chain=False,
+                            kicks=[(8 * NS, 0.05, 0.2 * NS)])
+    assert "Vring_en ring_en_src 0 pwl(0p 0 5000p 0 5010p {vdd} 10000p {vdd})" in deck
+    assert "Vring_vctrl ring_vctrl_src 0 pwl(0p 0.30000 8000p 0.30000 8010p 0.35000" in deck
+    assert "Xdiv8" not in deck
+
+
+def test_job_saves_operating_values_on_top_of_every_node():
+    run = blocks.job("x", "", 2 * NS, ["v(inj)"], saves=[blocks.INJECTOR_CURRENT])
+    assert run["extra_control"] == "save all @n.xilfd.ninj[ids]\ntran 2p 2n 0 2p uic"
+    assert "save" not in blocks.job("x", "", 2 * NS, ["v(inj)"])["extra_control"]
+
+
+def test_sweep_hold_reads_lock_over_output_periods():
+    targets = (6.4e9, 6.0e9, 5.5e9)
+    schedule = blocks.sweep_schedule(79, 0.35, 5, (0.3, 0.25, 0.2), 5e5, targets)
+    start, stop = schedule.windows()[0]
+    assert start == pytest.approx(blocks.LOCK_SETTLE)
+    assert (stop - start) * 3.2e9 == pytest.approx(blocks.LOCK_CHECK_PERIODS)
+    slow = blocks.sweep_schedule(79, 0.35, 5, (0.3, 0.25, 0.2), 5e5, (3.2e9, 3.0e9, 2.75e9))
+    assert np.diff(slow.windows()[0])[0] == pytest.approx(2 * (stop - start))

@@ -164,19 +164,25 @@ def ring_deck(schedule, enabled=True):
     return "\n".join(lines)
 
 
-def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
+def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True, kicks=()):
     """Ring as driver, ILFD with converter, selector and divide-by-8 as load.
 
     The ILFD tail comes from a second vco_bias on cal_vctrl, held at the
     calibration voltage while the ring's vctrl moves. kick (time, volts,
     width) adds a short pulse on the ring's vctrl, a small phase step of the
-    drive. Without chain the selector and divide-by-8 behind the converter
-    are left out, since they cannot reach the ILFD.
+    drive. kicks adds such pulses on top of a scheduled vctrl that is held
+    at each kick. ring_on "scheduled" takes the ring enable from the
+    schedule's ring_en setting. Without chain the selector and divide-by-8
+    behind the converter are left out, since they cannot reach the ILFD.
     """
     lines = ["Vsup vdd 0 {vdd}",
              "Vilfd vdd_ilfd 0 {vdd}",
              "Vconv vdd_conv 0 {vdd}"]
-    lines += controlled("ring_en", "ring_en", ENABLE if ring_on else "0")
+    if ring_on == "scheduled":
+        ring_enable = schedule.source("ring_en", lambda value: "{vdd}" if value else "0")
+    else:
+        ring_enable = ENABLE if ring_on else "0"
+    lines += controlled("ring_en", "ring_en", ring_enable)
     lines += controlled("ilfd_en", "ilfd_en", ENABLE if ilfd_on else "0")
     lines += controlled("cal_en", "cal_en", "{vdd}")
     lines += controlled("div2_sel", "div2_sel", "0")
@@ -195,6 +201,8 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
         ring_source = "pwl(0 %s %.6gp %s %.6gp %s %.6gp %s %.6gp %s)" % (
             low, at * 1e12, low, (at + EDGE) * 1e12, high, (at + width) * 1e12, high,
             (at + width + EDGE) * 1e12, low)
+    if kicks:
+        ring_source = kicked_source(schedule, kicks)
     lines += ["Vring_vctrl ring_vctrl_src 0 %s" % ring_source,
               "Vcal_vctrl cal_vctrl_src 0 %s" % schedule.source("cal_vctrl", edge=VCTRL_EDGE),
               "Rring_vctrl ring_vctrl_src ring_vctrl %s" % VCTRL_OHMS,
@@ -223,7 +231,29 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True):
     return "\n".join(lines)
 
 
-def ilfd_alone_deck(schedule):
+def kicked_source(schedule, kicks):
+    """PWL text of the ring's scheduled vctrl with a short pulse at each (time, volts, width)."""
+    text = schedule.source("vctrl", edge=VCTRL_EDGE)
+    if not text.startswith("pwl("):
+        text = "pwl(0 %s %.6gp %s)" % (text, schedule.stop * 1e12, text)
+    pairs = text[4:-1].split()
+    points = [(float(pairs[index][:-1]) * 1e-12 if pairs[index].endswith("p")
+               else float(pairs[index]), float(pairs[index + 1]))
+              for index in range(0, len(pairs), 2)]
+    times = np.array([point[0] for point in points])
+    values = np.array([point[1] for point in points])
+    for at, volts, width in kicks:
+        inside = (times >= at - EDGE) & (times <= at + width + 2 * EDGE)
+        if np.any(inside):
+            raise BlockError("a kick at %g s falls on a vctrl step" % at)
+        base = float(np.interp(at, times, values))
+        points += [(at, base), (at + EDGE, base + volts), (at + width, base + volts),
+                   (at + width + EDGE, base)]
+    points.sort()
+    return "pwl(%s)" % " ".join("%.6gp %.5f" % (time * 1e12, value) for time, value in points)
+
+
+def ilfd_alone_deck(schedule, enable=ENABLE):
     """ILFD with its converter and own bias, ring stopped.
 
     A stopped ring only holds inj still, and the injector is AC coupled, so a
@@ -235,7 +265,7 @@ def ilfd_alone_deck(schedule):
              "Vconv vdd_conv 0 {vdd}",
              "Vinj inj_src 0 0",
              "Rinj inj_src inj %s" % CONTROL_OHMS]
-    lines += controlled("ilfd_en", "ilfd_en", ENABLE)
+    lines += controlled("ilfd_en", "ilfd_en", enable)
     lines += controlled("cal_en", "cal_en", "{vdd}")
     lines += code_sources(schedule, "trim", "trim", 8)
     lines += ["Vcal_vctrl cal_vctrl_src 0 %s" % schedule.source("cal_vctrl", edge=VCTRL_EDGE),
@@ -257,13 +287,16 @@ def ilfd_alone_deck(schedule):
 # The TSPC dividers' dynamic nodes leave the operating point without a solution
 # at the cold corner, so every run starts from zero with uic and its end time is
 # checked here.
-def job(name, body, tstop, vectors, step=None, uic=True):
+def job(name, body, tstop, vectors, step=None, uic=True, saves=()):
+    """One transient run. saves names vectors that ngspice keeps only when asked,
+    such as a device's operating values, on top of every node."""
     text = "%gp" % ((step or STEP) * 1e12)
+    control = "tran %s %.6gn 0 %s%s" % (text, tstop * 1e9, text, " uic" if uic else "")
+    if saves:
+        control = "save all %s\n%s" % (" ".join(saves), control)
     return {"name": name, "body": body, "vectors": vectors, "step": text,
             "options": "method=trap maxstep=%s" % text,
-            "extra_control": "tran %s %.6gn 0 %s%s" % (text, tstop * 1e9, text,
-                                                       " uic" if uic else ""),
-            "stop": tstop}
+            "extra_control": control, "stop": tstop}
 
 
 def run_jobs(jobs, folder):
@@ -540,6 +573,41 @@ def tracking_rate(f_low, f_mid, f_high, delta):
 
 
 # ------------------------------------------------------------------------------
+# ILFD tail node at its operating point
+# ------------------------------------------------------------------------------
+
+TAIL_NODE = "xilfd.tail1"
+INJECTOR = "@n.xilfd.ninj"
+INJECTOR_CURRENT = INJECTOR + "[ids]"
+
+
+def ilfd_tail(folder, code, vctrl, frequency, heading="", tag="tail"):
+    """(impedance, injector bias A, injector gds S) of the mixer's tail node at frequency.
+
+    Ring stopped and ILFD enabled from the start, so that the operating
+    point is the balanced ring. A unit AC current into the tail node gives
+    its impedance.
+    """
+    schedule = Schedule()
+    schedule.add(1e-9, trim=int(code), cal_vctrl=float(vctrl))
+    body = "\n".join([heading + ilfd_alone_deck(schedule, enable="{vdd}"),
+                      "Itail_probe 0 %s dc 0 ac 1" % TAIL_NODE])
+    control = "\n".join(["ac lin 1 %.6g %.6g" % (frequency, frequency),
+                         "let tail_re = real(v(%s))" % TAIL_NODE,
+                         "let tail_im = imag(v(%s))" % TAIL_NODE,
+                         "let bias = %s" % INJECTOR_CURRENT,
+                         "let gds = %s[gds]" % INJECTOR])
+    data = spice.run(tag, body, pathlib.Path(folder) / tag, ["tail_re", "tail_im", "bias", "gds"],
+                     options="method=trap", extra_control=control)
+    values = [data[name] for name in ("frequency", "tail_re", "tail_im", "bias", "gds")]
+    if any(value.size != 1 or not np.isfinite(value[0]) for value in values):
+        raise BlockError("%s: expected one finite AC point" % tag)
+    if abs(values[0][0] / frequency - 1) > 1e-6:
+        raise BlockError("%s: AC point at %g Hz, not %g Hz" % (tag, values[0][0], frequency))
+    return complex(values[1][0], values[2][0]), float(values[3][0]), float(values[4][0])
+
+
+# ------------------------------------------------------------------------------
 # Trim staircase
 # ------------------------------------------------------------------------------
 
@@ -708,8 +776,10 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-LOCK_ACQUIRE = 6e-9
-LOCK_CHECK = 2.5e-9
+# The hold first waits out the ILFD's bias start-up, then reads lock over a
+# count of output periods (8 periods are 2.5 ns at 3.2 GHz).
+LOCK_SETTLE = 3.5e-9
+LOCK_CHECK_PERIODS = 8
 LOCK_RATE_TOL = 2e-4
 LOCK_DRIFT_TOL = 0.05
 HOLD_DEPTH = 0.5
@@ -732,25 +802,26 @@ def sweep_schedule(code, cal_vctrl, band, volts, rate, targets):
     f_hold, f_start, f_end = targets
     schedule = Schedule()
     common = {"trim": int(code), "band": int(band), "cal_vctrl": float(cal_vctrl)}
-    schedule.add(LOCK_ACQUIRE, vctrl=hold, **common)
+    schedule.add(LOCK_SETTLE + LOCK_CHECK_PERIODS * 2 / f_hold, LOCK_SETTLE, vctrl=hold, **common)
     approach = abs(math.log(f_start / f_hold)) / APPROACH_RATE
     schedule.add(approach + APPROACH_SETTLE, vctrl=(hold, start), **common)
     schedule.add(abs(math.log(f_end / f_start)) / rate, vctrl=(start, end), **common)
     return schedule
 
 
-def sweep_reading(data, level, sweep_start):
+def sweep_reading(data, level, sweep_start, hold):
     """(locked in the hold, slip time, ring Hz at the slip, slipped before sweep_start).
 
-    The hold is judged by the static lock test with the injection-rate
-    tolerance. The run then goes on to the first cycle slip.
+    The hold (start, end) is judged by the static lock test with the
+    injection-rate tolerance. The run then goes on to the first cycle slip.
     """
     time = data["time"]
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
-    window = time <= LOCK_ACQUIRE
+    check, acquire = hold
+    window = time <= acquire
     try:
         _, _, held = measure.injection_lock(time[window], data["v(inj)"][window], swing[window],
-                                            level, 0.0, LOCK_ACQUIRE - LOCK_CHECK,
+                                            level, 0.0, check,
                                             rate_tol=LOCK_RATE_TOL, drift_tol=LOCK_DRIFT_TOL)
     except ValueError:
         held = False
@@ -759,7 +830,7 @@ def sweep_reading(data, level, sweep_start):
     drive = measure.crossings(time, data["v(inj)"], level, "rise")
     output = measure.crossings(time, swing, 0.0, "rise")
     try:
-        slip_time, slip_hz = first_slip(drive, output, LOCK_ACQUIRE - LOCK_CHECK)
+        slip_time, slip_hz = first_slip(drive, output, check)
     except ValueError as error:
         if "never slips" not in str(error):
             raise
@@ -803,9 +874,9 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
             name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
             body = ilfd_deck(schedule, True, True, chain=chain)
             jobs.append(job(name, body, schedule.stop, SWEEP_VECTORS))
-            aims.append((side, clipped, schedule.windows()[2][0]))
-        for (side, clipped, sweep_start), data in zip(aims, run_jobs(jobs, folder)):
-            held, _, slip_hz, early = sweep_reading(data, level, sweep_start)
+            aims.append((side, clipped, schedule.windows()[2][0], schedule.windows()[0]))
+        for (side, clipped, sweep_start, hold), data in zip(aims, run_jobs(jobs, folder)):
+            held, _, slip_hz, early = sweep_reading(data, level, sweep_start, hold)
             if not held:
                 guess[side] *= HOLD_DEPTH
             elif early:
