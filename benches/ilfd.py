@@ -156,8 +156,10 @@ def theory_figures(record, vdd, tail):
     source conductance at the balanced operating point, which is the tail
     conductance less the injector's own gds. The tail correction is the
     current divider of that conductance against the tail capacitance at
-    the drive rate, and the swing-ratio correction is C3/C1 of the clipped
-    cosine (lockrange.mixer_ratio).
+    the drive rate (tail_cap_ff). The pair's source admittance turns
+    inductive towards that rate, so the capacitance read at a 64th of it
+    (tail_cap_low_ff) overstates the shunt there. The swing-ratio
+    correction is C3/C1 of the clipped cosine (lockrange.mixer_ratio).
     """
     data, start, kick, _ = record
     time = data["time"]
@@ -170,8 +172,9 @@ def theory_figures(record, vdd, tail):
                                                 first_in, count_in)
     _, amplitude = lockrange.fourier(time, swing, f_out, first_out, count_out)
 
-    impedance, bias, injector_gds = tail
+    impedance, impedance_low, bias, injector_gds = tail
     conductance, capacitance = lockrange.tail_node(f_in, impedance)
+    _, capacitance_low = lockrange.tail_node(f_in * blocks.TAIL_LOW, impedance_low)
     pair = conductance - injector_gds
     if pair <= 0:
         raise BenchError("tail conductance %.4g S lies below the injector's gds" % conductance)
@@ -184,6 +187,7 @@ def theory_figures(record, vdd, tail):
             ("saturation_mv", saturation * 1e3),
             ("swing_ratio", ratio),
             ("tail_cap_ff", capacitance * 1e15),
+            ("tail_cap_low_ff", capacitance_low * 1e15),
             ("tail_loss", loss),
             ("lock_range_theory_pct", 100 * lockrange.describing_function_range(efficiency)),
             ("lock_range_predicted_pct",
@@ -198,23 +202,13 @@ def temperature_label(temp):
     return ("m%dc" % -temp) if temp < 0 else ("%dc" % temp)
 
 
-def vctrl_for(volts, rates, target):
-    """vctrl where rates first rise through target, or None when they miss it."""
-    rates = np.asarray(rates, dtype=float)
-    below = np.flatnonzero((rates[:-1] <= target) & (rates[1:] > target))
-    if below.size == 0:
-        return None
-    pair = slice(below[0], below[0] + 2)
-    return float(np.interp(target, rates[pair], np.asarray(volts)[pair]))
-
-
 def drift_vctrl(folder, band, temp):
     """Ring vctrl for 6.4 GHz in the kept band at temp, ILFD stopped, or None."""
     settings = [{"band": band, "vctrl": float(volt)} for volt in DRIFT_VOLTS]
     tag = "drift_ring_%s" % temperature_label(temp)
     found, _ = blocks.ring_frequencies(folder, settings, deck="ilfd", groups=1,
                                        heading=".temp %g\n" % temp, tag=tag)
-    vctrl = vctrl_for(DRIFT_VOLTS, found, 2 * TARGET_HZ)
+    vctrl = blocks.vctrl_for(DRIFT_VOLTS, found, 2 * TARGET_HZ)
     if vctrl is None:
         print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
               % (band, found.min(), found.max(), temp, 2 * TARGET_HZ), file=sys.stderr)
@@ -239,33 +233,9 @@ def drift_run(folder, code, band, vctrl, temp, vdd):
     return f_free, f_in, locked, pole
 
 
-def drift_margin(f_free, f_in, locked, pole, shift, half_range):
-    """(offset %, margin %, half range source) of the ILFD against a drive at f_in.
-
-    In lock the half range there is hypot(pole, offset) (Adler). Out of
-    lock it is the swept half range at the calibration temperature.
-    """
-    centre = 2 * f_free * (1 + shift)
-    offset = f_in - centre
-    if locked:
-        half = lockrange.adler_half_range(pole, offset)
-    else:
-        half = half_range * f_in
-    return 100 * (centre / f_in - 1), 100 * (half - abs(offset)) / f_in
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-
-def bracket_codes(codes, rates):
-    """Highest sparse code at or below TRIM_LOW_HZ and lowest at or above TRIM_HIGH_HZ."""
-    codes, rates = np.asarray(codes), np.asarray(rates, dtype=float)
-    low = codes[rates <= TRIM_LOW_HZ]
-    high = codes[rates >= TRIM_HIGH_HZ]
-    return (int(low.max()) if low.size else int(codes.min()),
-            int(high.min()) if high.size else int(codes.max()))
-
 
 def main():
     values = spice.corner()
@@ -310,11 +280,11 @@ def main():
     if not interior:
         raise BenchError("trim code %d is not bracketed by measured codes" % trim_code)
     f_free = trim_f[codes.index(trim_code)]
-    code_low, code_high = bracket_codes(sparse, sparse_f)
+    code_low, code_high = blocks.bracket_codes(sparse, sparse_f, TRIM_LOW_HZ, TRIM_HIGH_HZ)
 
     # vctrl for 6.4 GHz in the kept band here, from the ring's rate about mid window
     # where it brackets 6.4 GHz, else from the plan
-    v_cal = vctrl_for(ring_volts, ring_f, 2 * TARGET_HZ)
+    v_cal = blocks.vctrl_for(ring_volts, ring_f, 2 * TARGET_HZ)
     if v_cal is None:
         low_end, high_end = plan.frequency(band, 0.0), plan.frequency(band, 2 * mid)
         if not low_end < 2 * TARGET_HZ < high_end:
@@ -414,7 +384,7 @@ def main():
         if found is None:
             in_lock = False
             continue
-        offset, margin = drift_margin(*found, shift, half_range)
+        offset, margin = lockrange.drift_margin(*found, shift, half_range)
         figures += [("drift_locked_%s" % label, int(found[2])),
                     ("drift_offset_pct_%s" % label, offset),
                     ("drift_margin_pct_%s" % label, margin)]

@@ -287,3 +287,29 @@ def test_sweep_hold_reads_lock_over_output_periods():
     assert (stop - start) * 3.2e9 == pytest.approx(blocks.LOCK_CHECK_PERIODS)
     slow = blocks.sweep_schedule(79, 0.35, 5, (0.3, 0.25, 0.2), 5e5, (3.2e9, 3.0e9, 2.75e9))
     assert np.diff(slow.windows()[0])[0] == pytest.approx(2 * (stop - start))
+
+
+# ------------------------------------------------------------------------------
+# Trim ends and vctrl for a target
+# ------------------------------------------------------------------------------
+
+def test_bracket_codes_of_a_staircase():
+    codes = [0, 31, 32, 63, 64, 95, 96, 255]
+    rates = [2.0e9, 2.5e9, 2.52e9, 2.84e9, 2.86e9, 3.3e9, 3.32e9, 6.4e9]
+    assert blocks.bracket_codes(codes, rates, 2.85e9, 3.6e9) == (63, 255)
+    assert blocks.bracket_codes(codes, rates, 1.9e9, 3.3e9) == (0, 95)
+    with pytest.raises(ValueError):
+        blocks.bracket_codes(codes, rates, 3.6e9, 2.85e9)
+    with pytest.raises(ValueError):
+        blocks.bracket_codes(codes, rates[:-1], 2.85e9, 3.6e9)
+
+
+def test_vctrl_for_a_target_rate():
+    volts = [0.0, 0.1, 0.2, 0.3]
+    assert blocks.vctrl_for(volts, [5.0e9, 6.0e9, 7.0e9, 8.0e9], 6.4e9) == pytest.approx(0.14)
+    assert blocks.vctrl_for(volts, [5.0e9, 6.0e9, 7.0e9, 8.0e9], 9.0e9) is None
+    assert blocks.vctrl_for(volts, [8.0e9, 7.0e9, 6.0e9, 5.0e9], 6.4e9) is None
+    with pytest.raises(ValueError):
+        blocks.vctrl_for([0.0, 0.2, 0.1, 0.3], [5.0e9, 6.0e9, 7.0e9, 8.0e9], 6.4e9)
+    with pytest.raises(ValueError):
+        blocks.vctrl_for(volts, [5.0e9, float("nan"), 7.0e9, 8.0e9], 6.4e9)

@@ -203,3 +203,33 @@ def test_adler_half_range():
     assert lockrange.adler_half_range(3e8, 0.0) == pytest.approx(3e8)
     with pytest.raises(ValueError):
         lockrange.adler_half_range(0.0, 1e8)
+
+
+# ------------------------------------------------------------------------------
+# Drift margin
+# ------------------------------------------------------------------------------
+
+def test_drift_margin_in_lock_from_the_pole():
+    # centre 6.336 GHz against a 6.4 GHz drive, pole 0.48 GHz: range 0.4842 GHz
+    offset, margin = lockrange.drift_margin(3.2e9, 6.4e9, True, 0.48e9, -0.01, 0.14)
+    assert offset == pytest.approx(-1.0)
+    assert margin == pytest.approx(100 * (math.hypot(0.48e9, 0.064e9) - 0.064e9) / 6.4e9)
+    assert margin == pytest.approx(6.566, rel=1e-3)
+
+
+def test_drift_margin_out_of_lock_from_the_calibration_range():
+    offset, margin = lockrange.drift_margin(2.4e9, 6.4e9, False, None, 0.0, 0.14)
+    assert offset == pytest.approx(-25.0)
+    assert margin == pytest.approx(-11.0)
+    offset, margin = lockrange.drift_margin(4.0e9, 6.4e9, False, None, 0.0, 0.14)
+    assert offset == pytest.approx(25.0)
+    assert margin == pytest.approx(-11.0)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 6.4e9, True, 1e8, 0.0, 0.1),
+                                       (3.2e9, 6.4e9, True, None, 0.0, 0.1),
+                                       (3.2e9, 6.4e9, False, None, 0.0, None),
+                                       (3.2e9, float("nan"), True, 1e8, 0.0, 0.1)])
+def test_drift_margin_refuses_missing_input(arguments):
+    with pytest.raises(ValueError):
+        lockrange.drift_margin(*arguments)

@@ -579,10 +579,12 @@ def tracking_rate(f_low, f_mid, f_high, delta):
 TAIL_NODE = "xilfd.tail1"
 INJECTOR = "@n.xilfd.ninj"
 INJECTOR_CURRENT = INJECTOR + "[ids]"
+TAIL_LOW = 1 / 64
 
 
 def ilfd_tail(folder, code, vctrl, frequency, heading="", tag="tail"):
-    """(impedance, injector bias A, injector gds S) of the mixer's tail node at frequency.
+    """Impedances of the mixer's tail node at frequency and at TAIL_LOW of it, the
+    injector's bias (A) and its gds (S), all at the operating point.
 
     Ring stopped and ILFD enabled from the start, so that the operating
     point is the balanced ring. A unit AC current into the tail node gives
@@ -592,19 +594,22 @@ def ilfd_tail(folder, code, vctrl, frequency, heading="", tag="tail"):
     schedule.add(1e-9, trim=int(code), cal_vctrl=float(vctrl))
     body = "\n".join([heading + ilfd_alone_deck(schedule, enable="{vdd}"),
                       "Itail_probe 0 %s dc 0 ac 1" % TAIL_NODE])
-    control = "\n".join(["ac lin 1 %.6g %.6g" % (frequency, frequency),
+    points = int(round(1 / TAIL_LOW))
+    control = "\n".join(["ac lin %d %.6g %.6g" % (points, frequency * TAIL_LOW, frequency),
                          "let tail_re = real(v(%s))" % TAIL_NODE,
                          "let tail_im = imag(v(%s))" % TAIL_NODE,
-                         "let bias = %s" % INJECTOR_CURRENT,
-                         "let gds = %s[gds]" % INJECTOR])
+                         "let bias = tail_re * 0 + %s" % INJECTOR_CURRENT,
+                         "let gds = tail_re * 0 + %s[gds]" % INJECTOR])
     data = spice.run(tag, body, pathlib.Path(folder) / tag, ["tail_re", "tail_im", "bias", "gds"],
                      options="method=trap", extra_control=control)
     values = [data[name] for name in ("frequency", "tail_re", "tail_im", "bias", "gds")]
-    if any(value.size != 1 or not np.isfinite(value[0]) for value in values):
-        raise BlockError("%s: expected one finite AC point" % tag)
-    if abs(values[0][0] / frequency - 1) > 1e-6:
-        raise BlockError("%s: AC point at %g Hz, not %g Hz" % (tag, values[0][0], frequency))
-    return complex(values[1][0], values[2][0]), float(values[3][0]), float(values[4][0])
+    if any(value.size != points or not np.all(np.isfinite(value)) for value in values):
+        raise BlockError("%s: expected %d finite AC points" % (tag, points))
+    if abs(values[0][-1] / frequency - 1) > 1e-6 or abs(values[0][0] / frequency / TAIL_LOW - 1) > 1e-6:
+        raise BlockError("%s: AC points from %g to %g Hz, not at %g Hz"
+                         % (tag, values[0][0], values[0][-1], frequency))
+    return (complex(values[1][-1], values[2][-1]), complex(values[1][0], values[2][0]),
+            float(values[3][0]), float(values[4][0]))
 
 
 # ------------------------------------------------------------------------------
@@ -620,6 +625,24 @@ def sparse_codes(chosen=None, around=3):
         codes.update(code for code in range(chosen - around, chosen + around + 1)
                      if 0 <= code <= 255)
     return sorted(codes)
+
+
+def bracket_codes(codes, frequencies, low_hz, high_hz):
+    """Highest code at or below low_hz and lowest code at or above high_hz.
+
+    A staircase that never falls to low_hz gives its lowest code, and one
+    that never reaches high_hz its highest.
+    """
+    codes = np.asarray(codes)
+    rates = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != rates.shape or codes.size == 0:
+        raise ValueError("codes and frequencies must be equal, non-empty 1-D lists")
+    if not np.all(np.isfinite(rates)) or not 0 < low_hz < high_hz:
+        raise ValueError("frequencies must be finite and 0 < low_hz < high_hz")
+    low = codes[rates <= low_hz]
+    high = codes[rates >= high_hz]
+    return (int(low.max()) if low.size else int(codes.min()),
+            int(high.min()) if high.size else int(codes.max()))
 
 
 def trim_figures(codes, frequencies):
@@ -920,6 +943,23 @@ def ring_plan(folder, vctrl=None, heading="", tag="plan"):
                                 [PLAN_BANDS[index] for index in order])
     curve = [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
     return RingPlan(band_hz, volts, curve, vctrl)
+
+
+def vctrl_for(volts, rates, target):
+    """vctrl where rates first rise through target, linear between points, or None."""
+    volts = np.asarray(volts, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if volts.ndim != 1 or volts.shape != rates.shape or volts.size < 2:
+        raise ValueError("volts and rates must be equal 1-D lists of two or more")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(rates))):
+        raise ValueError("volts and rates must be finite")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("volts must rise")
+    below = np.flatnonzero((rates[:-1] <= target) & (rates[1:] > target))
+    if below.size == 0:
+        return None
+    pair = slice(below[0], below[0] + 2)
+    return float(np.interp(target, rates[pair], volts[pair]))
 
 
 def interpolate_bands(rates, bands, count=32):

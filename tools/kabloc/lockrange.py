@@ -43,8 +43,8 @@ def _trace(t, v):
         raise ValueError("trace: time and value must be equal 1-D sequences")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise ValueError("trace: NaN or infinite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("trace: times must rise")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("trace: times go backwards or do not move")
     return time, value
 
 
@@ -103,7 +103,11 @@ def saturation_voltage(bias, conductance):
     """Differential input that steers the whole tail current, V_SAT = I_BIAS / gm.
 
     conductance is the pair's source conductance at balance, the two devices'
-    gm together, so one device's gm is half of it.
+    gm together, so one device's gm is half of it. This is the
+    piecewise-linear steering with the pair's slope at balance, which is
+    2 n kT/q in weak inversion. For a square-law pair it is 1/sqrt(2) of the
+    reference's full-steering voltage, so a swing ratio read this way is
+    sqrt(2) above the reference's there.
     """
     bias = _number("bias", bias, above=0)
     conductance = _number("conductance", conductance, above=0)
@@ -202,3 +206,24 @@ def adler_half_range(pole_hz, offset_hz):
     pole_hz = _number("pole_hz", pole_hz, above=0)
     offset_hz = _number("offset_hz", offset_hz)
     return math.hypot(pole_hz, offset_hz)
+
+
+def drift_margin(f_free, f_in, locked, pole_hz, shift, half_range):
+    """(offset %, margin %) of an ILFD running free at f_free against a drive at f_in.
+
+    The lock centre is twice f_free moved by the injector's centre shift
+    (a fraction). In lock the one-sided range there is hypot(pole, offset)
+    (Adler), and out of lock it is half_range (a fraction of the drive),
+    the swept half range at the calibration temperature. Both results are
+    percentages of the drive.
+    """
+    f_free = _number("f_free", f_free, above=0)
+    f_in = _number("f_in", f_in, above=0)
+    shift = _number("shift", shift)
+    centre = 2 * f_free * (1 + shift)
+    offset = f_in - centre
+    if locked:
+        half = adler_half_range(pole_hz, offset)
+    else:
+        half = _number("half_range", half_range, above=0) * f_in
+    return 100 * (centre / f_in - 1), 100 * (half - abs(offset)) / f_in
