@@ -20,7 +20,10 @@ TRIM_LOW_HZ = 2.85e9
 TRIM_HIGH_HZ = 3.6e9
 WINDOW_ENDS = (0.20, 0.50)
 DRIFT_TEMPS = (-40.0, 25.0, 125.0)
-DRIFT_VOLTS = np.arange(0.0, 0.71, 0.1)
+
+# The kept band must reach 6.4 GHz inside the control window at each temperature,
+# since a vctrl beyond it is no operating point of the loop.
+DRIFT_VOLTS = np.array([0.20, 0.30, 0.40, 0.50])
 
 # Lock runs, in output periods except for the bias settling times
 FIRST_SETTLE = 5e-9
@@ -210,7 +213,8 @@ def drift_vctrl(folder, band, temp):
                                        heading=".temp %g\n" % temp, tag=tag)
     vctrl = blocks.vctrl_for(DRIFT_VOLTS, found, 2 * TARGET_HZ)
     if vctrl is None:
-        print("ilfd bench: band %d spans %.4g to %.4g Hz at %g C, which misses %.4g Hz"
+        print("ilfd bench: band %d spans %.4g to %.4g Hz over the control window at %g C, "
+              "which misses %.4g Hz"
               % (band, found.min(), found.max(), temp, 2 * TARGET_HZ), file=sys.stderr)
     return vctrl
 
