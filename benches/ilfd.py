@@ -297,7 +297,9 @@ def main():
         v_cal = plan.vctrl(band, 2 * TARGET_HZ)
 
     # Free-running rates for tracking at the chosen code and at both ends of the trim,
-    # and at the chosen code with vctrl for 6.4 GHz
+    # and at the chosen code with vctrl for 6.4 GHz. The rate at vdd/2 is the
+    # staircase's, and every band shares the centre band's fractional rate within a
+    # few 0.1 %, so one ring rate serves all three codes.
     track_codes = sorted({code_low, trim_code, code_high})
     settings = [{"trim": code, "cal_vctrl": mid + side * TRACK_OFFSET}
                 for code in track_codes for side in (-1, 1)]
@@ -340,7 +342,9 @@ def main():
     half_range = (high - low) / centre_hz / 2
 
     # Drift over temperature with both codes kept: the calibration temperature from
-    # the centre run, the others from their own runs
+    # the centre run, the others from their own runs. Where the ILFD locks, the range
+    # at that temperature comes from its pole and offset (Adler); where it does not,
+    # the margin is taken against the swept range at the calibration temperature.
     if temp not in DRIFT_TEMPS:
         raise BenchError("calibration temperature %g C is none of %s" % (temp, DRIFT_TEMPS))
     drift = []
