@@ -595,7 +595,7 @@ def ilfd_tail(folder, code, vctrl, frequency, heading="", tag="tail"):
     body = "\n".join([heading + ilfd_alone_deck(schedule, enable="{vdd}"),
                       "Itail_probe 0 %s dc 0 ac 1" % TAIL_NODE])
     points = int(round(1 / TAIL_LOW))
-    control = "\n".join(["ac lin %d %.6g %.6g" % (points, frequency * TAIL_LOW, frequency),
+    control = "\n".join(["ac lin %d %.9g %.9g" % (points, frequency * TAIL_LOW, frequency),
                          "let tail_re = real(v(%s))" % TAIL_NODE,
                          "let tail_im = imag(v(%s))" % TAIL_NODE,
                          "let bias = tail_re * 0 + %s" % INJECTOR_CURRENT,
