@@ -28,6 +28,10 @@ DRIFT_VOLTS = np.array([0.20, 0.30, 0.40, 0.50])
 # Lock runs, in output periods except for the bias settling times
 FIRST_SETTLE = 5e-9
 STEP_SETTLE = 2.5e-9
+
+# A drift lock can lie near an edge, where the pole is slow, and 2.5 ns of pull-in
+# left a locked ILFD still 7e-4 off in rate over its check at tt with doubled wires.
+DRIFT_SETTLE = 5e-9
 CENTRE_PERIODS = 16
 STEP_PERIODS = 8
 FREE_PERIODS = 10
@@ -229,7 +233,7 @@ def drift_run(folder, code, band, vctrl, temp, vdd):
     steps = [Step("free", dict(common, ring_en=0), TARGET_HZ,
                   blocks.ILFD_STARTUP, FREE_PERIODS, kick=False),
              Step("lock", dict(common, ring_en=1), TARGET_HZ,
-                  blocks.RING_STARTUP + STEP_SETTLE, STEP_PERIODS)]
+                  blocks.RING_STARTUP + DRIFT_SETTLE, STEP_PERIODS)]
     free, lock = lock_run(folder, "drift_%s" % label, steps, heading=".temp %g\n" % temp,
                           ring_on="scheduled")
     f_free = read_free(free, "free-running ILFD at %g C" % temp)
