@@ -158,11 +158,19 @@ The findings of the first review are numbered DR, those of the second SR.
      - high
      - Temperature and supply drift join the offset budget, and a bench
        calibrates at one extreme and locks at the other with the same codes.
-     - Row ``ilfd_temperature_drift`` (``ilfd`` bench ``drift_in_lock``,
-       with ``drift_offset_pct`` and ``drift_band_reach``). The case holds. At tt_0v70_25c the ILFD woken at
-       125 C with its codes is 39.8 % off, and at the slow and fast corners the
-       kept band cannot bring the ring back to 6.4 GHz at the other extreme.
-       Open in ``signoff/pending``.
+     - Row ``ilfd_temperature_drift`` (``ilfd`` bench ``drift_in_lock``
+       and ``drift_margin_pct_m40c``, ``_25c`` and ``_125c``): both codes
+       kept, vctrl re-solved for 6.4 GHz at -40, 25 and 125 C. The case
+       holds on the present ILFD and the row is open in ``signoff/pending``.
+       Logic cases ``temp_kept_*``, ``temp_band_*``,
+       ``temp_band_held_tt_0v70_25c`` and ``temp_ilfd_*`` at each parameter
+       set, in Verilator and Icarus (``signoff sim``, commit 60d0430): a
+       20 K change relocks on the kept codes in 0.133 to 0.387 us, and a
+       kept band that cannot reach 6.4 GHz, or an ILFD moved out of its
+       range, raises ``lol`` 0.40 us after the wake (2.64 us through the
+       lock detector alone) and calibrates into new codes without claiming
+       ``lock``. The limits of the kept codes in the model are in the logic
+       notes, section 3.
    * - SR-03
      - A short first window that reads within one count of its target can
        send a binary search the wrong way, so that its end and neighbours miss
@@ -297,16 +305,35 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        and the ``ilfd`` bench's window was too short.
      - medium
      - Benches start so that every crossing converges and size their
-       windows in periods.
-     - The ``osc`` and ``ilfd`` benches size their windows in periods;
-       ``make crossings`` comes with the ILFD redesign.
+       windows in periods. The ``osc`` bench starts its stopped-ring run
+       from ``uic`` with the bias rails at their parked levels, the
+       ``divider`` bench starts every run from ``uic`` with each divider in
+       its reset state, every transient of the ``ilfd`` bench starts from
+       ``uic`` under a held supply with its enables ramped, its lock checks
+       and pole fits are sized in output periods, and every run's end time
+       is checked.
+     - ``make crossings`` (see the crossings note for its run): ``osc`` and
+       ``divider`` give every figure and meet their rows at all four
+       crossings, and ``ilfd`` gives every figure at slow and cold (range
+       29.4 %, 25.0 % with doubled wires, commit 3b82549). The ``pump``
+       bench's DC sweep still finds no operating point at slow and cold.
    * - RP-01
      - With only the fixed part trimmed, the tracking ratio falls with the
        code, and the offset budget had no drift term.
      - high
      - The trim scales the sum of both tail parts; design range at least
        14.4 %.
-     - Comes with the ILFD redesign.
+     - The ``ilfd`` bench keeps the codes found at vdd/2, moves the ring's
+       and the ILFD's vctrl together to 0.20 and 0.50 V, and prints lock
+       and the tracking pole (rows ``ilfd_window_low_lock``,
+       ``ilfd_window_high_lock``, ``ilfd_window_low_pole`` and
+       ``ilfd_window_high_pole``, at least 150 MHz), and the tracking ratio
+       at the sparse codes bracketing 2.85 and 3.6 GHz (rows
+       ``ilfd_tracking_ratio_trim_low`` and ``_trim_high``). On the present
+       ILFD the poles read 858 and 1029 MHz at tt_0v70_25c and 519 and
+       685 MHz at ss_0v665_125c, and the tracking ratios 1.13 and 0.90 at
+       tt, 0.87 and 0.74 at ss (commits 565dc60 and 3b82549). The redesign
+       that scales the sum is recorded in the ILFD notes.
    * - RP-02
      - A binary DAC with 10 mV offsets leaves a gap of about 3 % at
        mid-code.
@@ -340,4 +367,5 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        40, and the full trim staircase costs too much in CI.
      - medium
      - A sparse staircase in CI and the full one as a recorded make target.
-     - ``make staircase``; the ``ilfd`` bench's sparse staircase.
+     - ``make staircase``; the ``ilfd`` bench's sparse staircase (16 codes
+       and the chosen code plus and minus 3).

@@ -891,7 +891,12 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
                        guess[side] + SWEEP_OUTSIDE)
             targets = [centre_hz * (1 + side * offset) for offset in offsets]
             clipped = not low_reach * 1.01 < targets[2] < high_reach * 0.99
-            targets[2] = min(max(targets[2], low_reach * 1.01), high_reach * 0.99)
+
+            # Hold, start and end clipped to the ring's reach in the same order, 1 % apart,
+            # since at the fast corner even the hold can lie beyond it
+            for index, margin in enumerate((0.03, 0.02, 0.01)):
+                targets[index] = min(max(targets[index], low_reach * (1 + margin)),
+                                     high_reach * (1 - margin))
             band, volts = plan.setting(*targets)
             schedule = sweep_schedule(code, vctrl, band, volts, rate, targets)
             name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
