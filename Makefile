@@ -6,7 +6,7 @@ CONFIG := signoff/kabloc.toml
 CORNER ?= tt_0v70_25c
 PYTHON ?= python3
 
-.PHONY: test pytest signoff loop model osc ilfd pump divider logic reset behavioural lock plots
+.PHONY: test pytest signoff loop model osc ilfd pump divider logic reset mismatch mismatch-loop behavioural lock plots
 
 # ------------------------------------------------------------------------------
 # Continuous integration
@@ -24,8 +24,12 @@ signoff:
 # One bench at one corner, while designing
 # ------------------------------------------------------------------------------
 
-loop model osc ilfd pump divider logic reset:
+loop model osc ilfd pump divider logic reset mismatch:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The mismatch bench with each seed's whole transistor loop as well, outside CI
+mismatch-loop:
+	KABLOC_MISMATCH_LOOP=1 signoff sim $(CONFIG) mismatch --corner $(CORNER)
 
 behavioural:
 	$(PYTHON) benches/behavioural/loop_standins.py --corner $(CORNER)

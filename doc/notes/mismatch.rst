@@ -1,0 +1,406 @@
+==========================
+Mismatch bench: notes
+==========================
+
+1. Bench
+========
+
+The ``mismatch`` bench (``benches/mismatch.py``) draws a threshold offset
+(``delvtrand``, 10 mV sigma) for every transistor of the analog netlist from
+each of the fixed seeds 1 to 8, and writes one netlist a seed
+(``seedN/cells.spice``, with the draws in ``seedN/offsets.csv``). Each seed then
+runs in its own worker process and folder at ``tt_0v70_25c``. The bench gives
+the ILFD lock range after trim and the reference spur of PFD, pump and filter
+for every seed, and the worst of each only when every seed has given its own.
+A seed that fails any part fails the bench, and its reason is printed with the
+figures that it did give.
+
+1.1 ILFD range after trim
+-------------------------
+
+A ring plan of the seed's own ring (nine bands at 0.35 V and band 0's tuning
+curve, ILFD stopped) aims the ILFD runs. The sparse staircase (codes 0 and 255
+and both sides of each carry of the three upper bits) is read in one run of
+the ILFD on its own tail. The codes within 16 of the code estimated from it
+are read in a second run, and a third run is made only when the nearest code
+of the two runs moves, so that the window is centred on the chosen code. The
+chosen code is the measured code nearest 3.2 GHz. It must run within one
+count in 128 (0.78 %) of 3.2 GHz, as calibration requires, or the seed fails
+its trim and has no lock range.
+
+The lock edges at the chosen code come from ``beat.lock_edges``, as in the
+``model`` bench. One run holds the ring about 21 % outside the range on each
+side, and a second run nearer each edge. Each edge follows from the two beats
+of its side by the relation of an injection-locked divider, so no sweep rate
+enters it. The range is the span of the two edges over their mean.
+
+1.2 Reference spur
+------------------
+
+The spur is read from the seed's PFD, pump and filter (transistors, with the
+seed's offsets), as the table of bench figures in the architecture (section 9)
+asks. The bench does not close the loop for it.
+
+The band is the one that the seed's own ring would use, not the nominal one.
+The plan's band nearest 6.4 GHz at 0.35 V is probed with the oscillator's real
+loads at 0.25 to 0.45 V in 50 mV steps, and its two neighbours at 0.35 V. The
+nearest of the three at 0.35 V is taken, as the loop bench chooses, and it
+must lie between its neighbours. The lock vctrl and the ring's Kvco come from
+the probed tuning curve (all bands share one fractional curve), Kvco as the
+slope of the 50 mV segment that holds the lock vctrl. The pump code is the
+logic's table entry (``rtl/pump_table.sv``) for that band.
+
+Reference and feedback clocks are pulse sources with 18 ps edges through
+200 Ohm and 2 fF of wire, as in the loop bench. The pump runs from a steady
+supply at its operating point with ``pump_en`` high, and the PFD from a
+100 ps supply ramp, because its dynamic nodes leave no operating point at
+full supply.
+
+The static phase offset is the feedback delay at which the net charge into the
+filter per reference cycle is zero. A search run holds three PFD and pump
+copies, with the feedback 10 ps early, aligned and 10 ps late, each pump into
+a source at the lock vctrl, and integrates each source's current over the
+last 3 of 6 cycles (Gear integration, because trapezoidal steps ring on these
+currents). A straight line through the three charges gives the offset and the
+charge gain. The gain must be positive and every point within 5 % of the
+spread from the line.
+
+The ripple run then drives the seed's PFD, pump and filter, with the VCO bias
+as the load on ``vctrl``, at that offset. vctrl starts at the lock vctrl by
+``.ic``. After 5 settling cycles the ripple is read over 10 whole cycles. A
+line through the cycle means is removed, and the component at 400 MHz is the
+exact Fourier integral of the piecewise-linear trace. The line's slope times
+C1 + C2 over the charge gain is the residual phase. A residual above 1 ps
+moves the feedback by it and repeats the run once, and a second miss fails the
+seed.
+
+The spur is the narrowband FM sideband of the ring driven by that ripple,
+20 log10(Kvco V1 / (2 f_ref)) in dBc, with Kvco of the ring at 6.4 GHz
+(``clk_out`` runs at the ring's rate), as the loop bench's spur is referred.
+The arithmetic is in ``tools/kabloc/spur.py`` with its cases in
+``tests/test_spur.py``.
+
+1.3 Whole transistor loop
+-------------------------
+
+``make mismatch-loop`` (``KABLOC_MISMATCH_LOOP=1``) adds, for every seed
+whose trim passes, the whole transistor core started in lock at the seed's
+codes, as written before this bench was cut down for CI. Its figures carry
+``loop_`` in their names (``seedN_loop_spur_dbc`` and the worst
+``loop_spur_dbc``). They are not the figure of ``reference_spur_mismatch``,
+which reads ``spur_dbc`` of section 1.2. The loop costs about 10 CPU minutes a
+seed, which CI cannot carry. It was not run for these notes.
+
+2. Results on the present ILFD
+==========================
+
+The table below comes from ``signoff sim signoff/kabloc.toml mismatch --corner
+tt_0v70_25c`` of commit caacde4 on 2026-12-23 (schematic, four workers). Five
+seeds fail their trim, because no code of the binary trim DAC runs within
+0.78 % of 3.2 GHz, and seed 6 fails its lock edges, because
+``beat.lock_edges`` found no beat near the high edge in three runs. The bench
+therefore fails and prints no worst figure. Every seed gave its spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Trim code
+     - Free-running (GHz)
+     - Code 0 / 255 (GHz)
+     - Lock range (%)
+     - Band / pump code
+     - Kvco (GHz/V)
+     - Static offset (ps)
+     - Ripple V1 (uV)
+     - Spur (dBc)
+     - CPU (min)
+     - Result
+   * - 1
+     - 255
+     - 1.611
+     - 0.692 / 1.611
+     - none
+     - 13 / 8
+     - 3.264
+     - 2.40
+     - 25.4
+     - -79.7
+     - 4.74
+     - trim fails
+   * - 2
+     - 35
+     - 3.208
+     - 2.233 / 9.619
+     - 26.7
+     - 11 / 8
+     - 3.445
+     - 6.10
+     - 21.4
+     - -80.7
+     - 4.99
+     - passes
+   * - 3
+     - 255
+     - 2.906
+     - 1.840 / 2.906
+     - none
+     - 6 / 7
+     - 3.601
+     - 3.79
+     - 13.7
+     - -84.2
+     - 3.78
+     - trim fails
+   * - 4
+     - 52
+     - 3.200
+     - 2.046 / 8.589
+     - 25.0
+     - 13 / 8
+     - 3.288
+     - -1.68
+     - 37.9
+     - -76.2
+     - 5.01
+     - passes
+   * - 5
+     - 47
+     - 3.171
+     - 1.394 / 9.703
+     - none
+     - 7 / 7
+     - 3.794
+     - -3.71
+     - 29.0
+     - -77.2
+     - 4.28
+     - trim fails
+   * - 6
+     - 39
+     - 3.195
+     - 1.876 / 9.994
+     - none
+     - 12 / 8
+     - 3.349
+     - 1.20
+     - 19.6
+     - -81.7
+     - 6.36
+     - lock edges fail
+   * - 7
+     - 111
+     - 3.166
+     - 2.056 / 5.986
+     - none
+     - 5 / 8
+     - 3.854
+     - 3.82
+     - 13.8
+     - -83.5
+     - 3.92
+     - trim fails
+   * - 8
+     - 3
+     - 3.431
+     - 3.432 / 4.961
+     - none
+     - 7 / 7
+     - 3.535
+     - 6.02
+     - 15.0
+     - -83.6
+     - 3.48
+     - trim fails
+
+The worst spur of the eight seeds is -76.2 dBc (seed 4), 44 dB inside the
+-32 dBc limit. The two seeds with a lock range give 26.7 % and 25.0 %, and the
+other six give none, so ``ilfd_lock_range_mismatch`` has no figure. Every
+seed's staircase is non-monotonic, and the largest step over the measured
+codes reaches 34.6 % (seed 2, at the carry of code 127), which is the gap of
+RP-02.
+
+Each seed's residual phase after the first ripple run was at most 0.44 ps, so
+no seed needed the second. The charge gain over the search's 20 ps span was
+19 to 39 uA at pump codes 7 and 8, mostly below the 35 to 40 uA of the DC
+currents. The gain enters only the residual phase, and its spread was not
+examined further.
+
+The ripple run was repeated for seed 3 with a 5 ps step. It read 10.6 uV
+against 13.7 uV at the 2 ps step (-86.4 against -84.2 dBc), and a 10 ps step
+stopped with a time step too small, so the bench keeps the 2 ps step of the
+loop bench.
+
+3. Cost
+=======
+
+``python3 tools/ledger.py`` on the run of section 2 gives 36.6 CPU minutes
+for the eight seeds, against about 145 for the bench that it replaces (slow
+lock sweeps, a pump-off placement run and the whole transistor loop a seed).
+The parts of that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs a seed
+     - CPU minutes, eight seeds
+   * - Ring plan
+     - 1
+     - 4.0
+   * - Sparse and local staircase
+     - 2 to 4
+     - 18.0
+   * - Lock edges from the beat (seeds 2, 4 and 6)
+     - 2 to 4
+     - 4.5
+   * - Ring probe, phase search and ripple run
+     - 3
+     - 10.1
+
+A seed whose trim and lock edges pass costs about 5 CPU minutes, and a seed
+that fails its trim 3.5 to 4.7, so the bench does not yet meet the budget of
+about 3 CPU minutes a seed. The staircase is most of it. Its 49 codes cost
+about 0.035 CPU minutes each, and a seed whose ILFD runs far from the prior
+of ``blocks.ilfd_prior_hz`` repeats its runs with longer dwells. A third
+staircase run is needed whenever the code estimated from the sparse staircase
+is not the nearest code, which the non-monotonic DAC of today made common.
+
+4. Results on the redesigned ILFD
+=================================
+
+Branch ``i7-ilfd`` at 78993ca was merged (commit 2eb60d9), and the bench was
+run once at ``tt_0v70_25c`` on 2026-12-23 (schematic, four workers). Every
+seed now passes its trim. Each staircase is monotonic, the largest step over
+the measured codes is 0.54 to 0.67 %, and the chosen codes run within 0.19 %
+of 3.2 GHz. Six seeds fail their lock edges inside ``beat.lock_edges``, four
+because no beat was found near an edge in three runs and two because the
+two-beat edge and the near-beat edge differed by more than 1 % (5.524 against
+5.612 GHz for seed 3, 7.521 against 7.391 GHz for seed 5). The bench fails
+and prints no worst figure. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Trim code
+     - Free-running (GHz)
+     - Largest step (%)
+     - Lock edges (GHz)
+     - Lock range (%)
+     - Band / pump code
+     - Kvco (GHz/V)
+     - Static offset (ps)
+     - Ripple V1 (uV)
+     - Spur (dBc)
+     - CPU (min)
+   * - 1
+     - 144
+     - 3.193
+     - 0.67
+     - 5.237 / 7.531
+     - 35.9
+     - 10 / 8
+     - 3.326
+     - 2.34
+     - 26.4
+     - -79.2
+     - 7.19
+   * - 2
+     - 133
+     - 3.196
+     - 0.57
+     - none
+     - none
+     - 10 / 8
+     - 3.376
+     - 6.05
+     - 22.4
+     - -80.5
+     - 7.24
+   * - 3
+     - 147
+     - 3.200
+     - 0.60
+     - none
+     - none
+     - 3 / 7
+     - 3.896
+     - 3.79
+     - 13.7
+     - -83.5
+     - 7.00
+   * - 4
+     - 106
+     - 3.200
+     - 0.56
+     - 5.159 / 7.377
+     - 35.4
+     - 13 / 8
+     - 3.170
+     - -1.77
+     - 38.6
+     - -76.3
+     - 8.25
+   * - 5
+     - 134
+     - 3.199
+     - 0.61
+     - none
+     - none
+     - 10 / 8
+     - 3.477
+     - -2.47
+     - 25.3
+     - -79.2
+     - 8.03
+   * - 6
+     - 137
+     - 3.201
+     - 0.56
+     - none
+     - none
+     - 11 / 8
+     - 3.263
+     - 1.09
+     - 20.7
+     - -81.5
+     - 7.00
+   * - 7
+     - 119
+     - 3.201
+     - 0.54
+     - none
+     - none
+     - 5 / 8
+     - 3.833
+     - 3.83
+     - 13.6
+     - -83.7
+     - 7.10
+   * - 8
+     - 133
+     - 3.206
+     - 0.61
+     - none
+     - none
+     - 7 / 7
+     - 3.692
+     - 6.08
+     - 14.4
+     - -83.6
+     - 6.99
+
+The worst spur of the eight seeds is -76.3 dBc (seed 4), 44 dB inside the
+-32 dBc limit, and close to the run of section 2, since PFD, pump and filter
+did not change. Seeds 1 and 4 give 35.9 % and 35.4 % of lock range against
+the 8 % minimum. The other six give no figure, so ``ilfd_lock_range_mismatch``
+stays unmeasured.
+
+The run cost 58.8 CPU minutes (``tools/ledger.py``), 5.3 to 8.3 a seed: 25.2
+in the beat runs, 17.1 in the staircase, 11.2 in the spur part and 5.3 in the
+ring plans. Every seed needed a second far run in ``beat.lock_edges``, and
+most needed three near runs. The far points sit 21 % from the centre, only
+about 3 % beyond edges of 5.2 and 7.5 GHz, where the beat is slow. Why the
+near runs miss was not examined, and ``beat.py`` belongs to the main branch,
+so it was not changed here.
