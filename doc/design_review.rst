@@ -226,15 +226,25 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - high
      - Tails and trim in moderate or strong inversion with a linear
        segmented DAC.
-     - Comes with the ILFD redesign and the ``mismatch`` bench, both listed
-       in ``signoff/pending``.
+     - The ``mismatch`` bench (eight seeds at tt_0v70_25c) runs in CI; on
+       the present ILFD several seeds find no trim code for 3.2 GHz, so
+       both mismatch rows are open (see the mismatch note for the run).
+       The redesign with a resistor-ratio trim is recorded in the ILFD
+       notes (branch ``i7-ilfd``, not merged): all eight seeds trimmed
+       within 0.19 % of 3.2 GHz there.
    * - LR-03
      - The trim's step is fixed in volts while nkT/q grows, so lock is lost
        after about 36 K of drift in lock.
      - high
      - Tail reference and trim follow the ring's own bias.
-     - Row ``ilfd_temperature_drift``, open in ``signoff/pending`` until
-       the ILFD redesign.
+     - Row ``ilfd_temperature_drift``: the ``ilfd`` bench keeps both codes,
+       re-solves vctrl inside the control window for 6.4 GHz at -40, 25 and
+       125 C, locks the ILFD to the ring at each and prints the margin. On
+       the present ILFD it fails at tt_0v70_25c (unlocked at 125 C, 39.6 %
+       off) and at ss_0v665_125c (commits 565dc60 and 3b82549), and it is
+       open in ``signoff/pending``. Attempt 4 of the redesign (branch
+       ``i7-ilfd``, fd2ba87) stayed in lock at all three temperatures at
+       tt_0v70_25c with doubled wires but is not merged.
    * - LR-04
      - In standby ``vctrl`` floats, C2 charges to 0.62 V, and the hold
        switch then leaks C1 61 mV off in 20 us at the slow corner.
@@ -259,8 +269,11 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        switches the converter.
      - medium
      - Converter with margin over the ILFD's swing at every corner.
-     - Comes with the ILFD redesign (``wire_load_study`` in
-       ``signoff/pending``).
+     - The ``ilfd`` bench at ``wire_scale = 2`` at every corner. On the
+       present converter ss_0v665_125c still gives no range
+       (``wire_load_study`` in ``signoff/pending``). The AC-coupled
+       self-biased converter of the redesign (branch ``i7-ilfd``) switched
+       ``fb_clk`` rail to rail there but is not merged.
    * - LR-07
      - The loop bench chose the pump code from the measured Kvco.
      - medium
@@ -299,7 +312,10 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        and the converter stops.
      - high
      - The same redesign as LR-02 and LR-06.
-     - Comes with the ILFD redesign and ``make crossings``.
+     - ``make crossings`` runs the ``ilfd`` bench at this crossing. On the
+       present ILFD it still stops there: the outputs swing 0.57 to 0.64 V
+       and ``fb_clk`` never completes a cycle, as also at slow transistors
+       with fast passives (see the crossings note for the run).
    * - LR-11
      - At slow process and -40 C the ``osc`` bench found no operating point
        and the ``ilfd`` bench's window was too short.
@@ -340,7 +356,12 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
      - high
      - Redundant weights, thermometer-coded upper bits or a resistor
        division.
-     - Comes with the ILFD redesign and the ``mismatch`` bench.
+     - The ``mismatch`` bench prints the largest step of the chosen code
+       plus and minus 16 at each seed. On the present binary DAC every
+       seed's staircase falls at a carry (up to 34.6 % at 127 to 128). On
+       the resistor-ratio trim of the redesign (branch ``i7-ilfd``, run of
+       2eb60d9) every staircase was monotonic and the largest step of eight
+       seeds was 0.67 %; not merged.
    * - RP-03
      - A slipping ILFD steered to an average of 128 counts passes a single
        window, and a pump-off check on wake undoes the relock.
