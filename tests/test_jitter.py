@@ -309,3 +309,10 @@ def test_small_signal_slope_and_a_false_operating_point(tmp_path):
         jitter.small_signal(write(tmp_path / "g.dat", good.replace("slope", "other")))
     with pytest.raises(jitter.BudgetError):
         jitter.small_signal(write(tmp_path / "g.dat", good + " 2.0e+06 -5.89e-04\n"))
+
+
+def test_kick_run_stop_is_written_to_the_digit_the_end_check_reads():
+    for period in (105.3117e-12, 155.55553e-12, 171.23456e-12):
+        job, _, _, stop = jitter.isf_job(24, 0.38, 0.735, period)
+        written = float(job["extra_control"].split()[2].rstrip("n")) * 1e-9
+        assert abs(written / stop - 1) < 1e-8

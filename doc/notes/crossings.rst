@@ -158,6 +158,18 @@ figure that the bench did not print because it stopped.
      - 115.6
      - 77.6
 
+The crossings were run again on commit 5ddd62b (2026-12-23), whose
+``analog/`` netlists are those of this release, after the ``ilfd`` bench had
+gained its theory, drift and window-end figures. That run is the one in the
+CSV files. It gave the figures of the table above to the digits shown, the
+``ilfd`` bench again stopped at ``fast_hot_low`` and ``fast_rc_slow_fets``
+with "divide-by-8 output does not run", ``ilfd.drift_in_lock`` read 0 at
+``slow_rc_fast_fets`` as well, ``ilfd.swing_ratio`` read 4.75 and 4.68 at
+``slow_cold`` and ``slow_rc_fast_fets``, and the ``pump`` bench again found no
+operating point at ``slow_cold``. The four benches took 24.6, 9.3, 24.3 and
+9.9 CPU minutes at the four crossings, while a whole CI run shared the
+machine for part of it.
+
 Every figure, with each bench's CPU minutes, is in the CSV files. The four
 benches took 20.2 CPU minutes at ``slow_cold``, 9.8 at ``fast_hot_low``, 24.8
 at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``, most of it in the

@@ -164,13 +164,14 @@ to 738.6 MHz on the fast set, and the out-of-range cases run at 233 and
 812 MHz. The reset bench finds 0 outputs unknown
 after reset.
 
-The two planted faults of this release are listed below. `signoff run`
+The three planted faults of this release are listed below. `signoff run`
 applies each to a copy and requires its row to fail.
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
 | `logic_lock_before_check` | the lock state claims `lock` before the ILFD check has passed | `logic_bench` |
 | `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which leaves about 30 degrees of margin | `phase_margin` |
+| `divider_select_phase` | the select device of the selector's div2 gate driven by `sel_b` in place of `div2_sel`, so calibration passes no clock to the divide-by-8 | `calibration_divide_by_8` |
 
 ### 2.4 Transistor loop
 
@@ -385,7 +386,9 @@ they are run.
 |---|---|
 | `make logic-cases RUNS=build/signoff/kabloc/spec` | writes the logic bench's corner parameter files in `tests/cases/` from the `model` bench's fit of a whole run |
 | `make staircase CORNER=...` | the full 256-code trim staircase of the `ilfd` bench, into `doc/staircase/` |
-| `make plots` | the tuning curves and lock transient of `doc/img/` from the last whole run |
+| `make plots` | the tuning curves, lock transient and phase noise of `doc/img/` from the last whole run |
+| `make crossings` | the `osc`, `ilfd`, `divider` and `pump` benches once at each corner crossing, recorded in `doc/crossings/` and `doc/notes/crossings.rst` |
+| `make mismatch-loop` | the `mismatch` bench with each seed's whole transistor loop as well, outside CI |
 | `make behavioural` | the loop bench on the behavioural stand-ins of `benches/behavioural/`, which never take part in a signed-off run |
 
 ## 4. Repository
