@@ -220,3 +220,12 @@ First steps were read against one period
    every kick, so the kick response had a mean of 0.31 of its rms. A
    common slope fitted at each kick removed it, and the positive and
    negative kicks now agree.
+
+Kick run cut short of its end in the whole run
+   In the clean-clone run of commit 82b2c1c the kick run at ff_0v735_m40c
+   with doubled wires stopped the model bench with "isf: run stopped at
+   2.573e-08 s". Its stop time was written to the deck to six digits,
+   25.7311 ns for 25.73114 ns, and the end check, which allows one part in
+   a million, read the run as short. The stop is now written to nine
+   digits (commit e8e3678, with a pytest case), and the `signoff sim` run
+   of the model bench at ff_0v735_m40c on that commit gave 3.78 ps there.

@@ -99,7 +99,11 @@ tt_0v70_25c`` of commit caacde4 on 2026-12-23 (schematic, four workers). Five
 seeds fail their trim, because no code of the binary trim DAC runs within
 0.78 % of 3.2 GHz, and seed 6 fails its lock edges, because
 ``beat.lock_edges`` found no beat near the high edge in three runs. The bench
-therefore fails and prints no worst figure. Every seed gave its spur.
+therefore fails and prints no worst figure. Every seed gave its spur. The
+run of the same bench on commit 5ddd62b (2026-12-23, schematic), after it
+was merged with the release's other benches, failed the same six seeds for
+the same reasons and gave the same figures to the digits of the README's
+table, in 37.9 CPU minutes over 66 decks.
 
 .. list-table::
    :header-rows: 1

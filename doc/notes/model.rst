@@ -78,8 +78,8 @@ folder. The parameters and the deck behind each are listed below.
    * - ``ilfd_track``
      - the same deck at the chosen code, vctrl stepped by 50 mV
    * - ``ilfd_range``, ``ilfd_shift``
-     - ring driving the ILFD at the chosen code, held inside the range and
-       then swept through each edge at 0.1 %/ns (``blocks.ilfd_lock_edges``)
+     - ring driving the ILFD at the chosen code, held outside the range at
+       two rates a side, each edge from the beats there (``beat.lock_edges``)
    * - ``pump_up_unit_a``, ``pump_dn_unit_a``, ``pump_leak_a``
      - pump with its output held at mid window, and with the pump off
    * - ``pfd_reset_s``
@@ -114,13 +114,13 @@ nominal values give 9.645 MHz, a zero at 2.206 MHz, a ripple pole at
 4. Known limits
 ===============
 
-The lock edges are read from a swept drive at 0.1 %/ns, twice the rate of
-the ``ilfd`` bench, to halve their cost. The ``ilfd`` bench's two-rate check
-puts each edge read at 0.05 %/ns about 0.3 % outside its static value, and
-the overshoot grows as the rate to the power 2/3, so each edge here reads
-about 0.5 % wide and the model's locking range is optimistic by about 1 % of
-the centre. It moves the ILFD pole by a few percent and the phase margin by
-well under a degree.
+The lock edges come from the mean beat just outside the range, by the
+model's own equation for the unlocked ILFD, so no sweep rate enters them.
+Each lies 0.4 to 0.65 % inside the edge swept at 0.1 %/ns that it replaces,
+and at tt_0v70_25c within 0.17 % of the ``ilfd`` bench's static edges
+extrapolated from two sweep rates (runs of the commits up to 1ecec8a,
+2026-12-23, schematic). At ff_0v735_m40c the low edge lies beyond the ring's
+reach and reads the last locked rate, which understates the range.
 
 5. Design failures met
 ======================

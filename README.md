@@ -100,26 +100,33 @@ three corners.
 | band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.60 | 2.43 | 5.33 |
 | band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.93 | 7.68 | 12.47 |
 | band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 12.1 | 10.1 |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.8 | 33.6 |
-| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.94 | 12.23 |
-| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.6 | 63.9 | 62.1 |
-| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.312 | 0.172 |
-| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.58 | 8.14 | 8.32 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.8 | 33.7 |
+| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.93 | 12.22 |
+| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.6 | 63.8 | 62.1 |
+| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.313 | 0.173 |
+| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.58 | 8.15 | 8.32 |
+| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 4.74 | 6.41 | 3.58 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
 | reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.9 | -57.5 | -64.4 |
 | model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.21 | 6.92 |
 | power | `loop.power_mw` | at most 14 mW | 1.03 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
-| logic_cases | `logic.cases` | at least 6 | 43 | | |
+| logic_cases | `logic.cases` | at least 6 | 53 | | |
 | reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
 
 The stretch rows are printed and gate nothing. `relock_time_stretch` asks
 for 0.2 us, which the model meets only at `ff_0v735_m40c`.
-`random_jitter`, the mismatch rows and the rows of the flow have no bench yet
-and stay open in `signoff/pending`, with the plan-review rows
-`ilfd_trim_span` (2.36 at the slow corner against 2.6) and
-`ilfd_temperature_drift`, which wait for the ILFD tail redesign.
+`random_jitter` is estimated by the jitter budget of the `model` bench
+(section 2.8) and misses 5 ps at `ss_0v665_125c`, where the noise of the
+ring bias gives 5.49 ps of it, so it stays open in `signoff/pending`. The
+`mismatch` bench (section 2.9) runs, but six of its eight seeds fail on the
+present ILFD, so neither mismatch row has a figure. The rows of the flow
+have no bench yet. The plan-review rows `ilfd_trim_span` (2.36 at the slow
+corner against 2.6), `ilfd_temperature_drift` and `ilfd_swing_ratio` (3.13
+and 1.42 at tt and ss against 4) wait for the ILFD tail redesign, whose
+attempts are recorded in `doc/notes/ilfd.rst` and are not merged. All of
+these are listed in `signoff/pending`.
 
 ### 2.2 Doubled wire loads
 
@@ -128,16 +135,27 @@ and the loop's margins as listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| ILFD lock range (%), wires x1 | 29.3 | 20.8 | 33.6 |
+| ILFD lock range (%), wires x1 | 29.3 | 20.8 | 33.7 |
 | ILFD lock range (%), wires x2 | 26.3 | no figure | 33.6 |
-| loop bandwidth (MHz), wires x1 | 11.11 | 9.94 | 12.23 |
-| loop bandwidth (MHz), wires x2 | 9.83 | 7.84 | 11.00 |
-| phase margin (deg), wires x1 | 63.6 | 63.9 | 62.1 |
-| phase margin (deg), wires x2 | 63.8 | 64.6 | 62.0 |
+| loop bandwidth (MHz), wires x1 | 11.11 | 9.93 | 12.22 |
+| loop bandwidth (MHz), wires x2 | 9.83 | 7.84 | 11.00 (a) |
+| phase margin (deg), wires x1 | 63.6 | 63.8 | 62.1 |
+| phase margin (deg), wires x2 | 63.7 | 64.5 | 62.0 (a) |
+| random jitter (ps, model, estimated), wires x1 | 4.74 | 6.41 | 3.58 |
+| random jitter (ps, model, estimated), wires x2 | 5.02 | 7.36 | 3.78 (a) |
 
 At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
 converter, so the `ilfd` bench gives no lock range there, as in the first
-loop. The converter is redesigned with the ILFD tail.
+loop. The converter of the unmerged ILFD redesign switched there
+(`doc/notes/ilfd.rst`). Doubled wires cost 12 to 21 % of the bandwidth and
+leave the margin within a degree. (a) In the whole run the model bench at
+`ff_0v735_m40c` with doubled wires printed its bandwidth and margin and
+then stopped in the jitter budget, whose kick run's stop time was written to
+six digits and read back short of its checked end. The fix came after that
+run (commit e8e3678). A `signoff sim` run of the model bench at
+`ff_0v735_m40c` on that commit (2026-12-23, both wire scales) gave the same
+bandwidth and margin, 11.00 MHz and 62.0 degrees with doubled wires, and a
+jitter of 3.78 ps there (3.58 ps with single wires, as in the whole run).
 
 ### 2.3 Model and logic
 
@@ -151,17 +169,39 @@ block figures are listed below.
 | band, trim and pump codes of the cold start | 10/79/8 | 2/99/7 | 25/28/9 |
 | Kvco at the lock point (GHz/V) | 3.47 | 3.77 | 3.13 |
 | pump current at the table's code (uA) | 40.2 | 29.1 | 56.9 |
-| ILFD tracking pole in the loop gain (MHz) | 475 | 340 | 543 |
+| ILFD tracking pole in the loop gain (MHz) | 458 | 321 | 536 |
 | PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
 | C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
 
+The model bench reads the ILFD's lock edges from the beat just outside the
+lock range in two short runs, by the model's own equation for an unlocked
+ILFD, instead of two slow sweeps (`doc/notes/model.rst`). Each edge lies 0.4
+to 0.65 % inside the edge swept at 0.1 %/ns, so the tracking pole in the loop
+gain reads 2 to 6 % lower than before; the bandwidth, margin, relock and cold
+start moved only in the third digit. At `ff_0v735_m40c` the low edge lies
+beyond the ring's reach and reads the last locked rate, which understates
+the range.
+
 The logic bench runs `kabloc_ctrl` around the model in Verilator and in
-Icarus, 43 cases, and 0 of them failed.
+Icarus, 53 cases, and 0 of them failed. Ten of them wake the part after a
+change of temperature across standby, with the ring's and the ILFD's
+frequencies scaled by factors measured by the `ilfd` bench before this
+release's bench changes (run of a628c12). A 20 K change relocks on the kept
+codes in 0.133 to 0.387 us, and a kept band that cannot reach 6.4 GHz, or an
+ILFD moved out of its range, raises `lol` 0.40 us after the wake and
+calibrates into new codes without claiming `lock`. In the model the kept
+codes survive a change of temperature across standby of 30 K at
+`ss_0v665_125c` and 40 K or more at `tt_0v70_25c` and `ff_0v735_m40c`, and the
+relock row holds over 20 K at every corner. The present ILFD's drift, not the
+ring's band, sets each limit (`doc/notes/logic.rst`, section 3).
 The cases are listed in `doc/notes/logic.rst`. Its parameter sets in
-`tests/cases/` were written by `make logic-cases` from the `model` bench's fit of the run of commit 11a10b5, and the fit of this run gives the same values to the last digit; the bench was run again on them (`signoff sim`, 43 cases, 0 failures) after the retrim case had been placed between bands. The calibration reaches 258.9 to
-577.1 MHz on the typical set, 273.6 to 438.9 MHz on the slow set and 362.4
-to 738.6 MHz on the fast set, and the out-of-range cases run at 233 and
-812 MHz. The reset bench finds 0 outputs unknown
+`tests/cases/` were written by `make logic-cases` from the `model` bench's fit
+of the whole run of section 2 (the beat edges moved `ilfd_range` by 1 to 6 %
+from the fit of commit 11a10b5 that they replace), and the bench was run on
+them with `signoff sim` on 2026-12-23: 53 cases, 0 failures. The
+calibration reaches 259.1 to 576.3 MHz on the typical set, 272.8 to
+438.6 MHz on the slow set and 358.0 to 734.4 MHz on the fast set, and the
+out-of-range cases run at 233 and 812 MHz. The reset bench finds 0 outputs unknown
 after reset.
 
 The three planted faults of this release are listed below. `signoff run`
@@ -227,8 +267,14 @@ is taken over the 23 codes that CI measures.
 | trim span, code 255 over code 0 | at least 2.6 | 3.13 | 2.36 | 3.70 |
 | largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.69 |
 | tracking ratio against the ring | 0.7 to 1.3 | 1.01 | 0.82 | 1.15 |
-| tracking pole (MHz) | at least 150 | 1029 | 731 | 1006 |
-| centre shift of the injector (%) | under 1.5 | -0.28 | 0.30 | 0.35 |
+| tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.13, 0.90 | 0.87, 0.74 | 1.27, 1.04 |
+| tracking pole (MHz) | at least 150 | 1016 | 731 | 1461 |
+| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 858, 1029 | 516, 684 | 1342, 1151 |
+| centre shift of the injector (%) | under 1.5 | -0.27 | 0.29 | 0.35 |
+| injection efficiency | | 0.338 | 0.258 | 0.409 |
+| swing ratio | at least 4 | 3.13 | 1.42 | 4.62 |
+| range of the describing-function expression (%) | | 65.0 | 44.7 | 78.6 |
+| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 1.9, 15.6, -25.0 | band misses, -18.2, 9.4 | 23.1, band misses, band misses |
 | ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
 | ring, bias and buffer power (mW) | 3.7 | 0.82 | 0.73 | 0.99 |
 | ring and bias current with the ring stopped (uA) | | 22.6 | 19.7 | 27.4 |
@@ -236,8 +282,15 @@ is taken over the 23 codes that CI measures.
 With the ring stopped, the ILFD tail reference keeps following vctrl so that
 the cold-start trim sees the tail current of the loop, and it draws the
 current of the last row. The codes kept from a calibration at 25 C leave the
-ILFD 40.0 % from half the ring at 125 C, so a wake
-after a large temperature change cannot relock without a new calibration.
+ILFD 39.6 % from half the ring at 125 C, so a wake after a large
+temperature change cannot relock without a new calibration, and at
+`ss_0v665_125c` the kept band cannot reach 6.4 GHz at -40 C. The tracking
+poles are read from the kick response over eight output periods, so they
+differ from the earlier release's (1029, 731 and 1006 MHz). The
+describing-function expression, fed the measured injection efficiency,
+predicts about 2.2 times the measured range at every corner, which is the
+ratio the reference reports between its theory and its own simulation; the
+tail node and the swing ratio explain little of it (`doc/notes/ilfd.rst`).
 
 ### 2.6 Pump table, standby droop and pump bias
 
@@ -332,6 +385,87 @@ pump-off pre-run (1.8 to 2.1) and the transistor loop run of 200 ns after
 pump enable (11.1, 10.2 and 12.3). The fault `model_c2_decade` runs the model bench at the three
 corners. The `pump` and `divider` benches are not run by `signoff run`,
 because no row uses their figures; each takes 1 to 2.3 CPU minutes a corner.
+
+### 2.8 Jitter budget
+
+Random jitter is estimated by a short budget in `tools/kabloc/jitter.py`,
+which the `model` bench runs at its lock point, because ngspice's devices are
+silent in transient. The impulse sensitivity of the ring comes from 30 small
+charge kicks of alternating sign in one transient, each phase step read
+against a local period. The noise sources come from `.noise` at eight bias
+points through the cycle (the ring stages, and the bias devices through the
+ring's gain from `vbn` and `vbp`), from the pump at its lock point and from
+R1. The ring's phase noise is shaped by the loop's high-pass and the pump and
+R1 noise by its low-pass, with the loop of the model's fit, and the result is
+integrated from 1 to 100 MHz at `clk_out`. The figures below come from the
+whole run of section 2 (model, estimated). The method and its checks are in
+`doc/notes/jitter.rst`.
+
+| Figure (ps rms, 1 to 100 MHz) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| `jitter_ps`, in all | 4.74 | 6.41 | 3.58 |
+| ring stages | 2.23 | 3.20 | 1.59 |
+| ring bias on `vbn` and `vbp` | 4.11 | 5.49 | 3.15 |
+| pump | 0.65 | 0.64 | 0.51 |
+| R1 | 0.40 | 0.56 | 0.28 |
+
+The row `random_jitter` (at most 5 ps) is missed at `ss_0v665_125c`, where
+the bias devices' noise reaches all three stages together through the 64:16
+mirror with nothing to filter it. A filter on the bias lines, with the loop
+redone around its pole, or a lower mirror gain is the fix, and neither has
+been tried. Reference, PFD, ILFD, divider and clock-buffer noise are left out
+of the budget. The phase noise by source is plotted below (`make plots`).
+
+![Phase noise by source](doc/img/phase_noise.png)
+
+### 2.9 Mismatch
+
+The `mismatch` bench gives every transistor a threshold offset
+(`delvtrand`) drawn with 10 mV sigma from eight fixed seeds at
+`tt_0v70_25c`, each seed in its own process and run folder. It measures the
+ILFD trim staircase, the chosen code for 3.2 GHz (within one count in 128),
+both trim ends, the steps within 16 codes of the chosen code and the lock
+range at that code (edges from the beat). The reference spur is read from
+the seed's PFD, pump and filter settled at their static phase offset, found
+from the net charge per cycle at three phases, through the ring's Kvco at the
+seed's own band. The spur of each seed's whole transistor loop is `make
+mismatch-loop`, outside CI. The figures below come from `signoff sim` of
+commit 5ddd62b on 2026-12-23 (schematic), whose bench and netlists are those
+of section 2.
+
+| Seed | Code 0 and 255 (GHz) | Chosen code | Step within 16 codes (%) | Lock range (%) | Static offset (ps) | Spur (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | 0.69, 1.61 | none | 0.79 | | 2.40 | -79.7 |
+| 2 | 2.23, 9.62 | 35 | 2.92 | 26.7 | 6.10 | -80.7 |
+| 3 | 1.84, 2.91 | none | 0.43 | | 3.79 | -84.2 |
+| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.68 | -76.1 |
+| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.71 | -77.2 |
+| 6 | 1.88, 9.99 | 39 | 5.97 | no edge found | 1.20 | -81.7 |
+| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.50 | | 3.82 | -83.5 |
+| 8 | 3.43, 4.96 | none | 0.18 | | 6.02 | -83.6 |
+
+Five seeds find no trim code within one count in 128 of 3.2 GHz and one gives
+no lock edge, so the bench fails and neither row has a worst figure. Every
+staircase falls at a carry of the binary DAC (up to 34.6 % at 127 to 128),
+as RP-02 predicted. Every seed's spur lies far inside the -32 dBc row. The
+resistor-ratio trim of the unmerged ILFD redesign trimmed all eight seeds
+within 0.19 % of 3.2 GHz with monotonic staircases (`doc/notes/ilfd.rst`).
+The method is in `doc/notes/mismatch.rst`.
+
+### 2.10 Corner crossings
+
+`make crossings` runs the `osc`, `ilfd`, `divider` and `pump` benches once at
+slow process and -40 C, at fast process, 125 C and 0.665 V, and with the
+passives of one corner against the transistors of the other. It ran on
+commit 5ddd62b on 2026-12-23, on the netlists of this release, and its
+records are in `doc/crossings/` and `doc/notes/crossings.rst`. The `osc` and
+`divider` benches met their rows at all four crossings, and the `ilfd` bench
+gave every figure at slow and cold (29.4 % range) and with slow passives
+on fast transistors (37.4 %). The ILFD chain stops at fast, hot and low
+supply (LR-10) and with fast passives on slow transistors, where its outputs
+swing only 0.55 to 0.64 V and `fb_clk` never completes a cycle, and the pump
+bench finds no operating point at slow and cold. These are listed in
+`signoff/pending` (`crossings`).
 
 ## 3. Running
 
