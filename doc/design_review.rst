@@ -306,7 +306,11 @@ the crossings are taken up with the ILFD redesign, and their rows say so.
        took 188.5, so the finding stays open (``ci_cpu_budget``); the
        earlier eight-core runs of
        9a9e710 and ddc48ab had read 353 and 389 CPU minutes for the same
-       decks (the three attempts are in the note on CI time).
+       decks. Attempt 4 halved the model bench (21.8 CPU minutes for its
+       six runs against 40.2), but the eight-core run of 82b2c1c, which
+       adds the ``mismatch`` bench, the jitter budget and the divider rows,
+       took 187.6 CPU minutes, so the finding stays open (the four attempts
+       are in the note on CI time).
    * - LR-10
      - At the fast, hot, low-supply crossing no trim code reaches 3.2 GHz
        and the converter stops.

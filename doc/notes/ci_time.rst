@@ -245,10 +245,17 @@ minutes, of which its model bench took 3.34 and its transistor loop run
 Before attempt 4 the margin was small: 4 to 10 CPU minutes and about 20
 minutes of wall time, and the same decks read about 4 % apart in the two
 runs. The fault phase runs one bench at a time, so its three model runs took
-about 24 of the 98 wall minutes on two cores. Attempt 4 should take about
-40 CPU minutes off the 12 model runs, against about 26 that the mismatch
-bench and the jitter budget of the next issue add, with more ``ilfd`` runs
-besides. A whole clean-clone run must confirm it. The ways that remain, none tried yet:
+about 24 of the 98 wall minutes on two cores. The whole clean-clone run of commit 82b2c1c (2026-12-23, all eight cores)
+confirmed attempt 4: the six model runs took 21.8 CPU minutes against 40.2
+and the fault's three 10.2 against 23.7. The same run added the ``mismatch``
+bench (33.2), the jitter budget, the ``divider`` rows and fault (4.9) and
+the longer ``ilfd`` bench (45.0 over six runs against 32.6), and took 187.6
+CPU minutes (183.1 in the decks) and 44.3 minutes of wall time, so the
+budget is still missed. The ways that remain, none tried yet:
+
+* the ``mismatch`` bench's staircases (about half of its 33 minutes), read
+  in fewer codes around the chosen code once the redesigned trim is
+  monotonic;
 
 * aim each ``ilfd`` sweep from the describing-function prediction of the
   range, which the ILFD redesign brings into the ``ilfd`` bench, so that it

@@ -75,16 +75,25 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit a7ad80b on 2026-12-22 with an empty
-HOME, held to two cores of this machine as a 2-core CI would be (section
-2.7). It ended `SIGNOFF OPEN`: the lock and fault checks passed, and the spec
-check was open, with every failing item on `signoff/pending`. The earlier
-clean-clone runs of commits 9a9e710 and ddc48ab on eight cores, with the same
-benches, printed the same figures at the precision of the tables below. The run of 11a10b5
-before them gave the same model, block and logic figures; its fault check
-failed because the first model fault made the model bench stop at the slow
-and fast corners instead of failing its row, so that fault was replaced
-(section 2.3).
+`.ci/run` in a clean clone of commit 82b2c1c on 2026-12-23 with an empty HOME,
+on all eight cores of this machine as CI runs it (section 2.7). Its spec
+check ended OPEN, with every failing item on `signoff/pending`, and its lock
+check passed, but its fault check failed, so the run ended `SIGNOFF FAIL`:
+under the fault `model_c2_decade` the model bench at `ss_0v665_125c` stopped
+in the jitter budget, whose kick run's stop time was written to six digits
+and read back short of its checked end, instead of failing `phase_margin`.
+The same fault of the budget stopped the clean model bench at
+`ff_0v735_m40c` with doubled wires. Commit e8e3678 writes the stop to nine
+digits. It was checked by `signoff sim` of the model bench on it, without
+the fault at `ff_0v735_m40c` and with the fault applied to a copy at the
+three corners (section 2.3), and the whole run was not repeated on it. The
+run of 82b2c1c is the first whole run with this release's benches. It
+printed the same oscillator and transistor-loop figures as the run of commit
+a7ad80b on 2026-12-22 at the precision of the tables below, except the
+model error at `ff_0v735_m40c` (6.88 % against 6.92 %), and the ILFD lock
+range at `ff_0v735_m40c` reads 33.7 % against 33.6 %, since the lock-edge
+sweeps are now aimed from the new pole reading and clipped to the ring's
+reach.
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -109,7 +118,7 @@ three corners.
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
 | reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.9 | -57.5 | -64.4 |
-| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.21 | 6.92 |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.21 | 6.88 |
 | power | `loop.power_mw` | at most 14 mW | 1.03 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
 | logic_cases | `logic.cases` | at least 6 | 53 | | |
@@ -213,6 +222,14 @@ applies each to a copy and requires its row to fail.
 | `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which leaves about 30 degrees of margin | `phase_margin` |
 | `divider_select_phase` | the select device of the selector's div2 gate driven by `sel_b` in place of `div2_sel`, so calibration passes no clock to the divide-by-8 | `calibration_divide_by_8` |
 
+In the whole run of section 2 the faults `logic_lock_before_check` and
+`divider_select_phase` were caught, and `model_c2_decade` was not, because
+the model bench stopped in the jitter budget at `ss_0v665_125c` instead of
+failing its row (section 2). With the fix of commit e8e3678 and the fault
+applied to a copy, `signoff sim` of the model bench (2026-12-23) missed
+`phase_margin` at every corner, with 30.8, 29.5 and 31.9 degrees at tt, ss
+and ff (32.0, 32.0 and 32.8 with doubled wires), and no run stopped.
+
 ### 2.4 Transistor loop
 
 The loop bench runs the model bench first, takes its codes, finds the lock
@@ -234,7 +251,7 @@ a 2 ps step. It fails if the loop settles after the spur and power windows
 | locked | 1 | 1 | 1 |
 | `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
 | settling to within 10 ps of the final error (ns) | 29 | 71 | 81 |
-| model error on the phase step (%) | 7.17 | 12.21 | 6.92 |
+| model error on the phase step (%) | 7.17 | 12.21 | 6.88 |
 | reference spur (dBc) | -62.9 | -57.5 | -64.4 |
 | analog power (mW) | 1.03 | 0.89 | 1.25 |
 | output frequency (GHz) | 6.3999 | 6.3998 | 6.4000 |
@@ -323,68 +340,66 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 CI may land on a machine with only 2 cores and must finish there within 120
 minutes, so a whole `.ci/run` must stay within 180 CPU minutes. The run of
-section 2 was held to two cores (`taskset -c 0,1`), on which `signoff run`
-runs two benches at a time and each fault's runs one at a time. It took
-98.2 minutes of wall time and 169.8 CPU minutes (user and system time of
-`.ci/run` and every process under it, from `/usr/bin/time`), and exited 0.
-A second clean-clone run held to two cores, of commit a628c12 (this
-section's text, no bench changed) on 2026-12-22, printed the same figures
-and took 99.7 minutes of wall time and 175.8 CPU minutes, exit 0. Both runs are
-within the budget, but narrowly: 4 to 10 CPU minutes and about 20 minutes
-of wall time to spare, with about 4 % between the two runs of the same
-decks. A third clean-clone run, of commit a21092a (the runner's time-out by
-a timer, no bench changed) on 2026-12-22 as CI runs it, on all eight cores
-with `time`, printed the same figures in 39.7 minutes of wall time and
-188.5 CPU minutes (185.0 in the decks), exit 0: over the 180. The item
-therefore stays open in `signoff/pending` (`ci_cpu_budget`) after three
-recorded attempts, with the ways left in `doc/notes/ci_time.rst`.
+section 2 took 44.3 minutes of wall time and 187.6 CPU minutes on all eight
+cores (user and system time of `.ci/run` and every process under it, from
+`time`), 183.1 of them in the ngspice decks. That is over the 180, so the
+item stays open in `signoff/pending` (`ci_cpu_budget`) after four recorded
+attempts (`doc/notes/ci_time.rst`). The earlier release's runs held to two
+cores took 169.8 and 175.8 CPU minutes (commits a7ad80b and a628c12, 98.2
+and 99.7 minutes of wall time) and its eight-core run of a21092a 188.5.
+Eight single-thread runs at once are each charged more CPU time than the
+same run on a quiet machine, so this release was not timed on two cores.
 
-The runs on all eight cores of this machine read far more CPU time for the
-same decks: 353 and 389 CPU minutes for the clean-clone runs of 9a9e710
-and ddc48ab, which printed the same figures. Eight single-thread runs at once
-each ran slower and were charged for it (whether through the shared cache
-and memory or through the host's cores under this virtual machine was not
-isolated); the `model` bench at
-`tt_0v70_25c` with only its doubled-wire variant beside it took 4.6 CPU
-minutes, against 7.7 to 20.9 for a model
-run in the eight-wide run. `doc/notes/ci_time.rst` records the three
-attempts.
+This release halved the `model` bench, which runs twelve times in a whole
+run (attempt 4): its ILFD lock edges come from the beat outside the range in
+two short runs instead of two slow sweeps and a ring-plan run, and its ring
+table reads each point over 1.8 periods instead of 2.6. Its six runs took
+21.8 CPU minutes against 40.2, and the fault's three 10.2 against 23.7. It
+also added the `mismatch` bench (33.2), the jitter budget inside each model
+run (about 0.7 a run), the `divider` rows and their fault (4.9), and the
+`ilfd` bench's theory, drift and window-end runs (45.0 over its six runs
+against 32.6).
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
 when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
 and corner. The ledger of the run of section 2 is listed below. The decks
-make 166.6 of the 169.8 minutes; the logic bench (43 cases in Verilator and
+make 183.1 of the 187.6 minutes; the logic bench (53 cases in Verilator and
 Icarus) and its fault, the reset bench and pytest make the rest.
 
 | Bench | Where | Decks | CPU minutes |
 |---|---|---|---|
-| `fault model_c2_decade` | model | 61 | 23.7 |
-| `ilfd` | ff_0v735_m40c | 9 | 6.1 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 9 | 4.7 |
-| `ilfd` | ss_0v665_125c | 10 | 5.6 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 7 | 1.9 |
-| `ilfd` | tt_0v70_25c | 10 | 6.2 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 11 | 8.1 |
-| `loop` | ff_0v735_m40c | 24 | 21.4 |
-| `loop` | ss_0v665_125c | 27 | 20.5 |
-| `loop` | tt_0v70_25c | 22 | 18.1 |
-| `model` | ff_0v735_m40c | 20 | 6.5 |
-| `model` | ff_0v735_m40c_wire_scale_2.0 | 20 | 8.4 |
-| `model` | ss_0v665_125c | 23 | 8.2 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 21 | 7.4 |
-| `model` | tt_0v70_25c | 18 | 4.6 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 18 | 5.1 |
-| `osc` | ff_0v735_m40c | 3 | 3.4 |
-| `osc` | ss_0v665_125c | 5 | 3.6 |
-| `osc` | tt_0v70_25c | 3 | 3.1 |
-| all decks | | 321 | 166.6 |
+| `divider` | ff_0v735_m40c | 9 | 0.8 |
+| `divider` | ss_0v665_125c | 20 | 1.0 |
+| `divider` | tt_0v70_25c | 8 | 0.6 |
+| `fault divider_select_phase` | divider | 37 | 2.5 |
+| `fault model_c2_decade` | model | 61 | 10.2 |
+| `ilfd` | ff_0v735_m40c | 12 | 9.0 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 11 | 6.3 |
+| `ilfd` | ss_0v665_125c | 13 | 7.7 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.7 |
+| `ilfd` | tt_0v70_25c | 13 | 8.9 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 14 | 10.4 |
+| `loop` | ff_0v735_m40c | 21 | 20.3 |
+| `loop` | ss_0v665_125c | 21 | 17.2 |
+| `loop` | tt_0v70_25c | 21 | 18.7 |
+| `mismatch` | tt_0v70_25c | 66 | 33.2 |
+| `model` | ff_0v735_m40c | 21 | 3.6 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 20 | 3.9 |
+| `model` | ss_0v665_125c | 21 | 3.4 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.8 |
+| `model` | tt_0v70_25c | 21 | 3.7 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.4 |
+| `osc` | ff_0v735_m40c | 3 | 4.1 |
+| `osc` | ss_0v665_125c | 5 | 4.3 |
+| `osc` | tt_0v70_25c | 3 | 3.6 |
+| all decks | | 472 | 183.1 |
 
-Each `loop` row holds the bench's own model bench (4.6, 8.2 and 6.5 CPU
-minutes at tt, ss and ff), its ring sweep and pump bias (0.4 to 0.5), the
-pump-off pre-run (1.8 to 2.1) and the transistor loop run of 200 ns after
-pump enable (11.1, 10.2 and 12.3). The fault `model_c2_decade` runs the model bench at the three
-corners. The `pump` and `divider` benches are not run by `signoff run`,
-because no row uses their figures; each takes 1 to 2.3 CPU minutes a corner.
+Each `loop` row holds the bench's own model bench, its ring sweep and pump
+bias, the pump-off pre-run and the transistor loop run of 200 ns after pump
+enable. The `model` row at `ff_0v735_m40c` with doubled wires stopped in the
+jitter budget (section 2), so it is short by that budget's kick run. The
+fault `model_c2_decade` stopped the same way at `ss_0v665_125c`. The `pump`
+bench is not run by `signoff run`, because no row uses its figures.
 
 ### 2.8 Jitter budget
 
@@ -505,11 +520,11 @@ make test
 
 which runs the pytest cases of `tests/` and then `signoff run
 signoff/kabloc.toml` whole, at the three corners. `.ci/run` calls it.
-The bench time of section 2.7 was taken as a 2-core CI would run it, in a
-clean clone:
+The bench time of section 2.7 was taken in a clean clone, as below; the
+earlier release's two-core runs put `taskset -c 0,1` in front of `time`.
 
 ```
-taskset -c 0,1 /usr/bin/time -v bash .ci/run
+time bash .ci/run
 python3 tools/ledger.py build/signoff/kabloc
 ```
 
