@@ -144,7 +144,7 @@ def uic_job(name, body, tstop, vectors, step=STEP):
     # Dynamic divider nodes have no operating point, so the run starts from zero.
     return {"name": name, "body": "\n".join(body), "vectors": vectors, "tstop": None,
             "options": "method=trap maxstep=%s" % step,
-            "extra_control": "tran %s %.9gn 0 %s uic" % (step, tstop * 1e9, step),
+            "extra_control": spice.tran_line(step, tstop),
             "end": tstop}
 
 

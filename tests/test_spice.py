@@ -165,3 +165,11 @@ def test_cpu_record_rejects_garbled_files(tmp_path, text):
     (tmp_path / "run.cpu").write_text(text)
     with pytest.raises(ValueError):
         spice.read_cpu(tmp_path / "run.cpu")
+
+
+def test_tran_line_writes_the_stop_to_nine_digits():
+    stop = 25.731142e-9
+    line = spice.tran_line("2p", stop)
+    assert line.startswith("tran 2p ") and line.endswith(" 0 2p uic")
+    assert abs(spice.parse_value(line.split()[2]) / stop - 1) < 1e-8
+    assert not spice.tran_line("2p", stop, uic=False).endswith("uic")

@@ -291,7 +291,7 @@ def job(name, body, tstop, vectors, step=None, uic=True, saves=()):
     """One transient run. saves names vectors that ngspice keeps only when asked,
     such as a device's operating values, on top of every node."""
     text = "%gp" % ((step or STEP) * 1e12)
-    control = "tran %s %.6gn 0 %s%s" % (text, tstop * 1e9, text, " uic" if uic else "")
+    control = spice.tran_line(text, tstop, uic)
     if saves:
         control = "save all %s\n%s" % (" ".join(saves), control)
     return {"name": name, "body": body, "vectors": vectors, "step": text,
@@ -645,14 +645,8 @@ def bracket_codes(codes, frequencies, low_hz, high_hz):
             int(high.min()) if high.size else int(codes.max()))
 
 
-def trim_figures(codes, frequencies):
-    """Span, largest step and its code over the measured codes, adjacent codes only.
-
-    Returns (span, step_pct, step_code): span is the highest code's frequency
-    over the lowest's, and the step is the largest rise between two measured
-    codes that differ by one. A frequency that does not rise with the code
-    raises, and so does a set without adjacent pairs.
-    """
+def trim_points(codes, frequencies):
+    """Measured trim codes and their frequencies as arrays in code order, checked."""
     codes = np.asarray(codes)
     rates = np.asarray(frequencies, dtype=float)
     if codes.ndim != 1 or codes.shape != rates.shape or codes.size < 2:
@@ -663,6 +657,18 @@ def trim_figures(codes, frequencies):
     codes, rates = codes[order], rates[order]
     if np.any(np.diff(codes) == 0):
         raise ValueError("a trim code appears twice")
+    return codes, rates
+
+
+def trim_figures(codes, frequencies):
+    """Span, largest step and its code over the measured codes, adjacent codes only.
+
+    Returns (span, step_pct, step_code): span is the highest code's frequency
+    over the lowest's, and the step is the largest rise between two measured
+    codes that differ by one. A frequency that does not rise with the code
+    raises, and so does a set without adjacent pairs.
+    """
+    codes, rates = trim_points(codes, frequencies)
     falls = np.flatnonzero(np.diff(rates) <= 0)
     if falls.size:
         raise ValueError("trim is not monotonic between codes %d and %d"

@@ -284,7 +284,7 @@ def isf_job(band, vctrl, vdd, period, count=KICKS):
     vectors = ["v(%s)" % node for node in RING_NODES] + ["v(vbn)", "v(vbp)"]
     job = {"name": "isf" if count else "ring_period", "body": "\n".join(body), "vectors": vectors, "tstop": None,
            "options": "method=trap maxstep=%.4g" % step,
-           "extra_control": "tran %.4g %.9gn 0 %.4g uic" % (step, stop * 1e9, step)}
+           "extra_control": spice.tran_line("%.4g" % step, stop)}
     return job, np.array(kicks), charges, stop
 
 

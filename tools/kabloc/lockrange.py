@@ -11,6 +11,8 @@ import math
 
 import numpy as np
 
+from kabloc import measure
+
 MIXER_POINTS = 8192
 FOURIER_POINTS = 256
 
@@ -20,12 +22,7 @@ FOURIER_POINTS = 256
 # ------------------------------------------------------------------------------
 
 def _number(name, value, low=None, above=None):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError("%s: not a number: %r" % (name, value))
-    if not math.isfinite(number):
-        raise ValueError("%s: not a finite number" % name)
+    number = measure._number(name, value)
     if low is not None and number < low:
         raise ValueError("%s: %g lies below %g" % (name, number, low))
     if above is not None and number <= above:

@@ -7,6 +7,8 @@ import re
 
 import numpy as np
 
+from kabloc import blocks
+
 SIGMA = 0.010
 PARAMETER = "delvtrand"
 
@@ -130,16 +132,7 @@ def largest_step(codes, frequencies):
     Unlike blocks.trim_figures a falling step is measured, not refused,
     because a mismatched DAC may fall at a carry.
     """
-    codes = np.asarray(codes)
-    rates = np.asarray(frequencies, dtype=float)
-    if codes.ndim != 1 or codes.shape != rates.shape or codes.size < 2:
-        raise ValueError("codes and frequencies must be equal 1-D lists of two or more")
-    if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
-        raise ValueError("trim frequencies must be positive and finite")
-    order = np.argsort(codes)
-    codes, rates = codes[order], rates[order]
-    if np.any(np.diff(codes) == 0):
-        raise ValueError("a trim code appears twice")
+    codes, rates = blocks.trim_points(codes, frequencies)
     adjacent = np.flatnonzero(np.diff(codes) == 1)
     if adjacent.size == 0:
         raise ValueError("no two adjacent trim codes were measured")

@@ -147,6 +147,12 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     return result
 
 
+def tran_line(step, stop, uic=True):
+    """'tran' control line to stop (s), written to nine digits so that an end
+    check against stop never reads a rounded-down stop as a short run."""
+    return "tran %s %.9gn 0 %s%s" % (step, stop * 1e9, step, " uic" if uic else "")
+
+
 def read_wrdata(path):
     path = pathlib.Path(path)
     if not path.is_file():
