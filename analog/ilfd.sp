@@ -28,7 +28,7 @@ Nref    vref    vref     vss     vss  nmos_lvt  l=40n nfin=8    $ 2x length for 
 * reference, so the fixed and vctrl parts keep the ring's own proportion over
 * corners. Against the vtail copy, the floor copy has two thirds of the ring's
 * own floor share, which puts the tracking ratio near 1 at every corner.
-Nflc    fixed   ilfd_en  vss     vss  nmos_slvt l=80n nfin=2    $ same as the bias floor device, gate on the enable
+Nflc    fixed   ilfd_en  vss     vss  nmos_slvt l=80n nfin=2    $ bias floor device at a third, gate on the enable
 Nvt     vt_cell vtail    vss     vss  nmos_lvt  l=40n nfin=6    $ 1.5x the vtail diode, sets tracking
 Nvtsw   fixed   ilfd_en  vt_cell vss  nmos_lvt  l=20n nfin=2    $ switch, small drop at 10 uA
 Nfxd    fixed   fixed    vdd     vdd  pmos_lvt  l=40n nfin=24   $ collector, low drop at 80 uA

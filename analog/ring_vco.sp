@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * stage 1
-Nps1   sp1   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:16 mirror of the bias diode
+Nps1   sp1   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:48 mirror of the bias diode
 Npi1   n1    n3     sp1   vdd  pmos_lvt l=20n nfin=64  $ sets the band 0 speed, light starving
 Nni1   n1    n3     sn1   vss  nmos_lvt l=20n nfin=64  $ sets the band 0 speed, light starving
-Nns1   sn1   vbn    vss   vss  nmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:16 mirror of the bias diode
+Nns1   sn1   vbn    vss   vss  nmos_lvt l=40n nfin=64  $ 2x length for flicker, 64:48 mirror of the bias diode
 
 * stage 2
 Nps2   sp2   vbp    vdd   vdd  pmos_lvt l=40n nfin=64  $ matches stage 1

@@ -391,44 +391,49 @@ def loop_part(folder, table, trim, vdd):
 
 
 def run_seed(seed):
-    """One seed's figures into result.json, with the reason if a part failed."""
+    """One seed's figures into result.json, with the reason if a part failed.
+
+    A part that could not measure its figures is recorded under "failed",
+    and one whose simulation failed also under "simulation"; only the latter
+    makes the worker exit non-zero, since a trim that cannot reach 3.2 GHz is
+    a result of the design, not a run that failed.
+    """
     values = spice.corner()
     loop._CORNER.update(values)
     folder = pathlib.Path(values["dir"])
     table = mismatch.pump_table((ROOT / "rtl" / "pump_table.sv").read_text())
-    result, failures = {}, []
-    try:
-        plan = blocks.ring_plan(folder)
-    except (RuntimeError, ValueError) as error:
-        plan = None
-        failures.append("ring plan: %s" % error)
+    result, failures, simulations = {}, [], []
+
+    def attempt(part, action):
+        try:
+            action()
+        except (RuntimeError, ValueError) as error:
+            failures.append("%s: %s" % (part, error))
+            if isinstance(error, spice.SimulationError):
+                simulations.append(part)
+            return False
+        return True
+
+    plans = []
+    attempt("ring plan", lambda: plans.append(blocks.ring_plan(folder)))
+    plan = plans[0] if plans else None
 
     # The spur is read even when the trim fails, so that every seed gives it
-    try:
-        trim_part(folder, values["vdd"], result)
-    except (RuntimeError, ValueError) as error:
-        failures.append("trim: %s" % error)
-    else:
-        if plan is not None:
-            try:
-                lock_part(folder, values["vdd"], plan, result)
-            except (RuntimeError, ValueError) as error:
-                failures.append("lock edges: %s" % error)
+    if attempt("trim", lambda: trim_part(folder, values["vdd"], result)) and plan is not None:
+        attempt("lock edges", lambda: lock_part(folder, values["vdd"], plan, result))
     if plan is not None:
-        try:
-            spur_part(folder, plan, table, values, result)
-        except (RuntimeError, ValueError) as error:
-            failures.append("spur: %s" % error)
+        attempt("spur", lambda: spur_part(folder, plan, table, values, result))
     if WHOLE_LOOP and "trim_code" in result:
-        try:
-            whole = loop_part(folder / "loop", table, result["trim_code"], values["vdd"])
-            result.update({"loop_" + key: value for key, value in whole.items()})
-        except (RuntimeError, ValueError) as error:
-            failures.append("loop: %s" % error)
+        def whole():
+            figures = loop_part(folder / "loop", table, result["trim_code"], values["vdd"])
+            result.update({"loop_" + key: value for key, value in figures.items()})
+        attempt("loop", whole)
     if failures:
         result["failed"] = "; ".join(failures)
+    if simulations:
+        result["simulation"] = ", ".join(simulations)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-    if failures:
+    if simulations:
         raise BenchError(result["failed"])
 
 
@@ -454,11 +459,12 @@ def launch(seed, folder):
         code = subprocess.call(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
     record = folder / "result.json"
     result = json.loads(record.read_text()) if record.is_file() else {}
-    if code != 0 and "failed" not in result:
+    if code != 0 and "simulation" not in result:
         tail = (folder / "seed.log").read_text(errors="replace").strip().splitlines()[-1:]
         result["failed"] = "exit %d: %s" % (code, " ".join(tail))
-    if code == 0 and "failed" in result:
-        raise BenchError("seed %d exited 0 but records a failure" % seed)
+        result["simulation"] = "worker"
+    if code == 0 and "simulation" in result:
+        raise BenchError("seed %d exited 0 but records a failed simulation" % seed)
     return result
 
 
@@ -494,24 +500,36 @@ def main():
                     if key in results[seed]]
         figures += [("seed%d_loop_%s" % (seed, key), results[seed]["loop_" + key])
                     for key in LOOP_FIGURES if "loop_" + key in results[seed]]
-    failed = ["seed %d: %s" % (seed, results[seed]["failed"]) for seed in chosen
-              if "failed" in results[seed]]
-    if failed:
+    for seed in chosen:
+        if "failed" in results[seed]:
+            note("seed %d: %s" % (seed, results[seed]["failed"]))
+
+    # A failed simulation, or a seed without its spur, leaves the bench without figures
+    crashed = [seed for seed in chosen if "simulation" in results[seed]]
+    no_spur = [seed for seed in chosen if "spur_dbc" not in results[seed]]
+    if crashed or no_spur:
         spice.print_figures(figures)
-        raise BenchError("%d of %d seeds failed; %s" % (len(failed), len(chosen),
-                                                          "; ".join(failed)))
-    range_seed, range_pct = mismatch.worst_seed(
-        {seed: results[seed]["lock_range_pct"] for seed in chosen}, highest=False)
+        raise BenchError("seeds %s failed a simulation and seeds %s gave no spur"
+                         % (crashed or "none", no_spur or "none"))
     spur_seed, spur = mismatch.worst_seed(
         {seed: results[seed]["spur_dbc"] for seed in chosen}, highest=True)
-    step_seed, step = mismatch.worst_seed(
-        {seed: results[seed]["step_pct"] for seed in chosen}, highest=True)
-    figures += [("seeds", len(chosen)),
-                ("ilfd_lock_range_pct", range_pct), ("lock_range_worst_seed", range_seed),
-                ("spur_dbc", spur), ("spur_worst_seed", spur_seed),
-                ("worst_step_pct", step), ("step_worst_seed", step_seed),
-                ("step_ok_all", min(results[seed]["step_ok"] for seed in chosen)),
-                ("bracket_all", min(results[seed]["bracket"] for seed in chosen))]
+    figures += [("seeds", len(chosen)), ("spur_dbc", spur), ("spur_worst_seed", spur_seed)]
+
+    # The ILFD's worst range only over every seed; a seed whose trim cannot
+    # reach 3.2 GHz, or whose edges were not read, leaves the row without it
+    no_range = [seed for seed in chosen if "lock_range_pct" not in results[seed]]
+    figures.append(("ilfd_seeds_without_range", len(no_range)))
+    if no_range:
+        note("no ilfd_lock_range_pct: seeds %s give no lock range after trim" % no_range)
+    else:
+        range_seed, range_pct = mismatch.worst_seed(
+            {seed: results[seed]["lock_range_pct"] for seed in chosen}, highest=False)
+        step_seed, step = mismatch.worst_seed(
+            {seed: results[seed]["step_pct"] for seed in chosen}, highest=True)
+        figures += [("ilfd_lock_range_pct", range_pct), ("lock_range_worst_seed", range_seed),
+                    ("worst_step_pct", step), ("step_worst_seed", step_seed),
+                    ("step_ok_all", min(results[seed]["step_ok"] for seed in chosen)),
+                    ("bracket_all", min(results[seed]["bracket"] for seed in chosen))]
     if WHOLE_LOOP:
         loop_seed, loop_spur = mismatch.worst_seed(
             {seed: results[seed]["loop_spur_dbc"] for seed in chosen}, highest=True)
