@@ -324,15 +324,27 @@ def pump_job(name, up, dn, code, enabled):
             "extra_control": "dc vout %.3f %.3f 0.01" % (MID_WINDOW - 0.01, MID_WINDOW + 0.01)}
 
 
-def preset_job(filter_ports):
+def preset_job(filter_ports, leak):
+    """Preset level of vctrl, with the disabled pump as its leakage current.
+
+    With the disabled pump's transistors on vctrl, the operating point of
+    this deck is found or not as the netlist's node order falls: at
+    ff_0v735_m40c it gave NaN through gmin and source stepping once the bias
+    replica grew, and also with the old replica and with no bias at all,
+    and a run from uic stopped at its first point. The pump alone and the
+    filter with the bias each solve. The pump therefore enters as a current
+    source of the leakage that the pump_off run reads at mid window. That
+    leakage moves by 0.15 nA over 10 mV at its largest (41 nA at
+    ss_0v665_125c, run of 82b2c1c), so against the divider's 10 kOhm the
+    level differs from the one with the pump's devices by a few microvolts.
+    """
     nets = {"vctrl": "vctrl", "hold": "hold", "preset": "preset", "vdd": "vdd", "vss": "0"}
     body = ["Vsupply vdd 0 {vdd}",
             "Xfilter %s loop_filter" % " ".join(nets[port] for port in filter_ports),
-            "Xpump dn_off dn_off icp0 icp1 icp2 icp3 pump_off vctrl vdd 0  charge_pump",
+            "Ipump_leak 0 vctrl dc %.6e" % leak,
             "Xbias vctrl ring_en vbn vbp vtail vdd 0  vco_bias",
             "Vsweep sweep 0 0"]
     body += logic("hold", False) + logic("preset", True) + logic("ring_en", True)
-    body += logic("dn_off", False) + logic("pump_off", False) + code_bits("icp", 8, 4)
     body += wires(["vctrl", "vbn", "vbp", "vtail"])
     return {"name": "preset", "body": "\n".join(body), "vectors": ["v(vctrl)"], "tstop": None,
             "extra_control": "dc vsweep 0 0.01 0.01"}
@@ -342,9 +354,8 @@ def pump_figures(folder, filter_ports):
     """UP and DN current per unit at mid window, leakage with the pump off, preset level."""
     jobs = [pump_job("pump_up", True, False, PUMP_CODE, True),
             pump_job("pump_dn", False, True, PUMP_CODE, True),
-            pump_job("pump_off", False, False, PUMP_CODE, False),
-            preset_job(filter_ports)]
-    up, dn, off, preset = spice.run_many(jobs, folder)
+            pump_job("pump_off", False, False, PUMP_CODE, False)]
+    up, dn, off = spice.run_many(jobs, folder)
     middle = {}
     for name, data in (("up", up), ("dn", dn), ("off", off)):
         sweep = data[next(iter(data))]
@@ -355,6 +366,7 @@ def pump_figures(folder, filter_ports):
     if middle["up"] <= 0 or middle["dn"] >= 0:
         raise BenchError("pump currents have the wrong sign: up %.4g A, dn %.4g A"
                          % (middle["up"], middle["dn"]))
+    preset, = spice.run_many([preset_job(filter_ports, middle["off"])], folder)
     return (middle["up"] / PUMP_CODE, -middle["dn"] / PUMP_CODE, middle["off"],
             float(np.mean(preset["v(vctrl)"])))
 
