@@ -126,15 +126,18 @@ ILFD_SWING = (25.0, 125.0, 1.302)
 
 # Moves from the calibration temperature towards the other one (K)
 KEPT_KELVIN = 20.0
-ILFD_KELVIN = {"tt_0v70_25c": 100.0, "ss_0v665_125c": 60.0, "ff_0v735_m40c": 60.0}
+# The typical set's move stops 10 K short of 125 C: the whole 100 K swing (0.9343) falls just
+# outside band 10's window (0.9370 to 1.0877) in the parameter sets of commit ad5c2d0.
+ILFD_KELVIN = {"tt_0v70_25c": 90.0, "ss_0v665_125c": 60.0, "ff_0v735_m40c": 60.0}
 
 # Ring factors that leave the kept band short of 6.4 GHz. No move inside -40 to 125 C does so
 # on the typical set, which takes the slow corner's whole swing instead. The model extends its
 # table linearly above 0.50 V, where the transistor ring flattens, so at 125 C the fast set
-# takes the measured top of band 25 (6.269 GHz at 0.70 V) over the model's 7.371 GHz there.
+# takes the measured top of its band 24 at vdd (6.368 GHz at 0.735 V, ring and bias at
+# ff_0v735_m40c models and 125 C, netlists of commit ad5c2d0) over the model's 7.555 GHz there.
 BEYOND = {"tt_0v70_25c":   RING_SWING["ss_0v665_125c"][2],
           "ss_0v665_125c": RING_SWING["ss_0v665_125c"][2],
-          "ff_0v735_m40c": 6.269 / 7.371}
+          "ff_0v735_m40c": 6.368 / 7.555}
 
 
 def ring_scale(corner, kelvin):

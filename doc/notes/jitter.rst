@@ -107,8 +107,15 @@ measurement, and a ratio outside 0.5 to 2 stops the bench.
 ==========
 
 The figures of each corner are listed below, from ``signoff sim
-signoff/kabloc.toml model`` at commit dd3d163 on 2026-12-23 (model,
-estimated).
+signoff/kabloc.toml model`` on 2026-12-23 (model, estimated), on the
+netlists of commit c2c28a9, whose ring bias replica is three times the
+earlier one (section 5). The ``tt_0v70_25c`` run was made at c2c28a9 and
+the ``ss_0v665_125c`` run on the same netlists before that commit; the
+``ff_0v735_m40c`` run was made at ad5c2d0, whose model bench takes the
+preset level with the disabled pump as its leakage current, because at
+c2c28a9 that corner stopped in the preset run (Real-number model of the
+core notes). The figures of the earlier replica (commit dd3d163) follow
+each figure in brackets. README section 2 gives those of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -119,45 +126,47 @@ estimated).
      - ss_0v665_125c
      - ff_0v735_m40c
    * - ``jitter_ps``, 1 to 100 MHz (limit 5, stretch 4)
-     - 4.73
-     - 6.40
-     - 3.57
+     - 3.67 (4.73)
+     - 4.87 (6.40)
+     - 2.96 (3.57)
    * - ``jitter_ring_ps``, ring stages
-     - 2.22
-     - 3.20
-     - 1.59
+     - 2.30 (2.22)
+     - 3.29 (3.20)
+     - 1.76 (1.59)
    * - ``jitter_bias_ps``, ring bias
-     - 4.11
-     - 5.48
-     - 3.15
+     - 2.75 (4.11)
+     - 3.49 (5.48)
+     - 2.30 (3.15)
    * - ``jitter_pump_ps``
-     - 0.65
-     - 0.64
-     - 0.52
+     - 0.65 (0.65)
+     - 0.64 (0.64)
+     - 0.52 (0.52)
    * - ``jitter_resistor_ps``, R1
-     - 0.40
-     - 0.56
-     - 0.28
+     - 0.40 (0.40)
+     - 0.56 (0.56)
+     - 0.30 (0.28)
    * - ``ring_pn_1mhz_dbc``, free-running ring and bias at 1 MHz
-     - -68.4
-     - -66.7
-     - -70.1
+     - -71.4 (-68.4)
+     - -69.6 (-66.7)
+     - -73.0 (-70.1)
    * - ``kvco_isf_over_fit``
-     - 0.90
-     - 0.93
-     - 0.91
+     - 0.92 (0.90)
+     - 0.94 (0.93)
+     - 0.90 (0.91)
    * - ``isf_mean_over_rms``
-     - -0.043
-     - -0.027
-     - -0.051
+     - -0.048 (-0.043)
+     - -0.030 (-0.027)
+     - -0.055 (-0.051)
    * - ``jitter_ps`` with every wire load doubled
-     - 5.02
-     - 7.35
-     - 3.78
+     - 3.86 (5.02)
+     - 5.56 (7.35)
+     - 3.31 (3.78)
 
 The rows of the specification ask for at most 5 ps at every corner, with a
-stretch goal of 4 ps. The budget meets 5 ps at tt_0v70_25c and
-ff_0v735_m40c, and the stretch goal at ff_0v735_m40c only. The budget adds
+stretch goal of 4 ps. The budget now meets 5 ps at every corner, with 0.13
+ps to spare at ss_0v665_125c, and the stretch goal at tt_0v70_25c and
+ff_0v735_m40c. With doubled wires it gives 5.56 ps at ss_0v665_125c, where
+no row applies. The budget adds
 0.61 to 0.74 CPU minutes to each run of the ``model`` bench, 0.6 of them in
 the kick transient.
 
@@ -191,10 +200,26 @@ Random jitter over the limit at the slow corner
    the ring bias. The replica bias has no filtering on ``vbn`` and ``vbp``,
    so the noise of its diode and mirror devices (``Npd``, ``Nflr``,
    ``Npm``, ``Ndn``) reaches the three stages in common and adds
-   coherently. Filtering the bias lines, or lowering the 64:16 mirror gain
-   from the bias branch into the stages, is the fix, and the loop must be
-   redesigned with any pole that a filter adds. No design change was tried
-   here, so the row stays open with 6.40 ps as its best figure.
+   coherently. Filtering the bias lines would put a pole into the path
+   from ``vctrl`` to the ring, inside the 1 to 100 MHz band unless it lay
+   well above it, where it would filter little. The fix taken lowers the
+   mirror gain instead: the replica's devices and its degeneration are
+   three times wider at the same density (nfin 16 to 48 on the diodes,
+   ``Rctl`` 15 kOhm to 5 kOhm), so the line voltages stay where they were
+   and the noise power on ``vbn`` and ``vbp`` falls about threefold. The
+   bias part fell from 5.48 ps to 3.49 ps and the total to 4.87 ps at
+   ss_0v665_125c (commit c2c28a9, table of section 3). The replica draws
+   its current all the time, so the bias now takes 0.23 mW at tt_0v70_25c
+   and 0.35 mW at ff_0v735_m40c against 0.08 mW and 0.12 mW (``osc``
+   bench, ``signoff sim`` on the same netlists), past the plan's 0.3 mW
+   for the bias at ff_0v735_m40c; the ring beside it draws 0.25 mW of
+   its 2.2 mW. The ring runs 0.1 % to 1.4 % slower at a given code and
+   ``vctrl`` (band 0 at the top of the window reads 9.923 GHz against
+   9.932 GHz, band 31 at its floor 3.551 GHz against 3.601 GHz at
+   tt_0v70_25c), because the stiffer lines ripple less as the stages
+   switch, and at ff_0v735_m40c with doubled wires the calibration now
+   chooses band 23 instead of 24. A replica four times wider would cost
+   about 0.12 mW more at ff_0v735_m40c for a few tenths of a ps.
 
 Kicks that left part of the cycle unsampled
    With every kick positive, the kicks' own steps (up to 0.2 rad at the

@@ -270,10 +270,19 @@ lock detector alone must see the ring. No move inside -40 to 125 C takes the
 typical set's kept band out of its window, so its band cases take the slow
 corner's whole swing. The model extends its ring table linearly above
 0.50 V, where the transistor ring flattens, so the fast set's band case takes
-the measured top of band 25 at 125 C (6.269 GHz at 0.70 V) over the model's
-7.371 GHz there. The cases and their results in Verilator and Icarus are
-listed below (``signoff sim`` of the logic bench at commit 60d0430,
-2026-12-23, 53 cases, 0 failures).
+the measured top of its kept band at 125 C and vdd over the model's value
+there: band 24 reaches 6.368 GHz at 0.735 V against the model's 7.555 GHz
+(a hand run of the ring, its bias, buffer and tap loads on the
+ff_0v735_m40c models at 125 C with band 24 held and ``vctrl`` stepped
+through 0.50, 0.60, 0.70 and 0.735 V, reading 5.955, 6.195, 6.336 and
+6.368 GHz; netlists of commit ad5c2d0, 2026-12-23). The typical set's ILFD
+case moves 90 K, because its whole 100 K swing falls just outside band
+10's window in the parameter sets of that commit. The cases and their
+results in Verilator and Icarus are listed below (``signoff sim`` of the
+logic bench on the parameter sets fitted on the netlists of commit
+ad5c2d0, 2026-12-23, 53 cases, 0 failures). The parameter sets before
+them (commit 82b2c1c) gave the same verdicts with the codes and times of
+the earlier version of these notes.
 
 .. list-table::
    :header-rows: 1
@@ -286,35 +295,35 @@ listed below (``signoff sim`` of the logic bench at commit 60d0430,
    * - ``temp_kept_tt_0v70_25c``
      - 25 to 45 C
      - 0.9865, 1.0542
-     - kept codes 10/79, phase error under 10 ps 0.210 us after the wake
+     - kept codes 10/77, phase error under 10 ps 0.210 us after the wake
    * - ``temp_kept_ss_0v665_125c``
      - 125 to 105 C
      - 1.0154, 0.9486
-     - kept codes 2/99, 0.387 us
+     - kept codes 2/99, 0.388 us
    * - ``temp_kept_ff_0v735_m40c``
      - -40 to -20 C
      - 0.9834, 1.0542
-     - kept codes 25/28, 0.133 us
+     - kept codes 24/29, 0.132 us
    * - ``temp_band_tt_0v70_25c``
      - slow corner's swing
      - 1.1342, 1
-     - ``lol`` 0.40 us after the wake (ILFD check), new codes 14/80
+     - ``lol`` 0.40 us after the wake (ILFD check), new codes 14/79
    * - ``temp_band_held_tt_0v70_25c``
      - slow corner's swing
      - 1.1342, 1
-     - ``lol`` 2.64 us after the wake (eight windows), new codes 14/80
+     - ``lol`` 2.64 us after the wake (eight windows), new codes 14/79
    * - ``temp_band_ss_0v665_125c``
      - 125 to -40 C
      - 1.1342, 1
      - ``lol`` 0.40 us, new codes 4/108
    * - ``temp_band_ff_0v735_m40c``
      - -40 to 125 C
-     - 0.8505, 1
-     - ``lol`` 0.40 us, new codes 16/31
+     - 0.8429, 1
+     - ``lol`` 0.40 us, new codes 16/28
    * - ``temp_ilfd_tt_0v70_25c``
-     - 25 to 125 C
-     - 0.9343, 1.3020
-     - ``lol`` 0.40 us, new codes 8/30
+     - 25 to 115 C
+     - 0.9407, 1.2681
+     - ``lol`` 0.40 us, new codes 8/32
    * - ``temp_ilfd_ss_0v665_125c``
      - 125 to 65 C
      - 1.0469, 0.8536
@@ -322,7 +331,7 @@ listed below (``signoff sim`` of the logic bench at commit 60d0430,
    * - ``temp_ilfd_ff_0v735_m40c``
      - -40 to 20 C
      - 0.9510, 1.1716
-     - ``lol`` 0.40 us, new codes 22/8
+     - ``lol`` 0.40 us, new codes 21/9
 
 In every case ``lock`` stayed low from the wake until the new calibration
 had locked, and the monitor never saw ``lock`` with the ring off 16 times the

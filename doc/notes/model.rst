@@ -82,6 +82,9 @@ folder. The parameters and the deck behind each are listed below.
        two rates a side, each edge from the beats there (``beat.lock_edges``)
    * - ``pump_up_unit_a``, ``pump_dn_unit_a``, ``pump_leak_a``
      - pump with its output held at mid window, and with the pump off
+   * - ``preset_v``
+     - filter with ``preset`` high and the bias on ``vctrl``, the disabled
+       pump standing as its ``pump_leak_a`` into ``vctrl``
    * - ``pfd_reset_s``
      - PFD with aligned inputs
    * - ``r1_ohm``, ``c1_f``, ``c2_f``
@@ -157,3 +160,23 @@ Circuit faults that stopped the bench
    sign-off run of commit 11a10b5). The fault now writes C2 a decade too
    large, which leaves about 30 degrees of margin at every corner by the
    loop equation while the model still settles.
+
+Preset run without an operating point at the fast corner
+   Once the ring bias replica was made three times wider (commit c2c28a9),
+   the model bench stopped at ff_0v735_m40c in its preset run: the
+   operating point of the filter, the disabled pump and the bias failed
+   through gmin and source stepping ("trouble with node xfilter.hold_b"),
+   and ``op`` gave NaN at every node. The same deck failed with the old
+   replica included under another name, and with no bias at all, so the
+   fault lies in the operating point of the filter with the disabled pump's
+   devices on ``vctrl``, and which node order solves is a matter of chance.
+   A run from ``uic`` with every node set near its level, or from a ramped
+   supply, stopped at its first points as well, while the pump alone with
+   its output held and the filter with the bias each solve. The pump now
+   enters the preset run as a current source of the leakage that the
+   ``pump_off`` run reads at mid window (commit ad5c2d0). That leakage moves
+   by 0.15 nA over 10 mV at its largest (41 nA at ss_0v665_125c, run of
+   82b2c1c), so against the divider's 10 kOhm the level differs from the one
+   with the pump's devices by a few microvolts; at ff_0v735_m40c the run
+   gave 0.37491767 V against 0.37491757 V from the old deck in the run of
+   82b2c1c.
