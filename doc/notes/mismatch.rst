@@ -12,8 +12,14 @@ each of the fixed seeds 1 to 8, and writes one netlist a seed
 runs in its own worker process and folder at ``tt_0v70_25c``. The bench gives
 the ILFD lock range after trim and the reference spur of PFD, pump and filter
 for every seed, and the worst of each only when every seed has given its own.
-A seed that fails any part fails the bench, and its reason is printed with the
-figures that it did give.
+A simulation that fails, in any seed, fails the bench, and so does a seed
+that gives no spur. A seed whose trim cannot reach 3.2 GHz, or whose lock
+edges are not read, leaves the bench without its worst ILFD range, so the row
+``ilfd_lock_range_mismatch`` has no figure and fails, while the bench still
+prints its worst spur and the seed's reason on its log; it prints
+``ilfd_seeds_without_range``, the count of such seeds. Until commit c2c28a9
+any such seed failed the whole bench, which left the spur row without a
+figure although every seed had given its spur.
 
 1.1 ILFD range after trim
 -------------------------
@@ -92,14 +98,28 @@ which reads ``spur_dbc`` of section 1.2. The loop costs about 10 CPU minutes a
 seed, which CI cannot carry. It was not run for these notes.
 
 2. Results on the present ILFD
-==========================
+==============================
 
 The table below comes from ``signoff sim signoff/kabloc.toml mismatch --corner
 tt_0v70_25c`` of commit caacde4 on 2026-12-23 (schematic, four workers). Five
 seeds fail their trim, because no code of the binary trim DAC runs within
 0.78 % of 3.2 GHz, and seed 6 fails its lock edges, because
 ``beat.lock_edges`` found no beat near the high edge in three runs. The bench
-therefore fails and prints no worst figure. Every seed gave its spur. The
+therefore fails and prints no worst figure. Every seed gave its spur.
+
+On the netlists of commit d20d6ce, whose ring bias replica is three times
+wider, ``signoff sim`` of the bench (2026-12-23, schematic, two workers,
+36.5 CPU minutes over 65 decks while other runs shared the machine) gave
+seed 6 its lock range, 34.8 % (5.38 to 7.64 GHz at code 39), and the same
+five seeds failed their trim with the same codes: seeds 1 and 3 reach only
+1.611 and 2.906 GHz at code 255, seed 8 runs at 3.432 GHz already at code 0
+(its nearest code, 3, at 3.431 GHz), and seeds 5 and 7 come nearest at 3.171
+and 3.166 GHz.
+The bench printed ``spur_dbc`` = -76.3 dBc (seed 4) and
+``ilfd_seeds_without_range`` = 5, and no ``ilfd_lock_range_pct``. The
+vctrl ripple of seed 4's run repeats every reference cycle, 455.8 uV peak to
+peak with its minimum at the same phase in each of the last ten cycles and a
+drift under 1 uV a cycle. The
 run of the same bench on commit 5ddd62b (2026-12-23, schematic), after it
 was merged with the release's other benches, failed the same six seeds for
 the same reasons and gave the same figures to the digits of the README's
