@@ -170,6 +170,25 @@ operating point at ``slow_cold``. The four benches took 24.6, 9.3, 24.3 and
 9.9 CPU minutes at the four crossings, while a whole CI run shared the
 machine for part of it.
 
+They were run a third time on commit c2c28a9 (2026-12-23), whose ring bias
+replica is three times wider (Random-jitter budget, section 5); that is the
+run now in the CSV files, and its ``analog/`` netlists are those of this
+release. The verdicts were those of the run of 5ddd62b at every crossing:
+``osc`` and ``divider`` met their rows everywhere, the ``ilfd`` bench again
+stopped at ``fast_hot_low`` and ``fast_rc_slow_fets`` with "divide-by-8
+output does not run" and read ``drift_in_lock`` 0 at ``slow_cold`` and
+``slow_rc_fast_fets``, and the ``pump`` bench again found no operating point
+at ``slow_cold``. Apart from the bias power (0.16 to 0.35 mW against 0.06
+to 0.12 mW), no figure moved by more than 2 % except the ILFD's tracking
+pole and drift margins at ``slow_cold`` and ``slow_rc_fast_fets`` (pole
+up to 1431 against 1027 MHz, margins 4.7 to 16.9 % against 3.9 to 14.2 %)
+and, at ``fast_hot_low``, the oscillator's lock band (14 for 15). The four
+benches took 29.3, 15.0, 28.6 and 12.1 CPU minutes, two crossings at a
+time beside other runs. The first two crossings were run at once in a tree
+at c2c28a9, and the ``+`` after the commit on the lines of the last two
+marks only the first two crossings' CSV files, already rewritten in that
+tree.
+
 Every figure, with each bench's CPU minutes, is in the CSV files. The four
 benches took 20.2 CPU minutes at ``slow_cold``, 9.8 at ``fast_hot_low``, 24.8
 at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``, most of it in the
