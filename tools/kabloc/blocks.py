@@ -300,10 +300,13 @@ def job(name, body, tstop, vectors, step=None, uic=True, saves=()):
 
 
 def run_jobs(jobs, folder):
+    """Run jobs, each of which must reach its stop or, if it may, end on a slip."""
     stops = [entry.pop("stop") for entry in jobs]
     results = spice.run_many(jobs, pathlib.Path(folder))
     for entry, data, stop in zip(jobs, results, stops):
-        if data["time"][-1] < stop - STEP / 2:
+        if data["time"][-1] >= stop - STEP / 2:
+            continue
+        if not (entry.get("pauses") and slip_marked(folder, entry["name"])):
             raise BlockError("%s: run stopped at %.4g s of %.4g s"
                              % (entry["name"], data["time"][-1], stop))
     return results
@@ -822,6 +825,86 @@ HALF_RANGE_GUESS = 0.14
 SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
 
 
+# ------------------------------------------------------------------------------
+# Swept runs that end after the first slips
+# ------------------------------------------------------------------------------
+
+# All that a swept run reads after its first slip is the drive rate over 8
+# cycles about it, so the run ends SLIP_AFTER after the output's edge count
+# has moved SLIP_COUNT drive edges against the drive's, which takes more than
+# a whole drive cycle of slip (a locked count moves by 3 at most, with the
+# output's edge between the drive's). ngspice checks the count itself every
+# SLIP_CHECK of simulated time.
+SLIP_CHECK = 2e-9
+SLIP_COUNT = 4
+SLIP_AFTER = 2e-9
+SLIP_MARK = "kabloc: out of step"
+
+
+def slip_control(step, stop, start, level, ratio=2):
+    """Control lines of a transient to stop (s) that ends once the ILFD has slipped.
+
+    From start on, rising edges of v(inj) at level less ratio times those of
+    v(ilfd_p) - v(ilfd_n) are counted. Once the count has moved by
+    SLIP_COUNT from its value one check after start, a line holding
+    SLIP_MARK is printed and the run goes on for SLIP_AFTER. A run that
+    stops moving ends the loop too, short and without the mark.
+    """
+    if not 0 <= start < stop or not ratio > 0:
+        raise BlockError("slip count from %g s in a run to %g s" % (start, stop))
+    first = start + SLIP_CHECK
+    lines = ["stop when time > %.9g" % first,
+             spice.tran_line(step, stop),
+             "let kb_done = 0",
+             "let kb_first = 1",
+             "let kb_ref = 0",
+             "let kb_last = -1",
+             "while kb_done eq 0",
+             "delete all",
+             "let kb_n = length(time)",
+             "let kb_now = time[kb_n - 1]",
+             "if (kb_now ge %.9g) or (kb_now le kb_last)" % (stop - STEP / 2),
+             "let kb_done = 1",
+             "else",
+             "let kb_last = kb_now",
+             "let kb_in = v(inj) gt %.6g" % level,
+             "let kb_out = (v(ilfd_p) - v(ilfd_n)) gt 0",
+             "let kb_late = time gt %.9g" % start,
+             "let kb_in_up = (kb_in[1,kb_n-1] - kb_in[0,kb_n-2]) gt 0",
+             "let kb_out_up = (kb_out[1,kb_n-1] - kb_out[0,kb_n-2]) gt 0",
+             "let kb_count = mean((kb_in_up - %g * kb_out_up) * kb_late[1,kb_n-1]) * (kb_n - 1)"
+             % ratio,
+             "if kb_first eq 1",
+             "let kb_ref = kb_count",
+             "let kb_first = 0",
+             "end",
+             "let kb_next = kb_now + %.9g" % SLIP_CHECK,
+             "if abs(kb_count - kb_ref) ge %d" % SLIP_COUNT,
+             'echo "%s by $&kb_count edges at $&kb_now s"' % SLIP_MARK,
+             "let kb_next = kb_now + %.9g" % SLIP_AFTER,
+             "let kb_done = 1",
+             "end",
+             "stop when time > $&kb_next",
+             "resume",
+             "end",
+             "end"]
+    return "\n".join(lines)
+
+
+def slip_job(name, body, tstop, vectors, start):
+    """A job() that may end once the ILFD has slipped, counted from start (s)."""
+    entry = job(name, body, tstop, vectors)
+    entry["extra_control"] = slip_control(entry["step"], tstop, start, vdd() / 2)
+    entry["pauses"] = True
+    return entry
+
+
+def slip_marked(folder, name):
+    """True when the log of run name says that it ended on a slip."""
+    log = pathlib.Path(folder) / name / (name + ".log")
+    return log.is_file() and SLIP_MARK in log.read_text(errors="replace")
+
+
 def sweep_schedule(code, cal_vctrl, band, volts, rate, targets):
     """Hold, fast approach and slow sweep of the ring's vctrl, in one band.
 
@@ -907,10 +990,15 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
             schedule = sweep_schedule(code, vctrl, band, volts, rate, targets)
             name = "%s_%s_%d" % (tag, "low" if side < 0 else "high", attempt)
             body = ilfd_deck(schedule, True, True, chain=chain)
-            jobs.append(job(name, body, schedule.stop, SWEEP_VECTORS))
-            aims.append((side, clipped, schedule.windows()[2][0], schedule.windows()[0]))
-        for (side, clipped, sweep_start, hold), data in zip(aims, run_jobs(jobs, folder)):
+            hold = schedule.windows()[0]
+            jobs.append(slip_job(name, body, schedule.stop, SWEEP_VECTORS, hold[1]))
+            aims.append((side, clipped, schedule.windows()[2][0], hold, name, schedule.stop))
+        for (side, clipped, sweep_start, hold, name, stop), data in zip(aims,
+                                                                         run_jobs(jobs, folder)):
             held, _, slip_hz, early = sweep_reading(data, level, sweep_start, hold)
+            if held and slip_hz is None and data["time"][-1] < stop - STEP / 2:
+                raise BlockError("%s ended out of step at %.4g s, but shows no slip"
+                                 % (name, data["time"][-1]))
             if not held:
                 guess[side] *= HOLD_DEPTH
             elif early:

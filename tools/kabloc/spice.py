@@ -48,6 +48,9 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses: |simulation\(s\
                         r"timestep too small|could not find|unknown (model|subckt)",
                         re.IGNORECASE)
 
+# A run that stops itself with 'stop when' and resumes prints this at each stop
+PAUSE_LINE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
+
 
 def osdi_path():
     root = os.environ.get("PDK_ROOT")
@@ -96,11 +99,12 @@ def read_cpu(path):
 
 
 def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
-        step="1p", options="method=trap", extra_control="", timeout=3600):
+        step="1p", options="method=trap", extra_control="", timeout=3600, pauses=False):
     """Run a transient deck and return its vectors as numpy arrays.
 
     body holds the circuit lines. The analysis is '.tran step tstop' unless
     extra_control supplies its own analysis, in which case tstop may be None.
+    pauses accepts the notice of a stop that extra_control asked for.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,7 +140,8 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
     write_cpu(folder / (name + CPU_SUFFIX), cpu)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)
+           and not (pauses and PAUSE_LINE.match(line))]
     if code != 0 or bad:
         raise SimulationError("%s: ngspice exit %d: %s" % (name, code, "; ".join(bad[:5])))
     result = read_wrdata(data)
