@@ -5,6 +5,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -362,31 +363,142 @@ def rising(wave, net, after=0.0):
     return edges[edges > after]
 
 
-def pre_run(presets, folder):
-    """Pump off: where fb_clk lands against the undelayed reference."""
-    stop = release_time() + (TARGET_EDGE + 1) * T_REF
-    wave = simulate("pre_run", core_deck(presets, 0.0, None), folder,
-                    ["v(ref_clk)", "v(fb_clk)", "v(vctrl)"], stop, TIME_STEP)
+# ------------------------------------------------------------------------------
+# Loop run with its own pump-off lead-in
+# ------------------------------------------------------------------------------
+
+# With the pump off fb_clk does not see the reference, so the loop run's own
+# lead-in stands in for a pump-off pre-run. ngspice stops once fb_clk has made
+# PRE_CYCLES + 1 edges after release, fits them as measure.placement does,
+# moves the reference and the pump enable there by altering both sources, and
+# goes on to SETTLE_RUN after pump enable, which the enable's PWL ends exactly
+# as a breakpoint. The bench fits the same edges again and checks the three
+# times that ngspice printed.
+LEAD_LOOK      = 0.1e-9
+LEAD_MARGIN    = 0.3e-9
+LEAD_TOL       = 1e-15
+LEAD_MARK      = "kabloc: reference placed"
+LEAD_VALUE     = re.compile(r"^\s*(kb_delay|kb_at|kb_end)\s*=\s*(\S+)\s*$")
+
+
+def lead_in_bound():
+    """Stop of the transient, past the end of any placement of the target edge."""
+    return release_time() + (TARGET_EDGE + 1) * T_REF + SETTLE_RUN
+
+
+def lead_in_control(step, supply):
+    """Control lines of the loop run: lead-in, placement, alteration and the loop."""
+    level = supply / 2
+    release = release_time()
+    index = np.arange(1, PRE_CYCLES + 1)
+    weights = (index - index.mean()) / np.sum((index - index.mean()) ** 2)
+    fits = ["kb_fb%d" % number for number in index]
+    need = PRE_CYCLES + 1
+    lines = ["set numdgt=12",
+             "stop when time > %.9g" % (release + PRE_CYCLES * T_REF - 5 * LEAD_LOOK),
+             "tran %s %.9gn" % (step, lead_in_bound() * 1e9),
+             "let kb_seen = 0",
+             "let kb_now = 0",
+             "while (kb_seen lt %g) and (kb_now lt %.9g)" % (need - 0.5,
+                                                             release + (need + 1) * T_REF),
+             "delete all",
+             "let kb_n = length(time)",
+             "let kb_now = time[kb_n - 1]",
+             "let kb_fb = v(fb_clk) gt %.6g" % level,
+             "let kb_late = time gt %.9g" % release,
+             "let kb_seen = mean(((kb_fb[1,kb_n-1] - kb_fb[0,kb_n-2]) gt 0) * kb_late[1,kb_n-1])"
+             " * (kb_n - 1)",
+             "if kb_seen lt %g" % (need - 0.5),
+             "let kb_next = kb_now + %.9g" % LEAD_LOOK,
+             "stop when time > kb_next",
+             "resume",
+             "end",
+             "end",
+             "if kb_seen ge %g" % (need - 0.5),
+             "meas tran kb_ref0 when v(ref_clk)=%.6g rise=1" % level]
+    lines += ["meas tran %s when v(fb_clk)=%.6g rise=%d from=%.9g" % (name, level, number + 1,
+                                                                      release)
+              for name, number in zip(fits, index)]
+    lines += ["let kb_period = %s" % " + ".join("(%.12g) * %s" % (weight, name)
+                                                for weight, name in zip(weights, fits)),
+              "let kb_offset = (%s) / %d - %.12g * kb_period" % (" + ".join(fits), PRE_CYCLES,
+                                                                 index.mean()),
+              "let kb_wanted = kb_offset + kb_period * %d - %.9g" % (TARGET_EDGE, PHASE_STEP),
+              "let kb_shift = kb_wanted - kb_ref0",
+              "let kb_delay = kb_shift - floor(kb_shift / %.9g) * %.9g" % (T_REF, T_REF),
+              "let kb_at = kb_wanted - %.9g" % (T_REF / 2),
+              "let kb_end = kb_at + %.9g" % SETTLE_RUN,
+              "if kb_at - %.9g - kb_now ge %.9g" % (T_REF / 2, LEAD_MARGIN),
+              "let kb_pulse = vector(7)"]
+    pulse = [0.0, supply, None, EDGE, EDGE, T_REF / 2 - EDGE, T_REF]
+    lines += ["let kb_pulse[%d] = %s" % (number, "%.9g + kb_delay" % REF_FIRST
+                                         if value is None else "%.9g" % value)
+              for number, value in enumerate(pulse)]
+    lines += ["alter @vref[pulse] = kb_pulse", "let kb_wave = vector(8)"]
+    wave = ["0", "0", "kb_at", "0", "kb_at + %.9g" % EDGE, "%.9g" % supply, "kb_end",
+            "%.9g" % supply]
+    lines += ["let kb_wave[%d] = %s" % (number, value) for number, value in enumerate(wave)]
+    lines += ["alter @vpump_en[pwl] = kb_wave",
+              "print kb_delay kb_at kb_end",
+              'echo "%s"' % LEAD_MARK,
+              "let kb_halt = kb_end - 1e-16",
+              "stop when time > kb_halt",
+              "resume",
+              "end",
+              "end"]
+    return "\n".join(lines)
+
+
+def lead_in_values(log):
+    """(delay, pump enable, end) in s that the loop run's ngspice printed."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if LEAD_MARK not in text:
+        raise BenchError("loop run: ngspice placed no reference (%s)" % log)
+    found = {}
+    for line in text.splitlines():
+        match = LEAD_VALUE.match(line)
+        if match:
+            found[match.group(1)] = spice.parse_value(match.group(2))
+    missing = [name for name in ("kb_delay", "kb_at", "kb_end") if name not in found]
+    if missing:
+        raise BenchError("loop run: ngspice printed no %s" % ", ".join(missing))
+    return found["kb_delay"], found["kb_at"], found["kb_end"]
+
+
+def loop_run(presets, folder):
+    """(wave, stop, CPU minutes, pump enable) of the loop run with its lead-in."""
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)",
+               "v(xcore.xpump.vbp)"]
+    deck = core_deck(presets, 0.0, lead_in_bound()) + "\n.save " + " ".join(vectors)
+    started = os.times()
+    wave = spice.run("loop", deck, folder / "loop", vectors, step=TIME_STEP,
+                     extra_control=lead_in_control(TIME_STEP, vdd()), pauses=True)
+    minutes = cpu_minutes(started)
+    delay_ng, at_ng, end_ng = lead_in_values(folder / "loop" / "loop.log")
+
+    # The same fit from the lead-in's edges, which the alteration left alone
     try:
         delay, edge, residual = measure.placement(rising(wave, "ref_clk"),
                                                   rising(wave, "fb_clk"), release_time(),
                                                   PRE_CYCLES, TARGET_EDGE, PHASE_STEP, F_REF)
     except ValueError as error:
-        raise BenchError("pre-run: %s" % error)
-    note("pre-run: fb residual %.2f ps, reference delayed %.2f ps"
+        raise BenchError("lead-in: %s" % error)
+    note("lead-in: fb residual %.2f ps, reference delayed %.2f ps"
          % (residual * 1e12, delay * 1e12))
 
     # Pump enable half a period before the reference edge that fb_clk trails
-    return delay, edge - T_REF / 2
-
-
-def loop_run(presets, delay, pump_at, folder):
-    stop = pump_at + SETTLE_RUN
-    started = os.times()
-    wave = simulate("loop", core_deck(presets, delay, pump_at), folder,
-                    ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "i(vsupply)",
-                     "v(xcore.xpump.vbp)"], stop, TIME_STEP)
-    return wave, wave["time"][-1], cpu_minutes(started)
+    pump_at = edge - T_REF / 2
+    for what, mine, theirs in (("reference delay", delay, delay_ng),
+                               ("pump enable", pump_at, at_ng),
+                               ("run end", pump_at + SETTLE_RUN, end_ng)):
+        if abs(mine - theirs) > LEAD_TOL:
+            raise BenchError("lead-in: ngspice placed the %s at %.6f ps, the bench at %.6f ps"
+                             % (what, theirs * 1e12, mine * 1e12))
+    stop = wave["time"][-1]
+    if abs(stop - end_ng) > LEAD_TOL:
+        raise BenchError("loop run stopped at %.6f ns, not at %.6f ns"
+                         % (stop * 1e9, end_ng * 1e9))
+    return wave, stop, minutes, pump_at
 
 
 def cpu_minutes(started):
@@ -546,11 +658,8 @@ def main():
                          ("icp_code", presets["icp"]), ("vctrl0_v", presets["vctrl"]),
                          ("kvco_ghz_per_v", presets["kvco"] / 1e9)])
 
-    # Pump-off pre-run sets the reference delay
-    delay, pump_at = pre_run(presets, folder)
-
-    # Whole loop from the presets
-    wave, stop, minutes = loop_run(presets, delay, pump_at, folder)
+    # Whole loop from the presets, its pump-off lead-in setting the reference delay
+    wave, stop, minutes, pump_at = loop_run(presets, folder)
     result, errors = figures(wave, pump_at, stop, folder)
     result["sim_minutes"] = minutes
 

@@ -884,7 +884,7 @@ def slip_control(step, stop, start, level, ratio=2):
              "let kb_next = kb_now + %.9g" % SLIP_AFTER,
              "let kb_done = 1",
              "end",
-             "stop when time > $&kb_next",
+             "stop when time > kb_next",
              "resume",
              "end",
              "end"]
