@@ -173,3 +173,28 @@ def test_tran_line_writes_the_stop_to_nine_digits():
     assert line.startswith("tran 2p ") and line.endswith(" 0 2p uic")
     assert abs(spice.parse_value(line.split()[2]) / stop - 1) < 1e-8
     assert not spice.tran_line("2p", stop, uic=False).endswith("uic")
+
+
+# ------------------------------------------------------------------------------
+# error_lines: errors of a log, less the reports of requested stops
+# ------------------------------------------------------------------------------
+
+STOPPED = ("7 : condition met: stop  when time > 3.5e-08\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\n"
+           "12: condition met: stop  when time > kb_next\n"
+           "doAnalyses: pause requested\n")
+
+
+def test_error_lines_excuse_the_reports_of_requested_stops():
+    assert spice.error_lines(STOPPED, pauses=True) == []
+    assert len(spice.error_lines(STOPPED)) == 2
+
+
+@pytest.mark.parametrize("text", [
+    "doAnalyses: pause requested\n",
+    "tran simulation interrupted\ndoAnalyses: Too many iterations without convergence\n",
+    "3 : condition met: stop  when time > 1e-09\ndoAnalyses: timestep too small\n",
+    "3 : condition met: stop  when time > 1e-09\nError: no such vector kb_now\n"])
+def test_error_lines_keep_every_other_error(text):
+    assert spice.error_lines(text, pauses=True)

@@ -20,13 +20,28 @@ between the two halves of its window, or the bench fails. Without the model
 bench the loop bench falls back to its own binary searches of band and trim,
 and then prints no ``model_error_pct``.
 
-A pump-off pre-run follows. vctrl is held at the preset by ``.ic`` through the
-filter, the ring and ILFD start on an enable edge, and ``div_run`` is released
-on the sixth reference edge. The first eight whole ``fb_clk`` periods after
-release are fitted by a line, and the reference is delayed so that ``fb_clk``
-trails it by 100 ps at the tenth edge. The pump is enabled half a reference
-period before that edge. A positive phase error means that ``fb_clk`` lags the
-reference, so the loop answers it with UP pulses.
+The loop run starts with the pump off. vctrl is held at the preset by ``.ic``
+through the filter, the ring and ILFD start on an enable edge, and ``div_run``
+is released on the sixth reference edge. The first eight whole ``fb_clk``
+periods after release are fitted by a line, and the reference is delayed so
+that ``fb_clk`` trails it by 100 ps at the tenth edge. The pump is enabled
+half a reference period before that edge. A positive phase error means that
+``fb_clk`` lags the reference, so the loop answers it with UP pulses.
+
+With the pump off ``fb_clk`` does not see the reference, so this pump-off
+lead-in of the loop run places the reference itself. ngspice stops once
+``fb_clk`` has made nine edges after release, fits them, alters the
+reference source's delay and the pump enable's PWL, and resumes (the control
+lines of ``lead_in_control`` in ``benches/loop.py``). The reference is
+undelayed up to that stop and may make one short pulse there, where the two
+waveforms differ. The delayed reference edge half a period before pump
+enable must come at least 0.3 ns after the stop, so that the PFD has seen a
+delayed edge and its ``fb_clk`` partner and is idle at pump enable, as in a
+run delayed from the start. The bench fits the same edges again with
+``measure.placement`` and fails unless the delay, the pump enable and the
+end of the run agree with ngspice's within 1 fs. Until attempt 5 of the note
+on CI time a separate pump-off pre-run of 43 ns made the fit, and the loop
+run then repeated its first 40 ns.
 
 The core starts from a supply ramp, and the pump's bias ``vbp`` would take
 about 100 ns to settle from it. The bench therefore finds ``vbp`` from an
@@ -36,12 +51,12 @@ bench fails if ``vbp`` moves by more than 1 mV in the 10 ns before pump
 enable, as in the real sequence, where the bias has long settled when the
 pump is enabled after calibration.
 
-The loop run repeats the pre-run with the delayed reference and goes on for
-200 ns after pump enable (it ran 250 ns before attempt 2 of the note on CI
-time, ``ci_time.rst``). The spur and power are read over the last 40
-reference cycles, and the bench fails if the loop settles (every error within
-10 ps of the last) after that window starts. Probes, pre-run and loop share
-one 2 ps maximum step. The phase error of every reference cycle is written to
+The loop run goes on for 200 ns after pump enable (it ran 250 ns before
+attempt 2 of the note on CI time, ``ci_time.rst``), and a breakpoint of the
+altered PWL ends it there exactly. The spur and power are read over the last
+40 reference cycles, and the bench fails if the loop settles (every error
+within 10 ps of the last) after that window starts. Probes and loop share one
+2 ps maximum step. The phase error of every reference cycle is written to
 ``loop_phase_error.csv`` in the run folder. The model's phase error after the
 same initial error, at the same codes, is compared cycle by cycle over at
 least 40 common cycles.

@@ -834,7 +834,8 @@ SWEEP_VECTORS = ["v(inj)", "v(ilfd_p)", "v(ilfd_n)"]
 # has moved SLIP_COUNT drive edges against the drive's, which takes more than
 # a whole drive cycle of slip (a locked count moves by 3 at most, with the
 # output's edge between the drive's). ngspice checks the count itself every
-# SLIP_CHECK of simulated time.
+# SLIP_CHECK of simulated time. Each check stops on a vector, which ngspice
+# warns sets no breakpoint; a number would set one and move the time steps.
 SLIP_CHECK = 2e-9
 SLIP_COUNT = 4
 SLIP_AFTER = 2e-9

@@ -48,8 +48,25 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses: |simulation\(s\
                         r"timestep too small|could not find|unknown (model|subckt)",
                         re.IGNORECASE)
 
-# A run that stops itself with 'stop when' and resumes prints this at each stop
-PAUSE_LINE = re.compile(r"^\s*doAnalyses: pause requested\s*$")
+# A run that stops itself with 'stop when' and resumes reports the analysis's
+# return at each stop, right after the stop's own line. That is the pause, or
+# at times the code of a step that was being cut when the stop came, and the
+# run goes on from it.
+STOP_LINE = re.compile(r"^\s*\d+\s*: condition met: stop\b")
+PAUSE_LINE = re.compile(r"^\s*doAnalyses: (pause requested|Too many iterations without "
+                        r"convergence)\s*$")
+
+
+def error_lines(text, pauses=False):
+    """Lines of an ngspice log that report an error, less the reports of requested stops."""
+    bad, previous = [], ""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line) and not (pauses and PAUSE_LINE.match(line)
+                                            and STOP_LINE.match(previous)):
+            bad.append(line)
+        if line.strip():
+            previous = line
+    return bad
 
 
 def osdi_path():
@@ -140,8 +157,7 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
     write_cpu(folder / (name + CPU_SUFFIX), cpu)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)
-           and not (pauses and PAUSE_LINE.match(line))]
+    bad = error_lines(text, pauses)
     if code != 0 or bad:
         raise SimulationError("%s: ngspice exit %d: %s" % (name, code, "; ".join(bad[:5])))
     result = read_wrdata(data)
