@@ -404,7 +404,7 @@ def lead_in_control(step, supply):
              "delete all",
              "let kb_n = length(time)",
              "let kb_now = time[kb_n - 1]",
-             "let kb_fb = v(fb_clk) gt %.6g" % level,
+             "let kb_fb = v(fb_clk) ge %.17g" % level,
              "let kb_late = time gt %.9g" % release,
              "let kb_seen = mean(((kb_fb[1,kb_n-1] - kb_fb[0,kb_n-2]) gt 0) * kb_late[1,kb_n-1])"
              " * (kb_n - 1)",
@@ -415,20 +415,43 @@ def lead_in_control(step, supply):
              "end",
              "end",
              "if kb_seen ge %g" % (need - 0.5),
-             "meas tran kb_ref0 when v(ref_clk)=%.6g rise=1" % level]
-    lines += ["meas tran %s when v(fb_clk)=%.6g rise=%d from=%.9g" % (name, level, number + 1,
-                                                                      release)
-              for name, number in zip(fits, index)]
-    lines += ["let kb_period = %s" % " + ".join("(%.12g) * %s" % (weight, name)
+             "let kb_n = length(time)",
+             "let kb_t0 = time[0,kb_n-2]",
+             "let kb_t1 = time[1,kb_n-1]"]
+
+    # Crossings interpolated as measure.crossings does, since meas keeps only
+    # seven digits of its result
+    for net, tag in (("ref_clk", "r"), ("fb_clk", "f")):
+        lines += ["let kb_%sv = v(%s)" % (tag, net),
+                  "let kb_%sv0 = kb_%sv[0,kb_n-2]" % (tag, tag),
+                  "let kb_%sv1 = kb_%sv[1,kb_n-1]" % (tag, tag),
+                  "let kb_%sup = (kb_%sv0 lt %.17g) * (kb_%sv1 ge %.17g)" % (tag, tag, level,
+                                                                          tag, level),
+                  "let kb_%sden = kb_%sup * (kb_%sv1 - kb_%sv0) + 1 - kb_%sup" % ((tag,) * 5),
+                  "let kb_%stau = kb_t0 + (%.17g - kb_%sv0) / kb_%sden * (kb_t1 - kb_t0)"
+                  % (tag, level, tag, tag)]
+    lines += ["let kb_ref0 = vecmin(kb_rup * kb_rtau + 1 - kb_rup)",
+              "let kb_fafter = kb_fup * (kb_ftau gt %.9g)" % release,
+              "let kb_fb0 = vecmin(kb_fafter * kb_ftau + 1 - kb_fafter)",
+              "let kb_odd = 0"]
+
+    # Edge number k of fb_clk after release, alone within half a period of k periods on
+    for name, number in zip(fits, index):
+        lines += ["let kb_in = kb_fafter * (kb_ftau gt kb_fb0 + %.17g) * (kb_ftau lt kb_fb0 + %.17g)"
+                  % ((number - 0.5) * T_REF, (number + 0.5) * T_REF),
+                  "let kb_odd = kb_odd + abs(mean(kb_in) * (kb_n - 1) - 1)",
+                  "let %s = mean(kb_in * kb_ftau) / mean(kb_in)" % name]
+    lines += ["let kb_period = %s" % " + ".join("(%.17g) * %s" % (weight, name)
                                                 for weight, name in zip(weights, fits)),
-              "let kb_offset = (%s) / %d - %.12g * kb_period" % (" + ".join(fits), PRE_CYCLES,
+              "let kb_offset = (%s) / %d - %.17g * kb_period" % (" + ".join(fits), PRE_CYCLES,
                                                                  index.mean()),
               "let kb_wanted = kb_offset + kb_period * %d - %.9g" % (TARGET_EDGE, PHASE_STEP),
               "let kb_shift = kb_wanted - kb_ref0",
               "let kb_delay = kb_shift - floor(kb_shift / %.9g) * %.9g" % (T_REF, T_REF),
               "let kb_at = kb_wanted - %.9g" % (T_REF / 2),
               "let kb_end = kb_at + %.9g" % SETTLE_RUN,
-              "if kb_at - %.9g - kb_now ge %.9g" % (T_REF / 2, LEAD_MARGIN),
+              "if (kb_odd lt 0.5) and (kb_at - %.9g - kb_now ge %.9g)" % (T_REF / 2,
+                                                                          LEAD_MARGIN),
               "let kb_pulse = vector(7)"]
     pulse = [0.0, supply, None, EDGE, EDGE, T_REF / 2 - EDGE, T_REF]
     lines += ["let kb_pulse[%d] = %s" % (number, "%.9g + kb_delay" % REF_FIRST

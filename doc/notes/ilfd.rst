@@ -59,8 +59,12 @@ end codes, both sides of each carry of the upper three bits, and the chosen
 code plus and minus 3; ``make staircase`` runs all 256 codes), locks the ILFD
 at its centre and kicks it for the tracking pole, steps its own bias for the
 tracking ratio, and reads each lock edge from one run that holds the ring
-inside the range and then sweeps it through the edge at 0.05 %/ns. The
-ILFD tail stays on a second bias at the calibration voltage throughout.
+inside the range and then sweeps it through the edge at 0.05 %/ns. Nothing
+after the first slip is read but the drive rate about it, so ngspice counts
+the drive's and the output's edges every 2 ns and ends the run 2 ns after the
+output has fallen four drive edges out of step (``blocks.slip_control``),
+which a locked output never does. The ILFD tail stays on a second bias at the
+calibration voltage throughout.
 The largest trim step is taken over the measured codes only.
 
 Results
