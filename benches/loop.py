@@ -371,9 +371,10 @@ def rising(wave, net, after=0.0):
 # lead-in stands in for a pump-off pre-run. ngspice stops once fb_clk has made
 # PRE_CYCLES + 1 edges after release, fits them as measure.placement does,
 # moves the reference and the pump enable there by altering both sources, and
-# goes on to SETTLE_RUN after pump enable, which the enable's PWL ends exactly
-# as a breakpoint. The bench fits the same edges again and checks the three
-# times that ngspice printed.
+# goes on to the first step at or after SETTLE_RUN past pump enable. The bench
+# fits the same edges again and checks the three times that ngspice printed.
+# An altered PWL sets no breakpoints, so the run ends up to one step late and
+# the enable's corners fall between steps, which moves no figure.
 LEAD_LOOK      = 0.1e-9
 LEAD_MARGIN    = 0.3e-9
 LEAD_TOL       = 1e-15
@@ -518,8 +519,8 @@ def loop_run(presets, folder):
             raise BenchError("lead-in: ngspice placed the %s at %.6f ps, the bench at %.6f ps"
                              % (what, theirs * 1e12, mine * 1e12))
     stop = wave["time"][-1]
-    if abs(stop - end_ng) > LEAD_TOL:
-        raise BenchError("loop run stopped at %.6f ns, not at %.6f ns"
+    if not end_ng - LEAD_TOL <= stop <= end_ng + spice.parse_value(TIME_STEP) + LEAD_TOL:
+        raise BenchError("loop run stopped at %.6f ns, not in the step from %.6f ns"
                          % (stop * 1e9, end_ng * 1e9))
     return wave, stop, minutes, pump_at
 

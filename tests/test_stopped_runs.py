@@ -149,7 +149,7 @@ def test_lead_in_places_reference_and_pump_enable(tmp_path):
     assert delay == pytest.approx((wanted - loop.REF_FIRST - 9e-12) % loop.T_REF, abs=1e-16)
     assert pump_at == pytest.approx(wanted - loop.T_REF / 2, abs=1e-16)
     assert end == pytest.approx(pump_at + loop.SETTLE_RUN, abs=1e-16)
-    assert data["time"][-1] == pytest.approx(end, abs=1e-16)
+    assert end - 1e-16 <= data["time"][-1] <= end + 2e-12
 
     # The reference edges before the pump enable are the delayed ones
     ref = measure.crossings(data["time"], data["v(ref_clk)"], LEVEL, "rise")

@@ -52,8 +52,9 @@ enable, as in the real sequence, where the bias has long settled when the
 pump is enabled after calibration.
 
 The loop run goes on for 200 ns after pump enable (it ran 250 ns before
-attempt 2 of the note on CI time, ``ci_time.rst``), and a breakpoint of the
-altered PWL ends it there exactly. The spur and power are read over the last
+attempt 2 of the note on CI time, ``ci_time.rst``), to the first time step
+at or after that (an altered PWL sets no breakpoint, so the end and the
+enable's corners fall within a 2 ps step of theirs). The spur and power are read over the last
 40 reference cycles, and the bench fails if the loop settles (every error
 within 10 ps of the last) after that window starts. Probes and loop share one
 2 ps maximum step. The phase error of every reference cycle is written to
