@@ -239,6 +239,125 @@ the same codes, lock, spur (-62.9 dBc) and power (1.03 mW). It took 20.6 CPU
 minutes, of which its model bench took 3.34 and its transistor loop run
 13.70 (11.1 in the quieter run of a7ad80b).
 
+Attempt 5 (commits aadde1b to d2cc69c). Two kinds of run stop where the
+bench has read all it needs, and the bench checks that they did. No
+row, limit, check, seed, corner or fault changed, and no run reads less
+than before.
+
+The swept lock edges of the ``ilfd`` bench end 2 ns after the ILFD's output
+has fallen four drive edges out of step, instead of at the end of the sweep.
+A swept run reads only the hold's lock and the drive rate over 8 cycles about
+the first slip, and in the run of 82b2c1c the first slip came 5 to 80 ns
+before the end of its run, and more than 40 ns before it in eight of the ten
+runs that slipped. ngspice counts the rising edges of ``inj`` less twice
+those of the ILFD output from the end of the hold, every 2 ns of simulated
+time, and stops on a vector so that the checks add no breakpoints
+(``blocks.slip_control``). A locked count moves by 3 at
+most, so a move of 4 takes more than one drive cycle of slip, which comes
+after the quarter output cycle that the bench reads as the first slip. A run
+that ends early must carry the mark of its log, and one that held lock must
+then show its slip, or the bench fails. A sweep that never slips runs to its
+end as before, and one whose hold did not lock ends early and is aimed again
+as before.
+
+The ``loop`` bench's pump-off pre-run (43 ns, about 2.4 CPU minutes a
+corner) is gone. With the pump off ``fb_clk`` does not see the reference, so
+the loop run's own pump-off lead-in gives the same ``fb_clk`` edges: ngspice
+stops after the ninth edge past release, fits the eight whole periods as
+``measure.placement`` does, alters the reference's delay and the pump
+enable, and goes on (``lead_in_control`` in ``benches/loop.py``, described
+in the loop notes, section 1). The bench fits the same edges again and fails
+unless the delay, the pump enable and the end agree with ngspice's within
+1 fs. Two things were met on the way. ngspice's ``meas`` keeps seven digits
+of its result, which placed the reference 5 fs off the bench's fit, so the
+crossings are interpolated in ngspice's vectors instead. An altered PWL sets
+no breakpoint, so the run ends on the first 2 ps step at or after its end.
+Each ngspice stop also reports the analysis's return, which at the loop's
+first stop read "Too many iterations without convergence" (the code of a
+step that was being cut) while the run went on, so that report is excused
+only on the line right after a requested stop (``spice.error_lines``).
+
+Each changed bench was run with ``signoff sim`` with ``KABLOC_WORKERS=2`` on
+2026-12-23, on a machine shared with other benches. The ``ilfd`` bench at
+tt_0v70_25c (commit aadde1b) and the ``loop`` bench at tt_0v70_25c (commit
+3d548be) ran side by side with the unchanged commit 27d0415, so that both
+saw the same load. The ``ilfd`` bench at ss_0v665_125c and ff_0v735_m40c
+(commit 3d548be, whose ILFD runs are those of d2cc69c) and the ``loop``
+bench at all three corners (commit d2cc69c) are set against the clean-clone
+run of 82b2c1c, whose decks ran eight at a time and read high. The CPU
+minutes from ``tools/ledger.py`` are listed below.
+
+=============================================  ======  ========  ===============================
+Run                                            Before  After     Changed decks, before and after
+=============================================  ======  ========  ===============================
+``ilfd`` tt_0v70_25c (side by side)            11.3    8.3       edges 5.76, 2.69
+``ilfd`` tt_0v70_25c, wires x2 (side by side)  13.7    12.6      edges 8.28, 7.23
+``ilfd`` ss_0v665_125c (82b2c1c)               7.7     5.4       edges 4.12, 2.08
+``ilfd`` ss_0v665_125c, wires x2 (82b2c1c)     2.7     2.8       none (stops before)
+``ilfd`` ff_0v735_m40c (82b2c1c)               9.0     7.2       edges 5.14, 2.91
+``ilfd`` ff_0v735_m40c, wires x2 (82b2c1c)     6.3     5.7       edges 2.86, 1.53
+``loop`` tt_0v70_25c (side by side)            21.8    see text  pre-run and loop 16.93, 14.64
+``loop`` tt_0v70_25c (82b2c1c)                 18.7    15.3      pre-run and loop 15.25, 12.01
+``loop`` ff_0v735_m40c (82b2c1c)               20.3    16.2      pre-run and loop 16.77, 12.84
+``loop`` ss_0v665_125c (82b2c1c)               17.2    13.1      pre-run and loop 14.10, 10.29
+=============================================  ======  ========  ===============================
+
+The side-by-side ``loop`` run of the new code was one that stopped in the
+log check above after its loop run had finished, so its bench total is not
+given; its loop run took 14.64 CPU minutes against 2.86 and 14.07 for the
+pre-run and loop run beside it. The side-by-side ``ilfd`` runs were of
+commit aadde1b, whose checks stopped on a number and so set a breakpoint at
+each check, which moved its edges by up to 7e-6. The figures below at
+tt_0v70_25c are from a rerun of commit d2cc69c on a quieter machine (14.2
+CPU minutes for both runs, the swept edges 6.86). With doubled wires at tt_0v70_25c the high
+edge slips 6 ns before the end of its sweep and the first low sweep never
+slips, so only the second low sweep gains there. Scaled by these runs, the
+swept edges of the six ``ilfd`` runs of 82b2c1c (23.3 CPU minutes) would
+take about 14.4, and its three pre-runs (7.1) are gone, so a whole run like
+that of 82b2c1c should take about 16 CPU minutes less, about 172. The loop
+run itself read 14.07 and 14.64 CPU minutes side by side, which leaves that
+figure about 0.6 uncertain. The lead makes the whole run that shows it.
+
+The figures that moved most are listed below, with the run of 82b2c1c or
+the side-by-side run before and the changed bench after.
+
+=============================  ============================  ==========================
+Run and figure                  Before                        After
+=============================  ============================  ==========================
+ilfd tt: centre_shift_pct       -0.270891                     -0.270884
+ilfd tt x2: centre_shift_pct    -0.290162                     -0.290165
+ilfd ss: centre_shift_pct       0.29454                       0.294542
+ilfd ff: lock_range_pct         33.6565                       33.6564
+ilfd ff: centre_shift_pct       0.345626                      0.345605
+loop tt: phase_error0_ps        100.052                       100.058
+loop tt: spur_dbc               -62.9192                      -62.9213
+loop tt: model_error_pct        7.16539                       7.1652
+loop ff: phase_error0_ps        100.301                       100.08
+loop ff: spur_dbc               -64.4326                      -64.4602
+loop ff: model_error_pct        6.8826                        6.87152
+loop ss: phase_error0_ps        99.5593                       99.6498
+loop ss: spur_dbc               -57.501                       -57.4978
+loop ss: model_error_pct        12.2093                       12.2005
+=============================  ============================  ==========================
+
+A swept edge is read at the first slip, whose time is quantized by an
+output period (about 0.3 ns, or 1.5e-4 of the rate at 0.05 %/ns), and every lock edge
+printed the same six digits. The centre shift and the drift offsets and
+margins, which take the centre from the edges, moved in their fifth or
+sixth digit. The loop's phase errors overlay
+those of the run of 82b2c1c cycle by cycle within 0.007 ps at tt_0v70_25c,
+0.09 ps at ss_0v665_125c and 0.22 ps at ff_0v735_m40c. At ff_0v735_m40c the initial error came 0.3 ps
+above the aimed 100 ps before, because the pre-run's fit was carried over to
+another run, and 0.08 ps above it now. The loop run now compares 80
+reference cycles at every corner, where it compared 79 at tt_0v70_25c and
+ff_0v735_m40c: the reference edge half a period before the end lies at the
+end of the comparison window within femtoseconds, and the old stop, written
+to 1 ps, fell just short of it there.
+Settling, lock, output frequency and edge count printed the same digits,
+and power and kick moved in their fifth or sixth digit. The pump bias drift
+before enable read 3.6e-5 and 6.8e-5 mV against 1.3e-5 and 3.5e-5 mV
+(limit 1 mV).
+
 4. What is left
 ===============
 
@@ -251,14 +370,15 @@ and the fault's three 10.2 against 23.7. The same run added the ``mismatch``
 bench (33.2), the jitter budget, the ``divider`` rows and fault (4.9) and
 the longer ``ilfd`` bench (45.0 over six runs against 32.6), and took 187.6
 CPU minutes (183.1 in the decks) and 44.3 minutes of wall time, so the
-budget is still missed. The ways that remain, none tried yet:
+budget is still missed. Attempt 5 should bring such a run to about 172 CPU
+minutes. The ways that remain after it, none tried yet:
 
 * the ``mismatch`` bench's staircases (about half of its 33 minutes), read
   in fewer codes around the chosen code once the redesigned trim is
   monotonic;
-
-* aim each ``ilfd`` sweep from the describing-function prediction of the
-  range, which the ILFD redesign brings into the ``ilfd`` bench, so that it
-  covers less than 4.5 % of the frequency;
-* a shorter pump-off pre-run in ``loop`` (it reads 8 cycles of ``fb_clk``);
+* aim each ``ilfd`` sweep nearer its edge, so that less of it comes before
+  the slip. The describing-function range that the bench prints is two to
+  three times the swept range at every corner, so it cannot aim them yet,
+  and the Adler range from the pole (``lock_range_adler_pct``) is 9 to 36 %
+  off;
 * a fault aimed at a shorter check than the model bench at three corners.
