@@ -498,7 +498,14 @@ def loop_run(presets, folder):
     wave = spice.run("loop", deck, folder / "loop", vectors, step=TIME_STEP,
                      extra_control=lead_in_control(TIME_STEP, vdd()), pauses=True)
     minutes = cpu_minutes(started)
-    delay_ng, at_ng, end_ng = lead_in_values(folder / "loop" / "loop.log")
+    pump_at, stop = lead_in_check(wave, lead_in_values(folder / "loop" / "loop.log"))
+    return wave, stop, minutes, pump_at
+
+
+def lead_in_check(wave, printed):
+    """(pump enable, stop) of a loop run whose lead-in ngspice placed at printed
+    (delay, pump enable, end), which the bench's own fit must confirm."""
+    delay_ng, at_ng, end_ng = printed
 
     # The same fit from the lead-in's edges, which the alteration left alone
     try:
@@ -522,7 +529,7 @@ def loop_run(presets, folder):
     if not end_ng - LEAD_TOL <= stop <= end_ng + spice.parse_value(TIME_STEP) + LEAD_TOL:
         raise BenchError("loop run stopped at %.6f ns, not in the step from %.6f ns"
                          % (stop * 1e9, end_ng * 1e9))
-    return wave, stop, minutes, pump_at
+    return pump_at, stop
 
 
 def cpu_minutes(started):

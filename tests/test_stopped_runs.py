@@ -135,6 +135,7 @@ def lead_circuit():
 
 
 def lead_run(tmp_path):
+    loop._CORNER["vdd"] = 0.7
     data, _ = run_deck(tmp_path, "lead", lead_circuit(), loop.lead_in_control("2p", 0.7),
                        ["v(ref_clk)", "v(fb_clk)", "v(pump_en)"])
     return data, loop.lead_in_values(tmp_path / "lead.log")
@@ -160,7 +161,6 @@ def test_lead_in_places_reference_and_pump_enable(tmp_path):
     assert pump_at < enable < pump_at + 2 * loop.EDGE
 
     # The bench's own fit of the same edges agrees
-    loop._CORNER["vdd"] = 0.7
     found, edge, _ = measure.placement(loop.rising(data, "ref_clk"), loop.rising(data, "fb_clk"),
                                        loop.release_time(), loop.PRE_CYCLES, loop.TARGET_EDGE,
                                        loop.PHASE_STEP, loop.F_REF)
@@ -188,3 +188,32 @@ def test_lead_in_values_refuse_a_garbled_log(tmp_path, text, message):
 def test_lead_in_values_of_a_missing_log(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.lead_in_values(tmp_path / "loop.log")
+
+
+@pytest.mark.parametrize("which, shift, passes", [
+    ("delay", 0.5e-15, True), ("delay", 2e-15, False), ("pump", -2e-15, False),
+    ("end", 2e-15, False), ("delay", loop.T_REF, False)])
+def test_lead_in_check_holds_ngspice_to_the_bench_fit(tmp_path, which, shift, passes):
+    data, printed = lead_run(tmp_path)
+    index = {"delay": 0, "pump": 1, "end": 2}[which]
+    moved = list(printed)
+    moved[index] += shift
+    if passes:
+        pump_at, stop = loop.lead_in_check(data, moved)
+        assert pump_at == pytest.approx(printed[1], abs=loop.LEAD_TOL)
+        assert stop == data["time"][-1]
+    else:
+        with pytest.raises(loop.BenchError, match="ngspice placed"):
+            loop.lead_in_check(data, moved)
+
+
+@pytest.mark.parametrize("cut, passes", [(0, True), (3, False)])
+def test_lead_in_check_wants_the_run_to_its_end(tmp_path, cut, passes):
+    data, printed = lead_run(tmp_path)
+    if cut:
+        data = {name: values[:-cut] for name, values in data.items()}
+    if passes:
+        loop.lead_in_check(data, printed)
+    else:
+        with pytest.raises(loop.BenchError, match="stopped at"):
+            loop.lead_in_check(data, printed)
