@@ -438,8 +438,9 @@ def lead_in_control(step, supply):
 
     # Edge number k of fb_clk after release, alone within half a period of k periods on
     for name, number in zip(fits, index):
-        lines += ["let kb_in = kb_fafter * (kb_ftau gt kb_fb0 + %.17g) * (kb_ftau lt kb_fb0 + %.17g)"
-                  % ((number - 0.5) * T_REF, (number + 0.5) * T_REF),
+        lines += ["let kb_in = kb_fafter * (kb_ftau gt kb_fb0 + %.17g)"
+                  " * (kb_ftau lt kb_fb0 + %.17g)" % ((number - 0.5) * T_REF,
+                                                     (number + 0.5) * T_REF),
                   "let kb_odd = kb_odd + abs(mean(kb_in) * (kb_n - 1) - 1)",
                   "let %s = mean(kb_in * kb_ftau) / mean(kb_in)" % name]
     lines += ["let kb_period = %s" % " + ".join("(%.17g) * %s" % (weight, name)
