@@ -239,7 +239,7 @@ the same codes, lock, spur (-62.9 dBc) and power (1.03 mW). It took 20.6 CPU
 minutes, of which its model bench took 3.34 and its transistor loop run
 13.70 (11.1 in the quieter run of a7ad80b).
 
-Attempt 5 (commits aadde1b to d2cc69c). Two kinds of run stop where the
+Attempt 5 (commits aadde1b to e141f97). Two kinds of run stop where the
 bench has read all it needs, and the bench checks that they did. No
 row, limit, check, seed, corner or fault changed, and no run reads less
 than before.
@@ -284,8 +284,11 @@ tt_0v70_25c (commit aadde1b) and the ``loop`` bench at tt_0v70_25c (commit
 saw the same load. The ``ilfd`` bench at ss_0v665_125c and ff_0v735_m40c
 (commit 3d548be, whose ILFD runs are those of d2cc69c) and the ``loop``
 bench at all three corners (commit d2cc69c) are set against the clean-clone
-run of 82b2c1c, whose decks ran eight at a time and read high. The CPU
-minutes from ``tools/ledger.py`` are listed below.
+run of 82b2c1c, whose decks ran eight at a time and read high. The ``loop`` bench
+at tt_0v70_25c run again at commit e141f97, whose lead-in check is the same
+code moved into a function, printed the same figures but its CPU times
+(15.2 CPU minutes, the loop run 12.18). The CPU minutes from
+``tools/ledger.py`` are listed below.
 
 =============================================  ======  ========  ===============================
 Run                                            Before  After     Changed decks, before and after
