@@ -1,6 +1,6 @@
-========================
+=============================
 Real-number model of the core
-========================
+=============================
 
 1. Design
 =========
