@@ -119,8 +119,10 @@ The findings of the first review are numbered DR, those of the second SR.
      - The first phase error of the loop bench lay anywhere from -56 to
        256 ps, so the model could not be compared.
      - medium
-     - A pump-off pre-run measures where ``fb_clk`` lands and delays the
-       reference to give 100 plus or minus 5 ps.
+     - The pump-off lead-in of the loop run measures where ``fb_clk``
+       lands, and ngspice delays the reference from it to give 100 plus or
+       minus 5 ps; the bench checks the placement against its own fit
+       (a separate pump-off pre-run until commit aadde1b).
      - ``loop`` bench prints ``phase_error0_ps`` and fails outside 95 to
        105 ps.
    * - DR-11

@@ -808,9 +808,11 @@ class RingPlan:
 # Swept lock edges
 # ------------------------------------------------------------------------------
 
-# The hold first waits out the ILFD's bias start-up, then reads lock over a
-# count of output periods (8 periods are 2.5 ns at 3.2 GHz).
-LOCK_SETTLE = 3.5e-9
+# The hold first waits out the ILFD's start-up from uic, then reads lock over a
+# count of output periods (8 periods are 2.5 ns at 3.2 GHz). At ss_0v665_125c,
+# with the hold 6 % below the centre, the output still ran 0.2 % off half the
+# drive at 3.5 ns and was on it by 4.5 ns (whole run of commit ede2cab).
+LOCK_SETTLE = 5e-9
 LOCK_CHECK_PERIODS = 8
 LOCK_RATE_TOL = 2e-4
 LOCK_DRIFT_TOL = 0.05

@@ -234,8 +234,9 @@ and ff (32.0, 32.0 and 32.8 with doubled wires), and no run stopped.
 
 The loop bench runs the model bench first, takes its codes, finds the lock
 point of that band with its own ring sweep, holds the pump bias at its
-operating point until it is enabled, sets the phase error with a pump-off
-pre-run, and runs the whole transistor core for 200 ns after pump enable at
+operating point until it is enabled, sets the phase error from the pump-off
+lead-in of its own loop run, and runs the whole transistor core for 200 ns
+after pump enable at
 a 2 ps step. It fails if the loop settles after the spur and power windows
 (the last 40 reference cycles) start. Its figures are listed below.
 
