@@ -75,25 +75,18 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit 82b2c1c on 2026-12-23 with an empty HOME,
-on all eight cores of this machine as CI runs it (section 2.7). Its spec
-check ended OPEN, with every failing item on `signoff/pending`, and its lock
-check passed, but its fault check failed, so the run ended `SIGNOFF FAIL`:
-under the fault `model_c2_decade` the model bench at `ss_0v665_125c` stopped
-in the jitter budget, whose kick run's stop time was written to six digits
-and read back short of its checked end, instead of failing `phase_margin`.
-The same fault of the budget stopped the clean model bench at
-`ff_0v735_m40c` with doubled wires. Commit e8e3678 writes the stop to nine
-digits. It was checked by `signoff sim` of the model bench on it, without
-the fault at `ff_0v735_m40c` and with the fault applied to a copy at the
-three corners (section 2.3), and the whole run was not repeated on it. The
-run of 82b2c1c is the first whole run with this release's benches. It
-printed the same oscillator and transistor-loop figures as the run of commit
-a7ad80b on 2026-12-22 at the precision of the tables below, except the
-model error at `ff_0v735_m40c` (6.88 % against 6.92 %), and the ILFD lock
-range at `ff_0v735_m40c` reads 33.7 % against 33.6 %, since the lock-edge
-sweeps are now aimed from the new pole reading and clipped to the ring's
-reach.
+`.ci/run` in a clean clone of commit bfe83c1 on 2026-12-23 with an empty HOME,
+on all eight cores of this machine as CI runs it (section 2.7). It ended
+`SIGNOFF OPEN`: the spec check was open with every failing item on
+`signoff/pending`, and the lock and fault checks passed (three faults of
+three caught). This release widens the ring bias replica threefold to cut
+its noise (section 2.8), which moves the ring by 0.1 to 1.4 % at a given
+code and `vctrl`, so some codes and loop figures differ from the earlier
+release's run of commit 82b2c1c. The run before it, of commit ede2cab, ended
+`SIGNOFF FAIL` because the `ilfd` bench at `ss_0v665_125c` judged its hold
+unlocked before the ILFD had settled from its start; commit bfe83c1 waits
+5 ns for it (`doc/notes/ilfd.rst`). The HEAD beyond bfe83c1 adds documents
+and plots only.
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -106,34 +99,36 @@ three corners.
 
 | Row | Figure | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|---|
-| band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.60 | 2.43 | 5.33 |
-| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.93 | 7.68 | 12.47 |
+| band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.55 | 2.40 | 5.26 |
+| band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.92 | 7.67 | 12.48 |
 | band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 12.1 | 10.1 |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.8 | 33.7 |
-| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.93 | 12.22 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.9 | 35.8 |
+| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.95 | 11.15 |
 | phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.6 | 63.8 | 62.1 |
-| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.313 | 0.173 |
-| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.58 | 8.15 | 8.32 |
-| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 4.74 | 6.41 | 3.58 |
+| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.313 | 0.178 |
+| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 7.65 | 8.15 | 6.15 |
+| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.87 | 2.96 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
-| reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.9 | -57.5 | -64.4 |
-| model_agreement | `loop.model_error_pct` | at most 20 % | 7.17 | 12.21 | 6.88 |
-| power | `loop.power_mw` | at most 14 mW | 1.03 | | |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -63.3 | -57.7 | -64.0 |
+| reference_spur_mismatch | `mismatch.spur_dbc`, worst of 8 seeds | at most -32 dBc | -76.3 | | |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 7.34 | 12.09 | 9.47 |
+| power | `loop.power_mw` | at most 14 mW | 1.19 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
 | logic_cases | `logic.cases` | at least 6 | 53 | | |
 | reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
 
 The stretch rows are printed and gate nothing. `relock_time_stretch` asks
-for 0.2 us, which the model meets only at `ff_0v735_m40c`.
+for 0.2 us, which the model meets only at `ff_0v735_m40c`, and
+`random_jitter_stretch` asks for 4 ps, which the budget meets at tt and ff.
 `random_jitter` is estimated by the jitter budget of the `model` bench
-(section 2.8) and misses 5 ps at `ss_0v665_125c`, where the noise of the
-ring bias gives 5.49 ps of it, so it stays open in `signoff/pending`. The
-`mismatch` bench (section 2.9) runs, but six of its eight seeds fail on the
-present ILFD, so neither mismatch row has a figure. The rows of the flow
+(section 2.8); the wider bias replica brought it from 6.41 to 4.87 ps at
+`ss_0v665_125c`. The `mismatch` bench (section 2.9) gives its worst spur,
+but five of its eight seeds have no ILFD lock range after trim on the present
+ILFD, so `ilfd_lock_range_mismatch` has no figure. The rows of the flow
 have no bench yet. The plan-review rows `ilfd_trim_span` (2.36 at the slow
 corner against 2.6), `ilfd_temperature_drift` and `ilfd_swing_ratio` (3.13
-and 1.42 at tt and ss against 4) wait for the ILFD tail redesign, whose
+and 1.42 at tt and ss against 4) wait for the ILFD tail redesign, whose four
 attempts are recorded in `doc/notes/ilfd.rst` and are not merged. All of
 these are listed in `signoff/pending`.
 
@@ -144,27 +139,24 @@ and the loop's margins as listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| ILFD lock range (%), wires x1 | 29.3 | 20.8 | 33.7 |
-| ILFD lock range (%), wires x2 | 26.3 | no figure | 33.6 |
-| loop bandwidth (MHz), wires x1 | 11.11 | 9.93 | 12.22 |
-| loop bandwidth (MHz), wires x2 | 9.83 | 7.84 | 11.00 (a) |
+| ILFD lock range (%), wires x1 | 29.3 | 20.9 | 35.8 |
+| ILFD lock range (%), wires x2 | 27.0 | no figure | 33.3 |
+| loop bandwidth (MHz), wires x1 | 11.11 | 9.95 | 11.15 |
+| loop bandwidth (MHz), wires x2 | 9.83 | 7.87 | 8.96 |
 | phase margin (deg), wires x1 | 63.6 | 63.8 | 62.1 |
-| phase margin (deg), wires x2 | 63.7 | 64.5 | 62.0 (a) |
-| random jitter (ps, model, estimated), wires x1 | 4.74 | 6.41 | 3.58 |
-| random jitter (ps, model, estimated), wires x2 | 5.02 | 7.36 | 3.78 (a) |
+| phase margin (deg), wires x2 | 63.7 | 64.5 | 61.0 |
+| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.87 | 2.96 |
+| random jitter (ps, model, estimated), wires x2 | 3.86 | 5.56 | 3.31 |
 
 At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
 converter, so the `ilfd` bench gives no lock range there, as in the first
 loop. The converter of the unmerged ILFD redesign switched there
 (`doc/notes/ilfd.rst`). Doubled wires cost 12 to 21 % of the bandwidth and
-leave the margin within a degree. (a) In the whole run the model bench at
-`ff_0v735_m40c` with doubled wires printed its bandwidth and margin and
-then stopped in the jitter budget, whose kick run's stop time was written to
-six digits and read back short of its checked end. The fix came after that
-run (commit e8e3678). A `signoff sim` run of the model bench at
-`ff_0v735_m40c` on that commit (2026-12-23, both wire scales) gave the same
-bandwidth and margin, 11.00 MHz and 62.0 degrees with doubled wires, and a
-jitter of 3.78 ps there (3.58 ps with single wires, as in the whole run).
+leave the margin within a degree at tt and ss. At `ff_0v735_m40c` the
+doubled wires move the ring enough that the calibration chooses band 23
+instead of 24, whose lock point sits higher in the window with a Kvco of
+2.51 against 3.19 GHz/V, so the bandwidth falls 20 % and the margin by
+1.1 degrees there.
 
 ### 2.3 Model and logic
 
@@ -175,10 +167,10 @@ block figures are listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes of the cold start | 10/79/8 | 2/99/7 | 25/28/9 |
-| Kvco at the lock point (GHz/V) | 3.47 | 3.77 | 3.13 |
-| pump current at the table's code (uA) | 40.2 | 29.1 | 56.9 |
-| ILFD tracking pole in the loop gain (MHz) | 458 | 321 | 536 |
+| band, trim and pump codes of the cold start | 10/77/8 | 2/99/7 | 24/29/8 |
+| Kvco at the lock point (GHz/V) | 3.47 | 3.78 | 3.19 |
+| pump current at the table's code (uA) | 40.2 | 29.1 | 50.6 |
+| ILFD tracking pole in the loop gain (MHz) | 458 | 323 | 550 |
 | PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
 | C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
 
@@ -194,24 +186,23 @@ the range.
 The logic bench runs `kabloc_ctrl` around the model in Verilator and in
 Icarus, 53 cases, and 0 of them failed. Ten of them wake the part after a
 change of temperature across standby, with the ring's and the ILFD's
-frequencies scaled by factors measured by the `ilfd` bench before this
-release's bench changes (run of a628c12). A 20 K change relocks on the kept
-codes in 0.133 to 0.387 us, and a kept band that cannot reach 6.4 GHz, or an
-ILFD moved out of its range, raises `lol` 0.40 us after the wake and
-calibrates into new codes without claiming `lock`. In the model the kept
-codes survive a change of temperature across standby of 30 K at
-`ss_0v665_125c` and 40 K or more at `tt_0v70_25c` and `ff_0v735_m40c`, and the
-relock row holds over 20 K at every corner. The present ILFD's drift, not the
-ring's band, sets each limit (`doc/notes/logic.rst`, section 3).
-The cases are listed in `doc/notes/logic.rst`. Its parameter sets in
-`tests/cases/` were written by `make logic-cases` from the `model` bench's fit
-of the whole run of section 2 (the beat edges moved `ilfd_range` by 1 to 6 %
-from the fit of commit 11a10b5 that they replace), and the bench was run on
-them with `signoff sim` on 2026-12-23: 53 cases, 0 failures. The
-calibration reaches 259.1 to 576.3 MHz on the typical set, 272.8 to
-438.6 MHz on the slow set and 358.0 to 734.4 MHz on the fast set, and the
-out-of-range cases run at 233 and 812 MHz. The reset bench finds 0 outputs unknown
-after reset.
+frequencies scaled by factors measured by the `ilfd` bench (run of a628c12)
+and, for the fast set's kept band, by the ring's measured top at 125 C. A
+20 K change relocks on the kept codes in 0.132 to 0.388 us, and a kept band
+that cannot reach 6.4 GHz, or an ILFD moved out of its range, raises `lol`
+0.40 us after the wake and calibrates into new codes without claiming
+`lock`. In the model the kept codes survive a change of temperature across
+standby of 30 K at `ss_0v665_125c` and 40 K or more at `tt_0v70_25c` and
+`ff_0v735_m40c`, and the relock row holds over 20 K at every corner (figures
+of the parameter sets of commit 82b2c1c); the present ILFD's drift, not the
+ring's band, sets each limit (`doc/notes/logic.rst`, section 3). The cases
+are listed in `doc/notes/logic.rst`. Its parameter sets in `tests/cases/`
+were written by `make logic-cases` from the `model` bench's fits of
+`signoff sim` runs on the netlists of commit ad5c2d0 (2026-12-23), the same
+netlists as the run of section 2, whose fits give the same codes and loop
+figures; the whole run of section 2 ran the logic bench on them: 53 cases,
+0 failures. The calibration's reach printed with each set is in the logic
+bench's log. The reset bench finds 0 outputs unknown after reset.
 
 The three planted faults of this release are listed below. `signoff run`
 applies each to a copy and requires its row to fail.
@@ -222,13 +213,9 @@ applies each to a copy and requires its row to fail.
 | `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which leaves about 30 degrees of margin | `phase_margin` |
 | `divider_select_phase` | the select device of the selector's div2 gate driven by `sel_b` in place of `div2_sel`, so calibration passes no clock to the divide-by-8 | `calibration_divide_by_8` |
 
-In the whole run of section 2 the faults `logic_lock_before_check` and
-`divider_select_phase` were caught, and `model_c2_decade` was not, because
-the model bench stopped in the jitter budget at `ss_0v665_125c` instead of
-failing its row (section 2). With the fix of commit e8e3678 and the fault
-applied to a copy, `signoff sim` of the model bench (2026-12-23) missed
-`phase_margin` at every corner, with 30.8, 29.5 and 31.9 degrees at tt, ss
-and ff (32.0, 32.0 and 32.8 with doubled wires), and no run stopped.
+In the whole run of section 2 all three faults were caught: each failed its
+row on the patched copy (`model_c2_decade` at every corner of
+`phase_margin`), and each row passes without the patch.
 
 ### 2.4 Transistor loop
 
@@ -242,20 +229,20 @@ a 2 ps step. It fails if the loop settles after the spur and power windows
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes | 10/79/8 | 2/99/7 | 25/28/9 |
-| preset vctrl (V) | 0.362 | 0.353 | 0.388 |
-| Kvco at the lock point (GHz/V) | 3.50 | 3.91 | 3.11 |
+| band, trim and pump codes | 10/77/8 | 2/99/7 | 24/29/8 |
+| preset vctrl (V) | 0.376 | 0.359 | 0.371 |
+| Kvco at the lock point (GHz/V) | 3.51 | 3.92 | 3.17 |
 | pump bias settled at enable | 1 | 1 | 1 |
-| vctrl step at pump enable (mV) | -0.07 | 0.01 | -0.10 |
-| phase error at pump enable (ps) | 100.1 | 99.6 | 100.3 |
+| vctrl step at pump enable (mV) | -0.08 | 0.01 | -0.04 |
+| phase error at pump enable (ps) | 100.1 | 99.7 | 100.1 |
 | rise of the error above it (ps) | 0.0 | 0.0 | 0.0 |
 | locked | 1 | 1 | 1 |
 | `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
-| settling to within 10 ps of the final error (ns) | 29 | 71 | 81 |
-| model error on the phase step (%) | 7.17 | 12.21 | 6.88 |
-| reference spur (dBc) | -62.9 | -57.5 | -64.4 |
-| analog power (mW) | 1.03 | 0.89 | 1.25 |
-| output frequency (GHz) | 6.3999 | 6.3998 | 6.4000 |
+| settling to within 10 ps of the final error (ns) | 29 | 26 | 89 |
+| model error on the phase step (%) | 7.34 | 12.09 | 9.47 |
+| reference spur (dBc) | -63.3 | -57.7 | -64.0 |
+| analog power (mW) | 1.19 | 0.99 | 1.48 |
+| output frequency (GHz) | 6.3997 | 6.3997 | 6.3998 |
 
 The spur is computed from the phase of the rising edges of `clk_out` over the
 last 40 reference cycles. It is the deterministic spur of a noiseless
@@ -281,27 +268,28 @@ is taken over the 23 codes that CI measures.
 
 | Figure | Plan | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| ILFD lock edges, ring input (GHz) | | 5.44 to 7.30 | 5.75 to 7.09 | 5.34 to 7.50 |
+| ILFD lock edges, ring input (GHz) | | 5.44 to 7.30 | 5.75 to 7.09 | 5.27 to 7.57 |
 | trim span, code 255 over code 0 | at least 2.6 | 3.13 | 2.36 | 3.70 |
 | largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.69 |
 | tracking ratio against the ring | 0.7 to 1.3 | 1.01 | 0.82 | 1.15 |
 | tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.13, 0.90 | 0.87, 0.74 | 1.27, 1.04 |
-| tracking pole (MHz) | at least 150 | 1016 | 731 | 1461 |
-| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 858, 1029 | 516, 684 | 1342, 1151 |
-| centre shift of the injector (%) | under 1.5 | -0.27 | 0.29 | 0.35 |
+| tracking pole (MHz) | at least 150 | 1010 | 785 | 1330 |
+| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 812, 1014 | 634, 770 | 1672, 1361 |
+| centre shift of the injector (%) | under 1.5 | -0.26 | 0.25 | 0.37 |
 | injection efficiency | | 0.338 | 0.258 | 0.409 |
 | swing ratio | at least 4 | 3.13 | 1.42 | 4.62 |
 | range of the describing-function expression (%) | | 65.0 | 44.7 | 78.6 |
-| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 1.9, 15.6, -25.0 | band misses, -18.2, 9.4 | 23.1, band misses, band misses |
+| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 3.0, 14.6, band misses | band misses, -17.9, 9.8 | 20.4, band misses, band misses |
 | ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
-| ring, bias and buffer power (mW) | 3.7 | 0.82 | 0.73 | 0.99 |
-| ring and bias current with the ring stopped (uA) | | 22.6 | 19.7 | 27.4 |
+| ring, bias and buffer power (mW) | 3.7 | 0.97 | 0.82 | 1.23 |
+| ring and bias current with the ring stopped (uA) | | 22.6 | 20.2 | 27.4 |
 
 With the ring stopped, the ILFD tail reference keeps following vctrl so that
 the cold-start trim sees the tail current of the loop, and it draws the
-current of the last row. The codes kept from a calibration at 25 C leave the
-ILFD 39.6 % from half the ring at 125 C, so a wake after a large
-temperature change cannot relock without a new calibration, and at
+current of the last row. With the codes kept from a calibration at 25 C the
+band no longer reaches 6.4 GHz at 125 C at `tt_0v70_25c` (with doubled wires
+it does, and the ILFD is then 25 % past its lock edge), so a wake after a
+large temperature change cannot relock without a new calibration, and at
 `ss_0v665_125c` the kept band cannot reach 6.4 GHz at -40 C. The tracking
 poles are read from the kick response over eight output periods, so they
 differ from the earlier release's (1029, 731 and 1006 MHz). The
@@ -341,66 +329,63 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 CI may land on a machine with only 2 cores and must finish there within 120
 minutes, so a whole `.ci/run` must stay within 180 CPU minutes. The run of
-section 2 took 44.3 minutes of wall time and 187.6 CPU minutes on all eight
+section 2 took 35.8 minutes of wall time and 147.6 CPU minutes on all eight
 cores (user and system time of `.ci/run` and every process under it, from
-`time`), 183.1 of them in the ngspice decks. That is over the 180, so the
-item stays open in `signoff/pending` (`ci_cpu_budget`) after four recorded
-attempts (`doc/notes/ci_time.rst`). The earlier release's runs held to two
-cores took 169.8 and 175.8 CPU minutes (commits a7ad80b and a628c12, 98.2
-and 99.7 minutes of wall time) and its eight-core run of a21092a 188.5.
-Eight single-thread runs at once are each charged more CPU time than the
-same run on a quiet machine, so this release was not timed on two cores.
+`time`), 143.8 of them in the ngspice decks, so the budget is met. The run
+of commit 82b2c1c before this change took 187.6; the earlier release's runs
+held to two cores took 169.8 and 175.8 CPU minutes (commits a7ad80b and
+a628c12, 98.2 and 99.7 minutes of wall time). Eight single-thread runs at
+once are each charged more CPU time than the same run on a quiet machine,
+so this release was not timed on two cores.
 
-This release halved the `model` bench, which runs twelve times in a whole
-run (attempt 4): its ILFD lock edges come from the beat outside the range in
-two short runs instead of two slow sweeps and a ring-plan run, and its ring
-table reads each point over 1.8 periods instead of 2.6. Its six runs took
-21.8 CPU minutes against 40.2, and the fault's three 10.2 against 23.7. It
-also added the `mismatch` bench (33.2), the jitter budget inside each model
-run (about 0.7 a run), the `divider` rows and their fault (4.9), and the
-`ilfd` bench's theory, drift and window-end runs (45.0 over its six runs
-against 32.6).
+Attempt 5 (commits aadde1b to e141f97, `doc/notes/ci_time.rst`) ends each
+swept ILFD lock edge 2 ns after its output has fallen four drive edges out
+of step, since nothing after the first slip is read, and folds the `loop`
+bench's pump-off pre-run into the pump-off lead-in of its own loop run,
+which ngspice places from the same `fb_clk` edges and the bench checks
+within 1 fs. Against the run of 82b2c1c the six `ilfd` runs took 27.8 CPU
+minutes against 45.0 and the three `loop` runs 42.6 against 56.2, and the
+`mismatch` bench 29.3 against 33.2 on a machine no busier. The earlier
+attempts are recorded in the same note.
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
 when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
 and corner. The ledger of the run of section 2 is listed below. The decks
-make 183.1 of the 187.6 minutes; the logic bench (53 cases in Verilator and
+make 143.8 of the 147.6 minutes; the logic bench (53 cases in Verilator and
 Icarus) and its fault, the reset bench and pytest make the rest.
 
 | Bench | Where | Decks | CPU minutes |
 |---|---|---|---|
-| `divider` | ff_0v735_m40c | 9 | 0.8 |
-| `divider` | ss_0v665_125c | 20 | 1.0 |
+| `divider` | ff_0v735_m40c | 9 | 0.7 |
+| `divider` | ss_0v665_125c | 20 | 0.9 |
 | `divider` | tt_0v70_25c | 8 | 0.6 |
-| `fault divider_select_phase` | divider | 37 | 2.5 |
-| `fault model_c2_decade` | model | 61 | 10.2 |
-| `ilfd` | ff_0v735_m40c | 12 | 9.0 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 11 | 6.3 |
-| `ilfd` | ss_0v665_125c | 13 | 7.7 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.7 |
-| `ilfd` | tt_0v70_25c | 13 | 8.9 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 14 | 10.4 |
-| `loop` | ff_0v735_m40c | 21 | 20.3 |
-| `loop` | ss_0v665_125c | 21 | 17.2 |
-| `loop` | tt_0v70_25c | 21 | 18.7 |
-| `mismatch` | tt_0v70_25c | 66 | 33.2 |
-| `model` | ff_0v735_m40c | 21 | 3.6 |
-| `model` | ff_0v735_m40c_wire_scale_2.0 | 20 | 3.9 |
-| `model` | ss_0v665_125c | 21 | 3.4 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.8 |
-| `model` | tt_0v70_25c | 21 | 3.7 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.4 |
-| `osc` | ff_0v735_m40c | 3 | 4.1 |
-| `osc` | ss_0v665_125c | 5 | 4.3 |
-| `osc` | tt_0v70_25c | 3 | 3.6 |
-| all decks | | 472 | 183.1 |
+| `fault divider_select_phase` | divider | 37 | 2.2 |
+| `fault model_c2_decade` | model | 63 | 9.3 |
+| `ilfd` | ff_0v735_m40c | 11 | 4.4 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 12 | 6.1 |
+| `ilfd` | ss_0v665_125c | 13 | 4.5 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.5 |
+| `ilfd` | tt_0v70_25c | 12 | 5.1 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 5.2 |
+| `loop` | ff_0v735_m40c | 20 | 15.2 |
+| `loop` | ss_0v665_125c | 20 | 13.0 |
+| `loop` | tt_0v70_25c | 20 | 14.4 |
+| `mismatch` | tt_0v70_25c | 65 | 29.3 |
+| `model` | ff_0v735_m40c | 21 | 3.3 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 4.0 |
+| `model` | ss_0v665_125c | 21 | 2.9 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.5 |
+| `model` | tt_0v70_25c | 21 | 3.1 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.3 |
+| `osc` | ff_0v735_m40c | 3 | 3.4 |
+| `osc` | ss_0v665_125c | 5 | 3.9 |
+| `osc` | tt_0v70_25c | 3 | 3.1 |
+| all decks | | 470 | 143.8 |
 
 Each `loop` row holds the bench's own model bench, its ring sweep and pump
-bias, the pump-off pre-run and the transistor loop run of 200 ns after pump
-enable. The `model` row at `ff_0v735_m40c` with doubled wires stopped in the
-jitter budget (section 2), so it is short by that budget's kick run. The
-fault `model_c2_decade` stopped the same way at `ss_0v665_125c`. The `pump`
-bench is not run by `signoff run`, because no row uses its figures.
+bias, and the transistor loop run of 200 ns after pump enable, whose
+pump-off lead-in places the reference. The `pump` bench is not run by
+`signoff run`, because no row uses its figures.
 
 ### 2.8 Jitter budget
 
@@ -419,18 +404,24 @@ whole run of section 2 (model, estimated). The method and its checks are in
 
 | Figure (ps rms, 1 to 100 MHz) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| `jitter_ps`, in all | 4.74 | 6.41 | 3.58 |
-| ring stages | 2.23 | 3.20 | 1.59 |
-| ring bias on `vbn` and `vbp` | 4.11 | 5.49 | 3.15 |
-| pump | 0.65 | 0.64 | 0.51 |
-| R1 | 0.40 | 0.56 | 0.28 |
+| `jitter_ps`, in all | 3.67 | 4.87 | 2.96 |
+| ring stages | 2.30 | 3.29 | 1.76 |
+| ring bias on `vbn` and `vbp` | 2.75 | 3.49 | 2.30 |
+| pump | 0.65 | 0.64 | 0.52 |
+| R1 | 0.40 | 0.56 | 0.30 |
 
-The row `random_jitter` (at most 5 ps) is missed at `ss_0v665_125c`, where
-the bias devices' noise reaches all three stages together through the 64:16
-mirror with nothing to filter it. A filter on the bias lines, with the loop
-redone around its pole, or a lower mirror gain is the fix, and neither has
-been tried. Reference, PFD, ILFD, divider and clock-buffer noise are left out
-of the budget. The phase noise by source is plotted below (`make plots`).
+The row `random_jitter` (at most 5 ps) is met at every corner, with 0.13 ps
+to spare at `ss_0v665_125c`, and the stretch row (4 ps) at tt and ff. In the
+run of 82b2c1c it was missed at `ss_0v665_125c` (6.41 ps), where the bias
+devices' noise reached all three stages together through the 64:16 mirror
+(5.49 ps of it). The replica bias is now three times wider at the same
+density (64:48), which cuts the noise power on `vbn` and `vbp` about
+threefold without moving the lines' voltages and without a pole in the loop;
+it costs 0.10 to 0.23 mW of bias power, and at `ff_0v735_m40c` the bias draws
+0.35 mW against the plan's 0.3 mW (`doc/notes/jitter.rst`, section 5).
+Reference, PFD, ILFD, divider and clock-buffer noise are left out of the
+budget. The phase noise by source is plotted below (`make plots`, from the
+run of section 2).
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
@@ -445,43 +436,48 @@ range at that code (edges from the beat). The reference spur is read from
 the seed's PFD, pump and filter settled at their static phase offset, found
 from the net charge per cycle at three phases, through the ring's Kvco at the
 seed's own band. The spur of each seed's whole transistor loop is `make
-mismatch-loop`, outside CI. The figures below come from `signoff sim` of
-commit 5ddd62b on 2026-12-23 (schematic), whose bench and netlists are those
-of section 2.
+mismatch-loop`, outside CI. A seed that has no lock range after trim leaves
+the bench without its worst range, while its worst spur is still printed.
+The figures below come from the whole run of section 2 (schematic).
 
 | Seed | Code 0 and 255 (GHz) | Chosen code | Step within 16 codes (%) | Lock range (%) | Static offset (ps) | Spur (dBc) |
 |---|---|---|---|---|---|---|
-| 1 | 0.69, 1.61 | none | 0.79 | | 2.40 | -79.7 |
-| 2 | 2.23, 9.62 | 35 | 2.92 | 26.7 | 6.10 | -80.7 |
-| 3 | 1.84, 2.91 | none | 0.43 | | 3.79 | -84.2 |
-| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.68 | -76.1 |
-| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.71 | -77.2 |
-| 6 | 1.88, 9.99 | 39 | 5.97 | no edge found | 1.20 | -81.7 |
-| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.50 | | 3.82 | -83.5 |
-| 8 | 3.43, 4.96 | none | 0.18 | | 6.02 | -83.6 |
+| 1 | 0.69, 1.61 | none (255 at 1.611 GHz) | 0.79 | | 2.44 | -79.9 |
+| 2 | 2.23, 9.62 | 35 | 2.92 | 26.6 | 6.04 | -80.5 |
+| 3 | 1.84, 2.91 | none (255 at 2.906 GHz) | 0.43 | | 3.79 | -83.7 |
+| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.64 | -76.3 |
+| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.67 | -77.5 |
+| 6 | 1.88, 9.99 | 39 | 5.97 | 34.8 | 1.09 | -81.4 |
+| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.50 | | 3.83 | -83.6 |
+| 8 | 3.43, 4.96 | none (3 at 3.431 GHz) | 0.18 | | 6.05 | -83.8 |
 
-Five seeds find no trim code within one count in 128 of 3.2 GHz and one gives
-no lock edge, so the bench fails and neither row has a worst figure. Every
-staircase falls at a carry of the binary DAC (up to 34.6 % at 127 to 128),
-as RP-02 predicted. Every seed's spur lies far inside the -32 dBc row. The
-resistor-ratio trim of the unmerged ILFD redesign trimmed all eight seeds
-within 0.19 % of 3.2 GHz with monotonic staircases (`doc/notes/ilfd.rst`).
-The method is in `doc/notes/mismatch.rst`.
+`reference_spur_mismatch` is met: the worst seed, 4, reads -76.3 dBc against
+-32 dBc. Five seeds find no trim code within one count in 128 of 3.2 GHz, so
+`ilfd_lock_range_mismatch` has no figure and stays in `signoff/pending`.
+Every staircase falls at a carry of the binary DAC (up to 34.6 % at 127 to
+128), as RP-02 predicted. The resistor-ratio trim of the unmerged ILFD
+redesign trimmed all eight seeds within 0.19 % of 3.2 GHz with monotonic
+staircases (`doc/notes/ilfd.rst`). The method is in
+`doc/notes/mismatch.rst`.
 
 ### 2.10 Corner crossings
 
 `make crossings` runs the `osc`, `ilfd`, `divider` and `pump` benches once at
 slow process and -40 C, at fast process, 125 C and 0.665 V, and with the
 passives of one corner against the transistors of the other. It ran on
-commit 5ddd62b on 2026-12-23, on the netlists of this release, and its
-records are in `doc/crossings/` and `doc/notes/crossings.rst`. The `osc` and
-`divider` benches met their rows at all four crossings, and the `ilfd` bench
-gave every figure at slow and cold (29.4 % range) and with slow passives
-on fast transistors (37.4 %). The ILFD chain stops at fast, hot and low
-supply (LR-10) and with fast passives on slow transistors, where its outputs
-swing only 0.55 to 0.64 V and `fb_clk` never completes a cycle, and the pump
-bench finds no operating point at slow and cold. These are listed in
-`signoff/pending` (`crossings`).
+commit c2c28a9 on 2026-12-23, on the netlists of this release (schematic),
+and its records are in `doc/crossings/` and `doc/notes/crossings.rst`; the
+run before it, on the narrower bias replica of commit 5ddd62b, gave the same
+verdicts. The `osc` and `divider` benches met their rows at all four
+crossings, and the `ilfd` bench gave every figure at slow and cold (29.4 %
+range) and with slow passives on fast transistors (37.8 %), though with the
+codes kept it is out of lock at the other temperature extreme at both. The
+ILFD chain stops at fast, hot and low supply (LR-10) and with fast passives
+on slow transistors, where `fb_clk` never completes a cycle ("divide-by-8
+output does not run"; the run of 5ddd62b read the ILFD outputs' swing there
+as 0.55 to 0.64 V), and the pump bench finds no operating point at slow and
+cold. These are listed in `signoff/pending` (`crossings`). The four
+crossings took 29.3, 15.0, 28.6 and 12.1 CPU minutes.
 
 ## 3. Running
 
