@@ -133,11 +133,19 @@ ILFD_KELVIN = {"tt_0v70_25c": 90.0, "ss_0v665_125c": 60.0, "ff_0v735_m40c": 60.0
 # Ring factors that leave the kept band short of 6.4 GHz. No move inside -40 to 125 C does so
 # on the typical set, which takes the slow corner's whole swing instead. The model extends its
 # table linearly above 0.50 V, where the transistor ring flattens, so at 125 C the fast set
-# takes the measured top of its band 24 at vdd (6.368 GHz at 0.735 V, ring and bias at
-# ff_0v735_m40c models and 125 C, netlists of commit ad5c2d0) over the model's 7.555 GHz there.
+# takes the measured top of its kept band 24 at vdd (6.368 GHz at 0.735 V, ring and bias at
+# ff_0v735_m40c models and 125 C, netlists of commit ad5c2d0) over the model's rate there.
 BEYOND = {"tt_0v70_25c":   RING_SWING["ss_0v665_125c"][2],
-          "ss_0v665_125c": RING_SWING["ss_0v665_125c"][2],
-          "ff_0v735_m40c": 6.368 / 7.555}
+          "ss_0v665_125c": RING_SWING["ss_0v665_125c"][2]}
+MEASURED_TOP = {"ff_0v735_m40c": (24, 6.368e9)}
+
+
+def beyond(corner, params):
+    """Ring factor that leaves the corner's kept band short of 6.4 GHz."""
+    if corner in MEASURED_TOP:
+        band, top_hz = MEASURED_TOP[corner]
+        return top_hz / svmodel.ring_hz(params, band, params["vdd"])
+    return BEYOND[corner]
 
 
 def ring_scale(corner, kelvin):
@@ -168,7 +176,7 @@ def supply_reach(params, band, f_ring=6.4e9):
 def temperature_cases(corner, params):
     kelvin = ILFD_KELVIN[corner]
     moves = (("kept", ring_scale(corner, KEPT_KELVIN), ilfd_scale(corner, KEPT_KELVIN)),
-             ("band", BEYOND[corner], 1.0),
+             ("band", beyond(corner, params), 1.0),
              ("ilfd", ring_scale(corner, kelvin), ilfd_scale(corner, kelvin)))
     out = []
     for label, ring, ilfd in moves:
@@ -187,7 +195,8 @@ def temperature_cases(corner, params):
     if corner == "tt_0v70_25c":
         held = wide_range(params)
         out.append(("temp_band_held_%s" % corner, held, out[1][2],
-                    lambda o, p=held, r=BEYOND[corner]: check_recalibration(o, p, r, "held")))
+                    lambda o, p=held, r=beyond(corner, params): check_recalibration(o, p, r,
+                                                                                   "held")))
     return out
 
 

@@ -405,29 +405,28 @@ def run_seed(seed):
     result, failures, simulations = {}, [], []
 
     def attempt(part, action):
+        """(done, what action returned); a failure is recorded under part."""
         try:
-            action()
+            return True, action()
         except (RuntimeError, ValueError) as error:
             failures.append("%s: %s" % (part, error))
             if isinstance(error, spice.SimulationError):
                 simulations.append(part)
-            return False
-        return True
+            return False, None
 
-    plans = []
-    attempt("ring plan", lambda: plans.append(blocks.ring_plan(folder)))
-    plan = plans[0] if plans else None
+    planned, plan = attempt("ring plan", lambda: blocks.ring_plan(folder))
 
     # The spur is read even when the trim fails, so that every seed gives it
-    if attempt("trim", lambda: trim_part(folder, values["vdd"], result)) and plan is not None:
+    trimmed, _ = attempt("trim", lambda: trim_part(folder, values["vdd"], result))
+    if trimmed and planned:
         attempt("lock edges", lambda: lock_part(folder, values["vdd"], plan, result))
-    if plan is not None:
+    if planned:
         attempt("spur", lambda: spur_part(folder, plan, table, values, result))
     if WHOLE_LOOP and "trim_code" in result:
-        def whole():
-            figures = loop_part(folder / "loop", table, result["trim_code"], values["vdd"])
+        done, figures = attempt("loop", lambda: loop_part(folder / "loop", table,
+                                                          result["trim_code"], values["vdd"]))
+        if done:
             result.update({"loop_" + key: value for key, value in figures.items()})
-        attempt("loop", whole)
     if failures:
         result["failed"] = "; ".join(failures)
     if simulations:

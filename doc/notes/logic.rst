@@ -318,7 +318,7 @@ the earlier version of these notes.
      - ``lol`` 0.40 us, new codes 4/108
    * - ``temp_band_ff_0v735_m40c``
      - -40 to 125 C
-     - 0.8429, 1
+     - 0.8428, 1
      - ``lol`` 0.40 us, new codes 16/28
    * - ``temp_ilfd_tt_0v70_25c``
      - 25 to 115 C
