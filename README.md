@@ -252,7 +252,7 @@ C1, and the DFT reads part of the creep as a sideband, so the figure errs
 high: the 250 ns runs of commit 11a10b5 read -69.3, -59.9 and -75.0 dBc. The phase error of the three
 runs is plotted below, drawn from this run by `tools/plots.py` (`make
 plots`). It falls from the first comparison, undershoots, and settles to a
-static offset of 0 to -17 ps, the largest at the slow corner, where the
+static offset of -18 to +3 ps, the largest at the slow corner, where the
 pump's 44 nA leakage sets it.
 
 ![Lock transient](doc/img/lock_transient.png)
