@@ -331,7 +331,12 @@ CI may land on a machine with only 2 cores and must finish there within 120
 minutes, so a whole `.ci/run` must stay within 180 CPU minutes. The run of
 section 2 took 35.8 minutes of wall time and 147.6 CPU minutes on all eight
 cores (user and system time of `.ci/run` and every process under it, from
-`time`), 143.8 of them in the ngspice decks, so the budget is met. The run
+`time`), 143.8 of them in the ngspice decks, so the budget is met. A second
+clean-clone run of commit 5ded40e, which differs from it only in the logic
+bench's case set-up, documents and plots, printed the same figures and took
+40.3 minutes of wall time and 168.5 CPU minutes (163.9 in the decks) on the
+same machine, so the same decks are charged up to 14 % more from one run to
+the next and the margin to 180 is about 12 CPU minutes. The run
 of commit 82b2c1c before this change took 187.6; the earlier release's runs
 held to two cores took 169.8 and 175.8 CPU minutes (commits a7ad80b and
 a628c12, 98.2 and 99.7 minutes of wall time). Eight single-thread runs at
