@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c")
 SIMULATORS = ("verilator", "icarus")
 BEAT_LIMIT_HZ = 23e6
+COLD_LIMIT_NS = 10000.0
 
 
 def corner_params(corner):
@@ -87,7 +88,7 @@ def reach(params):
 
 
 def narrow_range(params):
-    """A 1.5 % locking range, so that a centre 1.15 half ranges off beats at about 14 MHz."""
+    """A 1.5 % locking range, so that a centre 1.25 half ranges off beats at about 16 MHz."""
     moved = dict(params)
     moved["ilfd_range"] = 0.015
     return moved
@@ -186,7 +187,7 @@ def temperature_cases(corner, params):
             args += ["after_wake_ns=4000", "edges_after_wake"]
             check = lambda o, p=params, r=ring: check_temperature_kept(o, p, r)
         else:
-            args += ["after_wake_ns=20000"]
+            args += ["finish_rise=2", "after_lock_ns=2000"]
             check = lambda o, p=params, r=ring, l=label: check_recalibration(o, p, r, l)
         print("temperature %s %s ring %.4f ilfd %.4f" % (label, corner, ring, ilfd))
         out.append(("temp_%s_%s" % (label, corner), params, args, check))
@@ -262,8 +263,8 @@ def band_search_after(out, start):
 def check_cold(out, band=None, trim=None):
     problems = held_at_end(out) + no_false_lock(out)
     lock = first(out, "lock", 1)
-    if lock is None or lock - svmodel.RESET_NS > 15000:
-        problems.append("no lock within 15 us of reset release")
+    if lock is None or lock - svmodel.RESET_NS > COLD_LIMIT_NS:
+        problems.append("no lock within %.0f us of reset release" % (COLD_LIMIT_NS / 1000))
     if changes(out, "lock", 0, (lock or 0) + 1):
         problems.append("lock fell after it rose")
     if changes(out, "cal_fault", 1) or changes(out, "lol", 1):
@@ -275,6 +276,24 @@ def check_cold(out, band=None, trim=None):
         problems.append("trim %d, right answer %d" % (s["trim"], trim))
     if abs(s["error_ps"]) > 10:
         problems.append("phase error %.1f ps at the end" % s["error_ps"])
+    return problems
+
+
+def best_trim(params, band):
+    """Trim whose free-running ILFD at the preset lies nearest half the band's ring there."""
+    half = svmodel.ring_hz(params, band, params["preset_v"]) / 2
+    return min(range(256), key=lambda code: abs(math.log(ilfd_preset_hz(params, code) / half)))
+
+
+def check_cold_trim(out, params):
+    """Cold start, with the retrim within one code of the best for the band it chose."""
+    problems = check_cold(out)
+    s = out["summary"]
+    best = best_trim(params, int(s["band"]))
+    print("trim %s %s band %d trim %d best %d" % (out["name"], out["simulator"], s["band"],
+                                                  s["trim"], best))
+    if abs(s["trim"] - best) > 1:
+        problems.append("trim %d, best for band %d is %d" % (s["trim"], s["band"], best))
     return problems
 
 
@@ -523,6 +542,130 @@ def check_recalibration(out, params, ring, label):
     return problems
 
 
+# ------------------------------------------------------------------------------
+# Moves while locked
+# ------------------------------------------------------------------------------
+
+# ILFD held this many half ranges from half the ring, just past a lock edge
+HELD_PUSH = 1.000005
+# The check misses once its total has moved two counts, and one count more may be needed
+# to step over the check path's synchroniser uncertainty
+SLIP_COUNTS = 3
+# Kept band short of the target at the rail, in lock and on wake
+RING_SHORT = 0.005
+WAKE_SHORTS = (0.0042, 0.0086)
+# Static offsets set in turn in lock, each for OFFSET_DWELL_NS
+OFFSET_PS = 18.0
+NEAR_OFFSET_PS = 1.0
+OFFSET_DWELL_NS = 50000.0
+SLIP_LIMIT_NS = 2000.0
+MOVE_REF_HZ = 400e6
+
+
+def lol_limit_ns(beat_hz, f_ref):
+    """Time within which the check must see an ILFD beat at the ILFD output: SLIP_COUNTS
+    counts of feedback at beat_hz / 8, the window in progress and the one that reads it."""
+    return (SLIP_COUNTS * 8 / beat_hz + 2 * 128 / f_ref) * 1e9
+
+
+def moved_at(out):
+    moves = svmodel.events_of(out, "moved_in_lock")
+    if len(moves) != 1:
+        raise spice.SimulationError("%s: %d moves in lock, one wanted" % (out["name"], len(moves)))
+    return moves[0][0], moves[0][1]
+
+
+def loss_after_move(out, move, limit_ns):
+    """lol within limit_ns of the move, lock down with it and up again only after a band search."""
+    problems = []
+    if first(out, "lol", 1) is not None and first(out, "lol", 1) < move:
+        problems.append("lol rose before the move")
+    lol = first(out, "lol", 1, move)
+    if lol is None:
+        return problems + ["lol never rose after the move"], None
+    print("lol_after_move %s %s %.3f us (limit %.3f us)" % (out["name"], out["simulator"],
+                                                            (lol - move) / 1000, limit_ns / 1000))
+    if lol - move > limit_ns:
+        problems.append("lol %.3f us after the move, limit %.3f us" % ((lol - move) / 1000,
+                                                                      limit_ns / 1000))
+    fall = first(out, "lock", 0, move)
+    if fall is None or fall > lol:
+        problems.append("lock still high when lol rose")
+    search = first(out, "div2_sel", 1, lol)
+    if first(out, "lock", 1, lol, search or math.inf) is not None:
+        problems.append("lock rose again before a new calibration")
+    allowed = (lol - move) * 1e-9 * MOVE_REF_HZ + 16
+    if out["summary"]["false_lock_cycles"] > allowed:
+        problems.append("lock held %d cycles with the ring off its rate or the ILFD unlocked, "
+                        "%d until lol" % (out["summary"]["false_lock_cycles"], allowed))
+    return problems, lol
+
+
+def check_slow_beat(out):
+    move, _ = moved_at(out)
+    f_ref = MOVE_REF_HZ
+    lol = first(out, "lol", 1, move) or math.inf
+    beats = [abs(values[0]) for t, values in svmodel.events_of(out, "beat_hz")
+             if move <= t <= lol]
+    if not beats:
+        return ["no beat measured between the move and lol"]
+    slowest, fastest = min(beats), max(beats)
+    print("beat_hz %s %s %.4g to %.4g, f_ref/43 %.4g" % (out["name"], out["simulator"], slowest,
+                                                         fastest, f_ref / 43))
+    problems = []
+    if fastest > f_ref / 43 / 4:
+        problems.append("beat %.3g Hz, not well under f_ref/43" % fastest)
+    more, lol = loss_after_move(out, move, lol_limit_ns(slowest, f_ref))
+    problems += more
+    if lol is not None:
+        problems += held_at_end(out)
+        if out["summary"]["ilfd_locked"] != 1:
+            problems.append("ILFD unlocked at the end")
+    return problems
+
+
+def check_slip_in_lock(out):
+    move, values = moved_at(out)
+    kept = codes_at(out, move)
+    problems, lol = loss_after_move(out, move, SLIP_LIMIT_NS)
+    if lol is None:
+        return problems
+    s = out["summary"]
+    if first(out, "cal_fault", 1, lol) is not None:
+        return problems + never_locks(out, lol)
+    problems += held_at_end(out)
+    if s["band"] == kept[0]:
+        problems.append("band %d kept although it cannot reach its target" % s["band"])
+    return problems
+
+
+def check_offset_lock(out):
+    problems = no_false_lock(out)
+    lock = first(out, "lock", 1)
+    sets = svmodel.events_of(out, "offset_set")
+    reads = svmodel.events_of(out, "offset_ps")
+    if lock is None or len(sets) != 4 or len(reads) != 4:
+        return problems + ["no lock, or not four offsets set and read"]
+    if changes(out, "lock", 0, lock + 1) or first(out, "lol", 1) is not None:
+        problems.append("lock fell or lol rose in ordinary lock")
+    if reads[-1][0] - sets[0][0] < 200000 - 1:
+        problems.append("only %.1f us of lock with the offsets set" % ((reads[-1][0] - sets[0][0])
+                                                                      / 1000))
+    for _, (target, measured) in reads:
+        print("static_offset %s %s set %.1f ps, read %.3f ps" % (out["name"], out["simulator"],
+                                                               target, measured))
+        if abs(measured - target) > 0.5:
+            problems.append("static offset %.3f ps, %.1f ps set" % (measured, target))
+    return problems + held_at_end(out)
+
+
+def check_wake_short(out, params):
+    factors = svmodel.events_of(out, "ring_wake_factor")
+    if len(factors) != 1:
+        return ["the ring factor was not set once in standby"]
+    return check_recalibration(out, params, factors[0][1][0], "band")
+
+
 def check_never_locks(out):
     return never_locks(out) + no_false_lock(out)
 
@@ -550,7 +693,8 @@ def cases():
     for corner, params in table.items():
         for mhz in (375, 400, 425):
             out.append(("cold_%s_%d" % (corner, mhz), params,
-                        ["ref_mhz=%d" % mhz, "stop_ns=20000", "after_lock_ns=2000"], check_cold))
+                        ["ref_mhz=%d" % mhz, "stop_ns=20000", "after_lock_ns=2000"],
+                        lambda o, p=params: check_cold_trim(o, p)))
     for band, trim in SWEEP:
         out.append(("codes_b%02d_t%03d" % (band, trim), placed(tt, band, trim, 400e6),
                     ["ref_mhz=400", "stop_ns=20000", "after_lock_ns=1000"],
@@ -593,10 +737,31 @@ def cases():
                 ["standby_state=lock", "standby_delay=200", "ilfd_wake_factor=1.35",
                  "stop_ns=70000", "after_wake_ns=15000"], check_ilfd_push))
     out.append(("ilfd_slipping", narrow_range(tt),
-                 ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.15"], check_slipping))
+                 ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.25"], check_slipping))
     out.append(("cycle_slips", weak_pump(tt), ["ref_mhz=400", "stop_ns=30000"], check_never_locks))
     for corner, params in table.items():
         out += temperature_cases(corner, params)
+    for corner, params in table.items():
+        for label, push in (("low", -HELD_PUSH), ("high", HELD_PUSH)):
+            out.append(("slow_beat_%s_%s" % (label, corner), params,
+                        ["ref_mhz=400", "stop_ns=60000", "finish_rise=2", "after_lock_ns=2000",
+                         "ilfd_push_in_lock=%.6f" % push],
+                        check_slow_beat))
+        # The ILFD follows the ring over a wide range, so that the lock detector alone sees it
+        out.append(("slip_in_lock_%s" % corner, wide_range(params),
+                    ["ref_mhz=400", "stop_ns=40000", "finish_rise=2", "after_lock_ns=2000",
+                     "ring_short_in_lock=%g" % RING_SHORT],
+                    check_slip_in_lock))
+        out.append(("offset_lock_%s" % corner, params,
+                    ["ref_mhz=400", "stop_ns=%g" % (20000 + 4 * OFFSET_DWELL_NS),
+                     "static_offset_ps=%g" % OFFSET_PS, "near_offset_ps=%g" % NEAR_OFFSET_PS,
+                     "offset_dwell_ns=%g" % OFFSET_DWELL_NS], check_offset_lock))
+        for short in WAKE_SHORTS:
+            out.append(("wake_short_%03d_%s" % (round(1e4 * short), corner), params,
+                        ["ref_mhz=400", "standby_state=lock", "standby_delay=400",
+                         "ring_wake_short=%g" % short, "stop_ns=70000", "finish_rise=2",
+                         "after_lock_ns=2000"],
+                        lambda o, p=params: check_wake_short(o, p)))
     return out
 
 
@@ -664,6 +829,12 @@ def main():
     if options.sweep:
         sweep(folder, options.sweep, options.rtl)
         return
+
+    rtl_dir = pathlib.Path(options.rtl[0]).parent if options.rtl else None
+    parts = svmodel.cold_start_cycles(svmodel.rtl_constants(rtl_dir))
+    print("cold_start_worst_case %d cycles, %.3f us at 375 MHz (%s)"
+          % (parts["total"], parts["total"] / 375e6 * 1e6,
+             ", ".join("%s %d" % item for item in parts.items() if item[0] != "total")))
 
     commands = {sim: svmodel.build(folder / sim, sim, options.rtl) for sim in SIMULATORS}
     selected = [c for c in cases() if options.only is None or c[0] in options.only]

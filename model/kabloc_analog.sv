@@ -35,10 +35,21 @@ module kabloc_analog (
   bit  seen_code   [0:MAX_POINTS-1];
   bit  seen_free   [0:MAX_POINTS-1];
 
-  // ILFD frequency factor, set by a testbench to push the divider off its trim. A positive
-  // ilfd_push moves the centre to that many half ranges above half the running ring.
+  // ILFD frequency factor, set by a testbench to push the divider off its trim. A nonzero
+  // ilfd_push moves the centre to that many half ranges from half the running ring, above
+  // it when positive and below it when negative.
   real ilfd_factor = 1.0;
   real ilfd_push = 0.0;
+
+  // A nonzero ilfd_held_push holds the centre at that many half ranges from half the ring
+  // whatever the ring does, as a divider that tracks the ring exactly, so that a beat just
+  // past a lock edge stays as slow as it was set. Stopping the ring releases it.
+  real ilfd_held_push = 0.0;
+
+  // Leakage into the filter node beside the pump's own (A), set by a testbench to place the
+  // loop's static phase offset. It stands for a leaking C1 switch or pump source, which the
+  // loop cancels with a net pump pulse each reference cycle.
+  real offset_leak_a = 0.0;
 
   // Temperature moved from the calibration's, set by a testbench while the ring is stopped:
   // f_ring = ring_factor * table(band, vctrl), floor included, and
@@ -237,7 +248,7 @@ module kabloc_analog (
     assert (vdd > 0.3 && vdd < 1.5) else $fatal(1, "params: vdd = %g", vdd);
     assert (ring_vctrl[0] > 0 && ring_vctrl[1] > ring_vctrl[0] && ring_vctrl[2] > ring_vctrl[1]
             && ring_vctrl[2] < vdd)
-      else $fatal(1, "params: ring control points not ascending in_word 0..vdd");
+      else $fatal(1, "params: ring control points not ascending inside 0..vdd");
     for (int b = 0; b < 32; b++)
       for (int k = 0; k < 3; k++) begin
         assert (ring_hz[b][k] > 1e8 && ring_hz[b][k] < 1e11)
@@ -285,7 +296,6 @@ module kabloc_analog (
   logic [3:0] r_icp;
   logic       r_ring_en, r_ilfd_en, r_pump_en, r_div2_sel, r_div2_en, r_hold, r_preset;
 
-  real t_last;          // s
   real v_c1, vctrl;     // V
   real ring_cycles;     // ring phase in cycles
   real sel_cycles;      // edges at the divide-by-8 input
@@ -297,6 +307,38 @@ module kabloc_analog (
 
   // Observation
   bit  ilfd_locked;
+
+  // Reals of the integration. They are words of one array, because Icarus reads an array
+  // word about three times faster than a real variable, which it reads through its VPI
+  // handle. The constants are copies of the parameters, made once after the checks, and
+  // the state of the integration is copied to its named variables as each advance ends.
+  localparam int VDD = 0, TRACK = 1, RANGE = 2, SHIFT = 3, UP_UNIT = 4, DN_UNIT = 5,
+                 PUMP_LEAK = 6, R1 = 7, C1 = 8, C2 = 9, PRESET = 10, DROOP = 11;
+  localparam int SLOPE_LOW = 12, SLOPE_HIGH = 13, FLOOR = 14, TRIM_HZ = 15;
+  localparam int RING = 16, CHK = 17, ILFD = 18, SEL = 19;
+  localparam int F = 20, CENTRE = 21, HALF_RANGE = 22, OFFSET = 23;
+  localparam int H = 24, CURRENT = 25, TAU = 26, DIFF = 27, AIM = 28, CHARGE = 29, DECAY = 30,
+                 DIFF_MID = 31, END_C1 = 32, END_C2 = 33, MID_C2 = 34;
+  localparam int TOP = 35, BOTTOM = 36, LEAK = 37, SETTLED = 38;
+  localparam int RING_A = 39, SEL_A = 40, CHK_A = 41, RING_M = 42, SEL_M = 43, CHK_M = 44;
+  localparam int T_LAST = 45, VCTRL = 46, VC1 = 47, RING_CYC = 48, SEL_CYC = 49, CHK_CYC = 50;
+  localparam int WORDS = 51;
+  real r [0:WORDS-1];
+
+  task cache_params();
+    r[VDD]       = vdd;
+    r[TRACK]     = ilfd_track;
+    r[RANGE]     = ilfd_range;
+    r[SHIFT]     = ilfd_shift;
+    r[UP_UNIT]   = pump_up_unit_a;
+    r[DN_UNIT]   = pump_dn_unit_a;
+    r[PUMP_LEAK] = pump_leak_a;
+    r[R1]        = r1_ohm;
+    r[C1]        = c1_f;
+    r[C2]        = c2_f;
+    r[PRESET]    = preset_v;
+    r[DROOP]     = droop_v_per_s;
+  endtask
 
   // Output edges waiting for their path delay
   bit  fb_pending, chk_pending;
@@ -311,27 +353,15 @@ module kabloc_analog (
 
   // Applied band, cached
   real band_hz [0:2];
-  real band_slope_low, band_slope_high, band_floor_hz;
 
   task cache_band();
     band_hz[0] = ring_hz[r_band][0];
     band_hz[1] = ring_hz[r_band][1];
     band_hz[2] = ring_hz[r_band][2];
-    band_slope_low = (band_hz[1] - band_hz[0]) / (ring_vctrl[1] - ring_vctrl[0]);
-    band_slope_high = (band_hz[2] - band_hz[1]) / (ring_vctrl[2] - ring_vctrl[1]);
-    band_floor_hz = ring_floor_hz * band_hz[0] / ring_hz[31][0];
+    r[SLOPE_LOW] = (band_hz[1] - band_hz[0]) / (ring_vctrl[1] - ring_vctrl[0]);
+    r[SLOPE_HIGH] = (band_hz[2] - band_hz[1]) / (ring_vctrl[2] - ring_vctrl[1]);
+    r[FLOOR] = ring_floor_hz * band_hz[0] / ring_hz[31][0];
   endtask
-
-  function real ring_freq(real v);
-    real f;
-    if (!r_ring_en)
-      return 0.0;
-    if (v <= ring_vctrl[1])
-      f = band_hz[0] + band_slope_low * (v - ring_vctrl[0]);
-    else
-      f = band_hz[1] + band_slope_high * (v - ring_vctrl[1]);
-    return ring_factor * ((f > band_floor_hz) ? f : band_floor_hz);
-  endfunction
 
   // ---------------------------------------------------------------------------
   // ILFD: trim staircase, tracking, locking range and pulling
@@ -349,41 +379,19 @@ module kabloc_analog (
   endfunction
 
   // Free-running frequency at vdd/2 for the applied trim, cached
-  real trim_hz, trim_factor;
+  real trim_factor;
   logic [7:0] trim_code;
 
   task cache_trim();
     if (trim_code !== r_trim || trim_factor != ilfd_factor) begin
       trim_code = r_trim;
       trim_factor = ilfd_factor;
-      trim_hz = staircase_hz(r_trim) * ilfd_factor;
+      r[TRIM_HZ] = staircase_hz(r_trim) * ilfd_factor;
     end
   endtask
 
   function real ilfd_free_hz(real v);
-    return trim_hz * $exp(ilfd_track * (v - vdd / 2.0));
-  endfunction
-
-  // Adler: in_word the range the output is half the ring, outside it runs at its own pulled beat
-  bit in_range;
-
-  function real ilfd_out_hz(real v, real ring);
-    real centre, half_range, offset;
-    in_range = 0;
-    if (!r_ilfd_en)
-      return 0.0;
-    if (ring <= 0.0)
-      return ilfd_free_hz(v);
-    centre = ilfd_free_hz(v) * (1.0 + ilfd_shift);
-    half_range = ilfd_range / 2.0 * centre;
-    offset = centre - ring / 2.0;
-    if (offset <= half_range && offset >= -half_range) begin
-      in_range = 1;
-      return ring / 2.0;
-    end
-    if (offset > 0)
-      return ring / 2.0 + $sqrt(offset * offset - half_range * half_range);
-    return ring / 2.0 - $sqrt(offset * offset - half_range * half_range);
+    return r[TRIM_HZ] * $exp(ilfd_track * (v - vdd / 2.0));
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -391,12 +399,52 @@ module kabloc_analog (
   // ---------------------------------------------------------------------------
 
   real rate_ring, rate_ilfd, rate_sel, rate_chk;
+  bit  in_range;
 
+  // One task without calls, because Icarus spends more on a call than on its arithmetic.
+  // Ring from its band's table with the floor below. ILFD after Adler: inside its range
+  // the output is half the ring, outside it runs at its own pulled beat.
   task rates(input real v);
-    rate_ring = ring_freq(v);
-    rate_chk = r_div2_en ? rate_ring / 2.0 : 0.0;
-    rate_ilfd = ilfd_out_hz(v, rate_ring);
-    rate_sel = r_div2_sel ? rate_chk : rate_ilfd;
+    if (!r_ring_en)
+      r[RING] = 0.0;
+    else begin
+      if (v <= ring_vctrl[1])
+        r[F] = band_hz[0] + r[SLOPE_LOW] * (v - ring_vctrl[0]);
+      else
+        r[F] = band_hz[1] + r[SLOPE_HIGH] * (v - ring_vctrl[1]);
+      r[RING] = ring_factor * ((r[F] > r[FLOOR]) ? r[F] : r[FLOOR]);
+    end
+    r[CHK] = r_div2_en ? r[RING] / 2.0 : 0.0;
+
+    in_range = 0;
+    if (!r_ilfd_en)
+      r[ILFD] = 0.0;
+    else begin
+      r[CENTRE] = r[TRIM_HZ] * $exp(r[TRACK] * (v - r[VDD] / 2.0));
+      if (r[RING] <= 0.0)
+        r[ILFD] = r[CENTRE];
+      else begin
+        if (ilfd_held_push != 0.0)
+          r[CENTRE] = r[RING] / 2.0 / (1.0 - ilfd_held_push * r[RANGE] / 2.0);
+        else
+          r[CENTRE] = r[CENTRE] * (1.0 + r[SHIFT]);
+        r[HALF_RANGE] = r[RANGE] / 2.0 * r[CENTRE];
+        r[OFFSET] = r[CENTRE] - r[RING] / 2.0;
+        if (r[OFFSET] <= r[HALF_RANGE] && r[OFFSET] >= -r[HALF_RANGE]) begin
+          in_range = 1;
+          r[ILFD] = r[RING] / 2.0;
+        end else if (r[OFFSET] > 0)
+          r[ILFD] = r[RING] / 2.0 + $sqrt(r[OFFSET] * r[OFFSET] - r[HALF_RANGE] * r[HALF_RANGE]);
+        else
+          r[ILFD] = r[RING] / 2.0 - $sqrt(r[OFFSET] * r[OFFSET] - r[HALF_RANGE] * r[HALF_RANGE]);
+      end
+    end
+    r[SEL] = r_div2_sel ? r[CHK] : r[ILFD];
+
+    rate_ring = r[RING];
+    rate_chk = r[CHK];
+    rate_ilfd = r[ILFD];
+    rate_sel = r[SEL];
   endtask
 
   // ---------------------------------------------------------------------------
@@ -409,123 +457,180 @@ module kabloc_analog (
     return (x < 0.0) ? 0.0 : ((x > 1.0) ? 1.0 : x);
   endfunction
 
-  function real pump_current(real v);
-    real current;
-    current = pump_leak_a * ((pump_leak_a > 0) ? clip((vdd - v) / HEADROOM) : clip(v / HEADROOM));
-    if (r_pump_en) begin
-      if (up)
-        current += r_icp * pump_up_unit_a * clip((vdd - v) / HEADROOM);
-      if (dn)
-        current -= r_icp * pump_dn_unit_a * clip(v / HEADROOM);
-    end
-    return current;
+  // Extra leakage that holds fb_clk offset_s after ref_clk (before it when negative) in
+  // lock: the leakage's charge over a reference period equals the net charge of the pump's
+  // two pulses, the longer one lasting the offset plus the PFD's reset delay.
+  function real leak_for_offset(real offset_s, real period_s);
+    real up_a, dn_a, net_a;
+    up_a = r_icp * pump_up_unit_a * clip((vdd - vctrl) / HEADROOM);
+    dn_a = r_icp * pump_dn_unit_a * clip(vctrl / HEADROOM);
+    if (offset_s >= 0.0)
+      net_a = (dn_a * pfd_reset_s - up_a * (offset_s + pfd_reset_s)) / period_s;
+    else
+      net_a = (dn_a * (pfd_reset_s - offset_s) - up_a * pfd_reset_s) / period_s;
+    return net_a - pump_leak_a;
   endfunction
 
-  // Exact step of the filter under a constant current
-  real step_c1, step_c2;
-
-  task filter_step(input real h, input real current, input real c1, input real c2);
-    real tau, diff, settled, charge;
+  // Exact step of the filter from V(C1) and vctrl over r[H] under a constant r[CURRENT], with
+  // vctrl at its midpoint for the phase integration
+  task filter_step();
     if (r_preset) begin
-      c2 = preset_v;
+      r[END_C2] = r[PRESET];
+      r[MID_C2] = r[PRESET];
       if (r_hold)
-        c1 = c1 + droop_v_per_s * h;
+        r[END_C1] = r[VC1] + r[DROOP] * r[H];
       else
-        c1 = preset_v + (c1 - preset_v) * $exp(-h / (r1_ohm * c1_f));
+        r[END_C1] = r[PRESET] + (r[VC1] - r[PRESET]) * $exp(-r[H] / (r[R1] * r[C1]));
     end else if (r_hold) begin
       // C1 isolated, the switch side buffered from V(C1)
-      diff = c2 - c1;
-      c1 = c1 + droop_v_per_s * h;
-      settled = r1_ohm * (current - c2_f * droop_v_per_s);
-      diff = settled + (diff - settled) * $exp(-h / (r1_ohm * c2_f));
-      c2 = c1 + diff;
+      r[DIFF] = r[VCTRL] - r[VC1];
+      r[AIM] = r[R1] * (r[CURRENT] - r[C2] * r[DROOP]);
+      r[DECAY] = $exp(-r[H] / (2.0 * r[R1] * r[C2]));
+      r[DIFF_MID] = r[AIM] + (r[DIFF] - r[AIM]) * r[DECAY];
+      r[DIFF] = r[AIM] + (r[DIFF] - r[AIM]) * r[DECAY] * r[DECAY];
+      r[MID_C2] = r[VC1] + r[DROOP] * r[H] / 2.0 + r[DIFF_MID];
+      r[END_C1] = r[VC1] + r[DROOP] * r[H];
+      r[END_C2] = r[END_C1] + r[DIFF];
     end else begin
-      tau = r1_ohm * c1_f * c2_f / (c1_f + c2_f);
-      charge = c1_f * c1 + c2_f * c2 + current * h;
-      diff = c2 - c1;
-      settled = current * tau / c2_f;
-      diff = settled + (diff - settled) * $exp(-h / tau);
-      c2 = (charge + c1_f * diff) / (c1_f + c2_f);
-      c1 = c2 - diff;
+      r[TAU] = r[R1] * r[C1] * r[C2] / (r[C1] + r[C2]);
+      r[CHARGE] = r[C1] * r[VC1] + r[C2] * r[VCTRL];
+      r[DIFF] = r[VCTRL] - r[VC1];
+      r[AIM] = r[CURRENT] * r[TAU] / r[C2];
+      r[DECAY] = $exp(-r[H] / (2.0 * r[TAU]));
+      r[DIFF_MID] = r[AIM] + (r[DIFF] - r[AIM]) * r[DECAY];
+      r[DIFF] = r[AIM] + (r[DIFF] - r[AIM]) * r[DECAY] * r[DECAY];
+      r[MID_C2] = (r[CHARGE] + r[CURRENT] * r[H] / 2.0 + r[C1] * r[DIFF_MID]) / (r[C1] + r[C2]);
+      r[END_C2] = (r[CHARGE] + r[CURRENT] * r[H] + r[C1] * r[DIFF]) / (r[C1] + r[C2]);
+      r[END_C1] = r[END_C2] - r[DIFF];
     end
-    step_c1 = c1;
-    step_c2 = c2;
   endtask
 
   // ---------------------------------------------------------------------------
-  // Integration from t_last to t, Simpson on the phases
+  // Integration from the last step to now, Simpson on the phases
   // ---------------------------------------------------------------------------
 
   localparam real SUBSTEP_S = 1e-9;
 
-  task advance(input real t);
-    real h, current, c2_mid, end_c1, end_c2, settled;
-    real ring_a, sel_a, chk_a, ring_m, sel_m, chk_m;
+  // The time is read here and not passed in, and the trim's cache is checked before its call,
+  // because Icarus spends more on a call than on its arithmetic.
+  task advance();
+    real now_ps, t;
     bit  moving;
-    if (t <= t_last)
+    now_ps = $realtime;
+    t = now_ps * 1e-12;
+    if (t <= r[T_LAST])
       return;
-    if (ilfd_push > 0.0 && rate_ring > 0.0) begin
+    if (ilfd_push != 0.0 && rate_ring > 0.0) begin
       ilfd_factor = ilfd_factor * rate_ring / 2.0 / (1.0 - ilfd_push * ilfd_range / 2.0)
                     / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
       ilfd_push = 0.0;
     end
-    cache_trim();
-    while (t > t_last) begin
-      current = pump_current(vctrl);
-      settled = r_hold ? r1_ohm * current : current * r1_ohm * c1_f / (c1_f + c2_f);
-      moving = !r_preset && ((current > 1e-9 || current < -1e-9)
-                             || vctrl - v_c1 - settled > 1e-6 || vctrl - v_c1 - settled < -1e-6);
-      h = t - t_last;
-      ring_a = rate_ring;
-      sel_a = rate_sel;
-      chk_a = rate_chk;
+    if (trim_code !== r_trim || trim_factor != ilfd_factor)
+      cache_trim();
+    while (t > r[T_LAST]) begin
+      // pump current, with its headroom near each rail
+      r[TOP] = (r[VDD] - r[VCTRL]) / HEADROOM;
+      r[TOP] = (r[TOP] < 0.0) ? 0.0 : ((r[TOP] > 1.0) ? 1.0 : r[TOP]);
+      r[BOTTOM] = r[VCTRL] / HEADROOM;
+      r[BOTTOM] = (r[BOTTOM] < 0.0) ? 0.0 : ((r[BOTTOM] > 1.0) ? 1.0 : r[BOTTOM]);
+      r[LEAK] = r[PUMP_LEAK] + offset_leak_a;
+      r[CURRENT] = r[LEAK] * ((r[LEAK] > 0) ? r[TOP] : r[BOTTOM]);
+      if (r_pump_en) begin
+        if (up)
+          r[CURRENT] += r_icp * r[UP_UNIT] * r[TOP];
+        if (dn)
+          r[CURRENT] -= r_icp * r[DN_UNIT] * r[BOTTOM];
+      end
+
+      r[SETTLED] = r_hold ? r[R1] * r[CURRENT] : r[CURRENT] * r[R1] * r[C1] / (r[C1] + r[C2]);
+      moving = !r_preset && ((r[CURRENT] > 1e-9 || r[CURRENT] < -1e-9)
+                             || r[VCTRL] - r[VC1] - r[SETTLED] > 1e-6
+                             || r[VCTRL] - r[VC1] - r[SETTLED] < -1e-6);
+      r[H] = t - r[T_LAST];
+      if (moving && r[H] > SUBSTEP_S)
+        r[H] = SUBSTEP_S;
+      r[RING_A] = r[RING];
+      r[SEL_A] = r[SEL];
+      r[CHK_A] = r[CHK];
+
+      // The step holds the pump current of its start, while the pump's headroom shrinks near
+      // a rail. A moving step that would carry vctrl past the rail is halved until it does not.
+      filter_step();
+      for (int tries = 0; moving && tries < 30 && (r[END_C2] > r[VDD] || r[END_C2] < 0.0);
+           tries++) begin
+        r[H] = r[H] / 2.0;
+        filter_step();
+      end
+
+      // rates at the midpoint for Simpson, then at the end
       if (moving) begin
-        if (h > SUBSTEP_S)
-          h = SUBSTEP_S;
+        rates(r[MID_C2]);
+        r[RING_M] = r[RING];
+        r[SEL_M] = r[SEL];
+        r[CHK_M] = r[CHK];
+      end
+      rates(r[END_C2]);
+      r[VC1] = r[END_C1];
+      r[VCTRL] = r[END_C2];
 
-        // The step holds the pump current of its start, while the pump's headroom shrinks
-        // near a rail. A step that would carry vctrl past the rail is halved until it does not.
-        filter_step(h, current, v_c1, vctrl);
-        for (int tries = 0; tries < 30 && (step_c2 > vdd || step_c2 < 0.0); tries++) begin
-          h = h / 2.0;
-          filter_step(h, current, v_c1, vctrl);
-        end
-        end_c1 = step_c1;
-        end_c2 = step_c2;
-
-        filter_step(h / 2.0, current, v_c1, vctrl);
-        c2_mid = step_c2;
-        rates(c2_mid);
-        ring_m = rate_ring;
-        sel_m = rate_sel;
-        chk_m = rate_chk;
-        v_c1 = end_c1;
-        vctrl = end_c2;
-        rates(vctrl);
-        ring_cycles += h / 6.0 * (ring_a + 4.0 * ring_m + rate_ring);
-        sel_cycles += h / 6.0 * (sel_a + 4.0 * sel_m + rate_sel);
-        chk_cycles += h / 6.0 * (chk_a + 4.0 * chk_m + rate_chk);
+      if (moving) begin
+        r[RING_CYC] += r[H] / 6.0 * (r[RING_A] + 4.0 * r[RING_M] + r[RING]);
+        r[SEL_CYC] += r[H] / 6.0 * (r[SEL_A] + 4.0 * r[SEL_M] + r[SEL]);
+        r[CHK_CYC] += r[H] / 6.0 * (r[CHK_A] + 4.0 * r[CHK_M] + r[CHK]);
       end else begin
         // vctrl still apart from its settled offset by under 1 uV
-        filter_step(h, current, v_c1, vctrl);
-        v_c1 = step_c1;
-        vctrl = step_c2;
-        ring_cycles += h * ring_a;
-        sel_cycles += h * sel_a;
-        chk_cycles += h * chk_a;
-        rates(vctrl);
+        r[RING_CYC] += r[H] * r[RING_A];
+        r[SEL_CYC] += r[H] * r[SEL_A];
+        r[CHK_CYC] += r[H] * r[CHK_A];
       end
-      t_last += h;
+      r[T_LAST] += r[H];
     end
+    vctrl = r[VCTRL];
+    v_c1 = r[VC1];
+    ring_cycles = r[RING_CYC];
+    sel_cycles = r[SEL_CYC];
+    chk_cycles = r[CHK_CYC];
     ilfd_locked = in_range;
 
-    assert (vctrl >= 0.0 && vctrl <= vdd && v_c1 >= -0.05 && v_c1 <= vdd + 0.05)
-      else $fatal(1, "model: vctrl %g V or V(C1) %g V outside the supply at %0.1f ps",
-                  vctrl, v_c1, $realtime);
+    assert (r[VCTRL] >= 0.0 && r[VCTRL] <= vdd && r[VC1] >= -0.05 && r[VC1] <= vdd + 0.05)
+      else $fatal(1, "model: r[VCTRL] %g V or V(C1) %g V outside the supply at %0.1f ps",
+                  r[VCTRL], r[VC1], $realtime);
   endtask
 
-  // The time is copied to a real before scaling, because Verilator 5 folds $realtime
-  // times a constant through a 64-bit integer and drops the fractions of a picosecond.
+  // Ring of the applied band at vctrl v, before the temperature factor and the enable
+  function real band_rate_hz(real v);
+    real f;
+    if (v <= ring_vctrl[1])
+      f = band_hz[0] + r[SLOPE_LOW] * (v - ring_vctrl[0]);
+    else
+      f = band_hz[1] + r[SLOPE_HIGH] * (v - ring_vctrl[1]);
+    return (f > r[FLOOR]) ? f : r[FLOOR];
+  endfunction
+
+  // Ring factor and held ILFD push moved while the loop runs, from the present time on
+  task automatic retune(input real ring, input real push);
+    advance();
+    ring_factor = ring;
+    ilfd_held_push = push;
+    rates(vctrl);
+    ilfd_locked = in_range;
+    kick++;
+  endtask
+
+  // The held push ends with the ring, and the free-running rate carries on from it
+  task release_push();
+    real ring;
+    if (ilfd_held_push != 0.0) begin
+      ring = ring_factor * band_rate_hz(vctrl);
+      ilfd_factor = ilfd_factor * ring / 2.0 / (1.0 - ilfd_held_push * ilfd_range / 2.0)
+                    / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
+      ilfd_held_push = 0.0;
+    end
+  endtask
+
+  // The time is copied to a real before scaling, here and in advance, because Verilator 5
+  // folds $realtime times a constant through a 64-bit integer and drops the fractions of a
+  // picosecond.
   function real now_s();
     real now_ps;
     now_ps = $realtime;
@@ -564,12 +669,15 @@ module kabloc_analog (
     dn = 0;
     read_params();
     check_params();
+    cache_params();
     if (!$value$plusargs("vctrl0=%g", start_v))
       start_v = preset_v;
     assert (start_v >= 0.0 && start_v <= vdd) else $fatal(1, "model: +vctrl0=%g", start_v);
     v_c1 = start_v;
     vctrl = start_v;
-    t_last = now_s();
+    r[VC1] = v_c1;
+    r[VCTRL] = vctrl;
+    r[T_LAST] = now_s();
     apply_inputs();
     ready = 1;
     kick++;
@@ -581,7 +689,9 @@ module kabloc_analog (
 
   always @(band, trim, icp, ring_en, ilfd_en, pump_en, div2_sel, div2_en, hold, preset) begin
     if (ready) begin
-      advance(now_s());
+      advance();
+      if (!ring_en)
+        release_push();
       apply_inputs();
       kick++;
     end
@@ -591,7 +701,7 @@ module kabloc_analog (
   always @(posedge ref_clk) begin
     if (ready) begin
       if (r_pump_en)
-        advance(now_s());
+        advance();
       up = 1;
       if (dn)
         pfd_reset_pending = 1;
@@ -602,7 +712,7 @@ module kabloc_analog (
     wait (pfd_reset_pending);
     #(pfd_reset_s * 1e12);
     if (r_pump_en)
-      advance(now_s());
+      advance();
     up = 0;
     dn = 0;
     pfd_reset_pending = 0;
@@ -611,7 +721,7 @@ module kabloc_analog (
   // Divide-by-8 stages: reset clears the output, the first input edge after release raises it
   always @(div_run) begin
     wait (ready);
-    advance(now_s());
+    advance();
     fb_gen++;
     fb_pending = 0;
     if (div_run)
@@ -623,7 +733,7 @@ module kabloc_analog (
 
   always @(chk_run) begin
     wait (ready);
-    advance(now_s());
+    advance();
     chk_gen++;
     chk_pending = 0;
     if (chk_run)
@@ -647,18 +757,12 @@ module kabloc_analog (
     return (hz > 0.0 && cycles > 0.0) ? cycles / hz * 1e12 : 0.0;
   endfunction
 
-  function real crossing_ps(real cycles, real target, real hz);
-    if (hz <= 0.0)
-      return -1.0;
-    return (target - cycles) / hz * 1e12;
-  endfunction
-
   always begin
     int seen;
     real wait_ps, fb_in_ps, chk_in_ps;
     wait (ready);
     seen = kick;
-    advance(now_s());
+    advance();
 
     if (div_run && sel_cycles >= fb_target - EPS_CYCLES) begin
       assert (!fb_pending) else $fatal(1, "model: fb_clk edges closer than fb_delay_s");
@@ -684,8 +788,9 @@ module kabloc_analog (
       chk_target += 8.0;
     end
 
-    fb_in_ps = div_run ? crossing_ps(sel_cycles, fb_target, rate_sel) : -1.0;
-    chk_in_ps = chk_run ? crossing_ps(chk_cycles, chk_target, rate_chk) : -1.0;
+    // next input crossings, -1 when none is coming
+    fb_in_ps = (div_run && rate_sel > 0.0) ? (fb_target - sel_cycles) / rate_sel * 1e12 : -1.0;
+    chk_in_ps = (chk_run && rate_chk > 0.0) ? (chk_target - chk_cycles) / rate_chk * 1e12 : -1.0;
     wait_ps = (fb_in_ps < 0 && chk_in_ps < 0) ? IDLE_SLEEP_PS : ACTIVE_SLEEP_PS;
     if (fb_in_ps >= 0 && fb_in_ps < wait_ps)
       wait_ps = fb_in_ps;
@@ -717,7 +822,7 @@ module kabloc_analog (
       #(rise_ps - $realtime);
     if (gen == fb_gen && div_run) begin
       if (r_pump_en)
-        advance(now_s());
+        advance();
       fb_clk = 1;
       dn = 1;
       if (up)

@@ -13,7 +13,9 @@ module tb_pll;
   real ref_mhz, stop_ns, rst_ns, after_lock_ns, edges_from_ns, edges_to_ns;
   real standby_ns, ref_resume_ns, ilfd_wake_factor, step_error_ps, after_wake_ns;
   real ilfd_push_on_close, ref_delay_ns, ring_wake_factor;
-  int  standby_delay, step_band, step_trim, step_icp;
+  real ilfd_push_in_lock, ring_short_in_lock, ring_wake_short, move_after_lock_ns;
+  real static_offset_ps, near_offset_ps, offset_dwell_ns;
+  int  standby_delay, step_band, step_trim, step_icp, finish_rise;
   string standby_state, ref_stop_state;
   int  ref_stop_level;
   bit  step_mode;
@@ -23,6 +25,7 @@ module tb_pll;
     if (!$value$plusargs("stop_ns=%g", stop_ns))             stop_ns = 20000.0;
     if (!$value$plusargs("rst_ns=%g", rst_ns))               rst_ns = 50.0;
     if (!$value$plusargs("after_lock_ns=%g", after_lock_ns)) after_lock_ns = -1.0;
+    if (!$value$plusargs("finish_rise=%d", finish_rise))     finish_rise = 1;
     if (!$value$plusargs("edges_from_ns=%g", edges_from_ns)) edges_from_ns = -1.0;
     if (!$value$plusargs("edges_to_ns=%g", edges_to_ns))     edges_to_ns = -1.0;
     if (!$value$plusargs("standby_state=%s", standby_state)) standby_state = "";
@@ -36,6 +39,13 @@ module tb_pll;
     if (!$value$plusargs("ring_wake_factor=%g", ring_wake_factor)) ring_wake_factor = 1.0;
     if (!$value$plusargs("ilfd_push_on_close=%g", ilfd_push_on_close)) ilfd_push_on_close = 0.0;
     if (!$value$plusargs("ref_delay_ns=%g", ref_delay_ns))   ref_delay_ns = 0.0;
+    if (!$value$plusargs("ilfd_push_in_lock=%g", ilfd_push_in_lock)) ilfd_push_in_lock = 0.0;
+    if (!$value$plusargs("ring_short_in_lock=%g", ring_short_in_lock)) ring_short_in_lock = 0.0;
+    if (!$value$plusargs("ring_wake_short=%g", ring_wake_short)) ring_wake_short = 0.0;
+    if (!$value$plusargs("move_after_lock_ns=%g", move_after_lock_ns)) move_after_lock_ns = 2000.0;
+    if (!$value$plusargs("static_offset_ps=%g", static_offset_ps)) static_offset_ps = 0.0;
+    if (!$value$plusargs("near_offset_ps=%g", near_offset_ps)) near_offset_ps = 0.0;
+    if (!$value$plusargs("offset_dwell_ns=%g", offset_dwell_ns)) offset_dwell_ns = 50000.0;
     step_mode = $test$plusargs("step");
     if (!$value$plusargs("band=%d", step_band))              step_band = 0;
     if (!$value$plusargs("trim=%d", step_trim))              step_trim = 0;
@@ -148,10 +158,15 @@ module tb_pll;
     finish_run();
   end
 
+  // after_lock_ns counts from the lock_rises-th rise of lock
+  int lock_rises = 0;
+
   always @(posedge lock)
-    if (released && lock_at_ns < 0) begin
-      lock_at_ns = $realtime / 1000.0;
-      if (after_lock_ns >= 0) begin
+    if (released) begin
+      lock_rises++;
+      if (lock_at_ns < 0)
+        lock_at_ns = $realtime / 1000.0;
+      if (after_lock_ns >= 0 && lock_rises == finish_rise) begin
         #(after_lock_ns * 1000.0);
         finish_run();
       end
@@ -216,6 +231,36 @@ module tb_pll;
       u_analog.ring_factor = ring_wake_factor;
       $display("EVENT %0.3f wake_factors %g %g", $realtime / 1000.0, ring_wake_factor,
                ilfd_wake_factor);
+    end
+  end
+
+  // Kept band left short of 16 times the reference at the rail, applied in standby
+  initial begin
+    real factor;
+    wait (released);
+    if (ring_wake_short != 0.0) begin
+      wait (standby_rise_ns >= 0.0);
+      wait (!ring_en && !ilfd_en);
+      factor = 16.0e6 * ref_mhz / u_analog.band_rate_hz(u_analog.vdd) * (1.0 - ring_wake_short);
+      u_analog.ring_factor = factor;
+      $display("EVENT %0.3f ring_wake_factor %g", $realtime / 1000.0, factor);
+    end
+  end
+
+  // ILFD pushed past a lock edge, or the ring left short of its band's reach, in lock
+  initial begin
+    real factor;
+    wait (released);
+    if (ilfd_push_in_lock != 0.0 || ring_short_in_lock != 0.0) begin
+      wait (lock);
+      #(move_after_lock_ns * 1000.0);
+      if (!lock)
+        $fatal(1, "tb: lock fell before the move");
+      factor = u_analog.ring_factor;
+      if (ring_short_in_lock != 0.0)
+        factor = 16.0e6 * ref_mhz / u_analog.band_rate_hz(u_analog.vdd) * (1.0 - ring_short_in_lock);
+      u_analog.retune(factor, ilfd_push_in_lock);
+      $display("EVENT %0.3f moved_in_lock %g %g", $realtime / 1000.0, factor, ilfd_push_in_lock);
     end
   end
 
@@ -301,20 +346,23 @@ module tb_pll;
 
   initial edges_after_wake = $test$plusargs("edges_after_wake");
 
-  function automatic bit printing();
+  // The time is read only when edges are printed, because Icarus reads it slowly
+  function automatic bit printing(input real now_ps);
     real now_ns;
-    now_ns = $realtime / 1000.0;
     if (edges_after_wake)
       return standby_done;
-    return edges_from_ns >= 0 && now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
+    if (edges_from_ns < 0)
+      return 0;
+    now_ns = now_ps / 1000.0;
+    return now_ns >= edges_from_ns && (edges_to_ns < 0 || now_ns <= edges_to_ns);
   endfunction
 
   always @(posedge ref_clk) begin
     ref_last_ps = $realtime;
-    if (printing())
-      $display("REF %0.6f", $realtime / 1000.0);
-    if (fb_last_ps >= 0 && $realtime - fb_last_ps < period_ps / 2.0) begin
-      error_ps = fb_last_ps - $realtime;
+    if (printing(ref_last_ps))
+      $display("REF %0.6f", ref_last_ps / 1000.0);
+    if (fb_last_ps >= 0 && ref_last_ps - fb_last_ps < period_ps / 2.0) begin
+      error_ps = fb_last_ps - ref_last_ps;
       error_valid = 1;
       ref_waiting = 0;
     end else
@@ -323,12 +371,33 @@ module tb_pll;
 
   always @(posedge fb_clk) begin
     fb_last_ps = $realtime;
-    if (printing())
-      $display("FB %0.6f", $realtime / 1000.0);
-    if (ref_waiting && $realtime - ref_last_ps < period_ps / 2.0) begin
-      error_ps = $realtime - ref_last_ps;
+    if (printing(fb_last_ps))
+      $display("FB %0.6f", fb_last_ps / 1000.0);
+    if (ref_waiting && fb_last_ps - ref_last_ps < period_ps / 2.0) begin
+      error_ps = fb_last_ps - ref_last_ps;
       error_valid = 1;
       ref_waiting = 0;
+    end
+  end
+
+  // Static phase offset set on each side of the reference edge in turn, by a leakage
+  initial begin
+    real targets [0:3];
+    wait (released);
+    if (static_offset_ps != 0.0) begin
+      targets = '{static_offset_ps, -static_offset_ps, near_offset_ps, -near_offset_ps};
+      wait (lock);
+      #(1000.0 * 1000.0);
+      for (int k = 0; k < 4; k++) begin
+        u_analog.advance();
+        u_analog.offset_leak_a = u_analog.leak_for_offset(targets[k] * 1e-12, period_ps * 1e-12);
+        u_analog.kick++;
+        $display("EVENT %0.3f offset_set %g %g", $realtime / 1000.0, targets[k],
+                 u_analog.offset_leak_a);
+        #(offset_dwell_ns * 1000.0);
+        $display("EVENT %0.3f offset_ps %g %0.3f", $realtime / 1000.0, targets[k], error_ps);
+      end
+      finish_run();
     end
   end
 
@@ -369,7 +438,7 @@ module tb_pll;
   always @(posedge ref_clk) begin
     real ratio_error;
     if (released && lock && !standby) begin
-      u_analog.advance(u_analog.now_s());
+      u_analog.advance();
       if (!u_analog.ilfd_locked || div2_sel) begin
         if (false_lock_cycles == 0)
           $display("MONITOR %0.3f false_lock ilfd_unlocked", $realtime / 1000.0);
@@ -401,7 +470,7 @@ module tb_pll;
 
   always @(posedge ref_clk) begin
     if (released && pump_en && ring_en && ilfd_en && !div2_sel)
-      u_analog.advance(u_analog.now_s());
+      u_analog.advance();
     if (released && pump_en && ring_en && ilfd_en && !div2_sel && !u_analog.ilfd_locked) begin
       if (beat_cycles % SPAN == 0) begin
         beat_hz = u_analog.rate_ilfd - u_analog.rate_ring / 2.0;
@@ -417,7 +486,7 @@ module tb_pll;
   // ---------------------------------------------------------------------------
 
   task automatic finish_run();
-    u_analog.advance(u_analog.now_s());
+    u_analog.advance();
     $display("SUMMARY lock %0d", lock);
     $display("SUMMARY lol %0d", lol);
     $display("SUMMARY cal_fault %0d", cal_fault);

@@ -3,7 +3,8 @@
 // =============================================================================
 
 module code_search #(
-  parameter int WIDTH = 10
+  parameter int WIDTH    = 10,
+  parameter int LAST_BIT = 1
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -12,16 +13,16 @@ module code_search #(
   input  logic [7:0]       base,
   input  logic [2:0]       top_bit,
   input  logic [7:0]       limit,
-  input  logic [8:0]       target,
+  input  logic [9:0]       target,
+  input  logic [3:0]       full_shift,
   input  logic             falling,
   input  logic             coarse,
 
   output logic             window_start,
   output logic             window_extend,
-  output logic [2:0]       window_shift,
+  output logic [3:0]       window_shift,
   input  logic             window_done,
   input  logic [WIDTH-1:0] window_count,
-  input  logic             window_ok,
 
   output logic [7:0]       code,
   output logic             driving,
@@ -50,15 +51,13 @@ module code_search #(
   // A band step moves the frequency about as far as eight trim steps, so a band
   // search reads the table three steps further down. Each window is long
   // enough that a typical trial reads more than one count from its target,
-  // because a reading within one count costs a full repeat.
-  function automatic logic [2:0] step_shift(input logic [2:0] index, input logic wide);
-    logic [3:0] reach;
-    reach = {1'b0, index} + (wide ? 4'd3 : 4'd0);
-    if (index == 3'd0)      return 3'd7;
-    else if (reach >= 4'd6) return 3'd4;
-    else if (reach == 4'd5) return 3'd5;
-    else if (reach == 4'd4) return 3'd6;
-    else                    return 3'd7;
+  // because a reading within one count costs a run-on to the full window.
+  function automatic logic [3:0] step_shift(input logic [2:0] index, input logic wide,
+                                            input logic [3:0] full);
+    logic [3:0] reach, wanted;
+    reach  = {1'b0, index} + (wide ? 4'd3 : 4'd0);
+    wanted = reach >= 4'd6 ? 4'd4 : 4'd10 - reach;
+    return wanted > full ? full : wanted;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -73,30 +72,28 @@ module code_search #(
   logic             near, keep;
   logic [WIDTH:0]   error;
 
-  assign count      = window_ok ? window_count : '0;
-  assign scaled     = {4'd0, count} << (3'd7 - window_shift);
-  assign difference = {1'b0, scaled} - {{(WIDTH-4){1'b0}}, target};
+  assign count      = window_count;
+  assign scaled     = {4'd0, count} << (full_shift - window_shift);
+  assign difference = {1'b0, scaled} - (WIDTH+5)'(target);
   assign distance   = difference[WIDTH+4] ? (WIDTH+4)'(0) - difference[WIDTH+3:0]
                                           : difference[WIDTH+3:0];
-  assign tolerance  = (WIDTH+4)'(1) << (3'd7 - window_shift);
-  assign near       = window_shift != 3'd7 && distance <= tolerance;
+  assign tolerance  = (WIDTH+4)'(1) << (full_shift - window_shift);
+  assign near       = window_shift != full_shift && distance <= tolerance;
   assign keep       = falling ? !difference[WIDTH+4] : (difference[WIDTH+4] || difference == '0);
   assign error      = distance[WIDTH:0];
 
   // ---------------------------------------------------------------------------
-  // Neighbour candidates: chosen code, one below, one above
+  // Candidates: the code the steps reached and the two above it
   // ---------------------------------------------------------------------------
 
+  // The steps end at bit 1, so the last code on the kept side of the target is
+  // the code reached or the one above, and the nearest is that code or the
+  // next one up.
   logic [8:0] neighbour;
   logic [7:0] neighbour_code;
   logic       in_range;
 
-  always_comb
-    case (candidate)
-      2'd1:    neighbour = {1'b0, base} + {1'b0, offset} - 9'd1;
-      2'd2:    neighbour = {1'b0, base} + {1'b0, offset} + 9'd1;
-      default: neighbour = {1'b0, base} + {1'b0, offset};
-    endcase
+  assign neighbour = {1'b0, base} + {1'b0, offset} + {7'd0, candidate};
 
   assign neighbour_code = neighbour[7:0];
   assign in_range       = !neighbour[8] && neighbour_code <= limit;
@@ -125,7 +122,7 @@ module code_search #(
 
   logic record;
 
-  assign record = window_done && window_shift == 3'd7 && (state == WAIT || state == MEASURE);
+  assign record = window_done && window_shift == full_shift && (state == WAIT || state == MEASURE);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -154,7 +151,7 @@ module code_search #(
       best_error   <= '0;
       window_start  <= 1'b0;
       window_extend <= 1'b0;
-      window_shift  <= 3'd7;
+      window_shift  <= 4'd7;
       code         <= 8'd128;
       driving      <= 1'b0;
       done         <= 1'b0;
@@ -188,22 +185,23 @@ module code_search #(
             trial        <= base + (offset | (8'd1 << bit_index));
             code         <= base + (offset | (8'd1 << bit_index));
             driving      <= 1'b1;
-            window_shift <= step_shift(bit_index, coarse);
+            window_shift <= step_shift(bit_index, coarse, full_shift);
             window_start <= 1'b1;
             state        <= WAIT;
           end
 
           // A short window that reads within one count runs on to a full
-          // window before the bit is decided.
+          // window before the bit is decided. The neighbour check decides the
+          // last bit, so the binary steps end at bit 1.
           WAIT:
             if (window_done) begin
               if (near) begin
-                window_shift  <= 3'd7;
+                window_shift  <= full_shift;
                 window_extend <= 1'b1;
               end else begin
                 if (keep)
                   offset <= offset | (8'd1 << bit_index);
-                if (bit_index == 3'd0) begin
+                if (bit_index == 3'(LAST_BIT)) begin
                   candidate <= 2'd0;
                   state     <= NEIGHBOUR;
                 end else begin
@@ -231,7 +229,7 @@ module code_search #(
             end else begin
               code         <= neighbour_code;
               trial        <= neighbour_code;
-              window_shift <= 3'd7;
+              window_shift <= full_shift;
               window_start <= 1'b1;
               state        <= MEASURE;
             end
@@ -254,7 +252,7 @@ module code_search #(
 
   function automatic logic [WIDTH:0] error_of(input logic [WIDTH-1:0] value);
     logic [WIDTH:0] signed_error;
-    signed_error = {1'b0, value} - {{(WIDTH-8){1'b0}}, target};
+    signed_error = {1'b0, value} - (WIDTH+1)'(target);
     return signed_error[WIDTH] ? (WIDTH+1)'(0) - signed_error : signed_error;
   endfunction
 

@@ -1,11 +1,10 @@
 // =============================================================================
-// count_window.sv : reference-timed counting windows of both paths
+// count_window.sv : reference-timed windows on sampled free-running counts
 // =============================================================================
 
 module count_window #(
-  parameter int WIDTH        = 10,
-  parameter int SETTLE       = 4,
-  parameter int ANSWER_LIMIT = 13
+  parameter int WIDTH  = 10,
+  parameter int SETTLE = 4
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -13,156 +12,92 @@ module count_window #(
   input  logic             start,
   input  logic             extend,
   input  logic             continuous,
-  input  logic [2:0]       shift,
-  input  logic             use_check,
-
-  output logic             request_fb,
-  output logic             request_chk,
-  input  logic             answer_fb,
-  input  logic             answer_chk,
-  input  logic [WIDTH-1:0] snapshot_fb,
-  input  logic [WIDTH-1:0] snapshot_chk,
+  input  logic [3:0]       shift,
+  input  logic [3:0]       full_shift,
+  input  logic [WIDTH-1:0] fb_now,
+  input  logic [WIDTH-1:0] chk_now,
 
   output logic             done,
   output logic [WIDTH-1:0] fb_count,
-  output logic [WIDTH-1:0] chk_count,
-  output logic             fb_ok,
-  output logic             chk_ok
+  output logic [WIDTH-1:0] chk_count
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLING, RUNNING} window_state_t;
+  typedef enum logic [1:0] {IDLE, SETTLING, RUNNING, OPEN} window_state_t;
 
   window_state_t    state;
-  logic [6:0]       timer;
-  logic [6:0]       last_cycle;
-  logic [2:0]       length_shift;
+  logic [2:0]       timer;
+  logic [8:0]       elapsed;
+  logic [3:0]       length_shift;
   logic             repeating;
-  logic             issued_fb, issued_chk;
-  logic             primed_fb, primed_chk;
-  logic             resolved;
-  logic             window_open;
-  logic [WIDTH-1:0] last_fb, last_chk;
-  logic [WIDTH-1:0] first_fb;
-  logic             first_ok;
+  logic [WIDTH-1:0] first_fb, first_chk;
+  logic [8:0]       last_cycle;
 
-  logic fb_idle, chk_idle, schedule, answered;
+  assign last_cycle = (9'd1 << length_shift) - 9'd1;
 
-  assign fb_idle  = answer_fb == request_fb;
-  assign chk_idle = answer_chk == request_chk;
-  assign schedule = (state == SETTLING && timer == 7'(SETTLE - 1)) ||
-                    (state == RUNNING && timer == last_cycle);
-
-  // A request that could not be issued resolves at once, as a failed snapshot.
-  assign answered = (!issued_fb || fb_idle) && (!issued_chk || chk_idle);
-
+  // A window is the difference of two samples of each counter. Back-to-back
+  // windows share their boundary sample, so totals over them carry only the
+  // end samples' uncertainty.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
-      last_cycle   <= '0;
-      length_shift <= 3'd7;
+      elapsed      <= '0;
+      length_shift <= 4'd7;
       repeating    <= 1'b0;
-      issued_fb    <= 1'b0;
-      issued_chk   <= 1'b0;
-      primed_fb    <= 1'b0;
-      primed_chk   <= 1'b0;
-      resolved     <= 1'b1;
-      window_open  <= 1'b0;
-      last_fb      <= '0;
-      last_chk     <= '0;
       first_fb     <= '0;
-      first_ok     <= 1'b0;
-      request_fb   <= 1'b0;
-      request_chk  <= 1'b0;
+      first_chk    <= '0;
       done         <= 1'b0;
       fb_count     <= '0;
       chk_count    <= '0;
-      fb_ok        <= 1'b0;
-      chk_ok       <= 1'b0;
     end else begin
-      done  <= 1'b0;
-      timer <= timer + 1'b1;
+      done <= 1'b0;
+      if (elapsed != 9'h1ff)
+        elapsed <= elapsed + 1'b1;
 
-      if (!enable) begin
-        state       <= IDLE;
-        primed_fb   <= 1'b0;
-        primed_chk  <= 1'b0;
-        resolved    <= 1'b1;
-        window_open <= 1'b0;
-      end else begin
+      if (!enable)
+        state <= IDLE;
+      else
+        case (state)
 
-        // Start
-        if (state == IDLE && start) begin
-          state        <= SETTLING;
-          timer        <= '0;
-          last_cycle   <= 7'((8'd1 << shift) - 8'd1);
-          length_shift <= shift;
-          repeating    <= continuous;
-          primed_fb    <= 1'b0;
-          primed_chk   <= 1'b0;
-          window_open  <= 1'b0;
-        end
+          IDLE, OPEN:
+            if (start) begin
+              state        <= SETTLING;
+              timer        <= '0;
+              length_shift <= shift;
+              repeating    <= continuous;
+            end else if (state == OPEN && extend) begin
+              // A short window runs on to the full length from its own first sample
+              state        <= RUNNING;
+              length_shift <= full_shift;
+            end
 
-        // A finished short window runs on to 128 cycles from its own start.
-        if (state == IDLE && extend && window_open && !repeating) begin
-          state      <= RUNNING;
-          last_cycle <= 7'(8'd127 - (8'd1 << length_shift));
-          last_fb    <= first_fb;
-          primed_fb  <= first_ok;
-          primed_chk <= 1'b0;
-        end
-
-        // Snapshot requests
-        if (schedule) begin
-          state      <= RUNNING;
-          timer      <= '0;
-          resolved   <= 1'b0;
-          issued_fb  <= fb_idle;
-          issued_chk <= use_check && chk_idle;
-          if (fb_idle)
-            request_fb <= !request_fb;
-          if (use_check && chk_idle)
-            request_chk <= !request_chk;
-        end
-
-        // Answers
-        if (state == RUNNING && !resolved && !schedule &&
-            (answered || timer == 7'(ANSWER_LIMIT))) begin
-          resolved    <= 1'b1;
-          window_open <= 1'b1;
-          done        <= window_open;
-
-          if (!window_open) begin
-            first_fb <= snapshot_fb;
-            first_ok <= issued_fb && fb_idle;
+          // The code and the synchronisers settle before the first sample
+          SETTLING: begin
+            timer <= timer + 1'b1;
+            if (timer == 3'(SETTLE - 1)) begin
+              first_fb  <= fb_now;
+              first_chk <= chk_now;
+              elapsed   <= '0;
+              state     <= RUNNING;
+            end
           end
 
-          if (issued_fb && fb_idle) begin
-            fb_count  <= snapshot_fb - last_fb;
-            fb_ok     <= primed_fb;
-            last_fb   <= snapshot_fb;
-            primed_fb <= 1'b1;
-          end else begin
-            fb_count  <= '0;
-            fb_ok     <= 1'b0;
-            primed_fb <= 1'b0;
-          end
+          RUNNING:
+            if (elapsed == last_cycle) begin
+              fb_count  <= fb_now - first_fb;
+              chk_count <= chk_now - first_chk;
+              done      <= 1'b1;
+              if (repeating) begin
+                first_fb  <= fb_now;
+                first_chk <= chk_now;
+                elapsed   <= '0;
+              end else
+                state <= OPEN;
+            end
 
-          if (issued_chk && chk_idle) begin
-            chk_count  <= snapshot_chk - last_chk;
-            chk_ok     <= primed_chk;
-            last_chk   <= snapshot_chk;
-            primed_chk <= 1'b1;
-          end else begin
-            chk_count  <= '0;
-            chk_ok     <= 1'b0;
-            primed_chk <= 1'b0;
-          end
-
-          if (window_open && !repeating)
+          default:
             state <= IDLE;
-        end
-      end
+        endcase
     end
 
 endmodule

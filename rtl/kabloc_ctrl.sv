@@ -36,30 +36,25 @@ module kabloc_ctrl (
       ref_phase <= ref_phase + 1'b1;
 
   // ---------------------------------------------------------------------------
-  // Counters of both paths
+  // Free-running counts of both paths
   // ---------------------------------------------------------------------------
 
-  logic             request_fb, request_chk, answer_fb, answer_chk;
-  logic [WIDTH-1:0] snapshot_fb, snapshot_chk;
+  logic [WIDTH-1:0] gray_fb, gray_chk, fb_now, chk_now;
 
-  fb_counter #(.WIDTH(WIDTH)) fb_count_path (
-    .count_clk(fb_clk), .rst_n(rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .request(request_fb), .answer(answer_fb), .snapshot(snapshot_fb));
+  gray_counter #(.WIDTH(WIDTH)) fb_path  (.count_clk(fb_clk),  .rst_n(rst_n), .gray(gray_fb));
+  gray_counter #(.WIDTH(WIDTH)) chk_path (.count_clk(chk_clk), .rst_n(rst_n), .gray(gray_chk));
 
-  fb_counter #(.WIDTH(WIDTH)) chk_count_path (
-    .count_clk(chk_clk), .rst_n(rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .request(request_chk), .answer(answer_chk), .snapshot(snapshot_chk));
+  gray_sync #(.WIDTH(WIDTH)) fb_in  (.clk(ref_clk), .rst_n(ref_rst_n), .gray(gray_fb),  .count(fb_now));
+  gray_sync #(.WIDTH(WIDTH)) chk_in (.clk(ref_clk), .rst_n(ref_rst_n), .gray(gray_chk), .count(chk_now));
 
   // ---------------------------------------------------------------------------
   // Windows, search and detectors
   // ---------------------------------------------------------------------------
 
-  logic             window_enable, window_continuous, window_done;
+  logic             window_enable, window_own, window_continuous, window_done;
   logic             control_window_start, search_window_start, search_window_extend;
-  logic [2:0]       search_window_shift;
+  logic [3:0]       control_window_shift, search_window_shift, search_full_shift;
   logic [WIDTH-1:0] fb_count, chk_count;
-  logic             fb_ok, chk_ok;
-  logic             control_chk_run;
 
   count_window #(.WIDTH(WIDTH)) windows (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
@@ -67,29 +62,27 @@ module kabloc_ctrl (
     .start(control_window_start || search_window_start),
     .extend(search_window_extend),
     .continuous(window_continuous),
-    .shift(window_continuous ? 3'd7 : search_window_shift),
-    .use_check(control_chk_run),
-    .request_fb(request_fb), .request_chk(request_chk),
-    .answer_fb(answer_fb), .answer_chk(answer_chk),
-    .snapshot_fb(snapshot_fb), .snapshot_chk(snapshot_chk),
-    .done(window_done), .fb_count(fb_count), .chk_count(chk_count),
-    .fb_ok(fb_ok), .chk_ok(chk_ok));
+    .shift(window_own ? control_window_shift : search_window_shift),
+    .full_shift(search_full_shift),
+    .fb_now(fb_now), .chk_now(chk_now),
+    .done(window_done), .fb_count(fb_count), .chk_count(chk_count));
 
   logic             search_enable, search_start, search_falling, search_coarse;
   logic             search_driving, search_done;
   logic [7:0]       search_base, search_limit, search_code, search_best_code;
   logic [2:0]       search_top_bit;
-  logic [8:0]       search_target;
+  logic [9:0]       search_target;
   logic [WIDTH-1:0] search_best_count;
 
   code_search #(.WIDTH(WIDTH)) search (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .enable(search_enable), .start(search_start),
     .base(search_base), .top_bit(search_top_bit), .limit(search_limit),
-    .target(search_target), .falling(search_falling), .coarse(search_coarse),
+    .target(search_target), .full_shift(search_full_shift),
+    .falling(search_falling), .coarse(search_coarse),
     .window_start(search_window_start), .window_extend(search_window_extend),
     .window_shift(search_window_shift),
-    .window_done(window_done), .window_count(fb_count), .window_ok(fb_ok),
+    .window_done(window_done), .window_count(fb_count),
     .code(search_code), .driving(search_driving), .done(search_done),
     .best_code(search_best_code), .best_count(search_best_count));
 
@@ -97,7 +90,7 @@ module kabloc_ctrl (
 
   lock_detector #(.WIDTH(WIDTH)) detector (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .clear(detector_clear),
-    .window_done(window_done), .fb_count(fb_count), .fb_ok(fb_ok),
+    .window_done(window_done), .fb_count(fb_count),
     .settled(settled), .slip(slip));
 
   logic check_begin, check_end, check_pass, check_miss;
@@ -106,7 +99,7 @@ module kabloc_ctrl (
     .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .begin_check(check_begin), .end_check(check_end),
     .window_done(window_done),
-    .fb_count(fb_count), .fb_ok(fb_ok), .chk_count(chk_count), .chk_ok(chk_ok),
+    .fb_count(fb_count), .chk_count(chk_count),
     .pass(check_pass), .miss(check_miss));
 
   // ---------------------------------------------------------------------------
@@ -130,9 +123,9 @@ module kabloc_ctrl (
   // ---------------------------------------------------------------------------
 
   logic control_ring_en, control_ilfd_en, control_pump_en, control_div2_sel, control_div2_en;
-  logic control_div_run, control_hold, control_preset;
+  logic control_div_run, control_chk_run, control_hold, control_preset;
   logic control_lock, control_lol, control_cal_fault;
-  logic locked_once, asleep, relocking, alarm_ack;
+  logic locked_once, asleep, alarm_ack;
 
   sequencer #(.WIDTH(WIDTH)) control (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .standby(standby_sync), .alarm(alarm_sync),
@@ -141,17 +134,19 @@ module kabloc_ctrl (
     .chk_run(control_chk_run),
     .hold(control_hold), .preset(control_preset),
     .lock(control_lock), .lol(control_lol), .cal_fault(control_cal_fault),
-    .locked_once(locked_once), .asleep(asleep), .relocking(relocking), .alarm_ack(alarm_ack),
+    .locked_once(locked_once), .asleep(asleep), .alarm_ack(alarm_ack),
     .codes_valid(code_valid), .band_load(band_load), .trim_load(trim_load),
     .valid_set(valid_set), .valid_clear(valid_clear),
     .search_enable(search_enable), .search_start(search_start),
     .search_base(search_base), .search_top_bit(search_top_bit), .search_limit(search_limit),
-    .search_target(search_target), .search_falling(search_falling),
-    .search_coarse(search_coarse), .search_driving(search_driving),
-    .search_done(search_done),
+    .search_target(search_target), .search_full_shift(search_full_shift),
+    .search_falling(search_falling), .search_coarse(search_coarse),
+    .search_driving(search_driving), .search_done(search_done),
     .search_best_code(search_best_code), .search_best_count(search_best_count),
-    .window_enable(window_enable), .window_start(control_window_start),
-    .window_continuous(window_continuous), .window_done(window_done),
+    .window_enable(window_enable), .window_own(window_own),
+    .window_start(control_window_start), .window_continuous(window_continuous),
+    .window_shift(control_window_shift),
+    .window_done(window_done), .window_count(fb_count),
     .detector_clear(detector_clear), .settled(settled), .slip(slip),
     .check_begin(check_begin), .check_end(check_end),
     .check_pass(check_pass), .check_miss(check_miss));
@@ -160,15 +155,9 @@ module kabloc_ctrl (
   // Reference monitor on fb_clk
   // ---------------------------------------------------------------------------
 
-  logic waking;
-
-  // The wake pin starts the ring path directly, because without a reference
-  // the sequencer cannot leave standby and the monitor needs fb_clk.
-  assign waking = (!standby && asleep) || relocking;
-
   ref_monitor monitor (
     .fb_clk(fb_clk), .rst_n(rst_n), .ref_phase(ref_phase[2]),
-    .alarm_ack(alarm_ack), .waking(waking), .locked(control_lock), .alarm(alarm));
+    .alarm_ack(alarm_ack), .alarm(alarm));
 
   // ---------------------------------------------------------------------------
   // Outputs forced by reset, by the monitor and by the wake pin
@@ -177,6 +166,8 @@ module kabloc_ctrl (
   // Until the reference domain leaves reset, the outputs take their reset
   // values here, so that they hold with no reference edge after reset. The
   // monitor still raises cal_fault then, because fb_clk runs from reset.
+  // The wake pin starts the ring path without a reference edge, so that the
+  // monitor has its clock. It drives only these enables, never a register.
   logic held, wake_pin;
 
   assign held     = !ref_rst_n;

@@ -1,37 +1,34 @@
 // =============================================================================
-// lock_detector.sv : window count and accumulated slip of the loop
+// lock_detector.sv : reference minus feedback counts, kept over the windows
 // =============================================================================
 
 module lock_detector #(
-  parameter int WIDTH = 10,
-  parameter int SLACK = 2
+  parameter int WIDTH   = 10,
+  parameter int WINDOWS = 4,
+  parameter int SLACK   = 1
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
   input  logic             clear,
   input  logic             window_done,
   input  logic [WIDTH-1:0] fb_count,
-  input  logic             fb_ok,
   output logic             settled,
   output logic             slip
 );
 
   localparam logic signed [WIDTH:0] TARGET = (WIDTH+1)'(128);
-  localparam logic signed [WIDTH:0] ONE    = (WIDTH+1)'(1);
-  localparam logic signed [7:0]     LIMIT  = 8'(SLACK);
+  localparam logic signed [WIDTH:0] LIMIT  = (WIDTH+1)'(SLACK);
 
-  logic [1:0]            run;
-  logic signed [7:0]     total;
-  logic signed [WIDTH:0] shortfall;
-  logic signed [7:0]     next_total;
+  logic [2:0]            run;
+  logic signed [WIDTH:0] total, shortfall, next_total;
   logic                  good, bounded;
 
-  // Windows are back to back and share their snapshots, so the running total
-  // of reference minus feedback counts carries only the two end errors.
+  // The total is never restarted while the windows run, so a ring that a kept
+  // band cannot bring to rate keeps it growing until it passes the limit.
   assign shortfall  = TARGET - $signed({1'b0, fb_count});
-  assign good       = fb_ok && shortfall >= -ONE && shortfall <= ONE;
-  assign next_total = total + 8'(shortfall);
-  assign bounded     = next_total <= LIMIT && next_total >= -LIMIT;
+  assign good       = shortfall >= -LIMIT && shortfall <= LIMIT;
+  assign next_total = saturate(total, shortfall);
+  assign bounded    = next_total >= -LIMIT && next_total <= LIMIT;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -39,25 +36,35 @@ module lock_detector #(
       total   <= '0;
       settled <= 1'b0;
       slip    <= 1'b0;
-    end else begin
-      slip <= 1'b0;
-      if (clear) begin
+    end else if (clear) begin
+      run     <= '0;
+      total   <= '0;
+      settled <= 1'b0;
+      slip    <= 1'b0;
+    end else if (window_done) begin
+      total <= next_total;
+      if (!bounded) begin
         run     <= '0;
-        total   <= '0;
         settled <= 1'b0;
-      end else if (window_done) begin
-        if (good && bounded) begin
-          total   <= next_total;
-          settled <= run != 2'd0;
-          if (run != 2'd3)
-            run <= run + 1'b1;
-        end else begin
-          run     <= '0;
-          total   <= '0;
-          settled <= 1'b0;
-          slip    <= 1'b1;
-        end
+        slip    <= 1'b1;
+      end else if (!good) begin
+        run     <= '0;
+        settled <= 1'b0;
+      end else begin
+        if (run != 3'd7)
+          run <= run + 1'b1;
+        settled <= !slip && run >= 3'(WINDOWS - 1);
       end
     end
+
+  // Signed sum held inside its width, so a stopped path cannot wrap it back
+  function automatic logic signed [WIDTH:0] saturate(input logic signed [WIDTH:0] a,
+                                                     input logic signed [WIDTH:0] b);
+    logic signed [WIDTH+1:0] sum;
+    sum = {a[WIDTH], a} + {b[WIDTH], b};
+    if (sum[WIDTH+1] != sum[WIDTH])
+      return sum[WIDTH+1] ? {1'b1, {WIDTH{1'b0}}} : {1'b0, {WIDTH{1'b1}}};
+    return sum[WIDTH:0];
+  endfunction
 
 endmodule

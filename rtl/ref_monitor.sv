@@ -1,36 +1,29 @@
 // =============================================================================
-// ref_monitor.sv : reference loss and wake timeout on fb_clk
+// ref_monitor.sv : reference loss seen from fb_clk
 // =============================================================================
 
 module ref_monitor #(
-  parameter int MISS_LIMIT = 16,
-  parameter int WAKE_LIMIT = 4095
+  parameter int MISS_LIMIT = 16
 ) (
   input  logic fb_clk,
   input  logic rst_n,
   input  logic ref_phase,
   input  logic alarm_ack,
-  input  logic waking,
-  input  logic locked,
   output logic alarm
 );
 
-  logic        fb_rst_n;
-  logic        phase_sync, phase_last;
-  logic        ack_sync, waking_sync, locked_sync;
-  logic [4:0]  missing;
-  logic [11:0] wake_count;
-  logic        lost, expired;
+  logic       fb_rst_n;
+  logic       phase_sync, phase_last;
+  logic       ack_sync;
+  logic [4:0] missing;
+  logic       lost;
 
   reset_sync fb_reset (.clk(fb_clk), .rst_n(rst_n), .out_n(fb_rst_n));
 
-  sync_bit phase_in  (.clk(fb_clk), .rst_n(fb_rst_n), .in(ref_phase), .out(phase_sync));
-  sync_bit ack_in    (.clk(fb_clk), .rst_n(fb_rst_n), .in(alarm_ack), .out(ack_sync));
-  sync_bit waking_in (.clk(fb_clk), .rst_n(fb_rst_n), .in(waking),    .out(waking_sync));
-  sync_bit locked_in (.clk(fb_clk), .rst_n(fb_rst_n), .in(locked),    .out(locked_sync));
+  sync_bit phase_in (.clk(fb_clk), .rst_n(fb_rst_n), .in(ref_phase), .out(phase_sync));
+  sync_bit ack_in   (.clk(fb_clk), .rst_n(fb_rst_n), .in(alarm_ack), .out(ack_sync));
 
-  assign lost    = missing == 5'(MISS_LIMIT);
-  assign expired = wake_count == 12'(WAKE_LIMIT);
+  assign lost = missing == 5'(MISS_LIMIT);
 
   // ---------------------------------------------------------------------------
   // Reference activity
@@ -51,25 +44,13 @@ module ref_monitor #(
     end
 
   // ---------------------------------------------------------------------------
-  // Wake timeout
-  // ---------------------------------------------------------------------------
-
-  always_ff @(posedge fb_clk or negedge fb_rst_n)
-    if (!fb_rst_n)
-      wake_count <= '0;
-    else if (!waking_sync || locked_sync)
-      wake_count <= '0;
-    else if (!expired)
-      wake_count <= wake_count + 1'b1;
-
-  // ---------------------------------------------------------------------------
   // Alarm, released only once the reference domain has taken it over
   // ---------------------------------------------------------------------------
 
   always_ff @(posedge fb_clk or negedge fb_rst_n)
     if (!fb_rst_n)
       alarm <= 1'b0;
-    else if (lost || expired)
+    else if (lost)
       alarm <= 1'b1;
     else if (ack_sync)
       alarm <= 1'b0;

@@ -3,12 +3,11 @@
 // =============================================================================
 
 module sequencer #(
-  parameter int WIDTH          = 10,
-  parameter int ALIGN_CYCLES   = 8,
-  parameter int WAKE_CYCLES    = 16,
-  parameter int STEP_CYCLES    = 2,
-  parameter int LOCK_WINDOWS   = 8,
-  parameter int CHECK_INTERVAL = 16
+  parameter int WIDTH        = 10,
+  parameter int ALIGN_CYCLES = 8,
+  parameter int WAKE_CYCLES  = 16,
+  parameter int STEP_CYCLES  = 2,
+  parameter int LOCK_WINDOWS = 8
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -32,7 +31,6 @@ module sequencer #(
   output logic             cal_fault,
   output logic             locked_once,
   output logic             asleep,
-  output logic             relocking,
   output logic             alarm_ack,
 
   // Code registers
@@ -48,7 +46,8 @@ module sequencer #(
   output logic [7:0]       search_base,
   output logic [2:0]       search_top_bit,
   output logic [7:0]       search_limit,
-  output logic [8:0]       search_target,
+  output logic [9:0]       search_target,
+  output logic [3:0]       search_full_shift,
   output logic             search_falling,
   output logic             search_coarse,
   input  logic             search_driving,
@@ -56,11 +55,16 @@ module sequencer #(
   input  logic [7:0]       search_best_code,
   input  logic [WIDTH-1:0] search_best_count,
 
-  // Lock windows
+  // Windows of the sequencer's own
   output logic             window_enable,
+  output logic             window_own,
   output logic             window_start,
   output logic             window_continuous,
+  output logic [3:0]       window_shift,
   input  logic             window_done,
+  input  logic [WIDTH-1:0] window_count,
+
+  // Lock detector and ILFD check
   output logic             detector_clear,
   input  logic             settled,
   input  logic             slip,
@@ -70,8 +74,8 @@ module sequencer #(
   input  logic             check_miss
 );
 
-  typedef enum logic [3:0] {
-    BOOT, CALIBRATE, TRIM, BAND, RETRIM, ALIGN, LOCKING, LOCKED,
+  typedef enum logic [4:0] {
+    BOOT, CALIBRATE, TRIM, BAND, BAND_COUNT, RETRIM, ALIGN, LOCKING, LOCKED,
     LOSS, FAULT, PUMP_OFF, HOLD_C1, STANDBY, WAKE, WAKE_ALIGN, REF_LOST
   } sequence_state_t;
 
@@ -80,30 +84,46 @@ module sequencer #(
   } controls_t;
 
   // The check path starts ahead of the lock windows, so that their first
-  // snapshot already counts it.
+  // sample already counts it, and runs on for as long as lock is held.
   //                                     ring ilfd pump sel  div2 run  chk  hold preset
   localparam controls_t ILFD_COUNT   = {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
   localparam controls_t RING_COUNT   = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
-  localparam controls_t COLD_ALIGN = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
-  localparam controls_t WAKE_RUN   = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
-  localparam controls_t WAKE_HOLD  = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
-  localparam controls_t RUN_CHECK  = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
-  localparam controls_t RUN        = {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
-  localparam controls_t ASLEEP     = {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+  localparam controls_t COLD_ALIGN   = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
+  localparam controls_t WAKE_RUN     = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam controls_t WAKE_HOLD    = {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+  localparam controls_t RUN_CHECK    = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam controls_t ASLEEP       = {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+
+  // Search windows as powers of two, and the top bit of each search
+  localparam logic [3:0] TRIM_SHIFT   = 4'd6;   // 64 cycles, target 64 counts
+  localparam logic [3:0] BAND_SHIFT   = 4'd6;
+  localparam logic [3:0] COUNT_SHIFT  = 4'd8;   // chosen band and retrim, 256 cycles
+  localparam logic [3:0] LOCK_SHIFT   = 4'd7;   // lock windows, 128 cycles
+  localparam logic [2:0] TRIM_TOP     = 3'd7;
+  localparam logic [2:0] BAND_TOP     = 3'd4;
+  localparam logic [2:0] RETRIM_TOP   = 3'd3;
+
+  localparam int TRIM_TARGET  = 64;
+  localparam int TRIM_SLACK   = 1;
+  localparam int BAND_TARGET  = 256;
+  localparam int BAND_SLACK   = 12;
+  localparam int RETRIM_SLACK = 3;
 
   sequence_state_t  state;
   controls_t        controls;
   logic [4:0]       timer;
-  logic [5:0]       windows;
-  logic             checking;
+  logic [3:0]       windows;
   logic             window_seen;
   logic [7:0]       first_trim;
+  logic [WIDTH-1:0] band_count;
 
   assign {ring_en, ilfd_en, pump_en, div2_sel, div2_en, div_run, chk_run, hold, preset} = controls;
 
   assign search_enable     = state == TRIM || state == BAND || state == RETRIM;
-  assign window_enable     = search_enable || state == LOCKING || state == LOCKED;
+  assign window_own        = state == BAND_COUNT || state == LOCKING || state == LOCKED;
+  assign window_enable     = search_enable || window_own;
   assign window_continuous = state == LOCKING || state == LOCKED;
+  assign window_shift      = state == BAND_COUNT ? COUNT_SHIFT : LOCK_SHIFT;
   assign trim_load         = search_driving && (state == TRIM || state == RETRIM);
   assign band_load         = search_driving && state == BAND;
 
@@ -111,15 +131,24 @@ module sequencer #(
   // Search limits
   // ---------------------------------------------------------------------------
 
-  logic       count_fits, band_fits, band_exact, retrim_up;
-  logic [7:0] retrim_base;
+  logic             trim_fits, band_fits, retrim_fits, retrim_up;
+  logic [WIDTH:0]   retrim_error;
+  logic [8:0]       retrim_low;
+  logic [7:0]       retrim_base;
 
-  assign count_fits  = search_best_count >= WIDTH'(127) && search_best_count <= WIDTH'(129);
-  assign band_fits   = search_best_count >= WIDTH'(122) && search_best_count <= WIDTH'(134);
-  assign band_exact  = search_best_count == WIDTH'(128);
-  assign retrim_up   = search_best_count > WIDTH'(128);
-  assign retrim_base = retrim_up ? (first_trim > 8'd240 ? 8'd240 : first_trim)
-                                 : (first_trim < 8'd15 ? 8'd0 : first_trim - 8'd15);
+  assign trim_fits    = search_best_count >= WIDTH'(TRIM_TARGET - TRIM_SLACK) &&
+                        search_best_count <= WIDTH'(TRIM_TARGET + TRIM_SLACK);
+  assign band_fits    = window_count >= WIDTH'(BAND_TARGET - BAND_SLACK) &&
+                        window_count <= WIDTH'(BAND_TARGET + BAND_SLACK);
+  assign retrim_error = search_best_count > band_count ? {1'b0, search_best_count - band_count}
+                                                       : {1'b0, band_count - search_best_count};
+  assign retrim_fits  = retrim_error <= (WIDTH+1)'(RETRIM_SLACK);
+
+  // The retrim spans 16 codes, most of them on the side the band count points
+  // to, because the first trim is itself read to about four codes.
+  assign retrim_up   = window_count >= WIDTH'(BAND_TARGET);
+  assign retrim_low  = {1'b0, first_trim} - (retrim_up ? 9'd4 : 9'd11);
+  assign retrim_base = retrim_low[8] ? 8'd0 : (retrim_low[7:0] > 8'd240 ? 8'd240 : retrim_low[7:0]);
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -127,33 +156,33 @@ module sequencer #(
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      state          <= BOOT;
-      controls       <= ILFD_COUNT;
-      timer          <= '0;
-      windows        <= '0;
-      checking       <= 1'b0;
-      window_seen    <= 1'b0;
-      first_trim     <= 8'd128;
-      lock           <= 1'b0;
-      lol            <= 1'b0;
-      cal_fault      <= 1'b0;
-      locked_once    <= 1'b0;
-      asleep         <= 1'b0;
-      relocking      <= 1'b0;
-      alarm_ack      <= 1'b0;
-      valid_set      <= 1'b0;
-      valid_clear    <= 1'b0;
-      search_start   <= 1'b0;
-      search_base    <= '0;
-      search_top_bit <= 3'd7;
-      search_limit   <= 8'd255;
-      search_target  <= 9'd128;
-      search_falling <= 1'b0;
-      search_coarse  <= 1'b0;
-      window_start   <= 1'b0;
-      detector_clear <= 1'b0;
-      check_begin    <= 1'b0;
-      check_end      <= 1'b0;
+      state             <= BOOT;
+      controls          <= ILFD_COUNT;
+      timer             <= '0;
+      windows           <= '0;
+      window_seen       <= 1'b0;
+      first_trim        <= 8'd128;
+      band_count        <= WIDTH'(BAND_TARGET);
+      lock              <= 1'b0;
+      lol               <= 1'b0;
+      cal_fault         <= 1'b0;
+      locked_once       <= 1'b0;
+      asleep            <= 1'b0;
+      alarm_ack         <= 1'b0;
+      valid_set         <= 1'b0;
+      valid_clear       <= 1'b0;
+      search_start      <= 1'b0;
+      search_base       <= '0;
+      search_top_bit    <= TRIM_TOP;
+      search_limit      <= 8'd255;
+      search_target     <= 10'(TRIM_TARGET);
+      search_full_shift <= TRIM_SHIFT;
+      search_falling    <= 1'b0;
+      search_coarse     <= 1'b0;
+      window_start      <= 1'b0;
+      detector_clear    <= 1'b0;
+      check_begin       <= 1'b0;
+      check_end         <= 1'b0;
     end else begin
       valid_set      <= 1'b0;
       valid_clear    <= 1'b0;
@@ -172,9 +201,7 @@ module sequencer #(
         controls  <= ILFD_COUNT;
         lock      <= 1'b0;
         asleep    <= 1'b0;
-        relocking <= 1'b0;
         alarm_ack <= 1'b1;
-        checking  <= 1'b0;
         check_end <= 1'b1;
         if (locked_once)
           lol <= 1'b1;
@@ -188,8 +215,6 @@ module sequencer #(
         controls.pump_en <= 1'b0;
         timer            <= '0;
         lock             <= 1'b0;
-        relocking        <= 1'b0;
-        checking         <= 1'b0;
         check_end        <= 1'b1;
 
       end else
@@ -205,64 +230,78 @@ module sequencer #(
           // -------------------------------------------------------------------
 
           CALIBRATE: begin
-            controls       <= ILFD_COUNT;
-            cal_fault      <= 1'b0;
-            valid_clear    <= 1'b1;
-            search_base    <= 8'd0;
-            search_top_bit <= 3'd7;
-            search_limit   <= 8'd255;
-            search_target  <= 9'd128;
-            search_falling <= 1'b0;
-            search_coarse  <= 1'b0;
-            search_start   <= 1'b1;
-            state          <= TRIM;
+            controls          <= ILFD_COUNT;
+            cal_fault         <= 1'b0;
+            valid_clear       <= 1'b1;
+            search_base       <= 8'd0;
+            search_top_bit    <= TRIM_TOP;
+            search_limit      <= 8'd255;
+            search_target     <= 10'(TRIM_TARGET);
+            search_full_shift <= TRIM_SHIFT;
+            search_falling    <= 1'b0;
+            search_coarse     <= 1'b0;
+            search_start      <= 1'b1;
+            state             <= TRIM;
           end
 
           TRIM:
             if (search_done) begin
-              if (!count_fits) begin
+              if (!trim_fits) begin
                 state     <= FAULT;
                 cal_fault <= 1'b1;
               end else begin
-                first_trim     <= search_best_code;
-                controls       <= RING_COUNT;
-                search_base    <= 8'd0;
-                search_top_bit <= 3'd4;
-                search_limit   <= 8'd31;
-                search_falling <= 1'b1;
-                search_coarse  <= 1'b1;
-                search_start   <= 1'b1;
-                state          <= BAND;
+                first_trim        <= search_best_code;
+                controls          <= RING_COUNT;
+                search_base       <= 8'd0;
+                search_top_bit    <= BAND_TOP;
+                search_limit      <= 8'd31;
+                search_full_shift <= BAND_SHIFT;
+                search_falling    <= 1'b1;
+                search_coarse     <= 1'b1;
+                search_start      <= 1'b1;
+                state             <= BAND;
               end
             end
 
+          // The chosen band is counted again over 256 cycles, so that the
+          // retrim aims at half a count of a 128-cycle window.
           BAND:
             if (search_done) begin
+              window_start <= 1'b1;
+              state        <= BAND_COUNT;
+            end
+
+          BAND_COUNT:
+            if (window_seen) begin
               controls <= ILFD_COUNT;
               if (!band_fits) begin
                 state     <= FAULT;
                 cal_fault <= 1'b1;
-              end else if (band_exact) begin
-                controls <= COLD_ALIGN;
-                timer    <= '0;
-                state    <= ALIGN;
               end else begin
-                search_base    <= retrim_base;
-                search_top_bit <= 3'd3;
-                search_limit   <= 8'd255;
-                search_target  <= search_best_count[8:0];
-                search_falling <= 1'b0;
-                search_coarse  <= 1'b0;
-                search_start   <= 1'b1;
-                state          <= RETRIM;
+                band_count        <= window_count;
+                search_base       <= retrim_base;
+                search_top_bit    <= RETRIM_TOP;
+                search_limit      <= 8'd255;
+                search_target     <= 10'(window_count);
+                search_full_shift <= COUNT_SHIFT;
+                search_falling    <= 1'b0;
+                search_coarse     <= 1'b0;
+                search_start      <= 1'b1;
+                state             <= RETRIM;
               end
             end
 
           RETRIM:
             if (search_done) begin
-              controls <= COLD_ALIGN;
-              timer    <= '0;
-              state    <= ALIGN;
+              if (!retrim_fits) begin
+                controls  <= ILFD_COUNT;
+                state     <= FAULT;
+                cal_fault <= 1'b1;
+              end else begin
+                controls <= COLD_ALIGN;
+                timer    <= '0;
+                state    <= ALIGN;
+              end
             end
 
           // div_run is released on a reference edge together with the pump, and
@@ -273,7 +312,6 @@ module sequencer #(
               window_start   <= 1'b1;
               detector_clear <= 1'b1;
               check_begin    <= 1'b1;
-              checking       <= 1'b1;
               windows        <= '0;
               state          <= LOCKING;
             end
@@ -282,12 +320,13 @@ module sequencer #(
           // Lock windows
           // -------------------------------------------------------------------
 
+          // The check is consulted once, when the lock detector has settled.
           // A calibration is complete only when its lock is reached, so that a
           // standby request before then leaves the codes invalid.
           LOCKING:
             if (window_seen) begin
               windows <= windows + 1'b1;
-              if (check_miss)
+              if (slip)
                 state <= LOSS;
               else if (settled && check_pass) begin
                 if (!codes_valid) begin
@@ -296,41 +335,19 @@ module sequencer #(
                 end
                 lock        <= 1'b1;
                 locked_once <= 1'b1;
-                relocking   <= 1'b0;
-                controls    <= RUN;
-                checking    <= 1'b0;
-                check_end   <= 1'b1;
-                windows     <= '0;
                 state       <= LOCKED;
-              end else if (windows == 6'(LOCK_WINDOWS - 1))
+              end else if (settled || windows == 4'(LOCK_WINDOWS - 1))
                 state <= LOSS;
             end
 
-          // The check path runs again at a fixed interval, with the loop closed.
+          // Both totals run on for as long as lock is held
           LOCKED:
-            if (window_seen) begin
-              if (slip || (checking && check_miss))
-                state <= LOSS;
-              else if (checking) begin
-                if (check_pass) begin
-                  controls  <= RUN;
-                  checking  <= 1'b0;
-                  check_end <= 1'b1;
-                  windows   <= '0;
-                end
-              end else if (windows == 6'(CHECK_INTERVAL - 1)) begin
-                controls    <= RUN_CHECK;
-                checking    <= 1'b1;
-                check_begin <= 1'b1;
-              end else
-                windows <= windows + 1'b1;
-            end
+            if (window_seen && (slip || check_miss))
+              state <= LOSS;
 
           LOSS: begin
             lock      <= 1'b0;
             lol       <= 1'b1;
-            relocking <= 1'b0;
-            checking  <= 1'b0;
             check_end <= 1'b1;
             controls  <= ILFD_COUNT;
             state     <= CALIBRATE;
@@ -371,13 +388,10 @@ module sequencer #(
             asleep <= 1'b0;
             if (!codes_valid)
               state <= CALIBRATE;
-            else begin
-              relocking <= 1'b1;
-              if (timer == 5'(WAKE_CYCLES - 1)) begin
-                controls <= WAKE_HOLD;
-                timer    <= '0;
-                state    <= WAKE_ALIGN;
-              end
+            else if (timer == 5'(WAKE_CYCLES - 1)) begin
+              controls <= WAKE_HOLD;
+              timer    <= '0;
+              state    <= WAKE_ALIGN;
             end
           end
 
@@ -387,7 +401,6 @@ module sequencer #(
               window_start   <= 1'b1;
               detector_clear <= 1'b1;
               check_begin    <= 1'b1;
-              checking       <= 1'b1;
               windows        <= '0;
               state          <= LOCKING;
             end

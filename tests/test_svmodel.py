@@ -203,3 +203,50 @@ def test_placed_and_between_tables(cases):
     low, high = bench.ilfd_preset_hz(mid, 170), bench.ilfd_preset_hz(mid, 171)
     assert low < 3.2e9 < high
     assert high / 3.2e9 == pytest.approx(3.2e9 / low, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Worst cold start by count
+# ------------------------------------------------------------------------------
+
+def test_cold_start_count_by_hand():
+    constants = {"SETTLE": 4, "LAST_BIT": 1, "WINDOWS": 4, "ALIGN_CYCLES": 8, "STEP_CYCLES": 2,
+                 "TRIM_SHIFT": 6, "BAND_SHIFT": 6, "COUNT_SHIFT": 8, "LOCK_SHIFT": 7,
+                 "TRIM_TOP": 7, "BAND_TOP": 4, "RETRIM_TOP": 3}
+    parts = svmodel.cold_start_cycles(constants)
+    # seven trim steps and three neighbours of 64 cycles, four band steps and three
+    # neighbours of 64, the band over 256, three retrim steps and three neighbours of 256,
+    # each window with 4 settling and 3 handshake cycles; then four lock windows of 128
+    assert parts["trim"] == 10 * 71
+    assert parts["band"] == 7 * 71
+    assert parts["band_count"] == 263
+    assert parts["retrim"] == 6 * 263
+    assert parts["lock"] == 5 + 512 + 2
+    assert parts["total"] == 7 + 710 + 497 + 263 + 1578 + 9 + 519
+
+
+def test_cold_start_worst_case_is_within_the_row():
+    assert svmodel.cold_start_worst_us(375e6) < 10.0
+
+
+def test_cold_start_count_follows_the_rtl(tmp_path):
+    for source in (svmodel.ROOT / "rtl").glob("*.sv"):
+        text = source.read_text()
+        if source.name == "count_window.sv":
+            assert "parameter int SETTLE = 4" in text
+            text = text.replace("parameter int SETTLE = 4", "parameter int SETTLE = 6")
+        (tmp_path / source.name).write_text(text)
+    base = svmodel.cold_start_cycles(svmodel.rtl_constants())["total"]
+    moved = svmodel.cold_start_cycles(svmodel.rtl_constants(tmp_path))["total"]
+    # 24 search windows and the first sample of the lock windows
+    assert moved - base == 2 * 25
+
+
+def test_cold_start_count_refuses_a_missing_constant(tmp_path):
+    for source in (svmodel.ROOT / "rtl").glob("*.sv"):
+        text = source.read_text()
+        if source.name == "sequencer.sv":
+            text = text.replace("COUNT_SHIFT  =", "COUNT_WIDTH  =")
+        (tmp_path / source.name).write_text(text)
+    with pytest.raises(SimulationError):
+        svmodel.rtl_constants(tmp_path)
