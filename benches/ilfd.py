@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import blocks, lockrange, measure, spice  # noqa: E402
+from kabloc import beat, blocks, lockrange, measure, spice  # noqa: E402
 
 TARGET_HZ = 3.2e9
 AROUND = 3
@@ -24,6 +24,11 @@ DRIFT_TEMPS = (-40.0, 25.0, 125.0)
 # The kept band must reach 6.4 GHz inside the control window at each temperature,
 # since a vctrl beyond it is no operating point of the loop.
 DRIFT_VOLTS = np.array([0.20, 0.30, 0.40, 0.50])
+
+# The ring plan is read over few periods, because it only aims the runs and picks
+# the band, and every run reads the ring's own rate.
+PLAN_PERIODS = 3
+PLAN_LEAST = 2
 
 # Lock runs, in output periods except for the bias settling times
 FIRST_SETTLE = 5e-9
@@ -254,18 +259,21 @@ def main():
 
     # Trim staircase with the ring stopped, and the ring plan with the ILFD stopped. CI
     # reads the sparse codes, and make staircase every code.
+    def plan_run():
+        return blocks.ring_plan(folder, periods=PLAN_PERIODS, least=PLAN_LEAST)
+
     full = os.environ.get("KABLOC_STAIRCASE", "") == "full"
     if full:
         sparse = list(range(256))
         sparse_f, _ = blocks.ilfd_frequencies(
             folder, [{"trim": code, "cal_vctrl": mid} for code in sparse], tag="staircase",
             groups=spice.workers())
-        plan = blocks.ring_plan(folder)
+        plan = plan_run()
         record_staircase(folder / "staircase.csv", sparse, sparse_f, values["corner"])
     else:
         sparse = blocks.sparse_codes()
         sparse_f, plan = side_by_side(lambda: blocks.ilfd_staircase(folder, sparse, mid),
-                                      lambda: blocks.ring_plan(folder))
+                                      plan_run)
     guess = min(max(blocks.code_estimate(sparse, sparse_f, TARGET_HZ), AROUND), 255 - AROUND)
 
     # Codes around the target, and the ring's own rate about mid window
@@ -338,9 +346,15 @@ def main():
     window_ends = [read_lock(record, vdd, step.label)
                    for record, step in zip(records[2:], steps[2:])]
 
-    # Both lock edges from slow sweeps, aimed from the pole
-    half_guess = pole_hz / (2 * f_out)
-    low, high = blocks.ilfd_lock_edges(folder, trim_code, mid, plan, 2 * f_free, half_guess)
+    # Both lock edges from the beat just outside the range. KABLOC_EDGES=swept reads
+    # them from slow sweeps aimed from the pole instead, to cross-check the beat. A
+    # swept edge lies outside the static one by the delay of the slip.
+    swept = os.environ.get("KABLOC_EDGES", "") == "swept"
+    if swept:
+        half_guess = pole_hz / (2 * f_out)
+        low, high = blocks.ilfd_lock_edges(folder, trim_code, mid, plan, 2 * f_free, half_guess)
+    else:
+        low, high = beat.lock_edges(folder, trim_code, mid, plan, 2 * f_free)
     centre_hz = (low + high) / 2
     shift = centre_hz / 2 / f_free - 1
     half_range = (high - low) / centre_hz / 2
@@ -348,7 +362,7 @@ def main():
     # Drift over temperature with both codes kept: the calibration temperature from
     # the centre run, the others from their own runs. Where the ILFD locks, the range
     # at that temperature comes from its pole and offset (Adler); where it does not,
-    # the margin is taken against the swept range at the calibration temperature.
+    # the margin is taken against the measured range at the calibration temperature.
     if temp not in DRIFT_TEMPS:
         raise BenchError("calibration temperature %g C is none of %s" % (temp, DRIFT_TEMPS))
     drift = []
@@ -371,17 +385,18 @@ def main():
                ("free_running_ghz", f_free / 1e9),
                ("lock_lo_ghz", low / 1e9),
                ("lock_hi_ghz", high / 1e9),
-               ("lock_range_pct", 200 * half_range),
-               ("lock_sweep_pct_per_ns", 100 * blocks.SWEEP_RATE * 1e-9),
-               ("centre_shift_pct", 100 * shift),
-               ("tracking_ratio", ratios[trim_code]),
-               ("tracking_code_lo", code_low),
-               ("tracking_ratio_code_lo", ratios[code_low]),
-               ("tracking_code_hi", code_high),
-               ("tracking_ratio_code_hi", ratios[code_high]),
-               ("tracking_pole_mhz", pole_hz / 1e6),
-               ("lock_range_adler_pct",
-                200 * lockrange.adler_half_range(pole_hz, f_in - centre_hz) / f_in)]
+               ("lock_range_pct", 200 * half_range)]
+    if swept:
+        figures.append(("lock_sweep_pct_per_ns", 100 * blocks.SWEEP_RATE * 1e-9))
+    figures += [("centre_shift_pct", 100 * shift),
+                ("tracking_ratio", ratios[trim_code]),
+                ("tracking_code_lo", code_low),
+                ("tracking_ratio_code_lo", ratios[code_low]),
+                ("tracking_code_hi", code_high),
+                ("tracking_ratio_code_hi", ratios[code_high]),
+                ("tracking_pole_mhz", pole_hz / 1e6),
+                ("lock_range_adler_pct",
+                 200 * lockrange.adler_half_range(pole_hz, f_in - centre_hz) / f_in)]
     figures += theory
     for volt, (_, _, end_locked, end_pole) in zip(WINDOW_ENDS, window_ends):
         label = "v%03d" % round(100 * volt)

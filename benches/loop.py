@@ -60,6 +60,7 @@ PROBE_SETTLE   = 2.0e-9
 PROBE_MEASURE  = 2.0e-9
 SWEEP_HOLD     = 3.0e-9
 SWEEP_MEASURE  = 1.2e-9
+SWEEP_MARGIN   = 0.01
 ILFD_KICK      = 0.3e-9
 ILFD_SETTLE    = 4.0e-9
 ILFD_MEASURE   = 3.0e-9
@@ -67,7 +68,7 @@ STEADY_TOL     = 3e-3
 
 REF_FIRST      = 0.5e-9
 RUN_EDGE       = 6
-PRE_CYCLES     = 8
+PRE_CYCLES     = 5
 TARGET_EDGE    = PRE_CYCLES + 2
 
 # The pump bias is held at its operating point until two reference periods
@@ -82,7 +83,9 @@ COMPARE_MIN    = 40
 
 # design overrides
 SETTLE_RUN     = float(os.environ.get("KABLOC_LOOP_NS", "200")) * 1e-9
-TIME_STEP      = os.environ.get("KABLOC_STEP", "2p")
+# 52 steps a ring period at 6.4 GHz; the probes share the step, because the
+# ring reads about 0.05 % slower at 2 ps than at 1 ps
+TIME_STEP      = os.environ.get("KABLOC_STEP", "3p")
 
 
 class BenchError(RuntimeError):
@@ -210,13 +213,15 @@ class Ring:
             note("band %d at %.3f V runs at %.4f GHz" % (band, MID_WINDOW, self.mid[band] / 1e9))
         return self.mid[band]
 
-    def sweep(self, band):
-        name = "ring_sweep%02d" % band
-        stop = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + (len(SWEEP) - 1) * SWEEP_HOLD
-        wave = simulate(name, ring_deck(band, list(SWEEP), SWEEP_HOLD), self.folder, ["v(clk)"],
+    def sweep(self, band, points=len(SWEEP)):
+        """Rates of the first points of the grid, each read as in the whole sweep."""
+        volts = SWEEP[:points]
+        name = ("ring_sweep%02d" if points == len(SWEEP) else "ring_part%02d") % band
+        stop = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + (len(volts) - 1) * SWEEP_HOLD
+        wave = simulate(name, ring_deck(band, list(volts), SWEEP_HOLD), self.folder, ["v(clk)"],
                         stop, TIME_STEP)
         table = []
-        for i, value in enumerate(SWEEP):
+        for i, value in enumerate(volts):
             end = T_ENABLE + PROBE_SETTLE + SWEEP_MEASURE + i * SWEEP_HOLD
             table.append(steady_frequency(wave, wave["v(clk)"], vdd() / 2, end - SWEEP_MEASURE,
                                           end, "band %d at %.2f V" % (band, value)))
@@ -230,9 +235,16 @@ def choose_band(ring):
 
 def lock_point(table):
     try:
-        return measure.lock_point(SWEEP, table, F_RING)
+        return measure.lock_point(SWEEP[:len(table)], table, F_RING)
     except ValueError as error:
         raise BenchError("band sweep: %s" % error)
+
+
+def sweep_points(estimate):
+    """Grid points from the first up to the one at least SWEEP_MARGIN above an
+    estimated lock point."""
+    above = np.flatnonzero(np.asarray(SWEEP) >= estimate + SWEEP_MARGIN)
+    return max(int(above[0]) + 1, 2) if above.size else len(SWEEP)
 
 
 # ------------------------------------------------------------------------------
@@ -327,9 +339,11 @@ def core_deck(presets, delay, pump_at):
     body += ramped_supply() + reference(delay)
     body += levels(bits("band", presets["band"], 5) | bits("trim", presets["trim"], 8)
                    | bits("icp", presets["icp"], 4)
-                   | {"div2_sel": False, "div2_en": False, "chk_run": False, "hold": False,
-                      "preset": False}, ramp=True)
-    timed = {"ring_en": T_CORE_ENABLE, "ilfd_en": T_CORE_ENABLE, "div_run": release_time()}
+                   | {"div2_sel": False, "hold": False, "preset": False}, ramp=True)
+
+    # The logic runs the ILFD check path from the alignment on and through lock
+    timed = {"ring_en": T_CORE_ENABLE, "ilfd_en": T_CORE_ENABLE, "div2_en": T_CORE_ENABLE,
+             "chk_run": T_CORE_ENABLE, "div_run": release_time()}
     if pump_at is None:
         body += levels({"pump_en": False}, ramp=True)
     else:
@@ -640,8 +654,15 @@ def own_presets(folder):
 
 
 def model_presets(context, folder):
+    """Presets at the model's codes, the ring swept up to just past the model's
+    lock point, or over the whole grid where that falls short of 6.4 GHz."""
     ring = Ring(folder / "presets")
-    vctrl, kvco = lock_point(ring.sweep(context["band"]))
+    table = ring.sweep(context["band"], sweep_points(context["vctrl"]))
+    if table[-1] < F_RING and table.size < len(SWEEP):
+        note("%.2f V falls short of %.4g GHz, so the whole grid is swept"
+             % (SWEEP[table.size - 1], F_RING / 1e9))
+        table = ring.sweep(context["band"])
+    vctrl, kvco = lock_point(table)
     return {"band": context["band"], "vctrl": vctrl, "trim": context["trim"],
             "icp": context["icp"], "kvco": kvco}
 

@@ -31,15 +31,32 @@ STEP_LIMIT_PCT = 0.78
 BRACKET_HZ     = (3.0e9, 3.2e9)
 CHOSEN_TOL     = 1 / 128
 
+# Local staircase dwell in whole ILFD periods of each code's expected rate,
+# taken log-linear between the codes already read. The margin lets a code up
+# to 28 % slower than expected still hold the least count.
+STAIR_PERIODS  = 5
+STAIR_LEAST    = 4
+STAIR_MARGIN   = 0.9
+
 # Ring probe for the band, its lock vctrl and Kvco
 RING_VOLTS     = (0.25, 0.30, 0.35, 0.40, 0.45)
 
-# PFD, pump and filter at the static phase offset
+# The ring plan only aims the beat runs and guesses the band, so it reads
+# fewer periods than the probe, whose slope is Kvco. A seed without lock
+# edges reads the plan's bands alone, since only the beat runs use band 0's
+# tuning curve.
+PLAN_PERIODS   = 3
+PLAN_LEAST     = 2
+
+# PFD, pump and filter at the static phase offset. The net charge of the
+# second cycle already repeats within 1e-4 fC. The filter, started at the
+# lock vctrl with no current in R1, needs about six cycles before its drift
+# is that of the offset alone.
 SEARCH_PHASES  = (-10e-12, 0.0, 10e-12)
-SEARCH_CYCLES  = 6
-SEARCH_READ    = 3
-SPUR_SETTLE    = 5
-SPUR_READ      = 10
+SEARCH_CYCLES  = 2
+SEARCH_READ    = 1
+SPUR_SETTLE    = 6
+SPUR_READ      = 4
 SPUR_TRIES     = 2
 PHASE_TOL      = 1e-12
 PFD_RAMP       = 100e-12
@@ -115,10 +132,7 @@ def trim_part(folder, vdd, result):
     mid = vdd / 2
     sparse = blocks.sparse_codes()
     sparse_f = blocks.ilfd_staircase(folder, sparse, mid)
-    try:
-        guess = blocks.code_estimate(sparse, sparse_f, TARGET_HZ)
-    except ValueError:
-        guess, _ = blocks.nearest_code(sparse, sparse_f, TARGET_HZ)
+    guess = mismatch.window_centre(sparse, sparse_f, TARGET_HZ)
     measured = dict(zip(sparse, sparse_f))
 
     # Chosen code and the staircase around it, widened once if the choice moved
@@ -127,7 +141,12 @@ def trim_part(folder, vdd, result):
         window = [code for code in range(centre - STAIR_AROUND, centre + STAIR_AROUND + 1)
                   if 0 <= code <= 255 and code not in measured]
         if window:
-            measured.update(zip(window, blocks.ilfd_staircase(folder, window, mid, tag=tag)))
+            known = sorted(measured)
+            rates = [measured[code] for code in known]
+            found = blocks.ilfd_staircase(
+                folder, window, mid, tag=tag, periods=STAIR_PERIODS, least=STAIR_LEAST,
+                expected=lambda code: STAIR_MARGIN * mismatch.expected_rate(known, rates, code))
+            measured.update(zip(window, found))
         codes = sorted(measured)
         chosen, _ = blocks.nearest_code(codes, [measured[code] for code in codes], TARGET_HZ)
         if chosen == guess:
@@ -182,7 +201,15 @@ def lock_part(folder, vdd, plan, result):
 # Spur of PFD, pump and filter at the static phase offset
 # ------------------------------------------------------------------------------
 
-def ring_point(folder, plan):
+def band_plan(folder, vdd):
+    """Ring rate of every band at mid window, from the ring plan's bands alone."""
+    settings = [{"band": band, "vctrl": vdd / 2} for band in blocks.PLAN_BANDS]
+    found, _ = blocks.ring_frequencies(folder, settings, deck="ilfd", groups=1, tag="plan",
+                                      periods=PLAN_PERIODS, least=PLAN_LEAST)
+    return mismatch.band_table(blocks.PLAN_BANDS, found)
+
+
+def ring_point(folder, band_hz):
     """(band, lock vctrl, Kvco in Hz/V) of the seed's own ring at 6.4 GHz.
 
     The plan's band nearest 6.4 GHz at mid window is read with its
@@ -191,7 +218,7 @@ def ring_point(folder, plan):
     the guessed band's curve is scaled to the chosen one.
     """
     middle = RING_VOLTS[len(RING_VOLTS) // 2]
-    guess = int(np.argmin(np.abs(plan.band_hz - loop.F_RING)))
+    guess = int(np.argmin(np.abs(np.asarray(band_hz) - loop.F_RING)))
     guess = min(max(guess, 1), 30)
     settings = [{"band": guess, "vctrl": volt} for volt in RING_VOLTS]
     settings += [{"band": band, "vctrl": middle} for band in (guess - 1, guess + 1)]
@@ -292,9 +319,9 @@ def ripple_run(folder, name, icp, vctrl, phase, capacitance, gain):
     return amplitude, drift, drift * capacitance / gain
 
 
-def spur_part(folder, plan, table, values, result):
+def spur_part(folder, band_hz, table, values, result):
     """Reference spur of the seed's PFD, pump and filter, settled at its static offset."""
-    band, vctrl, kvco = ring_point(folder / "ring", plan)
+    band, vctrl, kvco = ring_point(folder / "ring", band_hz)
     icp = table[band]
     result.update({"band": band, "icp": icp, "vctrl0_v": vctrl, "kvco_ghz_per_v": kvco / 1e9})
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -414,14 +441,21 @@ def run_seed(seed):
                 simulations.append(part)
             return False, None
 
-    planned, plan = attempt("ring plan", lambda: blocks.ring_plan(folder))
+    trimmed, _ = attempt("trim", lambda: trim_part(folder, values["vdd"], result))
+
+    # Band 0's tuning curve only for the beat runs
+    if trimmed:
+        planned, plan = attempt("ring plan", lambda: blocks.ring_plan(
+            folder, periods=PLAN_PERIODS, least=PLAN_LEAST))
+        band_hz = plan.band_hz if planned else None
+        if planned:
+            attempt("lock edges", lambda: lock_part(folder, values["vdd"], plan, result))
+    else:
+        planned, band_hz = attempt("ring plan", lambda: band_plan(folder, values["vdd"]))
 
     # The spur is read even when the trim fails, so that every seed gives it
-    trimmed, _ = attempt("trim", lambda: trim_part(folder, values["vdd"], result))
-    if trimmed and planned:
-        attempt("lock edges", lambda: lock_part(folder, values["vdd"], plan, result))
     if planned:
-        attempt("spur", lambda: spur_part(folder, plan, table, values, result))
+        attempt("spur", lambda: spur_part(folder, band_hz, table, values, result))
     if WHOLE_LOOP and "trim_code" in result:
         done, figures = attempt("loop", lambda: loop_part(folder / "loop", table,
                                                           result["trim_code"], values["vdd"]))

@@ -14,6 +14,14 @@ from kabloc import blocks, measure, spice  # noqa: E402
 BANDS = range(32)
 WINDOW = (0.20, 0.35, 0.50)
 TARGET_HZ = 6.4e9
+
+# Each window is sized for PERIODS periods of a rate PROBE_MARGIN below the
+# probed rate of its band at the window's low end, and must hold LEAST whole
+# ones. The margin covers band 31 at 0 V and the bands between the probes.
+PERIODS = 4
+LEAST = 3
+PROBE_MARGIN = 0.9
+
 # The stopped ring is read over its last nanosecond, after leakage-held nodes
 # have settled from their initial conditions.
 STOPPED_TSTOP = 6e-9
@@ -54,6 +62,15 @@ def edge_times(data, vdd, start, stop):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
+def expected_rates(folder):
+    """Rate in Hz of each band for sizing its windows, from a probe of both end
+    bands at the window's low end, with the period linear in the band code."""
+    ends = [BANDS[0], BANDS[-1]]
+    probe = [{"band": band, "vctrl": WINDOW[0]} for band in ends]
+    found, _ = blocks.ring_frequencies(folder, probe, groups=1, tag="probe", least=LEAST)
+    return PROBE_MARGIN * blocks.interpolate_bands(found, ends, len(BANDS))
+
+
 # The stopped ring starts from uic at every corner, because its operating point
 # fails to converge at slow process and -40 C. The two bias rails start at the
 # levels that ring_en low parks them at, and every other node at 0 V.
@@ -81,7 +98,10 @@ def main():
     settings.insert(len(WINDOW), {"band": 0, "vctrl": vdd})
     settings.append({"band": 31, "vctrl": 0.0})
     vectors = ["v(clk)", "v(clk_out)", "i(vring)", "i(vbias)", "i(vbuf)"]
-    found, held = blocks.ring_frequencies(folder, settings, vectors=vectors)
+    expected = expected_rates(folder)
+    found, held = blocks.ring_frequencies(folder, settings, vectors=vectors, periods=PERIODS,
+                                          least=LEAST,
+                                          expected=lambda setting: expected[setting["band"]])
     rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
     frequency = np.array([[rates[(band, vctrl)] for vctrl in WINDOW] for band in BANDS])
     low, mid, high = frequency[:, 0], frequency[:, 1], frequency[:, 2]

@@ -313,3 +313,13 @@ def test_vctrl_for_a_target_rate():
         blocks.vctrl_for([0.0, 0.2, 0.1, 0.3], [5.0e9, 6.0e9, 7.0e9, 8.0e9], 6.4e9)
     with pytest.raises(ValueError):
         blocks.vctrl_for(volts, [5.0e9, float("nan"), 7.0e9, 8.0e9], 6.4e9)
+
+
+def test_ordered_points_sorts_and_names_the_kind():
+    codes, rates = blocks.ordered_points([31, 0, 10], [2.5e9, 10e9, 6e9], "band")
+    assert list(codes) == [0, 10, 31]
+    assert list(rates) == [10e9, 6e9, 2.5e9]
+    with pytest.raises(ValueError, match="a band code appears twice"):
+        blocks.ordered_points([0, 0, 31], [9e9, 8e9, 5e9], "band")
+    with pytest.raises(ValueError, match="trim frequencies must be positive"):
+        blocks.ordered_points([0, 1], [1e9, 0.0], "trim")

@@ -207,6 +207,88 @@ def test_brackets_both_sides():
 
 
 # ------------------------------------------------------------------------------
+# Local staircase centre and expected rates
+# ------------------------------------------------------------------------------
+
+# Sparse codes of seed 2 on the binary trim (run of b128961), in GHz
+SPARSE = {0: 2.233403, 31: 3.134675, 32: 3.133144, 63: 3.982858, 64: 3.394094,
+          95: 4.237506, 96: 4.236634, 127: 5.087582, 128: 6.849138, 255: 9.619088}
+
+
+def sparse(scale=1e9):
+    codes = sorted(SPARSE)
+    return codes, [SPARSE[code] * scale for code in codes]
+
+
+def test_centre_interpolates_inside_a_block():
+    # 3.2 GHz lies between codes 32 and 63; the chosen code of that run was 35
+    assert mismatch.window_centre(*sparse(), 3.2e9) == 35
+
+
+def test_centre_takes_the_lowest_crossing():
+    # 3.5 GHz is crossed between 32 and 63 and again between 64 and 95
+    codes, rates = sparse()
+    first = mismatch.window_centre(codes, rates, 3.5e9)
+    assert 32 < first < 63
+
+
+def test_centre_of_a_staircase_that_never_brackets():
+    codes, rates = sparse()
+    assert mismatch.window_centre(codes, rates, 1.0e9) == 0
+    assert mismatch.window_centre(codes, rates, 20e9) == 255
+
+
+def test_centre_order_of_input_does_not_matter():
+    codes, rates = sparse()
+    assert mismatch.window_centre(codes[::-1], rates[::-1], 3.2e9) == 35
+
+
+def test_expected_rate_between_and_beyond_codes():
+    codes, rates = sparse()
+    assert mismatch.expected_rate(codes, rates, 31) == pytest.approx(3.134675e9)
+    middle = mismatch.expected_rate(codes, rates, 16)
+    assert middle == pytest.approx((2.233403e9 ** 15 * 3.134675e9 ** 16) ** (1 / 31), rel=1e-9)
+    assert mismatch.expected_rate(codes, rates, 300) == pytest.approx(9.619088e9)
+
+
+@pytest.mark.parametrize("codes, rates", [([0], [1e9]), ([0, 1], [1e9, float("nan")]),
+                                          ([0, 0], [1e9, 2e9]), ([0, 1], [1e9, -2e9])])
+def test_centre_and_rate_refuse_bad_staircases(codes, rates):
+    with pytest.raises(ValueError):
+        mismatch.window_centre(codes, rates, 3.2e9)
+    with pytest.raises(ValueError):
+        mismatch.expected_rate(codes, rates, 0)
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def test_band_table_period_linear_between_bands():
+    # 100 ps at band 0, 150 ps at band 10 and 400 ps at band 31
+    table = mismatch.band_table([0, 10, 31], [10e9, 1 / 150e-12, 2.5e9])
+    assert table.shape == (32,)
+    assert table[0] == pytest.approx(10e9)
+    assert table[5] == pytest.approx(8e9)
+    assert table[10] == pytest.approx(1 / 150e-12)
+    assert table[31] == pytest.approx(2.5e9)
+
+
+def test_band_table_order_of_input_does_not_matter():
+    rates = [10e9, 1 / 150e-12, 2.5e9]
+    assert np.allclose(mismatch.band_table([31, 0, 10], [rates[2], rates[0], rates[1]]),
+                       mismatch.band_table([0, 10, 31], rates))
+
+
+@pytest.mark.parametrize("bands, rates", [([0, 31], [5e9, 6e9]), ([0, 0, 31], [9e9, 8e9, 5e9]),
+                                          ([0, 31], [9e9, float("nan")]), ([0, 16], [9e9, 6e9]),
+                                          ([0], [9e9]), ([0, 31], [9e9, -5e9])])
+def test_band_table_refuses_bad_plans(bands, rates):
+    with pytest.raises(ValueError):
+        mismatch.band_table(bands, rates)
+
+
+# ------------------------------------------------------------------------------
 # Worst seed
 # ------------------------------------------------------------------------------
 

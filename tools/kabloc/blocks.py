@@ -443,22 +443,28 @@ def ring_settings(bands, volts):
     return settings
 
 
-def _ring_plan(setting, previous, first, measured):
+def _ring_plan(setting, previous, first, measured, periods=RING_PERIODS, expected=None):
     if first:
         settle = RING_STARTUP
     elif previous["vctrl"] != setting["vctrl"]:
         settle = RING_SETTLE_VCTRL
     else:
         settle = RING_SETTLE_BAND
-    return settle + _dwell(RING_PERIODS, ring_prior_hz(setting["band"]), measured), settle
+    rate = ring_prior_hz(setting["band"]) if expected is None else expected(setting)
+    return settle + _dwell(periods, rate, measured), settle
 
 
 def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=RING_GROUPS,
-                     heading="", tag=None):
+                     heading="", tag=None, periods=RING_PERIODS, least=RING_PERIODS_MIN,
+                     expected=None):
     """Ring frequency of each {band, vctrl} setting, held settings stepped inside few runs.
 
     deck is "ring" (the oscillator's real loads) or "ilfd" (the ILFD bench's
-    deck with the ILFD stopped). Returns (Hz array, [(data, window)] per setting).
+    deck with the ILFD stopped). expected(setting), if given, is the rate in
+    Hz that sizes the dwell of each setting in place of the prior. Each
+    window is sized to hold periods whole periods of it, and one holding
+    fewer than least is run again. Returns (Hz array, [(data, window)] per
+    setting).
     """
     level = vdd() / 2
     signal = "v(clk)" if deck == "ring" else "v(inj)"
@@ -474,10 +480,13 @@ def ring_frequencies(folder, settings, deck="ring", vectors=("v(clk)",), groups=
 
     def read(data, windows):
         edges = measure.crossings(data["time"], data[signal], level, "rise")
-        return (window_frequencies(edges, windows, RING_PERIODS_MIN),
+        return (window_frequencies(edges, windows, least),
                 window_counts(edges, windows))
 
-    return _held_runs(folder, tag or "ring_" + deck, settings, _ring_plan, build, read, groups)
+    def plan(setting, previous, first, measured):
+        return _ring_plan(setting, previous, first, measured, periods, expected)
+
+    return _held_runs(folder, tag or "ring_" + deck, settings, plan, build, read, groups)
 
 
 def ring_table(folder, volts=(0.20, 0.35, 0.50), bands=range(32), every_point=False):
@@ -525,37 +534,53 @@ def code_settle(code_from, code_to):
                ILFD_SETTLE_TAU * math.log(ILFD_OVERSHOOT * jump / ILFD_SETTLE_TOL))
 
 
-def _ilfd_plan(setting, previous, first, measured):
+def _ilfd_plan(setting, previous, first, measured, expected=None, periods=ILFD_PERIODS):
     if first:
         settle = ILFD_STARTUP
     else:
         settle = code_settle(previous["trim"], setting["trim"])
         if previous["cal_vctrl"] != setting["cal_vctrl"]:
             settle = max(settle, ILFD_SETTLE_VCTRL)
-    return settle + _dwell(ILFD_PERIODS, ilfd_prior_hz(setting["trim"]), measured), settle
+    rate = ilfd_prior_hz(setting["trim"]) if expected is None else expected(setting["trim"])
+    return settle + _dwell(periods, rate, measured), settle
 
 
-def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading=""):
-    """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped."""
+def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading="", expected=None,
+                     periods=ILFD_PERIODS, least=ILFD_PERIODS_MIN):
+    """Free-running ILFD output frequency of each {trim, cal_vctrl} setting, ring stopped.
+
+    expected(code), if given, is the rate in Hz that sizes the dwell of each
+    setting in place of the prior. Each window is sized to hold periods whole
+    periods of it, and one holding fewer than least is run again.
+    """
     def build(schedule):
         return heading + ilfd_alone_deck(schedule), ["v(ilfd_p)", "v(ilfd_n)"]
 
     def read(data, windows):
         swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
         edges = measure.crossings(data["time"], swing, 0.0, "both")
-        return (window_frequencies(edges, windows, ILFD_PERIODS_MIN, per_edge=2),
+        return (window_frequencies(edges, windows, least, per_edge=2),
                 window_counts(edges, windows, per_edge=2))
 
-    return _held_runs(folder, tag, settings, _ilfd_plan, build, read, groups)
+    def plan(setting, previous, first, measured):
+        return _ilfd_plan(setting, previous, first, measured, expected, periods)
+
+    return _held_runs(folder, tag, settings, plan, build, read, groups)
 
 
-def ilfd_staircase(folder, codes, vctrl, tag="staircase"):
-    """Free-running ILFD output frequency in Hz at each trim code, ring stopped."""
+def ilfd_staircase(folder, codes, vctrl, tag="staircase", expected=None,
+                   periods=ILFD_PERIODS, least=ILFD_PERIODS_MIN):
+    """Free-running ILFD output frequency in Hz at each trim code, ring stopped.
+
+    expected, periods and least size and accept the windows as in
+    ilfd_frequencies.
+    """
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) > 255:
         raise BlockError("trim codes must lie in 0 to 255")
     settings = [{"trim": code, "cal_vctrl": float(vctrl)} for code in codes]
-    found, _ = ilfd_frequencies(folder, settings, tag=tag)
+    found, _ = ilfd_frequencies(folder, settings, tag=tag, expected=expected, periods=periods,
+                                least=least)
     return found
 
 
@@ -648,19 +673,26 @@ def bracket_codes(codes, frequencies, low_hz, high_hz):
             int(high.min()) if high.size else int(codes.max()))
 
 
-def trim_points(codes, frequencies):
-    """Measured trim codes and their frequencies as arrays in code order, checked."""
+def ordered_points(codes, frequencies, what):
+    """Measured codes of one kind (trim, band) and their frequencies as arrays in
+    code order, checked."""
     codes = np.asarray(codes)
     rates = np.asarray(frequencies, dtype=float)
     if codes.ndim != 1 or codes.shape != rates.shape or codes.size < 2:
-        raise ValueError("codes and frequencies must be equal 1-D lists of two or more")
+        raise ValueError("%s codes and frequencies must be equal 1-D lists of two or more"
+                         % what)
     if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
-        raise ValueError("trim frequencies must be positive and finite")
+        raise ValueError("%s frequencies must be positive and finite" % what)
     order = np.argsort(codes)
     codes, rates = codes[order], rates[order]
     if np.any(np.diff(codes) == 0):
-        raise ValueError("a trim code appears twice")
+        raise ValueError("a %s code appears twice" % what)
     return codes, rates
+
+
+def trim_points(codes, frequencies):
+    """Measured trim codes and their frequencies as arrays in code order, checked."""
+    return ordered_points(codes, frequencies, "trim")
 
 
 def trim_figures(codes, frequencies):
@@ -1031,14 +1063,19 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
 PLAN_BANDS = (31, 28, 24, 20, 16, 12, 8, 4, 0)
 
 
-def ring_plan(folder, vctrl=None, heading="", tag="plan"):
-    """RingPlan from a few bands at vctrl and band 0's tuning curve, ILFD stopped."""
+def ring_plan(folder, vctrl=None, heading="", tag="plan", periods=RING_PERIODS,
+              least=RING_PERIODS_MIN):
+    """RingPlan from a few bands at vctrl and band 0's tuning curve, ILFD stopped.
+
+    periods and least size and accept the windows as in ring_frequencies.
+    """
     level = vdd() / 2
     vctrl = level if vctrl is None else vctrl
     volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
     settings = [{"band": band, "vctrl": vctrl} for band in PLAN_BANDS]
     settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
-    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag)
+    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag,
+                                periods=periods, least=least)
     rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
     order = np.argsort(PLAN_BANDS)
     band_hz = interpolate_bands([rates[(PLAN_BANDS[index], vctrl)] for index in order],

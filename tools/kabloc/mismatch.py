@@ -142,6 +142,53 @@ def largest_step(codes, frequencies):
             bool(np.all(np.diff(rates) > 0)))
 
 
+def _rates(codes, frequencies):
+    codes, rates = blocks.trim_points(codes, frequencies)
+    return codes.astype(float), np.log(rates)
+
+
+def window_centre(codes, frequencies, target):
+    """Code where the measured staircase first reaches target, log-linear between codes.
+
+    Each pair of neighbouring measured codes whose rates bracket target gives
+    one crossing, and the lowest is taken, since a DAC that falls at a carry
+    can cross more than once. A staircase that never brackets target gives
+    its measured code nearest target.
+    """
+    codes, logs = _rates(codes, frequencies)
+    aim = math.log(target)
+    for index in range(codes.size - 1):
+        low, high = logs[index], logs[index + 1]
+        if min(low, high) <= aim <= max(low, high):
+            if high == low:
+                return int(codes[index])
+            share = (aim - low) / (high - low)
+            return int(round(codes[index] + share * (codes[index + 1] - codes[index])))
+    return int(codes[np.argmin(np.abs(logs - aim))])
+
+
+def expected_rate(codes, frequencies, code):
+    """Rate of code, log-linear between the measured codes on either side of it.
+
+    A code outside the measured span takes the rate of the nearest end.
+    """
+    codes, logs = _rates(codes, frequencies)
+    return float(math.exp(np.interp(float(code), codes, logs)))
+
+
+def band_table(bands, rates, count=32):
+    """Rate of each of count bands from a few measured ones, the period linear in the code.
+
+    The rate must fall as the band code rises, as in the ring plan.
+    """
+    bands, rates = blocks.ordered_points(bands, rates, "band")
+    if bands[0] != 0 or bands[-1] != count - 1:
+        raise ValueError("bands must span 0 to %d" % (count - 1))
+    if np.any(np.diff(rates) >= 0):
+        raise ValueError("ring rate does not fall with the band code")
+    return blocks.interpolate_bands(rates, bands, count)
+
+
 def brackets(f_low, f_high, low=3.0e9, high=3.2e9):
     """Whether trim code 0 runs at or under low and code 255 at or over high."""
     for name, value in (("f_low", f_low), ("f_high", f_high)):
