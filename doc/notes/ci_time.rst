@@ -8,20 +8,22 @@ CI time: where the CPU minutes go
 1. The budget
 =============
 
-CI may land on a machine with only 2 cores and must finish there within 120
-minutes, so one whole ``.ci/run`` must stay within 180 CPU minutes (design
-review of the first loop, LR-09). The whole run is ``make test``: pytest, then
-``signoff run signoff/kabloc.toml``, which runs every bench at every corner
-that a row asks for, the doubled-wire variants of the stretch rows, and each
-``[[fault]]`` on a patched copy.
+CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
+and must finish there within 120 minutes, so one whole ``.ci/run`` must stay
+within 120 CPU minutes as measured in a clean-clone run on this machine, as
+CI runs it (design review of the logic, the model and the divider's corners,
+RV-18). About 10 of them are kept for the logic's flow, which is not written
+yet. The whole run is ``make test``: pytest, then ``signoff run
+signoff/kabloc.toml``, which runs every bench at every corner that a row asks
+for, the doubled-wire variants of the stretch rows, and each ``[[fault]]`` on
+a patched copy.
 
-The budget was met by the clean-clone run of commit a7ad80b on 2026-12-22,
-held to two cores: 169.8 CPU minutes and 98.2 minutes of wall time
-(attempt 3), and a second such run of a628c12 took 175.8 and 99.7. A
-run of a21092a on all eight cores took 188.5 CPU minutes, so the item stays
-open. The two runs before it on all eight cores read 353 and 389 CPU
-minutes for the same decks. Attempt 4 halves the ``model`` bench, which
-runs 12 times in a whole run, and no whole run has been made with it yet.
+The budget is met by the clean-clone run of commit 51f9f3a on 2026-12-23, on
+all eight cores with an empty HOME: 99.5 CPU minutes (93.5 in the ngspice
+decks) and 18.6 minutes of wall time, ``SIGNOFF OPEN`` with exit 0 and four
+faults of four caught (section 4). Earlier budgets of 180 CPU minutes were
+met only on two pinned cores (attempt 3), and the last whole run before
+attempt 6, of commit bfe83c1, took 147.6.
 
 2. Where the time goes
 ======================
@@ -361,27 +363,345 @@ and power and kick moved in their fifth or sixth digit. The pump bias drift
 before enable read 3.6e-5 and 6.8e-5 mV against 1.3e-5 and 3.5e-5 mV
 (limit 1 mV).
 
+Attempt 6 (issue 13). Each bench that a whole run repeats was cut where it
+read more than its figures need, and the fault that reran the ``model``
+bench at every corner was aimed at a bench of its own. No row, limit, check,
+seed or corner changed, and the doubled-wire rows stay at every corner. Each
+part was run with ``signoff sim`` on two pinned cores of a machine shared
+with the other parts, before and after, on 2026-12-23, so a figure of one
+run moves by about 10 % with the load. The whole clean-clone run that
+confirms them is given in section 4.
+
+The fault ``model_c2_decade`` (C2 written ten times too large) reran the
+whole ``model`` bench at three corners, 9.3 CPU minutes in the run of
+bfe83c1. It now fails the row ``filter_capacitor_ratio`` of the ``filter``
+bench (commit 7e504fa), which fits R1, C1 and C2 from the loop filter's AC
+admittance at three vctrl levels in under a CPU second a corner (PFD, charge
+pump and loop filter, section 4). The fault reads a ratio of 3.14 against
+the row's 25.4 to 84, and the filter reads 31.39 without it.
+
+The ``mismatch`` bench, in two steps made and run in trees whose commits did
+not land (the second landed in commit 30610d3). The first cut the bench's reads: the local staircase dwell in periods of
+each code's expected rate, the ring plan over 3 periods, the phase search over
+3 cycles reading 2, and the ripple after 3 settling cycles over 5. That ripple
+read still held the filter's start from ``.ic``. The drift read after 3
+cycles was up to three times the settled one, which moved the residual phase
+by up to 0.2 ps and the ripple by up to 0.37 %. The second reads the ripple
+after 6 settling cycles over 4, which agrees with a read after 10 within
+0.05 uV a cycle of drift and 0.02 % of ripple. It reads the phase search over
+2 cycles, taking the second, whose net charge the third repeated within
+1e-4 fC. It also runs the trim before the ring plan, so that the five seeds
+whose trim fails read the plan's nine bands without band 0's tuning curve,
+which only the beat runs use. The bench was run with ``signoff sim`` at
+``tt_0v70_25c`` with ``KABLOC_WORKERS=2`` on two cores, one run after another
+under the same load (load average 2 to 7 of 8). The bench before the first
+step took 23.4 CPU minutes (12.6 minutes of wall time), the first step
+took 16.8 (8.9), and the second took 15.8 and 16.9 (8.3 and 9.0) in two runs
+that printed the same figures, against 29.3 in the README's ledger of the
+whole run of bfe83c1. Unchanged decks read up to 7 % apart between runs. The
+shorter plan and search, about 0.3 CPU minutes each, pay for the longer
+ripple (0.4 to 0.5), so the second step costs the same as the first within
+that spread, and the bench now takes 6.5 to 7.6 CPU minutes less than with
+full reads. Every figure stayed within its own tolerance of the full reads
+(codes exactly, staircase rates 0.05 %, steps 0.1 percentage point, lock
+edges 1 %, static offset and residual phase 0.05 ps, spur 0.1 dB). The steps
+within 16 codes moved by up to 0.024 percentage point, seed 6's lock range
+from 34.78 % to 34.98 %, the static offsets by up to 0.002 ps, the residual
+phases by up to 0.004 ps and the spurs by up to 0.015 dB. The worst spur is
+still seed 4's, -76.29 dBc against -76.30 dBc (limit -32 dBc), and five seeds
+still give no lock range after trim. Seeds 1 and 3, whose ILFD runs far below
+the staircase prior, read their sparse codes twice (1.1 CPU minutes), because
+the first dwell holds fewer than 4 periods. The figures of every seed are in
+the mismatch bench notes, section 5.
+
+The ``ilfd`` and ``osc`` benches (commit 30610d3). The ``ilfd`` bench
+reads both lock edges from the beat just outside the range
+(``beat.lock_edges``), as the ``model`` bench has done since attempt 4 and
+the ``mismatch`` bench does, instead of two slow sweeps. Its ring plan, which
+only aims the runs and picks the band, is read over 3 periods of each point
+and must hold 2, as the ``mismatch`` bench's is. The swept edges are kept
+behind ``KABLOC_EDGES=swept`` to cross-check the beat, and only that mode
+prints ``lock_sweep_pct_per_ns``. The ``osc`` bench first reads bands 0 and
+31 at 0.20 V in a short probe, and sizes each window for 4 periods of 0.9
+times its band's rate there, accepting 3, instead of 7 periods of a fixed
+prior on the slow side of the typical corner, accepting 5. That prior left
+windows of about twelve periods at ff_0v735_m40c, and at ss_0v665_125c 14 of
+the 98 windows were run again (Oscillator, replica bias and clock buffer,
+section 4). No row, limit, check, seed, corner or fault changed.
+
+Each bench was run with ``signoff sim`` at the three corners, which runs the
+doubled-wire variants of the ``ilfd`` bench beside it, with
+``KABLOC_WORKERS=2`` under ``taskset`` on two cores, before (the unchanged
+code) and after, on 2026-12-23. The machine was shared with other benches,
+and two ``osc`` runs at ss_0v665_125c that printed the same figures read
+1.95 and 2.16 CPU minutes, the first with 0.08 more in a rerun probe, so a
+run is good to about 10 %. The CPU minutes of each run from
+``tools/ledger.py`` are listed below, with those of the edge and plan decks
+before and after.
+
+=====================================  ======  =====  ============  ============
+Run                                    Before  After  Edge decks    Plan deck
+=====================================  ======  =====  ============  ============
+``ilfd`` tt_0v70_25c                   4.37    3.17   1.65, 0.70    0.40, 0.20
+``ilfd`` tt_0v70_25c, wires x2         4.18    3.44   1.24, 0.74    0.39, 0.20
+``ilfd`` ss_0v665_125c                 3.89    2.95   1.22, 0.67    0.50, 0.25
+``ilfd`` ss_0v665_125c, wires x2       2.22    1.85   none          0.47, 0.37
+``ilfd`` ff_0v735_m40c                 3.59    3.01   0.99, 0.58    0.43, 0.19
+``ilfd`` ff_0v735_m40c, wires x2       4.76    3.84   1.91, 1.22    0.42, 0.19
+``osc`` tt_0v70_25c                    2.50    1.60
+``osc`` ss_0v665_125c                  3.22    2.16
+``osc`` ff_0v735_m40c                  3.02    1.43
+all nine                               31.75   23.45
+=====================================  ======  =====  ============  ============
+
+The doubled-wire run at ss_0v665_125c stops at the centre lock before and
+after, as it did in the whole run. The ``osc`` bench's ring runs took 2.46,
+3.17 and 2.96 CPU minutes before and 1.55, 2.10 and 1.37 after, the probe
+included.
+
+The nine runs took 8.3 CPU minutes (26 %) less. Scaled run by run to the
+ledger of the last whole run (27.8 and 10.4 CPU minutes for the two
+benches), the cut is about 5.7 on the ``ilfd`` runs and 4.2 on the ``osc``
+runs, 9.9 CPU minutes in all, so the aim of 10 is met only as closely as a
+whole run will show. The ring plan read over 3 periods gives 1.2 of the 8.3.
+
+The beat edges come from drive rates held for several nanoseconds, so no
+sweep rate enters them. At tt_0v70_25c, code 79, they lie 0.06 % inside and
+0.06 % outside the static edges that two sweep rates extrapolate to, and
+the range reads 28.667 % against 28.672 % between the static edges. Against
+the sweep at 0.05 %/ns every high edge moves in, by 0.04 to 1.17 %, and
+every low edge that the ring reaches moves in, by 0.25 to 0.37 %, so each
+range reads 0.4 to 1.3 points narrower. At ff_0v735_m40c the low edge lies
+beyond the ring's reach with both methods, and each reads the rate held
+locked 1 % inside the reach, which is a bound. The beat reads it 0.02 %
+lower than the sweep's last eight drive cycles, from the ring's landing and
+not from the ILFD, and the range there still reads 1.1 points narrower. The
+edges and ranges are listed below (ILFD and converter design notes, "Lock
+edges from the beat").
+
+=================================  ===========================  ===========================
+Run                                 Swept edges (GHz), range     Beat edges (GHz), range
+=================================  ===========================  ===========================
+tt_0v70_25c                          5.4371, 7.3014, 29.270       5.4570, 7.2830, 28.667
+tt_0v70_25c, wires x2                5.5283, 7.2517, 26.969       5.5489, 7.1856, 25.705
+ss_0v665_125c                        5.7478, 7.0875, 20.875       5.7623, 7.0583, 20.219
+ff_0v735_m40c                        5.2706, 7.5714, 35.833       5.2694, 7.4827, 34.714
+ff_0v735_m40c, wires x2              5.3311, 7.4620, 33.314       5.3486, 7.4587, 32.951
+=================================  ===========================  ===========================
+
+The figures taken from the edges moved with them: the centre shift by 0.01
+to 0.70 points (within its 1.5 % plan bound at every run), and the drift
+offsets and margins by up to 0.7 and 0.41 points, with every lock and
+reach flag unchanged. The plan read over fewer periods moved its rates by
+at most 0.05 % at tt_0v70_25c and ff_0v735_m40c, and with them the aim of
+the centre step and the length of each lock window. The tracking poles,
+read from a kick over eight output periods, moved by up to 2.9 %
+(``tracking_pole_mhz_v050`` 1486.6 to 1529.7 MHz at ff_0v735_m40c with
+doubled wires, against the 150 MHz limit), and the Adler range taken from
+the pole and the edges by up to 1.2 %. The figures read at the centre drive
+moved by up to 0.13 % (tail capacitance and swing at ss_0v665_125c), and
+the powers by 0.02 % at most. The trim, tracking-ratio, code and lock figures
+printed the same digits. The ``osc`` bench's rates moved by at most 0.03 %
+at tt_0v70_25c and ff_0v735_m40c and 0.12 % at ss_0v665_125c, Kvco by at
+most 0.17 % and 0.62 %, and the band overlaps by at most 0.03 and 0.13
+points, with ``band_low``, ``band_high`` and ``band_overlap`` at 3.551,
+9.923 and 10.800 at tt_0v70_25c (3.551, 9.923 and 10.801 before). After a
+band step at ss_0v665_125c the ring's rate still falls by about 0.1 % over
+2 ns, which a window of four periods reads up to 0.12 % high against the
+ten-period reruns of the old bench.
+
+The ``loop`` bench's probe and lead-in (commit 30610d3). The ring probe at the model's
+band steps vctrl from 0.20 V only up to the first grid point at least 10 mV
+above the model's own lock point (0.40 V at all three corners) instead of
+up to 0.50 V. Where that point falls short of 6.4 GHz, the whole grid is
+swept. Each point that the probe reads is reached by the same steps and
+holds as before, so every rate, ``vctrl0_v`` and ``kvco_ghz_per_v`` printed
+the same digits. A first try that read only the points about the lock
+point, led in from one grid point lower, read 6.3102 and 6.4852 GHz at 0.35
+and 0.40 V at tt_0v70_25c against 6.3097 and 6.4849 GHz. That moved
+``vctrl0_v`` by 0.12 mV and Kvco by 0.15 %, so it was dropped. The pump-off
+lead-in of the loop run now fits five ``fb_clk`` periods instead of eight,
+so pump enable comes three reference periods (7.5 ns) earlier, and the loop
+run covers 232 ns instead of 240 ns. The bench was run with ``signoff sim``
+under ``taskset -c 0,1`` with ``KABLOC_WORKERS=2`` on 2026-12-23, before
+(the unchanged code) and after, one run after the other at each corner, on
+a machine shared with other benches. The CPU minutes from
+``tools/ledger.py`` are listed below.
+
+=================  ==========  =========  ==============================
+Run                 Before      After      Loop run, sweep in s (before)
+=================  ==========  =========  ==============================
+tt_0v70_25c          11.9        11.7       558, 13.8 (568, 20.5)
+ss_0v665_125c        10.7        11.1       530, 13.8 (515, 16.6)
+ff_0v735_m40c        13.9        12.6       615, 15.8 (681, 21.7)
+all three            36.5        35.4
+=================  ==========  =========  ==============================
+
+The loop run advances at the 2 ps step all through (1.98 ps mean step at
+tt_0v70_25c), so its CPU time follows its length, and the cut is about 3 %
+of it and 6 ns of the probe's 21 ns, or about 0.4 CPU minutes a corner. The
+unchanged model decks read 125 and 133 s at tt_0v70_25c and 110 and 124 s
+at ss_0v665_125c, so the load moved each run by more than the cut. The aim
+of 10 CPU minutes over the three runs was not reached. The run is 80 % of
+the bench, and its 200 ns after pump enable are held by the lock test and
+the settling check. After the 100 ps step the phase error creeps back on
+the R1 C1 tail, and a line fitted to the last 20 errors moved 0.104, 0.116
+and 0.093 ps a cycle at tt, ss and ff at the end of the run, against the
+0.15 ps limit of ``locked``. The waveforms of the runs before, cut short,
+fail ``locked`` in runs shorter than about 176 ns at tt and 181 ns at ss,
+and at ff a run of 180 ns settles (88.75 ns after pump enable) after its
+spur window starts. The lead-in cannot start earlier either, because vctrl
+recovers from the ring's enable until about 15 ns, and the first
+``fb_clk`` period after release is still 0.5 ps short at tt. The figures
+that moved are listed below, before and after.
+
+=================================  ==============  ==============
+Run and figure                      Before          After
+=================================  ==============  ==============
+tt: phase_error0_ps                 100.052         100.054
+tt: spur_dbc                        -63.3839        -63.3777
+tt: model_error_pct                 7.34082         7.35508
+tt: kick_mv                         -0.0755         -0.0744
+tt: vbp_drift_mv                    3.7e-5          1.1e-4
+ss: phase_error0_ps                 99.6731         99.7184
+ss: spur_dbc                        -57.6927        -57.7559
+ss: model_error_pct                 12.0477         12.0036
+ss: kick_mv                         0.00602         0.00614
+ss: vbp_drift_mv                    0.0022          0.0044
+ff: phase_error0_ps                 100.060         100.082
+ff: spur_dbc                        -64.0451        -64.0448
+ff: model_error_pct                 9.47102         9.46700
+ff: kick_mv                         -0.0432         -0.0392
+ff: vbp_drift_mv                    6.0e-5          6.1e-5
+=================================  ==============  ==============
+
+The codes, ``vctrl0_v``, Kvco, ``locked``, ``settle_ns`` (28.75, 26.25 and
+88.75 ns), ``clk_edges``, ``error_growth_ps``, power and the output frequency
+printed the same digits. The phase errors overlay those before cycle by
+cycle within 0.020 ps at tt, 0.24 ps at ss and 0.021 ps at ff. At ss the
+``fb_clk`` period still shortens by about 0.03 ps a period through the
+lead-in while vctrl creeps up, so the shorter fit delays the reference by
+1.75 ps less and the step starts 0.045 ps nearer 100 ps. The pump bias drift is read over the 10 ns before
+pump enable, which now starts about 1.6 ns after the bias hold ends instead
+of 9 ns, and stays far under its 1 mV limit.
+
+The ``logic`` bench (commit 7e504fa). The bench runs three times in
+a whole run: alone, and under the faults ``logic_lock_before_check`` and
+``logic_check_miss_kept``. No case, check, stimulus or limit changed. In a
+run on two pinned cores of a quiet machine, with the CPU time of each
+simulator run read from ``wait4``, the bench took 140 CPU seconds: 20 in the
+Verilator build, 6 in the Verilator runs and 114 in the Icarus runs, of
+which the three ``offset_lock_*`` cases, whose 200 us of lock must stay,
+took 55. Icarus reads every real variable through its VPI handle, which
+took about 40 % of its time, and reads a word of a real array in about a
+third of that. The reals of the model's integration are now words of one
+array, with the same equations in the same order, the pump current is
+computed in line and the filter step and the rates are called from fewer
+places. Verilator compiles the model as one unit without precompiled
+headers, which takes about 6 CPU seconds less. Every log of the 142
+simulator runs of the bench is the same as before, line for line, apart
+from the simulators' own timing lines, and so are the logs of the model
+bench's cold start, relock and step runs at tt_0v70_25c. Each fault still
+fails the same cases (12 and 6, in both simulators) with the same output.
+The bench and the faults were run before (on the tree before this change,
+whose commit did not land) and after in
+turn with ``KABLOC_WORKERS=2`` on two cores, at load averages of 2.1 to
+2.8, on 2026-12-23. Their CPU seconds (``/usr/bin/time``) are listed below.
+
+===================================  =============  =============
+Run                                   Before         After
+===================================  =============  =============
+``logic``                             141.3, 138.4   97.7, 88.7
+``logic_lock_before_check``           146.9          103.8
+``logic_check_miss_kept``             169.4          128.1
+all three, the bench at its mean      456            325
+===================================  =============  =============
+
+The three runs take about 2.2 CPU minutes less, 29 % of their 7.6. The
+Icarus runs fell by 33 to 38 % and the Verilator build by about 30 %, and
+the Verilator runs were left as they were. The aim of half was not reached:
+the interpreter's own cost of the RTL and of the model's events is left,
+and fewer events or a coarser step would move the model's figures, which
+the ``model`` bench also uses. A ``signoff sim`` pair read 133.7 and 96.1 CPU
+seconds at load averages of 2.6 and 3.2, and a pair at 7.5 and 7.2 read
+142.2 and 122.9, so a figure of one run moves by 10 to 20 % with the load.
+
+The ``loop`` bench's step. The transistor loop run advances at its maximum
+step all through, so its CPU time follows the step. Probes and loop now
+share a 3 ps step instead of 2 ps, which is 52 steps a period of the ring at
+6.4 GHz, above the 50 a cycle that a frequency needs with the trapezoidal
+rule. The bench was run at each corner on the code before the change, with
+``KABLOC_STEP`` set to 2p and 3p, side by side on pinned pairs of cores, on
+2026-12-23. The loop run took 10.92, 9.62 and 10.87 CPU minutes at
+2 ps and 7.89, 7.52 and 8.70 at 3 ps at tt, ss and ff, and the bench 11.18,
+9.86 and 11.15 against 8.08, 7.69 and 8.92, about 7.5 CPU minutes less over
+the three. The figures of both steps are listed below.
+
+================================  =================  =================
+Run and figure                    2 ps               3 ps
+================================  =================  =================
+tt: vctrl0_v, kvco_ghz_per_v      0.37577, 3.5052    0.37727, 3.4992
+tt: spur_dbc, power_mw            -63.406, 1.2009    -63.286, 1.2034
+tt: model_error_pct               7.417              7.331
+ss: vctrl0_v, kvco_ghz_per_v      0.35889, 3.9217    0.36016, 3.9113
+ss: spur_dbc, power_mw            -57.724, 1.0015    -57.718, 1.0035
+ss: model_error_pct, settle_ns    12.027, 26.25      12.032, 63.75
+ff: vctrl0_v, kvco_ghz_per_v      0.37083, 3.1679    0.37264, 3.1625
+ff: phase_error0_ps, spur_dbc     100.07, -64.081    100.3, -63.598
+ff: model_error_pct, power_mw     9.528, 1.4929      9.5735, 1.4973
+================================  =================  =================
+
+The ring reads about 0.05 % slower at 3 ps, so the preset vctrl sits 1.3 to
+1.8 mV higher and Kvco 0.17 to 0.27 % lower, and the codes, ``locked``, the
+edge count and the output frequency are the same. The spur moved by up to
+0.5 dB at ff_0v735_m40c against its -32 dBc limit, the power by 0.3 % and
+the model error by 0.09 points. At ff_0v735_m40c the reference is placed
+0.3 ps further from the aimed 100 ps, because the pump enable's corners fall
+within a step of their times. The settling at ss_0v665_125c reads 63.75 ns
+against 26.25 ns: the undershoot there reaches -28.381 ps against a final
+error of -18.376 ps, 0.005 ps beyond the 10 ps band, so the figure moves to
+the next crossing of the band, while the errors of the two runs lie within
+0.14 ps of each other (the 2 ps run's undershoot reached -28.277 ps). The spur and power windows still start after it.
+
 4. What is left
 ===============
 
-Before attempt 4 the margin was small: 4 to 10 CPU minutes and about 20
-minutes of wall time, and the same decks read about 4 % apart in the two
-runs. The fault phase runs one bench at a time, so its three model runs took
-about 24 of the 98 wall minutes on two cores. The whole clean-clone run of commit 82b2c1c (2026-12-23, all eight cores)
-confirmed attempt 4: the six model runs took 21.8 CPU minutes against 40.2
-and the fault's three 10.2 against 23.7. The same run added the ``mismatch``
-bench (33.2), the jitter budget, the ``divider`` rows and fault (4.9) and
-the longer ``ilfd`` bench (45.0 over six runs against 32.6), and took 187.6
-CPU minutes (183.1 in the decks) and 44.3 minutes of wall time, so the
-budget is still missed. Attempt 5 should bring such a run to about 172 CPU
-minutes. The ways that remain after it, none tried yet:
+The whole clean-clone run of commit 51f9f3a (2026-12-23, all eight cores,
+empty HOME, ``/usr/bin/time`` around ``.ci/run``) confirmed attempt 6. It
+took 99.5 CPU minutes and 18.6 minutes of wall time, against 147.6 and 35.8
+for the run of bfe83c1, and ended ``SIGNOFF OPEN`` with exit 0: every failing
+row is on ``signoff/pending`` and the four faults were caught. Its ledger
+(``tools/ledger.py``) is listed below by bench, beside that of bfe83c1.
 
-* the ``mismatch`` bench's staircases (about half of its 33 minutes), read
-  in fewer codes around the chosen code once the redesigned trim is
-  monotonic;
-* aim each ``ilfd`` sweep nearer its edge, so that less of it comes before
-  the slip. The describing-function range that the bench prints is two to
-  three times the swept range at every corner, so it cannot aim them yet,
-  and the Adler range from the pole (``lock_range_adler_pct``) is 9 to 36 %
-  off;
-* a fault aimed at a shorter check than the model bench at three corners.
+=====================================  ==========  ==========
+Runs                                    bfe83c1     51f9f3a
+=====================================  ==========  ==========
+``loop`` (3 runs)                         42.6        29.7
+``mismatch``                              29.3        16.4
+``ilfd`` (6 runs)                         27.8        20.4
+``model`` (6 runs)                        20.1        17.4
+``osc`` (3 runs)                          10.4         5.6
+``divider`` (3 runs) and its fault         4.4         3.7
+fault ``model_c2_decade``                  9.3         under 0.1
+``filter`` (3 runs)                       none        under 0.1
+all decks                                143.8        93.5
+logic, reset and pytest                    3.8         6.0
+whole run                                147.6        99.5
+=====================================  ==========  ==========
+
+A second clean-clone run, of commit 6364136 (the same benches, with one
+shared check of measured points in the block code), printed every figure
+the same and ended the same way, in 20.0 minutes of wall time and 106.5 CPU
+minutes (100.3 in the decks), so the same decks were charged 7 % more. The
+logic bench grew from 53 to 71 cases with the truthful lock of issue 13, and
+runs three times. The margin to 120 is 13.5 to 20.5 CPU minutes over the two
+runs, of which the flow is to take about 10, so a run charged about 10 %
+more than the slower of them would not leave room for the flow. The loop's transistor run is now the largest single cost (about 7 to 8
+CPU minutes a corner), held at 200 ns after pump enable by its lock test.
+The ways that remain, none tried yet:
+
+* the ``mismatch`` bench's staircases, read in fewer codes around the
+  chosen code once the redesigned trim is monotonic, and the sparse
+  staircase read twice for seeds whose ILFD runs far below the prior;
+* a settling of the loop's phase error that does not creep on the R1 C1
+  tail, which would let the lock test pass on a shorter run.

@@ -58,14 +58,26 @@ The ``ilfd`` bench runs a sparse trim staircase with the ring stopped (both
 end codes, both sides of each carry of the upper three bits, and the chosen
 code plus and minus 3; ``make staircase`` runs all 256 codes), locks the ILFD
 at its centre and kicks it for the tracking pole, steps its own bias for the
-tracking ratio, and reads each lock edge from one run that holds the ring
-inside the range and then sweeps it through the edge at 0.05 %/ns. Nothing
-after the first slip is read but the drive rate about it, so ngspice counts
-the drive's and the output's edges every 2 ns and ends the run 2 ns after the
-output has fallen four drive edges out of step (``blocks.slip_control``),
-which a locked output never does. The ILFD tail stays on a second bias at the
-calibration voltage throughout.
+tracking ratio, and reads both lock edges from the beat just outside the
+range (``beat.lock_edges``), as the ``model`` and ``mismatch`` benches do.
+Outside lock the output runs off half the drive by a mean beat b with
+(2b)^2 = (f - C)^2 - W^2, for a drive f, a centre C and a half range W. A
+first run holds the ring 21 % below and above twice the free-running rate,
+and its beats aim a second run at a point on each side whose beat should be
+about 250 MHz. The two beats of a side give its edge, so no sweep rate enters
+it. The ILFD tail stays on a second bias at the calibration voltage
+throughout. The ring plan that aims these runs and picks the band is read
+over 3 periods of each point, since every run reads the ring's own rate.
 The largest trim step is taken over the measured codes only.
+
+With ``KABLOC_EDGES=swept`` the bench reads each edge from one run that holds
+the ring inside the range and then sweeps it through the edge at 0.05 %/ns,
+as it did before. Nothing after the first slip is read but the drive rate
+about it, so ngspice counts the drive's and the output's edges every 2 ns and
+ends the run 2 ns after the output has fallen four drive edges out of step
+(``blocks.slip_control``), which a locked output never does. A swept edge
+reads outside the static edge by the delay of the slip, so this mode is kept
+to cross-check the beat and prints ``lock_sweep_pct_per_ns`` beside its edges.
 
 Results
 -------
@@ -222,6 +234,37 @@ Lock edges read wide when swept fast
    that grows as the rate to the power 2/3 both extrapolate to 5.4535 and
    7.2788 GHz, the static edges. Each edge of the bench therefore reads about
    0.3 % wide (``signoff sim`` of the ilfd bench, 2026-12-22).
+
+Lock edges from the beat
+   Since the swept edges read wide, the bench now takes both edges from the
+   beat (Bench). At ``tt_0v70_25c``, code 79, the beat gives 5.4570 and
+   7.2830 GHz, 0.06 % inside and 0.06 % outside the static edges above, and
+   a range of 28.667 % against 28.672 % between them. Against the sweep at
+   0.05 %/ns every high edge moves in, by 0.04 to 1.17 %, and every low edge
+   that the ring reaches moves in, by 0.25 to 0.37 %, so each range reads
+   0.4 to 1.3 points narrower (the table below). At ``ff_0v735_m40c`` the low
+   edge lies beyond the ring's reach with both methods, and each reads the
+   rate held locked 1 % inside the reach, which is a bound and no edge. The
+   beat holds that rate for 6 ns and reads it 0.02 % lower than the sweep's
+   last eight drive cycles did, so that side alone gains 0.02 % of range,
+   from the ring's landing and not from the ILFD. The high edge there,
+   7.4827 GHz, lies within 0.04 % of the ``model`` bench's beat edge at that
+   corner (7.4857 GHz), where the ``ilfd`` sweep read 7.5714 GHz. These are
+   ``signoff sim`` runs of 2026-12-23 on two pinned cores.
+
+   The edges of both methods are listed below in GHz of the ring, with the
+   range in percent. With doubled wires at ``ss_0v665_125c`` the bench stops
+   at the centre lock with both methods (Open failures).
+
+   ==============================  ===========================  ===========================
+   Run                             Swept edges, range           Beat edges, range
+   ==============================  ===========================  ===========================
+   tt_0v70_25c                     5.4371, 7.3014, 29.270       5.4570, 7.2830, 28.667
+   tt_0v70_25c, wires x2           5.5283, 7.2517, 26.969       5.5489, 7.1856, 25.705
+   ss_0v665_125c                   5.7478, 7.0875, 20.875       5.7623, 7.0583, 20.219
+   ff_0v735_m40c                   5.2706, 7.5714, 35.833       5.2694, 7.4827, 34.714
+   ff_0v735_m40c, wires x2         5.3311, 7.4620, 33.314       5.3486, 7.4587, 32.951
+   ==============================  ===========================  ===========================
 
 Drift routine stopping the bench
    The first drift routine scanned vctrl from 0.1 V to vdd - 0.1 V and

@@ -13,24 +13,37 @@ The bench first runs the whole ``model`` bench at its corner (the same
 script), and takes the band, trim and pump codes that the model's cold start
 with the real logic chose. The pump code therefore comes from the logic's
 pump table, never from a measured gain. A ring probe (bias, ring, and the
-core's loads on the three taps) then steps vctrl from 0.20 to 0.50 V in 50 mV
-steps at that band, and the lock point and Kvco are interpolated between the
-two points around 6.4 GHz. Every probe frequency must agree within 0.3 %
-between the two halves of its window, or the bench fails. Without the model
-bench the loop bench falls back to its own binary searches of band and trim,
-and then prints no ``model_error_pct``.
+core's loads on the three taps) then steps vctrl at that band in 50 mV steps
+from 0.20 V up to the first grid point at least 10 mV above the model's own
+lock point, and the lock point and Kvco are interpolated between the two
+points around 6.4 GHz. Each point is reached by the same steps and holds as
+in a sweep of the whole grid up to 0.50 V, so it reads the same rate. A point
+reached by a larger step or from the ring's start reads up to 0.01 % apart,
+so the sweep always starts at 0.20 V. Where the last point falls short of
+6.4 GHz, the whole grid is swept.
+Every probe frequency must agree within 0.3 % between the two halves of its
+window, or the bench fails. Without the model bench the loop bench falls back
+to its own binary searches of band and trim, sweeps the whole grid, and then
+prints no ``model_error_pct``.
 
-The loop run starts with the pump off. vctrl is held at the preset by ``.ic``
+The loop run starts with the pump off. The ILFD check path (``div2_en`` and
+``chk_run``) is enabled with the ring, as the logic runs it from the
+alignment on and through lock, so the power includes it. In a run at
+``tt_0v70_25c`` on 2026-12-23 (``signoff sim``) the check path moved the
+power from 1.19 to 1.20 mW and the spur from -63.3 to -63.4 dBc against the
+whole run of commit bfe83c1, with the same codes and lock.
+
+At the start vctrl is held at the preset by ``.ic``
 through the filter, the ring and ILFD start on an enable edge, and ``div_run``
-is released on the sixth reference edge. The first eight whole ``fb_clk``
+is released on the sixth reference edge. The first five whole ``fb_clk``
 periods after release are fitted by a line, and the reference is delayed so
-that ``fb_clk`` trails it by 100 ps at the tenth edge. The pump is enabled
+that ``fb_clk`` trails it by 100 ps at the seventh edge. The pump is enabled
 half a reference period before that edge. A positive phase error means that
 ``fb_clk`` lags the reference, so the loop answers it with UP pulses.
 
 With the pump off ``fb_clk`` does not see the reference, so this pump-off
 lead-in of the loop run places the reference itself. ngspice stops once
-``fb_clk`` has made nine edges after release, fits them, alters the
+``fb_clk`` has made six edges after release, fits them, alters the
 reference source's delay and the pump enable's PWL, and resumes (the control
 lines of ``lead_in_control`` in ``benches/loop.py``). The reference is
 undelayed up to that stop and may make one short pulse there, where the two
@@ -49,18 +62,32 @@ operating point of the pump alone at full supply with ``pump_en`` high, and
 holds ``xcore.xpump.vbp`` there through a 1 kOhm switch until 20.5 ns. The
 bench fails if ``vbp`` moves by more than 1 mV in the 10 ns before pump
 enable, as in the real sequence, where the bias has long settled when the
-pump is enabled after calibration.
+pump is enabled after calibration. With pump enable at about 32 ns that
+window starts about 1.6 ns after the release, and ``vbp`` moved by about
+1e-4 mV in it at tt_0v70_25c.
 
 The loop run goes on for 200 ns after pump enable (it ran 250 ns before
 attempt 2 of the note on CI time, ``ci_time.rst``), to the first time step
 at or after that (an altered PWL sets no breakpoint, so the end and the
-enable's corners fall within a 2 ps step of theirs). The spur and power are read over the last
+enable's corners fall within a 3 ps step of theirs). The spur and power are read over the last
 40 reference cycles, and the bench fails if the loop settles (every error
 within 10 ps of the last) after that window starts. Probes and loop share one
-2 ps maximum step. The phase error of every reference cycle is written to
+3 ps maximum step, 52 steps a period of the ring at 6.4 GHz (attempt 6 of
+the note on CI time). The phase error of every reference cycle is written to
 ``loop_phase_error.csv`` in the run folder. The model's phase error after the
 same initial error, at the same codes, is compared cycle by cycle over at
 least 40 common cycles.
+
+The run length is set by the lock test and by the settling check. After the
+100 ps step the phase error overshoots and then creeps back on the R1 C1 tail
+(72 ns). A line fitted to the last 20 errors moved 0.104, 0.116 and
+0.093 ps a cycle at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c at the end
+of the 200 ns run, against the 0.15 ps limit of ``locked``. The error
+settled within 10 ps of its last value 28.75, 26.25 and 88.75 ns after pump
+enable. Cut short, the same waveforms fail ``locked`` in runs shorter than
+about 176 ns at tt_0v70_25c and 181 ns at ss_0v665_125c, and at
+ff_0v735_m40c a run of 180 ns settles after its spur window starts, so the
+run is kept at 200 ns.
 
 The figures of the bench are listed in the following table.
 
@@ -155,8 +182,9 @@ sim_minutes         24.3    24.0    24.8
 That table is from the first loop at a 1 ps step. The whole bench then took
 about 31 to 32 CPU minutes a corner, of which the presets took about 6 and
 the pre-run 3. A loop run at a 2 ps step took 12.8 minutes, and the ring then
-ran 0.05 % slower than in the 1 ps probes. Probes and loop now share the 2 ps
-step, so that offset no longer appears. The figures of the current bench are
+ran 0.05 % slower than in the 1 ps probes. Probes and loop now share one step
+(2 ps, and 3 ps since attempt 6 of the note on CI time), so that offset no
+longer appears. The figures of the current bench are
 in the README, from its named run.
 
 4. Failures met

@@ -24,15 +24,21 @@ figure although every seed had given its spur.
 1.1 ILFD range after trim
 -------------------------
 
-A ring plan of the seed's own ring (nine bands at 0.35 V and band 0's tuning
-curve, ILFD stopped) aims the ILFD runs. The sparse staircase (codes 0 and 255
-and both sides of each carry of the three upper bits) is read in one run of
-the ILFD on its own tail. The codes within 16 of the code estimated from it
-are read in a second run, and a third run is made only when the nearest code
-of the two runs moves, so that the window is centred on the chosen code. The
-chosen code is the measured code nearest 3.2 GHz. It must run within one
-count in 128 (0.78 %) of 3.2 GHz, as calibration requires, or the seed fails
-its trim and has no lock range.
+The sparse staircase (codes 0 and 255 and both sides of each carry of the
+three upper bits) is read in one run of the ILFD on its own tail. The codes
+within 16 of the code where the sparse staircase first reaches 3.2 GHz (log
+interpolation) are read in a second run, and a third run is made only when
+the nearest code of the two runs moves, so that the window is centred on the
+chosen code. Each code of these runs is held for 5 periods of 0.9 times its
+expected rate, taken log-linear between the codes already read, and a window
+with fewer than 4 whole periods is read again. The chosen code is the
+measured code nearest 3.2 GHz. It must run within one count in 128 (0.78 %)
+of 3.2 GHz, as calibration requires, or the seed fails its trim and has no
+lock range.
+
+A ring plan of the seed's own ring (ILFD stopped) follows the trim. It reads
+nine bands at 0.35 V, over 3 periods each, and for a seed whose trim passes
+also band 0's tuning curve, which only the beat runs use to aim the ring.
 
 The lock edges at the chosen code come from ``beat.lock_edges``, as in the
 ``model`` bench. One run holds the ring about 21 % outside the range on each
@@ -66,14 +72,15 @@ The static phase offset is the feedback delay at which the net charge into the
 filter per reference cycle is zero. A search run holds three PFD and pump
 copies, with the feedback 10 ps early, aligned and 10 ps late, each pump into
 a source at the lock vctrl, and integrates each source's current over the
-last 3 of 6 cycles (Gear integration, because trapezoidal steps ring on these
-currents). A straight line through the three charges gives the offset and the
-charge gain. The gain must be positive and every point within 5 % of the
-spread from the line.
+second of 2 cycles (Gear integration, because trapezoidal steps ring on these
+currents). In runs of three cycles the third repeated the second's charge
+within 1e-4 fC (section 5). A straight line through the three charges gives
+the offset and the charge gain. The gain must be positive and every point
+within 5 % of the spread from the line.
 
 The ripple run then drives the seed's PFD, pump and filter, with the VCO bias
 as the load on ``vctrl``, at that offset. vctrl starts at the lock vctrl by
-``.ic``. After 5 settling cycles the ripple is read over 10 whole cycles. A
+``.ic``. After 6 settling cycles the ripple is read over 4 whole cycles. A
 line through the cycle means is removed, and the component at 400 MHz is the
 exact Fourier integral of the piecewise-linear trace. The line's slope times
 C1 + C2 over the charge gain is the residual phase. A residual above 1 ps
@@ -428,3 +435,181 @@ most needed three near runs. The far points sit 21 % from the centre, only
 about 3 % beyond edges of 5.2 and 7.5 GHz, where the beat is slow. Why the
 near runs miss was not examined, and ``beat.py`` belongs to the main branch,
 so it was not changed here.
+
+5. Run time for CI
+==================
+
+A first cut, made and run on 2026-12-23 in a tree whose commit did not land,
+cut the bench's reads for the CI budget: the local staircase
+dwell in periods of each code's expected rate, the ring plan over 3 periods,
+the phase search over 3 cycles reading 2, and the ripple after 3 settling
+cycles over 5. This change, which landed in commit 30610d3, keeps the first two, reads the phase search over
+2 cycles (the second), reads the ripple after 6 settling cycles over 4, and
+runs the trim before the ring plan, so that a seed whose trim fails reads the
+plan's nine bands without band 0's tuning curve.
+
+The ripple after 3 settling cycles still held the filter's start from
+``.ic``. The cycle means of vctrl fall off toward the drift of the offset
+over about six cycles, so the drift read after 3 was up to three times the
+settled one (seed 5: -1.36 against -0.45 uV a cycle), and the residual phase
+moved by up to 0.2 ps. The ripple then read 0.06 % to 0.37 % low. After 6
+settling cycles the drift agrees with a read after 10 within 0.05 uV a cycle
+and the ripple within 0.02 %. In the phase search the net charge of the
+second cycle repeats in the third within 1e-4 fC in every seed, and the
+offset from the second alone lies within 0.002 ps of the one from the third
+to fifth.
+
+Four runs were made with ``signoff sim`` at ``tt_0v70_25c`` on 2026-12-23,
+one after another, each with ``KABLOC_WORKERS=2`` on two cores while other
+benches shared the machine (load average 2 to 7 of 8): the bench as it was
+before the first cut (full reads), the bench of the first cut, and this
+change twice. The CPU minutes of each part in the first three, from the
+runs' own records, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Full reads
+     - First cut
+     - This change
+   * - Sparse staircase
+     - 4.44
+     - 4.65
+     - 4.45
+   * - Local staircase
+     - 7.30
+     - 3.95
+     - 3.75
+   * - Ring plan
+     - 2.66
+     - 1.55
+     - 1.20
+   * - Lock edges from the beat
+     - 2.59
+     - 2.63
+     - 2.48
+   * - Ring probe
+     - 1.31
+     - 1.28
+     - 1.21
+   * - Phase search
+     - 2.42
+     - 1.26
+     - 0.88
+   * - Ripple
+     - 2.71
+     - 1.47
+     - 1.83
+   * - Whole bench (``tools/ledger.py``)
+     - 23.4
+     - 16.8
+     - 15.8
+
+The wall times were 12.6, 8.9 and 8.3 minutes. Unchanged decks read up to
+6 % apart between the runs. The parts that this change touched (ring plan,
+phase search and ripple) took 4.28 minutes in the run of the first cut and
+3.91 in the run of this change. A second run of this change printed the same
+figures in 16.9 CPU minutes (9.0 minutes of wall time), 4.25 of them in those
+parts, while its unchanged decks read 7 % above those of the first. The
+shorter plan and search, about 0.3 minutes each, therefore pay for the longer
+ripple (0.4 to 0.5), and the bench costs the same as after the first cut
+within the spread between runs. Seeds 1 and 3, whose ILFD runs far below the
+prior, read their sparse codes twice (1.07 minutes in the last run), because
+the first dwell holds fewer than 4 periods.
+
+Each figure was held to a tolerance of its own: codes exactly, staircase
+rates within 0.05 % (the tolerance to which the wait after each code step is
+sized), steps within 0.1 percentage point, lock edges within 1 % (the
+agreement that the beat method demands of its own two estimates), the static
+offset and residual phase within 0.05 ps, and the spur within 0.1 dB. The
+figures that moved are listed below as full reads, the first cut and this
+change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Step within 16 codes (%)
+     - Lock range (%)
+     - Static offset (ps)
+     - Residual (ps)
+     - Ripple V1 (uV)
+     - Spur (dBc)
+   * - 1
+     - 0.789 / 0.782 / 0.782
+     - none
+     - 2.444 / 2.444 / 2.444
+     - 0.131 / 0.025 / 0.128
+     - 24.67 / 24.64 / 24.70
+     - -79.94 / -79.95 / -79.93
+   * - 2
+     - 2.916 / 2.910 / 2.910
+     - 26.61 / 26.58 / 26.58
+     - 6.045 / 6.044 / 6.043
+     - 0.224 / 0.123 / 0.221
+     - 22.39 / 22.37 / 22.42
+     - -80.47 / -80.48 / -80.46
+   * - 3
+     - 0.427 / 0.417 / 0.417
+     - none
+     - 3.794 / 3.793 / 3.792
+     - 0.440 / 0.288 / 0.436
+     - 13.56 / 13.52 / 13.57
+     - -83.67 / -83.69 / -83.66
+   * - 4
+     - 10.830 / 10.830 / 10.830
+     - 24.98 / 25.02 / 25.02
+     - -1.644 / -1.644 / -1.645
+     - -0.214 / -0.378 / -0.217
+     - 37.28 / 37.21 / 37.30
+     - -76.30 / -76.31 / -76.29
+   * - 5
+     - 13.876 / 13.876 / 13.876
+     - none
+     - -3.667 / -3.667 / -3.667
+     - -0.112 / -0.313 / -0.116
+     - 28.12 / 28.02 / 28.13
+     - -77.48 / -77.51 / -77.48
+   * - 6
+     - 5.969 / 5.945 / 5.945
+     - 34.78 / 34.98 / 34.98
+     - 1.092 / 1.092 / 1.091
+     - -0.048 / -0.082 / -0.048
+     - 20.66 / 20.65 / 20.67
+     - -81.45 / -81.45 / -81.45
+   * - 7
+     - 3.503 / 3.489 / 3.489
+     - none
+     - 3.832 / 3.831 / 3.831
+     - 0.241 / 0.137 / 0.238
+     - 13.64 / 13.63 / 13.67
+     - -83.61 / -83.62 / -83.59
+   * - 8
+     - 0.179 / 0.179 / 0.179
+     - none
+     - 6.051 / 6.050 / 6.050
+     - 0.410 / 0.276 / 0.407
+     - 14.63 / 14.58 / 14.64
+     - -83.77 / -83.79 / -83.76
+
+Every other figure printed the same in the four runs to four digits or
+better: the chosen codes, codes 0 and 255, the free-running rates (within
+0.005 %), the largest steps over all measured codes, band, pump code, lock
+vctrl and Kvco. The two runs of this change printed the same figures. The
+full reads reproduce the README's table. The first cut moved the residual
+phase by up to 0.2 ps, beyond its tolerance, which this change undoes. Its
+local staircase moved no rate by more than 0.038 % on the codes that both
+runs read, and the steps by up to 0.024 percentage point. Seed 1's step
+(0.782 %) lies 0.002 percentage point above the 0.78 % limit of ``step_ok``,
+within the staircase's own tolerance, so that flag can change with any change
+of dwell. The lock edges moved by up to 0.18 % (seed 6, low edge), which
+moved its range from 34.78 % to 34.98 %. The worst spur is seed 4's in every
+run, -76.30, -76.31 and -76.29 dBc.
+
+The placement, search and ripple runs use the ``loop`` bench's core deck and
+time step. With the loop at a 3 ps step and its ILFD check path running
+(attempt 6 of the note on CI time), the whole clean-clone run of commit
+51f9f3a read the static offsets up to 0.26 ps apart from the runs above and
+every spur 0.2 to 2.8 dB lower, the worst still seed 4's at -77.61 dBc. The
+codes, steps and lock ranges printed the same figures.

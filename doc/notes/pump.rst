@@ -106,7 +106,57 @@ moves by under 0.2 mV in 20 us at every corner. In lock it sets a static phase
 offset of about 1 ps. The preset level is 2 % above
 vdd/2 because the pmos leg has the higher on-resistance.
 
-4. Design failures met
+4. Filter values
+----------------
+
+The ``filter`` bench (``benches/filter.py``) measures the loop filter alone,
+with ``hold`` and ``preset`` low through 500 Ohm as in lock. A source on
+``vctrl`` sets the operating point at 0.20, 0.35 and 0.50 V, one filter a
+deck, and carries a unit AC voltage from 100 kHz to 1 GHz at 20 points a
+decade. The current into ``vctrl`` is the admittance
+Y = sC2 + sC1 / (1 + sR1C1). Multiplied out, Y (1 + sR1C1) =
+s(C1 + C2) + s^2 R1C1C2 is linear in C1 + C2, R1C1C2 and R1C1, so a least
+squares fit, with each point divided by its own Y, gives R1, C1 and C2
+(``tools/kabloc/loopfilter.py``, cases in ``tests/test_loopfilter.py``). The
+fit must meet every point within 2 %, or the bench fails. The zero is
+1 / (2 pi R1 C1) and the ripple pole is the zero times 1 + C1/C2. R1 holds
+the hold switch's on-resistance, and C2 the device capacitance on ``vctrl``.
+
+The row ``filter_capacitor_ratio`` holds C1/C2 between 25.4 and 84. The loop
+equation of the plan (section 4) with the zero at 2.21 MHz, the reference at
+375 MHz and the ILFD pole at its 150 MHz floor keeps 53 degrees of margin at
+the top of the allowed fc range, 16 MHz, only while the ripple pole lies at
+58.2 MHz or above, which is a ratio of 25.4. At 6.5 MHz the same ratio leaves
+59.3 degrees. The margin only grows with the ratio, so the upper bound comes
+from the equation's validity instead. The PFD samples once a reference cycle,
+and a ratio above 84 puts the ripple pole beyond half the lowest reference
+rate (187.5 MHz), where the continuous loop equation no longer describes it.
+
+The fault ``model_c2_decade`` (C2 written ten times too large) is aimed at
+this row. The figures below come from the clean-clone sign-off run of commit
+fa373dd on 2026-12-23 (schematic), those of the fault from the same run's
+copy patched with ``tests/faults/model_c2_decade.patch``.
+Each bench run takes under a CPU second. The ranges span the three window
+points.
+
+=================== ============== ============== ==============
+Figure              tt_0v70_25c    ss_0v665_125c  ff_0v735_m40c
+=================== ============== ============== ==============
+c1_over_c2          31.388-31.390  31.389-31.395  31.388-31.390
+zero_mhz            2.100-2.133    1.568-1.602    2.933-2.968
+ripple_pole_mhz     68.01-69.09    50.79-51.88    95.00-96.12
+r1_kohm             8.476-8.611    9.817-10.027   7.167-7.251
+c1_pf               8.8024-8.8028  10.122-10.124  7.4828-7.4834
+c2_pf               0.28044        0.32247        0.23840
+c1_over_c2, fault   3.1433-3.1434  3.1432-3.1439  3.1435-3.1438
+=================== ============== ============== ==============
+
+C2 reads 0.44 fF above its 0.28 pF at the typical corner, which is the
+device capacitance on ``vctrl``. R1 reads 280 to 410 Ohm above 8.2 kOhm,
+which is the hold switch's on-resistance at each level. The fit met
+every point within 0.013 %.
+
+5. Design failures met
 ----------------------
 
 Reset delay spread
@@ -179,6 +229,11 @@ Supply-ramp run
    The bias run stopped at the pump's enable inverter with a time step too
    small whenever the step could grow during the 0.2 ns supply ramp. The ramp
    now has a breakpoint every 10 ps.
+
+Several filters in one AC deck at -40 C
+   Three filters in one deck, each with its own source on ``vctrl``, found
+   no operating point at ``ff_0v735_m40c`` (the preset leg's ``pre_bot`` went
+   to NaN), while one filter a deck did. The filter bench runs one a deck.
 
 Logic pins behind a source resistance
    Once every static logic pin was driven through 500 Ohm from a high and a
