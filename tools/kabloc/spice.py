@@ -191,7 +191,11 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
 
 def fresh_run(name, folder, timeout):
     """Exit code of ngspice on the deck in folder, with its CPU time written beside it."""
-    with open(folder / (name + ".log"), "w") as handle:
+    # A new log file, never the old one rewritten, because the store may hold a link to it
+    log = folder / (name + ".log")
+    if log.exists():
+        log.unlink()
+    with open(log, "w") as handle:
         code, cpu = run_counted(["ngspice", "-b", name + ".sp"], folder, handle, timeout, name)
     # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
     write_cpu(folder / (name + CPU_SUFFIX), cpu)
@@ -296,12 +300,18 @@ def folder_state(folder):
 
 
 def keep(entry, folder, written):
-    """Copy the files a good run wrote into the store, its origin last."""
+    """Link the files a good run wrote into the store, its origin last.
+
+    Hard links cost no disk. A copy stands in where the store lies on another file system.
+    """
     if entry.exists():
         shutil.rmtree(entry)
     (entry / OUTPUTS).mkdir(parents=True)
     for file_name in written:
-        shutil.copyfile(folder / file_name, entry / OUTPUTS / file_name)
+        try:
+            os.link(folder / file_name, entry / OUTPUTS / file_name)
+        except OSError:
+            shutil.copyfile(folder / file_name, entry / OUTPUTS / file_name)
     (entry / ORIGIN).write_text(str(folder.resolve()) + "\n")
 
 
