@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabloc import blocks
+from kabloc import blocks, spice
 
 NS = 1e-9
 
@@ -323,3 +323,126 @@ def test_ordered_points_sorts_and_names_the_kind():
         blocks.ordered_points([0, 0, 31], [9e9, 8e9, 5e9], "band")
     with pytest.raises(ValueError, match="trim frequencies must be positive"):
         blocks.ordered_points([0, 1], [1e9, 0.0], "trim")
+
+
+# ------------------------------------------------------------------------------
+# Time steps of the ILFD runs with the ring stopped
+# ------------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, rate_of):
+    """spice.run_many stand-in whose ILFD and ring swing at rate_of(name) Hz.
+
+    Returns the list of jobs it was handed, each with the data it gave back.
+    """
+    seen = []
+
+    def run_many(jobs, folder):
+        found = []
+        for entry in jobs:
+            stop = spice.parse_value(entry["extra_control"].split()[2])
+            rate = rate_of(entry["name"])
+            time = np.linspace(0, stop, int(stop * rate * 40) + 2)
+            swing = np.sin(2 * np.pi * rate * time + 0.3)
+            found.append({"time": time, "v(ilfd_p)": swing / 2, "v(ilfd_n)": -swing / 2,
+                          "v(clk)": 0.35 + 0.35 * swing, "v(inj)": 0.35 + 0.35 * swing})
+            seen.append(dict(entry, data=found[-1]))
+        return found
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    return seen
+
+
+def held_settings(*codes):
+    return [{"trim": code, "cal_vctrl": 0.35} for code in codes]
+
+
+@pytest.mark.parametrize("rate, step", [
+    (3.2e9, 4.0e-12),                  # 4.006 ps rounds down to the ceiling
+    (1 / (78 * 3e-12), 3.0e-12),       # exactly 3 ps stays
+    (3.9e9, 3.2e-12),                  # 3.287 ps rounds down
+    (1e9, 4e-12),                      # ceiling
+    (6.5e9, 2e-12),                    # floor
+    (20e9, 2e-12)])
+def test_held_step_bounds_and_rounding(rate, step):
+    assert blocks.held_step(rate) == step
+
+
+def test_held_step_is_the_coarsest_that_holds_78_steps():
+    for rate in np.geomspace(1 / (78 * 4e-12), 1 / (78 * 2e-12), 301):
+        step = blocks.held_step(float(rate))
+        assert 2e-12 <= step <= 4e-12
+        assert rate * step * 78 <= 1 + 1e-9
+        assert rate * (step + 0.1e-12) * 78 > 1 or step == 4e-12
+
+
+@pytest.mark.parametrize("rate", [0.0, -3e9, float("nan"), float("inf")])
+def test_held_step_refuses_a_bad_rate(rate):
+    with pytest.raises(blocks.BlockError):
+        blocks.held_step(rate)
+
+
+def test_ilfd_step_from_the_prior_with_its_margin(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, lambda name: 3.2e9)
+    found, _ = blocks.ilfd_frequencies(tmp_path, held_settings(80, 82), tag="local")
+    sized = blocks.STEP_PRIOR_MARGIN * blocks.ilfd_prior_hz(82)
+    assert [entry["name"] for entry in seen] == ["local_0"]
+    assert seen[0]["step"] == "%gp" % (blocks.held_step(sized) * 1e12) == "2.7p"
+    assert "maxstep=2.7p" in seen[0]["options"]
+    assert found == pytest.approx([3.2e9, 3.2e9], rel=1e-3)
+
+
+def test_ilfd_step_from_the_expected_rate_with_its_margin(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, lambda name: 3.2e9)
+    blocks.ilfd_frequencies(tmp_path, held_settings(80), expected=lambda code: 3.0e9)
+
+    # 3.0 GHz alone would take 4 ps, and 1.25 times it 3.4 ps
+    assert blocks.STEP_EXPECTED_MARGIN == 1.25
+    assert seen[0]["step"] == "3.4p"
+
+
+def test_faster_rate_reruns_at_a_step_from_what_it_read(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, lambda name: 3.63e9 if name.endswith("_fine") else 3.6e9)
+    found, data_of = blocks.ilfd_frequencies(tmp_path, held_settings(80),
+                                             expected=lambda code: 2.5e9)
+
+    # Sized for 3.125 GHz at 4 ps, read 3.6 GHz, run again for 1.01 times that
+    assert [(entry["name"], entry["step"]) for entry in seen] == [("ilfd_0", "4p"),
+                                                                   ("ilfd_0_fine", "3.5p")]
+    assert found == pytest.approx([3.63e9], rel=1e-3)
+    assert data_of[0][0] is seen[1]["data"]
+
+
+def test_faster_still_after_the_rerun_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, lambda name: 4.2e9 if name.endswith("_fine") else 3.6e9)
+    with pytest.raises(spice.SimulationError, match="ilfd_0_fine: ran at"):
+        blocks.ilfd_frequencies(tmp_path, held_settings(80), expected=lambda code: 2.5e9)
+
+
+def test_faster_rate_at_the_floor_step_is_reported(monkeypatch, tmp_path, capsys):
+    seen = fake_runs(monkeypatch, lambda name: 7.8e9)
+    blocks.ilfd_frequencies(tmp_path, held_settings(250), expected=lambda code: 6.0e9)
+    assert [entry["step"] for entry in seen] == ["2p"]
+    assert ("above the 7.5e+09 Hz that sized its 2 ps step, which is kept as the finest "
+            "allowed" in capsys.readouterr().err)
+
+
+def test_ring_decks_keep_the_global_step(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, lambda name: 6.4e9)
+    monkeypatch.setattr(blocks, "vdd", lambda: 0.7)
+    blocks.ring_frequencies(tmp_path, [{"band": 0, "vctrl": 0.35}])
+    blocks.ring_frequencies(tmp_path, [{"band": 0, "vctrl": 0.35}], deck="ilfd")
+    assert [entry["step"] for entry in seen] == ["2p", "2p"]
+
+
+@pytest.mark.parametrize("step, short, accepted", [(4e-12, 1.5e-12, True),
+                                                   (2e-12, 1.5e-12, False),
+                                                   (4e-12, 2.5e-12, False)])
+def test_run_jobs_end_check_uses_the_job_step(monkeypatch, tmp_path, step, short, accepted):
+    monkeypatch.setattr(spice, "run_many",
+                        lambda jobs, folder: [{"time": np.array([0, 10 * NS - short])}])
+    entry = blocks.job("held", "", 10 * NS, ["v(inj)"], step=step)
+    if accepted:
+        blocks.run_jobs([entry], tmp_path)
+    else:
+        with pytest.raises(blocks.BlockError, match="stopped at"):
+            blocks.run_jobs([entry], tmp_path)

@@ -44,6 +44,16 @@ ILFD_PRIOR = (2.0e9, 3.1)
 PRIOR_SCALE = 0.8
 RERUN_STRETCH = 3.0
 
+# ILFD runs with the ring stopped step at 2 to 4 ps. A prior can be twice off
+# (mismatch seed 8 ran at 2.1 times its prior at code 0), a rate taken from
+# measured codes a few percent, and a rate read at a coarse step a little low.
+STEP_MAX = 4e-12
+STEP_GRAIN = 0.1e-12
+STEP_PERIOD_STEPS = 78
+STEP_PRIOR_MARGIN = 2.0
+STEP_EXPECTED_MARGIN = 1.25
+STEP_RERUN_MARGIN = 1.01
+
 
 class BlockError(RuntimeError):
     pass
@@ -300,11 +310,13 @@ def job(name, body, tstop, vectors, step=None, uic=True, saves=()):
 
 
 def run_jobs(jobs, folder):
-    """Run jobs, each of which must reach its stop or, if it may, end on a slip."""
+    """Run jobs, each of which must reach its stop, within half its own step, or,
+    if it may, end on a slip."""
     stops = [entry.pop("stop") for entry in jobs]
     results = spice.run_many(jobs, pathlib.Path(folder))
     for entry, data, stop in zip(jobs, results, stops):
-        if data["time"][-1] >= stop - STEP / 2:
+        step = spice.parse_value(entry["step"]) if "step" in entry else STEP
+        if data["time"][-1] >= stop - step / 2:
             continue
         if not (entry.get("pauses") and slip_marked(folder, entry["name"])):
             raise BlockError("%s: run stopped at %.4g s of %.4g s"
@@ -358,12 +370,43 @@ def window_counts(edges, windows, per_edge=1):
     return np.array(counts)
 
 
-def _held_runs(folder, tag, settings, plan, build, read, groups):
+def held_step(rate):
+    """Time step (s) of a held run whose fastest rate is rate (Hz)."""
+    if not (isinstance(rate, (int, float)) and math.isfinite(rate) and rate > 0):
+        raise BlockError("no time step for a rate of %r Hz" % (rate,))
+    grains = math.floor(1 / (STEP_PERIOD_STEPS * rate * STEP_GRAIN) * (1 + 1e-9))
+    grains = min(max(grains, round(STEP / STEP_GRAIN)), round(STEP_MAX / STEP_GRAIN))
+    return grains / round(1 / STEP_GRAIN)
+
+
+def finer_step(name, rates, sized, step):
+    """Step for a rerun of name when a measured rate beats the rate that sized its
+    step, or None when the step holds every measured rate."""
+    rates = np.asarray(rates, dtype=float)
+    if not np.any(np.isfinite(rates)):
+        return None
+    fastest = float(np.nanmax(rates))
+    if fastest <= sized:
+        return None
+    needed = held_step(STEP_RERUN_MARGIN * fastest)
+    if needed < step:
+        return needed
+    kept = "the finest allowed" if step <= STEP else "fine enough after rounding"
+    print("blocks: %s ran at %.4g Hz, above the %.4g Hz that sized its %g ps step, which is "
+          "kept as %s" % (name, fastest, sized, step * 1e12, kept), file=sys.stderr)
+    return None
+
+
+def _held_runs(folder, tag, settings, plan, build, read, groups, fastest=None):
     """Run settings in groups, and once more for any window left without enough periods.
 
     plan(settings, previous, first) gives (duration, settle) of each setting,
     build(schedule) the deck body, read(data, windows) the frequencies and the
-    period counts of each window.
+    period counts of each window. fastest(setting), if given, is the highest
+    rate in Hz that a setting may run at, which sizes each run's own step in
+    place of STEP. A run that reads faster than its step was sized for is run
+    again at a step sized from what it read, and is a failed simulation if it
+    reads faster still.
     """
     count = len(settings)
     found = np.full(count, np.nan)
@@ -384,10 +427,40 @@ def _held_runs(folder, tag, settings, plan, build, read, groups):
                 previous = settings[index]
             name = "%s_%d%s" % (tag, number, "_long" if attempt else "")
             body, vectors = build(schedule)
-            jobs.append(job(name, body, schedule.stop, vectors))
-            layouts.append((batch, schedule.windows()))
-        for (batch, windows), data in zip(layouts, run_jobs(jobs, folder)):
-            rates, counts = read(data, windows)
+
+            # The step holds STEP_PERIOD_STEPS steps in a period of the batch's fastest
+            # planned rate, rounded down to STEP_GRAIN and kept from STEP to STEP_MAX.
+            sized = step = None
+            if fastest is not None:
+                sized = max(fastest(settings[index]) for index in batch)
+                step = held_step(sized)
+            jobs.append(job(name, body, schedule.stop, vectors, step))
+            layouts.append({"batch": batch, "windows": schedule.windows(), "name": name,
+                            "deck": (body, schedule.stop, vectors), "sized": sized,
+                            "step": step})
+        results = run_jobs(jobs, folder)
+        readings = [read(data, layout["windows"]) for layout, data in zip(layouts, results)]
+
+        # Runs that met a faster rate than their step was sized for
+        if fastest is not None:
+            reruns = []
+            for position, (layout, (rates, _)) in enumerate(zip(layouts, readings)):
+                finer = finer_step(layout["name"], rates, layout["sized"], layout["step"])
+                if finer is not None:
+                    entry = job(layout["name"] + "_fine", *layout["deck"], finer)
+                    reruns.append((position, entry, STEP_RERUN_MARGIN * np.nanmax(rates), finer))
+            fine = run_jobs([rerun[1] for rerun in reruns], folder) if reruns else []
+            for (position, entry, sized, step), data in zip(reruns, fine):
+                rates, counts = read(data, layouts[position]["windows"])
+                if finer_step(entry["name"], rates, sized, step) is not None:
+                    raise spice.SimulationError(
+                        "%s: ran at %.4g Hz, above the %.4g Hz its step was sized for"
+                        % (entry["name"], np.nanmax(rates), sized))
+                results[position] = data
+                readings[position] = (rates, counts)
+
+        for layout, data, (rates, counts) in zip(layouts, results, readings):
+            batch, windows = layout["batch"], layout["windows"]
             for index, rate, seen, window in zip(batch, rates, counts, windows):
                 found[index] = rate
                 data_of[index] = (data, window)
@@ -551,7 +624,8 @@ def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading="", expecte
 
     expected(code), if given, is the rate in Hz that sizes the dwell of each
     setting in place of the prior. Each window is sized to hold periods whole
-    periods of it, and one holding fewer than least is run again.
+    periods of it, and one holding fewer than least is run again. The same
+    rate, times STEP_EXPECTED_MARGIN or STEP_PRIOR_MARGIN, sizes each run's step.
     """
     def build(schedule):
         return heading + ilfd_alone_deck(schedule), ["v(ilfd_p)", "v(ilfd_n)"]
@@ -565,7 +639,12 @@ def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading="", expecte
     def plan(setting, previous, first, measured):
         return _ilfd_plan(setting, previous, first, measured, expected, periods)
 
-    return _held_runs(folder, tag, settings, plan, build, read, groups)
+    def fastest(setting):
+        if expected is None:
+            return STEP_PRIOR_MARGIN * ilfd_prior_hz(setting["trim"])
+        return STEP_EXPECTED_MARGIN * expected(setting["trim"])
+
+    return _held_runs(folder, tag, settings, plan, build, read, groups, fastest)
 
 
 def ilfd_staircase(folder, codes, vctrl, tag="staircase", expected=None,
