@@ -18,12 +18,13 @@ signoff/kabloc.toml``, which runs every bench at every corner that a row asks
 for, the doubled-wire variants of the stretch rows, and each ``[[fault]]`` on
 a patched copy.
 
-The budget is met by the clean-clone run of commit 51f9f3a on 2026-12-23, on
-all eight cores with an empty HOME: 99.5 CPU minutes (93.5 in the ngspice
-decks) and 18.6 minutes of wall time, ``SIGNOFF OPEN`` with exit 0 and four
-faults of four caught (section 4). Earlier budgets of 180 CPU minutes were
-met only on two pinned cores (attempt 3), and the last whole run before
-attempt 6, of commit bfe83c1, took 147.6.
+The budget is met by the clean-clone run of commit 0e559dc on 2026-12-23, on
+all eight cores with an empty HOME: 110.0 CPU minutes (102.8 in the ngspice
+decks) and 20.7 minutes of wall time, ``SIGNOFF OPEN`` with exit 0 and four
+faults of four caught (section 4). That leaves 10.0 CPU minutes for the
+flow. Earlier budgets of 180 CPU minutes were met only on two pinned cores
+(attempt 3), and the last whole run before attempt 6, of commit bfe83c1,
+took 147.6.
 
 2. Where the time goes
 ======================
@@ -663,45 +664,114 @@ error of -18.376 ps, 0.005 ps beyond the 10 ps band, so the figure moves to
 the next crossing of the band, while the errors of the two runs lie within
 0.14 ps of each other (the 2 ps run's undershoot reached -28.277 ps). The spur and power windows still start after it.
 
+Attempt 7 (issue 13). The benches of attempt 6 were run whole in an earlier
+session on another machine of the same kind, twice, in 99.5 and 106.5 CPU
+minutes, but those commits did not land. The same work was committed again
+as commits 7e504fa, 30610d3 and fa373dd, and the clean-clone run of fa373dd
+on this machine took 124.9 CPU minutes (117.0 in the decks) and 23.5 minutes
+of wall time, with every figure of the runs before it. A deck read again on
+a quiet core here (``ring_table_00`` of the ``model`` bench at
+tt_0v70_25c) took 32.8 CPU seconds against 30.2 in the whole run, so the
+whole run is not charged more for running on eight cores at once, and this
+machine charges the same decks about 20 % more than the earlier one. Two
+cuts were made, with no row, limit, check, seed, corner or fault changed.
+
+The ``loop`` bench runs the ``model`` bench's own code at its corner to take
+the model's codes and its phase step, and 17 of its decks were the
+``model`` bench's decks text for text, apart from the folder of the
+included ``header.spice`` and ``cells.spice``, whose contents differ only in
+a comment line. They took 7.9 CPU minutes of the run of fa373dd. Now
+``spice.run`` keys every deck by its text with each included file replaced
+by a digest of its content without comment lines, and by its
+``.spiceinit``. The first run of a key in a sign-off run holds a lock on
+it, a run that passed every check is kept (as hard links) in
+``.deck_reuse`` beside the bench folders, which signoff empties at the start
+of each run, and a later caller of the same key copies its files, is
+charged 0 CPU seconds and writes a ``.reused`` file naming the run it took.
+The reused results then go through the same checks as a fresh run. A fault's
+copy has its own store. The eleven cases of ``tests/test_deck_reuse.py``
+run a stand-in for ngspice. In the run of 0e559dc all 51 reused decks were
+the ``loop`` bench's, and every figure of the ``model`` and ``loop`` benches
+equals that of the run of fa373dd.
+
+The ILFD runs with the ring stopped (``blocks.ilfd_frequencies``: the sparse
+and local staircases and the tracking runs) ran at the 2 ps of the ring
+decks, 156 steps a period at 3.2 GHz. The trapezoidal runs read a rate low
+by about 1.9 (f h)^2 (a staircase deck at tt_0v70_25c, run at 2, 3 and 4 ps,
+read -0.02 % at 3.2 GHz and -0.07 % at 6.4 GHz at 3 ps against 2 ps, and
+-0.04 % and -0.17 % at 4 ps), and the ring decks hold 78 steps a period at
+6.4 GHz with 2 ps. Each of these runs now takes the coarsest step, in
+0.1 ps, that holds 78 steps in a period of the fastest rate that its plan
+expects, kept within 2 to 4 ps. That rate is the prior times 2 (the prior
+misses seed 8 of the ``mismatch`` bench by 2.1 times at code 0) or a rate
+from measured codes times 1.25. A run that reads faster than the rate that
+sized its step is run again at a step sized from what it read, and fails if
+it reads faster again. The staircases include code 255 and stay at 2 ps.
+The local runs stepped at 2.6 to 2.7 ps and the tracking runs at 2.2 ps in
+the ``ilfd`` bench at tt_0v70_25c, and the local runs at 2.8 to 4 ps in the
+``mismatch`` bench. The decks whose step changed took 383.0 CPU seconds
+at tt_0v70_25c in the whole run of fa373dd, and 248.4 in runs of the two
+benches there with ``signoff sim`` on two pinned cores each of a shared
+machine (2026-12-23). Twenty cases in
+``tests/test_blocks.py`` cover the rule.
+
+The whole runs of fa373dd and 0e559dc printed the same figures in every
+bench but ``ilfd`` and ``mismatch``. There the free-running rates moved by at
+most 0.027 % (``ilfd`` at ff_0v735_m40c, 3.19852 to 3.19765 GHz), the trim
+steps by at most 0.022 percentage point (the largest step at ff_0v735_m40c,
+0.692 % at code 28 to 0.714 % at code 30), the lock edges by at most
+0.125 % and the lock ranges by at most 0.12 point (``lock_range_pct``
+28.667 to 28.578 % at tt_0v70_25c, 32.951 to 32.835 % at ff_0v735_m40c with
+doubled wires), within the tolerances of attempt 6 (rates 0.05 %, steps 0.1
+point, edges 1 %). Every chosen code, trim, band and tracking code, the
+static offsets, residual phases and spurs of the ``mismatch`` bench printed
+the same. The figures of the centre run, which is aimed from the
+free-running rate, moved with it: the tracking poles by up to 1.8 %
+(1637.97 to 1609.28 MHz at 0.20 V at ff_0v735_m40c, against the 150 MHz
+limit), the centre shift by up to 0.05 point (-0.249 to -0.203 % at
+tt_0v70_25c, against 1.5 %), and the drift margins by up to 0.36 point,
+with every lock and reach flag unchanged. At tt_0v70_25c with doubled
+wires, 3.2 GHz now lies 0.0026 % below the midpoint of codes 88 and 89
+against 0.0117 % before, so a change of 0.003 % in that staircase would
+change the chosen code there.
+
 4. What is left
 ===============
 
-The whole clean-clone run of commit 51f9f3a (2026-12-23, all eight cores,
-empty HOME, ``/usr/bin/time`` around ``.ci/run``) confirmed attempt 6. It
-took 99.5 CPU minutes and 18.6 minutes of wall time, against 147.6 and 35.8
-for the run of bfe83c1, and ended ``SIGNOFF OPEN`` with exit 0: every failing
-row is on ``signoff/pending`` and the four faults were caught. Its ledger
-(``tools/ledger.py``) is listed below by bench, beside that of bfe83c1.
+The whole clean-clone run of commit 0e559dc (2026-12-23, all eight cores,
+empty HOME, ``/usr/bin/time`` around ``.ci/run``) confirmed attempt 7. It
+took 110.0 CPU minutes and 20.7 minutes of wall time, against 124.9 and
+23.5 for the run of fa373dd on the same machine, and ended ``SIGNOFF OPEN``
+with exit 0: every failing row is on ``signoff/pending`` and the four faults
+were caught. Its ledger (``tools/ledger.py``) is listed below by bench,
+beside those of fa373dd and bfe83c1 (the latter on the earlier machine).
 
-=====================================  ==========  ==========
-Runs                                    bfe83c1     51f9f3a
-=====================================  ==========  ==========
-``loop`` (3 runs)                         42.6        29.7
-``mismatch``                              29.3        16.4
-``ilfd`` (6 runs)                         27.8        20.4
-``model`` (6 runs)                        20.1        17.4
-``osc`` (3 runs)                          10.4         5.6
-``divider`` (3 runs) and its fault         4.4         3.7
-fault ``model_c2_decade``                  9.3         under 0.1
-``filter`` (3 runs)                       none        under 0.1
-all decks                                143.8        93.5
-logic, reset and pytest                    3.8         6.0
-whole run                                147.6        99.5
-=====================================  ==========  ==========
+=====================================  ===========  ===========  ===========
+Runs                                   bfe83c1      fa373dd      0e559dc
+=====================================  ===========  ===========  ===========
+``loop`` (3 runs)                      42.6         37.7         28.2
+``mismatch``                           29.3         20.7         18.0
+``ilfd`` (6 runs)                      27.8         25.4         24.1
+``model`` (6 runs)                     20.1         21.8         21.0
+``osc`` (3 runs)                       10.4         6.6          6.9
+``divider`` (3 runs) and its fault     4.4          5.0          4.4
+fault ``model_c2_decade``              9.3          under 0.1    under 0.1
+``filter`` (3 runs)                    none         under 0.1    under 0.1
+all decks                              143.8        117.0        102.8
+logic, reset, pytest and Python        3.8          7.9          7.2
+whole run                              147.6        124.9        110.0
+=====================================  ===========  ===========  ===========
 
-A second clean-clone run, of commit 6364136 (the same benches, with one
-shared check of measured points in the block code), printed every figure
-the same and ended the same way, in 20.0 minutes of wall time and 106.5 CPU
-minutes (100.3 in the decks), so the same decks were charged 7 % more. The
-logic bench grew from 53 to 71 cases with the truthful lock of issue 13, and
-runs three times. The margin to 120 is 13.5 to 20.5 CPU minutes over the two
-runs, of which the flow is to take about 10, so a run charged about 10 %
-more than the slower of them would not leave room for the flow. The loop's transistor run is now the largest single cost (about 7 to 8
-CPU minutes a corner), held at 200 ns after pump enable by its lock test.
-The ways that remain, none tried yet:
+The margin to 120 is 10.0 CPU minutes on this machine, which the flow is to
+take, so a run charged more than this one leaves the flow less. The loop's
+transistor run is the largest single cost (8.6 to 9.7 CPU minutes a corner
+here), held at 200 ns after pump enable by its lock test. The ways that
+remain, none tried yet:
 
 * the ``mismatch`` bench's staircases, read in fewer codes around the
   chosen code once the redesigned trim is monotonic, and the sparse
-  staircase read twice for seeds whose ILFD runs far below the prior;
+  staircase read twice for seeds whose ILFD runs far below the prior (seed
+  1's second read took 1.3 CPU minutes at 2 ps, although that seed never
+  runs above 1.63 GHz);
 * a settling of the loop's phase error that does not creep on the R1 C1
   tail, which would let the lock test pass on a shorter run.

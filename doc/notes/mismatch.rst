@@ -610,6 +610,10 @@ run, -76.30, -76.31 and -76.29 dBc.
 The placement, search and ripple runs use the ``loop`` bench's core deck and
 time step. With the loop at a 3 ps step and its ILFD check path running
 (attempt 6 of the note on CI time), the whole clean-clone run of commit
-51f9f3a read the static offsets up to 0.26 ps apart from the runs above and
+fa373dd read the static offsets up to 0.26 ps apart from the runs above and
 every spur 0.2 to 2.8 dB lower, the worst still seed 4's at -77.61 dBc. The
-codes, steps and lock ranges printed the same figures.
+codes, steps and lock ranges printed the same figures. The run of commit
+0e559dc, whose local staircases take the step of attempt 7 of that note,
+printed the same codes, offsets and spurs, and moved the steps by at most
+0.002 percentage point and the lock ranges by at most 0.035 point (seed 2,
+26.575 to 26.610 %).

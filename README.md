@@ -68,25 +68,26 @@ loads between them. The IP's ports are listed below.
 The sequences are described in `doc/notes/logic.rst`. A cold start trims the
 free-running ILFD with the ring stopped, searches the band through the
 divide-by-2 at mid control voltage, retrims towards the band's own count,
-closes the loop, and raises `lock` only after two windows within one count
-and eight windows of the ILFD check. Standby stops the pump, holds C1, stops
+closes the loop, and raises `lock` only after four consecutive windows within
+one count with their total within one count, and three windows of the ILFD
+check. The check runs on through lock, its total is never cleared there, and
+a slip or an ILFD beat raises `lol` within the time of `doc/notes/logic.rst`,
+section 3. Standby stops the pump, holds C1, stops
 the ring and ILFD and keeps both codes. A wake with valid codes relocks
 without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit bfe83c1 on 2026-12-23 with an empty HOME,
+`.ci/run` in a clean clone of commit 0e559dc on 2026-12-23 with an empty HOME,
 on all eight cores of this machine as CI runs it (section 2.7). It ended
-`SIGNOFF OPEN`: the spec check was open with every failing item on
-`signoff/pending`, and the lock and fault checks passed (three faults of
-three caught). This release widens the ring bias replica threefold to cut
-its noise (section 2.8), which moves the ring by 0.1 to 1.4 % at a given
-code and `vctrl`, so some codes and loop figures differ from the earlier
-release's run of commit 82b2c1c. The run before it, of commit ede2cab, ended
-`SIGNOFF FAIL` because the `ilfd` bench at `ss_0v665_125c` judged its hold
-unlocked before the ILFD had settled from its start; commit bfe83c1 waits
-5 ns for it (`doc/notes/ilfd.rst`). The HEAD beyond bfe83c1 adds documents
-and plots only.
+`SIGNOFF OPEN` with exit 0: the spec check was open with every failing item
+on `signoff/pending`, and the lock and fault checks passed (four faults of
+four caught). This release makes the logic's lock and loss of lock truthful
+(section 2.3) and cuts the run's CPU time (section 2.7), which moved some
+figures against the run of commit bfe83c1: the `ilfd` bench now reads its
+lock edges from the beat, its ILFD runs with the ring stopped take a step
+sized from their rate, and the `loop` bench runs at a 3 ps step with the
+ILFD check path running. The commits after 0e559dc change documents only.
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -102,27 +103,27 @@ three corners.
 | band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.55 | 2.40 | 5.26 |
 | band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.92 | 7.67 | 12.48 |
 | band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 12.1 | 10.1 |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 29.3 | 20.9 | 35.8 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 28.6 | 20.2 | 34.7 |
 | loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.95 | 11.15 |
-| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.6 | 63.8 | 62.1 |
+| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.5 | 63.8 | 62.1 |
 | relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.313 | 0.178 |
-| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 7.65 | 8.15 | 6.15 |
-| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.87 | 2.96 |
+| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.74 | 6.38 | 6.38 |
+| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.88 | 2.96 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
-| reference_spur | `loop.spur_dbc` | at most -32 dBc | -63.3 | -57.7 | -64.0 |
-| reference_spur_mismatch | `mismatch.spur_dbc`, worst of 8 seeds | at most -32 dBc | -76.3 | | |
-| model_agreement | `loop.model_error_pct` | at most 20 % | 7.34 | 12.09 | 9.47 |
-| power | `loop.power_mw` | at most 14 mW | 1.19 | | |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -63.3 | -57.7 | -63.6 |
+| reference_spur_mismatch | `mismatch.spur_dbc`, worst of 8 seeds | at most -32 dBc | -77.6 | | |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 7.33 | 12.03 | 9.57 |
+| power | `loop.power_mw` | at most 14 mW | 1.20 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
-| logic_cases | `logic.cases` | at least 6 | 53 | | |
+| logic_cases | `logic.cases` | at least 6 | 71 | | |
 | reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
 
 The stretch rows are printed and gate nothing. `relock_time_stretch` asks
 for 0.2 us, which the model meets only at `ff_0v735_m40c`, and
 `random_jitter_stretch` asks for 4 ps, which the budget meets at tt and ff.
 `random_jitter` is estimated by the jitter budget of the `model` bench
-(section 2.8); the wider bias replica brought it from 6.41 to 4.87 ps at
+(section 2.8); the wider bias replica brought it from 6.41 to 4.88 ps at
 `ss_0v665_125c`. The `mismatch` bench (section 2.9) gives its worst spur,
 but five of its eight seeds have no ILFD lock range after trim on the present
 ILFD, so `ilfd_lock_range_mismatch` has no figure. The rows of the flow
@@ -139,24 +140,23 @@ and the loop's margins as listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| ILFD lock range (%), wires x1 | 29.3 | 20.9 | 35.8 |
-| ILFD lock range (%), wires x2 | 27.0 | no figure | 33.3 |
+| ILFD lock range (%), wires x1 | 28.6 | 20.2 | 34.7 |
+| ILFD lock range (%), wires x2 | 25.7 | no figure | 32.8 |
 | loop bandwidth (MHz), wires x1 | 11.11 | 9.95 | 11.15 |
-| loop bandwidth (MHz), wires x2 | 9.83 | 7.87 | 8.96 |
-| phase margin (deg), wires x1 | 63.6 | 63.8 | 62.1 |
-| phase margin (deg), wires x2 | 63.7 | 64.5 | 61.0 |
-| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.87 | 2.96 |
-| random jitter (ps, model, estimated), wires x2 | 3.86 | 5.56 | 3.31 |
+| loop bandwidth (MHz), wires x2 | 9.83 | 7.87 | 10.99 |
+| phase margin (deg), wires x1 | 63.5 | 63.8 | 62.1 |
+| phase margin (deg), wires x2 | 63.7 | 64.5 | 62.0 |
+| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.88 | 2.96 |
+| random jitter (ps, model, estimated), wires x2 | 3.86 | 5.56 | 2.94 |
 
 At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
 converter, so the `ilfd` bench gives no lock range there, as in the first
 loop. The converter of the unmerged ILFD redesign switched there
-(`doc/notes/ilfd.rst`). Doubled wires cost 12 to 21 % of the bandwidth and
-leave the margin within a degree at tt and ss. At `ff_0v735_m40c` the
-doubled wires move the ring enough that the calibration chooses band 23
-instead of 24, whose lock point sits higher in the window with a Kvco of
-2.51 against 3.19 GHz/V, so the bandwidth falls 20 % and the margin by
-1.1 degrees there.
+(`doc/notes/ilfd.rst`). Doubled wires cost 11 and 21 % of the bandwidth at
+tt and ss and leave the margin within a degree at every corner. At
+`ff_0v735_m40c` the calibration chose band 24 with doubled wires as with
+single ones, where the run of bfe83c1 chose band 23, so the bandwidth falls
+by only 1.4 % there. The cause of that change of band was not isolated.
 
 ### 2.3 Model and logic
 
@@ -167,10 +167,10 @@ block figures are listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes of the cold start | 10/77/8 | 2/99/7 | 24/29/8 |
+| band, trim and pump codes of the cold start | 10/76/8 | 2/98/7 | 24/29/8 |
 | Kvco at the lock point (GHz/V) | 3.47 | 3.78 | 3.19 |
 | pump current at the table's code (uA) | 40.2 | 29.1 | 50.6 |
-| ILFD tracking pole in the loop gain (MHz) | 458 | 323 | 550 |
+| ILFD tracking pole in the loop gain (MHz) | 456 | 323 | 550 |
 | PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
 | C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
 
@@ -184,7 +184,22 @@ beyond the ring's reach and reads the last locked rate, which understates
 the range.
 
 The logic bench runs `kabloc_ctrl` around the model in Verilator and in
-Icarus, 53 cases, and 0 of them failed. Ten of them wake the part after a
+Icarus, 71 cases at the three parameter sets, and 0 of them failed in either
+simulator. Every total of the logic comes from free-running Gray-coded
+counters sampled at the window boundaries, the lock detector needs four
+consecutive good windows with their total within one count, and the ILFD
+check runs on through lock without clearing its total. With the loop locked
+and the ILFD held just past its lower and its upper lock edge, at beats of
+0.93 to 2.12 MHz (under f_ref/43, 9.3 MHz), `lol` rose 6.3 to 13.0 us after
+the move, within the `t_lol = 24 / f_beat + 256 / f_ref` of
+`doc/notes/logic.rst` (11.9 to 26.6 us). A ring cut 0.5 % below its kept
+band's reach raised `lol` in 0.242 us, 200 us of lock with the static offset
+set in turn to +18, -18, +1 and -1 ps never raised it, and a wake with the
+kept band 0.42 or 0.86 % short of 6.4 GHz never raised `lock` on the kept
+codes. Every cold start locked within 10 us with the trim within one code of
+the best code of the model's own tables at 375, 400 and 425 MHz. By count,
+the worst cold start is 3583 cycles, 9.555 us at 375 MHz, with every short
+window run and every neighbour counted anew. Ten cases wake the part after a
 change of temperature across standby, with the ring's and the ILFD's
 frequencies scaled by factors measured by the `ilfd` bench (run of a628c12)
 and, for the fast set's kept band, by the ring's measured top at 125 C. A
@@ -200,22 +215,26 @@ are listed in `doc/notes/logic.rst`. Its parameter sets in `tests/cases/`
 were written by `make logic-cases` from the `model` bench's fits of
 `signoff sim` runs on the netlists of commit ad5c2d0 (2026-12-23), the same
 netlists as the run of section 2, whose fits give the same codes and loop
-figures; the whole run of section 2 ran the logic bench on them: 53 cases,
+figures; the whole run of section 2 ran the logic bench on them: 71 cases,
 0 failures. The calibration's reach printed with each set is in the logic
 bench's log. The reset bench finds 0 outputs unknown after reset.
 
-The three planted faults of this release are listed below. `signoff run`
+The four planted faults of this release are listed below. `signoff run`
 applies each to a copy and requires its row to fail.
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
 | `logic_lock_before_check` | the lock state claims `lock` before the ILFD check has passed | `logic_bench` |
-| `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which leaves about 30 degrees of margin | `phase_margin` |
+| `logic_check_miss_kept` | the locked state's exit on an ILFD check miss written as a constant false, so `lock` stays high over a beating ILFD | `logic_bench` |
+| `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which sets C1 over C2 to 3.1 | `filter_capacitor_ratio` |
 | `divider_select_phase` | the select device of the selector's div2 gate driven by `sel_b` in place of `div2_sel`, so calibration passes no clock to the divide-by-8 | `calibration_divide_by_8` |
 
-In the whole run of section 2 all three faults were caught: each failed its
+In the whole run of section 2 all four faults were caught: each failed its
 row on the patched copy (`model_c2_decade` at every corner of
-`phase_margin`), and each row passes without the patch.
+`filter_capacitor_ratio`, `logic_check_miss_kept` in the six `slow_beat_*`
+cases in both simulators), and each row passes without the patch. The
+`filter` bench fits R1, C1 and C2 from the loop filter's AC admittance, and
+reads C1 over C2 at 31.39 at every corner (`doc/notes/pump.rst`, section 4).
 
 ### 2.4 Transistor loop
 
@@ -224,24 +243,24 @@ point of that band with its own ring sweep, holds the pump bias at its
 operating point until it is enabled, sets the phase error from the pump-off
 lead-in of its own loop run, and runs the whole transistor core for 200 ns
 after pump enable at
-a 2 ps step. It fails if the loop settles after the spur and power windows
+a 3 ps step, with the ILFD check path running as the logic runs it in lock. It fails if the loop settles after the spur and power windows
 (the last 40 reference cycles) start. Its figures are listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes | 10/77/8 | 2/99/7 | 24/29/8 |
-| preset vctrl (V) | 0.376 | 0.359 | 0.371 |
-| Kvco at the lock point (GHz/V) | 3.51 | 3.92 | 3.17 |
+| band, trim and pump codes | 10/76/8 | 2/98/7 | 24/29/8 |
+| preset vctrl (V) | 0.377 | 0.360 | 0.373 |
+| Kvco at the lock point (GHz/V) | 3.50 | 3.91 | 3.16 |
 | pump bias settled at enable | 1 | 1 | 1 |
-| vctrl step at pump enable (mV) | -0.08 | 0.01 | -0.04 |
-| phase error at pump enable (ps) | 100.1 | 99.7 | 100.1 |
+| vctrl step at pump enable (mV) | -0.07 | 0.01 | -0.04 |
+| phase error at pump enable (ps) | 100.1 | 99.7 | 100.3 |
 | rise of the error above it (ps) | 0.0 | 0.0 | 0.0 |
 | locked | 1 | 1 | 1 |
 | `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
-| settling to within 10 ps of the final error (ns) | 29 | 26 | 89 |
-| model error on the phase step (%) | 7.34 | 12.09 | 9.47 |
-| reference spur (dBc) | -63.3 | -57.7 | -64.0 |
-| analog power (mW) | 1.19 | 0.99 | 1.48 |
+| settling to within 10 ps of the final error (ns) | 29 | 64 | 89 |
+| model error on the phase step (%) | 7.33 | 12.03 | 9.57 |
+| reference spur (dBc) | -63.3 | -57.7 | -63.6 |
+| analog power (mW) | 1.20 | 1.00 | 1.50 |
 | output frequency (GHz) | 6.3997 | 6.3997 | 6.3998 |
 
 The spur is computed from the phase of the rising edges of `clk_out` over the
@@ -251,8 +270,10 @@ to its static offset in that window, with the 72 ns time constant of R1 and
 C1, and the DFT reads part of the creep as a sideband, so the figure errs
 high: the 250 ns runs of commit 11a10b5 read -69.3, -59.9 and -75.0 dBc. The phase error of the three
 runs is plotted below, drawn from this run by `tools/plots.py` (`make
-plots`). It falls from the first comparison, undershoots, and settles to a
-static offset of -18 to +3 ps, the largest at the slow corner, where the
+plots`). At `ss_0v665_125c` the undershoot reaches 0.005 ps beyond the 10 ps band
+about the final error, so the settling reads at the band's next crossing
+(`doc/notes/ci_time.rst`, attempt 6). It falls from the first comparison,
+undershoots, and settles to a static offset of -18 to +3 ps, the largest at the slow corner, where the
 pump's 44 nA leakage sets it.
 
 ![Lock transient](doc/img/lock_transient.png)
@@ -262,24 +283,30 @@ pump's 44 nA leakage sets it.
 ### 2.5 Block figures
 
 The ILFD and oscillator figures of the same run are listed below. The lock
-edges come from one sweep of the drive through each edge at 0.05 %/ns, which
-reads each edge about 0.3 % wide (`doc/notes/ilfd.rst`). The largest trim step
-is taken over the 23 codes that CI measures.
+edges come from the beat just outside the range, read at two held drive
+rates a side, as in the `model` and `mismatch` benches. No sweep rate enters
+them. In the run of commit fa373dd they lay within 0.06 % of the static
+edges that sweeps at two rates extrapolate to at `tt_0v70_25c`, where one
+sweep at 0.05 %/ns read the range 0.6 points wider (`doc/notes/ilfd.rst`).
+In this run the low edge there reads 0.09 % higher, because its drive rates
+are placed from the free-running rate, which the step of section 2.7 moved
+by 0.01 %. The largest trim step is taken over the 23 codes that CI
+measures.
 
 | Figure | Plan | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| ILFD lock edges, ring input (GHz) | | 5.44 to 7.30 | 5.75 to 7.09 | 5.27 to 7.57 |
+| ILFD lock edges, ring input (GHz) | | 5.46 to 7.28 | 5.76 to 7.06 | 5.27 to 7.48 |
 | trim span, code 255 over code 0 | at least 2.6 | 3.13 | 2.36 | 3.70 |
-| largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.69 |
-| tracking ratio against the ring | 0.7 to 1.3 | 1.01 | 0.82 | 1.15 |
-| tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.13, 0.90 | 0.87, 0.74 | 1.27, 1.04 |
-| tracking pole (MHz) | at least 150 | 1010 | 785 | 1330 |
-| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 812, 1014 | 634, 770 | 1672, 1361 |
-| centre shift of the injector (%) | under 1.5 | -0.26 | 0.25 | 0.37 |
+| largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.71 |
+| tracking ratio against the ring | 0.7 to 1.3 | 1.00 | 0.82 | 1.14 |
+| tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.12, 0.89 | 0.87, 0.73 | 1.26, 1.03 |
+| tracking pole (MHz) | at least 150 | 996 | 775 | 1320 |
+| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 826, 1013 | 642, 759 | 1609, 1353 |
+| centre shift of the injector (%) | under 1.5 | -0.20 | 0.14 | -0.29 |
 | injection efficiency | | 0.338 | 0.258 | 0.409 |
 | swing ratio | at least 4 | 3.13 | 1.42 | 4.62 |
 | range of the describing-function expression (%) | | 65.0 | 44.7 | 78.6 |
-| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 3.0, 14.6, band misses | band misses, -17.9, 9.8 | 20.4, band misses, band misses |
+| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 3.0, 14.5, band misses | band misses, -18.3, 9.6 | 20.7, band misses, band misses |
 | ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
 | ring, bias and buffer power (mW) | 3.7 | 0.97 | 0.82 | 1.23 |
 | ring and bias current with the ring stopped (uA) | | 22.6 | 20.2 | 27.4 |
@@ -327,69 +354,84 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 ### 2.7 Bench time
 
-CI may land on a machine with only 2 cores and must finish there within 120
-minutes, so a whole `.ci/run` must stay within 180 CPU minutes. The run of
-section 2 took 35.8 minutes of wall time and 147.6 CPU minutes on all eight
-cores (user and system time of `.ci/run` and every process under it, from
-`time`), 143.8 of them in the ngspice decks, so the budget is met. A second
-clean-clone run of commit 5ded40e, which differs from it only in the logic
-bench's case set-up, documents and plots, printed the same figures and took
-40.3 minutes of wall time and 168.5 CPU minutes (163.9 in the decks) on the
-same machine, so the same decks are charged up to 14 % more from one run to
-the next and the margin to 180 is about 12 CPU minutes. The run
-of commit 82b2c1c before this change took 187.6; the earlier release's runs
-held to two cores took 169.8 and 175.8 CPU minutes (commits a7ad80b and
-a628c12, 98.2 and 99.7 minutes of wall time). Eight single-thread runs at
-once are each charged more CPU time than the same run on a quiet machine,
-so this release was not timed on two cores.
+CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
+and must finish there within 120 minutes, so a whole `.ci/run` must stay
+within 120 CPU minutes as measured in a clean clone, with about 10 of them
+kept for the logic's flow, which is not written yet. The run of section 2
+took 20.7 minutes of wall time and 110.0 CPU minutes on all eight cores
+(6559.0 s of user and 42.1 s of system time of `.ci/run` and every process
+under it, from `/usr/bin/time`), 102.8 of them in the ngspice decks, so the
+budget is met with 10.0 CPU minutes left for the flow. The clean-clone run
+of commit fa373dd just before it, the same benches without the two cuts of
+attempt 7 below, took 124.9 CPU minutes (117.0 in the decks) and 23.5
+minutes of wall time on the same machine, and printed the same figures
+outside the `ilfd` and `mismatch` benches. This machine charges the same
+decks about 20 % more than the one of the earlier runs: two clean-clone
+runs of the benches of attempt 6, made there in a session whose commits did
+not land, took 99.5 and 106.5 CPU minutes. The last whole run before this
+release's cuts, of commit bfe83c1, took 147.6 CPU minutes.
 
-Attempt 5 (commits aadde1b to e141f97, `doc/notes/ci_time.rst`) ends each
-swept ILFD lock edge 2 ns after its output has fallen four drive edges out
-of step, since nothing after the first slip is read, and folds the `loop`
-bench's pump-off pre-run into the pump-off lead-in of its own loop run,
-which ngspice places from the same `fb_clk` edges and the bench checks
-within 1 fs. Against the run of 82b2c1c the six `ilfd` runs took 27.8 CPU
-minutes against 45.0 and the three `loop` runs 42.6 against 56.2, and the
-`mismatch` bench 29.3 against 33.2 on a machine no busier. The earlier
-attempts are recorded in the same note.
+Attempt 6 (`doc/notes/ci_time.rst`) aims the C2 fault at the new `filter`
+bench instead of three `model` runs, reads the `mismatch` bench's staircases
+and plan over fewer periods with a settled ripple read, takes the `ilfd`
+bench's lock edges from the beat instead of slow sweeps, sizes the `osc`
+bench's windows from a probe of its bands, sweeps the `loop` bench's probe
+only past its lock point with a shorter lead-in, runs the loop at a 3 ps
+step, and cuts the logic model's cost in Icarus and Verilator. Attempt 7
+runs each deck once in a sign-off run: the `loop` bench's own model bench
+repeated the `model` bench's decks at its corner text for text, and now
+takes their results from the run that made them. It also runs the ILFD with
+the ring stopped at the step that holds 78 steps in a period of the fastest
+rate the deck can meet (2 to 4 ps, as the 2 ps ring decks hold at 6.4 GHz).
+Against the run of fa373dd the three `loop` runs went from 37.7 to 28.2 CPU
+minutes, `mismatch` from 20.7 to 18.0 and the six `ilfd` runs from 25.4 to
+24.1, while the six `model` runs read 21.8 and 21.0. The logic bench grew
+from 53 to 71 cases and runs three times (alone and under its two faults);
+the logic, reset and pytest runs and the benches' own Python took the 7.2
+CPU minutes outside the decks.
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
 when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
-and corner. The ledger of the run of section 2 is listed below. The decks
-make 143.8 of the 147.6 minutes; the logic bench (53 cases in Verilator and
-Icarus) and its fault, the reset bench and pytest make the rest.
+and corner. The ledger of the run of section 2 is listed below.
 
 | Bench | Where | Decks | CPU minutes |
 |---|---|---|---|
-| `divider` | ff_0v735_m40c | 9 | 0.7 |
+| `divider` | ff_0v735_m40c | 9 | 0.8 |
 | `divider` | ss_0v665_125c | 20 | 0.9 |
 | `divider` | tt_0v70_25c | 8 | 0.6 |
-| `fault divider_select_phase` | divider | 37 | 2.2 |
-| `fault model_c2_decade` | model | 63 | 9.3 |
-| `ilfd` | ff_0v735_m40c | 11 | 4.4 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 12 | 6.1 |
-| `ilfd` | ss_0v665_125c | 13 | 4.5 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.5 |
-| `ilfd` | tt_0v70_25c | 12 | 5.1 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 5.2 |
-| `loop` | ff_0v735_m40c | 20 | 15.2 |
-| `loop` | ss_0v665_125c | 20 | 13.0 |
-| `loop` | tt_0v70_25c | 20 | 14.4 |
-| `mismatch` | tt_0v70_25c | 65 | 29.3 |
-| `model` | ff_0v735_m40c | 21 | 3.3 |
+| `fault divider_select_phase` | divider | 37 | 2.1 |
+| `fault model_c2_decade` | filter | 9 | 0.0 |
+| `filter` | ff_0v735_m40c | 3 | 0.0 |
+| `filter` | ss_0v665_125c | 3 | 0.0 |
+| `filter` | tt_0v70_25c | 3 | 0.0 |
+| `ilfd` | ff_0v735_m40c | 11 | 3.8 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 13 | 5.0 |
+| `ilfd` | ss_0v665_125c | 13 | 3.8 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.7 |
+| `ilfd` | tt_0v70_25c | 12 | 4.1 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 4.7 |
+| `loop` | ff_0v735_m40c | 20 | 10.1 |
+| `loop` | ss_0v665_125c | 20 | 8.8 |
+| `loop` | tt_0v70_25c | 20 | 9.3 |
+| `mismatch` | tt_0v70_25c | 60 | 18.0 |
+| `model` | ff_0v735_m40c | 21 | 3.5 |
 | `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 4.0 |
-| `model` | ss_0v665_125c | 21 | 2.9 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.5 |
-| `model` | tt_0v70_25c | 21 | 3.1 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.3 |
-| `osc` | ff_0v735_m40c | 3 | 3.4 |
-| `osc` | ss_0v665_125c | 5 | 3.9 |
-| `osc` | tt_0v70_25c | 3 | 3.1 |
-| all decks | | 470 | 143.8 |
+| `model` | ss_0v665_125c | 21 | 3.1 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.6 |
+| `model` | tt_0v70_25c | 21 | 3.3 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.5 |
+| `osc` | ff_0v735_m40c | 4 | 2.1 |
+| `osc` | ss_0v665_125c | 4 | 2.6 |
+| `osc` | tt_0v70_25c | 4 | 2.2 |
+| all decks | | 422 | 102.8 |
 
 Each `loop` row holds the bench's own model bench, its ring sweep and pump
 bias, and the transistor loop run of 200 ns after pump enable, whose
-pump-off lead-in places the reference. The `pump` bench is not run by
+pump-off lead-in places the reference. A deck that ran before in the same
+run, text for text with its included files, is not run again and is charged
+0 (its folder holds a `.reused` file naming the run it came from), so the
+model decks are charged to whichever of the `model` and `loop` benches ran
+them first; in this run that was the `model` bench at every corner. The `pump` bench is not run by
 `signoff run`, because no row uses its figures.
 
 ### 2.8 Jitter budget
@@ -409,13 +451,13 @@ whole run of section 2 (model, estimated). The method and its checks are in
 
 | Figure (ps rms, 1 to 100 MHz) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| `jitter_ps`, in all | 3.67 | 4.87 | 2.96 |
+| `jitter_ps`, in all | 3.67 | 4.88 | 2.96 |
 | ring stages | 2.30 | 3.29 | 1.76 |
 | ring bias on `vbn` and `vbp` | 2.75 | 3.49 | 2.30 |
 | pump | 0.65 | 0.64 | 0.52 |
 | R1 | 0.40 | 0.56 | 0.30 |
 
-The row `random_jitter` (at most 5 ps) is met at every corner, with 0.13 ps
+The row `random_jitter` (at most 5 ps) is met at every corner, with 0.12 ps
 to spare at `ss_0v665_125c`, and the stretch row (4 ps) at tt and ff. In the
 run of 82b2c1c it was missed at `ss_0v665_125c` (6.41 ps), where the bias
 devices' noise reached all three stages together through the 64:16 mirror
@@ -447,17 +489,21 @@ The figures below come from the whole run of section 2 (schematic).
 
 | Seed | Code 0 and 255 (GHz) | Chosen code | Step within 16 codes (%) | Lock range (%) | Static offset (ps) | Spur (dBc) |
 |---|---|---|---|---|---|---|
-| 1 | 0.69, 1.61 | none (255 at 1.611 GHz) | 0.79 | | 2.44 | -79.9 |
-| 2 | 2.23, 9.62 | 35 | 2.92 | 26.6 | 6.04 | -80.5 |
-| 3 | 1.84, 2.91 | none (255 at 2.906 GHz) | 0.43 | | 3.79 | -83.7 |
-| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.64 | -76.3 |
-| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.67 | -77.5 |
-| 6 | 1.88, 9.99 | 39 | 5.97 | 34.8 | 1.09 | -81.4 |
-| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.50 | | 3.83 | -83.6 |
-| 8 | 3.43, 4.96 | none (3 at 3.431 GHz) | 0.18 | | 6.05 | -83.8 |
+| 1 | 0.69, 1.61 | none (255 at 1.611 GHz) | 0.78 | | 2.64 | -81.3 |
+| 2 | 2.23, 9.62 | 35 | 2.91 | 26.6 | 6.23 | -82.4 |
+| 3 | 1.84, 2.91 | none (255 at 2.906 GHz) | 0.42 | | 3.94 | -83.9 |
+| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.57 | -77.6 |
+| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.58 | -78.0 |
+| 6 | 1.88, 9.99 | 39 | 5.95 | 35.0 | 1.26 | -84.2 |
+| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.49 | | 3.88 | -85.4 |
+| 8 | 3.43, 4.96 | none (3 at 3.431 GHz) | 0.18 | | 6.31 | -85.7 |
 
-`reference_spur_mismatch` is met: the worst seed, 4, reads -76.3 dBc against
--32 dBc. Five seeds find no trim code within one count in 128 of 3.2 GHz, so
+`reference_spur_mismatch` is met: the worst seed, 4, reads -77.6 dBc against
+-32 dBc. The seeds' static offsets and spurs are read on the `loop` bench's
+core deck at its step, so the 3 ps step and the running check path of this
+release moved them by up to 0.26 ps and 0.2 to 2.8 dB lower against the
+run of bfe83c1 (-76.3 dBc for seed 4 there), while `signoff sim` runs at 2 ps
+of the same bench code read -76.29 dBc (`doc/notes/mismatch.rst`). Five seeds find no trim code within one count in 128 of 3.2 GHz, so
 `ilfd_lock_range_mismatch` has no figure and stays in `signoff/pending`.
 Every staircase falls at a carry of the binary DAC (up to 34.6 % at 127 to
 128), as RP-02 predicted. The resistor-ratio trim of the unmerged ILFD
