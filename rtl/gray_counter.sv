@@ -10,19 +10,12 @@ module gray_counter #(
   output logic [WIDTH-1:0] gray
 );
 
-  logic             reset_first, count_rst_n;
+  logic             count_rst_n;
   logic [WIDTH-1:0] count, next;
 
   // The whole counted domain runs on the falling edge, half a period away from
   // the edges that the loop aligns with ref_clk.
-  always_ff @(negedge count_clk or negedge rst_n)
-    if (!rst_n) begin
-      reset_first <= 1'b0;
-      count_rst_n <= 1'b0;
-    end else begin
-      reset_first <= 1'b1;
-      count_rst_n <= reset_first;
-    end
+  reset_sync count_reset (.clk(~count_clk), .rst_n(rst_n), .out_n(count_rst_n));
 
   assign next = count + 1'b1;
 

@@ -29,7 +29,8 @@ module ilfd_check #(
   // check path's one count of uncertainty for any time, so a slip at any beat
   // passes the limit once it has moved two counts.
   assign difference = $signed({1'b0, chk_count}) - $signed({1'b0, fb_count});
-  assign next_total = saturate(total, difference);
+
+  saturating_add #(.WIDTH(WIDTH)) keep_total (.a(total), .b(difference), .sum(next_total));
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -58,14 +59,5 @@ module ilfd_check #(
       end else if (!miss && windows >= 3'(WINDOWS - 1))
         pass <= 1'b1;
     end
-
-  function automatic logic signed [WIDTH:0] saturate(input logic signed [WIDTH:0] a,
-                                                     input logic signed [WIDTH:0] b);
-    logic signed [WIDTH+1:0] sum;
-    sum = {a[WIDTH], a} + {b[WIDTH], b};
-    if (sum[WIDTH+1] != sum[WIDTH])
-      return sum[WIDTH+1] ? {1'b1, {WIDTH{1'b0}}} : {1'b0, {WIDTH{1'b1}}};
-    return sum[WIDTH:0];
-  endfunction
 
 endmodule

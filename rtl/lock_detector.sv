@@ -27,8 +27,9 @@ module lock_detector #(
   // band cannot bring to rate keeps it growing until it passes the limit.
   assign shortfall  = TARGET - $signed({1'b0, fb_count});
   assign good       = shortfall >= -LIMIT && shortfall <= LIMIT;
-  assign next_total = saturate(total, shortfall);
   assign bounded    = next_total >= -LIMIT && next_total <= LIMIT;
+
+  saturating_add #(.WIDTH(WIDTH)) keep_total (.a(total), .b(shortfall), .sum(next_total));
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -56,15 +57,5 @@ module lock_detector #(
         settled <= !slip && run >= 3'(WINDOWS - 1);
       end
     end
-
-  // Signed sum held inside its width, so a stopped path cannot wrap it back
-  function automatic logic signed [WIDTH:0] saturate(input logic signed [WIDTH:0] a,
-                                                     input logic signed [WIDTH:0] b);
-    logic signed [WIDTH+1:0] sum;
-    sum = {a[WIDTH], a} + {b[WIDTH], b};
-    if (sum[WIDTH+1] != sum[WIDTH])
-      return sum[WIDTH+1] ? {1'b1, {WIDTH{1'b0}}} : {1'b0, {WIDTH{1'b1}}};
-    return sum[WIDTH:0];
-  endfunction
 
 endmodule
