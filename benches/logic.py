@@ -18,6 +18,7 @@ CORNERS = ("tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c")
 SIMULATORS = ("verilator", "icarus")
 BEAT_LIMIT_HZ = 23e6
 COLD_LIMIT_NS = 10000.0
+COLD_REF_HZ = 375e6
 
 
 def corner_params(corner):
@@ -88,7 +89,7 @@ def reach(params):
 
 
 def narrow_range(params):
-    """A 1.5 % locking range, so that a centre 1.25 half ranges off beats at about 16 MHz."""
+    """A 1.5 % locking range, so that a centre 1.15 half ranges off beats at 12 to 13 MHz."""
     moved = dict(params)
     moved["ilfd_range"] = 0.015
     return moved
@@ -281,8 +282,7 @@ def check_cold(out, band=None, trim=None):
 
 def best_trim(params, band):
     """Trim whose free-running ILFD at the preset lies nearest half the band's ring there."""
-    half = svmodel.ring_hz(params, band, params["preset_v"]) / 2
-    return min(range(256), key=lambda code: abs(math.log(ilfd_preset_hz(params, code) / half)))
+    return min(range(256), key=lambda code: abs(math.log1p(trim_offset(params, band, code))))
 
 
 def check_cold_trim(out, params):
@@ -431,7 +431,6 @@ def check_ilfd_push(out):
 
 
 def check_slipping(out):
-    s = out["summary"]
     pushed = [t for t, _ in svmodel.events_of(out, "ilfd_pushed")]
     problems = no_false_lock(out)
     if not pushed:
@@ -529,6 +528,9 @@ def check_recalibration(out, params, ring, label):
     if first(out, "cal_fault", 1, search) is not None:
         return problems + never_locks(out, search)
     problems += held_at_end(out) + locks_within(out, search, 15000, "lock after recalibration")
+    relock = first(out, "lock", 1, search)
+    if relock is not None and changes(out, "lock", 0, relock + 1):
+        problems.append("lock fell after the recalibration's lock")
     if label == "ilfd":
         if s["trim"] == codes[1]:
             problems.append("trim %d kept although the ILFD left its range" % s["trim"])
@@ -554,10 +556,11 @@ SLIP_COUNTS = 3
 # Kept band short of the target at the rail, in lock and on wake
 RING_SHORT = 0.005
 WAKE_SHORTS = (0.0042, 0.0086)
-# Static offsets set in turn in lock, each for OFFSET_DWELL_NS
+# Static offsets set in turn over OFFSET_LOCK_NS of lock, a quarter of it each
 OFFSET_PS = 18.0
 NEAR_OFFSET_PS = 1.0
-OFFSET_DWELL_NS = 50000.0
+OFFSET_LOCK_NS = 200000.0
+OFFSET_DWELL_NS = OFFSET_LOCK_NS / 4
 SLIP_LIMIT_NS = 2000.0
 MOVE_REF_HZ = 400e6
 
@@ -572,13 +575,14 @@ def moved_at(out):
     moves = svmodel.events_of(out, "moved_in_lock")
     if len(moves) != 1:
         raise spice.SimulationError("%s: %d moves in lock, one wanted" % (out["name"], len(moves)))
-    return moves[0][0], moves[0][1]
+    return moves[0][0]
 
 
 def loss_after_move(out, move, limit_ns):
     """lol within limit_ns of the move, lock down with it and up again only after a band search."""
     problems = []
-    if first(out, "lol", 1) is not None and first(out, "lol", 1) < move:
+    early = first(out, "lol", 1)
+    if early is not None and early < move:
         problems.append("lol rose before the move")
     lol = first(out, "lol", 1, move)
     if lol is None:
@@ -602,8 +606,7 @@ def loss_after_move(out, move, limit_ns):
 
 
 def check_slow_beat(out):
-    move, _ = moved_at(out)
-    f_ref = MOVE_REF_HZ
+    move = moved_at(out)
     lol = first(out, "lol", 1, move) or math.inf
     beats = [abs(values[0]) for t, values in svmodel.events_of(out, "beat_hz")
              if move <= t <= lol]
@@ -611,11 +614,11 @@ def check_slow_beat(out):
         return ["no beat measured between the move and lol"]
     slowest, fastest = min(beats), max(beats)
     print("beat_hz %s %s %.4g to %.4g, f_ref/43 %.4g" % (out["name"], out["simulator"], slowest,
-                                                         fastest, f_ref / 43))
+                                                         fastest, MOVE_REF_HZ / 43))
     problems = []
-    if fastest > f_ref / 43 / 4:
+    if fastest > MOVE_REF_HZ / 43 / 4:
         problems.append("beat %.3g Hz, not well under f_ref/43" % fastest)
-    more, lol = loss_after_move(out, move, lol_limit_ns(slowest, f_ref))
+    more, lol = loss_after_move(out, move, lol_limit_ns(slowest, MOVE_REF_HZ))
     problems += more
     if lol is not None:
         problems += held_at_end(out)
@@ -625,8 +628,10 @@ def check_slow_beat(out):
 
 
 def check_slip_in_lock(out):
-    move, values = moved_at(out)
+    move = moved_at(out)
     kept = codes_at(out, move)
+    if kept is None:
+        return ["no codes before the move"]
     problems, lol = loss_after_move(out, move, SLIP_LIMIT_NS)
     if lol is None:
         return problems
@@ -648,7 +653,7 @@ def check_offset_lock(out):
         return problems + ["no lock, or not four offsets set and read"]
     if changes(out, "lock", 0, lock + 1) or first(out, "lol", 1) is not None:
         problems.append("lock fell or lol rose in ordinary lock")
-    if reads[-1][0] - sets[0][0] < 200000 - 1:
+    if reads[-1][0] - sets[0][0] < OFFSET_LOCK_NS - 1:
         problems.append("only %.1f us of lock with the offsets set" % ((reads[-1][0] - sets[0][0])
                                                                       / 1000))
     for _, (target, measured) in reads:
@@ -737,7 +742,7 @@ def cases():
                 ["standby_state=lock", "standby_delay=200", "ilfd_wake_factor=1.35",
                  "stop_ns=70000", "after_wake_ns=15000"], check_ilfd_push))
     out.append(("ilfd_slipping", narrow_range(tt),
-                 ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.25"], check_slipping))
+                 ["ref_mhz=400", "stop_ns=30000", "ilfd_push_on_close=1.15"], check_slipping))
     out.append(("cycle_slips", weak_pump(tt), ["ref_mhz=400", "stop_ns=30000"], check_never_locks))
     for corner, params in table.items():
         out += temperature_cases(corner, params)
@@ -830,11 +835,20 @@ def main():
         sweep(folder, options.sweep, options.rtl)
         return
 
+    # Cold start by count at the lowest reference, with the four lock windows of the
+    # lock detector and with the last window that the sequencer still accepts
     rtl_dir = pathlib.Path(options.rtl[0]).parent if options.rtl else None
-    parts = svmodel.cold_start_cycles(svmodel.rtl_constants(rtl_dir))
-    print("cold_start_worst_case %d cycles, %.3f us at 375 MHz (%s)"
-          % (parts["total"], parts["total"] / 375e6 * 1e6,
+    constants = svmodel.rtl_constants(rtl_dir)
+    parts = svmodel.cold_start_cycles(constants)
+    print("cold_start_count %d cycles, %.3f us at %.0f MHz (%s)"
+          % (parts["total"], parts["total"] / COLD_REF_HZ * 1e6, COLD_REF_HZ / 1e6,
              ", ".join("%s %d" % item for item in parts.items() if item[0] != "total")))
+    latest = svmodel.cold_start_cycles(constants, constants["LOCK_WINDOWS"])["total"]
+    print("cold_start_count_late_lock %d cycles, %.3f us with %d lock windows"
+          % (latest, latest / COLD_REF_HZ * 1e6, constants["LOCK_WINDOWS"]))
+    if parts["total"] / COLD_REF_HZ * 1e9 > COLD_LIMIT_NS:
+        raise spice.SimulationError("cold start by count %.3f us, over the %.0f us row"
+                                    % (parts["total"] / COLD_REF_HZ * 1e6, COLD_LIMIT_NS / 1000))
 
     commands = {sim: svmodel.build(folder / sim, sim, options.rtl) for sim in SIMULATORS}
     selected = [c for c in cases() if options.only is None or c[0] in options.only]

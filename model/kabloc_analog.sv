@@ -521,8 +521,7 @@ module kabloc_analog (
     if (t <= r[T_LAST])
       return;
     if (ilfd_push != 0.0 && rate_ring > 0.0) begin
-      ilfd_factor = ilfd_factor * rate_ring / 2.0 / (1.0 - ilfd_push * ilfd_range / 2.0)
-                    / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
+      ilfd_factor = pushed_factor(rate_ring, ilfd_push);
       ilfd_push = 0.0;
     end
     if (trim_code !== r_trim || trim_factor != ilfd_factor)
@@ -593,7 +592,7 @@ module kabloc_analog (
     ilfd_locked = in_range;
 
     assert (r[VCTRL] >= 0.0 && r[VCTRL] <= vdd && r[VC1] >= -0.05 && r[VC1] <= vdd + 0.05)
-      else $fatal(1, "model: r[VCTRL] %g V or V(C1) %g V outside the supply at %0.1f ps",
+      else $fatal(1, "model: vctrl %g V or V(C1) %g V outside the supply at %0.1f ps",
                   r[VCTRL], r[VC1], $realtime);
   endtask
 
@@ -622,11 +621,16 @@ module kabloc_analog (
     real ring;
     if (ilfd_held_push != 0.0) begin
       ring = ring_factor * band_rate_hz(vctrl);
-      ilfd_factor = ilfd_factor * ring / 2.0 / (1.0 - ilfd_held_push * ilfd_range / 2.0)
-                    / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
+      ilfd_factor = pushed_factor(ring, ilfd_held_push);
       ilfd_held_push = 0.0;
     end
   endtask
+
+  // ILFD factor that puts half the ring rate push half ranges off the ILFD's centre
+  function real pushed_factor(real ring_hz, real push);
+    return ilfd_factor * ring_hz / 2.0 / (1.0 - push * ilfd_range / 2.0)
+           / (ilfd_free_hz(vctrl) * (1.0 + ilfd_shift));
+  endfunction
 
   // The time is copied to a real before scaling, here and in advance, because Verilator 5
   // folds $realtime times a constant through a 64-bit integer and drops the fractions of a

@@ -158,7 +158,7 @@ module tb_pll;
     finish_run();
   end
 
-  // after_lock_ns counts from the lock_rises-th rise of lock
+  // after_lock_ns counts from the finish_rise-th rise of lock
   int lock_rises = 0;
 
   always @(posedge lock)
@@ -234,6 +234,11 @@ module tb_pll;
     end
   end
 
+  // Ring factor that leaves the kept band short of 16 times the reference at the rail
+  function automatic real short_of_band(real short);
+    return 16.0e6 * ref_mhz / u_analog.band_rate_hz(u_analog.vdd) * (1.0 - short);
+  endfunction
+
   // Kept band left short of 16 times the reference at the rail, applied in standby
   initial begin
     real factor;
@@ -241,7 +246,7 @@ module tb_pll;
     if (ring_wake_short != 0.0) begin
       wait (standby_rise_ns >= 0.0);
       wait (!ring_en && !ilfd_en);
-      factor = 16.0e6 * ref_mhz / u_analog.band_rate_hz(u_analog.vdd) * (1.0 - ring_wake_short);
+      factor = short_of_band(ring_wake_short);
       u_analog.ring_factor = factor;
       $display("EVENT %0.3f ring_wake_factor %g", $realtime / 1000.0, factor);
     end
@@ -258,7 +263,7 @@ module tb_pll;
         $fatal(1, "tb: lock fell before the move");
       factor = u_analog.ring_factor;
       if (ring_short_in_lock != 0.0)
-        factor = 16.0e6 * ref_mhz / u_analog.band_rate_hz(u_analog.vdd) * (1.0 - ring_short_in_lock);
+        factor = short_of_band(ring_short_in_lock);
       u_analog.retune(factor, ilfd_push_in_lock);
       $display("EVENT %0.3f moved_in_lock %g %g", $realtime / 1000.0, factor, ilfd_push_in_lock);
     end

@@ -225,8 +225,17 @@ def test_cold_start_count_by_hand():
     assert parts["total"] == 7 + 710 + 497 + 263 + 1578 + 9 + 519
 
 
-def test_cold_start_worst_case_is_within_the_row():
-    assert svmodel.cold_start_worst_us(375e6) < 10.0
+def test_cold_start_count_is_within_the_row():
+    bench = logic_bench()
+    assert svmodel.cold_start_us(bench.COLD_REF_HZ) * 1000 < bench.COLD_LIMIT_NS
+
+
+def test_cold_start_count_with_the_latest_lock_window():
+    constants = svmodel.rtl_constants()
+    four = svmodel.cold_start_cycles(constants)["total"]
+    late = svmodel.cold_start_cycles(constants, constants["LOCK_WINDOWS"])["total"]
+    assert constants["LOCK_WINDOWS"] == 8
+    assert late - four == 4 * 128
 
 
 def test_cold_start_count_follows_the_rtl(tmp_path):

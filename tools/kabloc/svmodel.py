@@ -384,7 +384,8 @@ RTL_CONSTANTS = (("count_window.sv", "SETTLE"), ("code_search.sv", "LAST_BIT"),
                  ("sequencer.sv", "STEP_CYCLES"), ("sequencer.sv", "TRIM_SHIFT"),
                  ("sequencer.sv", "BAND_SHIFT"), ("sequencer.sv", "COUNT_SHIFT"),
                  ("sequencer.sv", "LOCK_SHIFT"), ("sequencer.sv", "TRIM_TOP"),
-                 ("sequencer.sv", "BAND_TOP"), ("sequencer.sv", "RETRIM_TOP"))
+                 ("sequencer.sv", "BAND_TOP"), ("sequencer.sv", "RETRIM_TOP"),
+                 ("sequencer.sv", "LOCK_WINDOWS"))
 
 CONSTANT = re.compile(r"(?:parameter|localparam)\s+(?:int|logic\s*\[\d+:0\])\s+(\w+)\s*=\s*"
                       r"(?:\d+'d)?(\d+)\s*[,;)]?")
@@ -406,10 +407,16 @@ def rtl_constants(rtl_dir=None):
     return found
 
 
-def cold_start_cycles(constants):
-    """Reference cycles from reset release to lock in the worst case: every short window
-    runs on to its search's full window and every neighbour is counted anew."""
+def cold_start_cycles(constants, lock_windows=None):
+    """Reference cycles from reset release to lock when every short window runs on to its
+    search's full window and every neighbour is counted anew.
+
+    lock_windows is the number of lock windows, by default the lock detector's four in a
+    row. The sequencer still accepts a lock in its LOCK_WINDOWS-th window, so a loop whose
+    first windows are not good can take up to that many.
+    """
     c = constants
+    lock_windows = c["WINDOWS"] if lock_windows is None else lock_windows
     window = lambda shift: 2 ** shift + c["SETTLE"] + HANDSHAKE_CYCLES
     steps = lambda top: top - c["LAST_BIT"] + 1
     parts = {
@@ -419,14 +426,14 @@ def cold_start_cycles(constants):
         "band_count": window(c["COUNT_SHIFT"]),
         "retrim": (steps(c["RETRIM_TOP"]) + NEIGHBOURS) * window(c["COUNT_SHIFT"]),
         "align": c["ALIGN_CYCLES"] + 1,
-        "lock": c["SETTLE"] + 1 + c["WINDOWS"] * 2 ** c["LOCK_SHIFT"] + VERDICT_CYCLES,
+        "lock": c["SETTLE"] + 1 + lock_windows * 2 ** c["LOCK_SHIFT"] + VERDICT_CYCLES,
     }
     parts["total"] = sum(parts.values())
     return parts
 
 
-def cold_start_worst_us(f_ref, rtl_dir=None):
-    return cold_start_cycles(rtl_constants(rtl_dir))["total"] / f_ref * 1e6
+def cold_start_us(f_ref, rtl_dir=None, lock_windows=None):
+    return cold_start_cycles(rtl_constants(rtl_dir), lock_windows)["total"] / f_ref * 1e6
 
 
 # ------------------------------------------------------------------------------
