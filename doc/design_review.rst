@@ -442,7 +442,10 @@ they are listed in ``signoff/pending``.
      - Issue 13. The logic bench's ``slow_beat_*``,
        ``slip_in_lock_*`` and ``cold_*`` cases, the last held to 10 us, and
        the planted faults ``logic_check_miss_kept`` and
-       ``logic_lock_before_check``, which fail ``logic_bench``.
+       ``logic_lock_before_check``, which fail ``logic_bench``. The cold
+       start by count meets 10 us with four lock windows (9.555 us at
+       375 MHz) but not with the sequencer's last accepted window (10.92 us),
+       which stays in ``signoff/pending``.
    * - RV-03
      - The lock detector restarted its total at every failing window and
        took two bounded windows, so a kept band just beyond its reach

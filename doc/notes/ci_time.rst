@@ -517,7 +517,8 @@ above the model's own lock point (0.40 V at all three corners) instead of
 up to 0.50 V. Where that point falls short of 6.4 GHz, the whole grid is
 swept. Each point that the probe reads is reached by the same steps and
 holds as before, so every rate, ``vctrl0_v`` and ``kvco_ghz_per_v`` printed
-the same digits. A first try that read only the points about the lock
+the same digits. The check that the probe's rate rises with vctrl now covers
+only the points up to 0.40 V, a narrower check than before. A first try that read only the points about the lock
 point, led in from one grid point lower, read 6.3102 and 6.4852 GHz at 0.35
 and 0.40 V at tt_0v70_25c against 6.3097 and 6.4849 GHz. That moved
 ``vctrl0_v`` by 0.12 mV and Kvco by 0.15 %, so it was dropped. The pump-off

@@ -132,10 +132,11 @@ is read to about four codes. A first trim count outside 63 to 65, a band
 count outside 244 to 268, or a retrim count more than 3 from the band's count
 raises ``cal_fault``.
 
-The worst case by count assumes that every short window runs on and every
-candidate is counted anew. ``tools/kabloc/svmodel.py`` (``cold_start_cycles``)
-derives it from the constants of the RTL itself, and the logic bench prints it.
-Its parts are listed below.
+The count assumes that every short window runs on and every candidate is
+counted anew, and that the loop locks in the lock detector's first four
+windows. ``tools/kabloc/svmodel.py`` (``cold_start_cycles``) derives it from
+the constants of the RTL itself, and the logic bench prints it and fails if
+it passes the 10 us row. Its parts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +170,15 @@ Its parts are listed below.
      - 3583
      - 9.555 us at 375 MHz
 
-The worst case therefore meets the 10 us row at 375 MHz. The logic bench's
-cold starts took 5.92 to 7.09 us from reset release, and every trim landed
-within one code of the best code of the parameter set's own tables for the
-band that the search chose (section 5).
+That count meets the 10 us row at 375 MHz. The sequencer still accepts a
+lock in its eighth window (``LOCK_WINDOWS``), because a window that is not
+good restarts the detector's run of four. A loop whose first four lock
+windows are not good can therefore take 512 cycles more, 4095 cycles or
+10.92 us at 375 MHz, which is past the row. The logic bench prints that
+count too, and it stays in ``signoff/pending`` (``cold_start_late_lock``).
+The logic bench's cold starts took 5.92 to 7.09 us from reset release, and
+every trim landed within one code of the best code of the parameter set's
+own tables for the band that the search chose (section 5).
 
 3. Lock and loss of lock
 ========================
@@ -383,8 +389,8 @@ A case that fails stays in and is listed by name. The cases are listed below.
        valid codes, and an ILFD pushed beyond its range on wake
    * - ``ilfd_slipping``, ``cycle_slips``
      - 2
-     - an ILFD slipping at a 16.8 to 17.5 MHz beat as the loop first closes,
-       and a pump weaker than the leakage
+     - an ILFD slipping at a 12.1 to 12.7 MHz beat as the loop first closes
+       (its centre 1.15 half ranges off), and a pump weaker than the leakage
    * - ``temp_*``
      - 10
      - a wake after a change of temperature on each set
@@ -471,7 +477,8 @@ Icarus gave the same figures).
 All 71 cases pass in both simulators. The temperature cases kept codes 10/76,
 2/98 and 24/29 and relocked on them in 0.210, 0.387 and 0.132 us
 (``temp_kept_*``), and the other temperature cases raised ``lol`` 0.39 or
-1.35 us after the wake and calibrated again.
+1.35 us after the wake and calibrated again. Those cases run until 2 us after
+the second rise of ``lock``, and fail if ``lock`` falls after it.
 
 This change was made and run in three trees before it landed, and their
 commits did not land: the first with the 71 cases, the second with the

@@ -20,7 +20,10 @@ points around 6.4 GHz. Each point is reached by the same steps and holds as
 in a sweep of the whole grid up to 0.50 V, so it reads the same rate. A point
 reached by a larger step or from the ring's start reads up to 0.01 % apart,
 so the sweep always starts at 0.20 V. Where the last point falls short of
-6.4 GHz, the whole grid is swept.
+6.4 GHz, the whole grid is swept. The probe's check that the rate rises with
+vctrl therefore covers the points up to 0.40 V and no longer the band above
+them. Only the two points around 6.4 GHz set the lock point, and the band's
+upper end is read by the ``osc`` bench at 0.50 V.
 Every probe frequency must agree within 0.3 % between the two halves of its
 window, or the bench fails. Without the model bench the loop bench falls back
 to its own binary searches of band and trim, sweeps the whole grid, and then

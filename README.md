@@ -198,8 +198,11 @@ set in turn to +18, -18, +1 and -1 ps never raised it, and a wake with the
 kept band 0.42 or 0.86 % short of 6.4 GHz never raised `lock` on the kept
 codes. Every cold start locked within 10 us with the trim within one code of
 the best code of the model's own tables at 375, 400 and 425 MHz. By count,
-the worst cold start is 3583 cycles, 9.555 us at 375 MHz, with every short
-window run and every neighbour counted anew. Ten cases wake the part after a
+with every short window run and every neighbour counted anew, a cold start
+that locks in the first four lock windows takes 3583 cycles, 9.555 us at
+375 MHz. The sequencer accepts a lock as late as its eighth window, and that
+count, 4095 cycles or 10.92 us, is past the 10 us row and listed in
+`signoff/pending`. Ten cases wake the part after a
 change of temperature across standby, with the ring's and the ILFD's
 frequencies scaled by factors measured by the `ilfd` bench (run of a628c12)
 and, for the fast set's kept band, by the ring's measured top at 125 C. A
