@@ -118,6 +118,85 @@ def test_store_of_a_fault_run_is_its_own(tmp_path, fake, monkeypatch):
     assert (tmp_path / "faults" / "model_c2_decade" / "run" / "spec" / spice.REUSE_FOLDER).is_dir()
 
 
+def test_store_only_inside_a_signoff_run(tmp_path, fake, monkeypatch):
+    outside = tmp_path / "build" / "behavioural" / CORNER
+    seed = tmp_path / "spec" / "mismatch" / CORNER / "seed1"
+    for where in (outside, seed):
+        monkeypatch.setenv("SIGNOFF_DIR", str(where))
+        assert spice.reuse_store() is None
+
+    # Two runs of one deck outside spec both run
+    where = bench(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_DIR", str(outside))
+    for folder in ("ring", "again"):
+        spice.run("ring", BODY, outside / folder, ["v(out)"], tstop="4p",
+                  header=where / "header.spice", netlist=where / "cells.spice")
+    assert calls(fake) == 2
+    assert not (tmp_path / "build" / spice.REUSE_FOLDER).exists()
+    assert not (outside / "again" / "ring.reused").exists()
+
+
+# ------------------------------------------------------------------------------
+# Stored runs kept apart from later writes
+# ------------------------------------------------------------------------------
+
+def run_body(where, folder, body):
+    return spice.run("ring", body, folder, ["v(out)"], tstop="4p",
+                     header=where / "header.spice", netlist=where / "cells.spice")
+
+
+def stored(tmp_path, text):
+    """Stored outputs of the entry whose log reads text."""
+    for entry in (tmp_path / "spec" / spice.REUSE_FOLDER).iterdir():
+        if entry.is_dir() and (entry / spice.OUTPUTS / "ring.log").read_text() == text:
+            return entry / spice.OUTPUTS
+    raise AssertionError("no stored run logs %r" % text)
+
+
+def test_reuse_into_an_origin_folder_leaves_its_store_intact(tmp_path, fake, monkeypatch):
+    where = bench(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_DIR", str(where))
+    other = BODY + "\nr2 out 0 2k"
+    run_body(where, where / "origin", BODY)
+    run_body(where, where / "second", other)
+
+    # The origin folder now takes the second deck from the store
+    run_body(where, where / "origin", other)
+    assert (where / "origin" / "ring.reused").is_file()
+    first = stored(tmp_path, "fake run 1\n")
+    assert (first / "extra.txt").read_text() == "side file 1\n"
+
+    again = run_body(where, where / "again", BODY)
+    assert calls(fake) == 2
+    assert (where / "again" / "ring.log").read_text() == "fake run 1\n"
+    assert (where / "again" / "extra.txt").read_text() == "side file 1\n"
+    assert set(again["v(out)"]) == {1}
+
+
+def test_fresh_run_in_an_origin_folder_leaves_its_store_intact(tmp_path, fake, monkeypatch):
+    where = bench(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_DIR", str(where))
+    run_body(where, where / "origin", BODY)
+
+    # Another deck in the same folder rewrites the side file in place
+    run_body(where, where / "origin", BODY + "\nr2 out 0 2k")
+    assert (where / "origin" / "extra.txt").read_text() == "side file 2\n"
+    assert (stored(tmp_path, "fake run 1\n") / "extra.txt").read_text() == "side file 1\n"
+
+    run_body(where, where / "again", BODY)
+    assert calls(fake) == 2
+    assert (where / "again" / "extra.txt").read_text() == "side file 1\n"
+
+
+def test_store_links_only_the_log_and_data(tmp_path, fake, monkeypatch):
+    where = bench(tmp_path, "model")
+    run_in(where, monkeypatch)
+    outputs = stored(tmp_path, "fake run 1\n")
+    links = {path.name for path in outputs.iterdir() if path.stat().st_nlink > 1}
+    assert links == {"ring.log", "ring.dat"}
+    assert (outputs / "extra.txt").stat().st_ino != (where / "ring" / "extra.txt").stat().st_ino
+
+
 # ------------------------------------------------------------------------------
 # Included files by content
 # ------------------------------------------------------------------------------

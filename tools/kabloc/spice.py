@@ -136,8 +136,10 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     if not header or not netlist:
         raise SimulationError("no header or netlist from signoff")
 
+    # New log and data files on either path, because the store may link to the old ones
     data = folder / (name + ".dat")
-    for stale in (data, folder / (name + REUSED_SUFFIX)):
+    log = folder / (name + ".log")
+    for stale in (data, log, folder / (name + REUSED_SUFFIX)):
         if stale.exists():
             stale.unlink()
     lines = ["* KABLOC " + name,
@@ -159,8 +161,7 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
     deck.write_text(text)
 
     def outcome(code):
-        log = (folder / (name + ".log")).read_text(errors="replace")
-        bad = error_lines(log, pauses)
+        bad = error_lines(log.read_text(errors="replace"), pauses)
         if code != 0 or bad:
             raise SimulationError("%s: ngspice exit %d: %s" % (name, code, "; ".join(bad[:5])))
         result = read_wrdata(data)
@@ -185,17 +186,13 @@ def run(name, body, folder, vectors, tstop=None, header=None, netlist=None,
         written = {path for path, state in folder_state(folder).items()
                    if before.get(path) != state and path not in (deck.name, ".spiceinit")
                    and not path.endswith((CPU_SUFFIX, REUSED_SUFFIX))}
-        keep(entry, folder, sorted(written | {name + ".log", data.name}))
+        keep(entry, folder, sorted(written), (log.name, data.name))
         return result
 
 
 def fresh_run(name, folder, timeout):
     """Exit code of ngspice on the deck in folder, with its CPU time written beside it."""
-    # A new log file, never the old one rewritten, because the store may hold a link to it
-    log = folder / (name + ".log")
-    if log.exists():
-        log.unlink()
-    with open(log, "w") as handle:
+    with open(folder / (name + ".log"), "w") as handle:
         code, cpu = run_counted(["ngspice", "-b", name + ".sp"], folder, handle, timeout, name)
     # The CPU time of this run alone, for the README's ledger (tools/ledger.py)
     write_cpu(folder / (name + CPU_SUFFIX), cpu)
@@ -214,15 +211,20 @@ INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]*\"|'[^']*'|\S+)(.*)$",
 
 
 def reuse_store():
-    """Store of finished decks for this sign-off run, or None outside signoff.
+    """Store of finished decks for this sign-off run, or None outside one.
 
     It sits beside the bench folders (spec, or a fault's run/spec), which
     signoff empties at the start of every run, so nothing outlives the run.
+    A bench folder anywhere else, such as a mismatch seed's or the
+    behavioural make target's, gets no store.
     """
     where = os.environ.get("SIGNOFF_DIR")
     if not where:
         return None
-    store = pathlib.Path(where).resolve().parent.parent / REUSE_FOLDER
+    spec = pathlib.Path(where).resolve().parent.parent
+    if spec.name != "spec":
+        return None
+    store = spec / REUSE_FOLDER
     store.mkdir(parents=True, exist_ok=True)
     return store
 
@@ -299,26 +301,41 @@ def folder_state(folder):
     return state
 
 
-def keep(entry, folder, written):
-    """Link the files a good run wrote into the store, its origin last.
+def keep(entry, folder, written, linked):
+    """Put the files a good run wrote into the store, its origin last.
 
-    Hard links cost no disk. A copy stands in where the store lies on another file system.
+    Only the names in linked are hard links, because run() replaces each of
+    them by a new file before ngspice writes, so no later write reaches the
+    store through them. Every other file is copied, since a later run in the
+    same folder may rewrite it in place. A copy also stands in for a link
+    where the store lies on another file system.
     """
     if entry.exists():
         shutil.rmtree(entry)
     (entry / OUTPUTS).mkdir(parents=True)
     for file_name in written:
-        try:
-            os.link(folder / file_name, entry / OUTPUTS / file_name)
-        except OSError:
-            shutil.copyfile(folder / file_name, entry / OUTPUTS / file_name)
+        stored = entry / OUTPUTS / file_name
+        if file_name in linked:
+            try:
+                os.link(folder / file_name, stored)
+                continue
+            except OSError:
+                pass
+        shutil.copyfile(folder / file_name, stored)
     (entry / ORIGIN).write_text(str(folder.resolve()) + "\n")
 
 
 def reuse(name, folder, entry):
-    """Exit code 0 after copying a stored run's files into folder, at no CPU time."""
+    """Exit code 0 after copying a stored run's files into folder, at no CPU time.
+
+    Each file in folder is unlinked before the copy, since it may be a
+    stored run's link, which a copy onto it would rewrite.
+    """
     for path in (entry / OUTPUTS).iterdir():
-        shutil.copyfile(path, folder / path.name)
+        target = folder / path.name
+        if target.exists() or target.is_symlink():
+            target.unlink()
+        shutil.copyfile(path, target)
     write_cpu(folder / (name + CPU_SUFFIX), 0.0)
     (folder / (name + REUSED_SUFFIX)).write_text((entry / ORIGIN).read_text())
     return 0
