@@ -25,11 +25,6 @@ DRIFT_TEMPS = (-40.0, 25.0, 125.0)
 # since a vctrl beyond it is no operating point of the loop.
 DRIFT_VOLTS = np.array([0.20, 0.30, 0.40, 0.50])
 
-# The ring plan is read over few periods, because it only aims the runs and picks
-# the band, and every run reads the ring's own rate.
-PLAN_PERIODS = 3
-PLAN_LEAST = 2
-
 # Lock runs, in output periods except for the bias settling times
 FIRST_SETTLE = 5e-9
 STEP_SETTLE = 2.5e-9
@@ -260,7 +255,7 @@ def main():
     # Trim staircase with the ring stopped, and the ring plan with the ILFD stopped. CI
     # reads the sparse codes, and make staircase every code.
     def plan_run():
-        return blocks.ring_plan(folder, periods=PLAN_PERIODS, least=PLAN_LEAST)
+        return blocks.ring_plan(folder, periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST)
 
     full = os.environ.get("KABLOC_STAIRCASE", "") == "full"
     if full:

@@ -31,22 +31,16 @@ STEP_LIMIT_PCT = 0.78
 BRACKET_HZ     = (3.0e9, 3.2e9)
 CHOSEN_TOL     = 1 / 128
 
-# Local staircase dwell in whole ILFD periods of each code's expected rate,
-# taken log-linear between the codes already read. The margin lets a code up
-# to 28 % slower than expected still hold the least count.
+# Local staircase dwell of STAIR_PERIODS over STAIR_MARGIN whole ILFD periods
+# of each code's expected rate, taken log-linear between the codes already
+# read. The margin lets a code up to 28 % slower than expected still hold the
+# least count, and stays out of the rate that sizes each run's step.
 STAIR_PERIODS  = 5
 STAIR_LEAST    = 4
 STAIR_MARGIN   = 0.9
 
 # Ring probe for the band, its lock vctrl and Kvco
 RING_VOLTS     = (0.25, 0.30, 0.35, 0.40, 0.45)
-
-# The ring plan only aims the beat runs and guesses the band, so it reads
-# fewer periods than the probe, whose slope is Kvco. A seed without lock
-# edges reads the plan's bands alone, since only the beat runs use band 0's
-# tuning curve.
-PLAN_PERIODS   = 3
-PLAN_LEAST     = 2
 
 # PFD, pump and filter at the static phase offset. The net charge of the
 # second cycle already repeats within 1e-4 fC. The filter, started at the
@@ -144,8 +138,9 @@ def trim_part(folder, vdd, result):
             known = sorted(measured)
             rates = [measured[code] for code in known]
             found = blocks.ilfd_staircase(
-                folder, window, mid, tag=tag, periods=STAIR_PERIODS, least=STAIR_LEAST,
-                expected=lambda code: STAIR_MARGIN * mismatch.expected_rate(known, rates, code))
+                folder, window, mid, tag=tag, periods=STAIR_PERIODS / STAIR_MARGIN,
+                least=STAIR_LEAST,
+                expected=lambda code: mismatch.expected_rate(known, rates, code))
             measured.update(zip(window, found))
         codes = sorted(measured)
         chosen, _ = blocks.nearest_code(codes, [measured[code] for code in codes], TARGET_HZ)
@@ -200,14 +195,6 @@ def lock_part(folder, vdd, plan, result):
 # ------------------------------------------------------------------------------
 # Spur of PFD, pump and filter at the static phase offset
 # ------------------------------------------------------------------------------
-
-def band_plan(folder, vdd):
-    """Ring rate of every band at mid window, from the ring plan's bands alone."""
-    settings = [{"band": band, "vctrl": vdd / 2} for band in blocks.PLAN_BANDS]
-    found, _ = blocks.ring_frequencies(folder, settings, deck="ilfd", groups=1, tag="plan",
-                                      periods=PLAN_PERIODS, least=PLAN_LEAST)
-    return mismatch.band_table(blocks.PLAN_BANDS, found)
-
 
 def ring_point(folder, band_hz):
     """(band, lock vctrl, Kvco in Hz/V) of the seed's own ring at 6.4 GHz.
@@ -443,15 +430,19 @@ def run_seed(seed):
 
     trimmed, _ = attempt("trim", lambda: trim_part(folder, values["vdd"], result))
 
-    # Band 0's tuning curve only for the beat runs
+    # The ring plan reads fewer periods than the probe, whose slope is Kvco. Band
+    # 0's tuning curve is read only for the beat runs, so a seed without lock
+    # edges reads the plan's bands alone.
     if trimmed:
         planned, plan = attempt("ring plan", lambda: blocks.ring_plan(
-            folder, periods=PLAN_PERIODS, least=PLAN_LEAST))
+            folder, periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST))
         band_hz = plan.band_hz if planned else None
         if planned:
             attempt("lock edges", lambda: lock_part(folder, values["vdd"], plan, result))
     else:
-        planned, band_hz = attempt("ring plan", lambda: band_plan(folder, values["vdd"]))
+        planned, bands = attempt("ring plan", lambda: blocks.plan_bands(
+            folder, values["vdd"] / 2, periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST))
+        band_hz = bands[0] if planned else None
 
     # The spur is read even when the trim fails, so that every seed gives it
     if planned:

@@ -315,14 +315,55 @@ def test_vctrl_for_a_target_rate():
         blocks.vctrl_for(volts, [5.0e9, float("nan"), 7.0e9, 8.0e9], 6.4e9)
 
 
-def test_ordered_points_sorts_and_names_the_kind():
-    codes, rates = blocks.ordered_points([31, 0, 10], [2.5e9, 10e9, 6e9], "band")
+def test_trim_points_sorts_and_checks():
+    codes, rates = blocks.trim_points([31, 0, 10], [6e9, 2.5e9, 4e9])
     assert list(codes) == [0, 10, 31]
-    assert list(rates) == [10e9, 6e9, 2.5e9]
-    with pytest.raises(ValueError, match="a band code appears twice"):
-        blocks.ordered_points([0, 0, 31], [9e9, 8e9, 5e9], "band")
+    assert list(rates) == [2.5e9, 4e9, 6e9]
+    with pytest.raises(ValueError, match="a trim code appears twice"):
+        blocks.trim_points([0, 0, 31], [5e9, 8e9, 9e9])
     with pytest.raises(ValueError, match="trim frequencies must be positive"):
-        blocks.ordered_points([0, 1], [1e9, 0.0], "trim")
+        blocks.trim_points([0, 1], [1e9, 0.0])
+    with pytest.raises(ValueError, match="two or more"):
+        blocks.trim_points([0], [1e9])
+
+
+# ------------------------------------------------------------------------------
+# Plan bands
+# ------------------------------------------------------------------------------
+
+def plan_runs(monkeypatch, rate_of):
+    """ring_frequencies stand-in giving rate_of(band, vctrl), and the settings it was handed."""
+    seen = []
+
+    def ring_frequencies(folder, settings, **options):
+        seen.append((settings, options))
+        return np.array([rate_of(entry["band"], entry["vctrl"]) for entry in settings]), None
+
+    monkeypatch.setattr(blocks, "ring_frequencies", ring_frequencies)
+    return seen
+
+
+def test_plan_bands_period_linear_between_bands(monkeypatch, tmp_path):
+    # 100 ps at band 0 and 10 ps more every band, band 0 rising with vctrl
+    seen = plan_runs(monkeypatch, lambda band, vctrl: 1 / (100e-12 + 10e-12 * band) * (1 + vctrl))
+    band_hz, curve = blocks.plan_bands(tmp_path, 0.35, volts=[0.0, 0.35, 0.7],
+                                       periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST)
+    assert band_hz.shape == (32,)
+    assert band_hz == pytest.approx(1.35 / (100e-12 + 10e-12 * np.arange(32)))
+    assert curve == pytest.approx([1e10, 1.35e10, 1.7e10])
+
+    # One run of the plan's bands, then band 0 at the other volts
+    settings, options = seen[0]
+    assert [entry["band"] for entry in settings] == list(blocks.PLAN_BANDS) + [0, 0]
+    assert [entry["vctrl"] for entry in settings[-2:]] == [0.0, 0.7]
+    assert (options["periods"], options["least"]) == (3, 2)
+    assert options["deck"] == "ilfd" and options["groups"] == 1
+
+
+def test_plan_bands_refuses_a_rate_that_does_not_fall(monkeypatch, tmp_path):
+    plan_runs(monkeypatch, lambda band, vctrl: 7e9 if band == 16 else 1 / (100e-12 + 5e-12 * band))
+    with pytest.raises(blocks.BlockError, match="does not fall with the band code"):
+        blocks.plan_bands(tmp_path, 0.35)
 
 
 # ------------------------------------------------------------------------------

@@ -261,34 +261,6 @@ def test_centre_and_rate_refuse_bad_staircases(codes, rates):
 
 
 # ------------------------------------------------------------------------------
-# Band table
-# ------------------------------------------------------------------------------
-
-def test_band_table_period_linear_between_bands():
-    # 100 ps at band 0, 150 ps at band 10 and 400 ps at band 31
-    table = mismatch.band_table([0, 10, 31], [10e9, 1 / 150e-12, 2.5e9])
-    assert table.shape == (32,)
-    assert table[0] == pytest.approx(10e9)
-    assert table[5] == pytest.approx(8e9)
-    assert table[10] == pytest.approx(1 / 150e-12)
-    assert table[31] == pytest.approx(2.5e9)
-
-
-def test_band_table_order_of_input_does_not_matter():
-    rates = [10e9, 1 / 150e-12, 2.5e9]
-    assert np.allclose(mismatch.band_table([31, 0, 10], [rates[2], rates[0], rates[1]]),
-                       mismatch.band_table([0, 10, 31], rates))
-
-
-@pytest.mark.parametrize("bands, rates", [([0, 31], [5e9, 6e9]), ([0, 0, 31], [9e9, 8e9, 5e9]),
-                                          ([0, 31], [9e9, float("nan")]), ([0, 16], [9e9, 6e9]),
-                                          ([0], [9e9]), ([0, 31], [9e9, -5e9])])
-def test_band_table_refuses_bad_plans(bands, rates):
-    with pytest.raises(ValueError):
-        mismatch.band_table(bands, rates)
-
-
-# ------------------------------------------------------------------------------
 # Worst seed
 # ------------------------------------------------------------------------------
 

@@ -44,9 +44,10 @@ ILFD_PRIOR = (2.0e9, 3.1)
 PRIOR_SCALE = 0.8
 RERUN_STRETCH = 3.0
 
-# ILFD runs with the ring stopped step at 2 to 4 ps. A prior can be twice off
-# (mismatch seed 8 ran at 2.1 times its prior at code 0), a rate taken from
-# measured codes a few percent, and a rate read at a coarse step a little low.
+# ILFD runs with the ring stopped step at 2 to 4 ps. A prior can be about twice
+# off, a rate taken from measured codes a few percent, and a rate read at a
+# coarse step a little low. Mismatch seed 8 ran at 2.1 times its prior at code
+# 0, beyond the prior's margin, so only the rerun at a finer step holds it.
 STEP_MAX = 4e-12
 STEP_GRAIN = 0.1e-12
 STEP_PERIOD_STEPS = 78
@@ -380,17 +381,18 @@ def held_step(rate):
 
 
 def finer_step(name, rates, sized, step):
-    """Step for a rerun of name when a measured rate beats the rate that sized its
-    step, or None when the step holds every measured rate."""
+    """(step, rate that sized it) for a rerun of name when a measured rate beats
+    the rate that sized its step, or None when the step holds every measured rate."""
     rates = np.asarray(rates, dtype=float)
     if not np.any(np.isfinite(rates)):
         return None
     fastest = float(np.nanmax(rates))
     if fastest <= sized:
         return None
-    needed = held_step(STEP_RERUN_MARGIN * fastest)
+    rerun = STEP_RERUN_MARGIN * fastest
+    needed = held_step(rerun)
     if needed < step:
-        return needed
+        return needed, rerun
     kept = "the finest allowed" if step <= STEP else "fine enough after rounding"
     print("blocks: %s ran at %.4g Hz, above the %.4g Hz that sized its %g ps step, which is "
           "kept as %s" % (name, fastest, sized, step * 1e12, kept), file=sys.stderr)
@@ -447,8 +449,9 @@ def _held_runs(folder, tag, settings, plan, build, read, groups, fastest=None):
             for position, (layout, (rates, _)) in enumerate(zip(layouts, readings)):
                 finer = finer_step(layout["name"], rates, layout["sized"], layout["step"])
                 if finer is not None:
-                    entry = job(layout["name"] + "_fine", *layout["deck"], finer)
-                    reruns.append((position, entry, STEP_RERUN_MARGIN * np.nanmax(rates), finer))
+                    step, sized = finer
+                    entry = job(layout["name"] + "_fine", *layout["deck"], step)
+                    reruns.append((position, entry, sized, step))
             fine = run_jobs([rerun[1] for rerun in reruns], folder) if reruns else []
             for (position, entry, sized, step), data in zip(reruns, fine):
                 rates, counts = read(data, layouts[position]["windows"])
@@ -752,26 +755,19 @@ def bracket_codes(codes, frequencies, low_hz, high_hz):
             int(high.min()) if high.size else int(codes.max()))
 
 
-def ordered_points(codes, frequencies, what):
-    """Measured codes of one kind (trim, band) and their frequencies as arrays in
-    code order, checked."""
+def trim_points(codes, frequencies):
+    """Measured trim codes and their frequencies as arrays in code order, checked."""
     codes = np.asarray(codes)
     rates = np.asarray(frequencies, dtype=float)
     if codes.ndim != 1 or codes.shape != rates.shape or codes.size < 2:
-        raise ValueError("%s codes and frequencies must be equal 1-D lists of two or more"
-                         % what)
+        raise ValueError("trim codes and frequencies must be equal 1-D lists of two or more")
     if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
-        raise ValueError("%s frequencies must be positive and finite" % what)
+        raise ValueError("trim frequencies must be positive and finite")
     order = np.argsort(codes)
     codes, rates = codes[order], rates[order]
     if np.any(np.diff(codes) == 0):
-        raise ValueError("a %s code appears twice" % what)
+        raise ValueError("a trim code appears twice")
     return codes, rates
-
-
-def trim_points(codes, frequencies):
-    """Measured trim codes and their frequencies as arrays in code order, checked."""
-    return ordered_points(codes, frequencies, "trim")
 
 
 def trim_figures(codes, frequencies):
@@ -1141,6 +1137,33 @@ def ilfd_lock_edges(folder, code, vctrl=None, plan=None, centre_hz=None,
 
 PLAN_BANDS = (31, 28, 24, 20, 16, 12, 8, 4, 0)
 
+# The benches read the ring plan over few periods, because it only aims the
+# ILFD runs and picks the band, and every ILFD run reads the ring's own rate.
+PLAN_PERIODS = 3
+PLAN_LEAST = 2
+
+
+def plan_bands(folder, vctrl, heading="", tag="plan", volts=(), periods=RING_PERIODS,
+               least=RING_PERIODS_MIN):
+    """(rate of every band at vctrl, band 0's rate at each of volts), ILFD stopped.
+
+    The bands of PLAN_BANDS are read, with band 0's points in the same run,
+    and the rest interpolated. A rate that does not fall with the band code
+    raises. periods and least size and accept the windows as in
+    ring_frequencies.
+    """
+    settings = [{"band": band, "vctrl": vctrl} for band in PLAN_BANDS]
+    settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
+    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag,
+                                periods=periods, least=least)
+    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
+    order = np.argsort(PLAN_BANDS)
+    band_hz = interpolate_bands([rates[(PLAN_BANDS[index], vctrl)] for index in order],
+                                [PLAN_BANDS[index] for index in order])
+    if np.any(np.diff(band_hz) >= 0):
+        raise BlockError("ring rate does not fall with the band code")
+    return band_hz, [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
+
 
 def ring_plan(folder, vctrl=None, heading="", tag="plan", periods=RING_PERIODS,
               least=RING_PERIODS_MIN):
@@ -1151,15 +1174,7 @@ def ring_plan(folder, vctrl=None, heading="", tag="plan", periods=RING_PERIODS,
     level = vdd() / 2
     vctrl = level if vctrl is None else vctrl
     volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
-    settings = [{"band": band, "vctrl": vctrl} for band in PLAN_BANDS]
-    settings += [{"band": PLAN_BANDS[-1], "vctrl": volt} for volt in volts if volt != vctrl]
-    found, _ = ring_frequencies(folder, settings, deck="ilfd", groups=1, heading=heading, tag=tag,
-                                periods=periods, least=least)
-    rates = {(entry["band"], entry["vctrl"]): rate for entry, rate in zip(settings, found)}
-    order = np.argsort(PLAN_BANDS)
-    band_hz = interpolate_bands([rates[(PLAN_BANDS[index], vctrl)] for index in order],
-                                [PLAN_BANDS[index] for index in order])
-    curve = [rates[(PLAN_BANDS[-1], volt)] for volt in volts]
+    band_hz, curve = plan_bands(folder, vctrl, heading, tag, volts, periods, least)
     return RingPlan(band_hz, volts, curve, vctrl)
 
 

@@ -176,19 +176,6 @@ def expected_rate(codes, frequencies, code):
     return float(math.exp(np.interp(float(code), codes, logs)))
 
 
-def band_table(bands, rates, count=32):
-    """Rate of each of count bands from a few measured ones, the period linear in the code.
-
-    The rate must fall as the band code rises, as in the ring plan.
-    """
-    bands, rates = blocks.ordered_points(bands, rates, "band")
-    if bands[0] != 0 or bands[-1] != count - 1:
-        raise ValueError("bands must span 0 to %d" % (count - 1))
-    if np.any(np.diff(rates) >= 0):
-        raise ValueError("ring rate does not fall with the band code")
-    return blocks.interpolate_bands(rates, bands, count)
-
-
 def brackets(f_low, f_high, low=3.0e9, high=3.2e9):
     """Whether trim code 0 runs at or under low and code 255 at or over high."""
     for name, value in (("f_low", f_low), ("f_high", f_high)):
