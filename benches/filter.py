@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-from kabloc import loopfilter, spice  # noqa: E402
+from kabloc import loopfilter, loopgain, spice  # noqa: E402
 
 WINDOW    = (0.20, 0.35, 0.50)
 START_HZ  = 100e3
@@ -80,13 +80,13 @@ def main():
     for level, (frequency, current) in zip(WINDOW, found):
         try:
             r1, c1, c2, error = loopfilter.fit(frequency, current)
-            zero, pole = loopfilter.corners(r1, c1, c2)
         except ValueError as failure:
             raise BenchError("vctrl %.2f V: %s" % (level, failure))
         print("filter: vctrl %.2f V, R1 %.4g kOhm, C1 %.5g pF, C2 %.5g pF, fit within %.3f %%"
               % (level, r1 / 1e3, c1 * 1e12, c2 * 1e12, 100 * error), file=sys.stderr)
-        figures += [("c1_over_c2", c1 / c2), ("zero_mhz", zero / 1e6),
-                    ("ripple_pole_mhz", pole / 1e6), ("r1_kohm", r1 / 1e3),
+        figures += [("c1_over_c2", c1 / c2), ("zero_mhz", loopgain.zero_hz(r1, c1) / 1e6),
+                    ("ripple_pole_mhz", loopgain.ripple_pole_hz(r1, c1, c2) / 1e6),
+                    ("r1_kohm", r1 / 1e3),
                     ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12)]
     spice.print_figures(figures)
 

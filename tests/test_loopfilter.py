@@ -21,13 +21,6 @@ def test_fit_recovers_the_plan_filter():
     assert error < 1e-9
 
 
-def test_zero_and_ripple_pole_of_the_plan():
-    zero, pole = loopfilter.corners(R1, C1, C2)
-    assert zero == pytest.approx(2.2056e6, rel=1e-4)
-    assert pole == pytest.approx(1 / (2 * math.pi * R1 * C1 * C2 / (C1 + C2)), rel=1e-12)
-    assert pole / zero == pytest.approx(1 + C1 / C2, rel=1e-12)
-
-
 def test_decade_large_c2_reads_a_tenth_of_the_ratio():
     _, c1, c2, _ = loopfilter.fit(SWEEP, loopfilter.admittance(SWEEP, R1, C1, 10 * C2))
     assert c1 / c2 == pytest.approx(C1 / C2 / 10, rel=1e-9)
@@ -68,8 +61,3 @@ def test_bad_input_raises(frequency, current):
     with pytest.raises(ValueError):
         loopfilter.fit(frequency, current)
 
-
-@pytest.mark.parametrize("values", [(0, C1, C2), (R1, -C1, C2), (R1, C1, math.nan)])
-def test_corners_refuse_values_that_are_not_positive(values):
-    with pytest.raises(ValueError):
-        loopfilter.corners(*values)

@@ -58,11 +58,3 @@ def fit(frequency, current, tol=FIT_TOL):
         raise ValueError("the fitted filter misses the admittance by %.2f %%" % (100 * error))
     return r1, c1, c2, error
 
-
-def corners(r1, c1, c2):
-    """(zero, ripple pole) in Hz of the filter's impedance."""
-    for name, value in (("r1", r1), ("c1", c1), ("c2", c2)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError("%s must be positive and finite" % name)
-    zero = 1 / (2 * math.pi * r1 * c1)
-    return zero, zero * (1 + c1 / c2)
