@@ -566,8 +566,9 @@ they are listed in ``signoff/pending``.
      - A whole ``.ci/run`` within 120 CPU minutes in the session's
        clean-clone run, with the cuts recorded.
      - Issue 13. Attempts 6 and 7 of the note on CI time: the clean-clone
-       run of commit 0e559dc took 110.0 CPU minutes on all eight cores, with
-       the ledger in the README, section 2.7.
+       runs of commits 0e559dc and a7f6482 took 110.0 and 101.0 CPU
+       minutes on all eight cores, with the ledger in the README,
+       section 2.7.
 
 5. Review of the plan revised after the logic and model
 =======================================================

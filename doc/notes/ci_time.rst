@@ -18,11 +18,12 @@ signoff/kabloc.toml``, which runs every bench at every corner that a row asks
 for, the doubled-wire variants of the stretch rows, and each ``[[fault]]`` on
 a patched copy.
 
-The budget is met by the clean-clone run of commit 0e559dc on 2026-12-23, on
-all eight cores with an empty HOME: 110.0 CPU minutes (102.8 in the ngspice
-decks) and 20.7 minutes of wall time, ``SIGNOFF OPEN`` with exit 0 and four
+The budget is met by the clean-clone runs of commit 0e559dc on 2026-12-23
+and of commit a7f6482 on 2026-12-24, on all eight cores with an empty HOME:
+110.0 and 101.0 CPU minutes (102.8 and 94.2 in the ngspice decks) and 20.7
+and 19.8 minutes of wall time, each ``SIGNOFF OPEN`` with exit 0 and four
 faults of four caught (section 4). That leaves 10.0 CPU minutes for the
-flow. Earlier budgets of 180 CPU minutes were met only on two pinned cores
+flow in the slower of the two. Earlier budgets of 180 CPU minutes were met only on two pinned cores
 (attempt 3), and the last whole run before attempt 6, of commit bfe83c1,
 took 147.6.
 
@@ -736,37 +737,60 @@ wires, 3.2 GHz now lies 0.0026 % below the midpoint of codes 88 and 89
 against 0.0117 % before, so a change of 0.003 % in that staircase would
 change the chosen code there.
 
+A review of this change found that the deck store's hard links could carry
+a later write in the same folder into a stored run, and that the store was
+also made outside a sign-off run (under ``build/`` by the behavioural make
+target, where nothing empties it). The store now links only the log and the
+data file, which ``spice.run`` replaces by new files on every run, copies
+every other output, and is made only beside the bench folders of a
+sign-off run, so the ``mismatch`` seeds, which never share a deck, get
+none. The review also found that the ``mismatch`` bench's dwell margin
+(0.9) was folded into the rate that sized the local staircase's step, so
+the step was sized for 1.125 times the expected rate against the stated
+1.25. The rate is now passed unscaled and the dwell keeps its length. The
+local steps became finer (seed 2 from 3.1 to 2.8 ps), and the clean-clone
+run of a7f6482 printed the same figures as that of 0e559dc in every bench
+but ``mismatch``, where free-running rates moved by at most 0.006 %, steps
+by at most 0.0015 point, lock ranges by at most 0.021 point, and seed 8,
+which has no trim code for 3.2 GHz in either run, now names code 2 instead
+of 3 as its nearest (the two lie within 16 kHz of each other). The worst
+spur, the static offsets and the five seeds without a range are the same.
+
 4. What is left
 ===============
 
-The whole clean-clone run of commit 0e559dc (2026-12-23, all eight cores,
-empty HOME, ``/usr/bin/time`` around ``.ci/run``) confirmed attempt 7. It
-took 110.0 CPU minutes and 20.7 minutes of wall time, against 124.9 and
-23.5 for the run of fa373dd on the same machine, and ended ``SIGNOFF OPEN``
-with exit 0: every failing row is on ``signoff/pending`` and the four faults
-were caught. Its ledger (``tools/ledger.py``) is listed below by bench,
-beside those of fa373dd and bfe83c1 (the latter on the earlier machine).
+The whole clean-clone runs of commits 0e559dc (2026-12-23) and a7f6482
+(2026-12-24), each on all eight cores with an empty HOME and
+``/usr/bin/time`` around ``.ci/run``, confirmed attempt 7. They took 110.0
+and 101.0 CPU minutes and 20.7 and 19.8 minutes of wall time, against 124.9
+and 23.5 for the run of fa373dd on the same machine, and each ended
+``SIGNOFF OPEN`` with exit 0: every failing row is on ``signoff/pending``
+and the four faults were caught. The three ``loop`` runs, whose decks are
+the same in both, were charged 28.2 and 25.2 CPU minutes, so a run moves by
+8 to 9 % from one to the next here. The ledgers (``tools/ledger.py``) are
+listed below by bench, beside those of fa373dd and bfe83c1 (the latter on
+the earlier machine).
 
-=====================================  ===========  ===========  ===========
-Runs                                   bfe83c1      fa373dd      0e559dc
-=====================================  ===========  ===========  ===========
-``loop`` (3 runs)                      42.6         37.7         28.2
-``mismatch``                           29.3         20.7         18.0
-``ilfd`` (6 runs)                      27.8         25.4         24.1
-``model`` (6 runs)                     20.1         21.8         21.0
-``osc`` (3 runs)                       10.4         6.6          6.9
-``divider`` (3 runs) and its fault     4.4          5.0          4.4
-fault ``model_c2_decade``              9.3          under 0.1    under 0.1
-``filter`` (3 runs)                    none         under 0.1    under 0.1
-all decks                              143.8        117.0        102.8
-logic, reset, pytest and Python        3.8          7.9          7.2
-whole run                              147.6        124.9        110.0
-=====================================  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========
+Runs                                   bfe83c1      fa373dd      0e559dc      a7f6482
+=====================================  ===========  ===========  ===========  ===========
+``loop`` (3 runs)                      42.6         37.7         28.2         25.2
+``mismatch``                           29.3         20.7         18.0         17.2
+``ilfd`` (6 runs)                      27.8         25.4         24.1         21.9
+``model`` (6 runs)                     20.1         21.8         21.0         19.2
+``osc`` (3 runs)                       10.4         6.6          6.9          6.4
+``divider`` (3 runs) and its fault     4.4          5.0          4.4          4.3
+fault ``model_c2_decade``              9.3          under 0.1    under 0.1    under 0.1
+``filter`` (3 runs)                    none         under 0.1    under 0.1    under 0.1
+all decks                              143.8        117.0        102.8        94.2
+logic, reset, pytest and Python        3.8          7.9          7.2          6.8
+whole run                              147.6        124.9        110.0        101.0
+=====================================  ===========  ===========  ===========  ===========
 
-The margin to 120 is 10.0 CPU minutes on this machine, which the flow is to
-take, so a run charged more than this one leaves the flow less. The loop's
-transistor run is the largest single cost (8.6 to 9.7 CPU minutes a corner
-here), held at 200 ns after pump enable by its lock test. The ways that
+The margin to 120 is 10.0 CPU minutes in the slower run on this machine,
+which the flow is to take, so a run charged more than that leaves the flow
+less. The loop's transistor run is the largest single cost (7.6 to 9.7 CPU
+minutes a corner over the two runs), held at 200 ns after pump enable by its lock test. The ways that
 remain, none tried yet:
 
 * the ``mismatch`` bench's staircases, read in fewer codes around the

@@ -616,4 +616,11 @@ codes, steps and lock ranges printed the same figures. The run of commit
 0e559dc, whose local staircases take the step of attempt 7 of that note,
 printed the same codes, offsets and spurs, and moved the steps by at most
 0.002 percentage point and the lock ranges by at most 0.035 point (seed 2,
-26.575 to 26.610 %).
+26.575 to 26.610 %). The run of commit a7f6482 sizes the local staircase's
+step from the expected rate without the dwell margin, so its steps are
+finer. Against the run of 0e559dc it moved the free-running rates by at
+most 0.006 %, the steps by at most 0.0015 percentage point and the lock
+ranges by at most 0.021 point (seed 4, 25.017 to 25.038 %). Seed 8, which
+has no code within one count of 3.2 GHz in either run, now names code 2 in
+place of code 3 as its nearest, the two lying within 16 kHz of each other.
+The spurs, static offsets and the other codes printed the same.

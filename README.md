@@ -78,7 +78,7 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit 0e559dc on 2026-12-23 with an empty HOME,
+`.ci/run` in a clean clone of commit a7f6482 on 2026-12-24 with an empty HOME,
 on all eight cores of this machine as CI runs it (section 2.7). It ended
 `SIGNOFF OPEN` with exit 0: the spec check was open with every failing item
 on `signoff/pending`, and the lock and fault checks passed (four faults of
@@ -87,7 +87,7 @@ four caught). This release makes the logic's lock and loss of lock truthful
 figures against the run of commit bfe83c1: the `ilfd` bench now reads its
 lock edges from the beat, its ILFD runs with the ring stopped take a step
 sized from their rate, and the `loop` bench runs at a 3 ps step with the
-ILFD check path running. The commits after 0e559dc change documents only.
+ILFD check path running. The commits after a7f6482 change documents only.
 Rows marked (model) come from the real-number model fitted to
 block simulations of the same run; every other figure is schematic, from the
 hand-written transistor netlists in ngspice. No figure comes from a layout.
@@ -361,17 +361,22 @@ CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
 and must finish there within 120 minutes, so a whole `.ci/run` must stay
 within 120 CPU minutes as measured in a clean clone, with about 10 of them
 kept for the logic's flow, which is not written yet. The run of section 2
-took 20.7 minutes of wall time and 110.0 CPU minutes on all eight cores
-(6559.0 s of user and 42.1 s of system time of `.ci/run` and every process
-under it, from `/usr/bin/time`), 102.8 of them in the ngspice decks, so the
-budget is met with 10.0 CPU minutes left for the flow. The clean-clone run
-of commit fa373dd just before it, the same benches without the two cuts of
+took 19.8 minutes of wall time and 101.0 CPU minutes on all eight cores
+(6020.1 s of user and 39.0 s of system time of `.ci/run` and every process
+under it, from `/usr/bin/time`), 94.2 of them in the ngspice decks. The
+clean-clone run of commit 0e559dc before it, whose decks differ only in the
+`mismatch` bench's local staircases, took 110.0 CPU minutes (102.8 in the
+decks) and 20.7 minutes of wall time on the same machine, so the same decks
+can be charged 8 to 9 % more from one run to the next (the three `loop`
+runs, the same decks in both, read 28.2 and 25.2). The room left for the
+flow is 19.0 CPU minutes in this run and 10.0 in the slower one. The
+clean-clone run of commit fa373dd, the same benches without the two cuts of
 attempt 7 below, took 124.9 CPU minutes (117.0 in the decks) and 23.5
-minutes of wall time on the same machine, and printed the same figures
-outside the `ilfd` and `mismatch` benches. This machine charges the same
-decks about 20 % more than the one of the earlier runs: two clean-clone
-runs of the benches of attempt 6, made there in a session whose commits did
-not land, took 99.5 and 106.5 CPU minutes. The last whole run before this
+minutes of wall time on this machine, and printed the same figures outside
+the `ilfd` and `mismatch` benches. This machine charges the same decks
+about 20 % more than the one of the earlier runs: two clean-clone runs of
+the benches of attempt 6, made there in a session whose commits did not
+land, took 99.5 and 106.5 CPU minutes. The last whole run before this
 release's cuts, of commit bfe83c1, took 147.6 CPU minutes.
 
 Attempt 6 (`doc/notes/ci_time.rst`) aims the C2 fault at the new `filter`
@@ -388,10 +393,10 @@ the ring stopped at the step that holds 78 steps in a period of the fastest
 rate the deck can meet (2 to 4 ps, as the 2 ps ring decks hold at 6.4 GHz).
 Against the run of fa373dd the three `loop` runs went from 37.7 to 28.2 CPU
 minutes, `mismatch` from 20.7 to 18.0 and the six `ilfd` runs from 25.4 to
-24.1, while the six `model` runs read 21.8 and 21.0. The logic bench grew
-from 53 to 71 cases and runs three times (alone and under its two faults);
-the logic, reset and pytest runs and the benches' own Python took the 7.2
-CPU minutes outside the decks.
+24.1 in the run of 0e559dc, while the six `model` runs read 21.8 and 21.0.
+The logic bench grew from 53 to 71 cases and runs three times (alone and
+under its two faults); the logic, reset and pytest runs and the benches'
+own Python took the 6.8 CPU minutes outside the decks of this run.
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
 when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
@@ -399,7 +404,7 @@ and corner. The ledger of the run of section 2 is listed below.
 
 | Bench | Where | Decks | CPU minutes |
 |---|---|---|---|
-| `divider` | ff_0v735_m40c | 9 | 0.8 |
+| `divider` | ff_0v735_m40c | 9 | 0.7 |
 | `divider` | ss_0v665_125c | 20 | 0.9 |
 | `divider` | tt_0v70_25c | 8 | 0.6 |
 | `fault divider_select_phase` | divider | 37 | 2.1 |
@@ -407,26 +412,26 @@ and corner. The ledger of the run of section 2 is listed below.
 | `filter` | ff_0v735_m40c | 3 | 0.0 |
 | `filter` | ss_0v665_125c | 3 | 0.0 |
 | `filter` | tt_0v70_25c | 3 | 0.0 |
-| `ilfd` | ff_0v735_m40c | 11 | 3.8 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 13 | 5.0 |
-| `ilfd` | ss_0v665_125c | 13 | 3.8 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.7 |
-| `ilfd` | tt_0v70_25c | 12 | 4.1 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 4.7 |
-| `loop` | ff_0v735_m40c | 20 | 10.1 |
-| `loop` | ss_0v665_125c | 20 | 8.8 |
-| `loop` | tt_0v70_25c | 20 | 9.3 |
-| `mismatch` | tt_0v70_25c | 60 | 18.0 |
-| `model` | ff_0v735_m40c | 21 | 3.5 |
-| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 4.0 |
-| `model` | ss_0v665_125c | 21 | 3.1 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.6 |
-| `model` | tt_0v70_25c | 21 | 3.3 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.5 |
-| `osc` | ff_0v735_m40c | 4 | 2.1 |
-| `osc` | ss_0v665_125c | 4 | 2.6 |
-| `osc` | tt_0v70_25c | 4 | 2.2 |
-| all decks | | 422 | 102.8 |
+| `ilfd` | ff_0v735_m40c | 11 | 3.6 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 13 | 4.4 |
+| `ilfd` | ss_0v665_125c | 13 | 3.7 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.3 |
+| `ilfd` | tt_0v70_25c | 12 | 3.9 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 4.0 |
+| `loop` | ff_0v735_m40c | 20 | 9.1 |
+| `loop` | ss_0v665_125c | 20 | 7.8 |
+| `loop` | tt_0v70_25c | 20 | 8.3 |
+| `mismatch` | tt_0v70_25c | 60 | 17.2 |
+| `model` | ff_0v735_m40c | 21 | 3.3 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 3.7 |
+| `model` | ss_0v665_125c | 21 | 2.9 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.2 |
+| `model` | tt_0v70_25c | 21 | 3.1 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.0 |
+| `osc` | ff_0v735_m40c | 4 | 1.9 |
+| `osc` | ss_0v665_125c | 4 | 2.4 |
+| `osc` | tt_0v70_25c | 4 | 2.1 |
+| all decks | | 422 | 94.2 |
 
 Each `loop` row holds the bench's own model bench, its ring sweep and pump
 bias, and the transistor loop run of 200 ns after pump enable, whose
@@ -434,7 +439,8 @@ pump-off lead-in places the reference. A deck that ran before in the same
 run, text for text with its included files, is not run again and is charged
 0 (its folder holds a `.reused` file naming the run it came from), so the
 model decks are charged to whichever of the `model` and `loop` benches ran
-them first; in this run that was the `model` bench at every corner. The `pump` bench is not run by
+them first; in this run the `model` bench ran 50 of the 51 first and the
+`loop` bench one. The `pump` bench is not run by
 `signoff run`, because no row uses its figures.
 
 ### 2.8 Jitter budget
@@ -499,7 +505,7 @@ The figures below come from the whole run of section 2 (schematic).
 | 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.58 | -78.0 |
 | 6 | 1.88, 9.99 | 39 | 5.95 | 35.0 | 1.26 | -84.2 |
 | 7 | 2.06, 5.99 | 111, 1.06 % off | 3.49 | | 3.88 | -85.4 |
-| 8 | 3.43, 4.96 | none (3 at 3.431 GHz) | 0.18 | | 6.31 | -85.7 |
+| 8 | 3.43, 4.96 | none (2 at 3.431 GHz) | 0.18 | | 6.31 | -85.7 |
 
 `reference_spur_mismatch` is met: the worst seed, 4, reads -77.6 dBc against
 -32 dBc. The seeds' static offsets and spurs are read on the `loop` bench's
