@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from kabloc import beat, blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
+from kabloc import area, beat, blocks, fit, loopgain, measure, spice, svmodel  # noqa: E402
 from kabloc import jitter  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -609,11 +609,26 @@ def jitter_figures(folder, values, context):
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Analog area, drawn values, the same at every corner
+# ------------------------------------------------------------------------------
+
+def area_figures():
+    """Area of pll_core from analog/*.sp, by kind and by part, largest part first."""
+    found = area.analog_area(ROOT / "analog", "pll_core")
+    figures = [("analog_area_um2", found["total"])]
+    figures += [("area_%s_um2" % kind, found["kinds"][kind]) for kind in area.KINDS]
+    for part, value in sorted(found["parts"].items(), key=lambda item: -item[1]):
+        figures.append(("area_%s_um2" % part, value))
+    return figures
+
+
 def main():
     values = spice.corner()
     folder = pathlib.Path(values["dir"])
+    areas = area_figures()
     figures, context = model_figures(folder, values)
-    spice.print_figures(figures)
+    spice.print_figures(figures + areas)
     spice.print_figures(jitter_figures(folder / "jitter", values, context))
 
 
