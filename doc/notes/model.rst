@@ -114,7 +114,84 @@ table's code for that band times the measured unit current. The plan's
 nominal values give 9.645 MHz, a zero at 2.206 MHz, a ripple pole at
 72.78 MHz and 63.0 degrees.
 
-4. Known limits
+4. Analog area
+==============
+
+The ``model`` bench prints ``analog_area_um2``, the drawn area of
+``pll_core`` estimated by ``tools/kabloc/area.py`` from ``analog/*.sp``. The
+hierarchy is expanded from ``pll_core``, so a block counts as often as it is
+placed (``tspc_div8`` twice). Wire loads, the capacitors whose value carries
+``wire_scale``, are wires and are left out. Values are read at ``cap_scale``
+and ``res_scale`` of 1, so the figure is the same at every corner. An element
+line that the estimate cannot read stops the bench.
+
+ASAP7 has no MIM capacitor and no resistor device, and the design stays
+schematic, so each element is given the assumed footprint below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Element
+     - Area
+     - Assumption
+   * - FinFET
+     - m (nfin + 2) fin pitches by (nf + 1) gate pitches
+     - fin pitch 27 nm, contacted gate pitch 54 nm at l = 20 nm and wider
+       by l - 20 nm for a longer gate, two fin pitches of active edge and
+       spacing, one gate pitch of diffusion break
+   * - capacitor
+     - C at 2 fF/um2
+     - MOM fingers at minimum pitch on M1 to M5, because a MOS capacitor
+       would leak from C1 in hold
+   * - resistor
+     - (R / 500 Ohm + 2) squares of 0.1 by 0.2 um
+     - high-resistance film 0.1 um wide on a 0.2 um pitch, two squares for
+       the contact heads
+
+Routing, wells, guard rings, decoupling and the space between blocks are not
+counted, so the placed core will be larger. The run of commit f49d595
+(2026-12-24, tt_0v70_25c) gave the parts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - um2
+     - Share
+   * - ``analog_area_um2``
+     - 4877.6
+     - 100 %
+   * - ``area_capacitors_um2``
+     - 4825.7
+     - 98.9 %
+   * - ``area_resistors_um2``
+     - 35.7
+     - 0.7 %
+   * - ``area_transistors_um2``
+     - 16.3
+     - 0.3 %
+   * - ``area_filter_um2``
+     - 4558.6
+     - 93.5 %
+   * - ``area_pump_um2``
+     - 254.5
+     - 5.2 %
+   * - ``area_ilfd_um2``
+     - 28.3
+     - 0.6 %
+   * - ``area_ring_um2``
+     - 28.0
+     - 0.6 %
+   * - the eight other parts
+     - 8.2
+     - 0.2 %
+
+C1 alone takes 4400 um2 and the pump's ``Cvbp`` 250 um2, so the figure moves
+almost in inverse proportion to the assumed capacitor density.
+
+5. Known limits
 ===============
 
 The lock edges come from the mean beat just outside the range, by the
@@ -125,7 +202,7 @@ extrapolated from two sweep rates (runs of the commits up to 1ecec8a,
 2026-12-23, schematic). At ff_0v735_m40c the low edge lies beyond the ring's
 reach and reads the last locked rate, which understates the range.
 
-5. Design failures met
+6. Design failures met
 ======================
 
 Bench monitor read a stale ring phase
