@@ -74,3 +74,21 @@ staircase:
 
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# ------------------------------------------------------------------------------
+# Logic through the ORFS flow, its picture and its clock rates
+# ------------------------------------------------------------------------------
+
+.PHONY: flow flow-image flow-rates
+
+FLOW_RUN ?= build/signoff/kabloc.sim.flow/spec/flow/$(CORNER)
+
+flow:
+	signoff sim $(CONFIG) flow --corner $(CORNER)
+
+flow-image:
+	cp $(FLOW_RUN)/routed_logic.png doc/img/routed_logic.png
+
+flow-rates:
+	@test -n "$(RUN)" || { echo "usage: make flow-rates RUN=build/signoff/NAME"; exit 1; }
+	$(PYTHON) flow/clock_rates.py --run $(RUN) --out flow/clock_rates.tcl
