@@ -1,0 +1,263 @@
+===========================================
+Layout of the logic through the ORFS flow
+===========================================
+
+1. Design
+=========
+
+The logic (``kabloc_ctrl``, ``rtl/``) is placed and routed by the stock
+OpenROAD flow scripts in ``$FLOW_HOME`` on the asap7 platform, from the
+design configuration ``flow/config.mk``. Yosys reads the SystemVerilog with
+its built-in ``read_slang`` and maps it on the slow library. Every step after
+synthesis repairs both library corners, and the flow runs to a routed,
+finished design (``6_final.odb``, ``6_final.gds``) with its own extraction
+(``6_final.spef``). The bench ``benches/flow.py`` runs the flow in its own
+folder, times the result and draws it. Its settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 24 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND``
+     - ``slang``
+     -
+   * - ``CORNER``
+     - ``WC``
+     - synthesis on the slow library
+   * - ``CORNERS``
+     - ``slow fast``
+     - ``$(WC_NLDM_LIB_FILES)`` and ``$(BC_NLDM_LIB_FILES)``
+   * - ``HOLD_SLACK_MARGIN``
+     - 20 ps
+     -
+   * - ``SETUP_SLACK_MARGIN``
+     - 150 ps
+     - setup under the 5 % derate of section 3
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.60
+     -
+   * - ``ABC_AREA``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1, 1
+     - run time of the detailed router (section 5)
+   * - ``NUM_CORES``
+     - ``nproc``, at most ``KABLOC_WORKERS``
+     - the router costs more CPU time at more threads
+
+The slow corner is the RVT SS library at 0.63 V and 100 C, and the fast
+corner the RVT FF library at 0.77 V and 0 C (the libraries' own nominal
+conditions). The flow has no seed of its own beyond the detailed router's
+``OR_SEED``, which is left unset. Two runs of the bench, on one and on two
+threads, gave the same figures to the last digit.
+
+2. Constraints
+==============
+
+``flow/kabloc_ctrl.sdc`` holds the constraints, in ps and fF. It sources the
+clock rates from ``flow/clock_rates.tcl``, which ``make flow-rates
+RUN=build/signoff/NAME`` writes with ``flow/clock_rates.py`` from the ``osc``
+and ``ilfd`` benches of a whole sign-off run at ff_0v735_m40c. The present file
+comes from the run of commit a7f6482, where ``osc.f_rail_high_ghz`` read
+13.2002 (band 0, ``vctrl`` at vdd) and ``ilfd.trim_f_hi_ghz`` read 9.49087
+(ILFD output, trim 255, ``vctrl`` at vdd/2). ``fb_clk`` is the divide-by-8 of
+the ILFD output or of the ring through the divide-by-2, whichever
+``div_select`` takes, and ``chk_clk`` is the ring through the divide-by-2 and
+its own divide-by-8. Every clock is constrained 10 % above the highest rate of
+its pin, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 16 15 15
+
+   * - Clock
+     - Highest rate of the pin
+     - Rate (MHz)
+     - Constrained (MHz)
+     - Period (ps)
+   * - ``ref_clk``
+     - top of the reference range
+     - 425.00
+     - 467.50
+     - 2139.04
+   * - ``fb_clk``
+     - max(9.49087, 13.2002 / 2) GHz / 8
+     - 1186.36
+     - 1304.99
+     - 766.29
+   * - ``chk_clk``
+     - 13.2002 GHz / 16
+     - 825.01
+     - 907.51
+     - 1101.91
+
+Sign-off reads the design flat, so every exception names ports or the pins of
+leaf cells. The crossings are declared where the synchronisers are, as listed
+below. A maximum delay ignores the latency of both clock trees, and no
+crossing has a hold check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Crossing
+     - Endpoints
+     - Constraint
+   * - ``gray_fb`` into ``gray_sync``
+     - ``fb_in.bits*.gray_in.first*/D``
+     - one ``fb_clk`` period from any ``fb_clk`` register
+   * - ``gray_chk`` into ``gray_sync``
+     - ``chk_in.bits*.gray_in.first*/D``
+     - one ``chk_clk`` period from any ``chk_clk`` register
+   * - ``ref_phase``, ``alarm_ack`` into ``ref_monitor``
+     - ``monitor.phase_in.first*/D``, ``monitor.ack_in.first*/D``
+     - one ``fb_clk`` period from ``ref_clk``
+   * - ``alarm`` into the reference domain
+     - ``alarm_in.first*/D``
+     - one ``ref_clk`` period from ``fb_clk``
+   * - ``rst_n``, ``standby``
+     - ports
+     - false path; each has its own synchroniser
+   * - outputs to the analog core
+     - all outputs
+     - one ``ref_clk`` period from any register, no hold check
+
+The limit on each Gray bus keeps the skew across its ten bits under one
+period of the counted clock, so that a sample never mixes two counts. The
+outputs are static levels that no clock of the logic samples, so they are
+only held to settle within one reference cycle of the edge that moves them.
+Inputs see a 20 ps transition and outputs a 2 fF load.
+
+3. Timing and checks
+====================
+
+Right after synthesis the bench reads the netlist and the SDC in OpenSTA and
+refuses the run if a clock port carries no clock of its own name, a clock sits
+on another pin, or a clock is slower than its constrained rate in the rates
+file. Any warning while the SDC is read stops the bench too.
+
+The routed netlist is then timed by OpenSTA, one library corner per run,
+with the flow's SPEF, the project's SDC, propagated clocks and a derate of
+0.95 early and 1.05 late on cell and net delays, clock and data. A driver with
+a load but no parasitics, a register without a clock, or an unconstrained
+endpoint other than the ``standby`` synchroniser's first flop stops the bench.
+Slack is read in the tool's unit (1 ps) and printed in ns.
+
+4. Results
+==========
+
+The figures below are from the layout of the logic, routed by the flow
+(``make flow``, that is ``signoff sim signoff/kabloc.toml flow --corner
+tt_0v70_25c``, commit b9c1123, 2026-12-24). The power is the flow's own, at
+the constrained clock rates of section 2 and its default switching activity,
+so it lies above the power at the rates of normal operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - violations left by the detailed router
+     - 0
+     - at most 0
+     -
+   * - setup slack, slow
+     - 0.0595
+     - at least 0
+     - ns
+   * - hold slack, slow
+     - 0.0512
+     - at least 0
+     - ns
+   * - setup slack, fast
+     - 0.4580
+     - at least 0
+     - ns
+   * - hold slack, fast
+     - 0.0224
+     - at least 0
+     - ns
+   * - core area (core box of the floorplan)
+     - 1058.5
+     -
+     - um2
+   * - cell area, without fill
+     - 473.0
+     -
+     - um2
+   * - power, fast corner
+     - 0.583
+     -
+     - mW
+   * - power, slow corner
+     - 0.369
+     -
+     - mW
+
+The worst setup path at the slow corner runs in ``code_search`` from
+``search.offset`` to ``search.best_count``. The die is 36.7 um square, and
+synthesis gave 3211 cells, 470 of them registers.
+
+5. Run time
+===========
+
+The CPU time of the bench is that of every tool it waits for, read by
+``wait4``, and of its own process. It writes it to ``flow.cpu``, which
+``tools/ledger.py`` sums with the decks. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Run
+     - CPU minutes
+     - Conditions
+   * - bench, ``KABLOC_WORKERS=1``
+     - 9.01
+     - commit b9c1123, two pinned cores, 03:00 UTC
+   * - bench, ``KABLOC_WORKERS=2``
+     - 9.32
+     - the same settings before commit, six pinned cores
+   * - fault copy ``flow_counter_period``
+     - 0.24
+     - six pinned cores, stopped by the clock guard
+
+The detailed router takes 6.3 of the 9.0 minutes. The first settings,
+without the last two rows of the table in section 1, took 13.7 CPU minutes on
+six threads, and 12.1 on two with the setup margin. Area mapping in synthesis
+and one site of padding between placed cells left the router fewer violations
+after its first pass (630 against 767) and fewer pin-access patterns, and cut
+the flow to 9.7 minutes on two threads. A larger or a smaller core, padding
+in global placement, a tie cell shared by every register, and signal routing
+from M3 up cost more time, missed setup at the slow corner, or left the
+router without a path.
+
+6. Picture
+==========
+
+The picture below is drawn by ``flow/draw_layout.py`` with KLayout from
+``6_final.gds`` and the platform's layer properties, with the cell layers up
+to M1 hidden. The run's commit and date are written into the layout itself.
+``make flow-image`` copies it from the bench's folder.
+
+.. image:: ../img/routed_logic.png
+   :width: 600
+
+7. Fault
+========
+
+The planted fault ``flow_counter_period`` (``tests/faults``) creates
+``chk_clk`` with the reference period, a slip of the rate table. The clock
+guard refuses it right after synthesis (``chk_clk`` constrained at 467.50 MHz,
+slower than 907.51 MHz), so the row ``setup_slack_slow`` gets no figure and
+fails. The row failed so in ``signoff run --only faults`` and in
+``signoff sim`` of a patched copy, and the bench passes without the patch.
+
+Not yet covered: the ASAP7 FF library of the simple cells differs from the SS
+one in the arcs of its XOR, XNOR and half-adder cells, so the flow's own
+two-corner sessions map those arcs at one corner only. Sign-off loads one
+corner per run and is not affected.
