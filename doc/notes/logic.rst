@@ -75,10 +75,11 @@ its own transitions. Totals are 11 bits signed and saturate at -1024 and
 The Gray buses (``gray_fb`` and ``gray_chk`` in ``kabloc_ctrl``) need one
 constraint in the flow. The skew across each 10-bit bus, from the counter's
 register to the first flop of ``gray_sync``, must stay under one period of
-the counted clock, so that a sample never mixes two counts. In calibration
-``fb_clk`` and ``chk_clk`` run up to about 650 MHz (band 0 through the
-divide-by-2, trim 255 on the free-running ILFD), near twice the reference, so
-a maximum delay of 1.2 ns from each Gray register to its synchroniser serves.
+the counted clock, so that a sample never mixes two counts. At the fast
+corner ``fb_clk`` can run at 1186 MHz (trim 255 on the free-running ILFD) and
+``chk_clk`` at 825 MHz (band 0 at the top rail through the divide-by-2), so
+the flow holds each bus to one period of its counted clock at those rates
+with a 10 % margin, 766 ps and 1102 ps (``doc/notes/flow.rst``, section 2).
 
 2. Cold start
 =============
