@@ -136,23 +136,33 @@ def read_clocks(text):
     return clocks
 
 
-def check_clocks(clocks, unit, margin, rates):
-    """Each clock port carries its own clock, at least as fast as its rate with the margin."""
+def clock_coverage(clocks, unit, margin, rates):
+    """Lowest ratio of a clock's constrained rate to its port's rate with the margin.
+
+    Each clock port must carry its own clock and no other pin a clock. Under 1,
+    the constraints do not cover the fastest rate of that port.
+    """
     for name, (_, sources) in clocks.items():
         strangers = [source for source in sources if source not in rates]
         if not sources or strangers:
             raise BenchError("clock %s sits on %s, not on a port of the rates file"
                              % (name, strangers or "no pin"))
+    ratios = []
     for port, mhz in rates.items():
         carried = [name for name, (_, sources) in clocks.items() if port in sources]
         if carried != [port]:
             raise BenchError("port %s carries clocks %s, not its own clock" % (port, carried))
         period_s = clocks[port][0] * unit
-        longest_s = 1 / (mhz * 1e6 * (1 + margin))
-        if period_s > longest_s * (1 + 1e-6):
-            raise BenchError("%s is constrained at %.2f MHz, slower than %.2f MHz (%.2f MHz "
-                             "and %g %% margin), so the interface is not covered"
-                             % (port, 1e-6 / period_s, 1e-6 / longest_s, mhz, 100 * margin))
+        if not period_s > 0:
+            raise BenchError("clock %s has a period of %g s" % (port, period_s))
+        needed_mhz = mhz * (1 + margin)
+        ratio = 1e-6 / period_s / needed_mhz
+        if ratio < 1 - 1e-6:
+            print("%s is constrained at %.2f MHz, slower than %.2f MHz (%.2f MHz and %g %% "
+                  "margin), so the interface is not covered"
+                  % (port, 1e-6 / period_s, needed_mhz, mhz, 100 * margin), file=sys.stderr)
+        ratios.append(ratio)
+    return min(ratios)
 
 
 def read_slacks(text):
@@ -453,7 +463,15 @@ def flow(folder, children, rates):
     text = children.run("clock guard", ["sta", "-no_splash", "-exit", str(script)],
                         TIMEOUTS["sta"], folder / "guard.log")
     check_sdc_read(text)
-    check_clocks(read_clocks(text), read_unit(text), margin, mhz)
+    coverage = clock_coverage(read_clocks(text), read_unit(text), margin, mhz)
+    spice.print_figures([("clock_coverage", coverage)])
+
+    # A layout timed against constraints that miss the interface proves nothing,
+    # so the flow stops here and its rows are left without figures, which fails them.
+    if coverage < 1 - 1e-6:
+        print("flow not run: the constraints do not cover every clock port's rate",
+              file=sys.stderr)
+        return []
 
     # Place and route to the finished design
     children.run("flow", make + ["finish"], TIMEOUTS["flow"], folder / "flow.log")

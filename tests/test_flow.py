@@ -85,28 +85,29 @@ def test_guard_reads_clocks_and_passes_them(cases):
     assert clocks["chk_clk"] == (pytest.approx(1101.911621), ["chk_clk"])
     assert set(clocks) == {"ref_clk", "fb_clk", "chk_clk"}
     flow.check_sdc_read(text(cases, "flow_guard.txt"))
-    flow.check_clocks(clocks, unit, margin, rates)
+    assert flow.clock_coverage(clocks, unit, margin, rates) == pytest.approx(1.0, abs=1e-6)
 
 
-def test_guard_refuses_the_check_clock_at_the_reference_period(cases):
+def test_guard_covers_the_check_clock_at_the_reference_period_by_half(cases, capsys):
+    # 467.50 MHz against 825.01 MHz and 10 % margin, 907.51 MHz
     clocks, unit, margin, rates = guard(cases)
     clocks["chk_clk"] = (clocks["ref_clk"][0], ["chk_clk"])
-    with pytest.raises(Error, match="chk_clk is constrained at 467.50 MHz, slower"):
-        flow.check_clocks(clocks, unit, margin, rates)
+    assert flow.clock_coverage(clocks, unit, margin, rates) == pytest.approx(0.51515, abs=1e-4)
+    assert "chk_clk is constrained at 467.50 MHz, slower" in capsys.readouterr().err
 
 
 def test_guard_refuses_a_clock_port_without_its_clock(cases):
     clocks, unit, margin, rates = guard(cases)
     del clocks["fb_clk"]
     with pytest.raises(Error, match="port fb_clk carries"):
-        flow.check_clocks(clocks, unit, margin, rates)
+        flow.clock_coverage(clocks, unit, margin, rates)
 
 
 def test_guard_refuses_a_clock_on_another_pin(cases):
     clocks, unit, margin, rates = guard(cases)
     clocks["spare"] = (500.0, ["standby"])
     with pytest.raises(Error, match="not on a port of the rates file"):
-        flow.check_clocks(clocks, unit, margin, rates)
+        flow.clock_coverage(clocks, unit, margin, rates)
 
 
 def test_guard_refuses_a_warning_while_reading_the_sdc(cases):

@@ -132,10 +132,14 @@ Inputs see a 20 ps transition and outputs a 2 fF load.
 3. Timing and checks
 ====================
 
-Right after synthesis the bench reads the netlist and the SDC in OpenSTA and
-refuses the run if a clock port carries no clock of its own name, a clock sits
-on another pin, or a clock is slower than its constrained rate in the rates
-file. Any warning while the SDC is read stops the bench too.
+Right after synthesis the bench reads the netlist and the SDC in OpenSTA. It
+stops if a clock port carries no clock of its own name, a clock sits on
+another pin, or any warning comes while the SDC is read. It then prints
+``clock_coverage``, the lowest ratio of a clock's constrained rate to its
+port's rate in the rates file with the margin. Under 1 the constraints miss
+the interface, so the flow is not run and every other row of the flow is
+left without a figure and fails. The project's own row
+``flow_clock_coverage`` requires at least 1.
 
 The routed netlist is then timed by OpenSTA, one library corner per run,
 with the flow's SPEF, the project's SDC, propagated clocks and a derate of
@@ -252,10 +256,18 @@ to M1 hidden. The run's commit and date are written into the layout itself.
 
 The planted fault ``flow_counter_period`` (``tests/faults``) creates
 ``chk_clk`` with the reference period, a slip of the rate table. The clock
-guard refuses it right after synthesis (``chk_clk`` constrained at 467.50 MHz,
-slower than 907.51 MHz), so the row ``setup_slack_slow`` gets no figure and
-fails. The row failed so in ``signoff run --only faults`` and in
-``signoff sim`` of a patched copy, and the bench passes without the patch.
+guard reads a coverage of 0.515 (``chk_clk`` constrained at 467.50 MHz against
+907.51 MHz) and stops the flow, so the row ``flow_clock_coverage`` fails, as
+``signoff sim`` of a patched copy showed. Without the patch the row reads 1.
+
+The fault was first aimed at ``setup_slack_slow``, with a guard that stopped
+the bench with an error. The clean-clone run of commit f9cc0f6 showed that
+``signoff run`` does not count a row without a figure as caught (no item went
+from pass to fail), so the guard now prints its figure and the fault is aimed
+at the row that judges it. No slack row can catch this slip here. The worst
+``chk_clk`` path (``chk_path.count[0]`` to ``count[9]``) had 462 ps of setup
+slack at the slow corner and its true period in that run, so a layout built
+for the slower clock would still meet the true rate.
 
 Not yet covered: the ASAP7 FF library of the simple cells differs from the SS
 one in the arcs of its XOR, XNOR and half-adder cells, so the flow's own

@@ -553,6 +553,9 @@ installs pytest, and fails if any other tool is absent.
 | Icarus 13 and Verilator 5.046 | the logic bench, the reset bench and the model runs |
 | Python 3 with numpy | benches and measurement code in `tools/kabloc/` |
 | pytest | tests of the measurement code |
+| Yosys with `read_slang`, OpenROAD and OpenSTA | the logic's flow and its sign-off timing |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | the stock flow on the asap7 platform |
+| KLayout's Python module in `$PYTHON_EXE` | the picture of the routed logic |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only items listed in `signoff/pending`, which CI
@@ -595,6 +598,9 @@ they are run.
 | `make plots` | the tuning curves, lock transient and phase noise of `doc/img/` from the last whole run |
 | `make crossings` | the `osc`, `ilfd`, `divider` and `pump` benches once at each corner crossing, recorded in `doc/crossings/` and `doc/notes/crossings.rst` |
 | `make mismatch-loop` | the `mismatch` bench with each seed's whole transistor loop as well, outside CI |
+| `make flow` | the `flow` bench alone: the logic through the stock flow, timed at the slow and fast library corners |
+| `make flow-image` | copies the routed logic's picture of the last `make flow` into `doc/img/` |
+| `make flow-rates RUN=build/signoff/kabloc` | writes the logic's clock rates in `flow/clock_rates.tcl` from the `osc` and `ilfd` maxima of a whole run |
 | `make behavioural` | the loop bench on the behavioural stand-ins of `benches/behavioural/`, which never take part in a signed-off run |
 
 ## 4. Repository
