@@ -252,6 +252,10 @@ def main():
     mid = vdd / 2
     temp = values["temp"]
 
+    # Doubled wires are asked for the lock range alone, so they run no tracking,
+    # window ends or drift.
+    doubled = values["wire_scale"] != 1
+
     # Trim staircase with the ring stopped, and the ring plan with the ILFD stopped. CI
     # reads the sparse codes, and make staircase every code.
     def plan_run():
@@ -307,17 +311,18 @@ def main():
     # and at the chosen code with vctrl for 6.4 GHz. The rate at vdd/2 is the
     # staircase's, and every band shares the centre band's fractional rate within a
     # few 0.1 %, so one ring rate serves all three codes.
-    track_codes = sorted({code_low, trim_code, code_high})
-    settings = [{"trim": code, "cal_vctrl": mid + side * TRACK_OFFSET}
-                for code in track_codes for side in (-1, 1)]
-    settings.append({"trim": trim_code, "cal_vctrl": v_cal})
-    track_f, _ = blocks.ilfd_frequencies(folder, settings, tag="tracking")
-    ring_rate = blocks.tracking_rate(*ring_f, TRACK_OFFSET)
-    staircase = dict(zip(codes, trim_f))
-    ratios = {code: blocks.tracking_rate(track_f[2 * index], staircase[code],
-                                         track_f[2 * index + 1], TRACK_OFFSET) / ring_rate
-              for index, code in enumerate(track_codes)}
-    f_free_cal = track_f[-1]
+    if not doubled:
+        track_codes = sorted({code_low, trim_code, code_high})
+        settings = [{"trim": code, "cal_vctrl": mid + side * TRACK_OFFSET}
+                    for code in track_codes for side in (-1, 1)]
+        settings.append({"trim": trim_code, "cal_vctrl": v_cal})
+        track_f, _ = blocks.ilfd_frequencies(folder, settings, tag="tracking")
+        ring_rate = blocks.tracking_rate(*ring_f, TRACK_OFFSET)
+        staircase = dict(zip(codes, trim_f))
+        ratios = {code: blocks.tracking_rate(track_f[2 * index], staircase[code],
+                                             track_f[2 * index + 1], TRACK_OFFSET) / ring_rate
+                  for index, code in enumerate(track_codes)}
+        f_free_cal = track_f[-1]
 
     # Tail node at the operating point
     tail = blocks.ilfd_tail(folder, trim_code, mid, 2 * f_free)
@@ -325,12 +330,13 @@ def main():
     # Centre lock, then codes kept with both vctrl at 6.4 GHz and at the window ends
     common = {"trim": trim_code, "band": band}
     steps = [Step("centre", dict(common, vctrl=plan.vctrl(band, 2 * f_free), cal_vctrl=mid),
-                  f_free, FIRST_SETTLE, CENTRE_PERIODS),
-             Step("drift", dict(common, vctrl=v_cal, cal_vctrl=v_cal), TARGET_HZ,
-                  STEP_SETTLE, STEP_PERIODS)]
-    steps += [Step("v%03d" % round(100 * volt), dict(common, vctrl=volt, cal_vctrl=volt),
-                   plan.frequency(band, volt) / 2, STEP_SETTLE, STEP_PERIODS)
-              for volt in WINDOW_ENDS]
+                  f_free, FIRST_SETTLE, CENTRE_PERIODS)]
+    if not doubled:
+        steps += [Step("drift", dict(common, vctrl=v_cal, cal_vctrl=v_cal), TARGET_HZ,
+                       STEP_SETTLE, STEP_PERIODS)]
+        steps += [Step("v%03d" % round(100 * volt), dict(common, vctrl=volt, cal_vctrl=volt),
+                       plan.frequency(band, volt) / 2, STEP_SETTLE, STEP_PERIODS)
+                  for volt in WINDOW_ENDS]
     records = lock_run(folder, "centre", steps, chain=True)
     f_in, f_out, locked, pole_hz = read_lock(records[0], vdd, "centre")
     if not locked:
@@ -361,7 +367,7 @@ def main():
     if temp not in DRIFT_TEMPS:
         raise BenchError("calibration temperature %g C is none of %s" % (temp, DRIFT_TEMPS))
     drift = []
-    for other in DRIFT_TEMPS:
+    for other in () if doubled else DRIFT_TEMPS:
         if other == temp:
             cal_in, _, cal_locked, cal_pole = read_lock(records[1], vdd, "drift at %g C" % other)
             drift.append((other, (f_free_cal, cal_in, cal_locked, cal_pole)))
@@ -383,13 +389,14 @@ def main():
                ("lock_range_pct", 200 * half_range)]
     if swept:
         figures.append(("lock_sweep_pct_per_ns", 100 * blocks.SWEEP_RATE * 1e-9))
-    figures += [("centre_shift_pct", 100 * shift),
-                ("tracking_ratio", ratios[trim_code]),
-                ("tracking_code_lo", code_low),
-                ("tracking_ratio_code_lo", ratios[code_low]),
-                ("tracking_code_hi", code_high),
-                ("tracking_ratio_code_hi", ratios[code_high]),
-                ("tracking_pole_mhz", pole_hz / 1e6),
+    figures.append(("centre_shift_pct", 100 * shift))
+    if not doubled:
+        figures += [("tracking_ratio", ratios[trim_code]),
+                    ("tracking_code_lo", code_low),
+                    ("tracking_ratio_code_lo", ratios[code_low]),
+                    ("tracking_code_hi", code_high),
+                    ("tracking_ratio_code_hi", ratios[code_high])]
+    figures += [("tracking_pole_mhz", pole_hz / 1e6),
                 ("lock_range_adler_pct",
                  200 * lockrange.adler_half_range(pole_hz, f_in - centre_hz) / f_in)]
     figures += theory
@@ -411,8 +418,9 @@ def main():
                     ("drift_offset_pct_%s" % label, offset),
                     ("drift_margin_pct_%s" % label, margin)]
         in_lock = in_lock and found[2]
-    figures += [("drift_in_lock", int(in_lock)),
-                ("ilfd_power_mw", ilfd_mw),
+    if not doubled:
+        figures.append(("drift_in_lock", int(in_lock)))
+    figures += [("ilfd_power_mw", ilfd_mw),
                 ("cml_power_mw", conv_mw)]
     spice.print_figures(figures)
 
