@@ -756,6 +756,26 @@ which has no trim code for 3.2 GHz in either run, now names code 2 instead
 of 3 as its nearest (the two lie within 16 kHz of each other). The worst
 spur, the static offsets and the five seeds without a range are the same.
 
+Attempt 8 (issue 14). The logic's flow joined the run. The first whole run
+with it, of commit f9cc0f6 on 2026-12-24, took 117.1 CPU minutes on all
+eight cores, of which the ``flow`` bench took 9.3 and its fault's copy 0.2.
+The run of commit f83538e, whose decks are the same, took 123.4, past the
+budget, with the same decks charged 5 % more and the flow at 10.0. Four
+settings of the flow were tried for the detailed router's time, which is two
+thirds of the flow's, and none saved more than 6 % (``doc/notes/flow.rst``,
+section 5).
+
+The cut: with doubled wires the ``ilfd`` bench now measures the lock range
+alone, which is all that the specification asks of doubled wires, and leaves
+out the tracking run, the window-end and drift steps of the centre run, and
+the drift runs at the other two temperatures. A ``signoff sim`` run at
+tt_0v70_25c read the same lock range with doubled wires (25.705 %) in 2.8
+CPU minutes against 4.4, and the six ``ilfd`` runs of the whole run went
+from 23.6 to 20.1. That run, of commit da4c959, still took 122.5 CPU
+minutes on eight cores, because the same decks were charged about 5 % more
+again (the ``mismatch`` bench read 18.2, 18.9 and 19.7 in the three runs).
+@TWOCORE@
+
 4. What is left
 ===============
 

@@ -229,6 +229,15 @@ The CPU time of the bench is that of every tool it waits for, read by
    * - fault copy ``flow_counter_period``
      - 0.24
      - six pinned cores, stopped by the clock guard
+   * - bench in the whole run of f9cc0f6, and its fault
+     - 9.3, 0.2
+     - clean clone, all eight cores, ``KABLOC_WORKERS=1``
+   * - bench in the whole run of f83538e, and its fault
+     - 10.0, 0.3
+     - the same
+   * - bench in the whole run of da4c959, and its fault
+     - 10.0, 0.3
+     - the same
 
 The detailed router takes 6.3 of the 9.0 minutes. The first settings,
 without the last two rows of the table in section 1, took 13.7 CPU minutes on
@@ -239,6 +248,13 @@ the flow to 9.7 minutes on two threads. A larger or a smaller core, padding
 in global placement, a tie cell shared by every register, and signal routing
 from M3 up cost more time, missed setup at the slow corner, or left the
 router without a path.
+
+Four more settings were run to the routed design, one core each, against
+the settings of section 1 in the same batch (502 CPU seconds to the end of
+routing): the top routing layer at M5 (476 s) or M6 (481 s), a global-route
+layer adjustment of 0.2 (500 s) and a core utilisation of 30 % (531 s). None
+saves more than 6 %, so the settings stay. The top layer at M4 stopped the
+floorplan with ODB-0137 (the clock layers' minimum above their maximum).
 
 6. Picture
 ==========

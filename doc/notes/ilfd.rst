@@ -130,6 +130,11 @@ Figure                        tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
 ``tracking_pole_mhz``         887          not reached    953
 ============================  ===========  =============  =============
 
+From commit da4c959 the bench runs with doubled wires for the lock range
+alone, which is all that the specification asks of doubled wires, and leaves
+out the tracking run, the window-end and drift steps and the drift runs at
+the other temperatures. The tracking ratio above comes from the earlier run.
+
 
 Failures met on the way
 -----------------------

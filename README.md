@@ -78,20 +78,21 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit a7f6482 on 2026-12-24 with an empty HOME,
-on all eight cores of this machine as CI runs it (section 2.7). It ended
-`SIGNOFF OPEN` with exit 0: the spec check was open with every failing item
-on `signoff/pending`, and the lock and fault checks passed (four faults of
-four caught). This release makes the logic's lock and loss of lock truthful
-(section 2.3) and cuts the run's CPU time (section 2.7), which moved some
-figures against the run of commit bfe83c1: the `ilfd` bench now reads its
-lock edges from the beat, its ILFD runs with the ring stopped take a step
-sized from their rate, and the `loop` bench runs at a 3 ps step with the
-ILFD check path running. The commits after a7f6482 change documents only.
-Rows marked (model) come from the real-number model fitted to
-block simulations of the same run; every other figure is schematic, from the
-hand-written transistor netlists in ngspice. No figure comes from a layout.
-Section 2.6 names the runs of its own figures.
+`.ci/run` in a clean clone of commit da4c959 on 2026-12-24 with an empty HOME
+and only the tools' paths in its environment, on all eight cores of this
+machine as CI runs it (section 2.7). It ended `SIGNOFF OPEN` with exit 0:
+the spec check was open with every failing item on `signoff/pending`, and
+the lock and fault checks passed (five faults of five caught). This release
+takes the logic through the stock OpenROAD flow (section 2.11), adds the
+analog area to the `model` bench, and runs the `ilfd` bench's doubled-wire
+variants for the lock range alone. Every figure that both runs print is the
+same, digit for digit, as in the run of commit a7f6482 of the previous
+release. The commits after da4c959 change documents only. Rows marked
+(model) come from the real-number model fitted to block simulations of the
+same run, and rows marked (layout of the logic) from the routed logic. Every
+other figure is schematic, from the hand-written transistor netlists in
+ngspice, and no figure of the analog core comes from a layout. Section 2.6
+names the runs of its own figures.
 
 ### 2.1 Locked rows
 
@@ -118,6 +119,11 @@ three corners.
 | logic_bench | `logic.failures` | 0 | 0 | | |
 | logic_cases | `logic.cases` | at least 6 | 71 | | |
 | reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
+| route_violations (layout of the logic) | `flow.route_violations` | 0 | 0 | | |
+| setup_slack_slow (layout of the logic) | `flow.setup_slack_slow_ns` | at least 0 ns | 0.060 | | |
+| hold_slack_slow (layout of the logic) | `flow.hold_slack_slow_ns` | at least 0 ns | 0.051 | | |
+| setup_slack_fast (layout of the logic) | `flow.setup_slack_fast_ns` | at least 0 ns | 0.458 | | |
+| hold_slack_fast (layout of the logic) | `flow.hold_slack_fast_ns` | at least 0 ns | 0.022 | | |
 
 The stretch rows are printed and gate nothing. `relock_time_stretch` asks
 for 0.2 us, which the model meets only at `ff_0v735_m40c`, and
@@ -126,8 +132,9 @@ for 0.2 us, which the model meets only at `ff_0v735_m40c`, and
 (section 2.8); the wider bias replica brought it from 6.41 to 4.88 ps at
 `ss_0v665_125c`. The `mismatch` bench (section 2.9) gives its worst spur,
 but five of its eight seeds have no ILFD lock range after trim on the present
-ILFD, so `ilfd_lock_range_mismatch` has no figure. The rows of the flow
-have no bench yet. The plan-review rows `ilfd_trim_span` (2.36 at the slow
+ILFD, so `ilfd_lock_range_mismatch` has no figure. The flow's rows run
+once and time the layout at the libraries' own slow and fast corners, so
+their figures stand in the first column (section 2.11). The plan-review rows `ilfd_trim_span` (2.36 at the slow
 corner against 2.6), `ilfd_temperature_drift` and `ilfd_swing_ratio` (3.13
 and 1.42 at tt and ss against 4) wait for the ILFD tail redesign, whose four
 attempts are recorded in `doc/notes/ilfd.rst` and are not merged. All of
@@ -136,7 +143,9 @@ these are listed in `signoff/pending`.
 ### 2.2 Doubled wire loads
 
 Every wire load doubled (`wire_scale` = 2) moves the divider's lock range
-and the loop's margins as listed below.
+and the loop's margins as listed below. With doubled wires the `ilfd` bench
+measures the lock range alone, without the tracking, window-end and
+temperature runs of single wires.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
@@ -222,7 +231,7 @@ figures; the whole run of section 2 ran the logic bench on them: 71 cases,
 0 failures. The calibration's reach printed with each set is in the logic
 bench's log. The reset bench finds 0 outputs unknown after reset.
 
-The four planted faults of this release are listed below. `signoff run`
+The five planted faults of this release are listed below. `signoff run`
 applies each to a copy and requires its row to fail.
 
 | Fault | Slip | Row it must fail |
@@ -231,11 +240,13 @@ applies each to a copy and requires its row to fail.
 | `logic_check_miss_kept` | the locked state's exit on an ILFD check miss written as a constant false, so `lock` stays high over a beating ILFD | `logic_bench` |
 | `model_c2_decade` | the ripple capacitor C2 written 2.8 pF for 0.28 pF, which sets C1 over C2 to 3.1 | `filter_capacitor_ratio` |
 | `divider_select_phase` | the select device of the selector's div2 gate driven by `sel_b` in place of `div2_sel`, so calibration passes no clock to the divide-by-8 | `calibration_divide_by_8` |
+| `flow_counter_period` | `chk_clk` created with the reference period in the flow's constraints, so they no longer cover the check path's fastest rate | `flow_clock_coverage` |
 
-In the whole run of section 2 all four faults were caught: each failed its
+In the whole run of section 2 all five faults were caught: each failed its
 row on the patched copy (`model_c2_decade` at every corner of
 `filter_capacitor_ratio`, `logic_check_miss_kept` in the six `slow_beat_*`
-cases in both simulators), and each row passes without the patch. The
+cases in both simulators, `flow_counter_period` at a coverage of 0.515), and
+each row passes without the patch. The
 `filter` bench fits R1, C1 and C2 from the loop filter's AC admittance, and
 reads C1 over C2 at 31.39 at every corner (`doc/notes/pump.rst`, section 4).
 
@@ -317,8 +328,7 @@ measures.
 With the ring stopped, the ILFD tail reference keeps following vctrl so that
 the cold-start trim sees the tail current of the loop, and it draws the
 current of the last row. With the codes kept from a calibration at 25 C the
-band no longer reaches 6.4 GHz at 125 C at `tt_0v70_25c` (with doubled wires
-it does, and the ILFD is then 25 % past its lock edge), so a wake after a
+band no longer reaches 6.4 GHz at 125 C at `tt_0v70_25c`, so a wake after a
 large temperature change cannot relock without a new calibration, and at
 `ss_0v665_125c` the kept band cannot reach 6.4 GHz at -40 C. The tracking
 poles are read from the kick response over eight output periods, so they
@@ -396,42 +406,46 @@ minutes, `mismatch` from 20.7 to 18.0 and the six `ilfd` runs from 25.4 to
 24.1 in the run of 0e559dc, while the six `model` runs read 21.8 and 21.0.
 The logic bench grew from 53 to 71 cases and runs three times (alone and
 under its two faults); the logic, reset and pytest runs and the benches'
-own Python took the 6.8 CPU minutes outside the decks of this run.
+own Python took 6.8 CPU minutes outside the decks in the run of a7f6482
+and 8.6 outside the decks and the flow in the run of section 2.
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
-when it ends), and `tools/ledger.py build/signoff/kabloc` sums them by bench
-and corner. The ledger of the run of section 2 is listed below.
+when it ends), and the `flow` bench writes one record for every tool that it
+runs. `tools/ledger.py build/signoff/kabloc` sums them by bench and corner.
+The ledger of the run of section 2 is listed below.
 
-| Bench | Where | Decks | CPU minutes |
-|---|---|---|---|
-| `divider` | ff_0v735_m40c | 9 | 0.7 |
-| `divider` | ss_0v665_125c | 20 | 0.9 |
-| `divider` | tt_0v70_25c | 8 | 0.6 |
-| `fault divider_select_phase` | divider | 37 | 2.1 |
-| `fault model_c2_decade` | filter | 9 | 0.0 |
-| `filter` | ff_0v735_m40c | 3 | 0.0 |
-| `filter` | ss_0v665_125c | 3 | 0.0 |
-| `filter` | tt_0v70_25c | 3 | 0.0 |
-| `ilfd` | ff_0v735_m40c | 11 | 3.6 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 13 | 4.4 |
-| `ilfd` | ss_0v665_125c | 13 | 3.7 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 8 | 2.3 |
-| `ilfd` | tt_0v70_25c | 12 | 3.9 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 13 | 4.0 |
-| `loop` | ff_0v735_m40c | 20 | 9.1 |
-| `loop` | ss_0v665_125c | 20 | 7.8 |
-| `loop` | tt_0v70_25c | 20 | 8.3 |
-| `mismatch` | tt_0v70_25c | 60 | 17.2 |
-| `model` | ff_0v735_m40c | 21 | 3.3 |
-| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 3.7 |
-| `model` | ss_0v665_125c | 21 | 2.9 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 3.2 |
-| `model` | tt_0v70_25c | 21 | 3.1 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 3.0 |
-| `osc` | ff_0v735_m40c | 4 | 1.9 |
-| `osc` | ss_0v665_125c | 4 | 2.4 |
-| `osc` | tt_0v70_25c | 4 | 2.1 |
-| all decks | | 422 | 94.2 |
+| Bench | Where | Decks | Tool runs | CPU minutes |
+|---|---|---|---|---|
+| `divider` | ff_0v735_m40c | 9 | 0 | 0.8 |
+| `divider` | ss_0v665_125c | 20 | 0 | 1.0 |
+| `divider` | tt_0v70_25c | 8 | 0 | 0.6 |
+| `fault divider_select_phase` | divider | 37 | 0 | 2.7 |
+| `fault flow_counter_period` | flow | 0 | 1 | 0.3 |
+| `fault model_c2_decade` | filter | 9 | 0 | 0.0 |
+| `filter` | ff_0v735_m40c | 3 | 0 | 0.0 |
+| `filter` | ss_0v665_125c | 3 | 0 | 0.0 |
+| `filter` | tt_0v70_25c | 3 | 0 | 0.0 |
+| `flow` | tt_0v70_25c | 0 | 1 | 10.0 |
+| `ilfd` | ff_0v735_m40c | 11 | 0 | 4.0 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 9 | 0 | 3.1 |
+| `ilfd` | ss_0v665_125c | 13 | 0 | 4.3 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 7 | 0 | 1.7 |
+| `ilfd` | tt_0v70_25c | 12 | 0 | 4.4 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 8 | 0 | 2.6 |
+| `loop` | ff_0v735_m40c | 20 | 0 | 10.8 |
+| `loop` | ss_0v665_125c | 20 | 0 | 9.1 |
+| `loop` | tt_0v70_25c | 20 | 0 | 9.7 |
+| `mismatch` | tt_0v70_25c | 60 | 0 | 19.7 |
+| `model` | ff_0v735_m40c | 21 | 0 | 3.5 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 0 | 4.4 |
+| `model` | ss_0v665_125c | 21 | 0 | 3.2 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 0 | 3.7 |
+| `model` | tt_0v70_25c | 21 | 0 | 3.6 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 0 | 3.3 |
+| `osc` | ff_0v735_m40c | 4 | 0 | 2.1 |
+| `osc` | ss_0v665_125c | 4 | 0 | 2.9 |
+| `osc` | tt_0v70_25c | 4 | 0 | 2.4 |
+| all | | 412 | 2 | 113.9 |
 
 Each `loop` row holds the bench's own model bench, its ring sweep and pump
 bias, and the transistor loop run of 200 ns after pump enable, whose
@@ -538,6 +552,50 @@ output does not run"; the run of 5ddd62b read the ILFD outputs' swing there
 as 0.55 to 0.64 V), and the pump bench finds no operating point at slow and
 cold. These are listed in `signoff/pending` (`crossings`). The four
 crossings took 29.3, 15.0, 28.6 and 12.1 CPU minutes.
+
+### 2.11 Logic layout and area
+
+The `flow` bench takes `kabloc_ctrl` through the stock OpenROAD flow
+scripts on the asap7 platform, from Yosys's built-in `read_slang` to a
+routed and finished design, and times the result in OpenSTA with one
+library corner loaded at a time: the SS library at 0.63 V and 100 C and the
+FF library at 0.77 V and 0 C, each with a derate of 0.95 early and 1.05
+late on cell and net delays, with the flow's own parasitics. Its clocks are
+those of the logic's ports. `ref_clk` runs at the top of the reference
+range, and `fb_clk` and `chk_clk` at the fastest rate that any band or trim
+code gives them at `ff_0v735_m40c` in the run of a7f6482 (trim 255 on the
+free-running ILFD, 9.49 GHz, and band 0 at the top rail, 13.20 GHz), each
+with a 10 % margin: 467.5, 1305.0 and 907.5 MHz. The synchronisers'
+crossings are declared, and each Gray bus is held to one period of its
+counted clock. The constraints and their sources are in
+`doc/notes/flow.rst`. The figures below come from the layout of the logic
+in the run of section 2.
+
+| Figure | Value |
+|---|---|
+| violations left by the router (`route_violations`) | 0 |
+| setup and hold slack, slow corner (ns) | 0.060, 0.051 |
+| setup and hold slack, fast corner (ns) | 0.458, 0.022 |
+| lowest constrained clock rate over its port's rate with margin (`flow_clock_coverage`) | 1 |
+| core area, the floorplan's core box (um2) | 1058.5 |
+| standard-cell area without fill (um2) | 473.0 |
+| power at the fast corner and the constrained clock rates (mW) | 0.583 |
+
+The `model` bench estimates the analog core's area from the devices and
+capacitors of the netlists, as `pll_core` places them, with stated pitches
+and densities (`doc/notes/model.rst`, section 4): 4878 um2, of which the
+loop filter's capacitors take 4559 um2 at an assumed 2 fF/um2. It stands
+beside the logic's core area of 1058.5 um2 from the layout. The power of
+the logic is the flow's own figure at clock rates above those of normal
+operation and with the tool's default activity, so it overstates the
+logic's share beside the 1.20 mW of the analog core.
+
+![Routed logic](doc/img/routed_logic.png)
+
+The picture is drawn by the `flow` bench with KLayout from the routed GDS of
+a `make flow` run of commit b9c1123, whose flow figures are the same, digit
+for digit, as those of the run of section 2, and it carries that run's
+commit and date.
 
 ## 3. Running
 
