@@ -12,20 +12,20 @@ CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
 and must finish there within 120 minutes, so one whole ``.ci/run`` must stay
 within 120 CPU minutes as measured in a clean-clone run on this machine, as
 CI runs it (design review of the logic, the model and the divider's corners,
-RV-18). About 10 of them are kept for the logic's flow, which is not written
-yet. The whole run is ``make test``: pytest, then ``signoff run
+RV-18). The logic's flow takes about 10 of them. The whole run is ``make test``: pytest, then ``signoff run
 signoff/kabloc.toml``, which runs every bench at every corner that a row asks
 for, the doubled-wire variants of the stretch rows, and each ``[[fault]]`` on
 a patched copy.
 
-The budget is met by the clean-clone runs of commit 0e559dc on 2026-12-23
-and of commit a7f6482 on 2026-12-24, on all eight cores with an empty HOME:
-110.0 and 101.0 CPU minutes (102.8 and 94.2 in the ngspice decks) and 20.7
-and 19.8 minutes of wall time, each ``SIGNOFF OPEN`` with exit 0 and four
-faults of four caught (section 4). That leaves 10.0 CPU minutes for the
-flow in the slower of the two. Earlier budgets of 180 CPU minutes were met only on two pinned cores
-(attempt 3), and the last whole run before attempt 6, of commit bfe83c1,
-took 147.6.
+Before the flow, the budget was met by the clean-clone runs of commit
+0e559dc on 2026-12-23 and of commit a7f6482 on 2026-12-24, on all eight cores
+with an empty HOME: 110.0 and 101.0 CPU minutes (102.8 and 94.2 in the
+ngspice decks) and 20.7 and 19.8 minutes of wall time, each ``SIGNOFF OPEN``
+with exit 0 (section 4). With the flow, the eight-core runs of commits
+f9cc0f6, f83538e and da4c959 took 117.1, 123.4 and 122.5 CPU minutes, and
+the run of da4c959 pinned to two cores took 135.0 (attempt 8). Earlier budgets
+of 180 CPU minutes were met only on two pinned cores (attempt 3), and the
+last whole run before attempt 6, of commit bfe83c1, took 147.6.
 
 2. Where the time goes
 ======================
@@ -774,7 +774,14 @@ CPU minutes against 4.4, and the six ``ilfd`` runs of the whole run went
 from 23.6 to 20.1. That run, of commit da4c959, still took 122.5 CPU
 minutes on eight cores, because the same decks were charged about 5 % more
 again (the ``mismatch`` bench read 18.2, 18.9 and 19.7 in the three runs).
-@TWOCORE@
+A clean-clone run of da4c959 pinned to two cores with ``taskset -c 0,1``,
+as CI's smallest machine runs it, took 135.0 CPU minutes (8011.9 s of user and 87.1 s
+of system time) and 69.9 minutes of wall time, and ended SIGNOFF OPEN with five faults of
+five caught. It misses the budget there too, so the run stands in ``signoff/pending``
+(``ci_time``). Its wall time, scaled by 1.6 for a slower core, is about 112
+minutes, an estimate that lies under CI's 120 minutes, but the CPU budget
+that stands for it is missed by 2.5 to 15 minutes in every run of this
+issue. The next cut has to come from the decks (section 4).
 
 4. What is left
 ===============
@@ -807,9 +814,11 @@ logic, reset, pytest and Python        3.8          7.9          7.2          6.
 whole run                              147.6        124.9        110.0        101.0
 =====================================  ===========  ===========  ===========  ===========
 
-The margin to 120 is 10.0 CPU minutes in the slower run on this machine,
-which the flow is to take, so a run charged more than that leaves the flow
-less. The loop's transistor run is the largest single cost (7.6 to 9.7 CPU
+The flow took that margin and more (attempt 8). The eight-core run of
+da4c959 was charged 29.6 CPU minutes in the three ``loop`` runs, 19.7 in
+``mismatch``, 20.1 in the six ``ilfd`` runs, 21.7 in the six ``model``
+runs, 7.4 in ``osc``, 5.1 in ``divider`` with its fault, 10.3 in the flow
+with its fault, and 8.6 outside the decks and the flow. The loop's transistor run is the largest single cost (7.6 to 9.7 CPU
 minutes a corner over the two runs), held at 200 ns after pump enable by its lock test. The ways that
 remain, none tried yet:
 

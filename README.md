@@ -369,25 +369,23 @@ the bias settling runs from a 0.2 ns supply ramp.
 
 CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
 and must finish there within 120 minutes, so a whole `.ci/run` must stay
-within 120 CPU minutes as measured in a clean clone, with about 10 of them
-kept for the logic's flow, which is not written yet. The run of section 2
-took 19.8 minutes of wall time and 101.0 CPU minutes on all eight cores
-(6020.1 s of user and 39.0 s of system time of `.ci/run` and every process
-under it, from `/usr/bin/time`), 94.2 of them in the ngspice decks. The
-clean-clone run of commit 0e559dc before it, whose decks differ only in the
-`mismatch` bench's local staircases, took 110.0 CPU minutes (102.8 in the
-decks) and 20.7 minutes of wall time on the same machine, so the same decks
-can be charged 8 to 9 % more from one run to the next (the three `loop`
-runs, the same decks in both, read 28.2 and 25.2). The room left for the
-flow is 19.0 CPU minutes in this run and 10.0 in the slower one. The
-clean-clone run of commit fa373dd, the same benches without the two cuts of
-attempt 7 below, took 124.9 CPU minutes (117.0 in the decks) and 23.5
-minutes of wall time on this machine, and printed the same figures outside
-the `ilfd` and `mismatch` benches. This machine charges the same decks
-about 20 % more than the one of the earlier runs: two clean-clone runs of
-the benches of attempt 6, made there in a session whose commits did not
-land, took 99.5 and 106.5 CPU minutes. The last whole run before this
-release's cuts, of commit bfe83c1, took 147.6 CPU minutes.
+within 120 CPU minutes as measured in a clean clone. The run of section 2
+took 22.9 minutes of wall time and 122.5 CPU minutes on all eight cores
+(7266.7 s of user and 83.1 s of system time of `.ci/run` and every process
+under it, from `/usr/bin/time`), 113.9 of them in the ngspice decks and the
+flow, which is over the budget. A clean-clone run of the same commit pinned
+to two cores with `taskset -c 0,1`, as CI's smallest machine runs it, took
+69.9 minutes of wall time and 135.0 CPU minutes (8011.9 s of user and
+87.1 s of system time), and ended the same way. The same decks are charged
+more from one run to the next here: the runs of f9cc0f6 and f83538e before
+it, with the same decks but for the `ilfd` bench's doubled wires, took
+117.1 and 123.4 CPU minutes on eight cores, and the `mismatch` bench read
+18.2, 18.9 and 19.7 in the three. The flow takes 9.3 to 10.0 CPU minutes of
+a run and its fault 0.2 to 0.3. The doubled-wire runs of the `ilfd` bench
+now measure the lock range alone, which took the six `ilfd` runs from 23.6
+to 20.1 CPU minutes (attempt 8 of `doc/notes/ci_time.rst`). The eight-core
+and two-core figures, both over 120, are listed in `signoff/pending`
+(`ci_time`), and the budget is not met in this release.
 
 Attempt 6 (`doc/notes/ci_time.rst`) aims the C2 fault at the new `filter`
 bench instead of three `model` runs, reads the `mismatch` bench's staircases
