@@ -21,27 +21,24 @@ import sys
 from kabloc import spice
 
 
-def deck_minutes(deck):
-    """CPU minutes of one ngspice run, from the file that spice.run wrote beside it."""
-    record = deck.with_suffix(spice.CPU_SUFFIX)
-    if not record.is_file():
-        raise SystemExit("ledger: %s has no CPU time, so the run did not finish" % deck)
+def record_minutes(record):
+    """CPU minutes of one record, as spice.write_cpu left it."""
     try:
         return spice.read_cpu(record) / 60
     except ValueError as error:
         raise SystemExit("ledger: %s" % error)
+
+
+def deck_minutes(deck):
+    """CPU minutes of one ngspice run, from the record that spice.run wrote beside it."""
+    record = deck.with_suffix(spice.CPU_SUFFIX)
+    if not record.is_file():
+        raise SystemExit("ledger: %s has no CPU time, so the run did not finish" % deck)
+    return record_minutes(record)
 
 
 # Benches that write one tool record in each of their folders
 TOOL_RECORDS = {"flow": "flow" + spice.CPU_SUFFIX}
-
-
-def record_minutes(record):
-    """CPU minutes of a tool record, a .cpu with no deck beside it."""
-    try:
-        return spice.read_cpu(record) / 60
-    except ValueError as error:
-        raise SystemExit("ledger: %s" % error)
 
 
 def main():
