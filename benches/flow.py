@@ -9,10 +9,8 @@ import os
 import pathlib
 import re
 import resource
-import signal
 import subprocess
 import sys
-import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -302,20 +300,13 @@ class Children:
 
     def run(self, name, command, timeout, log):
         with open(log, "w") as handle:
-            child = subprocess.Popen(command, cwd=self.folder, env=self.environment,
-                                     stdout=handle, stderr=subprocess.STDOUT,
-                                     start_new_session=True)
-            # The whole group goes at the time-out, since make leaves its tools behind
-            timer = threading.Timer(timeout, os.killpg, (child.pid, signal.SIGKILL))
-            timer.start()
             try:
-                _, status, usage = os.wait4(child.pid, 0)
-            finally:
-                timer.cancel()
-        self.cpu_s += usage.ru_utime + usage.ru_stime
-        code = os.waitstatus_to_exitcode(status)
-        if timer.finished.is_set() and code < 0:
-            raise BenchError("%s timed out after %d s (%s)" % (name, timeout, log))
+                code, cpu = spice.run_counted(command, self.folder, handle, timeout,
+                                              str(log), tool=name,
+                                              env=self.environment)
+            except spice.SimulationError as error:
+                raise BenchError(str(error))
+        self.cpu_s += cpu
         if code != 0:
             raise BenchError("%s exited with %d (%s)" % (name, code, log))
         return pathlib.Path(log).read_text(errors="replace")

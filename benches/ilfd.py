@@ -2,7 +2,6 @@
 # ilfd.py : ILFD trim, lock edges and tracking, driven by the ring
 # ==============================================================================
 
-import concurrent.futures
 import os
 import pathlib
 import sys
@@ -14,7 +13,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 from kabloc import beat, blocks, lockrange, measure, spice  # noqa: E402
 
 TARGET_HZ = 3.2e9
-AROUND = 3
 TRACK_OFFSET = 0.05
 TRIM_LOW_HZ = 2.85e9
 TRIM_HIGH_HZ = 3.6e9
@@ -49,12 +47,6 @@ def record_staircase(path, codes, rates, corner):
     lines = ["# free-running ILFD at vctrl = vdd/2, ring stopped, %s" % corner, "code,ghz"]
     lines += ["%d,%.6f" % (code, rate / 1e9) for code, rate in zip(codes, rates)]
     path.write_text("\n".join(lines) + "\n")
-
-
-def side_by_side(*calls):
-    """Run calls that each hold one ngspice process, as many at once as workers allow."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        return [future.result() for future in [pool.submit(call) for call in calls]]
 
 
 # ------------------------------------------------------------------------------
@@ -256,10 +248,18 @@ def main():
     # window ends or drift.
     doubled = values["wire_scale"] != 1
 
-    # Trim staircase with the ring stopped, and the ring plan with the ILFD stopped. CI
-    # reads the sparse codes, and make staircase every code.
-    def plan_run():
-        return blocks.ring_plan(folder, periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST)
+    # Trim staircase with the ring stopped, the ring plan with the ILFD stopped, and the
+    # ring's own rate about mid window. CI reads the sparse codes and those about the
+    # target (blocks.trim_search, which the model bench shares), and make staircase
+    # every code.
+    ring_volts = [mid - TRACK_OFFSET, mid, mid + TRACK_OFFSET]
+
+    def ring_rate(plan):
+        band, _ = plan.setting(2 * TARGET_HZ)
+        steps = [{"band": band, "vctrl": volt} for volt in ring_volts]
+        found, _ = blocks.ring_frequencies(folder, steps, deck="ilfd", groups=1,
+                                           tag="ring_rate")
+        return found
 
     full = os.environ.get("KABLOC_STAIRCASE", "") == "full"
     if full:
@@ -267,26 +267,13 @@ def main():
         sparse_f, _ = blocks.ilfd_frequencies(
             folder, [{"trim": code, "cal_vctrl": mid} for code in sparse], tag="staircase",
             groups=spice.workers())
-        plan = plan_run()
+        plan = blocks.ring_plan(folder, periods=blocks.PLAN_PERIODS, least=blocks.PLAN_LEAST)
         record_staircase(folder / "staircase.csv", sparse, sparse_f, values["corner"])
+        codes, trim_f, ring_f = sparse, sparse_f, ring_rate(plan)
     else:
-        sparse = blocks.sparse_codes()
-        sparse_f, plan = side_by_side(lambda: blocks.ilfd_staircase(folder, sparse, mid),
-                                      plan_run)
-    guess = min(max(blocks.code_estimate(sparse, sparse_f, TARGET_HZ), AROUND), 255 - AROUND)
-
-    # Codes around the target, and the ring's own rate about mid window
-    local = list(range(guess - AROUND, guess + AROUND + 1))
+        codes, trim_f, sparse, sparse_f, plan, ring_f = blocks.trim_search(
+            folder, mid, TARGET_HZ, beside=ring_rate)
     band, _ = plan.setting(2 * TARGET_HZ)
-    ring_volts = [mid - TRACK_OFFSET, mid, mid + TRACK_OFFSET]
-    ring_steps = [{"band": band, "vctrl": volt} for volt in ring_volts]
-    local_f, (ring_f, _) = side_by_side(
-        lambda: blocks.ilfd_staircase(folder, local, mid, tag="local"),
-        lambda: blocks.ring_frequencies(folder, ring_steps, deck="ilfd", groups=1,
-                                        tag="ring_rate"))
-    codes = sparse + [code for code in local if code not in sparse]
-    trim_f = np.concatenate([sparse_f, [local_f[local.index(code)]
-                                        for code in local if code not in sparse]])
     try:
         span, step_pct, step_code = blocks.trim_figures(codes, trim_f)
     except ValueError as error:

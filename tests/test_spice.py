@@ -2,7 +2,10 @@
 # test_spice.py : number parsing and data reading of the ngspice runs
 # ==============================================================================
 
+import os
+import pathlib
 import sys
+import time
 import warnings
 
 import pytest
@@ -153,6 +156,44 @@ def test_run_counted_stops_a_child_that_overruns(tmp_path):
         with pytest.raises(spice.SimulationError, match="timed out"):
             spice.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
                               handle, 0.3, "slow")
+
+
+def test_run_counted_names_its_tool_at_the_time_out(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        with pytest.raises(spice.SimulationError, match="slow: openroad timed out"):
+            spice.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
+                              handle, 0.3, "slow", tool="openroad")
+
+
+# A parent that leaves a sleeping child of its own and waits, as make does
+ORPHAN = ("import subprocess, sys, time\n"
+          "child = subprocess.Popen([sys.executable, '-c', 'import time; time.sleep(30)'])\n"
+          "open('child.pid', 'w').write(str(child.pid))\n"
+          "time.sleep(30)\n")
+
+
+def test_run_counted_stops_the_whole_group_at_the_time_out(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        with pytest.raises(spice.SimulationError, match="timed out"):
+            spice.run_counted([sys.executable, "-c", ORPHAN], tmp_path, handle, 1.5, "make",
+                              tool="make")
+    stat = pathlib.Path("/proc/%d/stat" % int((tmp_path / "child.pid").read_text()))
+    for _ in range(50):
+        # Gone, or a zombie that waits for its new parent to reap it
+        if not stat.exists() or stat.read_text().rsplit(")", 1)[1].split()[0] == "Z":
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail("the time-out left the tool's own child running")
+
+
+def test_run_counted_passes_the_environment_given(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        code, _ = spice.run_counted([sys.executable, "-c",
+                                     "import os; raise SystemExit(int(os.environ['KB_CODE']))"],
+                                    tmp_path, handle, 30, "env",
+                                    env=dict(os.environ, KB_CODE="5"))
+    assert code == 5
 
 
 def test_cpu_record_reads_back(tmp_path):

@@ -2,6 +2,8 @@
 # blocks.py : oscillator and ILFD decks with their measurements
 # ==============================================================================
 
+import collections
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -1176,6 +1178,45 @@ def ring_plan(folder, vctrl=None, heading="", tag="plan", periods=RING_PERIODS,
     volts = sorted({0.0, 0.2, vctrl, 0.5, 2 * level})
     band_hz, curve = plan_bands(folder, vctrl, heading, tag, volts, periods, least)
     return RingPlan(band_hz, volts, curve, vctrl)
+
+
+def side_by_side(*calls):
+    """Run calls that each hold one ngspice process, as many at once as workers allow."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        return [future.result() for future in [pool.submit(call) for call in calls]]
+
+
+TrimSearch = collections.namedtuple("TrimSearch", "codes rates sparse sparse_rates plan beside")
+TRIM_AROUND = 3
+
+
+def trim_search(folder, vctrl, target, beside=None, around=TRIM_AROUND):
+    """ILFD trim codes about target, read free-running with the ring stopped.
+
+    The sparse codes (sparse_codes) run beside the ring plan with the ILFD
+    stopped (ring_plan over PLAN_PERIODS), then the codes within around of
+    the code estimated for target, beside beside(plan) if given. The ilfd
+    and model benches both take their trim, plan and staircase from here, so
+    that they read one measurement and, within one sign-off run, the second
+    bench finds these decks already run (spice.run keeps each deck once).
+    Returns a TrimSearch: every measured code and its rate in Hz (sparse
+    codes first), the sparse codes and rates alone, the plan and the result
+    of beside (None without it).
+    """
+    sparse = sparse_codes()
+    sparse_rates, plan = side_by_side(
+        lambda: ilfd_staircase(folder, sparse, vctrl),
+        lambda: ring_plan(folder, periods=PLAN_PERIODS, least=PLAN_LEAST))
+    guess = min(max(code_estimate(sparse, sparse_rates, target), around), 255 - around)
+    local = list(range(guess - around, guess + around + 1))
+    calls = [lambda: ilfd_staircase(folder, local, vctrl, tag="local")]
+    if beside is not None:
+        calls.append(lambda: beside(plan))
+    found = side_by_side(*calls)
+    added = [code for code in local if code not in sparse]
+    rates = np.concatenate([sparse_rates, [found[0][local.index(code)] for code in added]])
+    return TrimSearch(sparse + added, rates, sparse, sparse_rates, plan,
+                      found[1] if beside is not None else None)
 
 
 def vctrl_for(volts, rates, target):

@@ -10,6 +10,7 @@ import os
 import pathlib
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -87,15 +88,47 @@ CPU_SUFFIX = ".cpu"
 CPU_LINE = re.compile(r"^cpu_s = ([0-9]+(?:\.[0-9]*)?)$")
 
 
-def run_counted(command, folder, handle, timeout, name):
+def process_tree(pid):
+    """pid and every process under it, from /proc, parents first."""
+    parents = {}
+    for entry in pathlib.Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except (OSError, IndexError):
+                continue
+            parents.setdefault(int(fields[1]), []).append(int(entry.name))
+    tree, index = [pid], 0
+    while index < len(tree):
+        tree += parents.get(tree[index], [])
+        index += 1
+    return tree
+
+
+def kill_tree(pid):
+    """SIGKILL pid and all under it, twice over for children forked meanwhile."""
+    for _ in range(2):
+        for member in process_tree(pid):
+            try:
+                os.kill(member, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def run_counted(command, folder, handle, timeout, name, tool="ngspice", env=None):
     """(exit code, CPU seconds) of one child, from its own resource usage.
 
     The child is reaped here with wait4, so its user and system time are its
-    own, whatever else runs beside it in this process. A timer kills it at
-    the time-out.
+    own, whatever else runs beside it in this process. A timer kills the
+    child and every process under it at the time-out, since a tool such as
+    make leaves children of its own behind; they stay in the bench's own
+    process group, so that whatever stops the bench stops them too. tool
+    names the program in the time-out's message, and env, if given, is its
+    whole environment.
     """
-    child = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    timer = threading.Timer(timeout, child.kill)
+    child = subprocess.Popen(command, cwd=folder, env=env, stdout=handle,
+                             stderr=subprocess.STDOUT)
+    timer = threading.Timer(timeout, kill_tree, (child.pid,))
     timer.start()
     try:
         _, status, usage = os.wait4(child.pid, 0)
@@ -103,7 +136,7 @@ def run_counted(command, folder, handle, timeout, name):
         timer.cancel()
     child.returncode = os.waitstatus_to_exitcode(status)
     if timer.finished.is_set() and child.returncode < 0:
-        raise SimulationError("%s: ngspice timed out after %g s" % (name, timeout))
+        raise SimulationError("%s: %s timed out after %g s" % (name, tool, timeout))
     return child.returncode, usage.ru_utime + usage.ru_stime
 
 
