@@ -3,6 +3,7 @@
 # model.py : block fit, real-number model and loop equation
 # ==============================================================================
 
+import math
 import os
 import pathlib
 import sys
@@ -27,6 +28,9 @@ F_ILFD         = F_RING / 2
 
 RING_VOLTS     = (0.20, 0.35, 0.50)
 BANDS          = 32
+CODES          = 256
+SPARSE_CODES   = tuple(range(0, CODES, 16)) + (CODES - 1,)
+NEAR_CODES     = 3
 TRACK_DELTA    = 0.05
 PUMP_CODE      = 15
 MID_WINDOW     = 0.35
@@ -52,6 +56,11 @@ RING_PERIODS   = 1.8
 RING_SETTLE    = 0.2e-9
 RING_LEAD      = 0.3e-9
 RING_LOAD_TRIM = 128
+
+STAIR_DWELL    = 1.4e-9
+STAIR_SETTLE   = 0.6e-9
+STAIR_LEAD     = 6.0e-9
+ILFD_KICK      = 0.1e-9
 
 DELAY_RUN_AT   = 1.0e-9
 DELAY_STOP     = 6.6e-9
@@ -191,6 +200,50 @@ def ring_table(folder, volts=RING_VOLTS):
     if not np.all(np.isfinite(table)):
         raise BenchError("ring table incomplete")
     return table
+
+
+# ------------------------------------------------------------------------------
+# ILFD alone: staircase and tracking
+# ------------------------------------------------------------------------------
+
+# The ring is stopped and inj held low. The tail comes from a bias of its own,
+# enabled, at the given control voltage, as in calibration. A short kick on one
+# output starts the symmetric ring at once.
+def ilfd_alone(trim_lines, vctrl_wave):
+    body = ["Vsupply vdd 0 {vdd}",
+            "Xbias    vctrl bias_en vbn vbp vtail vdd 0  vco_bias",
+            "Xilfd    inj vtail %s ilfd_en ilfd_p ilfd_n vdd 0  ilfd"
+            % " ".join("trim%d" % bit for bit in range(8)),
+            "Xconvert ilfd_p ilfd_n ilfd_out vdd 0  cml_to_cmos",
+            "Rinj     inj 0 %g" % R_LEVEL,
+            "Ikick    0 ilfd_p pwl(0 0 %.4e 0 %.4e 20u %.4e 20u %.4e 0)"
+            % (ILFD_KICK, ILFD_KICK + 5e-12, ILFD_KICK + 30e-12, ILFD_KICK + 35e-12)]
+    body += driven("vctrl", vctrl_wave, R_VCTRL) + trim_lines
+    body += logic("bias_en", True) + enable("ilfd_en")
+    body += wires(["vctrl", "vbn", "vbp", "vtail", "inj", "ilfd_p", "ilfd_n", "ilfd_out"])
+    return body
+
+
+def ilfd_steps(folder, name, codes, volts):
+    """Free-running output frequency of each (code, vctrl) step."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bounds = [STAIR_LEAD + STAIR_DWELL * i for i in range(len(codes) + 1)]
+    starts = [0.0] + bounds[1:-1]
+    body = ilfd_alone(stepped_bits("trim", 8, list(zip(starts, codes)), vdd),
+                      pwl(list(zip(starts, volts))))
+    data, = run_jobs([uic_job(name, body, bounds[-1], ["v(ilfd_p)", "v(ilfd_n)"], STEP_SLOW)],
+                     folder)
+    return fit.segment_frequencies(data["time"], data["v(ilfd_p)"] - data["v(ilfd_n)"], 0.0,
+                                   bounds, STAIR_SETTLE, edge="both")
+
+
+def ilfd_staircase(folder, codes, vctrl):
+    return ilfd_steps(folder, "staircase_%03d" % codes[0], list(codes), [vctrl] * len(codes))
+
+
+def ilfd_track(folder, code, vctrl, delta):
+    low, high = ilfd_steps(folder, "track_%03d" % code, [code] * 2, [vctrl - delta, vctrl + delta])
+    return math.log(high / low) / (2 * delta)
 
 
 # ------------------------------------------------------------------------------
@@ -403,6 +456,17 @@ def filter_values(values):
     return r1, c1, c2, plate[0], fit.subckt_ports(text, "loop_filter")
 
 
+def trim_near(codes, frequencies):
+    """Code whose free-running output is nearest half the ring target."""
+    codes = np.asarray(codes)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("ILFD staircase is not monotonic")
+    if not frequencies[0] <= F_ILFD <= frequencies[-1]:
+        raise BenchError("ILFD staircase %.4g to %.4g Hz misses %.4g Hz"
+                         % (frequencies[0], frequencies[-1], F_ILFD))
+    return int(round(np.interp(F_ILFD, frequencies, codes)))
+
+
 def block_parameters(folder, values):
     vdd = values["vdd"]
     mid = vdd / 2
@@ -413,26 +477,36 @@ def block_parameters(folder, values):
     for band in range(BANDS):
         note("band %2d: %s GHz" % (band, " ".join("%.4f" % (f / 1e9) for f in table[band])))
 
-    # The ILFD's staircase, trim, tracking and lock edges come from the ilfd bench's
-    # own measurement (blocks.trim_search and beat.lock_edges on the ring plan that
-    # it reads with the ILFD stopped), so that within one sign-off run these decks
-    # run once for both benches.
-    search = blocks.trim_search(folder / "ilfd", mid, F_ILFD)
-    order = np.argsort(search.codes)
-    codes = [int(search.codes[index]) for index in order]
-    free = np.asarray(search.rates, dtype=float)[order]
-    trim, interior = blocks.nearest_code(codes, free, F_ILFD)
-    if not interior:
-        raise BenchError("trim code %d is not bracketed by measured codes" % trim)
-    f_free = free[codes.index(trim)]
-    track = blocks.ilfd_track(folder / "ilfd", trim, mid, TRACK_DELTA)
-    note("trim %d runs free at %.4f GHz, tracking %.4f /V" % (trim, f_free / 1e9, track))
+    # Sparse staircase, then the codes about the one nearest the target
+    sparse = ilfd_staircase(folder / "ilfd", SPARSE_CODES, mid)
+    guess = trim_near(SPARSE_CODES, sparse)
+    near = [code for code in range(guess - NEAR_CODES, guess + NEAR_CODES + 1)
+            if 0 <= code < CODES and code not in SPARSE_CODES]
+    staircase = dict(zip(SPARSE_CODES, sparse))
+    if near:
+        staircase.update(zip(near, ilfd_staircase(folder / "ilfd", near, mid)))
+    codes = sorted(staircase)
+    free = np.array([staircase[code] for code in codes])
+    trim = min(codes, key=lambda code: abs(staircase[code] - F_ILFD))
+    track = ilfd_track(folder / "ilfd", trim, mid, TRACK_DELTA)
+    note("trim %d runs free at %.4f GHz, tracking %.4f /V" % (trim, free[codes.index(trim)] / 1e9,
+                                                            track))
 
-    # Lock edges, and path delays at the band nearest the target at mid window
+    # Lock edges at the band nearest the target at mid window. They are the ilfd
+    # bench's own: its staircase, trim code and ring plan (blocks.trim_search) and
+    # its beat runs, the same decks text for text, so that a sign-off run runs them
+    # once for both benches. The width and shift are fractions of that code's own
+    # free-running rate.
     band = int(np.argmin(np.abs(table[:, 1] - F_RING)))
-    low, high = beat.lock_edges(folder / "ilfd", trim, mid, search.plan, 2 * f_free)
-    width, shift = fit.lock_figures(low, high, f_free)
-    note("lock edges %.4f and %.4f GHz at band %d, trim %d" % (low / 1e9, high / 1e9, band, trim))
+    search = blocks.trim_search(folder / "ilfd", mid, F_ILFD)
+    edge_code, interior = blocks.nearest_code(search.codes, search.rates, F_ILFD)
+    if not interior:
+        raise BenchError("trim code %d is not bracketed by measured codes" % edge_code)
+    edge_free = search.rates[search.codes.index(edge_code)]
+    low, high = beat.lock_edges(folder / "ilfd", edge_code, mid, search.plan, 2 * edge_free)
+    width, shift = fit.lock_figures(low, high, edge_free)
+    note("lock edges %.4f and %.4f GHz at band %d, trim %d of the ilfd bench's staircase"
+         % (low / 1e9, high / 1e9, band, edge_code))
     fb_delay, chk_delay = path_delays(folder / "delay", band, trim,
                                       ring_volts_for(table[band], F_RING, vdd))
 
@@ -452,7 +526,7 @@ def block_parameters(folder, values):
             params["ring_hz_b%02d_v%d" % (row, column)] = table[row, column]
     for index, code in enumerate(codes):
         params["ilfd_code_i%02d" % index] = code
-        params["ilfd_free_hz_i%02d" % index] = free[index]
+        params["ilfd_free_hz_i%02d" % index] = staircase[code]
     return params
 
 
@@ -558,10 +632,7 @@ def main():
     areas = area_figures()
     figures, context = model_figures(folder, values)
     spice.print_figures(figures + areas)
-
-    # Doubled wires are asked for the loop margins alone, so they run no jitter budget
-    if values["wire_scale"] == 1:
-        spice.print_figures(jitter_figures(folder / "jitter", values, context))
+    spice.print_figures(jitter_figures(folder / "jitter", values, context))
 
 
 if __name__ == "__main__":

@@ -290,6 +290,25 @@ Divide-by-8 stopped at ss_0v665_125c with doubled wires
    divide-by-8. That change has not been run at the other corners and is not
    in the netlist.
 
+Converter at the slow corner, one trim code below calibration's
+   At ss_0v665_125c the converter's output is a narrow pulse rather than a
+   square wave. In the transistor loop with the cold start's codes (band 2,
+   trim 98, icp 7) the converter's output ``ilfd_out`` peaks at 0.459 V with
+   10 % of each period above vdd/2, and ``div_in`` at 0.619 V, and the
+   divide-by-8 runs. With trim 97, one code lower and within the cold
+   start's one count, ``ilfd_out`` peaks at 0.425 V, ``div_in`` at 0.460 V
+   above vdd/2 only 6 % of each period, and ``fb_clk`` never rises: the loop
+   cannot lock. Both were read from 36 ns runs of the loop's own deck at
+   ss_0v665_125c with the codes of the clean-clone run of commit 8ad15ea,
+   where a model staircase read from the ``ilfd`` bench's codes moved the
+   cold start to trim 97 and the ``loop`` bench stopped with no placed
+   reference (schematic, ILFD swing 0.215 V peak to peak in both). The
+   ``model`` bench keeps its own staircase, which gives trim 98, until the
+   converter is redesigned with the ILFD tail (the AC-coupled converter of
+   the revised plan), and the item stands in ``signoff/pending``
+   (``converter_margin_slow``). A loop bench that also runs the codes next
+   to the calibrated ones would catch this.
+
 Trim span short of 2.6 to 1 at the slow corner
    The span at ss_0v665_125c rose from 2.11 to 2.36 with the larger Rtrim,
    and the largest step at ff_0v735_m40c reached 0.80 % (0.81 % with

@@ -78,8 +78,12 @@ folder. The parameters and the deck behind each are listed below.
    * - ``ilfd_track``
      - the same deck at the chosen code, vctrl stepped by 50 mV
    * - ``ilfd_range``, ``ilfd_shift``
-     - ring driving the ILFD at the chosen code, held outside the range at
-       two rates a side, each edge from the beats there (``beat.lock_edges``)
+     - the ``ilfd`` bench's own lock edges: ring driving the ILFD at the code
+       of the ``ilfd`` bench's staircase nearest 3.2 GHz, held outside the
+       range at two rates a side, each edge from the beats there
+       (``beat.lock_edges``), aimed by the ring plan that that bench reads
+       with the ILFD stopped (``blocks.trim_search``); both are fractions of
+       that code's free-running rate
    * - ``pump_up_unit_a``, ``pump_dn_unit_a``, ``pump_leak_a``
      - pump with its output held at mid window, and with the pump off
    * - ``preset_v``
@@ -93,6 +97,21 @@ folder. The parameters and the deck behind each are listed below.
      - filter and pump in hold, ``vctrl`` floating, 20 us
    * - ``fb_delay_s``, ``chk_delay_s``
      - ring tap to ``fb_clk`` and ``chk_clk``, stage by stage
+
+The lock edges are the ``ilfd`` bench's measurement: both benches call
+``blocks.trim_search`` and ``beat.lock_edges`` with the same arguments on
+the same netlist, so their decks are the same text, and in a sign-off run
+whichever bench comes second takes them from the first (``spice.run`` keeps
+each deck once a run). Before this the model read the edges with decks of
+its own, at its own code and on a plan drawn from its ring table, which cost
+6.8 CPU minutes over the six ``model`` runs of a whole run
+(``doc/notes/ci_time.rst``, attempt 9). The staircase, the tracking and the
+ring table are still the model's own decks; one measurement of each, shared
+by every bench, is the rest of RV-17 in the design review. A staircase taken
+from the ``ilfd`` bench's codes moved the cold start's trim at
+ss_0v665_125c from 98 to 97, where the transistor loop's divide-by-8 never
+ran (``doc/notes/ilfd.rst``, section on the converter at the slow corner),
+so it waits for the converter's redesign.
 
 The ``logic`` bench reads one parameter file a corner from ``tests/cases/``.
 ``make logic-cases RUNS=...`` writes them from the ``model`` bench's files of
