@@ -404,12 +404,12 @@ The landings of the logic, the real-number model, the jitter budget, the
 mismatch bench and the crossings were reviewed once more, with a whole
 sign-off run, short block runs, altered copies of the RTL and a reading of
 the benches and notes. Its findings are numbered RV, and those of the
-following reading of the revised plan RP2. Each row gives the issue that
-takes the finding or the test that now covers it. Issue 13 made the logic
-truthful in lock and cut the CI time, issue 15 takes the datasheet and the
-benches that report only what was run, and issue 16 rebuilds the ILFD.
-Three findings (RV-07, RV-08 and RP2-02) belong to no open issue yet, so
-they are listed in ``signoff/pending``.
+following reading of the revised plan RP2. Each row gives the planned change that
+takes the finding or the test that now covers it. The logic release made
+the logic truthful in lock and cut the CI time, the datasheet release takes
+the datasheet and the benches that report only what was run, and the ILFD
+rebuild rebuilds the ILFD. Three findings (RV-07, RV-08 and RP2-02) belong
+to no planned change yet, so they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +419,7 @@ they are listed in ``signoff/pending``.
      - Failing case
      - Severity
      - Fix
-     - Issue, test or run
+     - Change, test or run
    * - RV-01
      - The ILFD check cleared its total at each check and ran 8 windows in
        16, so a beat under about f_ref/43 went unseen and ``lock`` stayed
@@ -427,7 +427,7 @@ they are listed in ``signoff/pending``.
      - high
      - The check runs on while locked, and its total is never cleared in
        lock.
-     - Issue 13. The logic bench's ``slow_beat_low_*`` and
+     - Logic release. The logic bench's ``slow_beat_low_*`` and
        ``slow_beat_high_*`` cases (Start-up, calibration and standby logic,
        section 5) in both simulators at every parameter set, and the
        planted fault ``logic_check_miss_kept``, which fails
@@ -439,7 +439,7 @@ they are listed in ``signoff/pending``.
      - In-lock cases for a drifting ILFD and a slipping loop, a planted
        fault that keeps ``lock`` through a check miss, and the cold start
        held to 10 us.
-     - Issue 13. The logic bench's ``slow_beat_*``,
+     - Logic release. The logic bench's ``slow_beat_*``,
        ``slip_in_lock_*`` and ``cold_*`` cases, the last held to 10 us, and
        the planted faults ``logic_check_miss_kept`` and
        ``logic_lock_before_check``, which fail ``logic_bench``. The cold
@@ -453,7 +453,7 @@ they are listed in ``signoff/pending``.
      - medium
      - ``lock`` needs more consecutive bounded windows than the check, with
        the total kept over them.
-     - Issue 13. The logic bench's ``wake_short_042_*`` and
+     - Logic release. The logic bench's ``wake_short_042_*`` and
        ``wake_short_086_*`` cases, in which ``lock`` must never rise on the
        kept codes.
    * - RV-04
@@ -461,21 +461,21 @@ they are listed in ``signoff/pending``.
        eight mismatch seeds have no trim code for 3.2 GHz.
      - high
      - Tail, trim, injector and converter rebuilt on the main branch.
-     - Issue 16. Listed in ``signoff/pending`` as
+     - ILFD rebuild. Listed in ``signoff/pending`` as
        ``ilfd_lock_range_mismatch``.
    * - RV-05
      - The ILFD's drift over temperature comes from its stage swing, set by
        the load thresholds, not from its tail current.
      - high
      - A swing servo from a replica half-stage.
-     - Issue 16. Listed in ``signoff/pending`` as
+     - ILFD rebuild. Listed in ``signoff/pending`` as
        ``ilfd_temperature_drift``.
    * - RV-06
      - The converter has no common-mode margin and stops at ss with doubled
        wires and at the fast, hot, low-supply crossing.
      - high
      - An AC-coupled converter with a self-biased inverter and a latch.
-     - Issue 16. Listed in ``signoff/pending`` as ``wire_load_study`` and
+     - ILFD rebuild. Listed in ``signoff/pending`` as ``wire_load_study`` and
        ``crossings``.
    * - RV-07
      - The ring's supply pushing is 1.45 times its Kvco at tt, and no bench
@@ -483,7 +483,7 @@ they are listed in ``signoff/pending``.
      - high
      - Pushing cut to under half of Kvco, reported by the ``osc`` bench
        with the spur of a stated ripple.
-     - No open issue yet. Listed in ``signoff/pending`` as
+     - No planned change yet. Listed in ``signoff/pending`` as
        ``review_rv07_supply_pushing``.
    * - RV-08
      - The jitter margin is 0.13 ps at ss, and 5.56 ps with doubled wires,
@@ -491,7 +491,7 @@ they are listed in ``signoff/pending``.
      - medium
      - Current spent in the ring and bias for the stretch row at every
        corner and with doubled wires.
-     - No open issue yet. Listed in ``signoff/pending`` as
+     - No planned change yet. Listed in ``signoff/pending`` as
        ``review_rv08_jitter_margin``.
    * - RV-09
      - The pump bench's missing operating point at slow and cold is a bench
@@ -499,7 +499,7 @@ they are listed in ``signoff/pending``.
      - medium
      - One pump a deck, and a replica amplifier that keeps its current down
        to 0.15 V.
-     - Issue 15 (bench part). Listed in ``signoff/pending`` as
+     - Datasheet release (bench part). Listed in ``signoff/pending`` as
        ``crossings``.
    * - RV-10
      - The loop's static offset at ss (-18.4 ps) is larger than the pump
@@ -507,33 +507,33 @@ they are listed in ``signoff/pending``.
      - medium
      - The pump's net charge a cycle measured at the lock point and its
        cause removed.
-     - Issue 15.
+     - Datasheet release.
    * - RV-11
      - A failed measurement can become a design result in the ``ilfd`` and
        ``mismatch`` benches.
      - high
      - A reading that cannot be made raises.
-     - Issue 15.
+     - Datasheet release.
    * - RV-12
      - Documents cite commits that are not in the repository, and some
        statements outlived the runs they describe.
      - high
      - Only what is on the main branch is cited, and a test checks every
        cited commit.
-     - Issue 15.
+     - Datasheet release.
    * - RV-13
      - Figures typed into the logic bench from older runs, and environment
        switches that change gated figures.
      - medium
      - Generated with the parameter sets from one named run, and the
        switches refused under ``signoff run``.
-     - Issue 15.
+     - Datasheet release.
    * - RV-14
      - The model types its pump headroom, fits the pump at one code and
        extends the ring table beyond the measured window.
      - medium
      - Fit from the table's codes and assert vctrl inside the window.
-     - Issue 15. Listed in ``signoff/pending`` as
+     - Datasheet release. Listed in ``signoff/pending`` as
        ``model_ring_above_window``.
    * - RV-15
      - The retrim aimed at a whole-number count, a 0.78 % step, so the trim
@@ -541,7 +541,7 @@ they are listed in ``signoff/pending``.
      - low
      - The chosen band counted over more cycles, with the retrim aiming at
        half a count.
-     - Issue 13. A 256-cycle band count, and the logic bench's
+     - Logic release. A 256-cycle band count, and the logic bench's
        ``cold_*`` cases, which require the trim within one code of the best
        code in the model's own tables at 375, 400 and 425 MHz on each set.
    * - RV-16
@@ -549,7 +549,7 @@ they are listed in ``signoff/pending``.
        its synchroniser, and the wake timeout could never fire first.
      - low
      - The pin synchronised alone, and the timeout given a case or removed.
-     - Issue 13. ``standby`` is synchronised alone and the wake
+     - Logic release. ``standby`` is synchronised alone and the wake
        timeout is removed (Start-up, calibration and standby logic,
        section 4). The ``standby_*`` and ``wake_short_*`` cases run the
        wake.
@@ -558,17 +558,20 @@ they are listed in ``signoff/pending``.
        differently in one run, from their own decks.
      - medium
      - One ring and ILFD measurement, used by every bench.
-     - Issue 16.
+     - ILFD rebuild. The ``model`` bench now takes the ILFD's lock edges
+       from the ``ilfd`` bench's own decks (``blocks.trim_search``, run of
+       f56e9e6); its staircase and ring table are still its own.
    * - RV-18
      - CI time depended on the machine more than the budget allowed, so a
        2-core machine of the slower kind would pass CI's 120 minutes.
      - high
      - A whole ``.ci/run`` within 120 CPU minutes in the session's
        clean-clone run, with the cuts recorded.
-     - Issue 13. Attempts 6 and 7 of the note on CI time: the clean-clone
+     - Logic release. Attempts 6 and 7 of the note on CI time: the clean-clone
        runs of commits 0e559dc and a7f6482 took 110.0 and 101.0 CPU
-       minutes on all eight cores, with the ledger in the README,
-       section 2.7.
+       minutes on all eight cores. With the logic's flow added, attempt 9
+       (flow release): the clean-clone run of commit f56e9e6 took 105.2,
+       with the ledger in the README, section 2.7.
 
 5. Review of the plan revised after the logic and model
 =======================================================
@@ -584,7 +587,7 @@ through it by arithmetic. Its findings are numbered RP2.
      - Failing case
      - Severity
      - Fix in the plan
-     - Issue, test or run
+     - Change, test or run
    * - RP2-01
      - A total built from windows that each start and stop through their
        own synchronisers gathers an error every window, so ``lol`` would
@@ -593,7 +596,7 @@ through it by arithmetic. Its findings are numbered RP2.
      - Totals from free-running Gray-coded counters, each sampled once at
        each boundary, the fb-domain capture on the falling edge, and
        saturating totals.
-     - Issue 13. The logic bench's ``offset_lock_*`` cases: 200 us
+     - Logic release. The logic bench's ``offset_lock_*`` cases: 200 us
        of lock with the static offset set in turn to +18, -18, +1 and -1 ps,
        in which ``lol`` must never rise.
    * - RP2-02
@@ -602,24 +605,24 @@ through it by arithmetic. Its findings are numbered RP2.
      - high
      - The starved current rises in proportion to vdd, or the ring runs
        from a regulated supply.
-     - No open issue yet. Listed in ``signoff/pending`` with RV-07 as
+     - No planned change yet. Listed in ``signoff/pending`` with RV-07 as
        ``review_rv07_supply_pushing``.
    * - RP2-03
      - At an injection efficiency of 0.15 the range falls under the design
        range, and the swing ratio is too small at 0.665 V and 125 C.
      - high
      - Efficiency near 0.2, swing at least 0.55 vdd, design range 14.8 %.
-     - Issue 16. Listed in ``signoff/pending`` as ``ilfd_swing_ratio``.
+     - ILFD rebuild. Listed in ``signoff/pending`` as ``ilfd_swing_ratio``.
    * - RP2-04
      - An 8-bit linear trim cannot give a span of 2.6 and a step of 0.8 %
        together.
      - high
      - A 9-bit trim with a ratio near 3.
-     - Issue 16. Listed in ``signoff/pending`` as ``ilfd_trim_span``.
+     - ILFD rebuild. Listed in ``signoff/pending`` as ``ilfd_trim_span``.
    * - RP2-05
      - A model that asserts vctrl inside the window while the pump runs
        would stop the lost-reference case before ``lol``.
      - medium
      - Ring and pump measured to both rails, and the assertion held only
        while ``lock`` is high and where model figures are read.
-     - Issue 15.
+     - Datasheet release.

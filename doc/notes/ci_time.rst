@@ -23,7 +23,8 @@ with an empty HOME: 110.0 and 101.0 CPU minutes (102.8 and 94.2 in the
 ngspice decks) and 20.7 and 19.8 minutes of wall time, each ``SIGNOFF OPEN``
 with exit 0 (section 4). With the flow, the eight-core runs of commits
 f9cc0f6, f83538e and da4c959 took 117.1, 123.4 and 122.5 CPU minutes, and
-the run of da4c959 pinned to two cores took 135.0 (attempt 8). Earlier budgets
+the run of da4c959 pinned to two cores took 135.0 (attempt 8). The run of
+commit f56e9e6 took 105.2 on eight cores, within the budget (attempt 9). Earlier budgets
 of 180 CPU minutes were met only on two pinned cores (attempt 3), and the
 last whole run before attempt 6, of commit bfe83c1, took 147.6.
 
@@ -365,7 +366,7 @@ and power and kick moved in their fifth or sixth digit. The pump bias drift
 before enable read 3.6e-5 and 6.8e-5 mV against 1.3e-5 and 3.5e-5 mV
 (limit 1 mV).
 
-Attempt 6 (issue 13). Each bench that a whole run repeats was cut where it
+Attempt 6 (logic release). Each bench that a whole run repeats was cut where it
 read more than its figures need, and the fault that reran the ``model``
 bench at every corner was aimed at a bench of its own. No row, limit, check,
 seed or corner changed, and the doubled-wire rows stay at every corner. Each
@@ -666,7 +667,7 @@ error of -18.376 ps, 0.005 ps beyond the 10 ps band, so the figure moves to
 the next crossing of the band, while the errors of the two runs lie within
 0.14 ps of each other (the 2 ps run's undershoot reached -28.277 ps). The spur and power windows still start after it.
 
-Attempt 7 (issue 13). The benches of attempt 6 were run whole in an earlier
+Attempt 7 (logic release). The benches of attempt 6 were run whole in an earlier
 session on another machine of the same kind, twice, in 99.5 and 106.5 CPU
 minutes, but those commits did not land. The same work was committed again
 as commits 7e504fa, 30610d3 and fa373dd, and the clean-clone run of fa373dd
@@ -756,7 +757,7 @@ which has no trim code for 3.2 GHz in either run, now names code 2 instead
 of 3 as its nearest (the two lie within 16 kHz of each other). The worst
 spur, the static offsets and the five seeds without a range are the same.
 
-Attempt 8 (issue 14). The logic's flow joined the run. The first whole run
+Attempt 8 (flow release). The logic's flow joined the run. The first whole run
 with it, of commit f9cc0f6 on 2026-12-24, took 117.1 CPU minutes on all
 eight cores, of which the ``flow`` bench took 9.3 and its fault's copy 0.2.
 The run of commit f83538e, whose decks are the same, took 123.4, past the
@@ -780,8 +781,43 @@ of system time) and 69.9 minutes of wall time, and ended SIGNOFF OPEN with five 
 five caught. It misses the budget there too, so the run stands in ``signoff/pending``
 (``ci_time``). Its wall time, scaled by 1.6 for a slower core, is about 112
 minutes, an estimate that lies under CI's 120 minutes, but the CPU budget
-that stands for it is missed by 2.5 to 15 minutes in every run of this
-issue. The next cut has to come from the decks (section 4).
+that stands for it was missed by 2.5 to 15 minutes in the last two runs.
+The next cut had to come from the decks (attempt 9).
+
+Attempt 9 (flow release). The ``model`` bench read the ILFD's lock edges
+with beat runs of its own, at the code nearest 3.2 GHz of its own staircase
+and on a ring plan drawn from its own ring table, 6.8 CPU minutes over its
+six runs in the run of da4c959, while the ``ilfd`` bench read the same
+edges with its own beat runs. The ``model`` bench now takes the ``ilfd``
+bench's: both call ``blocks.trim_search`` (the sparse staircase beside the
+ring plan with the ILFD stopped, then the codes about the estimate) and
+``beat.lock_edges`` with the same arguments, and the ``ilfd`` bench lists
+every block, as the ``model`` bench does, so that both netlists are the same
+and the decks are the same text. The deck store then runs them once a
+sign-off run. The clean-clone run of commit f56e9e6 (2026-12-24, eight
+cores, empty HOME, ``/usr/bin/time`` around ``.ci/run``) took 105.2 CPU
+minutes (6240.2 s user, 71.3 s system) and 20.2 minutes of wall time, and
+ended SIGNOFF OPEN with exit 0 and five faults of five caught: the budget
+is met. The six ``model`` runs took 15.2 CPU minutes against 21.7, and 92
+deck runs came from the store. Only the ``model`` bench's figures moved:
+the tracking pole by 0.1 to 0.5 % (1.9 % at ss_0v665_125c with doubled
+wires), the bandwidth, margin and jitter in the fourth digit or less, with
+the same codes; every figure of the ``loop``, ``ilfd``, ``osc``,
+``mismatch``, ``divider``, ``logic`` and ``flow`` benches is the same,
+digit for digit. The same decks were charged less than in the run of
+da4c959 (``mismatch`` 17.6 against 19.7, the three ``loop`` runs 27.1
+against 29.6), and on the charges of da4c959 the run would have read about
+116. It was not repeated on two pinned cores.
+
+Two cuts were tried on the way and not kept. The first also gave the
+``model`` bench the ``ilfd`` bench's staircase and ran no jitter budget with
+doubled wires; its clean-clone run, of commit 8ad15ea, took 93.2 CPU
+minutes, but the cold start at ss_0v665_125c then chose trim 97 in place
+of 98, and the transistor loop's divide-by-8 never ran there
+(``doc/notes/ilfd.rst``, open failures: the converter at the slow corner),
+so the ``loop`` bench stopped. The jitter budget with doubled wires is the
+test of RV-08 in the design review, so it stays, and the model keeps its
+own staircase until the converter is redesigned.
 
 4. What is left
 ===============
@@ -814,13 +850,18 @@ logic, reset, pytest and Python        3.8          7.9          7.2          6.
 whole run                              147.6        124.9        110.0        101.0
 =====================================  ===========  ===========  ===========  ===========
 
-The flow took that margin and more (attempt 8). The eight-core run of
-da4c959 was charged 29.6 CPU minutes in the three ``loop`` runs, 19.7 in
+The flow took that margin and more (attempt 8), and attempt 9 won it back:
+the run of f56e9e6 was charged 27.1 CPU minutes in the three ``loop`` runs,
+17.6 in ``mismatch``, 18.2 in the six ``ilfd`` runs, 15.2 in the six
+``model`` runs, 6.6 in ``osc``, 4.5 in ``divider`` with its fault, 9.5 in
+the flow with its fault and 6.9 outside the decks and the flow (each rounded), 105.2 in
+all. The eight-core run of da4c959 before it was charged 29.6 CPU minutes in the three ``loop`` runs, 19.7 in
 ``mismatch``, 20.1 in the six ``ilfd`` runs, 21.7 in the six ``model``
 runs, 7.4 in ``osc``, 5.1 in ``divider`` with its fault, 10.3 in the flow
 with its fault, and 8.6 outside the decks and the flow. The loop's transistor run is the largest single cost (7.6 to 9.7 CPU
-minutes a corner over the two runs), held at 200 ns after pump enable by its lock test. The ways that
-remain, none tried yet:
+minutes a corner over the two runs), held at 200 ns after pump enable by its lock test. The margin of
+about 15 minutes is less than the run-to-run spread here would like (about
+8 %), and the ways that remain, none tried yet, are:
 
 * the ``mismatch`` bench's staircases, read in fewer codes around the
   chosen code once the redesigned trim is monotonic, and the sparse
@@ -828,4 +869,7 @@ remain, none tried yet:
   1's second read took 1.3 CPU minutes at 2 ps, although that seed never
   runs above 1.63 GHz);
 * a settling of the loop's phase error that does not creep on the R1 C1
-  tail, which would let the lock test pass on a shorter run.
+  tail, which would let the lock test pass on a shorter run;
+* one ring table and one ILFD staircase shared by the ``osc``, ``ilfd``
+  and ``model`` benches (RV-17), which the ``model`` bench's staircase
+  waits on the converter's redesign for (attempt 9).

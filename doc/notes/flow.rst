@@ -211,7 +211,11 @@ synthesis gave 3211 cells, 470 of them registers.
 
 The CPU time of the bench is that of every tool it waits for, read by
 ``wait4``, and of its own process. It writes it to ``flow.cpu``, which
-``tools/ledger.py`` sums with the decks. The runs are listed below.
+``tools/ledger.py`` sums with the decks. Each tool runs through
+``spice.run_counted``, the runner of the ngspice decks, which kills the tool
+and every process under it at its time-out (make leaves its tools behind)
+and names the tool in the message (since commit 8ad15ea; the bench kept a
+copy of its own before). The runs are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -78,16 +78,20 @@ without a search.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit da4c959 on 2026-12-24 with an empty HOME
+`.ci/run` in a clean clone of commit f56e9e6 on 2026-12-24 with an empty HOME
 and only the tools' paths in its environment, on all eight cores of this
 machine as CI runs it (section 2.7). It ended `SIGNOFF OPEN` with exit 0:
 the spec check was open with every failing item on `signoff/pending`, and
 the lock and fault checks passed (five faults of five caught). This release
 takes the logic through the stock OpenROAD flow (section 2.11), adds the
-analog area to the `model` bench, and runs the `ilfd` bench's doubled-wire
-variants for the lock range alone. Every figure that both runs print is the
-same, digit for digit, as in the run of commit a7f6482 of the previous
-release. The commits after da4c959 change documents only. Rows marked
+analog area to the `model` bench, runs the `ilfd` bench's doubled-wire
+variants for the lock range alone, and gives the `model` bench the `ilfd`
+bench's own lock edges (section 2.3). Against the run of commit da4c959,
+only the `model` bench's figures moved, in the fourth digit or less but for
+the ILFD tracking pole (section 2.3); every other figure that both runs print
+is the same, digit for digit, and those of da4c959 were the same as in the
+run of commit a7f6482 of the previous release. The commits after f56e9e6
+change documents and the pending list only. Rows marked
 (model) come from the real-number model fitted to block simulations of the
 same run, and rows marked (layout of the logic) from the routed logic. Every
 other figure is schematic, from the hand-written transistor netlists in
@@ -109,7 +113,7 @@ three corners.
 | phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.5 | 63.8 | 62.1 |
 | relock_time (model) | `model.relock_us` | at most 0.4 us | 0.235 | 0.313 | 0.178 |
 | cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.74 | 6.38 | 6.38 |
-| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.88 | 2.96 |
+| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.87 | 2.96 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
 | reference_spur | `loop.spur_dbc` | at most -32 dBc | -63.3 | -57.7 | -63.6 |
@@ -129,7 +133,7 @@ The stretch rows are printed and gate nothing. `relock_time_stretch` asks
 for 0.2 us, which the model meets only at `ff_0v735_m40c`, and
 `random_jitter_stretch` asks for 4 ps, which the budget meets at tt and ff.
 `random_jitter` is estimated by the jitter budget of the `model` bench
-(section 2.8); the wider bias replica brought it from 6.41 to 4.88 ps at
+(section 2.8); the wider bias replica brought it from 6.41 to 4.87 ps at
 `ss_0v665_125c`. The `mismatch` bench (section 2.9) gives its worst spur,
 but five of its eight seeds have no ILFD lock range after trim on the present
 ILFD, so `ilfd_lock_range_mismatch` has no figure. The flow's rows run
@@ -155,7 +159,7 @@ temperature runs of single wires.
 | loop bandwidth (MHz), wires x2 | 9.83 | 7.87 | 10.99 |
 | phase margin (deg), wires x1 | 63.5 | 63.8 | 62.1 |
 | phase margin (deg), wires x2 | 63.7 | 64.5 | 62.0 |
-| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.88 | 2.96 |
+| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.87 | 2.96 |
 | random jitter (ps, model, estimated), wires x2 | 3.86 | 5.56 | 2.94 |
 
 At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
@@ -179,18 +183,21 @@ block figures are listed below.
 | band, trim and pump codes of the cold start | 10/76/8 | 2/98/7 | 24/29/8 |
 | Kvco at the lock point (GHz/V) | 3.47 | 3.78 | 3.19 |
 | pump current at the table's code (uA) | 40.2 | 29.1 | 50.6 |
-| ILFD tracking pole in the loop gain (MHz) | 456 | 323 | 550 |
+| ILFD tracking pole in the loop gain (MHz) | 454 | 324 | 551 |
 | PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
 | C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
 
-The model bench reads the ILFD's lock edges from the beat just outside the
-lock range in two short runs, by the model's own equation for an unlocked
-ILFD, instead of two slow sweeps (`doc/notes/model.rst`). Each edge lies 0.4
-to 0.65 % inside the edge swept at 0.1 %/ns, so the tracking pole in the loop
-gain reads 2 to 6 % lower than before; the bandwidth, margin, relock and cold
-start moved only in the third digit. At `ff_0v735_m40c` the low edge lies
-beyond the ring's reach and reads the last locked rate, which understates
-the range.
+The model's ILFD lock edges are the `ilfd` bench's own: the beat just
+outside the lock range in two short runs, at the code of that bench's
+staircase nearest 3.2 GHz and aimed by the ring plan that it reads with the
+ILFD stopped (`blocks.trim_search`, `doc/notes/model.rst`). Both benches run
+the same decks, so a sign-off run runs them once. Against the model's own
+edge runs of the run of da4c959, the tracking pole in the loop gain moved by
+0.1 to 0.5 % (1.9 % at ss with doubled wires), and
+the bandwidth and margin only in the fourth or fifth digit; the codes of the
+cold start are the same. The model's staircase and ring table are still its
+own decks. At `ff_0v735_m40c` the low edge lies beyond the ring's reach and
+reads the last locked rate, which understates the range.
 
 The logic bench runs `kabloc_ctrl` around the model in Verilator and in
 Icarus, 71 cases at the three parameter sets, and 0 of them failed in either
@@ -370,22 +377,24 @@ the bias settling runs from a 0.2 ns supply ramp.
 CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
 and must finish there within 120 minutes, so a whole `.ci/run` must stay
 within 120 CPU minutes as measured in a clean clone. The run of section 2
-took 22.9 minutes of wall time and 122.5 CPU minutes on all eight cores
-(7266.7 s of user and 83.1 s of system time of `.ci/run` and every process
-under it, from `/usr/bin/time`), 113.9 of them in the ngspice decks and the
-flow, which is over the budget. A clean-clone run of the same commit pinned
-to two cores with `taskset -c 0,1`, as CI's smallest machine runs it, took
-69.9 minutes of wall time and 135.0 CPU minutes (8011.9 s of user and
-87.1 s of system time), and ended the same way. The same decks are charged
-more from one run to the next here: the runs of f9cc0f6 and f83538e before
-it, with the same decks but for the `ilfd` bench's doubled wires, took
-117.1 and 123.4 CPU minutes on eight cores, and the `mismatch` bench read
-18.2, 18.9 and 19.7 in the three. The flow takes 9.3 to 10.0 CPU minutes of
-a run and its fault 0.2 to 0.3. The doubled-wire runs of the `ilfd` bench
-now measure the lock range alone, which took the six `ilfd` runs from 23.6
-to 20.1 CPU minutes (attempt 8 of `doc/notes/ci_time.rst`). The eight-core
-and two-core figures, both over 120, are listed in `signoff/pending`
-(`ci_time`), and the budget is not met in this release.
+took 20.2 minutes of wall time and 105.2 CPU minutes on all eight cores
+(6240.2 s of user and 71.3 s of system time of `.ci/run` and every process
+under it, from `/usr/bin/time`), 98.3 of them in the ngspice decks and the
+flow, which meets the budget with 14.8 minutes to spare. The flow took 9.3
+CPU minutes and its fault 0.2.
+
+The cut that met it (attempt 9 of `doc/notes/ci_time.rst`): the `model`
+bench takes the ILFD's lock edges from the `ilfd` bench's own decks, which a
+sign-off run keeps once for both, in place of edge runs of its own. The six
+`model` runs went from 21.7 CPU minutes in the run of da4c959 to 15.2. The
+same decks were charged less in this run than in that one (the `mismatch`
+bench read 19.7 there and 17.6 here, the three `loop` runs 29.6 and 27.1),
+so part of the fall from 122.5 CPU minutes is the machine's: on the
+charges of da4c959 the run would have read about 116. The earlier runs of
+this release are recorded in the same note (f9cc0f6, f83538e and da4c959
+took 117.1, 123.4 and 122.5 on eight cores, the last two over the budget,
+and da4c959 pinned to two cores took 135.0). The run of this section was not
+repeated on two pinned cores.
 
 Attempt 6 (`doc/notes/ci_time.rst`) aims the C2 fault at the new `filter`
 bench instead of three `model` runs, reads the `mismatch` bench's staircases
@@ -396,16 +405,11 @@ only past its lock point with a shorter lead-in, runs the loop at a 3 ps
 step, and cuts the logic model's cost in Icarus and Verilator. Attempt 7
 runs each deck once in a sign-off run: the `loop` bench's own model bench
 repeated the `model` bench's decks at its corner text for text, and now
-takes their results from the run that made them. It also runs the ILFD with
-the ring stopped at the step that holds 78 steps in a period of the fastest
-rate the deck can meet (2 to 4 ps, as the 2 ps ring decks hold at 6.4 GHz).
-Against the run of fa373dd the three `loop` runs went from 37.7 to 28.2 CPU
-minutes, `mismatch` from 20.7 to 18.0 and the six `ilfd` runs from 25.4 to
-24.1 in the run of 0e559dc, while the six `model` runs read 21.8 and 21.0.
-The logic bench grew from 53 to 71 cases and runs three times (alone and
-under its two faults); the logic, reset and pytest runs and the benches'
-own Python took 6.8 CPU minutes outside the decks in the run of a7f6482
-and 8.6 outside the decks and the flow in the run of section 2.
+takes their results from the run that made them. Attempt 8 runs the `ilfd`
+bench's doubled-wire variants for the lock range alone. The logic bench
+runs its 71 cases three times (alone and under its two faults); the logic,
+reset and pytest runs and the benches' own Python took 6.9 CPU minutes
+outside the decks and the flow in the run of section 2.
 
 Every ngspice run writes its own CPU time beside its log (read by `wait4`
 when it ends), and the `flow` bench writes one record for every tool that it
@@ -417,42 +421,44 @@ The ledger of the run of section 2 is listed below.
 | `divider` | ff_0v735_m40c | 9 | 0 | 0.8 |
 | `divider` | ss_0v665_125c | 20 | 0 | 1.0 |
 | `divider` | tt_0v70_25c | 8 | 0 | 0.6 |
-| `fault divider_select_phase` | divider | 37 | 0 | 2.7 |
-| `fault flow_counter_period` | flow | 0 | 1 | 0.3 |
+| `fault divider_select_phase` | divider | 37 | 0 | 2.1 |
+| `fault flow_counter_period` | flow | 0 | 1 | 0.2 |
 | `fault model_c2_decade` | filter | 9 | 0 | 0.0 |
 | `filter` | ff_0v735_m40c | 3 | 0 | 0.0 |
 | `filter` | ss_0v665_125c | 3 | 0 | 0.0 |
 | `filter` | tt_0v70_25c | 3 | 0 | 0.0 |
-| `flow` | tt_0v70_25c | 0 | 1 | 10.0 |
-| `ilfd` | ff_0v735_m40c | 11 | 0 | 4.0 |
-| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 9 | 0 | 3.1 |
-| `ilfd` | ss_0v665_125c | 13 | 0 | 4.3 |
-| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 7 | 0 | 1.7 |
-| `ilfd` | tt_0v70_25c | 12 | 0 | 4.4 |
-| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 8 | 0 | 2.6 |
-| `loop` | ff_0v735_m40c | 20 | 0 | 10.8 |
-| `loop` | ss_0v665_125c | 20 | 0 | 9.1 |
-| `loop` | tt_0v70_25c | 20 | 0 | 9.7 |
-| `mismatch` | tt_0v70_25c | 60 | 0 | 19.7 |
-| `model` | ff_0v735_m40c | 21 | 0 | 3.5 |
-| `model` | ff_0v735_m40c_wire_scale_2.0 | 22 | 0 | 4.4 |
-| `model` | ss_0v665_125c | 21 | 0 | 3.2 |
-| `model` | ss_0v665_125c_wire_scale_2.0 | 22 | 0 | 3.7 |
-| `model` | tt_0v70_25c | 21 | 0 | 3.6 |
-| `model` | tt_0v70_25c_wire_scale_2.0 | 21 | 0 | 3.3 |
-| `osc` | ff_0v735_m40c | 4 | 0 | 2.1 |
-| `osc` | ss_0v665_125c | 4 | 0 | 2.9 |
-| `osc` | tt_0v70_25c | 4 | 0 | 2.4 |
-| all | | 412 | 2 | 113.9 |
+| `flow` | tt_0v70_25c | 0 | 1 | 9.3 |
+| `ilfd` | ff_0v735_m40c | 11 | 0 | 3.7 |
+| `ilfd` | ff_0v735_m40c_wire_scale_2.0 | 9 | 0 | 3.3 |
+| `ilfd` | ss_0v665_125c | 13 | 0 | 3.8 |
+| `ilfd` | ss_0v665_125c_wire_scale_2.0 | 7 | 0 | 1.8 |
+| `ilfd` | tt_0v70_25c | 12 | 0 | 3.1 |
+| `ilfd` | tt_0v70_25c_wire_scale_2.0 | 8 | 0 | 2.5 |
+| `loop` | ff_0v735_m40c | 23 | 0 | 9.9 |
+| `loop` | ss_0v665_125c | 24 | 0 | 8.5 |
+| `loop` | tt_0v70_25c | 23 | 0 | 8.7 |
+| `mismatch` | tt_0v70_25c | 60 | 0 | 17.6 |
+| `model` | ff_0v735_m40c | 24 | 0 | 2.4 |
+| `model` | ff_0v735_m40c_wire_scale_2.0 | 25 | 0 | 2.4 |
+| `model` | ss_0v665_125c | 25 | 0 | 2.0 |
+| `model` | ss_0v665_125c_wire_scale_2.0 | 25 | 0 | 2.9 |
+| `model` | tt_0v70_25c | 24 | 0 | 3.2 |
+| `model` | tt_0v70_25c_wire_scale_2.0 | 24 | 0 | 2.3 |
+| `osc` | ff_0v735_m40c | 4 | 0 | 1.9 |
+| `osc` | ss_0v665_125c | 4 | 0 | 2.6 |
+| `osc` | tt_0v70_25c | 4 | 0 | 2.1 |
+| all | | 441 | 2 | 98.3 |
 
 Each `loop` row holds the bench's own model bench, its ring sweep and pump
 bias, and the transistor loop run of 200 ns after pump enable, whose
 pump-off lead-in places the reference. A deck that ran before in the same
 run, text for text with its included files, is not run again and is charged
-0 (its folder holds a `.reused` file naming the run it came from), so the
-model decks are charged to whichever of the `model` and `loop` benches ran
-them first; in this run the `model` bench ran 50 of the 51 first and the
-`loop` bench one. The `pump` bench is not run by
+0 (its folder holds a `.reused` file naming the run it came from), so a
+shared deck is charged to whichever bench ran it first. In this run 92 deck
+runs came from the store: 50 in the `loop` bench's own model bench (36 first
+run by the `model` bench and 14 by the `ilfd` bench), 40 in the `model`
+bench (29 from the `ilfd` bench's staircase, plan and beat runs and 11 from
+the `loop` bench) and 2 in the `ilfd` bench (from the `model` bench). The `pump` bench is not run by
 `signoff run`, because no row uses its figures.
 
 ### 2.8 Jitter budget
@@ -472,13 +478,13 @@ whole run of section 2 (model, estimated). The method and its checks are in
 
 | Figure (ps rms, 1 to 100 MHz) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| `jitter_ps`, in all | 3.67 | 4.88 | 2.96 |
+| `jitter_ps`, in all | 3.67 | 4.87 | 2.96 |
 | ring stages | 2.30 | 3.29 | 1.76 |
 | ring bias on `vbn` and `vbp` | 2.75 | 3.49 | 2.30 |
 | pump | 0.65 | 0.64 | 0.52 |
 | R1 | 0.40 | 0.56 | 0.30 |
 
-The row `random_jitter` (at most 5 ps) is met at every corner, with 0.12 ps
+The row `random_jitter` (at most 5 ps) is met at every corner, with 0.13 ps
 to spare at `ss_0v665_125c`, and the stretch row (4 ps) at tt and ff. In the
 run of 82b2c1c it was missed at `ss_0v665_125c` (6.41 ps), where the bias
 devices' noise reached all three stages together through the 64:16 mirror
