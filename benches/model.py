@@ -247,14 +247,8 @@ def ilfd_track(folder, code, vctrl, delta):
 
 
 # ------------------------------------------------------------------------------
-# Ring settings for the ILFD runs
+# Control voltage for a ring rate
 # ------------------------------------------------------------------------------
-
-def ring_plan(table, floor):
-    """Ring plan from the table, with band 31 at 0 V (the floor) to reach low rates."""
-    return blocks.RingPlan(table[:, 1], (0.0,) + RING_VOLTS, [floor] + list(table[-1]),
-                           RING_VOLTS[1])
-
 
 def ring_volts_for(row, target, vdd):
     """vctrl for a target ring rate, extrapolating the table's end segments."""
@@ -498,12 +492,21 @@ def block_parameters(folder, values):
     note("trim %d runs free at %.4f GHz, tracking %.4f /V" % (trim, free[codes.index(trim)] / 1e9,
                                                             track))
 
-    # Lock edges and path delays at the band nearest the target at mid window
+    # Lock edges at the band nearest the target at mid window. They are the ilfd
+    # bench's own: its staircase, trim code and ring plan (blocks.trim_search) and
+    # its beat runs, the same decks text for text, so that a sign-off run runs them
+    # once for both benches. The width and shift are fractions of that code's own
+    # free-running rate.
     band = int(np.argmin(np.abs(table[:, 1] - F_RING)))
-    low, high = beat.lock_edges(folder / "lock", trim, mid, ring_plan(table, floor),
-                                2 * staircase[trim])
-    width, shift = fit.lock_figures(low, high, staircase[trim])
-    note("lock edges %.4f and %.4f GHz at band %d, trim %d" % (low / 1e9, high / 1e9, band, trim))
+    search = blocks.trim_search(folder / "ilfd", mid, F_ILFD)
+    edge_code, interior = blocks.nearest_code(search.codes, search.rates, F_ILFD)
+    if not interior:
+        raise BenchError("trim code %d is not bracketed by measured codes" % edge_code)
+    edge_free = search.rates[search.codes.index(edge_code)]
+    low, high = beat.lock_edges(folder / "ilfd", edge_code, mid, search.plan, 2 * edge_free)
+    width, shift = fit.lock_figures(low, high, edge_free)
+    note("lock edges %.4f and %.4f GHz at band %d, trim %d of the ilfd bench's staircase"
+         % (low / 1e9, high / 1e9, band, edge_code))
     fb_delay, chk_delay = path_delays(folder / "delay", band, trim,
                                       ring_volts_for(table[band], F_RING, vdd))
 
