@@ -507,3 +507,37 @@ def test_run_jobs_end_check_uses_the_job_step(monkeypatch, tmp_path, step, short
     else:
         with pytest.raises(blocks.BlockError, match="stopped at"):
             blocks.run_jobs([entry], tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Chain through the converter and the divide-by-8
+# ------------------------------------------------------------------------------
+
+def test_chain_counts_at_an_eighth_and_not_otherwise():
+    ilfd = [3.2e9, 3.2e9, 3.2e9, 3.0e9, 0.0]
+    fb = [4.0e8, 2.0e8, 8.0e8, 0.0, 0.0]
+    assert list(blocks.chain_counts(ilfd, fb)) == [True, False, False, False, False]
+
+
+def test_chain_counts_tolerance_both_sides():
+    assert list(blocks.chain_counts([3.2e9, 3.2e9], [4.0e8 * 1.009, 4.0e8 * 0.991])) == [True, True]
+    assert list(blocks.chain_counts([3.2e9, 3.2e9], [4.0e8 * 1.02, 4.0e8 * 0.98])) == [False, False]
+
+
+@pytest.mark.parametrize("ilfd, fb", [([3.2e9], [4e8, 4e8]), ([np.nan], [4e8]), ([-3.2e9], [4e8]),
+                                      ([3.2e9], [-4e8])])
+def test_chain_counts_garbled_rates_fail(ilfd, fb):
+    with pytest.raises(ValueError):
+        blocks.chain_counts(ilfd, fb)
+
+
+def test_chain_decks_carry_the_divider_and_fb_loads():
+    schedule = blocks.Schedule()
+    schedule.add(2 * NS, 1 * NS, trim=100, cal_vctrl=0.35, band=2, vctrl=0.05)
+    alone = blocks.ilfd_alone_deck(schedule, chain=True)
+    ringed = blocks.ilfd_deck(schedule, True, True, chain=True, fb_load=True)
+    for deck in (alone, ringed):
+        assert "tspc_div8" in deck and "div_select" in deck
+        assert deck.count("fb_clk vdd vdd pmos_lvt") == 2
+    assert "tspc_div8" not in blocks.ilfd_alone_deck(schedule)
+    assert "fb_load1" not in blocks.ilfd_deck(schedule, True, True, chain=True)

@@ -177,7 +177,14 @@ def ring_deck(schedule, enabled=True):
     return "\n".join(lines)
 
 
-def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True, kicks=()):
+# fb_clk drives the PFD and the logic, two gate inputs beside its wire
+FB_LOADS = ["Nfb_load1p fb_load1 fb_clk vdd vdd pmos_lvt l=20n nfin=2",
+            "Nfb_load1n fb_load1 fb_clk 0 0 nmos_lvt l=20n nfin=2",
+            "Nfb_load2p fb_load2 fb_clk vdd vdd pmos_lvt l=20n nfin=2",
+            "Nfb_load2n fb_load2 fb_clk 0 0 nmos_lvt l=20n nfin=2"]
+
+
+def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True, kicks=(), fb_load=False):
     """Ring as driver, ILFD with converter, selector and divide-by-8 as load.
 
     The ILFD tail comes from a second vco_bias on cal_vctrl, held at the
@@ -187,6 +194,7 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True, kicks=()):
     at each kick. ring_on "scheduled" takes the ring enable from the
     schedule's ring_en setting. Without chain the selector and divide-by-8
     behind the converter are left out, since they cannot reach the ILFD.
+    fb_load adds the two gate inputs that fb_clk drives in the core.
     """
     lines = ["Vsup vdd 0 {vdd}",
              "Vilfd vdd_ilfd 0 {vdd}",
@@ -240,6 +248,8 @@ def ilfd_deck(schedule, ring_on, ilfd_on, kick=None, chain=True, kicks=()):
                   "Xdiv8 div_in div_run fb_clk vdd 0 tspc_div8",
                   "Cw_fb_clk fb_clk 0 {2f*cap_scale*wire_scale}"]
         nets.append("div_in")
+        if fb_load:
+            lines += FB_LOADS
     lines += wire_loads(nets)
     return "\n".join(lines)
 
@@ -266,12 +276,14 @@ def kicked_source(schedule, kicks):
     return "pwl(%s)" % " ".join("%.6gp %.5f" % (time * 1e12, value) for time, value in points)
 
 
-def ilfd_alone_deck(schedule, enable=ENABLE):
+def ilfd_alone_deck(schedule, enable=ENABLE, chain=False):
     """ILFD with its converter and own bias, ring stopped.
 
     A stopped ring only holds inj still, and the injector is AC coupled, so a
     held node behind the tap buffer's output resistance stands in for the
-    ring, its bias, the clock buffer and the dividers.
+    ring, its bias, the clock buffer and the dividers. chain adds the
+    selector on the ILFD input and the released divide-by-8 with the gate
+    loads of fb_clk, with the stopped divide-by-2's output held low.
     """
     lines = ["Vsup vdd 0 {vdd}",
              "Vilfd vdd_ilfd 0 {vdd}",
@@ -288,8 +300,18 @@ def ilfd_alone_deck(schedule, enable=ENABLE):
               "Xilfd inj vtail trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ilfd_en "
               "ilfd_p ilfd_n vdd_ilfd 0 ilfd",
               "Xconvert ilfd_p ilfd_n ilfd_out vdd_conv 0 cml_to_cmos"]
-    lines += wire_loads(("cal_vctrl", "cal_vbn", "cal_vbp", "vtail", "inj", "ilfd_p", "ilfd_n",
-                         "ilfd_out", "ilfd_en"))
+    nets = ["cal_vctrl", "cal_vbn", "cal_vbp", "vtail", "inj", "ilfd_p", "ilfd_n", "ilfd_out",
+            "ilfd_en"]
+    if chain:
+        lines += controlled("div2_sel", "div2_sel", "0")
+        lines += controlled("div_run", "div_run", "{vdd}")
+        lines += ["Vdiv2_out div2_out_src 0 0",
+                  "Rdiv2_out div2_out_src div2_out %s" % CONTROL_OHMS,
+                  "Xselect ilfd_out div2_out div2_sel div_in vdd 0 div_select",
+                  "Xdiv8 div_in div_run fb_clk vdd 0 tspc_div8",
+                  "Cw_fb_clk fb_clk 0 {2f*cap_scale*wire_scale}"] + FB_LOADS
+        nets += ["div_in", "div2_out"]
+    lines += wire_loads(nets)
     return "\n".join(lines)
 
 
@@ -680,6 +702,75 @@ def ilfd_staircase(folder, codes, vctrl, tag="staircase", expected=None,
     found, _ = ilfd_frequencies(folder, settings, tag=tag, expected=expected, periods=periods,
                                 least=least)
     return found
+
+
+# ------------------------------------------------------------------------------
+# ILFD counted through the converter and the divide-by-8
+# ------------------------------------------------------------------------------
+
+# A window holds CHAIN_PERIODS whole fb_clk periods with a rate 30 % below the
+# expected one, after CHAIN_RESYNC periods in which a divider that has just
+# started may still be leaving a held state.
+CHAIN_PERIODS = 3
+CHAIN_RESYNC = 1
+CHAIN_RATIO = 8
+
+
+def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=False):
+    """ILFD output and fb_clk rates in Hz of each held setting, in one run.
+
+    settings are dicts of trim and cal_vctrl (the ILFD tail's vctrl), and,
+    with ring_on, band and vctrl of the running ring (ilfd_deck); with the
+    ring stopped the ILFD runs in ilfd_alone_deck. Both decks carry the
+    selector, the released divide-by-8 and fb_clk's gate loads.
+    expected(setting) is the ILFD rate in Hz that sizes each window and the
+    time step. A window in which the ILFD or fb_clk gives fewer than
+    CHAIN_PERIODS whole periods reads 0 Hz for it, since a stalled chain is
+    the finding and not a failed run.
+    """
+    schedule = Schedule()
+    previous = None
+    for setting in settings:
+        rate = float(expected(setting))
+        if not (math.isfinite(rate) and rate > 0):
+            raise BlockError("%s: no expected rate for %r" % (tag, setting))
+        if previous is None:
+            settle = ILFD_STARTUP + (RING_STARTUP if ring_on else 0.0)
+        else:
+            settle = code_settle(previous["trim"], setting["trim"])
+            if previous["cal_vctrl"] != setting["cal_vctrl"]:
+                settle = max(settle, ILFD_SETTLE_VCTRL)
+        settle += CHAIN_RESYNC * CHAIN_RATIO / rate
+        schedule.add(settle + (CHAIN_PERIODS + 2) * CHAIN_RATIO / rate, settle, **setting)
+        previous = setting
+    if ring_on:
+        body = ilfd_deck(schedule, True, True, chain=True, fb_load=True)
+        step = STEP
+    else:
+        body = ilfd_alone_deck(schedule, chain=True)
+        step = held_step(STEP_EXPECTED_MARGIN * max(expected(setting) for setting in settings))
+    data, = run_jobs([job(tag, heading + body, schedule.stop,
+                          ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"], step)], folder)
+    level = vdd() / 2
+    windows = schedule.windows()
+    swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
+    ilfd_edges = measure.crossings(data["time"], swing, 0.0, "both")
+    fb_edges = measure.crossings(data["time"], data["v(fb_clk)"], level, "rise")
+    ilfd_hz = window_frequencies(ilfd_edges, windows, CHAIN_RATIO * CHAIN_PERIODS, per_edge=2)
+    fb_hz = window_frequencies(fb_edges, windows, CHAIN_PERIODS)
+    return np.nan_to_num(ilfd_hz, nan=0.0), np.nan_to_num(fb_hz, nan=0.0)
+
+
+def chain_counts(ilfd_hz, fb_hz, tolerance=0.01):
+    """True where fb_clk runs at the ILFD's rate over CHAIN_RATIO within tolerance."""
+    ilfd_hz, fb_hz = np.asarray(ilfd_hz, dtype=float), np.asarray(fb_hz, dtype=float)
+    if ilfd_hz.shape != fb_hz.shape or not np.all(np.isfinite(ilfd_hz) & np.isfinite(fb_hz)):
+        raise ValueError("chain rates: expected two finite arrays of one shape")
+    if np.any(ilfd_hz < 0) or np.any(fb_hz < 0):
+        raise ValueError("chain rates: negative rate")
+    running = (ilfd_hz > 0) & (fb_hz > 0)
+    ratio = np.divide(CHAIN_RATIO * fb_hz, ilfd_hz, out=np.zeros_like(fb_hz), where=running)
+    return running & (np.abs(ratio - 1) <= tolerance)
 
 
 def ilfd_track(folder, code, vctrl, delta):
