@@ -541,3 +541,71 @@ def test_chain_decks_carry_the_divider_and_fb_loads():
         assert deck.count("fb_clk vdd vdd pmos_lvt") == 2
     assert "tspc_div8" not in blocks.ilfd_alone_deck(schedule)
     assert "fb_load1" not in blocks.ilfd_deck(schedule, True, True, chain=True)
+
+
+# ------------------------------------------------------------------------------
+# Lowest code that the chain counts
+# ------------------------------------------------------------------------------
+
+def fake_chain(threshold, below=0.0):
+    """Rates of a chain that counts from threshold up; below sets fb_clk over the ILFD there."""
+    reads = []
+
+    def read(code):
+        reads.append(code)
+        ilfd = 2.4e9 * 1.5 ** (code / 255)
+        fb = ilfd / blocks.CHAIN_RATIO if code >= threshold else ilfd * below
+        return np.array([ilfd]), np.array([fb])
+    return read, reads
+
+
+@pytest.mark.parametrize("threshold", [1, 105, 106, 128, 129, 255])
+def test_chain_threshold_bisects_to_the_lowest_counting_code(threshold):
+    read, reads = fake_chain(threshold)
+    found, read_codes = blocks.chain_threshold(read)
+    assert found == threshold
+    assert read_codes == reads and reads[0] == 0 and len(reads) == 9
+    assert threshold in reads and threshold - 1 in reads
+
+
+def test_chain_threshold_reads_the_known_codes():
+    read, _ = fake_chain(106)
+    assert blocks.chain_threshold(read) == (106, [0, 128, 64, 96, 112, 104, 108, 106, 105])
+
+
+def test_chain_threshold_ends_at_code_0_when_it_counts():
+    read, reads = fake_chain(0)
+    assert blocks.chain_threshold(read) == (0, [0])
+    assert reads == [0]
+
+
+def test_chain_threshold_at_no_code():
+    read, reads = fake_chain(256)
+    assert blocks.chain_threshold(read) == (256, [0, 128, 192, 224, 240, 248, 252, 254, 255])
+    read, _ = fake_chain(512)
+    assert blocks.chain_threshold(read, 512)[0] == 512
+
+
+def test_chain_threshold_wrong_ratio_is_not_counting():
+    # divide-by-4 or divide-by-16 below the threshold
+    for below in (1 / 4, 1 / 16):
+        read, _ = fake_chain(106, below)
+        assert blocks.chain_threshold(read)[0] == 106
+
+
+@pytest.mark.parametrize("reading", [(np.array([np.nan]), np.array([4e8])),
+                                     (np.array([3.2e9]), np.array([-4e8])),
+                                     (np.array([3.2e9, 3.2e9]), np.array([4e8, 4e8])),
+                                     (np.array([3.2e9]), np.array([4e8, 4e8]))])
+def test_chain_threshold_garbled_reading_fails(reading):
+    with pytest.raises(ValueError):
+        blocks.chain_threshold(lambda code: reading)
+
+
+def test_chain_threshold_garbled_reading_mid_search_fails():
+    read, _ = fake_chain(106)
+
+    def garbled(code):
+        return (np.array([np.nan]), np.array([0.0])) if code == 96 else read(code)
+    with pytest.raises(ValueError):
+        blocks.chain_threshold(garbled)

@@ -723,10 +723,10 @@ def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=Fal
     with ring_on, band and vctrl of the running ring (ilfd_deck); with the
     ring stopped the ILFD runs in ilfd_alone_deck. Both decks carry the
     selector, the released divide-by-8 and fb_clk's gate loads.
-    expected(setting) is the ILFD rate in Hz that sizes each window and the
-    time step. A window in which the ILFD or fb_clk gives fewer than
-    CHAIN_PERIODS whole periods reads 0 Hz for it, since a stalled chain is
-    the finding and not a failed run.
+    expected(setting) is the ILFD rate in Hz that sizes each window. A
+    window in which the ILFD or fb_clk gives fewer than CHAIN_PERIODS whole
+    periods reads 0 Hz for it, since a stalled chain is the finding and not a
+    failed run.
     """
     schedule = Schedule()
     previous = None
@@ -745,12 +745,14 @@ def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=Fal
         previous = setting
     if ring_on:
         body = ilfd_deck(schedule, True, True, chain=True, fb_load=True)
-        step = STEP
     else:
         body = ilfd_alone_deck(schedule, chain=True)
-        step = held_step(STEP_EXPECTED_MARGIN * max(expected(setting) for setting in settings))
+
+    # Both decks run at STEP, as the divider decks do. With the ring stopped, the held
+    # steps of 3 and 4 ps stopped ngspice (time step too small) at a rising edge of
+    # fb_clk in three of six single-code runs at tt_0v70_25c.
     data, = run_jobs([job(tag, heading + body, schedule.stop,
-                          ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"], step)], folder)
+                          ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"], STEP)], folder)
     level = vdd() / 2
     windows = schedule.windows()
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
@@ -771,6 +773,36 @@ def chain_counts(ilfd_hz, fb_hz, tolerance=0.01):
     running = (ilfd_hz > 0) & (fb_hz > 0)
     ratio = np.divide(CHAIN_RATIO * fb_hz, ilfd_hz, out=np.zeros_like(fb_hz), where=running)
     return running & (np.abs(ratio - 1) <= tolerance)
+
+
+def chain_threshold(read, codes=256):
+    """Lowest trim code at which the chain counts, codes when none does, and the codes read.
+
+    read(code) gives the ILFD and fb_clk rates of that code alone
+    (chain_rates). A mended chain counts at code 0, so code 0 is read first
+    and ends the search when it counts. Otherwise the chain counts above a
+    threshold, which is bisected between the highest code read stalled and
+    the lowest read counting.
+    """
+    read_codes = []
+
+    def counts(code):
+        found = chain_counts(*read(code))
+        if found.shape != (1,):
+            raise ValueError("chain rates of code %d: expected one reading" % code)
+        read_codes.append(code)
+        return bool(found[0])
+
+    if counts(0):
+        return 0, read_codes
+    stalled, counting = 0, codes
+    while counting - stalled > 1:
+        middle = (stalled + counting) // 2
+        if counts(middle):
+            counting = middle
+        else:
+            stalled = middle
+    return counting, read_codes
 
 
 def ilfd_track(folder, code, vctrl, delta):
