@@ -47,11 +47,18 @@ def staircase_hz(params, code):
 
 def widened(params, bits):
     """The same staircase spread over 2**bits codes: each point's code scaled by 2**(bits - 8),
-    so that even codes keep their 8-bit rates and odd codes fall halfway in ratio."""
+    so that even codes keep their 8-bit rates and odd codes fall halfway in ratio. The chain's
+    lowest counting code scales with them, so an odd code just below it stays stalled."""
     moved = dict(params)
     for i in range(int(params["ilfd_points"])):
         moved["ilfd_code_i%02d" % i] = params["ilfd_code_i%02d" % i] * 2 ** (bits - 8)
+    moved["ilfd_chain_code"] = params["ilfd_chain_code"] * 2 ** (bits - 8)
     return moved
+
+
+def counted_codes(params, bits=8):
+    """Trim codes whose free-running ILFD the chain counts with the ring stopped."""
+    return range(int(params["ilfd_chain_code"]), 2 ** bits)
 
 
 def ilfd_preset_hz(params, code):
@@ -95,10 +102,14 @@ def trim_offset(params, band, trim):
 
 
 def reach(params):
-    """References the calibration can serve at this corner (Hz)."""
+    """References the calibration can serve at this corner (Hz), None when the chain counts at
+    no trim code. The trim reads only the codes that the chain counts."""
+    codes = counted_codes(params)
+    if not codes:
+        return None
     preset = params["preset_v"]
-    low = max(svmodel.ring_hz(params, 31, preset) / 16, ilfd_preset_hz(params, 0) / 8)
-    high = min(svmodel.ring_hz(params, 0, preset) / 16, ilfd_preset_hz(params, 255) / 8)
+    low = max(svmodel.ring_hz(params, 31, preset) / 16, ilfd_preset_hz(params, codes[0]) / 8)
+    high = min(svmodel.ring_hz(params, 0, preset) / 16, ilfd_preset_hz(params, codes[-1]) / 8)
     return low, high
 
 
@@ -295,8 +306,12 @@ def check_cold(out, band=None, trim=None):
 
 
 def best_trim(params, band, bits=8):
-    """Trim whose free-running ILFD at the preset lies nearest half the band's ring there."""
-    return min(range(2 ** bits), key=lambda code: abs(math.log1p(trim_offset(params, band, code))))
+    """Trim that the chain counts whose free-running ILFD at the preset lies nearest half the
+    band's ring there, None when the chain counts at no code."""
+    codes = counted_codes(params, bits)
+    if not codes:
+        return None
+    return min(codes, key=lambda code: abs(math.log1p(trim_offset(params, band, code))))
 
 
 def check_cold_trim(out, params, bits=8):
@@ -304,6 +319,8 @@ def check_cold_trim(out, params, bits=8):
     problems = check_cold(out)
     s = out["summary"]
     best = best_trim(params, int(s["band"]), bits)
+    if best is None:
+        return problems + ["the chain counts at no trim code"]
     print("trim %s %s band %d trim %d best %d" % (out["name"], out["simulator"], s["band"],
                                                   s["trim"], best))
     if abs(s["trim"] - best) > 1:
@@ -835,10 +852,18 @@ def cases(constants):
     """(name, params, plusargs, check, trim bits) for every case."""
     table = {corner: corner_params(corner) for corner in CORNERS}
     reaches = {corner: reach(params) for corner, params in table.items()}
-    for corner, (low, high) in reaches.items():
-        print("reach %s %.1f to %.1f MHz" % (corner, low / 1e6, high / 1e6))
-    below = 0.9 * min(low for low, _ in reaches.values())
-    above = 1.1 * max(high for _, high in reaches.values())
+    for corner, found in reaches.items():
+        if found is None:
+            print("reach %s none, the chain counts at no trim code" % corner)
+        else:
+            print("reach %s %.1f to %.1f MHz from trim %d" % (corner, found[0] / 1e6,
+                                                              found[1] / 1e6,
+                                                              table[corner]["ilfd_chain_code"]))
+    served = [found for found in reaches.values() if found is not None]
+    if not served:
+        raise spice.SimulationError("the chain counts at no trim code on any set")
+    below = 0.9 * min(low for low, _ in served)
+    above = 1.1 * max(high for _, high in served)
 
     tt = table["tt_0v70_25c"]
     out = []
@@ -941,7 +966,7 @@ def run_case(command, simulator, case, folder):
     name, params, plusargs, check, bits = case
     where = folder / ("%s_%d" % (simulator, bits) if bits != 8 else simulator)
     params_file = where / ("%s.params" % name)
-    svmodel.write_params(params, params_file)
+    svmodel.write_params(params, params_file, trim_bits=bits)
     args = ["params=%s" % params_file, "rst_ns=%g" % svmodel.RESET_NS] + plusargs
     if not any(a.startswith("ref_mhz=") for a in args):
         args.append("ref_mhz=400")
@@ -1030,10 +1055,16 @@ def main():
     slowest = {}
     for (sim, case), out in zip(jobs, results):
         name, _, _, check, bits = case
-        if check is None:
-            problems = check_relock(out, codes_at(out, first(out, "lock", 1) or 0.0))
-        else:
-            problems = check(out)
+
+        # A check that finds its stimulus missing, such as a move in lock after a cold
+        # start that never locked, fails its case and leaves the others to be judged.
+        try:
+            if check is None:
+                problems = check_relock(out, codes_at(out, first(out, "lock", 1) or 0.0))
+            else:
+                problems = check(out)
+        except spice.SimulationError as error:
+            problems = [str(error)]
         if name.startswith("cold"):
             try:
                 total, more = traced_count(out, constants)

@@ -79,6 +79,10 @@ DROOP_START    = 1e-9
 STEP           = "2p"
 STEP_SLOW      = "3p"
 
+# Figures read at the lock of the cold start
+LOCK_FIGURES   = ("bw_mhz", "pm_deg", "relock_us", "coldstart_us", "kvco_ghz_per_v", "icp_ua",
+                  "band_code", "trim_code", "icp_code", "ilfd_pole_mhz")
+
 
 class BenchError(RuntimeError):
     pass
@@ -475,6 +479,28 @@ def ring_floor(folder):
 
 
 # ------------------------------------------------------------------------------
+# Lowest code that the chain counts, ring stopped and vctrl at vdd/2
+# ------------------------------------------------------------------------------
+
+def chain_code(folder, codes, free, vctrl):
+    """(lowest trim code whose free-running ILFD reaches fb_clk, codes read, CPU seconds).
+
+    Each code is its own short run of the ILFD, converter, selector and
+    divide-by-8, its window sized from the staircase's rate at that code.
+    """
+    def expected(setting):
+        return float(np.interp(setting["trim"], codes, free))
+
+    def read(code):
+        return blocks.chain_rates(folder, [{"trim": code, "cal_vctrl": vctrl}], expected,
+                                  tag="chain_%03d" % code)
+
+    found, read_codes = blocks.chain_threshold(read, CODES)
+    seconds = sum(spice.read_cpu(path) for path in folder.glob("chain_*/chain_*.cpu"))
+    return found, read_codes, seconds
+
+
+# ------------------------------------------------------------------------------
 # Block parameters
 # ------------------------------------------------------------------------------
 
@@ -529,6 +555,9 @@ def block_parameters(folder, values, loop_pass=False, with_droop=True, full_tabl
     track = ilfd_track(folder / "ilfd", trim, mid, TRACK_DELTA)
     note("trim %d runs free at %.4f GHz, tracking %.4f /V" % (trim, free[codes.index(trim)] / 1e9,
                                                             track))
+    chain, read_codes, seconds = chain_code(folder / "chain", codes, free, mid)
+    note("chain counts from trim %d up, ring stopped at %.4f V (codes %s read, %.1f CPU s)"
+         % (chain, mid, " ".join(str(code) for code in read_codes), seconds))
 
     # Lock edges at the trim code, aimed from the table; both are fractions of
     # that code's free-running rate
@@ -550,6 +579,7 @@ def block_parameters(folder, values, loop_pass=False, with_droop=True, full_tabl
 
     params = {"vdd": vdd, "ring_floor_hz": floor, "ilfd_points": len(codes),
               "ilfd_track": track, "ilfd_range": width, "ilfd_shift": shift,
+              "ilfd_chain_code": chain,
               "pump_up_unit_a": up, "pump_dn_unit_a": dn, "pump_leak_a": leak,
               "pfd_reset_s": reset, "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
               "preset_v": preset_v, "droop_v_per_s": drift,
@@ -622,7 +652,20 @@ def model_figures(folder, values, loop_pass=False, wire_study=False):
         header.append("The doubled-wire study: droop not measured, ring table read coarsely.")
     svmodel.write_params(params, folder / "model_params.txt", header)
 
-    cold = svmodel.run(params, "coldstart", F_REF, folder / "sv_coldstart")
+    # Every other figure is read at the lock that the cold start reaches, so a
+    # calibration fault leaves only those measured apart from it.
+    try:
+        cold = svmodel.run(params, "coldstart", F_REF, folder / "sv_coldstart")
+    except svmodel.CalibrationFault as fault:
+        if loop_pass:
+            raise
+        note(str(fault))
+        figures = [("ilfd_chain_code", params["ilfd_chain_code"])]
+        if whole_bench:
+            figures.append(("droop_mv", params["droop_v_per_s"] * STANDBY * 1e3))
+        figures.append(("pfd_reset_ps", params["pfd_reset_s"] * 1e12))
+        missing = [name for name in LOCK_FIGURES if whole_bench or name != "relock_us"]
+        return figures, {"params": params, "fault": str(fault), "missing": missing}
     band, trim, icp = cold["band_code"], cold["trim_code"], cold["icp_code"]
     vctrl = cold["vctrl_v"]
     note("coldstart: band %d, trim %d, icp %d, vctrl %.4f V" % (band, trim, icp, vctrl))
@@ -645,7 +688,8 @@ def model_figures(folder, values, loop_pass=False, wire_study=False):
                 ("icp_ua", loop["icp"] * 1e6),
                 ("band_code", band),
                 ("trim_code", trim),
-                ("icp_code", icp)]
+                ("icp_code", icp),
+                ("ilfd_chain_code", params["ilfd_chain_code"])]
     if whole_bench:
         figures.append(("droop_mv", params["droop_v_per_s"] * STANDBY * 1e3))
     figures += [("ilfd_pole_mhz", loop["pole"] / 1e6),
@@ -690,6 +734,13 @@ def main():
     areas = [] if wire_study else area_figures()
     figures, context = model_figures(folder, values, wire_study=wire_study)
     spice.print_figures(figures + areas)
+
+    # A calibration fault is the model's result and not a failed run, so the bench
+    # ends normally and the rows of the figures left unprinted fail as not measured.
+    if "fault" in context:
+        note("%s, so %s and the jitter budget are not printed"
+             % (context["fault"], ", ".join(context["missing"])))
+        return
     spice.print_figures(jitter_figures(folder / "jitter", values, context))
 
 

@@ -29,9 +29,9 @@ module kabloc_analog #(
   real ring_hz    [0:31][0:2];
   real ilfd_code  [0:MAX_POINTS-1];
   real ilfd_free  [0:MAX_POINTS-1];
-  int  ilfd_points;
+  int  ilfd_points, ilfd_chain_code;
 
-  bit  seen_scalar [0:16];
+  bit  seen_scalar [0:17];
   bit  seen_vctrl  [0:2];
   bit  seen_ring   [0:31][0:2];
   bit  seen_code   [0:MAX_POINTS-1];
@@ -58,7 +58,7 @@ module kabloc_analog #(
   // f_free = ilfd_factor * stair(trim) * exp(ilfd_track * (vctrl - vdd/2)).
   real ring_factor = 1.0;
 
-  localparam int SCALARS = 17;
+  localparam int SCALARS = 18;
   string scalar_key [0:SCALARS-1];
   real scalar_value [0:SCALARS-1];
 
@@ -168,8 +168,8 @@ module kabloc_analog #(
 
     scalar_key = '{
       "vdd", "ring_floor_hz", "ilfd_points", "ilfd_track", "ilfd_range", "ilfd_shift",
-      "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s", "r1_ohm", "c1_f",
-      "c2_f", "preset_v", "droop_v_per_s", "fb_delay_s", "chk_delay_s"};
+      "ilfd_chain_code", "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s",
+      "r1_ohm", "c1_f", "c2_f", "preset_v", "droop_v_per_s", "fb_delay_s", "chk_delay_s"};
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "params: no +params=FILE");
     fd = $fopen(path, "r");
@@ -197,25 +197,28 @@ module kabloc_analog #(
     for (int i = 0; i < SCALARS; i++)
       if (!seen_scalar[i])
         $fatal(1, "params: %s missing from %s", scalar_key[i], path);
-    vdd            = scalar_value[0];
-    ring_floor_hz  = scalar_value[1];
-    ilfd_points    = int'(scalar_value[2]);
-    ilfd_track     = scalar_value[3];
-    ilfd_range     = scalar_value[4];
-    ilfd_shift     = scalar_value[5];
-    pump_up_unit_a = scalar_value[6];
-    pump_dn_unit_a = scalar_value[7];
-    pump_leak_a    = scalar_value[8];
-    pfd_reset_s    = scalar_value[9];
-    r1_ohm         = scalar_value[10];
-    c1_f           = scalar_value[11];
-    c2_f           = scalar_value[12];
-    preset_v       = scalar_value[13];
-    droop_v_per_s  = scalar_value[14];
-    fb_delay_s     = scalar_value[15];
-    chk_delay_s    = scalar_value[16];
+    vdd             = scalar_value[0];
+    ring_floor_hz   = scalar_value[1];
+    ilfd_points     = int'(scalar_value[2]);
+    ilfd_track      = scalar_value[3];
+    ilfd_range      = scalar_value[4];
+    ilfd_shift      = scalar_value[5];
+    ilfd_chain_code = int'(scalar_value[6]);
+    pump_up_unit_a  = scalar_value[7];
+    pump_dn_unit_a  = scalar_value[8];
+    pump_leak_a     = scalar_value[9];
+    pfd_reset_s     = scalar_value[10];
+    r1_ohm          = scalar_value[11];
+    c1_f            = scalar_value[12];
+    c2_f            = scalar_value[13];
+    preset_v        = scalar_value[14];
+    droop_v_per_s   = scalar_value[15];
+    fb_delay_s      = scalar_value[16];
+    chk_delay_s     = scalar_value[17];
     if (ilfd_points != scalar_value[2])
       $fatal(1, "params: ilfd_points = %g is not a whole number", scalar_value[2]);
+    if (ilfd_chain_code != scalar_value[6])
+      $fatal(1, "params: ilfd_chain_code = %g is not a whole number", scalar_value[6]);
     for (int k = 0; k < 3; k++) begin
       if (!seen_vctrl[k])
         $fatal(1, "params: ring_vctrl_v%0d missing", k);
@@ -261,6 +264,8 @@ module kabloc_analog #(
     assert (ilfd_range > 0 && ilfd_range < 1)  else $fatal(1, "params: ilfd_range = %g", ilfd_range);
     assert (ilfd_shift > -0.5 && ilfd_shift < 0.5) else $fatal(1, "params: ilfd_shift = %g", ilfd_shift);
     assert (ilfd_track >= 0 && ilfd_track < 20) else $fatal(1, "params: ilfd_track = %g", ilfd_track);
+    assert (ilfd_chain_code >= 0 && ilfd_chain_code <= (1 << TRIM_BITS))
+      else $fatal(1, "params: ilfd_chain_code = %0d outside 0..%0d", ilfd_chain_code, 1 << TRIM_BITS);
     assert (pump_up_unit_a > 0 && pump_up_unit_a < 1e-3)
       else $fatal(1, "params: pump_up_unit_a = %g", pump_up_unit_a);
     assert (pump_dn_unit_a > 0 && pump_dn_unit_a < 1e-3)
@@ -396,6 +401,10 @@ module kabloc_analog #(
   real rate_ring, rate_ilfd, rate_sel, rate_chk;
   bit  in_range;
 
+  // Below ilfd_chain_code the converter does not switch on the free-running ILFD's swing,
+  // so with the ring stopped the divide-by-8 gets no clock on the ILFD path.
+  bit  chain_stalled;
+
   // One task without calls, because Icarus spends more on a call than on its arithmetic.
   // Ring from its band's table with the floor below. ILFD after Adler: inside its range
   // the output is half the ring, outside it runs at its own pulled beat.
@@ -434,7 +443,7 @@ module kabloc_analog #(
           r[ILFD] = r[RING] / 2.0 - $sqrt(r[OFFSET] * r[OFFSET] - r[HALF_RANGE] * r[HALF_RANGE]);
       end
     end
-    r[SEL] = r_div2_sel ? r[CHK] : r[ILFD];
+    r[SEL] = r_div2_sel ? r[CHK] : (chain_stalled ? 0.0 : r[ILFD]);
 
     rate_ring = r[RING];
     rate_chk = r[CHK];
@@ -658,6 +667,7 @@ module kabloc_analog #(
     r_div2_en  = div2_en;
     r_hold     = hold;
     r_preset   = preset;
+    chain_stalled = !r_ring_en && r_trim < ilfd_chain_code;
     if (ready && $realtime > 1.0 && (^{band, trim, icp, ring_en, ilfd_en, pump_en, div2_sel, div2_en, hold, preset}) === 1'bx)
       $error("model: unknown control input at %0.1f ps", $realtime);
     cache_band();

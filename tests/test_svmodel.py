@@ -89,6 +89,37 @@ def test_params_missing_duplicate_or_garbled_fail(cases, tmp_path):
             svmodel.read_params(path)
 
 
+def test_params_need_a_whole_chain_code_in_range(cases, tmp_path):
+    lines = (cases / "params_tt_0v70_25c.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("ilfd_chain_code")]
+    assert len(kept) == len(lines) - 1
+    for value, good in (("0", True), ("256", True), ("-1", False), ("257", False),
+                        ("105.5", False), ("1e2x", False), ("nan", False)):
+        path = tmp_path / ("chain_%s" % value)
+        path.write_text("\n".join(kept + ["ilfd_chain_code %s" % value]) + "\n")
+        if good:
+            assert svmodel.read_params(path)["ilfd_chain_code"] == int(value)
+        else:
+            with pytest.raises(SimulationError):
+                svmodel.read_params(path)
+    (tmp_path / "missing").write_text("\n".join(kept) + "\n")
+    with pytest.raises(SimulationError, match="ilfd_chain_code"):
+        svmodel.read_params(tmp_path / "missing")
+
+
+def test_chain_code_range_follows_the_trim_width(cases, tmp_path):
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    params["ilfd_chain_code"] = 512
+    with pytest.raises(SimulationError):
+        svmodel.write_params(params, tmp_path / "p8.txt")
+    svmodel.write_params(params, tmp_path / "p9.txt", trim_bits=9)
+    assert "ilfd_chain_code    512\n" in (tmp_path / "p9.txt").read_text()
+    assert svmodel.read_params(tmp_path / "p9.txt", trim_bits=9)["ilfd_chain_code"] == 512
+    params["ilfd_chain_code"] = 513
+    with pytest.raises(SimulationError):
+        svmodel.write_params(params, tmp_path / "p9.txt", trim_bits=9)
+
+
 def test_params_round_trip(cases, tmp_path):
     params = svmodel.read_params(cases / "params_ss_0v665_125c.txt")
     svmodel.write_params(params, tmp_path / "p.txt")
@@ -170,6 +201,39 @@ def test_step_refuses_an_error_beyond_the_period(cases, tmp_path):
         with pytest.raises(SimulationError):
             svmodel.run(params, "step", 400e6, tmp_path, rtl=[cases / "logic_stub_ctrl.sv"],
                         band=13, trim=80, icp=0, error_s=error)
+
+
+def stub_run(cases, tmp_path, text):
+    (tmp_path / "params.txt").write_text(text)
+    command = svmodel.build(tmp_path, "icarus", [cases / "logic_stub_ctrl.sv"])
+    return svmodel.simulate(command, ["params=%s" % (tmp_path / "params.txt"), "stop_ns=100"],
+                            tmp_path, "stub")
+
+
+@needs_icarus
+def test_model_reader_requires_the_chain_code(cases, tmp_path):
+    lines = (cases / "params_tt_0v70_25c.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("ilfd_chain_code")]
+    assert stub_run(cases, tmp_path, "\n".join(kept + ["ilfd_chain_code 256"]) + "\n")["end_ns"]
+    for value in ("missing", "257", "-1", "105.5", "1e2x"):
+        text = kept if value == "missing" else kept + ["ilfd_chain_code %s" % value]
+        with pytest.raises(SimulationError):
+            stub_run(cases, tmp_path, "\n".join(text) + "\n")
+        assert "params: " in (tmp_path / "stub.log").read_text()
+
+
+@needs_icarus
+@pytest.mark.parametrize("chain, locks", [(0, True), (60, True), (120, False), (256, False)])
+def test_cold_start_stalls_below_the_chain_code(cases, tmp_path, chain, locks):
+    # The typical set trims to about code 82 at 400 MHz with the ring stopped
+    params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    params["ilfd_chain_code"] = chain
+    if locks:
+        result = svmodel.run(params, "coldstart", 400e6, tmp_path)
+        assert result["trim_code"] >= 60 and result["coldstart_us"] < 10
+    else:
+        with pytest.raises(svmodel.CalibrationFault, match="cal_fault"):
+            svmodel.run(params, "coldstart", 400e6, tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -278,3 +342,48 @@ def test_traced_cold_start_agrees_with_the_count(cases, tmp_path, bits):
         assert cycles <= bound[phase]
     assert traced["boot"][0] == bound["boot"] and traced["lock"][0] == bound["lock"]
     assert out["summary"]["lock"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Calibration reach of the logic bench with the chain's lowest counting code
+# ------------------------------------------------------------------------------
+
+def with_chain(params, code):
+    moved = dict(params)
+    moved["ilfd_chain_code"] = code
+    return moved
+
+
+def test_reach_starts_at_the_chain_code(cases):
+    bench = logic_bench()
+    params = svmodel.read_params(cases / "params_ss_0v665_125c.txt")
+    preset = params["preset_v"]
+    ring_low = svmodel.ring_hz(params, 31, preset) / 16
+    low, high = bench.reach(with_chain(params, 0))
+    assert low == pytest.approx(max(ring_low, bench.ilfd_preset_hz(params, 0) / 8), rel=1e-12)
+    assert high == pytest.approx(min(svmodel.ring_hz(params, 0, preset) / 16,
+                                     bench.ilfd_preset_hz(params, 255) / 8), rel=1e-12)
+    moved_low, moved_high = bench.reach(with_chain(params, 106))
+    assert moved_low == pytest.approx(bench.ilfd_preset_hz(params, 106) / 8, rel=1e-12)
+    assert moved_low > low and moved_high == high
+    assert bench.reach(with_chain(params, 256)) is None
+
+
+def test_best_trim_is_a_code_the_chain_counts(cases):
+    bench = logic_bench()
+    params = bench.placed(svmodel.read_params(cases / "params_tt_0v70_25c.txt"), 16, 90, 400e6)
+    assert bench.best_trim(with_chain(params, 0), 16) == 90
+    assert bench.best_trim(with_chain(params, 90), 16) == 90
+    assert bench.best_trim(with_chain(params, 91), 16) == 91
+    assert bench.best_trim(with_chain(params, 200), 16) == 200
+    assert bench.best_trim(with_chain(params, 256), 16) is None
+
+
+def test_widened_set_scales_the_chain_code(cases):
+    bench = logic_bench()
+    params = with_chain(svmodel.read_params(cases / "params_tt_0v70_25c.txt"), 106)
+    wide = bench.widened(params, 9)
+    assert wide["ilfd_chain_code"] == 212
+    assert bench.staircase_hz(wide, 212) == pytest.approx(bench.staircase_hz(params, 106))
+    assert bench.widened(with_chain(params, 256), 9)["ilfd_chain_code"] == 512
+    assert bench.best_trim(wide, 16, 9) >= 212

@@ -20,9 +20,16 @@ STEP_ERROR_S = 100e-12
 STEP_TOLERANCE_S = 1e-12
 STEP_TRIES       = 3
 
+
+class CalibrationFault(SimulationError):
+    """A cold start of the model that ended in cal_fault rather than lock."""
+
+
 SCALAR_KEYS = ("vdd", "ring_floor_hz", "ilfd_points", "ilfd_track", "ilfd_range", "ilfd_shift",
-               "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a", "pfd_reset_s", "r1_ohm",
-               "c1_f", "c2_f", "preset_v", "droop_v_per_s", "fb_delay_s", "chk_delay_s")
+               "ilfd_chain_code", "pump_up_unit_a", "pump_dn_unit_a", "pump_leak_a",
+               "pfd_reset_s", "r1_ohm", "c1_f", "c2_f", "preset_v", "droop_v_per_s",
+               "fb_delay_s", "chk_delay_s")
+WHOLE_KEYS = ("ilfd_points", "ilfd_chain_code")
 
 SUMMARY_KEYS = ("lock", "lol", "cal_fault", "codes_valid", "band", "trim", "icp", "lock_at_ns",
                 "standby_rise_ns", "wake_ns", "vctrl_v", "ring_hz", "ilfd_hz", "ilfd_locked",
@@ -42,8 +49,12 @@ def required_keys(points):
     return keys
 
 
-def check_params(params):
-    """Every key of the contract present and finite, nothing else."""
+def check_params(params, trim_bits=8):
+    """Every key of the contract present and finite, nothing else.
+
+    ilfd_chain_code is a whole code from 0 to 2**trim_bits, the last meaning
+    that the chain counts at no code.
+    """
     if "ilfd_points" not in params:
         raise SimulationError("params: ilfd_points missing")
     points = params["ilfd_points"]
@@ -59,21 +70,25 @@ def check_params(params):
     bad = [key for key in keys if not math.isfinite(float(params[key]))]
     if bad:
         raise SimulationError("params: not finite %s" % ", ".join(bad[:5]))
+    chain = params["ilfd_chain_code"]
+    if chain != int(chain) or not 0 <= chain <= 2 ** trim_bits:
+        raise SimulationError("params: ilfd_chain_code = %r outside the whole codes 0 to %d"
+                              % (chain, 2 ** trim_bits))
 
 
-def write_params(params, path, header=()):
-    check_params(params)
+def write_params(params, path, header=(), trim_bits=8):
+    check_params(params, trim_bits)
     lines = ["# " + line for line in header]
     for key in required_keys(int(params["ilfd_points"])):
         value = params[key]
-        if key == "ilfd_points" or key.startswith("ilfd_code_i"):
+        if key in WHOLE_KEYS or key.startswith("ilfd_code_i"):
             lines.append("%-18s %d" % (key, int(value)))
         else:
             lines.append("%-18s %.9g" % (key, float(value)))
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, trim_bits=8):
     params = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -88,7 +103,7 @@ def read_params(path):
         if words[0] in params:
             raise SimulationError("%s:%d: %s given twice" % (path, number, words[0]))
         params[words[0]] = value
-    check_params(params)
+    check_params(params, trim_bits)
     return params
 
 
@@ -239,6 +254,11 @@ def parse_output(text, name="run"):
     return out
 
 
+def first_rise(out, name):
+    """Time in ns at which a one-bit event first reads 1, None if never."""
+    return next((t for t, values in events_of(out, name) if values[0] == 1), None)
+
+
 def events_of(out, name):
     """(time_ns, values) of one event name, in order."""
     return [(t, values) for t, event, values in out["events"] if event == name]
@@ -315,6 +335,10 @@ def run(params, mode, f_ref, folder, **options):
                        "coldstart", timeout)
         s = out["summary"]
         if s["lock_at_ns"] < 0 or s["lock"] != 1:
+            fault = first_rise(out, "cal_fault")
+            if fault is not None:
+                raise CalibrationFault("coldstart: cal_fault at %.1f ns with band %d and trim %d, "
+                                       "no lock" % (fault, s["band"], s["trim"]))
             raise SimulationError("coldstart: no lock within 40 us (cal_fault %d)" % s["cal_fault"])
         return {"coldstart_us": (s["lock_at_ns"] - RESET_NS) / 1000.0,
                 "band_code": int(s["band"]), "trim_code": int(s["trim"]),
