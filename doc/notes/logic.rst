@@ -641,6 +641,19 @@ A case that fails stays in and is listed by name. The cases are listed below.
      - as ``cold_*`` at 375 MHz, with the logic at 9 bits (Icarus alone);
        each traced phase agrees with the count of its windows
 
+The calibration's reach on a set runs from the higher of band 31's ring over
+16 and the ILFD over 8 at the lowest code that the chain counts
+(``ilfd_chain_code``) to the lower of band 0's ring over 16 and the ILFD
+over 8 at code 255, each at the preset. The ``range_*`` cases sit 10 % below
+the lowest reach of the three sets and 10 % above the highest. The best trim
+of a ``cold_*`` case is taken among the codes that the chain counts, and the
+cases keep the references of 375, 400 and 425 MHz whatever the reach, so a
+set whose chain leaves part of that range out of reach fails them. On the
+sets fitted on commit 86d235b the reach is 259.1 to 575.6 MHz at
+tt_0v70_25c and 353.7 to 735.3 MHz at ff_0v735_m40c, both from code 0, and
+405.6 to 437.6 MHz from code 105 at ss_0v665_125c (``signoff sim`` of the
+logic bench on that commit).
+
 The moves in lock use two knobs of the model. The static offset is set by
 ``offset_leak_a``, a leakage into the filter node beside the pump's own that
 stands for a leaking C1 switch or pump source: the loop cancels it with a net

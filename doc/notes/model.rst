@@ -51,7 +51,9 @@ Its equations are listed below.
    * - dividers
      - divide-by-2 at f_ring/2 while ``div2_en``; each divide-by-8 rises on
        the first input edge after its release and then every 8 input edges,
-       with the delays ``fb_delay_s`` and ``chk_delay_s``
+       with the delays ``fb_delay_s`` and ``chk_delay_s``; no input on the
+       ILFD path with the ring stopped and the trim below
+       ``ilfd_chain_code``
 
 Phases are integrated with Simpson's rule over steps of at most 1 ns while
 the filter moves. The model's time is copied to a real before it is scaled,
@@ -77,6 +79,9 @@ folder. The parameters and the deck behind each are listed below.
      - ILFD with its converter and its own bias, ring stopped, 17 trim codes
    * - ``ilfd_track``
      - the same deck at the chosen code, vctrl stepped by 50 mV
+   * - ``ilfd_chain_code``
+     - ILFD, converter, selector and divide-by-8 with the gate loads of
+       ``fb_clk``, ring stopped, one code a run
    * - ``ilfd_range``, ``ilfd_shift``
      - ring driving the ILFD at the trim code of the staircase nearest
        3.2 GHz, held outside the range at two rates a side, each edge from
@@ -96,6 +101,50 @@ folder. The parameters and the deck behind each are listed below.
      - filter and pump in hold, ``vctrl`` floating, 20 us
    * - ``fb_delay_s``, ``chk_delay_s``
      - ring tap to ``fb_clk`` and ``chk_clk``, stage by stage
+
+``ilfd_chain_code`` is the lowest trim code at which the converter and the
+divide-by-8 count the free-running ILFD with the ring stopped and the ILFD's
+bias at vdd/2, as in the trim and the retrim. Below it the model gives
+``fb_clk`` no edge while the ring is stopped and ``div2_sel`` is low, and a
+value of 256 (512 at 9 bits) means that no code counts. Each code is run alone
+through ``blocks.chain_rates`` at a 2 ps step, its window sized from the
+bench's own staircase, and it counts when ``fb_clk`` runs at an eighth of the
+ILFD's rate within 1 %. Code 0 is run first and ends the search when it
+counts, as it will on a mended converter. Otherwise the codes are bisected
+between the highest code found stalled and the lowest found counting, in
+nine runs at most. The bench prints the code as ``ilfd_chain_code``, which no row
+judges. The values below come from ``signoff sim`` of the ``model`` bench on
+commit 86d235b (schematic), with the ngspice CPU seconds of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Code, wires x1
+     - Code, wires x2
+     - CPU seconds, x1 and x2
+   * - tt_0v70_25c
+     - 0
+     - 0
+     - 31.2 and 31.6
+   * - ss_0v665_125c
+     - 105
+     - 131
+     - 216.3 and 200.8
+   * - ff_0v735_m40c
+     - 0
+     - 0
+     - 25.2 and 28.0
+
+At ss_0v665_125c the model's cold start at 400 MHz then ends in
+``cal_fault`` on trim 104 (130 with doubled wires). The bench prints
+``ilfd_chain_code``, the droop, the PFD's reset and the area, and leaves
+every figure read at the lock unprinted, so that their rows fail as not
+measured. The ``loop`` bench's pass runs its own search, which found code
+105 at ss_0v665_125c in 189.8 CPU seconds (``signoff sim`` of the ``loop``
+bench, commit 86d235b), and a ``cal_fault`` there stops the ``loop`` bench,
+because the transistor loop then has no codes to start from.
 
 The model needs the ILFD's lock width and centre shift only to tell lock
 from beat and to place the tracking pole, which lies 30 to 40 times above
