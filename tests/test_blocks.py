@@ -541,3 +541,89 @@ def test_chain_decks_carry_the_divider_and_fb_loads():
         assert deck.count("fb_clk vdd vdd pmos_lvt") == 2
     assert "tspc_div8" not in blocks.ilfd_alone_deck(schedule)
     assert "fb_load1" not in blocks.ilfd_deck(schedule, True, True, chain=True)
+
+
+def staircase(first=2.0e9, step=0.005, count=256):
+    """Every code of an even staircase of step (fraction) a code from first (Hz)."""
+    return list(range(count)), [first * (1 + step) ** code for code in range(count)]
+
+
+def test_chain_codes_nearest_and_two_below():
+    codes, rates = staircase()
+    target = rates[100] * 1.002
+    assert blocks.chain_codes(codes, rates, target) == [98, 99, 100]
+    assert blocks.chain_codes(codes, rates, rates[100] * 1.003) == [99, 100, 101]
+    assert blocks.chain_codes(codes, rates, target, below=0) == [100]
+
+
+def test_chain_codes_clip_at_code_zero():
+    codes, rates = staircase()
+    assert blocks.chain_codes(codes, rates, rates[1]) == [0, 1]
+    assert blocks.chain_codes(codes, rates, rates[0] * 0.998) == [0]
+
+
+@pytest.mark.parametrize("target, reached", [(2.0e9 / 1.002, True), (2.0e9 / 1.003, False),
+                                             (2.0e9 * 1.005 ** 255 * 1.002, True),
+                                             (2.0e9 * 1.005 ** 255 * 1.003, False),
+                                             (1.5e9, False), (8.0e9, False)])
+def test_chain_codes_beyond_either_end_by_half_a_step(target, reached):
+    codes, rates = staircase()
+    assert bool(blocks.chain_codes(codes, rates, target)) == reached
+
+
+def test_chain_codes_from_sparse_codes_in_any_order():
+    codes, rates = staircase()
+    chosen = [255, 0, 31, 32, 1, 99, 100, 101, 64]
+    assert blocks.chain_codes(chosen, [rates[code] for code in chosen], rates[100]) == [98, 99, 100]
+
+
+@pytest.mark.parametrize("chosen", [[0, 31, 32, 99, 100, 255], [0, 32, 64, 254]])
+def test_chain_codes_unmeasured_neighbour_fails(chosen):
+    codes, rates = staircase()
+    target = rates[100] if 100 in chosen else rates[255] * 1.001
+    with pytest.raises(ValueError):
+        blocks.chain_codes(chosen, [rates[code] for code in chosen], target)
+
+
+@pytest.mark.parametrize("codes, rates, target", [([0, 1, 2], [1e9, 2e9], 1.5e9),
+                                                  ([0, 1, 2], [1e9, np.nan, 3e9], 1.5e9),
+                                                  ([0, 1, 2], [1e9, 2e9, 3e9], 0.0),
+                                                  ([0, 1, 2], [1e9, 2e9, 3e9], np.nan)])
+def test_chain_codes_garbled_input_fails(codes, rates, target):
+    with pytest.raises(ValueError):
+        blocks.chain_codes(codes, rates, target)
+
+
+def test_chain_misses_counts_stalls_and_lowest():
+    groups = [[82, 83, 84], [98, 99, 100], [118, 119, 120]]
+    counted = {code: code > 100 for code in range(82, 121)}
+    assert blocks.chain_misses(groups, counted) == (6, 82)
+    counted[82] = counted[83] = counted[84] = True
+    assert blocks.chain_misses(groups, counted) == (3, 98)
+    assert blocks.chain_misses(groups, dict.fromkeys(range(82, 121), True)) == (0, None)
+
+
+def test_chain_misses_lowest_in_either_order():
+    counted = {10: False, 11: True, 12: True, 20: False, 21: True, 22: True}
+    assert blocks.chain_misses([[20, 21, 22], [10, 11, 12]], counted) == (2, 10)
+    assert blocks.chain_misses([[10, 11, 12], [20, 21, 22]], counted) == (2, 10)
+
+
+def test_chain_misses_out_of_reach_counts_three():
+    assert blocks.chain_misses([[], [], []], {}) == (9, None)
+    assert blocks.chain_misses([[0], [8, 9, 10], []], {0: True, 8: False, 9: True, 10: True}) == (4, 8)
+
+
+def test_chain_misses_missing_reading_fails():
+    with pytest.raises(ValueError):
+        blocks.chain_misses([[8, 9, 10]], {8: True, 10: True})
+
+
+def test_codes_about_each_target_less_measured():
+    codes, rates = staircase()
+    sparse = blocks.sparse_codes()
+    sparse_rates = [rates[code] for code in sparse]
+    found = blocks.codes_about(sparse, sparse_rates, [rates[100], rates[150]], measured=[97, 98])
+    assert found == [99, 100, 101, 102, 103, 147, 148, 149, 150, 151, 152, 153]
+    ends = blocks.codes_about(sparse, sparse_rates, [rates[0] / 2, rates[255] * 2], measured=sparse)
+    assert ends == [1, 2, 3, 4, 5, 6, 249, 250, 251, 252, 253, 254]

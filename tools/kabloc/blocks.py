@@ -773,6 +773,51 @@ def chain_counts(ilfd_hz, fb_hz, tolerance=0.01):
     return running & (np.abs(ratio - 1) <= tolerance)
 
 
+# The cold start's trim can end one or two codes below the nearest one
+CHAIN_BELOW = 2
+
+
+def chain_codes(codes, frequencies, target, below=CHAIN_BELOW):
+    """Codes to hold for target (Hz): the measured code nearest it and the below codes under it.
+
+    A target beyond an end of the staircase by more than half the step from
+    the end code to its neighbour is out of the trim's reach and gives no
+    codes. The nearest code must have its neighbours measured.
+    """
+    codes, rates = trim_points(codes, frequencies)
+    if not (math.isfinite(target) and target > 0) or int(below) != below or below < 0:
+        raise ValueError("target must be a positive rate and below a whole count")
+    code, interior = nearest_code(codes, rates, target)
+    if not interior:
+        raise ValueError("code %d nearest %.4g Hz has an unmeasured neighbour" % (code, target))
+    index = int(np.flatnonzero(codes == code)[0])
+    if code == 0 and target < rates[index]:
+        beyond, step = rates[index] / target, rates[index + 1] / rates[index]
+    elif code == 255 and target > rates[index]:
+        beyond, step = target / rates[index], rates[index] / rates[index - 1]
+    else:
+        beyond, step = 1.0, 1.0
+    if math.log(beyond) > math.log(step) / 2:
+        return []
+    return [held for held in range(code - int(below), code + 1) if held >= 0]
+
+
+def chain_misses(groups, counted, below=CHAIN_BELOW):
+    """(codes missed, lowest held code that does not count, or None).
+
+    groups holds each target's codes from chain_codes, and counted maps
+    every held code to whether fb_clk counts the ILFD there. A target out
+    of reach counts as below + 1 codes missed.
+    """
+    held = sorted({code for group in groups for code in group})
+    absent = [code for code in held if code not in counted]
+    if absent:
+        raise ValueError("no chain reading at codes %s" % absent)
+    missed = [code for code in held if not counted[code]]
+    unreached = sum(1 for group in groups if not group)
+    return len(missed) + unreached * (int(below) + 1), (missed[0] if missed else None)
+
+
 def ilfd_track(folder, code, vctrl, delta):
     """d ln f / d vctrl of the free-running ILFD (1/V), its own bias stepped about vctrl."""
     volts = [vctrl, vctrl - delta, vctrl + delta]
@@ -1319,6 +1364,16 @@ def trim_search(folder, vctrl, target, beside=None, around=TRIM_AROUND):
     rates = np.concatenate([sparse_rates, [found[0][local.index(code)] for code in added]])
     return TrimSearch(sparse + added, rates, sparse, sparse_rates, plan,
                       found[1] if beside is not None else None)
+
+
+def codes_about(sparse, sparse_rates, targets, measured=(), around=TRIM_AROUND):
+    """Codes within around of each target's estimate from the sparse staircase, as in
+    trim_search, less those already measured, in rising order."""
+    codes = set()
+    for target in targets:
+        guess = min(max(code_estimate(sparse, sparse_rates, target), around), 255 - around)
+        codes.update(range(guess - around, guess + around + 1))
+    return sorted(codes - {int(code) for code in measured})
 
 
 def vctrl_for(volts, rates, target):
