@@ -45,6 +45,13 @@ FB_PERIODS = 3
 KICK_VOLTS = 0.05
 KICK_WIDTH = 0.2e-9
 
+# Chain through the converter and the divide-by-8, held at the trim codes of
+# each reference rate, at the corner and at 125 C, and with both vctrl low as
+# after a lost reference
+CHAIN_REFERENCES_MHZ = (375, 400, 425)
+CHAIN_HOT_TEMP = 125.0
+CHAIN_LOW_VCTRL = 0.05
+
 
 class BenchError(RuntimeError):
     pass
@@ -241,6 +248,89 @@ def drift_run(folder, code, band, vctrl, temp, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Chain through the converter and the divide-by-8
+# ------------------------------------------------------------------------------
+
+def chain_targets():
+    return [blocks.CHAIN_RATIO * mhz * 1e6 for mhz in CHAIN_REFERENCES_MHZ]
+
+
+def held_chain(folder, mid, codes, rates, suffix, heading="", label="the corner"):
+    """Figures of the chain held at each reference rate's codes, ring stopped and both
+    vctrl at mid, from the free-running staircase of codes and rates."""
+    staircase = dict(zip(codes, rates))
+    try:
+        groups = [blocks.chain_codes(codes, rates, target) for target in chain_targets()]
+    except ValueError as error:
+        raise BenchError("chain codes at %s: %s" % (label, error))
+    held = sorted({code for group in groups for code in group})
+    counted = {}
+    if held:
+        settings = [{"trim": code, "cal_vctrl": mid} for code in held]
+        ilfd_hz, fb_hz = blocks.chain_rates(folder, settings,
+                                            lambda setting: staircase[setting["trim"]],
+                                            tag="chain" + suffix, heading=heading)
+        counted = dict(zip(held, blocks.chain_counts(ilfd_hz, fb_hz)))
+        for code, f_ilfd, f_fb in zip(held, ilfd_hz, fb_hz):
+            if not counted[code]:
+                print("ilfd bench: at %s trim %d the ILFD runs at %.4g Hz and fb_clk at %.4g Hz"
+                      % (label, code, f_ilfd, f_fb), file=sys.stderr)
+    for mhz, target, group in zip(CHAIN_REFERENCES_MHZ, chain_targets(), groups):
+        if not group:
+            print("ilfd bench: at %s no trim code reaches %.4g Hz for %d MHz (%.4g to %.4g Hz)"
+                  % (label, target, mhz, min(rates), max(rates)), file=sys.stderr)
+    missed, lowest = blocks.chain_misses(groups, counted)
+    figures = [("chain_codes_missed" + suffix, missed)]
+    if lowest is not None:
+        figures.append(("chain_lowest_missed_code" + suffix, lowest))
+    figures += [("chain_code_%dmhz%s" % (mhz, suffix), group[-1])
+                for mhz, group in zip(CHAIN_REFERENCES_MHZ, groups) if group]
+    figures.append(("chain_unreached_references" + suffix, sum(1 for group in groups if not group)))
+    return figures
+
+
+def corner_chain(folder, mid, codes, rates, sparse, sparse_rates):
+    """Chain figures at the corner, with the codes about 375 and 425 MHz added to the
+    bench's staircase."""
+    added = blocks.codes_about(sparse, sparse_rates, chain_targets(), measured=codes)
+    if added:
+        rates = np.concatenate([rates, blocks.ilfd_staircase(folder, added, mid,
+                                                             tag="chain_staircase")])
+    return held_chain(folder, mid, list(codes) + added, rates, "")
+
+
+def hot_chain(folder, mid):
+    """Chain figures at 125 C, from a sparse staircase and the codes about each
+    reference rate, all at 125 C."""
+    heading = ".temp %g\n" % CHAIN_HOT_TEMP
+    suffix = "_" + temperature_label(CHAIN_HOT_TEMP)
+
+    def staircase(codes, tag):
+        settings = [{"trim": code, "cal_vctrl": mid} for code in codes]
+        found, _ = blocks.ilfd_frequencies(folder, settings, tag=tag, heading=heading)
+        return list(found)
+
+    sparse = blocks.sparse_codes()
+    sparse_rates = staircase(sparse, "chain_sparse" + suffix)
+    added = blocks.codes_about(sparse, sparse_rates, chain_targets(), measured=sparse)
+    rates = sparse_rates + (staircase(added, "chain_staircase" + suffix) if added else [])
+    return held_chain(folder, mid, sparse + added, rates, suffix, heading,
+                      "%g C" % CHAIN_HOT_TEMP)
+
+
+def low_vctrl_chain(folder, band, plan, code):
+    """Chain figures with the ring running in band, the kept code and both vctrl low."""
+    setting = {"trim": code, "cal_vctrl": CHAIN_LOW_VCTRL, "band": band, "vctrl": CHAIN_LOW_VCTRL}
+    expected = float(plan.frequency(band, CHAIN_LOW_VCTRL)) / 2
+    ilfd_hz, fb_hz = blocks.chain_rates(folder, [setting], lambda _: expected,
+                                        tag="chain_low_vctrl", ring_on=True)
+    counts, = blocks.chain_counts(ilfd_hz, fb_hz)
+    return [("chain_low_vctrl_counts", int(counts)),
+            ("chain_low_vctrl_ilfd_ghz", ilfd_hz[0] / 1e9),
+            ("chain_low_vctrl_fb_mhz", fb_hz[0] / 1e6)]
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -430,6 +520,15 @@ def main():
     figures += [("ilfd_power_mw", ilfd_mw),
                 ("cml_power_mw", conv_mw)]
     figures += coverage
+
+    # Chain at the corner, at 125 C and with both vctrl low, none with doubled wires
+    if not doubled:
+        calls = [lambda: corner_chain(folder, mid, codes, trim_f, sparse, sparse_f),
+                 lambda: low_vctrl_chain(folder, band, plan, trim_code)]
+        if temp != CHAIN_HOT_TEMP:
+            calls.insert(1, lambda: hot_chain(folder, mid))
+        for found in blocks.side_by_side(*calls):
+            figures += found
     spice.print_figures(figures)
 
 

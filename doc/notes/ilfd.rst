@@ -79,6 +79,25 @@ ends the run 2 ns after the output has fallen four drive edges out of step
 reads outside the static edge by the delay of the slip, so this mode is kept
 to cross-check the beat and prints ``lock_sweep_pct_per_ns`` beside its edges.
 
+The bench also counts the ILFD through the converter, the selector and the
+released divide-by-8, with the two gate loads of ``fb_clk``
+(``blocks.chain_rates``). With the ring stopped and the ILFD tail's vctrl at
+the preset vdd/2, one run holds in turn the trim code whose free-running rate
+lies nearest 8 times each reference rate (3.0, 3.2 and 3.4 GHz for 375, 400
+and 425 MHz) and the two codes below each, since the cold start's trim can
+end there. Each code is held until the trim reference and the divider have
+settled and then for a few ``fb_clk`` periods, and ``fb_clk`` must run at the
+ILFD's own rate over 8 within 1 %. The codes come from the bench's staircase
+with the codes about 3.0 and 3.4 GHz added. ``chain_codes_missed`` counts the
+held codes that fail, and a reference rate beyond either end of the staircase
+by more than half the end code's step counts as three codes missed. At a
+corner below 125 C the same check runs at 125 C on the corner's supply, from
+a sparse staircase and the codes about the three rates, all read at 125 C
+(figures ending in ``_125c``). A last run holds the ring in the band chosen
+for 6.4 GHz with the chosen trim code and both vctrl at 0.05 V, as after a
+lost reference, where ``fb_clk`` must again run at the ILFD's rate over 8
+(``chain_low_vctrl_counts``). None of these runs is made with doubled wires.
+
 Results
 -------
 
