@@ -627,3 +627,78 @@ def test_codes_about_each_target_less_measured():
     assert found == [99, 100, 101, 102, 103, 147, 148, 149, 150, 151, 152, 153]
     ends = blocks.codes_about(sparse, sparse_rates, [rates[0] / 2, rates[255] * 2], measured=sparse)
     assert ends == [1, 2, 3, 4, 5, 6, 249, 250, 251, 252, 253, 254]
+
+
+def chain_runs(monkeypatch, failures):
+    """spice.run_many stand-in for chain_rates: an ILFD at 3.2 GHz and fb_clk at an
+    eighth of it, or the error failures(name) where that gives one."""
+    seen = []
+
+    def run_many(jobs, folder):
+        found = []
+        for entry in jobs:
+            seen.append((entry["name"], entry["step"]))
+            error = failures(entry["name"])
+            if error:
+                raise spice.SimulationError("%s: ngspice exit 0: %s" % (entry["name"], error))
+            stop = spice.parse_value(entry["extra_control"].split()[2])
+            time = np.linspace(0, stop, int(stop * 3.2e9 * 40) + 2)
+            swing = np.sin(2 * np.pi * 3.2e9 * time + 0.3)
+            found.append({"time": time, "v(ilfd_p)": swing / 2, "v(ilfd_n)": -swing / 2,
+                          "v(fb_clk)": 0.35 + 0.35 * np.sin(2 * np.pi * 4e8 * time + 0.3)})
+        return found
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(blocks, "vdd", lambda: 0.7)
+    return seen
+
+
+STEP_STOP = "doAnalyses: TRAN:  Timestep too small; time = 6.2605e-09"
+
+
+def test_chain_rates_read_both_rates(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: None)
+    ilfd_hz, fb_hz = blocks.chain_rates(tmp_path, held_settings(98, 100), lambda _: 3.2e9)
+    assert ilfd_hz == pytest.approx([3.2e9, 3.2e9], rel=1e-3)
+    assert fb_hz == pytest.approx([4e8, 4e8], rel=1e-3)
+    assert seen == [("chain", "3.2p")]
+
+
+@pytest.mark.parametrize("ring_on, steps", [(False, ["3.2p", "2p"]), (True, ["2p", "1p"])])
+def test_chain_rates_time_step_stop_runs_once_finer(monkeypatch, tmp_path, capsys, ring_on, steps):
+    seen = chain_runs(monkeypatch, lambda name: None if name.endswith("_retry") else STEP_STOP)
+    settings = [dict(setting, band=2, vctrl=0.35) for setting in held_settings(100)]
+    _, fb_hz = blocks.chain_rates(tmp_path, settings, lambda _: 3.2e9, ring_on=ring_on)
+    assert seen == [("chain", steps[0]), ("chain_retry", steps[1])]
+    assert fb_hz == pytest.approx([4e8], rel=1e-3)
+    assert "time step too small" in capsys.readouterr().err
+
+
+def test_chain_rates_second_stop_fails(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: STEP_STOP)
+    with pytest.raises(spice.SimulationError, match="chain_retry"):
+        blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert len(seen) == 2
+
+
+def test_chain_rates_other_errors_fail_at_once(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: "unknown subckt: tspc_div8")
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert seen == [("chain", "3.2p")]
+
+
+def test_chain_rates_stalled_divider_reads_zero(monkeypatch, tmp_path):
+    chain_runs(monkeypatch, lambda name: None)
+    original = spice.run_many
+
+    def stalled(jobs, folder):
+        found = original(jobs, folder)
+        for data in found:
+            data["v(fb_clk)"] = np.full_like(data["time"], 0.05)
+        return found
+
+    monkeypatch.setattr(spice, "run_many", stalled)
+    ilfd_hz, fb_hz = blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert ilfd_hz == pytest.approx([3.2e9], rel=1e-3) and list(fb_hz) == [0.0]
+    assert list(blocks.chain_counts(ilfd_hz, fb_hz)) == [False]

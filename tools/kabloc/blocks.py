@@ -6,6 +6,7 @@ import collections
 import concurrent.futures
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -715,6 +716,12 @@ CHAIN_PERIODS = 3
 CHAIN_RESYNC = 1
 CHAIN_RATIO = 8
 
+# A divide-by-8 edge can stop a held run with a time step too small, at a time
+# that moves with any small change of the deck, as at tt_0v70_25c with a 3 ps
+# step, while the same deck runs through at 2 and 2.5 ps. Such a run is made
+# once more at a finer step, and any other error fails it.
+TIME_STEP_STOP = re.compile(r"timestep too small", re.IGNORECASE)
+
 
 def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=False):
     """ILFD output and fb_clk rates in Hz of each held setting, in one run.
@@ -749,8 +756,17 @@ def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=Fal
     else:
         body = ilfd_alone_deck(schedule, chain=True)
         step = held_step(STEP_EXPECTED_MARGIN * max(expected(setting) for setting in settings))
-    data, = run_jobs([job(tag, heading + body, schedule.stop,
-                          ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"], step)], folder)
+    vectors = ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"]
+    try:
+        data, = run_jobs([job(tag, heading + body, schedule.stop, vectors, step)], folder)
+    except spice.SimulationError as error:
+        if not TIME_STEP_STOP.search(str(error)):
+            raise
+        finer = STEP if step > STEP else STEP / 2
+        print("blocks: %s stopped with a time step too small at a %g ps step, run again at %g ps"
+              % (tag, step * 1e12, finer * 1e12), file=sys.stderr)
+        data, = run_jobs([job(tag + "_retry", heading + body, schedule.stop, vectors, finer)],
+                         folder)
     level = vdd() / 2
     windows = schedule.windows()
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
