@@ -609,3 +609,164 @@ def test_chain_threshold_garbled_reading_mid_search_fails():
         return (np.array([np.nan]), np.array([0.0])) if code == 96 else read(code)
     with pytest.raises(ValueError):
         blocks.chain_threshold(garbled)
+
+
+def staircase(first=2.0e9, step=0.005, count=256):
+    """Every code of an even staircase of step (fraction) a code from first (Hz)."""
+    return list(range(count)), [first * (1 + step) ** code for code in range(count)]
+
+
+def test_chain_codes_nearest_and_two_below():
+    codes, rates = staircase()
+    target = rates[100] * 1.002
+    assert blocks.chain_codes(codes, rates, target) == [98, 99, 100]
+    assert blocks.chain_codes(codes, rates, rates[100] * 1.003) == [99, 100, 101]
+    assert blocks.chain_codes(codes, rates, target, below=0) == [100]
+
+
+def test_chain_codes_clip_at_code_zero():
+    codes, rates = staircase()
+    assert blocks.chain_codes(codes, rates, rates[1]) == [0, 1]
+    assert blocks.chain_codes(codes, rates, rates[0] * 0.998) == [0]
+
+
+@pytest.mark.parametrize("target, reached", [(2.0e9 / 1.002, True), (2.0e9 / 1.003, False),
+                                             (2.0e9 * 1.005 ** 255 * 1.002, True),
+                                             (2.0e9 * 1.005 ** 255 * 1.003, False),
+                                             (1.5e9, False), (8.0e9, False)])
+def test_chain_codes_beyond_either_end_by_half_a_step(target, reached):
+    codes, rates = staircase()
+    assert bool(blocks.chain_codes(codes, rates, target)) == reached
+
+
+def test_chain_codes_from_sparse_codes_in_any_order():
+    codes, rates = staircase()
+    chosen = [255, 0, 31, 32, 1, 99, 100, 101, 64]
+    assert blocks.chain_codes(chosen, [rates[code] for code in chosen], rates[100]) == [98, 99, 100]
+
+
+@pytest.mark.parametrize("chosen", [[0, 31, 32, 99, 100, 255], [0, 32, 64, 254]])
+def test_chain_codes_unmeasured_neighbour_fails(chosen):
+    codes, rates = staircase()
+    target = rates[100] if 100 in chosen else rates[255] * 1.001
+    with pytest.raises(ValueError):
+        blocks.chain_codes(chosen, [rates[code] for code in chosen], target)
+
+
+@pytest.mark.parametrize("codes, rates, target", [([0, 1, 2], [1e9, 2e9], 1.5e9),
+                                                  ([0, 1, 2], [1e9, np.nan, 3e9], 1.5e9),
+                                                  ([0, 1, 2], [1e9, 2e9, 3e9], 0.0),
+                                                  ([0, 1, 2], [1e9, 2e9, 3e9], np.nan)])
+def test_chain_codes_garbled_input_fails(codes, rates, target):
+    with pytest.raises(ValueError):
+        blocks.chain_codes(codes, rates, target)
+
+
+def test_chain_misses_counts_stalls_and_lowest():
+    groups = [[82, 83, 84], [98, 99, 100], [118, 119, 120]]
+    counted = {code: code > 100 for code in range(82, 121)}
+    assert blocks.chain_misses(groups, counted) == (6, 82)
+    counted[82] = counted[83] = counted[84] = True
+    assert blocks.chain_misses(groups, counted) == (3, 98)
+    assert blocks.chain_misses(groups, dict.fromkeys(range(82, 121), True)) == (0, None)
+
+
+def test_chain_misses_lowest_in_either_order():
+    counted = {10: False, 11: True, 12: True, 20: False, 21: True, 22: True}
+    assert blocks.chain_misses([[20, 21, 22], [10, 11, 12]], counted) == (2, 10)
+    assert blocks.chain_misses([[10, 11, 12], [20, 21, 22]], counted) == (2, 10)
+
+
+def test_chain_misses_out_of_reach_counts_three():
+    assert blocks.chain_misses([[], [], []], {}) == (9, None)
+    assert blocks.chain_misses([[0], [8, 9, 10], []], {0: True, 8: False, 9: True, 10: True}) == (4, 8)
+
+
+def test_chain_misses_missing_reading_fails():
+    with pytest.raises(ValueError):
+        blocks.chain_misses([[8, 9, 10]], {8: True, 10: True})
+
+
+def test_codes_about_each_target_less_measured():
+    codes, rates = staircase()
+    sparse = blocks.sparse_codes()
+    sparse_rates = [rates[code] for code in sparse]
+    found = blocks.codes_about(sparse, sparse_rates, [rates[100], rates[150]], measured=[97, 98])
+    assert found == [99, 100, 101, 102, 103, 147, 148, 149, 150, 151, 152, 153]
+    ends = blocks.codes_about(sparse, sparse_rates, [rates[0] / 2, rates[255] * 2], measured=sparse)
+    assert ends == [1, 2, 3, 4, 5, 6, 249, 250, 251, 252, 253, 254]
+
+
+def chain_runs(monkeypatch, failures):
+    """spice.run_many stand-in for chain_rates: an ILFD at 3.2 GHz and fb_clk at an
+    eighth of it, or the error failures(name) where that gives one."""
+    seen = []
+
+    def run_many(jobs, folder):
+        found = []
+        for entry in jobs:
+            seen.append((entry["name"], entry["step"]))
+            error = failures(entry["name"])
+            if error:
+                raise spice.SimulationError("%s: ngspice exit 0: %s" % (entry["name"], error))
+            stop = spice.parse_value(entry["extra_control"].split()[2])
+            time = np.linspace(0, stop, int(stop * 3.2e9 * 40) + 2)
+            swing = np.sin(2 * np.pi * 3.2e9 * time + 0.3)
+            found.append({"time": time, "v(ilfd_p)": swing / 2, "v(ilfd_n)": -swing / 2,
+                          "v(fb_clk)": 0.35 + 0.35 * np.sin(2 * np.pi * 4e8 * time + 0.3)})
+        return found
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(blocks, "vdd", lambda: 0.7)
+    return seen
+
+
+STEP_STOP = "doAnalyses: TRAN:  Timestep too small; time = 6.2605e-09"
+
+
+def test_chain_rates_read_both_rates(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: None)
+    ilfd_hz, fb_hz = blocks.chain_rates(tmp_path, held_settings(98, 100), lambda _: 3.2e9)
+    assert ilfd_hz == pytest.approx([3.2e9, 3.2e9], rel=1e-3)
+    assert fb_hz == pytest.approx([4e8, 4e8], rel=1e-3)
+    assert seen == [("chain", "2p")]
+
+
+@pytest.mark.parametrize("ring_on, steps", [(False, ["2p", "1p"]), (True, ["2p", "1p"])])
+def test_chain_rates_time_step_stop_runs_once_finer(monkeypatch, tmp_path, capsys, ring_on, steps):
+    seen = chain_runs(monkeypatch, lambda name: None if name.endswith("_retry") else STEP_STOP)
+    settings = [dict(setting, band=2, vctrl=0.35) for setting in held_settings(100)]
+    _, fb_hz = blocks.chain_rates(tmp_path, settings, lambda _: 3.2e9, ring_on=ring_on)
+    assert seen == [("chain", steps[0]), ("chain_retry", steps[1])]
+    assert fb_hz == pytest.approx([4e8], rel=1e-3)
+    assert "time step too small" in capsys.readouterr().err
+
+
+def test_chain_rates_second_stop_fails(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: STEP_STOP)
+    with pytest.raises(spice.SimulationError, match="chain_retry"):
+        blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert len(seen) == 2
+
+
+def test_chain_rates_other_errors_fail_at_once(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: "unknown subckt: tspc_div8")
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert seen == [("chain", "2p")]
+
+
+def test_chain_rates_stalled_divider_reads_zero(monkeypatch, tmp_path):
+    chain_runs(monkeypatch, lambda name: None)
+    original = spice.run_many
+
+    def stalled(jobs, folder):
+        found = original(jobs, folder)
+        for data in found:
+            data["v(fb_clk)"] = np.full_like(data["time"], 0.05)
+        return found
+
+    monkeypatch.setattr(spice, "run_many", stalled)
+    ilfd_hz, fb_hz = blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert ilfd_hz == pytest.approx([3.2e9], rel=1e-3) and list(fb_hz) == [0.0]
+    assert list(blocks.chain_counts(ilfd_hz, fb_hz)) == [False]

@@ -6,6 +6,7 @@ import collections
 import concurrent.futures
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -715,6 +716,12 @@ CHAIN_PERIODS = 3
 CHAIN_RESYNC = 1
 CHAIN_RATIO = 8
 
+# A divide-by-8 edge can stop a held run with a time step too small, at a time
+# that moves with any small change of the deck, as at tt_0v70_25c with a 3 ps
+# step, while the same deck runs through at 2 and 2.5 ps. Such a run is made
+# once more at a finer step, and any other error fails it.
+TIME_STEP_STOP = re.compile(r"timestep too small", re.IGNORECASE)
+
 
 def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=False):
     """ILFD output and fb_clk rates in Hz of each held setting, in one run.
@@ -748,11 +755,20 @@ def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=Fal
     else:
         body = ilfd_alone_deck(schedule, chain=True)
 
-    # Both decks run at STEP, as the divider decks do. With the ring stopped, the held
-    # steps of 3 and 4 ps stopped ngspice (time step too small) at a rising edge of
-    # fb_clk in three of six single-code runs at tt_0v70_25c.
-    data, = run_jobs([job(tag, heading + body, schedule.stop,
-                          ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"], STEP)], folder)
+    # Both decks run at STEP, as the divider decks do. With the ring stopped, held
+    # steps of 3 and 4 ps stopped ngspice (time step too small) at rising edges of
+    # fb_clk at tt_0v70_25c and ff_0v735_m40c. A run stopped so at STEP is made once
+    # more at half of it.
+    vectors = ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"]
+    try:
+        data, = run_jobs([job(tag, heading + body, schedule.stop, vectors, STEP)], folder)
+    except spice.SimulationError as error:
+        if not TIME_STEP_STOP.search(str(error)):
+            raise
+        print("blocks: %s stopped with a time step too small at %g ps, run again at %g ps"
+              % (tag, STEP * 1e12, STEP / 2 * 1e12), file=sys.stderr)
+        data, = run_jobs([job(tag + "_retry", heading + body, schedule.stop, vectors, STEP / 2)],
+                         folder)
     level = vdd() / 2
     windows = schedule.windows()
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
@@ -803,6 +819,51 @@ def chain_threshold(read, codes=256):
         else:
             stalled = middle
     return counting, read_codes
+
+
+# The cold start's trim can end one or two codes below the nearest one
+CHAIN_BELOW = 2
+
+
+def chain_codes(codes, frequencies, target, below=CHAIN_BELOW):
+    """Codes to hold for target (Hz): the measured code nearest it and the below codes under it.
+
+    A target beyond an end of the staircase by more than half the step from
+    the end code to its neighbour is out of the trim's reach and gives no
+    codes. The nearest code must have its neighbours measured.
+    """
+    codes, rates = trim_points(codes, frequencies)
+    if not (math.isfinite(target) and target > 0) or int(below) != below or below < 0:
+        raise ValueError("target must be a positive rate and below a whole count")
+    code, interior = nearest_code(codes, rates, target)
+    if not interior:
+        raise ValueError("code %d nearest %.4g Hz has an unmeasured neighbour" % (code, target))
+    index = int(np.flatnonzero(codes == code)[0])
+    if code == 0 and target < rates[index]:
+        beyond, step = rates[index] / target, rates[index + 1] / rates[index]
+    elif code == 255 and target > rates[index]:
+        beyond, step = target / rates[index], rates[index] / rates[index - 1]
+    else:
+        beyond, step = 1.0, 1.0
+    if math.log(beyond) > math.log(step) / 2:
+        return []
+    return [held for held in range(code - int(below), code + 1) if held >= 0]
+
+
+def chain_misses(groups, counted, below=CHAIN_BELOW):
+    """(codes missed, lowest held code that does not count, or None).
+
+    groups holds each target's codes from chain_codes, and counted maps
+    every held code to whether fb_clk counts the ILFD there. A target out
+    of reach counts as below + 1 codes missed.
+    """
+    held = sorted({code for group in groups for code in group})
+    absent = [code for code in held if code not in counted]
+    if absent:
+        raise ValueError("no chain reading at codes %s" % absent)
+    missed = [code for code in held if not counted[code]]
+    unreached = sum(1 for group in groups if not group)
+    return len(missed) + unreached * (int(below) + 1), (missed[0] if missed else None)
 
 
 def ilfd_track(folder, code, vctrl, delta):
@@ -1351,6 +1412,16 @@ def trim_search(folder, vctrl, target, beside=None, around=TRIM_AROUND):
     rates = np.concatenate([sparse_rates, [found[0][local.index(code)] for code in added]])
     return TrimSearch(sparse + added, rates, sparse, sparse_rates, plan,
                       found[1] if beside is not None else None)
+
+
+def codes_about(sparse, sparse_rates, targets, measured=(), around=TRIM_AROUND):
+    """Codes within around of each target's estimate from the sparse staircase, as in
+    trim_search, less those already measured, in rising order."""
+    codes = set()
+    for target in targets:
+        guess = min(max(code_estimate(sparse, sparse_rates, target), around), 255 - around)
+        codes.update(range(guess - around, guess + around + 1))
+    return sorted(codes - {int(code) for code in measured})
 
 
 def vctrl_for(volts, rates, target):
