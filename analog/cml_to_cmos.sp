@@ -5,39 +5,51 @@
 .subckt cml_to_cmos inp inn out vdd vss
 
 * ------------------------------------------------------------------------------
-* Bias
+* AC coupling into self-biased inverters
 * ------------------------------------------------------------------------------
 
-Rbias   vdd      nbias   {20k*res_scale}
-Nbias   nbias    nbias   vss    vss  nmos_lvt  l=40n nfin=2   $ 2x length for matching, about 15 uA
+* Each inverter is held at its own trip point by Rf, so the ILFD's common
+* mode, which moves from 0.5 to 0.67 V over corners and codes, never reaches
+* the converter. Cc against the gate and Rf over the inverter's gain puts the
+* coupling corner below 0.5 GHz, under the lowest free-running rate.
+Ccp     inp      gp       {10f*cap_scale}
+Ccn     inn      gn       {10f*cap_scale}
+Rfp     ap       gp       {200k*res_scale}
+Rfn     an       gn       {200k*res_scale}
+N1pp    ap       gp       vdd    vdd  pmos_lvt  l=20n nfin=2   $ gain near 5 at the trip point
+N1pn    ap       gp       vss    vss  nmos_lvt  l=20n nfin=2   $ gain near 5 at the trip point
+N1np    an       gn       vdd    vdd  pmos_lvt  l=20n nfin=2   $ matches the inp side
+N1nn    an       gn       vss    vss  nmos_lvt  l=20n nfin=2   $ matches the inp side
 
 * ------------------------------------------------------------------------------
-* Differential amplifier
+* Second inverters and latch
 * ------------------------------------------------------------------------------
 
-Ntail   tail     nbias   vss    vss  nmos_lvt  l=40n nfin=6   $ 3:1 copy, about 45 uA
-Ninp    mir      inp     tail   vss  nmos_slvt l=20n nfin=6   $ slvt for the 0.45 V low input level
-Ninn    amp      inn     tail   vss  nmos_slvt l=20n nfin=6   $ matches Ninp
-Nmird   mir      mir     vdd    vdd  pmos_lvt  l=20n nfin=4   $ mirror diode
-Nmirm   amp      mir     vdd    vdd  pmos_lvt  l=20n nfin=4   $ 1:1 mirror, single-ended output
+N2pp    bp       ap       vdd    vdd  pmos_lvt  l=20n nfin=2   $ same trip point as the first stage
+N2pn    bp       ap       vss    vss  nmos_lvt  l=20n nfin=2   $ same trip point as the first stage
+N2np    bn       an       vdd    vdd  pmos_lvt  l=20n nfin=2   $ matches the inp side
+N2nn    bn       an       vss    vss  nmos_lvt  l=20n nfin=2   $ matches the inp side
+Nlpp    bp       bn       vdd    vdd  pmos_lvt  l=20n nfin=1   $ half the second stage, squares the pair
+Nlpn    bp       bn       vss    vss  nmos_lvt  l=20n nfin=1   $ half the second stage, squares the pair
+Nlnp    bn       bp       vdd    vdd  pmos_lvt  l=20n nfin=1   $ half the second stage, squares the pair
+Nlnn    bn       bp       vss    vss  nmos_lvt  l=20n nfin=1   $ half the second stage, squares the pair
 
 * ------------------------------------------------------------------------------
-* Restoring inverters
+* Output
 * ------------------------------------------------------------------------------
 
-Ni1p    mid      amp     vdd    vdd  pmos_lvt  l=20n nfin=2   $ light load on the amplifier output
-Ni1n    mid      amp     vss    vss  nmos_lvt  l=20n nfin=1   $ low threshold for the amplifier swing
-Ni2p    out      mid     vdd    vdd  pmos_lvt  l=20n nfin=3   $ drives the selector gate and 1 fF
-Ni2n    out      mid     vss    vss  nmos_lvt  l=20n nfin=3   $ drives the selector gate and 1 fF
+Nop     out      bn       vdd    vdd  pmos_lvt  l=20n nfin=3   $ drives the selector gate and 1 fF
+Non     out      bn       vss    vss  nmos_lvt  l=20n nfin=3   $ drives the selector gate and 1 fF
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_nbias     nbias     vss  {0.15f*cap_scale*wire_scale}
-Cw_tail      tail      vss  {0.15f*cap_scale*wire_scale}
-Cw_mir       mir       vss  {0.15f*cap_scale*wire_scale}
-Cw_amp       amp       vss  {0.15f*cap_scale*wire_scale}
-Cw_mid       mid       vss  {0.15f*cap_scale*wire_scale}
+Cw_gp        gp        vss  {0.15f*cap_scale*wire_scale}
+Cw_gn        gn        vss  {0.15f*cap_scale*wire_scale}
+Cw_ap        ap        vss  {0.15f*cap_scale*wire_scale}
+Cw_an        an        vss  {0.15f*cap_scale*wire_scale}
+Cw_bp        bp        vss  {0.15f*cap_scale*wire_scale}
+Cw_bn        bn        vss  {0.15f*cap_scale*wire_scale}
 
 .ends cml_to_cmos

@@ -26,15 +26,17 @@ Nref    vref    vref     vss     vss  nmos_lvt  l=40n nfin=8    $ 2x length for 
 
 * The fixed part copies the ring bias floor device rather than the resistor
 * reference, so the fixed and vctrl parts keep the ring's own proportion over
-* corners. Against the vtail copy, the floor copy has two thirds of the ring's
-* own floor share, which puts the tracking ratio near 1 at every corner.
-Nflc    fixed   ilfd_en  vss     vss  nmos_slvt l=80n nfin=2    $ bias floor device at a third, gate on the enable
-Nvt     vt_cell vtail    vss     vss  nmos_lvt  l=40n nfin=6    $ 1.5x the vtail diode, sets tracking
-Nvtsw   fixed   ilfd_en  vt_cell vss  nmos_lvt  l=20n nfin=2    $ switch, small drop at 10 uA
-Nfxd    fixed   fixed    vdd     vdd  pmos_lvt  l=40n nfin=24   $ collector, low drop at 80 uA
+* corners. The vctrl part sits above the ring's own share, because the ILFD's
+* rate rises more slowly than its tail current, most at the slow corner's top
+* codes. Thirteen fins against the floor's four centre the tracking ratio
+* between those codes and the fast corner's lowest.
+Nflc    fixed   ilfd_en  vss     vss  nmos_slvt l=80n nfin=4    $ bias floor device at two thirds, gate on the enable
+Nvt     vt_cell vtail    vss     vss  nmos_lvt  l=40n nfin=13   $ 3.25x the vtail diode, sets tracking
+Nvtsw   fixed   ilfd_en  vt_cell vss  nmos_lvt  l=20n nfin=4    $ switch, small drop at 25 uA
+Nfxd    fixed   fixed    vdd     vdd  pmos_lvt  l=40n nfin=48   $ collector, low drop at 170 uA
 Nfxoff  fixed   ilfd_en  vdd     vdd  pmos_lvt  l=20n nfin=1    $ minimum, parks the collector when off
-Nfxm    master  fixed    vdd     vdd  pmos_lvt  l=40n nfin=6    $ 1:4 copy into the master, sets the code-0 frequency
-Nmaster master  master   vss     vss  nmos_lvt  l=40n nfin=32   $ same as a tail, 1:1 at code 0
+Nfxm    master  fixed    vdd     vdd  pmos_lvt  l=40n nfin=5    $ 5:48 copy into the master
+Nmaster master  master   vss     vss  nmos_lvt  l=40n nfin=86   $ 86:72 against a tail, with Nfxm sets the code-0 frequency
 
 * ------------------------------------------------------------------------------
 * Trim DAC
@@ -65,7 +67,7 @@ Nsw7    dac     trim7    cell7   vss  nmos_lvt  l=20n nfin=64   $ half the cell 
 Ndacd   dac     dac      vdd     vdd  pmos_lvt  l=40n nfin=32   $ collector, low drop at code 255
 Ndacoff dac     ilfd_en  vdd     vdd  pmos_lvt  l=20n nfin=1    $ minimum, parks the collector when off
 Ndacm   vbn     dac      vdd     vdd  pmos_lvt  l=40n nfin=8    $ 1:4 copy into Rtrim
-Rtrim   vbn     master   {4.1k*res_scale}
+Rtrim   vbn     master   {4.15k*res_scale}
 Nbnoff  vbn     en_b     vss     vss  nmos_lvt  l=20n nfin=1    $ minimum, turns the tails off
 
 * The same current is drawn back out of the master node. Left in the master,
@@ -84,41 +86,45 @@ Ndsm    master  dsink    vss     vss  nmos_lvt  l=40n nfin=8    $ 1:1 sink at th
 Cinj    inj     inj_g    {0.4f*cap_scale}
 Cshunt  inj_g   vss      {4f*cap_scale}
 Rinj    vbn     inj_g    {40k*res_scale}
-Ninj    tail1   inj_g    vss     vss  nmos_lvt  l=40n nfin=32   $ same as the other tails, mixer tail
+Ninj    tail1   inj_g    vss     vss  nmos_lvt  l=40n nfin=72   $ same as the other tails, mixer tail
 
 * ------------------------------------------------------------------------------
 * Ring stages
 * ------------------------------------------------------------------------------
 
+* The loads are lvt, because slvt loads leak enough at 125 C to collapse the
+* swing and stop the ring at low tail current, which left the fast process
+* at 125 C no trim code under 3.4 GHz.
+
 * stage 1, single-balanced mixer
 Nin1p   s1p     outp     tail1   vss  nmos_slvt l=20n nfin=48   $ weak inversion, low saturation voltage
 Nin1n   s1n     outn     tail1   vss  nmos_slvt l=20n nfin=48   $ weak inversion, low saturation voltage
-Nld1p   s1p     s1p      vdd     vdd  pmos_slvt l=20n nfin=32   $ diode load, sets the swing
-Nld1n   s1n     s1n      vdd     vdd  pmos_slvt l=20n nfin=32   $ diode load, sets the swing
-Nxc1p   s1p     s1n      vdd     vdd  pmos_slvt l=20n nfin=32   $ equal to the diode, loop gain near 2
-Nxc1n   s1n     s1p      vdd     vdd  pmos_slvt l=20n nfin=32   $ equal to the diode, loop gain near 2
+Nld1p   s1p     s1p      vdd     vdd  pmos_lvt  l=20n nfin=32   $ diode load, sets the swing
+Nld1n   s1n     s1n      vdd     vdd  pmos_lvt  l=20n nfin=32   $ diode load, sets the swing
+Nxc1p   s1p     s1n      vdd     vdd  pmos_lvt  l=20n nfin=32   $ equal to the diode, loop gain near 2
+Nxc1n   s1n     s1p      vdd     vdd  pmos_lvt  l=20n nfin=32   $ equal to the diode, loop gain near 2
 Cl1p    s1p     vss      {3.5f*cap_scale}
 Cl1n    s1n     vss      {3.5f*cap_scale}
 
 * stage 2
 Nin2p   s2p     s1p      tail2   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
 Nin2n   s2n     s1n      tail2   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
-Nld2p   s2p     s2p      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nld2n   s2n     s2n      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nxc2p   s2p     s2n      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nxc2n   s2n     s2p      vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Ntail2  tail2   vbn      vss     vss  nmos_lvt  l=40n nfin=32   $ weak inversion, exponential trim
+Nld2p   s2p     s2p      vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nld2n   s2n     s2n      vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nxc2p   s2p     s2n      vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nxc2n   s2n     s2p      vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Ntail2  tail2   vbn      vss     vss  nmos_lvt  l=40n nfin=72   $ weak inversion to code 255, holds the tracking there
 Cl2p    s2p     vss      {3.5f*cap_scale}
 Cl2n    s2n     vss      {3.5f*cap_scale}
 
 * stage 3, drives the converter
 Nin3p   outp    s2p      tail3   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
 Nin3n   outn    s2n      tail3   vss  nmos_slvt l=20n nfin=48   $ matches stage 1
-Nld3p   outp    outp     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nld3n   outn    outn     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nxc3p   outp    outn     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Nxc3n   outn    outp     vdd     vdd  pmos_slvt l=20n nfin=32   $ matches stage 1
-Ntail3  tail3   vbn      vss     vss  nmos_lvt  l=40n nfin=32   $ matches stage 2
+Nld3p   outp    outp     vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nld3n   outn    outn     vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nxc3p   outp    outn     vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Nxc3n   outn    outp     vdd     vdd  pmos_lvt  l=20n nfin=32   $ matches stage 1
+Ntail3  tail3   vbn      vss     vss  nmos_lvt  l=40n nfin=72   $ matches stage 2
 Cl3p    outp    vss      {2.5f*cap_scale}
 Cl3n    outn    vss      {2.5f*cap_scale}
 
