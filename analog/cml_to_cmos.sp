@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 * Each inverter is held at its own trip point by Rf, so the ILFD's common
-* mode, which moves from 0.5 to 0.67 V over corners and codes, never reaches
+* mode, which moves from 0.46 to 0.67 V over corners and codes, never reaches
 * the converter. Cc against the gate and Rf over the inverter's gain puts the
 * coupling corner below 0.5 GHz, under the lowest free-running rate.
 Ccp     inp      gp       {10f*cap_scale}
