@@ -10,14 +10,14 @@
 
 * Each inverter is held at its own trip point by Rf, so the ILFD's common
 * mode, which moves from 0.46 to 0.67 V over corners and codes, never reaches
-* the converter. Cc against the gate and Rf over the inverter's gain puts the
-* coupling corner below 0.5 GHz, under the lowest free-running rate.
+* the converter. Cc and Rf put the coupling corner near 0.8 GHz, and the
+* first inverter still gains about 10 at the lowest free-running rate.
 Ccp     inp      gp       {10f*cap_scale}
 Ccn     inn      gn       {10f*cap_scale}
 Rfp     ap       gp       {200k*res_scale}
 Rfn     an       gn       {200k*res_scale}
-N1pp    ap       gp       vdd    vdd  pmos_lvt  l=20n nfin=2   $ gain near 5 at the trip point
-N1pn    ap       gp       vss    vss  nmos_lvt  l=20n nfin=2   $ gain near 5 at the trip point
+N1pp    ap       gp       vdd    vdd  pmos_lvt  l=20n nfin=2   $ gain 11 to 16 at 3.2 GHz over corners
+N1pn    ap       gp       vss    vss  nmos_lvt  l=20n nfin=2   $ gain 11 to 16 at 3.2 GHz over corners
 N1np    an       gn       vdd    vdd  pmos_lvt  l=20n nfin=2   $ matches the inp side
 N1nn    an       gn       vss    vss  nmos_lvt  l=20n nfin=2   $ matches the inp side
 
