@@ -57,7 +57,13 @@ RING_SETTLE    = 0.2e-9
 RING_LEAD      = 0.3e-9
 RING_LOAD_TRIM = 128
 
-STAIR_DWELL    = 1.4e-9
+# Staircase dwells hold STAIR_PERIODS periods of a rate that starts at
+# STAIR_SLOWEST at code 0 and rises by STAIR_SPAN to code 255, under the trim's
+# slowest corner, so that the low codes, near 1.4 GHz at ss_0v665_125c and
+# tt_0v70_25c, still show a whole period after settling.
+STAIR_PERIODS  = 1.5
+STAIR_SLOWEST  = 1.2e9
+STAIR_SPAN     = 3.0
 STAIR_SETTLE   = 0.6e-9
 STAIR_LEAD     = 6.0e-9
 ILFD_KICK      = 0.1e-9
@@ -256,7 +262,9 @@ def ilfd_alone(trim_lines, vctrl_wave):
 def ilfd_steps(folder, name, codes, volts):
     """Free-running output frequency of each (code, vctrl) step."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bounds = [STAIR_LEAD + STAIR_DWELL * i for i in range(len(codes) + 1)]
+    dwells = [STAIR_SETTLE + STAIR_PERIODS / (STAIR_SLOWEST * STAIR_SPAN ** (code / (CODES - 1)))
+              for code in codes]
+    bounds = list(STAIR_LEAD + np.concatenate([[0.0], np.cumsum(dwells)]))
     starts = [0.0] + bounds[1:-1]
     body = ilfd_alone(stepped_bits("trim", 8, list(zip(starts, codes)), vdd),
                       pwl(list(zip(starts, volts))))
