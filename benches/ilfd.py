@@ -314,8 +314,10 @@ def hot_chain(folder, mid):
     sparse_rates = staircase(sparse, "chain_sparse" + suffix)
     added = blocks.codes_about(sparse, sparse_rates, chain_targets(), measured=sparse)
     rates = sparse_rates + (staircase(added, "chain_staircase" + suffix) if added else [])
-    return held_chain(folder, mid, sparse + added, rates, suffix, heading,
-                      "%g C" % CHAIN_HOT_TEMP)
+    ends = [("chain_trim_f_lo_ghz" + suffix, sparse_rates[sparse.index(0)] / 1e9),
+            ("chain_trim_f_hi_ghz" + suffix, sparse_rates[sparse.index(255)] / 1e9)]
+    return ends + held_chain(folder, mid, sparse + added, rates, suffix, heading,
+                             "%g C" % CHAIN_HOT_TEMP)
 
 
 def low_vctrl_chain(folder, band, plan, code):

@@ -5,32 +5,45 @@ Design
 ------
 
 The divider is a ring of three differential stages. Each stage has an nmos_slvt
-input pair in weak inversion and a load of a pmos_slvt diode in parallel with an
-equal cross-coupled pmos_slvt pair. The tail of stage 1 is the injector, an
+input pair in weak inversion and a load of a pmos_lvt diode in parallel with an
+equal cross-coupled pmos_lvt pair. The tail of stage 1 is the injector, an
 nmos_lvt whose gate follows the tail bias through a resistor and is AC coupled
 to the ring's ``inj`` tap. Stage 1 therefore acts as a single-balanced mixer.
+The tails are 72 fins wide, so that they stay in weak inversion up to code 255.
 
 The tail bias has three parts, listed in the table below.
 
 ============  ============================================  ==========================
 Part          Source                                        Sets
 ============  ============================================  ==========================
-Floor copy    nmos_slvt l=80n nfin=2, gate on ``ilfd_en``   code-0 frequency
-vctrl copy    nmos_lvt nfin=6 on ``vtail`` (diode nfin=4)   tracking with vctrl
+Floor copy    nmos_slvt l=80n nfin=4, gate on ``ilfd_en``   code-0 frequency
+vctrl copy    nmos_lvt nfin=13 on ``vtail`` (diode nfin=4)  tracking with vctrl
 Trim          binary DAC from the resistor reference        gate step above the master
 ============  ============================================  ==========================
 
 The floor copy is the same device as the floor device in vco_bias, so the
 fixed and vctrl parts of the ILFD keep the proportion of the ring's own
-current over corners. Against the vctrl copy, the floor copy carries two
-thirds of the ring's own floor share, which sets the tracking ratio near 1.
-Both parts are summed in a pmos collector and copied 1:4 into the master diode.
+current over corners. The vctrl part sits above the ring's own share,
+because the ILFD's rate rises more slowly than its tail current, most at the
+slow corner's top codes. Both parts are summed in a pmos collector and copied
+5:48 into the master diode, which is 86 fins against a tail's 72.
 
 The DAC current is dropped across Rtrim above the master diode, so each code
 raises the tail gates by a fixed step and the weak-inversion tails give a
 near-exponential trim. A mirror draws the same DAC current back out of the
 master node, so the master carries only the floor and vctrl parts at every
-code.
+code. Code 0 runs at 2.62 GHz and code 255 at 3.87 GHz at the extremes of
+process, supply, temperature and passives (fast, 0.735 V, 125 C, passives
+15 % low, and slow, 0.665 V, -40 C, passives 15 % high), so 3.0 to 3.4 GHz
+lies inside the trim everywhere.
+
+The converter is AC coupled into two self-biased inverters, one for each
+output of the ILFD, each followed by a second inverter. A weak latch between
+the second inverters squares the pair, and one of them drives the output
+inverter. Each first inverter sits at its own trip point, so the ILFD's
+common mode (0.46 to 0.67 V over corners and codes) does not reach the
+converter, and the first inverter gains 11 to 16 at 3.2 GHz over the three
+corners with its coupling corner near 0.8 GHz.
 
 Sizing
 ------
