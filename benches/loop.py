@@ -132,8 +132,9 @@ def supply():
 
 
 def ramped_supply():
-    """The core starts from an unpowered operating point, because with the
-    pump disabled the cold corner finds no operating point at full supply."""
+    """Decks start from an unpowered operating point, because at the cold corner
+    a disabled pump, or an ILFD stopped with its lvt loads, leaves no operating
+    point at full supply."""
     return ["Vsupply vdd 0 pwl(0 0 %.3e {vdd})" % T_RAMP]
 
 
@@ -191,7 +192,7 @@ def ring_deck(band, points, hold):
     ]
     body += wires(["vctrl", "vbn", "vbp", "vtail", "clk", "clk_out", "inj", "cal",
                    "ilfd_p", "ilfd_n", "ilfd_out", "div2_out"])
-    body += supply() + vctrl_source(points, hold)
+    body += ramped_supply() + vctrl_source(points, hold)
     body += levels(bits("band", band, 5) | bits("trim", TRIM_START, 8) | {"div2_en": False})
     body += steps({"ring_en": T_ENABLE, "ilfd_en": T_ENABLE})
     return "\n".join(body)
@@ -273,7 +274,7 @@ def ilfd_deck(trim, vctrl):
     body += wires(["vctrl", "vbn", "vbp", "vtail", "inj", "ilfd_p", "ilfd_n", "ilfd_out",
                    "div2_out", "div_in"])
     body += wires(["fb_clk"], C_CLOCK_WIRE)
-    body += supply() + vctrl_source([vctrl], 0)
+    body += ramped_supply() + vctrl_source([vctrl], 0)
     body += levels(bits("trim", trim, 8) | {"ring_en": True, "div2_sel": False})
     body += steps({"ilfd_en": T_ENABLE, "div_run": T_ENABLE})
     return "\n".join(body)
