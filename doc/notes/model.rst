@@ -114,7 +114,8 @@ counts, as it will on a mended converter. Otherwise the codes are bisected
 between the highest code found stalled and the lowest found counting, in
 nine runs at most. The bench prints the code as ``ilfd_chain_code``, which no row
 judges. The values below come from ``signoff sim`` of the ``model`` bench on
-commit 86d235b (schematic), with the ngspice CPU seconds of the search.
+commit a04aaa3 (schematic), with the ngspice CPU seconds of the search. The
+chain counts at code 0 at every corner, so each search is one run.
 
 .. list-table::
    :header-rows: 1
@@ -127,24 +128,19 @@ commit 86d235b (schematic), with the ngspice CPU seconds of the search.
    * - tt_0v70_25c
      - 0
      - 0
-     - 31.2 and 31.6
+     - 39.9 and 41.9
    * - ss_0v665_125c
-     - 105
-     - 131
-     - 216.3 and 200.8
+     - 0
+     - 0
+     - 36.6 and 38.6
    * - ff_0v735_m40c
      - 0
      - 0
-     - 25.2 and 28.0
+     - 33.3 and 34.3
 
-At ss_0v665_125c the model's cold start at 400 MHz then ends in
-``cal_fault`` on trim 104 (130 with doubled wires). The bench prints
-``ilfd_chain_code``, the droop, the PFD's reset and the area, and leaves
-every figure read at the lock unprinted, so that their rows fail as not
-measured. The ``loop`` bench's pass runs its own search, which found code
-105 at ss_0v665_125c in 189.8 CPU seconds (``signoff sim`` of the ``loop``
-bench, commit 86d235b), and a ``cal_fault`` there stops the ``loop`` bench,
-because the transistor loop then has no codes to start from.
+The ``loop`` bench's pass runs its own search, and a ``cal_fault`` there
+stops the ``loop`` bench, because the transistor loop then has no codes to
+start from.
 
 The model needs the ILFD's lock width and centre shift only to tell lock
 from beat and to place the tracking pole, which lies 30 to 40 times above
