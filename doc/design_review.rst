@@ -749,3 +749,9 @@ with extra timing queries. Its findings are numbered RT.
      - The reach at each corner, and what ``cal_fault`` does and does not
        flag, stated.
      - Datasheet release.
+   * - RT-12
+     - No divide-by-8 clock at the trim codes for 375 to 425 MHz at
+       ss_0v665_125c and 125 C, so cold starts ended in ``cal_fault``.
+     - high
+     - AC-coupled converter, lvt ILFD loads, lower and wider trim.
+     - The ``ilfd`` bench's chain rows.

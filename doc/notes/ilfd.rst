@@ -326,6 +326,27 @@ Lock edges from the beat
    ff_0v735_m40c, wires x2         5.3311, 7.4620, 33.314       5.3486, 7.4587, 32.951
    ==============================  ===========================  ===========================
 
+Divide-by-8 without a clock at the trim's codes
+   The first converter was a DC-coupled pair into a mirror and an
+   inverter, which switched only on a large ILFD swing at a low enough
+   common mode. With the ring stopped and vctrl at the preset,
+   ``fb_clk`` had no edge at trim codes 82 to 84 and 100 to 102 at
+   ss_0v665_125c (375 and 400 MHz), and at 125 C on typical process. The
+   slvt loads also leaked enough at 125 C to stop the ring at low tail
+   current, and at fast process, 0.735 V and 125 C code 0 already ran at
+   4.19 GHz, so no reference could be trimmed there. The cold start then
+   ended in ``cal_fault``, and a lost reference at ss_0v665_125c stopped
+   ``fb_clk`` (``ilfd`` bench chain figures, runs of 1edd058 and fb5a75b).
+   The converter is now AC coupled into self-biased inverters and a latch,
+   the loads are lvt, the tails 72 fins wide, the master 86 fins under a
+   5:48 copy, the vctrl part 13 fins and Rtrim 4.15 kOhm. The chain counts
+   at every held code at the three corners and at 125 C, and with both
+   vctrl at 0.05 V (runs of 8e56ca6). The same change removed three open
+   failures: the converter that stopped at ss_0v665_125c with doubled wires
+   (16.2 % of lock range there now), the converter one trim code below the
+   cold start's at ss_0v665_125c, and the trim span short of 2.6 to 1 at
+   ss_0v665_125c (3.20 now).
+
 Drift routine stopping the bench
    The first drift routine scanned vctrl from 0.1 V to vdd - 0.1 V and
    failed the bench when the kept band missed 6.4 GHz, which happened at
@@ -335,60 +356,15 @@ Drift routine stopping the bench
 Open failures
 -------------
 
-Divide-by-8 stopped at ss_0v665_125c with doubled wires
-   The wider stage moved the ILFD output to a common mode of 0.59 V with a
-   swing of 0.11 V at ss_0v665_125c. With doubled wire loads the converter
-   no longer switched and ``fb_clk`` sat between 0.30 V and 0.52 V, so the
-   bench stopped at the centre lock. The previous stage gave 0.53 V and
-   0.19 V there and the divider ran. A single lock run with pmos_lvt loads in
-   stage 3 gave a common mode of 0.53 V, a locked output and a running
-   divide-by-8. That change has not been run at the other corners and is not
-   in the netlist.
-
-Converter at the slow corner, one trim code below calibration's
-   At ss_0v665_125c the converter's output is a narrow pulse rather than a
-   square wave. In the transistor loop with the cold start's codes (band 2,
-   trim 98, icp 7) the converter's output ``ilfd_out`` peaks at 0.459 V with
-   10 % of each period above vdd/2, and ``div_in`` at 0.619 V, and the
-   divide-by-8 runs. With trim 97, one code lower and within the cold
-   start's one count, ``ilfd_out`` peaks at 0.425 V, ``div_in`` at 0.460 V
-   above vdd/2 only 6 % of each period, and ``fb_clk`` never rises: the loop
-   cannot lock. Both were read from 36 ns runs of the loop's own deck at
-   ss_0v665_125c with the codes of the clean-clone run of commit 8ad15ea,
-   where a model staircase read from the ``ilfd`` bench's codes moved the
-   cold start to trim 97 and the ``loop`` bench stopped with no placed
-   reference (schematic, ILFD swing 0.215 V peak to peak in both). The
-   ``model`` bench keeps its own staircase, which gives trim 98, until the
-   converter is redesigned with the ILFD tail (the AC-coupled converter of
-   the revised plan), and the item stands in ``signoff/pending``
-   (``converter_margin_slow``). A loop bench that also runs the codes next
-   to the calibrated ones would catch this.
-
-Trim span short of 2.6 to 1 at the slow corner
-   The span at ss_0v665_125c rose from 2.11 to 2.36 with the larger Rtrim,
-   and the largest step at ff_0v735_m40c reached 0.80 % (0.81 % with
-   doubled wires), so Rtrim cannot rise further. The step follows the DAC
-   current times Rtrim over the weak-inversion slope. The reference gives
-   0.47 V to 0.49 V of current times resistance at every corner, so the step
-   goes as the inverse of absolute temperature and the slow corner has
-   0.57 times the step of the fast one. A reference of two stacked diodes
-   was checked by operating point and gives 0.25 V at ss_0v665_125c against
-   0.23 V at ff_0v735_m40c, which only raises that ratio to 0.64. A ΔVgs
-   reference, whose current rises in proportion to absolute temperature,
-   would hold the step over corners but needs a start-up circuit and was
-   not built. Rtrim should come down to about 3.9 kOhm to restore margin on
-   the step at ff_0v735_m40c.
-
 Temperature drift with kept codes
-   With the codes of tt_0v70_25c and the chip at 125 C, the ring needs
-   0.49 V of vctrl in its band and the free-running ILFD sits 39.8 % above
-   3.2 GHz, far beyond half of the 28.6 % lock range. The ILFD alone runs
-   32 % faster at 125 C than at 25 C at the same code and vctrl, while the
-   ring slows. At ss_0v665_125c the kept band runs from 6.72 GHz to 8.12 GHz
-   at -40 C, and at ff_0v735_m40c it tops out at 6.38 GHz at 125 C, so in
-   both cases the ring itself cannot return to 6.4 GHz without a new band.
    A kept calibration does not survive the full temperature swing, so a
-   wake after a large temperature change must calibrate again.
+   wake after a large temperature change must calibrate again. With the
+   codes of tt_0v70_25c the ILFD stays locked at -40 C (10.1 % of margin),
+   but the kept band no longer reaches 6.4 GHz at 125 C. At ss_0v665_125c
+   the kept band misses 6.4 GHz at -40 C and the ILFD sits 19.8 % off its
+   centre at 25 C, beyond its half range. At ff_0v735_m40c the kept band
+   misses 6.4 GHz at 25 and 125 C. These are the ``ilfd`` bench's drift
+   figures in ``signoff sim`` runs of commit 8e56ca6 (schematic).
 
 Theory against the circuit
 --------------------------
