@@ -154,13 +154,22 @@ def test_settle_time_picks_the_last_excursion():
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus")
 
 
+def trim_for(params, vctrl, f_ilfd=3.2e9):
+    """Trim code whose free-running ILFD at vctrl lies nearest f_ilfd, on the model's staircase."""
+    bench = logic_bench()
+    scale = np.exp(params["ilfd_track"] * (vctrl - params["vdd"] / 2))
+    return min(range(256), key=lambda code: abs(np.log(bench.staircase_hz(params, code) * scale
+                                                       / f_ilfd)))
+
+
 def step_run(cases, tmp_path, icp, ratio, cycles):
     params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
     svmodel.write_params(params, tmp_path / "params.txt")
     command = svmodel.build(tmp_path, "icarus", [cases / "logic_stub_ctrl.sv"])
     vctrl = svmodel.lock_point(params, 13, 6.4e9 * ratio)
+    trim = trim_for(params, vctrl)
     out = svmodel.simulate(command, ["params=%s" % (tmp_path / "params.txt"), "ref_mhz=400",
-                                     "step", "band=13", "trim=80", "icp=%d" % icp,
+                                     "step", "band=13", "trim=%d" % trim, "icp=%d" % icp,
                                      "vctrl0=%.9g" % vctrl, "stop_ns=%g" % (2.5 * (60 + cycles)),
                                      "edges_from_ns=0"], tmp_path, "step")
     start = svmodel.events_of(out, "step_start_error_ps")[0][0]
@@ -189,8 +198,9 @@ def test_closed_loop_step_settles(cases, tmp_path):
 @pytest.mark.parametrize("error", [60e-12, -35e-12])
 def test_step_starts_from_the_given_error(cases, tmp_path, error):
     params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    trim = trim_for(params, svmodel.lock_point(params, 13, 6.4e9))
     result = svmodel.run(params, "step", 400e6, tmp_path, rtl=[cases / "logic_stub_ctrl.sv"],
-                         band=13, trim=80, icp=0, error_s=error, cycles=12)
+                         band=13, trim=trim, icp=0, error_s=error, cycles=12)
     assert result["start_error_s"] == pytest.approx(error, abs=1e-12)
     assert result["errors_s"] == pytest.approx(np.full(12, error), abs=1e-12)
 
@@ -223,14 +233,16 @@ def test_model_reader_requires_the_chain_code(cases, tmp_path):
 
 
 @needs_icarus
-@pytest.mark.parametrize("chain, locks", [(0, True), (60, True), (120, False), (256, False)])
-def test_cold_start_stalls_below_the_chain_code(cases, tmp_path, chain, locks):
-    # The typical set trims to about code 82 at 400 MHz with the ring stopped
+@pytest.mark.parametrize("below, locks", [(None, True), (-40, True), (40, False), (256, False)])
+def test_cold_start_stalls_below_the_chain_code(cases, tmp_path, below, locks):
+    # The chain code is set 40 codes under or over the trim of 400 MHz at the preset
     params = svmodel.read_params(cases / "params_tt_0v70_25c.txt")
+    trim = trim_for(params, params["preset_v"])
+    chain = {None: 0, 256: 256}.get(below, trim + (below or 0))
     params["ilfd_chain_code"] = chain
     if locks:
         result = svmodel.run(params, "coldstart", 400e6, tmp_path)
-        assert result["trim_code"] >= 60 and result["coldstart_us"] < 10
+        assert result["trim_code"] >= chain and result["coldstart_us"] < 10
     else:
         with pytest.raises(svmodel.CalibrationFault, match="cal_fault"):
             svmodel.run(params, "coldstart", 400e6, tmp_path)
