@@ -732,21 +732,24 @@ def test_chain_rates_read_both_rates(monkeypatch, tmp_path):
     assert seen == [("chain", "2p")]
 
 
-@pytest.mark.parametrize("ring_on, steps", [(False, ["2p", "1p"]), (True, ["2p", "1p"])])
+@pytest.mark.parametrize("ring_on, steps", [(False, ["2p", "1.5p"]), (True, ["2p", "1.5p"])])
 def test_chain_rates_time_step_stop_runs_once_finer(monkeypatch, tmp_path, capsys, ring_on, steps):
-    seen = chain_runs(monkeypatch, lambda name: None if name.endswith("_retry") else STEP_STOP)
+    seen = chain_runs(monkeypatch, lambda name: None if name.endswith("_retry1") else STEP_STOP)
     settings = [dict(setting, band=2, vctrl=0.35) for setting in held_settings(100)]
     _, fb_hz = blocks.chain_rates(tmp_path, settings, lambda _: 3.2e9, ring_on=ring_on)
-    assert seen == [("chain", steps[0]), ("chain_retry", steps[1])]
+    assert seen == [("chain", steps[0]), ("chain_retry1", steps[1])]
     assert fb_hz == pytest.approx([4e8], rel=1e-3)
     assert "time step too small" in capsys.readouterr().err
 
 
-def test_chain_rates_second_stop_fails(monkeypatch, tmp_path):
+def test_chain_rates_third_grid_then_stop_fails(monkeypatch, tmp_path):
+    seen = chain_runs(monkeypatch, lambda name: None if name.endswith("_retry2") else STEP_STOP)
+    blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
+    assert seen == [("chain", "2p"), ("chain_retry1", "1.5p"), ("chain_retry2", "1p")]
     seen = chain_runs(monkeypatch, lambda name: STEP_STOP)
-    with pytest.raises(spice.SimulationError, match="chain_retry"):
+    with pytest.raises(spice.SimulationError, match="chain_retry2"):
         blocks.chain_rates(tmp_path, held_settings(100), lambda _: 3.2e9)
-    assert len(seen) == 2
+    assert len(seen) == 3
 
 
 def test_chain_rates_other_errors_fail_at_once(monkeypatch, tmp_path):

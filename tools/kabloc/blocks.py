@@ -715,6 +715,7 @@ def ilfd_staircase(folder, codes, vctrl, tag="staircase", expected=None,
 CHAIN_PERIODS = 3
 CHAIN_RESYNC = 1
 CHAIN_RATIO = 8
+CHAIN_RETRY_STEPS = (1.5e-12, 1e-12)
 
 # A divide-by-8 edge can stop a held run with a time step too small, at a time
 # that moves with any small change of the deck, as at tt_0v70_25c with a 3 ps
@@ -757,18 +758,21 @@ def chain_rates(folder, settings, expected, tag="chain", heading="", ring_on=Fal
 
     # Both decks run at STEP, as the divider decks do. With the ring stopped, held
     # steps of 3 and 4 ps stopped ngspice (time step too small) at rising edges of
-    # fb_clk at tt_0v70_25c and ff_0v735_m40c. A run stopped so at STEP is made once
-    # more at half of it.
+    # fb_clk at tt_0v70_25c and ff_0v735_m40c, and STEP itself, and 2.5 ps, once at
+    # ff_0v735_m40c, where 1.5 ps ran through. A run stopped so is made again at
+    # 1.5 ps and then at 1 ps.
     vectors = ["v(ilfd_p)", "v(ilfd_n)", "v(fb_clk)"]
-    try:
-        data, = run_jobs([job(tag, heading + body, schedule.stop, vectors, STEP)], folder)
-    except spice.SimulationError as error:
-        if not TIME_STEP_STOP.search(str(error)):
-            raise
-        print("blocks: %s stopped with a time step too small at %g ps, run again at %g ps"
-              % (tag, STEP * 1e12, STEP / 2 * 1e12), file=sys.stderr)
-        data, = run_jobs([job(tag + "_retry", heading + body, schedule.stop, vectors, STEP / 2)],
-                         folder)
+    steps = [STEP] + list(CHAIN_RETRY_STEPS)
+    for attempt, step in enumerate(steps):
+        name = tag if attempt == 0 else "%s_retry%d" % (tag, attempt)
+        try:
+            data, = run_jobs([job(name, heading + body, schedule.stop, vectors, step)], folder)
+            break
+        except spice.SimulationError as error:
+            if not TIME_STEP_STOP.search(str(error)) or attempt + 1 == len(steps):
+                raise
+            print("blocks: %s stopped with a time step too small at %g ps, run again at %g ps"
+                  % (name, step * 1e12, steps[attempt + 1] * 1e12), file=sys.stderr)
     level = vdd() / 2
     windows = schedule.windows()
     swing = data["v(ilfd_p)"] - data["v(ilfd_n)"]
