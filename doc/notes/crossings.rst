@@ -160,8 +160,7 @@ figure that the bench did not print because it stopped.
 
 The crossings were run again on commit 5ddd62b (2026-12-23), whose
 ``analog/`` netlists are those of this release, after the ``ilfd`` bench had
-gained its theory, drift and window-end figures. That run is the one in the
-CSV files. It gave the figures of the table above to the digits shown, the
+gained its theory, drift and window-end figures. It gave the figures of the table above to the digits shown, the
 ``ilfd`` bench again stopped at ``fast_hot_low`` and ``fast_rc_slow_fets``
 with "divide-by-8 output does not run", ``ilfd.drift_in_lock`` read 0 at
 ``slow_rc_fast_fets`` as well, ``ilfd.swing_ratio`` read 4.75 and 4.68 at
@@ -171,9 +170,10 @@ operating point at ``slow_cold``. The four benches took 24.6, 9.3, 24.3 and
 machine for part of it.
 
 They were run a third time on commit c2c28a9 (2026-12-23), whose ring bias
-replica is three times wider (Random-jitter budget, section 5); that is the
-run now in the CSV files, and its ``analog/`` netlists are those of this
-release. The verdicts were those of the run of 5ddd62b at every crossing:
+replica is three times wider (Random-jitter budget, section 5); its ``osc``,
+``divider`` and ``pump`` lines are those in the CSV files, and its
+``analog/`` netlists differ from the present ones only in the ILFD and its
+converter. The verdicts were those of the run of 5ddd62b at every crossing:
 ``osc`` and ``divider`` met their rows everywhere, the ``ilfd`` bench again
 stopped at ``fast_hot_low`` and ``fast_rc_slow_fets`` with "divide-by-8
 output does not run" and read ``drift_in_lock`` 0 at ``slow_cold`` and
@@ -189,11 +189,67 @@ at c2c28a9, and the ``+`` after the commit on the lines of the last two
 marks only the first two crossings' CSV files, already rewritten in that
 tree.
 
-Every figure, with each bench's CPU minutes, is in the CSV files. The four
-benches took 20.2 CPU minutes at ``slow_cold``, 9.8 at ``fast_hot_low``, 24.8
-at ``slow_rc_fast_fets`` and 9.0 at ``fast_rc_slow_fets``, most of it in the
-``ilfd`` bench where it ran to the end (14.2 and 18.8). The ``+`` on the
-``slow_cold`` divider lines marks uncommitted edits to these notes only.
+The ``ilfd`` bench was run once more at every crossing on commit aaa6e7a
+(2026-12-25), with the mended ILFD chain and the bench's chain rows
+(``make crossings`` with ``--bench ilfd``, schematic); its lines in the CSV
+files are from that run and the other benches' lines from the run of
+c2c28a9. It ran to the end at every crossing and met every row of the CI
+corners but ``ilfd_temperature_drift``, and ``ilfd_swing_ratio`` at
+``fast_hot_low`` and ``fast_rc_slow_fets``. Its main figures are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Figure
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``slow_rc_fast_fets``
+     - ``fast_rc_slow_fets``
+   * - ``ilfd.lock_range_pct`` (at least 8)
+     - 26.9
+     - 20.4
+     - 33.6
+     - 19.6
+   * - same, wires doubled
+     - 23.0
+     - 18.8
+     - 31.3
+     - 17.1
+   * - ``ilfd.trim_f_lo_ghz``, ``ilfd.trim_f_hi_ghz``
+     - 0.78, 3.87
+     - 2.32, 7.30
+     - 1.37, 8.36
+     - 1.50, 4.80
+   * - ``ilfd.tracking_ratio`` and at the codes bracketing 2.85 and 3.6 GHz (0.7 to 1.3)
+     - 0.93, 0.98, 0.83
+     - 0.92, 0.94, 0.89
+     - 1.07, 1.17, 0.98
+     - 0.83, 0.88, 0.76
+   * - ``ilfd.swing_ratio`` (at least 4)
+     - 6.21
+     - 1.91
+     - 6.19
+     - 2.31
+   * - ``ilfd.chain_codes_missed`` (at most 0), and at 125 C
+     - 0, 0
+     - 0
+     - 0, 0
+     - 0
+   * - ``ilfd.chain_low_vctrl_counts`` (at least 1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``ilfd.drift_in_lock`` (1)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The ``ilfd`` bench took 14.6, 9.0, 13.8 and 10.0 CPU minutes at the four
+crossings, two crossings' variants at a time beside other runs.
 
 4. Failures
 ===========
@@ -216,22 +272,18 @@ Divider bench without an operating point at ``slow_cold``
    rows.
 
 ILFD chain stops at ``fast_hot_low`` and ``fast_rc_slow_fets``
-   At both crossings, at the trim code the bench chose, the ILFD outputs
-   swing only between 0.57 and 0.64 V (``fast_hot_low``) and 0.55 and
-   0.64 V (``fast_rc_slow_fets``), and ``fb_clk`` behind the converter
-   never completes a full-swing cycle, so the bench stops with "divide-by-8 output does
-   not run" and prints no figure. ``fast_hot_low`` is the case of finding
-   LR-10 of the plan review. ``fast_rc_slow_fets`` shows the same converter
-   margin lost at the slow corner's own supply and temperature with fast
-   passives. Both wait for the ILFD tail and converter redesign, and stay
-   listed until it lands.
+   The first converter did not switch on the ILFD's small swing at its high
+   common mode there, so ``fb_clk`` never completed a cycle and the bench
+   printed no figure (runs of 5ddd62b and c2c28a9). ``fast_hot_low`` was the
+   case of finding LR-10 of the plan review. The AC-coupled converter and
+   the ILFD's lvt loads mended both, and the run of aaa6e7a counts at every
+   held code there.
 
-ILFD temperature drift at ``slow_cold`` and ``slow_rc_fast_fets``
-   With the codes kept, the ILFD is not locked at the other temperature
-   extreme (``slow_cold``, offset 39 %), and at ``slow_rc_fast_fets`` the
-   kept band spans only 5.0 to 6.1 GHz at 125 C, so the bench prints no
-   ``drift_in_lock``. These are the failures of the row
-   ``ilfd_temperature_drift`` that the CI corners already show.
+ILFD temperature drift at every crossing
+   With the codes kept, the bench prints ``drift_in_lock`` 0 at every
+   crossing, as at the CI corners: the kept band or the ILFD leaves 6.4 GHz
+   at one of the other temperatures. These are the failures of the row
+   ``ilfd_temperature_drift``.
 
 Pump bench without an operating point at ``slow_cold``
    The pump bench's DC sweep of the output voltage (``pump_dc``) found no
