@@ -24,76 +24,63 @@ this machine, and more again when other work shares it.
 2. Ledger
 =========
 
-The last clean-clone run, of commit 6376870 on 2026-12-24 (``bash .ci/run``
+The last clean-clone run, of commit 9e9d16d on 2026-12-25 (``bash .ci/run``
 in a fresh clone of main with a read-only ``shared/`` beside it, an empty
 HOME and ``/usr/bin/time``, on all eight cores of this machine), ended
-``SIGNOFF OPEN`` with exit 0 and six faults of six caught. It took 26.4
-minutes of wall time and 156.3 CPU minutes (9264.9 s user, 114.2 s system),
-144.0 of them in the decks and the flow and 12.3 in pytest, the logic and
-reset benches and the benches' own Python. That is 36.3 CPU minutes past
+``SIGNOFF OPEN`` with exit 0 and six faults of six caught. It took 22.4
+minutes of wall time and 139.6 CPU minutes (8287.9 s user, 88.6 s system),
+131.0 of them in the decks and the flow and 8.6 in pytest, the logic and
+reset benches and the benches' own Python. That is 19.6 CPU minutes past
 the budget, which is missed (``ci_time`` in ``signoff/pending``). Its ledger
 (``tools/ledger.py build/signoff/kabloc``) is listed below.
 
 ========================================  ==============================  =======  ==========  ============
 Bench                                     Where                           Decks    Tool runs   CPU minutes
 ========================================  ==============================  =======  ==========  ============
-`divider`                                 ff_0v735_m40c                   9        0           1.0
-`divider`                                 ss_0v665_125c                   20       0           1.4
-`divider`                                 tt_0v70_25c                     8        0           0.8
-`fault divider_select_phase`              divider                         37       0           3.6
-`fault flow_counter_period`               flow                            0        1           0.4
+`divider`                                 ff_0v735_m40c                   9        0           0.7
+`divider`                                 ss_0v665_125c                   20       0           0.9
+`divider`                                 tt_0v70_25c                     8        0           0.6
+`fault divider_select_phase`              divider                         37       0           2.1
+`fault flow_counter_period`               flow                            0        1           0.2
 `fault model_c2_decade`                   filter                          9        0           0.0
 `filter`                                  ff_0v735_m40c                   3        0           0.0
 `filter`                                  ss_0v665_125c                   3        0           0.0
 `filter`                                  tt_0v70_25c                     3        0           0.0
-`flow`                                    tt_0v70_25c                     0        1           13.2
-`ilfd`                                    ff_0v735_m40c                   12       0           4.9
-`ilfd`                                    ff_0v735_m40c_wire_scale_2.0    8        0           4.3
-`ilfd`                                    ss_0v665_125c                   13       0           4.6
-`ilfd`                                    ss_0v665_125c_wire_scale_2.0    6        0           2.2
-`ilfd`                                    tt_0v70_25c                     12       0           5.0
-`ilfd`                                    tt_0v70_25c_wire_scale_2.0      7        0           3.1
-`loop`                                    ff_0v735_m40c                   16       0           17.2
-`loop`                                    ss_0v665_125c                   16       0           14.2
-`loop`                                    tt_0v70_25c                     16       0           15.8
-`mismatch`                                tt_0v70_25c                     56       0           22.2
-`model`                                   ff_0v735_m40c                   21       0           4.0
-`model`                                   ff_0v735_m40c_wire_scale_2.0    19       0           3.5
-`model`                                   ss_0v665_125c                   21       0           3.7
-`model`                                   ss_0v665_125c_wire_scale_2.0    19       0           3.5
-`model`                                   tt_0v70_25c                     21       0           3.7
-`model`                                   tt_0v70_25c_wire_scale_2.0      18       0           2.9
-`osc`                                     ff_0v735_m40c                   4        0           2.5
-`osc`                                     ss_0v665_125c                   4        0           3.4
-`osc`                                     tt_0v70_25c                     4        0           3.0
-all                                                                       385      2           144.0
+`flow`                                    tt_0v70_25c                     0        1           9.3
+`ilfd`                                    ff_0v735_m40c                   19       0           13.1
+`ilfd`                                    ff_0v735_m40c_wire_scale_2.0    7        0           2.5
+`ilfd`                                    ss_0v665_125c                   16       0           7.0
+`ilfd`                                    ss_0v665_125c_wire_scale_2.0    8        0           2.4
+`ilfd`                                    tt_0v70_25c                     18       0           10.8
+`ilfd`                                    tt_0v70_25c_wire_scale_2.0      7        0           2.3
+`loop`                                    ff_0v735_m40c                   17       0           12.1
+`loop`                                    ss_0v665_125c                   17       0           10.3
+`loop`                                    tt_0v70_25c                     17       0           11.1
+`mismatch`                                tt_0v70_25c                     66       0           19.9
+`model`                                   ff_0v735_m40c                   23       0           3.8
+`model`                                   ff_0v735_m40c_wire_scale_2.0    19       0           2.8
+`model`                                   ss_0v665_125c                   22       0           3.2
+`model`                                   ss_0v665_125c_wire_scale_2.0    20       0           2.9
+`model`                                   tt_0v70_25c                     23       0           3.7
+`model`                                   tt_0v70_25c_wire_scale_2.0      19       0           2.7
+`osc`                                     ff_0v735_m40c                   4        0           1.9
+`osc`                                     ss_0v665_125c                   4        0           2.5
+`osc`                                     tt_0v70_25c                     4        0           2.1
+all                                                                       422      2           131.0
 ========================================  ==============================  =======  ==========  ============
 
-The benches that this release left alone were charged far more than in the
-run of commit f56e9e6 (2026-12-24, 105.2 CPU minutes with the store of
-RT-01): ``osc`` 8.9 against 6.6 CPU minutes and ``divider`` with its fault
-6.8 against 4.5, the same decks to the letter. The ``ilfd`` runs read 24.1
-against 18.2 and ``mismatch`` 22.2 against 17.6 in spite of their cuts. This
-machine therefore charged the same work 35 to 50 % more than the machine of
-that run. The rest comes from the decks that the store used to serve: the
-three ``loop`` runs took 47.2 against 27.1 (each now runs its own model
-pass with the whole ring table, and its transistor run took 11.8 to 14.2 of
-it) and the six ``model`` runs 21.3 against 15.2. The flow took 13.2 and its
-fault 0.4, against 9.3 and 0.2. On the charges of the run of f56e9e6 this
-run would read about 115 to 120 CPU minutes, but the budget is measured on
-the machine of the run, so it stays missed.
+The chain runs of the ``ilfd`` bench added 6.7, 3.2 and 8.7 CPU minutes at
+tt, ss and ff, and the ``model`` bench's chain searches and the ``loop``
+bench's passes about 0.6 each, one run at code 0 a search. At
+ff_0v735_m40c the ring-stopped chain deck stopped with a time step too
+small at 2 ps and ran again at 1.5 ps (1.5 and 3.1 CPU minutes). The
+benches this release left alone were charged less than in the run of
+6376870 (``osc`` 6.5 against 8.9 CPU minutes, the same decks), so the run
+reads 16.7 CPU minutes under that one in spite of the chain runs.
 
-A later clean-clone run in the same way, of commit 35432d4 (a rename in the
-``model`` bench on top of 6376870), printed the same figures, ended
-``SIGNOFF OPEN`` with exit 0 and six faults of six, and took 23.7 minutes of
-wall time and 137.5 CPU minutes (8144.6 s user, 105.8 s system), still past
-the budget. The two runs of the same decks differ by 12 %.
-
-An earlier clean-clone run of this release, of commit 9477079, ran its decks
-on KLU and ended ``SIGNOFF FAIL``: the pump's DC sweep at ff_0v735_m40c and
-a divider deck failed (section 3). It took 130.6 CPU minutes with the
-``loop`` bench at ff_0v735_m40c, the ``model`` bench there and the
-``divider`` bench stopped early.
+Two clean-clone runs of the same decks in the previous release, of commits
+6376870 and 35432d4, took 156.3 and 137.5 CPU minutes, 12 % apart, so a
+single run's total carries about that much of the machine's load.
 
 The cuts that remain untried are the ``loop`` bench's transistor run, which
 its lock test holds at 200 ns after pump enable, and the ``mismatch``

@@ -454,7 +454,10 @@ the model applies that rate at every corner. The relock limits in the table
 below come from wakes of the model with both factors applied, at moves in
 steps of 5 K around each limit (``benches/logic.py --sweep``, Icarus, on
 2026-12-23, on the first tree of this change; section 5 names the trees).
-The relock times quoted are the longest at the moves that were run.
+The relock times quoted are the longest at the moves that were run. The
+factors, the limits and the parameter sets of that sweep belong to the ILFD
+before its loads became lvt, and neither was read again on the present
+ILFD, whose temperature cases take the same factors.
 
 .. list-table::
    :header-rows: 1
@@ -649,10 +652,10 @@ the lowest reach of the three sets and 10 % above the highest. The best trim
 of a ``cold_*`` case is taken among the codes that the chain counts, and the
 cases keep the references of 375, 400 and 425 MHz whatever the reach, so a
 set whose chain leaves part of that range out of reach fails them. On the
-sets fitted on commit 86d235b the reach is 259.1 to 575.6 MHz at
-tt_0v70_25c and 353.7 to 735.3 MHz at ff_0v735_m40c, both from code 0, and
-405.6 to 437.6 MHz from code 105 at ss_0v665_125c (``signoff sim`` of the
-logic bench on that commit).
+sets fitted on commit a04aaa3 the chain counts from code 0 at every set, and
+the reach is 238.9 to 575.6 MHz at tt_0v70_25c, 164.9 to 437.6 MHz at
+ss_0v665_125c and 353.7 to 735.3 MHz at ff_0v735_m40c (the logic bench in
+the whole sign-off run of commit 9e9d16d).
 
 The moves in lock use two knobs of the model. The static offset is set by
 ``offset_leak_a``, a leakage into the filter node beside the pump's own that
@@ -724,10 +727,10 @@ window 1.299 us after the first window starts.
      - ``lol`` set and ``codes_valid`` clear three cycles before ``hold`` rises;
        after the wake a fresh calibration locks
 
-The results of the model's own cases are listed below (``make logic``, that
-is ``signoff sim`` of the logic bench at tt_0v70_25c, on commit 695794e of
-this change, 2026-12-24, model parameter sets fitted on the netlists of
-commit ad5c2d0; Verilator and Icarus gave the same figures).
+The results of the model's own cases are listed below (the logic bench in
+the whole sign-off run of commit 9e9d16d, 2026-12-25, model parameter sets
+fitted on the netlists of commit a04aaa3; Verilator and Icarus gave the same
+figures).
 
 .. list-table::
    :header-rows: 1
@@ -738,12 +741,12 @@ commit ad5c2d0; Verilator and Icarus gave the same figures).
      - Result
    * - ``slow_beat_low``
      - tt, ss, ff
-     - beat 1.27, 0.93 and 1.50 MHz; ``lol`` 8.56, 12.40 and 7.60 us after
-       the move, against ``t_lol`` of 19.56, 26.56 and 16.68 us
+     - beat 1.20, 0.93 and 1.36 MHz; ``lol`` 9.84, 12.72 and 8.56 us after
+       the move, against ``t_lol`` of 20.60, 26.52 and 18.33 us
    * - ``slow_beat_high``
      - tt, ss, ff
-     - beat 1.69, 1.13 and 2.12 MHz; ``lol`` 8.24, 11.12 and 6.32 us after,
-       against 14.83, 21.83 and 11.95 us
+     - beat 1.58, 1.14 and 1.85 MHz; ``lol`` 7.92, 10.80 and 6.96 us after,
+       against 15.87, 21.79 and 13.60 us
    * - ``slip_in_lock``
      - tt, ss, ff
      - ``lol`` 0.240 us after the move, new bands chosen
@@ -752,41 +755,36 @@ commit ad5c2d0; Verilator and Icarus gave the same figures).
      - each offset read as set to 0.001 ps, ``lock`` held and ``lol`` low
        for 200 us
    * - ``wake_short_042``, ``_086``
-     - tt, ff
+     - tt, ss, ff
      - ``lol`` 1.35 us after the wake (check refusal on the fourth window),
-       new bands 4 (tt) and 15 and 16 (ff)
-   * - ``wake_short_042``, ``_086``
-     - ss
-     - ``lol`` 1.35 us after the wake, then ``cal_fault``: the ring factor
-       that leaves band 2 short at the rail (0.844) leaves no band that
-       reaches 6.4 GHz at the preset
+       band search 2.40 us (tt, ss) and 2.28 us (ff) after the wake, new
+       bands 5 (tt) and 16 (ff)
    * - ``cold_*``
      - tt
-     - 6.85, 6.90 and 6.46 us at 375, 400 and 425 MHz; bands 12, 9 and 8,
-       trims 64, 82 and 89 against best codes 65, 83 and 90
+     - 2744, 2760 and 2536 cycles from reset release to ``lock`` at 375, 400
+       and 425 MHz (7.32, 6.90 and 5.97 us); bands 12, 10 and 8, trims 125,
+       135 and 146 against best codes 125, 136 and 147
    * - ``cold_*``
      - ss
-     - 7.40, 7.36 and 6.32 us; trims 84, 98 and 111 against 84, 98 and 111
+     - 2728, 2782 and 2910 cycles (7.27, 6.96 and 6.85 us); bands 3, 2 and
+       1, trims 171, 184 and 194 against 171, 184 and 194
    * - ``cold_*``
      - ff
-     - 7.42, 6.86 and 6.53 us; trims 22, 30 and 38 against 22, 30 and 38
+     - 2792, 2712 and 2744 cycles (7.45, 6.78 and 6.46 us); bands 28, 24 and
+       21, trims 69, 78 and 86 against 69, 79 and 86
    * - ``cold9_*``
      - tt, ss, ff
-     - 7.72, 7.69 and 7.59 us at 375 MHz; trims 130, 168 and 44 against 129,
-       168 and 44 of 512 codes
+     - 2895, 2799 and 2815 cycles (7.72, 7.46 and 7.51 us) at 375 MHz; trims
+       249, 342 and 143 against 250, 342 and 143 of 512 codes
 
 All 85 cases pass in both simulators (the three ``cold9_*`` in Icarus alone).
-The temperature cases kept codes 9/82, 2/98 and 24/30 and relocked on them in
-0.217, 0.388 and 0.130 us (``temp_kept_*``), and the other temperature cases
-raised ``lol`` 0.39 or 1.35 us after the wake and calibrated again. Those
-cases run until 2 us after the second rise of ``lock``, and fail if ``lock``
-falls after it. At 400 MHz the typical set now chooses band 9 rather than
-band 10, both within the ring's reach of 6.4 GHz at the preset, so the kept
-codes of the temperature and wake cases moved with it. The slipping-ILFD case
-pushed the ILFD's centre once, and with band 9 the loop's first pull brought
-the ILFD back into its range within 16 cycles, so that no slip was left to
-refuse. Its push is now held, as in the slow beats, and the beat stays at
-13.5 to 14.2 MHz until the calibration stops the ring.
+The temperature cases kept codes 10/135, 2/184 and 24/78 and relocked on
+them in 0.208, 0.387 and 0.130 us (``temp_kept_*``), and the other
+temperature cases raised ``lol`` 0.39 or 1.35 us after the wake and
+calibrated again. Those cases run until 2 us after the second rise of
+``lock``, and fail if ``lock`` falls after it. The slipping-ILFD case holds
+its push, as in the slow beats, so that the beat stays until the calibration
+stops the ring.
 
 Icarus takes most of the bench's time. It reads every real variable through
 its VPI handle, so the reals of the model's integration are words of one

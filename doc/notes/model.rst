@@ -505,8 +505,10 @@ schematic, so each element is given the assumed footprint below.
        the contact heads
 
 Routing, wells, guard rings, decoupling and the space between blocks are not
-counted, so the placed core will be larger. The run of commit f49d595
-(2026-12-24, tt_0v70_25c) gave the parts below.
+counted, so the placed core will be larger. The whole sign-off run of
+commit 9e9d16d (2026-12-25, tt_0v70_25c) gave the parts below. The
+converter's coupling capacitors and feedback resistors put it beside the
+ILFD and the ring.
 
 .. list-table::
    :header-rows: 1
@@ -516,32 +518,35 @@ counted, so the placed core will be larger. The run of commit f49d595
      - um2
      - Share
    * - ``analog_area_um2``
-     - 4877.6
-     - 100 %
+     - 4903.7
+     - 100.0 %
    * - ``area_capacitors_um2``
-     - 4825.7
-     - 98.9 %
+     - 4835.7
+     - 98.6 %
    * - ``area_resistors_um2``
-     - 35.7
-     - 0.7 %
+     - 50.9
+     - 1.0 %
    * - ``area_transistors_um2``
-     - 16.3
+     - 17.1
      - 0.3 %
    * - ``area_filter_um2``
      - 4558.6
-     - 93.5 %
+     - 93.0 %
    * - ``area_pump_um2``
      - 254.5
      - 5.2 %
    * - ``area_ilfd_um2``
-     - 28.3
+     - 29.2
      - 0.6 %
    * - ``area_ring_um2``
      - 28.0
      - 0.6 %
-   * - the eight other parts
-     - 8.2
-     - 0.2 %
+   * - ``area_convert_um2``
+     - 26.2
+     - 0.5 %
+   * - the seven other parts
+     - 7.1
+     - 0.1 %
 
 C1 alone takes 4400 um2 and the pump's ``Cvbp`` 250 um2, so the figure moves
 almost in inverse proportion to the assumed capacitor density.

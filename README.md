@@ -44,7 +44,7 @@ The blocks are listed in the next table, one file each.
 | `ring_vco` | `analog/ring_vco.sp` | three current-starved inverters, 5-bit capacitor bank, three tap buffers |
 | `clock_buffer` | `analog/clock_buffer.sp` | six-inverter chain into the spine |
 | `ilfd` | `analog/ilfd.sp` | injection-locked divide-by-2 ring, 8-bit tail trim |
-| `cml_to_cmos` | `analog/cml_to_cmos.sp` | restores the ILFD output to CMOS levels |
+| `cml_to_cmos` | `analog/cml_to_cmos.sp` | AC-coupled self-biased inverters and a latch, restore the ILFD output to CMOS levels |
 | `tspc_div2` | `analog/tspc_div2.sp` | divide-by-2 of calibration and of the lock check, stopped otherwise |
 | `div_select` | `analog/div_select.sp` | 2:1 selector ahead of the divide-by-8 |
 | `tspc_div8` | `analog/tspc_div8.sp` | three TSPC stages, held in reset until released (two instances) |
@@ -82,27 +82,27 @@ reference monitor and the wake request set or clear asynchronously.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
-`.ci/run` in a clean clone of commit 6376870 on 2026-12-24 with an empty HOME
+`.ci/run` in a clean clone of commit 9e9d16d on 2026-12-25 with an empty HOME
 and a read-only copy of `shared/` beside it, on all eight cores of this
 machine as CI runs it (section 2.7). It ended `SIGNOFF OPEN` with exit 0:
 the spec check was open with every failing item on `signoff/pending`, and
 the lock and fault checks passed (six faults of six caught). This release
-removes the deck store, so that every bench runs its own decks, holds the
-cold start under 10 us by count, registers every output of the logic, and
-adds the flow's electrical and repair checks and the rate coverage of the
-flow's clocks. The `osc`, `ilfd`, `divider` and `filter` benches printed
-the same figures as in the run of commit f56e9e6 of the previous release,
-but for the `ilfd` bench's new top-rate deck at `ff_0v735_m40c`. The logic's
-band search now takes band 9 at `tt_0v70_25c` where it took band 10, so the
-model's and the loop's figures there moved (section 2.3); the cause of that
-choice was not isolated. Rows marked (model) come from the real-number model
-fitted to block simulations of the same run, and rows marked (layout of the
-logic) from the routed logic. Every other figure is schematic, from the
-hand-written transistor netlists in ngspice, and no figure of the analog
-core comes from a layout. Sections 2.5, 2.6, 2.9 and 2.10 name the runs of
-their own figures. The run missed the CPU budget of CI (section 2.7). The
-commits after 6376870 change documents, the pending list and the picture of
-section 2.11 only.
+mends the ILFD chain, so that the divide-by-8 counts the ILFD at every trim
+code that 375 to 425 MHz needs at every corner and at 125 C, and with vctrl
+near 0 V after a lost reference. The converter is AC coupled into
+self-biased inverters, the ILFD's loads are lvt and its trim reaches lower
+and wider. The `ilfd` bench counts `fb_clk` at those codes, and the model
+stops `fb_clk` below the lowest code that the transistor chain counts. The
+`osc`, `divider`, `filter` and `flow` benches printed the same figures as in
+the run of commit 6376870 of the previous release. The cold start at
+`tt_0v70_25c` now takes band 10 (band 9 before), so the model's and the
+loop's figures there moved (section 2.3). Rows marked (model) come from the
+real-number model fitted to block simulations of the same run, and rows
+marked (layout of the logic) from the routed logic. Every other figure is
+schematic, from the hand-written transistor netlists in ngspice, and no
+figure of the analog core comes from a layout. Sections 2.6, 2.10 and 2.11
+name the runs of their own figures. The run missed the CPU budget of CI
+(section 2.7). The commits after 9e9d16d change documents only.
 
 ### 2.1 Locked rows
 
@@ -114,18 +114,18 @@ three corners.
 | band_low | `osc.fmin_ghz` | at most 6.0 GHz | 3.55 | 2.40 | 5.26 |
 | band_high | `osc.fmax_ghz` | at least 6.8 GHz | 9.92 | 7.67 | 12.48 |
 | band_overlap | `osc.overlap_pct`, worst pair | at least 3 % | 10.8 | 12.1 | 10.1 |
-| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 28.6 | 20.2 | 34.7 |
-| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 8.39 | 9.95 | 11.15 |
-| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.7 | 63.8 | 62.1 |
-| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.255 | 0.315 | 0.180 |
-| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.90 | 7.35 | 6.86 |
-| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 4.24 | 4.88 | 2.96 |
+| ilfd_lock_range | `ilfd.lock_range_pct` | at least 8 % | 26.9 | 20.4 | 31.0 |
+| loop_bandwidth (model) | `model.bw_mhz` | 5 to 20 MHz | 11.11 | 9.95 | 11.15 |
+| phase_margin (model) | `model.pm_deg` | at least 50 deg | 63.5 | 63.8 | 62.0 |
+| relock_time (model) | `model.relock_us` | at most 0.4 us | 0.238 | 0.315 | 0.180 |
+| cold_start_time (model) | `model.coldstart_us` | at most 10 us | 6.90 | 6.95 | 6.78 |
+| random_jitter (model, estimated) | `model.jitter_ps` | at most 5 ps | 3.67 | 4.87 | 2.96 |
 | lock_typical | `loop.locked` | 1 | 1 | | |
 | lock_every_corner | `loop.locked` | 1 | 1 | 1 | 1 |
-| reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.1 | -57.7 | -63.9 |
+| reference_spur | `loop.spur_dbc` | at most -32 dBc | -62.9 | -56.9 | -64.4 |
 | reference_spur_mismatch | `mismatch.spur_dbc`, worst of 8 seeds | at most -32 dBc | -77.6 | | |
-| model_agreement | `loop.model_error_pct` | at most 20 % | 7.75 | 12.03 | 9.54 |
-| power | `loop.power_mw` | at most 14 mW | 1.19 | | |
+| model_agreement | `loop.model_error_pct` | at most 20 % | 6.55 | 13.75 | 9.63 |
+| power | `loop.power_mw` | at most 14 mW | 1.25 | | |
 | logic_bench | `logic.failures` | 0 | 0 | | |
 | logic_cases | `logic.cases` | at least 6 | 85 | | |
 | reset_unknowns | `reset.unknown_outputs` | 0 | 0 | | |
@@ -135,26 +135,30 @@ three corners.
 | setup_slack_fast (layout of the logic) | `flow.setup_slack_fast_ns` | at least 0 ns | 0.387 | | |
 | hold_slack_fast (layout of the logic) | `flow.hold_slack_fast_ns` | at least 0 ns | 0.023 | | |
 
-The project's own rows of this release are met: `logic_coldstart_count`
+The project's own rows are met: `logic_coldstart_count`
 (`logic.coldstart_count_us`, 7.72 against at most 10 us), the flow's
 `flow_unregistered_outputs`, `flow_slew_violations`,
 `flow_capacitance_violations`, `flow_fanout_violations`,
 `flow_unrepaired_setup` and `flow_unrepaired_hold` (each 0), and the rate
 coverage of the flow's clocks at `ff_0v735_m40c`, `ring_rate_coverage`
-(1.100) and `ilfd_rate_coverage` (1.013, at least 1 each). The stretch rows
+(1.100) and `ilfd_rate_coverage` (1.033, at least 1 each). The chain rows
+of this release are met at every corner: `ilfd_chain_trim_codes` and
+`ilfd_chain_trim_codes_125c` (codes at which `fb_clk` does not count the
+ILFD, 0 each) and `ilfd_chain_low_vctrl` (1, section 2.5). The stretch rows
 are printed and gate nothing. `relock_time_stretch` asks for 0.2 us, which
 the model meets only at `ff_0v735_m40c`, and `random_jitter_stretch` asks
-for 4 ps, which the budget meets only at ff now that the cold start at tt
-takes band 9, whose lower Kvco narrows the loop to 8.39 MHz. `random_jitter`
-is estimated by the jitter budget of the `model` bench (section 2.8). The `mismatch` bench (section 2.9) gives its worst spur,
-but five of its eight seeds have no ILFD lock range after trim on the present
-ILFD, so `ilfd_lock_range_mismatch` has no figure. The flow's rows run
-once and time the layout at the libraries' own slow and fast corners, so
-their figures stand in the first column (section 2.11). The plan-review rows `ilfd_trim_span` (2.36 at the slow
-corner against 2.6), `ilfd_temperature_drift` and `ilfd_swing_ratio` (3.13
-and 1.42 at tt and ss against 4) wait for the ILFD tail redesign, whose four
-attempts are recorded in `doc/notes/ilfd.rst` and are not merged. All of
-these are listed in `signoff/pending`.
+for 4 ps, which the budget meets at tt and ff and misses at ss (4.87 ps).
+`random_jitter` is estimated by the jitter budget of the `model` bench
+(section 2.8). The `mismatch` bench (section 2.9) gives its worst spur, but
+four of its eight seeds have no ILFD lock range after trim, so
+`ilfd_lock_range_mismatch` has no figure. The flow's rows run once and time
+the layout at the libraries' own slow and fast corners, so their figures
+stand in the first column (section 2.11). Of the plan-review rows,
+`ilfd_trim_span` is met (4.56, 3.20 and 5.77 against 2.6), and
+`ilfd_temperature_drift` and `ilfd_swing_ratio` (2.46 at ss against 4,
+with 4.35 at tt and 6.06 at ff) wait for the ILFD tail redesign, whose four
+attempts are recorded in `doc/notes/ilfd.rst` and are not merged. The
+missed rows are listed in `signoff/pending`.
 
 ### 2.2 Doubled wire loads
 
@@ -165,23 +169,22 @@ temperature runs of single wires.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| ILFD lock range (%), wires x1 | 28.6 | 20.2 | 34.7 |
-| ILFD lock range (%), wires x2 | 25.7 | no figure | 32.8 |
-| loop bandwidth (MHz), wires x1 | 8.39 | 9.95 | 11.15 |
-| loop bandwidth (MHz), wires x2 | 9.80 | 7.87 | 8.95 |
-| phase margin (deg), wires x1 | 63.7 | 63.8 | 62.1 |
-| phase margin (deg), wires x2 | 63.7 | 64.5 | 61.0 |
-| random jitter (ps, model, estimated), wires x1 | 4.24 | 4.88 | 2.96 |
-| random jitter (ps, model, estimated), wires x2 | 3.87 | 5.56 | 3.31 |
+| ILFD lock range (%), wires x1 | 26.9 | 20.4 | 31.0 |
+| ILFD lock range (%), wires x2 | 24.3 | 16.2 | 29.6 |
+| loop bandwidth (MHz), wires x1 | 11.11 | 9.95 | 11.15 |
+| loop bandwidth (MHz), wires x2 | 9.80 | 7.87 | 11.00 |
+| phase margin (deg), wires x1 | 63.5 | 63.8 | 62.0 |
+| phase margin (deg), wires x2 | 63.7 | 64.5 | 61.9 |
+| random jitter (ps, model, estimated), wires x1 | 3.67 | 4.87 | 2.96 |
+| random jitter (ps, model, estimated), wires x2 | 3.88 | 5.56 | 2.95 |
 
-At `ss_0v665_125c` with doubled wires the ILFD output no longer switches the
-converter, so the `ilfd` bench gives no lock range there, as in the first
-loop. The converter of the unmerged ILFD redesign switched there
-(`doc/notes/ilfd.rst`). With the logic of this release the cold start with
-doubled wires takes band 9 at `tt_0v70_25c`, as with single wires, and band
-23 at `ff_0v735_m40c`, where single wires take band 24, so the bandwidth
-with doubled wires reads higher than with single ones at tt and 20 % lower
-at ff. The cause of those choices of band was not isolated.
+With doubled wires the cold start takes band 9 at `tt_0v70_25c`, where
+single wires take band 10, band 0 at `ss_0v665_125c` (band 2) and band 24 at
+`ff_0v735_m40c`, as with single wires, so the bandwidth with doubled wires
+reads 12 % lower than with single ones at tt and 21 % lower at ss. The
+cause of those choices of band was not isolated. At `ss_0v665_125c` random
+jitter with doubled wires reads 5.56 ps, past the 5 ps row, which no row
+judges with doubled wires (`review_rv08_jitter_margin`).
 
 ### 2.3 Model and logic
 
@@ -192,19 +195,23 @@ block figures are listed below.
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes of the cold start | 9/82/7 | 2/98/7 | 24/30/8 |
-| Kvco at the lock point (GHz/V) | 2.93 | 3.78 | 3.19 |
-| pump current at the table's code (uA) | 35.2 | 29.1 | 50.6 |
-| ILFD tracking pole in the loop gain (MHz) | 453 | 323 | 555 |
+| band, trim and pump codes of the cold start | 10/135/8 | 2/184/7 | 24/78/8 |
+| Kvco at the lock point (GHz/V) | 3.47 | 3.78 | 3.19 |
+| pump current at the table's code (uA) | 40.2 | 29.1 | 50.6 |
+| ILFD tracking pole in the loop gain (MHz) | 431 | 323 | 498 |
 | PFD reset pulse (ps) | 41.8 | 54.8 | 34.1 |
 | C1 droop over 20 us of standby, vctrl floating (mV) | -0.100 | 0.072 | -0.161 |
+| lowest trim code that the chain counts, ring stopped (`ilfd_chain_code`) | 0 | 0 | 0 |
 
 The model's ILFD lock width and shift come from its own beat runs at the
 code of its own staircase nearest 3.2 GHz, aimed from its own ring table and
 sized to read the width within 3 % and the centre within 0.3 %
-(`doc/notes/model.rst`, section 2). In `signoff sim` runs at `tt_0v70_25c`
-(model bench at commit 7ff3558, `ilfd` bench at fb6cf90) they read 28.66 %
-and -0.25 % against the `ilfd` bench's 28.58 % and -0.20 % at the same code.
+(`doc/notes/model.rst`, section 2). At `tt_0v70_25c` in the run of
+section 2 they read 26.96 % and 0.57 % at code 138 against the `ilfd`
+bench's 26.88 % and 0.49 % at the same code. The model gives `fb_clk` no
+edge while the ring is stopped and the trim lies below `ilfd_chain_code`,
+the lowest code at which the transistor converter and divide-by-8 count the
+free-running ILFD, which the bench finds with its own chain runs.
 With doubled wires the model reads the ring table at the middle voltage
 between fully read bands and leaves out the droop and the relock, which no
 row reads there. At `ff_0v735_m40c` the low edge lies beyond the ring's
@@ -221,15 +228,19 @@ sequences at each bound and one count past it, before and in lock, and a
 counted slow beat at 0.29 MHz raises `lol` 55.0 us after lock, against the
 83.2 us of `t_lol = 24 / f_beat + 256 / f_ref` (`doc/notes/logic.rst`,
 section 3). With the loop locked and the ILFD held just past its lower and
-its upper lock edge, at beats of 0.93 to 2.12 MHz (under f_ref/43,
-9.3 MHz), `lol` rose 6.3 to 12.4 us after the move, within that time
-(11.95 to 26.56 us). A ring cut 0.5 % below its kept band's reach raised
+its upper lock edge, at beats of 0.93 to 1.85 MHz (under f_ref/43,
+9.3 MHz), `lol` rose 6.96 to 12.72 us after the move, within that time
+(13.60 to 26.52 us). A ring cut 0.5 % below its kept band's reach raised
 `lol` in 0.240 us, 200 us of lock with the static offset set in turn to
 +18, -18, +1 and -1 ps never raised it, a wake with the kept band 0.42 or
 0.86 % short of 6.4 GHz never raised `lock` on the kept codes, and a standby
 requested in the cycle of a reference loss leaves `lol` set and the codes
 invalid. Every cold start locked within 10 us with the trim within one code
-of the best code of the model's own tables at 375, 400 and 425 MHz.
+of the best code that the chain counts in the model's own tables at 375,
+400 and 425 MHz. On the parameter sets of this release the chain counts
+from code 0 at every corner, and the calibration's reach printed by the
+bench runs from 238.9 to 575.6 MHz at `tt_0v70_25c`, 164.9 to 437.6 MHz at
+`ss_0v665_125c` and 353.7 to 735.3 MHz at `ff_0v735_m40c`.
 
 The worst cold start by count, from the RTL's own states from reset release
 to `lock` at 375 MHz with every short window run on, both candidates of
@@ -247,15 +258,16 @@ start whose phases differ from it. The slowest traced cold start at the
 Ten cases wake the part after a change of temperature across standby, with
 the ring's and the ILFD's frequencies scaled by factors measured by the
 `ilfd` bench (run of a628c12) and, for the fast set's kept band, by the
-ring's measured top at 125 C. A 20 K change relocks on the kept codes in
-0.130 to 0.388 us, and a kept band that cannot reach 6.4 GHz, or an ILFD
+ring's measured top at 125 C. Those factors were measured on the ILFD before
+its loads became lvt and were not read again on the present one
+(`relock_after_temperature`). A 20 K change relocks on the kept codes in
+0.130 to 0.387 us, and a kept band that cannot reach 6.4 GHz, or an ILFD
 moved out of its range, raises `lol` 0.39 to 1.35 us after the wake and
 calibrates into new codes without claiming `lock`. The cases are listed in
 `doc/notes/logic.rst`. Its parameter sets in `tests/cases/` were written by
 `make logic-cases` from the `model` bench's fits of `signoff sim` runs on
-the netlists of commit ad5c2d0 (2026-12-23), the same netlists as the run of
-section 2. The calibration's reach printed with each set is in the logic
-bench's log. The reset bench finds 0 outputs unknown after reset.
+the netlists of commit a04aaa3 (2026-12-25), the same netlists as the run of
+section 2. The reset bench finds 0 outputs unknown after reset.
 
 The six planted faults of this release are listed below. `signoff run`
 applies each to a copy and requires its row to fail.
@@ -290,20 +302,20 @@ a 3 ps step, with the ILFD check path running as the logic runs it in lock. It f
 
 | Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| band, trim and pump codes | 9/82/7 | 2/98/7 | 24/30/8 |
-| preset vctrl (V) | 0.320 | 0.360 | 0.373 |
-| Kvco at the lock point (GHz/V) | 3.41 | 3.91 | 3.16 |
+| band, trim and pump codes | 10/135/8 | 2/184/7 | 24/78/8 |
+| preset vctrl (V) | 0.377 | 0.361 | 0.373 |
+| Kvco at the lock point (GHz/V) | 3.50 | 3.93 | 3.16 |
 | pump bias settled at enable | 1 | 1 | 1 |
-| vctrl step at pump enable (mV) | -0.17 | 0.01 | -0.04 |
-| phase error at pump enable (ps) | 100.2 | 99.7 | 100.0 |
+| vctrl step at pump enable (mV) | -0.07 | 0.00 | -0.04 |
+| phase error at pump enable (ps) | 99.9 | 99.7 | 100.0 |
 | rise of the error above it (ps) | 0.0 | 0.0 | 0.0 |
 | locked | 1 | 1 | 1 |
 | `clk_out` edges over the last 40 cycles | 640 | 640 | 640 |
-| settling to within 10 ps of the final error (ns) | 76 | 64 | 89 |
-| model error on the phase step (%) | 7.75 | 12.03 | 9.54 |
-| reference spur (dBc) | -62.1 | -57.7 | -63.9 |
-| analog power (mW) | 1.19 | 1.00 | 1.50 |
-| output frequency (GHz) | 6.3997 | 6.3997 | 6.3998 |
+| settling to within 10 ps of the final error (ns) | 26 | 86 | 89 |
+| model error on the phase step (%) | 6.55 | 13.75 | 9.63 |
+| reference spur (dBc) | -62.9 | -56.9 | -64.4 |
+| analog power (mW) | 1.25 | 1.05 | 1.55 |
+| output frequency (GHz) | 6.3997 | 6.3996 | 6.3998 |
 
 The spur is computed from the phase of the rising edges of `clk_out` over the
 last 40 reference cycles. It is the deterministic spur of a noiseless
@@ -312,14 +324,13 @@ to its static offset in that window, with the 72 ns time constant of R1 and
 C1, and the DFT reads part of the creep as a sideband, so the figure errs
 high: the 250 ns runs of commit 11a10b5 read -69.3, -59.9 and -75.0 dBc. The phase error of the three
 runs is plotted below, drawn from the run of f56e9e6 by `tools/plots.py`
-(`make plots`); the plot was not redrawn for this run. At `ss_0v665_125c`
-the undershoot reaches 0.005 ps beyond the 10 ps band about the final
-error, so the settling reads at the band's next crossing
-(`doc/notes/ci_time.rst`, section 3). It falls from the first comparison,
-undershoots, and settles to a static offset of -18 to +3 ps, the largest at the slow corner, where the
-pump's 44 nA leakage sets it. In this run at `tt_0v70_25c`, on band 9, it
-undershoots to -18.0 ps by cycle 28 and creeps back to -8.1 ps by cycle 76,
-read from the run's phase error, which is why it settles later there.
+(`make plots`); the plot was not redrawn for this run. It falls from the
+first comparison, undershoots by cycle 23 or 24 (to -11.2, -31.2 and
+-10.7 ps at tt, ss and ff), and settles to a static offset of -1.2, -18.8
+and +3.4 ps, the largest at the slow corner, where the pump's 44 nA leakage
+sets it. The loop bench's ring and ILFD probes start from a ramped supply,
+as its core run does, since at `ff_0v735_m40c` a probe with the ILFD stopped
+on its lvt loads found no operating point at full supply.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -333,41 +344,51 @@ rates a side, as in the `model` and `mismatch` benches. No sweep rate enters
 them. In the run of commit fa373dd they lay within 0.06 % of the static
 edges that sweeps at two rates extrapolate to at `tt_0v70_25c`, where one
 sweep at 0.05 %/ns read the range 0.6 points wider (`doc/notes/ilfd.rst`).
-In this run the low edge there reads 0.09 % higher, because its drive rates
-are placed from the free-running rate, which the step of section 2.7 moved
-by 0.01 %. The largest trim step is taken over the 23 codes that CI
-measures.
+The largest trim step is taken over the 23 codes that CI measures.
 
 | Figure | Plan | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| ILFD lock edges, ring input (GHz) | | 5.46 to 7.28 | 5.76 to 7.06 | 5.27 to 7.48 |
-| trim span, code 255 over code 0 | at least 2.6 | 3.13 | 2.36 | 3.70 |
-| largest trim step (%) | at most 0.8 | 0.56 | 0.39 | 0.71 |
-| tracking ratio against the ring | 0.7 to 1.3 | 1.00 | 0.82 | 1.14 |
-| tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.12, 0.89 | 0.87, 0.73 | 1.26, 1.03 |
-| tracking pole (MHz) | at least 150 | 996 | 775 | 1320 |
-| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 826, 1013 | 642, 759 | 1609, 1353 |
-| centre shift of the injector (%) | under 1.5 | -0.20 | 0.14 | -0.29 |
-| injection efficiency | | 0.338 | 0.258 | 0.409 |
-| swing ratio | at least 4 | 3.13 | 1.42 | 4.62 |
-| range of the describing-function expression (%) | | 65.0 | 44.7 | 78.6 |
-| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 3.0, 14.5, band misses | band misses, -18.3, 9.6 | 20.7, band misses, band misses |
-| ILFD and converter power (mW) | 1.5 | 0.18 | 0.14 | 0.22 |
+| ILFD lock edges, ring input (GHz) | | 5.56 to 7.28 | 5.76 to 7.06 | 5.47 to 7.47 |
+| trim codes 0 and 255 (GHz) | | 1.26, 5.75 | 1.32, 4.21 | 1.60, 9.24 |
+| trim span, code 255 over code 0 | at least 2.6 | 4.56 | 3.20 | 5.77 |
+| largest trim step (%) | at most 0.8 | 0.73 | 0.51 | 0.90 |
+| trim codes of 375, 400 and 425 MHz | | 127, 138, 149 | 172, 187, 201 | 71, 79, 87 |
+| the same at 125 C | | 88, 101, 113 | | 24, 35, 46 |
+| held codes at which `fb_clk` does not count, and at 125 C | 0 | 0, 0 | 0 | 0, 0 |
+| ILFD and `fb_clk` with the ring in its band and both vctrl at 0.05 V (GHz, MHz) | | 2.899, 362.4 | 2.850, 356.2 | 2.958, 369.7 |
+| tracking ratio against the ring | 0.7 to 1.3 | 1.01 | 0.81 | 1.10 |
+| tracking ratio at the codes bracketing 2.85 and 3.6 GHz | 0.7 to 1.3 | 1.11, 0.96 | 0.86, 0.74 | 1.15, 1.06 |
+| tracking pole (MHz) | at least 150 | 897 | 694 | 1383 |
+| tracking pole, codes kept, both vctrl at 0.20 and 0.50 V (MHz) | at least 150 | 719, 881 | 509, 662 | 1059, 1332 |
+| centre shift of the injector (%) | under 1.5 | 0.49 | 0.14 | 1.09 |
+| injection efficiency | | 0.330 | 0.249 | 0.394 |
+| swing ratio | at least 4 | 4.35 | 2.46 | 6.06 |
+| range of the describing-function expression (%) | | 65.2 | 50.0 | 76.8 |
+| margin to the lock edge after a move to -40, 25 and 125 C, codes kept (%) | positive | 10.1, 11.8, band misses | band misses, -9.6, 8.7 | 20.9, band misses, band misses |
+| ILFD and converter power (mW) | 1.5 | 0.23 | 0.18 | 0.28 |
 | ring, bias and buffer power (mW) | 3.7 | 0.97 | 0.82 | 1.23 |
 | ring and bias current with the ring stopped (uA) | | 22.6 | 20.2 | 27.4 |
 
-With the ring stopped, the ILFD tail reference keeps following vctrl so that
-the cold-start trim sees the tail current of the loop, and it draws the
-current of the last row. With the codes kept from a calibration at 25 C the
-band no longer reaches 6.4 GHz at 125 C at `tt_0v70_25c`, so a wake after a
-large temperature change cannot relock without a new calibration, and at
-`ss_0v665_125c` the kept band cannot reach 6.4 GHz at -40 C. The tracking
-poles are read from the kick response over eight output periods, so they
-differ from the earlier release's (1029, 731 and 1006 MHz). The
-describing-function expression, fed the measured injection efficiency,
-predicts about 2.2 times the measured range at every corner, which is the
-ratio the reference reports between its theory and its own simulation; the
-tail node and the swing ratio explain little of it (`doc/notes/ilfd.rst`).
+The chain rows hold the converter, the selector and the divide-by-8 behind
+the free-running ILFD at the trim code of each reference rate and the two
+codes below it, with the ring stopped and vctrl at the preset, at the
+corner and, at tt and ff, at 125 C on the corner's supply. At the fast
+corner heated to 125 C code 0 runs at 2.62 GHz, under the 3.0 GHz of a
+375 MHz reference, and at slow process, 0.665 V and -40 C with passives
+15 % high code 255 runs at 3.87 GHz (`make crossings` on commit aaa6e7a,
+`doc/notes/crossings.rst`), over the 3.4 GHz of 425 MHz, so the trim
+reaches 3.0 to 3.4 GHz at those extremes. With the ring stopped, the ILFD
+tail reference keeps following vctrl so that the cold-start trim sees the
+tail current of the loop, and it draws the current of the last row.
+
+With the codes kept from a calibration at 25 C the band no longer reaches
+6.4 GHz at 125 C at `tt_0v70_25c`, so a wake after a large temperature
+change cannot relock without a new calibration, and at `ss_0v665_125c` the
+kept band cannot reach 6.4 GHz at -40 C. The describing-function
+expression, fed the measured injection efficiency, predicts 2.4 to 2.5
+times the measured range at every corner, a little above the ratio of
+about 2 that the reference reports between its theory and its own
+simulation (`doc/notes/ilfd.rst`).
 
 ### 2.6 Pump table, standby droop and pump bias
 
@@ -401,24 +422,22 @@ the bias settling runs from a 0.2 ns supply ramp.
 CI may land on a machine with only 2 cores, up to 1.6 times slower a core,
 and must finish there within 120 minutes, so a whole `.ci/run` must stay
 within 120 CPU minutes as measured in a clean clone. The run of section 2
-took 26.4 minutes of wall time and 156.3 CPU minutes on all eight cores
-(9264.9 s of user and 114.2 s of system time of `.ci/run` and every process
-under it, from `/usr/bin/time`), 144.0 of them in the ngspice decks and the
-flow. A second clean-clone run, of commit 35432d4, printed the same
-figures in 137.5 CPU minutes. The budget is missed, and `ci_time` stands in
-`signoff/pending`.
+took 22.4 minutes of wall time and 139.6 CPU minutes on all eight cores
+(8287.9 s of user and 88.6 s of system time of `.ci/run` and every process
+under it, from `/usr/bin/time`), 131.0 of them in the ngspice decks and the
+flow. The budget is missed, and `ci_time` stands in `signoff/pending`. The
+chain runs of this release took 18.6 of those minutes, 8.7 of them at
+`ff_0v735_m40c`, where the ring-stopped chain deck stopped at 2 ps and ran
+again at 1.5 ps.
 
-Benches share no results, so the deck store of the previous release is gone
-and each bench runs its own decks: the `loop` bench its own model pass, and
-the `model` bench its own ILFD lock runs. The benches that this release left
-alone were charged 35 to 50 % more than in the run of f56e9e6 (`osc` 8.9
-against 6.6 CPU minutes, the same decks), so most of the rise from that
-run's 105.2 CPU minutes is the machine's. Every ngspice run writes its own
-CPU time beside its log, the `flow` bench writes one record for every tool,
-and `tools/ledger.py build/signoff/kabloc` sums them. The ledger of the run
-of section 2, the budget and one entry for every cut in force are in
-`doc/notes/ci_time.rst`. The logic bench runs its 85 cases four times in a
-whole run, alone and under its three faults.
+Benches share no results: each bench runs its own decks, the `loop` bench
+its own model pass, and the `model` bench its own ILFD lock runs and chain
+search. Every ngspice run writes its own CPU time beside its log, the `flow`
+bench writes one record for every tool, and `tools/ledger.py
+build/signoff/kabloc` sums them. The ledger of the run of section 2, the
+budget and one entry for every cut in force are in `doc/notes/ci_time.rst`.
+The logic bench runs its 85 cases four times in a whole run, alone and under
+its three faults.
 
 ### 2.8 Jitter budget
 
@@ -437,15 +456,15 @@ whole run of section 2 (model, estimated). The method and its checks are in
 
 | Figure (ps rms, 1 to 100 MHz) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| `jitter_ps`, in all | 4.24 | 4.88 | 2.96 |
-| ring stages | 2.68 | 3.29 | 1.76 |
-| ring bias on `vbn` and `vbp` | 3.24 | 3.49 | 2.30 |
-| pump | 0.47 | 0.64 | 0.52 |
-| R1 | 0.38 | 0.56 | 0.30 |
+| `jitter_ps`, in all | 3.67 | 4.87 | 2.96 |
+| ring stages | 2.31 | 3.29 | 1.77 |
+| ring bias on `vbn` and `vbp` | 2.75 | 3.49 | 2.30 |
+| pump | 0.65 | 0.64 | 0.52 |
+| R1 | 0.40 | 0.56 | 0.30 |
 
 The row `random_jitter` (at most 5 ps) is met at every corner, with 0.13 ps
-to spare at `ss_0v665_125c`, and the stretch row (4 ps) at ff alone, since
-the cold start at tt now takes band 9 and a narrower loop. In the
+to spare at `ss_0v665_125c`, and the stretch row (4 ps) at tt and ff, since
+the cold start at tt takes band 10 and an 11.1 MHz loop. In the
 run of 82b2c1c it was missed at `ss_0v665_125c` (6.41 ps), where the bias
 devices' noise reached all three stages together through the 64:16 mirror
 (5.49 ps of it). The replica bias is now three times wider at the same
@@ -479,46 +498,47 @@ from the whole run of section 2 (schematic).
 
 | Seed | Code 0 and 255 (GHz) | Chosen code | Step within 16 codes (%) | Lock range (%) | Static offset (ps) | Spur (dBc) |
 |---|---|---|---|---|---|---|
-| 1 | 0.69, 1.61 | none, 3.2 GHz beyond both ends | | | 2.64 | -81.3 |
-| 2 | 2.23, 9.62 | 35 | 2.91 | 26.6 | 6.23 | -82.4 |
-| 3 | 1.84, 2.91 | none, 3.2 GHz beyond both ends | | | 3.94 | -83.9 |
-| 4 | 2.05, 8.59 | 52 | 10.83 | 25.0 | -1.57 | -77.6 |
-| 5 | 1.39, 9.70 | 47, 0.91 % off | 13.88 | | -3.58 | -78.0 |
-| 6 | 1.88, 9.99 | 39 | 5.95 | 35.0 | 1.26 | -84.2 |
-| 7 | 2.06, 5.99 | 111, 1.06 % off | 3.49 | | 3.88 | -85.4 |
-| 8 | 3.43, 4.96 | none, 3.2 GHz beyond both ends | | | 6.31 | -85.7 |
+| 1 | no figure, codes 0 to 4 held too few periods | none | | | 2.64 | -81.3 |
+| 2 | 1.60, 10.07 | 62 | 17.45 | 28.6 | 6.23 | -82.4 |
+| 3 | 1.18, 2.05 | none, 3.2 GHz beyond both ends | | | 3.94 | -83.9 |
+| 4 | 1.38, 8.62 | 96, 4.7 % off | 16.73 | | -1.57 | -77.6 |
+| 5 | 0.77, 9.89 | 77 | 12.01 | 28.6 | -3.58 | -78.0 |
+| 6 | 1.25, 10.44 | 67 | 5.72 | none, the two reads of the high edge disagree | 1.26 | -84.2 |
+| 7 | 1.40, 5.62 | 152 | 4.40 | 21.3 | 3.88 | -85.4 |
+| 8 | 2.43, 4.01 | 171 | 1.15 | 25.8 | 6.31 | -85.7 |
 
 `reference_spur_mismatch` is met: the worst seed, 4, reads -77.6 dBc against
 -32 dBc. The seeds' static offsets and spurs are read on the `loop` bench's
-core deck at its step, so the 3 ps step and the running check path of this
-release moved them by up to 0.26 ps and 0.2 to 2.8 dB lower against the
-run of bfe83c1 (-76.3 dBc for seed 4 there), while `signoff sim` runs at 2 ps
-of the same bench code read -76.29 dBc (`doc/notes/mismatch.rst`). Five seeds find no trim code within one count in 128 of 3.2 GHz, so
-`ilfd_lock_range_mismatch` has no figure and stays in `signoff/pending`.
-Every staircase falls at a carry of the binary DAC (up to 34.6 % at 127 to
-128), as RP-02 predicted. The resistor-ratio trim of the unmerged ILFD
-redesign trimmed all eight seeds within 0.19 % of 3.2 GHz with monotonic
-staircases (`doc/notes/ilfd.rst`). The method is in
-`doc/notes/mismatch.rst`.
+core deck at its step, and they are those of the previous release, whose
+PFD, pump and filter are unchanged. Four seeds give no lock range after
+trim, so `ilfd_lock_range_mismatch` has no figure and stays in
+`signoff/pending`. Seed 1's staircase ran so slowly at its lowest codes
+that the bench's windows held too few periods even when run longer, and it
+stopped there. Seed 6's high edge read 7.77 GHz from two beats against
+7.68 GHz from the near one, which the bench refuses as no edge. Every
+staircase falls at a carry of the binary DAC (up to 46.1 % at 127 to 128),
+as RP-02 predicted. The resistor-ratio trim of the unmerged ILFD redesign
+trimmed all eight seeds within 0.19 % of 3.2 GHz with monotonic staircases
+(`doc/notes/ilfd.rst`). The method is in `doc/notes/mismatch.rst`.
 
 ### 2.10 Corner crossings
 
 `make crossings` runs the `osc`, `ilfd`, `divider` and `pump` benches once at
 slow process and -40 C, at fast process, 125 C and 0.665 V, and with the
-passives of one corner against the transistors of the other. It ran on
-commit c2c28a9 on 2026-12-23, on the netlists of this release (schematic),
-and its records are in `doc/crossings/` and `doc/notes/crossings.rst`; the
-run before it, on the narrower bias replica of commit 5ddd62b, gave the same
-verdicts. The `osc` and `divider` benches met their rows at all four
-crossings, and the `ilfd` bench gave every figure at slow and cold (29.4 %
-range) and with slow passives on fast transistors (37.8 %), though with the
-codes kept it is out of lock at the other temperature extreme at both. The
-ILFD chain stops at fast, hot and low supply (LR-10) and with fast passives
-on slow transistors, where `fb_clk` never completes a cycle ("divide-by-8
-output does not run"; the run of 5ddd62b read the ILFD outputs' swing there
-as 0.55 to 0.64 V), and the pump bench finds no operating point at slow and
-cold. These are listed in `signoff/pending` (`crossings`). The four
-crossings took 29.3, 15.0, 28.6 and 12.1 CPU minutes.
+passives of one corner against the transistors of the other. The `osc`,
+`divider` and `pump` benches ran on commit c2c28a9 on 2026-12-23, whose
+netlists differ from this release's only in the ILFD and its converter, and
+the `ilfd` bench on commit aaa6e7a on 2026-12-25, on the netlists of this
+release (schematic). Their records are in `doc/crossings/` and
+`doc/notes/crossings.rst`. The `osc` and `divider` benches met their rows at
+all four crossings. The `ilfd` bench ran to the end at every crossing, with
+a lock range of 26.9, 20.4, 33.6 and 19.6 % and with `fb_clk` counting at
+every held code, and it misses only `ilfd_temperature_drift`, as at the CI
+corners, and the swing ratio at fast, hot and low supply (1.91) and with
+fast passives on slow transistors (2.31). The pump bench finds no operating
+point at slow and cold. These are listed in `signoff/pending`
+(`crossings`). The `ilfd` bench took 14.6, 9.0, 13.8 and 10.0 CPU minutes
+at the four crossings.
 
 ### 2.11 Logic layout and area
 
@@ -557,18 +577,18 @@ below come from the layout of the logic in the run of section 2.
 | power at the fast corner and the constrained clock rates (mW) | 0.621 |
 
 The `ilfd` bench reads the ILFD's top at trim 255 up to vctrl at the rail,
-10.30 GHz at `ff_0v735_m40c`, against the 9.49 GHz at vdd/2 from which the
-rates file was made, so the constrained `fb_clk` covers it with 1.3 % to
-spare (`ilfd_rate_coverage`).
+10.11 GHz at `ff_0v735_m40c`, against the 9.49 GHz at vdd/2 of the earlier
+ILFD from which the rates file was made, so the constrained `fb_clk` covers
+it with 3.3 % to spare (`ilfd_rate_coverage`).
 
 The `model` bench estimates the analog core's area from the devices and
 capacitors of the netlists, as `pll_core` places them, with stated pitches
-and densities (`doc/notes/model.rst`, section 4): 4878 um2, of which the
+and densities (`doc/notes/model.rst`, section 4): 4904 um2, of which the
 loop filter's capacitors take 4559 um2 at an assumed 2 fF/um2. It stands
 beside the logic's core area of 1312.9 um2 from the layout. The power of
 the logic is the flow's own figure at clock rates above those of normal
 operation and with the tool's default activity, so it overstates the
-logic's share beside the 1.19 mW of the analog core.
+logic's share beside the 1.25 mW of the analog core.
 
 ![Routed logic](doc/img/routed_logic.png)
 
