@@ -748,7 +748,8 @@ with extra timing queries. Its findings are numbered RT.
      - low
      - The reach at each corner, and what ``cal_fault`` does and does not
        flag, stated.
-     - Datasheet release.
+     - The README's port table and section 2.3, from the reach that the
+       logic bench prints.
    * - RT-12
      - No divide-by-8 clock at the trim codes for 375 to 425 MHz at
        ss_0v665_125c and 125 C, so cold starts ended in ``cal_fault``.

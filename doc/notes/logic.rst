@@ -433,7 +433,9 @@ locked after eight windows sets ``lol`` and calibrates again.
 The monitor's wake time-out was removed. It counted 4095 ``fb_clk`` cycles of
 a wake without lock, but it could never fire first: with a reference present
 the sequencer's own limit of eight windows (about 2.6 us) ends the wake, and
-with the reference absent the loss flag rises after 16 ``fb_clk`` cycles. A
+with the reference absent the loss flag rises after 16 ``fb_clk`` cycles. On
+the transistor chain ``fb_clk`` runs on with vctrl pulled down to 0.05 V at
+the three corners and the four corner crossings (README, section 2.5). A
 time-out could only act where the reference toggled often enough to hold off
 the loss flag while the sequencer stood still, and no state of the sequencer
 does that.
@@ -655,7 +657,8 @@ set whose chain leaves part of that range out of reach fails them. On the
 sets fitted on commit a04aaa3 the chain counts from code 0 at every set, and
 the reach is 238.9 to 575.6 MHz at tt_0v70_25c, 164.9 to 437.6 MHz at
 ss_0v665_125c and 353.7 to 735.3 MHz at ff_0v735_m40c (the logic bench in
-the whole sign-off run of commit 9e9d16d).
+the whole sign-off run of commit 9e9d16d). What ``cal_fault`` flags is
+stated in the README, section 2.3.
 
 The moves in lock use two knobs of the model. The static offset is set by
 ``offset_leak_a``, a leakage into the filter node beside the pump's own that

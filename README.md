@@ -57,11 +57,11 @@ loads between them. The IP's ports are listed below.
 |---|---|---|
 | `vdd`, `vss` | supply | 0.7 V |
 | `ref_clk` | in | reference clock, 375 to 425 MHz |
-| `rst_n` | in | asynchronous reset, cold start on release |
+| `rst_n` | in | asynchronous reset, cold start on release; held low for at least 1 us once vdd is within range |
 | `standby` | in | standby request |
 | `clk_out` | out | 6.0 to 6.8 GHz into the spine |
 | `lock`, `lol` | out | lock, and loss of lock (held until the next calibration) |
-| `cal_fault` | out | calibration found no code that meets its count, or the reference was lost before lock |
+| `cal_fault` | out | calibration found no code that meets its count, or the reference was lost before lock; it flags a reference beyond the calibration's reach (section 2.3), and one outside 375 to 425 MHz but within the reach locks at 16 times its rate with `cal_fault` low |
 | `band_code[4:0]`, `trim_code[7:0]` | out | retained codes (the trim's width is the logic's `TRIM_BITS`, 8 for the present ILFD) |
 | `codes_valid` | out | the codes come from a completed calibration |
 
@@ -74,11 +74,25 @@ within one count, and three windows of the ILFD check. A cold start that
 misses its fourth lock window calibrates again. The check runs on through
 lock, its total is never cleared there, and a slip or an ILFD beat raises
 `lol` within the time of `doc/notes/logic.rst`, section 3. A lost reference
-sets `lol` and clears `codes_valid` before any standby is taken. Standby
+sets `lol` and clears `codes_valid` before any standby is taken. The
+reference monitor that sees the loss counts `fb_clk`, which the transistor
+chain keeps running with vctrl pulled down to 0.05 V (section 2.5). Standby
 stops the pump, holds C1, stops the ring and ILFD and keeps both codes. A
 wake with valid codes relocks without a search. Every output into the
 analog core and every flag is a register of the reference domain, which the
 reference monitor and the wake request set or clear asynchronously.
+
+After power-up `rst_n` must stay low for at least 1 us once vdd is within
+range. Reset applies the preset, which charges C1 through R1 and the
+10 kOhm of the preset divider with a time constant of 160 ns (212 ns with
+the slow corner's passives). The first trim decides its top three bits
+within about 0.25 us of release, while the ILFD's tail follows vctrl, and a
+first trim more than 32 codes off cannot be mended by the retrim. After
+1 us, more than four time constants at every corner, vctrl lies within a
+few millivolts of the preset. This time is computed from the filter's values
+in the netlist. No run of the project starts the filter from an unpowered
+C1, so no run shows it yet (`rst_n_hold` in `signoff/pending`).
+
 ## 2. Results
 
 The figures below come from one whole sign-off run, `make test` through
@@ -238,9 +252,22 @@ requested in the cycle of a reference loss leaves `lol` set and the codes
 invalid. Every cold start locked within 10 us with the trim within one code
 of the best code that the chain counts in the model's own tables at 375,
 400 and 425 MHz. On the parameter sets of this release the chain counts
-from code 0 at every corner, and the calibration's reach printed by the
-bench runs from 238.9 to 575.6 MHz at `tt_0v70_25c`, 164.9 to 437.6 MHz at
-`ss_0v665_125c` and 353.7 to 735.3 MHz at `ff_0v735_m40c`.
+from code 0 at every corner. On the transistor chain the `ilfd` bench
+counts `fb_clk` at the trim codes of 375, 400 and 425 MHz and two codes
+below each at the three corners, and at 125 C at typical process and at
+fast process with 0.735 V (section 2.5), so the trim reads a count at its
+target code and the two codes below it there. The logic bench's cold starts
+run on the three corners' parameter sets alone, not at 125 C at tt or ff.
+
+`cal_fault` flags a reference beyond the calibration's reach, not a
+reference outside 375 to 425 MHz. The logic has no range check of its own,
+so a reference outside that range but within the reach calibrates and locks
+at 16 times its rate with `cal_fault` low. The reach printed by the bench
+runs from 238.9 to 575.6 MHz at `tt_0v70_25c`, 164.9 to 437.6 MHz at
+`ss_0v665_125c` and 353.7 to 735.3 MHz at `ff_0v735_m40c` (model). The
+`range_*` cases drive 148.4 and 808.8 MHz, 10 % beyond the widest reach of
+the three sets, and require `cal_fault` at each set. No case runs a
+reference outside 375 to 425 MHz within the reach.
 
 The worst cold start by count, from the RTL's own states from reset release
 to `lock` at 375 MHz with every short window run on, both candidates of
@@ -377,7 +404,12 @@ corner heated to 125 C code 0 runs at 2.62 GHz, under the 3.0 GHz of a
 375 MHz reference, and at slow process, 0.665 V and -40 C with passives
 15 % high code 255 runs at 3.87 GHz (`make crossings` on commit aaa6e7a,
 `doc/notes/crossings.rst`), over the 3.4 GHz of 425 MHz, so the trim
-reaches 3.0 to 3.4 GHz at those extremes. With the ring stopped, the ILFD
+reaches 3.0 to 3.4 GHz at those extremes. The low-vctrl row stands for a
+lost reference, whose DN pulls vctrl towards 0 V. With the ring on its band
+at the kept trim and both vctrl at 0.05 V, `fb_clk` ran at the three
+corners and at the four crossings (360.9 to 378.5 MHz there), so the
+reference monitor counts its 16 cycles and `lol` rises. That row was not run
+at 125 C at tt, or at ff with 0.735 V. With the ring stopped, the ILFD
 tail reference keeps following vctrl so that the cold-start trim sees the
 tail current of the loop, and it draws the current of the last row.
 
