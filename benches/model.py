@@ -59,7 +59,7 @@ RING_LOAD_TRIM = 128
 
 # Staircase dwells hold STAIR_PERIODS periods of a rate that starts at
 # STAIR_SLOWEST at code 0 and rises by STAIR_SPAN to code 255, under the trim's
-# slowest corner, so that the low codes, near 1.4 GHz at ss_0v665_125c and
+# slowest corner, so that the low codes, near 1.3 GHz at ss_0v665_125c and
 # tt_0v70_25c, still show a whole period after settling.
 STAIR_PERIODS  = 1.5
 STAIR_SLOWEST  = 1.2e9
