@@ -78,6 +78,11 @@ benches this release left alone were charged less than in the run of
 6376870 (``osc`` 6.5 against 8.9 CPU minutes, the same decks), so the run
 reads 16.7 CPU minutes under that one in spite of the chain runs.
 
+A clean-clone run of commit 7e80331 (documents on top of 9e9d16d) in the same
+way printed the same figures and took 22.3 minutes of wall time and 138.8 CPU
+minutes (8237.5 s user, 88.9 s system), 130.2 of them in the decks and the
+flow.
+
 Two clean-clone runs of the same decks in the previous release, of commits
 6376870 and 35432d4, took 156.3 and 137.5 CPU minutes, 12 % apart, so a
 single run's total carries about that much of the machine's load.
