@@ -306,9 +306,7 @@ def hot_chain(folder, mid):
     suffix = "_" + temperature_label(CHAIN_HOT_TEMP)
 
     def staircase(codes, tag):
-        settings = [{"trim": code, "cal_vctrl": mid} for code in codes]
-        found, _ = blocks.ilfd_frequencies(folder, settings, tag=tag, heading=heading)
-        return list(found)
+        return list(blocks.ilfd_staircase(folder, codes, mid, tag=tag, heading=heading))
 
     sparse = blocks.sparse_codes()
     sparse_rates = staircase(sparse, "chain_sparse" + suffix)

@@ -690,18 +690,18 @@ def ilfd_frequencies(folder, settings, tag="ilfd", groups=1, heading="", expecte
 
 
 def ilfd_staircase(folder, codes, vctrl, tag="staircase", expected=None,
-                   periods=ILFD_PERIODS, least=ILFD_PERIODS_MIN):
+                   periods=ILFD_PERIODS, least=ILFD_PERIODS_MIN, heading=""):
     """Free-running ILFD output frequency in Hz at each trim code, ring stopped.
 
-    expected, periods and least size and accept the windows as in
-    ilfd_frequencies.
+    expected, periods and least size and accept the windows, and heading
+    leads the deck, as in ilfd_frequencies.
     """
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) > 255:
         raise BlockError("trim codes must lie in 0 to 255")
     settings = [{"trim": code, "cal_vctrl": float(vctrl)} for code in codes]
-    found, _ = ilfd_frequencies(folder, settings, tag=tag, expected=expected, periods=periods,
-                                least=least)
+    found, _ = ilfd_frequencies(folder, settings, tag=tag, heading=heading, expected=expected,
+                                periods=periods, least=least)
     return found
 
 
@@ -1406,8 +1406,7 @@ def trim_search(folder, vctrl, target, beside=None, around=TRIM_AROUND):
     sparse_rates, plan = side_by_side(
         lambda: ilfd_staircase(folder, sparse, vctrl),
         lambda: ring_plan(folder, periods=PLAN_PERIODS, least=PLAN_LEAST))
-    guess = min(max(code_estimate(sparse, sparse_rates, target), around), 255 - around)
-    local = list(range(guess - around, guess + around + 1))
+    local = codes_about(sparse, sparse_rates, [target], around=around)
     calls = [lambda: ilfd_staircase(folder, local, vctrl, tag="local")]
     if beside is not None:
         calls.append(lambda: beside(plan))
