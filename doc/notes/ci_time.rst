@@ -81,7 +81,10 @@ reads 16.7 CPU minutes under that one in spite of the chain runs.
 A clean-clone run of commit 7e80331 (documents on top of 9e9d16d) in the same
 way printed the same figures and took 22.3 minutes of wall time and 138.8 CPU
 minutes (8237.5 s user, 88.9 s system), 130.2 of them in the decks and the
-flow.
+flow. A run of commit be8329f, whose two block-deck helpers share code
+without changing a deck, printed the same figures from the same 422 decks
+and took 25.1 minutes and 156.4 CPU minutes (9285.8 s user, 97.1 s system),
+145.7 of them in the decks and the flow (``osc`` 7.3 against 6.2).
 
 Two clean-clone runs of the same decks in the previous release, of commits
 6376870 and 35432d4, took 156.3 and 137.5 CPU minutes, 12 % apart, so a

@@ -116,8 +116,9 @@ marked (layout of the logic) from the routed logic. Every other figure is
 schematic, from the hand-written transistor netlists in ngspice, and no
 figure of the analog core comes from a layout. Sections 2.6, 2.10 and 2.11
 name the runs of their own figures. The run missed the CPU budget of CI
-(section 2.7). The commits after 9e9d16d change documents and one comment
-only, and a clean-clone run of commit 7e80331 in the same way printed the
+(section 2.7). The commits after 9e9d16d change documents, one comment and
+two block-deck helpers that now share code without changing a deck, and
+clean-clone runs of commits 7e80331 and be8329f in the same way printed the
 same figures.
 
 ### 2.1 Locked rows
@@ -459,8 +460,10 @@ within 120 CPU minutes as measured in a clean clone. The run of section 2
 took 22.4 minutes of wall time and 139.6 CPU minutes on all eight cores
 (8287.9 s of user and 88.6 s of system time of `.ci/run` and every process
 under it, from `/usr/bin/time`), 131.0 of them in the ngspice decks and the
-flow. The run of commit 7e80331 took 22.3 minutes and 138.8 CPU minutes
-(8237.5 s user, 88.9 s system). The budget is missed, and `ci_time` stands
+flow. The runs of commits 7e80331 and be8329f took 22.3 and 25.1 minutes
+and 138.8 and 156.4 CPU minutes (8237.5 and 9285.8 s user, 88.9 and 97.1 s
+system) on the same 422 decks, so one machine's charge for the same work
+moves by 13 % from run to run. The budget is missed, and `ci_time` stands
 in `signoff/pending`. The chain runs of this release took 18.6 of those minutes, 8.7 of them at
 `ff_0v735_m40c`, where the ring-stopped chain deck stopped at 2 ps and ran
 again at 1.5 ps.
